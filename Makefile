@@ -1,0 +1,33 @@
+PYTHON ?= /usr/bin/python3
+VENV := build/venv
+RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+CORNER ?= tt_0p70v_25c
+
+.PHONY: setup test loop loop-full bench signoff plots clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+test: setup
+	$(RUN) python -m pytest -q tests
+
+# closed loop on transistors at one corner, with its lock figures
+loop: setup
+	$(RUN) signoff sim signoff/tayra.toml loop --corner $(CORNER)
+
+# one block bench at one corner, e.g. make bench BENCH=vco
+bench: setup
+	$(RUN) signoff sim signoff/tayra.toml $(BENCH) --corner $(CORNER)
+
+signoff: setup
+	$(RUN) signoff run signoff/tayra.toml
+
+plots: setup
+	$(RUN) python -m tayra.plots
+
+clean:
+	rm -rf build

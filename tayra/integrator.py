@@ -1,0 +1,156 @@
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+RTL = Path(__file__).resolve().parent.parent / "rtl" / "tayra_integrator.sv"
+MODULE = "tayra_integrator"
+COMPILED_NAME = "tayra_integrator.vvp"
+CODE_BITS = 10
+
+# messages after which ngspice still exits 0 with the code stuck at zero
+COSIM_FAULTS = (
+    "Unable to open input file",
+    "mismatched XSPICE/co-simulator",
+    "d_cosim failed to load",
+    "Icarus shim failed",
+    "Cannot open shared library",
+    "can not be run with run time version",
+)
+
+
+def compile_for_cosim(run_folder: str | Path, iverilog: str = "iverilog", reset_code: int = 512) -> Path:
+    if not 0 <= reset_code < 2**CODE_BITS:
+        raise ValueError(f"reset code {reset_code} outside 0 to {2**CODE_BITS - 1}")
+    executable = shutil.which(iverilog)
+    if executable is None:
+        raise RuntimeError(f"{iverilog} not found on PATH, so the integrator RTL cannot be compiled for d_cosim")
+    folder = Path(run_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = folder / COMPILED_NAME
+    result = subprocess.run(
+        [executable, "-g2012", "-s", MODULE, f"-P{MODULE}.RESET_CODE={reset_code}", "-o", str(compiled), str(RTL)],
+        capture_output=True,
+        text=True,
+    )
+    if result.returncode != 0 or not compiled.is_file():
+        raise RuntimeError(f"iverilog failed on {RTL}:\n{result.stdout}{result.stderr}")
+
+    # ivlng loads ngspice's own libvvp, which refuses a file from another Icarus release
+    compiled_version = re.search(r':ivl_version "(\d+\.\d+)', compiled.read_text(errors="replace"))
+    runtime_version = _runtime_version()
+    if compiled_version and runtime_version and compiled_version.group(1) != runtime_version:
+        raise RuntimeError(
+            f"{executable} is Icarus {compiled_version.group(1)} but ngspice runs libvvp {runtime_version}; "
+            "put the matching iverilog first on PATH"
+        )
+    return compiled
+
+
+def _runtime_version() -> str | None:
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        return None
+    library = Path(ngspice).resolve().parent.parent / "lib" / "ngspice" / "libvvp.so"
+    if not library.is_file():
+        return None
+    found = re.search(rb"\b(\d+\.\d+) \((?:stable|devel)\)", library.read_bytes())
+    return found.group(1).decode() if found else None
+
+
+def _number(value: float | str) -> str:
+    return f"{{{value}}}" if isinstance(value, str) else f"{value:.6g}"
+
+
+def _half(value: float | str) -> str:
+    return f"{{({value})/2}}" if isinstance(value, str) else f"{value / 2:.6g}"
+
+
+def cosim_lines(
+    compiled: str | Path,
+    *,
+    clock: str = "ref",
+    early: str = "early",
+    load: str = "load",
+    reset: str | None = None,
+    codes: tuple[str, ...] = tuple(f"code{bit}" for bit in range(CODE_BITS)),
+    vdd: float | str = 0.7,
+    preset: int = 512,
+    locked: bool = False,
+    reset_end: float = 0.1e-9,
+    name: str = "integrator",
+) -> list[str]:
+    """Netlist lines of the integrator with its bridges; vdd may be a parameter name such as "vdd"."""
+    simulation_file = str(compiled)
+    if simulation_file != simulation_file.lower():
+        raise ValueError(
+            f"{simulation_file} has upper-case letters, which ngspice lowers in sim_args; "
+            "run ngspice in the run folder and pass the bare file name"
+        )
+    if re.search(r'[\s"\[\]]', simulation_file):
+        raise ValueError(f"{simulation_file} cannot be passed in sim_args")
+    if not 0 <= preset < 2**CODE_BITS:
+        raise ValueError(f"preset {preset} outside 0 to {2**CODE_BITS - 1}")
+    if len(codes) != CODE_BITS:
+        raise ValueError(f"{len(codes)} code nodes given, {CODE_BITS} needed")
+
+    digital = f"{name}_digital"
+    high = f"{digital}_high"
+    low = f"{digital}_low"
+    code_bits = [f"{digital}_code{bit}" for bit in range(CODE_BITS)]
+    lines = [f"* {name} co-simulation"]
+
+    # ivlng sets every input to 0 before the flops wait on it, so a reset held low from
+    # time 0 is never seen; the pulse therefore starts high and falls after 5 ps
+    if reset is None:
+        reset = f"{name}_rst_n"
+        level = _number(vdd)
+        lines.append(
+            f"v{name}_reset {reset} 0 pwl(0 {level} 5p {level} 10p 0 {reset_end:.6g} 0 {reset_end + 5e-12:.6g} {level})"
+        )
+
+    # bridges and constants
+    lines += [
+        f".model {name}_input adc_bridge in_low={_half(vdd)} in_high={_half(vdd)} rise_delay=1p fall_delay=1p",
+        f".model {name}_output dac_bridge out_low=0 out_high={_number(vdd)} out_undef={_half(vdd)} t_rise=15p t_fall=15p",
+        f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["{simulation_file}"] delay=1p',
+        f".model {name}_high d_pullup",
+        f".model {name}_low d_pulldown",
+        f"a{name}_input [{clock} {reset} {early} {load}] "
+        f"[{digital}_clk {digital}_rst_n {digital}_early {digital}_load] {name}_input",
+        f"a{name}_high {high} {name}_high",
+        f"a{name}_low {low} {name}_low",
+    ]
+
+    # vector ports are passed most significant bit first
+    preset_bits = [high if preset >> bit & 1 else low for bit in reversed(range(CODE_BITS))]
+    inputs = [f"{digital}_clk", f"{digital}_rst_n", f"{digital}_early", high if locked else low, f"{digital}_load"]
+    lines.append(
+        f"a{name} [{' '.join(inputs + preset_bits)}] [{' '.join(reversed(code_bits))}] {name}_logic"
+    )
+    lines.append(f"a{name}_output [{' '.join(code_bits)}] [{' '.join(codes)}] {name}_output")
+    return lines
+
+
+def check_cosim_log(text: str) -> None:
+    for fault in COSIM_FAULTS:
+        if fault in text:
+            line = next(line for line in text.splitlines() if fault in line)
+            raise RuntimeError(f"d_cosim did not run the integrator: {line.strip()}")
+
+
+def code_from_levels(levels: list[float], vdd: float, margin: float = 0.1) -> int:
+    """Integer code from the ten bit voltages, bit 0 first."""
+    if len(levels) != CODE_BITS:
+        raise ValueError(f"{len(levels)} bit levels given, {CODE_BITS} needed")
+    code = 0
+    for bit, level in enumerate(levels):
+        if abs(level) <= margin * vdd:
+            continue
+        if abs(level - vdd) <= margin * vdd:
+            code |= 1 << bit
+            continue
+        raise ValueError(f"bit {bit} at {level:.4g} V is not a logic level of a {vdd:.4g} V supply")
+    return code

@@ -1,0 +1,89 @@
+"""Run-time copies of ASAP7 standard cells for ngspice with the OSDI models."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+KIT_NETLIST = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp")
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+_ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
+
+
+def _subckts(text: str) -> dict[str, list[str]]:
+    found: dict[str, list[str]] = {}
+    current: list[str] | None = None
+    for line in text.splitlines():
+        match = _SUBCKT.match(line)
+        if match:
+            current = [line]
+            found[match.group(1)] = current
+            continue
+        if current is not None:
+            current.append(line)
+            if _ENDS.match(line):
+                current = None
+    return found
+
+
+def _called(body: list[str]) -> list[str]:
+    logical: list[str] = []
+    for line in body[1:]:
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    names = []
+    for line in logical:
+        if line[:1] in ("x", "X"):
+            tokens = [token for token in line.split("$")[0].split() if "=" not in token]
+            names.append(tokens[-1])
+    return names
+
+
+_WIDTH = re.compile(r"\s+W=\S+", re.IGNORECASE)
+
+
+def _rename_devices(body: list[str]) -> list[str]:
+    # the OSDI BSIM-CMG card takes its width from nfin and refuses W
+    return [
+        "N" + _WIDTH.sub("", line[1:]) if line[:1] in ("m", "M") else line
+        for line in body
+    ]
+
+
+def cells_text(names: list[str], netlist: Path = KIT_NETLIST) -> str:
+    """The named cells and every subckt they call, with M devices renamed to N."""
+    library = _subckts(Path(netlist).read_text())
+    missing = [name for name in names if name not in library]
+    if missing:
+        raise KeyError(f"no cell {', '.join(missing)} in {netlist}")
+
+    order: list[str] = []
+    pending = list(names)
+    while pending:
+        name = pending.pop()
+        if name in order:
+            continue
+        if name not in library:
+            raise KeyError(f"cell {name} is called but not defined in {netlist}")
+        order.append(name)
+        pending.extend(_called(library[name]))
+
+    # callees first so that the copy reads in definition order
+    blocks = ["\n".join(_rename_devices(library[name])) for name in reversed(order)]
+    return "\n\n".join(blocks) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="write kit cells with N-named devices")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    args.output.write_text(cells_text(args.cells))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

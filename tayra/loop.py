@@ -1,0 +1,328 @@
+import argparse
+import dataclasses
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import integrator, kit, measure, spice
+
+F_REF = 400e6
+T_REF = 1 / F_REF
+N = 8
+F_TARGET = N * F_REF
+START_ERROR = 50e-12
+WINDOW = 20
+BANDS = 16
+CODES = 1024
+MID_CODE = 512
+
+KIT_CELLS = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
+BLOCKS = ["bias", "pfd", "srctl", "cp", "srfilt", "gmprop", "idac", "vco", "divider", "sampler", "outbuf"]
+
+# the oscillator's control diode, probed for the control current
+CONTROL_DIODE = "@n.xcore.xvco.nctl[ids]"
+RECORDED = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vco_out)", "v(clk_out)", "v(early)", "i(vdd)", CONTROL_DIODE, *[f"v(code{i})" for i in range(10)]]
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"loop: {', '.join(missing)} not set; run this bench through signoff")
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+
+
+class Bench:
+    def __init__(self, corner):
+        self.corner = corner
+        self.folder = corner.folder
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "kit_cells.spice").write_text(kit.cells_text(KIT_CELLS))
+        self.netlist = corner.netlist.read_text()
+        self.core = Path(__file__).resolve().parent.parent.joinpath("circuits", "pll_core.sp").read_text()
+        self.log = open(self.folder / "loop_progress.log", "a")
+
+    def note(self, text):
+        self.log.write(text + "\n")
+        self.log.flush()
+
+    def prelude(self, title):
+        return "\n".join([
+            title,
+            f".include {self.corner.header}",
+            f".include {self.corner.netlist}",
+            f".include {self.folder / 'kit_cells.spice'}",
+            ".options method=trap",
+            "vdd vdd 0 {vdd}",
+        ])
+
+    def run(self, name, text, timeout_s, commands=()):
+        started = time.monotonic()
+        log = spice.run(text, self.folder, name, timeout_s, commands=commands)
+        integrator.check_cosim_log(log)
+        self.note(f"{name}: {time.monotonic() - started:.1f} s")
+        return log
+
+    # oscillator at one band and code, with the proportional input balanced
+
+    def oscillator(self, band, code, name):
+        vdd = self.corner.vdd
+        bits = " ".join(f"b{i}" for i in range(4))
+        codes = " ".join(f"c{i}" for i in range(10))
+        lines = [
+            self.prelude(f"tayra oscillator at band {band} code {code}"),
+            *[f"vband{i} b{i} 0 {vdd if band >> i & 1 else 0}" for i in range(4)],
+            *[f"vcode{i} c{i} 0 {vdd if code >> i & 1 else 0}" for i in range(10)],
+            *[f"vn{i} n{i} 0 {vdd if N >> i & 1 else 0}" for i in range(4)],
+            "ven en 0 {vdd}",
+            "vref ref 0 0",
+            "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
+            "xcp_load i_cp 0 nload_cp",
+            "xgmprop vdd 0 v_cm v_cm i_gm ctl_gm gmprop",
+            "vgm_meter ctl_gm ctl 0",
+            f"xidac vdd 0 i_dac {codes} ctl_dac idac",
+            "vdac_meter ctl_dac ctl 0",
+            f"xvco vdd 0 ctl i_base {bits} vco_out vco",
+            "xdivider vdd 0 vco_out n0 n1 n2 n3 fb divider",
+            "xsampler vdd 0 ref fb early sampler",
+            "xoutbuf vdd 0 vco_out clk_out outbuf",
+            "cload clk_out 0 {30f*cscale}",
+            *self.ring_kick("xvco"),
+            ".save v(vco_out) i(vdac_meter) i(vgm_meter)",
+            ".tran 1p 14n",
+            f".meas tran f_cycles trig v(vco_out) val={vdd / 2} rise=10 targ v(vco_out) val={vdd / 2} rise=30",
+            ".meas tran i_dac avg i(vdac_meter) from=6n to=14n",
+            ".meas tran i_gm avg i(vgm_meter) from=6n to=14n",
+            ".end",
+        ]
+        log = self.run(name, "\n".join(lines), 900)
+        values = spice.measures(log)
+        return {"band": band, "code": code, "f": 20 / values["f_cycles"], "i_dac": values["i_dac"], "i_gm": values["i_gm"]}
+
+    def ring_kick(self, instance):
+        return [f".ic v({instance}.{node})=0" for node in kit_ring_nodes()]
+
+    def preset(self):
+        """Band and code for the target at this corner, from oscillator runs."""
+        points = {}
+
+        def at(band, code):
+            if (band, code) not in points:
+                points[band, code] = self.oscillator(band, code, f"osc_b{band}_c{code}")
+                point = points[band, code]
+                self.note(f"band {band} code {code}: {point['f'] / 1e9:.4f} GHz")
+            return points[band, code]
+
+        low, high = 0, BANDS - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if at(middle, MID_CODE)["f"] < F_TARGET:
+                low = middle
+            else:
+                high = middle
+        band = min((low, high), key=lambda b: abs(at(b, MID_CODE)["f"] - F_TARGET))
+        lower, upper = at(band, 256), at(band, 768)
+        slope = (upper["f"] - lower["f"]) / (768 - 256)
+        if slope <= 0:
+            raise SystemExit(f"loop: the oscillator does not rise with the DAC code in band {band} ({lower['f']:.4g} Hz at 256, {upper['f']:.4g} Hz at 768)")
+        code = round(256 + (F_TARGET - lower["f"]) / slope)
+        if not 0 <= code < CODES:
+            raise SystemExit(f"loop: no code of band {band} reaches {F_TARGET / 1e9} GHz (code {code} needed)")
+        gain = (upper["f"] - lower["f"]) / (upper["i_dac"] - lower["i_dac"])
+        return {"band": band, "code": code, "hz_per_code": slope, "hz_per_amp": abs(gain), "i_gm0": lower["i_gm"],
+                "points": {f"{b},{c}": p["f"] for (b, c), p in points.items()}}
+
+    # proportional path on the oscillator's control node
+
+    def proportional(self, preset):
+        vdd = self.corner.vdd
+        offsets = [0, 0, 30e-12, -30e-12, 60e-12, -60e-12, 100e-12, -100e-12, 200e-12, -200e-12, 300e-12, -300e-12, 400e-12, -400e-12]
+        start = 1e-9
+        ref_edges = [start + k * T_REF for k in range(len(offsets))]
+        fb_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
+        band, code = preset["band"], preset["code"]
+        bits = " ".join(f"b{i}" for i in range(4))
+        codes = " ".join(f"c{i}" for i in range(10))
+        stop = ref_edges[-1] + T_REF
+        lines = [
+            self.prelude("tayra proportional path"),
+            *[f"vband{i} b{i} 0 {vdd if band >> i & 1 else 0}" for i in range(4)],
+            *[f"vcode{i} c{i} 0 {vdd if code >> i & 1 else 0}" for i in range(10)],
+            "ven en 0 {vdd}",
+            pwl_clock("vref_src", "ref_src", ref_edges, vdd, stop),
+            pwl_clock("vfb_src", "fb_src", fb_edges, vdd, stop),
+            "rref ref_src ref_in 200",
+            "rfb fb_src fb_in 200",
+            "xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
+            "xfbbuf 0 vdd fb_in fb BUFx2_ASAP7_75t_R",
+            "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
+            "xpfd vdd 0 ref fb up dn rst pfd",
+            "xsrctl vdd 0 rst en samp_e samp_o hold_e hold_o shr_e shr_o cmr srctl",
+            "xcp vdd 0 up dn en i_cp out_p out_n cp",
+            "xsrfilt vdd 0 out_p out_n samp_e samp_o hold_e hold_o shr_e shr_o cmr v_cm in_p in_n srfilt",
+            "xgmprop vdd 0 in_p in_n i_gm ctl_gm gmprop",
+            "vgm_meter ctl_gm ctl 0",
+            f"xidac vdd 0 i_dac {codes} ctl idac",
+            f"xvco vdd 0 ctl i_base {bits} vco_out vco",
+            "xoutbuf vdd 0 vco_out clk_out outbuf",
+            "cload clk_out 0 {30f*cscale}",
+            *self.ring_kick("xvco"),
+            ".save v(ref) v(fb) i(vgm_meter)",
+            f".tran 1p {stop:.6g}",
+            *[f".meas tran held{k} avg i(vgm_meter) from={edge + 0.55 * T_REF:.6g} to={edge + 0.95 * T_REF:.6g}" for k, edge in enumerate(ref_edges)],
+            ".end",
+        ]
+        log = self.run("proportional", "\n".join(lines), 900, commands=["wrdata proportional.data v(ref) v(fb)"])
+        values = spice.measures(log)
+        held = np.array([values[f"held{k}"] for k in range(len(offsets))])
+        data = spice.read_wrdata(self.folder / "proportional.data", ["v(ref)", "v(fb)"])
+        ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+        fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+        _, errors = measure.phase_errors(ref, fb, T_REF)
+        errors = errors[: len(offsets)]
+        # the current is sunk from ctl, so a larger sink reads as a larger positive meter current into ctl_gm
+        current = -held
+        baseline = -preset["i_gm0"]
+        linear = np.abs(errors) <= 110e-12
+        slope, intercept = np.polyfit(errors[linear], current[linear], 1)
+        e_pfd = (baseline - intercept) / slope
+        predicted = intercept + slope * errors
+        within = np.abs(current - predicted) <= 0.1 * np.abs(slope * errors) + 1e-9
+        reach = min(abs(e) for e, ok in zip(errors, within) if not ok) if not within.all() else max(abs(errors))
+        return {"g_p": slope, "e_pfd": e_pfd, "linear_ps": reach * 1e12, "errors": errors.tolist(), "current": current.tolist()}
+
+    # whole loop
+
+    def loop_deck(self, preset, ref_start, stop, title):
+        vdd = self.corner.vdd
+        band = preset["band"]
+        vvp = integrator.compile_for_cosim(self.folder, reset_code=preset["code"])
+        ties = []
+        for name, value in [*[(f"band{i}", band >> i & 1) for i in range(4)], *[(f"n{i}", N >> i & 1) for i in range(4)], ("en", 1)]:
+            cell, pin = ("TIEHIx1_ASAP7_75t_R", "hi") if value else ("TIELOx1_ASAP7_75t_R", "lo")
+            ties.append(f"xtie_{name} 0 vdd {name} {cell}")
+        codes = " ".join(f"code{i}" for i in range(10))
+        edges = [ref_start + k * T_REF for k in range(int((stop - ref_start) / T_REF) + 1)]
+        lines = [
+            self.prelude(title),
+            self.core,
+            *ties,
+            pwl_clock("vref_src", "ref_src", edges, vdd, stop),
+            "rref ref_src ref_in 200",
+            f"xcore vdd 0 ref_in {codes} band0 band1 band2 band3 n0 n1 n2 n3 en early clk_out pll_core",
+            "cload clk_out 0 {30f*cscale}",
+            "vload load 0 0",
+            *integrator.cosim_lines(vvp.name, clock="xcore.ref", early="early", load="load", codes=tuple(f"code{i}" for i in range(10)), vdd=vdd, preset=preset["code"], locked=True),
+            *self.ring_kick("xcore.xvco"),
+            ".save " + " ".join(RECORDED),
+            f".tran 1p {stop:.6g}",
+            ".end",
+        ]
+        return "\n".join(lines)
+
+    def first_feedback_edge(self, preset):
+        text = self.loop_deck(preset, ref_start=1.0, stop=4e-9, title="tayra loop start without reference")
+        self.run("start", text, 900, commands=["wrdata start.data v(xcore.fb)"])
+        data = spice.read_wrdata(self.folder / "start.data", ["v(xcore.fb)"])
+        edges = measure.crossings(data["time"], data["v(xcore.fb)"], self.corner.vdd / 2, "rise")
+        edges = edges[edges > 0.3e-9]
+        if not len(edges):
+            raise SystemExit("loop: the divider gave no feedback edge in the first 4 ns")
+        return float(edges[0])
+
+
+def kit_ring_nodes():
+    """Ring nodes that the start-up kick pulls low, from the oscillator's netlist."""
+    return ["ring1"]
+
+
+def pwl_clock(name, node, edges, vdd, stop, rise=20e-12, high=0.5):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        fall = edge + high * T_REF
+        points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd), (fall - rise / 2, vdd), (fall + rise / 2, 0.0)]
+    points = [(t, v) for t, v in points if t <= stop]
+    text = " ".join(f"{t:.6g} {v:g}" for t, v in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def predicted_updates(a):
+    settle = int(np.ceil(np.log(START_ERROR / 1e-12) / -np.log(1 - a)))
+    return settle + WINDOW
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tayra.loop")
+    parser.add_argument("--slice", action="store_true", help="time a 20 ns slice of the loop deck and stop")
+    args = parser.parse_args(argv)
+    corner = Corner.from_environment()
+    bench = Bench(corner)
+
+    preset = bench.preset()
+    print(f"preset_band = {preset['band']}")
+    print(f"preset_code = {preset['code']}")
+    proportional = bench.proportional(preset)
+    a = T_REF * preset["hz_per_amp"] * proportional["g_p"] / F_TARGET
+    print(f"e_pfd_ps = {proportional['e_pfd'] * 1e12:.2f}")
+    print(f"a_loop = {a:.4f}")
+    print(f"prop_linear_ps = {proportional['linear_ps']:.0f}")
+
+    first = bench.first_feedback_edge(preset)
+    ref_start = first - START_ERROR - proportional["e_pfd"]
+    updates = predicted_updates(min(max(a, 0.02), 0.9))
+    stop = ref_start + (updates + 0.6) * T_REF
+    if args.slice:
+        text = bench.loop_deck(preset, ref_start, ref_start + 20e-9, "tayra loop slice")
+        started = time.monotonic()
+        bench.run("slice", text, 1800)
+        spent = time.monotonic() - started
+        print(f"slice_s = {spent:.1f}")
+        print(f"projected_loop_min = {spent * (stop / 20e-9) / 60:.1f}")
+        return 0
+
+    bench.run("loop", bench.loop_deck(preset, ref_start, stop, "tayra closed loop"), 1500, commands=["wrdata loop.data " + " ".join(RECORDED)])
+    data = spice.read_wrdata(corner.folder / "loop.data", RECORDED)
+    half = corner.vdd / 2
+    ref = measure.crossings(data["time"], data["v(xcore.ref)"], half, "rise")
+    fb = measure.crossings(data["time"], data["v(xcore.fb)"], half, "rise")
+    out = measure.crossings(data["time"], data["v(xcore.vco_out)"], half, "rise")
+    ref_times, errors = measure.phase_errors(ref, fb, T_REF)
+    counts = measure.cycle_counts(out, ref_times)
+    report = measure.lock_report(counts, errors[: len(counts)], N, WINDOW)
+    window_start, window_stop = ref_times[-WINDOW - 1], ref_times[-1]
+    clock_edges = measure.crossings(data["time"], data["v(clk_out)"], half, "rise")
+    clock_edges = clock_edges[(clock_edges >= window_start) & (clock_edges < window_stop)]
+    spur = measure.spur_dbc(clock_edges, F_REF, F_TARGET).worst_dbc
+    power = measure.power_mw(data["time"], data["i(vdd)"], corner.vdd, window_start, window_stop)
+    code_trace = sum((data[f"v(code{i})"] > half).astype(int) << i for i in range(10))
+
+    trace = {"corner": corner.name, "preset": preset, "proportional": proportional, "a": a, "ref": ref_times.tolist(), "errors": errors.tolist(),
+             "counts": np.asarray(counts).tolist(), "time": data["time"][::50].tolist(), "control": data[CONTROL_DIODE][::50].tolist(),
+             "code": code_trace[::50].tolist()}
+    (corner.folder / "loop_trace.json").write_text(json.dumps(trace))
+    bench.note(report.reason or "locked")
+    print(f"locked = {int(report.locked)}")
+    print(f"updates = {len(errors)}")
+    print(f"first_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"final_error_ps = {report.mean_error * 1e12:.2f}")
+    print(f"window_worst_ps = {report.worst_error * 1e12:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

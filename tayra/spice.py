@@ -1,0 +1,231 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from tayra.measure import MeasureError
+
+BSIMCMG_OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+COMPLETE_MARKER = "tayra_run_complete"
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_RESULT = re.compile(rf"^([A-Za-z_][\w.]*)\s*=\s*({_NUMBER})(?:\s|$)")
+_FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*\bfailed\b", re.IGNORECASE)
+_FAILED_VALUE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*failed\b", re.IGNORECASE)
+_ERROR_LINES = [
+    re.compile(pattern, re.IGNORECASE)
+    for pattern in (
+        r"^\s*error\b",
+        r"\berror:",
+        r"\bfatal\b",
+        r"timestep too small",
+        r"simulation\(s\) aborted",
+        r"no such vector",
+        r"unable to open",
+    )
+]
+_SUFFIX = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, stopped early or voided a measure."""
+
+
+def _spice_number(text):
+    match = re.fullmatch(rf"({_NUMBER})(meg|mil|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * _SUFFIX.get(match.group(2), 1.0)
+
+
+def _transient_stop(lines):
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".tran":
+            if len(fields) < 3:
+                raise ValueError(f"cannot read the stop time of {line.strip()!r}")
+            try:
+                return _spice_number(fields[2])
+            except ValueError:
+                raise ValueError(
+                    f"the stop time of {line.strip()!r} must be a plain number "
+                    "so that the run can be checked for reaching it"
+                ) from None
+    return None
+
+
+def _with_control(deck_text, commands):
+    lines = deck_text.rstrip().splitlines()
+    if any(line.strip().lower().startswith(".control") for line in lines[1:]):
+        raise ValueError("the deck has its own .control block; pass its lines as commands")
+    if len(lines) > 1 and lines[-1].strip().lower() == ".end":
+        lines.pop()
+    t_stop = _transient_stop(lines[1:])
+
+    control = [".control", "run"]
+    if t_stop is not None:
+        control.append("let tayra_stop = time[length(time)-1]")
+    control.extend(commands)
+    if t_stop is not None:
+        control.append(f"echo {COMPLETE_MARKER} $&tayra_stop")
+    else:
+        control.append(f"echo {COMPLETE_MARKER}")
+    control.extend(["quit", ".endc", ".end"])
+    return "\n".join(lines + control) + "\n", t_stop
+
+
+def check_log(log_text, log_path, t_stop=None):
+    """Raise SimulationError unless the log shows a whole, clean run.
+
+    The run must print the completion marker and, for a transient, the final
+    time reached, which must be t_stop.
+    """
+    try:
+        measures(log_text)
+    except MeasureError as failure:
+        raise SimulationError(f"{failure} (log {log_path})") from None
+
+    for line in log_text.splitlines():
+        if _RESULT.match(line.strip()):
+            continue
+        if any(pattern.search(line) for pattern in _ERROR_LINES):
+            raise SimulationError(f"ngspice reported {line.strip()!r} (log {log_path})")
+
+    ends = re.findall(rf"^\s*{COMPLETE_MARKER}(?:[ \t]+(\S+))?\s*$", log_text, re.MULTILINE)
+    if not ends:
+        raise SimulationError(f"the run never reached its end: no {COMPLETE_MARKER} in log {log_path}")
+    if t_stop is not None:
+        try:
+            reached = float(ends[-1])
+        except ValueError:
+            raise SimulationError(
+                f"the run printed no final time after {COMPLETE_MARKER} (log {log_path})"
+            ) from None
+        if reached < t_stop * (1 - 1e-6):
+            raise SimulationError(
+                f"the transient stopped at {reached:.6e} s of {t_stop:.6e} s (log {log_path})"
+            )
+
+
+def run(deck_text, folder, name, timeout_s, osdi=BSIMCMG_OSDI, commands=(), executable="ngspice"):
+    """Run an ngspice deck in batch mode in folder and return the log text.
+
+    The deck must hold no .control block. run() ends it with its own: `run`,
+    the given commands (e.g. wrdata lines), then an echo of tayra_run_complete
+    and the last time point, and `quit`. A run counts as complete only when
+    that line is in the log and, for a .tran deck, the last time point is the
+    stop time, because the ASAP7 models can abort a transient and still exit
+    with code 0. For that check the .tran stop time must be a plain number.
+    osdi=None writes no osdi line into .spiceinit.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, t_stop = _with_control(deck_text, list(commands))
+
+    init = ["set num_threads=1"]
+    if osdi is not None:
+        init.append(f"osdi {osdi}")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / f"{name}.sp").write_text(deck)
+    log_path = folder / f"{name}.log"
+    log_path.unlink(missing_ok=True)
+
+    try:
+        process = subprocess.run(
+            [executable, "-b", f"{name}.sp", "-o", f"{name}.log"],
+            cwd=folder,
+            capture_output=True,
+            text=True,
+            timeout=timeout_s,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past the {timeout_s} s timeout (log {log_path})") from None
+
+    log_text = log_path.read_text(errors="replace") if log_path.exists() else ""
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with code {process.returncode} (log {log_path})")
+    check_log(log_text + "\n" + process.stderr, log_path, t_stop)
+    return log_text
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file into {"time": ..., name: ...} arrays.
+
+    Both layouts are read: the default one with a time column before each
+    vector, and the one of `set wr_singlescale` with a single time column.
+    A `set wr_vecnames` header line is skipped.
+    """
+    path = Path(path)
+    names = list(names)
+    if not names or len(set(names)) != len(names) or "time" in names:
+        raise ValueError(f"names must be distinct, nonempty and not 'time', got {names}")
+    if not path.is_file():
+        raise MeasureError(f"wrdata file {path} does not exist")
+
+    rows = []
+    columns = None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if number == 1 and fields[0].lower() == "time":
+            continue
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not numeric: {line.strip()[:60]!r}") from None
+        if columns is None:
+            columns = len(row)
+            if columns not in (2 * len(names), len(names) + 1):
+                raise MeasureError(
+                    f"{path}: {columns} columns do not fit {len(names)} vectors "
+                    f"({2 * len(names)} with a time column each, {len(names) + 1} with one)"
+                )
+        elif len(row) != columns:
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {columns}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"wrdata file {path} holds no data")
+
+    table = np.array(rows)
+    if columns == 2 * len(names):
+        times = table[:, 0::2]
+        values = table[:, 1::2]
+        if not np.array_equal(times, np.repeat(times[:, :1], len(names), axis=1)):
+            raise MeasureError(f"{path}: the time columns differ between vectors")
+    else:
+        values = table[:, 1:]
+    data = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        data[name] = values[:, index]
+    return data
+
+
+def measures(log_text):
+    """The .meas results of an ngspice log as {name: value}; a failed measure raises MeasureError."""
+    failed = []
+    results = {}
+    in_section = False
+    for line in log_text.splitlines():
+        stripped = line.strip()
+        match = _FAILED.match(line) or _FAILED_VALUE.match(stripped)
+        if match:
+            failed.append(match.group(1))
+            continue
+        if "Measurements for" in line:
+            in_section = True
+            continue
+        if not in_section or not stripped:
+            continue
+        match = _RESULT.match(stripped)
+        if match:
+            results[match.group(1)] = float(match.group(2))
+        elif not (line[0].isspace() or stripped.lower().startswith(("error", "warning"))):
+            in_section = False
+    if failed:
+        raise MeasureError(f"measure failed: {', '.join(failed)}")
+    return results

@@ -1,0 +1,55 @@
+"""pll_core with chosen blocks replaced by their behavioural stand-ins."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from tayra import kit
+
+REPO = Path(__file__).resolve().parent.parent
+CORE = REPO / "circuits" / "pll_core.sp"
+BLOCKS = ("bias", "pfd", "srctl", "cp", "srfilt", "gmprop", "idac", "vco", "divider", "sampler", "outbuf")
+KIT_CELLS = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
+
+
+def core_text(behavioural_blocks: set[str], core: Path = CORE) -> str:
+    """pll_core.sp with the instances of the named blocks renamed to <block>_behav."""
+    unknown = sorted(set(behavioural_blocks) - set(BLOCKS))
+    if unknown:
+        raise ValueError(f"unknown block {', '.join(unknown)}; blocks are {', '.join(BLOCKS)}")
+
+    lines = Path(core).read_text().splitlines()
+
+    # the cell name is the last token of an instance, which may run onto + lines
+    last_of_instance = []
+    for index, line in enumerate(lines):
+        if line[:1] in ("x", "X"):
+            last_of_instance.append(index)
+        elif line.startswith("+") and last_of_instance and last_of_instance[-1] == index - 1:
+            last_of_instance[-1] = index
+
+    for index in last_of_instance:
+        head, _, cell = lines[index].rstrip().rpartition(" ")
+        if cell in behavioural_blocks:
+            lines[index] = f"{head} {cell}_behav"
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="write a run folder's pll_core copy and kit cells")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("blocks", nargs="*", help="blocks to replace (default: all)")
+    args = parser.parse_args(argv)
+
+    args.folder.mkdir(parents=True, exist_ok=True)
+    blocks = set(args.blocks) if args.blocks else set(BLOCKS)
+    (args.folder / "pll_core_swapped.sp").write_text(core_text(blocks))
+    (args.folder / "kit_cells.sp").write_text(kit.cells_text(KIT_CELLS))
+    (args.folder / ".spiceinit").write_text(
+        "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
+    )
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,281 @@
+import numpy as np
+import pytest
+
+from tayra.measure import (
+    MeasureError,
+    crossings,
+    cycle_counts,
+    lock_report,
+    phase_errors,
+    power_mw,
+    spur_dbc,
+    step_error_pct,
+)
+
+F_REF = 400e6
+F_OUT = 3.2e9
+T_REF = 1 / F_REF
+
+
+def sine(level_offset=0.0):
+    t = 0.3e-12 + np.arange(5000) * 1e-12
+    return t, np.sin(2 * np.pi * 1e9 * t) + level_offset
+
+
+# crossings
+
+def test_crossings_of_sine_at_zero():
+    t, v = sine()
+    assert np.allclose(crossings(t, v, 0.0, "rise"), [1e-9, 2e-9, 3e-9, 4e-9], atol=1e-15, rtol=0)
+    assert np.allclose(crossings(t, v, 0.0, "fall"), [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9, 4.5e-9], atol=1e-15, rtol=0)
+
+
+def test_crossings_of_sine_above_zero():
+    t, v = sine()
+    rise = crossings(t, v, 0.5, "rise")
+    fall = crossings(t, v, 0.5, "fall")
+    assert np.allclose(rise, (np.arange(5) + 1 / 12) * 1e-9, atol=1e-15, rtol=0)
+    assert np.allclose(fall, (np.arange(5) + 5 / 12) * 1e-9, atol=1e-15, rtol=0)
+
+
+def test_crossings_interpolate_between_samples():
+    t = np.array([0.0, 1e-12, 2e-12, 3e-12])
+    v = np.array([0.0, 0.2, 0.6, 0.7])
+    assert crossings(t, v, 0.35, "rise") == pytest.approx([1.375e-12], abs=1e-18)
+    assert crossings(t, v[::-1], 0.35, "fall") == pytest.approx([1.625e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize(
+    "t, v, edge, message",
+    [
+        ([0, 1, 2], [0, 1, 0], "rising", "edge"),
+        ([0, 1, 2], [0, 1], "rise", "samples"),
+        ([0, 1, 1, 2], [0, 1, 0, 1], "rise", "increase"),
+        ([0, 2, 1], [0, 1, 0], "fall", "increase"),
+    ],
+)
+def test_crossings_reject_bad_input(t, v, edge, message):
+    with pytest.raises(MeasureError, match=message):
+        crossings(t, v, 0.5, edge)
+
+
+# phase errors
+
+def test_phase_errors_late_feedback_is_positive():
+    t_ref = np.arange(10) * T_REF + 1e-9
+    times, errors = phase_errors(t_ref, t_ref + 20e-12, T_REF)
+    assert np.allclose(errors, 20e-12, atol=1e-16, rtol=0)
+    assert np.array_equal(times, t_ref)
+
+    _, errors = phase_errors(t_ref, t_ref - 20e-12, T_REF)
+    assert np.allclose(errors, -20e-12, atol=1e-16, rtol=0)
+
+
+def test_phase_errors_drop_unmatched_references():
+    t_ref = np.array([0.0, 2.5e-9, 5e-9, 7.5e-9])
+    t_fb = np.array([0.02e-9, 2.52e-9, 7.49e-9])
+    times, errors = phase_errors(t_ref, t_fb, T_REF)
+    assert np.array_equal(times, [0.0, 2.5e-9, 7.5e-9])
+    assert np.allclose(errors, [20e-12, 20e-12, -10e-12], atol=1e-16, rtol=0)
+    assert not np.any(np.isnan(errors))
+
+
+def test_phase_errors_pick_nearest_feedback_edge():
+    t_ref = np.array([10e-9, 12.5e-9])
+    t_fb = np.array([9.7e-9, 10.1e-9, 12.2e-9, 12.6e-9])
+    _, errors = phase_errors(t_ref, t_fb, T_REF)
+    assert np.allclose(errors, [100e-12, 100e-12], atol=1e-16, rtol=0)
+
+
+def test_phase_errors_need_two_pairs():
+    with pytest.raises(MeasureError, match="need at least 2"):
+        phase_errors([0.0, 2.5e-9, 5e-9], [0.01e-9, 8.9e-9], T_REF)
+
+
+# cycle counts
+
+def test_cycle_counts():
+    t_ref = np.arange(4) * T_REF
+    t_out = 10e-12 + np.arange(32) / F_OUT
+    assert cycle_counts(t_out, t_ref).tolist() == [8, 8, 8]
+
+    extra = np.sort(np.append(t_out, 2.6e-9))
+    assert cycle_counts(extra, t_ref).tolist() == [8, 9, 8]
+
+    missing = np.delete(t_out, 12)
+    assert cycle_counts(missing, t_ref).tolist() == [8, 7, 8]
+
+
+def test_cycle_counts_edge_on_reference_counts_in_later_interval():
+    t_ref = np.array([0.0, 2.5e-9, 5e-9])
+    t_out = np.array([1e-9, 2.5e-9, 3e-9, 4e-9])
+    assert cycle_counts(t_out, t_ref).tolist() == [1, 3]
+
+
+# lock report
+
+def steady_errors(count=40, mean=12e-12, ripple=3e-12):
+    return mean + ripple * (-1.0) ** np.arange(count)
+
+
+def test_lock_report_locked():
+    report = lock_report(np.full(40, 8), steady_errors(), 8, 20)
+    assert report.locked and report.reason is None
+    assert report.worst_error == pytest.approx(15e-12, abs=1e-18)
+    assert report.mean_error == pytest.approx(12e-12, abs=1e-18)
+    assert abs(report.drift) < 1e-12
+
+
+def test_lock_report_negative_static_error():
+    report = lock_report(np.full(40, 8), -steady_errors(), 8, 20)
+    assert report.locked
+    assert report.mean_error == pytest.approx(-12e-12, abs=1e-18)
+    assert report.worst_error == pytest.approx(15e-12, abs=1e-18)
+
+
+def test_lock_report_wrong_count_breaks_lock():
+    counts = np.full(40, 8)
+    counts[30] = 7
+    report = lock_report(counts, steady_errors(), 8, 20)
+    assert not report.locked
+    assert "7" in report.reason
+
+    counts = np.full(40, 8)
+    counts[5] = 7
+    assert lock_report(counts, steady_errors(), 8, 20).locked
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_report_error_limit(sign):
+    errors = np.zeros(40)
+    errors[35] = sign * 32e-12
+    report = lock_report(np.full(40, 8), errors, 8, 20)
+    assert not report.locked
+    assert "worst error" in report.reason
+
+    errors[35] = sign * 30e-12
+    assert lock_report(np.full(40, 8), errors, 8, 20, drift_limit=1e-9).locked
+
+
+@pytest.mark.parametrize("pair", [[10e-12, -30e-12], [-30e-12, 10e-12]])
+def test_lock_report_worst_error_either_order(pair):
+    errors = np.concatenate([np.zeros(18), pair])
+    report = lock_report(np.full(20, 8), errors, 8, 20)
+    assert report.worst_error == pytest.approx(30e-12, abs=1e-18)
+
+
+def test_lock_report_drift_breaks_lock():
+    ramp = np.concatenate([np.zeros(20), np.linspace(0, 10e-12, 20)])
+    report = lock_report(np.full(40, 8), ramp, 8, 20)
+    assert not report.locked
+    assert "drift" in report.reason
+    assert report.drift == pytest.approx(10e-12 / 19 * 20, rel=1e-9)
+
+    falling = lock_report(np.full(40, 8), -ramp, 8, 20)
+    assert falling.drift == pytest.approx(-10e-12 / 19 * 20, rel=1e-9)
+    assert not falling.locked
+
+    assert lock_report(np.full(40, 8), ramp / 4, 8, 20).locked
+
+
+def test_lock_report_short_record_raises():
+    with pytest.raises(MeasureError, match="fewer than the window"):
+        lock_report(np.full(10, 8), np.zeros(10), 8, 20)
+
+
+# spurs
+
+def modulated_edges(amplitude_ref, amplitude_half, count=8 * 64 + 5):
+    k = np.arange(count)
+    phase = 2 * np.pi * F_REF * k / F_OUT
+    wander = amplitude_ref * np.sin(phase + 0.4) + amplitude_half * np.cos(phase / 2 + 1.1)
+    return 7.3e-9 + k / (F_OUT * (1 + 2e-6)) + wander
+
+
+def test_spur_of_one_ps_modulation():
+    report = spur_dbc(modulated_edges(1e-12, 0.0), F_REF, F_OUT)
+    expected = 20 * np.log10(np.pi * 3.2e9 * 1e-12)
+    assert expected == pytest.approx(-39.96, abs=0.01)
+    assert report.ref_dbc == pytest.approx(expected, abs=0.5)
+    assert report.worst_dbc == report.ref_dbc
+
+    doubled = spur_dbc(modulated_edges(2e-12, 0.0), F_REF, F_OUT)
+    assert doubled.ref_dbc - report.ref_dbc == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_worst_of_either_tone():
+    ref_larger = spur_dbc(modulated_edges(1e-12, 0.25e-12), F_REF, F_OUT)
+    assert ref_larger.ref_dbc == pytest.approx(-39.96, abs=0.5)
+    assert ref_larger.half_ref_dbc == pytest.approx(-39.96 - 12.04, abs=0.5)
+    assert ref_larger.worst_dbc == ref_larger.ref_dbc
+
+    half_larger = spur_dbc(modulated_edges(0.25e-12, 1e-12), F_REF, F_OUT)
+    assert half_larger.half_ref_dbc == pytest.approx(-39.96, abs=0.5)
+    assert half_larger.ref_dbc == pytest.approx(-39.96 - 12.04, abs=0.5)
+    assert half_larger.worst_dbc == half_larger.half_ref_dbc
+
+
+def test_spur_rejects_bad_input():
+    with pytest.raises(MeasureError, match="whole or half"):
+        spur_dbc(modulated_edges(1e-12, 0.0), F_REF, 3.3e9)
+    with pytest.raises(MeasureError, match="two reference periods"):
+        spur_dbc(modulated_edges(1e-12, 0.0, count=15), F_REF, F_OUT)
+    with pytest.raises(MeasureError, match="increase"):
+        spur_dbc(modulated_edges(1e-12, 0.0)[::-1], F_REF, F_OUT)
+
+
+# power
+
+def test_power_of_constant_draw():
+    t = np.linspace(0, 10e-9, 1001)
+    assert power_mw(t, np.full(t.size, -1e-3), 0.7, 1e-9, 9e-9) == pytest.approx(0.7, rel=1e-9)
+    assert power_mw(t, np.full(t.size, 1e-3), 0.7, 1e-9, 9e-9) == pytest.approx(-0.7, rel=1e-9)
+
+
+def test_power_window_selects_data():
+    t = np.linspace(0, 10e-9, 10001)
+    current = np.where(t < 5e-9, -1e-3, -3e-3) + 0.5e-3 * np.sin(2 * np.pi * 1e9 * t)
+    assert power_mw(t, current, 0.7, 1e-9, 4e-9) == pytest.approx(0.7, rel=1e-3)
+    assert power_mw(t, current, 0.7, 6e-9, 9e-9) == pytest.approx(2.1, rel=1e-3)
+    assert power_mw(t, current, 0.7, 3e-9, 7e-9) == pytest.approx(1.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 5e-9), (1e-9, 11e-9), (5e-9, 5e-9), (6e-9, 4e-9)])
+def test_power_rejects_window_outside_data(window):
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        power_mw(t, np.full(t.size, -1e-3), 0.7, *window)
+
+
+# step response agreement
+
+def step_responses(step, bumps):
+    k = np.arange(40)
+    t_model = k * T_REF
+    e_model = step * np.exp(-k / 8)
+    t_ckt = t_model + 7e-12 * np.sin(k)
+    e_ckt = e_model.copy()
+    for index, share in bumps.items():
+        e_ckt[index] += share * step
+    return t_model, e_model, t_ckt, e_ckt
+
+
+@pytest.mark.parametrize("bumps", [{5: 0.02, 9: -0.03}, {5: -0.03, 9: 0.02}])
+@pytest.mark.parametrize("step", [100e-12, -100e-12])
+def test_step_error_percent(bumps, step):
+    assert step_error_pct(*step_responses(step, bumps), step) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_step_error_pairs_by_update_time():
+    t_model, e_model, t_ckt, e_ckt = step_responses(100e-12, {})
+    assert step_error_pct(t_model, e_model, t_ckt[10:], e_ckt[10:], 100e-12) == pytest.approx(0.0, abs=1e-9)
+    late = step_error_pct(t_model, e_model, t_ckt[1:], e_ckt[:-1], 100e-12)
+    assert late > 5
+
+
+def test_step_error_rejects_disjoint_records():
+    t_model, e_model, t_ckt, e_ckt = step_responses(100e-12, {})
+    with pytest.raises(MeasureError, match="at least 2"):
+        step_error_pct(t_model, e_model, t_ckt + 200e-9, e_ckt, 100e-12)
+    with pytest.raises(MeasureError, match="nonzero"):
+        step_error_pct(t_model, e_model, t_ckt, e_ckt, 0.0)

@@ -1,0 +1,227 @@
+import numpy as np
+import pytest
+
+from tayra.measure import MeasureError
+from tayra.spice import SimulationError, check_log, measures, read_wrdata, run
+
+RC_DECK = """tiny rc bench
+V1 in 0 pulse(0 0.7 100p 10p 10p 500p 1n)
+V2 dc 0 1
+R1 in out 1k
+C1 out 0 100f
+R2 dc 0 1k
+.options method=trap
+.tran 1p 1n
+.meas tran idc avg i(V2) from=0 to=1n
+.meas tran half when v(out)=0.35 rise=1
+.end
+"""
+
+GOOD_LOG = """
+Circuit: tiny rc bench
+
+  Measurements for Transient Analysis
+
+idc                 =  -1.000000e-03 from=  0.000000e+00 to=  1.000000e-09
+half                =  1.789000e-10
+
+tayra_run_complete 1E-09
+"""
+
+FAILED_LOG = """
+  Measurements for Transient Analysis
+
+Error: measure  late  trig(TRIG) : out of interval
+ .meas tran late trig v(out) val=0.9 rise=1 targ v(out) val=0.35 fall=1 failed!
+
+idc                 =  -1.000000e-03 from=  0.000000e+00 to=  1.000000e-09
+
+tayra_run_complete 1E-09
+"""
+
+
+def fake_ngspice(folder, body):
+    script = folder / "fake_ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    return str(script)
+
+
+# run on ngspice
+
+def test_run_tiny_deck(tmp_path):
+    log = run(RC_DECK, tmp_path, "rc", 20, osdi=None, commands=["wrdata rc.txt v(in) v(out)"])
+    assert measures(log)["idc"] == pytest.approx(-1e-3, rel=1e-6)
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+
+    data = read_wrdata(tmp_path / "rc.txt", ["in", "out"])
+    assert data["time"][-1] == pytest.approx(1e-9)
+    assert np.interp(50e-12, data["time"], data["in"]) == pytest.approx(0.0, abs=1e-9)
+    assert np.interp(400e-12, data["time"], data["in"]) == pytest.approx(0.7, abs=1e-9)
+    assert np.interp(400e-12, data["time"], data["out"]) == pytest.approx(0.663, abs=0.005)
+    assert measures(log)["half"] == pytest.approx(105e-12 + 100e-12 * np.log(2), abs=2e-12)
+
+
+def test_run_writes_osdi_line(tmp_path):
+    with pytest.raises(SimulationError, match="nokit"):
+        run(RC_DECK, tmp_path, "rc", 20, osdi="/opt/pdk/nokit/bsimcmg.osdi")
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == [
+        "set num_threads=1",
+        "osdi /opt/pdk/nokit/bsimcmg.osdi",
+    ]
+
+
+def test_run_failed_measure_raises(tmp_path):
+    deck = RC_DECK.replace(".end", ".meas tran never when v(out)=0.9 rise=1\n.end")
+    with pytest.raises(SimulationError, match=r"never.*rc\.log"):
+        run(deck, tmp_path, "rc", 20, osdi=None)
+
+
+def test_run_missing_vector_raises(tmp_path):
+    with pytest.raises(SimulationError, match="no such vector"):
+        run(RC_DECK, tmp_path, "rc", 20, osdi=None, commands=["wrdata rc.txt v(nothere)"])
+
+
+def test_run_refuses_own_control_block(tmp_path):
+    deck = RC_DECK.replace(".end", ".control\nrun\n.endc\n.end")
+    with pytest.raises(ValueError, match="control"):
+        run(deck, tmp_path, "rc", 20, osdi=None)
+
+
+# run on a stand-in executable
+
+def test_run_without_marker_raises(tmp_path):
+    executable = fake_ngspice(tmp_path, 'echo "No. of Data Rows : 12" > "$4"')
+    with pytest.raises(SimulationError, match=r"never reached its end.*rc\.log"):
+        run(RC_DECK, tmp_path, "rc", 20, osdi=None, executable=executable)
+
+
+def test_run_stopped_early_raises(tmp_path):
+    executable = fake_ngspice(tmp_path, 'echo "tayra_run_complete 4.2E-10" > "$4"')
+    with pytest.raises(SimulationError, match="stopped at 4.2"):
+        run(RC_DECK, tmp_path, "rc", 20, osdi=None, executable=executable)
+
+
+def test_run_nonzero_exit_raises(tmp_path):
+    executable = fake_ngspice(tmp_path, 'echo "tayra_run_complete 1E-09" > "$4"\nexit 1')
+    with pytest.raises(SimulationError, match=r"code 1.*rc\.log"):
+        run(RC_DECK, tmp_path, "rc", 20, osdi=None, executable=executable)
+
+
+def test_run_timeout_raises(tmp_path):
+    executable = fake_ngspice(tmp_path, "exec sleep 30")
+    with pytest.raises(SimulationError, match="timeout"):
+        run(RC_DECK, tmp_path, "rc", 0.3, osdi=None, executable=executable)
+
+
+# log checks
+
+def test_check_log_accepts_clean_run():
+    check_log(GOOD_LOG, "rc.log", 1e-9)
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Error: unknown subckt: x1 a b inv",
+        "ERROR: circuit not parsed.",
+        "Fatal error: out of memory",
+        "doAnalyses: TRAN:  Timestep too small; time = 2.3e-10, timestep = 1.25e-22: trouble with node \"x\"",
+        "run simulation(s) aborted",
+        "Error: no such vector v(x)",
+        "Unable to open rc.txt for writing",
+    ],
+)
+def test_check_log_error_lines_raise(line):
+    with pytest.raises(SimulationError, match="rc.log"):
+        check_log(GOOD_LOG.replace("half ", line + "\nhalf "), "rc.log", 1e-9)
+
+
+def test_check_log_failed_measure_raises():
+    with pytest.raises(SimulationError, match="late"):
+        check_log(FAILED_LOG, "rc.log", 1e-9)
+
+
+def test_check_log_without_marker_raises():
+    with pytest.raises(SimulationError, match="never reached its end"):
+        check_log(GOOD_LOG.replace("tayra_run_complete 1E-09", ""), "rc.log", 1e-9)
+
+
+def test_check_log_early_stop_raises():
+    with pytest.raises(SimulationError, match="stopped"):
+        check_log(GOOD_LOG, "rc.log", 2e-9)
+
+
+def test_check_log_measure_named_error_passes():
+    check_log(GOOD_LOG.replace("half ", "error"), "rc.log", 1e-9)
+
+
+# measures
+
+def test_measures_reads_results():
+    assert measures(GOOD_LOG) == {"idc": -1e-3, "half": 1.789e-10}
+
+
+def test_measures_failed_raises():
+    with pytest.raises(MeasureError, match="late"):
+        measures(FAILED_LOG)
+    with pytest.raises(MeasureError, match="late"):
+        measures(GOOD_LOG.replace("half                =  1.789000e-10", "late = failed"))
+
+
+# wrdata
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata_pairs(tmp_path):
+    path = write(
+        tmp_path / "pairs.txt",
+        " 0.0e+00  1.0e+00  0.0e+00 -2.0e+00\n"
+        " 1.0e-12  3.0e+00  1.0e-12 -4.0e+00\n"
+        " 2.0e-12  5.0e+00  2.0e-12 -6.0e+00\n",
+    )
+    data = read_wrdata(path, ["ref", "fb"])
+    assert data["time"].tolist() == [0.0, 1e-12, 2e-12]
+    assert data["ref"].tolist() == [1.0, 3.0, 5.0]
+    assert data["fb"].tolist() == [-2.0, -4.0, -6.0]
+
+
+def test_read_wrdata_single_scale_with_names(tmp_path):
+    path = write(
+        tmp_path / "single.txt",
+        " time            v(ref)          v(fb)\n"
+        " 0.0e+00  1.0e+00 -2.0e+00\n"
+        " 1.0e-12  3.0e+00 -4.0e+00\n",
+    )
+    data = read_wrdata(path, ["ref", "fb"])
+    assert data["time"].tolist() == [0.0, 1e-12]
+    assert data["ref"].tolist() == [1.0, 3.0]
+    assert data["fb"].tolist() == [-2.0, -4.0]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "no data"),
+        ("\n\n", "no data"),
+        (" 0.0 1.0 0.0\n 1.0 2.0 oops\n", "not numeric"),
+        (" 0.0 1.0 0.0 2.0\n simulation interrupted\n", "not numeric"),
+        (" 0.0 1.0 0.0 2.0 5.0\n", "columns"),
+        (" 0.0 1.0 0.0 2.0\n 1.0 2.0 1.0\n", "columns"),
+        (" 0.0 1.0 0.0 2.0\n 1.0 2.0 1.5 3.0\n", "time columns differ"),
+    ],
+)
+def test_read_wrdata_garbled_raises(tmp_path, text, message):
+    path = write(tmp_path / "bad.txt", text)
+    with pytest.raises(MeasureError, match=message) as failure:
+        read_wrdata(path, ["ref", "fb"])
+    assert str(path) in str(failure.value)
+
+
+def test_read_wrdata_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError, match="does not exist") as failure:
+        read_wrdata(tmp_path / "absent.txt", ["ref"])
+    assert "absent.txt" in str(failure.value)
