@@ -1,72 +1,124 @@
-idac bench: current sunk from a held control voltage over codes around the carries
+idac bench: current sunk from a held control voltage at codes around the carries
 
-vsup vdd 0 {vdd}
+* supplies and references ramp up from zero, because the operating point with the kit buffers converges at some corners and not at others
+vsup vdd 0 pwl(0 0 0.5n {vdd})
+vlogic vddlogic 0 pwl(0 0 0.5n {vdd})
 
-* reference current as the bias block delivers it
-iref vdd i_dac 10u
+* code levels from two kit buffers, one held high and one held low
+xhigh 0 vddlogic vddlogic high BUFx2_ASAP7_75t_R
+xlow 0 vddlogic 0 low BUFx2_ASAP7_75t_R
+cwhigh high 0 {wire_cap}
+cwlow low 0 {wire_cap}
 
+* one dac a code, each with its own 10 uA reference as the bias block delivers it
 * the control diode is stood in for by a source at its voltage, which also serves as the ammeter
-vctl ctl 0 {vdd-0.35}
+iref0 vdd ref0 pwl(0 0 0.5n 10u)
+vctl0 ctl0 0 pwl(0 0 0.5n {vdd-0.35})
+xdac0 vdd 0 ref0 low low low low low low low low low low ctl0 idac
+cwref0 ref0 0 {wire_cap}
 
-* code levels, one code every 4 ns, through kit buffers
-vcode0 level0 0 pwl(0 0 4n 0 4.02n {vdd} 8n {vdd} 8.02n 0 12n 0 12.02n {vdd} 16n {vdd} 16.02n 0 20n 0 20.02n {vdd} 24n {vdd} 24.02n 0 28n 0 28.02n {vdd} 32n {vdd} 32.02n 0 36n 0 36.02n {vdd} 40n {vdd} 40.02n 0 44n 0 44.02n {vdd} 48n {vdd} 48.02n 0 52n 0 52.02n {vdd} 56n {vdd} 56.02n 0 64n 0 64.02n {vdd})
-vcode1 level1 0 pwl(0 0 8n 0 8.02n {vdd} 16n {vdd} 16.02n 0 20n 0 20.02n {vdd} 24n {vdd} 24.02n 0 28n 0 28.02n {vdd} 32n {vdd} 32.02n 0 36n 0 36.02n {vdd} 40n {vdd} 40.02n 0 44n 0 44.02n {vdd} 48n {vdd} 48.02n 0 52n 0 52.02n {vdd} 56n {vdd} 56.02n 0 60n 0 60.02n {vdd})
-vcode2 level2 0 pwl(0 0 12n 0 12.02n {vdd} 16n {vdd} 16.02n 0 20n 0 20.02n {vdd} 24n {vdd} 24.02n 0 28n 0 28.02n {vdd} 32n {vdd} 32.02n 0 36n 0 36.02n {vdd} 40n {vdd} 40.02n 0 44n 0 44.02n {vdd} 48n {vdd} 48.02n 0 52n 0 52.02n {vdd} 56n {vdd} 56.02n 0 60n 0 60.02n {vdd})
-vcode3 level3 0 pwl(0 0 12n 0 12.02n {vdd} 16n {vdd} 16.02n 0 20n 0 20.02n {vdd} 24n {vdd} 24.02n 0 28n 0 28.02n {vdd} 32n {vdd} 32.02n 0 36n 0 36.02n {vdd} 40n {vdd} 40.02n 0 44n 0 44.02n {vdd} 48n {vdd} 48.02n 0 52n 0 52.02n {vdd} 56n {vdd} 56.02n 0 60n 0 60.02n {vdd})
-vcode4 level4 0 pwl(0 0 16n 0 16.02n {vdd} 24n {vdd} 24.02n 0 28n 0 28.02n {vdd} 32n {vdd} 32.02n 0 36n 0 36.02n {vdd} 40n {vdd} 40.02n 0 44n 0 44.02n {vdd} 48n {vdd} 48.02n 0 52n 0 52.02n {vdd} 56n {vdd} 56.02n 0 60n 0 60.02n {vdd})
-vcode5 level5 0 pwl(0 0 24n 0 24.02n {vdd} 32n {vdd} 32.02n 0 36n 0 36.02n {vdd} 40n {vdd} 40.02n 0 44n 0 44.02n {vdd} 48n {vdd} 48.02n 0 52n 0 52.02n {vdd} 56n {vdd} 56.02n 0 60n 0 60.02n {vdd})
-vcode6 level6 0 pwl(0 0 32n 0 32.02n {vdd} 40n {vdd} 40.02n 0 44n 0 44.02n {vdd} 48n {vdd} 48.02n 0 52n 0 52.02n {vdd} 56n {vdd} 56.02n 0 60n 0 60.02n {vdd})
-vcode7 level7 0 pwl(0 0 36n 0 36.02n {vdd} 40n {vdd} 40.02n 0 44n 0 44.02n {vdd} 48n {vdd} 48.02n 0 52n 0 52.02n {vdd} 56n {vdd} 56.02n 0 60n 0 60.02n {vdd})
-vcode8 level8 0 pwl(0 0 40n 0 40.02n {vdd} 48n {vdd} 48.02n 0 56n 0 56.02n {vdd})
-vcode9 level9 0 pwl(0 0 48n 0 48.02n {vdd})
+iref1 vdd ref1 pwl(0 0 0.5n 10u)
+vctl1 ctl1 0 pwl(0 0 0.5n {vdd-0.35})
+xdac1 vdd 0 ref1 high low low low low low low low low low ctl1 idac
+cwref1 ref1 0 {wire_cap}
 
-xcodebuf0 0 vdd level0 code0 BUFx2_ASAP7_75t_R
-xcodebuf1 0 vdd level1 code1 BUFx2_ASAP7_75t_R
-xcodebuf2 0 vdd level2 code2 BUFx2_ASAP7_75t_R
-xcodebuf3 0 vdd level3 code3 BUFx2_ASAP7_75t_R
-xcodebuf4 0 vdd level4 code4 BUFx2_ASAP7_75t_R
-xcodebuf5 0 vdd level5 code5 BUFx2_ASAP7_75t_R
-xcodebuf6 0 vdd level6 code6 BUFx2_ASAP7_75t_R
-xcodebuf7 0 vdd level7 code7 BUFx2_ASAP7_75t_R
-xcodebuf8 0 vdd level8 code8 BUFx2_ASAP7_75t_R
-xcodebuf9 0 vdd level9 code9 BUFx2_ASAP7_75t_R
+iref2 vdd ref2 pwl(0 0 0.5n 10u)
+vctl2 ctl2 0 pwl(0 0 0.5n {vdd-0.35})
+xdac2 vdd 0 ref2 low high low low low low low low low low ctl2 idac
+cwref2 ref2 0 {wire_cap}
 
-xidac vdd 0 i_dac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ctl idac
+iref15 vdd ref15 pwl(0 0 0.5n 10u)
+vctl15 ctl15 0 pwl(0 0 0.5n {vdd-0.35})
+xdac15 vdd 0 ref15 high high high high low low low low low low ctl15 idac
+cwref15 ref15 0 {wire_cap}
 
-cwcode0 code0 0 {wire_cap}
-cwcode1 code1 0 {wire_cap}
-cwcode2 code2 0 {wire_cap}
-cwcode3 code3 0 {wire_cap}
-cwcode4 code4 0 {wire_cap}
-cwcode5 code5 0 {wire_cap}
-cwcode6 code6 0 {wire_cap}
-cwcode7 code7 0 {wire_cap}
-cwcode8 code8 0 {wire_cap}
-cwcode9 code9 0 {wire_cap}
-cwdac i_dac 0 {wire_cap}
+iref16 vdd ref16 pwl(0 0 0.5n 10u)
+vctl16 ctl16 0 pwl(0 0 0.5n {vdd-0.35})
+xdac16 vdd 0 ref16 low low low low high low low low low low ctl16 idac
+cwref16 ref16 0 {wire_cap}
 
-.tran 1p 68n
+iref31 vdd ref31 pwl(0 0 0.5n 10u)
+vctl31 ctl31 0 pwl(0 0 0.5n {vdd-0.35})
+xdac31 vdd 0 ref31 high high high high high low low low low low ctl31 idac
+cwref31 ref31 0 {wire_cap}
+
+iref32 vdd ref32 pwl(0 0 0.5n 10u)
+vctl32 ctl32 0 pwl(0 0 0.5n {vdd-0.35})
+xdac32 vdd 0 ref32 low low low low low high low low low low ctl32 idac
+cwref32 ref32 0 {wire_cap}
+
+iref63 vdd ref63 pwl(0 0 0.5n 10u)
+vctl63 ctl63 0 pwl(0 0 0.5n {vdd-0.35})
+xdac63 vdd 0 ref63 high high high high high high low low low low ctl63 idac
+cwref63 ref63 0 {wire_cap}
+
+iref64 vdd ref64 pwl(0 0 0.5n 10u)
+vctl64 ctl64 0 pwl(0 0 0.5n {vdd-0.35})
+xdac64 vdd 0 ref64 low low low low low low high low low low ctl64 idac
+cwref64 ref64 0 {wire_cap}
+
+iref255 vdd ref255 pwl(0 0 0.5n 10u)
+vctl255 ctl255 0 pwl(0 0 0.5n {vdd-0.35})
+xdac255 vdd 0 ref255 high high high high high high high high low low ctl255 idac
+cwref255 ref255 0 {wire_cap}
+
+iref256 vdd ref256 pwl(0 0 0.5n 10u)
+vctl256 ctl256 0 pwl(0 0 0.5n {vdd-0.35})
+xdac256 vdd 0 ref256 low low low low low low low low high low ctl256 idac
+cwref256 ref256 0 {wire_cap}
+
+iref511 vdd ref511 pwl(0 0 0.5n 10u)
+vctl511 ctl511 0 pwl(0 0 0.5n {vdd-0.35})
+xdac511 vdd 0 ref511 high high high high high high high high high low ctl511 idac
+cwref511 ref511 0 {wire_cap}
+
+iref512 vdd ref512 pwl(0 0 0.5n 10u)
+vctl512 ctl512 0 pwl(0 0 0.5n {vdd-0.35})
+xdac512 vdd 0 ref512 low low low low low low low low low high ctl512 idac
+cwref512 ref512 0 {wire_cap}
+
+iref767 vdd ref767 pwl(0 0 0.5n 10u)
+vctl767 ctl767 0 pwl(0 0 0.5n {vdd-0.35})
+xdac767 vdd 0 ref767 high high high high high high high high low high ctl767 idac
+cwref767 ref767 0 {wire_cap}
+
+iref768 vdd ref768 pwl(0 0 0.5n 10u)
+vctl768 ctl768 0 pwl(0 0 0.5n {vdd-0.35})
+xdac768 vdd 0 ref768 low low low low low low low low high high ctl768 idac
+cwref768 ref768 0 {wire_cap}
+
+iref1022 vdd ref1022 pwl(0 0 0.5n 10u)
+vctl1022 ctl1022 0 pwl(0 0 0.5n {vdd-0.35})
+xdac1022 vdd 0 ref1022 low high high high high high high high high high ctl1022 idac
+cwref1022 ref1022 0 {wire_cap}
+
+iref1023 vdd ref1023 pwl(0 0 0.5n 10u)
+vctl1023 ctl1023 0 pwl(0 0 0.5n {vdd-0.35})
+xdac1023 vdd 0 ref1023 high high high high high high high high high high ctl1023 idac
+cwref1023 ref1023 0 {wire_cap}
+
+.tran 1p 4n uic
 
 * current at each code
-.meas tran i_0 find par('-i(vctl)*1e6') at=3.9n
-.meas tran i_1 find par('-i(vctl)*1e6') at=7.9n
-.meas tran i_2 find par('-i(vctl)*1e6') at=11.9n
-.meas tran i_15 find par('-i(vctl)*1e6') at=15.9n
-.meas tran i_16 find par('-i(vctl)*1e6') at=19.9n
-.meas tran i_31 find par('-i(vctl)*1e6') at=23.9n
-.meas tran i_32 find par('-i(vctl)*1e6') at=27.9n
-.meas tran i_63 find par('-i(vctl)*1e6') at=31.9n
-.meas tran i_64 find par('-i(vctl)*1e6') at=35.9n
-.meas tran i_255 find par('-i(vctl)*1e6') at=39.9n
-.meas tran i_256 find par('-i(vctl)*1e6') at=43.9n
-.meas tran i_511 find par('-i(vctl)*1e6') at=47.9n
-.meas tran i_512 find par('-i(vctl)*1e6') at=51.9n
-.meas tran i_767 find par('-i(vctl)*1e6') at=55.9n
-.meas tran i_768 find par('-i(vctl)*1e6') at=59.9n
-.meas tran i_1022 find par('-i(vctl)*1e6') at=63.9n
-.meas tran i_1023 find par('-i(vctl)*1e6') at=67.9n
+.meas tran i_0 find par('-i(vctl0)*1e6') at=4n
+.meas tran i_1 find par('-i(vctl1)*1e6') at=4n
+.meas tran i_2 find par('-i(vctl2)*1e6') at=4n
+.meas tran i_15 find par('-i(vctl15)*1e6') at=4n
+.meas tran i_16 find par('-i(vctl16)*1e6') at=4n
+.meas tran i_31 find par('-i(vctl31)*1e6') at=4n
+.meas tran i_32 find par('-i(vctl32)*1e6') at=4n
+.meas tran i_63 find par('-i(vctl63)*1e6') at=4n
+.meas tran i_64 find par('-i(vctl64)*1e6') at=4n
+.meas tran i_255 find par('-i(vctl255)*1e6') at=4n
+.meas tran i_256 find par('-i(vctl256)*1e6') at=4n
+.meas tran i_511 find par('-i(vctl511)*1e6') at=4n
+.meas tran i_512 find par('-i(vctl512)*1e6') at=4n
+.meas tran i_767 find par('-i(vctl767)*1e6') at=4n
+.meas tran i_768 find par('-i(vctl768)*1e6') at=4n
+.meas tran i_1022 find par('-i(vctl1022)*1e6') at=4n
+.meas tran i_1023 find par('-i(vctl1023)*1e6') at=4n
 
-* steps across the carries, in lsb; positive is monotonic
+* steps across the carries, in lsb, positive where monotonic
 .meas tran lsb_ua param='(i_1023-i_0)/1023'
 .meas tran step_0_1 param='(i_1-i_0)/lsb_ua'
 .meas tran step_15_16 param='(i_16-i_15)/lsb_ua'

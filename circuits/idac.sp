@@ -1,16 +1,16 @@
 .subckt idac vdd vss i_dac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ctl
 
 * reference diode
-* 7 fins at 200 nm: 1.43 uA a fin, so a 4-fin unit gives 32 lsb
-Nref i_dac i_dac vss vss nmos_rvt l=200n nfin=7 asej=8.316e-15 adej=8.316e-15 psej=466e-9 pdej=466e-9
+* 5 fins at 200 nm: 2 uA a fin, so a 3-fin unit gives 32 lsb of 0.19 uA
+Nref i_dac i_dac vss vss nmos_rvt l=200n nfin=5 asej=5.94e-15 adej=5.94e-15 psej=358e-9 pdej=358e-9
 
-* coarse group, code9..code5, 5.7 uA a unit
-Ncs5 cd5 i_dac vss vss nmos_rvt l=200n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
-Ncs6 cd6 i_dac vss vss nmos_rvt l=200n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
-Ncs7 cd7 i_dac vss vss nmos_rvt l=200n nfin=16 asej=19.01e-15 adej=19.01e-15 psej=952e-9 pdej=952e-9
-Ncs8 cd8 i_dac vss vss nmos_rvt l=200n nfin=32 asej=38.02e-15 adej=38.02e-15 psej=1816e-9 pdej=1816e-9
-Ncs9 cd9 i_dac vss vss nmos_rvt l=200n nfin=64 asej=76.03e-15 adej=76.03e-15 psej=3544e-9 pdej=3544e-9
-* switch fins follow the bit weight: about 10 mV drop
+* coarse group, code9..code5, 6 uA a unit
+Ncs5 cd5 i_dac vss vss nmos_rvt l=200n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
+Ncs6 cd6 i_dac vss vss nmos_rvt l=200n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
+Ncs7 cd7 i_dac vss vss nmos_rvt l=200n nfin=12 asej=14.26e-15 adej=14.26e-15 psej=736e-9 pdej=736e-9
+Ncs8 cd8 i_dac vss vss nmos_rvt l=200n nfin=24 asej=28.51e-15 adej=28.51e-15 psej=1384e-9 pdej=1384e-9
+Ncs9 cd9 i_dac vss vss nmos_rvt l=200n nfin=48 asej=57.02e-15 adej=57.02e-15 psej=2680e-9 pdej=2680e-9
+* switch fins follow the bit weight, so every switch drops the same few mV
 Nsw5 ctl code5 cd5 vss nmos_slvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nsw6 ctl code6 cd6 vss nmos_slvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nsw7 ctl code7 cd7 vss nmos_slvt l=20n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
@@ -19,12 +19,12 @@ Nsw9 ctl code9 cd9 vss nmos_slvt l=20n nfin=16 asej=19.01e-15 adej=19.01e-15 pse
 
 * fine bias, a quarter of one coarse unit into an 8-fin diode
 * fine fins then run at 1/32 of the coarse unit current
-Nfsink fsink i_dac vss vss nmos_rvt l=200n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
+Nfsink fsink i_dac vss vss nmos_rvt l=200n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Nfmir fsink fsink vdd vdd pmos_rvt l=200n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 Nfout fine fsink vdd vdd pmos_rvt l=200n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nfref fine fine vss vss nmos_rvt l=200n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 
-* fine group, code4..code0, 0.18 uA a unit
+* fine group, code4..code0, 0.19 uA a unit
 Nfs0 fd0 fine vss vss nmos_rvt l=200n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nfs1 fd1 fine vss vss nmos_rvt l=200n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nfs2 fd2 fine vss vss nmos_rvt l=200n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9

@@ -1,7 +1,8 @@
-.subckt pll_core vdd vss ref_in code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 band0 band1 band2 band3 n0 n1 n2 n3 en early clk_out
+.subckt pll_core vdd vss ref_in code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 band0 band1 band2 band3 n0 n1 n2 n3 en_bias en_pump_in early clk_out
 
-* reference and code inputs
+* reference, enable and code inputs
 xrefbuf vss vdd ref_in ref BUFx2_ASAP7_75t_R
+xenbuf vss vdd en_pump_in en_pump BUFx2_ASAP7_75t_R
 xcodebuf0 vss vdd code0 dac0 BUFx2_ASAP7_75t_R
 xcodebuf1 vss vdd code1 dac1 BUFx2_ASAP7_75t_R
 xcodebuf2 vss vdd code2 dac2 BUFx2_ASAP7_75t_R
@@ -14,12 +15,12 @@ xcodebuf8 vss vdd code8 dac8 BUFx2_ASAP7_75t_R
 xcodebuf9 vss vdd code9 dac9 BUFx2_ASAP7_75t_R
 
 * bias
-xbias vdd vss en ref i_base i_cp i_dac i_gm v_cm bias
+xbias vdd vss en_bias ref i_base i_cp i_dac i_gm v_cm bias
 
 * proportional path
 xpfd vdd vss ref fb up dn rst pfd
-xsrctl vdd vss rst en samp_e samp_o hold_e hold_o shr_e shr_o cmr srctl
-xcp vdd vss up dn en i_cp out_p out_n cp
+xsrctl vdd vss rst en_pump samp_e samp_o hold_e hold_o shr_e shr_o cmr srctl
+xcp vdd vss up dn en_pump i_cp out_p out_n cp
 xsrfilt vdd vss out_p out_n samp_e samp_o hold_e hold_o shr_e shr_o cmr v_cm in_p in_n srfilt
 xgmprop vdd vss in_p in_n i_gm ctl gmprop
 
@@ -34,6 +35,7 @@ xoutbuf vdd vss vco_out clk_out outbuf
 
 * wire loads of the nets between blocks
 cw_ref ref vss {wire_cap}
+cw_en_pump en_pump vss {wire_cap}
 cw_dac0 dac0 vss {wire_cap}
 cw_dac1 dac1 vss {wire_cap}
 cw_dac2 dac2 vss {wire_cap}

@@ -53,6 +53,22 @@ def _rename_devices(body: list[str]) -> list[str]:
     ]
 
 
+_RESISTOR = re.compile(r"^(r\S*\s+\S+\s+\S+\s+)([0-9.eE+-]+)(.*)$", re.IGNORECASE)
+LEAST_OHMS = 1.0
+
+
+def _floor_resistors(body: list[str]) -> list[str]:
+    # the extracted cells hold contact pieces of 0.03 ohm, and with them the OSDI
+    # models give NaN at the operating point; 1 ohm changes no delay measurably
+    floored = []
+    for line in body:
+        match = _RESISTOR.match(line)
+        if match and float(match.group(2)) < LEAST_OHMS:
+            line = f"{match.group(1)}{LEAST_OHMS:g}{match.group(3)}"
+        floored.append(line)
+    return floored
+
+
 def cells_text(names: list[str], netlist: Path = KIT_NETLIST) -> str:
     """The named cells and every subckt they call, with M devices renamed to N."""
     library = _subckts(Path(netlist).read_text())
@@ -72,7 +88,7 @@ def cells_text(names: list[str], netlist: Path = KIT_NETLIST) -> str:
         pending.extend(_called(library[name]))
 
     # callees first so that the copy reads in definition order
-    blocks = ["\n".join(_rename_devices(library[name])) for name in reversed(order)]
+    blocks = ["\n".join(_floor_resistors(_rename_devices(library[name]))) for name in reversed(order)]
     return "\n\n".join(blocks) + "\n"
 
 

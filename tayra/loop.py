@@ -15,6 +15,7 @@ T_REF = 1 / F_REF
 N = 8
 F_TARGET = N * F_REF
 START_ERROR = 50e-12
+FIRST_COMPARED = 3.0e-9
 WINDOW = 20
 BANDS = 16
 CODES = 1024
@@ -24,7 +25,7 @@ KIT_CELLS = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
 BLOCKS = ["bias", "pfd", "srctl", "cp", "srfilt", "gmprop", "idac", "vco", "divider", "sampler", "outbuf"]
 
 # the oscillator's control diode, probed for the control current
-CONTROL_DIODE = "@n.xcore.xvco.nctl[ids]"
+CONTROL_DIODE = "@n.xcore.xvco.npctl[ids]"
 RECORDED = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vco_out)", "v(clk_out)", "v(early)", "i(vdd)", CONTROL_DIODE, *[f"v(code{i})" for i in range(10)]]
 
 
@@ -65,7 +66,9 @@ class Bench:
             f".include {self.corner.header}",
             f".include {self.corner.netlist}",
             f".include {self.folder / 'kit_cells.spice'}",
-            ".options method=trap",
+            # a 1 Tohm shunt on every node lets the operating point of the whole loop converge,
+            # and leaks a sample capacitor with a time constant of 0.25 s
+            ".options method=trap itl1=1000 rshunt=1e12",
             "vdd vdd 0 {vdd}",
         ])
 
@@ -90,7 +93,7 @@ class Bench:
             "ven en 0 {vdd}",
             "vref ref 0 0",
             "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
-            "xcp_load i_cp 0 nload_cp",
+            "xcp vdd 0 0 0 en i_cp v_cm v_cm cp",
             "xgmprop vdd 0 v_cm v_cm i_gm ctl_gm gmprop",
             "vgm_meter ctl_gm ctl 0",
             f"xidac vdd 0 i_dac {codes} ctl_dac idac",
@@ -102,15 +105,15 @@ class Bench:
             "cload clk_out 0 {30f*cscale}",
             *self.ring_kick("xvco"),
             ".save v(vco_out) i(vdac_meter) i(vgm_meter)",
-            ".tran 1p 14n",
-            f".meas tran f_cycles trig v(vco_out) val={vdd / 2} rise=10 targ v(vco_out) val={vdd / 2} rise=30",
-            ".meas tran i_dac avg i(vdac_meter) from=6n to=14n",
-            ".meas tran i_gm avg i(vgm_meter) from=6n to=14n",
+            ".tran 1p 10n",
+            f".meas tran f_cycles trig v(vco_out) val={vdd / 2} rise=8 targ v(vco_out) val={vdd / 2} rise=22",
+            ".meas tran i_dac avg i(vdac_meter) from=4n to=10n",
+            ".meas tran i_gm avg i(vgm_meter) from=4n to=10n",
             ".end",
         ]
         log = self.run(name, "\n".join(lines), 900)
         values = spice.measures(log)
-        return {"band": band, "code": code, "f": 20 / values["f_cycles"], "i_dac": values["i_dac"], "i_gm": values["i_gm"]}
+        return {"band": band, "code": code, "f": 14 / values["f_cycles"], "i_dac": values["i_dac"], "i_gm": values["i_gm"]}
 
     def ring_kick(self, instance):
         return [f".ic v({instance}.{node})=0" for node in kit_ring_nodes()]
@@ -126,19 +129,22 @@ class Bench:
                 self.note(f"band {band} code {code}: {point['f'] / 1e9:.4f} GHz")
             return points[band, code]
 
-        low, high = 0, BANDS - 1
-        while high - low > 1:
-            middle = (low + high) // 2
-            if at(middle, MID_CODE)["f"] < F_TARGET:
-                low = middle
-            else:
-                high = middle
-        band = min((low, high), key=lambda b: abs(at(b, MID_CODE)["f"] - F_TARGET))
-        lower, upper = at(band, 256), at(band, 768)
-        slope = (upper["f"] - lower["f"]) / (768 - 256)
+        # bands step by about 7 %, so the first reading points at the right band
+        band = BANDS // 2
+        for _ in range(3):
+            step = round(np.log(F_TARGET / at(band, MID_CODE)["f"]) / np.log(1.07))
+            nearest = min(max(band + step, 0), BANDS - 1)
+            if nearest == band:
+                break
+            band = nearest
+        band = min((b for b, c in points if c == MID_CODE), key=lambda b: abs(points[b, MID_CODE]["f"] - F_TARGET))
+        middle = at(band, MID_CODE)
+        other = at(band, 256 if middle["f"] > F_TARGET else 768)
+        lower, upper = sorted((middle, other), key=lambda p: p["code"])
+        slope = (upper["f"] - lower["f"]) / (upper["code"] - lower["code"])
         if slope <= 0:
-            raise SystemExit(f"loop: the oscillator does not rise with the DAC code in band {band} ({lower['f']:.4g} Hz at 256, {upper['f']:.4g} Hz at 768)")
-        code = round(256 + (F_TARGET - lower["f"]) / slope)
+            raise SystemExit(f"loop: the oscillator does not rise with the DAC code in band {band} ({lower['f']:.4g} Hz at {lower['code']}, {upper['f']:.4g} Hz at {upper['code']})")
+        code = round(lower["code"] + (F_TARGET - lower["f"]) / slope)
         if not 0 <= code < CODES:
             raise SystemExit(f"loop: no code of band {band} reaches {F_TARGET / 1e9} GHz (code {code} needed)")
         gain = (upper["f"] - lower["f"]) / (upper["i_dac"] - lower["i_dac"])
@@ -162,6 +168,9 @@ class Bench:
             *[f"vband{i} b{i} 0 {vdd if band >> i & 1 else 0}" for i in range(4)],
             *[f"vcode{i} c{i} 0 {vdd if code >> i & 1 else 0}" for i in range(10)],
             "ven en 0 {vdd}",
+            f"ven_src en_src 0 pwl(0 0 0.49n 0 0.51n {vdd})",
+            "ren en_src en_pump_in 200",
+            "xenbuf 0 vdd en_pump_in en_pump BUFx2_ASAP7_75t_R",
             pwl_clock("vref_src", "ref_src", ref_edges, vdd, stop),
             pwl_clock("vfb_src", "fb_src", fb_edges, vdd, stop),
             "rref ref_src ref_in 200",
@@ -170,8 +179,8 @@ class Bench:
             "xfbbuf 0 vdd fb_in fb BUFx2_ASAP7_75t_R",
             "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
             "xpfd vdd 0 ref fb up dn rst pfd",
-            "xsrctl vdd 0 rst en samp_e samp_o hold_e hold_o shr_e shr_o cmr srctl",
-            "xcp vdd 0 up dn en i_cp out_p out_n cp",
+            "xsrctl vdd 0 rst en_pump samp_e samp_o hold_e hold_o shr_e shr_o cmr srctl",
+            "xcp vdd 0 up dn en_pump i_cp out_p out_n cp",
             "xsrfilt vdd 0 out_p out_n samp_e samp_o hold_e hold_o shr_e shr_o cmr v_cm in_p in_n srfilt",
             "xgmprop vdd 0 in_p in_n i_gm ctl_gm gmprop",
             "vgm_meter ctl_gm ctl 0",
@@ -206,23 +215,31 @@ class Bench:
 
     # whole loop
 
-    def loop_deck(self, preset, ref_start, stop, title):
+    def loop_deck(self, preset, start, stop, title):
+        """The whole loop on transistors. start holds the reference edges and the pump enable time, or None for a run without either."""
         vdd = self.corner.vdd
         band = preset["band"]
         vvp = integrator.compile_for_cosim(self.folder, reset_code=preset["code"])
         ties = []
-        for name, value in [*[(f"band{i}", band >> i & 1) for i in range(4)], *[(f"n{i}", N >> i & 1) for i in range(4)], ("en", 1)]:
-            cell, pin = ("TIEHIx1_ASAP7_75t_R", "hi") if value else ("TIELOx1_ASAP7_75t_R", "lo")
+        for name, value in [*[(f"band{i}", band >> i & 1) for i in range(4)], *[(f"n{i}", N >> i & 1) for i in range(4)], ("en_bias", 1)]:
+            cell = "TIEHIx1_ASAP7_75t_R" if value else "TIELOx1_ASAP7_75t_R"
             ties.append(f"xtie_{name} 0 vdd {name} {cell}")
         codes = " ".join(f"code{i}" for i in range(10))
-        edges = [ref_start + k * T_REF for k in range(int((stop - ref_start) / T_REF) + 1)]
+        if start is None:
+            stimulus = ["vref_src ref_src 0 0", "ven_src en_src 0 0"]
+        else:
+            edges, enable = start
+            edges = [edge for edge in edges if edge < stop]
+            stimulus = [pwl_clock("vref_src", "ref_src", edges, vdd, stop),
+                        f"ven_src en_src 0 pwl(0 0 {enable - 10e-12:.6g} 0 {enable + 10e-12:.6g} {vdd})"]
         lines = [
             self.prelude(title),
             self.core,
             *ties,
-            pwl_clock("vref_src", "ref_src", edges, vdd, stop),
+            *stimulus,
             "rref ref_src ref_in 200",
-            f"xcore vdd 0 ref_in {codes} band0 band1 band2 band3 n0 n1 n2 n3 en early clk_out pll_core",
+            "ren en_src en_pump_in 200",
+            f"xcore vdd 0 ref_in {codes} band0 band1 band2 band3 n0 n1 n2 n3 en_bias en_pump_in early clk_out pll_core",
             "cload clk_out 0 {30f*cscale}",
             "vload load 0 0",
             *integrator.cosim_lines(vvp.name, clock="xcore.ref", early="early", load="load", codes=tuple(f"code{i}" for i in range(10)), vdd=vdd, preset=preset["code"], locked=True),
@@ -233,15 +250,34 @@ class Bench:
         ]
         return "\n".join(lines)
 
-    def first_feedback_edge(self, preset):
-        text = self.loop_deck(preset, ref_start=1.0, stop=4e-9, title="tayra loop start without reference")
+    def free_running_feedback(self, preset):
+        """Feedback edges with the pump disabled and no reference, which the loop run follows exactly until its first reference edge."""
+        text = self.loop_deck(preset, None, 6e-9, "tayra loop start without reference")
         self.run("start", text, 900, commands=["wrdata start.data v(xcore.fb)"])
         data = spice.read_wrdata(self.folder / "start.data", ["v(xcore.fb)"])
         edges = measure.crossings(data["time"], data["v(xcore.fb)"], self.corner.vdd / 2, "rise")
-        edges = edges[edges > 0.3e-9]
-        if not len(edges):
-            raise SystemExit("loop: the divider gave no feedback edge in the first 4 ns")
-        return float(edges[0])
+        if not len(edges[edges >= FIRST_COMPARED]):
+            raise SystemExit(f"loop: the divider gave no feedback edge between {FIRST_COMPARED * 1e9:g} and 6 ns")
+        return edges
+
+
+def start_edges(feedback, e_pfd):
+    """Reference edges and the pump enable time for a start with the preset error.
+
+    The first compared feedback edge is the first one after FIRST_COMPARED. Each earlier
+    feedback edge gets a reference edge just ahead of it, so that the PFD is idle when the
+    pump is enabled, halfway between the last of these and the first compared edge."""
+    offset = START_ERROR + e_pfd
+    first = float(feedback[feedback >= FIRST_COMPARED][0])
+    early = []
+    for edge in feedback[feedback < first]:
+        if edge - offset >= 0.05e-9:
+            early.append(edge - offset)
+        elif edge + 20e-12 >= 0.03e-9:
+            early.append(edge + 20e-12)
+    ref_first = first - offset
+    enable = (max(early, default=0.0) + ref_first) / 2
+    return early, ref_first, enable
 
 
 def kit_ring_nodes():
@@ -250,11 +286,16 @@ def kit_ring_nodes():
 
 
 def pwl_clock(name, node, edges, vdd, stop, rise=20e-12, high=0.5):
+    """A clock with rising edges at the given times, high for half a reference period or half the gap to the next edge."""
+    edges = sorted(edges)
     points = [(0.0, 0.0)]
-    for edge in edges:
-        fall = edge + high * T_REF
+    for index, edge in enumerate(edges):
+        gap = edges[index + 1] - edge if index + 1 < len(edges) else T_REF
+        fall = edge + min(high * T_REF, gap / 2)
         points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd), (fall - rise / 2, vdd), (fall + rise / 2, 0.0)]
     points = [(t, v) for t, v in points if t <= stop]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points[1:], points[2:])):
+        raise SystemExit(f"loop: reference edges closer than {2 * rise * 1e12:.0f} ps")
     text = " ".join(f"{t:.6g} {v:g}" for t, v in points)
     return f"{name} {node} 0 pwl({text})"
 
@@ -280,20 +321,22 @@ def main(argv=None):
     print(f"a_loop = {a:.4f}")
     print(f"prop_linear_ps = {proportional['linear_ps']:.0f}")
 
-    first = bench.first_feedback_edge(preset)
-    ref_start = first - START_ERROR - proportional["e_pfd"]
+    feedback = bench.free_running_feedback(preset)
+    early, ref_first, enable = start_edges(feedback, proportional["e_pfd"])
     updates = predicted_updates(min(max(a, 0.02), 0.9))
-    stop = ref_start + (updates + 0.6) * T_REF
+    stop = ref_first + (updates + 0.6) * T_REF
+    edges = early + [ref_first + k * T_REF for k in range(updates + 1)]
+    print(f"updates_run = {updates}")
     if args.slice:
-        text = bench.loop_deck(preset, ref_start, ref_start + 20e-9, "tayra loop slice")
+        text = bench.loop_deck(preset, (edges, enable), ref_first + 20e-9, "tayra loop slice")
         started = time.monotonic()
         bench.run("slice", text, 1800)
         spent = time.monotonic() - started
         print(f"slice_s = {spent:.1f}")
-        print(f"projected_loop_min = {spent * (stop / 20e-9) / 60:.1f}")
+        print(f"projected_loop_min = {spent * (stop / (ref_first + 20e-9)) / 60:.1f}")
         return 0
 
-    bench.run("loop", bench.loop_deck(preset, ref_start, stop, "tayra closed loop"), 1500, commands=["wrdata loop.data " + " ".join(RECORDED)])
+    bench.run("loop", bench.loop_deck(preset, (edges, enable), stop, "tayra closed loop"), 1500, commands=["wrdata loop.data " + " ".join(RECORDED)])
     data = spice.read_wrdata(corner.folder / "loop.data", RECORDED)
     half = corner.vdd / 2
     ref = measure.crossings(data["time"], data["v(xcore.ref)"], half, "rise")
@@ -316,7 +359,8 @@ def main(argv=None):
     bench.note(report.reason or "locked")
     print(f"locked = {int(report.locked)}")
     print(f"updates = {len(errors)}")
-    print(f"first_error_ps = {errors[0] * 1e12:.2f}")
+    first = int(np.searchsorted(ref_times, ref_first))
+    print(f"first_error_ps = {errors[first] * 1e12:.2f}")
     print(f"final_error_ps = {report.mean_error * 1e12:.2f}")
     print(f"window_worst_ps = {report.worst_error * 1e12:.2f}")
     print(f"spur_dbc = {spur:.2f}")

@@ -1,6 +1,7 @@
 """pll_core with chosen blocks replaced by their behavioural stand-ins."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -11,12 +12,25 @@ CORE = REPO / "circuits" / "pll_core.sp"
 BLOCKS = ("bias", "pfd", "srctl", "cp", "srfilt", "gmprop", "idac", "vco", "divider", "sampler", "outbuf")
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
 
+_LAST_TOKEN = re.compile(r"(\S+)(\s*)$")
 
-def core_text(behavioural_blocks: set[str], core: Path = CORE) -> str:
-    """pll_core.sp with the instances of the named blocks renamed to <block>_behav."""
-    unknown = sorted(set(behavioural_blocks) - set(BLOCKS))
+
+def core_text(
+    behavioural_blocks: set[str],
+    params: dict[str, dict[str, object]] | None = None,
+    core: Path = CORE,
+) -> str:
+    """pll_core.sp with the instances of the named blocks renamed to <block>_behav.
+
+    params gives instance parameters for behavioural blocks, e.g. {"vco": {"phase0": 0.5}}.
+    """
+    params = params or {}
+    unknown = sorted((set(behavioural_blocks) | set(params)) - set(BLOCKS))
     if unknown:
         raise ValueError(f"unknown block {', '.join(unknown)}; blocks are {', '.join(BLOCKS)}")
+    transistor = sorted(set(params) - set(behavioural_blocks))
+    if transistor:
+        raise ValueError(f"parameters given for {', '.join(transistor)}, which stays transistors")
 
     lines = Path(core).read_text().splitlines()
 
@@ -29,9 +43,11 @@ def core_text(behavioural_blocks: set[str], core: Path = CORE) -> str:
             last_of_instance[-1] = index
 
     for index in last_of_instance:
-        head, _, cell = lines[index].rstrip().rpartition(" ")
+        match = _LAST_TOKEN.search(lines[index])
+        cell = match.group(1) if match else ""
         if cell in behavioural_blocks:
-            lines[index] = f"{head} {cell}_behav"
+            settings = "".join(f" {name}={value}" for name, value in params.get(cell, {}).items())
+            lines[index] = lines[index][: match.start(1)] + f"{cell}_behav{settings}"
     return "\n".join(lines) + "\n"
 
 

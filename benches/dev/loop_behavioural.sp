@@ -21,7 +21,8 @@ tayra behavioural loop, proportional path settling a 50 ps phase step
 * first reference edge, 50 ps ahead of the divider's first edge (16 oscillator cycles from the start)
 .param tstart=4.8731n
 .temp 25
-.options method=trap
+* the kit cells' OSDI devices never meet the default 1 pA current tolerance when static, and crawl or fail
+.options method=trap abstol=1e-11
 
 vdd vdd 0 {vdd}
 
@@ -29,7 +30,7 @@ vdd vdd 0 {vdd}
 vref ref_src 0 pulse(0 {vdd} {tstart} 20p 20p {tref/2 - 20p} {tref})
 xrefdrive 0 vdd ref_src ref_in BUFx2_ASAP7_75t_R
 
-* static codes from tie cells: N = 8, band 8, DAC code 512, enabled
+* static codes from tie cells: N = 8, band 8, DAC code 512, bias and pump enabled
 xhigh 0 vdd high TIEHIx1_ASAP7_75t_R
 xlow 0 vdd low TIELOx1_ASAP7_75t_R
 
@@ -37,7 +38,7 @@ xcore vdd 0 ref_in
 + low low low low low low low low low high
 + low low low high
 + low low low high
-+ high early clk_out pll_core
++ high high early clk_out pll_core
 
 * next-stage loads
 cearly early 0 0.3f

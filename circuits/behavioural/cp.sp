@@ -1,5 +1,5 @@
 .subckt cp_behav vdd vss up dn en i_cp out_p out_n
-+ params: icp=75u iref=25u vdiode=0.35 mismatch=0 cout=10f cin=0.3f
++ params: icp=75u iref=25u vdiode=0.35 mismatch=0 cout=1f cin=0.3f
 
 * reference diode, the pump scales with the current it receives
 rdiode i_cp vss {vdiode/iref}

@@ -1,22 +1,21 @@
 .subckt srctl_behav vdd vss rst en samp_e samp_o hold_e hold_o shr_e shr_o cmr
-+ params: tnov=20p tshare=230p tcm=230p tq=10p tedge=10p cin=0.3f
++ params: tnov=20p tshare=230p tcm=230p tq=20p tedge=10p cin=0.3f
 
 * inputs as fractions of the supply
 brst xrst 0 v = v(rst,vss)/v(vdd,vss)
 ben xen 0 v = v(en,vss)/v(vdd,vss)
 ain [xrst xen] [drst den] inbridge
 .model inbridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
-ainv drst drstb inv
-ainv2 den denb inv
+aenable den denb inv
 .model inv d_inverter(rise_delay=1p fall_delay=1p)
 
-* pair select toggles as the reset pulse ends, after both pumps are off
+* pair select toggles on the reset edge, tq after it so that both pumps are off first
 * select high: even pair holds, odd pair is shared, reset and sampling
 ahigh dhigh high
 .model high d_pullup(load=1f)
 alow dlow low
 .model low d_pulldown(load=1f)
-aselect dhigh drstb dlow dlow dselect dselectb toggle
+aselect dhigh drst dlow dlow dselect dselectb toggle
 .model toggle d_tff(clk_delay={tq} set_delay={tq} reset_delay={tq} rise_delay=1p fall_delay=1p ic=0)
 
 * phase taps after each toggle

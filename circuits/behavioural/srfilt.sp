@@ -43,6 +43,8 @@ rlpo po v_cm {rleak}
 rlno no v_cm {rleak}
 rlp in_p v_cm {rleak}
 rln in_n v_cm {rleak}
+rlout_p out_p v_cm {rleak}
+rlout_n out_n v_cm {rleak}
 
 * control loads
 csampe samp_e vss {cin}

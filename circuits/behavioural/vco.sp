@@ -1,5 +1,5 @@
 .subckt vco_behav vdd vss ctl i_base band0 band1 band2 band3 out
-+ params: f0=3.2g iref=0.6m dfdi=5.3333333e12 bandstep=0.075 bandref=8 phase0=0
++ params: f0=3.2g iref=0.6m dfdi=5.3333333e12 bandstep=0.075 bandref=8 phase0=0.25
 + mirror=10 ibase=50u vdiode=0.35 vknee=0.25 rdiode=166.67 cctl=100f sharp=10 cin=0.3f
 
 * base mirror from i_base

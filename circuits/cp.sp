@@ -1,0 +1,58 @@
+.subckt cp vdd vss up dn en i_cp out_p out_n
+
+* enable, pulls both mirror gates off
+Nenn enb en vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
+Nkn i_cp enb vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
+Nkp pbias en vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
+
+* reference mirrors, 25 uA in and 50 uA out, l=40n for output resistance
+* each reference leg has an always-on replica of the source switch at the same current density,
+* because the switch drop comes straight off the gate drive of the current source
+Nrefd i_cp i_cp nrs vss nmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
+Nrefs nrs vdd vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
+Nrefm pbias i_cp nms vss nmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
+Nrems nms vdd vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
+Npd pbias pbias prs vdd pmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
+Nprs prs vss vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
+
+* switch drivers, the pass gates match the inverter delay
+Nuin upb up vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+Nuip upb up vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+Nupn up vdd upd vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+Nupp up vss upd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+Ndin dnb dn vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+Ndip dnb dn vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+Ndpn dn vdd dnd vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+Ndpp dn vss dnd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+
+* up: source into out_p, sink from out_n
+Nsup1 sup upb vdd vdd pmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
+* 8 fins: twice the reference leg
+Nsup2 out_p pbias sup vdd pmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
+Nkun1 kun upd vss vss nmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
+Nkun2 out_n i_cp kun vss nmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
+
+* dn: source into out_n, sink from out_p
+Nsdn1 sdn dnb vdd vdd pmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
+Nsdn2 out_n pbias sdn vdd pmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
+Nkdn1 kdn dnd vss vss nmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
+Nkdn2 out_p i_cp kdn vss nmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
+
+* wire loads
+cw1 enb vss {wire_cap}
+cw2 pbias vss {wire_cap}
+cw3 upb vss {wire_cap}
+cw4 upd vss {wire_cap}
+cw5 dnb vss {wire_cap}
+cw6 dnd vss {wire_cap}
+cw7 sup vss {wire_cap}
+cw8 kun vss {wire_cap}
+cw9 sdn vss {wire_cap}
+cw10 kdn vss {wire_cap}
+cw11 out_p vss {wire_cap}
+cw12 out_n vss {wire_cap}
+cw13 nrs vss {wire_cap}
+cw14 nms vss {wire_cap}
+cw15 prs vss {wire_cap}
+.ends cp
