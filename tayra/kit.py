@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 KIT_NETLIST = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp")
+KIT_SCHEMATIC = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.cdl")
 
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 _ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
@@ -89,6 +90,23 @@ def cells_text(names: list[str], netlist: Path = KIT_NETLIST) -> str:
 
     # callees first so that the copy reads in definition order
     blocks = ["\n".join(_floor_resistors(_rename_devices(library[name]))) for name in reversed(order)]
+    return "\n\n".join(blocks) + "\n"
+
+
+def schematic_cells_text(names: list[str], schematic: Path = KIT_SCHEMATIC, netlist: Path = KIT_NETLIST) -> str:
+    """The named cells from the kit's schematic netlist, with N devices and the port order of its SPICE netlist."""
+    cells = _subckts(Path(schematic).read_text())
+    extracted = _subckts(Path(netlist).read_text())
+    blocks = []
+    for name in names:
+        if name not in cells or name not in extracted:
+            raise KeyError(f"no cell {name} in both {schematic} and {netlist}")
+        schematic_ports = cells[name][0].split()[2:]
+        ports = extracted[name][0].split()[2:]
+        if sorted(port.lower() for port in ports) != sorted(port.lower() for port in schematic_ports):
+            raise KeyError(f"{name} has ports {schematic_ports} in {schematic} but {ports} in {netlist}")
+        body = [line for line in cells[name][1:-1] if line.strip() and not line.startswith("*")]
+        blocks.append("\n".join([f".subckt {name} {' '.join(ports)}", *_rename_devices(body), f".ends {name}"]))
     return "\n\n".join(blocks) + "\n"
 
 

@@ -15,7 +15,8 @@ T_REF = 1 / F_REF
 N = 8
 F_TARGET = N * F_REF
 START_ERROR = 50e-12
-FIRST_COMPARED = 3.0e-9
+# the pump is enabled once the divider's count is regular, about eight output cycles from the start
+PUMP_ENABLE = 2.6e-9
 WINDOW = 20
 BANDS = 16
 CODES = 1024
@@ -51,7 +52,8 @@ class Bench:
         self.corner = corner
         self.folder = corner.folder
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "kit_cells.spice").write_text(kit.cells_text(KIT_CELLS))
+        # the kit cells' schematics, like the blocks: their extracted netlists double the run time
+        (self.folder / "kit_cells.spice").write_text(kit.schematic_cells_text(KIT_CELLS))
         self.netlist = corner.netlist.read_text()
         self.core = Path(__file__).resolve().parent.parent.joinpath("circuits", "pll_core.sp").read_text()
         self.log = open(self.folder / "loop_progress.log", "a")
@@ -155,7 +157,7 @@ class Bench:
 
     def proportional(self, preset):
         vdd = self.corner.vdd
-        offsets = [0, 0, 30e-12, -30e-12, 60e-12, -60e-12, 100e-12, -100e-12, 200e-12, -200e-12, 300e-12, -300e-12, 400e-12, -400e-12]
+        offsets = [0, 0, 50e-12, -50e-12, 100e-12, -100e-12, 200e-12, -200e-12, 400e-12, -400e-12]
         start = 1e-9
         ref_edges = [start + k * T_REF for k in range(len(offsets))]
         fb_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
@@ -202,21 +204,14 @@ class Bench:
         fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
         _, errors = measure.phase_errors(ref, fb, T_REF)
         errors = errors[: len(offsets)]
-        # the current is sunk from ctl, so a larger sink reads as a larger positive meter current into ctl_gm
-        current = -held
-        baseline = -preset["i_gm0"]
-        linear = np.abs(errors) <= 110e-12
-        slope, intercept = np.polyfit(errors[linear], current[linear], 1)
-        e_pfd = (baseline - intercept) / slope
-        predicted = intercept + slope * errors
-        within = np.abs(current - predicted) <= 0.1 * np.abs(slope * errors) + 1e-9
-        reach = min(abs(e) for e, ok in zip(errors, within) if not ok) if not within.all() else max(abs(errors))
-        return {"g_p": slope, "e_pfd": e_pfd, "linear_ps": reach * 1e12, "errors": errors.tolist(), "current": current.tolist()}
+        # the meter reads current into the transconductor's ctl pin as negative, so the sunk current is -held
+        fit = measure.proportional_fit(errors, -held, -preset["i_gm0"])
+        return {"g_p": fit.gain, "e_pfd": fit.offset, "linear_ps": fit.linear * 1e12, "errors": errors.tolist(), "current": (-held).tolist()}
 
     # whole loop
 
-    def loop_deck(self, preset, start, stop, title):
-        """The whole loop on transistors. start holds the reference edges and the pump enable time, or None for a run without either."""
+    def loop_deck(self, preset, edges, stop, title):
+        """The whole loop on transistors, with the reference's rising edges at the given times."""
         vdd = self.corner.vdd
         band = preset["band"]
         vvp = integrator.compile_for_cosim(self.folder, reset_code=preset["code"])
@@ -225,13 +220,9 @@ class Bench:
             cell = "TIEHIx1_ASAP7_75t_R" if value else "TIELOx1_ASAP7_75t_R"
             ties.append(f"xtie_{name} 0 vdd {name} {cell}")
         codes = " ".join(f"code{i}" for i in range(10))
-        if start is None:
-            stimulus = ["vref_src ref_src 0 0", "ven_src en_src 0 0"]
-        else:
-            edges, enable = start
-            edges = [edge for edge in edges if edge < stop]
-            stimulus = [pwl_clock("vref_src", "ref_src", edges, vdd, stop),
-                        f"ven_src en_src 0 pwl(0 0 {enable - 10e-12:.6g} 0 {enable + 10e-12:.6g} {vdd})"]
+        edges = [edge for edge in edges if edge < stop]
+        stimulus = [pwl_clock("vref_src", "ref_src", edges, vdd, stop) if edges else "vref_src ref_src 0 0",
+                    f"ven_src en_src 0 pwl(0 0 {PUMP_ENABLE - 10e-12:.6g} 0 {PUMP_ENABLE + 10e-12:.6g} {vdd})"]
         lines = [
             self.prelude(title),
             self.core,
@@ -251,33 +242,34 @@ class Bench:
         return "\n".join(lines)
 
     def free_running_feedback(self, preset):
-        """Feedback edges with the pump disabled and no reference, which the loop run follows exactly until its first reference edge."""
-        text = self.loop_deck(preset, None, 6e-9, "tayra loop start without reference")
+        """Feedback edges with the pump enabled but no reference, which the loop run follows exactly until its first compared reference edge.
+
+        Without reference edges srctl never swaps the pairs, so the transconductor keeps the
+        pair that it holds at v_cm however the PFD has been left."""
+        text = self.loop_deck(preset, [], 6e-9, "tayra loop start without reference")
         self.run("start", text, 900, commands=["wrdata start.data v(xcore.fb)"])
         data = spice.read_wrdata(self.folder / "start.data", ["v(xcore.fb)"])
-        edges = measure.crossings(data["time"], data["v(xcore.fb)"], self.corner.vdd / 2, "rise")
-        if not len(edges[edges >= FIRST_COMPARED]):
-            raise SystemExit(f"loop: the divider gave no feedback edge between {FIRST_COMPARED * 1e9:g} and 6 ns")
-        return edges
+        return measure.crossings(data["time"], data["v(xcore.fb)"], self.corner.vdd / 2, "rise")
 
 
 def start_edges(feedback, e_pfd):
-    """Reference edges and the pump enable time for a start with the preset error.
+    """The reference edges before the first compared one, and that edge, for a start with the preset error.
 
-    The first compared feedback edge is the first one after FIRST_COMPARED. Each earlier
-    feedback edge gets a reference edge just ahead of it, so that the PFD is idle when the
-    pump is enabled, halfway between the last of these and the first compared edge."""
+    Each feedback edge before the pump is enabled gets a reference edge just ahead of it, or
+    just after it near t = 0, so that the PFD is idle when the pump comes on. The first
+    compared edge leads the first feedback edge after the enable by the start error."""
     offset = START_ERROR + e_pfd
-    first = float(feedback[feedback >= FIRST_COMPARED][0])
+    later = feedback[feedback >= PUMP_ENABLE + 0.2e-9]
+    if not len(later):
+        raise SystemExit(f"loop: the divider gave no feedback edge after {(PUMP_ENABLE + 0.2e-9) * 1e9:g} ns")
+    first = float(later[0])
     early = []
     for edge in feedback[feedback < first]:
         if edge - offset >= 0.05e-9:
-            early.append(edge - offset)
+            early.append(float(edge - offset))
         elif edge + 20e-12 >= 0.03e-9:
-            early.append(edge + 20e-12)
-    ref_first = first - offset
-    enable = (max(early, default=0.0) + ref_first) / 2
-    return early, ref_first, enable
+            early.append(float(edge + 20e-12))
+    return early, first - offset
 
 
 def kit_ring_nodes():
@@ -301,7 +293,8 @@ def pwl_clock(name, node, edges, vdd, stop, rise=20e-12, high=0.5):
 
 
 def predicted_updates(a):
-    settle = int(np.ceil(np.log(START_ERROR / 1e-12) / -np.log(1 - a)))
+    """Updates for the linear loop to bring the start error within a tenth, and then the lock window."""
+    settle = int(np.ceil(np.log(10) / -np.log(1 - a)))
     return settle + WINDOW
 
 
@@ -322,50 +315,75 @@ def main(argv=None):
     print(f"prop_linear_ps = {proportional['linear_ps']:.0f}")
 
     feedback = bench.free_running_feedback(preset)
-    early, ref_first, enable = start_edges(feedback, proportional["e_pfd"])
+    early, ref_first = start_edges(feedback, proportional["e_pfd"])
     updates = predicted_updates(min(max(a, 0.02), 0.9))
     stop = ref_first + (updates + 0.6) * T_REF
     edges = early + [ref_first + k * T_REF for k in range(updates + 1)]
     print(f"updates_run = {updates}")
     if args.slice:
-        text = bench.loop_deck(preset, (edges, enable), ref_first + 20e-9, "tayra loop slice")
+        slice_stop = ref_first + 20e-9
         started = time.monotonic()
-        bench.run("slice", text, 1800)
+        bench.run("slice", bench.loop_deck(preset, edges, slice_stop, "tayra loop slice"), 1800)
         spent = time.monotonic() - started
         print(f"slice_s = {spent:.1f}")
-        print(f"projected_loop_min = {spent * (stop / (ref_first + 20e-9)) / 60:.1f}")
+        print(f"projected_loop_min = {spent * stop / slice_stop / 60:.1f}")
         return 0
 
-    bench.run("loop", bench.loop_deck(preset, (edges, enable), stop, "tayra closed loop"), 1500, commands=["wrdata loop.data " + " ".join(RECORDED)])
-    data = spice.read_wrdata(corner.folder / "loop.data", RECORDED)
-    half = corner.vdd / 2
+    bench.run("loop", bench.loop_deck(preset, edges, stop, "tayra closed loop"), 1500, commands=["wrdata loop.data " + " ".join(RECORDED)])
+    figures, trace = analyse(spice.read_wrdata(corner.folder / "loop.data", RECORDED), corner.vdd, ref_first)
+    trace |= {"corner": corner.name, "preset": preset, "proportional": proportional, "a": a}
+    (corner.folder / "loop_trace.json").write_text(json.dumps(trace))
+    bench.note(figures.pop("reason"))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def analyse(data, vdd, ref_first):
+    """Lock figures of a loop run from its recorded vectors."""
+    half = vdd / 2
     ref = measure.crossings(data["time"], data["v(xcore.ref)"], half, "rise")
     fb = measure.crossings(data["time"], data["v(xcore.fb)"], half, "rise")
     out = measure.crossings(data["time"], data["v(xcore.vco_out)"], half, "rise")
     ref_times, errors = measure.phase_errors(ref, fb, T_REF)
-    counts = measure.cycle_counts(out, ref_times)
+
+    # updates from the first compared reference edge on
+    first = int(np.searchsorted(ref_times, ref_first))
+    ref_times, errors = ref_times[first:], errors[first:]
+    cycles = measure.cycles_per_update(out, ref_times)
+    counts = np.rint(cycles).astype(int)
     report = measure.lock_report(counts, errors[: len(counts)], N, WINDOW)
+
     window_start, window_stop = ref_times[-WINDOW - 1], ref_times[-1]
     clock_edges = measure.crossings(data["time"], data["v(clk_out)"], half, "rise")
     clock_edges = clock_edges[(clock_edges >= window_start) & (clock_edges < window_stop)]
-    spur = measure.spur_dbc(clock_edges, F_REF, F_TARGET).worst_dbc
-    power = measure.power_mw(data["time"], data["i(vdd)"], corner.vdd, window_start, window_stop)
-    code_trace = sum((data[f"v(code{i})"] > half).astype(int) << i for i in range(10))
+    spur = measure.spur_dbc(clock_edges, F_REF, F_TARGET)
+    power = measure.power_mw(data["time"], data["i(vdd)"], vdd, window_start, window_stop)
 
-    trace = {"corner": corner.name, "preset": preset, "proportional": proportional, "a": a, "ref": ref_times.tolist(), "errors": errors.tolist(),
-             "counts": np.asarray(counts).tolist(), "time": data["time"][::50].tolist(), "control": data[CONTROL_DIODE][::50].tolist(),
-             "code": code_trace[::50].tolist()}
-    (corner.folder / "loop_trace.json").write_text(json.dumps(trace))
-    bench.note(report.reason or "locked")
-    print(f"locked = {int(report.locked)}")
-    print(f"updates = {len(errors)}")
-    first = int(np.searchsorted(ref_times, ref_first))
-    print(f"first_error_ps = {errors[first] * 1e12:.2f}")
-    print(f"final_error_ps = {report.mean_error * 1e12:.2f}")
-    print(f"window_worst_ps = {report.worst_error * 1e12:.2f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power:.3f}")
-    return 0
+    # integral path: decisions held by the sampler through each update, and the code after it
+    code = sum((data[f"v(code{i})"] > half).astype(int) << i for i in range(10))
+    held = np.interp(ref_times[1:] - 0.2e-9, data["time"], data["v(early)"]) > half
+    late_share = 1 - held[-WINDOW:].mean()
+    code_at = np.interp(ref_times, data["time"], code)
+
+    figures = {
+        "locked": int(report.locked),
+        "updates": len(counts),
+        "first_error_ps": errors[0] * 1e12,
+        "final_error_ps": report.mean_error * 1e12,
+        "window_worst_ps": report.worst_error * 1e12,
+        "window_drift_ps": report.drift * 1e12,
+        "cycles_error_max": float(np.max(np.abs(cycles[-WINDOW:] - N))),
+        "spur_dbc": spur.worst_dbc,
+        "spur_fref_dbc": spur.ref_dbc,
+        "spur_half_fref_dbc": spur.half_ref_dbc,
+        "power_mw": power,
+        "late_share": late_share,
+        "reason": report.reason or "locked",
+    }
+    trace = {"ref": ref_times.tolist(), "errors": errors.tolist(), "counts": counts.tolist(), "code": code_at.tolist(),
+             "time": data["time"][::50].tolist(), "control": data[CONTROL_DIODE][::50].tolist()}
+    return figures, trace
 
 
 if __name__ == "__main__":

@@ -85,6 +85,21 @@ def cycle_counts(t_out, t_ref):
     return np.diff(np.searchsorted(t_out, t_ref, side="left"))
 
 
+def cycles_per_update(t_out, t_ref):
+    """Output cycles in each reference interval, with the fractions at both ends.
+
+    A whole count of edges jumps by one when an output edge sits on a reference edge, as it
+    can in lock; the output's phase, interpolated between its edges, does not."""
+    t_out = _vector(t_out, "t_out", 2)
+    t_ref = _vector(t_ref, "t_ref", 2)
+    _increasing(t_out, "t_out")
+    _increasing(t_ref, "t_ref")
+    if t_ref[0] < t_out[0] or t_ref[-1] > t_out[-1]:
+        raise MeasureError("the reference edges reach outside the output's edges")
+    phase = np.interp(t_ref, t_out, np.arange(t_out.size, dtype=float))
+    return np.diff(phase)
+
+
 @dataclass(frozen=True)
 class LockReport:
     locked: bool
@@ -255,3 +270,32 @@ def step_error_pct(t_model, e_model, t_ckt, e_ckt, step):
 
     difference = e_model[paired] - e_ckt[nearest[paired]]
     return float(np.max(np.abs(difference)) / abs(step) * 100)
+
+
+@dataclass
+class ProportionalFit:
+    gain: float  # current per second of phase error, A/s
+    offset: float  # phase error that leaves the idle current, s
+    linear: float  # largest tested error still within 10 % of the line, s
+
+
+def proportional_fit(errors, current, idle, fit_within=110e-12, tested_from=50e-12, tolerance=0.1):
+    """Gain, offset and linear range of the proportional path from held currents at known phase errors.
+
+    The line is fitted to the points within fit_within. The offset is the error at which the
+    line gives the idle current, the current with both transconductor inputs at v_cm."""
+    errors = _vector(errors, "errors", 3)
+    current = _vector(current, "current", 3)
+    if errors.size != current.size:
+        raise MeasureError(f"{errors.size} errors and {current.size} currents")
+    near = np.abs(errors) <= fit_within
+    if np.count_nonzero(near) < 3 or np.ptp(errors[near]) == 0:
+        raise MeasureError(f"fewer than three distinct errors within {fit_within * 1e12:g} ps to fit the gain")
+    gain, intercept = np.polyfit(errors[near], current[near], 1)
+    if gain == 0:
+        raise MeasureError("the held current does not change with the phase error")
+    line = intercept + gain * errors
+    bent = (np.abs(errors) >= tested_from) & (np.abs(current - line) > tolerance * np.abs(gain * errors))
+    first_bent = np.abs(errors[bent]).min() if bent.any() else np.inf
+    inside = np.abs(errors) < first_bent
+    return ProportionalFit(float(gain), float((idle - intercept) / gain), float(np.abs(errors[inside]).max()))

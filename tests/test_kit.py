@@ -69,3 +69,17 @@ def test_contact_resistors_are_floored():
     values = [float(line.split()[3]) for line in text.splitlines() if line[:1] in ("r", "R")]
     assert values and min(values) == kit.LEAST_OHMS
     assert max(values) > 10
+
+
+def test_schematic_cells_keep_the_spice_port_order():
+    text = kit.schematic_cells_text(["BUFx2_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"])
+    assert ".subckt BUFx2_ASAP7_75t_R VSS VDD A Y" in text
+    assert ".subckt TIELOx1_ASAP7_75t_R VSS VDD L" in text
+    devices = device_lines(text)
+    assert len(devices) == 4 + 2
+    assert all(line.startswith("N") and " w=" not in line.lower() for line in devices)
+
+
+def test_schematic_cell_unknown_raises():
+    with pytest.raises(KeyError, match="nokit_cell"):
+        kit.schematic_cells_text(["nokit_cell"])

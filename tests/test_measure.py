@@ -5,9 +5,11 @@ from tayra.measure import (
     MeasureError,
     crossings,
     cycle_counts,
+    cycles_per_update,
     lock_report,
     phase_errors,
     power_mw,
+    proportional_fit,
     spur_dbc,
     step_error_pct,
 )
@@ -279,3 +281,66 @@ def test_step_error_rejects_disjoint_records():
         step_error_pct(t_model, e_model, t_ckt + 200e-9, e_ckt, 100e-12)
     with pytest.raises(MeasureError, match="nonzero"):
         step_error_pct(t_model, e_model, t_ckt, e_ckt, 0.0)
+
+
+# proportional path
+
+def proportional_points(gain=37.7e3, offset=2e-12, idle=27e-6, bend_from=None):
+    errors = np.array([0, 30, -30, 60, -60, 100, -100, 200, -200, 300, -300, 400, -400]) * 1e-12
+    current = idle + gain * (errors - offset)
+    if bend_from is not None:
+        over = np.abs(errors) >= bend_from
+        current[over] = idle + gain * 0.7 * (errors[over] - offset)
+    return errors, current
+
+
+def test_proportional_fit_known_line():
+    errors, current = proportional_points()
+    fit = proportional_fit(errors, current, 27e-6)
+    assert fit.gain == pytest.approx(37.7e3, rel=1e-6)
+    assert fit.offset == pytest.approx(2e-12, abs=1e-15)
+    assert fit.linear == pytest.approx(400e-12)
+
+
+def test_proportional_fit_sign_of_gain_and_offset():
+    errors, current = proportional_points(gain=-37.7e3, offset=-5e-12)
+    fit = proportional_fit(errors, current, 27e-6)
+    assert fit.gain < 0
+    assert fit.offset == pytest.approx(-5e-12, abs=1e-15)
+
+
+def test_proportional_fit_finds_the_bend():
+    errors, current = proportional_points(bend_from=300e-12)
+    assert proportional_fit(errors, current, 27e-6).linear == pytest.approx(200e-12)
+
+
+def test_proportional_fit_refuses_flat_or_short_input():
+    errors, _ = proportional_points()
+    with pytest.raises(MeasureError):
+        proportional_fit(errors, np.full(errors.size, 27e-6), 27e-6)
+    with pytest.raises(MeasureError):
+        proportional_fit([0, 1e-12], [1e-6, 2e-6], 1e-6)
+    with pytest.raises(MeasureError):
+        proportional_fit(errors, np.full(errors.size, np.nan), 27e-6)
+
+
+# output cycles per update
+
+def test_cycles_per_update_with_an_edge_on_the_reference():
+    t_out = np.arange(200) * (T_REF / 8)
+    t_ref = np.array([0.3, 1.3, 2.3, 3.3]) * T_REF
+    assert np.allclose(cycles_per_update(t_out, t_ref), 8.0)
+    assert list(cycle_counts(t_out, np.array([1, 2, 3]) * T_REF)) == [8, 8]
+    faster = np.arange(200) * (T_REF / 9)
+    assert np.allclose(cycles_per_update(faster, t_ref), 9.0)
+
+
+def test_cycles_per_update_counts_fractions():
+    t_out = np.arange(100) * (T_REF / 8.25)
+    assert np.allclose(cycles_per_update(t_out, np.array([1.0, 2.0, 3.0]) * T_REF), 8.25)
+
+
+def test_cycles_per_update_refuses_reference_outside_output():
+    t_out = np.arange(20) * (T_REF / 8)
+    with pytest.raises(MeasureError):
+        cycles_per_update(t_out, np.array([1.0, 2.0, 3.0]) * T_REF)

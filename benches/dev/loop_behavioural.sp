@@ -18,17 +18,19 @@ tayra behavioural loop, proportional path settling a 50 ps phase step
 
 .param vdd=0.7 rscale=1 cscale=1 wire_cap=0.15f
 .param tref=2.5n
-* first reference edge, 50 ps ahead of the divider's first edge (16 oscillator cycles from the start)
-.param tstart=4.8731n
+* source edge placed so that the first reference edge at the PFD leads the divider's first edge,
+* on the 16th oscillator cycle, by 50 ps
+.param tstart=4.8885n
 .temp 25
-* the kit cells' OSDI devices never meet the default 1 pA current tolerance when static, and crawl or fail
-.options method=trap abstol=1e-11
+* the kit cells' OSDI devices never meet the default 1 pA current tolerance when static, and crawl or fail,
+* and without a shunt on every node the run can stall in the tail of a kit buffer's edge
+.options method=trap abstol=1e-10 rshunt=1e12
 
 vdd vdd 0 {vdd}
 
-* 400 MHz reference, 20 ps edges through a kit buffer
+* 400 MHz reference, 20 ps edges through 1 kohm of source resistance
 vref ref_src 0 pulse(0 {vdd} {tstart} 20p 20p {tref/2 - 20p} {tref})
-xrefdrive 0 vdd ref_src ref_in BUFx2_ASAP7_75t_R
+rref ref_src ref_in 1k
 
 * static codes from tie cells: N = 8, band 8, DAC code 512, bias and pump enabled
 xhigh 0 vdd high TIEHIx1_ASAP7_75t_R

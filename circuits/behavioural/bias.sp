@@ -6,10 +6,10 @@ bon on vss v = 0.5 + 0.5*tanh((v(en,vss) - 0.5*v(vdd,vss))/20m)
 
 * reference currents into the receiving diodes
 * the tanh term is the source's compliance, so an open output settles at vdd instead of running away
-bbase vdd i_base i = ibase*v(on,vss)*tanh(v(vdd,i_base)/50m)
-bcp vdd i_cp i = icp*v(on,vss)*tanh(v(vdd,i_cp)/50m)
-bdac vdd i_dac i = idac*v(on,vss)*tanh(v(vdd,i_dac)/50m)
-bgm vdd i_gm i = igm*v(on,vss)*tanh(v(vdd,i_gm)/50m)
+bbase vdd i_base i = ibase*v(on,vss)*tanh(max(v(vdd,i_base), 0)/50m)
+bcp vdd i_cp i = icp*v(on,vss)*tanh(max(v(vdd,i_cp), 0)/50m)
+bdac vdd i_dac i = idac*v(on,vss)*tanh(max(v(vdd,i_dac), 0)/50m)
+bgm vdd i_gm i = igm*v(on,vss)*tanh(max(v(vdd,i_gm), 0)/50m)
 
 * common-mode level, decoupled
 bcm cm vss v = 0.5*v(vdd,vss)

@@ -11,10 +11,10 @@ bdn gdn vss v = 0.5 + 0.5*tanh((v(dn,vss) - 0.5*v(vdd,vss))/20m)
 ben gen vss v = 0.5 + 0.5*tanh((v(en,vss) - 0.5*v(vdd,vss))/20m)
 
 * mismatch is the relative excess of the up current over the down current
-bup_p vdd out_p i = icp*(1 + 0.5*mismatch)*v(ratio,vss)*v(gup,vss)*v(gen,vss)*tanh(v(vdd,out_p)/50m)
-bup_n out_n vss i = icp*(1 + 0.5*mismatch)*v(ratio,vss)*v(gup,vss)*v(gen,vss)*tanh(v(out_n,vss)/50m)
-bdn_p out_p vss i = icp*(1 - 0.5*mismatch)*v(ratio,vss)*v(gdn,vss)*v(gen,vss)*tanh(v(out_p,vss)/50m)
-bdn_n vdd out_n i = icp*(1 - 0.5*mismatch)*v(ratio,vss)*v(gdn,vss)*v(gen,vss)*tanh(v(vdd,out_n)/50m)
+bup_p vdd out_p i = icp*(1 + 0.5*mismatch)*v(ratio,vss)*v(gup,vss)*v(gen,vss)*tanh(max(v(vdd,out_p), 0)/50m)
+bup_n out_n vss i = icp*(1 + 0.5*mismatch)*v(ratio,vss)*v(gup,vss)*v(gen,vss)*tanh(max(v(out_n,vss), 0)/50m)
+bdn_p out_p vss i = icp*(1 - 0.5*mismatch)*v(ratio,vss)*v(gdn,vss)*v(gen,vss)*tanh(max(v(out_p,vss), 0)/50m)
+bdn_n vdd out_n i = icp*(1 - 0.5*mismatch)*v(ratio,vss)*v(gdn,vss)*v(gen,vss)*tanh(max(v(vdd,out_n), 0)/50m)
 
 * output and input loads
 cout_p out_p vss {cout}

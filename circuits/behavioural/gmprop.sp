@@ -7,5 +7,5 @@ bratio ratio vss v = v(i_gm,vss)/vdiode
 
 * sink from ctl, linear in the held difference and limited by tanh at ilin
 * offset is referred to the input, and the 1 nA floor keeps the limit finite with the bias off
-bout ctl vss i = (i0*v(ratio,vss) + (ilin*v(ratio,vss) + 1n)*tanh(gm*(v(in_p,in_n) - offset)/(ilin*v(ratio,vss) + 1n)))*tanh(v(ctl,vss)/50m)
+bout ctl vss i = (i0*v(ratio,vss) + (ilin*v(ratio,vss) + 1n)*tanh(gm*(v(in_p,in_n) - offset)/(ilin*v(ratio,vss) + 1n)))*tanh(max(v(ctl,vss), 0)/50m)
 .ends gmprop_behav

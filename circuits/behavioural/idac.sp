@@ -18,7 +18,7 @@ bcode code vss v = 1*(0.5 + 0.5*tanh((v(code0,vss) - 0.5*v(vdd,vss))/20m))
 + + 512*(0.5 + 0.5*tanh((v(code9,vss) - 0.5*v(vdd,vss))/20m))
 
 * sink from ctl, imid at code 512
-bout ctl vss i = max(imid + lsb*(v(code,vss) - 512), 0)*v(ratio,vss)*tanh(v(ctl,vss)/50m)
+bout ctl vss i = max(imid + lsb*(v(code,vss) - 512), 0)*v(ratio,vss)*tanh(max(v(ctl,vss), 0)/50m)
 
 * input loads
 ccode0 code0 vss {cin}

@@ -1,17 +1,17 @@
 .subckt vco_behav vdd vss ctl i_base band0 band1 band2 band3 out
 + params: f0=3.2g iref=0.6m dfdi=5.3333333e12 bandstep=0.075 bandref=8 phase0=0.25
-+ mirror=10 ibase=50u vdiode=0.35 vknee=0.25 rdiode=166.67 cctl=100f sharp=10 cin=0.3f
++ mirror=10 ibase=50u vdiode=0.35 vknee=0.25 rdiode=173.1 cctl=100f sharp=10 cin=0.3f
 
 * base mirror from i_base
 rbase i_base vss {vdiode/ibase}
-bbase ctl vss i = mirror*ibase*v(i_base,vss)/vdiode*tanh(v(ctl,vss)/50m)
+bbase ctl vss i = mirror*ibase*v(i_base,vss)/vdiode*tanh(max(v(ctl,vss), 0)/50m)
 
-* control diode, a softplus knee that carries 0.6 mA at 0.35 V below vdd
-bdiode vdd ctl i = 20m*ln(1 + exp((v(vdd,ctl) - vknee)/20m))/rdiode
+* control diode, a hyperbolic knee at vknee that carries 0.6 mA at 0.35 V below vdd
+bdiode vdd ctl i = (v(vdd,ctl) - vknee + sqrt((v(vdd,ctl) - vknee)*(v(vdd,ctl) - vknee) + 1.6m))/(2*rdiode)
 cctl ctl vss {cctl}
 
 * control current in mA, the sum of the sinks on ctl
-bcurrent current vss v = 1000*20m*ln(1 + exp((v(vdd,ctl) - vknee)/20m))/rdiode
+bcurrent current vss v = 1000*(v(vdd,ctl) - vknee + sqrt((v(vdd,ctl) - vknee)*(v(vdd,ctl) - vknee) + 1.6m))/(2*rdiode)
 
 * band code from the bit levels
 bband band vss v = 1*(0.5 + 0.5*tanh((v(band0,vss) - 0.5*v(vdd,vss))/20m))

@@ -1,0 +1,32 @@
+Transistor loop
+===============
+
+The loop bench closes the whole PLL in ngspice with every analog block as a transistor schematic, the integrator in SystemVerilog through ``d_cosim`` and Icarus, and the kit's buffer and tie cells at the inputs. ``tayra/loop.py`` is the bench's command (``[[bench]] loop`` in ``signoff/tayra.toml``). It reads the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs every simulation in ``$SIGNOFF_DIR``, and prints its figures. It shares no result with another bench and keeps nothing between runs.
+
+Preset
+------
+
+The preset is measured at the corner before the loop runs.
+
+1. Oscillator runs (``osc_b*_c*``). The bias, DAC, transconductor with both inputs at ``v_cm``, oscillator, divider and output buffer run open loop for 10 ns at a band and DAC code. The first run is at band 8 and code 512, and the band steps by the measured ratio to 3.2 GHz, at about 7 % a band. A second code in the chosen band gives the code for 3.2 GHz by interpolation, and the oscillator gain in Hz/A from the DAC currents read by a 0 V meter.
+2. Proportional run (``proportional``). The bias, PFD, srctl, pump, sample-reset filter and transconductor drive the oscillator's control node. The reference and feedback come from two sources through kit buffers with errors of 0, +-50, +-100, +-200 and +-400 ps, one update each. The held current in each update gives the gain G_p, the offset e_pfd against the idle current, and the linear range (``measure.proportional_fit``). The loop gain is then a = T G_p K_I / f, with K_I the oscillator gain.
+3. Start run (``start``). The whole loop deck runs for 6 ns with the pump enabled at 2.6 ns and no reference edge. Without reference edges srctl never swaps the pairs, so the oscillator runs exactly as it will in the loop run up to its first compared reference edge.
+
+Start and run
+-------------
+
+The reference is a piecewise-linear source with 20 ps edges behind 200 Ohm and a kit buffer. Every feedback edge before the pump enable gets a reference edge 50 ps + e_pfd ahead of it, so that the PFD is idle when the pump comes on. The first compared reference edge leads the first feedback edge after the enable by 50 ps + e_pfd, and the reference is regular from there. The DAC code starts at the preset through the integrator's reset value, with the integrator at its locked gain of 2^-5 LSB an update.
+
+The run lasts the updates that the linear loop needs to bring the start error within a tenth at the measured a, plus a lock window of 20 updates. The pump enable enters through a kit buffer, because with the pump enabled at the operating point its outputs have no dc path. The band, divide ratio and bias enable come from kit tie cells. The kit cells are taken from the kit's schematic netlist with their devices renamed for the OSDI models. Their extracted netlists doubled the run time and needed a resistor floor of 1 Ohm to reach an operating point, so the loop deck is schematic throughout.
+
+Lock is judged on the final window. Every update must hold exactly N output cycles, taken from the output's phase interpolated between its edges, every phase error must lie within +-31 ps, and the least-squares drift over the window must stay within 5 ps. The phase error is measured between the reference and feedback at the sampler's inputs (``xcore.ref`` and ``xcore.fb``). The spur is the larger of the f_ref and f_ref/2 tones of the output's edge times over the window, and the power is the mean supply power over the window with the output buffer loaded by 30 fF.
+
+Run time
+--------
+
+LOOP_TIMING
+
+Results
+-------
+
+LOOP_RESULTS
