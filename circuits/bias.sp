@@ -48,9 +48,10 @@ Ndacc i_dac pc vdd vdd pmos_lvt l=60n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=
 Ngmp i_gm pg vdd vdd pmos_rvt l=60n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 Ngmc i_gm pc vdd vdd pmos_lvt l=60n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 
-* common mode, 3.5 uA
-rcmtop vdd v_cm {100k*rscale}
-rcmbot v_cm vss {100k*rscale}
+* common mode, 35 uA
+* 10k, not 100k: about 5 uA is drawn from v_cm at ss and 125 C, which pulled a 100k divider to 71 mV
+rcmtop vdd v_cm {10k*rscale}
+rcmbot v_cm vss {10k*rscale}
 ccm v_cm vss {2p*cscale}
 
 * wire loads

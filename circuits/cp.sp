@@ -1,6 +1,7 @@
 .subckt cp vdd vss up dn en i_cp out_p out_n
 
 * enable, pulls both mirror gates off
+* 1 fin: en is static, and these only hold the mirror gates off
 Nenn enb en vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nkn i_cp enb vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
@@ -10,6 +11,7 @@ Nkp pbias en vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=14
 * each reference leg has an always-on replica of the source switch at the same current density,
 * because the switch drop comes straight off the gate drive of the current source
 Nrefd i_cp i_cp nrs vss nmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
+* 3 fins at 25 uA: the current density of the 6-fin switch at 50 uA
 Nrefs nrs vdd vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Nrefm pbias i_cp nms vss nmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
 Nrems nms vdd vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
@@ -17,6 +19,7 @@ Npd pbias pbias prs vdd pmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej
 Nprs prs vss vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 
 * switch drivers, the pass gates match the inverter delay
+* 2 fins: each switch gate is 6 fins
 Nuin upb up vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nuip upb up vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nupn up vdd upd vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -27,6 +30,7 @@ Ndpn dn vdd dnd vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196
 Ndpp dn vss dnd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * up: source into out_p, sink from out_n
+* 6 fins: 55 mV drop at 44 uA at tt, copied in the reference leg
 Nsup1 sup upb vdd vdd pmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
 * 8 fins: twice the reference leg
 Nsup2 out_p pbias sup vdd pmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
@@ -34,6 +38,7 @@ Nkun1 kun upd vss vss nmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=4
 Nkun2 out_n i_cp kun vss nmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 
 * dn: source into out_n, sink from out_p
+* 6-fin switches and 8-fin sources, as on the up side
 Nsdn1 sdn dnb vdd vdd pmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
 Nsdn2 out_n pbias sdn vdd pmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 Nkdn1 kdn dnd vss vss nmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9

@@ -1,6 +1,7 @@
 .subckt divider vdd vss clk n0 n1 n2 n3 fb
 
 * tap enables, valid for n = 6 to 10
+* 1 fin: static levels, set with the divide ratio
 Nde3p e3 n3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nde3n e3 n3 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nd0bp n0b n0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
@@ -19,6 +20,8 @@ Nde5na e5 e3 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=14
 Nde5nb e5 d01 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 
 * stage 1, q1 = nor(e3 q3, e4 q4, e5 q5) merged into the tspc input
+* 2 fins: the counter runs to 18.4 GHz at tt, against the 6.6 GHz it needs
+* 3 fins on the four-high pmos stack
 Np1a u1a e3 vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Np1b u1a q3 vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Np1c u1b e4 u1a vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
@@ -40,6 +43,7 @@ Nn1q q1 clk z1 vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e
 Nn1z z1 y1 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * stage 2, r2 = not q2
+* 2 fins, as stage 1
 Np2a u2 q1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Np2b x2 clk u2 vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nn2a x2 q1 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -53,6 +57,7 @@ Np2i q2 r2 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e
 Nn2i q2 r2 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * stage 3, r3 = not q3 with q3 = q2 and (q1 or q3), which clears the lock-up states of the twisted ring
+* 3 fins on the pmos stack, up to three high
 Np3a x3 clk u3a vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Np3b u3a q2 vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Np3c u3b q1 vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
@@ -70,6 +75,7 @@ Np3i q3 r3 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e
 Nn3i q3 r3 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * stage 4 from r3, so q4 comes out true
+* 2 fins, as stage 1
 Np4a u4 r3 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Np4b x4 clk u4 vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nn4a x4 r3 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -81,6 +87,7 @@ Nn4q q4 clk z4 vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e
 Nn4z z4 y4 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * stage 5, r5 = not q5
+* 2 fins, as stage 1
 Np5a u5 q4 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Np5b x5 clk u5 vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nn5a x5 q4 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -94,6 +101,7 @@ Np5i q5 r5 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e
 Nn5i q5 r5 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * retiming flop and output driver
+* 2 fins, as stage 1
 Np6a u6 q1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Np6b x6 clk u6 vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nn6a x6 q1 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -105,6 +113,7 @@ Nn6q r6 clk z6 vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e
 Nn6z z6 y6 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Np6i fbb r6 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nn6i fbb r6 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+* 4 fins: fb drives 14 fins in the pfd and the sampler, 29 ps after clk at tt
 Np6o fb fbb vdd vdd pmos_lvt l=20n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
 Nn6o fb fbb vss vss nmos_lvt l=20n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
 

@@ -1,12 +1,14 @@
 .subckt pfd vdd vss ref fb up dn rst
 
 * input inverters
+* 2 fins, as every gate here: about 5 ps a stage with the wire load, 7 ps at 1 fin
 Nrefn refb ref vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nrefp refb ref vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nfbn fbb fb vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nfbp fbb fb vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * ref side armed latch, set while ref is low, cleared by rst
+* 2 fins: arm clears 11 ps into the 40 ps reset pulse, before the state latch is released
 Narn1 arm rst vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Narn2 arm armb vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Narp1 arx rst vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -17,6 +19,7 @@ Nabp1 abx refb vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=
 Nabp2 armb arm abx vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * ref side state latch, set by ref while armed
+* 2 fins: up follows ref by 41 ps at tt
 Nusn1 upb ref usx vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nusn2 usx arm vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nusn3 upb upi vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -29,6 +32,7 @@ Nurp1 urx rst vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1
 Nurp2 upi upb urx vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * fb side armed latch
+* 2 fins: afm clears 11 ps into the reset pulse, as arm does
 Nafn1 afm rst vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nafn2 afm afmb vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nafp1 afx rst vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -39,6 +43,7 @@ Nfbp1 fbx fbb vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1
 Nfbp2 afmb afm fbx vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * fb side state latch
+* 2 fins: dn follows fb within 0.5 ps of the up delay
 Ndsn1 dnb fb dsx vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Ndsn2 dsx afm vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Ndsn3 dnb dni vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -51,6 +56,7 @@ Ndrp1 drx rst vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=1
 Ndrp2 dni dnb drx vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * reset, both states high through a delay line
+* 2 fins: rs0 falls 11 ps after the later state
 Nrsn1 rs0 upi rsx vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nrsn2 rsx dni vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nrsp1 rs0 upi vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -60,10 +66,12 @@ Nd1n rs1 rs0 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=14
 Nd1p rs1 rs0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nd2n rs2 rs1 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nd2p rs2 rs1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
+* 2 fins into the 26 gate fins on rst, 11 ps; a 4-fin driver shortens the reset by only 3 ps
 Nd3n rst rs2 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nd3p rst rs2 vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * output drivers
+* 2 then 3 fins: 12 to 15 ps edges into the pump's switch inverter and pass gate
 Nu1n upm upi vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nu1p upm upi vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nu2n up upm vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9

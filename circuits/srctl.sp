@@ -1,28 +1,34 @@
 .subckt srctl vdd vss rst en samp_e samp_o hold_e hold_o shr_e shr_o cmr
 
 * clock and enable inverters
+* 2 fins: ckb drives six fins of flop clock gates
 Ncbn ckb rst vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Ncbp ckb rst vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+* 1 fin: en is static
 Nebn enb en vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nebp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 
 * toggle flop, master open while rst is low
+* 2 fins: not critical, the master has the 2.4 ns between reset pulses to follow sb
 Ntmn sb ckb mst vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Ntmp sb rst mst vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nmin mstb mst vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nmip mstb mst vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+* 1 fin: clocked keeper, off while the pass gate drives the node
 Nmkp1 mkp mstb vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nmkp2 mst ckb mkp vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nmkn2 mst rst mkn vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nmkn1 mkn mstb vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 
 * slave open while rst is high, cleared while en is low
+* 2 fins: s drives 27 fins of gates and settles 28 to 34 ps after rst
 Ntsn mstb rst slv vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Ntsp mstb ckb slv vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nqn1 s slv vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nqn2 s enb vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nqp1 qx slv vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nqp2 s enb qx vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+* 1 fin: clocked keeper, as in the master
 Nskp1 skp s vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nskp2 slv rst skp vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nskn2 slv ckb skn vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
@@ -31,18 +37,22 @@ Nsbn sb s vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-
 Nsbp sb s vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * short delay, four stages of non-overlap
+* 1 fin: minimum, each stage adds delay
 Ns1an s1a s vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Ns1ap s1a s vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Ns1cn0 s1c s1a vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Ns1cp0 s1c s1a vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Ns1dn s1d s1c vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Ns1dp s1d s1c vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
+* 2 fins: s1 drives 16 fins of hold and share gates, 33 to 35 ps after s
 Ns1n s1 s1d vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Ns1p s1 s1d vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+* 1 fin: s1b drives only the odd share gate
 Ns1bn s1b s1 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Ns1bp s1b s1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 
 * long delay, ends the share window near 1 ns, then three stages before sampling
+* 1 fin throughout: the rc sets the delay, and the share lasts 0.91 ns at tt
 Nrcn rca s vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nrcp rca s vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 rdly rca rcb {100k*rscale}
@@ -61,27 +71,32 @@ Ns3bn s3b s3 vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=14
 Ns3bp s3b s3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 
 * even sample, en and s and s3
+* 2-fin stack and 1-fin pull-ups: sen drives only the output inverter
 Nsen1 sea en vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nsen2 seb s sea vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nsen3 sen s3 seb vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nsep1 sen en vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nsep2 sen s vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nsep3 sen s3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
+* 2 and 3 fins: 14 ps edges on samp_e into 21 fins of sample switch gates
 Nseon samp_e sen vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nseop samp_e sen vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 
 * odd sample, not en or (not s and not s3)
 * while disabled the odd pair stays on the pump and shares with v_cm, so the pump outputs keep a dc path
+* 2-fin stack and 1-fin pull-ups: son drives only the output gate
 Nson1 sob sb vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nson2 son s3b sob vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nsop1 son sb vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nsop2 son s3b vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
+* 3 fins: samp_o rises in 13 ps and falls in 18 ps into the same 21 fins
 Nsoon1 soa en vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Nsoon2 samp_o son soa vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Nsoop1 samp_o en vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Nsoop2 samp_o son vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 
 * even hold, not en or (not s and not s1), driven straight from the gate
+* 3-fin nmos and 5-fin pmos pair: hold_e rises in 12 ps, falls in 27 ps, with no inverter
 Nhen1 hea en vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Nhen2 hold_e s hea vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Nhen3 hold_e s1 hea vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
@@ -90,16 +105,19 @@ Nhep2 hold_e s1 heb vdd pmos_lvt l=20n nfin=5 asej=5.94e-15 adej=5.94e-15 psej=3
 Nhep3 hold_e en vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * odd hold, en and s and s1
+* 2-fin stack and 1-fin pull-ups: hon drives only the output inverter
 Nhon1 hoa en vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nhon2 hob s hoa vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nhon3 hon s1 hob vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nhop1 hon en vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nhop2 hon s vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nhop3 hon s1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
+* 2 and 3 fins: hold_o edges of 10 and 11 ps into 7 fins of hold switch gates
 Nhoon hold_o hon vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nhoop hold_o hon vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 
 * even share, not en or (s and s1 and not s2)
+* 2 fins: share edges of 18 to 21 ps into 23 fins of sharing and common-mode switch gates
 Nren1 rea s vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nren2 reb s1 rea vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nren3 ren s2b reb vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -112,6 +130,7 @@ Nreop1 shr_e en vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej
 Nreop2 shr_e ren vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * odd share, not en or (not s and not s1 and s2)
+* 2 fins, as the even share
 Nron1 roa sb vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nron2 rob s1b roa vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nron3 ron s2 rob vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -124,6 +143,7 @@ Nroop1 shr_o en vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej
 Nroop2 shr_o ron vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
 * common-mode reset while either pair shares
+* 1 and 2 fins: cmr edges of 12 and 15 ps, ample for a 0.9 ns reset
 Ncmn1 cmb shr_e vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Ncmn2 cmb shr_o vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Ncmp1 cmx shr_e vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9

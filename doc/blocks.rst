@@ -72,9 +72,10 @@ Two inverter stages drive the 30 fF clock load. The first (18 N and 20 P fins) i
 Bias
 ----
 
-The bias sums a PTAT current, set by an 18.9 kOhm resistor, and a CTAT current, the gate voltage of a PTAT-biased device across 56.8 kOhm through a follower. Both resistors are of the same kind. The sum rises by 6 to 9 % from -40 to 125 C on purpose, because the ring's frequency at a fixed current falls by about 7 % over the same range. A start-up path and an enable that holds every high-impedance node while ``en`` is low complete it. ``v_cm`` is a divider of two 100 kOhm resistors with 2 pF. The pump reference is taken from the bias resistor in this revision, and the ``ref`` port is unused.
+The bias sums a PTAT current, set by an 18.9 kOhm resistor, and a CTAT current, the gate voltage of a PTAT-biased device across 56.8 kOhm through a follower. Both resistors are of the same kind. The sum rises by 6 to 9 % from -40 to 125 C on purpose, because the ring's frequency at a fixed current falls by about 7 % over the same range. A start-up path and an enable that holds every high-impedance node while ``en`` is low complete it. ``v_cm`` is a divider of two 10 kOhm resistors with 2 pF. The pump reference is taken from the bias resistor in this revision, and the ``ref`` port is unused.
 
-.. list-table:: bias bench (each output into a diode like its receiver's)
+.. list-table:: bias bench (each output into a diode like its receiver's), with the 10 kOhm divider
+
    :header-rows: 1
 
    * - Corner
@@ -92,7 +93,7 @@ The bias sums a PTAT current, set by an 18.9 kOhm resistor, and a CTAT current, 
      - 20.3
      - 350
      - 2.7
-     - 83
+     - 105
    * - ss
      - 45.5
      - 23.0
@@ -100,7 +101,7 @@ The bias sums a PTAT current, set by an 18.9 kOhm resistor, and a CTAT current, 
      - 18.6
      - 333
      - 4.3
-     - 72
+     - 89
    * - ff
      - 57.2
      - 28.6
@@ -108,7 +109,7 @@ The bias sums a PTAT current, set by an 18.9 kOhm resistor, and a CTAT current, 
      - 23.0
      - 368
      - 2.1
-     - 99
+     - 128
 
 In scratch operating-point runs at -40, 25 and 125 C, ``i_base`` rises by 7.4 % at tt, 6.1 % at ss and 8.5 % at ff. Applied to the oscillator at fixed band and code at tt, this leaves a frequency drift of about 0.6 % over temperature. That figure comes from the bias's drift applied to ideal sources in the oscillator bench, not from a closed run, and covers tt only.
 
@@ -150,7 +151,7 @@ It is monotonic at every carry measured. The fine group runs a few percent low, 
 Proportional path
 -----------------
 
-The PFD is a tri-state PFD whose reset pulse is also the clock of ``srctl``. At each reset pulse ``srctl`` toggles the active pair, puts the pair that has just sampled onto the transconductor, and releases the other pair, which is shorted for charge sharing, returned to ``v_cm`` and reconnected to the pump before the next reference edge. While ``en`` is low, both pairs sit at ``v_cm``, the even pair on the transconductor and the odd pair on the pump, so that every node has a dc path. The pump delivers 50 uA a side rather than the 75 uA of the plan, because 75 uA left too little headroom at a 0.35 V common mode. The transconductor's gm is raised to about 100 uS to keep the same loop gain.
+The PFD is a tri-state PFD whose reset pulse is also the clock of ``srctl``. At each reset pulse ``srctl`` toggles the active pair, puts the pair that has just sampled onto the transconductor, and releases the other pair, which is shorted for charge sharing, returned to ``v_cm`` and reconnected to the pump before the next reference edge. While ``en`` is low, both pairs sit at ``v_cm``, the even pair on the transconductor and the odd pair on the pump, so that every node has a dc path. The pump delivers 50 uA a side rather than the 75 uA of the plan, because 75 uA left too little headroom at a 0.35 V common mode. The transconductor's gm is raised to about 0.12 mS (small-signal at tt) to keep the same loop gain.
 
 .. list-table:: prop bench (ctl held at vdd - 0.35 V as an ammeter)
    :header-rows: 1

@@ -68,9 +68,9 @@ class Bench:
             f".include {self.corner.header}",
             f".include {self.corner.netlist}",
             f".include {self.folder / 'kit_cells.spice'}",
-            # a 1 Tohm shunt on every node lets the operating point of the whole loop converge,
-            # and leaks a sample capacitor with a time constant of 0.25 s
-            ".options method=trap itl1=1000 rshunt=1e12",
+            # a 10 Gohm shunt on every node lets the operating point converge at every corner,
+            # and leaks a sample capacitor with a time constant of 2.5 ms
+            ".options method=trap itl1=1000 rshunt=1e10",
             "vdd vdd 0 {vdd}",
         ])
 
@@ -314,6 +314,11 @@ def main(argv=None):
     print(f"a_loop = {a:.4f}")
     print(f"prop_linear_ps = {proportional['linear_ps']:.0f}")
 
+    # a path too weak or too far off to start from the preset is reported, not run for half an hour
+    if a < 0.05 or abs(proportional["e_pfd"]) > T_REF / 8:
+        raise SystemExit(f"loop: the proportional path gives a = {a:.3f} and e_pfd = {proportional['e_pfd'] * 1e12:.0f} ps at {corner.name}, "
+                         "so the loop can't be started from the preset; see proportional.log")
+
     feedback = bench.free_running_feedback(preset)
     early, ref_first = start_edges(feedback, proportional["e_pfd"])
     updates = predicted_updates(min(max(a, 0.02), 0.9))
@@ -379,6 +384,7 @@ def analyse(data, vdd, ref_first):
         "spur_half_fref_dbc": spur.half_ref_dbc,
         "power_mw": power,
         "late_share": late_share,
+        "code_change_lsb": float(code_at[-5:].mean() - code_at[-WINDOW - 1:-WINDOW + 4].mean()),
         "reason": report.reason or "locked",
     }
     trace = {"ref": ref_times.tolist(), "errors": errors.tolist(), "counts": counts.tolist(), "code": code_at.tolist(),

@@ -51,16 +51,39 @@ def core_text(
     return "\n".join(lines) + "\n"
 
 
+def parse_settings(settings: list[str]) -> dict[str, dict[str, str]]:
+    """block.name=value strings as core_text's params."""
+    params: dict[str, dict[str, str]] = {}
+    for setting in settings:
+        target, equals, value = setting.partition("=")
+        block, dot, name = target.partition(".")
+        if not (equals and dot and block and name and value):
+            raise ValueError(f"a parameter is given as block.name=value, got {setting!r}")
+        params.setdefault(block, {})[name] = value
+    return params
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="write a run folder's pll_core copy and kit cells")
     parser.add_argument("folder", type=Path)
     parser.add_argument("blocks", nargs="*", help="blocks to replace (default: all)")
+    parser.add_argument("--param", action="append", default=[], metavar="BLOCK.NAME=VALUE",
+                        help="instance parameter of a replaced block, e.g. cp.icp=50u")
+    parser.add_argument("--schematic", action="store_true",
+                        help="kit cells from the schematic netlist, as in the loop bench, instead of the extracted one")
     args = parser.parse_args(argv)
 
-    args.folder.mkdir(parents=True, exist_ok=True)
     blocks = set(args.blocks) if args.blocks else set(BLOCKS)
-    (args.folder / "pll_core_swapped.sp").write_text(core_text(blocks))
-    (args.folder / "kit_cells.sp").write_text(kit.cells_text(KIT_CELLS))
+    try:
+        text = core_text(blocks, parse_settings(args.param))
+    except ValueError as error:
+        parser.error(str(error))
+
+    # the extracted cells double the run time of a deck with transistor blocks
+    cells = kit.schematic_cells_text(KIT_CELLS) if args.schematic else kit.cells_text(KIT_CELLS)
+    args.folder.mkdir(parents=True, exist_ok=True)
+    (args.folder / "pll_core_swapped.sp").write_text(text)
+    (args.folder / "kit_cells.sp").write_text(cells)
     (args.folder / ".spiceinit").write_text(
         "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
     )

@@ -60,5 +60,6 @@ while k <= 50
   echo update $&k phase error $&error_ps ps
   let k = k + 1
 end
+quit
 .endc
 .end
