@@ -18,6 +18,9 @@ START_ERROR = 50e-12
 # the pump is enabled once the divider's count is regular, about eight output cycles from the start
 PUMP_ENABLE = 2.6e-9
 WINDOW = 20
+# the 20 ns slice at tt ran at 10.8 s a simulated ns, so with about 8 minutes of preset runs
+# a loop run longer than this would take a corner past 30 minutes
+LONGEST_RUN = 120e-9
 BANDS = 16
 CODES = 1024
 MID_CODE = 512
@@ -68,9 +71,9 @@ class Bench:
             f".include {self.corner.header}",
             f".include {self.corner.netlist}",
             f".include {self.folder / 'kit_cells.spice'}",
-            # a 10 Gohm shunt on every node lets the operating point converge at every corner,
-            # and leaks a sample capacitor with a time constant of 2.5 ms
-            ".options method=trap itl1=1000 rshunt=1e10",
+            # a 1 Gohm shunt on every node lets the operating point converge at every corner,
+            # and leaks a sample capacitor with a time constant of 0.25 ms
+            ".options method=trap itl1=1000 rshunt=1e9",
             "vdd vdd 0 {vdd}",
         ])
 
@@ -241,12 +244,12 @@ class Bench:
         ]
         return "\n".join(lines)
 
-    def free_running_feedback(self, preset):
+    def free_running_feedback(self, preset, stop=6e-9):
         """Feedback edges with the pump enabled but no reference, which the loop run follows exactly until its first compared reference edge.
 
         Without reference edges srctl never swaps the pairs, so the transconductor keeps the
         pair that it holds at v_cm however the PFD has been left."""
-        text = self.loop_deck(preset, [], 6e-9, "tayra loop start without reference")
+        text = self.loop_deck(preset, [], stop, "tayra loop start without reference")
         self.run("start", text, 900, commands=["wrdata start.data v(xcore.fb)"])
         data = spice.read_wrdata(self.folder / "start.data", ["v(xcore.fb)"])
         return measure.crossings(data["time"], data["v(xcore.fb)"], self.corner.vdd / 2, "rise")
@@ -325,6 +328,10 @@ def main(argv=None):
     stop = ref_first + (updates + 0.6) * T_REF
     edges = early + [ref_first + k * T_REF for k in range(updates + 1)]
     print(f"updates_run = {updates}")
+    print(f"loop_run_ns = {stop * 1e9:.1f}")
+    if stop > LONGEST_RUN and not args.slice:
+        raise SystemExit(f"loop: {updates} updates at a = {a:.3f} need a {stop * 1e9:.0f} ns run at {corner.name}, beyond the "
+                         f"{LONGEST_RUN * 1e9:.0f} ns that fit in 30 minutes; the two-run form that replaces it there is not built")
     if args.slice:
         slice_stop = ref_first + 20e-9
         started = time.monotonic()
