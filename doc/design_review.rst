@@ -29,7 +29,7 @@ First review
      - A loop gain set by 1/(R C_s) moved from 0.119 at ss to 0.217 at ff.
      - puts jitter at risk
      - Pump current from a switched-capacitor reference matched to C_s.
-     - Not built. The first-cut pump current comes from the bias resistor, so the loop bench's printed ``a_loop`` at each corner shows the spread. Listed in ``signoff/pending``.
+     - Not built. The first-cut pump current comes from the bias resistor, and the loop bench's preset runs measured a = 0.076 at ss, 0.137 at tt and 0.212 at ff (schematic, ``signoff run``), the spread that this finding predicts. Listed in ``signoff/pending``.
    * - DR-4
      - A self-biased reference drifted 45 to 71 % in frequency over temperature, and the DAC hit its rail early in the ramp.
      - blocks the ramp rows
@@ -89,7 +89,7 @@ A second reading of the plan gave four more cases. Each was checked against the 
      - In acquisition the sampler can read early while the PFD pumps up, so the code falls, the loop slips, and each slip starts slower until the code reaches 0.
      - puts cold start at risk
      - Hold the accumulator for the first 128 updates after the pump is enabled, require a proportional range of at least +-2.5 % of f, and sweep the start phase in the cold-start bench.
-     - Not built (sequencer and model). The loop bench prints the proportional path's linear range as ``prop_linear_ps``. Listed in ``signoff/pending``.
+     - Not built (sequencer and model). The loop bench prints the proportional path's linear range as ``prop_linear_ps``, which was 400 ps, the largest error tried, at every corner. At tt that is 2.2 % of f (a = 0.137), short of 2.5 %, and a wider sweep has not been run. Listed in ``signoff/pending``.
    * - SR-2
      - The feedback edge counter is sampled where feedback and reference edges coincide, so a window reads 255, 256 or 257 and lock is lost on a healthy loop.
      - puts lock detection at risk
