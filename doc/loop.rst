@@ -31,4 +31,74 @@ The first loop deck took the kit cells from their extracted netlists and ran at 
 Results
 -------
 
-LOOP_RESULTS
+The figures below are from the loop bench in a whole ``signoff run signoff/tayra.toml`` on a clean clone (``.ci/run``), on the schematics with the ASAP7 models.
+
+.. list-table:: loop bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - preset band, code
+     - 7, 596
+     - 11, 406
+     - 6, 535
+   * - a (loop gain from the preset runs)
+     - 0.137
+     - 0.076
+     - 0.212
+   * - e_pfd (ps)
+     - 2.4
+     - not used
+     - 0.9
+   * - updates run
+     - 36
+     - not run (50 needed, 131 ns)
+     - 30
+   * - locked
+     - 1
+     - not run
+     - 1
+   * - first compared error (ps)
+     - 34.9
+     -
+     - 32.7
+   * - mean error in the window (ps)
+     - -5.2
+     -
+     - -5.6
+   * - worst error in the window (ps)
+     - 6.4
+     -
+     - 7.3
+   * - drift over the window (ps)
+     - -3.1
+     -
+     - -0.6
+   * - spur, larger of f_ref and f_ref/2 (dBc)
+     - -62.1
+     -
+     - -62.0
+   * - supply power in lock (mW)
+     - 2.04
+     -
+     - 2.44
+   * - share of late decisions in the window
+     - 0
+     -
+     - 0
+   * - code change over the window (LSB)
+     - -0.4
+     -
+     - -0.6
+   * - wall time of the loop run (s)
+     - 1087
+     -
+     - 975
+
+At ss the measured a of 0.076 needs 50 updates, a 131 ns run, which does not fit in the 30 minutes a corner may take. The bench stops there with that reason, and the two-run form that replaces the run at such a corner is not built yet. The low a at ss and the high a at ff are the spread of design-review finding DR-3, whose pump reference is not built.
+
+The first compared error is 33 to 35 ps rather than 50 ps. The pump enable is the same in the start run and the loop run, so the difference comes from the reference edges before the enable, which clock the sampler and the integrator and load the kit buffers. The phase settles by about 0.86 an update and stops near -5 ps. The sampler then reads every update as early, and the DAC code falls slowly at the locked gain of 2^-5 LSB an update, which is the right sign. The run is too short for the integral path to bring the phase to the sampler's balance point (second review, SR-3).
+
+``doc/loop_lock_tt.png`` shows the tt run, made by ``python -m tayra.plots`` from the run's ``loop_trace.json``. The control current is the drain current of the oscillator's control diode. Its dip at 2.6 ns is the pump enable, the step at the first compared edge is the proportional path's answer to the start error, and the narrow spikes are the DAC code's least significant bit toggling through the kit buffers.

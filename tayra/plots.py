@@ -19,8 +19,12 @@ def lock_transient(trace, target):
     phase.axhspan(-31, 31, color="0.9")
     phase.set_ylabel("phase error (ps)")
     phase.set_title(f"tayra transistor loop, {trace['corner']}, band {trace['preset']['band']} code {trace['preset']['code']}")
-    control.plot([t * 1e9 for t in trace["time"]], [abs(i) * 1e3 for i in trace["control"]], linewidth=0.6)
-    control.set_ylabel("control current (mA)")
+    # from one update before the first compared edge, so the start transient does not set the scale
+    begin = trace["ref"][0] - 2.5e-9
+    shown = [(t, abs(i)) for t, i in zip(trace["time"], trace["control"]) if t >= begin]
+    final = sum(i for _, i in shown[-len(shown) // 5:]) / len(shown[-len(shown) // 5:])
+    control.plot([t * 1e9 for t, _ in shown], [(i - final) * 1e6 for _, i in shown], linewidth=0.6)
+    control.set_ylabel(f"control current - {final * 1e3:.3f} mA (uA)")
     control.set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)

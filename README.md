@@ -24,7 +24,20 @@ The proportional path is a sample-reset filter. A PFD drives a differential char
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematics on the ASAP7 models. The loop figures come from the loop bench of a whole `signoff run signoff/tayra.toml` on a clean clone (`.ci/run`), and the block figures from the block benches named in `doc/blocks.rst`. Rows that are not met or not measured yet are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| closed loop on transistors locks at 3.2 GHz | locked | locked | not run (two-run form not built) | locked | schematic, loop bench |
+| reference spur | -35 dBc at most | -62.1 dBc | not measured | -62.0 dBc | schematic, loop bench |
+| supply power in lock | 20 mW at most (tt) | 2.04 mW | | | schematic, loop bench |
+| loop gain a | 0.157 +-20 % | 0.137 | 0.076 | 0.212 | schematic, loop bench preset runs |
+| phase error in the lock window, mean and worst | +-31 ps | -5.2, 6.4 ps | | -5.6, 7.3 ps | schematic, loop bench |
+| oscillator at band 8 and 0.6 mA | | 3.248 GHz | 2.919 GHz | 3.327 GHz | schematic, vco bench |
+| oscillator range at tt over bands and DAC span | 1.7 to 5.7 GHz (budget) | 1.68 to 5.61 GHz | | | schematic, scratch decks of the vco bench |
+| proportional gain | 37.7 nA/ps (tt target) | 38.0 | 20.8 | 66.8 | schematic, prop bench |
+
+The static phase error, duty cycle, jitter, range, cold start, temperature ramps, model agreement and the logic's rows have no bench yet.
 
 ## Getting started
 
@@ -35,7 +48,7 @@ make loop
 make test
 ```
 
-`make loop` takes about LOOP_MINUTES minutes on one core. `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner.
+`make loop` takes about 20 minutes on one core. `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner.
 
 ## Sign-off
 
