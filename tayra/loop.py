@@ -26,8 +26,9 @@ CODES = 1024
 MID_CODE = 512
 
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
-BLOCKS = ["bias", "pfd", "srctl", "cp", "srfilt", "gmprop", "idac", "vco", "divider", "sampler", "outbuf"]
 
+# the ring node pulled low at the operating point, so that the ring starts at once
+RING_NODE = "ring1"
 # the oscillator's control diode, probed for the control current
 CONTROL_DIODE = "@n.xcore.xvco.npctl[ids]"
 RECORDED = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vco_out)", "v(clk_out)", "v(early)", "i(vdd)", CONTROL_DIODE, *[f"v(code{i})" for i in range(10)]]
@@ -57,7 +58,6 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         # the kit cells' schematics, like the blocks: their extracted netlists double the run time
         (self.folder / "kit_cells.spice").write_text(kit.schematic_cells_text(KIT_CELLS))
-        self.netlist = corner.netlist.read_text()
         self.core = Path(__file__).resolve().parent.parent.joinpath("circuits", "pll_core.sp").read_text()
         self.log = open(self.folder / "loop_progress.log", "a")
 
@@ -121,7 +121,7 @@ class Bench:
         return {"band": band, "code": code, "f": 14 / values["f_cycles"], "i_dac": values["i_dac"], "i_gm": values["i_gm"]}
 
     def ring_kick(self, instance):
-        return [f".ic v({instance}.{node})=0" for node in kit_ring_nodes()]
+        return [f".ic v({instance}.{RING_NODE})=0"]
 
     def preset(self):
         """Band and code for the target at this corner, from oscillator runs."""
@@ -273,11 +273,6 @@ def start_edges(feedback, e_pfd):
         elif edge + 20e-12 >= 0.03e-9:
             early.append(float(edge + 20e-12))
     return early, first - offset
-
-
-def kit_ring_nodes():
-    """Ring nodes that the start-up kick pulls low, from the oscillator's netlist."""
-    return ["ring1"]
 
 
 def pwl_clock(name, node, edges, vdd, stop, rise=20e-12, high=0.5):
