@@ -59,7 +59,7 @@ First review
      - The whole transistor loop at 1 ps steps could take 14 to 74 minutes a corner.
      - puts every loop row at risk
      - A deck near 400 devices, a preset that includes e_pfd, a fixed update count, a 20 ns slice timed first, and the two-run form where a corner would pass 30 minutes.
-     - ``python -m tayra.loop --slice`` timed a 20 ns slice at tt at 216 s, which projected 13.8 minutes for the loop run. In the whole sign-off run the tt corner took 26 minutes, above the 20-minute budget and below 30, and ff took 25. At ss the measured a needs a 131 ns run, which does not fit in 30 minutes, and the two-run form that replaces it is not built. The figures are in ``doc/loop.rst``.
+     - ``python -m tayra.loop --slice`` timed a 20 ns slice at tt at 216 s, which projected 13.8 minutes for the loop run. In two whole sign-off runs the tt corner took 26 and 21 minutes, above the 20-minute budget and below 30. At ss the measured a needs a 131 ns run, which does not fit in 30 minutes, and the two-run form that replaces it is not built. The figures are in ``doc/loop.rst``.
    * - DR-10
      - Current noise of the base source, DAC and control diode came to 2.4 ps at ss, and the sum reached the 4 ps row.
      - puts jitter at risk

@@ -24,7 +24,7 @@ Lock is judged on the final window. Every update must hold exactly N output cycl
 Run time
 --------
 
-A 20 ns slice of the loop deck at tt was timed first with ``python -m tayra.loop --slice``, on one core while other simulations shared the machine. It took 216 s, or 10.8 s for each simulated ns, for a deck of about 520 FinFETs with 1 ps steps. The projected loop run was 13.8 minutes, for 36 updates at the measured a of 0.137. The loop run that followed (``signoff sim signoff/tayra.toml loop --corner tt_0p70v_25c``) took 887 s, and the preset runs before it took another 5 minutes, so a corner takes about 20 minutes. That is within the 30 minutes that the whole transistor run may take, so the two-run form is not used at tt. In the whole sign-off run, with the three corners side by side, the tt corner took 26 minutes (8.6 minutes of preset runs and a loop run of 1087 s), above the 20 minutes a corner that the CI budget allows. The bench's time-out is 45 minutes, so that a slower machine fails on the design and not on the clock. The rule that sends a corner to the two-run form is taken from the slice and does not depend on the wall time: a loop run longer than 120 ns is not started.
+A 20 ns slice of the loop deck at tt was timed first with ``python -m tayra.loop --slice``, on one core while other simulations shared the machine. It took 216 s, or 10.8 s for each simulated ns, for a deck of about 520 FinFETs with 1 ps steps. The projected loop run was 13.8 minutes, for 36 updates at the measured a of 0.137. The loop run that followed (``signoff sim signoff/tayra.toml loop --corner tt_0p70v_25c``) took 887 s, and the preset runs before it took another 5 minutes, so a corner takes about 20 minutes. That is within the 30 minutes that the whole transistor run may take, so the two-run form is not used at tt. In two whole sign-off runs on a clean clone, with the three corners side by side, the tt corner took 26 and 21 minutes (the first with 8.6 minutes of preset runs and a loop run of 1087 s), above the 20 minutes a corner that the CI budget allows. The bench's time-out is 45 minutes, so that a slower machine fails on the design and not on the clock. The rule that sends a corner to the two-run form is taken from the slice and does not depend on the wall time: a loop run longer than 120 ns is not started.
 
 The first loop deck took the kit cells from their extracted netlists and ran at about 19 s a ns, which projected 38 minutes. It was replaced by the schematic cells, as described above.
 
