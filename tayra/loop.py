@@ -92,9 +92,9 @@ class Bench:
         codes = " ".join(f"c{i}" for i in range(10))
         lines = [
             self.prelude(f"tayra oscillator at band {band} code {code}"),
-            *[f"vband{i} b{i} 0 {vdd if band >> i & 1 else 0}" for i in range(4)],
-            *[f"vcode{i} c{i} 0 {vdd if code >> i & 1 else 0}" for i in range(10)],
-            *[f"vn{i} n{i} 0 {vdd if N >> i & 1 else 0}" for i in range(4)],
+            *static_levels("b", band, 4, vdd),
+            *static_levels("c", code, 10, vdd),
+            *static_levels("n", N, 4, vdd),
             "ven en 0 {vdd}",
             "vref ref 0 0",
             "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
@@ -170,8 +170,8 @@ class Bench:
         stop = ref_edges[-1] + T_REF
         lines = [
             self.prelude("tayra proportional path"),
-            *[f"vband{i} b{i} 0 {vdd if band >> i & 1 else 0}" for i in range(4)],
-            *[f"vcode{i} c{i} 0 {vdd if code >> i & 1 else 0}" for i in range(10)],
+            *static_levels("b", band, 4, vdd),
+            *static_levels("c", code, 10, vdd),
             "ven en 0 {vdd}",
             f"ven_src en_src 0 pwl(0 0 0.49n 0 0.51n {vdd})",
             "ren en_src en_pump_in 200",
@@ -273,6 +273,11 @@ def start_edges(feedback, e_pfd):
         elif edge + 20e-12 >= 0.03e-9:
             early.append(float(edge + 20e-12))
     return early, first - offset
+
+
+def static_levels(prefix, value, width, vdd):
+    """Sources holding the bits of value on nodes prefix0, prefix1 and so on, bit 0 first."""
+    return [f"v{prefix}{i} {prefix}{i} 0 {vdd if value >> i & 1 else 0}" for i in range(width)]
 
 
 def pwl_clock(name, node, edges, vdd, stop, rise=20e-12, high=0.5):

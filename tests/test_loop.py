@@ -102,3 +102,7 @@ def test_pwl_clock_edges_and_short_gaps():
 def test_predicted_updates():
     assert loop.predicted_updates(0.157) == 14 + loop.WINDOW
     assert loop.predicted_updates(0.3) == 7 + loop.WINDOW
+
+
+def test_static_levels_bit_order():
+    assert loop.static_levels("b", 6, 4, VDD) == ["vb0 b0 0 0", "vb1 b1 0 0.7", "vb2 b2 0 0.7", "vb3 b3 0 0"]
