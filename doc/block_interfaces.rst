@@ -28,16 +28,16 @@ Currents
 
 The bias block sources each of its reference currents from a PMOS output into a diode-connected NMOS at the receiving block. The oscillator's control node ``ctl`` is a diode-connected PMOS inside the oscillator. The base mirror, the current DAC and the transconductor all sink current from ``ctl``, so the control current is their sum and a larger current gives a higher frequency.
 
-======  ==========  =======================  ========================================
-Net     From        To                       Nominal at tt
-======  ==========  =======================  ========================================
+======  ==========  =======================  ==========================================
+Net     From        To                       Design value at tt (not a measured figure)
+======  ==========  =======================  ==========================================
 i_base  bias        vco (NMOS diode)         50 uA, mirrored to the base part of I_ctl
 i_dac   bias        idac (NMOS diode)        10 uA reference
 i_gm    bias        gmprop (NMOS diode)      20 uA reference for the tail
 i_cp    bias        cp (NMOS diode)          25 uA reference
 v_cm    bias        srfilt                   vdd/2, decoupled
 ctl     vco         idac, gmprop (sinks)     0.4 to 0.8 mA in all
-======  ==========  =======================  ========================================
+======  ==========  =======================  ==========================================
 
 Digital levels
 --------------
