@@ -60,7 +60,7 @@ LEAST_OHMS = 1.0
 
 def _floor_resistors(body: list[str]) -> list[str]:
     # the extracted cells hold contact pieces of 0.03 ohm, and with them the OSDI
-    # models give NaN at the operating point; 1 ohm changes no delay measurably
+    # models give NaN at the operating point; 1 ohm is small beside their metal pieces of 3 to 20 ohm
     floored = []
     for line in body:
         match = _RESISTOR.match(line)
