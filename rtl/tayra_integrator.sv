@@ -5,17 +5,18 @@ module tayra_integrator #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       enable,
+    input  logic       restart,
     input  logic       early,
-    input  logic       locked,
     input  logic       load,
     input  logic [9:0] preset,
-    output logic [9:0] code
+    input  logic [1:0] gain_floor,
+    output logic [9:0] code,
+    output logic [1:0] gain_step
 );
 
   localparam int FRACTION_BITS = 6;
   localparam int WIDTH = 10 + FRACTION_BITS;
-  localparam logic [WIDTH-1:0] GAIN_ACQUIRE = WIDTH'(64);
-  localparam logic [WIDTH-1:0] GAIN_LOCKED = WIDTH'(2);
   localparam logic [WIDTH-1:0] TOP = '1;
   localparam logic [9:0] TOP_CODE = '1;
 
@@ -33,17 +34,61 @@ module tayra_integrator #(
     end
   end
 
-  // accumulator step
-  logic [WIDTH-1:0] accumulator;
-  logic [WIDTH-1:0] accumulator_next;
+  // gain schedule
+  logic       decision_seen;
+  logic       last_early;
+  logic       reversal;
+  logic [1:0] gain_step_next;
+
+  assign reversal = enable && decision_seen && (early_synced != last_early);
+
+  always_comb begin
+    gain_step_next = gain_step;
+    if (restart)
+      gain_step_next = 2'd0;
+    else if (gain_step > gain_floor)
+      gain_step_next = gain_floor;
+    else if (reversal && gain_step < gain_floor)
+      gain_step_next = gain_step + 2'd1;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain_step     <= 2'd0;
+      decision_seen <= 1'b0;
+      last_early    <= 1'b0;
+    end else begin
+      gain_step <= gain_step_next;
+      if (restart) begin
+        decision_seen <= 1'b0;
+      end else if (enable) begin
+        decision_seen <= 1'b1;
+        last_early    <= early_synced;
+      end
+    end
+  end
+
+  // the update that sees a reversal already moves by the smaller gain
   logic [WIDTH-1:0] gain;
 
-  assign gain = locked ? GAIN_LOCKED : GAIN_ACQUIRE;
+  always_comb begin
+    case (gain_step_next)
+      2'd0:    gain = WIDTH'(64);
+      2'd1:    gain = WIDTH'(16);
+      2'd2:    gain = WIDTH'(4);
+      default: gain = WIDTH'(2);
+    endcase
+  end
 
-  // a late decision raises the code, and both rails saturate
+  // accumulator, late raises the code, both rails saturate
+  logic [WIDTH-1:0] accumulator;
+  logic [WIDTH-1:0] accumulator_next;
+
   always_comb begin
     if (load)
       accumulator_next = {preset, FRACTION_BITS'(0)};
+    else if (!enable)
+      accumulator_next = accumulator;
     else if (early_synced)
       accumulator_next = (accumulator < gain) ? '0 : accumulator - gain;
     else

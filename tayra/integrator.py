@@ -9,6 +9,8 @@ RTL = Path(__file__).resolve().parent.parent / "rtl" / "tayra_integrator.sv"
 MODULE = "tayra_integrator"
 COMPILED_NAME = "tayra_integrator.vvp"
 CODE_BITS = 10
+GAIN_BITS = 2
+GAIN_FLOOR = 3
 
 # messages after which ngspice still exits 0 with the code stuck at zero
 COSIM_FAULTS = (
@@ -76,13 +78,17 @@ def cosim_lines(
     load: str = "load",
     reset: str | None = None,
     codes: tuple[str, ...] = tuple(f"code{bit}" for bit in range(CODE_BITS)),
+    gains: tuple[str, str] | None = None,
     vdd: float | str = 0.7,
     preset: int = 512,
-    locked: bool = False,
+    enable: bool = True,
     reset_end: float = 0.1e-9,
     name: str = "integrator",
 ) -> list[str]:
-    """Netlist lines of the integrator with its bridges; vdd may be a parameter name such as "vdd"."""
+    """Netlist lines of the integrator with its bridges; vdd may be a parameter name such as "vdd".
+
+    restart is tied low and gain_floor to 3; gains, if given, are the nodes of gain_step bit 0 and bit 1.
+    """
     simulation_file = str(compiled)
     if simulation_file != simulation_file.lower():
         raise ValueError(
@@ -95,11 +101,14 @@ def cosim_lines(
         raise ValueError(f"preset {preset} outside 0 to {2**CODE_BITS - 1}")
     if len(codes) != CODE_BITS:
         raise ValueError(f"{len(codes)} code nodes given, {CODE_BITS} needed")
+    if gains is not None and len(gains) != GAIN_BITS:
+        raise ValueError(f"{len(gains)} gain nodes given, {GAIN_BITS} needed")
 
     digital = f"{name}_digital"
     high = f"{digital}_high"
     low = f"{digital}_low"
     code_bits = [f"{digital}_code{bit}" for bit in range(CODE_BITS)]
+    gain_bits = [f"{digital}_gain{bit}" for bit in range(GAIN_BITS)]
     lines = [f"* {name} co-simulation"]
 
     # ivlng sets every input to 0 before the flops wait on it, so a reset held low from
@@ -126,11 +135,13 @@ def cosim_lines(
 
     # vector ports are passed most significant bit first
     preset_bits = [high if preset >> bit & 1 else low for bit in reversed(range(CODE_BITS))]
-    inputs = [f"{digital}_clk", f"{digital}_rst_n", f"{digital}_early", high if locked else low, f"{digital}_load"]
-    lines.append(
-        f"a{name} [{' '.join(inputs + preset_bits)}] [{' '.join(reversed(code_bits))}] {name}_logic"
-    )
+    floor_bits = [high if GAIN_FLOOR >> bit & 1 else low for bit in reversed(range(GAIN_BITS))]
+    inputs = [f"{digital}_clk", f"{digital}_rst_n", high if enable else low, low, f"{digital}_early", f"{digital}_load"]
+    outputs = list(reversed(code_bits)) + list(reversed(gain_bits))
+    lines.append(f"a{name} [{' '.join(inputs + preset_bits + floor_bits)}] [{' '.join(outputs)}] {name}_logic")
     lines.append(f"a{name}_output [{' '.join(code_bits)}] [{' '.join(codes)}] {name}_output")
+    if gains is not None:
+        lines.append(f"a{name}_gain [{' '.join(gain_bits)}] [{' '.join(gains)}] {name}_output")
     return lines
 
 

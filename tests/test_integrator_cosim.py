@@ -17,24 +17,36 @@ def edge(index: int) -> float:
     return FIRST_EDGE + index * PERIOD
 
 
-def deck(lines: list[str], updates: int, early_after: int | None) -> str:
+def early_source(toggles: list[int]) -> str:
+    if not toggles:
+        return "0"
+    points = ["0 0"]
+    level = 0.0
+    for index in toggles:
+        points.append(f"{edge(index) + 0.3e-9:.6g} {level:.6g}")
+        level = VDD - level
+        points.append(f"{edge(index) + 0.32e-9:.6g} {level:.6g}")
+    return f"pwl({' '.join(points)})"
+
+
+def deck(lines: list[str], updates: int, toggles: list[int]) -> str:
     stop = edge(updates) + 1e-9
-    early = "0" if early_after is None else f"pwl(0 0 {edge(early_after) + 0.3e-9:.6g} 0 {edge(early_after) + 0.32e-9:.6g} {VDD})"
     load_end = edge(LOAD_EDGES - 1) + 0.3e-9
     text = [
         "integrator co-simulation through d_cosim",
         f"vclock ref 0 pulse(0 {VDD} {FIRST_EDGE:.6g} 20p 20p 1.23n {PERIOD:.6g})",
-        f"vearly early 0 {early}",
+        f"vearly early 0 {early_source(toggles)}",
         f"vload load 0 pwl(0 {VDD} {load_end:.6g} {VDD} {load_end + 20e-12:.6g} 0)",
         *lines,
         f".tran 1p {stop:.6g}",
     ]
 
-    # code bits before the first edge and between edges
-    for bit in range(integrator.CODE_BITS):
-        text.append(f".meas tran start_{bit} find v(code{bit}) at={FIRST_EDGE - 0.1e-9:.6g}")
+    # code and gain bits before the first edge and between edges
+    nodes = [f"code{bit}" for bit in range(integrator.CODE_BITS)] + ["gain0", "gain1"]
+    for node in nodes:
+        text.append(f".meas tran start_{node} find v({node}) at={FIRST_EDGE - 0.1e-9:.6g}")
         for index in range(updates):
-            text.append(f".meas tran code_{index}_{bit} find v(code{bit}) at={edge(index) + PERIOD / 2:.6g}")
+            text.append(f".meas tran {node}_{index} find v({node}) at={edge(index) + PERIOD / 2:.6g}")
 
     # the first rise of code0 follows the fourth clock edge
     text.append(f".meas tran update_delay trig v(ref) val={VDD / 2} rise={LOAD_EDGES + 1} targ v(code0) val={VDD / 2} rise=1")
@@ -42,13 +54,13 @@ def deck(lines: list[str], updates: int, early_after: int | None) -> str:
     return "\n".join(text) + "\n"
 
 
-def simulate(folder, updates: int, early_after: int | None, locked: bool) -> dict[str, float]:
+def simulate(folder, updates: int, toggles: list[int], enable: bool = True) -> dict[str, float]:
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found on PATH; the integrator co-simulation test needs it")
     compiled = integrator.compile_for_cosim(folder)
-    lines = integrator.cosim_lines(compiled.name, vdd=VDD, preset=PRESET, locked=locked)
+    lines = integrator.cosim_lines(compiled.name, vdd=VDD, preset=PRESET, enable=enable, gains=("gain0", "gain1"))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "integrator.cir").write_text(deck(lines, updates, early_after))
+    (folder / "integrator.cir").write_text(deck(lines, updates, toggles))
     run = subprocess.run(["ngspice", "-b", "integrator.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
     log = run.stdout + run.stderr
     assert run.returncode == 0, f"ngspice failed:\n{log[-3000:]}"
@@ -56,55 +68,93 @@ def simulate(folder, updates: int, early_after: int | None, locked: bool) -> dic
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", run.stdout, re.MULTILINE)}
 
 
-def codes(measures: dict[str, float], updates: int) -> tuple[int, list[int]]:
-    def read(prefix: str) -> int:
-        names = [f"{prefix}_{bit}" for bit in range(integrator.CODE_BITS)]
-        missing = [name for name in names if name not in measures]
-        assert not missing, f"ngspice printed no {', '.join(missing)}"
-        return integrator.code_from_levels([measures[name] for name in names], VDD)
-
-    return read("start"), [read(f"code_{index}") for index in range(updates)]
+def levels(measures: dict[str, float], names: list[str]) -> list[float]:
+    missing = [name for name in names if name not in measures]
+    assert not missing, f"ngspice printed no {', '.join(missing)}"
+    return [measures[name] for name in names]
 
 
-def test_late_raises_and_early_lowers(tmp_path):
-    updates = 17
-    measures = simulate(tmp_path, updates, early_after=8, locked=False)
-    start, trace = codes(measures, updates)
-    print("reset", start, "codes", trace, "update delay", measures.get("update_delay"))
+def word(measures: dict[str, float], label: str, bits: int, node: str) -> int:
+    names = [f"start_{node}{bit}" if label == "start" else f"{node}{bit}_{label}" for bit in range(bits)]
+    value = 0
+    for bit, level in enumerate(levels(measures, names)):
+        assert abs(level) < 0.1 * VDD or abs(level - VDD) < 0.1 * VDD, f"{names[bit]} at {level:.3g} V"
+        value |= (level > VDD / 2) << bit
+    return value
 
-    # preset on the load edges, then +1 an update, then -1 three updates after the early decision
-    expected = [PRESET if index < LOAD_EDGES else PRESET + index - LOAD_EDGES + 1 for index in range(11)]
-    expected += [expected[-1] - step for step in range(1, updates - 10)]
-    assert start == 512, f"reset code {start}, expected 512"
-    assert trace == expected, f"codes {trace}, expected {expected}"
+
+def traces(measures: dict[str, float], updates: int) -> tuple[list[int], list[int]]:
+    codes = []
+    for index in range(updates):
+        names = [f"code{bit}_{index}" for bit in range(integrator.CODE_BITS)]
+        codes.append(integrator.code_from_levels(levels(measures, names), VDD))
+    gains = [word(measures, str(index), 2, "gain") for index in range(updates)]
+    return codes, gains
+
+
+def expected(updates: int, toggles: list[int], enable: bool = True) -> tuple[list[int], list[int]]:
+    """Codes and gain steps after each edge: 6 fraction bits, L = 2, a step down at each reversal."""
+    gain_of = (64, 16, 4, 2)
+    accumulator, residue, step = PRESET * 64, 0, 0
+    codes, steps = [], []
+    for index in range(updates):
+        late = sum(1 for toggle in toggles if toggle <= index - 3) % 2 == 0
+        reversal = index > LOAD_EDGES and (late != (sum(1 for toggle in toggles if toggle <= index - 4) % 2 == 0))
+        if index < LOAD_EDGES:
+            accumulator, residue = PRESET * 64, 0
+        elif enable:
+            step = min(step + reversal, 3)
+            accumulator += gain_of[step] if late else -gain_of[step]
+        total = residue + accumulator % 64
+        residue = total % 64
+        codes.append(accumulator // 64 + total // 64)
+        steps.append(step)
+    return codes, steps
+
+
+def test_expected_by_hand():
+    # six updates rising 1 LSB, then 1/4 LSB an update down after the reversal
+    codes, steps = expected(12, [6])
+    assert codes == [300, 300, 300, 301, 302, 303, 304, 305, 306, 305, 306, 305]
+    assert steps == [0] * 9 + [1] * 3
+
+
+def test_late_raises_then_steps_down(tmp_path):
+    updates = 20
+    toggles = [8, 13]
+    measures = simulate(tmp_path, updates, toggles)
+    codes, gains = traces(measures, updates)
+    print("codes", codes, "gain steps", gains, "update delay", measures.get("update_delay"))
+
+    assert word(measures, "start", integrator.CODE_BITS, "code") == 512, "reset code is not 512"
+    assert word(measures, "start", 2, "gain") == 0, "reset gain step is not 0"
+    assert (codes, gains) == expected(updates, toggles)
 
     # the code settles at the bridges within a few tens of ps of the clock edge
     assert "update_delay" in measures, "ngspice printed no update_delay"
     assert 2e-12 < measures["update_delay"] < 40e-12, f"code moved {measures['update_delay']:.3g} s after the edge"
 
 
-def test_locked_gain(tmp_path):
-    updates = 42
-    measures = simulate(tmp_path, updates, early_after=None, locked=True)
-    _, trace = codes(measures, updates)
-    print("codes", trace)
-
-    # 2 fraction units an update after the load, within 1/16 LSB over 16 updates
-    assert trace[:LOAD_EDGES] == [PRESET] * LOAD_EDGES, f"load gave {trace[:LOAD_EDGES]}"
-    steps = [after - before for before, after in zip(trace, trace[1:])]
-    assert all(step in (-1, 0, 1) for step in steps), f"locked code stepped by more than 1 LSB: {trace}"
-    assert trace[-1] in (PRESET + 1, PRESET + 2), f"locked code ended at {trace[-1]}, expected {PRESET + 1} or {PRESET + 2}"
-    mean_last = sum(trace[-16:]) / 16
-    expected = PRESET + sum(index - LOAD_EDGES + 1 for index in range(updates - 16, updates)) * 2 / 64 / 16
-    assert abs(mean_last - expected) < 0.1, f"mean of the last 16 codes {mean_last:.3f}, expected {expected:.3f}"
+def test_enable_low_holds(tmp_path):
+    updates = 10
+    toggles = [5]
+    measures = simulate(tmp_path, updates, toggles, enable=False)
+    codes, gains = traces(measures, updates)
+    print("codes", codes, "gain steps", gains)
+    assert codes == [PRESET] * updates and gains == [0] * updates
+    assert (codes, gains) == expected(updates, toggles, enable=False)
 
 
 def test_lines_order_and_levels():
-    lines = integrator.cosim_lines("run.vvp", preset=1, locked=True, reset="rst_n", vdd="vdd")
+    lines = integrator.cosim_lines("run.vvp", preset=1, reset="rst_n", vdd="vdd")
     instance = next(line for line in lines if line.startswith("aintegrator "))
     inputs = instance.split("]")[0].split("[")[1].split()
-    assert inputs[3] == "integrator_digital_high" and inputs[-1] == "integrator_digital_high"
-    assert inputs[5:-1] == ["integrator_digital_low"] * 9
+    outputs = instance.split("]")[1].split("[")[1].split()
+    high, low = "integrator_digital_high", "integrator_digital_low"
+    assert inputs[:6] == ["integrator_digital_clk", "integrator_digital_rst_n", high, low, "integrator_digital_early", "integrator_digital_load"]
+    assert inputs[6:] == [low] * 9 + [high] + [high, high]
+    assert outputs == [f"integrator_digital_code{bit}" for bit in reversed(range(10))] + ["integrator_digital_gain1", "integrator_digital_gain0"]
+    assert not any(line.startswith("aintegrator_gain ") for line in lines)
     assert not any(line.startswith("v") for line in lines), "a reset source was added beside the reset node"
     assert any("in_low={(vdd)/2}" in line and "in_high={(vdd)/2}" in line for line in lines)
     assert any("out_high={vdd}" in line and "t_rise=15p" in line for line in lines)
@@ -116,9 +166,18 @@ def test_lines_refuse_path(name):
         integrator.cosim_lines(name)
 
 
-def test_lines_refuse_preset():
+def test_lines_enable_and_gains():
+    lines = integrator.cosim_lines("run.vvp", enable=False, gains=("g0", "g1"))
+    instance = next(line for line in lines if line.startswith("aintegrator "))
+    assert instance.split("]")[0].split("[")[1].split()[2] == "integrator_digital_low"
+    assert "aintegrator_gain [integrator_digital_gain0 integrator_digital_gain1] [g0 g1] integrator_output" in lines
+
+
+def test_lines_refuse_preset_and_gains():
     with pytest.raises(ValueError):
         integrator.cosim_lines("run.vvp", preset=1024)
+    with pytest.raises(ValueError):
+        integrator.cosim_lines("run.vvp", gains=("g0",))
 
 
 def test_code_from_levels():
