@@ -1,0 +1,385 @@
+import dataclasses
+import json
+import math
+from collections import deque
+from dataclasses import dataclass, field
+
+import numpy as np
+
+F_REF = 400e6
+T_REF = 1 / F_REF
+BANDS = 16
+CODE_BITS = 10
+CODES = 1 << CODE_BITS
+FRACTION_BITS = 6
+LATENCY = 2
+# K_i of each gain step in accumulator units of 2^-6 LSB: 1, 1/4, 1/16 and 2^-5 LSB
+GAINS = (64, 16, 4, 2)
+
+
+class ModelError(ValueError):
+    """Parameters or inputs that the model cannot use."""
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _numbers(values, name, length=None):
+    if not isinstance(values, (list, tuple)):
+        raise ModelError(f"{name} must be a list of numbers, got {values!r}")
+    if length is not None and len(values) != length:
+        raise ModelError(f"{name} needs {length} values, got {len(values)}")
+    return [_number(value, f"{name}[{index}]") for index, value in enumerate(values)]
+
+
+def _fields(data, cls):
+    if not isinstance(data, dict):
+        raise ModelError(f"{cls.__name__} must be a JSON object, got {type(data).__name__}")
+    names = {item.name for item in dataclasses.fields(cls) if not item.name.startswith("_")}
+    required = {item.name for item in dataclasses.fields(cls)
+                if not item.name.startswith("_") and item.default is dataclasses.MISSING
+                and item.default_factory is dataclasses.MISSING}
+    missing = sorted(required - data.keys())
+    unknown = sorted(data.keys() - names)
+    if missing or unknown:
+        raise ModelError(f"{cls.__name__}: missing {missing}, unknown {unknown}")
+    return data
+
+
+@dataclass
+class Tuning:
+    f_zero: float                   # Hz at code 0 in dac_band, at the corner's temperature
+    bit_steps: list                 # relative step of each code bit set alone, bit 0 first
+    band_ratios: list               # F(B) / F(dac_band) at one code, band 0 first
+    dac_band: int
+    temperatures: list = field(default_factory=lambda: [25.0])  # C
+    temperature_factors: list = field(default_factory=lambda: [1.0])
+    _dac: list = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        self.f_zero = _number(self.f_zero, "f_zero")
+        if self.f_zero <= 0:
+            raise ModelError(f"f_zero must be positive, got {self.f_zero}")
+        self.bit_steps = _numbers(self.bit_steps, "bit_steps", CODE_BITS)
+        self.band_ratios = _numbers(self.band_ratios, "band_ratios", BANDS)
+        if isinstance(self.dac_band, bool) or not isinstance(self.dac_band, int) or not 0 <= self.dac_band < BANDS:
+            raise ModelError(f"dac_band must be a band from 0 to {BANDS - 1}, got {self.dac_band!r}")
+        if min(self.band_ratios) <= 0:
+            raise ModelError("band_ratios must be positive")
+        self.temperatures = _numbers(self.temperatures, "temperatures")
+        self.temperature_factors = _numbers(self.temperature_factors, "temperature_factors", len(self.temperatures))
+        if not self.temperatures or any(b <= a for a, b in zip(self.temperatures, self.temperatures[1:])):
+            raise ModelError(f"temperatures must rise strictly, got {self.temperatures}")
+        if min(self.temperature_factors) <= 0:
+            raise ModelError("temperature_factors must be positive")
+
+        # superposition of the bits that each code sets
+        self._dac = [1 + sum(step for bit, step in enumerate(self.bit_steps) if code >> bit & 1) for code in range(CODES)]
+        if min(self._dac) <= 0:
+            raise ModelError("the bit steps give a frequency at or below zero")
+
+    @classmethod
+    def local(cls, f0, code0, hz_per_code):
+        f_zero = f0 - code0 * hz_per_code
+        if f_zero <= 0:
+            raise ModelError(f"a line through {f0:.6g} Hz at code {code0} with {hz_per_code:.6g} Hz a code crosses zero")
+        steps = [hz_per_code * (1 << bit) / f_zero for bit in range(CODE_BITS)]
+        return cls(f_zero, steps, [1.0] * BANDS, 0)
+
+    def dac(self, code):
+        if not 0 <= code <= CODES - 1:
+            raise ModelError(f"code {code} outside 0 to {CODES - 1}")
+        lower = int(code)
+        fraction = code - lower
+        if fraction == 0:
+            return self._dac[lower]
+        return (1 - fraction) * self._dac[lower] + fraction * self._dac[lower + 1]
+
+    def temperature_factor(self, temperature):
+        points = self.temperatures
+        if len(points) == 1:
+            return self.temperature_factors[0]
+        if not points[0] - 1e-9 <= temperature <= points[-1] + 1e-9:
+            raise ModelError(f"temperature {temperature} C outside the tuning's {points[0]} to {points[-1]} C")
+        return float(np.interp(temperature, points, self.temperature_factors))
+
+    def frequency(self, band, code, temperature):
+        if not 0 <= band < BANDS:
+            raise ModelError(f"band {band} outside 0 to {BANDS - 1}")
+        ratio = self.band_ratios[band] / self.band_ratios[self.dac_band]
+        return self.f_zero * ratio * self.dac(code) * self.temperature_factor(temperature)
+
+    def to_dict(self):
+        return {item.name: getattr(self, item.name) for item in dataclasses.fields(self) if not item.name.startswith("_")}
+
+    @classmethod
+    def from_dict(cls, data):
+        return cls(**_fields(data, cls))
+
+
+@dataclass
+class Parameters:
+    tuning: Tuning
+    kp_early: float        # Hz/s, errors below e_pfd
+    kp_late: float         # Hz/s, errors above e_pfd
+    linear: float          # s, clip of the proportional path around e_pfd
+    e_pfd: float           # s
+    d: float               # share of the period before the new proportional current acts
+    sampler_offset: float  # s, added to the error before the sampler decides
+    high_fraction: float = 0.5
+
+    def __post_init__(self):
+        if not isinstance(self.tuning, Tuning):
+            raise ModelError(f"tuning must be a Tuning, got {type(self.tuning).__name__}")
+        for name in ("kp_early", "kp_late", "linear", "e_pfd", "d", "sampler_offset", "high_fraction"):
+            setattr(self, name, _number(getattr(self, name), name))
+        if self.kp_early <= 0 or self.kp_late <= 0:
+            raise ModelError("kp_early and kp_late must be positive")
+        if self.linear <= 0:
+            raise ModelError("linear must be positive")
+        if not 0 <= self.d < 1:
+            raise ModelError(f"d must lie in [0, 1), got {self.d}")
+        if not 0 < self.high_fraction < 1:
+            raise ModelError(f"high_fraction must lie in (0, 1), got {self.high_fraction}")
+
+    def to_dict(self):
+        data = {item.name: getattr(self, item.name) for item in dataclasses.fields(self)}
+        data["tuning"] = self.tuning.to_dict()
+        return data
+
+    @classmethod
+    def from_dict(cls, data):
+        data = dict(_fields(data, cls))
+        data["tuning"] = Tuning.from_dict(data["tuning"])
+        return cls(**data)
+
+    def to_json(self):
+        return json.dumps(self.to_dict(), indent=1)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            data = json.loads(text)
+        except (TypeError, json.JSONDecodeError) as error:
+            raise ModelError(f"parameters are not JSON: {error}") from error
+        return cls.from_dict(data)
+
+
+def loop_gain(parameters, f0):
+    """a = T K_p / f_0, with K_p the mean of the two signs."""
+    return T_REF * (parameters.kp_early + parameters.kp_late) / 2 / f0
+
+
+@dataclass
+class Update:
+    error: float
+    early: bool
+    frequency: float
+    feedback: list
+
+
+class Plant:
+    def __init__(self, parameters, n, temperature, error):
+        if not 6 <= n <= 10:
+            raise ModelError(f"N = {n} outside 6 to 10")
+        if not -T_REF < error < T_REF:
+            raise ModelError(f"start error {error} s outside the PFD's +-T")
+        self.parameters = parameters
+        self.n = n
+        self.temperature = temperature
+        self.error = error
+        self.index = 0
+        self.held = 0.0
+
+        # the feedback cycle before the start ran at N f_ref
+        rise = error - T_REF
+        self.cycles = deque([(rise, rise + parameters.high_fraction * T_REF)], maxlen=8)
+        self.transitions = deque([(rise + parameters.high_fraction * T_REF, 0)])
+        self.started = False
+
+    def proportional(self, error):
+        p = self.parameters
+        offset = error - p.e_pfd
+        gain = p.kp_late if offset > 0 else p.kp_early
+        return gain * min(max(offset, -p.linear), p.linear)
+
+    def level(self, time):
+        for rise, fall in reversed(self.cycles):
+            if rise <= time:
+                return time < fall
+        raise ModelError(f"no feedback edge kept before {time:.6g} s")
+
+    def _schedule(self, rise, frequency):
+        period = self.n / frequency
+        fall = rise + self.parameters.high_fraction * period
+        self.cycles.append((rise, fall))
+        self.transitions.extend(((rise, 1), (fall, 0)))
+        return rise + period
+
+    def update(self, band, code, pump, temperature=None):
+        p = self.parameters
+        start = self.index * T_REF
+        error = self.error
+
+        # pfd, proportional path and tuning
+        seen = min(max(error, -T_REF), T_REF)
+        proportional = self.proportional(seen) if pump else 0.0
+        tuning = p.tuning.frequency(band, code, self.temperature if temperature is None else temperature)
+        frequency = tuning + (1 - p.d) * proportional + p.d * self.held
+        if frequency <= 0:
+            raise ModelError(f"oscillator frequency {frequency:.6g} Hz at band {band}, code {code}")
+        self.held = proportional
+
+        # phase
+        if not self.started:
+            self._schedule(start + error, frequency)
+        if error >= T_REF:
+            # the pfd still holds up at the next reference edge and ignores it,
+            # so the same feedback edge is compared against that edge
+            after = error - T_REF
+        else:
+            after = error + self.n / frequency - T_REF
+            rise = self._schedule(start + error + self.n / frequency, frequency)
+            # a feedback edge that comes while the pfd holds down is ignored
+            while after <= -T_REF:
+                after += self.n / frequency
+                rise = self._schedule(rise, frequency)
+        self.error = after
+
+        # sampler reads the feedback level, high is early
+        early = self.level(start - p.sampler_offset)
+
+        # feedback transitions of this period, relative to the reference edge
+        feedback = []
+        if not self.started:
+            feedback.append((0.0, int(self.level(start))))
+            while self.transitions and self.transitions[0][0] < start:
+                self.transitions.popleft()
+            self.started = True
+        latest = 0.0
+        while self.transitions and self.transitions[0][0] < start + T_REF:
+            time, level = self.transitions.popleft()
+            # an ignored edge of a fast slip can lie before this reference edge, where the
+            # model learns of it; it is sent at once so that the edge count stays exact
+            latest = max(time - start, latest + 1e-12 if feedback else 0.0)
+            feedback.append((latest, level))
+        self.index += 1
+        return Update(seen, early, frequency, feedback)
+
+
+class Integrator:
+    def __init__(self, code, gain_step=0, early=False, gain_floor=3):
+        if not 0 <= code < CODES:
+            raise ModelError(f"code {code} outside 0 to {CODES - 1}")
+        self.accumulator = code << FRACTION_BITS
+        self.residue = 0
+        self.code = code
+        self.gain_step = gain_step
+        self.gain_floor = gain_floor
+        self.stage = early
+        self.synced = early
+        self.last = early
+
+    def clock(self, early, enable=True, restart=False, load=False, preset=0):
+        """One reference edge: the inputs are those seen at the edge, and the outputs those after it."""
+        top = (CODES << FRACTION_BITS) - 1
+        gain = GAINS[self.gain_step]
+
+        # accumulator step, late raises the code
+        if load:
+            accumulator = preset << FRACTION_BITS
+        elif not enable:
+            accumulator = self.accumulator
+        elif self.synced:
+            accumulator = max(self.accumulator - gain, 0)
+        else:
+            accumulator = min(self.accumulator + gain, top)
+
+        # gain schedule
+        if restart:
+            gain_step = 0
+        elif enable and self.synced != self.last and self.gain_step < self.gain_floor:
+            gain_step = self.gain_step + 1
+        else:
+            gain_step = self.gain_step
+
+        # delta-sigma on the fraction
+        fraction = self.residue + (accumulator & ((1 << FRACTION_BITS) - 1))
+        code = (accumulator >> FRACTION_BITS) + (fraction >> FRACTION_BITS)
+        self.residue = 0 if load else fraction & ((1 << FRACTION_BITS) - 1)
+        self.code = min(code, CODES - 1)
+
+        self.accumulator = accumulator
+        self.gain_step = gain_step
+        self.last = self.synced
+        self.synced = self.stage
+        self.stage = bool(early)
+        return self.code
+
+
+class Loop:
+    def __init__(self, parameters, n, band, code, error, temperature, gain_step=0):
+        self.plant = Plant(parameters, n, temperature, error)
+        self.band = band
+        self.integrator = Integrator(code, gain_step, early=error + parameters.sampler_offset < 0)
+        self.code = code
+
+    def run(self, updates):
+        names = ("error", "early", "code", "gain_step", "frequency")
+        result = {name: np.zeros(updates) for name in names}
+        result["early"] = np.zeros(updates, dtype=bool)
+        result["code"] = np.zeros(updates, dtype=int)
+        result["gain_step"] = np.zeros(updates, dtype=int)
+        for k in range(updates):
+            update = self.plant.update(self.band, self.code, True)
+            result["error"][k] = update.error
+            result["early"][k] = update.early
+            result["code"][k] = self.code
+            result["gain_step"][k] = self.integrator.gain_step
+            result["frequency"][k] = update.frequency
+            self.code = self.integrator.clock(update.early)
+        return result
+
+
+def transfer(parameters, f0, frequencies):
+    """Closed-loop jitter transfer of the proportional path with its delay d, integral path neglected."""
+    a = loop_gain(parameters, f0)
+    d = parameters.d
+    z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) * T_REF)
+    return a * ((1 - d) * z + d) / (z * z + (a * (1 - d) - 1) * z + a * d)
+
+
+def peaking_db(parameters, f0, points=4001):
+    frequencies = np.linspace(0, F_REF / 2, points)
+    return float(np.max(20 * np.log10(np.abs(transfer(parameters, f0, frequencies)))))
+
+
+def largest_tone(errors, f_ref, f_out):
+    """Largest tone of a phase error sequence, in dBc at the output, with a flat-top window."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 64 or not np.all(np.isfinite(errors)):
+        raise ModelError("the phase error sequence needs at least 64 finite samples")
+    k = np.arange(errors.size)
+    phase = 2 * np.pi * k / (errors.size - 1)
+    window = (0.21557895 - 0.41663158 * np.cos(phase) + 0.277263158 * np.cos(2 * phase)
+              - 0.083578947 * np.cos(3 * phase) + 0.006947368 * np.cos(4 * phase))
+    spectrum = 2 * np.abs(np.fft.rfft((errors - errors.mean()) * window)) / window.sum()
+    # the window's main lobe is five bins wide, so the bins next to zero carry the mean's residue
+    spectrum[:5] = 0
+    index = int(np.argmax(spectrum))
+    amplitude = spectrum[index]
+    dbc = float(20 * np.log10(np.pi * f_out * amplitude)) if amplitude > 0 else float("-inf")
+    return dbc, index * f_ref / errors.size
+
+
+def limit_cycle(parameters, n, band, code, temperature, updates=8192, settle=2048):
+    """Phase error rms in ps and the largest tone in dBc of the locked loop at 2^-5 LSB."""
+    loop = Loop(parameters, n, band, code, 0.0, temperature, gain_step=3)
+    errors = loop.run(settle + updates)["error"][settle:]
+    f_out = n * F_REF
+    tone, tone_hz = largest_tone(errors, F_REF, f_out)
+    rms = float(np.sqrt(np.mean((errors - errors.mean()) ** 2)))
+    return {"rms_ps": rms * 1e12, "tone_dbc": tone, "tone_hz": tone_hz, "mean_ps": float(errors.mean() * 1e12)}
