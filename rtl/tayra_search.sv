@@ -1,0 +1,177 @@
+`timescale 1ps / 1ps
+
+module tayra_search #(
+    parameter int SETTLE_CYCLES = 4
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        band_go,
+    input  logic        dac_go,
+    input  logic [11:0] count,
+    input  logic        count_done,
+    output logic [3:0]  band,
+    output logic [9:0]  code,
+    output logic        count_start,
+    output logic        count_long,
+    output logic        band_done,
+    output logic        dac_done,
+    output logic        failed
+);
+
+  localparam logic [11:0] BAND_TARGET = 12'd64;
+  localparam logic [11:0] DAC_TARGET = 12'd256;
+  localparam logic [5:0] SEGMENT_MIDDLE = 6'b100000;
+
+  typedef enum logic [1:0] {
+    IDLE,
+    SETTLE,
+    COUNT
+  } phase_t;
+
+  phase_t      phase;
+  logic        dac_mode;
+  logic [2:0]  step;
+  logic [3:0]  result;
+  logic [2:0]  settle_timer;
+  logic [11:0] count_kept;
+  logic [11:0] count_failed;
+  logic        any_kept;
+  logic        any_failed;
+
+  // decision on the finished count
+  logic [11:0] target;
+  logic        keep;
+  logic [3:0]  trial_bit;
+  logic [3:0]  result_next;
+  logic [3:0]  trial_next;
+  logic [11:0] distance_kept;
+  logic [11:0] distance_failed;
+  logic [11:0] distance_bottom;
+
+  assign target          = dac_mode ? DAC_TARGET : BAND_TARGET;
+  assign keep            = count < target;
+  assign trial_bit       = 4'b1000 >> step[1:0];
+  assign result_next     = keep ? (result | trial_bit) : result;
+  assign trial_next      = result_next | (trial_bit >> 1);
+  assign distance_kept   = BAND_TARGET - count_kept;
+  assign distance_failed = count_failed - BAND_TARGET;
+  assign distance_bottom = keep ? BAND_TARGET - count : count - BAND_TARGET;
+
+  assign count_start = (phase == SETTLE) && (settle_timer == 3'd0);
+  assign count_long  = dac_mode;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase        <= IDLE;
+      dac_mode     <= 1'b0;
+      step         <= 3'd0;
+      result       <= 4'd0;
+      settle_timer <= 3'd0;
+      count_kept   <= '0;
+      count_failed <= '0;
+      any_kept     <= 1'b0;
+      any_failed   <= 1'b0;
+      band         <= 4'd8;
+      code         <= 10'd512;
+      band_done    <= 1'b0;
+      dac_done     <= 1'b0;
+      failed       <= 1'b0;
+    end else begin
+      band_done <= 1'b0;
+      dac_done  <= 1'b0;
+      failed    <= 1'b0;
+
+      // first trial of either search
+      if (band_go || dac_go) begin
+        phase        <= SETTLE;
+        dac_mode     <= dac_go;
+        step         <= 3'd0;
+        result       <= 4'd0;
+        settle_timer <= 3'(SETTLE_CYCLES - 1);
+        any_kept     <= 1'b0;
+        any_failed   <= 1'b0;
+        code         <= 10'd512;
+        if (band_go) band <= 4'd8;
+      end else begin
+        case (phase)
+          SETTLE: begin
+            if (settle_timer == 3'd0) phase <= COUNT;
+            else settle_timer <= settle_timer - 3'd1;
+          end
+
+          COUNT: if (count_done) begin
+            settle_timer <= 3'(SETTLE_CYCLES - 1);
+            phase        <= SETTLE;
+
+            if (step < 3'd4) begin
+              // binary step
+              result <= result_next;
+              if (keep) begin
+                count_kept <= count;
+                any_kept   <= 1'b1;
+              end else begin
+                count_failed <= count;
+                any_failed   <= 1'b1;
+              end
+              step <= step + 3'd1;
+
+              if (step < 3'd3) begin
+                if (dac_mode) code <= {trial_next, 6'b0};
+                else band <= trial_next;
+              end else if (!dac_mode) begin
+                // better of the two bracketing bands
+                if (!(any_failed || !keep)) begin
+                  band  <= 4'd15;
+                  phase <= IDLE;
+                  if (count < BAND_TARGET - 12'd1) failed <= 1'b1;
+                  else band_done <= 1'b1;
+                end else if (!(any_kept || keep)) begin
+                  band <= 4'd0;
+                end else begin
+                  phase <= IDLE;
+                  band_done <= 1'b1;
+                  if (keep) begin
+                    if (distance_failed < BAND_TARGET - count) band <= result_next + 4'd1;
+                    else band <= result_next;
+                  end else begin
+                    if (count - BAND_TARGET < distance_kept) band <= result_next + 4'd1;
+                    else band <= result_next;
+                  end
+                end
+              end else begin
+                // end segments get one more count at the rail
+                if (result_next == 4'd15 && !(any_failed || !keep)) begin
+                  code <= 10'd1023;
+                end else if (result_next == 4'd0 && !(any_kept || keep)) begin
+                  code <= 10'd0;
+                end else begin
+                  code      <= {result_next, SEGMENT_MIDDLE};
+                  phase     <= IDLE;
+                  dac_done  <= 1'b1;
+                end
+              end
+            end else begin
+              // count at the end band or the end code
+              phase <= IDLE;
+              if (!dac_mode) begin
+                if (count > BAND_TARGET + 12'd1) begin
+                  failed <= 1'b1;
+                end else begin
+                  band_done <= 1'b1;
+                  if (distance_failed < distance_bottom) band <= 4'd1;
+                end
+              end else begin
+                code <= {result, SEGMENT_MIDDLE};
+                if (result == 4'd15 ? count < DAC_TARGET - 12'd1 : count > DAC_TARGET + 12'd1) failed <= 1'b1;
+                else dac_done <= 1'b1;
+              end
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule

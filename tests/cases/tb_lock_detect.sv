@@ -1,0 +1,190 @@
+`timescale 1ps / 1ps
+
+module tb_lock_detect;
+
+  localparam int PERIOD = 2500;
+  localparam longint LOCKED_FS = 2500000;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        fb;
+  logic        active = 1'b0;
+  logic        in_lock = 1'b0;
+  logic        early = 1'b0;
+  logic [9:0]  code = 10'd500;
+  logic [1:0]  gain_step = 2'd3;
+  logic [11:0] count;
+  logic        count_done;
+  logic        count_start;
+  logic        lock;
+  logic        lost;
+
+  int checks = 0;
+  int failures = 0;
+
+  // decisions: early_per_window early in every 256 updates
+  int early_per_window = 128;
+  int update_index = 0;
+  int locks = 0;
+  int losses = 0;
+
+  tb_feedback_clock feedback (.fb(fb));
+
+  tayra_freq_count freq_count (
+      .clk(clk),
+      .rst_n(rst_n),
+      .fb(fb),
+      .start(count_start),
+      .long_window(1'b1),
+      .count(count),
+      .done(count_done)
+  );
+
+  tayra_lock_detect dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .active(active),
+      .in_lock(in_lock),
+      .early(early),
+      .code(code),
+      .gain_step(gain_step),
+      .count(count),
+      .count_done(count_done),
+      .count_start(count_start),
+      .lock(lock),
+      .lost(lost)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // sampler output 100 ps after the edge, spread over the window
+  always @(posedge clk) begin
+    update_index <= update_index + 1;
+    early <= #100 ((update_index * 37) % 256) < early_per_window;
+  end
+
+  always @(negedge clk) begin
+    if (lock) locks++;
+    if (lost) losses++;
+  end
+
+  task automatic check(input bit condition, input string message);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL at %0t ps: %s", $time, message);
+    end
+  endtask
+
+  task automatic updates(input int number);
+    repeat (number) @(posedge clk);
+    #200;
+  endtask
+
+  // a fresh acquisition: the detector starts from inactive
+  task automatic acquire(input longint period_fs, input int early_count, input int windows, input int expected_locks,
+                         input string label);
+    active = 1'b0;
+    in_lock = 1'b0;
+    early_per_window = early_count;
+    feedback.start(period_fs, 1100000);
+    updates(4);
+    locks = 0;
+    active = 1'b1;
+    updates(windows * 256 + 8);
+    check(locks == expected_locks, $sformatf("%s: %0d lock claims, expected %0d", label, locks, expected_locks));
+    $display("%s: %0d lock claims in %0d windows", label, locks, windows);
+  endtask
+
+  initial begin
+    #100 rst_n = 1'b0;
+    #900 rst_n = 1'b1;
+    check(!$isunknown(lock) && !$isunknown(lost) && !$isunknown(count_start), "outputs unknown after reset");
+
+    // exact count, balanced decisions, slow gain
+    acquire(LOCKED_FS, 128, 1, 1, "256 edges, 128 early");
+    acquire(LOCKED_FS, 96, 1, 1, "256 edges, 96 early");
+    acquire(LOCKED_FS, 160, 1, 1, "256 edges, 160 early");
+
+    // one feedback edge more or fewer in a window never locks
+    acquire(LOCKED_FS * 256 / 255, 128, 6, 0, "255 edges, 128 early");
+    acquire(LOCKED_FS * 256 / 257, 128, 6, 0, "257 edges, 128 early");
+    acquire(LOCKED_FS * 256 / 250, 128, 4, 0, "250 edges, 128 early");
+
+    // unbalanced decisions
+    acquire(LOCKED_FS, 95, 3, 0, "256 edges, 95 early");
+    acquire(LOCKED_FS, 161, 3, 0, "256 edges, 161 early");
+
+    // no claim before the first whole window
+    acquire(LOCKED_FS, 128, 0, 0, "first 8 updates");
+    updates(240);
+    check(locks == 0, "lock claimed before a whole window");
+    updates(20);
+    check(locks == 1, $sformatf("%0d lock claims after one window, expected 1", locks));
+
+    // lock only at the slow gain, and a window starts at the last step-down
+    gain_step = 2'd2;
+    acquire(LOCKED_FS, 128, 4, 0, "gain_step 2");
+    gain_step = 2'd3;
+    locks = 0;
+    updates(250);
+    check(locks == 0, "lock claimed less than a window after the last step-down");
+    updates(20);
+    check(locks == 1, $sformatf("%0d lock claims a window after the last step-down, expected 1", locks));
+
+    // the code on a rail for one update fails the window
+    acquire(LOCKED_FS, 128, 0, 0, "rail");
+    updates(100);
+    code = 10'd1023;
+    updates(1);
+    code = 10'd500;
+    updates(160);
+    check(locks == 0, "lock claimed with the code on the top rail");
+    updates(256);
+    check(locks == 1, $sformatf("%0d lock claims in the window after the rail, expected 1", locks));
+    acquire(LOCKED_FS, 128, 0, 0, "bottom rail");
+    updates(50);
+    code = 10'd0;
+    updates(1);
+    code = 10'd500;
+    updates(210);
+    check(locks == 0, "lock claimed with the code on the bottom rail");
+
+    // in lock: one failed window is tolerated, two in a row give lost
+    acquire(LOCKED_FS, 128, 1, 1, "before loss");
+    in_lock = 1'b1;
+    losses = 0;
+    updates(256 * 3);
+    check(losses == 0, "lost with passing windows");
+    early_per_window = 200;
+    updates(256);
+    check(losses == 0, "lost after one failed window");
+    early_per_window = 128;
+    updates(256 * 2);
+    check(losses == 0, "lost after a failed window followed by a passing one");
+    feedback.start(LOCKED_FS * 256 / 257, 1100000);
+    updates(256 * 2 + 8);
+    check(losses == 1, $sformatf("%0d losses after two windows of 257 edges, expected 1", losses));
+    check(locks == 1, "lock claimed again while in lock");
+
+    // gain leaving the slow step in lock fails the windows
+    acquire(LOCKED_FS, 128, 1, 1, "before a gain change");
+    in_lock = 1'b1;
+    losses = 0;
+    gain_step = 2'd1;
+    updates(256 * 2 + 8);
+    check(losses == 1, $sformatf("%0d losses with gain_step 1 in lock, expected 1", losses));
+    gain_step = 2'd3;
+
+    if (failures == 0) $display("VERDICT PASS %0d checks", checks);
+    else $display("VERDICT FAIL %0d of %0d checks", failures, checks);
+    $finish;
+  end
+
+  initial begin
+    #100000000;
+    $display("VERDICT FAIL timeout");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,253 @@
+`timescale 1ps / 1ps
+
+module tb_logic;
+
+  localparam real PERIOD = 2500.0;
+  localparam real REFERENCE_OFFSET = 1250.0;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        fb = 1'b0;
+  logic        early = 1'b0;
+  logic        bus_write = 1'b0;
+  logic [3:0]  bus_address = 4'h0;
+  logic [15:0] bus_write_data = 16'h0000;
+  logic [15:0] bus_read_data;
+  logic        bias_enable;
+  logic        pump_enable;
+  logic [3:0]  band;
+  logic [9:0]  code;
+  logic [3:0]  divide;
+  logic        locked;
+  logic        lock_lost;
+  logic        cal_failed;
+  logic [1:0]  gain_step;
+
+  int checks = 0;
+  int failures = 0;
+
+  // plant: ring frequency in GHz from band and code, a proportional path of loop gain a
+  real ring_scale = 1.0;
+  real loop_gain = 0.157;
+  real error_ps = 0.0;
+
+  tayra_logic dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .fb(fb),
+      .early(early),
+      .bus_write(bus_write),
+      .bus_address(bus_address),
+      .bus_write_data(bus_write_data),
+      .bus_read_data(bus_read_data),
+      .bias_enable(bias_enable),
+      .pump_enable(pump_enable),
+      .band(band),
+      .code(code),
+      .divide(divide),
+      .locked(locked),
+      .lock_lost(lock_lost),
+      .cal_failed(cal_failed),
+      .gain_step(gain_step)
+  );
+
+  initial begin
+    #(REFERENCE_OFFSET);
+    forever begin
+      clk = 1'b1;
+      #(PERIOD / 2) clk = 1'b0;
+      #(PERIOD / 2);
+    end
+  end
+
+  function automatic real ring_ghz(input logic [3:0] ring_band, input logic [9:0] ring_code);
+    return ring_scale * 1.7 * (1.075 ** ring_band) * (1.0 + 0.3 * (real'(ring_code) - 512.0) / 1024.0);
+  endfunction
+
+  // feedback edges from the divided ring, the error taken against the nearest reference edge
+  initial begin
+    real rise;
+    real feedback_period;
+    real nearest;
+    rise = 1000.0;
+    forever begin
+      #(rise - $realtime) fb = 1'b1;
+      nearest = REFERENCE_OFFSET + PERIOD * $floor((rise - REFERENCE_OFFSET) / PERIOD + 0.5);
+      error_ps = rise - nearest;
+      feedback_period = 1000.0 * divide / ring_ghz(band, code);
+      if (pump_enable) feedback_period = feedback_period / (1.0 + loop_gain * error_ps / PERIOD);
+      #(feedback_period / 2) fb = 1'b0;
+      rise = rise + feedback_period;
+    end
+  end
+
+  // updates spent in each state, and the first code move after pump_enable; the search's final code
+  // is loaded on the edge that enables the pump
+  int state_updates[16];
+  int hold_updates = -1;
+  int since_pump = 0;
+  logic [3:0] last_state = 4'd0;
+  logic [9:0] pump_code;
+
+  always @(posedge clk) begin
+    #200;
+    if (dut.state != last_state) begin
+      $display("state %0d for %0d updates", last_state, state_updates[last_state]);
+      last_state = dut.state;
+      state_updates[last_state] = 0;
+    end
+    state_updates[last_state]++;
+    if (!pump_enable) begin
+      since_pump = 0;
+    end else begin
+      if (since_pump == 0) pump_code = code;
+      else if (code != pump_code && hold_updates < 0) hold_updates = since_pump;
+      since_pump++;
+    end
+  end
+
+  // sampling flop: q = 1 when the feedback is already high (early)
+  always @(posedge clk) early <= #100 fb;
+
+  task automatic check(input bit condition, input string message);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL at %0t ps: %s", $time, message);
+    end
+  endtask
+
+  task automatic updates(input int number);
+    repeat (number) @(posedge clk);
+    #200;
+  endtask
+
+  task automatic write(input logic [3:0] address, input logic [15:0] data);
+    bus_address = address;
+    bus_write_data = data;
+    bus_write = 1'b1;
+    updates(1);
+    bus_write = 1'b0;
+  endtask
+
+  task automatic read(input logic [3:0] address, output logic [15:0] data);
+    bus_address = address;
+    updates(1);
+    data = bus_read_data;
+  endtask
+
+  // updates until a condition, or the limit
+  task automatic wait_lock(input int limit, output int taken);
+    taken = 0;
+    while (!locked && !cal_failed && taken < limit) begin
+      updates(1);
+      taken++;
+    end
+  endtask
+
+  initial begin
+    logic [15:0] value;
+    int taken;
+
+    #300 rst_n = 1'b0;
+    #2000 rst_n = 1'b1;
+
+    // registers after reset
+    read(4'h0, value);
+    check(value == 16'd8, $sformatf("divide reads %0d after reset, expected 8", value));
+    read(4'h2, value);
+    check(value == 16'd3, $sformatf("gain floor reads %0d after reset, expected 3", value));
+    read(4'h1, value);
+    check(value == 16'h2200, $sformatf("manual reads %h after reset, expected 2200", value));
+
+    // cold start at N = 8, 3.2 GHz
+    wait_lock(8000, taken);
+    $display("cold start: locked %0b after %0d updates, band %0d, code %0d, error %0.1f ps", locked, taken,
+             band, code, error_ps);
+    check(locked && !cal_failed, "no lock from cold start");
+    check(hold_updates == 129, $sformatf("code first moved %0d updates after pump_enable, expected 129", hold_updates));
+    check(taken < 4000, $sformatf("cold start took %0d updates", taken));
+    check(band == 4'd9, $sformatf("band %0d, expected 9", band));
+    check(gain_step == 2'd3, $sformatf("locked at gain_step %0d", gain_step));
+    updates(2000);
+    check(locked && !lock_lost, "lock not held");
+    check(error_ps < 31.0 && error_ps > -31.0, $sformatf("phase error %0.1f ps in lock", error_ps));
+    read(4'h4, value);
+    check(value[0] && value[7:4] == 4'd5 && value[9:8] == 2'd3 && value[15:12] == band,
+          $sformatf("status %h in lock", value));
+    read(4'h5, value);
+    check(value == {6'd0, code} || value == {6'd0, code} + 1 || value == {6'd0, code} - 1,
+          $sformatf("code register %0d, code %0d", value, code));
+    read(4'h6, value);
+    check(value == 16'd256, $sformatf("last window count %0d in lock, expected 256", value));
+
+    // a frequency step breaks lock, relock from the DAC search keeps the band
+    ring_scale = 1.03;
+    taken = 0;
+    while (!lock_lost && taken < 3000) begin
+      updates(1);
+      taken++;
+    end
+    check(lock_lost, "no loss of lock after a 3 % step");
+    $display("3 %% step: lock_lost after %0d updates", taken);
+    check(band == 4'd9, "band changed on loss of lock");
+    wait_lock(6000, taken);
+    check(locked, "no relock after the step");
+    check(band == 4'd9, "band changed in the relock");
+    write(4'h4, 16'h0002);
+    check(!lock_lost, "lock_lost not cleared by writing one");
+
+    // N = 6 starts a calibration, 2.4 GHz
+    ring_scale = 1.0;
+    write(4'h0, 16'd6);
+    updates(2);
+    check(!locked && divide == 4'd6, "writing N did not start a calibration");
+    wait_lock(8000, taken);
+    $display("N = 6: locked %0b after %0d updates, band %0d, code %0d", locked, taken, band, code);
+    check(locked, "no lock at N = 6");
+
+    // out-of-range N is ignored
+    write(4'h0, 16'd11);
+    check(divide == 4'd6, "divide took 11");
+
+    // manual band and code
+    write(4'h1, 16'h8000 | (16'd3 << 10) | 16'd700);
+    updates(3);
+    check(band == 4'd3 && code == 10'd700 && !pump_enable && !locked, "manual override not applied");
+    write(4'h1, 16'h0000 | (16'd3 << 10) | 16'd700);
+    wait_lock(8000, taken);
+    check(locked, "no lock after the manual override");
+
+    // unreachable frequency: calibration fails and lock is never claimed
+    ring_scale = 0.4;
+    write(4'h3, 16'h0001);
+    taken = 0;
+    while (!cal_failed && taken < 4000) begin
+      updates(1);
+      taken++;
+      check(!locked, "lock claimed during a failing calibration");
+    end
+    check(cal_failed, "calibration did not fail with the ring 60 % slow");
+    check(band == 4'd15, $sformatf("failed search ended on band %0d, expected 15", band));
+    updates(3000);
+    check(cal_failed && !locked, "lock claimed after a failed calibration");
+
+    ring_scale = 3.0;
+    write(4'h3, 16'h0001);
+    updates(2);
+    check(!cal_failed, "calibrate command did not clear cal_failed");
+    wait_lock(4000, taken);
+    check(cal_failed && !locked && band == 4'd0, "calibration did not fail with the ring three times fast");
+
+    if (failures == 0) $display("VERDICT PASS %0d checks", checks);
+    else $display("VERDICT FAIL %0d of %0d checks", failures, checks);
+    $finish;
+  end
+
+  initial begin
+    #400000000;
+    $display("VERDICT FAIL timeout");
+    $finish;
+  end
+
+endmodule
