@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import json
 import math
@@ -104,7 +105,10 @@ class Tuning:
             return self.temperature_factors[0]
         if not points[0] - 1e-9 <= temperature <= points[-1] + 1e-9:
             raise ModelError(f"temperature {temperature} C outside the tuning's {points[0]} to {points[-1]} C")
-        return float(np.interp(temperature, points, self.temperature_factors))
+        upper = min(max(bisect.bisect_right(points, temperature), 1), len(points) - 1)
+        share = (temperature - points[upper - 1]) / (points[upper] - points[upper - 1])
+        factors = self.temperature_factors
+        return factors[upper - 1] + share * (factors[upper] - factors[upper - 1])
 
     def frequency(self, band, code, temperature):
         if not 0 <= band < BANDS:
@@ -255,9 +259,10 @@ class Plant:
         # feedback transitions of this period, relative to the reference edge
         feedback = []
         if not self.started:
-            feedback.append((0.0, int(self.level(start))))
             while self.transitions and self.transitions[0][0] < start:
                 self.transitions.popleft()
+            if not self.transitions or self.transitions[0][0] > start:
+                feedback.append((0.0, int(self.level(start))))
             self.started = True
         latest = 0.0
         while self.transitions and self.transitions[0][0] < start + T_REF:
@@ -271,9 +276,11 @@ class Plant:
 
 
 class Integrator:
-    def __init__(self, code, gain_step=0, early=False, gain_floor=3):
+    def __init__(self, code=512, gain_step=0, early=False, gain_floor=3):
         if not 0 <= code < CODES:
             raise ModelError(f"code {code} outside 0 to {CODES - 1}")
+        if not 0 <= gain_step < len(GAINS) or not 0 <= gain_floor < len(GAINS):
+            raise ModelError(f"gain step {gain_step} or floor {gain_floor} outside 0 to {len(GAINS) - 1}")
         self.accumulator = code << FRACTION_BITS
         self.residue = 0
         self.code = code
@@ -282,13 +289,25 @@ class Integrator:
         self.stage = early
         self.synced = early
         self.last = early
+        self.seen = False
 
     def clock(self, early, enable=True, restart=False, load=False, preset=0):
-        """One reference edge: the inputs are those seen at the edge, and the outputs those after it."""
+        """One reference edge, with the inputs seen at the edge; returns the code after it."""
         top = (CODES << FRACTION_BITS) - 1
-        gain = GAINS[self.gain_step]
+        mask = (1 << FRACTION_BITS) - 1
 
-        # accumulator step, late raises the code
+        # gain schedule, the update that sees a reversal already moves by the smaller gain
+        reversal = enable and self.seen and self.synced != self.last
+        gain_step = self.gain_step
+        if restart:
+            gain_step = 0
+        elif gain_step > self.gain_floor:
+            gain_step = self.gain_floor
+        elif reversal and gain_step < self.gain_floor:
+            gain_step += 1
+        gain = GAINS[gain_step]
+
+        # accumulator, late raises the code
         if load:
             accumulator = preset << FRACTION_BITS
         elif not enable:
@@ -298,33 +317,30 @@ class Integrator:
         else:
             accumulator = min(self.accumulator + gain, top)
 
-        # gain schedule
-        if restart:
-            gain_step = 0
-        elif enable and self.synced != self.last and self.gain_step < self.gain_floor:
-            gain_step = self.gain_step + 1
-        else:
-            gain_step = self.gain_step
-
         # delta-sigma on the fraction
-        fraction = self.residue + (accumulator & ((1 << FRACTION_BITS) - 1))
-        code = (accumulator >> FRACTION_BITS) + (fraction >> FRACTION_BITS)
-        self.residue = 0 if load else fraction & ((1 << FRACTION_BITS) - 1)
-        self.code = min(code, CODES - 1)
-
+        fraction = self.residue + (accumulator & mask)
+        self.code = min((accumulator >> FRACTION_BITS) + (fraction >> FRACTION_BITS), CODES - 1)
+        self.residue = 0 if load else fraction & mask
         self.accumulator = accumulator
+
+        # registers
+        if restart:
+            self.seen = False
+        elif enable:
+            self.seen = True
+            self.last = self.synced
         self.gain_step = gain_step
-        self.last = self.synced
         self.synced = self.stage
         self.stage = bool(early)
         return self.code
 
 
 class Loop:
-    def __init__(self, parameters, n, band, code, error, temperature, gain_step=0):
+    def __init__(self, parameters, n, band, code, error, temperature, gain_step=0, gain_floor=3):
         self.plant = Plant(parameters, n, temperature, error)
         self.band = band
-        self.integrator = Integrator(code, gain_step, early=error + parameters.sampler_offset < 0)
+        # the synchroniser starts full of the first decision, as after a run at this error
+        self.integrator = Integrator(code, gain_step, early=error + parameters.sampler_offset < 0, gain_floor=gain_floor)
         self.code = code
 
     def run(self, updates):
@@ -363,7 +379,7 @@ def largest_tone(errors, f_ref, f_out):
     if errors.ndim != 1 or errors.size < 64 or not np.all(np.isfinite(errors)):
         raise ModelError("the phase error sequence needs at least 64 finite samples")
     k = np.arange(errors.size)
-    phase = 2 * np.pi * k / (errors.size - 1)
+    phase = 2 * np.pi * k / errors.size
     window = (0.21557895 - 0.41663158 * np.cos(phase) + 0.277263158 * np.cos(2 * phase)
               - 0.083578947 * np.cos(3 * phase) + 0.006947368 * np.cos(4 * phase))
     spectrum = 2 * np.abs(np.fft.rfft((errors - errors.mean()) * window)) / window.sum()
@@ -375,11 +391,24 @@ def largest_tone(errors, f_ref, f_out):
     return dbc, index * f_ref / errors.size
 
 
-def limit_cycle(parameters, n, band, code, temperature, updates=8192, settle=2048):
-    """Phase error rms in ps and the largest tone in dBc of the locked loop at 2^-5 LSB."""
-    loop = Loop(parameters, n, band, code, 0.0, temperature, gain_step=3)
+def balance_code(tuning, band, n, temperature):
+    """Lowest code, with its fraction, at which band runs at N f_ref."""
+    target = n * F_REF
+    below = tuning.frequency(band, 0, temperature) - target
+    for code in range(1, CODES):
+        above = tuning.frequency(band, code, temperature) - target
+        if below < 0 <= above:
+            return code - 1 + -below / (above - below)
+        below = above
+    raise ModelError(f"band {band} does not reach {target / 1e9:g} GHz at {temperature} C")
+
+
+def limit_cycle(parameters, n, band, temperature, code=None, updates=8192, settle=2048, gain_step=3):
+    """Phase error rms and mean in ps, and the largest tone in dBc, of the locked loop held at one gain step."""
+    if code is None:
+        code = int(balance_code(parameters.tuning, band, n, temperature))
+    loop = Loop(parameters, n, band, code, 0.0, temperature, gain_step=gain_step, gain_floor=gain_step)
     errors = loop.run(settle + updates)["error"][settle:]
-    f_out = n * F_REF
-    tone, tone_hz = largest_tone(errors, F_REF, f_out)
+    tone, tone_hz = largest_tone(errors, F_REF, n * F_REF)
     rms = float(np.sqrt(np.mean((errors - errors.mean()) ** 2)))
-    return {"rms_ps": rms * 1e12, "tone_dbc": tone, "tone_hz": tone_hz, "mean_ps": float(errors.mean() * 1e12)}
+    return {"rms_ps": rms * 1e12, "mean_ps": float(errors.mean() * 1e12), "tone_dbc": tone, "tone_hz": tone_hz}

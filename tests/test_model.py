@@ -1,0 +1,370 @@
+import json
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tayra.model import (
+    F_REF, GAINS, T_REF, Integrator, Loop, ModelError, Parameters, Plant, Tuning, balance_code, largest_tone,
+    limit_cycle, loop_gain, peaking_db, transfer,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+F0 = 8 * F_REF
+
+
+def parameters(a=0.15, d=0.0, linear=1e-9, e_pfd=0.0, offset=0.0, kp_early=None, kp_late=None, high=0.5,
+               tuning=None):
+    kp = a * F0 / T_REF
+    return Parameters(tuning or Tuning.local(F0, 512, 1e6), kp_early or kp, kp_late or kp, linear, e_pfd, d, offset, high)
+
+
+def errors_of(plant, updates, band=0, code=512, pump=True):
+    return np.array([plant.update(band, code, pump).error for _ in range(updates)])
+
+
+# linear loop
+
+@pytest.mark.parametrize("a", [0.1, 0.3])
+def test_linear_decay(a):
+    plant = Plant(parameters(a), 8, 25, 1e-12)
+    errors = errors_of(plant, 12)
+    expected = 1e-12 * (1 - a) ** np.arange(12)
+    assert np.allclose(errors, expected, rtol=1e-3, atol=0)
+    assert loop_gain(plant.parameters, F0) == pytest.approx(a)
+
+
+def test_delay_share():
+    a, d = 0.4, 0.3
+    plant = Plant(parameters(a, d), 8, 25, 1e-12)
+    errors = errors_of(plant, 12)
+    expected = [1e-12, 1e-12 * (1 - a * (1 - d))]
+    for _ in range(10):
+        expected.append(expected[-1] - a * ((1 - d) * expected[-1] + d * expected[-2]))
+    assert np.allclose(errors, expected, rtol=1e-3, atol=1e-18)
+
+
+def test_gain_per_side():
+    late, early = 2e18, 5e18
+    tuning = Tuning.local(F0, 512, 1e6)
+    for kp_early, kp_late in ((early, late), (late, early)):
+        p = parameters(kp_early=kp_early, kp_late=kp_late, e_pfd=3e-12, linear=100e-12, tuning=tuning)
+
+        def frequency(error):
+            return Plant(p, 8, 25, error).update(0, 512, True).frequency - F0
+
+        assert frequency(13e-12) == pytest.approx(kp_late * 10e-12)
+        assert frequency(-7e-12) == pytest.approx(-kp_early * 10e-12)
+        assert frequency(503e-12) == pytest.approx(kp_late * 100e-12)
+        assert frequency(-497e-12) == pytest.approx(-kp_early * 100e-12)
+        assert Plant(p, 8, 25, 13e-12).update(0, 512, False).frequency == pytest.approx(F0)
+
+
+# pfd range and sampler window
+
+@pytest.mark.parametrize("ratio, sign", [(0.9, 1), (1.1, -1), (0.6, 1), (1.6, -1)])
+def test_pfd_holds_through_slips(ratio, sign):
+    p = parameters(0.15, linear=500e-12, tuning=Tuning.local(F0 * ratio, 512, 1e6))
+    plant = Plant(p, 8, 25, 0.0)
+    updates = [plant.update(0, 512, True) for _ in range(300)]
+    errors = np.array([update.error for update in updates])
+    pull = np.array([update.frequency for update in updates]) - F0 * ratio
+    rises = sum(level == 1 for update in updates for _, level in update.feedback)
+
+    # the loop does slip, by many feedback edges
+    assert abs(rises - 300) > 20
+    assert np.all(sign * errors[1:] > 0)
+    assert np.all(sign * pull[1:] > 0)
+    assert np.all(np.abs(errors) <= T_REF)
+
+
+def test_feedback_transitions():
+    p = parameters(0.15, linear=500e-12, high=0.4, tuning=Tuning.local(F0 * 1.3, 512, 1e6))
+    plant = Plant(p, 10, 25, -100e-12)
+    updates = [plant.update(0, 512, True) for _ in range(200)]
+    assert updates[0].feedback[0] == (0.0, 1)
+
+    levels = [level for update in updates for _, level in update.feedback]
+    assert all(first != second for first, second in zip(levels, levels[1:]))
+    for update in updates:
+        times = [time for time, _ in update.feedback]
+        assert all(0 <= time < T_REF for time in times)
+        assert times == sorted(times)
+    rises = levels.count(1)
+    expected = sum(update.frequency for update in updates) * T_REF / 10
+    assert abs(rises - expected) <= 1.5
+
+
+@pytest.mark.parametrize("error, early", [
+    (0.40, False), (0.55, False),     # late side, low time 0.6 T
+    (0.65, True),                     # beyond the low time the feedback is high again
+    (-0.35, True), (-0.45, False),    # early side, high time 0.4 T
+])
+def test_sampler_window(error, early):
+    plant = Plant(parameters(0.15, high=0.4), 8, 25, error * T_REF)
+    assert plant.update(0, 512, False).early == early
+
+
+def test_sampler_offset_sign():
+    assert Plant(parameters(offset=-5e-12), 8, 25, 3e-12).update(0, 512, False).early
+    assert not Plant(parameters(offset=5e-12), 8, 25, -3e-12).update(0, 512, False).early
+    assert not Plant(parameters(offset=-5e-12), 8, 25, 7e-12).update(0, 512, False).early
+
+
+# tuning
+
+def test_dac_superposition_and_bit_order():
+    step = 1e-4
+    sane = Tuning(3e9, [step * 2**bit for bit in range(10)], [1.07**band for band in range(16)], 4)
+    reversed_bits = Tuning(3e9, [step * 2 ** (9 - bit) for bit in range(10)], sane.band_ratios, 4)
+
+    codes = np.arange(1024)
+    sane_curve = np.array([sane.frequency(4, code, 25) for code in codes])
+    reversed_curve = np.array([reversed_bits.frequency(4, code, 25) for code in codes])
+    assert np.all(np.diff(sane_curve) > 0)
+    assert np.any(np.diff(reversed_curve) < 0)
+    assert reversed_bits.frequency(4, 1, 25) > reversed_bits.frequency(4, 2, 25)
+
+    assert sane.frequency(4, 5, 25) == pytest.approx(3e9 * (1 + step * 5))
+    assert reversed_bits.frequency(4, 3, 25) == pytest.approx(3e9 * (1 + step * 768))
+    assert sane.frequency(6, 0, 25) == pytest.approx(3e9 * 1.07**2)
+    middle = 0.75 * reversed_bits.frequency(4, 2, 25) + 0.25 * reversed_bits.frequency(4, 3, 25)
+    assert reversed_bits.frequency(4, 2.25, 25) == pytest.approx(middle)
+
+
+def test_temperature_factor():
+    tuning = Tuning(3e9, [1e-4] * 10, [1.0] * 16, 0, [-40, 25, 125], [1.04, 1.0, 0.97])
+    assert tuning.frequency(0, 0, -40) == pytest.approx(3.12e9)
+    assert tuning.frequency(0, 0, 75) == pytest.approx(3e9 * 0.985)
+    assert tuning.frequency(0, 0, -7.5) == pytest.approx(3e9 * 1.02)
+    with pytest.raises(ModelError):
+        tuning.frequency(0, 0, 130)
+
+
+def test_local_tuning():
+    tuning = Tuning.local(3.2e9, 596, 0.9e6)
+    assert tuning.frequency(3, 596, -40) == pytest.approx(3.2e9)
+    assert tuning.frequency(11, 600.5, 125) == pytest.approx(3.2e9 + 4.5 * 0.9e6)
+    assert balance_code(tuning, 0, 8, 25) == pytest.approx(596)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t: t.frequency(0, 1024, 25), lambda t: t.frequency(0, -1, 25), lambda t: t.frequency(16, 0, 25),
+])
+def test_tuning_outside_range(call):
+    with pytest.raises(ModelError):
+        call(Tuning.local(3.2e9, 596, 0.9e6))
+
+
+# integrator
+
+def test_late_raises_code_within_latency():
+    for held_early, sign in ((False, 1), (True, -1)):
+        integrator = Integrator(512, 0, early=not held_early, gain_floor=0)
+        codes = [integrator.clock(held_early) for _ in range(4)]
+        # the synchroniser still holds the opposite decision for two updates
+        assert codes == [512 - sign, 512 - 2 * sign, 512 - sign, 512]
+
+        # with the gain schedule the update that sees the reversal moves by 1/4 LSB
+        integrator = Integrator(512, 0, early=not held_early)
+        moves = []
+        for _ in range(3):
+            before = integrator.accumulator
+            integrator.clock(held_early)
+            moves.append(integrator.accumulator - before)
+        assert moves == [-64 * sign, -64 * sign, 16 * sign]
+
+
+@pytest.mark.parametrize("error, sign", [(40e-12, 1), (-40e-12, -1)])
+def test_loop_moves_code_towards_balance(error, sign):
+    p = parameters(0.15, linear=500e-12)
+    result = Loop(p, 8, 0, 512, error, 25).run(3)
+    assert list(result["code"]) == [512, 512 + sign, 512 + 2 * sign]
+
+
+def test_gain_schedule():
+    integrator = Integrator(512, 0, early=False)
+    decisions = [0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 0, 0, 1]
+    steps, moves = [], []
+    for decision in decisions:
+        before = integrator.accumulator
+        integrator.clock(bool(decision))
+        steps.append(integrator.gain_step)
+        moves.append(integrator.accumulator - before)
+    # each reversal reaches the accumulator two updates after the input
+    assert steps == [0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3]
+    assert moves == [64, 64, 64, 64, -16, -16, -16, 4, 4, 4, -2, -2, 2]
+    assert GAINS[3] == 2
+
+
+def test_gain_floor_and_restart():
+    integrator = Integrator(512, 0, early=False, gain_floor=1)
+    for decision in [1, 0] * 6:
+        integrator.clock(bool(decision))
+    assert integrator.gain_step == 1
+    integrator.clock(True, restart=True)
+    assert integrator.gain_step == 0
+
+
+def test_hold_load_and_rails():
+    integrator = Integrator(1022, 0, early=False)
+    codes = [integrator.clock(False) for _ in range(4)]
+    assert codes == [1023, 1023, 1023, 1023]
+    integrator.clock(False, enable=False)
+    assert integrator.code == 1023
+    assert integrator.clock(True, load=True, preset=1) == 1
+    integrator = Integrator(1, 0, early=True)
+    assert [integrator.clock(True) for _ in range(3)] == [0, 0, 0]
+
+
+def test_delta_sigma_mean():
+    integrator = Integrator(100, 3, early=False, gain_floor=3)
+    integrator.accumulator = (100 << 6) + 16
+    codes = [integrator.clock(False, enable=False) for _ in range(64)]
+    assert np.mean(codes) == pytest.approx(100.25)
+
+
+def test_integrator_matches_rtl(tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) not found on PATH")
+
+    # a run of the decisions with restarts, loads near the rails, holds and floor changes
+    chooser = random.Random(7)
+    words, early, floor = [], 0, 3
+    for update in range(3000):
+        if chooser.random() < 0.2:
+            early ^= 1
+        if chooser.random() < 0.005:
+            floor = chooser.randrange(4)
+        enable = int(chooser.random() > 0.05)
+        restart = int(chooser.random() < 0.01)
+        load = int(chooser.random() < 0.01)
+        preset = chooser.choice([0, 1, 2, 511, 1021, 1022, 1023, chooser.randrange(1024)])
+        words.append(early << 15 | enable << 14 | restart << 13 | load << 12 | floor << 10 | preset)
+    stimulus = tmp_path / "stimulus.hex"
+    stimulus.write_text("\n".join(f"{word:04x}" for word in words) + "\n")
+
+    compiled = tmp_path / "twin.vvp"
+    build = subprocess.run([iverilog, "-g2012", "-o", str(compiled), str(ROOT / "rtl" / "tayra_integrator.sv"),
+                            str(ROOT / "tests" / "cases" / "integrator_twin.sv")], capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run([vvp, "-n", str(compiled), f"+stimulus={stimulus}", f"+updates={len(words)}"],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    rtl = [tuple(int(value) for value in line.split()[3::2]) for line in run.stdout.splitlines()
+           if line.startswith("update ")]
+    assert len(rtl) == len(words)
+
+    twin = Integrator(512, 0, early=False)
+    for index, word in enumerate(words):
+        twin.gain_floor = word >> 10 & 3
+        twin.clock(bool(word >> 15 & 1), enable=bool(word >> 14 & 1), restart=bool(word >> 13 & 1),
+                   load=bool(word >> 12 & 1), preset=word & 1023)
+        assert (twin.code, twin.gain_step) == rtl[index], f"update {index}"
+
+
+# closed loop
+
+def test_bang_bang_limit_cycle():
+    """Integral path alone at 1 LSB, with a = 1 and d = 0.
+
+    With a = 1 the error after update k is set by the code alone, e(k+1) = -T (F(C_k) - f0) / f0,
+    so the sampler reads the sign of C* - C_(k-1), where C* = 596.5 is the balance. The
+    accumulator uses that decision two updates later, which closes a loop of three updates
+    from a code to the next code that it moves:
+    C(k+1) = C(k) + sign(C* - C(k-3)). Worked from 597, the code climbs to 600 before the first
+    decision that it is high arrives, falls to 593, and repeats 600, 599, ..., 593, 594, ..., 599:
+    period 14 updates, 7 LSB peak to peak. At 1 MHz a code and T/f0 = 2.5 ns / 3.2 GHz, the
+    error swings by 7 x 0.78125 ps = 5.469 ps peak to peak, with rms 0.78125 ps x sqrt(59.5 / 14)
+    = 1.6106 ps about its mean."""
+    p = parameters(1.0, tuning=Tuning.local(F0, 596.5, 1e6))
+    result = Loop(p, 8, 0, 596, 0.0, 25, gain_step=0, gain_floor=0).run(400)
+    codes, errors = result["code"][-196:], result["error"][-196:]
+    assert codes.min() == 593 and codes.max() == 600
+    assert np.ptp(errors) == pytest.approx(5.469e-12, rel=5e-3)
+    assert np.all(result["gain_step"] == 0)
+
+    cycle = limit_cycle(p, 8, 0, 25, code=596, updates=14 * 500, settle=406, gain_step=0)
+    assert cycle["rms_ps"] == pytest.approx(1.6106, rel=5e-3)
+    assert cycle["tone_hz"] == pytest.approx(F_REF / 14, abs=F_REF / (14 * 500))
+
+    # the tone is the fundamental of the triangle of codes above, in the sideband formula
+    sequence = np.array([600, 599, 598, 597, 596, 595, 594, 593, 594, 595, 596, 597, 598, 599]) - 596.5
+    fundamental = 2 * abs(np.sum(sequence * np.exp(-2j * np.pi * np.arange(14) / 14))) / 14 * 0.78125e-12
+    assert cycle["tone_dbc"] == pytest.approx(20 * np.log10(np.pi * F0 * fundamental), abs=0.1)
+
+
+def test_largest_tone():
+    k = np.arange(4096)
+    small = 0.3e-12 * np.sin(2 * np.pi * 21.3e6 / F_REF * k)
+    large = 1e-12 * np.sin(2 * np.pi * 3.37e6 / F_REF * k + 0.4)
+    for first, second, frequency in ((small, large, 3.37e6), (large, small, 3.37e6)):
+        dbc, found = largest_tone(first + second + 5e-12, F_REF, F0)
+        assert dbc == pytest.approx(20 * np.log10(np.pi * F0 * 1e-12), abs=0.05)
+        assert found == pytest.approx(frequency, abs=F_REF / 4096)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(10), np.full(100, np.nan), np.zeros((10, 10))])
+def test_largest_tone_bad_input(errors):
+    with pytest.raises(ModelError):
+        largest_tone(errors, F_REF, F0)
+
+
+@pytest.mark.parametrize("a, expected", [(0.2, 0.0), (1.2, 20 * np.log10(1.5)), (1.5, 20 * np.log10(3))])
+def test_first_order_peaking(a, expected):
+    # H = a / (z - 1 + a), largest at z = 1 for a < 1 and at z = -1 (f_ref/2) above
+    assert peaking_db(parameters(a), F0) == pytest.approx(expected, abs=1e-6)
+
+
+def test_transfer_matches_step_response():
+    a, d, step = 0.4, 0.3, 1e-13
+    p = parameters(a, d)
+    errors = errors_of(Plant(p, 8, 25, step), 300)
+    for frequency in (3e6, 41e6, 170e6):
+        z = np.exp(2j * np.pi * frequency * T_REF)
+        measured = np.sum(errors * z ** -np.arange(300))
+        expected = step * (1 - transfer(p, F0, [frequency])[0]) / (1 - 1 / z)
+        assert abs(measured - expected) < 2e-3 * abs(expected)
+
+
+def test_loop_arrays():
+    result = Loop(parameters(0.15, linear=500e-12), 8, 0, 512, 20e-12, 25).run(50)
+    assert set(result) == {"error", "early", "code", "gain_step", "frequency"}
+    assert all(len(values) == 50 for values in result.values())
+
+
+# parameters as json
+
+def test_json_round_trip():
+    p = parameters(0.137, 0.08, 572e-12, 2.4e-12, -1e-12, kp_early=1.7e18, kp_late=1.9e18, high=0.4,
+                   tuning=Tuning(3e9, [1e-4 * 2**bit for bit in range(10)], [1.07**band for band in range(16)], 7,
+                                 [-40, 25, 125], [1.03, 1.0, 0.98]))
+    assert Parameters.from_json(p.to_json()) == p
+    assert json.loads(p.to_json())["tuning"]["dac_band"] == 7
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("kp_late"),
+    lambda data: data["tuning"].pop("bit_steps"),
+    lambda data: data.update(d="0.05"),
+    lambda data: data.update(linear=None),
+    lambda data: data.update(speed=1),
+    lambda data: data["tuning"].update(bit_steps=[1e-4] * 9),
+    lambda data: data["tuning"].update(dac_band=16),
+    lambda data: data["tuning"].update(temperatures=[125, -40], temperature_factors=[1, 1]),
+])
+def test_json_missing_or_garbled(change):
+    data = json.loads(parameters().to_json())
+    change(data)
+    with pytest.raises(ModelError):
+        Parameters.from_json(json.dumps(data))
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", '{"tuning": 1}', "NaN"])
+def test_json_not_parameters(text):
+    with pytest.raises(ModelError):
+        Parameters.from_json(text)
