@@ -1,0 +1,180 @@
+Logic
+=====
+
+The logic of tayra is synthesisable SystemVerilog in ``rtl/``. The top level ``tayra_logic`` brings the oscillator up from reset, searches the band and the DAC code, closes the integral path of the loop and watches the lock. Everything runs on the 400 MHz reference (``clk``) except a counter of feedback edges, which is clocked by the divider output (``fb``). One reference cycle is one update of the loop.
+
+=================  ==================================================================================
+Module             Function
+=================  ==================================================================================
+tayra_logic        top level
+tayra_regs         register block on the bus (see the register reference)
+tayra_sequencer    start-up, searches, acquisition, lock, loss of lock and calibration failure
+tayra_search       band search and DAC search from counts of feedback edges
+tayra_freq_count   feedback edges counted in windows of 64 or 256 reference cycles
+tayra_integrator   synchroniser, accumulator with the K_i schedule, delta-sigma modulator
+tayra_lock_detect  lock and loss-of-lock windows
+=================  ==================================================================================
+
+Ports
+-----
+
+==============  =========  ====  ======================================================================
+Port            Direction  Bits  Function
+==============  =========  ====  ======================================================================
+clk             in         1     reference, 400 MHz
+rst_n           in         1     reset, active low, asserted asynchronously
+fb              in         1     divider output, counted on its falling edge
+early           in         1     sampler output, 1 when the feedback edge came before the reference edge
+bus_write       in         1     register write strobe
+bus_address     in         4     register address
+bus_write_data  in         16    register write data
+bus_read_data   out        16    register read data, one cycle after the address
+bias_enable     out        1     bias block on
+pump_enable     out        1     charge pump on (proportional path)
+band            out        4     oscillator band, a higher band gives a higher frequency
+code            out        10    DAC code, a higher code gives a higher frequency
+divide          out        4     divide ratio N, 6 to 10
+locked          out        1     lock claimed
+lock_lost       out        1     a lock was lost, sticky until cleared through the registers
+cal_failed      out        1     a search ended off target
+gain_step       out        2     integrator gain step, 0 to 3 for 1, 1/4, 1/16 and 2^-5 LSB an update
+==============  =========  ====  ======================================================================
+
+Every output is driven from a register or from logic on registers, and every register has a reset value, so no output is unknown during or after reset.
+
+Clock domains and reset
+-----------------------
+
+The feedback counter in ``tayra_freq_count`` is a 12-bit binary counter on the falling edge of ``fb``, with a Gray-coded copy registered on the same edge. In lock the falling edge lies half a reference period away from the rising edge of ``clk`` that samples the copy, so the sample is never taken while a bit is moving. The Gray copy crosses into the reference domain through two flops and is converted back to binary there. The count of a window is the difference of two such samples, taken at the reference edges that open and close the window, so the constant delay of the synchroniser drops out. With the Gray code a sample that meets a moving bit is off by one edge at most, even when the feedback runs faster than the reference during a search.
+
+The sampler output ``early`` is asynchronous to the logic's own flops and is synchronised by two flops in the integrator (latency L = 2) and by another two in the lock detector.
+
+``clk`` and ``fb`` are asynchronous clock groups for timing analysis, and the inputs of the flops ``gray_stage``, ``early_stage`` (both instances) are crossings with no timing requirement. ``rst_n`` resets every flop asynchronously and must be released synchronously to ``clk``. The feedback-domain flops are released at an arbitrary phase of ``fb``, which is harmless because only differences of the count are used.
+
+Sequencer
+---------
+
+``tayra_sequencer`` steps through the states below. The state is readable in the STATUS register.
+
+=====  ========  ==========================================================================================
+Value  State     Action
+=====  ========  ==========================================================================================
+0      RESET     everything off, left at the first edge after reset
+1      BIAS      ``bias_enable`` asserted, 200 updates (0.5 us) for the bias to settle
+2      BAND      band search at code 512, pump disabled
+3      DAC       DAC search in the chosen band, pump disabled
+4      ACQUIRE   pump enabled, integrator from the searched code at 1 LSB an update, lock windows
+5      LOCK      ``locked`` asserted, windows continue
+6      LOST      one update, sets ``lock_lost``, then DAC
+7      FAIL      ``cal_failed`` asserted, pump disabled, until a command
+8      MANUAL    band and code from the MANUAL register, pump disabled
+=====  ========  ==========================================================================================
+
+``bias_enable`` is asserted in every state except RESET. ``pump_enable`` is asserted in ACQUIRE and LOCK. In every other state the integrator is loaded with the search's code (or the manual code) on every cycle and held at step 0 of its gain schedule, so each acquisition starts at K_i of 1 LSB an update. The band changes only in BAND (and follows the MANUAL register in MANUAL), never in ACQUIRE, LOCK or a relock.
+
+The integrator's enable stays low for the first 128 updates after ``pump_enable`` rises. The code therefore holds still while the proportional path pulls the phase in from the search's residual frequency error, and the first update that moves the accumulator is the 129th after the pump is enabled. The searched code itself reaches ``code`` at the edge that enables the pump.
+
+A loss of lock leads through LOST to DAC, so the relock keeps the band, searches the code again and acquires from 1 LSB an update. A calibration command, a change of N or the end of the manual override starts again from BAND. A relock command starts from DAC.
+
+The logic stays in ACQUIRE until a lock window passes. It has no time-out, so a loop that never settles is never declared locked.
+
+Timing
+^^^^^^
+
+The table gives the time that each state takes, in updates of 2.5 ns, as counted by the closed-loop testbench ``tests/cases/tb_logic.sv`` on a behavioural oscillator with a = 0.157 (``pytest tests/test_rtl.py::test_logic_bench``). The search times are fixed by the logic and do not depend on the oscillator.
+
+=================================  =============  ========  ============================
+Phase                              Updates        Time, us  Cold start budget, us
+=================================  =============  ========  ============================
+RESET                              1              0.0025
+BIAS (start-up)                    200            0.5       0.5
+BAND                               277            0.69      1.0
+DAC                                1045           2.61      2.6
+ACQUIRE, hold                      128            0.32
+ACQUIRE, settling and step-downs   about 140      0.35      1.0 (with the hold)
+ACQUIRE, lock window               257            0.64      0.7
+=================================  =============  ========  ============================
+
+In that run the cold start at N = 8 was locked 2049 updates (5.1 us) after reset was released, and at N = 6 the calibration started by the write of N was locked about 1850 updates after the write. The DAC search exceeds its budget line by 4 updates (10 ns) and the band search is 0.31 us under its line. A search that ends on an end band or end segment takes one more count (69 updates in BAND, 261 in DAC).
+
+Searches
+--------
+
+``tayra_search`` counts feedback edges with ``tayra_freq_count`` in windows of 64 reference cycles in the band search and 256 in the DAC search. At the target frequency the feedback runs at the reference frequency, so the target counts are 64 and 256 for every N. A count below the target means the oscillator is too slow. Each trial waits 4 updates after the band or code is set, then counts one window. A trial therefore takes 69 updates in the band search and 261 in the DAC search, including the update in which the count is read.
+
+Band search
+^^^^^^^^^^^
+
+The code is held at 512. Four binary steps find the highest band R whose count stays below 64, trying band 8 first and keeping each bit whose trial is too slow. The two bands R and R + 1 then bracket the target, and the one whose count is nearer 64 is chosen (R on a tie). Both counts are known from the binary steps, except when every trial was too fast (R = 0), where band 0 is counted once more, and when every trial was too slow (R = 15), where band 15 is taken.
+
+DAC search
+^^^^^^^^^^
+
+The band stays as chosen and the pump is disabled. Four binary steps on ``code[9:6]`` count at the segment boundaries, code 512 first, and keep each bit whose trial is too slow. The result is the segment S whose lower boundary is too slow and whose upper boundary is not, and the final code is its middle, ``{S, 6'b100000}``. The residual frequency error is then at most half a segment plus one count in 256, within the 1.5 % that the acquisition must pull in.
+
+Calibration failure
+^^^^^^^^^^^^^^^^^^^
+
+A search fails when it ends at an end of its range with the count still off, which means more than one count beyond the target in the direction that the range cannot follow:
+
+======  =================================  ==========  ===========
+Search  Ends at                            Counted at  Fails when
+======  =================================  ==========  ===========
+band    band 15, every trial too slow      band 15     count < 63
+band    band 0, every trial too fast       band 0      count > 65
+DAC     segment 15, every trial too slow   code 1023   count < 255
+DAC     segment 0, every trial too fast    code 0      count > 257
+======  =================================  ==========  ===========
+
+On a failure the sequencer enters FAIL, ``cal_failed`` is asserted and lock is never claimed until a calibration or relock command succeeds.
+
+Integrator
+----------
+
+The accumulator of ``tayra_integrator`` has 10 integer and 6 fraction bits. At every enabled update it adds K_i when the synchronised decision is late and subtracts K_i when it is early, so a late feedback edge raises the code. It saturates at 0 and at 1023 + 63/64 and never wraps. A first-order delta-sigma modulator adds the carry of the fraction to the integer part to form ``code``, which moves on the same edge as the accumulator. A load sets the accumulator to ``{preset, 6'b0}`` and clears the modulator's residue.
+
+K_i follows a schedule of four steps:
+
+=========  ===============  =================
+gain_step  K_i, LSB/update  K_i, 2^-6 LSB
+=========  ===============  =================
+0          1                64
+1          1/4              16
+2          1/16             4
+3          2^-5             2
+=========  ===============  =================
+
+The schedule starts at step 0 after reset and after ``restart``. At every reversal of the synchronised decision while enabled, it moves down one step, never past ``gain_floor``, and the update that sees the reversal already moves by the smaller gain. A reversal is counted only between two enabled updates after the last restart. While ``enable`` is low the accumulator and the schedule hold, and the modulator keeps running on the held value. A late decision at the sampler moves the code at the third update after it (L + 1).
+
+Lock detector
+-------------
+
+``tayra_lock_detect`` judges windows of 256 updates, which are the 256-cycle windows of the feedback counter. In ACQUIRE a new window is started at every update while the gain step is not 3, so the window that can claim lock starts at the last step-down. A window passes when all of these hold:
+
+* between 96 and 160 of its 256 synchronised decisions are early,
+* the code never reads 0 or 1023,
+* the gain step is 3 at every update,
+* the feedback counter reads exactly 256 edges.
+
+The edge count is what separates a locked loop from one that slips slowly with balanced decisions. A slip of one feedback edge in 256 updates makes the window fail.
+
+The first passing window in ACQUIRE claims lock. In LOCK the windows continue back to back. Two failed windows in a row give a loss of lock, and a passing window in between resets that count. A gain step other than 3 during a window in LOCK also fails it.
+
+Verification
+------------
+
+The Icarus testbenches below run under pytest (``tests/test_rtl.py``, ``tests/test_integrator.py``, ``tests/test_integrator_cosim.py``, ``tests/test_reset_test.py``). Each prints one verdict line that the test parses.
+
+====================  ===========================================================================================
+Testbench             Checks
+====================  ===========================================================================================
+tb_integrator         sign and latency of a decision, schedule to every floor, restart, hold, rails, slow-gain mean
+tb_freq_count         exact counts at 11 feedback phases, one with the falling edge on the sampling edge, and at 0.5x to 2x the reference
+tb_lock_detect        lock with 96, 128 and 160 early, no lock with 95 or 161 early or with 250, 255 or 257 edges, slow gain only, rails, loss after two failed windows
+tb_logic              cold start, hold of 128 updates, loss and relock on a 3 % step, N = 6, manual override, failure with the oscillator 0.4x and 3x
+tb_reset              every output bit during reset and four cycles after it (``tayra.reset_test``)
+====================  ===========================================================================================
+
+``tayra.reset_test.run(folder)`` compiles ``tb_reset`` with the RTL and returns the number of unknown output bits. It raises on a failed compile, a failed run or a report line it cannot read. The same test runs on the netlist that Yosys writes after ``synth``, together with a check that the netlist has no latches (``test_synthesis_clean_and_reset_known``).
+
+The integrator also runs inside ngspice through ``d_cosim``. ``tayra.integrator.cosim_lines`` ties ``enable`` high by default, ``restart`` low and ``gain_floor`` to 3, and can bridge ``gain_step`` out to two analog nodes.
