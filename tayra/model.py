@@ -13,7 +13,6 @@ BANDS = 16
 CODE_BITS = 10
 CODES = 1 << CODE_BITS
 FRACTION_BITS = 6
-LATENCY = 2
 # K_i of each gain step in accumulator units of 2^-6 LSB: 1, 1/4, 1/16 and 2^-5 LSB
 GAINS = (64, 16, 4, 2)
 
@@ -268,8 +267,8 @@ class Plant:
         while self.transitions and self.transitions[0][0] < start + T_REF:
             time, level = self.transitions.popleft()
             # an ignored edge of a fast slip can lie before this reference edge, where the
-            # model learns of it; it is sent at once so that the edge count stays exact
-            latest = max(time - start, latest + 1e-12 if feedback else 0.0)
+            # model learns of it; it is sent at once, 5 ps apart, so that the edge count stays exact
+            latest = max(time - start, latest + 5e-12 if feedback else 0.0)
             feedback.append((latest, level))
         self.index += 1
         return Update(seen, early, frequency, feedback)
@@ -370,7 +369,8 @@ def transfer(parameters, f0, frequencies):
 
 def peaking_db(parameters, f0, points=4001):
     frequencies = np.linspace(0, F_REF / 2, points)
-    return float(np.max(20 * np.log10(np.abs(transfer(parameters, f0, frequencies)))))
+    # H(1) = 1, so rounding below 0 dB at dc is not a result
+    return max(float(np.max(20 * np.log10(np.abs(transfer(parameters, f0, frequencies))))), 0.0)
 
 
 def largest_tone(errors, f_ref, f_out):

@@ -1,0 +1,161 @@
+Loop model
+==========
+
+The loop model in ``tayra/model.py`` is a sampled loop that takes one step at every reference edge, at f_ref = 400 MHz and T = 2.5 ns. ``Plant`` holds everything but the accumulator: the phase, the PFD's range and hold, the proportional path, the sampler with its sign limit, the feedback clock and the tuning F(B, C, T_j). ``Integrator`` is a bit-exact twin of ``rtl/tayra_integrator.sv``, and ``Loop`` closes the two for the step comparison, the limit cycle and the short runs of the unit tests. The model bench and the logic bench put the RTL itself in place of ``Integrator`` and drive ``Plant`` from cocotb, one call of ``Plant.update`` a reference edge.
+
+Equations
+---------
+
+At reference edge k the logic drives band B_k and code C_k, which may carry a fraction (the delta-sigma mean). With e_k the feedback edge minus the reference edge (positive late), the model computes:
+
+.. code-block:: text
+
+   P(e)    = K_p clip(e - e_pfd, -linear, +linear)        K_p = kp_late above e_pfd, kp_early below
+   f_k     = F(B_k, C_k, T_j) + (1 - d) P(e_k) + d P(e_(k-1))
+   e_(k+1) = e_k + N / f_k - T
+   b_k     = +1 if the feedback is low at t_k - sampler_offset (late), else -1;  q = 1 is early, b_k = 1 - 2 q
+   A_(k+1) = A_k + K_i b_(k-2)
+   C_k     = dsm(A_k), clamped to 0 .. 1023
+
+The tuning and both proportional terms are taken with the band and code of update k, so that a code change acts from its reference edge, like the proportional current of the pair that has just sampled. With the pump disabled both pairs sit at ``v_cm`` and P is zero, and after the pump is enabled the held term d P(e_(k-1)) starts from zero.
+
+The loop gain is a = T K_p / f_0, with K_p the mean of ``kp_early`` and ``kp_late`` (``loop_gain``).
+
+Feedback clock and slips
+------------------------
+
+Every rising edge of the feedback is the edge of the phase line, N / f_k after the edge compared at update k. The feedback is high for ``high_fraction`` of that cycle, and the divider's design value is floor(N/2)/N. ``Plant.update`` returns the feedback's transitions in the period after each reference edge, falling edges included, so that a cocotb bench can drive a real clock into the logic's counter. The first update also returns the level at the reference edge.
+
+The PFD covers e within +-T and is tri-state, so it holds its state through a slip:
+
+* A slow feedback with e_k at or beyond T leaves the PFD up at the next reference edge, which it ignores. That update compares the same feedback edge against the next reference edge, e_(k+1) = e_k - T, and no feedback cycle passes.
+* A fast feedback with e_(k+1) at or below -T brings an edge while the PFD holds down. That edge is ignored and the next one is compared, e_(k+1) = e_(k+1) + N / f_k.
+
+The proportional path sees e_k clipped to +-T. After a slip the error restarts near zero with the same sign, so the proportional path keeps pulling towards the right frequency while the feedback slips. An ignored edge of a fast slip can lie before the reference edge at which the model learns of it. It is then sent at that reference edge, with transitions 5 ps apart, so that the count of feedback edges stays exact and only that edge's time is late.
+
+The sampler reads the feedback's level, not the PFD. Its sign is right while a late error is shorter than the feedback's low time, (1 - high_fraction) N / f, and an early error shorter than its high time. Beyond that it reads the previous or next feedback pulse and decides the wrong way, as in the circuit.
+
+Integrator
+----------
+
+``Integrator.clock`` takes the inputs seen at one reference edge and returns the code after it. The accumulator has 10 integer and 6 fraction bits, saturates at both rails, and moves only while ``enable`` is high. ``load`` sets it to the preset and clears the delta-sigma residue. The decision passes two synchroniser flops, so a decision taken at edge k reaches the code at edge k + 3.
+
+K_i starts at step 0 after a reset or ``restart`` and steps down by one at each reversal of the synchronised decision while enabled, never past ``gain_floor``. The update that sees the reversal already moves by the smaller gain.
+
+=========  =======  ====================================
+gain_step  K_i      Accumulator step (units of 2^-6 LSB)
+=========  =======  ====================================
+0          1 LSB    64
+1          1/4 LSB  16
+2          1/16 LSB 4
+3          2^-5 LSB 2
+=========  =======  ====================================
+
+Tuning
+------
+
+F(B, C, T_j) is built from block runs at the corner:
+
+.. code-block:: text
+
+   F(B, C, T_j) = f_zero (r_B / r_D) (1 + sum over the bits i set in C of s_i) g(T_j)
+
+f_zero is the frequency at code 0 in the DAC's band D, s_i the relative step of code bit i measured alone, r_B the band ratios at one code, and g a piecewise-linear factor through the runs at -40 C, the corner's own temperature and 125 C, equal to 1 at the corner's own temperature. Because F is built from the bits that each code sets, a DAC with its bits wired in reverse order gives a non-monotonic F(C), and the model carries that into cold start. A fractional code interpolates between its two neighbouring integer codes. ``Tuning.local(f0, code0, hz_per_code)`` is the straight line through the loop bench's preset, with no band or temperature dependence.
+
+Parameters
+----------
+
+``Parameters`` and ``Tuning`` are written and read as JSON (``to_json``, ``from_json``). A missing, unknown or non-numeric field raises ``ModelError``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Model bench, at the corner
+     - Loop bench comparison
+   * - ``tuning``
+     - Hz
+     - band ratios at one code, code 0 and each code bit alone on one band, runs at -40 and 125 C
+     - ``Tuning.local`` through the preset code and its slope
+   * - ``kp_early``, ``kp_late``
+     - Hz/s
+     - proportional run, each sign of the error, times the oscillator gain
+     - proportional run of the preset
+   * - ``linear``
+     - s
+     - proportional run, the error at which the held current leaves its line
+     - proportional run of the preset
+   * - ``e_pfd``
+     - s
+     - proportional run, the error that leaves the idle current
+     - proportional run of the preset
+   * - ``d``
+     - 1
+     - proportional run, the delay of the new current after the edge as a share of T
+     - proportional run of the preset
+   * - ``sampler_offset``
+     - s
+     - sampler run
+     - 0
+   * - ``high_fraction``
+     - 1
+     - floor(N/2)/N
+     - floor(N/2)/N
+
+The temperatures of the tuning must rise strictly. At a corner whose own temperature is -40 or 125 C, that point is given once.
+
+Peaking and limit cycle
+-----------------------
+
+``peaking_db`` is the largest gain in dB of the closed-loop jitter transfer from the reference to the output edges, over 0 to f_ref/2. It is taken from the proportional path with its delay d:
+
+.. code-block:: text
+
+   H(z) = a ((1 - d) z + d) / (z^2 - (1 - a (1 - d)) z + a d)
+
+The integral path is left out. It is a bang-bang path whose small-signal gain is set by the size of the error that it sees, and at the loop's own limit cycle a describing-function gain puts the linearised loop at its stability margin by construction, so it gives no transfer function to quote. H(1) = 1, so the result is never below 0 dB. For d = 0 the loop is first order, H = a / (z - 1 + a), with no peaking for a up to 1 and 20 log10(a / (2 - a)) at f_ref/2 above that.
+
+``limit_cycle`` runs ``Loop`` from a zero error at the balance code (or a given code), with the gain step held (3 unless given), discards the settling updates and returns the phase error's rms and mean in ps and its largest tone. The tone's amplitude A comes from a flat-top window, which reads a tone between two bins to within 0.01 dB, and is given at the output as the sideband 20 log10(pi f_out A) dBc, the same formula as the loop bench's spur.
+
+Limits it keeps and what it leaves out
+--------------------------------------
+
+The model keeps the PFD's +-T range and its hold through slips, the proportional path's clip and its offset, a separate gain for each sign, the sampler's window and offset, the accumulator's rails and the code's clamp, the measured DAC bit weights and band ratios, and the temperature factor. It raises ``ModelError`` on a code, band, N or temperature outside the tuning's range, and on a frequency at or below zero.
+
+It leaves out device noise, so its rms figures are those of the deterministic limit cycle only. It also leaves out the sample pairs' mismatch (the f_ref/2 tone), the PFD's dead zone and reset delay other than e_pfd, the DAC's settling and glitches, the sampler's aperture and metastability, a temperature dependence of K_p, and the kit buffers' delays. A band change acts at once.
+
+Tests
+-----
+
+``tests/test_model.py`` runs in about two seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Known answer
+   * - ``test_linear_decay``, ``test_delay_share``
+     - e_0 (1 - a)^k at a = 0.1 and 0.3, and the recursion with d = 0.3, within 0.1 %
+   * - ``test_gain_per_side``
+     - each gain on its own side of e_pfd, with the two gains swapped, the clip, and no current with the pump disabled
+   * - ``test_pfd_holds_through_slips``
+     - a feedback 10 and 40 % slow, and 10 and 60 % fast: every error and every proportional term keeps the sign of the frequency error
+   * - ``test_feedback_transitions``
+     - alternating levels inside each period, and a count of rising edges within 1.5 of the mean frequency
+   * - ``test_sampler_window``, ``test_sampler_offset_sign``
+     - right sign inside the high and low times (0.4 T and 0.6 T), wrong beyond, and the offset's sign
+   * - ``test_dac_superposition_and_bit_order``
+     - bit weights add, reversed bits give a non-monotonic F(C), fractions interpolate
+   * - ``test_late_raises_code_within_latency``, ``test_loop_moves_code_towards_balance``
+     - a held late decision raises the code at the third update, an early one lowers it
+   * - ``test_gain_schedule``, ``test_gain_floor_and_restart``
+     - steps of 64, 16, 4 and 2 at each reversal, two updates after the input, stopping at the floor
+   * - ``test_integrator_matches_rtl``
+     - 3000 updates of mixed inputs against ``rtl/tayra_integrator.sv`` in Icarus (``tests/cases/integrator_twin.sv``)
+   * - ``test_bang_bang_limit_cycle``
+     - 1 LSB at 1 MHz a code with a = 1: codes 593 to 600, 14 updates a period, 5.469 ps peak to peak, 1.611 ps rms
+   * - ``test_first_order_peaking``, ``test_transfer_matches_step_response``
+     - 0, 3.52 and 9.54 dB at a = 0.2, 1.2 and 1.5 with d = 0, and H(z) against the plant's own step response
+   * - ``test_json_*``
+     - round trip, and a missing, unknown or garbled field raises
