@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "tayra_integrator.sv"
 BENCH = ROOT / "tests" / "cases" / "tb_integrator.sv"
+CHECKS = ROOT / "tests" / "cases" / "tb_checks.sv"
 
 
 def bench_verdict(output: str) -> tuple[bool, str]:
@@ -41,7 +42,7 @@ def test_integrator_bench(tmp_path):
     vvp = tool("vvp")
     compiled = tmp_path / "tb_integrator.vvp"
     build = subprocess.run(
-        [iverilog, "-g2012", "-Wall", "-o", str(compiled), str(RTL), str(BENCH)],
+        [iverilog, "-g2012", "-Wall", "-s", "tb_integrator", "-o", str(compiled), str(RTL), str(CHECKS), str(BENCH)],
         capture_output=True,
         text=True,
     )

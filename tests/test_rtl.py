@@ -15,7 +15,7 @@ NO_LATCHES = "select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR* t:$sr"
 
 def run_bench(folder, top: str, modules: list[str], helpers: tuple[str, ...] = ()) -> str:
     sources = [RTL / f"{module}.sv" for module in modules]
-    sources += [CASES / f"{helper}.sv" for helper in helpers] + [CASES / f"{top}.sv"]
+    sources += [CASES / f"{helper}.sv" for helper in ("tb_checks", *helpers)] + [CASES / f"{top}.sv"]
     output = reset_test.simulate(sources, folder, top)
     passed, line = bench_verdict(output)
     assert passed, f"{line}\n{output}"

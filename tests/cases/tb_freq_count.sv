@@ -2,6 +2,8 @@
 
 module tb_freq_count;
 
+  tb_checks verdict ();
+
   localparam int PERIOD = 2500;
 
   logic        clk = 1'b0;
@@ -11,9 +13,6 @@ module tb_freq_count;
   logic        long_window = 1'b1;
   logic [11:0] count;
   logic        done;
-
-  int checks = 0;
-  int failures = 0;
 
   int delays[11] = '{0, 1, 10, 300, 1249, 1250, 1251, 1260, 2000, 2490, 2499};
 
@@ -31,14 +30,6 @@ module tb_freq_count;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  task automatic check(input bit condition, input string message);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL at %0t ps: %s", $time, message);
-    end
-  endtask
-
   task automatic measure(input longint period_fs, input longint delay_fs, input bit long, input int expected,
                          input string label);
     int seen[4];
@@ -55,7 +46,7 @@ module tb_freq_count;
         #1;
       end while (!done);
       seen[window] = count;
-      check(count == 12'(expected), $sformatf("%s: window %0d counted %0d, expected %0d", label, window,
+      verdict.check(count == 12'(expected), $sformatf("%s: window %0d counted %0d, expected %0d", label, window,
                                               count, expected));
     end
     $display("%s: %0d %0d %0d %0d", label, seen[0], seen[1], seen[2], seen[3]);
@@ -64,7 +55,7 @@ module tb_freq_count;
   initial begin
     #100 rst_n = 1'b0;
     #900 rst_n = 1'b1;
-    check(!$isunknown(count) && !$isunknown(done), "outputs unknown after reset");
+    verdict.check(!$isunknown(count) && !$isunknown(done), "outputs unknown after reset");
 
     // locked feedback at phases across the reference period, falling edges near the sampling edge too
     foreach (delays[i]) begin
@@ -80,15 +71,12 @@ module tb_freq_count;
     measure(1250000, 100000, 1'b0, 128, "twice the reference, 128 in 64 cycles");
     measure(5000000, 2499000, 1'b0, 32, "half the reference, 32 in 64 cycles");
 
-    if (failures == 0) $display("VERDICT PASS %0d checks", checks);
-    else $display("VERDICT FAIL %0d of %0d checks", failures, checks);
-    $finish;
+    verdict.finish();
   end
 
   initial begin
     #50000000;
-    $display("VERDICT FAIL timeout");
-    $finish;
+    verdict.time_out();
   end
 
 endmodule

@@ -2,6 +2,8 @@
 
 module tb_integrator;
 
+  tb_checks verdict ();
+
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       enable = 1'b1;
@@ -13,9 +15,6 @@ module tb_integrator;
   logic [9:0] code;
   logic [1:0] gain_step;
   logic       running = 1'b0;
-
-  int checks = 0;
-  int failures = 0;
 
   tayra_integrator dut (
       .clk(clk),
@@ -31,14 +30,6 @@ module tb_integrator;
   );
 
   always #1.25 if (running) clk = ~clk;
-
-  task automatic check(input bit condition, input string message);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL at %0.1f ns: %s", $realtime, message);
-    end
-  endtask
 
   // inputs change 100 ps after a rising edge, as the sampling flop's q does
   task automatic update(input int count = 1);
@@ -68,7 +59,7 @@ module tb_integrator;
 
   // no unknown on the outputs once reset has been applied
   always @(negedge clk)
-    if (running) check(!$isunknown(code) && !$isunknown(gain_step), "output has an unknown bit");
+    if (running) verdict.check(!$isunknown(code) && !$isunknown(gain_step), "output has an unknown bit");
 
   // one update, checking the accumulator move against the expected step and sign
   task automatic expect_move(input int expected_step, input int expected_gain, input logic decision,
@@ -78,9 +69,9 @@ module tb_integrator;
     start_value = dut.accumulator;
     update();
     moved = int'(dut.accumulator) - start_value;
-    check(gain_step == expected_step[1:0],
+    verdict.check(gain_step == expected_step[1:0],
           $sformatf("%s: gain_step %0d, expected %0d", label, gain_step, expected_step));
-    check(moved == (decision ? -expected_gain : expected_gain),
+    verdict.check(moved == (decision ? -expected_gain : expected_gain),
           $sformatf("%s: accumulator moved %0d, expected %0d", label, moved,
                     decision ? -expected_gain : expected_gain));
   endtask
@@ -123,7 +114,7 @@ module tb_integrator;
     end
     early = decision;
     update(3);
-    check(gain_step == 2'd3, $sformatf("gain_step %0d after three reversals, expected 3", gain_step));
+    verdict.check(gain_step == 2'd3, $sformatf("gain_step %0d after three reversals, expected 3", gain_step));
     first_sum = 0;
     last_sum  = 0;
     first_code = code;
@@ -133,14 +124,14 @@ module tb_integrator;
       if (step >= 64) last_sum += code;
       update();
       current = code;
-      check(current - previous <= 1 && previous - current <= 1,
+      verdict.check(current - previous <= 1 && previous - current <= 1,
             $sformatf("slow code stepped by more than 1 LSB (%0d to %0d)", previous, current));
       previous = current;
     end
-    check((last_sum - first_sum) >= (expected - 1) * 32 && (last_sum - first_sum) <= (expected + 1) * 32,
+    verdict.check((last_sum - first_sum) >= (expected - 1) * 32 && (last_sum - first_sum) <= (expected + 1) * 32,
           $sformatf("slow mean moved %0.3f LSB in 64 updates, expected %0d +- 1",
                     real'(last_sum - first_sum) / 32.0, expected));
-    check(current - first_code >= 3 * expected / 2 - 1 && current - first_code <= 3 * expected / 2 + 1,
+    verdict.check(current - first_code >= 3 * expected / 2 - 1 && current - first_code <= 3 * expected / 2 + 1,
           $sformatf("slow code moved %0d LSB in 96 updates, expected %0d +- 1",
                     current - first_code, 3 * expected / 2));
     $display("gain_step 3, early=%0b: mean moved %0.3f LSB in 64 updates", decision,
@@ -155,13 +146,13 @@ module tb_integrator;
     // reset
     #0.2 rst_n = 1'b0;
     #0.3;
-    check(!$isunknown(code) && !$isunknown(gain_step), "output unknown during reset");
-    check(code == 10'd512, $sformatf("reset code %0d, expected 512", code));
-    check(gain_step == 2'd0, $sformatf("reset gain_step %0d, expected 0", gain_step));
+    verdict.check(!$isunknown(code) && !$isunknown(gain_step), "output unknown during reset");
+    verdict.check(code == 10'd512, $sformatf("reset code %0d, expected 512", code));
+    verdict.check(gain_step == 2'd0, $sformatf("reset gain_step %0d, expected 0", gain_step));
     #1 rst_n = 1'b1;
     #0.4 running = 1'b1;
     update(2);
-    check(!$isunknown(code) && !$isunknown(gain_step), "output unknown after reset");
+    verdict.check(!$isunknown(code) && !$isunknown(gain_step), "output unknown after reset");
 
     // late after early at 1 LSB: the code turns up on the third update
     gain_floor = 2'd0;
@@ -175,11 +166,11 @@ module tb_integrator;
     end
     $display("late from update 0: %0d %0d %0d %0d %0d %0d %0d %0d", trace[0], trace[1],
              trace[2], trace[3], trace[4], trace[5], trace[6], trace[7]);
-    check(trace[1] == trace[0] - 1 && trace[2] == trace[1] - 1,
+    verdict.check(trace[1] == trace[0] - 1 && trace[2] == trace[1] - 1,
           "code turned before the synchroniser latency");
-    check(trace[3] == trace[2] + 1, "late decision did not raise the code on the third update");
+    verdict.check(trace[3] == trace[2] + 1, "late decision did not raise the code on the third update");
     for (int k = 4; k < 8; k++)
-      check(trace[k] == trace[k-1] + 1, "late code not rising 1 LSB an update");
+      verdict.check(trace[k] == trace[k-1] + 1, "late code not rising 1 LSB an update");
 
     // early after late: the code turns down on the third update
     early = 1'b1;
@@ -188,12 +179,12 @@ module tb_integrator;
       update();
       trace[k] = code;
     end
-    check(trace[1] == trace[0] + 1 && trace[2] == trace[1] + 1,
+    verdict.check(trace[1] == trace[0] + 1 && trace[2] == trace[1] + 1,
           "code turned before the synchroniser latency");
-    check(trace[3] == trace[2] - 1, "early decision did not lower the code on the third update");
+    verdict.check(trace[3] == trace[2] - 1, "early decision did not lower the code on the third update");
     for (int k = 4; k < 8; k++)
-      check(trace[k] == trace[k-1] - 1, "early code not falling 1 LSB an update");
-    check(gain_step == 2'd0, $sformatf("gain_step %0d with gain_floor 0", gain_step));
+      verdict.check(trace[k] == trace[k-1] - 1, "early code not falling 1 LSB an update");
+    verdict.check(gain_step == 2'd0, $sformatf("gain_step %0d with gain_floor 0", gain_step));
 
     // gain schedule down to each floor
     for (int floor_step = 3; floor_step >= 0; floor_step--) schedule(floor_step[1:0]);
@@ -203,14 +194,14 @@ module tb_integrator;
     schedule(2'd3);
     gain_floor = 2'd1;
     update();
-    check(gain_step == 2'd1, $sformatf("gain_step %0d after the floor fell to 1", gain_step));
+    verdict.check(gain_step == 2'd1, $sformatf("gain_step %0d after the floor fell to 1", gain_step));
     gain_floor = 2'd3;
 
     // restart returns to 1 LSB
     restart = 1'b1;
     update();
     restart = 1'b0;
-    check(gain_step == 2'd0, $sformatf("gain_step %0d after restart, expected 0", gain_step));
+    verdict.check(gain_step == 2'd0, $sformatf("gain_step %0d after restart, expected 0", gain_step));
     expect_move(0, 64, early, "first update after restart");
     expect_move(0, 64, early, "second update after restart");
 
@@ -221,47 +212,47 @@ module tb_integrator;
     for (int k = 0; k < 40; k++) begin
       if (k % 5 == 0) early = ~early;
       update();
-      check(dut.accumulator == held, "accumulator moved with enable low");
-      check(code == 10'd600, $sformatf("code %0d with enable low, expected 600", code));
-      check(gain_step == 2'd0, "gain stepped down with enable low");
+      verdict.check(dut.accumulator == held, "accumulator moved with enable low");
+      verdict.check(code == 10'd600, $sformatf("code %0d with enable low, expected 600", code));
+      verdict.check(gain_step == 2'd0, "gain stepped down with enable low");
     end
     early = 1'b0;
     update(3);
     enable = 1'b1;
     expect_move(0, 64, 1'b0, "first update after enable");
-    check(code == 10'd601, $sformatf("code %0d one update after enable, expected 601", code));
+    verdict.check(code == 10'd601, $sformatf("code %0d one update after enable, expected 601", code));
 
     // top rail
     gain_floor = 2'd0;
     start_from(10'd1020, 1'b0);
-    check(code == 10'd1020, $sformatf("load gave %0d, expected 1020", code));
+    verdict.check(code == 10'd1020, $sformatf("load gave %0d, expected 1020", code));
     for (int k = 0; k < 12; k++) begin
       last_code = code;
       update();
-      check(int'(code) >= last_code, $sformatf("code wrapped at the top (%0d to %0d)", last_code, code));
+      verdict.check(int'(code) >= last_code, $sformatf("code wrapped at the top (%0d to %0d)", last_code, code));
     end
-    check(code == 10'd1023, $sformatf("top rail at %0d, expected 1023", code));
+    verdict.check(code == 10'd1023, $sformatf("top rail at %0d, expected 1023", code));
     early = 1'b1;
     update(2);
-    check(code == 10'd1023, $sformatf("code %0d before the latency, expected 1023", code));
+    verdict.check(code == 10'd1023, $sformatf("code %0d before the latency, expected 1023", code));
     update();
-    check(code == 10'd1022 || code == 10'd1023,
+    verdict.check(code == 10'd1022 || code == 10'd1023,
           $sformatf("code %0d after leaving the top, expected 1022 or 1023", code));
 
     // bottom rail
     start_from(10'd3, 1'b1);
-    check(code == 10'd3, $sformatf("load gave %0d, expected 3", code));
+    verdict.check(code == 10'd3, $sformatf("load gave %0d, expected 3", code));
     for (int k = 0; k < 12; k++) begin
       last_code = code;
       update();
-      check(int'(code) <= last_code, $sformatf("code wrapped at the bottom (%0d to %0d)", last_code, code));
+      verdict.check(int'(code) <= last_code, $sformatf("code wrapped at the bottom (%0d to %0d)", last_code, code));
     end
-    check(code == 10'd0, $sformatf("bottom rail at %0d, expected 0", code));
+    verdict.check(code == 10'd0, $sformatf("bottom rail at %0d, expected 0", code));
     early = 1'b0;
     update(2);
-    check(code == 10'd0, $sformatf("code %0d before the latency, expected 0", code));
+    verdict.check(code == 10'd0, $sformatf("code %0d before the latency, expected 0", code));
     update();
-    check(code == 10'd1, $sformatf("code %0d after leaving the bottom, expected 1", code));
+    verdict.check(code == 10'd1, $sformatf("code %0d after leaving the bottom, expected 1", code));
 
     // rails at the slow gain
     gain_floor = 2'd3;
@@ -272,10 +263,10 @@ module tb_integrator;
     end
     early = 1'b0;
     update(40);
-    check(gain_step == 2'd3, $sformatf("gain_step %0d at the top rail, expected 3", gain_step));
+    verdict.check(gain_step == 2'd3, $sformatf("gain_step %0d at the top rail, expected 3", gain_step));
     for (int k = 0; k < 40; k++) begin
       update();
-      check(code == 10'd1023, $sformatf("slow code left the top rail (%0d)", code));
+      verdict.check(code == 10'd1023, $sformatf("slow code left the top rail (%0d)", code));
     end
 
     // delta-sigma mean at the slow gain
@@ -287,23 +278,20 @@ module tb_integrator;
     update(2);
     #0.5 rst_n = 1'b0;
     #0.1;
-    check(code == 10'd512, $sformatf("code %0d during a running reset, expected 512", code));
-    check(gain_step == 2'd0, $sformatf("gain_step %0d during a running reset, expected 0", gain_step));
+    verdict.check(code == 10'd512, $sformatf("code %0d during a running reset, expected 512", code));
+    verdict.check(gain_step == 2'd0, $sformatf("gain_step %0d during a running reset, expected 0", gain_step));
     update();
-    check(code == 10'd512, $sformatf("code %0d held in reset, expected 512", code));
+    verdict.check(code == 10'd512, $sformatf("code %0d held in reset, expected 512", code));
     rst_n = 1'b1;
     update(2);
 
     running = 1'b0;
-    if (failures == 0) $display("VERDICT PASS %0d checks", checks);
-    else $display("VERDICT FAIL %0d of %0d checks", failures, checks);
-    $finish;
+    verdict.finish();
   end
 
   initial begin
     #100000;
-    $display("VERDICT FAIL timeout");
-    $finish;
+    verdict.time_out();
   end
 
 endmodule

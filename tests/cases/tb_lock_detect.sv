@@ -2,6 +2,8 @@
 
 module tb_lock_detect;
 
+  tb_checks verdict ();
+
   localparam int PERIOD = 2500;
   localparam longint LOCKED_FS = 2500000;
 
@@ -18,9 +20,6 @@ module tb_lock_detect;
   logic        count_start;
   logic        lock;
   logic        lost;
-
-  int checks = 0;
-  int failures = 0;
 
   // decisions: early_per_window early in every 256 updates
   int early_per_window = 128;
@@ -68,14 +67,6 @@ module tb_lock_detect;
     if (lost) losses++;
   end
 
-  task automatic check(input bit condition, input string message);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL at %0t ps: %s", $time, message);
-    end
-  endtask
-
   task automatic updates(input int number);
     repeat (number) @(posedge clk);
     #200;
@@ -92,14 +83,27 @@ module tb_lock_detect;
     locks = 0;
     active = 1'b1;
     updates(windows * 256 + 8);
-    check(locks == expected_locks, $sformatf("%s: %0d lock claims, expected %0d", label, locks, expected_locks));
+    verdict.check(locks == expected_locks, $sformatf("%s: %0d lock claims, expected %0d", label, locks, expected_locks));
     $display("%s: %0d lock claims in %0d windows", label, locks, windows);
+  endtask
+
+  // one update on a rail inside the first window, then a clean window
+  task automatic rail_case(input logic [9:0] rail, input int at);
+    acquire(LOCKED_FS, 128, 0, 0, $sformatf("rail %0d", rail));
+    updates(at);
+    code = rail;
+    updates(1);
+    code = 10'd500;
+    updates(260 - at);
+    verdict.check(locks == 0, $sformatf("lock claimed with the code at %0d", rail));
+    updates(256);
+    verdict.check(locks == 1, $sformatf("%0d lock claims in the window after rail %0d, expected 1", locks, rail));
   endtask
 
   initial begin
     #100 rst_n = 1'b0;
     #900 rst_n = 1'b1;
-    check(!$isunknown(lock) && !$isunknown(lost) && !$isunknown(count_start), "outputs unknown after reset");
+    verdict.check(!$isunknown(lock) && !$isunknown(lost) && !$isunknown(count_start), "outputs unknown after reset");
 
     // exact count, balanced decisions, slow gain
     acquire(LOCKED_FS, 128, 1, 1, "256 edges, 128 early");
@@ -118,9 +122,9 @@ module tb_lock_detect;
     // no claim before the first whole window
     acquire(LOCKED_FS, 128, 0, 0, "first 8 updates");
     updates(240);
-    check(locks == 0, "lock claimed before a whole window");
+    verdict.check(locks == 0, "lock claimed before a whole window");
     updates(20);
-    check(locks == 1, $sformatf("%0d lock claims after one window, expected 1", locks));
+    verdict.check(locks == 1, $sformatf("%0d lock claims after one window, expected 1", locks));
 
     // lock only at the slow gain, and a window starts at the last step-down
     gain_step = 2'd2;
@@ -128,44 +132,30 @@ module tb_lock_detect;
     gain_step = 2'd3;
     locks = 0;
     updates(250);
-    check(locks == 0, "lock claimed less than a window after the last step-down");
+    verdict.check(locks == 0, "lock claimed less than a window after the last step-down");
     updates(20);
-    check(locks == 1, $sformatf("%0d lock claims a window after the last step-down, expected 1", locks));
+    verdict.check(locks == 1, $sformatf("%0d lock claims a window after the last step-down, expected 1", locks));
 
     // the code on a rail for one update fails the window
-    acquire(LOCKED_FS, 128, 0, 0, "rail");
-    updates(100);
-    code = 10'd1023;
-    updates(1);
-    code = 10'd500;
-    updates(160);
-    check(locks == 0, "lock claimed with the code on the top rail");
-    updates(256);
-    check(locks == 1, $sformatf("%0d lock claims in the window after the rail, expected 1", locks));
-    acquire(LOCKED_FS, 128, 0, 0, "bottom rail");
-    updates(50);
-    code = 10'd0;
-    updates(1);
-    code = 10'd500;
-    updates(210);
-    check(locks == 0, "lock claimed with the code on the bottom rail");
+    rail_case(10'd1023, 100);
+    rail_case(10'd0, 50);
 
     // in lock: one failed window is tolerated, two in a row give lost
     acquire(LOCKED_FS, 128, 1, 1, "before loss");
     in_lock = 1'b1;
     losses = 0;
     updates(256 * 3);
-    check(losses == 0, "lost with passing windows");
+    verdict.check(losses == 0, "lost with passing windows");
     early_per_window = 200;
     updates(256);
-    check(losses == 0, "lost after one failed window");
+    verdict.check(losses == 0, "lost after one failed window");
     early_per_window = 128;
     updates(256 * 2);
-    check(losses == 0, "lost after a failed window followed by a passing one");
+    verdict.check(losses == 0, "lost after a failed window followed by a passing one");
     feedback.start(LOCKED_FS * 256 / 257, 1100000);
     updates(256 * 2 + 8);
-    check(losses == 1, $sformatf("%0d losses after two windows of 257 edges, expected 1", losses));
-    check(locks == 1, "lock claimed again while in lock");
+    verdict.check(losses == 1, $sformatf("%0d losses after two windows of 257 edges, expected 1", losses));
+    verdict.check(locks == 1, "lock claimed again while in lock");
 
     // gain leaving the slow step in lock fails the windows
     acquire(LOCKED_FS, 128, 1, 1, "before a gain change");
@@ -173,18 +163,15 @@ module tb_lock_detect;
     losses = 0;
     gain_step = 2'd1;
     updates(256 * 2 + 8);
-    check(losses == 1, $sformatf("%0d losses with gain_step 1 in lock, expected 1", losses));
+    verdict.check(losses == 1, $sformatf("%0d losses with gain_step 1 in lock, expected 1", losses));
     gain_step = 2'd3;
 
-    if (failures == 0) $display("VERDICT PASS %0d checks", checks);
-    else $display("VERDICT FAIL %0d of %0d checks", failures, checks);
-    $finish;
+    verdict.finish();
   end
 
   initial begin
     #100000000;
-    $display("VERDICT FAIL timeout");
-    $finish;
+    verdict.time_out();
   end
 
 endmodule

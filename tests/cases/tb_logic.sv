@@ -2,6 +2,8 @@
 
 module tb_logic;
 
+  tb_checks verdict ();
+
   localparam real PERIOD = 2500.0;
   localparam real REFERENCE_OFFSET = 1250.0;
 
@@ -23,33 +25,12 @@ module tb_logic;
   logic        cal_failed;
   logic [1:0]  gain_step;
 
-  int checks = 0;
-  int failures = 0;
-
   // plant: ring frequency in GHz from band and code, a proportional path of loop gain a
   real ring_scale = 1.0;
   real loop_gain = 0.157;
   real error_ps = 0.0;
 
-  tayra_logic dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .fb(fb),
-      .early(early),
-      .bus_write(bus_write),
-      .bus_address(bus_address),
-      .bus_write_data(bus_write_data),
-      .bus_read_data(bus_read_data),
-      .bias_enable(bias_enable),
-      .pump_enable(pump_enable),
-      .band(band),
-      .code(code),
-      .divide(divide),
-      .locked(locked),
-      .lock_lost(lock_lost),
-      .cal_failed(cal_failed),
-      .gain_step(gain_step)
-  );
+  tayra_logic dut (.*);
 
   initial begin
     #(REFERENCE_OFFSET);
@@ -109,14 +90,6 @@ module tb_logic;
   // sampling flop: q = 1 when the feedback is already high (early)
   always @(posedge clk) early <= #100 fb;
 
-  task automatic check(input bit condition, input string message);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL at %0t ps: %s", $time, message);
-    end
-  endtask
-
   task automatic updates(input int number);
     repeat (number) @(posedge clk);
     #200;
@@ -154,32 +127,32 @@ module tb_logic;
 
     // registers after reset
     read(4'h0, value);
-    check(value == 16'd8, $sformatf("divide reads %0d after reset, expected 8", value));
+    verdict.check(value == 16'd8, $sformatf("divide reads %0d after reset, expected 8", value));
     read(4'h2, value);
-    check(value == 16'd3, $sformatf("gain floor reads %0d after reset, expected 3", value));
+    verdict.check(value == 16'd3, $sformatf("gain floor reads %0d after reset, expected 3", value));
     read(4'h1, value);
-    check(value == 16'h2200, $sformatf("manual reads %h after reset, expected 2200", value));
+    verdict.check(value == 16'h2200, $sformatf("manual reads %h after reset, expected 2200", value));
 
     // cold start at N = 8, 3.2 GHz
     wait_lock(8000, taken);
     $display("cold start: locked %0b after %0d updates, band %0d, code %0d, error %0.1f ps", locked, taken,
              band, code, error_ps);
-    check(locked && !cal_failed, "no lock from cold start");
-    check(hold_updates == 129, $sformatf("code first moved %0d updates after pump_enable, expected 129", hold_updates));
-    check(taken < 4000, $sformatf("cold start took %0d updates", taken));
-    check(band == 4'd9, $sformatf("band %0d, expected 9", band));
-    check(gain_step == 2'd3, $sformatf("locked at gain_step %0d", gain_step));
+    verdict.check(locked && !cal_failed, "no lock from cold start");
+    verdict.check(hold_updates == 129, $sformatf("code first moved %0d updates after pump_enable, expected 129", hold_updates));
+    verdict.check(taken < 4000, $sformatf("cold start took %0d updates", taken));
+    verdict.check(band == 4'd9, $sformatf("band %0d, expected 9", band));
+    verdict.check(gain_step == 2'd3, $sformatf("locked at gain_step %0d", gain_step));
     updates(2000);
-    check(locked && !lock_lost, "lock not held");
-    check(error_ps < 31.0 && error_ps > -31.0, $sformatf("phase error %0.1f ps in lock", error_ps));
+    verdict.check(locked && !lock_lost, "lock not held");
+    verdict.check(error_ps < 31.0 && error_ps > -31.0, $sformatf("phase error %0.1f ps in lock", error_ps));
     read(4'h4, value);
-    check(value[0] && value[7:4] == 4'd5 && value[9:8] == 2'd3 && value[15:12] == band,
+    verdict.check(value[0] && value[7:4] == 4'd5 && value[9:8] == 2'd3 && value[15:12] == band,
           $sformatf("status %h in lock", value));
     read(4'h5, value);
-    check(value == {6'd0, code} || value == {6'd0, code} + 1 || value == {6'd0, code} - 1,
+    verdict.check(value == {6'd0, code} || value == {6'd0, code} + 1 || value == {6'd0, code} - 1,
           $sformatf("code register %0d, code %0d", value, code));
     read(4'h6, value);
-    check(value == 16'd256, $sformatf("last window count %0d in lock, expected 256", value));
+    verdict.check(value == 16'd256, $sformatf("last window count %0d in lock, expected 256", value));
 
     // a frequency step breaks lock, relock from the DAC search keeps the band
     ring_scale = 1.03;
@@ -188,35 +161,35 @@ module tb_logic;
       updates(1);
       taken++;
     end
-    check(lock_lost, "no loss of lock after a 3 % step");
+    verdict.check(lock_lost, "no loss of lock after a 3 % step");
     $display("3 %% step: lock_lost after %0d updates", taken);
-    check(band == 4'd9, "band changed on loss of lock");
+    verdict.check(band == 4'd9, "band changed on loss of lock");
     wait_lock(6000, taken);
-    check(locked, "no relock after the step");
-    check(band == 4'd9, "band changed in the relock");
+    verdict.check(locked, "no relock after the step");
+    verdict.check(band == 4'd9, "band changed in the relock");
     write(4'h4, 16'h0002);
-    check(!lock_lost, "lock_lost not cleared by writing one");
+    verdict.check(!lock_lost, "lock_lost not cleared by writing one");
 
     // N = 6 starts a calibration, 2.4 GHz
     ring_scale = 1.0;
     write(4'h0, 16'd6);
     updates(2);
-    check(!locked && divide == 4'd6, "writing N did not start a calibration");
+    verdict.check(!locked && divide == 4'd6, "writing N did not start a calibration");
     wait_lock(8000, taken);
     $display("N = 6: locked %0b after %0d updates, band %0d, code %0d", locked, taken, band, code);
-    check(locked, "no lock at N = 6");
+    verdict.check(locked, "no lock at N = 6");
 
     // out-of-range N is ignored
     write(4'h0, 16'd11);
-    check(divide == 4'd6, "divide took 11");
+    verdict.check(divide == 4'd6, "divide took 11");
 
     // manual band and code
     write(4'h1, 16'h8000 | (16'd3 << 10) | 16'd700);
     updates(3);
-    check(band == 4'd3 && code == 10'd700 && !pump_enable && !locked, "manual override not applied");
+    verdict.check(band == 4'd3 && code == 10'd700 && !pump_enable && !locked, "manual override not applied");
     write(4'h1, 16'h0000 | (16'd3 << 10) | 16'd700);
     wait_lock(8000, taken);
-    check(locked, "no lock after the manual override");
+    verdict.check(locked, "no lock after the manual override");
 
     // unreachable frequency: calibration fails and lock is never claimed
     ring_scale = 0.4;
@@ -225,29 +198,26 @@ module tb_logic;
     while (!cal_failed && taken < 4000) begin
       updates(1);
       taken++;
-      check(!locked, "lock claimed during a failing calibration");
+      verdict.check(!locked, "lock claimed during a failing calibration");
     end
-    check(cal_failed, "calibration did not fail with the ring 60 % slow");
-    check(band == 4'd15, $sformatf("failed search ended on band %0d, expected 15", band));
+    verdict.check(cal_failed, "calibration did not fail with the ring 60 % slow");
+    verdict.check(band == 4'd15, $sformatf("failed search ended on band %0d, expected 15", band));
     updates(3000);
-    check(cal_failed && !locked, "lock claimed after a failed calibration");
+    verdict.check(cal_failed && !locked, "lock claimed after a failed calibration");
 
     ring_scale = 3.0;
     write(4'h3, 16'h0001);
     updates(2);
-    check(!cal_failed, "calibrate command did not clear cal_failed");
+    verdict.check(!cal_failed, "calibrate command did not clear cal_failed");
     wait_lock(4000, taken);
-    check(cal_failed && !locked && band == 4'd0, "calibration did not fail with the ring three times fast");
+    verdict.check(cal_failed && !locked && band == 4'd0, "calibration did not fail with the ring three times fast");
 
-    if (failures == 0) $display("VERDICT PASS %0d checks", checks);
-    else $display("VERDICT FAIL %0d of %0d checks", failures, checks);
-    $finish;
+    verdict.finish();
   end
 
   initial begin
     #400000000;
-    $display("VERDICT FAIL timeout");
-    $finish;
+    verdict.time_out();
   end
 
 endmodule

@@ -24,25 +24,7 @@ module tb_reset;
 
   int total = 0;
 
-  tayra_logic dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .fb(fb),
-      .early(early),
-      .bus_write(bus_write),
-      .bus_address(bus_address),
-      .bus_write_data(bus_write_data),
-      .bus_read_data(bus_read_data),
-      .bias_enable(bias_enable),
-      .pump_enable(pump_enable),
-      .band(band),
-      .code(code),
-      .divide(divide),
-      .locked(locked),
-      .lock_lost(lock_lost),
-      .cal_failed(cal_failed),
-      .gain_step(gain_step)
-  );
+  tayra_logic dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
