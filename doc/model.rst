@@ -65,7 +65,7 @@ f_zero is the frequency at code 0 in the DAC's band D, s_i the relative step of 
 Parameters
 ----------
 
-``Parameters`` and ``Tuning`` are written and read as JSON (``to_json``, ``from_json``). A missing, unknown or non-numeric field raises ``ModelError``.
+``Parameters`` and ``Tuning`` are written and read as JSON (``to_json``, ``from_json``). A missing, unknown or non-numeric field raises ``ModelError``. ``Plant`` accepts any tuning object with ``frequency(band, code, temperature)``, so that a bench can scale or bend the tuning during a run, but only a ``Tuning`` is written as JSON.
 
 .. list-table::
    :header-rows: 1

@@ -135,8 +135,9 @@ class Parameters:
     high_fraction: float = 0.5
 
     def __post_init__(self):
-        if not isinstance(self.tuning, Tuning):
-            raise ModelError(f"tuning must be a Tuning, got {type(self.tuning).__name__}")
+        # any object with frequency(band, code, temperature) serves, so that a bench can scale or bend the tuning
+        if not callable(getattr(self.tuning, "frequency", None)):
+            raise ModelError(f"tuning must have frequency(band, code, temperature), got {type(self.tuning).__name__}")
         for name in ("kp_early", "kp_late", "linear", "e_pfd", "d", "sampler_offset", "high_fraction"):
             setattr(self, name, _number(getattr(self, name), name))
         if self.kp_early <= 0 or self.kp_late <= 0:
@@ -149,6 +150,8 @@ class Parameters:
             raise ModelError(f"high_fraction must lie in (0, 1), got {self.high_fraction}")
 
     def to_dict(self):
+        if not isinstance(self.tuning, Tuning):
+            raise ModelError(f"a {type(self.tuning).__name__} tuning cannot be written as JSON")
         data = {item.name: getattr(self, item.name) for item in dataclasses.fields(self)}
         data["tuning"] = self.tuning.to_dict()
         return data

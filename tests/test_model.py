@@ -368,3 +368,32 @@ def test_json_missing_or_garbled(change):
 def test_json_not_parameters(text):
     with pytest.raises(ModelError):
         Parameters.from_json(text)
+
+
+# tunings and inputs
+
+class Scaled:
+    def frequency(self, band, code, temperature):
+        return 1.01 * F0
+
+
+def test_other_tuning_runs_but_is_not_written():
+    p = parameters()
+    p.tuning = Scaled()
+    assert Plant(p, 8, 25, 0.0).update(0, 512, False).frequency == pytest.approx(1.01 * F0)
+    with pytest.raises(ModelError):
+        p.to_json()
+
+
+@pytest.mark.parametrize("call", [
+    lambda p: Plant(p, 5, 25, 0.0),
+    lambda p: Plant(p, 11, 25, 0.0),
+    lambda p: Plant(p, 8, 25, T_REF),
+    lambda p: Plant(p, 8, 25, 0.0).update(0, 512, False, temperature=130),
+    lambda p: balance_code(p.tuning, 0, 10, 25),
+    lambda p: limit_cycle(p, 8, 0, 25, updates=32, settle=0),
+])
+def test_model_inputs_outside_range(call):
+    p = parameters(tuning=Tuning(F0, [1e-4 * 2**bit for bit in range(10)], [1.0] * 16, 0, [-40, 125], [1.0, 1.0]))
+    with pytest.raises(ModelError):
+        call(p)
