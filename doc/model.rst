@@ -24,7 +24,7 @@ The loop gain is a = T K_p / f_0, with K_p the mean of ``kp_early`` and ``kp_lat
 Feedback clock and slips
 ------------------------
 
-Every rising edge of the feedback is the edge of the phase line, N / f_k after the edge compared at update k. The feedback is high for ``high_fraction`` of that cycle, and the divider's design value is floor(N/2)/N. ``Plant.update`` returns the feedback's transitions in the period after each reference edge, falling edges included, so that a cocotb bench can drive a real clock into the logic's counter. The first update also returns the level at the reference edge.
+Every rising edge of the feedback is an edge of the phase line, placed N / f_k after the edge compared at update k. After it the feedback stays high for ``high_fraction`` N / f_k, and the divider's design value of ``high_fraction`` is floor(N/2)/N. ``Plant.update`` returns the feedback's transitions in the period after each reference edge, falling edges included, so that a cocotb bench can drive a real clock into the logic's counter. The first update also returns the level at the reference edge.
 
 The PFD covers e within +-T and is tri-state, so it holds its state through a slip:
 
@@ -40,16 +40,16 @@ Integrator
 
 ``Integrator.clock`` takes the inputs seen at one reference edge and returns the code after it. The accumulator has 10 integer and 6 fraction bits, saturates at both rails, and moves only while ``enable`` is high. ``load`` sets it to the preset and clears the delta-sigma residue. The decision passes two synchroniser flops, so a decision taken at edge k reaches the code at edge k + 3.
 
-K_i starts at step 0 after a reset or ``restart`` and steps down by one at each reversal of the synchronised decision while enabled, never past ``gain_floor``. The update that sees the reversal already moves by the smaller gain.
+K_i starts at step 0 after a reset or ``restart`` and steps down by one at each reversal of the synchronised decision while enabled, never past ``gain_floor``. The update that sees the reversal already moves by the smaller gain. ``Loop`` starts with both synchroniser flops holding the decision of the start error, as after a run at that error, so that the first updates carry no reversal that the start did not cause.
 
-=========  =======  ====================================
-gain_step  K_i      Accumulator step (units of 2^-6 LSB)
-=========  =======  ====================================
-0          1 LSB    64
-1          1/4 LSB  16
-2          1/16 LSB 4
-3          2^-5 LSB 2
-=========  =======  ====================================
+=========  ========  ====================================
+gain_step  K_i       Accumulator step (units of 2^-6 LSB)
+=========  ========  ====================================
+0          1 LSB     64
+1          1/4 LSB   16
+2          1/16 LSB  4
+3          2^-5 LSB  2
+=========  ========  ====================================
 
 Tuning
 ------

@@ -61,6 +61,7 @@ def test_gain_per_side():
         assert frequency(503e-12) == pytest.approx(kp_late * 100e-12)
         assert frequency(-497e-12) == pytest.approx(-kp_early * 100e-12)
         assert Plant(p, 8, 25, 13e-12).update(0, 512, False).frequency == pytest.approx(F0)
+        assert loop_gain(p, F0) == pytest.approx(T_REF * 3.5e18 / F0)
 
 
 # pfd range and sampler window
