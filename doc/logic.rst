@@ -170,6 +170,7 @@ Testbench             Checks
 ====================  ===========================================================================================
 tb_integrator         sign and latency of a decision, schedule to every floor, restart, hold, rails, slow-gain mean
 tb_freq_count         exact counts at 11 feedback phases, one with the falling edge on the sampling edge, and at 0.5x to 2x the reference
+tb_search             166 targets from below band 0 to above band 15, chosen band nearest the target, residual within 1.5 %, failures at both ends of both searches, the DAC tolerance one count either side
 tb_lock_detect        lock with 96, 128 and 160 early, no lock with 95 or 161 early or with 250, 255 or 257 edges, slow gain only, rails, loss after two failed windows
 tb_logic              cold start, hold of 128 updates, loss and relock on a 3 % step, N = 6, manual override, failure with the oscillator 0.4x and 3x
 tb_reset              every output bit during reset and four cycles after it (``tayra.reset_test``)

@@ -120,12 +120,12 @@ module tayra_search #(
                 else band <= trial_next;
               end else if (!dac_mode) begin
                 // better of the two bracketing bands
-                if (!(any_failed || !keep)) begin
+                if (keep && !any_failed) begin
                   band  <= 4'd15;
                   phase <= IDLE;
                   if (count < BAND_TARGET - 12'd1) failed <= 1'b1;
                   else band_done <= 1'b1;
-                end else if (!(any_kept || keep)) begin
+                end else if (!keep && !any_kept) begin
                   band <= 4'd0;
                 end else begin
                   phase <= IDLE;
@@ -140,9 +140,9 @@ module tayra_search #(
                 end
               end else begin
                 // end segments get one more count at the rail
-                if (result_next == 4'd15 && !(any_failed || !keep)) begin
+                if (keep && !any_failed) begin
                   code <= 10'd1023;
-                end else if (result_next == 4'd0 && !(any_kept || keep)) begin
+                end else if (!keep && !any_kept) begin
                   code <= 10'd0;
                 end else begin
                   code      <= {result_next, SEGMENT_MIDDLE};

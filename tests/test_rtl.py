@@ -27,6 +27,11 @@ def test_freq_count_bench(tmp_path):
     print(output)
 
 
+def test_search_bench(tmp_path):
+    output = run_bench(tmp_path, "tb_search", ["tayra_search"])
+    print(output)
+
+
 def test_lock_detect_bench(tmp_path):
     output = run_bench(tmp_path, "tb_lock_detect", ["tayra_freq_count", "tayra_lock_detect"], ("tb_feedback_clock",))
     print(output)
