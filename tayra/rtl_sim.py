@@ -158,6 +158,8 @@ class Sample:
     cal_failed: int
     gain_step: int
     temperature: float
+    read_address: int
+    read_data: int
     error: float
     early: bool
     frequency: float
@@ -218,15 +220,21 @@ class PlantDriver:
         self.bus["rst_n"] = 1
 
     async def write(self, address: int, data: int) -> None:
+        selected = self.bus["bus_address"]
         self.bus.update(bus_write=1, bus_address=address, bus_write_data=data)
         await self.run(1)
-        self.bus.update(bus_write=0, bus_write_data=0)
+        self.bus.update(bus_write=0, bus_address=selected, bus_write_data=0)
         await self.run(1)
+
+    def select(self, address: int) -> None:
+        self.bus["bus_address"] = address
 
     async def read(self, address: int) -> int:
         # address set at a falling edge and the word taken after the next rising edge serves a combinational or a registered read port
+        selected = self.bus["bus_address"]
         self.bus.update(bus_write=0, bus_address=address)
         await self.run(2)
+        self.bus["bus_address"] = selected
         return self.read_word
 
     async def run(self, updates: int, until=None) -> Sample | None:
@@ -251,9 +259,13 @@ class PlantDriver:
                 self.read_word = int(self.read_data.value)
                 temperature = self.temperature(now * 1e-12) if callable(self.temperature) else self.temperature
                 update = self.plant.update(levels[0], float(levels[1]), bool(levels[2]), temperature)
+                # rounding to the picosecond must not reorder or merge transitions, or the counter would miss edges
                 for offset, level in update.feedback:
-                    pending.append((now + max(1, round(offset * 1e12)) + delay_ps, 1 if level else 0))
-                sample = Sample(self.index, now * 1e-12, levels[0], levels[1], bool(levels[2]), levels[3], levels[4], levels[5], levels[6], levels[7], temperature, update.error, bool(update.early), update.frequency)
+                    at = now + max(1, round(offset * 1e12)) + delay_ps
+                    if pending and at <= pending[-1][0]:
+                        at = pending[-1][0] + 1
+                    pending.append((at, 1 if level else 0))
+                sample = Sample(self.index, now * 1e-12, levels[0], levels[1], bool(levels[2]), levels[3], levels[4], levels[5], levels[6], levels[7], temperature, driven["bus_address"], self.read_word, update.error, bool(update.early), update.frequency)
                 self.last = sample
                 self.index += 1
                 for hook in self.hooks:

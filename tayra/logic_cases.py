@@ -1,0 +1,471 @@
+from __future__ import annotations
+
+import functools
+import os
+
+import cocotb
+
+from tayra import logic_bench, rtl_sim
+from tayra.model import Parameters, Plant
+from tayra.rtl_sim import PlantDriver
+
+DIVIDE, MANUAL, GAIN, COMMAND, STATUS, CODE, COUNT = range(7)
+BAND_SEARCH, DAC_SEARCH, ACQUIRE, LOCK, LOST, FAIL, MANUAL_STATE = 2, 3, 4, 5, 6, 7, 8
+WINDOW = 256
+EARLY_BALANCE = (96, 160)
+LOCK_LIMIT = 4000
+HOLD = 2 * WINDOW
+PHASE_LIMIT = 31e-12
+REFERENCE = 2.5e-9
+TEMPERATURES = (-40.0, 125.0)
+DIVIDES = (6, 8, 10)
+START_ERRORS = tuple((phase / 4 + 1 / 8 - 1 / 2) * REFERENCE for phase in range(4))
+DELAY_STEPS = 8
+
+
+class Record:
+    def __init__(self, name: str):
+        self.name = name
+        self.checks = 0
+        self.misses: list[str] = []
+        self.figures: dict = {}
+        self.drivers: list[PlantDriver] = []
+
+    def check(self, condition, message: str) -> bool:
+        self.checks += 1
+        if not condition:
+            self.misses.append(message)
+        return bool(condition)
+
+    def save(self, crashed: str | None = None) -> None:
+        figures = dict(self.figures)
+        figures["checks"] = self.checks
+        figures["misses"] = self.misses
+        figures["updates"] = sum(driver.updates for driver in self.drivers)
+        figures["driver_seconds"] = sum(driver.wall for driver in self.drivers)
+        if crashed:
+            figures["crashed"] = crashed
+        rtl_sim.write_figures(self.name, figures)
+
+
+def case(body):
+    @functools.wraps(body)
+    async def run(dut):
+        record = Record(body.__name__)
+        try:
+            await body(dut, record)
+        except Exception as error:
+            record.misses.append(f"could not run: {type(error).__name__}: {error}")
+            record.save(crashed=f"{type(error).__name__}: {error}")
+            raise
+        record.save()
+        assert not record.misses, "; ".join(record.misses)
+
+    return cocotb.test()(run)
+
+
+# plants
+
+def plant_values() -> dict:
+    path = os.environ.get(logic_bench.PLANT_VARIABLE)
+    if not path:
+        raise RuntimeError(f"{logic_bench.PLANT_VARIABLE} names no plant file")
+    return logic_bench.load_plant(path)
+
+
+def parameters(values: dict, n: int, tuning=None, linear: float | None = None) -> Parameters:
+    gain = logic_bench.proportional_gain(values)
+    return Parameters(
+        tuning=tuning if tuning is not None else logic_bench.tuning(values),
+        kp_early=gain,
+        kp_late=gain,
+        linear=values["linear_s"] if linear is None else linear,
+        e_pfd=values["e_pfd_s"],
+        d=values["d"],
+        sampler_offset=values["sampler_offset_s"],
+        high_fraction=(n // 2) / n,
+    )
+
+
+class Stepped:
+    """A tuning whose frequency can be scaled while the loop runs."""
+
+    def __init__(self, tuning, scale: float = 1.0):
+        self.tuning = tuning
+        self.scale = scale
+
+    def frequency(self, band: int, code: float, temperature: float) -> float:
+        return self.scale * self.tuning.frequency(band, code, temperature)
+
+
+class Misleading:
+    """Moves the better bracketing band a band step away from the target while the band search counts."""
+
+    def __init__(self, tuning, band: int, factor: float):
+        self.tuning = tuning
+        self.band = band
+        self.factor = factor
+        self.searching = False
+
+    def frequency(self, band: int, code: float, temperature: float) -> float:
+        frequency = self.tuning.frequency(band, code, temperature)
+        return frequency * self.factor if self.searching and band == self.band else frequency
+
+
+class Frozen:
+    """Searches see the real tuning, and once the pump is enabled the code has no effect."""
+
+    def __init__(self, tuning, frequency: float):
+        self.tuning = tuning
+        self.fixed = frequency
+        self.frozen = False
+
+    def frequency(self, band: int, code: float, temperature: float) -> float:
+        return self.fixed if self.frozen else self.tuning.frequency(band, code, temperature)
+
+
+def bracketing(tuning, target: float, temperature: float) -> tuple[int, int]:
+    below = max(band for band in range(logic_bench.BANDS) if tuning.frequency(band, logic_bench.MID_CODE, temperature) <= target)
+    return below, below + 1
+
+
+class ReadBack:
+    """Compares the status or code register, read one update late, with the outputs of the update before."""
+
+    def __init__(self, address: int):
+        self.address = address
+        self.previous = None
+        self.compared = 0
+        self.mismatches = []
+
+    def __call__(self, sample) -> None:
+        before, self.previous = self.previous, sample
+        if before is None or sample.read_address != self.address:
+            return
+        if self.address == STATUS:
+            expected = (before.band << 12) | (before.gain_step << 8) | (before.cal_failed << 2) | (before.lock_lost << 1) | before.locked
+            word = sample.read_data & 0xF307
+        else:
+            expected, word = before.code, sample.read_data
+        self.compared += 1
+        if word != expected:
+            self.mismatches.append((sample.index, word, expected))
+
+
+def state_of(sample) -> int | None:
+    return (sample.read_data >> 4) & 0xF if sample.read_address == STATUS else None
+
+
+# runs
+
+async def start(dut, record, plant, temperature, n, **options) -> tuple[PlantDriver, list]:
+    samples = []
+    driver = PlantDriver(dut, plant, temperature=temperature, hooks=[samples.append, *options.pop("hooks", [])], **options)
+    record.drivers.append(driver)
+    await driver.reset()
+    if n != 8:
+        await driver.write(DIVIDE, n)
+    driver.select(STATUS)
+    return driver, samples
+
+
+async def acquire(driver, samples, origin: int | None = None):
+    """Runs until lock, at most the specification's 10 us from the origin (reset release by default) and a window more."""
+    origin = 8 if origin is None else origin
+    last = await driver.run(LOCK_LIMIT + WINDOW, until=lambda sample: sample.locked == 1)
+    if last is None or not last.locked:
+        return None
+    return last.index - origin
+
+
+async def hold(driver, updates: int = HOLD) -> tuple[int, int]:
+    dropped = 0
+    lost = 0
+
+    def watch(sample):
+        nonlocal dropped, lost
+        dropped += sample.locked != 1
+        lost += sample.lock_lost != 0
+
+    driver.hooks.append(watch)
+    await driver.run(updates)
+    driver.hooks.remove(watch)
+    return dropped, lost
+
+
+def lock_time_us(updates: int | None) -> float | None:
+    return None if updates is None else updates * REFERENCE * 1e6
+
+
+# cases
+
+@case
+async def cold_start(dut, record):
+    values = plant_values()
+    worst = 0.0
+    for n in DIVIDES:
+        for temperature in TEMPERATURES:
+            for error in START_ERRORS:
+                label = f"N = {n}, {temperature:g} C, start error {error * 1e12:.0f} ps"
+                plant = Plant(parameters(values, n), n, temperature, error)
+                driver, samples = await start(dut, record, plant, temperature, n)
+                updates = await acquire(driver, samples)
+                if not record.check(updates is not None and updates <= LOCK_LIMIT, f"{label}: no lock within 10 us"):
+                    continue
+                worst = max(worst, lock_time_us(updates))
+                dropped, lost = await hold(driver)
+                record.check(dropped == 0 and lost == 0, f"{label}: lock dropped for {dropped} updates, lock_lost for {lost}")
+                record.check(all(sample.divide == n for sample in samples[-HOLD:]), f"{label}: divide output is not {n}")
+    record.figures["worst_lock_us"] = worst
+
+
+@case
+async def worse_band(dut, record):
+    values = plant_values()
+    base = logic_bench.tuning(values)
+    for n, temperature in ((6, 25.0), (8, 25.0), (10, -40.0)):
+        target = n * logic_bench.REFERENCE_HZ
+        low, high = bracketing(base, target, temperature)
+        low_error = target / base.frequency(low, logic_bench.MID_CODE, temperature) - 1
+        high_error = 1 - target / base.frequency(high, logic_bench.MID_CODE, temperature)
+        better, worse = (low, high) if low_error < high_error else (high, low)
+        step = base.frequency(high, logic_bench.MID_CODE, temperature) / base.frequency(low, logic_bench.MID_CODE, temperature)
+        # two band steps, so that the 64-cycle counts of the two bands can't tie
+        tuning = Misleading(base, better, step**2 if better == high else step**-2)
+        label = f"N = {n}, {temperature:g} C, bands {better} (better) and {worse}"
+
+        def follow(sample, tuning=tuning):
+            tuning.searching = state_of(sample) == BAND_SEARCH
+
+        plant = Plant(parameters(values, n, tuning), n, temperature, START_ERRORS[1])
+        driver, samples = await start(dut, record, plant, temperature, n, hooks=[follow])
+        updates = await acquire(driver, samples)
+        searched = [sample.band for sample in samples if state_of(sample) == DAC_SEARCH]
+        record.check(searched and searched[-1] == worse, f"{label}: band search ended on {searched[-1] if searched else 'nothing'}, not on the worse band")
+        if not record.check(updates is not None and updates <= LOCK_LIMIT, f"{label}: no lock within 10 us from the worse band"):
+            continue
+        dropped, lost = await hold(driver)
+        record.check(dropped == 0 and lost == 0, f"{label}: lock dropped for {dropped} updates")
+        record.figures[f"n{n}_residual_pct"] = round(100 * abs(target / base.frequency(worse, logic_bench.MID_CODE, temperature) - 1), 2)
+        record.figures[f"n{n}_lock_us"] = lock_time_us(updates)
+
+
+async def out_of_range(dut, record, scale: float):
+    values = plant_values()
+    n = 8
+    plant = Plant(parameters(values, n, Stepped(logic_bench.tuning(values), scale)), n, 25.0, START_ERRORS[1])
+    driver, samples = await start(dut, record, plant, 25.0, n)
+    await driver.run(3 * LOCK_LIMIT)
+    failed_at = next((sample.index for sample in samples if sample.cal_failed), None)
+    record.check(failed_at is not None and failed_at - 8 <= LOCK_LIMIT, f"cal_failed not asserted within 10 us (tuning scaled by {scale})")
+    record.check(not any(sample.locked for sample in samples), "lock claimed on a plant out of range")
+    record.check(all(sample.cal_failed for sample in samples[-WINDOW:]), "cal_failed did not stay asserted")
+    record.check(all(state_of(sample) == FAIL for sample in samples[-WINDOW:]), "status does not read the failed state")
+    record.check(not any(sample.pump for sample in samples), "pump enabled although calibration failed")
+    record.figures["cal_failed_us"] = lock_time_us(None if failed_at is None else failed_at - 8)
+    record.figures["end_band"] = samples[-1].band
+
+
+@case
+async def range_too_slow(dut, record):
+    await out_of_range(dut, record, 0.55)
+
+
+@case
+async def range_too_fast(dut, record):
+    await out_of_range(dut, record, 1.8)
+
+
+@case
+async def frequency_jump(dut, record):
+    values = plant_values()
+    n = 8
+    tuning = Stepped(logic_bench.tuning(values))
+    plant = Plant(parameters(values, n, tuning), n, 25.0, START_ERRORS[2])
+    driver, samples = await start(dut, record, plant, 25.0, n)
+    updates = await acquire(driver, samples)
+    if not record.check(updates is not None, "no lock before the jump"):
+        return
+    await driver.run(WINDOW)
+    band = samples[-1].band
+
+    # a 6 % jump is twice what the proportional path can hold, so the loop slips
+    tuning.scale = 1.06
+    jump = samples[-1].index
+    await driver.run(4 * WINDOW, until=lambda sample: sample.lock_lost == 1)
+    lost_after = samples[-1].index - jump
+    record.check(samples[-1].lock_lost == 1 and samples[-1].locked == 0, f"lock_lost not asserted within {4 * WINDOW} updates of the jump")
+    record.figures["lock_lost_updates"] = lost_after
+    updates = await acquire(driver, samples, origin=jump)
+    record.check(updates is not None and updates <= LOCK_LIMIT, "no relock within 10 us of the jump")
+    after = samples[jump - samples[0].index:]
+    states = [state_of(sample) for sample in after]
+    record.check(DAC_SEARCH in states and BAND_SEARCH not in states, "relock did not start from the DAC search alone")
+    record.check(all(sample.band == band for sample in after), "band changed after lock")
+    record.check(all(sample.lock_lost for sample in after[lost_after + 2:]), "lock_lost did not stay set until cleared")
+    record.figures["relock_us"] = lock_time_us(updates)
+
+    await driver.write(STATUS, 0b10)
+    await driver.run(2)
+    record.check(samples[-1].lock_lost == 0 and samples[-1].locked == 1, "lock_lost not cleared by a status write")
+
+
+async def slip(dut, record, sign: int):
+    values = plant_values()
+    n = 8
+    target = n * logic_bench.REFERENCE_HZ
+    tuning = Frozen(logic_bench.tuning(values), target * (1 + sign / WINDOW))
+
+    def freeze(sample):
+        if sample.pump:
+            tuning.frozen = True
+
+    # the proportional path clips at 1 fs, so nothing pulls the phase and every window slips exactly one edge
+    plant = Plant(parameters(values, n, tuning, linear=1e-15), n, 25.0, START_ERRORS[1])
+    driver, samples = await start(dut, record, plant, 25.0, n, hooks=[freeze])
+    await driver.run(4 * LOCK_LIMIT)
+    enabled = next((sample.index for sample in samples if sample.pump), None)
+    if not record.check(enabled is not None, "calibration never enabled the pump"):
+        return
+    slow = [sample for sample in samples if sample.gain_step == 3 and sample.pump]
+    record.check(len(slow) >= 4 * WINDOW, f"only {len(slow)} updates at the slow gain, so the lock window was hardly tried")
+    shares = []
+    for first in range(0, len(slow) - WINDOW + 1, WINDOW):
+        shares.append(sum(sample.early for sample in slow[first:first + WINDOW]))
+    record.check(shares and all(EARLY_BALANCE[0] <= share <= EARLY_BALANCE[1] for share in shares), f"decisions not balanced in the windows (early counts {shares})")
+    record.check(not any(sample.locked for sample in samples), f"lock claimed on a loop that slips {'one edge more' if sign > 0 else 'one edge less'} every window")
+    record.check(not any(sample.cal_failed for sample in samples), "calibration failed, so the lock window was not tried")
+    record.figures["early_counts"] = shares
+    record.figures["slow_gain_updates"] = len(slow)
+
+
+@case
+async def slip_255(dut, record):
+    await slip(dut, record, -1)
+
+
+@case
+async def slip_257(dut, record):
+    await slip(dut, record, +1)
+
+
+@case
+async def counter_delay(dut, record):
+    values = plant_values()
+    n = 8
+    counts = {}
+    for step in range(DELAY_STEPS):
+        delay = step * REFERENCE / DELAY_STEPS
+        label = f"counter delay {delay * 1e12:.0f} ps"
+        plant = Plant(parameters(values, n), n, 25.0, START_ERRORS[1])
+        driver, samples = await start(dut, record, plant, 25.0, n, counter_delay=delay)
+        updates = await acquire(driver, samples)
+        if not record.check(updates is not None and updates <= LOCK_LIMIT, f"{label}: no lock within 10 us"):
+            continue
+        driver.select(COUNT)
+        await driver.run(2)
+        first = len(samples)
+        dropped, lost = await hold(driver, 4 * WINDOW)
+        seen = sorted({sample.read_data for sample in samples[first:]})
+        counts[f"{delay * 1e12:.0f}"] = seen
+        record.check(dropped == 0 and lost == 0, f"{label}: lock dropped for {dropped} updates, lock_lost for {lost}")
+        record.check(seen == [WINDOW], f"{label}: windows read {seen}")
+    record.figures["window_counts"] = counts
+
+
+@case
+async def lock_after_gain_change(dut, record):
+    values = plant_values()
+    n = 8
+    plant = Plant(parameters(values, n), n, 25.0, START_ERRORS[3])
+    driver, samples = await start(dut, record, plant, 25.0, n)
+    updates = await acquire(driver, samples)
+    if not record.check(updates is not None, "no lock"):
+        return
+    await driver.run(HOLD)
+    origin = samples[0].index
+    claim = next(sample.index for sample in samples if sample.locked) - origin
+    slow = next((position for position, sample in enumerate(samples) if sample.gain_step == 3), None)
+    record.check(slow is not None and claim - slow >= WINDOW, f"lock claimed {claim - (slow or 0)} updates after the gain reached 2^-5 LSB")
+    window = samples[claim - WINDOW:claim - 4]
+    record.check(all(sample.gain_step == 3 for sample in window), "gain left 2^-5 LSB in the window before the claim")
+    early = sum(sample.early for sample in samples[claim - WINDOW:claim])
+    record.check(EARLY_BALANCE[0] <= early <= EARLY_BALANCE[1], f"window before the claim not balanced ({early} early)")
+    worst = max(abs(sample.error) for sample in samples[claim:])
+    record.check(worst <= PHASE_LIMIT, f"phase error reached {worst * 1e12:.1f} ps after the claim")
+    record.figures["worst_error_ps"] = round(worst * 1e12, 2)
+    record.figures["updates_at_slow_gain_before_claim"] = claim - (slow or 0)
+
+
+@case
+async def registers(dut, record):
+    values = plant_values()
+    n = 8
+    plant = Plant(parameters(values, n), n, 25.0, START_ERRORS[0])
+    driver, samples = await start(dut, record, plant, 25.0, n)
+
+    # reset values, with the sequencer already in bias settling
+    for address, expected in ((DIVIDE, 0x0008), (MANUAL, 0x2200), (GAIN, 0x0003), (STATUS, 0x8010), (CODE, 0x0200), (COMMAND, 0), (COUNT + 1, 0)):
+        word = await driver.read(address)
+        record.check(word == expected, f"register {address} reads {word:#06x} after reset, not {expected:#06x}")
+
+    # writable fields
+    for divide in (6, 7, 9, 10, 8):
+        await driver.write(DIVIDE, divide)
+        word = await driver.read(DIVIDE)
+        record.check(word == divide and samples[-1].divide == divide, f"divide {divide} reads back {word}, output {samples[-1].divide}")
+    for refused in (5, 11, 0x18):
+        await driver.write(DIVIDE, refused)
+        word = await driver.read(DIVIDE)
+        record.check(word == 8, f"divide write {refused:#x} was taken ({word})")
+    for floor in (0, 1, 2, 3):
+        await driver.write(GAIN, floor)
+        word = await driver.read(GAIN)
+        record.check(word == floor, f"gain_floor {floor} reads back {word}")
+    # the sequencer takes commands only after the bias has settled
+    await driver.run(LOCK_LIMIT, until=lambda sample: state_of(sample) == BAND_SEARCH)
+    for manual in (0x8000 | (5 << 10) | 300, (15 << 10) | 1023, 0x8000 | (0 << 10) | 0, 0):
+        await driver.write(MANUAL, manual)
+        word = await driver.read(MANUAL)
+        record.check(word == manual, f"manual {manual:#06x} reads back {word:#06x}")
+        if manual & 0x8000:
+            await driver.run(4)
+            record.check(samples[-1].band == (manual >> 10) & 0xF and samples[-1].code == manual & 0x3FF, f"manual {manual:#06x} drives band {samples[-1].band}, code {samples[-1].code}")
+            record.check(not samples[-1].pump and not samples[-1].locked, f"manual {manual:#06x} leaves the pump or lock on")
+            word = await driver.read(STATUS)
+            record.check((word >> 4) & 0xF == MANUAL_STATE, f"status state {(word >> 4) & 0xF} in manual mode")
+    word = await driver.read(COMMAND)
+    record.check(word == 0, f"command register reads {word:#06x}")
+
+    # status and code follow the outputs update by update
+    follower = ReadBack(STATUS)
+    driver.select(STATUS)
+    await driver.run(2)
+    driver.hooks.append(follower)
+    await driver.write(COMMAND, 0b01)
+    updates = await acquire(driver, samples, origin=samples[-1].index)
+    record.check(updates is not None, "no lock after a calibrate command")
+    await driver.run(WINDOW)
+    follower.address = CODE
+    driver.select(CODE)
+    await driver.run(WINDOW)
+    driver.hooks.remove(follower)
+    record.check(follower.compared > 2 * WINDOW, f"only {follower.compared} reads compared with the outputs")
+    record.check(not follower.mismatches, f"{len(follower.mismatches)} reads differ from the outputs, first {follower.mismatches[:1]}")
+
+    # commands
+    driver.select(STATUS)
+    mark = len(samples)
+    await driver.write(COMMAND, 0b10)
+    updates = await acquire(driver, samples, origin=samples[-1].index)
+    states = {state_of(sample) for sample in samples[mark:]} - {None}
+    record.check(updates is not None and DAC_SEARCH in states and BAND_SEARCH not in states, f"relock command went through states {sorted(states)}")
+
+    # a gain floor of 1/4 LSB keeps the detector from claiming lock
+    await driver.write(GAIN, 1)
+    mark = len(samples)
+    await driver.write(COMMAND, 0b01)
+    await driver.run(LOCK_LIMIT)
+    record.check(max(sample.gain_step for sample in samples[mark:]) == 1, "gain_step passed the gain floor")
+    record.check(not any(sample.locked for sample in samples[mark + 4:]), "lock claimed above the slow gain")
+    await driver.write(GAIN, 3)
