@@ -114,21 +114,34 @@ def proportional_gain(values: dict) -> float:
     return values["proportional_na_per_ps"] * 1e-9 / 1e-12 * values["oscillator_hz_per_a"]
 
 
-def tally(results: dict[str, rtl_sim.CaseResult], expected: list[str]) -> tuple[int, int, list[str]]:
+@dataclass
+class Tally:
+    failures: int
+    cases: int
+    broken: int
+    lines: list
+
+
+def tally(results: dict[str, rtl_sim.CaseResult], expected: list[str]) -> Tally:
     failures = 0
+    broken = 0
     lines = []
     for name in expected:
         result = results.get(name)
         if result is None:
             failures += 1
+            broken += 1
             lines.append(f"case {name}: FAIL, did not run")
             continue
         checks = result.figures.get("checks")
         misses = result.figures.get("misses")
         if not isinstance(checks, int) or not isinstance(misses, list) or checks < len(misses):
             failures += 1
+            broken += 1
             lines.append(f"case {name}: FAIL, no check record ({result.message or 'no figures written'})")
             continue
+        if "crashed" in result.figures:
+            broken += 1
         failed = len(misses) if misses else (0 if result.passed else 1)
         failures += failed
         if failed == 0:
@@ -136,11 +149,10 @@ def tally(results: dict[str, rtl_sim.CaseResult], expected: list[str]) -> tuple[
         else:
             detail = "; ".join(misses) if misses else result.message
             lines.append(f"case {name}: FAIL, {failed} of {checks} checks: {detail}")
-    extra = sorted(set(results) - set(expected))
-    for name in extra:
+    for name in sorted(set(results) - set(expected)):
         failures += 1
         lines.append(f"case {name}: FAIL, not a case of this bench")
-    return failures, len(expected), lines
+    return Tally(failures, len(expected), broken, lines)
 
 
 def main(argv=None) -> int:
@@ -162,16 +174,19 @@ def main(argv=None) -> int:
     status = 0
     rtl_sim.build(folder / "cases")
     results = rtl_sim.run(folder / "cases", MODULE, cases, {PLANT_VARIABLE: str(Path(arguments.plant).resolve())})
-    failures, count, lines = tally(results, cases)
-    for line in lines:
+    counted = tally(results, cases)
+    for line in counted.lines:
         print(line)
+    if counted.broken:
+        print(f"{counted.broken} cases could not run", file=sys.stderr)
+        status = 1
     updates = sum(result.figures.get("updates", 0) for result in results.values())
     seconds = sum(result.figures.get("driver_seconds", 0.0) for result in results.values())
     if seconds > 0:
         print(f"plant driver: {updates} updates in {seconds:.1f} s, {updates / seconds:.0f} updates a second")
 
-    print(f"failures = {failures}")
-    print(f"cases = {count}")
+    print(f"failures = {counted.failures}")
+    print(f"cases = {counted.cases}")
 
     try:
         from . import reset_test

@@ -19,6 +19,8 @@ CLOCK_TO_Q_PS = 20
 FIGURES_VARIABLE = "TAYRA_FIGURES"
 FIGURES_NAME = "figures.json"
 RESULTS_NAME = "results.xml"
+BUILD_LOG = "build.log"
+TEST_LOG = "cocotb.log"
 
 
 @dataclass
@@ -55,10 +57,15 @@ def build(folder: str | Path, rtl: str | Path = RTL, top: str = TOP) -> Path:
             build_args=["-g2012"],
             timescale=("1ps", "1ps"),
             always=True,
+            log_file=Path(folder).resolve() / BUILD_LOG,
         )
-    except (subprocess.CalledProcessError, FileNotFoundError) as error:
-        raise RuntimeError(f"Icarus could not build {top} from {rtl}: {error}") from error
+    except (RuntimeError, subprocess.CalledProcessError, FileNotFoundError) as error:
+        raise RuntimeError(f"Icarus could not build {top} from {rtl}: {error}\n{_tail(Path(folder).resolve() / BUILD_LOG)}") from error
     return build_folder
+
+
+def _tail(path: Path, lines: int = 20) -> str:
+    return "\n".join(path.read_text(errors="replace").splitlines()[-lines:]) if path.is_file() else f"no log at {path}"
 
 
 def run(
@@ -93,12 +100,12 @@ def run(
             results_xml=str(results_file),
             extra_env=variables,
             timescale=("1ps", "1ps"),
+            log_file=folder / TEST_LOG,
         )
-    except SystemExit:
-        # the runner exits on a simulator error or, under pytest, on a failed test; the results file decides
-        pass
-    except subprocess.CalledProcessError as error:
-        raise RuntimeError(f"cocotb run of {module} failed: {error}") from error
+    except (SystemExit, RuntimeError, subprocess.CalledProcessError):
+        # the runner raises or exits on a simulator error and, under pytest, on a failed test, so the results file decides
+        if not results_file.is_file():
+            raise RuntimeError(f"the cocotb run of {module} left no results:\n{_tail(folder / TEST_LOG)}") from None
     return read_results(results_file, figures_file, cases)
 
 
