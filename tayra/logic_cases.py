@@ -203,6 +203,7 @@ def lock_time_us(updates: int | None) -> float | None:
 async def cold_start(dut, record):
     values = plant_values()
     worst = 0.0
+    times = {}
     for n in DIVIDES:
         for temperature in TEMPERATURES:
             for error in START_ERRORS:
@@ -213,10 +214,14 @@ async def cold_start(dut, record):
                 if not record.check(updates is not None and updates <= LOCK_LIMIT, f"{label}: no lock within 10 us"):
                     continue
                 worst = max(worst, lock_time_us(updates))
+                times[label] = lock_time_us(updates)
                 dropped, lost = await hold(driver)
                 record.check(dropped == 0 and lost == 0, f"{label}: lock dropped for {dropped} updates, lock_lost for {lost}")
                 record.check(all(sample.divide == n for sample in samples[-HOLD:]), f"{label}: divide output is not {n}")
+                error = max(abs(sample.error) for sample in samples[-HOLD:])
+                record.check(error <= PHASE_LIMIT, f"{label}: phase error {error * 1e12:.1f} ps in lock")
     record.figures["worst_lock_us"] = worst
+    record.figures["lock_us"] = times
 
 
 @case
@@ -265,6 +270,12 @@ async def out_of_range(dut, record, scale: float):
     record.figures["cal_failed_us"] = lock_time_us(None if failed_at is None else failed_at - 8)
     record.figures["end_band"] = samples[-1].band
 
+    # a calibrate command clears cal_failed and searches again
+    mark = len(samples)
+    await driver.write(COMMAND, 0b01)
+    await driver.run(LOCK_LIMIT)
+    record.check(not samples[mark + 2].cal_failed and samples[-1].cal_failed, "calibrate command did not clear cal_failed and fail again")
+
 
 @case
 async def range_too_slow(dut, record):
@@ -273,7 +284,7 @@ async def range_too_slow(dut, record):
 
 @case
 async def range_too_fast(dut, record):
-    await out_of_range(dut, record, 1.8)
+    await out_of_range(dut, record, 2.0)
 
 
 @case

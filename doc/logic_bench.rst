@@ -1,0 +1,143 @@
+Logic bench
+===========
+
+The logic bench runs ``tayra_logic`` in Icarus under cocotb and closes its loops around ``Plant`` of the loop model. The RTL takes the place of the model's ``Integrator``, so the sequencer, both searches, the feedback counter, the integrator and the lock detector all act on a plant with the PFD's range and hold, the clipped proportional path, the sampler's sign window and the feedback clock of the divider. It is run by ``python3 -m tayra.logic_bench``, which signoff calls as the bench ``logic`` with no corners.
+
+Plant driver
+------------
+
+``tayra/rtl_sim.py`` builds ``tayra_logic`` from ``rtl/*.sv`` with the cocotb runner (Icarus, ``-g2012``, 1 ps time scale) and runs a named cocotb test module. ``PlantDriver`` in the same file owns simulated time. It makes the 400 MHz reference with a period of 2500 ps and does the following at every rising edge:
+
+1. It reads ``band``, ``code``, ``pump_enable`` and ``divide`` once the edge has settled, so that the plant sees the values that the logic drives in the period after the edge.
+2. It calls ``Plant.update(band, code, pump, temperature)``.
+3. It drives the sampler's decision on ``early`` no sooner than 20 ps after the edge.
+4. It schedules the feedback transitions that the update returns on ``fb``, rounded to the picosecond, never reordered.
+
+The register bus and ``rst_n`` change at the falling edge of the reference. ``bus_read_data`` is registered, so the word read at an edge belongs to the address driven in the period before it.
+
+The driver also takes a fixed extra delay on ``fb`` (the counter's delay for the SR-2 sweep), a temperature that may be a function of time (for the ramps of the model bench) and hooks that receive one record per update.
+
+=============  ================================================================
+Record field   Content
+=============  ================================================================
+index, time    update number and time of the reference edge (s)
+band, code     logic outputs in the period after the edge
+pump, divide   ``pump_enable`` and ``divide``
+locked         ``locked``, ``lock_lost``, ``cal_failed`` and ``gain_step``
+temperature    temperature given to the plant (C)
+read_address   bus address that the read word belongs to
+read_data      ``bus_read_data`` after the edge
+error, early   phase error at the edge as the PFD sees it (s) and the decision
+frequency      oscillator frequency over the period (Hz)
+=============  ================================================================
+
+The decision on ``early`` goes out with the first event that falls at least the clock-to-q after the edge (a feedback transition or the falling edge of the reference). The logic samples it on the next rising edge only, so the exact time does not matter, and a trigger of its own would cost a fifth of the run time. The driver keeps the plant's arithmetic in Python floats and reports its rate. Each trigger costs 30 to 45 us of Python in cocotb, so a period with two feedback transitions runs at about 3000 updates a second.
+
+Plant
+-----
+
+The plant's parameters are in ``tests/cases/plant_tt.json``. They are typed in from the tt figures of the block reference and the loop reference, so the logic bench has no corner and shares no results with the model bench, which measures its own at each corner.
+
+======================  ===========  =================================================================
+Key                     Value        Source
+======================  ===========  =================================================================
+band_8_mid_hz           3.248 GHz    vco bench, band 8 at I_ctl = 0.6 mA (f_mid_ghz)
+band_0_low_end_hz       1.68 GHz     band coverage over the DAC span at tt (oscillator scratch decks)
+band_15_high_end_hz     5.61 GHz     band coverage over the DAC span at tt (oscillator scratch decks)
+dac_span                0.305        idac bench, span over 0.6 mA
+current_exponent        0.92         frequency against I_ctl, exponent 0.91 to 0.93
+drift_per_kelvin        -3.6e-5      0.6 % fixed-code drift from -40 to 125 C, bias drift on ideal sources
+proportional_na_per_ps  38.0         prop bench, gain_na_per_ps
+oscillator_hz_per_a     4.95e12      oscillator gain in band 8 near 3.25 GHz
+linear_s                572 ps       prop bench, lin_range_ps
+e_pfd_s                 2.0 ps       prop bench, e_pfd_ps
+d                       0.082        prop bench, d_frac
+sampler_offset_s        0            no sampler bench figure exists
+======================  ===========  =================================================================
+
+The block figures come from ``signoff sim signoff/tayra.toml BENCH --corner tt_0p70v_25c`` as recorded in the block reference, and the band ends and the drift from the scratch decks named there. The drift is given as a magnitude only, so the bench takes the ring's sign (slower when hot). The tuning (``logic_bench.BandTuning``) places the bands geometrically from band 0 to band 8 and from band 8 to band 15 through these three frequencies, steps of 6.5 % and 6.1 %, and scales the control current linearly with the code over the DAC span. The proportional gain is 38 nA/ps times 4.95e12 Hz/A, or 1.88e17 Hz/s for both signs, which gives a = 0.147 at 3.2 GHz (the loop bench measured 0.137 on the transistor loop).
+
+Cases
+-----
+
+Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, writes N where it differs from the reset value of 8, and counts its own checks. Times are counted from the release of reset, and 4000 updates are the specification's 10 us. A case that raises is failed and counted as a case that could not run.
+
+.. list-table:: logic bench cases
+   :header-rows: 1
+   :widths: 20 65 15
+
+   * - Case
+     - Run and checks
+     - Covers
+   * - cold_start
+     - N = 6, 8 and 10 at -40 and 125 C, each from start errors of -938, -313, 313 and 938 ps (24 runs). Lock within 10 us, held for two windows with no ``lock_lost``, ``divide`` equal to N, and the phase error within +-31 ps in lock.
+     - SR-1, the 10 us row
+   * - worse_band
+     - The better of the two bands around the target is moved two band steps away from the target while the band search counts, so that the search settles on the worse band (N = 6 and 8 at 25 C, N = 10 at -40 C). The search must end on the worse band, and the DAC search and acquisition must lock from there within 10 us and hold.
+     - DR-6
+   * - range_too_slow, range_too_fast
+     - Every band scaled to 0.55 (band 15 tops out at 3.09 GHz) or 2 (band 0 starts at 3.36 GHz), N = 8. ``cal_failed`` within 10 us and held, the failed state in STATUS, the pump never enabled and lock never claimed. A calibrate command clears ``cal_failed`` and the new search fails again.
+     - calibration failure
+   * - frequency_jump
+     - Lock at N = 8, then the tuning steps up by 6 %, about twice what the proportional path can hold. ``lock_lost`` must be set, and the relock must pass through the DAC search and not the band search, keep the band, and lock within 10 us of the jump. ``lock_lost`` stays set until a write of 1 to STATUS bit 1 clears it.
+     - DR-7
+   * - slip_255, slip_257
+     - The searches see the real tuning. From the first update with the pump enabled the oscillator sits at N f_ref (1 -+ 1/256) whatever the code, and the proportional path clips at 1 fs, so every 256-update window holds 255 (or 257) feedback edges. The gain must reach 2^-5 LSB for at least four windows, the early decisions of every window at that gain must number 96 to 160, and lock must never be claimed.
+     - DR-7
+   * - counter_delay
+     - Lock at N = 8 with an extra delay on ``fb`` of 0 to 2187.5 ps in eight steps of T/8, then four windows with COUNT on the bus. Lock holds, no ``lock_lost``, and every window reads 256.
+     - SR-2
+   * - lock_after_gain_change
+     - Lock at N = 8. The claim comes at least one window after ``gain_step`` first reached 3, ``gain_step`` is 3 through the window before it, that window holds 96 to 160 early decisions, and the phase error stays within +-31 ps after the claim.
+     - SR-4
+   * - registers
+     - Reset words, read-back of every writable field (DIVIDE 6 to 10 and three refused values, GAIN 0 to 3, MANUAL with the override on and off, with band and code driven and the manual state in STATUS), and COMMAND reading 0. STATUS and CODE are compared with the outputs at every update through a calibration and lock. The relock command passes through the DAC search only, and a gain floor of 1 holds ``gain_step`` at 1 with no lock.
+     - register map
+
+The slip cases are the ones that catch a lock detector accepting 255 to 257 edges. With the lock-count fault of ``tests/faults/logic_lock_count.patch`` applied to a copy of the RTL, both of them fail on the claimed lock and every other check of theirs passes.
+
+Figures
+-------
+
+The bench prints one line for each case (``case NAME: pass, N checks`` or the failed checks), the plant driver's rate and these figures:
+
+===============  ==================================================================================
+Figure           Meaning
+===============  ==================================================================================
+failures         failed checks over all cases; a case that failed outside its checks counts as one
+cases            cases run
+unknown_outputs  unknown output bits of ``tayra_logic`` in the Icarus reset test (``tayra.reset_test``)
+===============  ==================================================================================
+
+The bench exits non-zero when the RTL does not build, cocotb leaves no results, a case does not run or raises, or the reset test cannot run.
+
+Results
+-------
+
+The run of ``signoff sim signoff/tayra.toml logic`` on the RTL with the model and the tt plant gave the figures below. Every figure is from the RTL in Icarus closed around the model.
+
+=============================  ===========================================================
+Figure                         Value
+=============================  ===========================================================
+failures                       0
+cases                          10
+unknown_outputs                0
+checks                         199
+updates simulated              172 467
+plant driver rate              3327 updates a second
+wall time                      54 s for the bench, 56 s for the signoff command
+cold-start lock                5.01 to 5.14 us over the 24 runs
+lock from the worse band       5.01 to 5.11 us, residual 3.1 to 5.0 % at mid code
+``cal_failed`` after reset     1.20 us (too slow), 1.37 us (too fast)
+``lock_lost`` after the jump   513 updates, relock 5.19 us after the jump
+phase error after the claim    0.9 ps worst (lock_after_gain_change)
+=============================  ===========================================================
+
+The architecture's budget for the logic bench is 3 minutes.
+
+Limits
+------
+
+An event-driven simulator has no metastability, so the counter delay sweep shows the event order only. When the counted falling edge lands on the reference edge that samples the count (a delay near T/2 for N = 8), the order of the two events in the simulator decides which window gets the edge. The eight steps of the sweep all read 256, including 1250 ps. A scratch run outside the bench, with delays of 1248 to 1252 ps, read one window of 255 at 1249 ps while lock held, so the margin that the falling-edge count gives is the half period, less the limit cycle's few picoseconds, and not the whole period.
+
+The plant's tuning is a fit through three tt frequencies and the bands have no spread, so the worse-band case makes its residual by moving a band during the search rather than by a real band step.
