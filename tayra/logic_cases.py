@@ -158,6 +158,11 @@ def state_of(sample) -> int | None:
 
 # runs
 
+async def start_plant(dut, record, values, n=8, temperature=25.0, error=START_ERRORS[1], tuning=None, linear=None, **options) -> tuple[PlantDriver, list]:
+    plant = Plant(parameters(values, n, tuning, linear), n, temperature, error)
+    return await start(dut, record, plant, temperature, n, **options)
+
+
 async def start(dut, record, plant, temperature, n, **options) -> tuple[PlantDriver, list]:
     samples = []
     driver = PlantDriver(dut, plant, temperature=temperature, hooks=[samples.append, *options.pop("hooks", [])], **options)
@@ -208,8 +213,7 @@ async def cold_start(dut, record):
         for temperature in TEMPERATURES:
             for error in START_ERRORS:
                 label = f"N = {n}, {temperature:g} C, start error {error * 1e12:.0f} ps"
-                plant = Plant(parameters(values, n), n, temperature, error)
-                driver, samples = await start(dut, record, plant, temperature, n)
+                driver, samples = await start_plant(dut, record, values, n, temperature, error)
                 updates = await acquire(driver, samples)
                 if not record.check(updates is not None and updates <= LOCK_LIMIT, f"{label}: no lock within 10 us"):
                     continue
@@ -242,8 +246,7 @@ async def worse_band(dut, record):
         def follow(sample, tuning=tuning):
             tuning.searching = state_of(sample) == BAND_SEARCH
 
-        plant = Plant(parameters(values, n, tuning), n, temperature, START_ERRORS[1])
-        driver, samples = await start(dut, record, plant, temperature, n, hooks=[follow])
+        driver, samples = await start_plant(dut, record, values, n, temperature, tuning=tuning, hooks=[follow])
         updates = await acquire(driver, samples)
         searched = [sample.band for sample in samples if state_of(sample) == DAC_SEARCH]
         record.check(searched and searched[-1] == worse, f"{label}: band search ended on {searched[-1] if searched else 'nothing'}, not on the worse band")
@@ -257,9 +260,7 @@ async def worse_band(dut, record):
 
 async def out_of_range(dut, record, scale: float):
     values = plant_values()
-    n = 8
-    plant = Plant(parameters(values, n, Stepped(logic_bench.tuning(values), scale)), n, 25.0, START_ERRORS[1])
-    driver, samples = await start(dut, record, plant, 25.0, n)
+    driver, samples = await start_plant(dut, record, values, tuning=Stepped(logic_bench.tuning(values), scale))
     await driver.run(3 * LOCK_LIMIT)
     failed_at = next((sample.index for sample in samples if sample.cal_failed), None)
     record.check(failed_at is not None and failed_at - 8 <= LOCK_LIMIT, f"cal_failed not asserted within 10 us (tuning scaled by {scale})")
@@ -290,10 +291,8 @@ async def range_too_fast(dut, record):
 @case
 async def frequency_jump(dut, record):
     values = plant_values()
-    n = 8
     tuning = Stepped(logic_bench.tuning(values))
-    plant = Plant(parameters(values, n, tuning), n, 25.0, START_ERRORS[2])
-    driver, samples = await start(dut, record, plant, 25.0, n)
+    driver, samples = await start_plant(dut, record, values, error=START_ERRORS[2], tuning=tuning)
     updates = await acquire(driver, samples)
     if not record.check(updates is not None, "no lock before the jump"):
         return
@@ -332,8 +331,7 @@ async def slip(dut, record, sign: int):
             tuning.frozen = True
 
     # the proportional path clips at 1 fs, so nothing pulls the phase and every window slips exactly one edge
-    plant = Plant(parameters(values, n, tuning, linear=1e-15), n, 25.0, START_ERRORS[1])
-    driver, samples = await start(dut, record, plant, 25.0, n, hooks=[freeze])
+    driver, samples = await start_plant(dut, record, values, n, tuning=tuning, linear=1e-15, hooks=[freeze])
     await driver.run(4 * LOCK_LIMIT)
     enabled = next((sample.index for sample in samples if sample.pump), None)
     if not record.check(enabled is not None, "calibration never enabled the pump"):
@@ -363,13 +361,11 @@ async def slip_257(dut, record):
 @case
 async def counter_delay(dut, record):
     values = plant_values()
-    n = 8
     counts = {}
     for step in range(DELAY_STEPS):
         delay = step * REFERENCE / DELAY_STEPS
         label = f"counter delay {delay * 1e12:.0f} ps"
-        plant = Plant(parameters(values, n), n, 25.0, START_ERRORS[1])
-        driver, samples = await start(dut, record, plant, 25.0, n, counter_delay=delay)
+        driver, samples = await start_plant(dut, record, values, counter_delay=delay)
         updates = await acquire(driver, samples)
         if not record.check(updates is not None and updates <= LOCK_LIMIT, f"{label}: no lock within 10 us"):
             continue
@@ -387,9 +383,7 @@ async def counter_delay(dut, record):
 @case
 async def lock_after_gain_change(dut, record):
     values = plant_values()
-    n = 8
-    plant = Plant(parameters(values, n), n, 25.0, START_ERRORS[3])
-    driver, samples = await start(dut, record, plant, 25.0, n)
+    driver, samples = await start_plant(dut, record, values, error=START_ERRORS[3])
     updates = await acquire(driver, samples)
     if not record.check(updates is not None, "no lock"):
         return
@@ -411,9 +405,7 @@ async def lock_after_gain_change(dut, record):
 @case
 async def registers(dut, record):
     values = plant_values()
-    n = 8
-    plant = Plant(parameters(values, n), n, 25.0, START_ERRORS[0])
-    driver, samples = await start(dut, record, plant, 25.0, n)
+    driver, samples = await start_plant(dut, record, values, error=START_ERRORS[0])
 
     # reset values, with the sequencer already in bias settling
     for address, expected in ((DIVIDE, 0x0008), (MANUAL, 0x2200), (GAIN, 0x0003), (STATUS, 0x8010), (CODE, 0x0200), (COMMAND, 0), (COUNT + 1, 0)):
