@@ -36,15 +36,15 @@ xvco15h vdd 0 ctl15h base15h high high high high out15h vco
 * band-end oscillators drive the buffer only, since the tap isolates the ring from its load
 xdivmid vdd 0 outmid low low low high fbmid divider
 xbufmid vdd 0 outmid clkmid outbuf
-cloadmid clkmid 0 30f
+cloadmid clkmid 0 {30f*cscale}
 xbuf0l vdd 0 out0l clk0l outbuf
-cload0l clk0l 0 30f
+cload0l clk0l 0 {30f*cscale}
 xbuf0h vdd 0 out0h clk0h outbuf
-cload0h clk0h 0 30f
+cload0h clk0h 0 {30f*cscale}
 xbuf15l vdd 0 out15l clk15l outbuf
-cload15l clk15l 0 30f
+cload15l clk15l 0 {30f*cscale}
 xbuf15h vdd 0 out15h clk15h outbuf
-cload15h clk15h 0 30f
+cload15h clk15h 0 {30f*cscale}
 
 * wire loads of the nets between blocks
 cwctlmid ctlmid 0 {wire_cap}
@@ -58,10 +58,11 @@ cwbase15l base15l 0 {wire_cap}
 cwctl15h ctl15h 0 {wire_cap}
 cwbase15h base15h 0 {wire_cap}
 
-* the divider has no dc solution with its clock at mid-rail, so the run starts from uic
-* with the first ring stage low, which also keeps the ring off its balanced point
+* start states: the first ring stage low, so that each ring leaves its balanced point at once,
+* and a cleared count in the divider, whose outputs float while its clock is low
 .ic v(xvcomid.ring1)=0 v(xvco0l.ring1)=0 v(xvco0h.ring1)=0 v(xvco15l.ring1)=0 v(xvco15h.ring1)=0
-.tran 1p 7n uic
+.ic v(xdivmid.q1)=0 v(xdivmid.r2)=0 v(xdivmid.r3)=0 v(xdivmid.q4)=0 v(xdivmid.r5)=0 v(xdivmid.r6)=0
+.tran 1p 7n
 
 * mid band at 0.6 mA over ten periods; a fall may come before the first rise, hence the wrap
 .meas tran tmid_start when v(outmid)={vdd/2} rise=8
@@ -80,7 +81,7 @@ cwbase15h base15h 0 {wire_cap}
 .meas tran ivco_avg avg i(vsupmid) from=3n to=7n
 .meas tran i_vco_ma param='-1e3*ivco_avg'
 
-* band ends at 0.4 and 0.8 mA, after the bias nodes have settled from the uic start
+* band ends at 0.4 and 0.8 mA, after the bias nodes have settled
 .meas tran t0l_start when v(out0l)={vdd/2} rise=4
 .meas tran t0l_end when v(out0l)={vdd/2} rise=8
 .meas tran f_band0_400ua_ghz param='4e-9/(t0l_end - t0l_start)'

@@ -117,28 +117,6 @@ Nn6i fbb r6 vss vss nmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196
 Np6o fb fbb vdd vdd pmos_lvt l=20n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
 Nn6o fb fbb vss vss nmos_lvt l=20n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
 
-* operating point shunts
-* 1 gohm on each dynamic node gives ngspice a dc path, since the models' leakage alone leaves
-* the operating point without a solution; the droop over a clock phase is about 0.1 mv
-Rop_x1 x1 vss {1g*rscale}
-Rop_y1 y1 vss {1g*rscale}
-Rop_q1 q1 vss {1g*rscale}
-Rop_x2 x2 vss {1g*rscale}
-Rop_y2 y2 vss {1g*rscale}
-Rop_r2 r2 vss {1g*rscale}
-Rop_x3 x3 vss {1g*rscale}
-Rop_y3 y3 vss {1g*rscale}
-Rop_r3 r3 vss {1g*rscale}
-Rop_x4 x4 vss {1g*rscale}
-Rop_y4 y4 vss {1g*rscale}
-Rop_q4 q4 vss {1g*rscale}
-Rop_x5 x5 vss {1g*rscale}
-Rop_y5 y5 vss {1g*rscale}
-Rop_r5 r5 vss {1g*rscale}
-Rop_x6 x6 vss {1g*rscale}
-Rop_y6 y6 vss {1g*rscale}
-Rop_r6 r6 vss {1g*rscale}
-
 * wire loads
 Cw_e3 e3 vss {wire_cap}
 Cw_n0b n0b vss {wire_cap}
