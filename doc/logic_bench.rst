@@ -31,12 +31,12 @@ error, early   phase error at the edge as the PFD sees it (s) and the decision
 frequency      oscillator frequency over the period (Hz)
 =============  ================================================================
 
-The decision on ``early`` goes out with the first event that falls at least the clock-to-q after the edge (a feedback transition or the falling edge of the reference). The logic samples it on the next rising edge only, so the exact time does not matter, and a trigger of its own would cost a fifth of the run time. The driver keeps the plant's arithmetic in Python floats and reports its rate. Each trigger costs 30 to 45 us of Python in cocotb, so a period with two feedback transitions runs at about 3000 updates a second.
+The decision on ``early`` goes out with the first event that falls at least the clock-to-q after the edge (a feedback transition or the falling edge of the reference). The logic samples it on the next rising edge only, so the exact time does not matter, and a trigger of its own would cost a fifth of the run time. The driver keeps the plant's arithmetic in Python floats and reports its rate. Each trigger costs 30 to 45 us of Python in cocotb, so a period with two feedback transitions runs at about 3000 updates a second on a machine shared with other simulations.
 
 Plant
 -----
 
-The plant's parameters are in ``tests/cases/plant_tt.json``. They are typed in from the tt figures of the block reference and the loop reference, so the logic bench has no corner and shares no results with the model bench, which measures its own at each corner.
+The plant's parameters are in ``tests/cases/plant_tt.json``. They are typed in from the tt figures of the Blocks reference (sections Oscillator, Current DAC, Proportional path and Bias), so the logic bench has no corner and shares no results with the model bench, which measures its own at each corner. The Transistor loop reference gives the loop gain that they are compared with below.
 
 ======================  ===========  =================================================================
 Key                     Value        Source
@@ -55,7 +55,7 @@ d                       0.082        prop bench, d_frac
 sampler_offset_s        0            no sampler bench figure exists
 ======================  ===========  =================================================================
 
-The block figures come from ``signoff sim signoff/tayra.toml BENCH --corner tt_0p70v_25c`` as recorded in the block reference, and the band ends and the drift from the scratch decks named there. The drift is given as a magnitude only, so the bench takes the ring's sign (slower when hot). The tuning (``logic_bench.BandTuning``) places the bands geometrically from band 0 to band 8 and from band 8 to band 15 through these three frequencies, steps of 6.5 % and 6.1 %, and scales the control current linearly with the code over the DAC span. The proportional gain is 38 nA/ps times 4.95e12 Hz/A, or 1.88e17 Hz/s for both signs, which gives a = 0.147 at 3.2 GHz (the loop bench measured 0.137 on the transistor loop).
+The block figures come from ``signoff sim signoff/tayra.toml BENCH --corner tt_0p70v_25c`` as recorded in the Blocks reference, and the band ends and the drift from the scratch decks that it names. The drift is given as a magnitude only, so the bench takes the ring's sign (slower when hot). The tuning (``logic_bench.BandTuning``) places the bands geometrically from band 0 to band 8 and from band 8 to band 15 through these three frequencies, steps of 6.5 % and 6.1 %, and scales the control current linearly with the code over the DAC span. The proportional gain is 38 nA/ps times 4.95e12 Hz/A, or 1.88e17 Hz/s for both signs, which gives a = 0.147 at 3.2 GHz. The loop bench measured 0.137 on the transistor loop at tt.
 
 Cases
 -----
@@ -90,6 +90,9 @@ Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, wr
    * - lock_after_gain_change
      - Lock at N = 8. The claim comes at least one window after ``gain_step`` first reached 3, ``gain_step`` is 3 through the window before it, that window holds 96 to 160 early decisions, and the phase error stays within +-31 ps after the claim.
      - SR-4
+   * - decision_sign
+     - Lock at N = 8, then a gain floor of 1 LSB and the sampler's decision held late, then early, for 11 updates each. After the synchroniser's two updates the code must move by one LSB an update on average in the direction that corrects the decision (late raises it), never the other way.
+     - DR-1
    * - registers
      - Reset words, read-back of every writable field (DIVIDE 6 to 10 and three refused values, GAIN 0 to 3, MANUAL with the override on and off, with band and code driven and the manual state in STATUS), and COMMAND reading 0. STATUS and CODE are compared with the outputs at every update through a calibration and lock. The relock command passes through the DAC search only, and a gain floor of 1 holds ``gain_step`` at 1 with no lock.
      - register map
@@ -120,12 +123,12 @@ The run of ``signoff sim signoff/tayra.toml logic`` on the RTL with the model an
 Figure                         Value
 =============================  ===========================================================
 failures                       0
-cases                          10
+cases                          11
 unknown_outputs                0
-checks                         199
-updates simulated              172 467
-plant driver rate              3327 updates a second
-wall time                      54 s for the bench, 56 s for the signoff command
+checks                         202
+updates simulated              174 555
+plant driver rate              2967 updates a second
+wall time                      62 s for the bench, 64 s for the signoff command
 cold-start lock                5.01 to 5.14 us over the 24 runs
 lock from the worse band       5.01 to 5.11 us, residual 3.1 to 5.0 % at mid code
 ``cal_failed`` after reset     1.20 us (too slow), 1.37 us (too fast)

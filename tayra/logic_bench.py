@@ -25,6 +25,7 @@ CASES = [
     "slip_257",
     "counter_delay",
     "lock_after_gain_change",
+    "decision_sign",
     "registers",
 ]
 PLANT_KEYS = (

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import dataclasses
 import functools
 import os
 
@@ -21,6 +22,7 @@ TEMPERATURES = (-40.0, 125.0)
 DIVIDES = (6, 8, 10)
 START_ERRORS = tuple((phase / 4 + 1 / 8 - 1 / 2) * REFERENCE for phase in range(4))
 DELAY_STEPS = 8
+SYNCHRONISER = 2
 
 
 class Record:
@@ -122,6 +124,18 @@ class Frozen:
 
     def frequency(self, band: int, code: float, temperature: float) -> float:
         return self.fixed if self.frozen else self.tuning.frequency(band, code, temperature)
+
+
+class Held:
+    """Passes the plant through, or holds the sampler's decision at one level."""
+
+    def __init__(self, plant):
+        self.plant = plant
+        self.early = None
+
+    def update(self, band, code, pump, temperature=None):
+        update = self.plant.update(band, code, pump, temperature)
+        return update if self.early is None else dataclasses.replace(update, early=self.early)
 
 
 def bracketing(tuning, target: float, temperature: float) -> tuple[int, int]:
@@ -400,6 +414,33 @@ async def lock_after_gain_change(dut, record):
     record.check(worst <= PHASE_LIMIT, f"phase error reached {worst * 1e12:.1f} ps after the claim")
     record.figures["worst_error_ps"] = round(worst * 1e12, 2)
     record.figures["updates_at_slow_gain_before_claim"] = claim - (slow or 0)
+
+
+@case
+async def decision_sign(dut, record):
+    values = plant_values()
+    n = 8
+    plant = Held(Plant(parameters(values, n), n, 25.0, START_ERRORS[1]))
+    driver, samples = await start(dut, record, plant, 25.0, n)
+    updates = await acquire(driver, samples)
+    if not record.check(updates is not None, "no lock"):
+        return
+
+    # at a gain floor of 1 LSB every held decision moves the accumulator by one LSB, and the
+    # delta-sigma carry of the fraction can put two of them into one code step
+    await driver.write(GAIN, 0)
+    for early, step, name in ((False, 1, "late"), (True, -1, "early")):
+        plant.early = early
+        first = len(samples)
+        await driver.run(SYNCHRONISER + 9)
+        plant.early = None
+        codes = [sample.code for sample in samples[first + SYNCHRONISER + 1:]]
+        steps = [after - before for before, after in zip(codes, codes[1:])]
+        moved = steps and all(change * step >= 0 for change in steps) and abs(sum(steps) - step * len(steps)) <= 1
+        record.check(moved, f"held {name} decisions moved the code by {steps} LSB an update")
+        record.figures[f"{name}_steps"] = steps
+        await driver.run(8)
+    await driver.write(GAIN, 3)
 
 
 @case
