@@ -1,0 +1,163 @@
+import argparse
+import dataclasses
+import json
+import sys
+import time
+
+import numpy as np
+
+from . import model, parameters, rtl_sim
+from .measure import MeasureError
+
+DIVIDES = (6, 7, 8, 9, 10)
+COLD_TEMPERATURES = (-40.0, 125.0)
+START_ERRORS = tuple(share * model.T_REF for share in (-0.375, -0.125, 0.125, 0.375))
+# 20 us, twice the cold-start limit, so that a start that never locks reads as 20 us
+COLD_START_UPDATES = 8000
+RAMP_START_ERROR = 0.125 * model.T_REF
+RAMP_UPDATES = 400_000
+SETTLE_UPDATES = 1024
+LIMIT_CYCLE_UPDATES = 8192
+
+
+# figures
+
+def worst_lock(results, cap_us):
+    """Worst time to lock over cold starts, {name: {"locked", "lock_us"}}; a start that never locked reads cap_us."""
+    if not results:
+        raise MeasureError("no cold start ran")
+    times = {}
+    for name, result in results.items():
+        if result["locked"] not in (0, 1) or not np.isfinite(result["lock_us"]):
+            raise MeasureError(f"cold start {name} has no usable result: {result}")
+        times[name] = result["lock_us"] if result["locked"] else max(cap_us, result["lock_us"])
+    worst = max(times, key=times.get)
+    never = sum(1 for result in results.values() if not result["locked"])
+    return times[worst], worst, never
+
+
+def worst_ramp(results, period=model.T_REF):
+    """Largest phase error in ps and band changes over the ramps; a ramp that did not start locked reads one reference period."""
+    if not results:
+        raise MeasureError("no temperature ramp ran")
+    errors = {}
+    for name, result in results.items():
+        if not np.isfinite(result["worst_error_ps"]):
+            raise MeasureError(f"ramp {name} has no usable error: {result}")
+        errors[name] = result["worst_error_ps"] if result["locked_before"] else max(result["worst_error_ps"], period * 1e12)
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst, sum(result["band_changes"] for result in results.values())
+
+
+def balance_points(tuning, temperature):
+    """(n, band, code) of every band that reaches N f_ref inside the DAC range, for each N."""
+    points = []
+    for n in DIVIDES:
+        target = n * model.F_REF
+        for band in range(model.BANDS):
+            low, high = tuning.frequency(band, 0, temperature), tuning.frequency(band, model.CODES - 1, temperature)
+            if low <= target <= high:
+                codes = np.arange(model.CODES)
+                curve = np.array([tuning.frequency(band, code, temperature) for code in codes])
+                points.append((n, band, int(np.argmin(np.abs(curve - target)))))
+    if not points:
+        raise MeasureError("no band reaches any of the N f_ref targets inside the DAC range")
+    return points
+
+
+def limit_cycles(parameters_, temperature):
+    """Limit cycle at the lowest and highest balance code over N = 6 to 10 and every band."""
+    points = balance_points(parameters_.tuning, temperature)
+    chosen = {min(points, key=lambda point: point[2]), max(points, key=lambda point: point[2])}
+    results = {}
+    for n, band, code in sorted(chosen):
+        cycle = model.limit_cycle(dataclasses.replace(parameters_, high_fraction=(n // 2) / n), n, band, temperature, code=code, updates=LIMIT_CYCLE_UPDATES)
+        results[f"n{n}_band{band}_code{code}"] = cycle
+    return results
+
+
+def peaking(parameters_, f0):
+    """Peaking of the proportional loop with the gain of either sign, the larger of the two."""
+    return max(model.peaking_db(dataclasses.replace(parameters_, kp_early=gain, kp_late=gain), f0)
+               for gain in (parameters_.kp_early, parameters_.kp_late))
+
+
+# cocotb runs
+
+def logic_runs(folder, parameters_file, ramp_divides):
+    cases = {
+        "cold_start": [{"name": f"n{n}_{temperature:g}c_{index}", "n": n, "temperature": temperature, "error": error}
+                       for n in DIVIDES for temperature in COLD_TEMPERATURES for index, error in enumerate(START_ERRORS)],
+        "cold_start_updates": COLD_START_UPDATES,
+        "ramp_n": list(ramp_divides),
+        "ramp_temperatures": [-40.0, 125.0],
+        "ramp_updates": RAMP_UPDATES,
+        "ramp_error": RAMP_START_ERROR,
+        "settle_updates": SETTLE_UPDATES,
+    }
+    rtl_sim.build(folder)
+    names = ["cold_starts", "temperature_ramps"] if ramp_divides else ["cold_starts"]
+    results = rtl_sim.run(folder, "tayra.model_cocotb", names,
+                          {"TAYRA_PARAMETERS": str(parameters_file), "TAYRA_MODEL_CASES": json.dumps(cases)})
+    failed = [f"{name}: {result.message}" for name, result in results.items() if not result.passed]
+    if failed:
+        raise SystemExit("model: the logic runs failed: " + "; ".join(failed))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tayra.bench model")
+    parser.add_argument("--ramp-n", default="8", help="divide ratios of the temperature ramps, comma-separated")
+    args = parser.parse_args(argv)
+    ramp_divides = [int(value) for value in args.ramp_n.split(",") if value]
+    if any(n not in DIVIDES for n in ramp_divides):
+        raise SystemExit(f"model: ramp divide ratios must lie in {DIVIDES}")
+    started = time.monotonic()
+    corner = parameters.Corner.from_environment("model")
+
+    # block runs
+    measured, figures, times = parameters.measure_corner(corner)
+    parameters_file = corner.folder / "model_parameters.json"
+    parameters_file.write_text(measured.to_json())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, seconds in times.items():
+        print(f"{name}_run_s = {seconds:.1f}")
+
+    # loop gain, peaking and limit cycle
+    f0 = parameters.TARGET
+    print(f"a = {model.loop_gain(measured, f0):.4f}")
+    print(f"a_early = {model.T_REF * measured.kp_early / f0:.4f}")
+    print(f"a_late = {model.T_REF * measured.kp_late / f0:.4f}")
+    print(f"peaking_db = {peaking(measured, f0):.4f}")
+    cycles = limit_cycles(measured, corner.temperature)
+    for name, cycle in cycles.items():
+        print(f"limit cycle at {name}: {cycle['rms_ps']:.3f} ps rms, {cycle['tone_dbc']:.1f} dBc at {cycle['tone_hz'] / 1e6:.2f} MHz")
+    print(f"lc_rms_ps = {max(cycle['rms_ps'] for cycle in cycles.values()):.4f}")
+    print(f"lc_tone_dbc = {max(cycle['tone_dbc'] for cycle in cycles.values()):.2f}")
+
+    # cold starts and ramps with the logic
+    logic_started = time.monotonic()
+    results = logic_runs(corner.folder / "logic", parameters_file, ramp_divides)
+    starts = results["cold_starts"].figures
+    for name, result in sorted(starts.items()):
+        print(f"cold start {name}: locked {result['locked']} after {result['lock_us']:.2f} us, band {result['band']}, code {result['code']}")
+    lock_us, worst, never = worst_lock(starts, COLD_START_UPDATES * model.T_REF * 1e6)
+    print(f"lock_us = {lock_us:.3f}")
+    print(f"never_locked = {never}")
+    print(f"cold_starts = {len(starts)}")
+    if ramp_divides:
+        ramps = results["temperature_ramps"].figures
+        for name, result in sorted(ramps.items()):
+            print(f"ramp {name}: {json.dumps(result)}")
+        ramp_error, _, changes = worst_ramp(ramps)
+        print(f"ramp_error_ps = {ramp_error:.3f}")
+        print(f"band_changes = {changes}")
+        print(f"ramp_divides = {len(ramp_divides)}")
+    print(f"logic_runs_s = {time.monotonic() - logic_started:.1f}")
+    print(f"bench_s = {time.monotonic() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+import dataclasses
+import json
+import os
+
+import cocotb
+
+from tayra import model, rtl_sim
+
+PARAMETERS_VARIABLE = "TAYRA_PARAMETERS"
+CASES_VARIABLE = "TAYRA_MODEL_CASES"
+DIVIDE_ADDRESS = 0
+RESET_PERIODS = 8
+
+
+def settings():
+    parameters = model.Parameters.from_json(open(os.environ[PARAMETERS_VARIABLE]).read())
+    cases = json.loads(os.environ[CASES_VARIABLE])
+    return parameters, cases
+
+
+async def cold_start(dut, parameters, n, temperature, error, updates, hooks=(), driver_temperature=None):
+    """Reset, set N during the bias wait, and run until lock or for the given updates."""
+    # the divider's output is high for floor(N/2) of its N input cycles
+    plant = model.Plant(dataclasses.replace(parameters, high_fraction=(n // 2) / n), n, temperature, error)
+    driver = rtl_sim.PlantDriver(dut, plant, temperature=temperature if driver_temperature is None else driver_temperature, hooks=hooks)
+    await driver.reset(RESET_PERIODS)
+    released = driver.updates
+    await driver.write(DIVIDE_ADDRESS, n)
+    last = await driver.run(updates, until=lambda sample: sample.locked == 1)
+    locked = bool(last.locked)
+    return driver, {
+        "locked": int(locked),
+        "updates": last.index - released + 1,
+        "lock_us": (last.index - released + 1) * model.T_REF * 1e6,
+        "band": last.band,
+        "code": last.code,
+        "cal_failed": last.cal_failed,
+    }
+
+
+@cocotb.test()
+async def cold_starts(dut):
+    parameters, cases = settings()
+    figures = {}
+    for case in cases["cold_start"]:
+        _, result = await cold_start(dut, parameters, case["n"], case["temperature"], case["error"], cases["cold_start_updates"])
+        figures[case["name"]] = result
+    rtl_sim.write_figures("cold_starts", figures)
+
+
+@cocotb.test()
+async def temperature_ramps(dut):
+    parameters, cases = settings()
+    low, high = cases["ramp_temperatures"]
+    ramp = cases["ramp_updates"] * model.T_REF
+    figures = {}
+    for n in cases["ramp_n"]:
+        schedule = {"start": None}
+
+        def temperature(now):
+            if schedule["start"] is None:
+                return low
+            elapsed = now - schedule["start"]
+            share = min(max(elapsed / ramp, 0.0), 2.0)
+            return low + (high - low) * (share if share <= 1 else 2 - share)
+
+        watch = {"band": None, "changes": 0, "worst": 0.0, "lost": 0, "was_lost": 0}
+
+        def track(sample):
+            if schedule["start"] is None:
+                return
+            if watch["band"] is not None and sample.band != watch["band"]:
+                watch["changes"] += 1
+            watch["band"] = sample.band
+            watch["worst"] = max(watch["worst"], abs(sample.error))
+            if sample.lock_lost and not watch["was_lost"]:
+                watch["lost"] += 1
+            watch["was_lost"] = sample.lock_lost
+
+        driver, start = await cold_start(dut, parameters, n, low, cases["ramp_error"], cases["cold_start_updates"],
+                                         hooks=[track], driver_temperature=temperature)
+        await driver.run(cases["settle_updates"])
+        schedule["start"] = driver.seconds
+        await driver.run(2 * cases["ramp_updates"])
+        figures[f"n{n}"] = {
+            "locked_before": start["locked"],
+            "lock_us": start["lock_us"],
+            "worst_error_ps": watch["worst"] * 1e12,
+            "band_changes": watch["changes"],
+            "lock_lost": watch["lost"],
+            "locked_after": int(driver.last.locked),
+            "updates_per_s": driver.rate(),
+        }
+    rtl_sim.write_figures("temperature_ramps", figures)

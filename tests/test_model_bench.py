@@ -1,0 +1,101 @@
+import dataclasses
+
+import pytest
+
+from tayra import model, model_bench
+from tayra.measure import MeasureError
+
+CAP_US = 20.0
+
+
+def start(locked, lock_us):
+    return {"locked": locked, "lock_us": lock_us}
+
+
+def test_worst_lock_in_either_order():
+    first = {"n6_-40c_0": start(1, 4.2), "n10_125c_3": start(1, 7.9)}
+    second = dict(reversed(list(first.items())))
+    for results in (first, second):
+        lock_us, worst, never = model_bench.worst_lock(results, CAP_US)
+        assert lock_us == 7.9
+        assert worst == "n10_125c_3"
+        assert never == 0
+
+
+def test_a_start_that_never_locks_fails_the_row():
+    results = {"n6_-40c_0": start(1, 4.2), "n8_125c_1": start(0, 20.0), "n9_-40c_2": start(1, 6.1)}
+    lock_us, worst, never = model_bench.worst_lock(results, CAP_US)
+    assert lock_us >= CAP_US > 10
+    assert worst == "n8_125c_1"
+    assert never == 1
+
+
+def test_an_early_stop_without_lock_still_reads_the_cap():
+    lock_us, _, never = model_bench.worst_lock({"n7_125c_0": start(0, 3.0)}, CAP_US)
+    assert lock_us == CAP_US
+    assert never == 1
+
+
+def test_worst_lock_refuses_empty_or_garbled_results():
+    with pytest.raises(MeasureError):
+        model_bench.worst_lock({}, CAP_US)
+    with pytest.raises(MeasureError):
+        model_bench.worst_lock({"n6_-40c_0": start(2, 4.0)}, CAP_US)
+    with pytest.raises(MeasureError):
+        model_bench.worst_lock({"n6_-40c_0": start(1, float("nan"))}, CAP_US)
+    with pytest.raises(KeyError):
+        model_bench.worst_lock({"n6_-40c_0": {"locked": 1}}, CAP_US)
+
+
+def ramp(locked, error_ps, changes=0):
+    return {"locked_before": locked, "worst_error_ps": error_ps, "band_changes": changes}
+
+
+def test_worst_ramp_in_either_order():
+    first = {"n6": ramp(1, 12.5, 0), "n8": ramp(1, 18.0, 1)}
+    second = dict(reversed(list(first.items())))
+    for results in (first, second):
+        error, worst, changes = model_bench.worst_ramp(results)
+        assert error == 18.0
+        assert worst == "n8"
+        assert changes == 1
+
+
+def test_a_ramp_that_starts_unlocked_fails_the_row():
+    error, worst, _ = model_bench.worst_ramp({"n6": ramp(1, 12.5), "n10": ramp(0, 4.0)})
+    assert error >= 2500
+    assert worst == "n10"
+
+
+def test_worst_ramp_refuses_empty_or_garbled_results():
+    with pytest.raises(MeasureError):
+        model_bench.worst_ramp({})
+    with pytest.raises(MeasureError):
+        model_bench.worst_ramp({"n8": ramp(1, float("nan"))})
+
+
+def parameters(kp_early=3.0e18, kp_late=3.0e18):
+    tuning = model.Tuning(2.7e9, [0.00033 * (1 << bit) for bit in range(10)], [1.07 ** band for band in range(16)], 7)
+    return model.Parameters(tuning, kp_early, kp_late, 400e-12, 2e-12, 0.08, 1e-12)
+
+
+def test_peaking_takes_the_larger_sign_in_either_order():
+    weak, strong = 1.5e18, 9.0e18
+    expected = model.peaking_db(parameters(strong, strong), 3.2e9)
+    assert expected > model.peaking_db(parameters(weak, weak), 3.2e9)
+    assert model_bench.peaking(parameters(weak, strong), 3.2e9) == pytest.approx(expected)
+    assert model_bench.peaking(parameters(strong, weak), 3.2e9) == pytest.approx(expected)
+
+
+def test_balance_points_land_on_the_target():
+    tuning = parameters().tuning
+    points = model_bench.balance_points(tuning, 25.0)
+    assert {n for n, _, _ in points} == set(model_bench.DIVIDES)
+    for n, band, code in points:
+        assert tuning.frequency(band, code, 25.0) == pytest.approx(n * model.F_REF, rel=0.002)
+
+
+def test_balance_points_refuse_a_tuning_out_of_reach():
+    tuning = dataclasses.replace(parameters().tuning, f_zero=0.5e9)
+    with pytest.raises(MeasureError):
+        model_bench.balance_points(tuning, 25.0)
