@@ -19,9 +19,10 @@ MID_CODE = 512
 TARGET = 3.2e9
 TEMPERATURES = (-40.0, 25.0, 125.0)
 
-# a step of the band or code bits lasts this long, and the frequency is read over its last part
-STEP = 1.5e-9
-SETTLE = 0.45e-9
+# a step of the band or code bits lasts this long, and the frequency is read over its last 1.35 ns,
+# which holds two rising edges down to 1.5 GHz
+STEP = 1.7e-9
+SETTLE = 0.35e-9
 # 4 ps keeps 42 steps in the fastest band's cycle, and gave band ratios within 0.05 % of a 1 ps run
 MAX_STEP = 4e-12
 # the ring and bias settle from the operating point before the first step is read
