@@ -208,18 +208,12 @@ def spur_dbc(t_edges, f_ref, f_out):
     return SpurReport(max(ref_dbc, half_ref_dbc), ref_dbc, half_ref_dbc)
 
 
-def power_mw(t, i_supply, vdd, t_start, t_stop):
-    """Average power in mW delivered by a supply over [t_start, t_stop].
-
-    i_supply is the ngspice branch current of the supply source, which flows
-    into its + terminal, so a supply that delivers power shows a negative
-    current. The result is -vdd * mean(i_supply): positive when the supply
-    delivers power.
-    """
+def mean_over(t, values, t_start, t_stop):
+    """Time average of a sampled waveform over [t_start, t_stop], trapezoidal, with the ends interpolated."""
     t = _vector(t, "t", 2)
-    i_supply = _vector(i_supply, "i_supply", 2)
-    if t.size != i_supply.size:
-        raise MeasureError(f"t has {t.size} samples and i_supply has {i_supply.size}")
+    values = _vector(values, "values", 2)
+    if t.size != values.size:
+        raise MeasureError(f"t has {t.size} samples and values has {values.size}")
     _increasing(t, "t")
     if not t_start < t_stop:
         raise MeasureError(f"t_start {t_start:.6e} must come before t_stop {t_stop:.6e}")
@@ -231,71 +225,197 @@ def power_mw(t, i_supply, vdd, t_start, t_stop):
 
     inside = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inside], [t_stop]))
-    current = np.interp(times, t, i_supply)
-    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times))
-    return float(-vdd * charge / (t_stop - t_start) * 1e3)
+    sampled = np.interp(times, t, values)
+    area = np.sum(0.5 * (sampled[1:] + sampled[:-1]) * np.diff(times))
+    return float(area / (t_stop - t_start))
 
 
-def step_error_pct(t_model, e_model, t_ckt, e_ckt, step):
+def power_mw(t, i_supply, vdd, t_start, t_stop):
+    """Average power in mW delivered by a supply over [t_start, t_stop].
+
+    i_supply is the ngspice branch current of the supply source, which flows
+    into its + terminal, so a supply that delivers power shows a negative
+    current. The result is -vdd * mean(i_supply): positive when the supply
+    delivers power.
+    """
+    return -vdd * mean_over(t, i_supply, t_start, t_stop) * 1e3
+
+
+def frequency_over(edges, t_start, t_stop):
+    """Mean frequency of the rising edges inside [t_start, t_stop], and the first and last of them.
+
+    The frequency counts whole cycles between the first and last edge, so a
+    current averaged from the first to the last edge belongs to the same cycles.
+    """
+    edges = _vector(edges, "edges", 0)
+    _increasing(edges, "edges")
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    if inside.size < 3:
+        raise MeasureError(
+            f"{inside.size} rising edges between {t_start:.6e} and {t_stop:.6e} s; need at least 3"
+        )
+    return float((inside.size - 1) / (inside[-1] - inside[0])), float(inside[0]), float(inside[-1])
+
+
+@dataclass(frozen=True)
+class StepAgreement:
+    error_pct: float  # largest difference inside the window, share of the step
+    window: int  # updates compared, from the step on
+
+
+def first_reversal(early):
+    """Index of the first decision that differs from the first one, or None."""
+    early = np.asarray(early, dtype=bool)
+    changed = np.flatnonzero(early != early[0])
+    return int(changed[0]) if changed.size else None
+
+
+def step_error_pct(model_errors, model_early, circuit_errors, circuit_early, step, latency=2):
     """Largest model-to-circuit difference of two phase-step responses, in percent of step.
 
-    Samples are paired by update: each model sample takes the circuit sample
-    nearest in time, if it lies within half the shortest model update spacing.
+    Both records start at the step and are paired update by update. They are
+    compared from the step through the first reversal of the sampler's decision
+    in either record plus the latency, because after that a decision flipped by
+    a few ps of offset moves the two codes apart by whole LSB.
     """
-    if step == 0 or not np.isfinite(step):
+    if not (np.isfinite(step) and step != 0):
         raise MeasureError(f"step must be finite and nonzero, got {step}")
-    t_model = _vector(t_model, "t_model", 2)
-    e_model = _vector(e_model, "e_model", 2)
-    t_ckt = _vector(t_ckt, "t_ckt", 2)
-    e_ckt = _vector(e_ckt, "e_ckt", 2)
-    if t_model.size != e_model.size:
-        raise MeasureError(f"t_model has {t_model.size} samples and e_model has {e_model.size}")
-    if t_ckt.size != e_ckt.size:
-        raise MeasureError(f"t_ckt has {t_ckt.size} samples and e_ckt has {e_ckt.size}")
-    _increasing(t_model, "t_model")
-    _increasing(t_ckt, "t_ckt")
+    if latency < 0:
+        raise MeasureError(f"latency must not be negative, got {latency}")
+    model_errors = _vector(model_errors, "model_errors", 2)
+    circuit_errors = _vector(circuit_errors, "circuit_errors", 2)
+    for name, errors, early in (("model", model_errors, model_early), ("circuit", circuit_errors, circuit_early)):
+        if np.asarray(early).shape != errors.shape:
+            raise MeasureError(f"{name} has {errors.size} errors and {np.asarray(early).size} decisions")
 
-    tolerance = np.min(np.diff(t_model)) / 2
-    after = np.clip(np.searchsorted(t_ckt, t_model), 0, t_ckt.size - 1)
-    before = np.clip(after - 1, 0, t_ckt.size - 1)
-    nearest = np.where(
-        np.abs(t_ckt[before] - t_model) < np.abs(t_ckt[after] - t_model), before, after
-    )
-    paired = np.abs(t_ckt[nearest] - t_model) <= tolerance
-    if np.count_nonzero(paired) < 2:
-        raise MeasureError(
-            f"only {np.count_nonzero(paired)} model updates have a circuit update "
-            "at the same time; need at least 2"
-        )
-
-    difference = e_model[paired] - e_ckt[nearest[paired]]
-    return float(np.max(np.abs(difference)) / abs(step) * 100)
+    length = min(model_errors.size, circuit_errors.size)
+    reversals = [r for r in (first_reversal(model_early[:length]), first_reversal(circuit_early[:length])) if r is not None]
+    if not reversals:
+        raise MeasureError(f"neither record reverses its decision within {length} updates, so the window has no end")
+    window = min(reversals) + latency + 1
+    if window > length:
+        raise MeasureError(f"the window needs {window} updates and the shorter record holds {length}")
+    difference = model_errors[:window] - circuit_errors[:window]
+    return StepAgreement(float(np.max(np.abs(difference)) / abs(step) * 100), window)
 
 
 @dataclass
 class ProportionalFit:
-    gain: float  # current per second of phase error, A/s
+    gain: float  # current per second of phase error, both sides together, A/s
     offset: float  # phase error that leaves the idle current, s
-    linear: float  # largest tested error still within 10 % of the line, s
+    linear: float  # distance from the offset of the largest tested error still within 10 % of its side's line, s
+    gain_early: float  # A/s, errors below the offset
+    gain_late: float  # A/s, errors above the offset
+
+
+def _side_gain(x, y):
+    return float(np.sum(x * y) / np.sum(x * x))
 
 
 def proportional_fit(errors, current, idle, fit_within=110e-12, tested_from=50e-12, tolerance=0.1):
-    """Gain, offset and linear range of the proportional path from held currents at known phase errors.
+    """Gains, offset and linear range of the proportional path from held currents at known phase errors.
 
-    The line is fitted to the points within fit_within. The offset is the error at which the
-    line gives the idle current, the current with both transconductor inputs at v_cm."""
+    The idle current is the current with both transconductor inputs at v_cm. The
+    path is fitted as two lines through (offset, idle), one for each side, to the
+    points within fit_within, and the offset is the one that leaves the least
+    squared residue. A side's linear range ends before its first tested error
+    that lies more than the tolerance off its line."""
     errors = _vector(errors, "errors", 3)
     current = _vector(current, "current", 3)
     if errors.size != current.size:
         raise MeasureError(f"{errors.size} errors and {current.size} currents")
+    if not np.isfinite(idle):
+        raise MeasureError(f"idle current must be finite, got {idle}")
     near = np.abs(errors) <= fit_within
     if np.count_nonzero(near) < 3 or np.ptp(errors[near]) == 0:
         raise MeasureError(f"fewer than three distinct errors within {fit_within * 1e12:g} ps to fit the gain")
     gain, intercept = np.polyfit(errors[near], current[near], 1)
     if gain == 0:
         raise MeasureError("the held current does not change with the phase error")
-    line = intercept + gain * errors
-    bent = (np.abs(errors) >= tested_from) & (np.abs(current - line) > tolerance * np.abs(gain * errors))
-    first_bent = np.abs(errors[bent]).min() if bent.any() else np.inf
-    inside = np.abs(errors) < first_bent
-    return ProportionalFit(float(gain), float((idle - intercept) / gain), float(np.abs(errors[inside]).max()))
+
+    # knee search around the offset of one line
+    start = (idle - intercept) / gain
+    best = None
+    for offset in start + np.linspace(-20e-12, 20e-12, 801):
+        x = errors[near] - offset
+        y = current[near] - idle
+        early, late = x < 0, x > 0
+        if early.sum() < 2 or late.sum() < 2:
+            continue
+        sides = (_side_gain(x[early], y[early]), _side_gain(x[late], y[late]))
+        residue = np.sum((y - np.where(early, sides[0], sides[1]) * x) ** 2)
+        if best is None or residue < best[0]:
+            best = (residue, offset, sides)
+    if best is None:
+        raise MeasureError(f"the errors within {fit_within * 1e12:g} ps do not hold two points on each side of the offset")
+    _, offset, (gain_early, gain_late) = best
+
+    x = errors - offset
+    line = idle + np.where(x < 0, gain_early, gain_late) * x
+    bent = (np.abs(x) >= tested_from) & (np.abs(current - line) > tolerance * np.abs(line - idle))
+    limits = []
+    for side in (x < 0, x > 0):
+        first_bent = np.abs(x[side & bent]).min() if (side & bent).any() else np.inf
+        inside = side & (np.abs(x) < first_bent)
+        if not inside.any():
+            raise MeasureError("no tested error on one side lies on its line")
+        limits.append(np.abs(x[inside]).max())
+    return ProportionalFit(float(gain), float(offset), float(min(limits)), gain_early, gain_late)
+
+
+def delay_fraction(t, current, edges, period, held=(0.55, 0.95), smallest_step=0.25):
+    """Share d of the period after each reference edge before the new proportional current acts.
+
+    Over the period after edge k the mean current is taken as (1 - d) i_k + d i_(k-1),
+    with i_k the current held late in that period. Only updates whose held current
+    steps by at least smallest_step of the largest step are used, and d is their mean."""
+    t = _vector(t, "t", 2)
+    current = _vector(current, "current", 2)
+    edges = _vector(edges, "edges", 3)
+    _increasing(edges, "edges")
+    if not period > 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    held_current = np.array([mean_over(t, current, edge + held[0] * period, edge + held[1] * period) for edge in edges])
+    steps = np.diff(held_current)
+    if np.abs(steps).max() <= 1e-6 * np.abs(held_current).max():
+        raise MeasureError("the held current never steps, so its timing cannot be read")
+    shares = []
+    for k in np.flatnonzero(np.abs(steps) >= smallest_step * np.abs(steps).max()) + 1:
+        mean = mean_over(t, current, edges[k], edges[k] + period)
+        shares.append((held_current[k] - mean) / (held_current[k] - held_current[k - 1]))
+    return float(np.mean(shares))
+
+
+@dataclass(frozen=True)
+class IntegralReport:
+    late_share: float  # late decisions in the window
+    movement: float  # LSB, mean code in the window minus the start code
+    settled: int | None  # update at which the gain step last changed to its final value
+    reasons: list
+
+
+def integral_report(codes, gain_steps, early, start_code, balance, window, final_step=3):
+    """Judge the integral path of a loop run, one value of each input per update from the step on.
+
+    The gain step must have reached final_step and stayed there before the window,
+    and the code must end the run nearer its balance than it started."""
+    codes = _vector(codes, "codes", window)
+    gain_steps = _vector(gain_steps, "gain_steps", window)
+    early = np.asarray(early, dtype=bool)
+    if not codes.size == gain_steps.size == early.size:
+        raise MeasureError(f"{codes.size} codes, {gain_steps.size} gain steps and {early.size} decisions")
+
+    reasons = []
+    window_start = codes.size - window
+    changes = np.flatnonzero(np.diff(gain_steps) != 0) + 1
+    settled = int(changes[-1]) if changes.size and gain_steps[-1] == final_step else None
+    if gain_steps[-1] != final_step:
+        reasons.append(f"the gain step ends at {gain_steps[-1]:g}, not {final_step}")
+    elif gain_steps[0] != final_step and (settled is None or settled > window_start):
+        reasons.append(f"the gain step reaches {final_step} at update {settled}, after the window's start at {window_start}")
+
+    final = float(np.mean(codes[window_start:]))
+    if abs(final - balance) >= abs(start_code - balance):
+        reasons.append(f"the code moves from {start_code:g} to {final:.2f}, away from its balance at {balance:.2f}")
+    late_share = float(1 - early[window_start:].mean())
+    return IntegralReport(late_share, final - start_code, settled, reasons)

@@ -14,11 +14,24 @@ DEFAULT_TRACE = "build/signoff/tayra.sim.loop/spec/loop/tt_0p70v_25c/loop_trace.
 def lock_transient(trace, target):
     ref = [t * 1e9 for t in trace["ref"]]
     errors = [e * 1e12 for e in trace["errors"]]
-    figure, (phase, control) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    phase.plot(ref[: len(errors)], errors, "o-", markersize=3)
+    figure, (phase, code, control) = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True)
+    phase.plot(ref[: len(errors)], errors, "o-", markersize=3, label="transistors")
+    if "model_error" in trace:
+        model = [e * 1e12 for e in trace["model_error"]]
+        phase.plot(ref[: len(model)], model, "x--", markersize=3, linewidth=0.8, label="model")
+        phase.legend(loc="upper right", fontsize="small")
     phase.axhspan(-31, 31, color="0.9")
     phase.set_ylabel("phase error (ps)")
     phase.set_title(f"tayra transistor loop, {trace['corner']}, band {trace['preset']['band']} code {trace['preset']['code']}")
+
+    # code and gain step through each update
+    code.step(ref[: len(trace["code"])], trace["code"], where="post")
+    code.set_ylabel("DAC code")
+    steps = code.twinx()
+    steps.step(ref[: len(trace["gain_step"])], trace["gain_step"], where="post", color="tab:red", linewidth=0.8)
+    steps.set_ylabel("gain step", color="tab:red")
+    steps.set_yticks([0, 1, 2, 3])
+
     # from one update before the first compared edge, so the start transient does not set the scale
     begin = trace["ref"][0] - 2.5e-9
     shown = [(t, abs(i)) for t, i in zip(trace["time"], trace["control"]) if t >= begin]
@@ -37,7 +50,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = Path(args.trace)
     if not path.is_file():
-        print(f"plots: no loop trace at {path}; run make loop first", file=sys.stderr)
+        print(f"plots: no loop trace at {path}; run the loop bench first", file=sys.stderr)
         return 1
     lock_transient(json.loads(path.read_text()), args.out)
     return 0

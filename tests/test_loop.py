@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from tayra import loop
+from tayra import fault, loop, measure
 from tayra.measure import MeasureError
 
 VDD = 0.7
@@ -18,7 +20,13 @@ def square(t, edges, high):
     return VDD * np.where(index >= 0, rising - falling, 0.0)
 
 
-def recorded_run(error=3e-12, updates=24, drift=0.0, ref_start=1e-9):
+def levels(t, values, times):
+    """A bit-level waveform per node, holding values[k] from times[k] on."""
+    index = np.clip(np.searchsorted(times, t, side="right") - 1, 0, len(values) - 1)
+    return np.asarray(values)[index]
+
+
+def recorded_run(error=3e-12, updates=30, drift=0.0, ref_start=1e-9, codes=None, gain_steps=None):
     t = np.arange(0, ref_start + (updates + 1) * T_REF, 1e-12)
     ref = ref_start + np.arange(updates + 1) * T_REF
     fb = ref + error + drift * np.arange(updates + 1)
@@ -33,59 +41,82 @@ def recorded_run(error=3e-12, updates=24, drift=0.0, ref_start=1e-9):
         "v(early)": np.full_like(t, VDD if error < 0 else 0.0),
         "i(vdd)": np.full_like(t, -3e-3),
         loop.CONTROL_DIODE: np.full_like(t, -0.6e-3),
-        **{f"v(code{i})": np.full_like(t, VDD if 599 >> i & 1 else 0.0) for i in range(10)},
     }
+    codes = np.minimum(595 + np.arange(updates + 1), 599) if codes is None else np.asarray(codes)
+    gain_steps = np.minimum(np.arange(updates + 1) // 2, 3) if gain_steps is None else np.asarray(gain_steps)
+    for i in range(10):
+        data[f"v(code{i})"] = levels(t, VDD * (codes.astype(int) >> i & 1), ref)
+    for i in range(2):
+        data[f"v(gain{i})"] = levels(t, VDD * (gain_steps.astype(int) >> i & 1), ref)
     return data, ref_start
+
+
+def analysed(data, start, start_code=595, balance=599.3):
+    return loop.analyse(data, VDD, start, start_code, balance)
 
 
 def test_analyse_steady_late_loop():
     data, start = recorded_run(error=3e-12)
-    figures, trace = loop.analyse(data, VDD, start)
-    assert figures["locked"] == 1
+    figures, trace = analysed(data, start)
+    assert figures["locked"] == 1, figures["reason"]
     assert figures["final_error_ps"] == pytest.approx(3.0, abs=0.05)
     assert figures["first_error_ps"] == pytest.approx(3.0, abs=0.05)
     assert figures["power_mw"] == pytest.approx(2.1, rel=1e-3)
     assert figures["late_share"] == 1.0
     assert set(trace["counts"]) == {8}
-    assert trace["code"][0] == 599
+    assert trace["code"][0] == 595
+    assert trace["code"][-1] == 599
+    assert figures["code_change_lsb"] == pytest.approx(4.0)
+    assert figures["gain_settled_update"] == 6
+    assert trace["gain_step"][:8] == [0, 0, 1, 1, 2, 2, 3, 3]
 
 
 def test_analyse_sign_of_an_early_loop():
     data, start = recorded_run(error=-4e-12)
-    figures, _ = loop.analyse(data, VDD, start)
+    figures, _ = analysed(data, start)
     assert figures["final_error_ps"] == pytest.approx(-4.0, abs=0.05)
     assert figures["late_share"] == 0.0
 
 
 def test_analyse_rejects_a_drifting_or_distant_loop():
     data, start = recorded_run(error=0.0, drift=1e-12)
-    assert loop.analyse(data, VDD, start)[0]["locked"] == 0
+    assert analysed(data, start)[0]["locked"] == 0
     data, start = recorded_run(error=40e-12)
-    assert loop.analyse(data, VDD, start)[0]["locked"] == 0
+    assert analysed(data, start)[0]["locked"] == 0
+
+
+def test_analyse_rejects_a_code_moving_away_from_balance():
+    data, start = recorded_run(codes=np.maximum(595 - np.arange(31), 591))
+    figures, _ = analysed(data, start)
+    assert figures["locked"] == 0
+    assert "away from its balance" in figures["reason"]
+    assert figures["code_change_lsb"] < 0
+
+
+def test_analyse_rejects_a_late_gain_step():
+    data, start = recorded_run(gain_steps=np.minimum(np.arange(31) // 4, 3))
+    figures, _ = analysed(data, start)
+    assert figures["locked"] == 0
+    assert "after the window" in figures["reason"]
 
 
 def test_analyse_fails_on_a_missing_vector():
     data, start = recorded_run()
     del data["v(xcore.fb)"]
     with pytest.raises(KeyError):
-        loop.analyse(data, VDD, start)
+        analysed(data, start)
     data, start = recorded_run()
     data["v(xcore.fb)"] = np.zeros_like(data["time"])
     with pytest.raises(MeasureError):
-        loop.analyse(data, VDD, start)
+        analysed(data, start)
 
 
-def test_start_edges_lead_the_feedback():
-    feedback = np.array([0.02e-9, 0.4e-9, 0.7e-9, 2.45e-9, 2.9e-9, 5.4e-9])
-    early, first = loop.start_edges(feedback, 2e-12)
-    assert first == pytest.approx(2.9e-9 - 52e-12)
+def test_early_edges_lead_the_feedback():
+    feedback = np.array([0.02e-9, 0.4e-9, 0.7e-9, 2.45e-9])
+    early = loop.early_edges(feedback, 52e-12)
     assert early[0] == pytest.approx(0.04e-9)
     assert early[1:] == pytest.approx([0.4e-9 - 52e-12, 0.7e-9 - 52e-12, 2.45e-9 - 52e-12])
-
-
-def test_start_edges_need_a_feedback_edge_after_the_enable():
-    with pytest.raises(SystemExit):
-        loop.start_edges(np.array([0.5e-9, 2.0e-9]), 0.0)
+    assert loop.early_edges(np.array([0.005e-9]), 52e-12) == []
 
 
 def test_pwl_clock_edges_and_short_gaps():
@@ -99,10 +130,95 @@ def test_pwl_clock_edges_and_short_gaps():
         loop.pwl_clock("v1", "n1", [1e-9, 1.01e-9], VDD, 6e-9)
 
 
-def test_predicted_updates():
-    assert loop.predicted_updates(0.157) == 14 + loop.WINDOW
-    assert loop.predicted_updates(0.3) == 7 + loop.WINDOW
+def test_planned_updates_from_the_gain_step():
+    assert loop.planned_updates([0, 0, 1, 1, 2, 3, 3]) == 5 + loop.MARGIN + loop.WINDOW
+    with pytest.raises(SystemExit):
+        loop.planned_updates([0, 1, 2, 2])
+
+
+# preset chain
+
+def test_next_band_follows_the_ratio():
+    assert loop.next_band(8, 3.2e9 * 1.07) == 7
+    assert loop.next_band(8, 3.2e9 / 1.07**2) == 10
+    assert loop.next_band(8, 3.21e9) == 8
+    assert loop.next_band(1, 3.2e9 * 1.07**3) == 0
+    assert loop.next_band(14, 3.2e9 / 1.07**3) == 15
+
+
+def oscillator_points(slope=1.0e6, at_mid=3.25e9, amps_per_code=0.5e-6):
+    return [{"code": code, "f": at_mid + slope * (code - 512), "i_dac": 300e-6 + amps_per_code * (code - 512)} for code in (512, 256, 768)]
+
+
+@pytest.mark.parametrize("at_mid, expected", [(3.25e9, 462.0), (3.15e9, 562.0)])
+def test_interpolate_code_on_either_side(at_mid, expected):
+    code, hz_per_code, hz_per_amp = loop.interpolate_code(oscillator_points(at_mid=at_mid))
+    assert code == pytest.approx(expected)
+    assert hz_per_code == pytest.approx(1.0e6)
+    assert hz_per_amp == pytest.approx(2.0e12)
+
+
+def test_interpolate_code_uses_the_bracketing_pair():
+    points = oscillator_points()
+    points[2]["f"] = 3.25e9 + 0.5e6 * 256
+    code, hz_per_code, _ = loop.interpolate_code(points)
+    assert hz_per_code == pytest.approx(1.0e6)
+    assert code == pytest.approx(462.0)
+
+
+def test_interpolate_code_refuses_a_falling_or_short_tuning():
+    with pytest.raises(SystemExit):
+        loop.interpolate_code(oscillator_points(slope=-1.0e6))
+    with pytest.raises(SystemExit):
+        loop.interpolate_code(oscillator_points(amps_per_code=-0.5e-6))
+    with pytest.raises(SystemExit):
+        loop.interpolate_code(oscillator_points(at_mid=3.9e9))
+    with pytest.raises(SystemExit):
+        loop.interpolate_code(oscillator_points()[:1])
+
+
+def test_loop_gain_and_proportional_figures():
+    assert loop.loop_gain(1.6e17) == pytest.approx(0.125)
+    fit = measure.ProportionalFit(gain=40e3, offset=2e-12, linear=200e-12, gain_early=36e3, gain_late=44e3)
+    figures = loop.proportional_figures(fit, 0.4, 2.0e12, [0.0], [1e-6])
+    assert figures["kp_early"] == pytest.approx(7.2e16)
+    assert figures["kp_late"] == pytest.approx(8.8e16)
+    assert loop.asymmetry_pct(figures["kp_early"], figures["kp_late"]) == pytest.approx(20.0)
+    assert loop.asymmetry_pct(figures["kp_late"], figures["kp_early"]) == pytest.approx(20.0)
+    with pytest.raises(SystemExit):
+        loop.proportional_figures(fit, 0.4, -2.0e12, [0.0], [1e-6])
+
+
+def test_stepped_bits_hold_each_value():
+    lines = loop.stepped_bits("c", [512, 256], 10, VDD, [2.5e-9])
+    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
+    assert sources["vc9_src"].endswith("pwl(0 0.7 2.49e-09 0.7 2.51e-09 0)")
+    assert sources["vc8_src"].endswith("pwl(0 0 2.49e-09 0 2.51e-09 0.7)")
+    assert "rc0 c0_src c0 200" in lines
+    with pytest.raises(ValueError):
+        loop.stepped_bits("c", [512, 256], 10, VDD, [])
 
 
 def test_static_levels_bit_order():
     assert loop.static_levels("b", 6, 4, VDD) == ["vb0 b0 0 0", "vb1 b1 0 0.7", "vb2 b2 0 0.7", "vb3 b3 0 0"]
+
+
+# planted fault runner
+
+def test_fault_figures_read_name_value_lines():
+    text = "preset_band = 7\nlocked = 0\nnote: x = y\nreason = gain step ends at 0\ncode_change_lsb = -41.5\n"
+    assert fault.figures(text) == {"preset_band": 7.0, "locked": 0.0, "code_change_lsb": -41.5}
+
+
+def test_fault_patch_that_does_not_apply(tmp_path):
+    patch = tmp_path / "wrong.patch"
+    patch.write_text("deliberate test bug\n--- a/circuits/sampler.sp\n+++ b/circuits/sampler.sp\n@@ -1,1 +1,1 @@\n-no such line\n+other line\n")
+    with pytest.raises(SystemExit, match="does not apply"):
+        fault.copy_with_patch(patch, tmp_path / "copy")
+
+
+def test_fault_inverted_sampler_patch_applies(tmp_path):
+    fault.copy_with_patch(Path(__file__).parent / "faults" / "inverted_sampler.patch", tmp_path / "copy")
+    lines = (tmp_path / "copy" / "circuits" / "sampler.sp").read_text().splitlines()
+    assert any(line.startswith("Npq q s ") for line in lines)
+    assert not any(line.startswith("Npq q sb ") for line in lines)

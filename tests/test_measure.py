@@ -6,7 +6,11 @@ from tayra.measure import (
     crossings,
     cycle_counts,
     cycles_per_update,
+    delay_fraction,
+    frequency_over,
+    integral_report,
     lock_report,
+    mean_over,
     phase_errors,
     power_mw,
     proportional_fit,
@@ -251,36 +255,139 @@ def test_power_rejects_window_outside_data(window):
 
 # step response agreement
 
-def step_responses(step, bumps):
-    k = np.arange(40)
-    t_model = k * T_REF
-    e_model = step * np.exp(-k / 8)
-    t_ckt = t_model + 7e-12 * np.sin(k)
-    e_ckt = e_model.copy()
+def step_responses(step, bumps, model_reversal=12, circuit_reversal=12, length=40):
+    k = np.arange(length)
+    model = step * np.exp(-k / 8)
+    circuit = model.copy()
     for index, share in bumps.items():
-        e_ckt[index] += share * step
-    return t_model, e_model, t_ckt, e_ckt
+        circuit[index] += share * step
+    model_early = k >= model_reversal
+    circuit_early = k >= circuit_reversal
+    return model, model_early, circuit, circuit_early
 
 
 @pytest.mark.parametrize("bumps", [{5: 0.02, 9: -0.03}, {5: -0.03, 9: 0.02}])
-@pytest.mark.parametrize("step", [100e-12, -100e-12])
+@pytest.mark.parametrize("step", [50e-12, -50e-12])
 def test_step_error_percent(bumps, step):
-    assert step_error_pct(*step_responses(step, bumps), step) == pytest.approx(3.0, abs=1e-9)
+    agreement = step_error_pct(*step_responses(step, bumps), step)
+    assert agreement.error_pct == pytest.approx(3.0, abs=1e-9)
+    assert agreement.window == 15
 
 
-def test_step_error_pairs_by_update_time():
-    t_model, e_model, t_ckt, e_ckt = step_responses(100e-12, {})
-    assert step_error_pct(t_model, e_model, t_ckt[10:], e_ckt[10:], 100e-12) == pytest.approx(0.0, abs=1e-9)
-    late = step_error_pct(t_model, e_model, t_ckt[1:], e_ckt[:-1], 100e-12)
-    assert late > 5
+@pytest.mark.parametrize("model_reversal, circuit_reversal", [(6, 12), (12, 6)])
+def test_step_error_window_ends_at_the_earlier_reversal(model_reversal, circuit_reversal):
+    inside = step_responses(50e-12, {8: 0.05, 9: 0.5}, model_reversal, circuit_reversal)
+    agreement = step_error_pct(*inside, 50e-12)
+    assert agreement.window == 9
+    assert agreement.error_pct == pytest.approx(5.0, abs=1e-9)
+    later = step_responses(50e-12, {8: 0.05, 9: 0.5}, model_reversal + 1, circuit_reversal + 1)
+    assert step_error_pct(*later, 50e-12).error_pct == pytest.approx(50.0, abs=1e-9)
 
 
-def test_step_error_rejects_disjoint_records():
-    t_model, e_model, t_ckt, e_ckt = step_responses(100e-12, {})
-    with pytest.raises(MeasureError, match="at least 2"):
-        step_error_pct(t_model, e_model, t_ckt + 200e-9, e_ckt, 100e-12)
+def test_step_error_rejects_bad_records():
+    model, model_early, circuit, circuit_early = step_responses(50e-12, {})
     with pytest.raises(MeasureError, match="nonzero"):
-        step_error_pct(t_model, e_model, t_ckt, e_ckt, 0.0)
+        step_error_pct(model, model_early, circuit, circuit_early, 0.0)
+    with pytest.raises(MeasureError, match="neither record"):
+        step_error_pct(model, np.zeros(40, bool), circuit, np.zeros(40, bool), 50e-12)
+    with pytest.raises(MeasureError, match="holds 13"):
+        step_error_pct(model[:13], model_early[:13], circuit, circuit_early, 50e-12)
+    with pytest.raises(MeasureError, match="decisions"):
+        step_error_pct(model, model_early[:30], circuit, circuit_early, 50e-12)
+    with pytest.raises(MeasureError, match="NaN"):
+        step_error_pct(np.full(40, np.nan), model_early, circuit, circuit_early, 50e-12)
+
+
+# windowed means and frequency
+
+def test_mean_over_a_step():
+    t = np.linspace(0, 10e-9, 1001)
+    values = np.where(t < 4e-9, 1.0, 3.0)
+    assert mean_over(t, values, 2e-9, 6e-9) == pytest.approx(2.0, abs=0.01)
+    assert mean_over(t, values, 5e-9, 9e-9) == pytest.approx(3.0, rel=1e-12)
+    with pytest.raises(MeasureError):
+        mean_over(t, values, 6e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        mean_over(t, values[:-1], 2e-9, 6e-9)
+
+
+def test_frequency_over_counts_whole_cycles():
+    edges = 0.13e-9 + np.arange(40) / 3.2e9
+    frequency, first, last = frequency_over(edges, 1e-9, 5e-9)
+    assert frequency == pytest.approx(3.2e9, rel=1e-12)
+    assert first >= 1e-9 and last <= 5e-9
+    assert (last - first) * 3.2e9 == pytest.approx(round((last - first) * 3.2e9), abs=1e-9)
+    with pytest.raises(MeasureError, match="at least 3"):
+        frequency_over(edges, 1e-9, 1.5e-9)
+    with pytest.raises(MeasureError, match="increase"):
+        frequency_over(edges[::-1], 1e-9, 5e-9)
+
+
+# proportional current timing
+
+def held_currents(share, steps=(0, 4e-6, -4e-6, 8e-6, -8e-6, 0)):
+    edges = 1e-9 + np.arange(len(steps)) * T_REF
+    t = np.arange(0, edges[-1] + T_REF, 1e-12)
+    current = np.full(t.size, 20e-6)
+    for edge, level in zip(edges, steps):
+        current[t >= edge + share * T_REF] = 20e-6 + level
+    return t, current, edges
+
+
+@pytest.mark.parametrize("share", [0.2, 0.45])
+def test_delay_fraction_of_a_delayed_step(share):
+    assert delay_fraction(*held_currents(share), T_REF) == pytest.approx(share, abs=0.002)
+
+
+def test_delay_fraction_needs_a_step():
+    t, _, edges = held_currents(0.3)
+    with pytest.raises(MeasureError, match="never steps"):
+        delay_fraction(t, np.full(t.size, 20e-6), edges, T_REF)
+
+
+# integral path
+
+def integral_path(start=592, balance=596.0, settle_at=12, updates=40, late=True):
+    codes = np.concatenate((np.linspace(start, balance, settle_at), np.full(updates - settle_at, balance)))
+    gain_steps = np.minimum(np.arange(updates) // 4, 3)
+    early = np.arange(updates) % 2 == 0 if late else np.ones(updates, bool)
+    return codes, gain_steps, early
+
+
+def test_integral_report_settled_path():
+    codes, gain_steps, early = integral_path()
+    report = integral_report(codes, gain_steps, early, 592, 596.0, 20)
+    assert report.reasons == []
+    assert report.movement == pytest.approx(4.0)
+    assert report.settled == 12
+    assert report.late_share == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("start", [592, 600])
+def test_integral_report_code_moving_away(start):
+    away = 2 * start - 596
+    codes, gain_steps, early = integral_path(start=start, balance=away)
+    report = integral_report(codes, gain_steps, early, start, 596.0, 20)
+    assert any("away" in reason for reason in report.reasons)
+    assert report.movement == pytest.approx(away - start)
+
+
+def test_integral_report_late_gain_step():
+    codes, gain_steps, early = integral_path()
+    gain_steps = np.minimum(np.arange(40) // 8, 3)
+    report = integral_report(codes, gain_steps, early, 592, 596.0, 20)
+    assert report.settled == 24
+    assert any("after the window" in reason for reason in report.reasons)
+    never = integral_report(codes, np.zeros(40), early, 592, 596.0, 20)
+    assert any("ends at 0" in reason for reason in never.reasons)
+
+
+def test_integral_report_rejects_short_or_unequal_records():
+    codes, gain_steps, early = integral_path()
+    with pytest.raises(MeasureError):
+        integral_report(codes[:10], gain_steps[:10], early[:10], 592, 596.0, 20)
+    with pytest.raises(MeasureError):
+        integral_report(codes, gain_steps[:-1], early, 592, 596.0, 20)
 
 
 # proportional path
@@ -299,7 +406,9 @@ def test_proportional_fit_known_line():
     fit = proportional_fit(errors, current, 27e-6)
     assert fit.gain == pytest.approx(37.7e3, rel=1e-6)
     assert fit.offset == pytest.approx(2e-12, abs=1e-15)
-    assert fit.linear == pytest.approx(400e-12)
+    assert fit.gain_early == pytest.approx(37.7e3, rel=1e-6)
+    assert fit.gain_late == pytest.approx(37.7e3, rel=1e-6)
+    assert fit.linear == pytest.approx(398e-12)
 
 
 def test_proportional_fit_sign_of_gain_and_offset():
@@ -311,7 +420,19 @@ def test_proportional_fit_sign_of_gain_and_offset():
 
 def test_proportional_fit_finds_the_bend():
     errors, current = proportional_points(bend_from=300e-12)
-    assert proportional_fit(errors, current, 27e-6).linear == pytest.approx(200e-12)
+    assert proportional_fit(errors, current, 27e-6).linear == pytest.approx(198e-12)
+
+
+@pytest.mark.parametrize("early, late", [(30e3, 40e3), (40e3, 30e3)])
+def test_proportional_fit_gain_of_each_side(early, late):
+    errors = np.array([0, 0, 50, -50, 100, -100, 200, -200, 400, -400]) * 1e-12 + 0.4e-12
+    offset = 3e-12
+    current = 27e-6 + np.where(errors < offset, early, late) * (errors - offset)
+    fit = proportional_fit(errors, current, 27e-6)
+    assert fit.gain_early == pytest.approx(early, rel=1e-3)
+    assert fit.gain_late == pytest.approx(late, rel=1e-3)
+    assert fit.offset == pytest.approx(offset, abs=0.06e-12)
+    assert fit.linear == pytest.approx(397.4e-12, abs=0.1e-12)
 
 
 def test_proportional_fit_refuses_flat_or_short_input():
