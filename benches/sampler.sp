@@ -28,9 +28,16 @@ Nnr2 ref ref1 0 0 nmos_lvt l=20n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-
 cw_ref1 ref1 0 {wire_cap}
 cw_ref ref 0 {wire_cap}
 
-* flop under test, q into a logic input
+* flop under test
 xflop vdd_s 0 ref fb early sampler
-cload early 0 {0.5f*cscale+wire_cap}
+* q into the logic: the input stage of the kit buffer that takes it there (BUFx2_ASAP7_75t_R)
+Nlogicp earlyb early vdd vdd pmos_rvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+Nlogicn earlyb early 0 0 nmos_rvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
+cw_early early 0 {wire_cap}
+cw_earlyb earlyb 0 {wire_cap}
+
+* the counter's outputs float while clk is low, so the operating point starts from a cleared count
+.ic v(xdiv.q1)=0 v(xdiv.r2)=0 v(xdiv.r3)=0 v(xdiv.q4)=0 v(xdiv.r5)=0 v(xdiv.r6)=0
 
 .tran 1p 5.8n
 

@@ -25,7 +25,9 @@ xsrfilt vdd vss out_p out_n samp_e samp_o hold_e hold_o shr_e shr_o cmr v_cm in_
 xgmprop vdd vss in_p in_n i_gm ctl gmprop
 
 * integral path
-xsampler vdd vss ref fb early sampler
+xsampler vdd vss ref fb sampled sampler
+* the logic's input buffer loads the flop, and its output is what the logic reads
+xearlybuf vss vdd sampled early BUFx2_ASAP7_75t_R
 xidac vdd vss i_dac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ctl idac
 
 * oscillator, divider and output
@@ -35,6 +37,7 @@ xoutbuf vdd vss vco_out clk_out outbuf
 
 * wire loads of the nets between blocks
 cw_ref ref vss {wire_cap}
+cw_sampled sampled vss {wire_cap}
 cw_en_pump en_pump vss {wire_cap}
 cw_dac0 dac0 vss {wire_cap}
 cw_dac1 dac1 vss {wire_cap}
