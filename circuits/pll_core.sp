@@ -38,6 +38,7 @@ xoutbuf vdd vss vco_out clk_out outbuf
 * wire loads of the nets between blocks
 cw_ref ref vss {wire_cap}
 cw_sampled sampled vss {wire_cap}
+cw_early early vss {wire_cap}
 cw_en_pump en_pump vss {wire_cap}
 cw_dac0 dac0 vss {wire_cap}
 cw_dac1 dac1 vss {wire_cap}
