@@ -113,7 +113,7 @@ def main(argv=None):
     if any(n not in DIVIDES for n in ramp_divides):
         raise SystemExit(f"model: ramp divide ratios must lie in {DIVIDES}")
     started = time.monotonic()
-    corner = parameters.Corner.from_environment("model")
+    corner = parameters.Corner.from_environment()
 
     # block runs
     measured, figures, times = parameters.measure_corner(corner)

@@ -1,14 +1,9 @@
-import argparse
-import json
-import os
-import sys
 import time
-from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure, spice
+from . import kit, loop, measure, model, spice
+from .loop import DIVIDER_CLEARED, KIT_CELLS, RING_NODE, SOURCE_OHMS, Corner
 from .measure import MeasureError
 
 F_REF = 400e6
@@ -28,35 +23,11 @@ MAX_STEP = 4e-12
 # the ring and bias settle from the operating point before the first step is read
 START = 1.0e-9
 
-KIT_CELLS = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
-RING_NODE = "ring1"
-# the counter's outputs float while its clock is low, so the operating point starts from a cleared count
-DIVIDER_COUNT = ("q1", "r2", "r3", "q4", "r5", "r6")
 # the drain current of the oscillator's control diode, the whole control current
 CONTROL_CURRENT = "@n.xvco.npctl[ids]"
 # the transconductor's output device on ctl, which sinks its idle current
 IDLE_CURRENT = "@n.xgmprop.ngip[ids]"
-SOURCE_OHMS = 200
 EDGE = 20e-12
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    temperature: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls, prog):
-        names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise SystemExit(f"{prog}: {', '.join(missing)} not set; run this bench through signoff")
-        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
 # measurement
@@ -161,13 +132,12 @@ class Runs:
         lines.append("vdd vdd 0 {vdd}")
         return lines
 
-    def run(self, name, lines, timeout, vectors):
+    def run(self, name, lines, vectors):
         lines = [*lines, ".save " + " ".join(vectors)]
         started = time.monotonic()
-        log = spice.run("\n".join(lines) + "\n.end\n", self.folder, name, timeout,
-                        commands=[f"wrdata {name}.data {' '.join(vectors)}"])
+        spice.run("\n".join(lines) + "\n.end\n", self.folder, name, None, commands=[f"wrdata {name}.data {' '.join(vectors)}"])
         self.times[name] = time.monotonic() - started
-        return log, spice.read_wrdata(self.folder / f"{name}.data", vectors)
+        return spice.read_wrdata(self.folder / f"{name}.data", vectors)
 
     def levels(self, prefix, value, width):
         """Tie cells holding value on prefix0, prefix1 and so on."""
@@ -214,7 +184,7 @@ class Runs:
             "cload clk_out 0 {30f*cscale}",
             "cw_fb fb 0 {wire_cap}",
             "cw_vco_out vco_out 0 {wire_cap}",
-            f".ic v(xvco.{RING_NODE})=0 " + " ".join(f"v(xdivider.{node})=0" for node in DIVIDER_COUNT),
+            f".ic v(xvco.{RING_NODE})=0 " + " ".join(f"v(xdivider.{node})=0" for node in DIVIDER_CLEARED),
         ]
 
     def tran(self, stop):
@@ -229,7 +199,7 @@ class Runs:
         lines = [*self.prelude(f"tayra tuning, band steps at code {code}"),
                  *self.oscillator(self.stepped("band", values, 4, START, STEP), self.levels("code", code, CODE_BITS)),
                  *self.tran(stop)]
-        _, data = self.run("bands", lines, 1800, ["v(vco_out)"])
+        data = self.run("bands", lines, ["v(vco_out)"])
         starts = START + STEP * np.arange(BANDS)
         return step_frequencies(data["time"], data["v(vco_out)"], starts, STEP, SETTLE, self.corner.vdd / 2)
 
@@ -240,7 +210,7 @@ class Runs:
         lines = [*self.prelude(f"tayra tuning, code bits on band {band}"),
                  *self.oscillator(self.levels("band", band, 4), self.stepped("code", values, CODE_BITS, START, STEP)),
                  *self.tran(stop)]
-        _, data = self.run("codes", lines, 1800, ["v(vco_out)", CONTROL_CURRENT, IDLE_CURRENT])
+        data = self.run("codes", lines, ["v(vco_out)", CONTROL_CURRENT, IDLE_CURRENT])
         starts = START + STEP * np.arange(len(values))
         frequencies = step_frequencies(data["time"], data["v(vco_out)"], starts, STEP, SETTLE, self.corner.vdd / 2)
         # a pmos drain current reads negative, so the control current is its negative
@@ -256,7 +226,7 @@ class Runs:
                  *self.oscillator(self.levels("band", band, 4), self.levels("code", code, CODE_BITS)),
                  "btemper temper 0 v=temper",
                  *self.tran(stop)]
-        _, data = self.run(name, lines, 900, ["v(vco_out)", "v(temper)"])
+        data = self.run(name, lines, ["v(vco_out)", "v(temper)"])
         reached = float(np.median(data["v(temper)"]))
         if abs(reached - temperature) > 0.01:
             raise MeasureError(f"the run meant for {temperature:g} C ran at {reached:g} C")
@@ -277,7 +247,7 @@ class Runs:
                  "xearly_buf 0 vdd early early_out BUFx2_ASAP7_75t_R",
                  "cw_early early 0 {wire_cap}",
                  f".tran 1p {stop:.6g} 0 1p"]
-        _, data = self.run("sampler", lines, 900, ["v(ref)", "v(fb)", "v(early)"])
+        data = self.run("sampler", lines, ["v(ref)", "v(fb)", "v(early)"])
         return decision_offset(data, edges, vdd)
 
     def clock(self, name, edges, stop):
@@ -324,10 +294,7 @@ def decision_offset(data, edges, vdd):
 
 def proportional(corner, preset):
     """Gain of each sign in Hz/s, e_pfd, linear range and d from tayra.loop's proportional run at the preset."""
-    from . import loop
-
-    bench = loop.Bench(loop.Corner(corner.name, corner.vdd, corner.temperature, corner.header, corner.netlist, corner.folder))
-    result = bench.proportional(preset)
+    result = loop.Bench(corner, loop.STEP).proportional(preset)
     missing = [name for name in ("kp_early", "kp_late", "e_pfd", "linear", "d") if name not in result]
     if missing:
         raise MeasureError(f"the proportional run gives no {', '.join(missing)}")
@@ -336,8 +303,6 @@ def proportional(corner, preset):
 
 def measure_corner(corner, log=print):
     """Every block run that the model needs at this corner, as model.Parameters and the figures behind them."""
-    from . import model
-
     runs = Runs(corner)
 
     # bands at mid code, then the dac curve on the band nearest the target

@@ -167,4 +167,4 @@ def test_a_missing_or_garbled_record_fails(tmp_path):
 def test_corner_needs_the_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
-        parameters.Corner.from_environment("model")
+        parameters.Corner.from_environment()
