@@ -52,6 +52,9 @@ vctl ctl 0 {vdd-0.35}
 * the operating point at ff and -40 C needs more than the default 100 dc iterations
 .options itl1=1000
 
+* both state latches are bistable while ref and fb are low, so the pfd starts idle
+.ic v(xpfd.upi)=0 v(xpfd.dni)=0
+
 .tran 1p 25n
 
 * pfd at the 10 ns edge

@@ -58,6 +58,9 @@ xgmprop vdd 0 in_p in_n i_gm ctl gmprop
 * the operating point at ff and -40 C needs more than the default 100 dc iterations
 .options itl1=1000
 
+* both state latches are bistable while ref and fb are low, so the pfd starts idle
+.ic v(xpfd.upi)=0 v(xpfd.dni)=0
+
 .tran 1p 45.0n
 
 * held current at the end of each update, i(vctl) is minus the sunk current

@@ -1,10 +1,13 @@
 .subckt cp vdd vss up dn en i_cp out_p out_n
 
 * enable, pulls both mirror gates off
-* 1 fin: en is static, and these only hold the mirror gates off
+* 1 fin: en is static
 Nenn enb en vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
-Nkn i_cp enb vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
+* 4 fins: the bias keeps driving i_cp while the pump is off. With 1 fin, i_cp sat at 0.24 V at ss
+* and a sink with its switch on drew 3.9 uA from v_cm through the odd pair. 4 fins hold i_cp at 48 mV.
+Nkn i_cp enb vss vss nmos_lvt l=20n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
+* 1 fin: nrefm is off once i_cp is held low
 Nkp pbias en vdd vdd pmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 
 * reference mirrors, 25 uA in and 50 uA out, l=40n for output resistance
@@ -15,7 +18,9 @@ Nrefd i_cp i_cp nrs vss nmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej
 Nrefs nrs vdd vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Nrefm pbias i_cp nms vss nmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
 Nrems nms vdd vss vss nmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
-Npd pbias pbias prs vdd pmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
+* 8 slvt fins: a low vsg leaves nrefm enough vds to copy nrefd, so the sources match the sinks
+* within 3.2 % at v_cm, against 20 % at ss with 4 lvt fins
+Npd pbias pbias prs vdd pmos_slvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 Nprs prs vss vdd vdd pmos_lvt l=20n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 
 * switch drivers, the pass gates match the inverter delay
@@ -32,15 +37,15 @@ Ndpp dn vss dnd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196
 * up: source into out_p, sink from out_n
 * 6 fins: 55 mV drop at 44 uA at tt, copied in the reference leg
 Nsup1 sup upb vdd vdd pmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
-* 8 fins: twice the reference leg
-Nsup2 out_p pbias sup vdd pmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
+* 16 fins: twice the reference leg
+Nsup2 out_p pbias sup vdd pmos_slvt l=40n nfin=16 asej=19.01e-15 adej=19.01e-15 psej=952e-9 pdej=952e-9
 Nkun1 kun upd vss vss nmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
 Nkun2 out_n i_cp kun vss nmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 
 * dn: source into out_n, sink from out_p
-* 6-fin switches and 8-fin sources, as on the up side
+* 6-fin switches, 16-fin sources and 8-fin sinks, as on the up side
 Nsdn1 sdn dnb vdd vdd pmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
-Nsdn2 out_n pbias sdn vdd pmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
+Nsdn2 out_n pbias sdn vdd pmos_slvt l=40n nfin=16 asej=19.01e-15 adej=19.01e-15 psej=952e-9 pdej=952e-9
 Nkdn1 kdn dnd vss vss nmos_lvt l=20n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
 Nkdn2 out_p i_cp kdn vss nmos_lvt l=40n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 
