@@ -18,6 +18,8 @@ RAMP_START_ERROR = 0.125 * model.T_REF
 RAMP_UPDATES = 400_000
 SETTLE_UPDATES = 1024
 LIMIT_CYCLE_UPDATES = 8192
+# the limit cycle is read this far inside the DAC's rails, where the accumulator's clamp cannot stop it
+RAIL_MARGIN = 16
 
 
 # figures
@@ -50,18 +52,17 @@ def worst_ramp(results, period=model.T_REF):
 
 
 def balance_points(tuning, temperature):
-    """(n, band, code) of every band that reaches N f_ref inside the DAC range, for each N."""
+    """(n, band, code) of every band that reaches N f_ref at least RAIL_MARGIN codes inside the DAC's rails, for each N."""
     points = []
     for n in DIVIDES:
         target = n * model.F_REF
         for band in range(model.BANDS):
-            low, high = tuning.frequency(band, 0, temperature), tuning.frequency(band, model.CODES - 1, temperature)
-            if low <= target <= high:
-                codes = np.arange(model.CODES)
-                curve = np.array([tuning.frequency(band, code, temperature) for code in codes])
-                points.append((n, band, int(np.argmin(np.abs(curve - target)))))
+            curve = np.array([tuning.frequency(band, code, temperature) for code in range(model.CODES)])
+            code = int(np.argmin(np.abs(curve - target)))
+            if RAIL_MARGIN <= code < model.CODES - RAIL_MARGIN and abs(curve[code] / target - 1) < 0.002:
+                points.append((n, band, code))
     if not points:
-        raise MeasureError("no band reaches any of the N f_ref targets inside the DAC range")
+        raise MeasureError("no band reaches any of the N f_ref targets inside the DAC's rails")
     return points
 
 

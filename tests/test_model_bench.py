@@ -93,6 +93,7 @@ def test_balance_points_land_on_the_target():
     assert {n for n, _, _ in points} == set(model_bench.DIVIDES)
     for n, band, code in points:
         assert tuning.frequency(band, code, 25.0) == pytest.approx(n * model.F_REF, rel=0.002)
+        assert model_bench.RAIL_MARGIN <= code < model.CODES - model_bench.RAIL_MARGIN
 
 
 def test_balance_points_refuse_a_tuning_out_of_reach():
