@@ -49,8 +49,8 @@ Ngmp i_gm pg vdd vdd pmos_rvt l=60n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=52
 Ngmc i_gm pc vdd vdd pmos_lvt l=60n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 
 * common mode, 35 uA
-* 10k: each reset returns the pump's common-mode charge through v_cm, 1.3 uA at a 400 ps
-* error, which moves v_cm by about 6 mV here against 70 mV with a 100k divider
+* 10k: each reset returns the pair's common-mode charge through v_cm, up to 1.2 uA at a 400 ps
+* error, which moves v_cm by about 5 mV here against 55 mV with a 100k divider
 rcmtop vdd v_cm {10k*rscale}
 rcmbot v_cm vss {10k*rscale}
 ccm v_cm vss {2p*cscale}

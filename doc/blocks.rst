@@ -23,20 +23,22 @@ Bands 0 to 7 switch 11.5, 23.9 and 49.5 fF on every stage node through PMOS swit
      - 3.327
    * - f_band0_400ua_ghz
      - 1.318
-     - 1.302
+     - 1.250
      - 1.313
    * - f_band15_800ua_ghz (clamped)
-     - 6.010
-     - 5.385
-     - 5.880
+     - 6.007
+     - 5.388
+     - 5.875
    * - duty_clk_pct
-     - 49.58
-     - 48.80
-     - 50.17
+     - 49.53
+     - 48.70
+     - 50.13
    * - i_vco_ma
      - 3.150
-     - 3.038
+     - 3.037
      - 3.324
+
+The bench starts from its operating point, with the first stage of each ring and the divider's flop outputs set by ``.ic``, and its clock loads are 30 fF scaled by ``cscale``.
 
 At tt the oscillator gain is 4.95e12 Hz/A in band 8 near 3.25 GHz, and the frequency goes as I_ctl to the power 0.91 to 0.93. The steps at 0.6 mA are 4.9 to 7.4 %. Over the DAC span of +-15 % the bands cover about 1.68 to 5.61 GHz at tt, short of the 5.7 GHz top of the coverage budget. These figures are from scratch decks with an inverter load.
 
@@ -69,10 +71,64 @@ Two inverter stages drive the 30 fF clock load. The first (18 N and 20 P fins) i
      - 5.9 / 5.4
      - 117
 
+Divider
+-------
+
+The divider is a counter of five TSPC flops clocked by the oscillator's output, with taps enabled by static gates from ``n[3:0]`` so that the same ring divides by 6 to 10. The third stage's feedback clears the lock-up states of the twisted ring. A sixth flop retimes the count on ``clk`` and a 4-fin inverter drives ``fb`` into the PFD and the sampling flop. The flop outputs are dynamic while ``clk`` is low, so every deck that instantiates the divider sets them with ``.ic`` (``q1``, ``r2``, ``r3``, ``q4``, ``r5`` and ``r6`` at 0 V).
+
+.. list-table:: divider bench (3.2 GHz clock through two inverters, ``fb`` into the sampling flop)
+   :header-rows: 1
+
+   * - Corner
+     - ``clk`` to ``fb`` (ps)
+     - ``fb`` high at N = 6, 8, 10 (cycles)
+     - Current (uA)
+     - Highest clock at N = 10 (GHz)
+   * - tt
+     - 29.1
+     - 2.97, 3.97, 4.97
+     - 15.4
+     - 18.4 or more
+   * - ss
+     - 40.0
+     - 2.96, 3.96, 4.96
+     - 15.1
+     - 18.4 or more
+   * - ff
+     - 21.8
+     - 2.98, 3.98, 4.98
+     - 16.7
+     - 25.8 or more
+
+The divide ratios are exact at every corner, and the count is regular from the 9th clock cycle. The bench's frequency scan ends after six trials, so the highest clock is a lower bound.
+
+Sampling flop
+-------------
+
+The sampling flop is a static master-slave flop with clocked keepers. The reference passes four inverters and ``fb`` one, which places the aperture on the reference edge. Its ``q`` drives the logic through a kit buffer (``BUFx2_ASAP7_75t_R``) in ``pll_core``, and its bench loads ``q`` with the input stage of that buffer.
+
+.. list-table:: sampler bench (``fb`` from the divider, offset found by bisection to 0.04 ps)
+   :header-rows: 1
+
+   * - Corner
+     - Offset (ps)
+     - Power (uW)
+   * - tt
+     - -0.21
+     - 1.37
+   * - ss
+     - -0.46
+     - 1.49
+   * - ff
+     - 0.05
+     - 1.70
+
+The offset is the feedback edge minus the reference edge at which ``q`` flips, so a negative offset leaves the loop settled with ``fb`` a little ahead of ``ref``. It did not move when the 0.5 fF load on ``q`` was replaced by the buffer's input (-0.205 ps at tt with either).
+
 Bias
 ----
 
-The bias sums a PTAT current, set by an 18.9 kOhm resistor, and a CTAT current, the gate voltage of a PTAT-biased device across 56.8 kOhm through a follower. Both resistors are of the same kind. The sum rises by 6 to 9 % from -40 to 125 C on purpose, because the ring's frequency at a fixed current falls by about 7 % over the same range. A start-up path and an enable that holds every high-impedance node while ``en`` is low complete it. ``v_cm`` is a divider of two 10 kOhm resistors with 2 pF. The pump reference is taken from the bias resistor in this revision, and the ``ref`` port is unused.
+The bias sums a PTAT current, set by an 18.9 kOhm resistor, and a CTAT current, the gate voltage of a PTAT-biased device across 56.8 kOhm through a follower. Both resistors are of the same kind. The sum rises by 6 to 9 % from -40 to 125 C on purpose, because the ring's frequency at a fixed current falls by about 7 % over the same range. A start-up path and an enable that holds every high-impedance node while ``en`` is low complete it. ``v_cm`` is a divider of two 10 kOhm resistors with 2 pF, sized for the common-mode charge that the filter returns at each reset. In scratch runs of the loop bench's proportional deck, that charge averaged up to 1.24 uA at a 400 ps phase error, which moves ``v_cm`` by about 5 mV. The pump reference is taken from the bias resistor in this revision, and the ``ref`` port is unused.
 
 .. list-table:: bias bench (each output into a diode like its receiver's), with the 10 kOhm divider
 
@@ -153,6 +209,8 @@ Proportional path
 
 The PFD is a tri-state PFD whose reset pulse is also the clock of ``srctl``. At each reset pulse ``srctl`` toggles the active pair, puts the pair that has just sampled onto the transconductor, and releases the other pair, which is shorted for charge sharing, returned to ``v_cm`` and reconnected to the pump before the next reference edge. While ``en`` is low, both pairs sit at ``v_cm``, the even pair on the transconductor and the odd pair on the pump, so that every node has a dc path. The pump delivers 50 uA a side rather than the 75 uA of the plan, because 75 uA left too little headroom at a 0.35 V common mode. The transconductor's gm is raised to about 0.12 mS (small-signal at tt) to keep the same loop gain.
 
+The pump's sources are mirrored from an 8-fin slvt diode that an nmos copy of ``i_cp`` feeds, and its sinks straight from ``i_cp``. With both outputs held at ``vdd/2`` in a scratch deck, the sources give 48.6, 41.6 and 56.4 uA against sinks of 49.0, 43.0 and 56.3 uA at tt, ss and ff, where the sources were 5 to 20 % weak with a 4-fin lvt diode. While ``en`` is low, 4 fins hold ``i_cp`` near ``vss`` against the bias current, so a pump switch left on by the PFD passes no current. The PFD's state latches are bistable while both inputs are low, so the pfd and prop benches start them idle with ``.ic``.
+
 .. list-table:: prop bench (ctl held at vdd - 0.35 V as an ammeter)
    :header-rows: 1
 
@@ -161,21 +219,21 @@ The PFD is a tri-state PFD whose reset pulse is also the clock of ``srctl``. At 
      - ss
      - ff
    * - gain_na_per_ps (target 37.7)
-     - 38.0
-     - 20.8
-     - 66.8
+     - 39.1
+     - 23.4
+     - 65.1
    * - e_pfd_ps
-     - 2.0
-     - 4.5
+     - 1.8
+     - 2.3
      - 1.1
    * - d_frac
      - 0.082
-     - 0.113
+     - 0.114
      - 0.061
    * - lin_range_ps
-     - 572
+     - 579
      - 600 or more
-     - 418
+     - 432
 
 .. list-table:: pfd bench (feedback 100 ps late, with one slip)
    :header-rows: 1
@@ -201,4 +259,4 @@ The PFD is a tri-state PFD whose reset pulse is also the clock of ``srctl``. At 
      - 1123
      - 1522
 
-The gain spreads from 20.8 to 66.8 nA/ps over the corners, because gm follows 1/R, C_s follows the capacitor corner and the pump current follows the bias resistor. The switched-capacitor pump reference of the architecture removes most of this and is not built yet. The reset delay at ss is 66 ps, above the 30 to 50 ps aimed for.
+The gain spreads from 23.4 to 65.1 nA/ps over the corners, because gm follows 1/R, C_s follows the capacitor corner and the pump current follows the bias resistor. The switched-capacitor pump reference of the architecture removes most of this and is not built yet. The reset delay at ss is 66 ps, above the 30 to 50 ps aimed for.
