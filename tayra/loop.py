@@ -20,8 +20,8 @@ PUMP_ENABLE = 2.6e-9
 WINDOW = 20
 LATENCY = 2
 FINAL_GAIN_STEP = 3
-# updates run after the model's gain step reaches its final value, for a transistor loop that is slower
-MARGIN = 10
+# updates run after the model's gain step reaches 3: at tt the transistor loop's came 15 updates after the model's
+MARGIN = 20
 # the loop starts this many LSB below the code that gives 3.2 GHz, so the integral path must raise it
 CODE_OFFSET = -4
 # the maximum time step of every run, from the comparison in doc/step_size.rst
@@ -246,8 +246,8 @@ class Bench:
     def loop_deck(self, preset, edges, stop, title, release=None):
         """The whole loop on transistors, with the reference's rising edges at the given times.
 
-        The integrator loads the start code on every reference edge until release, and
-        integrates from there with its gain at 1 LSB."""
+        The integrator is held in reset, at the start code with its gain at 1 LSB, until
+        release, or through the whole run without one."""
         vdd = self.corner.vdd
         band = preset["band"]
         start_code = preset["start_code"]
@@ -258,7 +258,6 @@ class Bench:
             ties.append(f"xtie_{name} 0 vdd {name} {cell}")
         codes = " ".join(CODE_NODES)
         edges = [edge for edge in edges if edge < stop]
-        load = f"vload load 0 {vdd}" if release is None else f"vload load 0 pwl(0 {vdd} {release - 10e-12:.6g} {vdd} {release + 10e-12:.6g} 0)"
         lines = [
             self.prelude(title),
             self.core,
@@ -270,9 +269,9 @@ class Bench:
             f"xcore vdd 0 ref_in {codes} band0 band1 band2 band3 n0 n1 n2 n3 en_bias en_pump_in early clk_out pll_core",
             "cload clk_out 0 {30f*cscale}",
             "* the integrator's enable is tied high, because the run starts after the sequencer's hold of 128 updates",
-            load,
+            "vload load 0 0",
             *integrator.cosim_lines(vvp.name, clock="xcore.ref", early="early", load="load", codes=CODE_NODES, gains=GAIN_NODES,
-                                    vdd=vdd, preset=start_code, enable=True),
+                                    vdd=vdd, preset=start_code, enable=True, reset_end=stop + T_REF if release is None else release),
             *self.start_states("xcore."),
             ".save " + " ".join(RECORDED),
             self.transient(stop),
