@@ -11,7 +11,7 @@ Preset
 The preset holds what the loop run and the model need at the corner: the band, the DAC code for 3.2 GHz, the tuning slope, the proportional path's gains, offset, linear range and timing.
 
 1. Band runs (``osc_b*``). The bias, DAC, transconductor with both inputs at ``v_cm``, oscillator, divider and output buffer run open loop at one band, with the DAC code at 512, 256 and 768 for 3 ns each, after 1 ns of start. The frequency is read over the last 1.5 ns of each segment, and the currents that the DAC and the transconductor sink from the control node are averaged over exactly the cycles that the frequency counts. The first run is at band 8, and the band steps by the measured ratio to 3.2 GHz at about 7 % a band, at most three runs.
-2. Code run (``osc_b*_c*``). The band nearest 3.2 GHz at code 512 is kept, and the code for 3.2 GHz is interpolated between the two codes that bracket it. The same run, at that code alone, gives the frequency at the preset code and the transconductor's idle current there, both over the same cycles. The oscillator gain in Hz/A comes from the frequencies and DAC currents of the bracketing codes.
+2. Code run (``osc_b*_c*``). The band nearest 3.2 GHz at code 512 is kept, and the code for 3.2 GHz is interpolated between the two codes that bracket it. A run at that code alone gives the frequency at the preset code and the transconductor's idle current there, both over the same cycles. The oscillator gain in Hz/A comes from the frequencies and DAC currents of the bracketing codes.
 3. Proportional run (``proportional``). The bias, PFD, srctl, pump, sample-reset filter and transconductor drive the oscillator's control node at the preset code. The reference and feedback come from two sources through 200 Ohm and kit buffers, with errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one update each. The current held from 0.55 T to 0.95 T after each reference edge gives the path's gains and offset (``measure.proportional_fit``), and its timing gives d (``measure.delay_fraction``).
 
 The proportional fit is two lines through the point (e_pfd, idle current), one for early and one for late errors, fitted to the points within 110 ps. The offset e_pfd is the one that leaves the least squared residue. A side's linear range ends before its first tested error more than 10 % off its line, and the smaller side is reported. The gains in Hz/s are the fitted A/s times the oscillator gain, and a = T (kp_early + kp_late) / 2 / f. The delay d is the share of the period after the reference edge during which the previous update's current still acts, so that the mean current over update k is (1 - d) i_k + d i_(k-1). It is averaged over the updates whose held current steps by at least a quarter of the largest step.
