@@ -48,6 +48,8 @@ KIT_CELLS = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
 RING_NODE = "ring1"
 # the divider's counter floats while its clock is low, so it starts from a cleared count
 DIVIDER_CLEARED = ("q1", "r2", "r3", "q4", "r5", "r6")
+# the PFD's state latches are bistable at the operating point, and Newton can leave them at their midpoint
+PFD_IDLE = ("upi", "dni")
 # the oscillator's control diode, probed for the control current
 CONTROL_DIODE = "@n.xcore.xvco.npctl[ids]"
 GAIN_NODES = ("gain0", "gain1")
@@ -157,8 +159,9 @@ class Bench:
             self.note(f"band {band} code {code}: {frequency / 1e9:.4f} GHz")
         return points
 
-    def start_states(self, prefix="", divider=True):
-        nodes = [f"{prefix}xvco.{RING_NODE}", *[f"{prefix}xdivider.{node}" for node in (DIVIDER_CLEARED if divider else ())]]
+    def start_states(self, prefix="", divider=True, pfd=False):
+        nodes = [f"{prefix}xvco.{RING_NODE}", *[f"{prefix}xdivider.{node}" for node in (DIVIDER_CLEARED if divider else ())],
+                 *[f"{prefix}xpfd.{node}" for node in (PFD_IDLE if pfd else ())]]
         return [".ic " + " ".join(f"v({node})=0" for node in nodes)]
 
     def preset(self):
@@ -221,7 +224,7 @@ class Bench:
             f"xvco vdd 0 ctl i_base {bits} vco_out vco",
             "xoutbuf vdd 0 vco_out clk_out outbuf",
             "cload clk_out 0 {30f*cscale}",
-            *self.start_states(divider=False),
+            *self.start_states(divider=False, pfd=True),
             ".save v(ref) v(fb) i(vgm_meter)",
             self.transient(stop),
             ".end",
@@ -272,7 +275,7 @@ class Bench:
             "vload load 0 0",
             *integrator.cosim_lines(vvp.name, clock="xcore.ref", early="early", load="load", codes=CODE_NODES, gains=GAIN_NODES,
                                     vdd=vdd, preset=start_code, enable=True, reset_end=stop + T_REF if release is None else release),
-            *self.start_states("xcore."),
+            *self.start_states("xcore.", pfd=True),
             ".save " + " ".join(RECORDED),
             self.transient(stop),
             ".end",

@@ -203,6 +203,18 @@ def test_static_levels_bit_order():
     assert loop.static_levels("b", 6, 4, VDD) == ["vb0 b0 0 0", "vb1 b1 0 0.7", "vb2 b2 0 0.7", "vb3 b3 0 0"]
 
 
+def test_start_states_idle_pfd_only_where_asked():
+    bench = loop.Bench.__new__(loop.Bench)
+    (core,) = bench.start_states("xcore.", pfd=True)
+    assert core.startswith(".ic v(xcore.xvco.ring1)=0 ")
+    assert "v(xcore.xpfd.upi)=0 v(xcore.xpfd.dni)=0" in core
+    assert "v(xcore.xdivider.r6)=0" in core
+    (path,) = bench.start_states(divider=False, pfd=True)
+    assert path.endswith("v(xvco.ring1)=0 v(xpfd.upi)=0 v(xpfd.dni)=0")
+    (oscillator,) = bench.start_states()
+    assert "xpfd" not in oscillator
+
+
 # planted fault runner
 
 def test_fault_figures_read_name_value_lines():
