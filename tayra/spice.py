@@ -13,6 +13,8 @@ _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _RESULT = re.compile(rf"^([A-Za-z_][\w.]*)\s*=\s*({_NUMBER})(?:\s|$)")
 _FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*\bfailed\b", re.IGNORECASE)
 _FAILED_VALUE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*failed\b", re.IGNORECASE)
+_TOO_SMALL = re.compile(rf"timestep too small; time = ({_NUMBER})", re.IGNORECASE)
+_ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
 _ERROR_LINES = [
     re.compile(pattern, re.IGNORECASE)
     for pattern in (
@@ -89,8 +91,13 @@ def check_log(log_text, log_path, t_stop=None):
     except MeasureError as failure:
         raise SimulationError(f"{failure} (log {log_path})") from None
 
+    # ngspice can give up on a vanishing last step once it has reached the stop, after every point was computed
+    at_stop = t_stop is not None and any(
+        float(match.group(1)) >= t_stop * (1 - 1e-9) for match in map(_TOO_SMALL.search, log_text.splitlines()) if match)
     for line in log_text.splitlines():
         if _RESULT.match(line.strip()):
+            continue
+        if at_stop and (_TOO_SMALL.search(line) or _ABORTED.search(line)):
             continue
         if any(pattern.search(line) for pattern in _ERROR_LINES):
             raise SimulationError(f"ngspice reported {line.strip()!r} (log {log_path})")

@@ -137,6 +137,18 @@ def test_check_log_error_lines_raise(line):
         check_log(GOOD_LOG.replace("half ", line + "\nhalf "), "rc.log", 1e-9)
 
 
+def test_check_log_accepts_a_last_step_failure_at_the_stop():
+    end = "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-24: trouble with node \"x\"\n\nrun simulation(s) aborted\n"
+    check_log(GOOD_LOG.replace("tayra_run_complete", end + "tayra_run_complete"), "rc.log", 1e-9)
+    early = end.replace("time = 1e-09", "time = 9.9e-10")
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        check_log(GOOD_LOG.replace("tayra_run_complete", early + "tayra_run_complete"), "rc.log", 1e-9)
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        check_log(GOOD_LOG.replace("tayra_run_complete", end + "tayra_run_complete"), "rc.log", None)
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        check_log(GOOD_LOG.replace("tayra_run_complete", end + "Error: unknown subckt x1\ntayra_run_complete"), "rc.log", 1e-9)
+
+
 def test_check_log_failed_measure_raises():
     with pytest.raises(SimulationError, match="late"):
         check_log(FAILED_LOG, "rc.log", 1e-9)
