@@ -23,14 +23,21 @@ module tayra_integrator #(
   // early synchroniser
   (* async_reg = "true" *) logic early_stage;
   (* async_reg = "true" *) logic early_synced;
+  logic stage_valid;
+  logic synced_valid;
 
+  // the flops' reset value is no decision, so it never counts towards a reversal
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       early_stage  <= 1'b0;
       early_synced <= 1'b0;
+      stage_valid  <= 1'b0;
+      synced_valid <= 1'b0;
     end else begin
       early_stage  <= early;
       early_synced <= early_stage;
+      stage_valid  <= 1'b1;
+      synced_valid <= stage_valid;
     end
   end
 
@@ -38,18 +45,22 @@ module tayra_integrator #(
   logic       decision_seen;
   logic       last_early;
   logic       reversal;
+  logic       step_down;
   logic [1:0] gain_step_next;
 
   assign reversal = enable && decision_seen && (early_synced != last_early);
 
   always_comb begin
     gain_step_next = gain_step;
-    if (restart)
+    step_down = 1'b0;
+    if (restart) begin
       gain_step_next = 2'd0;
-    else if (gain_step > gain_floor)
+    end else if (gain_step > gain_floor) begin
       gain_step_next = gain_floor;
-    else if (reversal && gain_step < gain_floor)
+    end else if (reversal && gain_step < gain_floor) begin
       gain_step_next = gain_step + 2'd1;
+      step_down = 1'b1;
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -61,14 +72,14 @@ module tayra_integrator #(
       gain_step <= gain_step_next;
       if (restart) begin
         decision_seen <= 1'b0;
-      end else if (enable) begin
+      end else if (enable && synced_valid) begin
         decision_seen <= 1'b1;
         last_early    <= early_synced;
       end
     end
   end
 
-  // the update that sees a reversal already moves by the smaller gain
+  // gain per update
   logic [WIDTH-1:0] gain;
 
   always_comb begin
@@ -83,12 +94,21 @@ module tayra_integrator #(
   // accumulator, late raises the code, both rails saturate
   logic [WIDTH-1:0] accumulator;
   logic [WIDTH-1:0] accumulator_next;
+  logic [WIDTH-1:0] turn;
+  logic [WIDTH:0]   turn_sum;
+  logic [WIDTH-1:0] midpoint;
+
+  // a step-down lands on the midpoint of the last two turning points, the lowest bit truncated
+  assign turn_sum = {1'b0, turn} + {1'b0, accumulator};
+  assign midpoint = turn_sum[WIDTH:1];
 
   always_comb begin
     if (load)
       accumulator_next = {preset, FRACTION_BITS'(0)};
     else if (!enable)
       accumulator_next = accumulator;
+    else if (step_down)
+      accumulator_next = midpoint;
     else if (early_synced)
       accumulator_next = (accumulator < gain) ? '0 : accumulator - gain;
     else
@@ -107,12 +127,19 @@ module tayra_integrator #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       accumulator <= {RESET_CODE, FRACTION_BITS'(0)};
+      turn        <= {RESET_CODE, FRACTION_BITS'(0)};
       residue     <= '0;
       code        <= RESET_CODE;
     end else begin
       accumulator <= accumulator_next;
       residue     <= load ? '0 : fraction_sum[FRACTION_BITS-1:0];
       code        <= code_sum[10] ? TOP_CODE : code_sum[9:0];
+
+      // turning point, the start value until the first reversal
+      if (load)
+        turn <= {preset, FRACTION_BITS'(0)};
+      else if (restart || reversal)
+        turn <= accumulator;
     end
   end
 

@@ -279,18 +279,22 @@ class Plant:
 
 class Integrator:
     def __init__(self, code=512, gain_step=0, early=False, gain_floor=3):
+        """early is the decision that fills the synchroniser, or None for the reset state that holds no decision."""
         if not 0 <= code < CODES:
             raise ModelError(f"code {code} outside 0 to {CODES - 1}")
         if not 0 <= gain_step < len(GAINS) or not 0 <= gain_floor < len(GAINS):
             raise ModelError(f"gain step {gain_step} or floor {gain_floor} outside 0 to {len(GAINS) - 1}")
         self.accumulator = code << FRACTION_BITS
+        self.turn = self.accumulator
         self.residue = 0
         self.code = code
         self.gain_step = gain_step
         self.gain_floor = gain_floor
-        self.stage = early
-        self.synced = early
-        self.last = early
+        self.stage = bool(early)
+        self.synced = bool(early)
+        self.stage_valid = early is not None
+        self.synced_valid = early is not None
+        self.last = bool(early)
         self.seen = False
 
     def clock(self, early, enable=True, restart=False, load=False, preset=0):
@@ -298,22 +302,26 @@ class Integrator:
         top = (CODES << FRACTION_BITS) - 1
         mask = (1 << FRACTION_BITS) - 1
 
-        # gain schedule, the update that sees a reversal already moves by the smaller gain
+        # gain schedule
         reversal = enable and self.seen and self.synced != self.last
         gain_step = self.gain_step
+        step_down = False
         if restart:
             gain_step = 0
         elif gain_step > self.gain_floor:
             gain_step = self.gain_floor
         elif reversal and gain_step < self.gain_floor:
             gain_step += 1
+            step_down = True
         gain = GAINS[gain_step]
 
-        # accumulator, late raises the code
+        # accumulator, late raises the code, a step-down lands on the last two turning points' midpoint
         if load:
             accumulator = preset << FRACTION_BITS
         elif not enable:
             accumulator = self.accumulator
+        elif step_down:
+            accumulator = (self.turn + self.accumulator) >> 1
         elif self.synced:
             accumulator = max(self.accumulator - gain, 0)
         else:
@@ -323,17 +331,23 @@ class Integrator:
         fraction = self.residue + (accumulator & mask)
         self.code = min((accumulator >> FRACTION_BITS) + (fraction >> FRACTION_BITS), CODES - 1)
         self.residue = 0 if load else fraction & mask
-        self.accumulator = accumulator
 
         # registers
+        if load:
+            self.turn = preset << FRACTION_BITS
+        elif restart or reversal:
+            self.turn = self.accumulator
+        self.accumulator = accumulator
         if restart:
             self.seen = False
-        elif enable:
+        elif enable and self.synced_valid:
             self.seen = True
             self.last = self.synced
         self.gain_step = gain_step
         self.synced = self.stage
+        self.synced_valid = self.stage_valid
         self.stage = bool(early)
+        self.stage_valid = True
         return self.code
 
 

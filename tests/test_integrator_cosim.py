@@ -93,17 +93,20 @@ def traces(measures: dict[str, float], updates: int) -> tuple[list[int], list[in
 
 
 def expected(updates: int, toggles: list[int], enable: bool = True) -> tuple[list[int], list[int]]:
-    """Codes and gain steps after each edge: 6 fraction bits, L = 2, a step down at each reversal."""
+    """Codes and gain steps after each edge: 6 fraction bits, L = 2, a step down to the turning points' midpoint at each reversal."""
     gain_of = (64, 16, 4, 2)
-    accumulator, residue, step = PRESET * 64, 0, 0
+    accumulator, residue, step, turn = PRESET * 64, 0, 0, PRESET * 64
     codes, steps = [], []
     for index in range(updates):
         late = sum(1 for toggle in toggles if toggle <= index - 3) % 2 == 0
         reversal = index > LOAD_EDGES and (late != (sum(1 for toggle in toggles if toggle <= index - 4) % 2 == 0))
         if index < LOAD_EDGES:
-            accumulator, residue = PRESET * 64, 0
+            accumulator, residue, turn = PRESET * 64, 0, PRESET * 64
+        elif enable and reversal and step < 3:
+            step += 1
+            accumulator, turn = (turn + accumulator) // 2, accumulator
         elif enable:
-            step = min(step + reversal, 3)
+            turn = accumulator if reversal else turn
             accumulator += gain_of[step] if late else -gain_of[step]
         total = residue + accumulator % 64
         residue = total % 64
@@ -113,9 +116,9 @@ def expected(updates: int, toggles: list[int], enable: bool = True) -> tuple[lis
 
 
 def test_expected_by_hand():
-    # six updates rising 1 LSB, then 1/4 LSB an update down after the reversal
+    # six updates rising 1 LSB, back to the midpoint 303 at the reversal, then 1/4 LSB an update down
     codes, steps = expected(12, [6])
-    assert codes == [300, 300, 300, 301, 302, 303, 304, 305, 306, 305, 306, 305]
+    assert codes == [300, 300, 300, 301, 302, 303, 304, 305, 306, 303, 302, 303]
     assert steps == [0] * 9 + [1] * 3
 
 

@@ -169,14 +169,14 @@ def test_late_raises_code_within_latency():
         # the synchroniser still holds the opposite decision for two updates
         assert codes == [512 - sign, 512 - 2 * sign, 512 - sign, 512]
 
-        # with the gain schedule the update that sees the reversal moves by 1/4 LSB
+        # with the gain schedule the update that sees the reversal lands midway back to the start
         integrator = Integrator(512, 0, early=not held_early)
         moves = []
         for _ in range(3):
             before = integrator.accumulator
             integrator.clock(held_early)
             moves.append(integrator.accumulator - before)
-        assert moves == [-64 * sign, -64 * sign, 16 * sign]
+        assert moves == [-64 * sign, -64 * sign, 64 * sign]
 
 
 @pytest.mark.parametrize("error, sign", [(40e-12, 1), (-40e-12, -1)])
@@ -197,8 +197,34 @@ def test_gain_schedule():
         moves.append(integrator.accumulator - before)
     # each reversal reaches the accumulator two updates after the input
     assert steps == [0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3]
-    assert moves == [64, 64, 64, 64, -16, -16, -16, 4, 4, 4, -2, -2, 2]
+    # turning points 32768 (start), 33024, 32864, 32952, then the midpoints 32896, 32944 and 32908
+    assert moves == [64, 64, 64, 64, -128, -16, -16, 80, 4, 4, -44, -2, 2]
     assert GAINS[3] == 2
+
+
+def test_step_down_midpoint_truncates():
+    integrator = Integrator(512, 1, early=False)
+    integrator.clock(False)
+    integrator.turn = 32001
+    integrator.accumulator = 32800
+    integrator.clock(True)
+    integrator.clock(True)
+    assert (integrator.gain_step, integrator.accumulator) == (1, 32832)
+    integrator.clock(True)
+    assert (integrator.gain_step, integrator.accumulator) == (2, 32416)
+    assert integrator.turn == 32832
+
+
+def test_first_decision_after_reset_is_no_reversal():
+    # the synchroniser's reset value (late) is not a decision, so an early start keeps K_i at 1 LSB
+    integrator = Integrator(512, 0, early=None)
+    codes = [integrator.clock(True) for _ in range(6)]
+    assert codes == [513, 514, 513, 512, 511, 510]
+    assert integrator.gain_step == 0
+    integrator.clock(False)
+    integrator.clock(False)
+    integrator.clock(False)
+    assert integrator.gain_step == 1
 
 
 def test_gain_floor_and_restart():
@@ -235,7 +261,7 @@ def test_integrator_matches_rtl(tmp_path):
 
     # a run of the decisions with restarts, loads near the rails, holds and floor changes
     chooser = random.Random(7)
-    words, early, floor = [], 0, 3
+    words, early, floor = [], 1, 3
     for update in range(3000):
         if chooser.random() < 0.2:
             early ^= 1
@@ -260,7 +286,7 @@ def test_integrator_matches_rtl(tmp_path):
            if line.startswith("update ")]
     assert len(rtl) == len(words)
 
-    twin = Integrator(512, 0, early=False)
+    twin = Integrator(512, 0, early=None)
     for index, word in enumerate(words):
         twin.gain_floor = word >> 10 & 3
         twin.clock(bool(word >> 15 & 1), enable=bool(word >> 14 & 1), restart=bool(word >> 13 & 1),
@@ -297,6 +323,19 @@ def test_bang_bang_limit_cycle():
     sequence = np.array([600, 599, 598, 597, 596, 595, 594, 593, 594, 595, 596, 597, 598, 599]) - 596.5
     fundamental = 2 * abs(np.sum(sequence * np.exp(-2j * np.pi * np.arange(14) / 14))) / 14 * 0.78125e-12
     assert cycle["tone_dbc"] == pytest.approx(20 * np.log10(np.pi * F0 * fundamental), abs=0.1)
+
+
+@pytest.mark.parametrize("a, bound", [(0.137, 45), (0.212, 38), (0.076, 58)])
+def test_gain_schedule_settles_at_balance(a, bound):
+    # 0.94 MHz a code, balance between codes, start 50 ps late with the code 4 LSB low
+    p = parameters(a, 0.08, linear=400e-12, tuning=Tuning.local(F0, 512.37, 0.94e6))
+    balance = balance_code(p.tuning, 0, 8, 25)
+    result = Loop(p, 8, 0, round(balance) - 4, 50e-12, 25).run(300)
+    reached = int(np.flatnonzero(result["gain_step"] == 3)[0])
+    print(f"a = {a}: gain step 3 at update {reached}")
+    assert reached <= bound
+    assert np.all(result["gain_step"][reached:] == 3)
+    assert abs(np.mean(result["code"][200:]) - balance) < 0.1
 
 
 def test_largest_tone():

@@ -76,27 +76,77 @@ module tb_integrator;
                     decision ? -expected_gain : expected_gain));
   endtask
 
+  // the update that sees a reversal: a step-down lands midway between the last two turning points
+  task automatic expect_reversal(input int expected_step, input logic stepped, input logic decision,
+                                 inout int turn_point, input string label);
+    int start_value;
+    int expected;
+    start_value = dut.accumulator;
+    update();
+    expected = stepped ? (turn_point + start_value) / 2
+                       : start_value + (decision ? -gain_of(expected_step[1:0]) : gain_of(expected_step[1:0]));
+    verdict.check(gain_step == expected_step[1:0],
+          $sformatf("%s: gain_step %0d, expected %0d", label, gain_step, expected_step));
+    verdict.check(int'(dut.accumulator) == expected,
+          $sformatf("%s: accumulator %0d, expected %0d", label, dut.accumulator, expected));
+    turn_point = start_value;
+  endtask
+
   // reversals after a held decision, each seen L = 2 updates after the sampler
   task automatic schedule(input logic [1:0] floor_step);
     logic decision;
+    logic stepped;
     int step;
+    int turn_point;
     gain_floor = floor_step;
     start_from(10'd512, 1'b0);
     decision = 1'b0;
     step = 0;
+    turn_point = 512 * 64;
     for (int k = 0; k < 4; k++) expect_move(0, 64, decision, "held late at step 0");
     for (int reversal = 1; reversal <= 5; reversal++) begin
       decision = ~decision;
       early = decision;
       expect_move(step, gain_of(step[1:0]), ~decision, "before the synchroniser latency");
       expect_move(step, gain_of(step[1:0]), ~decision, "before the synchroniser latency");
-      if (step < floor_step) step++;
-      expect_move(step, gain_of(step[1:0]), decision,
-                  $sformatf("reversal %0d, floor %0d", reversal, floor_step));
+      stepped = step < floor_step;
+      if (stepped) step++;
+      expect_reversal(step, stepped, decision, turn_point,
+                      $sformatf("reversal %0d, floor %0d", reversal, floor_step));
       for (int k = 0; k < 3; k++)
         expect_move(step, gain_of(step[1:0]), decision, "held after a reversal");
     end
     $display("floor %0d: gain_step %0d after five reversals", floor_step, gain_step);
+  endtask
+
+  // a limit cycle at 1 LSB between turning points a and b, then a step-down to (a + b) / 2
+  task automatic limit_cycle_midpoint();
+    int a_point;
+    int b_point;
+    gain_floor = 2'd0;
+    start_from(10'd300, 1'b0);
+    update(7);
+    for (int half = 0; half < 4; half++) begin
+      early = ~early;
+      update(2);
+      a_point = b_point;
+      b_point = dut.accumulator;
+      update(5);
+    end
+    verdict.check(a_point == 309 * 64 && b_point == 302 * 64,
+          $sformatf("limit cycle turned at %0d and %0d, expected %0d and %0d", a_point, b_point, 309 * 64, 302 * 64));
+    gain_floor = 2'd1;
+    early = ~early;
+    update(2);
+    a_point = b_point;
+    b_point = dut.accumulator;
+    update();
+    verdict.check(gain_step == 2'd1, $sformatf("gain_step %0d after the floor rose, expected 1", gain_step));
+    verdict.check(int'(dut.accumulator) == (a_point + b_point) / 2,
+          $sformatf("step-down from turning points %0d and %0d gave %0d, expected %0d", a_point, b_point,
+                    dut.accumulator, (a_point + b_point) / 2));
+    $display("limit cycle between %0d and %0d: step-down to %0d", a_point, b_point, dut.accumulator);
+    gain_floor = 2'd3;
   endtask
 
   // slope at the slow gain: +-2 LSB in 64 updates, averaged over 32
@@ -149,10 +199,25 @@ module tb_integrator;
     verdict.check(!$isunknown(code) && !$isunknown(gain_step), "output unknown during reset");
     verdict.check(code == 10'd512, $sformatf("reset code %0d, expected 512", code));
     verdict.check(gain_step == 2'd0, $sformatf("reset gain_step %0d, expected 0", gain_step));
+    early = 1'b1;
     #1 rst_n = 1'b1;
     #0.4 running = 1'b1;
     update(2);
     verdict.check(!$isunknown(code) && !$isunknown(gain_step), "output unknown after reset");
+
+    // the first early decision after reset is no reversal against the synchroniser's reset value
+    verdict.check(code == 10'd514, $sformatf("code %0d after two updates on the reset value, expected 514", code));
+    for (int k = 0; k < 6; k++) begin
+      update();
+      verdict.check(gain_step == 2'd0, $sformatf("gain_step %0d after an early start from reset", gain_step));
+    end
+    verdict.check(code == 10'd508, $sformatf("code %0d after six early updates, expected 508", code));
+    early = 1'b0;
+    update(3);
+    verdict.check(gain_step == 2'd1, $sformatf("gain_step %0d after the first reversal, expected 1", gain_step));
+
+    // step-down from a known limit cycle
+    limit_cycle_midpoint();
 
     // late after early at 1 LSB: the code turns up on the third update
     gain_floor = 2'd0;
