@@ -144,7 +144,19 @@ gain_step  K_i, LSB/update  K_i, 2^-6 LSB
 3          2^-5             2
 =========  ===============  =================
 
-The schedule starts at step 0 after reset and after ``restart``. At every reversal of the synchronised decision while enabled, it moves down one step, never past ``gain_floor``, and the update that sees the reversal already moves by the smaller gain. A reversal is counted only between two enabled updates after the last restart. While ``enable`` is low the accumulator and the schedule hold, and the modulator keeps running on the held value. A late decision at the sampler moves the code at the third update after it (L + 1).
+The schedule starts at step 0 after reset and after ``restart``. At every reversal of the synchronised decision while enabled, it moves down one step, never past ``gain_floor``. A reversal is counted only between two enabled updates after the last restart, and only once both synchroniser flops hold decisions taken after reset, so their reset value (late) never counts against the first real decision. While ``enable`` is low the accumulator and the schedule hold, and the modulator keeps running on the held value. A late decision at the sampler moves the code at the third update after it (L + 1).
+
+Because the phase lags a moving code, the decision reverses only after the code has passed its balance by about K_i (1/a + L + 1) LSB. A walk back at a quarter of the gain would take about 4 (1/a + L + 1) updates at every step. The update that sees a step-down reversal therefore moves by no gain. It sets the accumulator to the midpoint of the last two turning points, in accumulator units with the lowest bit of the sum truncated, and the following updates move by the smaller gain. A turning point is the accumulator as it stood at the update that saw a reversal. Before the first reversal the start value takes the place of the older one:
+
+================================  ====================================
+Event                             Turning point register (``turn``)
+================================  ====================================
+reset                             ``{RESET_CODE, 6'b0}``
+load                              ``{preset, 6'b0}``
+restart, or a counted reversal    accumulator before the update
+================================  ====================================
+
+A reversal at the floor moves the accumulator by the gain, like any other update, and still records its turning point. The midpoint lies between two values inside the rails, so it needs no saturation. The modulator's residue is kept at the jump and is cleared only by a load.
 
 Lock detector
 -------------
@@ -168,7 +180,7 @@ The Icarus testbenches below run under pytest (``tests/test_rtl.py``, ``tests/te
 ====================  ===========================================================================================
 Testbench             Checks
 ====================  ===========================================================================================
-tb_integrator         sign and latency of a decision, schedule to every floor, restart, hold, rails, slow-gain mean
+tb_integrator         sign and latency of a decision, no reversal on the reset value, a step-down from a known limit cycle to its midpoint, schedule to every floor, restart, hold, rails, slow-gain mean
 tb_freq_count         exact counts at 11 feedback phases, one with the falling edge on the sampling edge, and at 0.5x to 2x the reference
 tb_search             166 targets from below band 0 to above band 15, chosen band nearest the target, residual within 1.5 %, failures at both ends of both searches, the DAC tolerance one count either side
 tb_lock_detect        lock with 96, 128 and 160 early, no lock with 95 or 161 early or with 250, 255 or 257 edges, slow gain only, rails, loss after two failed windows

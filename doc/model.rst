@@ -40,7 +40,7 @@ Integrator
 
 ``Integrator.clock`` takes the inputs seen at one reference edge and returns the code after it. The accumulator has 10 integer and 6 fraction bits, saturates at both rails, and moves only while ``enable`` is high. ``load`` sets it to the preset and clears the delta-sigma residue. The decision passes two synchroniser flops, so a decision taken at edge k reaches the code at edge k + 3.
 
-K_i starts at step 0 after a reset or ``restart`` and steps down by one at each reversal of the synchronised decision while enabled, never past ``gain_floor``. The update that sees the reversal already moves by the smaller gain. ``Loop`` starts with both synchroniser flops holding the decision of the start error, as after a run at that error, so that the first updates carry no reversal that the start did not cause.
+K_i starts at step 0 after a reset or ``restart`` and steps down by one at each reversal of the synchronised decision while enabled, never past ``gain_floor``. The update that sees a step-down reversal sets the accumulator to the midpoint of the last two turning points, ``(turn + accumulator) >> 1``, and later updates move by the smaller gain. ``turn`` holds the accumulator as it stood at the update that saw the last reversal, or the start value (the code given, a preset, or the accumulator at a restart) before the first one. The residue is kept at the jump. ``Integrator(early=None)`` is the state after a reset, in which the synchroniser flops hold no decision, and a reversal is counted only once both hold one. ``Loop`` starts with both flops holding the decision of the start error, as after a run at that error, so that the first updates carry no reversal that the start did not cause.
 
 =========  ========  ====================================
 gain_step  K_i       Accumulator step (units of 2^-6 LSB)
@@ -50,6 +50,18 @@ gain_step  K_i       Accumulator step (units of 2^-6 LSB)
 2          1/16 LSB  4
 3          2^-5 LSB  2
 =========  ========  ====================================
+
+The table below gives the update at which ``Loop`` first reads gain step 1, 2 and 3, with d = 0.08, a linear range of 400 ps, 0.94 MHz a code at 3.2 GHz and the balance at code 512.37, from a start 50 ps late at code 508 (``test_gain_schedule_settles_at_balance``). The earlier schedule, in which the update that saw a reversal moved by the smaller gain, is run from the same start for comparison. The limit cycle at gain step 3 (``limit_cycle``, which holds the gain step and sees no step-down) is 0.434, 0.232 and 0.856 ps rms at the three values of a with either schedule.
+
+=======  ==========================  ======================  =================================
+a        Earlier schedule (1, 2, 3)  Midpoint (1, 2, 3)      Mean code at 200 to 299, midpoint
+=======  ==========================  ======================  =================================
+0.137    15, 63, 111                 15, 36, 41              512.37
+0.212    13, 51, 87                  13, 28, 33              512.37
+0.076    17, 79, 156                 17, 46, 52              512.38
+=======  ==========================  ======================  =================================
+
+The midpoint lands well only when the two turning points bracket the balance evenly. The older turning point was reached at four times the gain of the newer one, and a first sweep that the start's phase error drives away from the balance leaves the start value on the wrong side. Starts from 24 LSB below to 24 LSB above the balance (steps of 2 LSB, balance at 512, 512.37 and 512.71, start errors of +50 and -50 ps, 400 updates) show the cost at a = 0.137. Gain step 3 came at update 52 at the median and 128 at worst, against 125 and 182 with the earlier schedule. The mean code over the 20 updates from the 20th after it was 1.07 LSB off the balance at the median and 4.7 LSB at worst, against 0.10 and 0.15 LSB, and the slow gain walks that back at 2^-5 LSB an update.
 
 Tuning
 ------
@@ -150,7 +162,11 @@ Tests
    * - ``test_late_raises_code_within_latency``, ``test_loop_moves_code_towards_balance``
      - a held late decision raises the code at the third update, an early one lowers it
    * - ``test_gain_schedule``, ``test_gain_floor_and_restart``
-     - steps of 64, 16, 4 and 2 at each reversal, two updates after the input, stopping at the floor
+     - steps of 64, 16, 4 and 2, a jump to the turning points' midpoint at each step-down two updates after the input, stopping at the floor
+   * - ``test_step_down_midpoint_truncates``, ``test_first_decision_after_reset_is_no_reversal``
+     - an odd sum of turning points truncated, and an early start from reset that keeps step 0
+   * - ``test_gain_schedule_settles_at_balance``
+     - gain step 3 within 45, 38 and 58 updates at a = 0.137, 0.212 and 0.076, and a mean code within 0.1 LSB of the balance over updates 200 to 299
    * - ``test_integrator_matches_rtl``
      - 3000 updates of mixed inputs against ``rtl/tayra_integrator.sv`` in Icarus (``tests/cases/integrator_twin.sv``)
    * - ``test_bang_bang_limit_cycle``

@@ -5,4 +5,18 @@ The loop bench starts the integrator at K_i = 1 LSB an update and lets it step d
 
 The cause is the phase's lag behind a moving code. While the code slews at K_i, the phase that holds the proportional path in balance moves by about 5.7 ps an update for each LSB an update, and the loop follows it with a lag of about K_i / a LSB. The sampler therefore reverses only once the code has passed its balance by about K_i (1 / a + L + 1) LSB. The next gain is a quarter of this one, so the walk back to the balance takes about 4 (1 / a + L + 1) updates, about 41 at tt, whatever K_i is. Three step-downs cost about 10 + 2 x 48 updates.
 
-A transistor loop run at tt (4 ps step) stepped down at updates 14, 63 and 126, the model at 14, 63 and 111. The loop run therefore lasts about 151 updates at tt (380 ns, with a margin of 20 and the window of 20) instead of the 40 to 50 updates that the budget of 15 minutes a corner was planned for. The bench runs the length that the model gives and reports its wall time. The fix lies in the gain schedule (for example, setting the accumulator to the midpoint of the codes at the last two reversals when K_i steps down), which would bring each step down within a few updates. It is not made here.
+A transistor loop run at tt (4 ps step) stepped down at updates 14, 63 and 126, the model at 14, 63 and 111. The loop run therefore lasts about 151 updates at tt (380 ns, with a margin of 20 and the window of 20) instead of the 40 to 50 updates that the budget of 15 minutes a corner was planned for. The bench runs the length that the model gives and reports its wall time.
+
+The integrator now sets its accumulator at every step-down to the midpoint of the last two turning points, the accumulator as it stood at the updates that saw the last two reversals, with the start value standing in for the older one before the first reversal. The code then lands near its balance and the next reversal comes within a few updates. With the model at d = 0.08, 0.94 MHz a code and the balance at code 512.37, from a start 50 ps late at code 508 (``test_gain_schedule_settles_at_balance``), the gain step reached 3 at these updates:
+
+=======  ==============  =============
+a        Before the fix  With the fix
+=======  ==============  =============
+0.137    111             41
+0.212    87              33
+0.076    156             52
+=======  ==============  =============
+
+The start value serves the first step-down better than no jump at all. Without a jump at the first step-down the model reached gain step 3 at updates 68, 56 and 85 from the same start, because the first walk back at 1/4 LSB remained. The limit cycle at gain step 3 is unchanged (0.434 ps rms at a = 0.137), since it arises after the last step-down.
+
+The midpoint is not exact, because the older turning point was reached at four times the newer one's gain, and from starts that send the first sweep away from the balance the code can land a few LSB off (``doc/model.rst``, Integrator). In the logic bench the lock that follows acquisition came up to 0.55 µs later at some starts (worst cold start 5.70 µs, was 5.14 µs), when the first window at the slow gain was not balanced.
