@@ -176,7 +176,7 @@ The figures below come from the model with parameters from the schematics at eac
 
 At ss, band 8 runs 1.6 % slower than band 7 at code 512. Band 8 is the first band with ``band3`` set, which speeds the ring up by its leg ratio and switches the capacitors of bands 0 to 2 back in, and at that corner the leg ratio falls short of the capacitance. The band search still locks every case, but the bands do not rise monotonically there. At ff the same switch overshoots, and band 8 runs 16.4 % faster than band 7, against a largest step of 7.5 % in the coverage budget. Both are findings for the oscillator, and the range bench is where they are judged. The loop gain at ss is about half its design value of 0.157, which is design-review finding DR-3 (the switched-capacitor pump reference is not built).
 
-Every cold start locked at the same update for all four start phases of a given N and temperature, within one or two codes. The start phase is lost in the searches, which run with the pump off, and the lock detector claims lock at the end of a 256-update window, so the time to lock only moves between windows.
+The four start phases of a given N and temperature locked within 0.15 us of each other at every corner, and most at the same update. The searches run with the pump off, so little of the start phase is left when acquisition begins.
 
 Run time
 --------
