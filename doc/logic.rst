@@ -45,7 +45,7 @@ Every output is driven from a register or from logic on registers, and every reg
 Clock domains and reset
 -----------------------
 
-The feedback counter in ``tayra_freq_count`` is a 12-bit binary counter on the falling edge of ``fb``, with a Gray-coded copy registered on the same edge. In lock the falling edge lies half a reference period away from the rising edge of ``clk`` that samples the copy, so the sample is never taken while a bit is moving. The Gray copy crosses into the reference domain through two flops and is converted back to binary there. The count of a window is the difference of two such samples, taken at the reference edges that open and close the window, so the constant delay of the synchroniser drops out. With the Gray code a sample that meets a moving bit is off by one edge at most, even when the feedback runs faster than the reference during a search.
+The feedback counter in ``tayra_freq_count`` is a 12-bit binary counter on the falling edge of ``fb``, with a Gray-coded copy registered on the same edge. In lock and with no extra delay on the feedback path, the falling edge lies half a reference period away from the rising edge of ``clk`` that samples the copy, so the sample is not taken while a bit is moving. A fixed delay near half a period puts the edge on the sampling edge, and the lock detector tolerates the result (see Lock detector). The Gray copy crosses into the reference domain through two flops and is converted back to binary there. The count of a window is the difference of two such samples, taken at the reference edges that open and close the window, so the constant delay of the synchroniser drops out. With the Gray code a sample that meets a moving bit is off by one edge at most, even when the feedback runs faster than the reference during a search.
 
 The sampler output ``early`` is asynchronous to the logic's own flops and is synchronised by two flops in the integrator (latency L = 2) and by another two in the lock detector.
 
@@ -161,16 +161,27 @@ A reversal at the floor moves the accumulator by the gain, like any other update
 Lock detector
 -------------
 
-``tayra_lock_detect`` judges windows of 256 updates, which are the 256-cycle windows of the feedback counter. In ACQUIRE a new window is started at every update while the gain step is not 3, so the window that can claim lock starts at the last step-down. A window passes when all of these hold:
+``tayra_lock_detect`` judges windows of 256 updates, which are the 256-cycle windows of the feedback counter. In ACQUIRE a new window is started at every update while the gain step is not 3, so the window that can claim lock starts at the last step-down. A window in ACQUIRE passes when all of these hold:
 
 * between 96 and 160 of its 256 synchronised decisions are early,
 * the code never reads 0 or 1023,
 * the gain step is 3 at every update,
 * the feedback counter reads exactly 256 edges.
 
-The edge count is what separates a locked loop from one that slips slowly with balanced decisions. A slip of one feedback edge in 256 updates makes the window fail.
+The edge count is what separates a locked loop from one that slips slowly with balanced decisions. A loop that slips one feedback edge in 256 updates never claims lock, whatever its decisions.
 
-The first passing window in ACQUIRE claims lock. In LOCK the windows continue back to back. Two failed windows in a row give a loss of lock, and a passing window in between resets that count. A gain step other than 3 during a window in LOCK also fails it.
+The first passing window in ACQUIRE claims lock. In LOCK the windows continue back to back and are judged on the same decisions, code and gain step, so a gain step other than 3 also fails a window in LOCK. The edge count is judged on the running sum of (count - 256) over the windows since the claim instead of on each window alone. A window fails on its count when the sum leaves -1 to +1. Two failed windows in a row give a loss of lock, and a passing window in between resets that count.
+
+=================  =============================================  ==========================================
+Window             Edge count rule                                Sum of (count - 256)
+=================  =============================================  ==========================================
+ACQUIRE            exactly 256                                    cleared
+LOCK               sum of the windows since the claim in -1..+1   kept, cleared only at the next claim
+=================  =============================================  ==========================================
+
+The rule in LOCK is needed because a count sample taken on a moving feedback edge is off by one edge at most, which is what the Gray code guarantees. When the counted edge lies within the flops' aperture of the sampling edge, as any fixed delay of the feedback path near half a period can place it, the sample at a window boundary can give the edge to either window. One window then reads 255 and the next 257, or the reverse, although no edge was lost, and a rule of exactly 256 in every window would declare a healthy loop lost. The sum over several windows is the difference of two samples, each off by one edge at most, so a locked loop keeps it within -1 to +1 at any sampling phase. A loop that slips one edge a window moves the sum by one a window.
+
+The sum is not restarted after a failed window, because a restart would let a loop that slips one edge a window fail and pass in turn and never be declared lost. Once the sum has left -1 to +1, every window fails until the next claim. The detector therefore keeps the sum in two bits and a flag, and it never wraps. A loop that starts to slip by one edge a window in LOCK is declared lost at the end of the fourth whole window of the slip at the latest. From a sum of 0 with clean samples the loss comes at the end of the third window, and from a sum of +1 with a slip to 255 at the end of the fourth.
 
 Verification
 ------------
@@ -183,7 +194,7 @@ Testbench             Checks
 tb_integrator         sign and latency of a decision, no reversal on the reset value, a step-down from a known limit cycle to its midpoint, schedule to every floor, restart, hold, rails, slow-gain mean
 tb_freq_count         exact counts at 11 feedback phases, one with the falling edge on the sampling edge, and at 0.5x to 2x the reference
 tb_search             166 targets from below band 0 to above band 15, chosen band nearest the target, residual within 1.5 %, failures at both ends of both searches, the DAC tolerance one count either side
-tb_lock_detect        lock with 96, 128 and 160 early, no lock with 95 or 161 early or with 250, 255 or 257 edges, slow gain only, rails, loss after two failed windows
+tb_lock_detect        lock with 96, 128 and 160 early, no lock with 95 or 161 early or with 250, 255 or 257 edges, slow gain only, rails, loss after two failed windows, loss within four windows of 257 edges. A second detector fed with window counts: no claim on 255, 257 or the two in turn, no failed window in lock on 256 or on 255 and 257 in turn (both orders), loss after 3 windows of 255 or 257 from a sum of 0 and after 4 from the far end, the sum kept through a window failed on its decisions and cleared at the next claim
 tb_logic              cold start, hold of 128 updates, loss and relock on a 3 % step, N = 6, manual override, failure with the oscillator 0.4x and 3x
 tb_reset              every output bit during reset and four cycles after it (``tayra.reset_test``)
 ====================  ===========================================================================================

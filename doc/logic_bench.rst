@@ -85,7 +85,7 @@ Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, wr
      - The searches see the real tuning. From the first update with the pump enabled the oscillator sits at N f_ref (1 -+ 1/256) whatever the code, and the proportional path clips at 1 fs, so every 256-update window holds 255 (or 257) feedback edges. The gain must reach 2^-5 LSB for at least four windows, the early decisions of every window at that gain must number 96 to 160, and lock must never be claimed.
      - DR-7
    * - counter_delay
-     - Lock at N = 8 with an extra delay on ``fb`` of 0 to 2187.5 ps in eight steps of T/8, then four windows with COUNT on the bus. Lock holds, no ``lock_lost``, and every window reads 256.
+     - Lock at N = 8 with an extra delay on ``fb`` of 0 to 2188 ps in eight steps of T/8 rounded to the picosecond, and at 1249 and 1251 ps, then six windows with COUNT on the bus. At every delay lock holds with no ``lock_lost``. Where the counted falling edge stays more than 5 ps from the sampling edge at every update, every window reads 256. Where it comes within 5 ps, every window reads 255 to 257 and the running sum of (count - 256) over the five windows after the claim stays within -1 to +1. At 1249, 1250 and 1251 ps the edge must come within the 5 ps.
      - SR-2
    * - lock_after_gain_change
      - Lock at N = 8. The claim comes at least one window after ``gain_step`` first reached 3, ``gain_step`` is 3 through the window before it, that window holds 96 to 160 early decisions, and the phase error stays within +-31 ps after the claim.
@@ -98,6 +98,8 @@ Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, wr
      - register map
 
 The slip cases are the ones that catch a lock detector accepting 255 to 257 edges. With the lock-count fault of ``tests/faults/logic_lock_count.patch`` applied to a copy of the RTL, both of them fail on the claimed lock and every other check of theirs passes.
+
+The counter delay case judges a window by the place of the counted edge. The 5 ps stand for the aperture of the sampling flops. Inside it a sample may give the moving edge to either of two neighbouring windows, so one reads one edge short and the next one edge over, and the lock detector judges the running sum in lock for that reason (see the logic reference, Lock detector). A sum within -1 to +1 shows that no edge was lost or gained. Outside the aperture the rule of exactly 256 in every window applies unchanged. The edge's place is worked out for every update of the hold from the phase error and the oscillator frequency of the update before, rounded to the picosecond as the driver schedules it. The 1249 to 1251 ps delays make sure that the tie is tried in every run, whichever side of the sampling edge the limit cycle puts the edge.
 
 Figures
 -------
@@ -125,22 +127,26 @@ Figure                         Value
 failures                       0
 cases                          11
 unknown_outputs                0
-checks                         202
-updates simulated              174 555
-plant driver rate              2967 updates a second
-wall time                      62 s for the bench, 64 s for the signoff command
-cold-start lock                5.01 to 5.14 us over the 24 runs
-lock from the worse band       5.01 to 5.11 us, residual 3.1 to 5.0 % at mid code
+checks                         217
+updates simulated              189 969
+plant driver rate              3061 updates a second
+wall time                      65 s for the bench, 66 s for the signoff command
+cold-start lock                4.86 to 5.70 us over the 24 runs
+lock from the worse band       4.87 to 5.54 us, residual 3.1 to 5.0 % at mid code
 ``cal_failed`` after reset     1.20 us (too slow), 1.37 us (too fast)
-``lock_lost`` after the jump   513 updates, relock 5.19 us after the jump
+``lock_lost`` after the jump   513 updates, relock 5.72 us after the jump
 phase error after the claim    0.9 ps worst (lock_after_gain_change)
+counter delay windows          255 to 257 at 1249 and 1250 ps, 256 at every other delay
+counter delay running sum      0 to +1 at 1249, 1250 and 1251 ps
 =============================  ===========================================================
+
+The same command on a copy of the repository with the lock-count fault applied gave failures = 2, from ``slip_255`` and ``slip_257`` with one failed check each (lock claimed), and passed every other case.
 
 The architecture's budget for the logic bench is 3 minutes.
 
 Limits
 ------
 
-An event-driven simulator has no metastability, so the counter delay sweep shows the event order only. When the counted falling edge lands on the reference edge that samples the count (a delay near T/2 for N = 8), the order of the two events in the simulator decides which window gets the edge. The eight steps of the sweep all read 256, including 1250 ps. A scratch run outside the bench, with delays of 1248 to 1252 ps, read one window of 255 at 1249 ps while lock held, so the margin that the falling-edge count gives is the half period, less the limit cycle's few picoseconds, and not the whole period.
+An event-driven simulator has no metastability, so the counter delay case shows the event order only. When the counted falling edge lands on the reference edge that samples the count (a delay near T/2 for N = 8), the order of the two events in the simulator decides which window gets the edge. This stands for a sample inside the flops' aperture, where silicon can give the edge to either window as well. Whether a window boundary meets such an update depends on the limit cycle's phase at that moment, so which of the delays near 1250 ps reads 255 or 257 changes from one version of the logic to the next.
 
 The plant's tuning is a fit through three tt frequencies and the bands have no spread, so the worse-band case makes its residual by moving a band during the search rather than by a real band step.

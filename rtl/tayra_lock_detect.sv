@@ -41,13 +41,22 @@ module tayra_lock_detect #(
   logic       failed_once;
   logic       slow_gain;
   logic       on_rail;
+  logic       balanced;
   logic       passed;
 
-  assign slow_gain   = gain_step == 2'd3;
-  assign on_rail     = code == 10'd0 || code == 10'd1023;
-  assign count_start = active && (!running || (!in_lock && !slow_gain));
-  assign passed      = early_total >= EARLY_LOW && early_total <= EARLY_HIGH && !rail_seen && !gain_left
-                       && count == WINDOW_EDGES;
+  // running sum of count - 256 over the windows since the claim
+  logic signed [1:0]  count_sum;
+  logic signed [12:0] count_sum_next;
+  logic               slipped;
+  logic               held;
+
+  assign slow_gain      = gain_step == 2'd3;
+  assign on_rail        = code == 10'd0 || code == 10'd1023;
+  assign count_start    = active && (!running || (!in_lock && !slow_gain));
+  assign balanced       = early_total >= EARLY_LOW && early_total <= EARLY_HIGH && !rail_seen && !gain_left;
+  assign count_sum_next = 13'(count_sum) + signed'({1'b0, count}) - signed'({1'b0, WINDOW_EDGES});
+  assign held           = !slipped && count_sum_next >= -13'sd1 && count_sum_next <= 13'sd1;
+  assign passed         = balanced && (in_lock ? held : count == WINDOW_EDGES);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -87,6 +96,21 @@ module tayra_lock_detect #(
         rail_seen   <= rail_seen || on_rail;
         gain_left   <= gain_left || !slow_gain;
       end
+    end
+  end
+
+  // a count sample on a moving feedback edge is off by one edge at most, so a locked loop keeps the sum
+  // within -1 to +1. a sum that has left that range fails every window until the next claim.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count_sum <= '0;
+      slipped   <= 1'b0;
+    end else if (!in_lock) begin
+      count_sum <= '0;
+      slipped   <= 1'b0;
+    end else if (active && !count_start && count_done) begin
+      if (held) count_sum <= 2'(count_sum_next);
+      else slipped <= 1'b1;
     end
   end
 

@@ -18,10 +18,14 @@ LOCK_LIMIT = 4000
 HOLD = 2 * WINDOW
 PHASE_LIMIT = 31e-12
 REFERENCE = 2.5e-9
+REFERENCE_PS = 2500
 TEMPERATURES = (-40.0, 125.0)
 DIVIDES = (6, 8, 10)
 START_ERRORS = tuple((phase / 4 + 1 / 8 - 1 / 2) * REFERENCE for phase in range(4))
 DELAY_STEPS = 8
+TIE_DELAYS_PS = (1249, 1250, 1251)
+APERTURE_PS = 5
+DELAY_HOLD_WINDOWS = 6
 SYNCHRONISER = 2
 
 
@@ -375,23 +379,49 @@ async def slip_257(dut, record):
 @case
 async def counter_delay(dut, record):
     values = plant_values()
+    n = 8
+    delays = sorted({*(round(step * REFERENCE_PS / DELAY_STEPS) for step in range(DELAY_STEPS)), *TIE_DELAYS_PS})
     counts = {}
-    for step in range(DELAY_STEPS):
-        delay = step * REFERENCE / DELAY_STEPS
-        label = f"counter delay {delay * 1e12:.0f} ps"
-        driver, samples = await start_plant(dut, record, values, counter_delay=delay)
+    margins = {}
+    sums = {}
+    for delay_ps in delays:
+        label = f"counter delay {delay_ps} ps"
+        driver, samples = await start_plant(dut, record, values, n, counter_delay=delay_ps * 1e-12)
         updates = await acquire(driver, samples)
         if not record.check(updates is not None and updates <= LOCK_LIMIT, f"{label}: no lock within 10 us"):
             continue
+        claim = len(samples) - 1
         driver.select(COUNT)
         await driver.run(2)
         first = len(samples)
-        dropped, lost = await hold(driver, 4 * WINDOW)
-        seen = sorted({sample.read_data for sample in samples[first:]})
-        counts[f"{delay * 1e12:.0f}"] = seen
+        dropped, lost = await hold(driver, DELAY_HOLD_WINDOWS * WINDOW)
         record.check(dropped == 0 and lost == 0, f"{label}: lock dropped for {dropped} updates, lock_lost for {lost}")
-        record.check(seen == [WINDOW], f"{label}: windows read {seen}")
+        seen = sorted({sample.read_data for sample in samples[first:]})
+        counts[str(delay_ps)] = seen
+
+        # counted falling edge against the nearest reference edge, placed as the driver places it
+        margin = REFERENCE_PS
+        for before, sample in zip(samples[first - 1:], samples[first:]):
+            fall = max(1, round((sample.error + (n // 2) / before.frequency) * 1e12)) + delay_ps
+            margin = min(margin, fall % REFERENCE_PS, REFERENCE_PS - fall % REFERENCE_PS)
+        margins[str(delay_ps)] = margin
+        if delay_ps in TIE_DELAYS_PS:
+            record.check(margin <= APERTURE_PS, f"{label}: counted edge {margin} ps from the sampling edge, so the tie was not tried")
+        if margin > APERTURE_PS:
+            record.check(seen == [WINDOW], f"{label}: windows read {seen}")
+            continue
+
+        # a sample on the moving edge shifts one edge between neighbouring windows and loses none
+        middles = range(claim + WINDOW + WINDOW // 2, len(samples), WINDOW)
+        windows = [samples[position].read_data for position in middles if samples[position].read_address == COUNT]
+        running = [sum(count - WINDOW for count in windows[:end]) for end in range(1, len(windows) + 1)]
+        sums[str(delay_ps)] = running
+        record.check(len(windows) == DELAY_HOLD_WINDOWS - 1, f"{label}: {len(windows)} windows read in lock")
+        record.check(set(seen) <= {WINDOW - 1, WINDOW, WINDOW + 1}, f"{label}: windows read {seen} with the edge on the sampling edge")
+        record.check(all(abs(total) <= 1 for total in running), f"{label}: running sum of count - 256 reached {running}")
     record.figures["window_counts"] = counts
+    record.figures["edge_margin_ps"] = margins
+    record.figures["tie_count_sums"] = sums
 
 
 @case

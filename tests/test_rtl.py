@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
 NO_LATCHES = "select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR* t:$sr"
+SLIP_LINE = re.compile(r"slip (.+): lock_lost at window (\d+)")
+SLIP_CASES = {"255 after the claim": 3, "257 after the claim": 3, "255 after a 257": 4, "257 after a 255": 4}
 
 
 def run_bench(folder, top: str, modules: list[str], helpers: tuple[str, ...] = ()) -> str:
@@ -32,9 +35,44 @@ def test_search_bench(tmp_path):
     print(output)
 
 
+def slip_windows(output: str) -> dict[str, int]:
+    """Windows of each slip case up to lock_lost; raise on a case missing, repeated or unreadable."""
+    windows = {}
+    for line in output.splitlines():
+        if not line.startswith("slip"):
+            continue
+        match = SLIP_LINE.fullmatch(line.strip())
+        if match is None:
+            raise ValueError(f"unreadable slip line {line!r}")
+        if match[1] in windows:
+            raise ValueError(f"slip case {match[1]!r} reported twice")
+        windows[match[1]] = int(match[2])
+    missing = sorted(set(SLIP_CASES) - set(windows))
+    if missing:
+        raise ValueError(f"slip cases not reported: {missing}")
+    return windows
+
+
+def test_slip_windows_read():
+    lines = "".join(f"slip {case}: lock_lost at window {windows}\n" for case, windows in SLIP_CASES.items())
+    assert slip_windows("VERDICT PASS 3 checks\n" + lines) == SLIP_CASES
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "slip 255 after the claim: lock_lost at window 3\n",
+    "".join(f"slip {case}: lock_lost at window 3\n" for case in SLIP_CASES) + "slip 255 after the claim: lock_lost at window 3\n",
+    "".join(f"slip {case}: lock_lost at window x\n" for case in SLIP_CASES),
+])
+def test_slip_windows_refuse(output):
+    with pytest.raises(ValueError):
+        slip_windows(output)
+
+
 def test_lock_detect_bench(tmp_path):
     output = run_bench(tmp_path, "tb_lock_detect", ["tayra_freq_count", "tayra_lock_detect"], ("tb_feedback_clock",))
     print(output)
+    assert slip_windows(output) == SLIP_CASES
 
 
 def test_logic_bench(tmp_path):

@@ -6,6 +6,7 @@ module tb_lock_detect;
 
   localparam int PERIOD = 2500;
   localparam longint LOCKED_FS = 2500000;
+  localparam int SLIP_WINDOWS = 4;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -54,6 +55,35 @@ module tb_lock_detect;
       .lost(lost)
   );
 
+  // second detector, fed with chosen window counts
+  logic        direct_active = 1'b0;
+  logic        direct_in_lock = 1'b0;
+  logic [11:0] direct_count = 12'd256;
+  logic        direct_done = 1'b0;
+  logic        direct_start;
+  logic        direct_lock;
+  logic        direct_lost;
+
+  int direct_locks = 0;
+  int direct_losses = 0;
+  int direct_fails = 0;
+  int direct_windows = 0;
+
+  tayra_lock_detect direct (
+      .clk(clk),
+      .rst_n(rst_n),
+      .active(direct_active),
+      .in_lock(direct_in_lock),
+      .early(early),
+      .code(code),
+      .gain_step(gain_step),
+      .count(direct_count),
+      .count_done(direct_done),
+      .count_start(direct_start),
+      .lock(direct_lock),
+      .lost(direct_lost)
+  );
+
   always #(PERIOD / 2) clk = ~clk;
 
   // sampler output 100 ps after the edge, spread over the window
@@ -62,9 +92,13 @@ module tb_lock_detect;
     early <= #100 ((update_index * 37) % 256) < early_per_window;
   end
 
+  // lost ends in_lock, as in the sequencer
   always @(negedge clk) begin
     if (lock) locks++;
-    if (lost) losses++;
+    if (lost) begin
+      losses++;
+      in_lock = 1'b0;
+    end
   end
 
   task automatic updates(input int number);
@@ -98,6 +132,71 @@ module tb_lock_detect;
     verdict.check(locks == 0, $sformatf("lock claimed with the code at %0d", rail));
     updates(256);
     verdict.check(locks == 1, $sformatf("%0d lock claims in the window after rail %0d, expected 1", locks, rail));
+  endtask
+
+  task automatic direct_begin();
+    direct_active = 1'b0;
+    direct_in_lock = 1'b0;
+    early_per_window = 128;
+    updates(4);
+    direct_locks = 0;
+    direct_losses = 0;
+    direct_fails = 0;
+    direct_windows = 0;
+    direct_active = 1'b1;
+  endtask
+
+  // one window of 256 updates ending on the given count, in_lock following lock and lost
+  task automatic direct_window(input int edges);
+    updates(255);
+    direct_count = 12'(edges);
+    direct_done = 1'b1;
+    #1;
+    if (direct_in_lock) begin
+      direct_windows++;
+      if (!direct.passed) direct_fails++;
+    end
+    updates(1);
+    direct_done = 1'b0;
+    if (direct_lock) begin
+      direct_locks++;
+      direct_in_lock = 1'b1;
+      direct_windows = 0;
+    end
+    if (direct_lost) begin
+      direct_losses++;
+      direct_in_lock = 1'b0;
+    end
+  endtask
+
+  task automatic direct_claim(input string label);
+    direct_begin();
+    direct_window(256);
+    verdict.check(direct_locks == 1 && direct_in_lock, $sformatf("%s: no claim on a window of 256", label));
+  endtask
+
+  // windows in lock that alternate one edge either side never fail
+  task automatic direct_tie(input int first, input string label);
+    direct_claim(label);
+    for (int window = 0; window < 16; window++) direct_window(window % 2 == 0 ? first : 512 - first);
+    verdict.check(direct_fails == 0 && direct_losses == 0 && direct_in_lock,
+                  $sformatf("%s: %0d failed windows, %0d losses", label, direct_fails, direct_losses));
+    $display("%s: %0d windows in lock, %0d failed", label, direct_windows, direct_fails);
+  endtask
+
+  // a slip of one edge a window after an optional opening window, lost within SLIP_WINDOWS of the slip
+  task automatic direct_slip(input int opening, input int edges, input string label);
+    int slip_windows;
+    direct_claim(label);
+    if (opening != 0) direct_window(opening);
+    slip_windows = 0;
+    while (direct_in_lock && slip_windows < 3 * SLIP_WINDOWS) begin
+      direct_window(edges);
+      slip_windows++;
+    end
+    verdict.check(direct_losses == 1 && slip_windows <= SLIP_WINDOWS,
+                  $sformatf("%s: %0d losses after %0d windows of %0d edges", label, direct_losses, slip_windows, edges));
+    $display("slip %s: lock_lost at window %0d", label, slip_windows);
   endtask
 
   initial begin
@@ -153,8 +252,10 @@ module tb_lock_detect;
     updates(256 * 2);
     verdict.check(losses == 0, "lost after a failed window followed by a passing one");
     feedback.start(LOCKED_FS * 256 / 257, 1100000);
-    updates(256 * 2 + 8);
-    verdict.check(losses == 1, $sformatf("%0d losses after two windows of 257 edges, expected 1", losses));
+    updates(256);
+    verdict.check(losses == 0, "lost after one window of 257 edges");
+    updates(256 * SLIP_WINDOWS + 8);
+    verdict.check(losses == 1, $sformatf("%0d losses within %0d windows of 257 edges, expected 1", losses, SLIP_WINDOWS + 1));
     verdict.check(locks == 1, "lock claimed again while in lock");
 
     // gain leaving the slow step in lock fails the windows
@@ -165,12 +266,52 @@ module tb_lock_detect;
     updates(256 * 2 + 8);
     verdict.check(losses == 1, $sformatf("%0d losses with gain_step 1 in lock, expected 1", losses));
     gain_step = 2'd3;
+    active = 1'b0;
+    in_lock = 1'b0;
+
+    // window counts one edge off never claim
+    direct_begin();
+    for (int window = 0; window < 4; window++) direct_window(255);
+    for (int window = 0; window < 4; window++) direct_window(257);
+    for (int window = 0; window < 8; window++) direct_window(window % 2 == 0 ? 255 : 257);
+    verdict.check(direct_locks == 0, $sformatf("%0d lock claims on windows of 255 and 257", direct_locks));
+
+    // in lock: exactly 256 and the tie of a sample on the feedback edge hold
+    direct_tie(256, "256 every window");
+    direct_tie(255, "255 and 257 in turn");
+    direct_tie(257, "257 and 255 in turn");
+
+    // in lock: one edge a window is lost, from the middle and from the far end of the range
+    direct_slip(0, 255, "255 after the claim");
+    direct_slip(0, 257, "257 after the claim");
+    direct_slip(257, 255, "255 after a 257");
+    direct_slip(255, 257, "257 after a 255");
+
+    // the sum is kept through a window failed on its decisions
+    direct_claim("sum kept");
+    direct_window(257);
+    early_per_window = 200;
+    direct_window(256);
+    early_per_window = 128;
+    direct_window(256);
+    verdict.check(direct_fails == 1 && direct_losses == 0, $sformatf("sum kept: %0d failed windows before the second slip", direct_fails));
+    direct_window(257);
+    direct_window(256);
+    verdict.check(direct_losses == 1, $sformatf("sum kept: %0d losses after a sum of +2, expected 1", direct_losses));
+
+    // and restarts at the next claim
+    direct_window(256);
+    verdict.check(direct_locks == 2 && direct_in_lock, "sum restart: no new claim after the loss");
+    direct_window(257);
+    direct_window(255);
+    direct_window(257);
+    verdict.check(direct_fails == 3 && direct_losses == 1, $sformatf("sum restart: %0d failed windows after the new claim", direct_fails - 3));
 
     verdict.finish();
   end
 
   initial begin
-    #100000000;
+    #200000000;
     verdict.time_out();
   end
 
