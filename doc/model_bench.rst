@@ -108,11 +108,11 @@ The figures below come from the model with parameters from the schematics at eac
    * - kp_early, kp_late (MHz/ps)
      - 0.184, 0.185
      - 0.107, 0.098
-     - 0.271, 0.271
+     - 0.273, 0.277
    * - e_pfd (ps)
      - 2.51
      - 5.96
-     - 1.04
+     - 1.18
    * - linear range (ps)
      - 397
      - 394
@@ -128,7 +128,7 @@ The figures below come from the model with parameters from the schematics at eac
    * - a
      - 0.144
      - 0.080
-     - 0.212
+     - 0.215
    * - peaking_db
      - 0.000
      - 0.000
@@ -136,11 +136,11 @@ The figures below come from the model with parameters from the schematics at eac
    * - lc_rms_ps
      - 0.61
      - 1.04
-     - 0.40
+     - 0.32
    * - lc_tone_dbc
      - -42.1
      - -37.3
-     - -48.8
+     - -54.4
    * - lock_us (40 cold starts)
      - 5.16
      - 5.32
@@ -152,7 +152,7 @@ The figures below come from the model with parameters from the schematics at eac
    * - ramp_error_ps (N = 8)
      - 5.31
      - 5.74
-     - 2.89
+     - 2.82
    * - band_changes (N = 8)
      - 0
      - 0
@@ -160,19 +160,19 @@ The figures below come from the model with parameters from the schematics at eac
    * - block runs (s)
      - 452
      - 595
-     - 508
+     - 492
    * - logic runs (s)
      - 295
      - 319
-     - 306
+     - 338
    * - whole bench, wall time (s)
      - 750
      - 918
-     - 817
+     - 833
    * - tree
      - commit 360321c
      - working tree at 22:05 UTC, after commit bf58f48
-     - commit 7b48ffb
+     - commit f55a108
 
 At ss, band 8 runs 1.6 % slower than band 7 at code 512. Band 8 is the first band with ``band3`` set, which speeds the ring up by its leg ratio and switches the capacitors of bands 0 to 2 back in, and at that corner the leg ratio falls short of the capacitance. The band search still locks every case, but the bands do not rise monotonically there. At ff the same switch overshoots, and band 8 runs 16.4 % faster than band 7, against a largest step of 7.5 % in the coverage budget. Both are findings for the oscillator, and the range bench is where they are judged. The loop gain at ss is about half its design value of 0.157, which is design-review finding DR-3 (the switched-capacitor pump reference is not built).
 
@@ -181,7 +181,7 @@ The four start phases of a given N and temperature locked within 0.15 us of each
 Run time
 --------
 
-The CI budget of the architecture gives the model bench 6 minutes a corner on one core. The runs above took 12.5 to 15.3 minutes each, with the machine shared by about eight other simulations. Of that, the proportional run of ``tayra.loop`` at its 1 ps step took 244 to 346 s, the other block runs 200 to 250 s, and the logic runs 295 to 330 s, of which the cold starts took about 30 s and the two ramps at N = 8 the rest. The ramps need 800 000 updates, which the driver of ``tayra/rtl_sim.py`` ran at 2700 to 3000 updates a second, so ramps at all five divide ratios would add about 20 minutes a corner. The bench's entry allows 20 minutes.
+The CI budget of the architecture gives the model bench 6 minutes a corner on one core. The runs above took 12.5 to 15.3 minutes each, with the machine shared by about eight other simulations. Of that, the proportional run of ``tayra.loop`` at its 1 ps step took 244 to 346 s, the other block runs 200 to 250 s, and the logic runs 295 to 338 s, of which the cold starts took about 30 s and the two ramps at N = 8 the rest. The ramps need 800 000 updates, which the driver of ``tayra/rtl_sim.py`` ran at 2700 to 3100 updates a second, so ramps at all five divide ratios would add about 20 minutes a corner. The bench's entry allows 20 minutes.
 
 Fault
 -----
