@@ -181,7 +181,7 @@ The four start phases of a given N and temperature locked within 0.15 us of each
 Run time
 --------
 
-The CI budget of the architecture gives the model bench 6 minutes a corner on one core. The runs above took 12.5 to 15.3 minutes each, with the machine shared by about eight other simulations. Of that, the proportional run of ``tayra.loop`` at its 1 ps step took 244 to 346 s, the other block runs 200 to 250 s, and the logic runs 295 to 338 s, of which the cold starts took about 30 s and the two ramps at N = 8 the rest. The ramps need 800 000 updates, which the driver of ``tayra/rtl_sim.py`` ran at 2700 to 3100 updates a second, so ramps at all five divide ratios would add about 20 minutes a corner. The bench's entry allows 20 minutes.
+The CI budget of the architecture gives the model bench 6 minutes a corner on one core. The runs above took 12.5 to 15.3 minutes each (750 to 918 s), with the machine shared by about eight other simulations. Of that, the proportional run of ``tayra.loop`` at its 1 ps step took 244 to 346 s, the other block runs 200 to 250 s, and the logic runs 295 to 338 s, of which the cold starts took about 30 s and the two ramps at N = 8 the rest. The ramps need 800 000 updates, which the driver of ``tayra/rtl_sim.py`` ran at 2600 to 3000 updates a second, so ramps at all five divide ratios would add about 20 minutes a corner. The bench's entry allows 20 minutes.
 
 Fault
 -----
