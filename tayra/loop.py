@@ -49,7 +49,9 @@ RING_NODE = "ring1"
 # the divider's counter floats while its clock is low, so it starts from a cleared count
 DIVIDER_CLEARED = ("q1", "r2", "r3", "q4", "r5", "r6")
 # the PFD's state latches are bistable at the operating point, and Newton can leave them at their midpoint
-PFD_IDLE = ("upi", "dni")
+PFD_IDLE = {"upi": 0, "dni": 0}
+# in the core at ff no operating point was found with upi or upb and dnb held, but one was with upb high and dni low
+CORE_PFD_IDLE = {"upb": 1, "dni": 0}
 # the oscillator's control diode, probed for the control current
 CONTROL_DIODE = "@n.xcore.xvco.npctl[ids]"
 GAIN_NODES = ("gain0", "gain1")
@@ -159,10 +161,11 @@ class Bench:
             self.note(f"band {band} code {code}: {frequency / 1e9:.4f} GHz")
         return points
 
-    def start_states(self, prefix="", divider=True, pfd=False):
-        nodes = [f"{prefix}xvco.{RING_NODE}", *[f"{prefix}xdivider.{node}" for node in (DIVIDER_CLEARED if divider else ())],
-                 *[f"{prefix}xpfd.{node}" for node in (PFD_IDLE if pfd else ())]]
-        return [".ic " + " ".join(f"v({node})=0" for node in nodes)]
+    def start_states(self, prefix="", divider=True, pfd=None):
+        """Start states of the ring, the divider's cleared count and, given as {node: level}, the PFD's latches."""
+        levels = {f"{prefix}xvco.{RING_NODE}": 0, **{f"{prefix}xdivider.{node}": 0 for node in (DIVIDER_CLEARED if divider else ())},
+                  **{f"{prefix}xpfd.{node}": level for node, level in (pfd or {}).items()}}
+        return [".ic " + " ".join(f"v({node})={self.corner.vdd if level else 0:g}" for node, level in levels.items())]
 
     def preset(self):
         """Band, code, tuning slope and idle currents for the target at this corner, from oscillator runs."""
@@ -224,7 +227,7 @@ class Bench:
             f"xvco vdd 0 ctl i_base {bits} vco_out vco",
             "xoutbuf vdd 0 vco_out clk_out outbuf",
             "cload clk_out 0 {30f*cscale}",
-            *self.start_states(divider=False, pfd=True),
+            *self.start_states(divider=False, pfd=PFD_IDLE),
             ".save v(ref) v(fb) i(vgm_meter)",
             self.transient(stop),
             ".end",
@@ -275,7 +278,7 @@ class Bench:
             "vload load 0 0",
             *integrator.cosim_lines(vvp.name, clock="xcore.ref", early="early", load="load", codes=CODE_NODES, gains=GAIN_NODES,
                                     vdd=vdd, preset=start_code, enable=True, reset_end=stop + T_REF if release is None else release),
-            *self.start_states("xcore.", pfd=True),
+            *self.start_states("xcore.", pfd=CORE_PFD_IDLE),
             ".save " + " ".join(RECORDED),
             self.transient(stop),
             ".end",

@@ -205,14 +205,14 @@ def test_static_levels_bit_order():
 
 def test_start_states_idle_pfd_only_where_asked():
     bench = loop.Bench.__new__(loop.Bench)
-    (core,) = bench.start_states("xcore.", pfd=True)
+    bench.corner = loop.Corner("ff", 0.735, -40.0, Path("h"), Path("n"), Path("f"))
+    (core,) = bench.start_states("xcore.", pfd=loop.CORE_PFD_IDLE)
     assert core.startswith(".ic v(xcore.xvco.ring1)=0 ")
-    assert "v(xcore.xpfd.upi)=0 v(xcore.xpfd.dni)=0" in core
-    assert "v(xcore.xdivider.r6)=0" in core
-    (path,) = bench.start_states(divider=False, pfd=True)
-    assert path.endswith("v(xvco.ring1)=0 v(xpfd.upi)=0 v(xpfd.dni)=0")
+    assert core.endswith("v(xcore.xdivider.r6)=0 v(xcore.xpfd.upb)=0.735 v(xcore.xpfd.dni)=0")
+    (path,) = bench.start_states(divider=False, pfd=loop.PFD_IDLE)
+    assert path == ".ic v(xvco.ring1)=0 v(xpfd.upi)=0 v(xpfd.dni)=0"
     (oscillator,) = bench.start_states()
-    assert "xpfd" not in oscillator
+    assert "xpfd" not in oscillator and "xdivider.q1" in oscillator
 
 
 # planted fault runner
