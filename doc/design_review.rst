@@ -19,12 +19,12 @@ First review
      - The accumulator subtracted K_i on a late decision, so a late loop lowered the code and ran it to 0 within about 500 updates.
      - blocks every lock row
      - A late decision adds K_i after the two synchroniser cycles. A higher code gives a higher frequency, and the sampler's q is read as early.
-     - ``tests/test_integrator.py`` (a held late input raises the code within three updates, an early one lowers it). The loop bench prints the code's movement against the sampler's decisions. The cocotb case does not exist yet.
+     - ``tests/test_integrator.py`` and ``tests/test_rtl.py`` (a held late input raises the code within three updates, an early one lowers it), ``tests/test_model.py`` (the same rule in the model), and the logic bench's case ``decision_sign`` (RTL closed around the model). The loop bench prints the share of late decisions and the code's movement, and a deliberate test bug that inverts the sampler's decision is run once through the whole transistor loop (Transistor loop reference).
    * - DR-2
      - With K_i of 1 LSB in lock, the bang-bang limit cycle was 37 to 48 ps peak to peak with a 13 MHz tone.
      - puts jitter, spur and lock at risk
      - Six fraction bits and a first-order delta-sigma to the DAC, K_i of 1 LSB in acquisition and 2^-5 LSB in lock.
-     - The integrator RTL has both gains and the modulator. The model bench that prints the limit cycle and its tone does not exist yet.
+     - The integrator RTL has the gain schedule and the modulator. ``tests/test_model.py`` checks the limit cycle against a hand-worked case. The model bench prints the limit cycle's rms (``lc_rms_ps``) and largest tone (``lc_tone_dbc``) at each corner, and a project row holds the tone below -35 dBc. The run at both DAC ends is not made yet.
    * - DR-3
      - A loop gain set by 1/(R C_s) moved from 0.119 at ss to 0.217 at ff.
      - puts jitter at risk
@@ -44,17 +44,17 @@ First review
      - The band search left up to 5.6 % frequency error, beyond the pull-in range at ss, and an idealised model claimed lock.
      - puts cold start at risk
      - A four-step DAC search after the band search, and a model with the PFD range, the proportional clip and the sampler's window.
-     - Not built (logic and model). Listed in ``signoff/pending``.
+     - The DAC search is in ``rtl/tayra_search.sv``. The model keeps the PFD's range and hold, the proportional clip and the sampler's window (``tests/test_model.py``). The logic bench's case ``worse_band`` misleads the band search onto the worse band at N = 6, 8 and 10 and must still lock. The model bench's cold start over N, temperature and start phase uses the measured parameters at each corner. The frequency-step comparison with the transistor loop is not made yet.
    * - DR-7
      - Near pull-in the decisions stay balanced and the code stays off its rails, so lock was declared on a slipping loop.
      - puts cold start and relock at risk
      - A lock window must also count exactly 256 feedback edges.
-     - Not built (logic). Listed in ``signoff/pending``.
+     - ``rtl/tayra_lock_detect.sv`` requires exactly 256 feedback edges in the window. ``tests/test_rtl.py`` shows that 255 and 257 never lock, and the logic bench's cases ``slip_255`` and ``slip_257`` run a slipping plant with balanced decisions through the whole logic, which must never claim lock. The logic fault (``tests/faults/logic_lock_count.patch``) is caught by those cases.
    * - DR-8
      - Temperature ramps in a bare model could not change band, so that row could not fail.
      - the ramp row could not fail
      - Ramps run with the RTL through cocotb, and the tuning is taken at -40, 25 and 125 C.
-     - Not built (model). Listed in ``signoff/pending``.
+     - The model bench runs both ramps with the RTL through cocotb and counts band changes on the RTL's band output, with the tuning interpolated between block runs at -40 C, the corner and 125 C. The planted circuit fault of this kind is a DAC with its bits in reverse order, which fails cold start at every corner (see RR-5).
    * - DR-9
      - The whole transistor loop at 1 ps steps could take 14 to 74 minutes a corner.
      - puts every loop row at risk
@@ -88,20 +88,60 @@ A second reading of the plan gave four more cases. Each was checked against the 
    * - SR-1
      - In acquisition the sampler can read early while the PFD pumps up, so the code falls, the loop slips, and each slip starts slower until the code reaches 0.
      - puts cold start at risk
-     - Hold the accumulator for the first 128 updates after the pump is enabled, require a proportional range of at least +-2.5 % of f, and sweep the start phase in the cold-start bench.
-     - Not built (sequencer and model). The loop bench prints the proportional path's linear range as ``prop_linear_ps``, which was 400 ps, the largest error tried, at every corner. At tt that is 2.2 % of f (a = 0.137), short of 2.5 %, and a wider sweep has not been run. Listed in ``signoff/pending``.
+     - Hold the accumulator for the first 128 updates after the pump is enabled, and keep the proportional path's linear range above the search residual at every corner.
+     - ``rtl/tayra_sequencer.sv`` holds the integrator's enable low for 128 updates after ``pump_enable`` (``tests/test_rtl.py``). The logic bench's ``cold_start`` case runs N = 6, 8 and 10 at -40 and 125 C from four start phases each, and the model bench runs 40 cold starts (N = 6 to 10, both temperatures, four phases) with the parameters measured at each corner. The proportional path's linear range from the prop bench is 579 ps at tt, at least 600 ps at ss and 432 ps at ff (Blocks reference), which with the measured gains covers 3.3 %, 2.0 % and 3.7 % of f against the DAC search's 1.5 %.
    * - SR-2
      - The feedback edge counter is sampled where feedback and reference edges coincide, so a window reads 255, 256 or 257 and lock is lost on a healthy loop.
      - puts lock detection at risk
-     - Count on the feedback's falling edge, half a reference period from the sampling edge, with a logic-bench case that sweeps the counter's delay.
-     - Not built (logic). Listed in ``signoff/pending``.
+     - Count on the feedback's falling edge, half a reference period from the sampling edge, and cross into the reference domain in Gray code.
+     - ``rtl/tayra_freq_count.sv`` and ``tests/test_rtl.py``. The logic bench's ``counter_delay`` case sweeps the counter's delay over the reference period. At a delay of T/2 the counted edge falls on the sampling edge, and two windows of 255 and 257 then dropped a healthy lock. In lock the detector now judges the running sum of the counts since the claim, which a single boundary sample cannot move beyond one edge, while a claim still needs exactly 256 (``doc/failures/integrator-counter-delay-edge.rst``).
    * - SR-3
      - A transistor run of about 40 updates is too short for the integral path to show its sign or the flop's offset, and the sampler's output was named late though q is high when the feedback is early.
      - hides a sign error
-     - q = 1 is defined as early, and the integrator's input is named ``early``. Starting at the fast gain and waiting for reversals is still open.
-     - The naming is in ``doc/block_interfaces.rst`` and ``rtl/tayra_integrator.sv``. The loop run at the fast gain does not exist yet, listed in ``signoff/pending``.
+     - q = 1 is defined as early. The transistor run starts a few LSB off balance at 1 LSB and its lock window starts after the last step-down.
+     - The loop bench starts 4 LSB below the preset code with K_i at 1 LSB, prints the share of late decisions and the code's movement, and fails a run whose code ends farther from balance than it started (``tests/test_loop.py``). The inverted-decision run is recorded in the Transistor loop reference.
    * - SR-4
      - Lock claimed at the fast integral gain leaves the code up to 8 LSB off, and the phase then settles outside +-31 ps.
      - puts the lock flag at risk
-     - Switch to the slow gain before the lock window, and claim lock only after a balanced window at that gain.
-     - Not built (lock detector). Listed in ``signoff/pending``.
+     - Step the gain down before the lock window, and claim lock only after a balanced window at 2^-5 LSB.
+     - ``rtl/tayra_lock_detect.sv`` claims lock only on a window at gain step 3 (``tests/test_rtl.py``). The logic bench's ``lock_after_gain_change`` case checks that the claim follows a full balanced window at that gain and that the phase stays within +-31 ps after it.
+
+Review of the revised plan
+--------------------------
+
+A review of the revised plan and the work that followed it, made by hand against the measured loop, gave five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR-1
+     - A model bench that repeats the loop bench's block runs and oscillator sweeps, followed by its fault at three corners, takes the sign-off far past 30 minutes.
+     - puts CI at risk
+     - Bench minutes set in the budget, the model bench takes only the runs its parameters need, and the loop bench measures only its preset.
+     - ``tayra/parameters.py`` makes one band run, one code run, three temperature runs, one sampler run and the proportional run. The loop bench measures band, code, proportional gain and e_pfd only. Each bench's time at each corner is recorded in the Model bench and Transistor loop references and beside the sign-off time in the README. The model bench took 12.5 to 15.3 minutes a corner, against its 6 minutes, listed in ``signoff/pending``.
+   * - RR-2
+     - Switching K_i from 1 LSB to 2^-5 LSB at a fixed update parks the code at a random point of the fast limit cycle.
+     - puts lock at risk
+     - K_i steps down at each reversal (1, 1/4, 1/16, 2^-5 LSB), in the RTL and in the transistor run.
+     - ``tests/test_rtl.py`` and ``tests/test_model.py`` (schedule and bit-exact twin). The loop bench runs the RTL integrator through ``d_cosim`` with the same schedule. Stepping down alone took the gain to 2^-5 LSB only after 106 to 156 updates, because each reversal overshoots the balance by about K_i (1/a + L + 1). A step-down now lands the accumulator on the midpoint of the last two turning points, which brings the gain step to 3 within 41 updates at a = 0.137 (model, ``doc/failures/loop-gain-schedule-length.rst``).
+   * - RR-3
+     - Near zero the phase moves about 5 ps an update, so a few ps of sampler offset flips one decision and leaves model and transistors 2 LSB apart.
+     - puts the model agreement row at risk
+     - Judge model agreement from the step until the sampler's first reversal plus its latency.
+     - ``measure.step_error_pct`` with its known-answer tests in ``tests/test_measure.py``, defined in the Transistor loop reference.
+   * - RR-4
+     - An acquisition hold of 128 updates inside the integrator outlasts a transistor run of about 50 updates, so the code never moves.
+     - blocks every lock row
+     - The sequencer holds the integrator's enable. The transistor deck ties the enable on and states that the run starts after the hold.
+     - ``rtl/tayra_sequencer.sv`` and the loop bench's deck.
+   * - RR-5
+     - A DAC span halved to +-7.5 % still covers the search residual and the ramp, so a planted fault of that kind moves no model row.
+     - a fault that cannot fail
+     - Plant a functional slip instead, the DAC's code bits wired in reverse order.
+     - ``tests/faults/dac_bits_reversed.patch`` as a ``[[fault]]`` on ``cold_start_lock``. Run on patched copies with the model bench, lock_us read 20 us (never locked) at tt, ss and ff, with 35 to 38 of 40 starts never locking.
