@@ -25,7 +25,7 @@ MARGIN = 20
 # the loop starts this many LSB below the code that gives 3.2 GHz, so the integral path must raise it
 CODE_OFFSET = -4
 # the maximum time step of every run, from the comparison in doc/step_size.rst
-STEP = 1e-12
+STEP = 4e-12
 BANDS = 16
 CODES = 1024
 MID_CODE = 512
