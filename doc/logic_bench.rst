@@ -84,11 +84,20 @@ Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, wr
    * - slip_255, slip_257
      - The searches see the real tuning. From the first update with the pump enabled the oscillator sits at N f_ref (1 -+ 1/256) whatever the code, and the proportional path clips at 1 fs, so every 256-update window holds 255 (or 257) feedback edges. The gain must reach 2^-5 LSB for at least four windows, the early decisions of every window at that gain must number 96 to 160, and lock must never be claimed.
      - DR-7
+   * - slip_512, slip_1024
+     - As slip_257, with the oscillator at N f_ref (1 + 1/512) or (1 + 1/1024), so that the loop slips one edge in 512 or 1024 updates and its windows read 256 and 257 in turn, or three of 256 and one of 257. The gain must reach 2^-5 LSB for at least four windows and lock must never be claimed. The early decisions of each window are recorded.
+     - lock claim on two windows
+   * - acquisition_timeout
+     - N = 8. The searches see the real tuning, and while the pump is on the oscillator sits at N f_ref (1 + 1/200) whatever the code, with the proportional path clipped at 1 fs, so no acquisition can lock. Over 16 000 updates lock is never claimed and neither ``lock_lost`` nor ``cal_failed`` is set. Every acquisition starts at gain step 0 and ends 1536 +- 4 updates (six windows) after the gain reached 2^-5 LSB, each time-out leads to the DAC search and not the band search, at least two time-outs occur, the band stays put, and STATUS bit 3 reads 0 before the first time-out, 1 at every read after it, and 0 after a write of 1.
+     - acquisition time-out
+   * - small_step
+     - Lock at N = 8, then the tuning steps up by the ratio that 4 DAC codes give at the locked band and code, and back down, each held for eight windows. Lock must hold with no ``lock_lost``, and the phase error must stay within +-31 ps through both steps.
+     - lock in a small step
    * - counter_delay
      - Lock at N = 8 with an extra delay on ``fb`` of 0 to 2188 ps in eight steps of T/8 rounded to the picosecond, and at 1249 and 1251 ps, then six windows with COUNT on the bus. At every delay lock holds with no ``lock_lost``. Where the counted falling edge stays more than 5 ps from the sampling edge at every update, every window reads 256. Where it comes within 5 ps, every window reads 255 to 257 and the running sum of (count - 256) over the five windows after the claim stays within -1 to +1. At 1249, 1250 and 1251 ps the edge must come within the 5 ps.
      - SR-2
    * - lock_after_gain_change
-     - Lock at N = 8. The claim comes at least one window after ``gain_step`` first reached 3, ``gain_step`` is 3 through the window before it, that window holds 96 to 160 early decisions, and the phase error stays within +-31 ps after the claim.
+     - Lock at N = 8. The claim comes at least two windows after ``gain_step`` first reached 3, ``gain_step`` is 3 through the two windows before it, each of them holds 96 to 160 early decisions, and the phase error stays within +-31 ps after the claim.
      - SR-4
    * - decision_sign
      - Lock at N = 8, then a gain floor of 1 LSB and the sampler's decision held late, then early, for 11 updates each. After the synchroniser's two updates the code must move by one LSB an update on average in the direction that corrects the decision (late raises it), never the other way.
@@ -97,7 +106,11 @@ Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, wr
      - Reset words, read-back of every writable field (DIVIDE 6 to 10 and three refused values, GAIN 0 to 3, MANUAL with the override on and off, with band and code driven and the manual state in STATUS), and COMMAND reading 0. STATUS and CODE are compared with the outputs at every update through a calibration and lock. The relock command passes through the DAC search only, and a gain floor of 1 holds ``gain_step`` at 1 with no lock.
      - register map
 
-The slip cases are the ones that catch a lock detector accepting 255 to 257 edges. With the lock-count fault of ``tests/faults/logic_lock_count.patch`` applied to a copy of the RTL, both of them fail on the claimed lock and every other check of theirs passes.
+The slip cases are the ones that catch a lock detector accepting 255 to 257 edges in acquisition, and so does the time-out case, whose loop slips one edge in 200 updates.
+
+In small_step the first window after each step holds most of the code's move and reads 194 or 61 early, outside even the range in lock, and the windows after it pass. One failed window keeps lock, so the case passes on the earlier detector with the narrow range as well. At the tt plant's loop gain the decisions of a 4-code step do not spread over two windows, and the case guards the wider range against a regression rather than showing the failure that it mends.
+
+In slip_512 and slip_1024 no window at the slow gain is balanced. The gain reaches step 3 at a decision reversal, so the first window starts where the sweeping phase crosses the sampler's threshold, and with one edge in 512 updates the next crossing falls on the next window boundary. The windows read about 3 and 253 early in turn (0, 3, 253 and 256 with one edge in 1024). These two cases therefore show that such loops never claim lock in the closed loop, but not the claim rule itself. ``tb_lock_detect`` tests the rule with balanced decisions, where a single window of 256 would claim.
 
 The counter delay case judges a window by the place of the counted edge. The 5 ps stand for the aperture of the sampling flops. Inside it a sample may give the moving edge to either of two neighbouring windows, so one reads one edge short and the next one edge over, and the lock detector judges the running sum in lock for that reason (see the logic reference, Lock detector). A sum within -1 to +1 shows that no edge was lost or gained. Outside the aperture the rule of exactly 256 in every window applies unchanged. The edge's place is worked out for every update of the hold from the phase error and the oscillator frequency of the update before, rounded to the picosecond as the driver schedules it. The 1249 to 1251 ps delays make sure that the tie is tried in every run, whichever side of the sampling edge the limit cycle puts the edge.
 
@@ -125,22 +138,24 @@ The run of ``signoff sim signoff/tayra.toml logic`` on the RTL with the model an
 Figure                         Value
 =============================  ===========================================================
 failures                       0
-cases                          11
+cases                          15
 unknown_outputs                0
-checks                         217
-updates simulated              189 969
-plant driver rate              3061 updates a second
-wall time                      65 s for the bench, 66 s for the signoff command
-cold-start lock                4.86 to 5.70 us over the 24 runs
-lock from the worse band       4.87 to 5.54 us, residual 3.1 to 5.0 % at mid code
+checks                         249
+updates simulated              256 350
+plant driver rate              2921 updates a second
+wall time                      91 s for the bench
+cold-start lock                5.50 to 6.34 us over the 24 runs
+lock from the worse band       5.51 to 6.18 us, residual 3.1 to 5.0 % at mid code
 ``cal_failed`` after reset     1.20 us (too slow), 1.37 us (too fast)
-``lock_lost`` after the jump   513 updates, relock 5.72 us after the jump
-phase error after the claim    0.9 ps worst (lock_after_gain_change)
+``lock_lost`` after the jump   513 updates, relock 6.36 us after the jump
+phase error after the claim    0.9 ps worst (lock_after_gain_change), claim 770 updates after the gain reached step 3
+acquisition time-outs          5 in 16 000 updates, each 1538 updates after the gain reached step 3
+small step                     3.57 MHz, phase error 17.2 ps worst, code moved -4 and +3 LSB, first window 194 (61) early, then 125 to 132
 counter delay windows          255 to 257 at 1249 and 1250 ps, 256 at every other delay
-counter delay running sum      0 to +1 at 1249, 1250 and 1251 ps
+counter delay running sum      -1 to 0 at 1249 ps, 0 to +1 at 1250 ps, 0 at 1251 ps
 =============================  ===========================================================
 
-The same command on a copy of the repository with the lock-count fault applied gave failures = 2, from ``slip_255`` and ``slip_257`` with one failed check each (lock claimed), and passed every other case.
+The same command on a copy of the repository with the lock-count fault applied gave failures = 6: one failed check each in ``slip_255`` and ``slip_257`` (lock claimed), and four in ``acquisition_timeout``. There lock was claimed and lost, so acquisitions ended 1282 or 1794 updates after the gain reached step 3 through a loss of lock instead of a time-out, ``lock_lost`` was set, and STATUS bit 3 was still clear after the first of them. Every other case passed.
 
 The architecture's budget for the logic bench is 3 minutes.
 

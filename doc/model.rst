@@ -40,7 +40,7 @@ Integrator
 
 ``Integrator.clock`` takes the inputs seen at one reference edge and returns the code after it. The accumulator has 10 integer and 6 fraction bits, saturates at both rails, and moves only while ``enable`` is high. ``load`` sets it to the preset and clears the delta-sigma residue. The decision passes two synchroniser flops, so a decision taken at edge k reaches the code at edge k + 3.
 
-K_i starts at step 0 after a reset or ``restart`` and steps down by one at each reversal of the synchronised decision while enabled, never past ``gain_floor``. The update that sees a step-down reversal sets the accumulator to the midpoint of the last two turning points, ``(turn + accumulator) >> 1``, and later updates move by the smaller gain. ``turn`` holds the accumulator as it stood at the update that saw the last reversal, or the start value (the code given, a preset, or the accumulator at a restart) before the first one. The residue is kept at the jump. ``Integrator(early=None)`` is the state after a reset, in which the synchroniser flops hold no decision, and a reversal is counted only once both hold one. ``Loop`` starts with both flops holding the decision of the start error, as after a run at that error, so that the first updates carry no reversal that the start did not cause.
+K_i starts at step 0 after a reset or ``restart`` and steps down by one at each reversal of the synchronised decision while enabled, never past ``gain_floor``. The update that sees a step-down reversal sets the accumulator to the midpoint of the last two turning points, ``(turn + accumulator) >> 1`` on the accumulator's integers, which truncates it to 2^-6 LSB, and later updates move by the smaller gain. ``turn`` holds the accumulator as it stood at the update that saw the last reversal, or the start value (the code given, a preset, or the accumulator at a restart) before the first one. The residue is kept at the jump. ``Integrator(early=None)`` is the state after a reset, in which the synchroniser flops hold no decision, and a reversal is counted only once both hold one. ``Loop`` starts with both flops holding the decision of the start error, as after a run at that error, so that the first updates carry no reversal that the start did not cause.
 
 =========  ========  ====================================
 gain_step  K_i       Accumulator step (units of 2^-6 LSB)

@@ -19,6 +19,7 @@ Address  Word       Field         Bits    Reset  Access  Function
 0x4      STATUS     locked        0       0      R       ``locked`` output
 0x4      STATUS     lock_lost     1       0      R/W1C   ``lock_lost`` output, sticky, write 1 to clear
 0x4      STATUS     cal_failed    2       0      R       ``cal_failed`` output
+0x4      STATUS     timed_out     3       0      R/W1C   an acquisition timed out, sticky, write 1 to clear
 0x4      STATUS     state         7:4     0      R       sequencer state
 0x4      STATUS     gain_step     9:8     0      R       K_i step of the integrator
 0x4      STATUS     band          15:12   8      R       ``band`` output
@@ -39,6 +40,8 @@ Setting MANUAL.enable places the sequencer in its manual state once bias settlin
 
 ``lock_lost`` is set by every loss of lock. A loss in the same cycle as a write of 1 to STATUS bit 1 wins over the clear.
 
-A GAIN.gain_floor below 3 stops the schedule at a faster gain. Lock is claimed only at step 3, so with a lower floor the logic stays in acquisition. A floor written below the present step takes effect at the next edge.
+``timed_out`` is set when an acquisition ends without a claim after six lock windows at gain step 3 and the sequencer starts again from the DAC search (see the logic reference, Sequencer). It is not an output of ``tayra_logic`` and sets neither ``lock_lost`` nor ``cal_failed``. A time-out in the same cycle as a write of 1 to STATUS bit 3 wins over the clear.
+
+A GAIN.gain_floor below 3 stops the schedule at a faster gain. Lock is claimed only at step 3, so with a lower floor the logic stays in acquisition, and the time-out does not act. A floor written below the present step takes effect at the next edge.
 
 The state field is encoded as in the logic reference (Sequencer).

@@ -3,6 +3,8 @@
 module tayra_lock_detect #(
     parameter logic [8:0] EARLY_LOW = 9'd96,
     parameter logic [8:0] EARLY_HIGH = 9'd160,
+    parameter logic [8:0] HOLD_EARLY_LOW = 9'd64,
+    parameter logic [8:0] HOLD_EARLY_HIGH = 9'd192,
     parameter logic [11:0] WINDOW_EDGES = 12'd256
 ) (
     input  logic        clk,
@@ -16,6 +18,7 @@ module tayra_lock_detect #(
     input  logic        count_done,
     output logic        count_start,
     output logic        lock,
+    output logic        missed,
     output logic        lost
 );
 
@@ -39,8 +42,11 @@ module tayra_lock_detect #(
   logic       rail_seen;
   logic       gain_left;
   logic       failed_once;
+  logic       passed_once;
   logic       slow_gain;
   logic       on_rail;
+  logic [8:0] early_low;
+  logic [8:0] early_high;
   logic       balanced;
   logic       passed;
 
@@ -53,7 +59,9 @@ module tayra_lock_detect #(
   assign slow_gain      = gain_step == 2'd3;
   assign on_rail        = code == 10'd0 || code == 10'd1023;
   assign count_start    = active && (!running || (!in_lock && !slow_gain));
-  assign balanced       = early_total >= EARLY_LOW && early_total <= EARLY_HIGH && !rail_seen && !gain_left;
+  assign early_low      = in_lock ? HOLD_EARLY_LOW : EARLY_LOW;
+  assign early_high     = in_lock ? HOLD_EARLY_HIGH : EARLY_HIGH;
+  assign balanced       = early_total >= early_low && early_total <= early_high && !rail_seen && !gain_left;
   assign count_sum_next = 13'(count_sum) + signed'({1'b0, count}) - signed'({1'b0, WINDOW_EDGES});
   assign held           = !slipped && count_sum_next >= -13'sd1 && count_sum_next <= 13'sd1;
   assign passed         = balanced && (in_lock ? held : count == WINDOW_EDGES);
@@ -65,31 +73,39 @@ module tayra_lock_detect #(
       rail_seen   <= 1'b0;
       gain_left   <= 1'b0;
       failed_once <= 1'b0;
+      passed_once <= 1'b0;
       lock        <= 1'b0;
+      missed      <= 1'b0;
       lost        <= 1'b0;
     end else begin
-      lock <= 1'b0;
-      lost <= 1'b0;
+      lock   <= 1'b0;
+      missed <= 1'b0;
+      lost   <= 1'b0;
 
       if (!active) begin
         running     <= 1'b0;
         failed_once <= 1'b0;
+        passed_once <= 1'b0;
       end else if (count_start) begin
         running     <= 1'b1;
         early_total <= '0;
         rail_seen   <= 1'b0;
         gain_left   <= 1'b0;
+        passed_once <= 1'b0;
       end else if (count_done) begin
         // the update at a window end already belongs to the next window
         early_total <= 9'(early_synced);
         rail_seen   <= on_rail;
         gain_left   <= !slow_gain;
-        if (passed) begin
-          failed_once <= 1'b0;
-          if (!in_lock) lock <= 1'b1;
-        end else if (in_lock) begin
-          failed_once <= 1'b1;
-          if (failed_once) lost <= 1'b1;
+
+        // a slipping loop can pass one window in two, so a claim takes two in a row
+        if (in_lock) begin
+          failed_once <= !passed;
+          if (!passed && failed_once) lost <= 1'b1;
+        end else begin
+          passed_once <= passed && !passed_once;
+          lock        <= passed && passed_once;
+          missed      <= !(passed && passed_once);
         end
       end else begin
         early_total <= early_total + 9'(early_synced);

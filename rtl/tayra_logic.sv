@@ -28,6 +28,7 @@ module tayra_logic (
   logic        calibrate;
   logic        relock;
   logic        lost_event;
+  logic        timeout_event;
   logic        band_go;
   logic        dac_go;
   logic        band_done;
@@ -36,6 +37,7 @@ module tayra_logic (
   logic        searching;
   logic        manual_mode;
   logic        lock;
+  logic        missed;
   logic        lost;
   logic        integrator_load;
   logic        integrator_restart;
@@ -58,6 +60,7 @@ module tayra_logic (
       .bus_read_data(bus_read_data),
       .locked(locked),
       .lost_event(lost_event),
+      .timeout_event(timeout_event),
       .cal_failed(cal_failed),
       .state(state),
       .gain_step(gain_step),
@@ -84,6 +87,7 @@ module tayra_logic (
       .dac_done(dac_done),
       .search_failed(search_failed),
       .lock(lock),
+      .missed(missed),
       .lost(lost),
       .state(state),
       .band_go(band_go),
@@ -98,6 +102,7 @@ module tayra_logic (
       .manual_mode(manual_mode),
       .locked(locked),
       .lost_event(lost_event),
+      .timeout_event(timeout_event),
       .cal_failed(cal_failed)
   );
 
@@ -153,6 +158,7 @@ module tayra_logic (
       .count_done(count_done),
       .count_start(detector_start),
       .lock(lock),
+      .missed(missed),
       .lost(lost)
   );
 

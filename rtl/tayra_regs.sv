@@ -9,6 +9,7 @@ module tayra_regs (
     output logic [15:0] bus_read_data,
     input  logic        locked,
     input  logic        lost_event,
+    input  logic        timeout_event,
     input  logic        cal_failed,
     input  logic [3:0]  state,
     input  logic [1:0]  gain_step,
@@ -24,6 +25,8 @@ module tayra_regs (
     output logic        relock,
     output logic        lock_lost
 );
+
+  logic timed_out;
 
   localparam logic [3:0] DIVIDE = 4'h0;
   localparam logic [3:0] MANUAL = 4'h1;
@@ -50,6 +53,7 @@ module tayra_regs (
       calibrate   <= 1'b0;
       relock      <= 1'b0;
       lock_lost   <= 1'b0;
+      timed_out   <= 1'b0;
     end else begin
       calibrate <= 1'b0;
       relock    <= 1'b0;
@@ -76,6 +80,8 @@ module tayra_regs (
       // sticky, write one to clear, a new loss wins over the clear
       if (lost_event) lock_lost <= 1'b1;
       else if (bus_write && bus_address == STATUS && bus_write_data[1]) lock_lost <= 1'b0;
+      if (timeout_event) timed_out <= 1'b1;
+      else if (bus_write && bus_address == STATUS && bus_write_data[3]) timed_out <= 1'b0;
     end
   end
 
@@ -88,7 +94,7 @@ module tayra_regs (
         DIVIDE:  bus_read_data <= {12'd0, divide};
         MANUAL:  bus_read_data <= {manual, 1'b0, manual_band, manual_code};
         GAIN:    bus_read_data <= {14'd0, gain_floor};
-        STATUS:  bus_read_data <= {band, 2'd0, gain_step, state, 1'b0, cal_failed, lock_lost, locked};
+        STATUS:  bus_read_data <= {band, 2'd0, gain_step, state, timed_out, cal_failed, lock_lost, locked};
         CODE:    bus_read_data <= {6'd0, code};
         COUNT:   bus_read_data <= {4'd0, last_count};
         default: bus_read_data <= '0;

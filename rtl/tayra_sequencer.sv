@@ -2,7 +2,8 @@
 
 module tayra_sequencer #(
     parameter int BIAS_CYCLES = 200,
-    parameter int HOLD_UPDATES = 128
+    parameter int HOLD_UPDATES = 128,
+    parameter int TIMEOUT_WINDOWS = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -13,6 +14,7 @@ module tayra_sequencer #(
     input  logic       dac_done,
     input  logic       search_failed,
     input  logic       lock,
+    input  logic       missed,
     input  logic       lost,
     output logic [3:0] state,
     output logic       band_go,
@@ -27,6 +29,7 @@ module tayra_sequencer #(
     output logic       manual_mode,
     output logic       locked,
     output logic       lost_event,
+    output logic       timeout_event,
     output logic       cal_failed
 );
 
@@ -44,9 +47,11 @@ module tayra_sequencer #(
   logic [7:0] timer;
   logic       timer_done;
   logic       calibrated;
+  logic [2:0] misses;
 
-  assign timer_done = timer == 8'd0;
-  assign calibrated = state != RESET && state != BIAS;
+  assign timer_done    = timer == 8'd0;
+  assign calibrated    = state != RESET && state != BIAS;
+  assign timeout_event = state == ACQUIRE && missed && misses == 3'(TIMEOUT_WINDOWS - 1);
 
   // next state
   always_comb begin
@@ -59,6 +64,7 @@ module tayra_sequencer #(
       DAC:     if (search_failed) state_next = FAIL;
                else if (dac_done) state_next = ACQUIRE;
       ACQUIRE: if (lock) state_next = LOCK;
+               else if (timeout_event) state_next = DAC;
       LOCK:    if (lost) state_next = LOST;
       LOST:    state_next = DAC;
       MANUAL:  if (!manual) state_next = BAND;
@@ -88,6 +94,13 @@ module tayra_sequencer #(
       else if (!timer_done)
         timer <= timer - 8'd1;
     end
+  end
+
+  // acquisition windows at the slow gain that ended without a claim
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) misses <= '0;
+    else if (state != ACQUIRE) misses <= '0;
+    else if (missed) misses <= misses + 3'd1;
   end
 
   // outputs

@@ -14,6 +14,10 @@ DIVIDE, MANUAL, GAIN, COMMAND, STATUS, CODE, COUNT = range(7)
 BAND_SEARCH, DAC_SEARCH, ACQUIRE, LOCK, LOST, FAIL, MANUAL_STATE = 2, 3, 4, 5, 6, 7, 8
 WINDOW = 256
 EARLY_BALANCE = (96, 160)
+TIMEOUT_WINDOWS = 6
+TIMED_OUT = 0x8
+STEP_CODES = 4
+STEP_WINDOWS = 8
 LOCK_LIMIT = 4000
 HOLD = 2 * WINDOW
 PHASE_LIMIT = 31e-12
@@ -338,17 +342,17 @@ async def frequency_jump(dut, record):
     record.check(samples[-1].lock_lost == 0 and samples[-1].locked == 1, "lock_lost not cleared by a status write")
 
 
-async def slip(dut, record, sign: int):
+async def slip(dut, record, sign: int, period: int = WINDOW):
     values = plant_values()
     n = 8
     target = n * logic_bench.REFERENCE_HZ
-    tuning = Frozen(logic_bench.tuning(values), target * (1 + sign / WINDOW))
+    tuning = Frozen(logic_bench.tuning(values), target * (1 + sign / period))
 
     def freeze(sample):
         if sample.pump:
             tuning.frozen = True
 
-    # the proportional path clips at 1 fs, so nothing pulls the phase and every window slips exactly one edge
+    # the proportional path clips at 1 fs, so nothing pulls the phase and the loop slips one edge every period
     driver, samples = await start_plant(dut, record, values, n, tuning=tuning, linear=1e-15, hooks=[freeze])
     await driver.run(4 * LOCK_LIMIT)
     enabled = next((sample.index for sample in samples if sample.pump), None)
@@ -359,10 +363,15 @@ async def slip(dut, record, sign: int):
     shares = []
     for first in range(0, len(slow) - WINDOW + 1, WINDOW):
         shares.append(sum(sample.early for sample in slow[first:first + WINDOW]))
-    record.check(shares and all(EARLY_BALANCE[0] <= share <= EARLY_BALANCE[1] for share in shares), f"decisions not balanced in the windows (early counts {shares})")
-    record.check(not any(sample.locked for sample in samples), f"lock claimed on a loop that slips {'one edge more' if sign > 0 else 'one edge less'} every window")
+    balanced = [EARLY_BALANCE[0] <= share <= EARLY_BALANCE[1] for share in shares]
+
+    # a sweep slower than a window leaves some windows unbalanced, so only the fastest slip must balance them all
+    if period == WINDOW:
+        record.check(shares and all(balanced), f"decisions not balanced in the windows (early counts {shares})")
+    record.check(not any(sample.locked for sample in samples), f"lock claimed on a loop that slips {'one edge more' if sign > 0 else 'one edge less'} in {period} updates")
     record.check(not any(sample.cal_failed for sample in samples), "calibration failed, so the lock window was not tried")
     record.figures["early_counts"] = shares
+    record.figures["balanced_windows"] = sum(balanced)
     record.figures["slow_gain_updates"] = len(slow)
 
 
@@ -374,6 +383,95 @@ async def slip_255(dut, record):
 @case
 async def slip_257(dut, record):
     await slip(dut, record, +1)
+
+
+@case
+async def slip_512(dut, record):
+    await slip(dut, record, +1, 2 * WINDOW)
+
+
+@case
+async def slip_1024(dut, record):
+    await slip(dut, record, +1, 4 * WINDOW)
+
+
+@case
+async def acquisition_timeout(dut, record):
+    values = plant_values()
+    n = 8
+    target = n * logic_bench.REFERENCE_HZ
+    tuning = Frozen(logic_bench.tuning(values), target * (1 + 1 / 200))
+
+    def freeze(sample):
+        tuning.frozen = sample.pump
+
+    # the searches see the real tuning, and while the pump is on the loop slips one edge in 200 updates whatever
+    # the code, because the proportional path clips at 1 fs, far below the search's residual
+    driver, samples = await start_plant(dut, record, values, n, tuning=tuning, linear=1e-15, hooks=[freeze])
+    await driver.run(4 * LOCK_LIMIT)
+    record.check(not any(sample.locked for sample in samples), "lock claimed on a loop that slips")
+    record.check(not any(sample.cal_failed or sample.lock_lost for sample in samples), "calibration failed or lock_lost set")
+    record.check(all(sample.band == samples[-1].band for sample in samples if sample.pump), "band changed between acquisitions")
+
+    # each acquisition: the gain reaches 2^-5 LSB, then the time-out ends it after its windows
+    starts = [position for position, sample in enumerate(samples[1:], 1) if sample.pump and not samples[position - 1].pump]
+    ends = [position for position, sample in enumerate(samples[1:], 1) if not sample.pump and samples[position - 1].pump]
+    delays = []
+    for start, end in zip(starts, ends):
+        slow = next((position for position in range(start, end) if samples[position].gain_step == 3), None)
+        delays.append(None if slow is None else end - slow)
+        record.check(samples[start].gain_step == 0, f"acquisition at update {samples[start].index} started at gain step {samples[start].gain_step}")
+        states = {state_of(sample) for sample in samples[end:end + 8]}
+        record.check(DAC_SEARCH in states and BAND_SEARCH not in states, f"time-out at update {samples[end].index} led to states {sorted(states - {None})}")
+    record.check(len(ends) >= 2, f"{len(ends)} time-outs in {4 * LOCK_LIMIT} updates")
+    record.check(delays and all(delay is not None and abs(delay - TIMEOUT_WINDOWS * WINDOW) <= 4 for delay in delays),
+                 f"time-outs came {delays} updates after the gain reached 2^-5 LSB, not {TIMEOUT_WINDOWS * WINDOW}")
+    first = ends[0] if ends else len(samples)
+    before = [sample.read_data & TIMED_OUT for sample in samples[:first + 1] if sample.read_address == STATUS]
+    after = [sample.read_data & TIMED_OUT for sample in samples[first + 2:] if sample.read_address == STATUS]
+    record.check(before and not any(before), "STATUS time-out bit set before the first time-out")
+    record.check(after and all(after), "STATUS time-out bit not sticky after the time-out")
+
+    # write one to clear
+    await driver.write(STATUS, TIMED_OUT)
+    await driver.run(2)
+    record.check(not samples[-1].read_data & TIMED_OUT, "STATUS time-out bit not cleared by a write of one")
+    record.figures["timeouts"] = len(ends)
+    record.figures["updates_at_slow_gain"] = delays
+
+
+@case
+async def small_step(dut, record):
+    values = plant_values()
+    base = logic_bench.tuning(values)
+    tuning = Stepped(base)
+    driver, samples = await start_plant(dut, record, values, tuning=tuning)
+    updates = await acquire(driver, samples)
+    if not record.check(updates is not None, "no lock before the step"):
+        return
+    await driver.run(WINDOW)
+
+    # four DAC codes' worth up, then back down, each held for several windows
+    band, code = samples[-1].band, samples[-1].code
+    ratio = base.frequency(band, code + STEP_CODES, 25.0) / base.frequency(band, code, 25.0)
+    worst = 0.0
+    codes = []
+    shares = []
+    for scale in (ratio, 1.0):
+        tuning.scale = scale
+        first = len(samples)
+        dropped, lost = await hold(driver, STEP_WINDOWS * WINDOW)
+        error = max(abs(sample.error) for sample in samples[first:])
+        worst = max(worst, error)
+        codes.append(samples[-1].code - samples[first].code)
+        shares.append([sum(sample.early for sample in samples[start:start + WINDOW]) for start in range(first, len(samples) - WINDOW + 1, WINDOW)])
+        label = f"step of {STEP_CODES} codes ({(scale - 1) * 1e2:+.3f} %)" if scale != 1.0 else "step back"
+        record.check(dropped == 0 and lost == 0, f"{label}: lock dropped for {dropped} updates, lock_lost for {lost}")
+        record.check(error <= PHASE_LIMIT, f"{label}: phase error {error * 1e12:.1f} ps")
+    record.figures["step_mhz"] = round((ratio - 1) * base.frequency(band, code, 25.0) / 1e6, 2)
+    record.figures["worst_error_ps"] = round(worst * 1e12, 2)
+    record.figures["code_moves"] = codes
+    record.figures["early_counts"] = shares
 
 
 @case
@@ -435,11 +533,12 @@ async def lock_after_gain_change(dut, record):
     origin = samples[0].index
     claim = next(sample.index for sample in samples if sample.locked) - origin
     slow = next((position for position, sample in enumerate(samples) if sample.gain_step == 3), None)
-    record.check(slow is not None and claim - slow >= WINDOW, f"lock claimed {claim - (slow or 0)} updates after the gain reached 2^-5 LSB")
-    window = samples[claim - WINDOW:claim - 4]
-    record.check(all(sample.gain_step == 3 for sample in window), "gain left 2^-5 LSB in the window before the claim")
-    early = sum(sample.early for sample in samples[claim - WINDOW:claim])
-    record.check(EARLY_BALANCE[0] <= early <= EARLY_BALANCE[1], f"window before the claim not balanced ({early} early)")
+    record.check(slow is not None and claim - slow >= 2 * WINDOW, f"lock claimed {claim - (slow or 0)} updates after the gain reached 2^-5 LSB")
+    window = samples[claim - 2 * WINDOW:claim - 4]
+    record.check(all(sample.gain_step == 3 for sample in window), "gain left 2^-5 LSB in the two windows before the claim")
+    for before in (2, 1):
+        early = sum(sample.early for sample in samples[claim - before * WINDOW:claim - (before - 1) * WINDOW])
+        record.check(EARLY_BALANCE[0] <= early <= EARLY_BALANCE[1], f"window {before} before the claim not balanced ({early} early)")
     worst = max(abs(sample.error) for sample in samples[claim:])
     record.check(worst <= PHASE_LIMIT, f"phase error reached {worst * 1e12:.1f} ps after the claim")
     record.figures["worst_error_ps"] = round(worst * 1e12, 2)

@@ -131,9 +131,9 @@ def test_one_case_through_cocotb(built):
     counted = logic_bench.tally(results, [name])
     assert (counted.failures, counted.broken) == (0, 0), counted.lines
     figures = results[name].figures
-    assert figures["checks"] == 5
+    assert figures["checks"] == 6
     assert 0 < figures["worst_error_ps"] <= 31
-    assert figures["updates_at_slow_gain_before_claim"] >= 256
+    assert figures["updates_at_slow_gain_before_claim"] >= 512
     assert figures["updates"] > 1000 and figures["driver_seconds"] > 0
 
 

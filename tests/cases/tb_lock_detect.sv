@@ -128,10 +128,10 @@ module tb_lock_detect;
     code = rail;
     updates(1);
     code = 10'd500;
-    updates(260 - at);
+    updates(260 - at + 256);
     verdict.check(locks == 0, $sformatf("lock claimed with the code at %0d", rail));
     updates(256);
-    verdict.check(locks == 1, $sformatf("%0d lock claims in the window after rail %0d, expected 1", locks, rail));
+    verdict.check(locks == 1, $sformatf("%0d lock claims two windows after rail %0d, expected 1", locks, rail));
   endtask
 
   task automatic direct_begin();
@@ -172,7 +172,17 @@ module tb_lock_detect;
   task automatic direct_claim(input string label);
     direct_begin();
     direct_window(256);
-    verdict.check(direct_locks == 1 && direct_in_lock, $sformatf("%s: no claim on a window of 256", label));
+    verdict.check(direct_locks == 0, $sformatf("%s: claim on one window of 256", label));
+    direct_window(256);
+    verdict.check(direct_locks == 1 && direct_in_lock, $sformatf("%s: no claim on two windows of 256", label));
+  endtask
+
+  // a slipping loop whose windows pass one at a time
+  task automatic direct_pattern(input int period, input int slip_edges, input int windows, input string label);
+    direct_begin();
+    for (int window = 0; window < windows; window++) direct_window(window % period == period - 1 ? slip_edges : 256);
+    verdict.check(direct_locks == 0, $sformatf("%s: %0d lock claims", label, direct_locks));
+    $display("pattern %s: %0d lock claims in %0d windows", label, direct_locks, windows);
   endtask
 
   // windows in lock that alternate one edge either side never fail
@@ -199,15 +209,35 @@ module tb_lock_detect;
     $display("slip %s: lock_lost at window %0d", label, slip_windows);
   endtask
 
+  // one edge in 256 * period updates, the early share of each window following the phase's sweep
+  task automatic direct_sweep(input int period, input int offset, input string label);
+    int early_windows[4];
+    int slip_window;
+    slip_window = ((offset + 128 * period) % (256 * period)) / 256;
+    direct_begin();
+    for (int window = 0; window < period; window++) begin
+      early_windows[window] = 0;
+      for (int step = window * 256; step < window * 256 + 256; step++)
+        early_windows[window] += (step + 256 * period - offset) % (256 * period) < 128 * period;
+    end
+    for (int window = 0; window < 4 * period; window++) begin
+      early_per_window = early_windows[window % period];
+      direct_window(window % period == slip_window ? 257 : 256);
+    end
+    early_per_window = 128;
+    verdict.check(direct_locks == 0, $sformatf("%s: %0d lock claims", label, direct_locks));
+    $display("pattern %s: %0d lock claims in %0d windows", label, direct_locks, 4 * period);
+  endtask
+
   initial begin
     #100 rst_n = 1'b0;
     #900 rst_n = 1'b1;
     verdict.check(!$isunknown(lock) && !$isunknown(lost) && !$isunknown(count_start), "outputs unknown after reset");
 
     // exact count, balanced decisions, slow gain
-    acquire(LOCKED_FS, 128, 1, 1, "256 edges, 128 early");
-    acquire(LOCKED_FS, 96, 1, 1, "256 edges, 96 early");
-    acquire(LOCKED_FS, 160, 1, 1, "256 edges, 160 early");
+    acquire(LOCKED_FS, 128, 2, 1, "256 edges, 128 early");
+    acquire(LOCKED_FS, 96, 2, 1, "256 edges, 96 early");
+    acquire(LOCKED_FS, 160, 2, 1, "256 edges, 160 early");
 
     // one feedback edge more or fewer in a window never locks
     acquire(LOCKED_FS * 256 / 255, 128, 6, 0, "255 edges, 128 early");
@@ -218,29 +248,30 @@ module tb_lock_detect;
     acquire(LOCKED_FS, 95, 3, 0, "256 edges, 95 early");
     acquire(LOCKED_FS, 161, 3, 0, "256 edges, 161 early");
 
-    // no claim before the first whole window
+    // the claim comes at the end of the second whole window
     acquire(LOCKED_FS, 128, 0, 0, "first 8 updates");
-    updates(240);
-    verdict.check(locks == 0, "lock claimed before a whole window");
+    updates(240 + 256);
+    verdict.check(locks == 0, "lock claimed before two whole windows");
     updates(20);
-    verdict.check(locks == 1, $sformatf("%0d lock claims after one window, expected 1", locks));
+    verdict.check(locks == 1, $sformatf("%0d lock claims after two windows, expected 1", locks));
+    $display("claim delay: 2 windows");
 
     // lock only at the slow gain, and a window starts at the last step-down
     gain_step = 2'd2;
     acquire(LOCKED_FS, 128, 4, 0, "gain_step 2");
     gain_step = 2'd3;
     locks = 0;
-    updates(250);
-    verdict.check(locks == 0, "lock claimed less than a window after the last step-down");
+    updates(250 + 256);
+    verdict.check(locks == 0, "lock claimed less than two windows after the last step-down");
     updates(20);
-    verdict.check(locks == 1, $sformatf("%0d lock claims a window after the last step-down, expected 1", locks));
+    verdict.check(locks == 1, $sformatf("%0d lock claims two windows after the last step-down, expected 1", locks));
 
     // the code on a rail for one update fails the window
     rail_case(10'd1023, 100);
     rail_case(10'd0, 50);
 
     // in lock: one failed window is tolerated, two in a row give lost
-    acquire(LOCKED_FS, 128, 1, 1, "before loss");
+    acquire(LOCKED_FS, 128, 2, 1, "before loss");
     in_lock = 1'b1;
     losses = 0;
     updates(256 * 3);
@@ -258,8 +289,22 @@ module tb_lock_detect;
     verdict.check(losses == 1, $sformatf("%0d losses within %0d windows of 257 edges, expected 1", losses, SLIP_WINDOWS + 1));
     verdict.check(locks == 1, "lock claimed again while in lock");
 
+    // in lock the decisions may lean to 64 or 192 early, one beyond fails
+    for (int side = 0; side < 4; side++) begin
+      acquire(LOCKED_FS, 128, 2, 1, "before a leaning window");
+      in_lock = 1'b1;
+      losses = 0;
+      early_per_window = side == 0 ? 64 : side == 1 ? 192 : side == 2 ? 63 : 193;
+      updates(256 * 3 + 8);
+      if (side < 2) verdict.check(losses == 0, $sformatf("lost in lock with %0d early a window", early_per_window));
+      else verdict.check(losses == 1, $sformatf("%0d losses in lock with %0d early a window, expected 1", losses, early_per_window));
+      early_per_window = 128;
+      active = 1'b0;
+      in_lock = 1'b0;
+    end
+
     // gain leaving the slow step in lock fails the windows
-    acquire(LOCKED_FS, 128, 1, 1, "before a gain change");
+    acquire(LOCKED_FS, 128, 2, 1, "before a gain change");
     in_lock = 1'b1;
     losses = 0;
     gain_step = 2'd1;
@@ -275,6 +320,20 @@ module tb_lock_detect;
     for (int window = 0; window < 4; window++) direct_window(257);
     for (int window = 0; window < 8; window++) direct_window(window % 2 == 0 ? 255 : 257);
     verdict.check(direct_locks == 0, $sformatf("%0d lock claims on windows of 255 and 257", direct_locks));
+
+    // one edge in 512 updates, either sign and either order
+    direct_pattern(2, 257, 16, "256 and 257 in turn");
+    direct_pattern(2, 255, 16, "256 and 255 in turn");
+    direct_begin();
+    for (int window = 0; window < 16; window++) direct_window(window % 2 == 0 ? 257 : 256);
+    verdict.check(direct_locks == 0, $sformatf("%0d lock claims on 257 and 256 in turn", direct_locks));
+
+    // slower slips, with the decisions that the phase's sweep gives
+    for (int offset = 0; offset < 1024; offset += 128) begin
+      direct_sweep(2, offset % 512, $sformatf("one edge in 512 updates, sweep from update %0d", offset % 512));
+      direct_sweep(3, offset % 768, $sformatf("one edge in 768 updates, sweep from update %0d", offset % 768));
+      direct_sweep(4, offset, $sformatf("one edge in 1024 updates, sweep from update %0d", offset));
+    end
 
     // in lock: exactly 256 and the tie of a sample on the feedback edge hold
     direct_tie(256, "256 every window");
@@ -301,6 +360,7 @@ module tb_lock_detect;
 
     // and restarts at the next claim
     direct_window(256);
+    direct_window(256);
     verdict.check(direct_locks == 2 && direct_in_lock, "sum restart: no new claim after the loss");
     direct_window(257);
     direct_window(255);
@@ -311,7 +371,7 @@ module tb_lock_detect;
   end
 
   initial begin
-    #200000000;
+    #600000000;
     verdict.time_out();
   end
 
