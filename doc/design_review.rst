@@ -145,3 +145,48 @@ A review of the revised plan and the work that followed it, made by hand against
      - a fault that cannot fail
      - Plant a functional slip instead, the DAC's code bits wired in reverse order.
      - ``tests/faults/dac_bits_reversed.patch`` as a ``[[fault]]`` on ``cold_start_lock``. Run on patched copies with the model bench, lock_us read 20 us (never locked) at tt, ss and ff, with 35 to 38 of 40 starts never locking.
+
+Review of the gain schedule and lock rules
+------------------------------------------
+
+The step-down midpoint of the integral gain schedule and the in-lock count rule of the lock detector changed the plan's Logic after the reviews above. A reviewer who had no part in either change was given only the requirements, the plan and the two changes, and worked cases by hand and in a simulator written from the plan's equations. Six findings came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - GR-1
+     - The first step-down jumps to the midpoint of the start code and the first turning point, but the start is no turning point. At a = 0.137 from 51 codes below balance (the DAC search's 1.5 % residual), the third jump landed 10.4 codes (56 ps) off balance, and lock was claimed 937 updates after the integrator's enable against 417 without the jump. Cold start stays within the specification's 10 us (about 6.8 us), but the acquisition line of the cold-start budget is passed.
+     - puts the cold-start budget at risk
+     - None yet. The review proposes no jump at the first step-down, or a step-down at every second reversal onto the midpoint of those two reversals.
+     - Open, listed in ``signoff/pending``. The model bench's cold starts over N, temperature and start phase give the worst lock time at each corner.
+   * - GR-2
+     - A loop that slips at gain step 3, possible where the proportional path's linear range is short of the search residual, stays in acquisition for ever, since a window never counts 256 and nothing restarts it.
+     - blocks relock
+     - An acquisition time-out in the sequencer: six windows at gain step 3 without a claim send the loop back to the DAC search at 1 LSB and set the sticky STATUS bit ``timed_out``. Four windows timed out a healthy loop in the counter-delay case at 1249 ps. The measured linear ranges (579, at least 600 and 432 ps at tt, ss and ff) exceed the 274, 469 and 177 ps that the residual needs.
+     - ``tests/cases/tb_sequencer.sv`` and the logic-bench case ``acquisition_timeout`` (five time-outs in 16 000 updates, no claim).
+   * - GR-3
+     - A loop slipping one edge in 512 updates sweeps its phase through the period, so its early count stays balanced and its windows count 256 and 257 in turn. One window of exactly 256 claimed lock, which was held for four to six windows.
+     - claims lock on a slipping loop (DR-7)
+     - A claim needs two consecutive passing windows of exactly 256 edges each.
+     - ``tests/cases/tb_lock_detect.sv`` (256 alternating with 255 or 257 never claims, slips of one edge in 512, 768 and 1024 updates with the decisions of the sweep never claim). A window pattern of 256, 256, 257 with balanced decisions still claims under this rule, kept as an expected failure (``tb_lock_detect_slow_slip``) and listed in ``signoff/pending``. The logic-bench cases ``slip_512`` and ``slip_1024`` never claim, but they pass on the earlier detector too, because their windows start where the phase crosses and are never balanced.
+   * - GR-4
+     - A step of 4 DAC codes (3.8 MHz) in lock needs 128 net decisions at 2^-5 LSB, but a window fails beyond 64 from balance, so a healthy lock was lost with the phase within 13 to 41 ps.
+     - loses a healthy lock
+     - In lock the decisions are judged against 64 to 192 early of 256. The claim keeps 96 to 160, and the count sum stays the loss criterion for slips.
+     - ``tests/cases/tb_lock_detect.sv`` (64 and 192 early hold lock, 63 and 193 lose it). The logic-bench case ``small_step`` (3.57 MHz in lock, phase within 17.2 ps, lock held) passes on the earlier detector too at the tt plant's loop gain, and ``frequency_jump`` (6 %) still loses lock and relocks.
+   * - GR-5
+     - With the pump disabled in the DAC search, decisions reverse 4 to 9 times a count, so a schedule that counted them would start acquisition at 2^-5 LSB.
+     - would slow cold start
+     - None needed. The RTL counts a reversal only between two decisions seen while the integrator is enabled, and the sequencer holds it disabled and at step 0 outside acquisition and lock.
+     - ``rtl/tayra_integrator.sv`` and ``tests/test_rtl.py``.
+   * - GR-6
+     - The midpoint was described as truncated to 2^-7 LSB, which the 6 fraction bits cannot hold.
+     - wording
+     - The midpoint is truncated to 2^-6 LSB, as the RTL and the model compute it.
+     - ``doc/logic.rst`` and the Loop model reference.
