@@ -3,7 +3,7 @@ Transistor loop
 
 The loop bench closes the whole PLL in ngspice with every analog block as a transistor schematic, the integrator in SystemVerilog through ``d_cosim`` and Icarus, and the kit's buffer and tie cells at the inputs. ``tayra/loop.py`` is the bench's command (``[[bench]] loop`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench loop``). It reads the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs every simulation in ``$SIGNOFF_DIR`` on one core, and prints its figures. It shares no result with another bench and keeps nothing between runs. It measures its own preset first, runs the sampled model (``tayra.model``) from that preset to fix the run's length, runs the loop on transistors, and compares the two phase-step responses.
 
-Every transient runs with a maximum step of 1 ps (``doc/step_size.rst``). No run has a time-out, so a figure never depends on the machine's speed. The length of every run is fixed by the count of updates or cycles it needs.
+Every transient runs with a maximum step of 4 ps (``doc/step_size.rst``). No run has a time-out, so a figure never depends on the machine's speed. The length of every run is fixed by the count of updates or cycles it needs.
 
 Preset
 ------
@@ -55,7 +55,7 @@ The proportional fit is two lines through the point (e_pfd, idle current), one f
 Start
 -----
 
-The reference is a piecewise-linear source with 20 ps edges behind 200 Ohm and the kit buffer in the core. The start error is placed where the PFD and the sampler see it (``xcore.ref`` and ``xcore.fb``).
+Every deck starts the ring with one node low and the divider from a cleared count, and every deck that holds the PFD starts its state latches idle, because they are bistable at the operating point (``doc/failures/loop-pfd-start-state.rst``). The reference is a piecewise-linear source with 20 ps edges behind 200 Ohm and the kit buffer in the core. The start error is placed where the PFD and the sampler see it (``xcore.ref`` and ``xcore.fb``).
 
 1. Free run (``free``). The loop deck runs without reference edges until 0.2 ns after the pump enable at 2.6 ns. Each feedback edge in it gets a reference edge 50 ps ahead, so that the PFD is idle when the pump comes on.
 2. Start run (``start``). The loop deck runs with those reference edges to 7 ns, and ends with one reference edge at 6.5 ns that times the reference buffer with its loads. Up to the first compared edge this run is the loop run.
@@ -65,7 +65,7 @@ The first compared reference edge leads the first feedback edge after the enable
 Integral path in the run
 ------------------------
 
-The integrator's enable is tied high, because the run stands for the loop after the sequencer's hold of 128 updates, and its restart is tied low. The integrator is held in reset, at the start code, until half an update after the first compared edge, so that no decision before the step reaches its gain schedule. Its synchroniser then holds its reset value (late), which is also the start error's decision. K_i then starts at 1 LSB an update and steps down at each reversal of the synchronised decision (1/4, 1/16, then 2^-5 LSB), as the RTL does, and the gain step is brought out through the output bridge to ``gain0`` and ``gain1``.
+The integrator's enable is tied high, because the run stands for the loop after the sequencer's hold of 128 updates, and its restart is tied low. The integrator is held in reset, at the start code, until half an update after the first compared edge, so that no decision before the step reaches its gain schedule. Its synchroniser's reset value counts as no decision. K_i then starts at 1 LSB an update and steps down at each reversal of the synchronised decision (1/4, 1/16, then 2^-5 LSB), as the RTL does, and at each step-down the accumulator lands on the midpoint of the last two turning points (``doc/logic.rst``). The gain step is brought out through the output bridge to ``gain0`` and ``gain1``.
 
 The start code is 4 LSB below the preset, so the integral path must raise the code by about 4 LSB to reach its balance. That is more than the preset's interpolation error and the limit cycle at 2^-5 LSB, so the code's movement shows the integral path's sign. The static phase that 4 LSB leave (about 20 ps) stays within the proportional path's linear range and the sampler's sign window.
 
@@ -97,113 +97,95 @@ Inverted decision
 Run time
 --------
 
-The bench's time is the preset, the two start runs and the loop run. With the gain schedule above, the model's gain step reaches 3 after about 111 updates at tt and 88 at ff, so the loop run lasts about 151 updates at tt (380 ns) and 128 at ff (``doc/failures/loop-gain-schedule-length.rst``). At the 1 ps step the loop deck ran at 21 s a simulated ns with the machine shared, against 6.1 s at 4 ps in the tt run below, so the loop run at tt would take about 2.2 hours and the whole bench about 2.5 hours, far beyond the 15 minutes a corner of the CI budget. The preset and start runs took 5.2 minutes at tt at 4 ps.
+The bench's time is the preset, the two start runs and the loop run. With the step-down to the midpoint of the last two turning points, the model's gain step reaches 3 after 43 updates at tt and 32 at ff, so the loop run lasts 83 updates at tt and 72 at ff, with the margin and the window. At the 4 ps step the preset and start runs took 4.7 minutes at tt and 7.4 minutes at ff, and the loop deck ran at 6.9 s a simulated ns at tt and 7.6 s at ff, three runs side by side with other simulations on the machine. A whole bench would therefore take about 29 minutes at tt (a loop run of 213 ns) and about 31 minutes at ff (186 ns). At the 1 ps step the loop deck ran at 21 s a simulated ns, so the same run would take about 1.5 hours at tt.
+
+The proportional run alone (``Bench.proportional``), which the model bench also calls, took 85 to 109 s at tt and 108 to 130 s at ff at the 4 ps step, against 284 s at tt at 1 ps.
 
 Results
 -------
 
-No run of the bench at its 1 ps step has been made. The figures below come from ``tayra.loop.main`` run outside signoff with ``STEP`` set to 4 ps, on the corner header and netlist that ``signoff sim signoff/tayra.toml loop`` wrote for tt and ff, one core each and three runs side by side (run folders ``/tmp/loop/x_tt_0p70v_25c``, ``/tmp/loop/x_ff_0p735v_m40c`` and ``/tmp/loop/fault/x``). They are transistor figures, with the model's where stated. These runs had a margin of 10 updates, and the integrator was held by its load input instead of its reset, both changed since (see below), and they lacked the 0.15 fF wire load that the core has since put on the sampler's buffered output.
+The figures below come from the schematic. They were made with ``tayra.loop.main`` at a 4 ps step, run outside signoff on the corner header and netlist that ``signoff sim signoff/tayra.toml loop`` wrote for tt and ff, one core each, with the tt run, the ff run and the inverted-sampler run side by side (run folders ``/tmp/loop2/whole4_tt_0p70v_25c`` and ``whole4_ff_0p735v_m40c``). Both loop runs stopped with "timestep too small" before their planned length (``doc/failures/loop-cosim-timestep.rst``), at 92.7 ns in the 35th of 83 updates at tt and at 115.2 ns in the 44th of 72 updates at ff. The figures of the loop runs were read by the bench's own analysis from the records up to the last whole update, so their lock windows are the last 20 updates read, not the planned window, and locked = 0 says nothing about lock.
 
-.. list-table:: loop bench at a 4 ps step
+.. list-table:: loop bench at a 4 ps step, runs stopped early
    :header-rows: 1
 
    * - Figure
      - tt
      - ff
-     - tt, inverted sampler
    * - preset band, code, start code
      - 7, 601, 597
      - 6, 542, 538
-     - 7, 601, 597
    * - tuning slope (MHz a code)
      - 0.863
      - 0.934
-     - 0.863
    * - kp_early, kp_late (Hz/s)
-     - 1.766e17, 1.728e17
-     - 2.718e17, 2.714e17
-     - as tt
+     - 1.798e17, 1.809e17
+     - 2.747e17, 2.775e17
    * - kp_asymmetry_pct
-     - 2.2
-     - 0.16
-     - as tt
+     - 0.60
+     - 1.03
    * - e_pfd (ps)
-     - 1.11
-     - 0.57
-     - as tt
+     - 1.17
+     - 0.69
    * - linear range (ps), d
      - 399, 0.117
      - 399, 0.099
-     - as tt
    * - a
-     - 0.137
-     - 0.212
-     - 0.137
+     - 0.141
+     - 0.216
    * - reference buffer delay (ps)
      - 12.8
      - 11.0
-     - 12.8
-   * - updates run (model's gain step 3 at)
-     - 141 (111)
-     - 118 (88)
-     - 141 (111)
+   * - updates planned, updates read
+     - 83, 34
+     - 72, 43
    * - gain step 1, 2, 3 at update (model)
-     - 14, 63, 126 (14, 63, 111)
-     - not run
-     - 1 from the start, never 2
-   * - locked
-     - 0
-     - not run
-     - 0
+     - 14, not reached, not reached (14, 38, 43)
+     - 12, 29, 34 (14, 27, 32)
    * - first compared error (ps)
      - 50.28
-     -
-     - 50.18
-   * - mean, worst error in the window (ps)
-     - -2.10, 3.02
-     -
-     - 161.3, 172.6
-   * - drift over the window (ps)
-     - -2.56
-     -
-     - 23.4
-   * - share of late decisions in the window
-     - 0.10
-     -
+     - 49.95
+   * - mean, worst error in the last 20 updates read (ps)
+     - -9.71, 18.7
+     - -1.74, 6.63
+   * - drift over those updates (ps)
+     - 20.9
+     - -6.85
+   * - share of late decisions in them
      - 0
+     - 0.25
    * - code movement (LSB)
-     - +4.45
-     -
-     - -32.65
+     - +4.1
+     - +4.0
    * - spur, larger of f_ref and f_ref/2 (dBc)
-     - -66.7
-     -
      - -63.4
-   * - supply power in the window (mW)
+     - -54.2
+   * - supply power (mW)
      - 2.04
-     -
-     - 2.04
+     - 2.44
    * - step_error_pct (updates compared)
-     - 4.2 (14)
-     -
-     - 88.9 (14)
+     - 3.8 (14)
+     - 12.8 (12)
+   * - largest difference from the model over the updates read (ps)
+     - 2.2
+     - 6.7
    * - wall time of the bench (s)
-     - 2506
-     - 531, failed
-     - 2474
+     - 922, stopped
+     - 1320, stopped
    * - preset and start runs (s)
-     - 314
-     - 415
-     - 311
-   * - loop run (s)
-     - 2190
-     - failed at 10.2 ns
-     - 2160
+     - 282
+     - 446
+   * - loop run until the stop (s)
+     - 640
+     - 874
 
-At tt the loop settled, its code rose by 4.45 LSB to its balance, and every window rule held but one: the gain step reached 3 at update 126, five updates after the window's start at 121, so the bench printed locked 0. The model's gain step had reached 3 at update 111, and its first two steps came at exactly the transistor loop's updates. The margin is now 20 updates. The model's phase error followed the transistors' to within 2.1 ps over the 14 compared updates, and within a few ps over the whole run (``doc/loop_lock_tt.png``).
+At tt the code rose by 1 LSB an update from 597 to 610 until the sampler reversed at update 11, and at update 14, as in the model, the gain step went to 1 and the code fell to 603, the midpoint of 597 and 610. It then walked down at 1/4 LSB to 599 by update 34 while the phase rose from -18.7 ps towards zero, and the run stopped four updates before the model's second step-down. The model followed the transistors to within 2.2 ps over the 34 updates (``doc/loop_lock_tt.png``).
 
-At ff the loop run stopped with "timestep too small" at 10.17 ns, 29 ps after a reference edge at the source, so ff has no loop figures. That was at the 4 ps step, and it has not been tried at 1 ps.
+At ff the three step-downs came at updates 12, 29 and 34, against 14, 27 and 32 in the model, and from update 34 on the code stayed at 541 and 542. The transistor loop's phase fell faster than the model's from the step, by 6.1 ps at update 8, and step_error_pct was 12.8 over the 12 compared updates. The largest difference over the run, 6.7 ps at update 29, came after the two loops' decisions had parted.
 
-With the inverted sampler the code fell from 597 to 564 while the phase drifted late, and the bench printed locked 0 for four reasons: the worst error, the drift, a gain step that ended at 1, and a code moving away from its balance. In that run the integrator had seen a reversal while its load input held it before the first compared edge, because the synchroniser's reset value (late) differed from the inverted decisions, so its gain started at 1/4 LSB. The integrator is now held in reset until half an update after the first compared edge. Two short checks of that start at tt (4 ps, the free and start runs and 8 updates, in ``/tmp/loop/start/reset_tt`` and ``reset_fault``) gave a first compared error of 50.24 ps and 50.26 ps and a gain step of 0 before the step in both. The sound loop then raised its code by 1 LSB an update, and with the inverted sampler the gain step went to 1 at update 3, when the first inverted decision left the synchroniser after its two late reset values.
+``doc/loop_lock_tt.png`` shows the tt run up to its stop, made by ``python -m tayra.plots --trace /tmp/loop2/partial_tt/loop_trace.json`` from the trace that the bench's analysis wrote from that record. The top panel has the transistor and model phase errors, the middle one the DAC code and the gain step, and the bottom one the drain current of the oscillator's control diode, whose spikes are the DAC code's bits toggling through the kit buffers.
 
-``doc/loop_lock_tt.png`` shows the tt run, made by ``python -m tayra.plots --trace /tmp/loop/x_tt_0p70v_25c/run/loop_trace.json`` from the run's ``loop_trace.json``. The top panel has the transistor and model phase errors, the middle one the DAC code and the gain step, and the bottom one the drain current of the oscillator's control diode, whose spikes are the DAC code's bits toggling through the kit buffers.
+Earlier run
+-----------
+
+Before the step-down to the midpoint, a whole tt run at a 4 ps step (``/tmp/loop/x_tt_0p70v_25c``, 141 updates, 2506 s, of which 2190 s was the loop run) stepped down at updates 14, 63 and 126, against 14, 63 and 111 in the model. It settled with its code 4.45 LSB above the start, a mean error of -2.10 ps and a worst of 3.02 ps in its window, and printed locked 0 only because the gain step reached 3 five updates after its window began. With the inverted sampler, in a run of that time, the code fell from 597 to 564 while the phase drifted late to 172.6 ps, and the bench printed locked 0.

@@ -206,9 +206,11 @@ def read_wrdata(path, names):
             raise MeasureError(f"{path}: the time columns differ between vectors")
     else:
         values = table[:, 1:]
-    data = {"time": table[:, 0]}
+    # a vanishing last step repeats a time in wrdata's precision, and its later sample is kept
+    kept = np.append(table[1:, 0] != table[:-1, 0], True)
+    data = {"time": table[kept, 0]}
     for index, name in enumerate(names):
-        data[name] = values[:, index]
+        data[name] = values[kept, index]
     return data
 
 

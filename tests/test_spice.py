@@ -214,6 +214,20 @@ def test_read_wrdata_single_scale_with_names(tmp_path):
     assert data["fb"].tolist() == [-2.0, -4.0]
 
 
+def test_read_wrdata_repeated_time_keeps_the_later_sample(tmp_path):
+    path = write(
+        tmp_path / "repeat.txt",
+        " 0.0e+00  1.0e+00  0.0e+00 -2.0e+00\n"
+        " 1.0e-12  3.0e+00  1.0e-12 -4.0e+00\n"
+        " 1.0e-12  5.0e+00  1.0e-12 -6.0e+00\n"
+        " 0.5e-12  7.0e+00  0.5e-12 -8.0e+00\n",
+    )
+    data = read_wrdata(path, ["ref", "fb"])
+    assert data["time"].tolist() == [0.0, 1e-12, 0.5e-12]
+    assert data["ref"].tolist() == [1.0, 5.0, 7.0]
+    assert data["fb"].tolist() == [-2.0, -6.0, -8.0]
+
+
 @pytest.mark.parametrize(
     "text, message",
     [
