@@ -1,7 +1,7 @@
 Loop run stopped near a decision at a 4 ps step
 ===============================================
 
-The tt loop run at a 4 ps step (``/tmp/loop2/whole4_tt_0p70v_25c``, 83 updates planned) stopped with "Timestep too small; time = 9.27248e-08, timestep = 5e-24: cause unrecorded" after 922 s, in the 36th update. The stop came 76 ps after a reference edge at the source, while the sampler's buffered output ``early`` fell through the integrator's input threshold, about 30 ps after the code's bit 0 had finished its 15 ps ramp out of the output bridge. An earlier ff run at 4 ps stopped the same way at 10.17 ns, 29 ps after a reference edge, as bits 0 and 1 of the code ended their ramps.
+The tt loop run at a 4 ps step (``/tmp/loop2/whole4_tt_0p70v_25c``, 83 updates planned) stopped with "Timestep too small; time = 9.27248e-08, timestep = 5e-24: cause unrecorded" after 922 s, in the 36th update. The stop came 76 ps after a reference edge at the source, while the sampler's buffered output ``early`` fell through the integrator's input threshold, about 30 ps after the code's bit 0 had finished its 15 ps ramp out of the output bridge. The ff loop run at 4 ps (``/tmp/loop2/whole4_ff_0p735v_m40c``, 72 updates planned) stopped the same way at 115.18 ns after 1320 s, in the 44th update, 30 ps after a reference edge at the source and exactly where bits 0 and 1 of the code ended their ramps (code 541 to 542). An earlier ff run at 4 ps stopped at 10.17 ns, 29 ps after a reference edge, also at the end of the ramps of bits 0 and 1. The PFD's start state does not enter, because the last ff run had its latches started idle.
 
 The log of the tt run holds "XSPICE time is behind vtime" from the integrator's instance four times before the stop, and the completed 4 ps tt run of 141 updates held it 29 times. The message comes when the analog solver rejects a step after Icarus has already advanced past it, and Icarus can't go back. The slices of ``doc/step_size.rst``, where the integrator was held in reset and its outputs never moved, never stopped and never showed it. The stops therefore come from the integrator's events meeting rejected steps, and they are more likely at a coarse step, where more steps near an edge are rejected.
 
