@@ -5,4 +5,8 @@ The tt loop run at a 4 ps step (``/tmp/loop2/whole4_tt_0p70v_25c``, 83 updates p
 
 The log of the tt run holds "XSPICE time is behind vtime" from the integrator's instance four times before the stop, and the completed 4 ps tt run of 141 updates held it 29 times. The message comes when the analog solver rejects a step after Icarus has already advanced past it, and Icarus can't go back. The slices of ``doc/step_size.rst``, where the integrator was held in reset and its outputs never moved, never stopped and never showed it. The stops therefore come from the integrator's events meeting rejected steps, and they are more likely at a coarse step, where more steps near an edge are rejected.
 
-No fix has been shown yet. A rerun of the same deck with Gear integration in place of the trapezoidal rule was started (``/tmp/loop2/var_gear``).
+The inverted-sampler run at tt, with the same preset and a different trajectory, ran its whole 83 updates at 4 ps without a stop, so the stop does not come at every run.
+
+The tt loop deck was run again unchanged but for Gear integration in place of the trapezoidal rule (``/tmp/loop2/var_gear``, ngspice alone on the deck from the stopped run, 1515 s). It ran all 83 updates to 214.2 ns without a stop, with "behind vtime" six times. The bench's analysis of that record (``/tmp/loop2/gear_tt``) read a first compared error of 53.03 ps, step-downs at updates 16, 33 and 40 against 14, 38 and 43 in the model, a worst error of 2.56 ps and a drift of -1.75 ps in the window, every cycle count exactly 8, a spur of -65.5 dBc and step_error_pct 23.1. It judged locked 0, because the code settled at 603.2, above the balance of 599.9 that the trapezoidal preset gave. Gear integration slows the ring by about 3 LSB (2.8 MHz), so its runs need a preset and a step comparison of their own, and the start error read 53 ps because the start runs were trapezoidal.
+
+No fix is made yet. Gear integration throughout the bench is the candidate. It must first be checked with its own preset at tt and ff, and the step comparison of ``doc/step_size.rst`` must be repeated with it.
