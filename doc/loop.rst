@@ -183,7 +183,7 @@ At tt the code rose by 1 LSB an update from 597 to 610 until the sampler reverse
 
 At ff the three step-downs came at updates 12, 29 and 34, against 14, 27 and 32 in the model, and from update 34 on the code stayed at 541 and 542. The transistor loop's phase fell faster than the model's from the step, by 6.1 ps at update 8, and step_error_pct was 12.8 over the 12 compared updates. The largest difference over the run, 6.7 ps at update 29, came after the two loops' decisions had parted.
 
-A rerun of the stopped tt loop deck with Gear integration ran all 83 updates and settled with a worst error of 2.56 ps in its window, 3.3 LSB above the trapezoidal preset's balance (``doc/failures/loop-cosim-timestep.rst``).
+A rerun of the stopped tt loop deck with Gear integration ran all 83 updates and settled with a worst error of 2.56 ps in its window, 3.3 LSB above the trapezoidal preset's balance, but the same rerun at ff stopped at 145.2 ns (``doc/failures/loop-cosim-timestep.rst``).
 
 ``doc/loop_lock_tt.png`` shows the tt run up to its stop, made by ``python -m tayra.plots --trace /tmp/loop2/partial_tt/loop_trace.json`` from the trace that the bench's analysis wrote from that record. The top panel has the transistor and model phase errors, the middle one the DAC code and the gain step, and the bottom one the drain current of the oscillator's control diode, whose spikes are the DAC code's bits toggling through the kit buffers.
 

@@ -9,4 +9,6 @@ The inverted-sampler run at tt, with the same preset and a different trajectory,
 
 The tt loop deck was run again unchanged but for Gear integration in place of the trapezoidal rule (``/tmp/loop2/var_gear``, ngspice alone on the deck from the stopped run, 1515 s). It ran all 83 updates to 214.2 ns without a stop, with "behind vtime" six times. The bench's analysis of that record (``/tmp/loop2/gear_tt``) read a first compared error of 53.03 ps, step-downs at updates 16, 33 and 40 against 14, 38 and 43 in the model, a worst error of 2.56 ps and a drift of -1.75 ps in the window, every cycle count exactly 8, a spur of -65.5 dBc and step_error_pct 23.1. It judged locked 0, because the code settled at 603.2, above the balance of 599.9 that the trapezoidal preset gave. Gear integration slows the ring by about 3 LSB (2.8 MHz), so its runs need a preset and a step comparison of their own, and the start error read 53 ps because the start runs were trapezoidal.
 
-No fix is made yet. Gear integration throughout the bench is the candidate. It must first be checked with its own preset at tt and ff, and the step comparison of ``doc/step_size.rst`` must be repeated with it.
+The ff loop deck with Gear integration (``/tmp/loop2/var_gear_ff``, 1090 s) stopped the same way at 145.17 ns, later than the trapezoidal run but short of its 72 updates, so Gear integration is no fix.
+
+No fix is made yet. The stops come where the integrator's output bridge ends a ramp or its input bridge sees the sampler's edge, so the candidates lie in the integrator's bridge and co-simulation settings (``tayra/integrator.py``) or in a finer step near those events, and each must be shown on whole runs at tt and ff.
