@@ -121,10 +121,12 @@ def cosim_lines(
         )
 
     # bridges and constants
+    # digital delays stay longer than the loop bench's 4 ps step: Icarus can't step back when ngspice
+    # rejects a step that it has already passed, and with 1 ps delays the loop runs stopped on a 5e-24 step
     lines += [
-        f".model {name}_input adc_bridge in_low={_half(vdd)} in_high={_half(vdd)} rise_delay=1p fall_delay=1p",
+        f".model {name}_input adc_bridge in_low={_half(vdd)} in_high={_half(vdd)} rise_delay=5p fall_delay=5p",
         f".model {name}_output dac_bridge out_low=0 out_high={_number(vdd)} out_undef={_half(vdd)} t_rise=15p t_fall=15p",
-        f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["{simulation_file}"] delay=1p',
+        f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["{simulation_file}"] delay=5p',
         f".model {name}_high d_pullup",
         f".model {name}_low d_pulldown",
         f"a{name}_input [{clock} {reset} {early} {load}] "

@@ -26,6 +26,9 @@ MARGIN = 20
 CODE_OFFSET = -4
 # the maximum time step of every run, from the comparison in doc/step_size.rst
 STEP = 4e-12
+# a whole run beyond this takes a corner past 30 minutes: about 5 minutes of preset runs, then
+# about 7 s a simulated ns at the 4 ps step with the other corners running beside it
+LONGEST_UPDATES = 85
 BANDS = 16
 CODES = 1024
 MID_CODE = 512
@@ -460,6 +463,9 @@ def main(argv=None):
     planned = model_run(parameters, preset, START_ERROR, corner.temperature, 400)
     updates = planned_updates(planned["gain_step"])
     print(f"updates_run = {updates}")
+    if updates > LONGEST_UPDATES:
+        raise SystemExit(f"loop: the model plans {updates} updates at {corner.name}, beyond the {LONGEST_UPDATES} that fit in 30 minutes; "
+                         "the two-run form that replaces the run there is not built")
 
     early, ref_first, buffer_delay = bench.start(preset)
     edges = early + [ref_first + k * T_REF for k in range(updates + 1)]

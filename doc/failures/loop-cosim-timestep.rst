@@ -11,4 +11,4 @@ The tt loop deck was run again unchanged but for Gear integration in place of th
 
 The ff loop deck with Gear integration (``/tmp/loop2/var_gear_ff``, 1090 s) stopped the same way at 145.17 ns, later than the trapezoidal run but short of its 72 updates, so Gear integration is no fix.
 
-No fix is made yet. The stops come where the integrator's output bridge ends a ramp or its input bridge sees the sampler's edge, so the candidates lie in the integrator's bridge and co-simulation settings (``tayra/integrator.py``) or in a finer step near those events, and each must be shown on whole runs at tt and ff.
+The integrator's bridges and ``d_cosim`` had delays of 1 ps, shorter than the 4 ps step, so an event of the logic could fall inside a step that the analog solver later rejected. The delays of the input bridge and of ``d_cosim`` are now 5 ps (``tayra/integrator.py``), longer than the step, and the output bridge keeps its 15 ps ramps. The stopped tt and ff decks were run again with that change alone (``/tmp/coord/tt_delay`` to 100 ns and ``/tmp/coord/ff_delay`` to 120 ns, past both stops). Neither stopped, and neither printed "behind vtime". Over the 39 updates that both tt runs hold, the phase errors differ by 1.4 ps at most, most of it the 4 ps of extra delay on the integrator's clock. ``.options minbreak=1e-13`` alone was tried first (``/tmp/coord/tt_minbreak``, ``ff_minbreak``): the tt deck ran through, but the ff deck stopped earlier, at 85.19 ns.
