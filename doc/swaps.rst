@@ -141,3 +141,5 @@ Run 8, with the transistor sample-reset filter between the stand-in pump and the
 Run 9 was not made, because it could not have finished within the time set for these runs.
 
 Run 10 has every block but the PFD on transistors. Its error decays by 0.861 an update, a loop gain of 0.139 against the 0.137 that the loop bench measured, and settles at -12 ps without the integrator. Its standing error is half that of run 7, with the transistor pump, filter and srctl in place of their stand-ins.
+
+The swap runs above were made with a shunt of 1e12 Ohm on every node (``rshunt`` in the deck's options), which kept the runs from stalling in the tail of a kit buffer's edge. The shunt has since been taken out of ``benches/dev/loop_behavioural.sp``, because no fictitious element may reach an operating point, and the swap runs have not been repeated without it.

@@ -22,9 +22,8 @@ tayra behavioural loop, proportional path settling a 50 ps phase step
 * on the 16th oscillator cycle, by 50 ps
 .param tstart=4.8885n
 .temp 25
-* the kit cells' OSDI devices never meet the default 1 pA current tolerance when static, and crawl or fail,
-* and without a shunt on every node the run can stall in the tail of a kit buffer's edge
-.options method=trap abstol=1e-10 rshunt=1e12
+* the kit cells' OSDI devices never meet the default 1 pA current tolerance when static, and crawl or fail
+.options method=trap abstol=1e-10
 
 vdd vdd 0 {vdd}
 
