@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -112,7 +113,9 @@ def check_log(log_text, log_path, t_stop=None):
             raise SimulationError(
                 f"the run printed no final time after {COMPLETE_MARKER} (log {log_path})"
             ) from None
-        if reached < t_stop * (1 - 1e-6):
+        # echo prints six significant digits, so the stop is compared as printed, to half its last digit
+        digit = 10.0 ** (math.floor(math.log10(t_stop)) - 5)
+        if reached < float(f"{t_stop:.5e}") - digit / 2:
             raise SimulationError(
                 f"the transient stopped at {reached:.6e} s of {t_stop:.6e} s (log {log_path})"
             )

@@ -251,3 +251,13 @@ def test_read_wrdata_missing_file_raises(tmp_path):
     with pytest.raises(MeasureError, match="does not exist") as failure:
         read_wrdata(tmp_path / "absent.txt", ["ref"])
     assert "absent.txt" in str(failure.value)
+
+
+def test_stop_compared_as_printed():
+    # a stop off the picosecond grid prints rounded to six digits, one step short does not
+    check_log(GOOD_LOG.replace("tayra_run_complete 1E-09", "tayra_run_complete 1.86648E-07"), "rc.log", 1.866484e-07)
+    check_log(GOOD_LOG.replace("tayra_run_complete 1E-09", "tayra_run_complete 1.86649E-07"), "rc.log", 1.866486e-07)
+    with pytest.raises(SimulationError):
+        check_log(GOOD_LOG.replace("tayra_run_complete 1E-09", "tayra_run_complete 1.86644E-07"), "rc.log", 1.866484e-07)
+    with pytest.raises(SimulationError):
+        check_log(GOOD_LOG.replace("tayra_run_complete 1E-09", "tayra_run_complete 1.86647E-07"), "rc.log", 1.866484e-07)
