@@ -59,7 +59,7 @@ First review
      - The whole transistor loop at 1 ps steps could take 14 to 74 minutes a corner.
      - puts every loop row at risk
      - A deck near 400 devices, a preset that includes e_pfd, a fixed update count, a 20 ns slice timed first, and the two-run form where a corner would pass 30 minutes.
-     - ``python -m tayra.loop --slice`` timed a 20 ns slice at tt at 216 s, which projected 13.8 minutes for the loop run. In two whole sign-off runs the tt corner took 26 and 21 minutes, above the 20-minute budget and below 30. At ss the measured a needs a 131 ns run, which does not fit in 30 minutes, and the two-run form that replaces it is not built. The figures are in ``doc/loop.rst``.
+     - The loop bench's step was chosen from slices at 1, 2 and 4 ps, each with its own preset (Time step reference), and is 4 ps. The run length is a count of updates from the model, and a run the model plans beyond 85 updates (30 minutes at the measured rate) goes to the two-run form, which is not built, so ss does not run. Each bench's time at each corner is in the README beside the sign-off time.
    * - DR-10
      - Current noise of the base source, DAC and control diode came to 2.4 ps at ss, and the sum reached the 4 ps row.
      - puts jitter at risk

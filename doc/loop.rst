@@ -104,6 +104,60 @@ The proportional run alone (``Bench.proportional``), which the model bench also 
 Results
 -------
 
+The figures below come from the schematic, in the clean-clone sign-off of commit 7aff6b9 (``.ci/run``, whole ``signoff run signoff/tayra.toml``, every corner and bench side by side on 8 cores), with the integrator's bridges at 5 ps delays (``doc/failures/loop-cosim-timestep.rst``). The tt column is the loop bench's output in that run. The ff run reached its stop but was rejected by the completion check's rounding (``doc/failures/loop-stop-digits.rst``), so its column is the bench's own analysis of that run's records, repeated afterwards on a copy of its folder with every deck's log read back and nothing simulated again (``/tmp/coord/reanalyse_ff.py``). At ss the model planned 95 updates, beyond the 85 that fit in 30 minutes, and the bench stopped after its preset.
+
+.. list-table:: loop bench in the clean-clone sign-off, 4 ps step
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+   * - locked
+     - 1
+     - 1
+   * - preset band, code, start code
+     - 7, 601, 597
+     - 6, 542, 538
+   * - kp_early, kp_late (Hz/s), kp_asymmetry_pct
+     - 1.798e17, 1.809e17, 0.60
+     - 2.747e17, 2.775e17, 1.03
+   * - a, e_pfd (ps), d
+     - 0.141, 1.17, 0.117
+     - 0.216, 0.69, 0.099
+   * - updates run, gain step 3 reached at update
+     - 83, 44
+     - 72, 34
+   * - first compared error (ps)
+     - 50.31
+     - 49.99
+   * - mean, worst and drift in the window (ps)
+     - 2.03, 3.42, 3.41
+     - 1.04, 2.31, 2.59
+   * - largest cycle-count error in the window
+     - 0.002
+     - 0.003
+   * - share of late decisions in the window, code movement (LSB)
+     - 0.6, +3.2
+     - 0.5, +3.25
+   * - spur at f_ref and f_ref/2 (dBc)
+     - -63.0, -82.0
+     - -62.6, -68.1
+   * - supply power in lock (mW)
+     - 2.04
+     - 2.44
+   * - step_error_pct (updates compared)
+     - 4.3 (14)
+     - 12.6 (12)
+   * - wall time of the bench (s)
+     - 1740
+     - 1807, from the folder's file times (preset and start 444)
+   * - loop run (s)
+     - 1451
+     - about 1360
+
+Runs stopped early
+~~~~~~~~~~~~~~~~~~
+
 The figures below come from the schematic. They were made with ``tayra.loop.main`` at a 4 ps step, run outside signoff on the corner header and netlist that ``signoff sim signoff/tayra.toml loop`` wrote for tt and ff, one core each, with the tt run, the ff run and the inverted-sampler run side by side (run folders ``/tmp/loop2/whole4_tt_0p70v_25c`` and ``whole4_ff_0p735v_m40c``). Both loop runs stopped with "timestep too small" before their planned length (``doc/failures/loop-cosim-timestep.rst``), at 92.7 ns in the 35th of 83 updates at tt and at 115.2 ns in the 44th of 72 updates at ff. The figures of the loop runs were read by the bench's own analysis from the records up to the last whole update, so their lock windows are the last 20 updates read, not the planned window, and locked = 0 says nothing about lock.
 
 .. list-table:: loop bench at a 4 ps step, runs stopped early

@@ -72,6 +72,51 @@ Loop figures
 Results
 -------
 
+The clean-clone sign-off of commit 7aff6b9 (``.ci/run``) ran the bench at every corner on the RTL with the step-down midpoint and the two-window lock claim, side by side with the other benches. Its figures, from the model with parameters from the schematics, are below. The runs that follow the table were made before those two changes of the logic, so their lock times are shorter by about one lock window.
+
+.. list-table:: model bench in the clean-clone sign-off
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - a
+     - 0.144
+     - 0.086
+     - 0.215
+   * - e_pfd (ps), d, sampler offset (ps)
+     - 2.48, 0.117, 2.52
+     - 5.18, 0.145, 3.53
+     - 1.05, 0.099, 1.50
+   * - lock_us, worst of 40 cold starts (none failed to lock)
+     - 6.23
+     - 6.41
+     - 6.37
+   * - ramp_error_ps (N = 8), band_changes
+     - 5.30, 0
+     - 5.71, 0
+     - 2.89, 0
+   * - peaking_db
+     - 0
+     - 0
+     - 0
+   * - lc_rms_ps, lc_tone_dbc
+     - 0.52, -42.1
+     - 1.05, -36.8
+     - 0.38, -51.2
+   * - block runs and logic runs (s)
+     - 359, 354
+     - 359, 363
+     - 382, 357
+   * - whole bench (s)
+     - 713
+     - 722
+     - 739
+
+Runs while the bench was built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The figures below come from the model with parameters from the schematics at each corner. Each column is one run of ``signoff sim signoff/tayra.toml model --corner CORNER``, named in the last rows with the tree it ran on, while the other benches of the project ran beside it on the same machine.
 
 .. list-table:: model bench

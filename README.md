@@ -12,10 +12,10 @@ The proportional path is a sample-reset filter. A PFD drives a differential char
               |      +---------------> sample, hold, reset)         +---------+  out  +--------+
               |                                                     |   vco   |------>| outbuf |--> clk_out
               |  +---------+ early  +-----------------+ code[9:0]   | 3-stage |  |    +--------+
-              +->| sampler |------->| integrator (SV),|-----------> | ring,   |  |
-              |  +---------+        | delta-sigma     |   idac      | bands,  |  |
-              |      ^              +-----------------+------------>| clamp   |  |
-              |      | fb                                           +---------+  |
+              +->| sampler |------->| logic (SV):     |-----------> | ring,   |  |
+              |  +---------+        | integrator, dsm,|   idac      | bands,  |  |
+              |      ^              | searches, lock  |------------>| clamp   |  |
+              |      | fb           +-----------------+             +---------+  |
               |  +---------+                                                     |
               +--| divider |<----------------------------------------------------+
                  | TSPC /N |     bias: i_base, i_dac, i_gm, i_cp, v_cm
@@ -24,20 +24,34 @@ The proportional path is a sample-reset filter. A PFD drives a differential char
 
 ## Results
 
-All figures are from the schematics on the ASAP7 models. The loop figures come from the loop bench of a whole `signoff run signoff/tayra.toml` on a clean clone (`.ci/run`), and the block figures from the block benches named in `doc/blocks.rst`. Rows that are not met or not measured yet are listed with their reasons in `signoff/pending`.
+Every figure below comes from the clean-clone sign-off of commit 7aff6b9 (`.ci/run`, whole `signoff run signoff/tayra.toml`), except where the source column says otherwise. Loop figures are from the transistor schematics on the ASAP7 models, model figures from the sampled model with the logic's RTL and parameters measured on the schematics at the same corner, and logic figures from the RTL closed around the model. Rows that are not met or not measured yet are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| closed loop on transistors locks at 3.2 GHz | locked | locked | not run (two-run form not built) | locked | schematic, loop bench |
-| reference spur | -35 dBc at most | -62.1 dBc | not measured | -62.0 dBc | schematic, loop bench |
+| closed loop on transistors locks at 3.2 GHz | locked | locked | not run (two-run form not built) | locked (1) | schematic, loop bench |
+| reference spur | -35 dBc at most | -63.0 dBc | not run | -62.6 dBc (1) | schematic, loop bench |
 | supply power in lock | 20 mW at most (tt) | 2.04 mW | | | schematic, loop bench |
-| loop gain a | 0.157 +-20 % | 0.137 | 0.076 | 0.212 | schematic, loop bench preset runs |
-| phase error in the lock window, mean and worst | +-31 ps | -5.2, 6.4 ps | | -5.6, 7.3 ps | schematic, loop bench |
-| oscillator at band 8 and 0.6 mA | | 3.248 GHz | 2.919 GHz | 3.327 GHz | schematic, vco bench |
-| oscillator range at tt over bands and DAC span | 1.7 to 5.7 GHz (budget) | 1.68 to 5.61 GHz | | | schematic, scratch decks of the vco bench |
-| proportional gain | 37.7 nA/ps (tt target) | 38.0 | 20.8 | 66.8 | schematic, prop bench |
+| model against transistors on a 50 ps phase step | 20 % at most | 4.3 % | not run | 12.6 % (1) | model and schematic, loop bench |
+| proportional gain, early against late | 10 % at most (project row) | 0.60 % | not run | 1.03 % | schematic, loop bench |
+| loop gain a | 0.157 +-20 % (budget) | 0.141 | 0.086 | 0.216 | schematic, loop and model benches |
+| cold start to lock, worst of 40 starts | 10 us at most | 6.23 us | 6.41 us | 6.37 us | model with RTL, model bench |
+| phase error through the temperature ramps (N = 8) | 31 ps at most | 5.30 ps | 5.71 ps | 2.89 ps | model with RTL, model bench |
+| band changes in the ramps | 0 | 0 | 0 | 0 | model with RTL, model bench |
+| jitter peaking | 0.1 dB at most (stretch) | 0 dB | 0 dB | 0 dB | model, model bench |
+| locked limit cycle, rms and largest tone | tone -35 dBc at most (project row) | 0.52 ps, -42.1 dBc | 1.05 ps, -36.8 dBc | 0.38 ps, -51.2 dBc | model, model bench |
+| logic bench failures, cases, unknown outputs after reset | 0, 5 at least, 0 | 0, 15, 0 | | | RTL, logic bench |
 
-The static phase error, duty cycle, jitter, range, cold start, temperature ramps, model agreement and the logic's rows have no bench yet.
+(1) The ff loop run reached its stop, but the bench rejected it on the rounding of the printed stop time (`doc/failures/loop-stop-digits.rst`), so the sign-off counted no ff loop figure. The ff figures here are the bench's analysis of that run's records, repeated on a copy of its folder with nothing simulated again. The check is mended in a later commit.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop (minutes) | 29.0 | 3.5, stopped after the preset | 30.1 (1) |
+| model (minutes) | 11.9 | 12.0 | 12.3 |
+| logic (minutes, no corners) | 1.7 | | |
+
+In that sign-off the benches took 30.1 minutes (1808 s) with every bench and corner side by side, the two faults another 10.0 minutes (599 s), and the whole `.ci/run` 40.9 minutes, against the 30-minute aim. The loop bench misses its budget of 15 minutes a corner and the model bench its 6 minutes, which `signoff/pending` lists under `ci_time`. The sign-off ended SIGNOFF OPEN.
+
+The Transistor loop, Model bench and Logic bench references in `doc/` give every figure of those benches, and the Blocks reference the block benches.
 
 ## Getting started
 
@@ -48,7 +62,7 @@ make loop
 make test
 ```
 
-`make loop` takes about 20 minutes on one core. `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner.
+`make loop` takes about 30 minutes on one core. `make model` runs the model bench at the typical corner (about 12 minutes), `make logic` the logic bench (about 2 minutes), and `make fault-inverted-sampler` the whole transistor loop with the sampler's decision inverted in a patched copy, which must print locked 0. `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them.
 
 ## Sign-off
 
@@ -62,7 +76,7 @@ The project needs the `signoff` command of this machine, which judges every figu
 | `circuits/behavioural/` | behavioural stand-ins with the same ports, used to close the loop before the transistor blocks and to swap one block at a time |
 | `benches/` | block testbenches in ngspice, run with `signoff sim` |
 | `rtl/` | synthesisable SystemVerilog of the logic |
-| `tayra/` | the loop bench and its measurements (Python) |
-| `tests/` | pytest tests, with bench inputs in `tests/cases/` |
+| `tayra/` | the sampled loop model, the loop, model and logic benches and their measurements (Python) |
+| `tests/` | pytest tests, with testbenches and bench inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design manual, design review, failure notes and plots |
