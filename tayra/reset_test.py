@@ -38,7 +38,7 @@ def tool(name: str) -> str:
     return path
 
 
-def simulate(sources: list[Path], folder: str | Path, top: str, timeout: float = 120) -> str:
+def simulate(sources: list[Path], folder: str | Path, top: str, timeout: float | None = None) -> str:
     """Compile the sources with Icarus and return what vvp printed; raise on a failed build or run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
