@@ -1,14 +1,20 @@
+import importlib
 import sys
+
+BENCHES = {
+    "model": "tayra.model_bench",
+    "loop": "tayra.loop",
+    "range": "tayra.range_bench",
+    "duty": "tayra.duty_bench",
+    "jitter": "tayra.jitter_bench",
+}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("model", "loop"):
-        raise SystemExit("usage: python -m tayra.bench model|loop [options]")
-    if argv[0] == "model":
-        from . import model_bench as bench
-    else:
-        from . import loop as bench
+    if not argv or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python -m tayra.bench {'|'.join(BENCHES)} [options]")
+    bench = importlib.import_module(BENCHES[argv[0]])
     return bench.main(argv[1:])
 
 
