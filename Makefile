@@ -3,7 +3,7 @@ VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CORNER ?= tt_0p70v_25c
 
-.PHONY: setup test loop model logic fault-inverted-sampler bench signoff plots clean
+.PHONY: setup test loop model logic fault-inverted-sampler bench crossings signoff plots clean
 
 setup: $(VENV)/.done
 
@@ -34,6 +34,16 @@ fault-inverted-sampler: setup
 # one block bench at one corner, e.g. make bench BENCH=vco
 bench: setup
 	$(RUN) signoff sim signoff/tayra.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench, with the range and duty benches, at the crossings of the
+# specification's ranges; outside CI, with the results recorded in doc/crossings.rst
+CROSSING_BENCHES ?= bias idac vco outbuf divider sampler pfd prop pumpref range duty
+CORES ?= 2
+crossings: setup
+	$(RUN) signoff sim signoff/tayra.toml $(CROSSING_BENCHES) -j $(CORES) --corner ss_0p665v_125c --at temp=-40 --out build/crossings/slow_cold
+	$(RUN) signoff sim signoff/tayra.toml $(CROSSING_BENCHES) -j $(CORES) --corner ff_0p735v_m40c --at vdd=0.665 --at temp=125 --out build/crossings/fast_hot_low_supply
+	$(RUN) signoff sim signoff/tayra.toml $(CROSSING_BENCHES) -j $(CORES) --corner ss_0p665v_125c --at rscale=0.85 --at cscale=0.85 --out build/crossings/slow_fast_passives
+	$(RUN) signoff sim signoff/tayra.toml $(CROSSING_BENCHES) -j $(CORES) --corner ff_0p735v_m40c --at rscale=1.15 --at cscale=1.15 --out build/crossings/fast_slow_passives
 
 signoff: setup
 	$(RUN) signoff run signoff/tayra.toml
