@@ -1,0 +1,240 @@
+import argparse
+import sys
+import time
+
+import numpy as np
+
+from . import measure
+from .loop import DIVIDER_CLEARED, RING_NODE, Corner
+from .measure import MeasureError
+from .mismatch import SIGMA_TEXT, with_mismatch
+from .parameters import BANDS, CODE_BITS, CONTROL_CURRENT, MID_CODE, Runs, nearest_band, step_frequencies
+from .spice import SimulationError
+
+TARGETS = (2.4e9, 3.2e9, 4.0e9)
+DIVIDES = {2.4e9: 6, 3.2e9: 8, 4.0e9: 10}
+SEEDS = tuple(range(1, 11))
+MISMATCHED = ("vco", "outbuf")
+
+# the dac moves the control current by about this share either way of mid code
+DAC_SPAN = 0.15
+
+# the bias current into the base diode, and the base mirror's share of the control current
+BASE_CURRENT = "@n.xvco.nnbase[ids]"
+MIRROR_CURRENT = "@n.xvco.nnbm[ids]"
+CONTROL_STOP = 0.6e-9
+CONTROL_FROM = 0.3e-9
+
+# band sweep: one oscillator a band, read after it has left its start state
+BAND_STOP = 2.6e-9
+BAND_SETTLE = 1.0e-9
+
+SETTLE_CYCLES = 5
+CYCLES = 6
+# a seeded oscillator's mirrors can slow it by several percent, and the run must still hold every cycle
+SLOWEST = 0.85
+# a cycle that lost an edge stands out by far more than this
+PERIOD_SPREAD = 0.2
+# 4 ps gave duty cycles within 0.02 % of a 1 ps run at tt and 3.2 GHz
+MAX_STEP = 4e-12
+
+
+# measurement
+
+def _cycles(time_points, level, threshold, settle_cycles, cycles):
+    if settle_cycles < 0 or cycles < 1:
+        raise MeasureError(f"need a settling count of at least 0 and at least one cycle, got {settle_cycles} and {cycles}")
+    rises = measure.crossings(time_points, level, threshold, "rise")
+    falls = measure.crossings(time_points, level, threshold, "fall")
+    if rises.size < settle_cycles + cycles + 1:
+        raise MeasureError(f"{rises.size} rising edges, fewer than the {settle_cycles + cycles + 1} that "
+                           f"{cycles} cycles after {settle_cycles} need")
+    starts = rises[settle_cycles:settle_cycles + cycles]
+    ends = rises[settle_cycles + 1:settle_cycles + cycles + 1]
+    periods = ends - starts
+    if np.any(np.abs(periods / np.median(periods) - 1) > PERIOD_SPREAD):
+        raise MeasureError(f"the periods from {periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps are not those of one clock")
+
+    # a continuous clock falls once between two rises
+    return starts, falls[np.searchsorted(falls, starts)], ends
+
+
+def duty_cycle(time_points, level, threshold, settle_cycles=SETTLE_CYCLES, cycles=CYCLES):
+    """High time over period of a clock, summed over cycles whole cycles after the first settle_cycles."""
+    starts, falls, ends = _cycles(time_points, level, threshold, settle_cycles, cycles)
+    return float(np.sum(falls - starts) / np.sum(ends - starts))
+
+
+def cycle_frequency(time_points, level, threshold, settle_cycles=SETTLE_CYCLES, cycles=CYCLES):
+    starts, _, ends = _cycles(time_points, level, threshold, settle_cycles, cycles)
+    return float(cycles / (ends[-1] - starts[0]))
+
+
+def extremes(duties):
+    """Least and greatest of a set of duty cycles, which must all be shares between 0 and 1."""
+    values = np.asarray(list(duties), dtype=float)
+    if values.size == 0:
+        raise MeasureError("no duty cycles")
+    if not np.all(np.isfinite(values)) or np.any((values <= 0) | (values >= 1)):
+        raise MeasureError(f"a duty cycle is not a share between 0 and 1: {values.tolist()}")
+    return float(values.min()), float(values.max())
+
+
+def operating_point(target, band_frequencies):
+    """The band nearest target at mid code, and the control current over its mid-code value that reaches target.
+
+    The frequency is close to proportional to the control current within a band."""
+    band = nearest_band(band_frequencies, target)
+    ratio = target / band_frequencies[band]
+    if abs(ratio - 1) > DAC_SPAN:
+        raise MeasureError(f"{target / 1e9:.2f} GHz is {100 * (ratio - 1):+.1f} % from band {band} at mid code, beyond the dac")
+    return band, float(ratio)
+
+
+# decks
+
+def levels(value, width):
+    return " ".join("high" if value >> bit & 1 else "low" for bit in range(width))
+
+
+TIES = ["xtie_high 0 vdd high TIEHIx1_ASAP7_75t_R", "xtie_low 0 vdd low TIELOx1_ASAP7_75t_R"]
+
+
+def oscillator(name, suffix, band, base, sink):
+    """An oscillator on stimulus currents at one band, into its own output buffer and the phy clock load."""
+    return [f"ibase_{name} vdd base_{name} {base:.6g}",
+            f"isink_{name} ctl_{name} 0 {sink:.6g}",
+            f"xvco_{name} vdd 0 ctl_{name} base_{name} {levels(band, 4)} out_{name} vco{suffix}",
+            f"xoutbuf_{name} vdd 0 out_{name} clk_{name} outbuf{suffix}",
+            f"cload_{name} clk_{name} 0 {{30f*cscale}}",
+            f"cw_out_{name} out_{name} 0 {{wire_cap}}",
+            f"cw_base_{name} base_{name} 0 {{wire_cap}}",
+            f".ic v(xvco_{name}.{RING_NODE})=0"]
+
+
+def control_run(runs):
+    """Control, base and base mirror currents of the oscillator on its own bias and dac at mid code."""
+    vectors = [CONTROL_CURRENT, BASE_CURRENT, MIRROR_CURRENT]
+    lines = [*runs.prelude(f"tayra duty, control current at code {MID_CODE}"),
+             *runs.oscillator(runs.levels("band", 0, 4), runs.levels("code", MID_CODE, CODE_BITS)),
+             *runs.tran(CONTROL_STOP)]
+    data = runs.run("control", lines, vectors)
+    kept = data["time"] >= CONTROL_FROM
+    if not np.any(kept):
+        raise MeasureError(f"the control run holds no sample after {CONTROL_FROM * 1e9:g} ns")
+
+    # a pmos drain current reads negative
+    control, base, mirror = (float(np.mean(data[vector][kept])) for vector in vectors)
+    return -control, base, mirror
+
+
+def band_run(runs, base, sink):
+    """Frequency of every band at the mid-code currents, one oscillator a band."""
+    lines = [*runs.prelude(f"tayra duty, bands at code {MID_CODE}"), *TIES]
+    for band in range(BANDS):
+        lines += oscillator(f"band{band}", "", band, base, sink)
+    lines += runs.tran(BAND_STOP)
+    vectors = [f"v(clk_band{band})" for band in range(BANDS)]
+    data = runs.run("bands", lines, vectors)
+    return np.array([step_frequencies(data["time"], data[vector], [0.0], BAND_STOP, BAND_SETTLE, runs.corner.vdd / 2)[0]
+                     for vector in vectors])
+
+
+def copies():
+    """Name, cell suffix and divider load of each oscillator in a duty deck.
+
+    Only the copy named loaded drives a divider. The copy named nominal is its twin without it,
+    and their difference is the divider's share of the duty."""
+    return [("loaded", "", True), ("nominal", "", False)] + [(f"seed{seed}", f"_seed{seed}", False) for seed in SEEDS]
+
+
+def seeded_cells(netlist_text):
+    return "".join(with_mismatch(netlist_text, cell, seed, f"seed{seed}") for seed in SEEDS for cell in MISMATCHED)
+
+
+def duty_run(runs, cells_file, target, band, base, sink):
+    stop = (SETTLE_CYCLES + CYCLES + 1) / (SLOWEST * target)
+    lines = [*runs.prelude(f"tayra output duty near {target / 1e9:g} GHz"), f".include {cells_file}", *TIES]
+    for name, suffix, loaded in copies():
+        lines += oscillator(name, suffix, band, base, sink)
+        if loaded:
+            lines += [f"xdivider_{name} vdd 0 out_{name} {levels(DIVIDES[target], 4)} fb_{name} divider",
+                      f"cw_fb_{name} fb_{name} 0 {{wire_cap}}",
+                      ".ic " + " ".join(f"v(xdivider_{name}.{node})=0" for node in DIVIDER_CLEARED)]
+    lines += runs.tran(stop)
+    names = [name for name, _, _ in copies()]
+    vectors = [f"v(clk_{name})" for name in names] + [f"v(out_{name})" for name in names]
+    return runs.run(f"duty_{target / 1e9:g}ghz".replace(".", "p"), lines, vectors)
+
+
+# bench
+
+def measure_point(data, threshold):
+    """Duty at the buffer output and at the oscillator output, and frequency, of every copy."""
+    return {name: (duty_cycle(data["time"], data[f"v(clk_{name})"], threshold),
+                   duty_cycle(data["time"], data[f"v(out_{name})"], threshold),
+                   cycle_frequency(data["time"], data[f"v(clk_{name})"], threshold))
+            for name, _, _ in copies()}
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python -m tayra.bench duty").parse_args(argv)
+    started = time.monotonic()
+    corner = Corner.from_environment()
+    runs = Runs(corner, MAX_STEP)
+    threshold = corner.vdd / 2
+    print(f"mismatch: {SIGMA_TEXT}, on every device of the vco and outbuf cells "
+          f"(ring, bias mirrors and output tap included), seeds {SEEDS[0]} to {SEEDS[-1]}")
+
+    try:
+        control, base, mirror = control_run(runs)
+        print(f"control_ma = {control * 1e3:.4f}")
+        print(f"base_ua = {base * 1e6:.3f}")
+        frequencies = band_run(runs, base, control - mirror)
+        print("bands at mid code: " + " ".join(f"{frequency / 1e9:.3f}" for frequency in frequencies) + " GHz")
+
+        cells_file = corner.folder / "seeded_cells.spice"
+        cells_file.write_text(seeded_cells(corner.netlist.read_text()))
+
+        every = []
+        spreads = []
+        for target in TARGETS:
+            tag = f"{target / 1e9:g}".replace(".", "p")
+            band, ratio = operating_point(target, frequencies)
+            data = duty_run(runs, cells_file, target, band, base, control * ratio - mirror)
+            points = measure_point(data, threshold)
+
+            loaded = points["loaded"][0]
+            share = loaded - points["nominal"][0]
+            seeded = np.array([points[f"seed{seed}"][0] for seed in SEEDS]) + share
+            taps = np.array([points[f"seed{seed}"][1] for seed in SEEDS])
+            seed_frequencies = np.array([points[f"seed{seed}"][2] for seed in SEEDS])
+            every += [loaded, *seeded]
+            spreads.append(np.std(seeded, ddof=1))
+
+            print(f"point {target / 1e9:g} GHz: band {band}, control current {ratio:.4f} of its mid-code value, "
+                  f"seeded oscillators from {seed_frequencies.min() / 1e9:.3f} to {seed_frequencies.max() / 1e9:.3f} GHz")
+            print(f"f_{tag}_ghz = {points['loaded'][2] / 1e9:.4f}")
+            print(f"band_{tag} = {band}")
+            print(f"duty_{tag}_pct = {100 * loaded:.3f}")
+            print(f"tap_duty_{tag}_pct = {100 * points['loaded'][1]:.3f}")
+            print(f"divider_share_{tag}_pct = {100 * share:.3f}")
+            print(f"duty_min_{tag}_pct = {100 * seeded.min():.3f}")
+            print(f"duty_max_{tag}_pct = {100 * seeded.max():.3f}")
+            print(f"tap_duty_min_{tag}_pct = {100 * taps.min():.3f}")
+            print(f"tap_duty_max_{tag}_pct = {100 * taps.max():.3f}")
+
+        low, high = extremes(every)
+    except (MeasureError, SimulationError) as failure:
+        raise SystemExit(f"duty: {failure}") from None
+
+    print(f"duty_sigma_pct = {100 * max(spreads):.3f}")
+    print(f"duty_min_pct = {100 * low:.3f}")
+    print(f"duty_max_pct = {100 * high:.3f}")
+    print(f"seeds = {len(SEEDS)}")
+    print(f"bench_s = {time.monotonic() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,136 @@
+import re
+
+import numpy as np
+import pytest
+
+from tayra import duty_bench
+from tayra.measure import MeasureError
+
+VDD = 0.7
+EDGE = 20e-12
+
+
+def clock(highs, period=1e-9, start_high=False, step=1e-12):
+    """A trapezoid clock with 20 ps edges, high for highs[k] of cycle k at the half-supply crossings."""
+    corners = [(0.0, VDD if start_high else 0.0)]
+    if start_high:
+        corners += [(0.2e-9 - EDGE / 2, VDD), (0.2e-9 + EDGE / 2, 0.0)]
+    for k, high in enumerate(highs):
+        rise = (k + 1) * period
+        fall = rise + high * period
+        corners += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD), (fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
+    stop = (len(highs) + 1.5) * period
+    time_points = np.arange(0.0, stop, step)
+    times, levels = zip(*corners, (stop, 0.0))
+    return time_points, np.interp(time_points, times, levels)
+
+
+def test_known_duty():
+    time_points, level = clock([0.4] * 16)
+    assert duty_bench.duty_cycle(time_points, level, VDD / 2, 5, 6) == pytest.approx(0.40, abs=1e-4)
+
+
+def test_clock_starting_high():
+    time_points, level = clock([0.4] * 16, start_high=True)
+    assert duty_bench.duty_cycle(time_points, level, VDD / 2, 5, 6) == pytest.approx(0.40, abs=1e-4)
+
+
+def test_settling_cycles_are_left_out():
+    time_points, level = clock([0.3] * 5 + [0.45] * 8)
+    assert duty_bench.duty_cycle(time_points, level, VDD / 2, 5, 6) == pytest.approx(0.45, abs=1e-4)
+    assert duty_bench.duty_cycle(time_points, level, VDD / 2, 0, 6) == pytest.approx((5 * 0.3 + 0.45) / 6, abs=1e-4)
+
+
+def test_known_frequency():
+    time_points, level = clock([0.5] * 16, period=0.3125e-9, step=0.25e-12)
+    assert duty_bench.cycle_frequency(time_points, level, VDD / 2, 5, 6) == pytest.approx(3.2e9, rel=1e-4)
+    assert duty_bench.duty_cycle(time_points, level, VDD / 2, 5, 6) == pytest.approx(0.5, abs=1e-4)
+
+
+def test_too_few_cycles_fail():
+    time_points, level = clock([0.4] * 8)
+    with pytest.raises(MeasureError, match="rising edges"):
+        duty_bench.duty_cycle(time_points, level, VDD / 2, 5, 6)
+
+
+@pytest.mark.parametrize("garble", ["flat", "nan", "short", "reversed"])
+def test_garbled_waveform_fails(garble):
+    time_points, level = clock([0.4] * 16)
+    if garble == "flat":
+        level = np.full_like(level, VDD)
+    elif garble == "nan":
+        level[len(level) // 2] = np.nan
+    elif garble == "short":
+        time_points, level = time_points[:1], level[:1]
+    else:
+        time_points = time_points[::-1]
+    with pytest.raises(MeasureError):
+        duty_bench.duty_cycle(time_points, level, VDD / 2, 5, 6)
+
+
+def test_lost_edges_fail():
+    time_points, level = clock([0.4] * 16)
+    held = (time_points > 7.3e-9) & (time_points < 8.2e-9)
+    level[held] = VDD
+    with pytest.raises(MeasureError, match="one clock"):
+        duty_bench.duty_cycle(time_points, level, VDD / 2, 5, 6)
+
+
+def test_extremes_in_either_order():
+    values = [0.497, 0.521, 0.473, 0.505]
+    assert duty_bench.extremes(values) == (0.473, 0.521)
+    assert duty_bench.extremes(values[::-1]) == (0.473, 0.521)
+
+
+@pytest.mark.parametrize("values", [[], [0.5, float("nan")], [0.5, 1.2], [0.5, 0.0], [0.5, float("inf")]])
+def test_extremes_refuse_bad_values(values):
+    with pytest.raises(MeasureError):
+        duty_bench.extremes(values)
+
+
+def test_operating_point_picks_nearest_band():
+    bands = 2.0e9 * 1.07 ** np.arange(16)
+    band, ratio = duty_bench.operating_point(3.2e9, bands)
+    assert band == 7
+    assert ratio == pytest.approx(3.2e9 / (2.0e9 * 1.07 ** 7))
+
+
+def test_operating_point_beyond_the_dac_fails():
+    with pytest.raises(MeasureError, match="beyond the dac"):
+        duty_bench.operating_point(4.0e9, 2.0e9 * 1.01 ** np.arange(16))
+    with pytest.raises(MeasureError):
+        duty_bench.operating_point(3.2e9, [3.2e9] * 15)
+
+
+def test_band_bits_low_first():
+    lines = duty_bench.oscillator("x", "_seed4", 11, 50e-6, 0.1e-3)
+    assert "xvco_x vdd 0 ctl_x base_x high high low high out_x vco_seed4" in lines
+    assert "xoutbuf_x vdd 0 out_x clk_x outbuf_seed4" in lines
+
+
+def test_seeded_cells_cover_both_cells_and_every_seed():
+    netlist = "\n".join([
+        ".subckt vco vdd vss ctl i_base band0 band1 band2 band3 out",
+        "Nntap out ctl vss vss nmos_lvt l=20n nfin=8",
+        ".ends vco",
+        ".subckt outbuf vdd vss in out",
+        "Nnin out in vss vss nmos_lvt l=20n nfin=18",
+        ".ends outbuf",
+    ])
+    text = duty_bench.seeded_cells(netlist)
+    names = re.findall(r"^\.subckt (\S+)", text, re.MULTILINE)
+    assert sorted(names) == sorted(f"{cell}_seed{seed}" for seed in duty_bench.SEEDS for cell in ("vco", "outbuf"))
+    assert len(duty_bench.SEEDS) >= 10
+    assert text.count("delvtrand=") == 2 * len(duty_bench.SEEDS)
+
+
+def test_only_the_loaded_copy_drives_a_divider():
+    loaded = [name for name, _, divider in duty_bench.copies() if divider]
+    assert loaded == ["loaded"]
+    assert [suffix for name, suffix, _ in duty_bench.copies() if name in ("loaded", "nominal")] == ["", ""]
+
+
+def test_bench_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SystemExit):
+        duty_bench.main([])
