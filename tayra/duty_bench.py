@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 
@@ -7,7 +8,7 @@ import numpy as np
 from . import measure
 from .loop import DIVIDER_CLEARED, RING_NODE, Corner
 from .measure import MeasureError
-from .mismatch import SIGMA_TEXT, with_mismatch
+from .mismatch import SIGMA_TEXT, devices, with_mismatch
 from .parameters import BANDS, CODE_BITS, CONTROL_CURRENT, MID_CODE, Runs, nearest_band, step_frequencies
 from .spice import SimulationError
 
@@ -148,11 +149,36 @@ def copies():
     return [("loaded", "", True), ("nominal", "", False)] + [(f"seed{seed}", f"_seed{seed}", False) for seed in SEEDS]
 
 
-def seeded_cells(netlist_text):
-    return "".join(with_mismatch(netlist_text, cell, seed, f"seed{seed}") for seed in SEEDS for cell in MISMATCHED)
+def device_groups(netlist_text):
+    """The oscillator's devices by role, and the output buffer's, as {group: (cell, names)}."""
+    roles = {"tap": [], "ring": [], "starve": [], "band": [], "bias": []}
+    for name in devices(netlist_text, "vco"):
+        lower = name.lower()
+        if "tap" in lower or lower.endswith("out"):
+            roles["tap"].append(name)
+        elif "ring" in lower:
+            roles["ring"].append(name)
+        elif "starve" in lower:
+            roles["starve"].append(name)
+        elif "band" in lower:
+            roles["band"].append(name)
+        else:
+            roles["bias"].append(name)
+    groups = {role: ("vco", names) for role, names in roles.items()}
+    groups["buffer"] = ("outbuf", devices(netlist_text, "outbuf"))
+    return groups
 
 
-def duty_run(runs, cells_file, target, band, base, sink):
+def seeded_cells(netlist_text, group=None):
+    """Seeded copies of the oscillator and buffer, with every device's offset, or only those of group (cell, names)."""
+    def chosen(cell):
+        if group is None:
+            return None
+        return group[1] if group[0] == cell else ()
+    return "".join(with_mismatch(netlist_text, cell, seed, f"seed{seed}", chosen(cell)) for seed in SEEDS for cell in MISMATCHED)
+
+
+def duty_run(runs, cells_file, target, band, base, sink, name):
     stop = (SETTLE_CYCLES + CYCLES + 1) / (SLOWEST * target)
     lines = [*runs.prelude(f"tayra output duty near {target / 1e9:g} GHz"), f".include {cells_file}", *TIES]
     for name, suffix, loaded in copies():
@@ -164,7 +190,7 @@ def duty_run(runs, cells_file, target, band, base, sink):
     lines += runs.tran(stop)
     names = [name for name, _, _ in copies()]
     vectors = [f"v(clk_{name})" for name in names] + [f"v(out_{name})" for name in names]
-    return runs.run(f"duty_{target / 1e9:g}ghz".replace(".", "p"), lines, vectors)
+    return runs.run(name, lines, vectors)
 
 
 # bench
@@ -177,60 +203,93 @@ def measure_point(data, threshold):
             for name, _, _ in copies()}
 
 
-def main(argv=None):
-    argparse.ArgumentParser(prog="python -m tayra.bench duty").parse_args(argv)
-    started = time.monotonic()
-    corner = Corner.from_environment()
-    runs = Runs(corner, MAX_STEP)
-    threshold = corner.vdd / 2
-    print(f"mismatch: {SIGMA_TEXT}, on every device of the vco and outbuf cells "
-          f"(ring, bias mirrors and output tap included), seeds {SEEDS[0]} to {SEEDS[-1]}")
+def tag(target):
+    return f"{target / 1e9:g}".replace(".", "p")
 
-    try:
-        control, base, mirror = control_run(runs)
-        print(f"control_ma = {control * 1e3:.4f}")
-        print(f"base_ua = {base * 1e6:.3f}")
-        frequencies = band_run(runs, base, control - mirror)
-        print("bands at mid code: " + " ".join(f"{frequency / 1e9:.3f}" for frequency in frequencies) + " GHz")
 
-        cells_file = corner.folder / "seeded_cells.spice"
-        cells_file.write_text(seeded_cells(corner.netlist.read_text()))
+class Bench:
+    def __init__(self, corner):
+        self.corner = corner
+        self.runs = Runs(corner, MAX_STEP)
+        self.netlist = corner.netlist.read_text()
+        self.control, self.base, self.mirror = control_run(self.runs)
+        print(f"control_ma = {self.control * 1e3:.4f}")
+        print(f"base_ua = {self.base * 1e6:.3f}")
+        self.frequencies = band_run(self.runs, self.base, self.control - self.mirror)
+        print("bands at mid code: " + " ".join(f"{frequency / 1e9:.3f}" for frequency in self.frequencies) + " GHz")
 
-        every = []
-        spreads = []
-        for target in TARGETS:
-            tag = f"{target / 1e9:g}".replace(".", "p")
-            band, ratio = operating_point(target, frequencies)
-            data = duty_run(runs, cells_file, target, band, base, control * ratio - mirror)
-            points = measure_point(data, threshold)
+    def point(self, target, group_name="all", group=None):
+        """Duty of the divider-loaded copy, and of every seed with the divider's share added."""
+        cells_file = self.corner.folder / f"seeded_{group_name}.spice"
+        cells_file.write_text(seeded_cells(self.netlist, group))
+        band, ratio = operating_point(target, self.frequencies)
+        name = f"duty_{tag(target)}ghz" + ("" if group is None else f"_{group_name}")
+        data = duty_run(self.runs, cells_file, target, band, self.base, self.control * ratio - self.mirror, name)
+        points = measure_point(data, self.corner.vdd / 2)
 
-            loaded = points["loaded"][0]
-            share = loaded - points["nominal"][0]
-            seeded = np.array([points[f"seed{seed}"][0] for seed in SEEDS]) + share
-            taps = np.array([points[f"seed{seed}"][1] for seed in SEEDS])
-            seed_frequencies = np.array([points[f"seed{seed}"][2] for seed in SEEDS])
-            every += [loaded, *seeded]
-            spreads.append(np.std(seeded, ddof=1))
+        share = points["loaded"][0] - points["nominal"][0]
+        seeds = [f"seed{seed}" for seed in SEEDS]
+        return {"band": band, "ratio": ratio, "loaded": points["loaded"], "share": share,
+                "duty": np.array([points[seed][0] for seed in seeds]) + share,
+                "tap": np.array([points[seed][1] for seed in seeds]),
+                "frequency": np.array([points[seed][2] for seed in seeds])}
 
-            print(f"point {target / 1e9:g} GHz: band {band}, control current {ratio:.4f} of its mid-code value, "
-                  f"seeded oscillators from {seed_frequencies.min() / 1e9:.3f} to {seed_frequencies.max() / 1e9:.3f} GHz")
-            print(f"f_{tag}_ghz = {points['loaded'][2] / 1e9:.4f}")
-            print(f"band_{tag} = {band}")
-            print(f"duty_{tag}_pct = {100 * loaded:.3f}")
-            print(f"tap_duty_{tag}_pct = {100 * points['loaded'][1]:.3f}")
-            print(f"divider_share_{tag}_pct = {100 * share:.3f}")
-            print(f"duty_min_{tag}_pct = {100 * seeded.min():.3f}")
-            print(f"duty_max_{tag}_pct = {100 * seeded.max():.3f}")
-            print(f"tap_duty_min_{tag}_pct = {100 * taps.min():.3f}")
-            print(f"tap_duty_max_{tag}_pct = {100 * taps.max():.3f}")
 
-        low, high = extremes(every)
-    except (MeasureError, SimulationError) as failure:
-        raise SystemExit(f"duty: {failure}") from None
+def targets(bench):
+    every = []
+    spreads = []
+    for target in TARGETS:
+        point = bench.point(target)
+        loaded = point["loaded"][0]
+        every += [loaded, *point["duty"]]
+        spreads.append(np.std(point["duty"], ddof=1))
 
+        print(f"point {target / 1e9:g} GHz: band {point['band']}, control current {point['ratio']:.4f} of its mid-code value, "
+              f"seeded oscillators from {point['frequency'].min() / 1e9:.3f} to {point['frequency'].max() / 1e9:.3f} GHz")
+        name = tag(target)
+        print(f"f_{name}_ghz = {point['loaded'][2] / 1e9:.4f}")
+        print(f"band_{name} = {point['band']}")
+        print(f"duty_{name}_pct = {100 * loaded:.3f}")
+        print(f"tap_duty_{name}_pct = {100 * point['loaded'][1]:.3f}")
+        print(f"divider_share_{name}_pct = {100 * point['share']:.3f}")
+        print(f"duty_min_{name}_pct = {100 * point['duty'].min():.3f}")
+        print(f"duty_max_{name}_pct = {100 * point['duty'].max():.3f}")
+        print(f"tap_duty_min_{name}_pct = {100 * point['tap'].min():.3f}")
+        print(f"tap_duty_max_{name}_pct = {100 * point['tap'].max():.3f}")
+
+    low, high = extremes(every)
     print(f"duty_sigma_pct = {100 * max(spreads):.3f}")
     print(f"duty_min_pct = {100 * low:.3f}")
     print(f"duty_max_pct = {100 * high:.3f}")
+
+
+def groups(bench, target=3.2e9):
+    for group_name, group in device_groups(bench.netlist).items():
+        point = bench.point(target, group_name, group)
+        print(f"group {group_name}: {' '.join(group[1])}")
+        print(f"sigma_{group_name}_pct = {100 * np.std(point['duty'], ddof=1):.3f}")
+        print(f"spread_{group_name}_pct = {100 * np.ptp(point['duty']):.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tayra.bench duty")
+    # the environment form lets a make target reach it through signoff sim
+    parser.add_argument("--groups", action="store_true", default=bool(os.environ.get("TAYRA_DUTY_GROUPS")),
+                        help="at 3.2 GHz only, the seeds' offsets on one group of devices at a time (or TAYRA_DUTY_GROUPS=1)")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    corner = Corner.from_environment()
+    carried = "one group of devices at a time" if args.groups else "every device of the vco and outbuf cells (ring, bias mirrors and output tap included)"
+    print(f"mismatch: {SIGMA_TEXT}, on {carried}, seeds {SEEDS[0]} to {SEEDS[-1]}")
+
+    try:
+        bench = Bench(corner)
+        if args.groups:
+            groups(bench)
+        else:
+            targets(bench)
+    except (MeasureError, SimulationError) as failure:
+        raise SystemExit(f"duty: {failure}") from None
     print(f"seeds = {len(SEEDS)}")
     print(f"bench_s = {time.monotonic() - started:.1f}")
     return 0

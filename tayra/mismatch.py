@@ -8,7 +8,7 @@ from .spice import _spice_number
 # the architecture's Pelgrom figure, about 1.1 mV um over a fin's 70 nm effective width, at 1 fin and 20 nm
 SIGMA_ONE_FIN = 0.030
 LENGTH_ONE_FIN = 20e-9
-SIGMA_TEXT = "sigma_vt = 30 mV / sqrt(nfin * L / 20 nm), a Gaussian DELVTRAND drawn for every FinFET in device order"
+SIGMA_TEXT = "a Gaussian DELVTRAND for every FinFET, drawn in device order, with a sigma of 30 mV / sqrt(nfin L / 20 nm)"
 
 _PARAMETER = re.compile(r"(?<![\w.])(nfin|l|delvtrand)\s*=\s*(\S+)", re.IGNORECASE)
 _INLINE_COMMENT = re.compile(r"\s(?:;|\$\s)")
@@ -69,14 +69,25 @@ def _size(text, name):
         raise ValueError(f"cannot read nfin and l of {name}: {text.strip()!r}") from None
 
 
-def with_mismatch(netlist_text, cell, seed, suffix):
+def devices(netlist_text, cell):
+    """Instance names of the FinFETs of .subckt cell, in device order."""
+    lines = netlist_text.splitlines()
+    start, end = _subcircuit(lines, cell)
+    return [lines[start + 1 + group[0]].split()[0] for group in _device_groups(lines[start + 1:end])]
+
+
+def with_mismatch(netlist_text, cell, seed, suffix, devices=None):
     """The text of .subckt cell copied as cell_suffix, with a seeded Gaussian delvtrand on every FinFET.
 
     The draws come from numpy.random.default_rng(seed) in the device order of the subcircuit.
+    Given a set of instance names, only those devices carry their draw, and every draw stays
+    the one that the whole cell would get, so that groups of devices can be run one at a time.
     A positive delvtrand lowers the threshold magnitude of either device type by its value
     in this BSIM-CMG build, which does not matter for a draw centred on zero."""
     lines = netlist_text.splitlines()
     start, end = _subcircuit(lines, cell)
+    if devices is not None:
+        devices = {name.lower() for name in devices}
     copy = lines[start:end + 1]
     name = f"{cell}_{suffix}"
 
@@ -85,15 +96,23 @@ def with_mismatch(netlist_text, cell, seed, suffix):
     copy[-1] = f".ends {name}"
 
     generator = np.random.default_rng(seed)
+    found = set()
     for group in _device_groups(copy):
         text = " ".join(copy[index].lstrip().lstrip("+") if number else copy[index]
                         for number, index in enumerate(group))
         device = copy[group[0]].split()[0]
+        found.add(device.lower())
         nfin, length = _size(text, device)
         offset = generator.normal(0.0, sigma_vt(nfin, length))
+        if devices is not None and device.lower() not in devices:
+            continue
 
         last = copy[group[-1]]
         comment = _INLINE_COMMENT.search(last)
         cut = comment.start() if comment else len(last.rstrip())
         copy[group[-1]] = f"{last[:cut]} delvtrand={offset:.6g}{last[cut:]}"
+
+    missing = sorted(devices - found) if devices is not None else []
+    if missing:
+        raise ValueError(f"no device {', '.join(missing)} in {cell}")
     return "\n".join(copy) + "\n"

@@ -134,3 +134,34 @@ def test_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SystemExit):
         duty_bench.main([])
+
+
+GROUPED = "\n".join([
+    ".subckt vco vdd vss ctl i_base band0 band1 band2 band3 out",
+    "Npleg nbias ctl vdd vdd pmos_lvt l=80n nfin=70",
+    "Npstarve1 top1 pbias vdd vdd pmos_lvt l=40n nfin=300",
+    "Nnring1 ring1 ring3 bot1 vss nmos_slvt l=20n nfin=500",
+    "Nptap tap ring3 vdd vdd pmos_lvt l=20n nfin=9",
+    "Npband10 sw10 band0 vdd vdd pmos_lvt l=20n nfin=23",
+    "Nnout out tap vss vss nmos_lvt l=20n nfin=16",
+    ".ends vco",
+    ".subckt outbuf vdd vss in out",
+    "Nnin mid in vss vss nmos_lvt l=20n nfin=18",
+    ".ends outbuf",
+])
+
+
+def test_device_groups_by_role():
+    groups = duty_bench.device_groups(GROUPED)
+    assert groups == {"tap": ("vco", ["Nptap", "Nnout"]), "ring": ("vco", ["Nnring1"]), "starve": ("vco", ["Npstarve1"]),
+                      "band": ("vco", ["Npband10"]), "bias": ("vco", ["Npleg"]), "buffer": ("outbuf", ["Nnin"])}
+
+
+def test_group_keeps_offsets_on_its_own_devices():
+    text = duty_bench.seeded_cells(GROUPED, ("vco", ["Nptap", "Nnout"]))
+    marked = {line.split()[0] for line in text.splitlines() if "delvtrand=" in line}
+    assert marked == {"Nptap", "Nnout"}
+    assert text.count("delvtrand=") == 2 * len(duty_bench.SEEDS)
+    whole = duty_bench.seeded_cells(GROUPED)
+    assert [line for line in whole.splitlines() if line.startswith("Nptap")] == \
+        [line for line in text.splitlines() if line.startswith("Nptap")]

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from tayra.mismatch import sigma_vt, with_mismatch
+from tayra.mismatch import devices, sigma_vt, with_mismatch
 
 NETLIST = """* two cells
 .subckt inverter vdd vss in out
@@ -110,3 +110,20 @@ def test_unended_cell_fails():
 def test_unreadable_device_fails(device):
     with pytest.raises(ValueError, match="Nn1"):
         with_mismatch(f".subckt bad a b\n{device}\n.ends bad\n", "bad", 1, "a")
+
+
+def test_chosen_devices_keep_their_own_draws():
+    whole = offsets(with_mismatch(NETLIST, "inverter", 7, "a"))
+    lines = with_mismatch(NETLIST, "inverter", 7, "a", devices={"NNDOWN"}).splitlines()
+    assert "delvtrand" not in lines[1]
+    assert offsets(lines[2]) == [whole[1]]
+
+
+def test_chosen_device_missing_from_cell_fails():
+    with pytest.raises(ValueError, match="nmiddle"):
+        with_mismatch(NETLIST, "inverter", 7, "a", devices={"nndown", "nmiddle"})
+
+
+def test_device_names_in_order():
+    assert devices(NETLIST, "inverter") == ["Npup", "Nndown"]
+    assert devices(NETLIST, "other") == ["Nnlong"]
