@@ -178,7 +178,7 @@ def seeded_cells(netlist_text, group=None):
     return "".join(with_mismatch(netlist_text, cell, seed, f"seed{seed}", chosen(cell)) for seed in SEEDS for cell in MISMATCHED)
 
 
-def duty_run(runs, cells_file, target, band, base, sink, name):
+def duty_run(runs, cells_file, target, band, base, sink, run_name):
     stop = (SETTLE_CYCLES + CYCLES + 1) / (SLOWEST * target)
     lines = [*runs.prelude(f"tayra output duty near {target / 1e9:g} GHz"), f".include {cells_file}", *TIES]
     for name, suffix, loaded in copies():
@@ -190,7 +190,7 @@ def duty_run(runs, cells_file, target, band, base, sink, name):
     lines += runs.tran(stop)
     names = [name for name, _, _ in copies()]
     vectors = [f"v(clk_{name})" for name in names] + [f"v(out_{name})" for name in names]
-    return runs.run(name, lines, vectors)
+    return runs.run(run_name, lines, vectors)
 
 
 # bench

@@ -165,3 +165,27 @@ def test_group_keeps_offsets_on_its_own_devices():
     whole = duty_bench.seeded_cells(GROUPED)
     assert [line for line in whole.splitlines() if line.startswith("Nptap")] == \
         [line for line in text.splitlines() if line.startswith("Nptap")]
+
+
+class DeckRecorder:
+    def prelude(self, title):
+        return [title]
+
+    def tran(self, stop):
+        return [f".tran {stop:.4g}"]
+
+    def run(self, name, lines, vectors):
+        return {"name": name, "lines": lines, "vectors": vectors}
+
+
+def test_duty_deck():
+    deck = duty_bench.duty_run(DeckRecorder(), "cells.spice", 4.0e9, 11, 50e-6, 0.1e-3, "duty_4ghz")
+    assert deck["name"] == "duty_4ghz"
+    dividers = [line for line in deck["lines"] if line.startswith("xdivider_")]
+    # n = 10 is 1010 low bit first
+    assert dividers == ["xdivider_loaded vdd 0 out_loaded low high low high fb_loaded divider"]
+    copies = 2 + len(duty_bench.SEEDS)
+    assert len(deck["vectors"]) == 2 * copies
+    assert sum(line.startswith("xoutbuf_") for line in deck["lines"]) == copies
+    stop = float(deck["lines"][-1].split()[1])
+    assert stop * 4.0e9 * duty_bench.SLOWEST == pytest.approx(duty_bench.SETTLE_CYCLES + duty_bench.CYCLES + 1, rel=1e-3)
