@@ -1,0 +1,337 @@
+import json
+
+import numpy as np
+import pytest
+
+from tayra import range_bench
+from tayra.measure import MeasureError
+
+BANDS = 16
+
+
+def table(mid=None, low_share=0.85, high_share=1.2, drift=((-40, 3.0e9), (25, 3.1e9), (125, 3.2e9))):
+    """Bands 5 % apart from 2 GHz at mid code, the dac ends at fixed shares of mid."""
+    mid = 2.0e9 * 1.05 ** np.arange(BANDS) if mid is None else np.asarray(mid, dtype=float)
+    return {
+        "corner": "tt_0p70v_25c",
+        "frequencies_hz": {"0": list(low_share * mid), "512": list(mid), "1023": list(high_share * mid)},
+        "drift": {"band": 9, "code": 512, "points": [list(point) for point in drift]},
+    }
+
+
+def test_known_table():
+    found = range_bench.figures(table())
+    assert found["f_low_ghz"] == pytest.approx(1.7)
+    assert found["f_high_ghz"] == pytest.approx(2.4 * 1.05 ** 15)
+    # band 0 at 2.4 GHz against band 1 at 0.85 x 2.1 GHz
+    assert found["overlap_min_mhz"] == pytest.approx(615.0)
+    assert found["overlap_min_band"] == 0
+    assert found["band_step_max_pct"] == pytest.approx(5.0)
+    assert found["band_reversals"] == 0
+    assert found["dac_span_min_pct"] == pytest.approx(15.0)
+    assert found["drift_pct"] == pytest.approx(100 * 0.2 / 3.0)
+
+
+def test_low_and_high_come_from_their_own_ends():
+    low_above = range_bench.figures(table(low_share=0.9, high_share=1.3))
+    assert low_above["f_low_ghz"] == pytest.approx(1.8)
+    assert low_above["f_high_ghz"] == pytest.approx(2.6 * 1.05 ** 15)
+
+
+def with_gaps(gaps):
+    data = table()
+    low = data["frequencies_hz"]["0"]
+    high = data["frequencies_hz"]["1023"]
+    for band, gap in gaps.items():
+        low[band + 1] = high[band] + gap
+    return data
+
+
+def test_gap_reads_negative():
+    found = range_bench.figures(with_gaps({8: 40e6}))
+    assert found["overlap_min_mhz"] == pytest.approx(-40.0)
+    assert found["overlap_min_band"] == 8
+
+
+@pytest.mark.parametrize("gaps, band", [({3: 10e6, 11: 30e6}, 11), ({3: 30e6, 11: 10e6}, 3)])
+def test_worst_gap_in_either_order(gaps, band):
+    found = range_bench.figures(with_gaps(gaps))
+    assert found["overlap_min_mhz"] == pytest.approx(-30.0)
+    assert found["overlap_min_band"] == band
+
+
+def test_small_overlap_stays_positive():
+    data = with_gaps({5: -12e6})
+    assert range_bench.figures(data)["overlap_min_mhz"] == pytest.approx(12.0)
+
+
+def with_steps(steps):
+    ratios = np.full(BANDS - 1, 1.05)
+    for band, ratio in steps.items():
+        ratios[band] = ratio
+    return table(mid=2.0e9 * np.concatenate(([1.0], np.cumprod(ratios))))
+
+
+@pytest.mark.parametrize("steps", [{4: 1.07, 10: 1.09}, {4: 1.09, 10: 1.07}])
+def test_largest_step_in_either_order(steps):
+    assert range_bench.figures(with_steps(steps))["band_step_max_pct"] == pytest.approx(9.0)
+
+
+def test_reversals_count_bands_once():
+    data = table()
+    rows = data["frequencies_hz"]
+    # band 6 equal to band 7 at mid code and below it at code 0, band 12 above band 13 at the top
+    rows["512"][7] = rows["512"][6]
+    rows["0"][7] = rows["0"][6] * 0.99
+    rows["1023"][12] = rows["1023"][13] * 1.01
+    assert range_bench.figures(data)["band_reversals"] == 2
+
+
+def test_step_counts_no_reversal_as_a_step():
+    mid = 2.0e9 * 1.05 ** np.arange(BANDS)
+    mid[9] = mid[8] * 0.97
+    found = range_bench.figures(table(mid=mid))
+    assert found["band_reversals"] == 1
+    assert found["band_step_max_pct"] == pytest.approx(100 * (1.05 ** 2 / 0.97 - 1))
+
+
+@pytest.mark.parametrize("band, end, share, expected", [(10, "1023", 1.1, 10.0), (3, "0", 0.93, 7.0)])
+def test_dac_span_takes_the_short_side(band, end, share, expected):
+    data = table()
+    rows = data["frequencies_hz"]
+    rows[end][band] = share * rows["512"][band]
+    assert range_bench.figures(data)["dac_span_min_pct"] == pytest.approx(expected)
+
+
+def test_dac_span_worst_band_in_either_order():
+    for first, second in ((2, 13), (13, 2)):
+        data = table()
+        rows = data["frequencies_hz"]
+        rows["1023"][first] = 1.12 * rows["512"][first]
+        rows["0"][second] = 0.9 * rows["512"][second]
+        assert range_bench.figures(data)["dac_span_min_pct"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("points", [
+    ((-40, 3.3e9), (25, 3.1e9), (125, 3.2e9)),
+    ((-40, 3.2e9), (25, 3.1e9), (125, 3.3e9)),
+    ((125, 3.3e9), (-40, 3.1e9)),
+])
+def test_drift_worst_point_first_or_last(points):
+    assert range_bench.figures(table(drift=points))["drift_pct"] == pytest.approx(100 * 0.2 / 3.1)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda data: data["frequencies_hz"].pop("1023"), "no band row at code 1023"),
+    (lambda data: data["frequencies_hz"]["0"].pop(), "holds 15 values"),
+    (lambda data: data["frequencies_hz"]["512"].__setitem__(4, float("nan")), "not positive"),
+    (lambda data: data["frequencies_hz"]["512"].__setitem__(4, 0.0), "not positive"),
+    (lambda data: data["frequencies_hz"]["0"].__setitem__(2, "fast"), "not numeric"),
+    (lambda data: data.pop("drift"), "no drift points"),
+    (lambda data: data["drift"]["points"].pop(0), "lack -40 C"),
+    (lambda data: data["drift"]["points"].__setitem__(2, [125]), "not pairs"),
+    (lambda data: data["drift"]["points"][1].__setitem__(1, -3e9), "not positive"),
+])
+def test_damaged_table_fails(damage, message):
+    data = table()
+    damage(data)
+    with pytest.raises(MeasureError, match=message):
+        range_bench.figures(data)
+
+
+def write(folder, data):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / range_bench.TABLE_NAME).write_text(json.dumps(data))
+    return folder
+
+
+def test_read_table_round_trip(tmp_path):
+    folder = write(tmp_path / "spec" / "range" / "tt_0p70v_25c", table())
+    assert range_bench.read_table(folder)["corner"] == "tt_0p70v_25c"
+    assert range_bench.read_table(tmp_path)["corner"] == "tt_0p70v_25c"
+
+
+def test_read_table_refuses_missing_garbled_and_ambiguous(tmp_path):
+    with pytest.raises(MeasureError, match="0 range tables"):
+        range_bench.read_table(tmp_path / "nothing")
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    (garbled / range_bench.TABLE_NAME).write_text('{"corner": "tt_0p70v_25c", "frequ')
+    with pytest.raises(MeasureError, match="not JSON"):
+        range_bench.read_table(garbled)
+    unnamed = table()
+    unnamed.pop("corner")
+    with pytest.raises(MeasureError, match="names no corner"):
+        range_bench.read_table(write(tmp_path / "unnamed", unnamed))
+    short = table()
+    short["frequencies_hz"].pop("0")
+    with pytest.raises(MeasureError, match="code 0"):
+        range_bench.read_table(write(tmp_path / "short", short))
+    write(tmp_path / "two" / "a", table())
+    write(tmp_path / "two" / "b", table())
+    with pytest.raises(MeasureError, match="2 range tables"):
+        range_bench.read_table(tmp_path / "two")
+
+
+def test_plot_writes_a_png(tmp_path):
+    folders = []
+    for name, scale in (("tt_0p70v_25c", 1.0), ("ss_0p665v_125c", 0.8), ("ff_0p735v_m40c", 1.2)):
+        data = table(mid=scale * 2.0e9 * 1.05 ** np.arange(BANDS))
+        data["corner"] = name
+        folders.append(str(write(tmp_path / name, data)))
+    out = tmp_path / "curves.png"
+    assert range_bench.main(["plot", *folders, "--out", str(out)]) == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_refuses_a_missing_table(tmp_path):
+    with pytest.raises(MeasureError):
+        range_bench.main(["plot", str(tmp_path), "--out", str(tmp_path / "curves.png")])
+
+
+def test_clamp_is_the_highest_point():
+    assert range_bench.clamp_frequency(5.9e9, [6.2e9, 6.1e9, 6.0e9]) == pytest.approx(6.2e9)
+    assert range_bench.clamp_frequency(5.9e9, [6.0e9, 6.1e9, 6.2e9]) == pytest.approx(6.2e9)
+    assert range_bench.clamp_frequency(6.3e9, [6.0e9, 6.1e9]) == pytest.approx(6.3e9)
+    with pytest.raises(MeasureError):
+        range_bench.clamp_frequency(5.9e9, [])
+    with pytest.raises(MeasureError):
+        range_bench.clamp_frequency(5.9e9, [6.0e9, float("nan")])
+
+
+def divided(n, periods=5, clock_period=150e-12, delay=30e-12, every=None):
+    """Clock rises and the rises of an output that rises on every n-th clock edge, `delay` later."""
+    clock = np.arange(n * (periods + 2) + 3) * clock_period + 0.1e-9
+    step = n if every is None else every
+    output = clock[2::step] + delay
+    return clock, output
+
+
+def test_divider_counts_exact():
+    clock, output = divided(8)
+    assert range_bench.divider_counts(clock, output, 0.0, 3) == [8, 8, 8]
+
+
+def test_divider_counts_see_a_wrong_ratio():
+    clock, output = divided(8, every=7)
+    assert range_bench.divider_counts(clock, output, 0.0, 3) == [7, 7, 7]
+
+
+def test_divider_counts_skip_the_start():
+    clock, output = divided(9)
+    # a stray early edge before the settle time is left out
+    output = np.concatenate(([clock[0] + 20e-12], output))
+    assert range_bench.divider_counts(clock, output, clock[1], 3) == [9, 9, 9]
+
+
+def test_divider_counts_refuse_a_stalled_output():
+    clock, output = divided(10)
+    with pytest.raises(MeasureError, match="need 4"):
+        range_bench.divider_counts(clock, output[:2], 0.0, 3)
+
+
+def test_divider_counts_refuse_a_short_clock():
+    clock, output = divided(6)
+    with pytest.raises(MeasureError, match="do not span"):
+        range_bench.divider_counts(clock[:10], output, 0.0, 3)
+
+
+def test_divider_ok():
+    counts = {n: [n, n, n] for n in range(6, 11)}
+    assert range_bench.divider_ok(counts) == 1
+    counts[9] = [9, 8, 9]
+    assert range_bench.divider_ok(counts) == 0
+    counts = {n: [n, n, n] for n in range(6, 11)}
+    counts[6] = [7, 7, 7]
+    assert range_bench.divider_ok(counts) == 0
+
+
+def test_divider_ok_refuses_missing_ratios():
+    counts = {n: [n, n, n] for n in range(6, 10)}
+    with pytest.raises(MeasureError, match="N = 10"):
+        range_bench.divider_ok(counts)
+    counts[10] = []
+    with pytest.raises(MeasureError, match="no divider periods"):
+        range_bench.divider_ok(counts)
+
+
+MID = 2.0e9 * 1.05 ** np.arange(BANDS)
+
+
+def test_read_plan_windows():
+    plan = range_bench.read_plan(MID)
+    assert len(plan) == 2 * BANDS + len(range_bench.CLAMP_EXTRA)
+    low = {band: window for band, code, extra, settle, window in plan if code == 0}
+    high = {band: window for band, code, extra, settle, window in plan if code == 1023 and not extra}
+    assert sorted(low) == sorted(high) == list(range(BANDS))
+    # two periods and a little more at 0.7 of mid code, and at mid code itself at the top
+    assert low[0] == pytest.approx(2.1 / (0.7 * 2.0e9))
+    assert high[15] == pytest.approx(2.1 / MID[15])
+    assert low[0] > low[15] and high[0] > high[15]
+
+
+def test_read_plan_switches_one_band_bit_a_step():
+    plan = range_bench.read_plan(MID)
+    bands = [band for band, code, extra, *_ in plan if not extra]
+    assert all(bin(first ^ second).count("1") == 1 for first, second in zip(bands[:15], bands[1:16]))
+    assert all(bin(first ^ second).count("1") == 1 for first, second in zip(bands[16:31], bands[17:32]))
+    assert bands[15] == bands[16]
+
+
+def test_read_plan_settles_longer_after_a_code_or_current_step():
+    plan = range_bench.read_plan(MID)
+    settles = [settle for *_, settle, _ in plan]
+    codes = [code for _, code, *_ in plan]
+    changed = [index for index in range(1, len(plan)) if codes[index] != codes[index - 1] or plan[index][2] != plan[index - 1][2]]
+    assert changed == [BANDS, 2 * BANDS, 2 * BANDS + 1]
+    extra = {BANDS: range_bench.CODE_SETTLE, 2 * BANDS: range_bench.CLAMP_SETTLE, 2 * BANDS + 1: range_bench.CLAMP_SETTLE}
+    for index, settle in enumerate(settles):
+        assert settle == pytest.approx(range_bench.READ_SETTLE + extra.get(index, 0.0))
+
+
+def test_split_reads_follows_the_plan_order():
+    plan = range_bench.read_plan(MID)
+    # each read labelled by its own band, code and current
+    frequencies = [1e9 * (1 + band) + (code > 0) * 1e6 + extra * 1e9 for band, code, extra, *_ in plan]
+    rows, clamped = range_bench.split_reads(plan, frequencies)
+    assert rows[0] == pytest.approx([1e9 * (1 + band) for band in range(BANDS)])
+    assert rows[1023] == pytest.approx([1e9 * (1 + band) + 1e6 for band in range(BANDS)])
+    assert clamped == pytest.approx([16e9 + 1e6 + extra * 1e9 for extra in range_bench.CLAMP_EXTRA])
+
+
+def test_split_reads_refuses_short_reads_and_gaps():
+    plan = range_bench.read_plan(MID)
+    with pytest.raises(MeasureError, match="reads for a plan"):
+        range_bench.split_reads(plan, [3e9] * (len(plan) - 1))
+    holed = [step for step in plan if not (step[0] == 7 and step[1] == 0)]
+    with pytest.raises(MeasureError, match="unread"):
+        range_bench.split_reads(holed, [3e9] * len(holed))
+
+
+VCO = """.subckt other vdd vss a
+Nptap x a vdd vdd pmos_lvt l=20n nfin=99
+.ends other
+.subckt vco vdd vss ctl i_base band0 band1 band2 band3 out
+Nptap tap ring3 vdd vdd pmos_lvt l=20n nfin=20 asej=2.376e-14
+Nntap tap ring3 vss vss nmos_lvt l=20n nfin=18
+Npout out tap vdd vdd pmos_lvt l=20n nfin=24
+Nnout out tap vss vss nmos_lvt l=20n nfin=16
+.ends vco
+"""
+
+
+def test_tap_lines_copy_the_vco_sizes():
+    lines = range_bench.tap_lines(VCO)
+    assert lines == [
+        "Nptap tap osc vdd vdd pmos_lvt l=20n nfin=20 asej=2.376e-14",
+        "Nntap tap osc 0 0 nmos_lvt l=20n nfin=18",
+        "Npout clk tap vdd vdd pmos_lvt l=20n nfin=24",
+        "Nnout clk tap 0 0 nmos_lvt l=20n nfin=16",
+    ]
+
+
+def test_tap_lines_refuse_a_missing_device_or_cell():
+    with pytest.raises(MeasureError, match="Nnout"):
+        range_bench.tap_lines(VCO.replace("Nnout out tap vss vss nmos_lvt l=20n nfin=16\n", ""))
+    with pytest.raises(MeasureError, match="0 vco"):
+        range_bench.tap_lines(VCO.replace(".subckt vco", ".subckt ring"))
