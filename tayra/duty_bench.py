@@ -17,12 +17,12 @@ DIVIDES = {2.4e9: 6, 3.2e9: 8, 4.0e9: 10}
 SEEDS = tuple(range(1, 11))
 MISMATCHED = ("vco", "outbuf")
 
-# the dac moves the control current by about this share either way of mid code
-DAC_SPAN = 0.15
-
 # the bias current into the base diode, and the base mirror's share of the control current
 BASE_CURRENT = "@n.xvco.nnbase[ids]"
 MIRROR_CURRENT = "@n.xvco.nnbm[ids]"
+# control current at the dac's ends and mid code, each from its own operating point, since a code
+# step leaves ctl settling for well over a nanosecond
+CODES = (0, MID_CODE, 1023)
 CONTROL_STOP = 0.6e-9
 CONTROL_FROM = 0.3e-9
 
@@ -81,15 +81,23 @@ def extremes(duties):
     return float(values.min()), float(values.max())
 
 
-def operating_point(target, band_frequencies):
-    """The band nearest target at mid code, and the control current over its mid-code value that reaches target.
+def operating_point(target, band_frequencies, reach):
+    """The band nearest target at mid code, the control current over its mid-code value that reaches
+    target, and the dac code that gives it.
 
-    The frequency is close to proportional to the control current within a band."""
+    The frequency is close to proportional to the control current within a band. reach holds the
+    control current at codes 0 and 1023 over its mid-code value, and the code is read off the
+    straight lines from mid code to either end."""
     band = nearest_band(band_frequencies, target)
     ratio = target / band_frequencies[band]
-    if abs(ratio - 1) > DAC_SPAN:
-        raise MeasureError(f"{target / 1e9:.2f} GHz is {100 * (ratio - 1):+.1f} % from band {band} at mid code, beyond the dac")
-    return band, float(ratio)
+    low, high = reach
+    if not low < 1 < high:
+        raise MeasureError(f"the control current does not rise through mid code: {low:.4f}, 1, {high:.4f}")
+    if not low <= ratio <= high:
+        raise MeasureError(f"{target / 1e9:.2f} GHz needs {ratio:.4f} of the mid-code current in band {band}, "
+                           f"beyond the dac's {low:.4f} to {high:.4f}")
+    code = float(np.interp(ratio, [low, 1.0, high], CODES))
+    return band, float(ratio), code
 
 
 # decks
@@ -113,13 +121,13 @@ def oscillator(name, suffix, band, base, sink):
             f".ic v(xvco_{name}.{RING_NODE})=0"]
 
 
-def control_run(runs):
-    """Control, base and base mirror currents of the oscillator on its own bias and dac at mid code."""
+def control_run(runs, code):
+    """Control, base and base mirror currents of the oscillator on its own bias and dac at one code."""
     vectors = [CONTROL_CURRENT, BASE_CURRENT, MIRROR_CURRENT]
-    lines = [*runs.prelude(f"tayra duty, control current at code {MID_CODE}"),
-             *runs.oscillator(runs.levels("band", 0, 4), runs.levels("code", MID_CODE, CODE_BITS)),
+    lines = [*runs.prelude(f"tayra duty, control current at code {code}"),
+             *runs.oscillator(runs.levels("band", 0, 4), runs.levels("code", code, CODE_BITS)),
              *runs.tran(CONTROL_STOP)]
-    data = runs.run("control", lines, vectors)
+    data = runs.run(f"control_{code}", lines, vectors)
     kept = data["time"] >= CONTROL_FROM
     if not np.any(kept):
         raise MeasureError(f"the control run holds no sample after {CONTROL_FROM * 1e9:g} ns")
@@ -212,8 +220,11 @@ class Bench:
         self.corner = corner
         self.runs = Runs(corner, MAX_STEP)
         self.netlist = corner.netlist.read_text()
-        self.control, self.base, self.mirror = control_run(self.runs)
+        self.control, self.base, self.mirror = control_run(self.runs, MID_CODE)
+        self.reach = (control_run(self.runs, CODES[0])[0] / self.control, control_run(self.runs, CODES[-1])[0] / self.control)
         print(f"control_ma = {self.control * 1e3:.4f}")
+        print(f"dac_low_pct = {100 * (self.reach[0] - 1):.2f}")
+        print(f"dac_high_pct = {100 * (self.reach[1] - 1):.2f}")
         print(f"base_ua = {self.base * 1e6:.3f}")
         self.frequencies = band_run(self.runs, self.base, self.control - self.mirror)
         print("bands at mid code: " + " ".join(f"{frequency / 1e9:.3f}" for frequency in self.frequencies) + " GHz")
@@ -222,14 +233,14 @@ class Bench:
         """Duty of the divider-loaded copy, and of every seed with the divider's share added."""
         cells_file = self.corner.folder / f"seeded_{group_name}.spice"
         cells_file.write_text(seeded_cells(self.netlist, group))
-        band, ratio = operating_point(target, self.frequencies)
+        band, ratio, code = operating_point(target, self.frequencies, self.reach)
         name = f"duty_{tag(target)}ghz" + ("" if group is None else f"_{group_name}")
         data = duty_run(self.runs, cells_file, target, band, self.base, self.control * ratio - self.mirror, name)
         points = measure_point(data, self.corner.vdd / 2)
 
         share = points["loaded"][0] - points["nominal"][0]
         seeds = [f"seed{seed}" for seed in SEEDS]
-        return {"band": band, "ratio": ratio, "loaded": points["loaded"], "share": share,
+        return {"band": band, "ratio": ratio, "code": code, "loaded": points["loaded"], "share": share,
                 "duty": np.array([points[seed][0] for seed in seeds]) + share,
                 "tap": np.array([points[seed][1] for seed in seeds]),
                 "frequency": np.array([points[seed][2] for seed in seeds])}
@@ -244,11 +255,13 @@ def targets(bench):
         every += [loaded, *point["duty"]]
         spreads.append(np.std(point["duty"], ddof=1))
 
-        print(f"point {target / 1e9:g} GHz: band {point['band']}, control current {point['ratio']:.4f} of its mid-code value, "
+        print(f"point {target / 1e9:g} GHz: band {point['band']}, control current {point['ratio']:.4f} of its mid-code value "
+              f"(dac code near {point['code']:.0f}), "
               f"seeded oscillators from {point['frequency'].min() / 1e9:.3f} to {point['frequency'].max() / 1e9:.3f} GHz")
         name = tag(target)
         print(f"f_{name}_ghz = {point['loaded'][2] / 1e9:.4f}")
         print(f"band_{name} = {point['band']}")
+        print(f"code_{name} = {point['code']:.0f}")
         print(f"duty_{name}_pct = {100 * loaded:.3f}")
         print(f"tap_duty_{name}_pct = {100 * point['loaded'][1]:.3f}")
         print(f"divider_share_{name}_pct = {100 * point['share']:.3f}")

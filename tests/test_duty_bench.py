@@ -90,16 +90,30 @@ def test_extremes_refuse_bad_values(values):
 
 def test_operating_point_picks_nearest_band():
     bands = 2.0e9 * 1.07 ** np.arange(16)
-    band, ratio = duty_bench.operating_point(3.2e9, bands)
+    band, ratio, code = duty_bench.operating_point(3.2e9, bands, (0.8, 1.2))
     assert band == 7
     assert ratio == pytest.approx(3.2e9 / (2.0e9 * 1.07 ** 7))
+    assert ratio < 1
+    assert code == pytest.approx(512 + (ratio - 1) / 0.2 * 512)
+
+
+def test_code_below_and_above_mid():
+    bands = np.full(16, 3.0e9)
+    bands[5] = 3.2e9
+    # 3 % low on a dac that reaches 20 % low and 10 % high, then 5 % high on the same dac
+    assert duty_bench.operating_point(3.104e9, bands, (0.8, 1.1))[2] == pytest.approx(512 - 0.15 * 512)
+    assert duty_bench.operating_point(3.36e9, bands, (0.8, 1.1))[2] == pytest.approx(512 + 0.5 * 511)
 
 
 def test_operating_point_beyond_the_dac_fails():
     with pytest.raises(MeasureError, match="beyond the dac"):
-        duty_bench.operating_point(4.0e9, 2.0e9 * 1.01 ** np.arange(16))
+        duty_bench.operating_point(4.0e9, 2.0e9 * 1.01 ** np.arange(16), (0.85, 1.15))
+    with pytest.raises(MeasureError, match="beyond the dac"):
+        duty_bench.operating_point(2.0e9, np.full(16, 2.3e9), (0.9, 1.15))
+    with pytest.raises(MeasureError, match="does not rise"):
+        duty_bench.operating_point(3.2e9, np.full(16, 3.2e9), (1.15, 0.85))
     with pytest.raises(MeasureError):
-        duty_bench.operating_point(3.2e9, [3.2e9] * 15)
+        duty_bench.operating_point(3.2e9, [3.2e9] * 15, (0.85, 1.15))
 
 
 def test_band_bits_low_first():
