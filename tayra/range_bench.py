@@ -27,11 +27,9 @@ CLAMP_EXTRA = (0.25e-3, 0.5e-3)
 WINDOW_PERIODS = 2.1
 LOW_SHARE = 0.7
 # bands in gray-code order, so that each step switches one capacitor bit and settles within 0.25 ns;
-# a step of the whole dac span moves ctl for much longer (0.9 % off after 1.2 ns at tt), and a
-# step of the extra current for about 0.3 ns
+# a step of the extra current takes about 0.3 ns more
 GRAY_ORDER = [band ^ band >> 1 for band in range(BANDS)]
 READ_SETTLE = 0.25e-9
-CODE_SETTLE = 1.6e-9
 CLAMP_SETTLE = 0.3e-9
 STOP_MARGIN = 0.02e-9
 
@@ -212,43 +210,48 @@ def bit_lines(runs, prefix, values, edges, width):
 
 
 def read_plan(mid):
-    """Steps of the run at the dac ends, as (band, code, extra current, settle, window), from the mid-code row.
+    """Steps of the runs at the dac ends, as (band, code, extra current, settle, window), from the mid-code row.
 
     Each window holds two rising edges at the lowest frequency the step may have: a share
     of the mid-code frequency at code 0, the mid-code frequency itself at the top code."""
     plan = []
-    for code, share, order in ((0, LOW_SHARE, GRAY_ORDER), (TOP_CODE, 1.0, GRAY_ORDER[::-1])):
-        for band in order:
-            settle = READ_SETTLE + (CODE_SETTLE if plan and plan[-1][1] != code else 0.0)
-            plan.append((band, code, 0.0, settle, WINDOW_PERIODS / (share * mid[band])))
+    for code, share in ((0, LOW_SHARE), (TOP_CODE, 1.0)):
+        plan += [(band, code, 0.0, READ_SETTLE, WINDOW_PERIODS / (share * mid[band])) for band in GRAY_ORDER]
     for extra in CLAMP_EXTRA:
         plan.append((TOP_BAND, TOP_CODE, extra, READ_SETTLE + CLAMP_SETTLE, WINDOW_PERIODS / mid[TOP_BAND]))
     return plan
 
 
-def ends_run(runs, mid):
-    """Every band at code 0 and the top code, then band 15 with extra current out of ctl, in one run."""
-    plan = read_plan(mid)
-    lengths = np.array([settle + window for *_, settle, window in plan])
+def stepped_run(runs, name, code, steps):
+    """One run at a fixed code through the given steps, and the frequency read in each."""
+    lengths = np.array([settle + window for *_, settle, window in steps])
     edges = START + np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
     # the deck prints the stop to six digits, so it is carried a little past the last read
     stop = edges[-1] + lengths[-1] + STOP_MARGIN
 
-    extra = [(0.0, plan[0][2])]
-    for edge, step in zip(edges[1:], plan[1:]):
+    extra = [(0.0, steps[0][2])]
+    for edge, step in zip(edges[1:], steps[1:]):
         if step[2] != extra[-1][1]:
             extra += [(edge - EDGE / 2, extra[-1][1]), (edge + EDGE / 2, step[2])]
     text = " ".join(f"{t:.6g} {value:.6g}" for t, value in extra)
-    lines = [*runs.prelude("tayra tuning, every band at both dac ends and band 15 driven past the dac"),
-             *runs.oscillator(bit_lines(runs, "band", [step[0] for step in plan], edges, 4),
-                              bit_lines(runs, "code", [step[1] for step in plan], edges, parameters.CODE_BITS)),
+    lines = [*runs.prelude(f"tayra tuning, every band at code {code}"),
+             *runs.oscillator(bit_lines(runs, "band", [step[0] for step in steps], edges, 4),
+                              runs.levels("code", code, parameters.CODE_BITS)),
              f"iextra ctl 0 pwl({text})",
              *runs.tran(stop)]
-    data = runs.run("ends", lines, ["v(vco_out)"])
+    data = runs.run(name, lines, ["v(vco_out)"])
 
     half = runs.corner.vdd / 2
-    frequencies = [parameters.step_frequencies(data["time"], data["v(vco_out)"], [edge], length, step[3], half)[0]
-                   for edge, length, step in zip(edges, lengths, plan)]
+    return [parameters.step_frequencies(data["time"], data["v(vco_out)"], [edge], length, step[3], half)[0]
+            for edge, length, step in zip(edges, lengths, steps)]
+
+
+def ends_runs(runs, mid):
+    """Every band at code 0, and at the top code followed by band 15 with extra current out of ctl."""
+    plan = read_plan(mid)
+    frequencies = []
+    for code in (0, TOP_CODE):
+        frequencies += stepped_run(runs, f"ends_{code}", code, [step for step in plan if step[1] == code])
     return split_reads(plan, frequencies)
 
 
@@ -335,7 +338,7 @@ def measure_corner(corner):
 
     # every band at mid code, then at the dac ends with read windows from the mid-code row
     mid = timed("bands_512", runs.bands, MID_CODE)
-    ends, clamped = timed("ends", ends_run, runs, mid)
+    ends, clamped = timed("ends", ends_runs, runs, mid)
     rows = {0: ends[0], MID_CODE: mid, TOP_CODE: ends[TOP_CODE]}
     table = {"corner": corner.name, "vdd": corner.vdd, "temperature": corner.temperature,
              "codes": list(CODES), "frequencies_hz": {str(code): rows[code].tolist() for code in CODES}}

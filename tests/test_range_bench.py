@@ -272,21 +272,17 @@ def test_read_plan_windows():
 
 def test_read_plan_switches_one_band_bit_a_step():
     plan = range_bench.read_plan(MID)
-    bands = [band for band, code, extra, *_ in plan if not extra]
-    assert all(bin(first ^ second).count("1") == 1 for first, second in zip(bands[:15], bands[1:16]))
-    assert all(bin(first ^ second).count("1") == 1 for first, second in zip(bands[16:31], bands[17:32]))
-    assert bands[15] == bands[16]
+    for code in (0, 1023):
+        bands = [band for band, step_code, extra, *_ in plan if step_code == code and not extra]
+        assert all(bin(first ^ second).count("1") == 1 for first, second in zip(bands, bands[1:]))
 
 
-def test_read_plan_settles_longer_after_a_code_or_current_step():
+def test_read_plan_settles_longer_after_a_current_step():
     plan = range_bench.read_plan(MID)
-    settles = [settle for *_, settle, _ in plan]
-    codes = [code for _, code, *_ in plan]
-    changed = [index for index in range(1, len(plan)) if codes[index] != codes[index - 1] or plan[index][2] != plan[index - 1][2]]
-    assert changed == [BANDS, 2 * BANDS, 2 * BANDS + 1]
-    extra = {BANDS: range_bench.CODE_SETTLE, 2 * BANDS: range_bench.CLAMP_SETTLE, 2 * BANDS + 1: range_bench.CLAMP_SETTLE}
-    for index, settle in enumerate(settles):
-        assert settle == pytest.approx(range_bench.READ_SETTLE + extra.get(index, 0.0))
+    for band, code, extra, settle, window in plan:
+        expected = range_bench.READ_SETTLE + (range_bench.CLAMP_SETTLE if extra else 0.0)
+        assert settle == pytest.approx(expected)
+    assert [extra for _, _, extra, *_ in plan[-2:]] == list(range_bench.CLAMP_EXTRA)
 
 
 def test_split_reads_follows_the_plan_order():
