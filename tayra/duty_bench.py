@@ -81,6 +81,15 @@ def extremes(duties):
     return float(values.min()), float(values.max())
 
 
+def three_sigma(nominal, seeded):
+    """The seed-free duty less and plus three times the sample sigma of the seeded duties."""
+    seeded = np.asarray(seeded, dtype=float)
+    if seeded.size < 2 or not np.all(np.isfinite(seeded)) or not np.isfinite(nominal):
+        raise MeasureError(f"need a finite seed-free duty and at least two finite seeded duties, got {nominal} and {seeded.tolist()}")
+    sigma = np.std(seeded, ddof=1)
+    return float(nominal - 3 * sigma), float(nominal + 3 * sigma)
+
+
 def operating_point(target, band_frequencies, reach):
     """The band nearest target at mid code, the control current over its mid-code value that reaches
     target, and the dac code that gives it.
@@ -249,11 +258,13 @@ class Bench:
 def targets(bench):
     every = []
     spreads = []
+    bounds = []
     for target in TARGETS:
         point = bench.point(target)
         loaded = point["loaded"][0]
         every += [loaded, *point["duty"]]
         spreads.append(np.std(point["duty"], ddof=1))
+        bounds += three_sigma(loaded, point["duty"])
 
         print(f"point {target / 1e9:g} GHz: band {point['band']}, control current {point['ratio']:.4f} of its mid-code value "
               f"(dac code near {point['code']:.0f}), "
@@ -272,6 +283,8 @@ def targets(bench):
 
     low, high = extremes(every)
     print(f"duty_sigma_pct = {100 * max(spreads):.3f}")
+    print(f"duty_3sigma_min_pct = {100 * min(bounds):.3f}")
+    print(f"duty_3sigma_max_pct = {100 * max(bounds):.3f}")
     print(f"duty_min_pct = {100 * low:.3f}")
     print(f"duty_max_pct = {100 * high:.3f}")
 

@@ -203,3 +203,16 @@ def test_duty_deck():
     assert sum(line.startswith("xoutbuf_") for line in deck["lines"]) == copies
     stop = float(deck["lines"][-1].split()[1])
     assert stop * 4.0e9 * duty_bench.SLOWEST == pytest.approx(duty_bench.SETTLE_CYCLES + duty_bench.CYCLES + 1, rel=1e-3)
+
+
+def test_three_sigma_of_known_spread():
+    # sample sigma of +-0.01 about the mean over four seeds is 0.011547
+    seeded = [0.49, 0.51, 0.49, 0.51]
+    assert duty_bench.three_sigma(0.502, seeded) == pytest.approx((0.467359, 0.536641), abs=1e-6)
+    assert duty_bench.three_sigma(0.502, seeded[::-1]) == pytest.approx((0.467359, 0.536641), abs=1e-6)
+
+
+@pytest.mark.parametrize("nominal, seeded", [(0.5, [0.5]), (0.5, [0.5, float("nan")]), (float("nan"), [0.49, 0.51])])
+def test_three_sigma_refuses_bad_input(nominal, seeded):
+    with pytest.raises(MeasureError):
+        duty_bench.three_sigma(nominal, seeded)
