@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, model, model_bench, parameters, spice
-from .loop import RING_NODE, SOURCE_OHMS, Corner, pwl_clock
+from .loop import SOURCE_OHMS, Corner, pwl_clock
 from .measure import MeasureError, crossings, mean_over
-from .parameters import CONTROL_CURRENT, MID_CODE, TARGET, Runs, dac_curve, nearest_band
+from .parameters import TARGET, Runs, dac_curve, nearest_band
 
 F_REF = model.F_REF
 T_REF = model.T_REF
@@ -29,8 +29,8 @@ ESTIMATE = ("estimate: ngspice has no periodic noise analysis and its devices ar
 # charge kicks
 KICKED_NODE = "ring2"
 KICKS = 20
-# each kick comes 2.382 cycles after the last: the golden-section step spreads the kicks over the cycle
-# even when the ring runs a percent off the frequency that the tuning runs predict
+# each kick comes 2.382 cycles after the last, a golden-section step that spreads the kicks over the
+# cycle even when the ring runs a percent off the frequency that the tuning runs predict
 KICK_CYCLES = 3.5 - np.sqrt(5) / 2
 KICK_CHARGE = 0.5e-15
 KICK_RAMP = 1e-12
@@ -39,8 +39,8 @@ KICK_FLAT = 4e-12
 LINEAR_SIZE = 2.0
 LINEAR_KICKS = 2
 ISF_START = 1.0e-9
-# 156 steps a cycle at 3.2 GHz, below the 200 that a jitter read from one transient wants: each shift here is a
-# difference against the twin on the same time grid
+# 156 steps a cycle at 3.2 GHz, fewer than the 200 that a jitter read from one transient wants, because
+# each shift here is a difference against the twin on the same time grid
 ISF_STEP = 2e-12
 BIAS_POINTS = 24
 
@@ -310,8 +310,8 @@ def stage_lines(devices, free, held, output, voltages, suffix, supplies):
     names = {node: f"{node}_{suffix}" for node in [*free, *held, output]}
     names.update(supplies)
     lines = [f"vheld_{node}_{suffix} {node}_{suffix} 0 {voltages[node]:.6g}" for node in held]
-    lines += [f"vout_{suffix} out_{suffix} 0 dc {voltages[output]:.6g} ac 1",
-              f"vmeter_{suffix} out_{suffix} {names[output]} 0",
+    lines += [f"vout_{suffix} held_{suffix} 0 dc {voltages[output]:.6g} ac 1",
+              f"vmeter_{suffix} held_{suffix} {names[output]} 0",
               f"hsense_{suffix} sense_{suffix} 0 vmeter_{suffix} 1"]
     for device in devices:
         nodes = " ".join(names[node] for node in (device.drain, device.gate, device.source, device.body))
@@ -378,7 +378,7 @@ def read_printed(log, names):
 
 
 def noise_commands(outputs, name):
-    """Control lines for one noise analysis an output after the deck's own, each written to name_k.data."""
+    """Control lines that run a noise analysis for each output after the deck's own and write each plot to name_k.data."""
     commands = []
     for k, (output, source, vectors) in enumerate(outputs):
         if k:
@@ -850,6 +850,9 @@ def estimate(corner, log=print):
     capacitance = node_capacitance(bench.netlist, "srfilt", "cap_ep", bench.values)
     kelvin = temperature + 273.15
     sampled = BOLTZMANN * kelvin * capacitance / (pump ** 2 * F_REF) * np.ones(at.size)
+    # the switched-capacitor reference is not clocked at the operating point, so the pump runs there at a lower
+    # current than in the pulse run; its density is scaled by the square of the ratio, which keeps its relative noise
+    pump_density = pump_density * (pump / pump_at_rest) ** 2
     white_pump = float(np.median(pump_density[pump_frequencies >= 1e8]))
     pumped = window_noise(white_pump, power_law(pump_frequencies, np.clip(pump_density - white_pump, 1e-60, None), at), window, 2 * pump)
     edges = power_law(noise_frequencies, divider_density + pfd_density, at)
@@ -862,6 +865,9 @@ def estimate(corner, log=print):
     }
     shaped = shaped_groups(open_loop, fitted, TARGET, at)
     figures = {f"jitter_{group}_ps": rms_ps(at, density) for group, density in shaped.items()}
+    parts = {"sample_capacitors": sampled * reference_shaping(fitted, TARGET, at), "pump_current": pumped * reference_shaping(fitted, TARGET, at),
+             "transconductor": open_loop["pump"][0] * oscillator_shaping(fitted, TARGET, at),
+             "output_path": power_law(noise_frequencies, output_density, at) * oscillator_shaping(fitted, TARGET, at)}
 
     # locked limit cycle at the worse DAC end
     cycles = model_bench.limit_cycles(fitted, temperature)
@@ -878,6 +884,7 @@ def estimate(corner, log=print):
         "isf_mean_rad_per_fc": float(np.mean(isf["sensitivity"])) * 1e-15,
         "pump_ua": pump * 1e6, "pump_at_rest_ua": pump_at_rest * 1e6, "pump_window_ps": window * 1e12, "sample_capacitance_ff": capacitance * 1e15,
         "limit_cycle_point": worst,
+        **{f"part_{name}_ps": rms_ps(at, density) for name, density in parts.items()},
     }
     spectra = {
         "corner": corner.name, "f0": f0, "frequencies": at.tolist(),

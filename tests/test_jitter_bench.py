@@ -177,10 +177,16 @@ def test_stage_copy_holds_output_through_a_meter():
     _, devices = jb.subckt(STAGE, "ring")
     chosen, free, held = jb.stage(devices, "y")
     lines = jb.stage_lines(chosen, free, held, "y", {"a": 0.3, "bias": 0.4, "y": 0.35}, "p0", jb.SUPPLIES)
-    assert "vout_p0 out_p0 0 dc 0.35 ac 1" in lines
-    assert "vmeter_p0 out_p0 y_p0 0" in lines
+    assert "vout_p0 held_p0 0 dc 0.35 ac 1" in lines
+    assert "vmeter_p0 held_p0 y_p0 0" in lines
     assert any(line.startswith("npi_p0 y_p0 a_p0 top_p0 vdd ") for line in lines)
     assert any(line.startswith("nns_p0 bot_p0 bias_p0 0 0 ") for line in lines)
+
+    # a stage whose output is named out must not meet its own meter's source node
+    _, named = jb.subckt(STAGE.replace(" y ", " out "), "ring")
+    chosen, free, held = jb.stage(named, "out")
+    lines = jb.stage_lines(chosen, free, held, "out", {"a": 0.3, "bias": 0.4, "out": 0.35}, "p0", jb.SUPPLIES)
+    assert "vmeter_p0 held_p0 out_p0 0" in lines
 
 
 def test_values_and_capacitance_from_the_netlist():
