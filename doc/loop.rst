@@ -84,6 +84,63 @@ Lock is judged on the final 20 updates. The run is locked when all of these hold
 
 The code, the gain step and the sampler's decision of each update are read half an update after its reference edge. The bench prints the share of late decisions in the window (``late_share``), the code's movement from the start code to its mean in the window (``code_change_lsb``), and the update at which the gain step last changed (``gain_settled_update``). The spur is the larger of the f_ref and f_ref/2 tones of the output's edge times over the window, and the power is the mean supply power over the window with the output buffer loaded by 30 fF.
 
+Static phase error
+------------------
+
+The static phase error is taken at the sampling flop, whose clock and data are the core's ``ref`` and ``fb``. ``spe_ps`` is the magnitude of the mean phase error over the lock window plus three standard deviations of the flop's offset over seeds of threshold mismatch. The mean error already holds the nominal flop's offset and every skew of the transistor loop, so only the random part is added.
+
+The flop's offsets come from ``tayra/flop_offset.py``, which the loop bench runs after its proportional run, in ``flop/`` under its folder. Each of 16 seeds (1 to 16) is a copy of the sampler with a Gaussian delvtrand on every device, with a sigma of 30 mV / sqrt(nfin L / 20 nm) (``tayra.mismatch``). A copy runs in a deck of its own at a 1 ps step (``doc/failures/sampler-seeded-deck.rst``). The reference and the feedback come from sources through 200 Ohm and a kit buffer each, and q drives a kit buffer, as in the core. Decisions come 0.3 ns apart, and q is read just before the next reference edge, where a level within a quarter of the supply of its midpoint fails the run.
+
+The flop's decision depends on the one before it (``doc/failures/sampler-decision-memory.rst``), so every measured decision follows a conditioning one with the feedback 20 ps early or 20 ps late. For each seed two flips are found by bisection of the feedback offset over +-8 ps in five rounds, one after an early decision and one after a late one, each to within 0.25 ps. A flip outside that range, a conditioning decision of the wrong sign, or decisions that change more than once with the gap fail the run. A seed's offset is the midpoint of its two flips. A positive offset means that a feedback edge that much after the reference edge still reads early, so the loop settles with its feedback late by about that much.
+
+.. list-table:: figures of the flop offset run
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ``flop_offset_mean_ps``
+     - ps
+     - mean of the seeds' offsets
+   * - ``flop_offset_3sigma_ps``
+     - ps
+     - three sample standard deviations of the seeds' offsets
+   * - ``flop_hysteresis_ps``
+     - ps
+     - mean over seeds of the flip after an early decision less the flip after a late one
+   * - ``flop_seeds``
+     -
+     - number of seeds
+   * - ``spe_ps``
+     - ps
+     - magnitude of the mean error in the lock window plus ``flop_offset_3sigma_ps``
+
+``tayra.flop_offset.run`` was run alone at each corner on the corner's header and the circuits' netlist, one core each, while other simulations filled the machine (about seven runs on eight cores). The figures come from the schematic.
+
+.. list-table:: sampling flop over 16 seeds of threshold mismatch
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - flop_offset_mean_ps
+     - 1.19
+     - 1.93
+     - 0.94
+   * - flop_offset_3sigma_ps
+     - 1.49
+     - 2.32
+     - 0.98
+   * - flop_hysteresis_ps
+     - 2.16
+     - 3.51
+     - 1.43
+   * - wall time (s)
+     - 150
+     - 172
+     - 132
+
 Model agreement
 ---------------
 

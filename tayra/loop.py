@@ -436,6 +436,8 @@ def planned_updates(gain_steps, margin=MARGIN, window=WINDOW):
 
 
 def main(argv=None):
+    from . import flop_offset
+
     parser = argparse.ArgumentParser(prog="python -m tayra.loop")
     parser.parse_args(argv)
     corner = Corner.from_environment()
@@ -453,6 +455,15 @@ def main(argv=None):
                         ("kp_asymmetry_pct", asymmetry_pct(proportional["kp_early"], proportional["kp_late"])),
                         ("a_loop", a), ("prop_linear_ps", proportional["linear"] * 1e12), ("prop_delay_fraction", proportional["d"])]:
         print(f"{name} = {value:.6g}")
+
+    # sampling flop over seeds
+    flop_started = time.monotonic()
+    flips, _ = flop_offset.run(corner, corner.folder / "flop")
+    flop = flop_offset.figures(flips)
+    print(flop_offset.sigma_statement())
+    for name, value in flop.items():
+        print(f"{name} = {value:.6g}")
+    bench.note(f"sampling flop: {time.monotonic() - flop_started:.0f} s")
 
     # a path too weak or too far off to start from the preset is reported, not run
     if a < 0.05 or abs(proportional["e_pfd"]) > T_REF / 8:
@@ -481,6 +492,7 @@ def main(argv=None):
 
     compared = model_run(parameters, preset, trace["errors"][0], corner.temperature, len(trace["errors"]))
     agreement = measure.step_error_pct(compared["error"], compared["early"], trace["errors"], trace["early"], START_ERROR, LATENCY)
+    figures["spe_ps"] = abs(figures["final_error_ps"]) + flop["flop_offset_3sigma_ps"]
     figures["step_error_pct"] = agreement.error_pct
     figures["step_window"] = agreement.window
     bench.note(f"loop run: {time.monotonic() - started - preset_s:.0f} s, whole bench {time.monotonic() - started:.0f} s")
