@@ -117,6 +117,24 @@ def levels(value, width):
 
 TIES = ["xtie_high 0 vdd high TIEHIx1_ASAP7_75t_R", "xtie_low 0 vdd low TIELOx1_ASAP7_75t_R"]
 
+# inner node of each kit tie cell and its level, as a fraction of the supply
+TIE_NODES = {"TIEHIx1_ASAP7_75t_R": ("net7", 0.0), "TIELOx1_ASAP7_75t_R": ("net9", 1.0)}
+
+
+def tie_nodesets(lines, vdd):
+    """Start every tie cell of a deck on its own side.
+
+    A kit tie cell is a loop of two devices with a midpoint between its two states, and a
+    control run at tt found no operating point, failing on one tie's inner node, until every
+    tie was given its side."""
+    starts = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] in TIE_NODES:
+            node, share = TIE_NODES[fields[-1]]
+            starts.append(f"v({fields[0]}.{node})={share * vdd:g}")
+    return [".nodeset " + " ".join(starts)] if starts else []
+
 
 def oscillator(name, suffix, band, base, sink):
     """An oscillator on stimulus currents at one band, into its own output buffer and the phy clock load."""
@@ -134,8 +152,8 @@ def control_run(runs, code):
     """Control, base and base mirror currents of the oscillator on its own bias and dac at one code."""
     vectors = [CONTROL_CURRENT, BASE_CURRENT, MIRROR_CURRENT]
     lines = [*runs.prelude(f"tayra duty, control current at code {code}"),
-             *runs.oscillator(runs.levels("band", 0, 4), runs.levels("code", code, CODE_BITS)),
-             *runs.tran(CONTROL_STOP)]
+             *runs.oscillator(runs.levels("band", 0, 4), runs.levels("code", code, CODE_BITS))]
+    lines += [*tie_nodesets(lines, runs.corner.vdd), *runs.tran(CONTROL_STOP)]
     data = runs.run(f"control_{code}", lines, vectors)
     kept = data["time"] >= CONTROL_FROM
     if not np.any(kept):
@@ -151,7 +169,7 @@ def band_run(runs, base, sink):
     lines = [*runs.prelude(f"tayra duty, bands at code {MID_CODE}"), *TIES]
     for band in range(BANDS):
         lines += oscillator(f"band{band}", "", band, base, sink)
-    lines += runs.tran(BAND_STOP)
+    lines += [*tie_nodesets(lines, runs.corner.vdd), *runs.tran(BAND_STOP)]
     vectors = [f"v(clk_band{band})" for band in range(BANDS)]
     data = runs.run("bands", lines, vectors)
     return np.array([step_frequencies(data["time"], data[vector], [0.0], BAND_STOP, BAND_SETTLE, runs.corner.vdd / 2)[0]
@@ -204,7 +222,7 @@ def duty_run(runs, cells_file, target, band, base, sink, run_name):
             lines += [f"xdivider_{name} vdd 0 out_{name} {levels(DIVIDES[target], 4)} fb_{name} divider",
                       f"cw_fb_{name} fb_{name} 0 {{wire_cap}}",
                       ".ic " + " ".join(f"v(xdivider_{name}.{node})=0" for node in DIVIDER_CLEARED)]
-    lines += runs.tran(stop)
+    lines += [*tie_nodesets(lines, runs.corner.vdd), *runs.tran(stop)]
     names = [name for name, _, _ in copies()]
     vectors = [f"v(clk_{name})" for name in names] + [f"v(out_{name})" for name in names]
     return runs.run(run_name, lines, vectors)

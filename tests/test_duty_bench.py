@@ -182,6 +182,9 @@ def test_group_keeps_offsets_on_its_own_devices():
 
 
 class DeckRecorder:
+    class corner:
+        vdd = VDD
+
     def prelude(self, title):
         return [title]
 
@@ -216,3 +219,12 @@ def test_three_sigma_of_known_spread():
 def test_three_sigma_refuses_bad_input(nominal, seeded):
     with pytest.raises(MeasureError):
         duty_bench.three_sigma(nominal, seeded)
+
+
+def test_tie_cells_start_on_their_own_side():
+    lines = ["xtie_high 0 vdd high TIEHIx1_ASAP7_75t_R", "xtie_code3 0 vdd code3 TIELOx1_ASAP7_75t_R",
+             "xbuf 0 vdd a b BUFx2_ASAP7_75t_R", "* TIELOx1_ASAP7_75t_R"]
+    assert duty_bench.tie_nodesets(lines, 0.7) == [".nodeset v(xtie_high.net7)=0 v(xtie_code3.net9)=0.7"]
+    assert duty_bench.tie_nodesets(lines[2:], 0.7) == []
+    deck = duty_bench.duty_run(DeckRecorder(), "cells.spice", 3.2e9, 7, 50e-6, 0.1e-3, "duty_3p2ghz")
+    assert deck["lines"][-2] == ".nodeset v(xtie_high.net7)=0 v(xtie_low.net9)=0.7"
