@@ -39,6 +39,6 @@ The bench's device-group run (``TAYRA_DUTY_GROUPS=1``, same corner, seeds and ci
 
 A starved ring sets each edge's slew from its starve current, so any error in the ratio of pull-up to pull-down current moves the duty at every ring node, and the tap passes it on. That ratio is set by the nmos leg diode, the pmos leg and its mirror, and then by the starve devices. The first oscillator had 25 to 28 fins at 40 nm in the legs, a threshold sigma of about 4 mV each. The budget gave mismatch to the buffer alone.
 
-The resized oscillator doubles the legs (52, 52 and 56 fins) and the starve devices, and widens the tap's first stage to 20 and 18 fins for a 15 mV 3-sigma trip offset. The bias and starve groups fell as expected, but the tap did not. Runs of the same 3.2 GHz deck with the offsets on the tap's first stage alone (``Nptap``, ``Nntap``) and on its second stage alone gave 0.47 % and 0.08 %. The first stage reads the ring node, whose edges are slow, so its trip offset moves both crossings by far more than the same offset would at the buffer. A threshold sigma near 2.5 mV there, about four times the present gate area, would halve its share.
+The resized oscillator doubles the legs (52, 52 and 56 fins) and the starve devices, and widens the tap's first stage to 20 and 18 fins for a 15 mV 3-sigma trip offset. The bias and starve groups fell as expected, but the tap did not. Runs of the same 3.2 GHz deck with the offsets on the tap's first stage alone (``Nptap``, ``Nntap``) and on its second stage alone gave 0.47 % and 0.08 %. The first stage reads the ring node, whose edges are slow, so its trip offset moves both crossings by far more than the same offset would at the buffer. In trial netlists at tt with that stage at twice and four times its fins (40 and 36, 80 and 72), its share fell to 0.34 and 0.23 %, and the bands moved down by about 1 %.
 
 The output buffer needs no change, since its own share is 0.07 % sigma.
