@@ -22,6 +22,10 @@ DIVIDES = tuple(range(6, 11))
 # 0.5 mA is several times what the transconductor can add at its limit
 CLAMP_EXTRA = (0.25e-3, 0.5e-3)
 
+# the mid-code run reads down to this floor, so that a band plan with a capacitor several times too
+# large still reads; the floor rises by the least band step that a sound plan has
+MID_FLOOR = 1.0e9
+MID_FLOOR_STEP = 1.03
 # a read window holds this many periods at the lowest frequency its step may have, and code 0
 # may sit this far below mid code
 WINDOW_PERIODS = 2.1
@@ -111,28 +115,27 @@ def clamp_frequency(top, stepped):
 
 
 def divider_counts(clock, output, settle, periods):
-    """Clock cycles in each of the first `periods` output periods that start after `settle`."""
+    """Clock cycles in each of the first `periods` output periods that start after `settle`.
+
+    An output that stops gives fewer counts, and a clock that does not run through the
+    periods read fails."""
     clock_rises = np.asarray(clock, dtype=float)
     output_rises = np.asarray(output, dtype=float)
-    output_rises = output_rises[output_rises >= settle]
-    if output_rises.size < periods + 1:
-        raise MeasureError(f"{output_rises.size} divider output edges after {settle * 1e9:.3f} ns, "
-                           f"need {periods + 1}")
-    bounds = output_rises[:periods + 1]
-    if clock_rises.size == 0 or clock_rises[0] > bounds[0] or clock_rises[-1] < bounds[-1]:
+    bounds = output_rises[output_rises >= settle][:periods + 1]
+    last = bounds[-1] if bounds.size else settle
+    if clock_rises.size < 2 or clock_rises[0] > settle or clock_rises[-1] < last:
         raise MeasureError("the clock edges do not span the divider's output periods")
+    if bounds.size < 2:
+        return []
     return [int(count) for count in measure.cycle_counts(clock_rises, bounds)]
 
 
 def divider_ok(counts):
-    """1 when every divide ratio's periods all hold exactly that many clock cycles, from {ratio: [counts]}."""
+    """1 when the divider counted exactly N clock cycles in every period read at every N, from {N: [counts]}."""
     missing = [n for n in DIVIDES if n not in counts]
     if missing:
         raise MeasureError(f"no divider counts for N = {', '.join(map(str, missing))}")
-    for n in DIVIDES:
-        if not counts[n]:
-            raise MeasureError(f"no divider periods read for N = {n}")
-    return int(all(all(count == n for count in counts[n]) for n in DIVIDES))
+    return int(all(len(counts[n]) == DIVIDER_PERIODS and all(count == n for count in counts[n]) for n in DIVIDES))
 
 
 # table files
@@ -207,6 +210,21 @@ def bit_lines(runs, prefix, values, edges, width):
                   f"x{prefix}{bit}_buf 0 vdd {prefix}{bit}_in {prefix}{bit} BUFx2_ASAP7_75t_R",
                   f"cw_{prefix}{bit} {prefix}{bit} 0 {{wire_cap}}"]
     return lines
+
+
+def mid_plan():
+    """Steps of the run at mid code, with windows for a floor that rises 3 % a band from 1 GHz at band 0."""
+    return [(band, MID_CODE, 0.0, READ_SETTLE, WINDOW_PERIODS / (MID_FLOOR * MID_FLOOR_STEP ** band))
+            for band in GRAY_ORDER]
+
+
+def mid_run(runs):
+    """Every band at mid code."""
+    plan = mid_plan()
+    row = np.zeros(BANDS)
+    for (band, *_), frequency in zip(plan, stepped_run(runs, "mid", MID_CODE, plan)):
+        row[band] = frequency
+    return row
 
 
 def read_plan(mid):
@@ -337,7 +355,7 @@ def measure_corner(corner):
         return result
 
     # every band at mid code, then at the dac ends with read windows from the mid-code row
-    mid = timed("bands_512", runs.bands, MID_CODE)
+    mid = timed("mid", mid_run, runs)
     ends, clamped = timed("ends", ends_runs, runs, mid)
     rows = {0: ends[0], MID_CODE: mid, TOP_CODE: ends[TOP_CODE]}
     table = {"corner": corner.name, "vdd": corner.vdd, "temperature": corner.temperature,

@@ -209,49 +209,53 @@ def divided(n, periods=5, clock_period=150e-12, delay=30e-12, every=None):
 
 def test_divider_counts_exact():
     clock, output = divided(8)
-    assert range_bench.divider_counts(clock, output, 0.0, 3) == [8, 8, 8]
+    assert range_bench.divider_counts(clock, output, clock[0], 2) == [8, 8]
 
 
 def test_divider_counts_see_a_wrong_ratio():
     clock, output = divided(8, every=7)
-    assert range_bench.divider_counts(clock, output, 0.0, 3) == [7, 7, 7]
+    assert range_bench.divider_counts(clock, output, clock[0], 2) == [7, 7]
 
 
 def test_divider_counts_skip_the_start():
     clock, output = divided(9)
     # a stray early edge before the settle time is left out
     output = np.concatenate(([clock[0] + 20e-12], output))
-    assert range_bench.divider_counts(clock, output, clock[1], 3) == [9, 9, 9]
+    assert range_bench.divider_counts(clock, output, clock[1], 2) == [9, 9]
 
 
-def test_divider_counts_refuse_a_stalled_output():
+def test_divider_counts_of_a_stalled_output():
     clock, output = divided(10)
-    with pytest.raises(MeasureError, match="need 4"):
-        range_bench.divider_counts(clock, output[:2], 0.0, 3)
+    assert range_bench.divider_counts(clock, output[:2], clock[0], 2) == [10]
+    assert range_bench.divider_counts(clock, output[:1], clock[0], 2) == []
 
 
 def test_divider_counts_refuse_a_short_clock():
     clock, output = divided(6)
     with pytest.raises(MeasureError, match="do not span"):
-        range_bench.divider_counts(clock[:10], output, 0.0, 3)
+        range_bench.divider_counts(clock[:10], output, clock[0], 2)
+    with pytest.raises(MeasureError, match="do not span"):
+        range_bench.divider_counts(clock[5:], output, 0.0, 2)
 
 
 def test_divider_ok():
-    counts = {n: [n, n, n] for n in range(6, 11)}
+    counts = {n: [n, n] for n in range(6, 11)}
     assert range_bench.divider_ok(counts) == 1
-    counts[9] = [9, 8, 9]
+    counts[9] = [9, 8]
     assert range_bench.divider_ok(counts) == 0
-    counts = {n: [n, n, n] for n in range(6, 11)}
-    counts[6] = [7, 7, 7]
+    counts = {n: [n, n] for n in range(6, 11)}
+    counts[6] = [7, 7]
+    assert range_bench.divider_ok(counts) == 0
+    counts = {n: [n, n] for n in range(6, 11)}
+    counts[10] = [10]
+    assert range_bench.divider_ok(counts) == 0
+    counts[10] = []
     assert range_bench.divider_ok(counts) == 0
 
 
 def test_divider_ok_refuses_missing_ratios():
-    counts = {n: [n, n, n] for n in range(6, 10)}
+    counts = {n: [n, n] for n in range(6, 10)}
     with pytest.raises(MeasureError, match="N = 10"):
-        range_bench.divider_ok(counts)
-    counts[10] = []
-    with pytest.raises(MeasureError, match="no divider periods"):
         range_bench.divider_ok(counts)
 
 
@@ -331,3 +335,12 @@ def test_tap_lines_refuse_a_missing_device_or_cell():
         range_bench.tap_lines(VCO.replace("Nnout out tap vss vss nmos_lvt l=20n nfin=16\n", ""))
     with pytest.raises(MeasureError, match="0 vco"):
         range_bench.tap_lines(VCO.replace(".subckt vco", ".subckt ring"))
+
+
+def test_mid_plan_reads_down_to_the_floor():
+    plan = range_bench.mid_plan()
+    assert sorted(band for band, *_ in plan) == list(range(BANDS))
+    windows = {band: window for band, code, extra, settle, window in plan}
+    assert {code for _, code, *_ in plan} == {512}
+    assert windows[0] == pytest.approx(2.1 / 1.0e9)
+    assert windows[15] == pytest.approx(2.1 / (1.0e9 * 1.03 ** 15))
