@@ -1,20 +1,21 @@
 vco bench: frequency at mid band and at the band ends, supply current and duty, with the divider and output buffer as loads
 
 .param ibase=50u
-.param isink_low={0.4m - 10*ibase}
-.param isink_mid={0.6m - 10*ibase}
-.param isink_high={0.8m - 10*ibase}
+* the base mirror gives 7.3 times ibase at the control diode's voltage
+.param isink_low={0.4m - 7.3*ibase}
+.param isink_mid={0.6m - 7.3*ibase}
+.param isink_high={0.8m - 7.3*ibase}
 
 vsup vdd 0 {vdd}
 vsupmid vddmid 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* one oscillator for each operating point, band 8 as the middle band
-* I_ctl is the stimulus plus the 0.5 mA base mirror, so at 0.4 mA the stimulus sources into ctl
+* one oscillator for each operating point, band 6 as the middle band, near 3.2 GHz at 0.6 mA (tt)
+* I_ctl is the stimulus plus the 0.37 mA base mirror, so at 0.4 mA the stimulus sources into ctl
 ibasemid vdd basemid {ibase}
 isinkmid ctlmid 0 {isink_mid}
-xvcomid vddmid 0 ctlmid basemid low low low high outmid vco
+xvcomid vddmid 0 ctlmid basemid low high high low outmid vco
 
 ibase0l vdd base0l {ibase}
 isink0l ctl0l 0 {isink_low}

@@ -1,10 +1,11 @@
 .subckt idac vdd vss i_dac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ctl
 
 * reference diode
-* 5 fins at 200 nm: 2 uA a fin, so a 3-fin unit gives 32 lsb of 0.19 uA
-Nref i_dac i_dac vss vss nmos_rvt l=200n nfin=5 asej=5.94e-15 adej=5.94e-15 psej=358e-9 pdej=358e-9
+* 3 fins at 200 nm: 3.3 uA a fin, so a 3-fin unit gives 32 lsb of 0.31 uA and the full scale is
+* about +-27 % of I_ctl around mid code, so that f still moves +-15 % at ss, where the ring bends over
+Nref i_dac i_dac vss vss nmos_rvt l=200n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 
-* coarse group, code9..code5, 6 uA a unit
+* coarse group, code9..code5, 10 uA a unit
 Ncs5 cd5 i_dac vss vss nmos_rvt l=200n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Ncs6 cd6 i_dac vss vss nmos_rvt l=200n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
 Ncs7 cd7 i_dac vss vss nmos_rvt l=200n nfin=12 asej=14.26e-15 adej=14.26e-15 psej=736e-9 pdej=736e-9
@@ -24,7 +25,7 @@ Nfmir fsink fsink vdd vdd pmos_rvt l=200n nfin=8 asej=9.504e-15 adej=9.504e-15 p
 Nfout fine fsink vdd vdd pmos_rvt l=200n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nfref fine fine vss vss nmos_rvt l=200n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 
-* fine group, code4..code0, 0.19 uA a unit
+* fine group, code4..code0, 0.31 uA a unit
 Nfs0 fd0 fine vss vss nmos_rvt l=200n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nfs1 fd1 fine vss vss nmos_rvt l=200n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nfs2 fd2 fine vss vss nmos_rvt l=200n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
