@@ -55,6 +55,11 @@ DIVIDER_CLEARED = ("q1", "r2", "r3", "q4", "r5", "r6")
 PFD_IDLE = {"upi": 0, "dni": 0}
 # in the core at ff no operating point was found with upi or upb and dnb held, but one was with upb high and dni low
 CORE_PFD_IDLE = {"upb": 1, "dni": 0}
+# the pump reference's filter takes about ten reference cycles to reach its level, so every deck that
+# runs the reference starts these nodes of the bias where a warm-up run left them
+PUMP_NODES = ("vd", "vf1", "vf2", "vf")
+PUMP_WARM_CYCLES = 24
+PUMP_SETTLED = 1e-3
 # the oscillator's control diode, probed for the control current
 CONTROL_DIODE = "@n.xcore.xvco.npctl[ids]"
 GAIN_NODES = ("gain0", "gain1")
@@ -92,6 +97,7 @@ class Bench:
         (self.folder / "kit_cells.spice").write_text(kit.schematic_cells_text(KIT_CELLS))
         self.core = Path(__file__).resolve().parent.parent.joinpath("circuits", "pll_core.sp").read_text()
         self.log = open(self.folder / "loop_progress.log", "a")
+        self.pump = None
 
     def note(self, text):
         self.log.write(text + "\n")
@@ -164,11 +170,40 @@ class Bench:
             self.note(f"band {band} code {code}: {frequency / 1e9:.4f} GHz")
         return points
 
-    def start_states(self, prefix="", divider=True, pfd=None):
-        """Start states of the ring, the divider's cleared count and, given as {node: level}, the PFD's latches."""
-        levels = {f"{prefix}xvco.{RING_NODE}": 0, **{f"{prefix}xdivider.{node}": 0 for node in (DIVIDER_CLEARED if divider else ())},
-                  **{f"{prefix}xpfd.{node}": level for node, level in (pfd or {}).items()}}
-        return [".ic " + " ".join(f"v({node})={self.corner.vdd if level else 0:g}" for node, level in levels.items())]
+    def start_states(self, prefix="", divider=True, pfd=None, pump=False):
+        """Start states of the ring, the divider's cleared count, the PFD's latches given as {node: level}, and the pump reference."""
+        vdd = self.corner.vdd
+        volts = {f"{prefix}xvco.{RING_NODE}": 0, **{f"{prefix}xdivider.{node}": 0 for node in (DIVIDER_CLEARED if divider else ())},
+                 **{f"{prefix}xpfd.{node}": vdd if level else 0 for node, level in (pfd or {}).items()},
+                 **{f"{prefix}xbias.{node}": level for node, level in (self.pump_levels() if pump else {}).items()}}
+        return [".ic " + " ".join(f"v({node})={level:.6g}" for node, level in volts.items())]
+
+    def pump_levels(self):
+        """Levels of the pump reference's filter with the reference running, from a warm-up run of the bias and pump."""
+        if self.pump is not None:
+            return self.pump
+        vdd = self.corner.vdd
+        edges = [0.5e-9 + k * T_REF for k in range(PUMP_WARM_CYCLES)]
+        stop = edges[-1] + T_REF
+        vectors = [f"v(xbias.{node})" for node in PUMP_NODES]
+        lines = [
+            self.prelude("tayra pump reference warm-up"),
+            "ven en 0 {vdd}",
+            pwl_clock("vref_src", "ref_src", edges, vdd, stop),
+            f"rref ref_src ref_in {SOURCE_OHMS}",
+            "xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
+            "cw_ref ref 0 {wire_cap}",
+            "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
+            "xcp vdd 0 0 0 en i_cp v_cm v_cm cp",
+            ".save " + " ".join(vectors),
+            self.transient(stop),
+            ".end",
+        ]
+        self.run("pump_start", "\n".join(lines), commands=["wrdata pump_start.data " + " ".join(vectors)])
+        data = spice.read_wrdata(self.folder / "pump_start.data", vectors)
+        self.pump = {node: settled_level(data["time"], data[vector], edges[-2:] + [stop], node) for node, vector in zip(PUMP_NODES, vectors)}
+        self.note("pump reference start: " + ", ".join(f"{node} {level:.4f} V" for node, level in self.pump.items()))
+        return self.pump
 
     def preset(self):
         """Band, code, tuning slope and idle currents for the target at this corner, from oscillator runs."""
@@ -230,7 +265,7 @@ class Bench:
             f"xvco vdd 0 ctl i_base {bits} vco_out vco",
             "xoutbuf vdd 0 vco_out clk_out outbuf",
             "cload clk_out 0 {30f*cscale}",
-            *self.start_states(divider=False, pfd=PFD_IDLE),
+            *self.start_states(divider=False, pfd=PFD_IDLE, pump=True),
             ".save v(ref) v(fb) i(vgm_meter)",
             self.transient(stop),
             ".end",
@@ -281,7 +316,7 @@ class Bench:
             "vload load 0 0",
             *integrator.cosim_lines(vvp.name, clock="xcore.ref", early="early", load="load", codes=CODE_NODES, gains=GAIN_NODES,
                                     vdd=vdd, preset=start_code, enable=True, reset_end=stop + T_REF if release is None else release),
-            *self.start_states("xcore.", pfd=CORE_PFD_IDLE),
+            *self.start_states("xcore.", pfd=CORE_PFD_IDLE, pump=True),
             ".save " + " ".join(RECORDED),
             self.transient(stop),
             ".end",
@@ -315,6 +350,16 @@ class Bench:
         if not len(later):
             raise SystemExit(f"loop: the divider gave no feedback edge between {after * 1e9:g} and {PROBE_EDGE * 1e9:g} ns")
         return early, float(later[0]) - START_ERROR - delay, delay
+
+
+def settled_level(time_points, values, bounds, name, tolerance=PUMP_SETTLED):
+    """Mean of a node over the last of two spans given by three bounds, failing if it moved by more than tolerance from the first."""
+    before = measure.mean_over(time_points, values, bounds[0], bounds[1])
+    last = measure.mean_over(time_points, values, bounds[1], bounds[2])
+    if abs(last - before) > tolerance:
+        raise SystemExit(f"loop: {name} moved by {abs(last - before) * 1e3:.2f} mV from one reference cycle to the next, "
+                         f"more than {tolerance * 1e3:g} mV")
+    return float(last)
 
 
 def next_band(band, frequency, target=F_TARGET, ratio=BAND_RATIO):
@@ -439,7 +484,8 @@ def main(argv=None):
     from . import flop_offset
 
     parser = argparse.ArgumentParser(prog="python -m tayra.loop")
-    parser.parse_args(argv)
+    parser.add_argument("--preset-only", action="store_true", help="stop after the preset, the flop offsets and the model's plan")
+    options = parser.parse_args(argv)
     corner = Corner.from_environment()
     bench = Bench(corner, STEP)
     started = time.monotonic()
@@ -474,6 +520,8 @@ def main(argv=None):
     planned = model_run(parameters, preset, START_ERROR, corner.temperature, 400)
     updates = planned_updates(planned["gain_step"])
     print(f"updates_run = {updates}")
+    if options.preset_only:
+        return 0
     if updates > LONGEST_UPDATES:
         raise SystemExit(f"loop: the model plans {updates} updates at {corner.name}, beyond the {LONGEST_UPDATES} that fit in 30 minutes; "
                          "the two-run form that replaces the run there is not built")

@@ -234,3 +234,22 @@ def test_fault_inverted_sampler_patch_applies(tmp_path):
     lines = (tmp_path / "copy" / "circuits" / "sampler.sp").read_text().splitlines()
     assert any(line.startswith("Npq q s ") for line in lines)
     assert not any(line.startswith("Npq q sb ") for line in lines)
+
+
+def test_settled_level_of_a_rippling_node():
+    t = np.arange(0, 3 * T_REF, 1e-12)
+    ripple = 0.47 + 0.01 * np.sin(2 * np.pi * t / T_REF)
+    assert loop.settled_level(t, ripple, [T_REF, 2 * T_REF, 3 * T_REF - 1e-12], "vd") == pytest.approx(0.47, abs=1e-4)
+
+
+def test_settled_level_still_moving():
+    t = np.arange(0, 3 * T_REF, 1e-12)
+    rising = 0.47 + 2e-3 * t / T_REF
+    with pytest.raises(SystemExit, match="vd moved by 2.00 mV"):
+        loop.settled_level(t, rising, [T_REF, 2 * T_REF, 3 * T_REF - 1e-12], "vd")
+
+
+def test_settled_level_record_too_short():
+    t = np.arange(0, 2 * T_REF, 1e-12)
+    with pytest.raises(MeasureError):
+        loop.settled_level(t, np.full_like(t, 0.47), [T_REF, 2 * T_REF, 3 * T_REF], "vd")
