@@ -12,7 +12,8 @@ The preset holds what the loop run and the model need at the corner: the band, t
 
 1. Band runs (``osc_b*``). The bias, DAC, transconductor with both inputs at ``v_cm``, oscillator, divider and output buffer run open loop at one band, with the DAC code at 512, 256 and 768 for 3 ns each, after 1 ns of start. The frequency is read over the last 1.5 ns of each segment, and the currents that the DAC and the transconductor sink from the control node are averaged over exactly the cycles that the frequency counts. The first run is at band 8, and the band steps by the measured ratio to 3.2 GHz at about 7 % a band, at most three runs.
 2. Code run (``osc_b*_c*``). The band nearest 3.2 GHz at code 512 is kept, and the code for 3.2 GHz is interpolated between the two codes that bracket it. A run at that code alone gives the frequency at the preset code and the transconductor's idle current there, both over the same cycles. The oscillator gain in Hz/A comes from the frequencies and DAC currents of the bracketing codes.
-3. Proportional run (``proportional``). The bias, PFD, srctl, pump, sample-reset filter and transconductor drive the oscillator's control node at the preset code. The reference and feedback come from two sources through 200 Ohm and kit buffers, with errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one update each. The current held from 0.55 T to 0.95 T after each reference edge gives the path's gains and offset (``measure.proportional_fit``), and its timing gives d (``measure.delay_fraction``).
+3. Pump reference warm-up (``pump_start``). The pump current comes from a switched-capacitor reference in the bias, whose filter takes about ten reference cycles to settle (``doc/failures/loop-pump-reference-start.rst``). The bias and the pump, enabled and idle, run with the reference for 24 cycles, and the means of ``vd``, ``vf1``, ``vf2`` and ``vf`` over the last cycle are the start states of these nodes in every later deck. A node that moved by more than 1 mV from the cycle before fails the bench.
+4. Proportional run (``proportional``). The bias, PFD, srctl, pump, sample-reset filter and transconductor drive the oscillator's control node at the preset code. The reference and feedback come from two sources through 200 Ohm and kit buffers, with errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one update each. The current held from 0.55 T to 0.95 T after each reference edge gives the path's gains and offset (``measure.proportional_fit``), and its timing gives d (``measure.delay_fraction``).
 
 The proportional fit is two lines through the point (e_pfd, idle current), one for early and one for late errors, fitted to the points within 110 ps. The offset e_pfd is the one that leaves the least squared residue. A side's linear range ends before its first tested error more than 10 % off its line, and the smaller side is reported. The gains in Hz/s are the fitted A/s times the oscillator gain, and a = T (kp_early + kp_late) / 2 / f. The delay d is the share of the period after the reference edge during which the previous update's current still acts, so that the mean current over update k is (1 - d) i_k + d i_(k-1). It is averaged over the updates whose held current steps by at least a quarter of the largest step.
 
@@ -55,7 +56,7 @@ The proportional fit is two lines through the point (e_pfd, idle current), one f
 Start
 -----
 
-Every deck starts the ring with one node low and the divider from a cleared count, and every deck that holds the PFD starts its state latches idle, because they are bistable at the operating point (``doc/failures/loop-pfd-start-state.rst``). The reference is a piecewise-linear source with 20 ps edges behind 200 Ohm and the kit buffer in the core. The start error is placed where the PFD and the sampler see it (``xcore.ref`` and ``xcore.fb``).
+Every deck starts the ring with one node low and the divider from a cleared count, and every deck that holds the PFD starts its state latches idle, because they are bistable at the operating point (``doc/failures/loop-pfd-start-state.rst``). Every deck that runs the reference starts the pump reference's filter from the warm-up run of the preset. The reference is a piecewise-linear source with 20 ps edges behind 200 Ohm and the kit buffer in the core. The start error is placed where the PFD and the sampler see it (``xcore.ref`` and ``xcore.fb``).
 
 1. Free run (``free``). The loop deck runs without reference edges until 0.2 ns after the pump enable at 2.6 ns. Each feedback edge in it gets a reference edge 50 ps ahead, so that the PFD is idle when the pump comes on.
 2. Start run (``start``). The loop deck runs with those reference edges to 7 ns, and ends with one reference edge at 6.5 ns that times the reference buffer with its loads. Up to the first compared edge this run is the loop run.
