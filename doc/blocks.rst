@@ -6,41 +6,196 @@ Each block is a hand-written SPICE subcircuit in ``circuits/``, with the ports a
 Oscillator
 ----------
 
-The oscillator is a three-stage ring of slvt inverters at 20 nm, starved on both sides by 40 nm devices. The whole control current I_ctl flows in a diode-connected PMOS at ``ctl`` (280 fins at 80 nm). A quarter of it is mirrored into one leg, and both the PMOS and NMOS starve devices are mirrored from that leg. The base part of I_ctl, about 0.5 mA, is an NMOS mirror of ``i_base`` (205 against 20 fins).
+The oscillator is a three-stage ring of slvt inverters at 20 nm (600 P and 500 N fins), starved on both sides by 40 nm lvt devices (600 P and 560 N fins). The whole control current I_ctl flows in a diode-connected PMOS at ``ctl`` (280 fins at 80 nm). A quarter of it is mirrored into one leg with a 47-fin diode, and the starve devices on both sides carry 11.9 times the leg current. The base part of I_ctl, about 0.37 mA at tt, is an NMOS mirror of ``i_base`` (150 against 20 fins). The DAC sinks up to about 0.29 mA more, and the transconductor adds its idle and proportional current.
 
-Bands 0 to 7 switch 11.5, 23.9 and 49.5 fF on every stage node through PMOS switches, weighted a little above binary so that each step stays near 7 %. Binary capacitors alone can't reach a span of 2.5 in steps below 7.5 %, so ``band3`` instead removes 16 of the 41 fins of the leg diode and runs the ring 1.64 times faster. The clamp compares a quarter of I_ctl with a limit mirrored from ``i_base`` and returns the excess to the leg, which holds the top band near 6.0 GHz at tt. With ``band3`` low the limit is raised by the leg ratio, so bands 0 to 7 are never clamped.
+The four band bits switch binary capacitors of 10.8, 21.6, 43.2 and 86.4 fF on every stage node, above 52 fF that is always connected. Each capacitor has a PMOS switch of 22 fins a unit, and a set bit opens its switch, so a higher band code runs faster. No band bit touches the ring current, so the band order holds at every corner. The clamp compares a quarter of I_ctl with a limit mirrored from ``i_base`` (90 fins) and takes 1.2 times the excess back out of the leg. Its knee is at about 0.9 mA of I_ctl at tt and scales with ``i_base`` like the rest of the control current.
 
-.. list-table:: vco bench (band 8 at I_ctl = 0.6 mA, band ends at 0.4 and 0.8 mA)
+The output tap on ``ring3`` is an inverter of 20 P and 18 N fins at 20 nm. With sigma = 30 mV / sqrt(nfin L / 20 nm) on each device its trip point has a 3-sigma offset of 14.6 mV. It drives a second inverter (20 P and 16 N fins) onto ``out``, which clocks the divider and the output buffer.
+
+Band plan
+~~~~~~~~~
+
+With binary capacitors every band step adds the same capacitance, so the largest ratio step is the one into band 15, where the node capacitance is smallest. A largest step of 7.5 % limits band 15 over band 0 to about 1 + 15 x 0.075 = 2.1. The step is largest at ss, -40 C and cscale = 1.15, where the explicit capacitors grow and the device capacitance shrinks, so the bands span about 2.0 at tt. The DAC multiplies this by (1 + s) / (1 - s) for a span of +-s around mid code.
+
+The first estimate came from the earlier ring, whose lowest frequency (band 0 at code 0) ran from 1.50 GHz at ss to 2.13 GHz at ff, 0.665 V and 125 C, a spread of 1.42. A single case then has to cover 4.0 / 2.4 x 1.42 = 2.37 from its lowest to its highest frequency, and 2.0 x 1.15 / 0.85 = 2.7 leaves 14 % to share between the two ends. The crossings of the passives with the other process corner turned out to be the real extremes, because I_ctl follows 1/R through the bias and the band capacitors follow cscale. The ss corner with rscale = cscale = 0.85 runs fastest at a fixed band and code, and the ff corner with rscale = cscale = 1.15 runs slowest, 1.5 to 1.8 times apart. The DAC was therefore widened to about +-27 % of I_ctl at mid code, which gives at least +-20 % of f at the three corners, and the ring current was set so that these two crossings meet the range with about the same margin. Their lowest frequency is 2.357 GHz (1.8 % below 2.4 GHz) and their highest 4.066 GHz (1.7 % above 4.0 GHz).
+
+Measured range
+~~~~~~~~~~~~~~
+
+The table holds every band at DAC codes 0, 512 and 1023 from scratch decks built like the model bench's band run (``tayra.parameters.Runs.bands``, the oscillator with the bias, the DAC, an idle transconductor, the divider, the sampling flop and the output buffer as loads, band bits stepped every 1.7 ns). The overlap is the least of f(b, 1023) - f(b + 1, 0), the step is the largest f(b + 1) / f(b) - 1 at any of the three codes, and the DAC span is the least over bands of f(b, 1023) / f(b, 512) - 1 and 1 - f(b, 0) / f(b, 512). Every figure is from the schematic.
+
+.. list-table:: every band at DAC codes 0, 512 and 1023 (schematic, scratch decks)
+   :header-rows: 1
+
+   * - Case
+     - Lowest (GHz)
+     - Highest (GHz)
+     - Least overlap (MHz)
+     - Largest step (%)
+     - Monotonic
+     - Least DAC span (%)
+     - Band nearest 3.2 GHz at code 512
+   * - tt
+     - 1.708
+     - 5.522
+     - 1130
+     - 5.85
+     - yes
+     - 24.8
+     - 9 (3.252 GHz)
+   * - ss
+     - 1.461
+     - 4.602
+     - 771
+     - 6.49
+     - yes
+     - 20.1
+     - 12 (3.214 GHz)
+   * - ff
+     - 2.002
+     - 6.192
+     - 1460
+     - 4.94
+     - yes
+     - 27.2
+     - 5 (3.226 GHz)
+   * - ss at -40 C
+     - 1.429
+     - 4.937
+     - 858
+     - 7.32
+     - yes
+     - 22.3
+     - 11 (3.123 GHz)
+   * - ff at 0.665 V and 125 C
+     - 2.193
+     - 6.271
+     - 1373
+     - 4.75
+     - yes
+     - 23.5
+     - 3 (3.209 GHz)
+   * - ss with rscale = cscale = 0.85
+     - 2.357
+     - 6.114
+     - 944
+     - 5.21
+     - yes
+     - 15.3
+     - 3 (3.210 GHz)
+   * - ff with rscale = cscale = 1.15
+     - 1.179
+     - 4.066
+     - 879
+     - 6.21
+     - yes
+     - 27.9
+     - 15 (3.164 GHz)
+
+The band order is monotonic at both DAC ends in every case. In ff with rscale = cscale = 1.15, band 0 at code 0 runs below the 1.5 GHz that a 1.7 ns step can read, so code 0 of that case comes from a separate run with 3.4 ns steps. The least DAC span at the three corners is at ss, where the ring bends over at high current. The smallest of all, 15.3 %, is at ss with rscale = cscale = 0.85 in the upper half of band 15. In ff with rscale = cscale = 1.15, band 15 is the band nearest 3.2 GHz at mid code, so 4.0 GHz needs a code near 990 there and leaves the DAC little room for temperature drift.
+
+Control current and gain
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC's code bits were stepped one at a time on the band nearest 3.2 GHz at mid code, and the control current was read in the control diode. The gain is the slope of a line through the eleven points. The loop gain a = T K_p / f depends on (df/dI_ctl)/f, which the table gives per mA. For f exactly proportional to I_ctl it would be 1/I_ctl.
+
+.. list-table:: control current and gain (schematic, scratch decks stepping the code bits one at a time)
+   :header-rows: 1
+
+   * - Corner
+     - I_ctl at code 0 / 512 / 1023 (mA)
+     - Band
+     - f at code 512 (GHz)
+     - df/dI_ctl (GHz/mA)
+     - (df/dI_ctl)/f (1/mA)
+   * - tt
+     - 0.399 / 0.538 / 0.687
+     - 9
+     - 3.252
+     - 6.18
+     - 1.90
+   * - ss
+     - 0.357 / 0.464 / 0.580
+     - 12
+     - 3.214
+     - 6.90
+     - 2.15
+   * - ff
+     - 0.458 / 0.626 / 0.807
+     - 5
+     - 3.226
+     - 5.32
+     - 1.65
+
+At every corner (df/dI_ctl)/f is within 3 % of 1/I_ctl, so near 3.2 GHz the frequency is close to proportional to the control current.
+
+Fixed-code drift
+~~~~~~~~~~~~~~~~
+
+The fixed-code drift was read from the band runs at code 512 at -40, 25 and 125 C (tt) or at -40 and 125 C (ss and ff), each at its corner's process, supply and passives, with the bias on its own temperature dependence.
+
+.. list-table:: fixed-code drift from -40 to 125 C at code 512, (max - min) / min over the temperatures run (schematic, scratch decks)
+   :header-rows: 1
+
+   * - Process and supply
+     - Largest (%)
+     - Least (%)
+     - Median over bands (%)
+   * - tt, 0.70 V
+     - 2.7 (band 15)
+     - 0.2 (band 9)
+     - 1.0
+   * - ss, 0.665 V
+     - 5.3 (band 15)
+     - 0.3 (band 0)
+     - 1.6
+   * - ff, 0.735 V
+     - 3.4 (band 0)
+     - 0.4 (band 15)
+     - 2.4
+
+The drift stays within the temperature budget's 8 % in every band at every corner. It is above the 3 % design figure in bands 12 to 15 at ss and bands 0 to 2 at ff. The drift depends on the band as well as on the corner, since at ss the top bands run faster when cold and at ff the bottom bands run faster when hot.
+
+Block bench
+~~~~~~~~~~~
+
+.. list-table:: vco bench (band 6 at I_ctl = 0.6 mA, band ends at 0.4 and 0.8 mA)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - f_mid_ghz
-     - 3.248
-     - 2.919
-     - 3.327
+   * - f_mid_ghz (band 6, 0.6 mA)
+     - 3.212
+     - 3.011
+     - 3.246
    * - f_band0_400ua_ghz
-     - 1.318
-     - 1.250
-     - 1.313
-   * - f_band15_800ua_ghz (clamped)
-     - 6.007
-     - 5.388
-     - 5.875
+     - 1.732
+     - 1.628
+     - 1.780
+   * - f_band0_800ua_ghz
+     - 3.405
+     - 3.023
+     - 3.593
+   * - f_band15_400ua_ghz
+     - 3.295
+     - 3.297
+     - 3.094
+   * - f_band15_800ua_ghz
+     - 6.498
+     - 5.991
+     - 6.347
    * - duty_clk_pct
-     - 49.53
-     - 48.70
-     - 50.13
+     - 50.09
+     - 49.51
+     - 50.56
    * - i_vco_ma
-     - 3.150
-     - 3.037
-     - 3.324
+     - 3.488
+     - 3.448
+     - 3.628
 
-The bench starts from its operating point, with the first stage of each ring and the divider's flop outputs set by ``.ic``, and its clock loads are 30 fF scaled by ``cscale``.
-
-At tt the oscillator gain is 4.95e12 Hz/A in band 8 near 3.25 GHz, and the frequency goes as I_ctl to the power 0.91 to 0.93. The steps at 0.6 mA are 4.9 to 7.4 %. Over the DAC span of +-15 % the bands cover about 1.68 to 5.61 GHz at tt, short of the 5.7 GHz top of the coverage budget. These figures are from scratch decks with an inverter load.
+The bench starts from its operating point, with the first stage of each ring and the divider's flop outputs set by ``.ic``, and its clock loads are 30 fF scaled by ``cscale``. The band-end oscillators are driven by ideal currents, so their figures show the ring without the DAC. At tt the oscillator draws 3.49 mA from its supply at 3.21 GHz, and 0.6 mA of that is the control current itself.
 
 Output buffer
 -------------
@@ -102,6 +257,34 @@ The divider is a counter of five TSPC flops clocked by the oscillator's output, 
 
 The divide ratios are exact at every corner, and the count is regular from the 9th clock cycle. The bench's frequency scan ends after six trials, so the highest clock is a lower bound.
 
+The clamp sets the highest clock that the divider can see. In scratch decks the oscillator in band 15 at code 1023 was driven past the DAC by a further 0.25, 0.5 and 1.0 mA pulled out of ``ctl``, and five dividers (N = 6 to 10) were then clocked at 1.1 times the highest frequency reached, through an inverter pair like the oscillator's tap, with the output buffer as load. Each counted exactly N clock cycles in every one of its last two or three output periods (schematic).
+
+.. list-table:: band 15 at code 1023 with 0, 0.25, 0.5 and 1.0 mA more out of ctl, and the dividers at 1.1 times the highest (schematic, scratch decks)
+   :header-rows: 1
+
+   * - Corner
+     - Frequency (GHz)
+     - Clamp (GHz)
+     - Divider clock (GHz)
+     - N = 6 to 10 exact
+   * - tt
+     - 5.533 / 6.956 / 7.143 / 7.816
+     - 7.816
+     - 8.597
+     - yes
+   * - ss
+     - 4.630 / 5.880 / 6.223 / 6.966
+     - 6.966
+     - 7.662
+     - yes
+   * - ff
+     - 6.202 / 7.718 / 7.776 / 8.014
+     - 8.014
+     - 8.815
+     - yes
+
+The clamp does not hold the frequency flat, but with a full 1.0 mA pulled past the DAC's top the ring stays below 8.1 GHz at every corner. The divider bench's scan in the table above reached 18.4 GHz or more at N = 10, so the divider has a wide margin over the clamp.
+
 Sampling flop
 -------------
 
@@ -131,7 +314,6 @@ Bias
 The bias sums a PTAT current, set by an 18.9 kOhm resistor, and a CTAT current, the gate voltage of a PTAT-biased device across 56.8 kOhm through a follower. Both resistors are of the same kind. The sum rises by 6 to 9 % from -40 to 125 C on purpose, because the ring's frequency at a fixed current falls by about 7 % over the same range. A start-up path and an enable that holds every high-impedance node while ``en`` is low complete it. ``v_cm`` is a divider of two 10 kOhm resistors with 2 pF, sized for the common-mode charge that the filter returns at each reset. In scratch runs of the loop bench's proportional deck, that charge averaged up to 1.24 uA at a 400 ps phase error, which moves ``v_cm`` by about 5 mV. The pump reference is taken from the bias resistor in this revision, and the ``ref`` port is unused.
 
 .. list-table:: bias bench (each output into a diode like its receiver's), with the 10 kOhm divider
-
    :header-rows: 1
 
    * - Corner
@@ -172,9 +354,9 @@ In scratch operating-point runs at -40, 25 and 125 C, ``i_base`` rises by 7.4 % 
 Current DAC
 -----------
 
-The DAC is two binary groups of 5 bits, weighted by fin count, with 200 nm sources. The fine group is fed at 1/32 of a coarse unit through a mirror chain. It sinks its current from ``ctl``.
+The DAC is two binary groups of 5 bits, weighted by fin count, with 200 nm sources. The reference diode has 3 fins, so a coarse unit of 3 fins carries about one ``i_dac`` and the full scale is about 0.3 mA, close to +-27 % of I_ctl around mid code. The fine group is fed at 1/32 of a coarse unit through a mirror chain. It sinks its current from ``ctl``.
 
-.. list-table:: idac bench (control node held at vdd - 0.35 V as an ammeter)
+.. list-table:: idac bench (control node held at vdd - 0.35 V as an ammeter, 10 uA reference)
    :header-rows: 1
 
    * - Corner
@@ -182,27 +364,31 @@ The DAC is two binary groups of 5 bits, weighted by fin count, with 200 nm sourc
      - code 512 (uA)
      - code 1023 (uA)
      - LSB (uA)
+     - least step at a carry (LSB)
      - span / 0.6 mA
    * - tt
      - 0.04
-     - 91.68
-     - 183.0
-     - 0.179
-     - 30.5 %
+     - 148.93
+     - 297.0
+     - 0.290
+     - 0.86
+     - 49.5 %
    * - ss
      - 0.38
-     - 88.76
-     - 176.8
-     - 0.172
-     - 29.4 %
+     - 135.60
+     - 269.7
+     - 0.263
+     - 0.87
+     - 44.9 %
    * - ff
-     - 0.003
-     - 93.55
-     - 186.9
-     - 0.183
-     - 31.1 %
+     - 0.00
+     - 153.39
+     - 306.2
+     - 0.299
+     - 0.90
+     - 51.0 %
 
-It is monotonic at every carry measured. The fine group runs a few percent low, so each coarse carry is a step of up to 2.3 LSB. No mismatch run has been made.
+It is monotonic at every carry measured, and the least step at a carry is 0.86 LSB (tt). No mismatch run has been made.
 
 Proportional path
 -----------------
