@@ -10,7 +10,7 @@ Nnbm ctl i_base vss vss nmos_lvt l=160n nfin=150 asej=1.782e-13 adej=1.782e-13 p
 
 * current clamp
 * a quarter of I_ctl is compared with the limit and the excess is taken back out of the
-* ring leg, 1.2 times over, so that the frequency stays flat past the knee
+* ring leg, 1.2 times over, so that the frequency rises only slowly past the knee
 Npsense excess ctl vdd vdd pmos_lvt l=80n nfin=70 asej=8.316e-14 adej=8.316e-14 psej=3.868e-06 pdej=3.868e-06
 * 90 fins: knee at I_ctl of 0.9 mA, a quarter above the dac's top and the proportional swing
 Nnlimit excess i_base vss vss nmos_lvt l=160n nfin=90 asej=1.069e-13 adej=1.069e-13 psej=4.948e-06 pdej=4.948e-06
