@@ -23,9 +23,9 @@ DIVIDES = tuple(range(6, 11))
 CLAMP_EXTRA = (0.25e-3, 0.5e-3)
 
 # the mid-code run reads down to this floor, so that a band plan with a capacitor several times too
-# large still reads; the floor rises by the least band step that a sound plan has
-MID_FLOOR = 1.0e9
-MID_FLOOR_STEP = 1.03
+# large still reads; the floor rises by less than the least band step of a sound plan
+MID_FLOOR = 0.9e9
+MID_FLOOR_STEP = 1.02
 # a read window holds this many periods at the lowest frequency its step may have, and code 0
 # may sit this far below mid code
 WINDOW_PERIODS = 2.1
@@ -213,7 +213,7 @@ def bit_lines(runs, prefix, values, edges, width):
 
 
 def mid_plan():
-    """Steps of the run at mid code, with windows for a floor that rises 3 % a band from 1 GHz at band 0."""
+    """Steps of the run at mid code, with windows for a floor that rises from band 0 by a fixed ratio a band."""
     return [(band, MID_CODE, 0.0, READ_SETTLE, WINDOW_PERIODS / (MID_FLOOR * MID_FLOOR_STEP ** band))
             for band in GRAY_ORDER]
 

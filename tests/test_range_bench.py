@@ -342,5 +342,5 @@ def test_mid_plan_reads_down_to_the_floor():
     assert sorted(band for band, *_ in plan) == list(range(BANDS))
     windows = {band: window for band, code, extra, settle, window in plan}
     assert {code for _, code, *_ in plan} == {512}
-    assert windows[0] == pytest.approx(2.1 / 1.0e9)
-    assert windows[15] == pytest.approx(2.1 / (1.0e9 * 1.03 ** 15))
+    assert windows[0] == pytest.approx(2.1 / 0.9e9)
+    assert windows[15] == pytest.approx(2.1 / (0.9e9 * 1.02 ** 15))
