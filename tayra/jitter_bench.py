@@ -551,8 +551,18 @@ class Bench:
         for node in ("ctl", "i_base", "nbias", "pbias"):
             for device in stage(devices, node)[0]:
                 own["ctl" if node == "i_base" else node].add(f"xvco.{device.name}")
-        lines = [line for line in self.runs.oscillator(self.runs.levels("band", band, 4), self.runs.levels("code", code, parameters.CODE_BITS))
-                 if not line.startswith(".ic")]
+        # a ring has no stable operating point, and Newton found none for the whole oscillator at tt, so the
+        # ring, its band capacitors and its output tap are left out here; they load nbias and pbias by gates only
+        ports, reduced = without_ring(self.netlist, "vco", RING_NODES)
+        connections = {"vdd": "vdd", "vss": "0", "ctl": "ctl", "i_base": "i_base", **{f"band{i}": f"band{i}" for i in range(4)}}
+        lines = [*self.runs.levels("band", band, 4), *self.runs.levels("code", code, parameters.CODE_BITS),
+                 "xtie_en 0 vdd en TIEHIx1_ASAP7_75t_R", "xtie_ref 0 vdd ref TIELOx1_ASAP7_75t_R",
+                 "xtie_pump 0 vdd pump TIELOx1_ASAP7_75t_R",
+                 "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
+                 "xcp vdd 0 pump pump pump i_cp v_cm v_cm cp",
+                 "xgmprop vdd 0 v_cm v_cm i_gm ctl gmprop",
+                 f"xidac vdd 0 i_dac {' '.join(f'code{i}' for i in range(parameters.CODE_BITS))} ctl idac",
+                 *reduced, f"xvco {' '.join(connections[port] for port in ports)} vco_without_ring"]
         probes = {"ctl": "ctl", "nbias": "xvco.nbias", "pbias": "xvco.pbias"}
         lines = [*self.prelude("tayra control current noise at the operating point"), *lines,
                  *[f"iprobe_{name} 0 {node} dc 0 ac 1" for name, node in probes.items()],
@@ -743,6 +753,46 @@ def pump_current(data, edges, lag):
     if not current > 0 or abs(extra[0] - extra[1]) > 0.2 * np.mean(extra):
         raise MeasureError(f"the late update moved {extra[0] * 1e15:.2f} and {extra[1] * 1e15:.2f} fC through the two pump outputs")
     return current
+
+
+RING_NODES = ("ring1", "ring2", "ring3", "tap", "out")
+
+
+def without_ring(text, cell, seeds):
+    """A copy of a subckt, renamed cell_without_ring, without every element that touches the network of the seed nodes.
+
+    The network grows from the seeds through device channels and capacitors until it meets a supply.
+    Returns the copy's ports and lines."""
+    lines = text.splitlines()
+    start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise MeasureError(f"no subckt {cell} in the netlist")
+    end = next(k for k in range(start, len(lines)) if re.match(r"\.ends\b", lines[k], re.IGNORECASE))
+    body = [line for line in lines[start + 1:end] if line.strip() and not line.startswith("*")]
+
+    def terminals(line):
+        fields = line.lower().split()
+        if fields[0][0] == "n":
+            return fields[1:4], [fields[1], fields[3]]
+        if fields[0][0] == "c":
+            return fields[1:3], fields[1:3]
+        return fields[1:3], []
+
+    network, grown = set(seeds), True
+    while grown:
+        grown = False
+        for line in body:
+            touched, passing = terminals(line)
+            if network & set(passing):
+                for node in passing:
+                    if node not in network and node not in ("vdd", "vss"):
+                        network.add(node)
+                        grown = True
+    if not network - set(seeds) and not any(network & set(terminals(line)[0]) for line in body):
+        raise MeasureError(f"none of {', '.join(seeds)} is in {cell}")
+    kept = [line for line in body if not network & set(terminals(line)[0])]
+    ports = [port for port in lines[start].lower().split()[2:] if port not in network]
+    return ports, [f".subckt {cell}_without_ring {' '.join(ports)}", *kept, f".ends {cell}_without_ring"]
 
 
 # raw files and noise vectors

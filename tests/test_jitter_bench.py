@@ -279,3 +279,14 @@ def test_pump_current_from_a_late_update():
     assert jb.pump_current(pump_record(40e-6, 40e-6, edges, 100e-12), edges, 200e-12) == pytest.approx(20e-6, rel=0.02)
     with pytest.raises(MeasureError):
         jb.pump_current(pump_record(40e-6, 20e-6, edges, 100e-12), edges, 100e-12)
+
+
+def test_ring_network_is_left_out_with_its_capacitors():
+    text = STAGE.replace(".ends ring", "cband y sw 10f\nNsw sw band vdd vdd pmos_lvt l=20n nfin=2\nNmirror bias bias vss vss nmos_lvt l=40n nfin=3\n.ends ring")
+    ports, lines = jb.without_ring(text, "ring", ("y",))
+    assert ports == ["vdd", "vss", "a", "bias"]
+    names = [line.split()[0].lower() for line in lines[1:-1]]
+    assert names == ["nmirror"]
+    assert lines[0] == ".subckt ring_without_ring vdd vss a bias"
+    with pytest.raises(MeasureError):
+        jb.without_ring(text, "ring", ("nowhere",))
