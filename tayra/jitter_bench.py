@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, model, model_bench, parameters, spice
+from . import kit, loop, model, model_bench, parameters, spice
 from .loop import SOURCE_OHMS, Corner, pwl_clock
 from .measure import MeasureError, crossings, mean_over
 from .parameters import TARGET, Runs, dac_curve, nearest_band
@@ -629,7 +629,7 @@ class Bench:
                  "xsrctl vdd 0 rst en samp_e samp_o hold_e hold_o shr_e shr_o cmr srctl",
                  "xcp vdd 0 up dn en i_cp out_p out_n cp",
                  "vmeter_p v_cm out_p 0", "vmeter_n v_cm out_n 0",
-                 ".ic v(xpfd.upi)=0 v(xpfd.dni)=0"]
+                 ".ic v(xpfd.upi)=0 v(xpfd.dni)=0 " + " ".join(f"v(xbias.{node})={level:.6g}" for node, level in self.pump_levels().items())]
         instances = {"xrefbuf": ("BUFx2_ASAP7_75t_R", ["0", "vdd", "ref_in", "ref"]),
                      "xpfd": ("pfd", ["vdd", "0", "ref", "fb", "up", "dn", "rst"])}
         stages = {}
@@ -654,6 +654,10 @@ class Bench:
                 raise MeasureError(f"{name} gives no pulse after the reference edge at {settled * 1e9:.2f} ns")
             widths.append(float(falls[falls > rise][0] - rise))
         return data, settled, stages, float(np.mean(widths)), pump_current(data, edges, PULSE_LAG)
+
+    def pump_levels(self):
+        """The pump reference's filter levels with the reference running, from the loop bench's warm-up run."""
+        return loop.Bench(self.corner, loop.STEP).pump_levels()
 
     def cell_text(self, cell):
         if cell.startswith("BUFx2"):
