@@ -5,8 +5,9 @@ vsupsrc vddsrc 0 {vdd}
 
 * ring-like source: 60 ps ramps at 3.2 GHz through a copy of the oscillator's output tap
 vring ring 0 pulse(0 {vdd} 100p 60p 60p 96.25p 312.5p)
-Nptap tap ring vddsrc vddsrc pmos_lvt l=20n nfin=9 asej=1.069e-14 adej=1.069e-14 psej=5.74e-07 pdej=5.74e-07
-Nntap tap ring 0 0 nmos_lvt l=20n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=5.2e-07 pdej=5.2e-07
+* 20 and 18 fins, then 20 and 16, as in the oscillator
+Nptap tap ring vddsrc vddsrc pmos_lvt l=20n nfin=20 asej=2.376e-14 adej=2.376e-14 psej=1.168e-06 pdej=1.168e-06
+Nntap tap ring 0 0 nmos_lvt l=20n nfin=18 asej=2.138e-14 adej=2.138e-14 psej=1.06e-06 pdej=1.06e-06
 Npdrv in tap vddsrc vddsrc pmos_lvt l=20n nfin=20 asej=2.376e-14 adej=2.376e-14 psej=1.168e-06 pdej=1.168e-06
 Nndrv in tap 0 0 nmos_lvt l=20n nfin=16 asej=1.901e-14 adej=1.901e-14 psej=9.52e-07 pdej=9.52e-07
 cwtap tap 0 {wire_cap}

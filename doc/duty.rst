@@ -96,9 +96,9 @@ ASAP7 has no mismatch models, so every seeded device gets a threshold offset thr
    * - bias, DAC and transconductor
      - none, replaced in the duty decks by the stimulus currents
 
-The mismatch of the oscillator's mirrors moves each seeded copy's frequency by several percent, and the printed range of seeded frequencies shows how far. The loop would take that up with the band and the DAC. The bench reads each copy at the frequency it runs at, since the seed-free duty moves by only a few hundredths of a percent from one point to the next within the same corner.
+The mismatch of the oscillator's mirrors moves each seeded copy's frequency by several percent, and the printed range of seeded frequencies shows how far. The loop would take that up with the band and the DAC. The bench reads each copy at the frequency it runs at, since the seed-free duty moves by 0.1 % or less from one point to the next within a corner, across bands and currents far wider apart than the seeds.
 
-Ten seeds give the spread over ten draws, not a 3-sigma bound. ``duty_sigma_pct`` is the largest sigma over the three points, for comparison with the budget.
+Ten seeds give the spread over ten draws, not a 3-sigma bound. The bench therefore also prints ``duty_sigma_pct``, the largest sample sigma of the seeds over the three points, and ``duty_3sigma_min_pct`` and ``duty_3sigma_max_pct``, the least and greatest over the three points of the seed-free duty less and plus three times that point's sigma. These are for comparison with the budget and are not the row's figures.
 
 Device groups
 ~~~~~~~~~~~~~
