@@ -12,11 +12,11 @@ Nhebp hold_eb hold_e vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15
 Nhobn hold_ob hold_o vss vss nmos_lvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nhobp hold_ob hold_o vdd vdd pmos_lvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 
-* sample capacitors
-cep cap_ep vss {250f*cscale}
-cen cap_en vss {250f*cscale}
-cop cap_op vss {250f*cscale}
-con cap_on vss {250f*cscale}
+* sample capacitors, 200 fF: with the 40 uA tails, 6 kohm of degeneration and the pump reference, a near 0.157
+cep cap_ep vss {200f*cscale}
+cen cap_en vss {200f*cscale}
+cop cap_op vss {200f*cscale}
+con cap_on vss {200f*cscale}
 
 * sample switches, 8 fins: about 0.7 kohm so the pump keeps its headroom
 Nsepn out_p samp_e cap_ep vss nmos_slvt l=20n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
