@@ -5,8 +5,9 @@
 Npctl ctl ctl vdd vdd pmos_lvt l=80n nfin=280 asej=3.326e-13 adej=3.326e-13 psej=1.521e-05 pdej=1.521e-05
 * 20 fins at 160 nm: 50 uA at moderate inversion for low noise
 Nnbase i_base i_base vss vss nmos_lvt l=160n nfin=20 asej=2.376e-14 adej=2.376e-14 psej=1.168e-06 pdej=1.168e-06
-* 150 fins: about 0.37 mA, which leaves the dac about +-27 % of I_ctl around mid code
-Nnbm ctl i_base vss vss nmos_lvt l=160n nfin=150 asej=1.782e-13 adej=1.782e-13 psej=8.188e-06 pdej=8.188e-06
+* 145 fins: about 0.36 mA, which leaves the dac about +-27 % of I_ctl around mid code; 150 put the
+* lowest band above 2.4 GHz with the passives at 0.85 once the transconductor idled at 40 uA a side
+Nnbm ctl i_base vss vss nmos_lvt l=160n nfin=145 asej=1.723e-13 adej=1.723e-13 psej=7.918e-06 pdej=7.918e-06
 
 * current clamp
 * a quarter of I_ctl is compared with the limit and the excess is taken back out of the
