@@ -406,6 +406,8 @@ class Bench:
         self.times = {}
         self.vdd = corner.vdd
         self.control = None
+        # one loop bench serves the proportional run and the pulse run, so the pump reference warms up once
+        self.loop = loop.Bench(corner, loop.STEP)
 
     def spice(self, name, lines, commands):
         started = time.monotonic()
@@ -432,7 +434,7 @@ class Bench:
         log(f"band = {band}")
         log(f"code = {code}")
         started = time.monotonic()
-        path = parameters.proportional(self.corner, preset)
+        path = self.loop.proportional(preset)
         self.times["proportional"] = time.monotonic() - started
         fitted = model.Parameters(tuning, path["kp_early"], path["kp_late"], path["linear"], path["e_pfd"], path["d"], 0.0)
         self.control = control
@@ -657,7 +659,7 @@ class Bench:
 
     def pump_levels(self):
         """The pump reference's filter levels with the reference running, from the loop bench's warm-up run."""
-        return loop.Bench(self.corner, loop.STEP).pump_levels()
+        return self.loop.pump_levels()
 
     def cell_text(self, cell):
         if cell.startswith("BUFx2"):
