@@ -1,4 +1,4 @@
-bias bench: four reference currents into receiver diodes, v_cm, start-up and supply current
+bias bench: reference currents into receiver diodes, v_cm, start-up and supply current
 
 * supplies, with a twin enabled throughout as the settled reference
 vsup vdd 0 {vdd}
@@ -11,7 +11,7 @@ ren enraw en 1k
 cwen en 0 {wire_cap}
 rtwinen vddtwin entwin 1k
 
-* device under test, ref unused in this cut
+* device under test, ref held low, so i_cp carries only the pump reference's rest error (see the pumpref bench)
 xbias vdd 0 en 0 i_base i_cp i_dac i_gm v_cm bias
 
 * receiver diodes behind zero-volt ammeters
@@ -23,7 +23,8 @@ vmgm i_gm dgm 0
 Nrxbase dbase dbase 0 0 nmos_lvt l=160n nfin=20 asej=23.76e-15 adej=23.76e-15 psej=1168e-9 pdej=1168e-9
 Nrxcp dcp dcp 0 0 nmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
 Nrxdac ddac ddac 0 0 nmos_rvt l=200n nfin=5 asej=5.94e-15 adej=5.94e-15 psej=358e-9 pdej=358e-9
-Nrxgm dgm dgm 0 0 nmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
+Nrxgm dgms dgm 0 0 nmos_lvt l=100n nfin=24 asej=28.51e-15 adej=28.51e-15 psej=1384e-9 pdej=1384e-9
+Nrxgmlv dgm dgm dgms 0 nmos_slvt l=40n nfin=24 asej=28.51e-15 adej=28.51e-15 psej=1384e-9 pdej=1384e-9
 
 * twin with the same loads
 xtwin vddtwin 0 entwin 0 tbase tcp tdac tgm tcm bias
@@ -31,7 +32,8 @@ vmtwin tbase tdbase 0
 Ntwbase tdbase tdbase 0 0 nmos_lvt l=160n nfin=20 asej=23.76e-15 adej=23.76e-15 psej=1168e-9 pdej=1168e-9
 Ntwcp tcp tcp 0 0 nmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
 Ntwdac tdac tdac 0 0 nmos_rvt l=200n nfin=5 asej=5.94e-15 adej=5.94e-15 psej=358e-9 pdej=358e-9
-Ntwgm tgm tgm 0 0 nmos_lvt l=40n nfin=4 asej=4.752e-15 adej=4.752e-15 psej=304e-9 pdej=304e-9
+Ntwgm tgms tgm 0 0 nmos_lvt l=100n nfin=24 asej=28.51e-15 adej=28.51e-15 psej=1384e-9 pdej=1384e-9
+Ntwgmlv tgm tgm tgms 0 nmos_slvt l=40n nfin=24 asej=28.51e-15 adej=28.51e-15 psej=1384e-9 pdej=1384e-9
 bsettle settle 0 v=i(vmbase)/i(vmtwin)
 bsettleerr settleerr 0 v=abs(i(vmbase)/i(vmtwin)-1)
 
@@ -39,7 +41,7 @@ bsettleerr settleerr 0 v=abs(i(vmbase)/i(vmtwin)-1)
 
 * settled currents and common mode
 .meas tran i_base_ua find par('i(vmbase)*1e6') at=30n
-.meas tran i_cp_ua find par('i(vmcp)*1e6') at=30n
+.meas tran i_cp_static_ua find par('i(vmcp)*1e6') at=30n
 .meas tran i_dac_ua find par('i(vmdac)*1e6') at=30n
 .meas tran i_gm_ua find par('i(vmgm)*1e6') at=30n
 .meas tran v_cm_mv find par('v(v_cm)*1e3') at=30n
