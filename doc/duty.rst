@@ -96,7 +96,7 @@ ASAP7 has no mismatch models, so every seeded device gets a threshold offset thr
    * - bias, DAC and transconductor
      - none, replaced in the duty decks by the stimulus currents
 
-The mismatch of the oscillator's mirrors moves each seeded copy's frequency by several percent, and the printed range of seeded frequencies shows how far. The loop would take that up with the band and the DAC. The bench reads each copy at the frequency it runs at, since the seed-free duty moves by 0.1 % or less from one point to the next within a corner, across bands and currents far wider apart than the seeds.
+The mismatch of the oscillator's mirrors moves each seeded copy's frequency, by as much as 19 % in the runs below, and the printed range of seeded frequencies shows how far. The loop would take that up with the band and the DAC. The bench reads each copy at the frequency it runs at, since the seed-free duty moves by 0.12 % or less from one point to the next within a corner, across bands and currents far wider apart than the seeds.
 
 Ten seeds give the spread over ten draws, not a 3-sigma bound. The bench therefore also prints ``duty_sigma_pct``, the largest sample sigma of the seeds over the three points, and ``duty_3sigma_min_pct`` and ``duty_3sigma_max_pct``, the least and greatest over the three points of the seed-free duty less and plus three times that point's sigma. These are for comparison with the budget and are not the row's figures.
 
@@ -104,3 +104,148 @@ Device groups
 ~~~~~~~~~~~~~
 
 With ``TAYRA_DUTY_GROUPS=1`` (or ``--groups``) the bench runs only the 3.2 GHz point, once for each group of devices, with each seed's offsets kept on that group alone. Every device keeps the offset it has in the whole run. The bench then prints ``sigma_GROUP_pct`` and ``spread_GROUP_pct`` and no row figures, so it is a design aid outside CI.
+
+Results
+-------
+
+Each corner was run with ``signoff sim signoff/tayra.toml duty --corner CORNER`` on the schematics, two corners side by side on two cores. Every figure below comes from those runs.
+
+.. list-table:: duty at each point (schematic, ten seeds)
+   :header-rows: 1
+
+   * - Corner
+     - Point (GHz)
+     - Band, code
+     - Reached (GHz)
+     - Seed-free duty (%)
+     - Seeded duty (%)
+     - Seeded frequencies (GHz)
+   * - tt
+     - 2.4
+     - 1, 521
+     - 2.3999
+     - 50.165
+     - 49.320 to 50.787
+     - 2.329 to 2.738
+   * - tt
+     - 3.2
+     - 9, 481
+     - 3.1984
+     - 50.219
+     - 49.325 to 50.857
+     - 3.099 to 3.659
+   * - tt
+     - 4.0
+     - 13, 537
+     - 3.9997
+     - 50.231
+     - 49.398 to 50.895
+     - 3.879 to 4.560
+   * - ss
+     - 2.4
+     - 6, 512
+     - 2.3963
+     - 49.804
+     - 49.120 to 50.499
+     - 2.338 to 2.671
+   * - ss
+     - 3.2
+     - 12, 491
+     - 3.1932
+     - 49.779
+     - 49.101 to 50.510
+     - 3.114 to 3.561
+   * - ss
+     - 4.0
+     - 15, 598
+     - 3.9882
+     - 49.701
+     - 49.077 to 50.422
+     - 3.897 to 4.417
+   * - ff
+     - 2.4
+     - 0, 263
+     - 2.3906
+     - 50.541
+     - 49.450 to 51.152
+     - 2.284 to 2.851
+   * - ff
+     - 3.2
+     - 5, 501
+     - 3.1993
+     - 50.549
+     - 49.481 to 51.115
+     - 3.080 to 3.756
+   * - ff
+     - 4.0
+     - 11, 498
+     - 3.9995
+     - 50.661
+     - 49.608 to 51.291
+     - 3.847 to 4.700
+
+.. list-table:: duty bench figures by corner (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - duty_min_pct
+     - duty_max_pct
+     - duty_sigma_pct
+     - duty_3sigma_min_pct, duty_3sigma_max_pct
+     - DAC reach at codes 0 and 1023 (%)
+     - bench_s
+   * - tt
+     - 49.320
+     - 50.895
+     - 0.453
+     - 48.854, 51.579
+     - -25.69, +25.13
+     - 244
+   * - ss
+     - 49.077
+     - 50.510
+     - 0.450
+     - 48.352, 51.111
+     - -22.87, +21.73
+     - 228
+   * - ff
+     - 49.450
+     - 51.291
+     - 0.572
+     - 48.825, 52.260
+     - -26.64, +26.31
+     - 263
+
+Every seed at every corner and point lies within the specification's 47 to 53 %, and so do the 3-sigma bounds. Over the corners the seed-free duty lies between 49.70 and 50.66 %, inside the 1.5 % that the budget gives the ring node and the buffer over corners together. The buffer's own shift on the seed-free copy (buffer output less oscillator output) is -0.05 to -0.20 %. The divider's share is 0.11 % at most (ff, 4.0 GHz) and below 0.05 % elsewhere. The seeds' sigma of 0.45 to 0.57 % is 1.35 to 1.72 % at 3 sigma, above the budget's 1.25 % for mismatch, and the oscillator carries most of it.
+
+Mismatch by device group
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The device-group run at tt (``TAYRA_DUTY_GROUPS=1 signoff sim signoff/tayra.toml duty --corner tt_0p70v_25c``, schematic, 3.2 GHz) gives the share of each group:
+
+.. list-table:: duty sigma over ten seeds by device group (tt, 3.2 GHz, schematic)
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Sigma (%)
+   * - bias
+     - control diode, base mirror, clamp, ring legs
+     - 0.504
+   * - tap
+     - ``Nptap``, ``Nntap``, ``Npout``, ``Nnout`` of ``vco``
+     - 0.471
+   * - starve
+     - the six starve devices
+     - 0.247
+   * - ring
+     - the six ring inverter devices
+     - 0.096
+   * - buffer
+     - every device of ``outbuf``
+     - 0.068
+   * - band
+     - the band switches
+     - 0.002
+
+The legs set the ratio of the ring's pull-up to pull-down current, and the tap's first stage reads the slow ring node, so both move the duty at the oscillator's output. The buffer's share is 0.2 % at 3 sigma, well inside its 1.25 % line. The failure notes on the ring's mismatch give the trials made on the tap.

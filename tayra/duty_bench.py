@@ -153,6 +153,10 @@ def control_run(runs, code):
     vectors = [CONTROL_CURRENT, BASE_CURRENT, MIRROR_CURRENT]
     lines = [*runs.prelude(f"tayra duty, control current at code {code}"),
              *runs.oscillator(runs.levels("band", 0, 4), runs.levels("code", code, CODE_BITS))]
+
+    # the ring's start state stopped the operating point at ss and -40 C, and the control current
+    # does not depend on whether the ring runs, so the ring is left free here
+    lines = [line.replace(f"v(xvco.{RING_NODE})=0 ", "") if line.startswith(".ic") else line for line in lines]
     lines += [*tie_nodesets(lines, runs.corner.vdd), *runs.tran(CONTROL_STOP)]
     data = runs.run(f"control_{code}", lines, vectors)
     kept = data["time"] >= CONTROL_FROM

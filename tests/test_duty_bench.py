@@ -228,3 +228,20 @@ def test_tie_cells_start_on_their_own_side():
     assert duty_bench.tie_nodesets(lines[2:], 0.7) == []
     deck = duty_bench.duty_run(DeckRecorder(), "cells.spice", 3.2e9, 7, 50e-6, 0.1e-3, "duty_3p2ghz")
     assert deck["lines"][-2] == ".nodeset v(xtie_high.net7)=0 v(xtie_low.net9)=0.7"
+
+
+def test_control_deck_leaves_the_ring_free(tmp_path):
+    from tayra.loop import Corner
+    from tayra.parameters import Runs
+
+    class Recorder(Runs):
+        def run(self, name, lines, vectors):
+            self.deck = lines
+            return {"time": np.array([0.0, 0.4e-9, 0.6e-9]), **{vector: np.array([-1e-3, -1e-3, -1e-3]) for vector in vectors}}
+
+    corner = Corner("tt_0p70v_25c", VDD, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    runs = Recorder(corner)
+    duty_bench.control_run(runs, 512)
+    starts = [line for line in runs.deck if line.startswith(".ic")]
+    assert len(starts) == 1 and "xdivider.q1" in starts[0] and "ring1" not in starts[0]
+    assert any(line.startswith(".nodeset v(xtie_") for line in runs.deck)
