@@ -10,7 +10,7 @@ import numpy as np
 
 from . import kit, loop, model, model_bench, parameters, spice
 from .loop import SOURCE_OHMS, Corner, pwl_clock
-from .measure import MeasureError, crossings, mean_over
+from .measure import MeasureError, crossings, frequency_over, mean_over
 from .parameters import TARGET, Runs, dac_curve, nearest_band
 
 F_REF = model.F_REF
@@ -43,6 +43,10 @@ ISF_START = 1.0e-9
 # each shift here is a difference against the twin on the same time grid
 ISF_STEP = 2e-12
 BIAS_POINTS = 24
+# the kicks are spaced by the frequency of a short run of one copy, since the tuning runs' prediction
+# was 1.6 % off at tt and bunched the kicks into three groups
+FREE_SETTLE = 1.2e-9
+FREE_STOP = 2.6e-9
 
 # current steps into the control and leg nodes for the oscillator's sensitivity, in shares of the control current
 SENSED = {"ctl": 0.01, "nbias": 0.0025, "pbias": 0.0025}
@@ -449,6 +453,15 @@ class Bench:
         if len(starts) != 1:
             raise MeasureError("the oscillator deck holds no single .ic line")
         return [".subckt jitter_oscillator vdd", *body, ".ends jitter_oscillator"], starts[0]
+
+    def free_frequency(self, band, code):
+        """Frequency of the oscillator deck at the kicks' own time step, which sets the kick spacing."""
+        lines = [*self.prelude("tayra oscillator before the kicks"),
+                 *self.runs.oscillator(self.runs.levels("band", band, 4), self.runs.levels("code", code, parameters.CODE_BITS)),
+                 f".tran {ISF_STEP:.3g} {FREE_STOP:.6g} 0 {ISF_STEP:.3g}", ".save v(vco_out)"]
+        self.spice("free", lines, ["wrdata free.data v(vco_out)"])
+        data = spice.read_wrdata(self.folder / "free.data", ["v(vco_out)"])
+        return frequency_over(crossings(data["time"], data["v(vco_out)"], self.vdd / 2, "rise"), FREE_SETTLE, FREE_STOP)[0]
 
     def isf_run(self, band, code, f_estimate, recorded):
         """Charge kicks at KICKS points of the cycle, then LINEAR_KICKS kicks of LINEAR_SIZE times the charge, then
@@ -873,6 +886,8 @@ def estimate(corner, log=print):
     twin_stages = {(instance, node): Edge(bench.netlist, OSCILLATOR_CONNECTIONS[instance][0], f"xtwin.{instance}",
                                           OSCILLATOR_CONNECTIONS[instance][1], node) for instance, node in [*DIVIDER_CHAIN, *OUTPUT_CHAIN]}
     recorded = [f"v(xtwin.xvco.{node})" for node in ring_held] + [vector for edge in twin_stages.values() for vector in edge.vectors()]
+    predicted = f0
+    f0 = bench.free_frequency(band, code)
     data, kicks, linear, segments = bench.isf_run(band, code, f0, recorded)
     isf = bench.isf(data, kicks, linear, segments)
 
@@ -932,7 +947,7 @@ def estimate(corner, log=print):
     figures = {"jitter_rms_ps": root_sum_square(figures.values()), "flicker_corner_hz": corner_hz, **figures}
 
     details = {
-        "a": model.loop_gain(fitted, TARGET), "d": fitted.d, "f0_ghz": f0 / 1e9, "band": band, "code": code,
+        "a": model.loop_gain(fitted, TARGET), "d": fitted.d, "f0_ghz": f0 / 1e9, "predicted_ghz": predicted / 1e9, "band": band, "code": code,
         "control_ua": bench.control * 1e6, "oscillator_ghz_per_ma": hz_per_amp / 1e12,
         **{f"gain_{node}_ghz_per_ma": gain / 1e12 for node, gain in isf["gains"].items()},
         "isf_kicks": len(isf["phases"]), "isf_linearity_pct": 100 * isf["linearity"],
@@ -965,13 +980,13 @@ def plot(folder, out):
         raise SystemExit(f"jitter: no {SPECTRA_FILE} in {folder}")
     spectra = json.loads(path.read_text())
     frequencies = np.array(spectra["frequencies"])
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=90)
     total = np.zeros(frequencies.size)
     for group in GROUPS:
         density = np.array(spectra["shaped"][group])
         total += density
         axes.semilogx(frequencies, phase_noise_dbc(np.clip(density, 1e-60, None), spectra["f0"]), label=group.replace("_", " "))
-    axes.semilogx(frequencies, phase_noise_dbc(total, spectra["f0"]), "k", label="sum")
+    axes.semilogx(frequencies, phase_noise_dbc(total, spectra["f0"]), "k--", linewidth=1, label="sum")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title(f"phase noise by source, {spectra['corner']}, schematic estimate", fontsize=9)
