@@ -1,0 +1,199 @@
+Range bench
+===========
+
+The range bench measures the oscillator's tuning over every band and the DAC's span at one corner, the fixed-code drift over temperature, the ring's clamped maximum and the divider at that frequency plus 10 %. ``tayra/range_bench.py`` is the bench's command (``[[bench]] range`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench range``). Every deck includes the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs in ``$SIGNOFF_DIR`` on one core. Every figure comes from the schematics on the ASAP7 models, with junction areas and the wire loads of the corner.
+
+Decks
+-----
+
+The oscillator decks are built as in the model bench (``tayra.parameters.Runs``). They hold the bias, the DAC, the transconductor with both inputs at ``v_cm``, the pump with its switches off, and the oscillator, loaded by the divider at N = 8 with the sampler on its output and by the output buffer into 30 fF. Stepped bits come from piecewise-linear sources with 20 ps edges through 200 Ohm and a kit buffer, static bits from kit tie cells. Every transient has a maximum step of 4 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Gives
+   * - ``mid``
+     - the band bits stepped through all 16 bands at code 512
+     - the row at code 512
+   * - ``ends_0``
+     - the band bits stepped through all 16 bands at code 0
+     - the row at code 0
+   * - ``ends_1023``
+     - the band bits stepped through all 16 bands at code 1023, then band 15 with 0.25 and 0.5 mA more pulled out of ``ctl``
+     - the row at code 1023 and the clamp
+   * - ``temperature_m40``, ``temperature_125`` and the corner's own
+     - ``Runs.at_temperature`` in the band nearest 3.2 GHz at code 512
+     - the drift
+   * - ``divider``
+     - the divider clocked at 1.1 times the clamp, N stepped from 6 to 10
+     - the division check
+
+Reading the bands
+-----------------
+
+A step of a run is read from its settling time to its end, and its frequency is the number of whole cycles between the first and the last rising crossing of ``vco_out`` in that window over the time between them. Each window is long enough to hold two rising edges at the lowest frequency that its step can have. In the ``mid`` run that floor is 0.9 GHz in band 0 and rises by 2 % a band, so that a band plan with one capacitor several times too large still reads. In the ``ends`` runs it is 0.7 times the band's frequency at code 512 for code 0 and the frequency at code 512 for code 1023, so a window holds about three periods at code 0 and two at code 1023. A DAC whose code 0 runs more than 33 % below mid code, or whose code 1023 runs more than 5 % below it, leaves a window with one edge and fails the run.
+
+The bands are stepped in Gray-code order, so that every step switches a single capacitor bit, and a step is read from 0.25 ns after its edge. The steps of the extra current wait 0.3 ns longer. The code is held by tie cells in each run, because a step of the whole DAC span moves ``ctl`` slowly. In a trial run at tt that stepped the code from 0 to 1023, the ring's period was still 0.9 % short 1.2 ns after the step.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Definition
+   * - ``f_low_ghz``
+     - GHz
+     - band 0 at code 0
+   * - ``f_high_ghz``
+     - GHz
+     - band 15 at code 1023
+   * - ``overlap_min_mhz``
+     - MHz
+     - least of f(b, 1023) - f(b + 1, 0) over the adjacent bands, positive where they overlap; ``overlap_min_band`` is that b
+   * - ``band_step_max_pct``
+     - %
+     - largest f(b + 1) / f(b) - 1 at code 512
+   * - ``band_reversals``
+     -
+     - number of b with f(b + 1) <= f(b) at code 0, 512 or 1023
+   * - ``dac_span_min_pct``
+     - %
+     - least over the bands of the smaller of f(b, 1023) / f(b, 512) - 1 and 1 - f(b, 0) / f(b, 512)
+   * - ``drift_pct``
+     - %
+     - (max - min) / min of the frequency at -40 C, the corner's own temperature and 125 C, in the band nearest 3.2 GHz at code 512 (``drift_band``)
+   * - ``clamp_ghz``
+     - GHz
+     - highest frequency of band 15 at code 1023, alone or with the extra current
+   * - ``divider_ok``
+     -
+     - 1 when the divider counts exactly N clock cycles in each of two output periods for every N from 6 to 10 at 1.1 times ``clamp_ghz``, else 0, also where the output stops
+   * - ``bench_s``
+     - s
+     - the bench's time, with each run's time as ``NAME_run_s``
+
+The bench writes its table (every band at the three codes, the drift points, the clamp steps and the divider's counts) to ``range_table.json`` in ``$SIGNOFF_DIR``. A row, drift point or count that is missing, garbled or not positive fails the bench.
+
+Clamp and divider
+-----------------
+
+The clamp is read with a bench current sink that pulls extra current out of ``ctl`` beyond the DAC's top. The sink is a stimulus in place of a control current that nothing in the IP can reach, since 0.5 mA is several times what the transconductor can add at its limit. ``clamp_ghz`` is the highest of the three frequencies in band 15 at code 1023.
+
+The divider's clock comes from a pulse source with 10 ps edges through 200 Ohm and two inverters with the sizes of the oscillator's tap and output devices, which the bench copies from the ``vco`` subcircuit of the netlist. The clock node also drives the output buffer into 30 fF, and ``fb`` drives the sampler, as in the loop. N comes from kit buffers and changes every four output periods. The counter starts cleared, and the count at each N begins one output period after the change.
+
+Results
+-------
+
+The figures below come from the schematics of commit a2dd0b6. Each column is one run of ``signoff sim signoff/tayra.toml range --corner CORNER``, two corners at a time beside the other benches of the project. Every corner covers 2.4 to 4.0 GHz with overlapping bands, and the divider divides by 6 to 10 at 1.1 times the clamp.
+
+.. list-table:: range bench (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lowest, band 0 at code 0 (GHz)
+     - 1.706
+     - 1.466
+     - 1.996
+   * - highest, band 15 at code 1023 (GHz)
+     - 5.523
+     - 4.622
+     - 6.188
+   * - least overlap (MHz)
+     - 1132
+     - 775
+     - 1456
+   * - band of the least overlap
+     - 0
+     - 0
+     - 0
+   * - largest band step at code 512 (%)
+     - 5.91
+     - 6.41
+     - 4.98
+   * - band reversals
+     - 0
+     - 0
+     - 0
+   * - least DAC span (%)
+     - 25.0
+     - 20.2
+     - 27.2
+   * - fixed-code drift (%)
+     - 0.23
+     - 3.04
+     - 2.99
+   * - band of the drift
+     - 9
+     - 12
+     - 5
+   * - clamp (GHz)
+     - 7.139
+     - 6.225
+     - 7.773
+   * - divider clock (GHz)
+     - 7.853
+     - 6.847
+     - 8.550
+   * - divider divides by 6 to 10
+     - 1
+     - 1
+     - 1
+   * - bench time (s)
+     - 414
+     - 416
+     - 454
+
+The clamp is not flat. Between 0.25 and 0.5 mA of extra current, band 15 rose from 6.953 to 7.139 GHz at tt and from 5.897 to 6.225 GHz at ss, so ``clamp_ghz`` is the frequency at the largest extra current of the run.
+
+Tuning curves
+-------------
+
+.. image:: tuning_curves.png
+
+``doc/tuning_curves.png`` shows every band at codes 0, 512 and 1023 at the three corners, with the specification's 2.4 and 4.0 GHz as dashed lines. It is generated from the run folders by ``python -m tayra.range_bench plot TT SS FF --out doc/tuning_curves.png``, where each folder holds one ``range_table.json`` at any depth.
+
+Planted fault
+-------------
+
+``tests/faults/band_msb_capacitor.patch`` sizes the ``band3`` capacitor of every ring stage as eight ``band2`` capacitors instead of eight units, four times its value. Bands 0 to 7 hold that capacitor and bands 8 to 15 do not, so band 7 falls far below band 8.
+
+The bench was run as ``signoff sim signoff/tayra.toml range --corner CORNER`` on a copy of the repository at commit a2dd0b6 with the patch applied, once at each corner.
+
+.. list-table:: range bench with the planted fault (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band 8 over band 7 at code 512
+     - 2.05
+     - 2.07
+     - 1.96
+   * - band 7 at code 1023 (GHz)
+     - 1.935
+     - 1.592
+     - 2.355
+   * - band 8 at code 0 (GHz)
+     - 2.285
+     - 2.017
+     - 2.578
+   * - ``overlap_min_mhz`` (band 7)
+     - -350
+     - -425
+     - -223
+
+The fault is caught at every corner because the capacitor moves band 7 to about half the frequency of band 8, while the DAC spans a ratio f(7, 1023) / f(7, 0) of only 1.70 at tt, 1.57 at ss and 1.77 at ff without the fault. The margin is least at ff, where the DAC's span is widest. Band 0 runs at 1.07 GHz at code 512 at ss with the fault, which the ``mid`` run's floor of 0.9 GHz still reads.
+
+Time
+----
+
+The bench took 414, 416 and 454 s at tt, ss and ff, with about nine simulations sharing the eight cores. The ``mid`` run took 161 to 191 s, the two ``ends`` runs 152 to 186 s together, each drift point 15 to 18 s and the divider run 44 to 48 s. With the planted fault, whose slow bands lengthen the windows of the ``ends`` runs, it took 428 to 462 s. The CI budget of the architecture gives the bench 5 minutes a corner, which these runs exceed.
