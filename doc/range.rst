@@ -35,7 +35,7 @@ Reading the bands
 
 A step of a run is read from its settling time to its end, and its frequency is the number of whole cycles between the first and the last rising crossing of ``vco_out`` in that window over the time between them. Each window is long enough to hold two rising edges at the lowest frequency that its step can have. In the ``mid`` run that floor is 0.9 GHz in band 0 and rises by 2 % a band, so that a band plan with one capacitor several times too large still reads. In the ``ends`` runs it is 0.7 times the band's frequency at code 512 for code 0 and the frequency at code 512 for code 1023, so at tt a window holds about 2.2 periods at code 0 and 2.6 at code 1023. A DAC whose code 0 runs more than 33 % below mid code, or whose code 1023 runs more than 5 % below it, leaves a window with one edge and fails the run.
 
-The bands are stepped in Gray-code order, so that every step switches a single capacitor bit, and a step is read from 0.25 ns after its edge. The steps of the extra current wait 0.3 ns longer. The code is held by tie cells in each run, because a step of the whole DAC span moves ``ctl`` slowly. In a trial run at tt that stepped the code from 0 to 1023, the ring's period was still 0.9 % short 1.2 ns after the step.
+The bands are stepped in Gray-code order, so that every step switches a single capacitor bit, and a step is read from 0.25 ns after its edge. The steps of the extra current wait 0.3 ns longer. The code is held by tie cells in each run, because a step of the whole DAC span moves ``ctl`` slowly. In a trial run at tt that stepped the code from 0 to 1023, the ring's period was still 0.9 % short 1.2 ns after the step. On an earlier revision of the oscillator at tt, the ``ends`` runs read every band within 0.11 % at code 0 and 0.34 % at code 1023 of ``Runs.bands``, whose windows of 1.35 ns hold three to seven periods (scratch runs, not repeated on the final circuits).
 
 Figures
 -------
