@@ -249,3 +249,39 @@ The device-group run at tt (``TAYRA_DUTY_GROUPS=1 signoff sim signoff/tayra.toml
      - 0.002
 
 The legs set the ratio of the ring's pull-up to pull-down current, and the tap's first stage reads the slow ring node, so both move the duty at the oscillator's output. The buffer's share is 0.2 % at 3 sigma, well inside its 1.25 % line. The failure notes on the ring's mismatch give the trials made on the tap.
+
+Crossings
+~~~~~~~~~
+
+The bench was also run once at each crossing of the specification's ranges, outside CI, with ``--at`` on the corner (for example ``signoff sim signoff/tayra.toml duty --corner ss_0p665v_125c --at temp=-40``), on the schematics:
+
+.. list-table:: duty bench at the crossings (schematic, ten seeds)
+   :header-rows: 1
+
+   * - Crossing
+     - duty_min_pct
+     - duty_max_pct
+     - duty_sigma_pct
+     - duty_3sigma_min_pct, duty_3sigma_max_pct
+   * - slow and cold (ss, -40 C)
+     - 49.113
+     - 50.803
+     - 0.477
+     - 48.633, 51.551
+   * - fast and hot at low supply (ff, 125 C, 0.665 V)
+     - 49.463
+     - 51.073
+     - 0.468
+     - 48.840, 51.763
+   * - slow transistors, fast passives (ss, rscale and cscale 0.85)
+     - 48.913
+     - 50.504
+     - 0.459
+     - 48.264, 51.096
+   * - fast transistors, slow passives (ff, rscale and cscale 1.15)
+     - no result
+     - no result
+     - no result
+     - no result
+
+At fast transistors with slow passives the control run at code 0 (the oscillator on its own bias, DAC and transconductor) found no operating point, and the bench stopped there. Gmin and source stepping failed with the tie cells' start states, without them, with the ring and divider left free, and with ideal sources in place of the tie cells, so the trouble lies in the blocks themselves. It is not traced yet.
