@@ -6,7 +6,7 @@ Each block is a hand-written SPICE subcircuit in ``circuits/``, with the ports a
 Oscillator
 ----------
 
-The oscillator is a three-stage ring of slvt inverters at 20 nm (600 P and 500 N fins), starved on both sides by 40 nm lvt devices (600 P and 560 N fins). The whole control current I_ctl flows in a diode-connected PMOS at ``ctl`` (280 fins at 80 nm). A quarter of it is mirrored into one leg with a 47-fin diode, and the starve devices on both sides carry 11.9 times the leg current. The base part of I_ctl, about 0.37 mA at tt, is an NMOS mirror of ``i_base`` (150 against 20 fins). The DAC sinks up to about 0.29 mA more, and the transconductor adds its idle and proportional current.
+The oscillator is a three-stage ring of slvt inverters at 20 nm (600 P and 500 N fins), starved on both sides by 40 nm lvt devices (600 P and 560 N fins). The whole control current I_ctl flows in a diode-connected PMOS at ``ctl`` (280 fins at 80 nm). A quarter of it is mirrored into one leg with a 47-fin diode, and the starve devices on both sides carry 11.9 times the leg current. The base part of I_ctl, about 0.36 mA at tt, is an NMOS mirror of ``i_base`` (145 against 20 fins). The DAC sinks up to about 0.29 mA more, and the transconductor adds its idle and proportional current.
 
 The four band bits switch binary capacitors of 10.8, 21.6, 43.2 and 86.4 fF on every stage node, above 52 fF that is always connected. Each capacitor has a PMOS switch of 22 fins a unit, and a set bit opens its switch, so a higher band code runs faster. No band bit touches the ring current, so the band order holds at every corner. The clamp compares a quarter of I_ctl with a limit mirrored from ``i_base`` (90 fins) and takes 1.2 times the excess back out of the leg. Its knee is at about 0.9 mA of I_ctl at tt and scales with ``i_base`` like the rest of the control current.
 
@@ -22,7 +22,7 @@ The first estimate came from the earlier ring, whose lowest frequency (band 0 at
 Measured range
 ~~~~~~~~~~~~~~
 
-The table holds every band at DAC codes 0, 512 and 1023 from scratch decks built like the model bench's band run (``tayra.parameters.Runs.bands``, the oscillator with the bias, the DAC, an idle transconductor, the divider, the sampling flop and the output buffer as loads, band bits stepped every 1.7 ns). The overlap is the least of f(b, 1023) - f(b + 1, 0), the step is the largest f(b + 1) / f(b) - 1 at any of the three codes, and the DAC span is the least over bands of f(b, 1023) / f(b, 512) - 1 and 1 - f(b, 0) / f(b, 512). Every figure is from the schematic.
+The table holds every band at DAC codes 0, 512 and 1023 from scratch decks built like the model bench's band run (``tayra.parameters.Runs.bands``, the oscillator with the bias, the DAC, an idle transconductor, the divider, the sampling flop and the output buffer as loads, band bits stepped every 1.7 ns), with a base mirror of 150 fins and the transconductor before its new tail. The base mirror was then cut to 145 fins for the tail's 40 uA idle, and the range bench's figures on the final circuits are in ``doc/range.rst``. The overlap is the least of f(b, 1023) - f(b + 1, 0), the step is the largest f(b + 1) / f(b) - 1 at any of the three codes, and the DAC span is the least over bands of f(b, 1023) / f(b, 512) - 1 and 1 - f(b, 0) / f(b, 512). Every figure is from the schematic.
 
 .. list-table:: every band at DAC codes 0, 512 and 1023 (schematic, scratch decks)
    :header-rows: 1
@@ -311,7 +311,9 @@ The offset is the feedback edge minus the reference edge at which ``q`` flips, s
 Bias
 ----
 
-The bias sums a PTAT current, set by an 18.9 kOhm resistor, and a CTAT current, the gate voltage of a PTAT-biased device across 56.8 kOhm through a follower. Both resistors are of the same kind. The sum rises by 6 to 9 % from -40 to 125 C on purpose, because the ring's frequency at a fixed current falls by about 7 % over the same range. A start-up path and an enable that holds every high-impedance node while ``en`` is low complete it. ``v_cm`` is a divider of two 10 kOhm resistors with 2 pF, sized for the common-mode charge that the filter returns at each reset. In scratch runs of the loop bench's proportional deck, that charge averaged up to 1.24 uA at a 400 ps phase error, which moves ``v_cm`` by about 5 mV. The pump reference is taken from the bias resistor in this revision, and the ``ref`` port is unused.
+The bias sums a PTAT current, set by an 18.9 kOhm resistor, and a CTAT current, the gate voltage of a PTAT-biased device across 56.8 kOhm through a follower. Both resistors are of the same kind. The sum rises by 6 to 9 % from -40 to 125 C on purpose, because the ring's frequency at a fixed current falls by about 7 % over the same range. A start-up path and an enable that holds every high-impedance node while ``en`` is low complete it. ``v_cm`` is a divider of two 10 kOhm resistors with 2 pF, sized for the common-mode charge that the filter returns at each reset. In scratch runs of the loop bench's proportional deck, that charge averaged up to 1.24 uA at a 400 ps phase error, which moves ``v_cm`` by about 5 mV. The pump current ``i_cp`` comes from a switched-capacitor reference clocked by ``ref`` inside the same block, described in ``doc/pump_reference.rst``, so that the loop gain depends on capacitor and resistor ratios only.
+
+The table below was measured on the revision before the pump reference and was not rerun. Its ``i_cp`` column is the resistor-set current of that revision.
 
 .. list-table:: bias bench (each output into a diode like its receiver's), with the 10 kOhm divider
    :header-rows: 1
@@ -445,4 +447,4 @@ The pump's sources are mirrored from an 8-fin slvt diode that an nmos copy of ``
      - 1123
      - 1522
 
-The gain spreads from 23.4 to 65.1 nA/ps over the corners, because gm follows 1/R, C_s follows the capacitor corner and the pump current follows the bias resistor. The switched-capacitor pump reference of the architecture removes most of this and is not built yet. The reset delay at ss is 66 ps, above the 30 to 50 ps aimed for.
+The gain spreads from 23.4 to 65.1 nA/ps over the corners, because gm follows 1/R, C_s follows the capacitor corner and the pump current follows the bias resistor. These three tables were measured before the pump reference, the 200 fF sample capacitors and the transconductor's new tail, and were not rerun. The switched-capacitor pump reference (``doc/pump_reference.rst``) removes most of the spread, and the loop bench prints the resulting loop gain at each corner. The reset delay at ss is 66 ps, above the 30 to 50 ps aimed for.
