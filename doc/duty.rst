@@ -48,7 +48,7 @@ Duty bench
 Operating points
 ~~~~~~~~~~~~~~~~
 
-Three short runs of the oscillator on its own bias and DAC, loaded by the divider, sampler and buffer, give the control current at codes 0, 512 and 1023 at the corner, each from its own operating point. A code step within one run would leave ``ctl`` settling for well over a nanosecond. The run at mid code also gives the base current into ``i_base`` and the base mirror's share of the control current. A band run then places one oscillator for each band on the mid-code currents, driven as in the oscillator bench by a current into ``i_base`` and a sink on ``ctl``, and reads the frequency of every band.
+Three short runs of the oscillator on its own bias and DAC, loaded by the divider, sampler and buffer, give the control current at codes 0, 512 and 1023 at the corner, each from its own operating point. A code step within one run would leave ``ctl`` settling for well over a nanosecond. The ring is given no start state in these runs, since the control current does not depend on it and the start state stopped the operating point at one crossing. The run at mid code also gives the base current into ``i_base`` and the base mirror's share of the control current. A band run then places one oscillator for each band on the mid-code currents, driven as in the oscillator bench by a current into ``i_base`` and a sink on ``ctl``, and reads the frequency of every band.
 
 For each of 2.4, 3.2 and 4.0 GHz the band nearest at mid code is taken, and the control current is scaled by the target over that band's frequency. The bench fails when the scaled current lies beyond what the DAC reaches at code 0 or 1023. It prints the frequency that each point reaches (``f_2p4_ghz``, ``f_3p2_ghz``, ``f_4_ghz``) and the DAC code that the current corresponds to (``code_2p4`` and so on), read off straight lines from mid code to either end.
 
