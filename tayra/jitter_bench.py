@@ -29,8 +29,7 @@ ESTIMATE = ("estimate: ngspice has no periodic noise analysis and its devices ar
 # charge kicks
 KICKED_NODE = "ring2"
 KICKS = 20
-# each kick comes 2.382 cycles after the last, a golden-section step that spreads the kicks over the
-# cycle even when the ring runs a percent off the frequency that the tuning runs predict
+# each kick comes 2.382 cycles after the last, a golden-section step that spreads the kicks over the cycle
 KICK_CYCLES = 3.5 - np.sqrt(5) / 2
 KICK_CHARGE = 0.5e-15
 KICK_RAMP = 1e-12
