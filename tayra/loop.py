@@ -297,7 +297,7 @@ class Bench:
         start_code = preset["start_code"]
         vvp = integrator.compile_for_cosim(self.folder, reset_code=start_code)
         ties = []
-        for name, value in [*[(f"band{i}", band >> i & 1) for i in range(4)], *[(f"n{i}", N >> i & 1) for i in range(4)], ("en_bias", 1)]:
+        for name, value in [*[(f"band{i}", band >> i & 1) for i in range(4)], *[(f"n{i}", N >> i & 1) for i in range(4)]]:
             cell = "TIEHIx1_ASAP7_75t_R" if value else "TIELOx1_ASAP7_75t_R"
             ties.append(f"xtie_{name} 0 vdd {name} {cell}")
         codes = " ".join(CODE_NODES)
@@ -310,6 +310,11 @@ class Bench:
             f"ven_src en_src 0 pwl(0 0 {PUMP_ENABLE - 10e-12:.6g} 0 {PUMP_ENABLE + 10e-12:.6g} {vdd})",
             f"rref ref_src ref_in {SOURCE_OHMS}",
             f"ren en_src en_pump_in {SOURCE_OHMS}",
+            "* the bias's enable comes from a kit buffer, because with a tie cell the free run found no operating point at ff",
+            "ven_bias_src en_bias_src 0 {vdd}",
+            f"ren_bias en_bias_src en_bias_in {SOURCE_OHMS}",
+            "xen_bias_buf 0 vdd en_bias_in en_bias BUFx2_ASAP7_75t_R",
+            "cw_en_bias en_bias 0 {wire_cap}",
             f"xcore vdd 0 ref_in {codes} band0 band1 band2 band3 n0 n1 n2 n3 en_bias en_pump_in early clk_out pll_core",
             "cload clk_out 0 {30f*cscale}",
             "* the integrator's enable is tied high, because the run starts after the sequencer's hold of 128 updates",
