@@ -155,12 +155,113 @@ Inverted decision
 Run time
 --------
 
-The bench's time is the preset, the two start runs and the loop run. With the step-down to the midpoint of the last two turning points, the model's gain step reaches 3 after 43 updates at tt and 32 at ff, so the loop run lasts 83 updates at tt and 72 at ff, with the margin and the window. At the 4 ps step the preset and start runs took 4.7 minutes at tt and 7.4 minutes at ff, and the loop deck ran at 6.9 s a simulated ns at tt and 7.6 s at ff, three runs side by side with other simulations on the machine. A whole bench would therefore take about 29 minutes at tt (a loop run of 213 ns) and about 31 minutes at ff (186 ns). At the 1 ps step the loop deck ran at 21 s a simulated ns, so the same run would take about 1.5 hours at tt.
+The bench's time is the preset, the flop offset run, the two start runs and the loop run. In the runs of the Results below, made side by side at a load of 9 to 11 on 8 cores, the whole bench took 2151 s at tt, 2134 s at ss and 2611 s at ff, of which the flop offset run took 221 to 304 s and the loop run 1281 to 1592 s. At that load the loop deck ran at 6.9 to 8.8 s a simulated ns, so a corner's bench comes within a few minutes of the 45 that ``signoff/tayra.toml`` gives it.
+
+Before the pump reference, with the step-down to the midpoint of the last two turning points, the model's gain step reaches 3 after 43 updates at tt and 32 at ff, so the loop run lasts 83 updates at tt and 72 at ff, with the margin and the window. At the 4 ps step the preset and start runs took 4.7 minutes at tt and 7.4 minutes at ff, and the loop deck ran at 6.9 s a simulated ns at tt and 7.6 s at ff, three runs side by side with other simulations on the machine. A whole bench would therefore take about 29 minutes at tt (a loop run of 213 ns) and about 31 minutes at ff (186 ns). At the 1 ps step the loop deck ran at 21 s a simulated ns, so the same run would take about 1.5 hours at tt.
 
 The proportional run alone (``Bench.proportional``), which the model bench also calls, took 85 to 109 s at tt and 108 to 130 s at ff at the 4 ps step, against 284 s at tt at 1 ps.
 
 Results
 -------
+
+The figures below come from the schematic at commit 8bdf159, with the switched-capacitor pump reference and the oscillator's capacitor bands. The three corners ran side by side, each started as ``signoff sim signoff/tayra.toml loop --corner CORNER --out /tmp/loop/final_CORNER``, while other benches kept the machine's load between 9 and 11 on 8 cores. At that load the loop runs would have passed the bench's 45 minutes, so each was stopped after its start run and its loop deck was run again by ngspice alone in a copy of the folder (``/tmp/loop/direct_tt_0p70v_25c`` and ``direct_ss_0p665v_125c``). The figures are the bench's own analysis of those records, with every deck's log read back and nothing simulated again. At ff the free run found no operating point (``doc/failures/loop-bias-enable-tie.rst``), so the bench was run again in a copy of its folder (``/tmp/loop/resume_ff``) with the preset, warm-up, proportional and flop runs read back and the free, start and loop runs made anew with the bias enable on a kit buffer. The tt and ss loop decks had the enable on a tie cell.
+
+.. list-table:: loop bench at the three corners, 4 ps step
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - preset band, code, start code
+     - 8, 568, 564
+     - 12, 497, 493
+     - 5, 501, 497
+   * - tuning slope (MHz a code)
+     - 1.564
+     - 1.429
+     - 1.747
+   * - kp_early, kp_late (Hz/s), kp_asymmetry_pct
+     - 1.908e+17, 1.964e+17, 2.91
+     - 1.930e+17, 1.987e+17, 2.92
+     - 2.052e+17, 2.176e+17, 5.84
+   * - a, e_pfd (ps), d
+     - 0.151, 1.30, 0.129
+     - 0.153, 0.43, 0.158
+     - 0.165, 1.63, 0.110
+   * - linear range (ps)
+     - 198
+     - 399
+     - 398
+   * - updates run, gain step 3 reached at update
+     - 76, 39
+     - 74, 36
+     - 72, 34
+   * - first compared error (ps)
+     - 49.87
+     - 50.10
+     - 50.04
+   * - mean, worst and drift in the window (ps)
+     - 2.34, 4.08, 3.36
+     - 3.52, 5.65, 4.31
+     - 2.86, 4.47, 0.51
+   * - largest cycle-count error in the window
+     - 0.003
+     - 0.003
+     - 0.004
+   * - share of late decisions in the window, code movement (LSB)
+     - 0.70, +4.30
+     - 0.50, +6.35
+     - 0.90, +4.30
+   * - flop offset mean, 3 sigma, hysteresis (ps), seeds
+     - 1.19, 1.49, 2.16, 16
+     - 1.93, 2.32, 3.51, 16
+     - 0.94, 0.98, 1.43, 16
+   * - spe_ps
+     - 3.83
+     - 5.85
+     - 3.84
+   * - spur at f_ref and f_ref/2 (dBc)
+     - -61.7, -68.5
+     - -62.2, -63.1
+     - -68.9, -62.2
+   * - supply power in lock (mW)
+     - 2.60
+     - 2.22
+     - 3.06
+   * - step_error_pct (updates compared)
+     - 9.6 (14)
+     - 21.7 (14)
+     - 14.6 (13)
+
+At every corner the gain step reached 3 before the lock window, the code rose from its start, and the window held both decisions. The model planned 76, 74 and 72 updates at tt, ss and ff, within the 85 of ``LONGEST_UPDATES``, so no corner needs the two-run form. At ss the transistor loop's phase fell about 0.8 ps an update more slowly than the model's from the step onwards, and the difference reached 10.9 ps (21.7 % of the step) at the last compared update, against the specification's 20 %. The cause was not traced.
+
+.. list-table:: wall time of the runs, three benches side by side at a load of 9 to 11
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - preset, warm-up, proportional and start runs (s)
+     - 485
+     - 586
+     - 715
+   * - flop offset run (s)
+     - 221
+     - 267
+     - 304
+   * - loop run (s)
+     - 1445
+     - 1281
+     - 1592
+
+Clean-clone sign-off before the pump reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from the schematic, in the clean-clone sign-off of commit 7aff6b9 (``.ci/run``, whole ``signoff run signoff/tayra.toml``, every corner and bench side by side on 8 cores), with the integrator's bridges at 5 ps delays (``doc/failures/loop-cosim-timestep.rst``). The tt column is the loop bench's output in that run. The ff run reached its stop but was rejected by the completion check's rounding (``doc/failures/loop-stop-digits.rst``), so its column is the bench's own analysis of that run's records, repeated afterwards on a copy of its folder with every deck's log read back and nothing simulated again (``/tmp/coord/reanalyse_ff.py``). At ss the model planned 95 updates, beyond the 85 that fit in 30 minutes, and the bench stopped after its preset.
 
