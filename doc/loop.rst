@@ -164,7 +164,7 @@ The proportional run alone (``Bench.proportional``), which the model bench also 
 Results
 -------
 
-The figures below come from the schematic at commit 8bdf159, with the switched-capacitor pump reference and the oscillator's capacitor bands. The three corners ran side by side, each started as ``signoff sim signoff/tayra.toml loop --corner CORNER --out /tmp/loop/final_CORNER``, while other benches kept the machine's load between 9 and 11 on 8 cores. At that load the loop runs would have passed the bench's 45 minutes, so each was stopped after its start run and its loop deck was run again by ngspice alone in a copy of the folder (``/tmp/loop/direct_tt_0p70v_25c`` and ``direct_ss_0p665v_125c``). The figures are the bench's own analysis of those records, with every deck's log read back and nothing simulated again. At ff the free run found no operating point (``doc/failures/loop-bias-enable-tie.rst``), so the bench was run again in a copy of its folder (``/tmp/loop/resume_ff``) with the preset, warm-up, proportional and flop runs read back and the free, start and loop runs made anew with the bias enable on a kit buffer. The tt and ss loop decks had the enable on a tie cell.
+The figures below come from the schematic at commit 8bdf159, with the switched-capacitor pump reference and the oscillator's capacitor bands. The three corners ran side by side, each started as ``signoff sim signoff/tayra.toml loop --corner CORNER --out /tmp/loop/final_CORNER``, while other benches kept the machine's load between 9 and 11 on 8 cores. At the loop deck's rate then (the tt deck had 1.1 minutes of processor time after 1.9 minutes) the loop runs were expected to pass the bench's 45 minutes, so the tt and ss benches were stopped early in their loop runs and its loop deck was run again by ngspice alone in a copy of the folder (``/tmp/loop/direct_tt_0p70v_25c`` and ``direct_ss_0p665v_125c``). The figures are the bench's own analysis of those records, with every deck's log read back and nothing simulated again. At ff the free run found no operating point (``doc/failures/loop-bias-enable-tie.rst``), so the bench was run again in a copy of its folder (``/tmp/loop/resume_ff``) with the preset, warm-up, proportional and flop runs read back and the free, start and loop runs made anew with the bias enable on a kit buffer. The tt and ss loop decks had the enable on a tie cell.
 
 .. list-table:: loop bench at the three corners, 4 ps step
    :header-rows: 1
