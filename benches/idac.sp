@@ -1,8 +1,8 @@
 idac bench: current sunk from a held control voltage at codes around the carries
 
-* supplies and references ramp up from zero, because the operating point with the kit buffers converges at some corners and not at others
-vsup vdd 0 pwl(0 0 0.5n {vdd})
-vlogic vddlogic 0 pwl(0 0 0.5n {vdd})
+* supplies
+vsup vdd 0 {vdd}
+vlogic vddlogic 0 {vdd}
 
 * code levels from two kit buffers, one held high and one held low
 xhigh 0 vddlogic vddlogic high BUFx2_ASAP7_75t_R
@@ -10,94 +10,98 @@ xlow 0 vddlogic 0 low BUFx2_ASAP7_75t_R
 cwhigh high 0 {wire_cap}
 cwlow low 0 {wire_cap}
 
+* the kit buffers' operating point converges only from their own side, and the dac's gate filter
+* must start charged, so the run starts from the operating point
+.nodeset v(high)={vdd} v(low)=0
+
 * one dac a code, each with its own 10 uA reference as the bias block delivers it
 * the control diode is stood in for by a source at its voltage, which also serves as the ammeter
-iref0 vdd ref0 pwl(0 0 0.5n 10u)
-vctl0 ctl0 0 pwl(0 0 0.5n {vdd-0.35})
+iref0 vdd ref0 10u
+vctl0 ctl0 0 {vdd-0.35}
 xdac0 vdd 0 ref0 low low low low low low low low low low ctl0 idac
 cwref0 ref0 0 {wire_cap}
 
-iref1 vdd ref1 pwl(0 0 0.5n 10u)
-vctl1 ctl1 0 pwl(0 0 0.5n {vdd-0.35})
+iref1 vdd ref1 10u
+vctl1 ctl1 0 {vdd-0.35}
 xdac1 vdd 0 ref1 high low low low low low low low low low ctl1 idac
 cwref1 ref1 0 {wire_cap}
 
-iref2 vdd ref2 pwl(0 0 0.5n 10u)
-vctl2 ctl2 0 pwl(0 0 0.5n {vdd-0.35})
+iref2 vdd ref2 10u
+vctl2 ctl2 0 {vdd-0.35}
 xdac2 vdd 0 ref2 low high low low low low low low low low ctl2 idac
 cwref2 ref2 0 {wire_cap}
 
-iref15 vdd ref15 pwl(0 0 0.5n 10u)
-vctl15 ctl15 0 pwl(0 0 0.5n {vdd-0.35})
+iref15 vdd ref15 10u
+vctl15 ctl15 0 {vdd-0.35}
 xdac15 vdd 0 ref15 high high high high low low low low low low ctl15 idac
 cwref15 ref15 0 {wire_cap}
 
-iref16 vdd ref16 pwl(0 0 0.5n 10u)
-vctl16 ctl16 0 pwl(0 0 0.5n {vdd-0.35})
+iref16 vdd ref16 10u
+vctl16 ctl16 0 {vdd-0.35}
 xdac16 vdd 0 ref16 low low low low high low low low low low ctl16 idac
 cwref16 ref16 0 {wire_cap}
 
-iref31 vdd ref31 pwl(0 0 0.5n 10u)
-vctl31 ctl31 0 pwl(0 0 0.5n {vdd-0.35})
+iref31 vdd ref31 10u
+vctl31 ctl31 0 {vdd-0.35}
 xdac31 vdd 0 ref31 high high high high high low low low low low ctl31 idac
 cwref31 ref31 0 {wire_cap}
 
-iref32 vdd ref32 pwl(0 0 0.5n 10u)
-vctl32 ctl32 0 pwl(0 0 0.5n {vdd-0.35})
+iref32 vdd ref32 10u
+vctl32 ctl32 0 {vdd-0.35}
 xdac32 vdd 0 ref32 low low low low low high low low low low ctl32 idac
 cwref32 ref32 0 {wire_cap}
 
-iref63 vdd ref63 pwl(0 0 0.5n 10u)
-vctl63 ctl63 0 pwl(0 0 0.5n {vdd-0.35})
+iref63 vdd ref63 10u
+vctl63 ctl63 0 {vdd-0.35}
 xdac63 vdd 0 ref63 high high high high high high low low low low ctl63 idac
 cwref63 ref63 0 {wire_cap}
 
-iref64 vdd ref64 pwl(0 0 0.5n 10u)
-vctl64 ctl64 0 pwl(0 0 0.5n {vdd-0.35})
+iref64 vdd ref64 10u
+vctl64 ctl64 0 {vdd-0.35}
 xdac64 vdd 0 ref64 low low low low low low high low low low ctl64 idac
 cwref64 ref64 0 {wire_cap}
 
-iref255 vdd ref255 pwl(0 0 0.5n 10u)
-vctl255 ctl255 0 pwl(0 0 0.5n {vdd-0.35})
+iref255 vdd ref255 10u
+vctl255 ctl255 0 {vdd-0.35}
 xdac255 vdd 0 ref255 high high high high high high high high low low ctl255 idac
 cwref255 ref255 0 {wire_cap}
 
-iref256 vdd ref256 pwl(0 0 0.5n 10u)
-vctl256 ctl256 0 pwl(0 0 0.5n {vdd-0.35})
+iref256 vdd ref256 10u
+vctl256 ctl256 0 {vdd-0.35}
 xdac256 vdd 0 ref256 low low low low low low low low high low ctl256 idac
 cwref256 ref256 0 {wire_cap}
 
-iref511 vdd ref511 pwl(0 0 0.5n 10u)
-vctl511 ctl511 0 pwl(0 0 0.5n {vdd-0.35})
+iref511 vdd ref511 10u
+vctl511 ctl511 0 {vdd-0.35}
 xdac511 vdd 0 ref511 high high high high high high high high high low ctl511 idac
 cwref511 ref511 0 {wire_cap}
 
-iref512 vdd ref512 pwl(0 0 0.5n 10u)
-vctl512 ctl512 0 pwl(0 0 0.5n {vdd-0.35})
+iref512 vdd ref512 10u
+vctl512 ctl512 0 {vdd-0.35}
 xdac512 vdd 0 ref512 low low low low low low low low low high ctl512 idac
 cwref512 ref512 0 {wire_cap}
 
-iref767 vdd ref767 pwl(0 0 0.5n 10u)
-vctl767 ctl767 0 pwl(0 0 0.5n {vdd-0.35})
+iref767 vdd ref767 10u
+vctl767 ctl767 0 {vdd-0.35}
 xdac767 vdd 0 ref767 high high high high high high high high low high ctl767 idac
 cwref767 ref767 0 {wire_cap}
 
-iref768 vdd ref768 pwl(0 0 0.5n 10u)
-vctl768 ctl768 0 pwl(0 0 0.5n {vdd-0.35})
+iref768 vdd ref768 10u
+vctl768 ctl768 0 {vdd-0.35}
 xdac768 vdd 0 ref768 low low low low low low low low high high ctl768 idac
 cwref768 ref768 0 {wire_cap}
 
-iref1022 vdd ref1022 pwl(0 0 0.5n 10u)
-vctl1022 ctl1022 0 pwl(0 0 0.5n {vdd-0.35})
+iref1022 vdd ref1022 10u
+vctl1022 ctl1022 0 {vdd-0.35}
 xdac1022 vdd 0 ref1022 low high high high high high high high high high ctl1022 idac
 cwref1022 ref1022 0 {wire_cap}
 
-iref1023 vdd ref1023 pwl(0 0 0.5n 10u)
-vctl1023 ctl1023 0 pwl(0 0 0.5n {vdd-0.35})
+iref1023 vdd ref1023 10u
+vctl1023 ctl1023 0 {vdd-0.35}
 xdac1023 vdd 0 ref1023 high high high high high high high high high high ctl1023 idac
 cwref1023 ref1023 0 {wire_cap}
 
-.tran 1p 4n uic
+.tran 1p 4n
 
 * current at each code
 .meas tran i_0 find par('-i(vctl0)*1e6') at=4n

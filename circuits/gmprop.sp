@@ -5,9 +5,12 @@
 * nglv holds the diode's drain near 0.1 V, where the tails' drains sit, so the ratio holds over corners
 Ngd gdd i_gm vss vss nmos_lvt l=100n nfin=24 asej=28.51e-15 adej=28.51e-15 psej=1384e-9 pdej=1384e-9
 Nglv i_gm i_gm gdd vss nmos_slvt l=40n nfin=24 asej=28.51e-15 adej=28.51e-15 psej=1384e-9 pdej=1384e-9
+* tail gate filter, pole near 80 khz, since the tail's idle current flows into ctl
+rtailf i_gm tailgate {200k*rscale}
+ctailf tailgate vss {10p*cscale}
 * 42 fins against 24: 1.75 times, which the tails' higher vds lifts to about 2
-Ngtp sp i_gm vss vss nmos_lvt l=100n nfin=42 asej=49.9e-15 adej=49.9e-15 psej=2356e-9 pdej=2356e-9
-Ngtn sn i_gm vss vss nmos_lvt l=100n nfin=42 asej=49.9e-15 adej=49.9e-15 psej=2356e-9 pdej=2356e-9
+Ngtp sp tailgate vss vss nmos_lvt l=100n nfin=42 asej=49.9e-15 adej=49.9e-15 psej=2356e-9 pdej=2356e-9
+Ngtn sn tailgate vss vss nmos_lvt l=100n nfin=42 asej=49.9e-15 adej=49.9e-15 psej=2356e-9 pdej=2356e-9
 
 * input pair, wide so it runs in weak inversion and lifts the tails' drains
 Ngip ctl in_p sp vss nmos_slvt l=20n nfin=96 asej=114e-15 adej=114e-15 psej=5272e-9 pdej=5272e-9
@@ -25,4 +28,5 @@ cw2 sn vss {wire_cap}
 cw3 dmy vss {wire_cap}
 cw4 ctl vss {wire_cap}
 cw5 gdd vss {wire_cap}
+cw6 tailgate vss {wire_cap}
 .ends gmprop

@@ -5,12 +5,16 @@
 * about +-27 % of I_ctl around mid code, so that f still moves +-15 % at ss, where the ring bends over
 Nref i_dac i_dac vss vss nmos_rvt l=200n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 
+* gate filter, pole near 80 khz, against the bias core's noise
+rdacf i_dac dacgate {200k*rscale}
+cdacf dacgate vss {10p*cscale}
+
 * coarse group, code9..code5, 10 uA a unit
-Ncs5 cd5 i_dac vss vss nmos_rvt l=200n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
-Ncs6 cd6 i_dac vss vss nmos_rvt l=200n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
-Ncs7 cd7 i_dac vss vss nmos_rvt l=200n nfin=12 asej=14.26e-15 adej=14.26e-15 psej=736e-9 pdej=736e-9
-Ncs8 cd8 i_dac vss vss nmos_rvt l=200n nfin=24 asej=28.51e-15 adej=28.51e-15 psej=1384e-9 pdej=1384e-9
-Ncs9 cd9 i_dac vss vss nmos_rvt l=200n nfin=48 asej=57.02e-15 adej=57.02e-15 psej=2680e-9 pdej=2680e-9
+Ncs5 cd5 dacgate vss vss nmos_rvt l=200n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
+Ncs6 cd6 dacgate vss vss nmos_rvt l=200n nfin=6 asej=7.128e-15 adej=7.128e-15 psej=412e-9 pdej=412e-9
+Ncs7 cd7 dacgate vss vss nmos_rvt l=200n nfin=12 asej=14.26e-15 adej=14.26e-15 psej=736e-9 pdej=736e-9
+Ncs8 cd8 dacgate vss vss nmos_rvt l=200n nfin=24 asej=28.51e-15 adej=28.51e-15 psej=1384e-9 pdej=1384e-9
+Ncs9 cd9 dacgate vss vss nmos_rvt l=200n nfin=48 asej=57.02e-15 adej=57.02e-15 psej=2680e-9 pdej=2680e-9
 * switch fins follow the bit weight, so every switch drops the same few mV
 Nsw5 ctl code5 cd5 vss nmos_slvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 Nsw6 ctl code6 cd6 vss nmos_slvt l=20n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
@@ -20,7 +24,7 @@ Nsw9 ctl code9 cd9 vss nmos_slvt l=20n nfin=16 asej=19.01e-15 adej=19.01e-15 pse
 
 * fine bias, a quarter of one coarse unit into an 8-fin diode
 * fine fins then run at 1/32 of the coarse unit current
-Nfsink fsink i_dac vss vss nmos_rvt l=200n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
+Nfsink fsink dacgate vss vss nmos_rvt l=200n nfin=3 asej=3.564e-15 adej=3.564e-15 psej=250e-9 pdej=250e-9
 Nfmir fsink fsink vdd vdd pmos_rvt l=200n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
 Nfout fine fsink vdd vdd pmos_rvt l=200n nfin=2 asej=2.376e-15 adej=2.376e-15 psej=196e-9 pdej=196e-9
 Nfref fine fine vss vss nmos_rvt l=200n nfin=8 asej=9.504e-15 adej=9.504e-15 psej=520e-9 pdej=520e-9
@@ -38,6 +42,7 @@ Nfw3 ctl code3 fd3 vss nmos_slvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej
 Nfw4 ctl code4 fd4 vss nmos_slvt l=20n nfin=1 asej=1.188e-15 adej=1.188e-15 psej=142e-9 pdej=142e-9
 
 * wire loads
+cwdacgate dacgate vss {wire_cap}
 cwfsink fsink vss {wire_cap}
 cwfine fine vss {wire_cap}
 cwcd5 cd5 vss {wire_cap}

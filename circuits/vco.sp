@@ -5,9 +5,14 @@
 Npctl ctl ctl vdd vdd pmos_lvt l=80n nfin=280 asej=3.326e-13 adej=3.326e-13 psej=1.521e-05 pdej=1.521e-05
 * 20 fins at 160 nm: 50 uA at moderate inversion for low noise
 Nnbase i_base i_base vss vss nmos_lvt l=160n nfin=20 asej=2.376e-14 adej=2.376e-14 psej=1.168e-06 pdej=1.168e-06
+* base mirror gate filter, pole near 40 khz
+* the bias core's shot noise reaches the control current through this mirror; the resistor's own
+* noise on the gate falls as 1/(sqrt(r) c) above the pole, so the capacitor is large and r small
+rbasef i_base basef {100k*rscale}
+cbasef basef vss {40p*cscale}
 * 145 fins: about 0.36 mA, which leaves the dac about +-27 % of I_ctl around mid code; 150 put the
 * lowest band above 2.4 GHz with the passives at 0.85 once the transconductor idled at 40 uA a side
-Nnbm ctl i_base vss vss nmos_lvt l=160n nfin=145 asej=1.723e-13 adej=1.723e-13 psej=7.918e-06 pdej=7.918e-06
+Nnbm ctl basef vss vss nmos_lvt l=160n nfin=145 asej=1.723e-13 adej=1.723e-13 psej=7.918e-06 pdej=7.918e-06
 
 * current clamp
 * a quarter of I_ctl is compared with the limit and the excess is taken back out of the
@@ -86,6 +91,7 @@ Nnout out tap vss vss nmos_lvt l=20n nfin=16 asej=1.901e-14 adej=1.901e-14 psej=
 
 * wire loads
 cw_ctl ctl vss {wire_cap}
+cw_basef basef vss {wire_cap}
 cw_excess excess vss {wire_cap}
 cw_nbias nbias vss {wire_cap}
 cw_pbias pbias vss {wire_cap}

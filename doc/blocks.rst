@@ -6,7 +6,7 @@ Each block is a hand-written SPICE subcircuit in ``circuits/``, with the ports a
 Oscillator
 ----------
 
-The oscillator is a three-stage ring of slvt inverters at 20 nm (600 P and 500 N fins), starved on both sides by 40 nm lvt devices (600 P and 560 N fins). The whole control current I_ctl flows in a diode-connected PMOS at ``ctl`` (280 fins at 80 nm). A quarter of it is mirrored into one leg with a 47-fin diode, and the starve devices on both sides carry 11.9 times the leg current. The base part of I_ctl, about 0.36 mA at tt, is an NMOS mirror of ``i_base`` (145 against 20 fins). The DAC sinks up to about 0.29 mA more, and the transconductor adds its idle and proportional current.
+The oscillator is a three-stage ring of slvt inverters at 20 nm (600 P and 500 N fins), starved on both sides by 40 nm lvt devices (600 P and 560 N fins). The whole control current I_ctl flows in a diode-connected PMOS at ``ctl`` (280 fins at 80 nm). A quarter of it is mirrored into one leg with a 47-fin diode, and the starve devices on both sides carry 11.9 times the leg current. The base part of I_ctl, about 0.36 mA at tt, is an NMOS mirror of ``i_base`` (145 against 20 fins). The mirror's gate is fed from the ``i_base`` diode through 100 kOhm with 40 pF to ``vss``, a pole near 40 kHz that keeps the bias core's noise out of the control current. The DAC's unit sources and the transconductor's tails have the same kind of filter with 200 kOhm and 10 pF (``doc/attempts/jitter.rst``). The DAC sinks up to about 0.29 mA more, and the transconductor adds its idle and proportional current.
 
 The four band bits switch binary capacitors of 10.8, 21.6, 43.2 and 86.4 fF on every stage node, above 52 fF that is always connected. Each capacitor has a PMOS switch of 22 fins a unit, and a set bit opens its switch, so a higher band code runs faster. No band bit touches the ring current, so the band order holds at every corner. The clamp compares a quarter of I_ctl with a limit mirrored from ``i_base`` (90 fins) and takes 1.2 times the excess back out of the leg. Its knee is at about 0.9 mA of I_ctl at tt and scales with ``i_base`` like the rest of the control current.
 

@@ -5,4 +5,4 @@ The jitter estimate puts almost all of the jitter in the control current. The be
 
 Referred to a current into ``ctl``, the noise in that run was 1.85e-10 A/sqrt(Hz) at 10 MHz and 1.89e-10 at 1 MHz, on a control current of 466 uA. With the oscillator's gain of 6.6 GHz/mA that is white frequency noise of 1.2 kHz/sqrt(Hz), which the loop removes only below its bandwidth of about 10 MHz at a = 0.157. The bias took 96 % of it: ``nptp2``, ``rptat``, ``nptn1``, ``nptn2``, ``nctp2``, ``nptp1`` and ``rctat`` of the PTAT and CTAT core, in that order. The core runs at about 2 uA a branch. Its outputs copy it ten times into ``i_base``, and the oscillator's base mirror copies that about seven times into ``ctl``, while ``i_dac`` and ``i_gm`` carry the same noise into ``ctl`` through the DAC and the transconductor. A mirror keeps the relative noise of its input, so the control current carries the relative noise of a 2 uA branch, about 4e-7 per sqrt(Hz), which is the shot-noise level of that branch.
 
-The fix belongs to the bias and the oscillator and is not made in the bench. A low-pass filter between the core and the output mirrors reduces the jitter only by the square root of its pole over the loop bandwidth, so a filter alone would need a pole near 30 kHz, a time constant of about 5 us against the 0.5 us that the cold-start budget gives the start-up. The fixed part of the control current needs a source whose relative noise is some twenty times lower, for example a current set across a degeneration resistor with a few hundred mV on it and mirrored at a ratio near one, with the core used only to start it and to set its temperature slope.
+The fix was made in the receiving mirrors rather than in the core. RC low-pass filters on the gate lines of the oscillator's base mirror (100 kOhm and 40 pF), the DAC's unit sources and the transconductor's tails (200 kOhm and 10 pF each) carry no dc current, so they leave every operating point as it was. With them the estimate at ss fell to 4.56 ps, with 4.31 ps in the control group, which the ring's leg devices now lead. The two attempts and what remains are recorded in ``doc/attempts/jitter.rst``. The filters slow the control current's settling after the bias is enabled to a few microseconds, and a start-up bypass for them is not built.
