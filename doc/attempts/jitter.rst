@@ -14,7 +14,7 @@ Attempt 1: gate filters on the three mirrors into ctl
 An RC low-pass of 200 kOhm and 10 pF (a pole near 80 kHz) was placed on the gate line of the oscillator's base mirror (``Nnbm``), of the DAC's unit sources and of the transconductor's tails. The filters carry no dc current, so every operating point is unchanged. The run on a copy of the repository at that change gave 4.65 ps: control current 4.41, ring 1.09, pump and transconductor 0.55, reference path 0.19 and limit cycle 0.77 ps. The largest single source at 100 kHz to 1 MHz was then the base filter's own resistor, whose noise voltage on the gate the mirror's gm turns into current.
 
 Attempt 2: a larger capacitor and a smaller resistor on the base mirror
-----------------------------------------------------------------------
+-----------------------------------------------------------------------
 
 Above the pole the resistor's noise on the gate falls as 1/(sqrt(R) C), so the base filter was changed to 100 kOhm and 40 pF (a pole near 40 kHz). The run gave 4.56 ps: control current 4.31, ring 1.09, pump and transconductor 0.55, reference path 0.19 and limit cycle 0.84 ps. This is the design as committed. The bias core and the filter resistors now give a few percent of the control group. Weighted by the loop's shaping, about half of what remains comes from the ring's leg devices (``Nnleg`` and ``Npleg``, counted at ``nbias``), and most of the rest from the pmos leg pair, the control diode ``Npctl`` and the base mirror ``Nnbm``. The leg is a quarter of I_ctl in 40 nm and 80 nm devices, and the starving devices multiply its relative noise into the ring current.
 
