@@ -29,17 +29,17 @@ First review
      - A loop gain set by 1/(R C_s) moved from 0.119 at ss to 0.217 at ff.
      - puts jitter at risk
      - Pump current from a switched-capacitor reference matched to C_s.
-     - Not built. The first-cut pump current comes from the bias resistor, and the loop bench's preset runs measured a = 0.076 at ss, 0.137 at tt and 0.212 at ff (schematic, ``signoff run``), the spread that this finding predicts. Listed in ``signoff/pending``.
+     - The bias makes ``i_cp`` as 2 C_ref V_R f_ref from a switched capacitor clocked by the buffered reference, with V_R across a resistor of the bias resistor's kind (``doc/pump_reference.rst``), and ``benches/pumpref.sp`` measures its current, ripple and settling. The loop bench prints ``a_loop`` at its preset, and the project rows ``loop_gain_low`` and ``loop_gain_high`` hold it within 0.126 to 0.188 at every corner (0.151, 0.153 and 0.165 at tt, ss and ff in the loop runs of ``doc/loop.rst``, schematic). At the DAC ends a still moves as 1/I_ctl, from 0.129 to 0.230 at tt, because the DAC spans about +-27 % of I_ctl, which is listed in ``signoff/pending``.
    * - DR-4
      - A self-biased reference drifted 45 to 71 % in frequency over temperature, and the DAC hit its rail early in the ramp.
      - blocks the ramp rows
      - Bias from a PTAT plus CTAT sum through one resistor kind.
-     - ``circuits/bias.sp`` has that form and a start-up path. Its drift is given in ``doc/blocks.rst`` from scratch runs at -40 and 125 C. The range bench with the fixed-code drift row does not exist yet.
+     - ``circuits/bias.sp`` has that form and a start-up path. The range bench prints the fixed-code drift from -40 to 125 C at each corner's process and supply (``drift_pct``), and the project row ``fixed_code_drift`` holds it at 8 % (0.23, 3.04 and 2.99 % at tt, ss and ff in ``doc/range.rst``, schematic).
    * - DR-5
      - The duty budget lines added to +-3.5 % against the +-3 % row.
      - puts duty at risk
      - Lines of 0.75, 0.75 and 1.25 %, with the buffer's first stage sized for a 3-sigma trip offset near 15 mV.
-     - The duty bench with seeds does not exist yet.
+     - The duty bench measures the output duty at 2.4, 3.2 and 4.0 GHz over ten seeds of threshold mismatch on every device of the oscillator and the output buffer (``doc/duty.rst``). The rows hold at every corner (49.08 to 51.29 %) and at three of the four crossings. The seeds' 3 sigma, 1.35 to 1.72 %, is above the budget's 1.25 % mismatch line, mostly from the oscillator's tap and ring legs, and is listed in ``signoff/pending``. The duty bench finds no operating point at ff with passives at 1.15, which is listed too.
    * - DR-6
      - The band search left up to 5.6 % frequency error, beyond the pull-in range at ss, and an idealised model claimed lock.
      - puts cold start at risk
@@ -59,17 +59,17 @@ First review
      - The whole transistor loop at 1 ps steps could take 14 to 74 minutes a corner.
      - puts every loop row at risk
      - A deck near 400 devices, a preset that includes e_pfd, a fixed update count, a 20 ns slice timed first, and the two-run form where a corner would pass 30 minutes.
-     - The loop bench's step was chosen from slices at 1, 2 and 4 ps, each with its own preset (Time step reference), and is 4 ps. The run length is a count of updates from the model, and a run the model plans beyond 85 updates (30 minutes at the measured rate) goes to the two-run form, which is not built, so ss does not run. Each bench's time at each corner is in the README beside the sign-off time.
+     - The loop bench's step was chosen from slices at 1, 2 and 4 ps, each with its own preset (Time step reference), and is 4 ps. The run length is a count of updates from the model, and a run the model plans beyond 85 updates (30 minutes at the measured rate) would go to the two-run form. With the pump reference every corner plans 72 to 76 updates, so the closed loop runs on transistors at tt, ss and ff and the two-run form is not built. Each bench's time at each corner is in the README beside the sign-off time.
    * - DR-10
      - Current noise of the base source, DAC and control diode came to 2.4 ps at ss, and the sum reached the 4 ps row.
      - puts jitter at risk
      - I_ctl of 0.4 to 0.8 mA from long-channel sources, and the jitter budget re-allocated.
-     - The jitter bench does not exist yet.
+     - The jitter bench gives noise by source at ss (``doc/jitter.rst``). It found the control current carrying the bias core's relative noise, 25.2 ps at ss, far beyond this finding's estimate. Gate filters on the mirrors into ``ctl`` brought the total to 4.56 ps, still above the 4 ps row, with the ring's leg devices now leading (``doc/attempts/jitter.rst``). The row stays in ``signoff/pending``, and so does the filters' slow start-up.
    * - DR-11
      - With +15 % passives the top band fell to about 4.1 GHz at ss and near 3.2 GHz at the slow and cold crossing.
      - puts range at risk
      - A typical span of at least 1.7 to 5.7 GHz, and a current clamp below the divider's limit.
-     - The oscillator bench prints the band ends at tt. The range bench at every corner and the crossings do not exist yet.
+     - The range bench prints every band at the DAC ends at each corner, with the clamped maximum and a divider run at 1.1 times it (``divider_ok``, project row ``divider_limit``). The range rows hold at every corner and at the four crossings (``doc/range.rst``, ``doc/crossings.rst``). The passives against the other process corner are the real extremes, and the tightest margins there are 0.9 % at the low end and 1.4 % at the high end.
 
 Second review
 -------------
@@ -190,3 +190,43 @@ The step-down midpoint of the integral gain schedule and the in-lock count rule 
      - wording
      - The midpoint is truncated to 2^-6 LSB, as the RTL and the model compute it.
      - ``doc/logic.rst`` and the Loop model reference.
+
+Corner sweep of the oscillator and the control current
+------------------------------------------------------
+
+Sweeping the oscillator and buffer band by band at the DAC ends over the three corners and two crossings, and the first jitter estimate, gave the cases below. They were found on the design as built, and each changed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CS-1
+     - The top band bit switched ring current, not capacitance, so at ss and -40 C band 8 ran 3.4 % below band 7 and a binary band search could end in the wrong band. At ff the step from band 7 to band 8 was 17.3 %.
+     - puts cold start and range at risk
+     - Four binary capacitor bits on every stage node and no ring-current step (``doc/failures/vco-band-current-step.rst``).
+     - Range bench: ``band_reversals`` (project row ``band_order``) and ``band_step_max_pct`` (``band_step``, 7.5 %) at every corner, and once at the crossings (``doc/crossings.rst``).
+   * - CS-2
+     - The upper bands left the DAC about +-10.6 % of f at ss against the +-15 % that the temperature budget needs.
+     - puts the ramp rows at risk
+     - A DAC of about +-27 % of I_ctl and starving devices at half their former current density (``doc/failures/vco-dac-span-ss.rst``).
+     - Range bench: ``dac_span_min_pct`` (project row ``dac_span``, 15 %) at every corner; 15.3 % at the slow-devices, fast-passives crossing.
+   * - CS-3
+     - A 3-sigma threshold offset of the 8- and 9-fin output tap moved the duty by about 2.7 %, taking ss to about 46 %.
+     - puts duty at risk
+     - The tap sized for a 3-sigma trip offset of 14.6 mV.
+     - Duty bench with ten seeds on every device of the oscillator and buffer. The rows hold, but the tap's first stage still carries 0.47 % of duty sigma, which is listed in ``signoff/pending``.
+   * - CS-4
+     - The transconductor's tail sat at 0.123 V at ss and -40 C, carrying 22 of its 30 uA.
+     - puts the loop gain at ss at risk
+     - Tails in weak inversion at 100 nm with a level shift on their diode (``doc/failures/gmprop-tail-headroom.rst``).
+     - Tail drain 132 mV at ss and -40 C and 194 mV at ss in the operating-point runs of ``doc/pump_reference.rst``. The prop bench did not run at the slow and cold crossing, which is listed.
+   * - CS-5
+     - The bias core's 2 uA branches in weak inversion carried their relative noise through every output mirror into ``ctl``, 25.2 ps of jitter at ss.
+     - blocks the jitter row
+     - RC gate filters on the base mirror, the DAC's sources and the transconductor's tails (``doc/attempts/jitter.rst``).
+     - Jitter bench at ss: 4.56 ps after two attempts, still above 4 ps, listed in ``signoff/pending`` with the filters' slow start-up.
