@@ -117,16 +117,16 @@ The band stays as chosen and the pump is disabled. Four binary steps on ``code[9
 Calibration failure
 ^^^^^^^^^^^^^^^^^^^
 
-A search fails when it ends at an end of its range with the count still off, which means more than one count beyond the target in the direction that the range cannot follow:
+Calibration fails when the DAC search ends at an end of its range with the count still off, which means more than one count beyond the target in the direction that the range cannot follow:
 
 ======  =================================  ==========  ===========
 Search  Ends at                            Counted at  Fails when
 ======  =================================  ==========  ===========
-band    band 15, every trial too slow      band 15     count < 63
-band    band 0, every trial too fast       band 0      count > 65
 DAC     segment 15, every trial too slow   code 1023   count < 255
 DAC     segment 0, every trial too fast    code 0      count > 257
 ======  =================================  ==========  ===========
+
+The band search never fails. When every trial is too slow it ends on band 15, and when every trial is too fast it ends on band 0, and the DAC search then decides. The DAC spans far more than half a band, so a target beyond the end band at mid code can still lie within reach of the DAC's end. At ss and 125 C, 4.0 GHz is above band 15 at mid code (3.84 GHz), and at ff 2.4 GHz is below band 0 (2.76 GHz).
 
 On a failure the sequencer enters FAIL, ``cal_failed`` is asserted and lock is never claimed until a calibration or relock command succeeds.
 

@@ -120,11 +120,12 @@ module tayra_search #(
                 else band <= trial_next;
               end else if (!dac_mode) begin
                 // better of the two bracketing bands
+                // an end band short of the target at mid code is left to the dac search, which
+                // fails at its end code if the target is out of reach
                 if (keep && !any_failed) begin
-                  band  <= 4'd15;
-                  phase <= IDLE;
-                  if (count < BAND_TARGET - 12'd1) failed <= 1'b1;
-                  else band_done <= 1'b1;
+                  band      <= 4'd15;
+                  phase     <= IDLE;
+                  band_done <= 1'b1;
                 end else if (!keep && !any_kept) begin
                   band <= 4'd0;
                 end else begin
@@ -154,12 +155,8 @@ module tayra_search #(
               // count at the end band or the end code
               phase <= IDLE;
               if (!dac_mode) begin
-                if (count > BAND_TARGET + 12'd1) begin
-                  failed <= 1'b1;
-                end else begin
-                  band_done <= 1'b1;
-                  if (distance_failed < distance_bottom) band <= 4'd1;
-                end
+                band_done <= 1'b1;
+                if (distance_failed < distance_bottom) band <= 4'd1;
               end else begin
                 code <= {result, SEGMENT_MIDDLE};
                 if (result == 4'd15 ? count < DAC_TARGET - 12'd1 : count > DAC_TARGET + 12'd1) failed <= 1'b1;

@@ -104,12 +104,12 @@ module tb_search;
     start(1'b0);
     wait_result(400, updates, was_failed, was_done);
     verdict.check(was_failed || was_done, $sformatf("target %0.4f: band search never ended", target));
-    verdict.check(was_failed == band_end_off,
-                  $sformatf("target %0.4f: band search failed %0b, expected %0b (band %0d)", target, was_failed,
-                            band_end_off, band));
-    if (was_failed) begin
+    verdict.check(!was_failed, $sformatf("target %0.4f: band search failed (band %0d)", target, band));
+    if (was_failed) return;
+    if (band_end_off) begin
       paths[0]++;
-      return;
+      verdict.check(band == (edges(15, 512, 64) < 63 ? 4'd15 : 4'd0),
+                    $sformatf("target %0.4f: band search ended on band %0d, not on the end band", target, band));
     end
     if (updates == 345) paths[1]++;
     verdict.check(updates == 276 || updates == 345,
@@ -160,7 +160,7 @@ module tb_search;
     search(frequency(7, 1023) * target * 256.0 / 255.0);
     search(frequency(7, 1023) * target * 256.0 / 254.0);
 
-    $display("band failures %0d, band extra counts %0d, DAC failures %0d, DAC extra counts passed %0d",
+    $display("end bands off target %0d, band extra counts %0d, DAC failures %0d, DAC extra counts passed %0d",
              paths[0], paths[1], paths[2], paths[3]);
     foreach (paths[i]) verdict.check(paths[i] > 0, $sformatf("search path %0d never taken", i));
     verdict.finish();
