@@ -109,7 +109,9 @@ class Bench:
             f".include {self.corner.header}",
             f".include {self.corner.netlist}",
             f".include {self.folder / 'kit_cells.spice'}",
-            ".options method=trap itl1=1000",
+            # the gate filters of the control mirrors leave the ff operating point to source stepping,
+            # which needs more iterations and steps than the defaults give
+            ".options method=trap itl1=5000 itl6=200",
             "vdd vdd 0 {vdd}",
         ])
 
