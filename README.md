@@ -64,7 +64,7 @@ The jitter estimate at ss gives the ring 1.09 ps, the control current 4.31 ps, t
 | jitter (minutes, ss only) | | 11.9 | |
 | logic (minutes, no corners) | 1.7 | | |
 
-The benches took 30.7 minutes (1844 s) side by side, against the 30-minute aim for the whole sign-off with its faults, which `signoff/pending` lists under `ci_time`. Because of the ff loop error that sign-off did not end OPEN.
+The benches took 30.7 minutes (1844 s) side by side, against the 30-minute aim for the whole sign-off with its faults, which `signoff/pending` lists under `ci_time`. The three faults took another 25.2 minutes (1509 s), and each was caught. The whole `.ci/run` took about 58 minutes and ended SIGNOFF FAIL, on the ff loop error alone.
 
 The Transistor loop, Range, Duty, Jitter, Model bench and Logic bench references in `doc/` give every figure of those benches, the Blocks reference the block benches, and the Crossings reference the run at the crossings of the specification's ranges.
 
