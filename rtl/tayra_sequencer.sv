@@ -59,8 +59,7 @@ module tayra_sequencer #(
     case (state)
       RESET:   state_next = BIAS;
       BIAS:    if (timer_done) state_next = BAND;
-      BAND:    if (search_failed) state_next = FAIL;
-               else if (band_done) state_next = DAC;
+      BAND:    if (band_done) state_next = DAC;
       DAC:     if (search_failed) state_next = FAIL;
                else if (dac_done) state_next = ACQUIRE;
       ACQUIRE: if (lock) state_next = LOCK;
