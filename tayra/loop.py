@@ -110,8 +110,9 @@ class Bench:
             f".include {self.corner.netlist}",
             f".include {self.folder / 'kit_cells.spice'}",
             # the gate filters of the control mirrors leave the ff operating point to source stepping,
-            # which needs more iterations and steps than the defaults give
-            ".options method=trap itl1=5000 itl6=200",
+            # which needs more iterations and steps than the defaults give; trapezoidal steps stalled
+            # at ff on a sampler decision in the closed loop, so gear integration is used
+            ".options method=gear itl1=5000 itl6=200",
             "vdd vdd 0 {vdd}",
         ])
 
