@@ -18,7 +18,120 @@ Attempt 2: a larger capacitor and a smaller resistor on the base mirror
 
 Above the pole the resistor's noise on the gate falls as 1/(sqrt(R) C), so the base filter was changed to 100 kOhm and 40 pF (a pole near 40 kHz). The run gave 4.56 ps: control current 4.31, ring 1.09, pump and transconductor 0.55, reference path 0.19 and limit cycle 0.84 ps. This is the design as committed. The bias core and the filter resistors now give a few percent of the control group. Weighted by the loop's shaping, about half of what remains comes from the ring's leg devices (``Nnleg`` and ``Npleg``, counted at ``nbias``), and most of the rest from the pmos leg pair, the control diode ``Npctl`` and the base mirror ``Nnbm``. The leg is a quarter of I_ctl in 40 nm and 80 nm devices, and the starving devices multiply its relative noise into the ring current.
 
-Open
-----
+Attempt 3: the leg at half of I_ctl
+-----------------------------------
 
-The row is missed by 0.56 ps after two attempts. A third attempt would run the leg at a larger share of I_ctl in longer devices, with the starving devices lengthened to match, which moves every band and needs the range, duty and loop benches again. The filters lengthen the settling of the control current after the bias is enabled to about 4 us (base mirror) and 2 us (DAC and tails), which the start-up line of the cold-start budget (0.5 us) does not allow without a bypass during start-up, and that bypass is not built.
+The leg's noise reaches the ring current as the leg's relative noise, since the starve devices copy the leg current by a fixed ratio. At a fixed current density the white and flicker densities of a device both grow in proportion to its current, so the relative noise power of the leg falls as 1/I_leg. ``Npleg`` was therefore doubled to 140 fins (half of I_ctl) and ``Nnleg`` to 94 fins, so that the starve devices carry 5.96 times the leg. ``Nnpleg`` and ``Nppleg`` were doubled with it (104 and 112 fins), and the clamp's return device ``Nnreturn`` to 24 fins, which keeps the clamp's return at 1.2 times the excess of the quarter sense in ring current. Every current density, ``nbias`` and ``pbias`` are unchanged, so the ring, its bands and the control diode see the same bias. Lengthening the leg and the starve devices, the other way named in attempt 2, was not tried, because it moves every band.
+
+.. list-table:: control group by source at ss, variance after the loop's shaping (ps^2)
+   :header-rows: 1
+
+   * - Source
+     - Counted at
+     - Attempt 2
+     - Attempt 3
+   * - ``Nnleg``
+     - ``nbias``
+     - 7.78
+     - 3.86
+   * - ``Npleg``
+     - ``nbias``
+     - 5.28
+     - 2.62
+   * - ``Nnpleg``
+     - ``pbias``
+     - 1.55
+     - 0.77
+   * - ``Nppleg``
+     - ``pbias``
+     - 1.17
+     - 0.58
+   * - ``Npctl``
+     - ``ctl``
+     - 1.13
+     - 1.13
+   * - ``Nnbm``
+     - ``ctl``
+     - 0.82
+     - 0.82
+   * - bias core, filter resistors and DAC
+     - ``ctl``
+     - 0.87
+     - 0.86
+   * - control group
+     -
+     - 18.60 (4.31 ps)
+     - 10.64 (3.26 ps)
+
+The rows per source were read from the bench's ``control_noise`` densities, each weighted by the node's gain and the loop's shaping as the bench weights them. The current step into ``nbias`` gave 14.1 GHz/mA against 28.4 before and the one into ``pbias`` -6.0 against -12.1, while the oscillator's gain at ``ctl`` stayed at 6.92 GHz/mA.
+
+.. list-table:: jitter at ss, rms from 100 kHz to 200 MHz (ps)
+   :header-rows: 1
+
+   * - Group
+     - Attempt 2
+     - Attempt 3
+   * - control current
+     - 4.31
+     - 3.26
+   * - ring
+     - 1.09
+     - 1.08
+   * - pump and transconductor
+     - 0.55
+     - 0.55
+   * - reference path
+     - 0.19
+     - 0.19
+   * - limit cycle
+     - 0.84
+     - 0.68
+   * - total (``jitter_rms_ps``)
+     - 4.56
+     - 3.55
+
+The limit cycle moved because the proportional run fitted slightly different loop parameters (a = 0.158, d = 0.159, code 486 against 488). The rows of the range and duty benches hold at ss and ff, and the band frequencies moved by at most 0.3 %.
+
+.. list-table:: range and duty at attempt 3 (attempt 2 in parentheses)
+   :header-rows: 1
+
+   * - Figure
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - lowest frequency (GHz)
+     - 1.463 (1.466)
+     - 1.983 (1.996)
+   * - highest frequency (GHz)
+     - 4.629 (4.622)
+     - 6.194 (6.188)
+   * - smallest band overlap (MHz)
+     - 775.5 (774.9)
+     - 1463 (1456)
+   * - largest band step (%)
+     - 6.42 (6.40)
+     - 4.99 (4.97)
+   * - band reversals
+     - 0 (0)
+     - 0 (0)
+   * - smallest DAC span (%)
+     - 20.2 (20.2)
+     - 27.4 (27.2)
+   * - fixed-code drift (%)
+     - 2.89 (3.04)
+     - 3.26 (2.98)
+   * - clamp at band 15 with 0.5 mA more (GHz)
+     - 6.23 (6.23)
+     - 7.79 (7.78)
+   * - duty, lowest and highest over the seeds (%)
+     - 48.83 to 50.42 (49.08 to 50.51)
+     - 49.58 to 51.20 (49.45 to 51.29)
+   * - duty sigma over ten seeds (%)
+     - 0.48 (0.45)
+     - 0.47 (0.57)
+
+The runs were made on a copy of the repository at commit 0bcbeed with the change in ``circuits/vco.sp``: ``signoff sim signoff/tayra.toml jitter --corner ss_0p665v_125c``, then ``range`` and ``duty`` at ``ss_0p665v_125c`` and ``ff_0p735v_m40c``. The attempt 2 figures are from the sign-off run of commit 833be41. Every figure is from the schematic, and the jitter passes through the model. The mismatch seeds of the duty bench are drawn in device order, so the new fin counts give other draws, and the sigma is comparable only as a statistic. The leg pair on both sides now carries about 0.53 I_ctl more from ``vdd``, about 0.28 mA at tt by the fin ratios (0.2 mW at 0.7 V), which was not measured.
+
+Outcome
+-------
+
+Attempt 3 meets the row on the schematic estimate with 0.45 ps to spare. It was made on a copy, and ``circuits/vco.sp`` still holds the design of attempt 2. The control group is still the largest part (3.26 ps), and the leg devices on both sides give 7.8 of its 10.6 ps^2, so a further halving would take the leg to the whole of I_ctl. The gate filters still lengthen the settling of the control current after the bias is enabled to about 4 us (base mirror) and 2 us (DAC and tails), which the start-up line of the cold-start budget (0.5 us) does not allow without a bypass during start-up, and that bypass is not built.
