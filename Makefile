@@ -53,3 +53,12 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# logic through the stock ORFS flow for ASAP7, routed, into FLOW_DIR
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_DIR ?= $(CURDIR)/build/flow
+FLOW_CORES ?= 2
+FLOW_GOAL ?= finish
+.PHONY: flow
+flow:
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_DIR)) NUM_CORES=$(FLOW_CORES) $(FLOW_GOAL)
