@@ -45,6 +45,10 @@ SETTLE = 1.5e-9
 START_STOP = 7e-9
 PROBE_EDGE = 6.5e-9
 
+# held run: the whole core at the start code with the pump off, read after the ring has settled
+HELD_STOP = 8e-9
+HELD_FROM = 3e-9
+
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
 
 # the ring node pulled low at the operating point, so that the ring starts at once
@@ -290,11 +294,11 @@ class Bench:
 
     # whole loop
 
-    def loop_deck(self, preset, edges, stop, title, release=None):
+    def loop_deck(self, preset, edges, stop, title, release=None, pump=True):
         """The whole loop on transistors, with the reference's rising edges at the given times.
 
         The integrator is held in reset, at the start code with its gain at 1 LSB, until
-        release, or through the whole run without one."""
+        release, or through the whole run without one. With pump False the pump is never enabled."""
         vdd = self.corner.vdd
         band = preset["band"]
         start_code = preset["start_code"]
@@ -310,7 +314,7 @@ class Bench:
             self.core,
             *ties,
             pwl_clock("vref_src", "ref_src", edges, vdd, stop) if edges else "vref_src ref_src 0 0",
-            f"ven_src en_src 0 pwl(0 0 {PUMP_ENABLE - 10e-12:.6g} 0 {PUMP_ENABLE + 10e-12:.6g} {vdd})",
+            f"ven_src en_src 0 pwl(0 0 {PUMP_ENABLE - 10e-12:.6g} 0 {PUMP_ENABLE + 10e-12:.6g} {vdd})" if pump else "ven_src en_src 0 0",
             f"rref ref_src ref_in {SOURCE_OHMS}",
             f"ren en_src en_pump_in {SOURCE_OHMS}",
             "* the bias's enable comes from a kit buffer, because with a tie cell the free run found no operating point at ff",
@@ -330,6 +334,18 @@ class Bench:
             ".end",
         ]
         return "\n".join(lines)
+
+    def held(self, preset):
+        """The oscillator's frequency in the whole core at the start code, with the pump off.
+
+        The model's tuning level is taken here rather than from the oscillator runs, because
+        in the core, with its own loads and integration steps, the ring ran 2 to 4 MHz away
+        from the oscillator deck at the same code, which is a phase drift of 2 to 3 ps an update."""
+        self.run("held", self.loop_deck(preset, [], HELD_STOP, "tayra core at the start code", pump=False),
+                 commands=["wrdata held.data v(xcore.vco_out)"])
+        data = spice.read_wrdata(self.folder / "held.data", ["v(xcore.vco_out)"])
+        edges = measure.crossings(data["time"], data["v(xcore.vco_out)"], self.corner.vdd / 2, "rise")
+        return settled_frequency(edges, HELD_FROM)
 
     def start(self, preset):
         """The reference edges before the first compared one, the first compared edge, and the reference buffer's delay.
@@ -419,6 +435,15 @@ def asymmetry_pct(first, second):
     return abs(first - second) / ((first + second) / 2) * 100
 
 
+def settled_frequency(edges, after, least_cycles=8):
+    """Mean frequency over the rising edges at or after the given time."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= after]
+    if edges.size < least_cycles + 1:
+        raise SystemExit(f"loop: {edges.size} oscillator edges after {after * 1e9:g} ns, fewer than {least_cycles + 1}")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
 def early_edges(feedback, lead):
     """Reference edges that lead each feedback edge by lead, or follow it by 20 ps near t = 0."""
     early = []
@@ -466,10 +491,11 @@ def pwl_clock(name, node, edges, vdd, stop, rise=20e-12, high=0.5):
 
 
 def model_parameters(preset, proportional):
+    """The model's parameters, its tuning through the core's frequency at the start code with the preset's slope."""
     from . import model
 
     return model.Parameters(
-        tuning=model.Tuning.local(preset["f"], preset["code"], preset["hz_per_code"]),
+        tuning=model.Tuning.local(preset["start_f"], preset["start_code"], preset["hz_per_code"]),
         kp_early=proportional["kp_early"], kp_late=proportional["kp_late"], linear=proportional["linear"],
         e_pfd=proportional["e_pfd"], d=proportional["d"], sampler_offset=0.0, high_fraction=(N // 2) / N)
 
@@ -501,9 +527,13 @@ def main(argv=None):
     preset = bench.preset()
     proportional = bench.proportional(preset)
     preset["start_code"] = preset["code"] + CODE_OFFSET
-    balance = preset["code"] + (F_TARGET - preset["f"]) / preset["hz_per_code"]
+    held_started = time.monotonic()
+    preset["start_f"] = bench.held(preset)
+    bench.note(f"held: {time.monotonic() - held_started:.1f} s")
+    balance = preset["start_code"] + (F_TARGET - preset["start_f"]) / preset["hz_per_code"]
     a = loop_gain((proportional["kp_early"] + proportional["kp_late"]) / 2)
     for name, value in [("preset_band", preset["band"]), ("preset_code", preset["code"]), ("start_code", preset["start_code"]),
+                        ("start_f_mhz", preset["start_f"] / 1e6), ("preset_f_mhz", preset["f"] / 1e6),
                         ("hz_per_code", preset["hz_per_code"]), ("e_pfd_ps", proportional["e_pfd"] * 1e12),
                         ("kp_early", proportional["kp_early"]), ("kp_late", proportional["kp_late"]),
                         ("kp_asymmetry_pct", asymmetry_pct(proportional["kp_early"], proportional["kp_late"])),

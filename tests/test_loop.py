@@ -253,3 +253,25 @@ def test_settled_level_record_too_short():
     t = np.arange(0, 2 * T_REF, 1e-12)
     with pytest.raises(MeasureError):
         loop.settled_level(t, np.full_like(t, 0.47), [T_REF, 2 * T_REF, 3 * T_REF], "vd")
+
+
+def test_settled_frequency_ignores_the_start():
+    start = list(np.arange(0, 3e-9, 1 / 3.0e9))
+    settled = list(3e-9 + np.arange(0, 5e-9, 1 / 3.2e9))
+    assert loop.settled_frequency(start + settled, 3e-9) == pytest.approx(3.2e9, rel=1e-9)
+    assert loop.settled_frequency(start + settled, 0) < 3.2e9
+
+
+def test_settled_frequency_too_few_edges():
+    with pytest.raises(SystemExit, match="fewer than 9"):
+        loop.settled_frequency(list(np.arange(0, 8) / 3.2e9 + 3e-9), 3e-9)
+    with pytest.raises(SystemExit):
+        loop.settled_frequency([], 3e-9)
+
+
+def test_model_tuning_through_the_start_code():
+    preset = {"f": 3.2e9, "code": 571, "start_code": 567, "start_f": 3.195e9, "hz_per_code": 1.55e6, "band": 8}
+    proportional = {"kp_early": 2e17, "kp_late": 2e17, "linear": 4e-10, "e_pfd": 2e-12, "d": 0.12}
+    tuning = loop.model_parameters(preset, proportional).tuning
+    assert tuning.frequency(8, 567, 25) == pytest.approx(3.195e9, rel=1e-9)
+    assert tuning.frequency(8, 571, 25) - tuning.frequency(8, 567, 25) == pytest.approx(4 * 1.55e6, rel=1e-6)
