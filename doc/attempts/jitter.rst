@@ -21,7 +21,7 @@ Above the pole the resistor's noise on the gate falls as 1/(sqrt(R) C), so the b
 Attempt 3: the leg at half of I_ctl
 -----------------------------------
 
-The leg's noise reaches the ring current as the leg's relative noise, since the starve devices copy the leg current by a fixed ratio. At a fixed current density the white and flicker densities of a device both grow in proportion to its current, so the relative noise power of the leg falls as 1/I_leg. ``Npleg`` was therefore doubled to 140 fins (half of I_ctl) and ``Nnleg`` to 94 fins, so that the starve devices carry 5.96 times the leg. ``Nnpleg`` and ``Nppleg`` were doubled with it (104 and 112 fins), and the clamp's return device ``Nnreturn`` to 24 fins, which keeps the clamp's return at 1.2 times the excess of the quarter sense in ring current. Every current density, ``nbias`` and ``pbias`` are unchanged, so the ring, its bands and the control diode see the same bias. Lengthening the leg and the starve devices, the other way named in attempt 2, was not tried, because it moves every band.
+The leg's noise reaches the ring current as the leg's relative noise, since the starve devices copy the leg current by a fixed ratio. At a fixed current density the white and flicker densities of a device both grow in proportion to its current, so the relative noise power of the leg falls as 1/I_leg. ``Npleg`` was therefore doubled to 140 fins (half of I_ctl) and ``Nnleg`` to 94 fins, so that the starve devices carry 5.96 times the leg. ``Nnpleg`` and ``Nppleg`` were doubled with it (104 and 112 fins), and the clamp's return device ``Nnreturn`` to 24 fins, which keeps the clamp's return at 1.2 times the excess of the quarter sense in ring current. Every current density, ``nbias`` and ``pbias`` are unchanged by design, so the ring, its bands and the control diode see the same bias. Lengthening the leg and the starve devices, the other way named in attempt 2, was not tried, because it moves every band.
 
 .. list-table:: control group by source at ss, variance after the loop's shaping (ps^2)
    :header-rows: 1
@@ -84,13 +84,13 @@ The rows per source were read from the bench's ``control_noise`` densities, each
      - 0.19
      - 0.19
    * - limit cycle
-     - 0.84
+     - 0.78
      - 0.68
    * - total (``jitter_rms_ps``)
-     - 4.56
+     - 4.55
      - 3.55
 
-The limit cycle moved because the proportional run fitted slightly different loop parameters (a = 0.158, d = 0.159, code 486 against 488). The rows of the range and duty benches hold at ss and ff, and the band frequencies moved by at most 0.3 %.
+The limit cycle is the model's at the fitted loop parameters, and it moved with the small shift of the fit and of the operating code (486 against 488). The rows of the range and duty benches hold at ss, tt and ff, and the band frequencies moved by at most 0.7 %.
 
 .. list-table:: range and duty at attempt 3 (attempt 2 in parentheses)
    :header-rows: 1
@@ -129,7 +129,27 @@ The limit cycle moved because the proportional run fitted slightly different loo
      - 0.48 (0.45)
      - 0.47 (0.57)
 
-The runs were made on a copy of the repository at commit 0bcbeed with the change in ``circuits/vco.sp``: ``signoff sim signoff/tayra.toml jitter --corner ss_0p665v_125c``, then ``range`` and ``duty`` at ``ss_0p665v_125c`` and ``ff_0p735v_m40c``. The attempt 2 figures are from the sign-off run of commit 833be41. Every figure is from the schematic, and the jitter passes through the model. The mismatch seeds of the duty bench are drawn in device order, so the new fin counts give other draws, and the sigma is comparable only as a statistic. The leg pair on both sides now carries about 0.53 I_ctl more from ``vdd``, about 0.28 mA at tt by the fin ratios (0.2 mW at 0.7 V), which was not measured.
+At tt the range rows and the duty rows hold as well (1.698 to 5.535 GHz, largest step 5.93 %, smallest DAC span 25.1 %, duty 49.45 to 50.79 %). The closed loop at ss locked in 74 updates, and its rows hold.
+
+.. list-table:: loop bench at ss_0p665v_125c (commit 0bcbeed in parentheses)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - locked
+     - 1 (1)
+   * - loop gain a at the preset
+     - 0.1523 (0.1523)
+   * - static phase error (ps)
+     - 4.91 (5.83)
+   * - largest spur (dBc)
+     - -58.8 (-60.8)
+   * - step error against the model (%)
+     - 11.0 (8.8)
+   * - power (mW)
+     - 2.39 (2.23)
+
+The runs were made on a copy of the repository at commit 0bcbeed with the change in ``circuits/vco.sp``: ``signoff sim signoff/tayra.toml jitter --corner ss_0p665v_125c``, ``range`` and ``duty`` at ``ss_0p665v_125c``, ``tt_0p70v_25c`` and ``ff_0p735v_m40c``, and ``loop`` at ``ss_0p665v_125c``. The loop run at ``tt_0p70v_25c`` did not finish, because its closed-loop ngspice process was ended from outside after 21 minutes, and it was not repeated. The figures in parentheses are from the sign-off run of commit 0bcbeed, except the jitter by source, which is from the sign-off run of commit 833be41 with the same oscillator. Every figure is from the schematic, and the jitter passes through the model. The mismatch seeds of the duty bench are drawn in device order, so the new fin counts give other draws, and the sigma is comparable only as a statistic. The leg pair on both sides carries about 0.53 I_ctl more from ``vdd``, which added 0.16 mW at ss in the loop run.
 
 Outcome
 -------
