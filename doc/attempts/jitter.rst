@@ -154,4 +154,4 @@ The runs were made on a copy of the repository at commit 0bcbeed with the change
 Outcome
 -------
 
-Attempt 3 meets the row on the schematic estimate with 0.45 ps to spare. It was made on a copy and then adopted in ``circuits/vco.sp`` (commit after a79101e), so the sign-offs after it judge the row on this design. The control group is still the largest part (3.26 ps), and the leg devices on both sides give 7.8 of its 10.6 ps^2, so a further halving would take the leg to the whole of I_ctl. The gate filters still lengthen the settling of the control current after the bias is enabled to about 4 us (base mirror) and 2 us (DAC and tails), which the start-up line of the cold-start budget (0.5 us) does not allow without a bypass during start-up, and that bypass is not built.
+Attempt 3 meets the row on the schematic estimate with 0.45 ps to spare. It was made on a copy and then adopted in ``circuits/vco.sp``, so every later sign-off judges the row on this design. The control group is still the largest part (3.26 ps), and the leg devices on both sides give 7.8 of its 10.6 ps^2, so a further halving would take the leg to the whole of I_ctl. The gate filters still lengthen the settling of the control current after the bias is enabled to about 4 us (base mirror) and 2 us (DAC and tails), which the start-up line of the cold-start budget (0.5 us) does not allow without a bypass during start-up, and that bypass is not built.
