@@ -1,0 +1,298 @@
+Datasheet
+=========
+
+tayra is a 3.2 GHz hybrid PLL that clocks the write path of a 6400 MT/s DDR PHY. It multiplies a 400 MHz reference by an integer N from 6 to 10, so the output clock ``clk_out`` covers 2.4 to 4.0 GHz. The loop bandwidth is 10 MHz, which needs a loop gain a = T K_p / f of 0.157, the share of a phase error that one update removes. It is a pre-layout design on the ASAP7 predictive FinFET PDK at 0.7 V. No layout is drawn, so every figure below comes from the schematics, the sampled model, the RTL or the routed netlist of the logic, never from an extracted layout.
+
+The proportional path is a sample-reset filter. A PFD drives a differential charge pump onto one of two pairs of sample capacitors, and the pair that sampled the last phase error drives a transconductor into the oscillator's control node for the next reference period while the other pair is reset by charge sharing. The integral path is digital. A sampling flop decides early or late at every reference edge, and the logic's accumulator drives a 10-bit current DAC through a first-order delta-sigma modulator. The oscillator is a three-stage current-starved ring with 16 capacitor bands. The pump current comes from a switched-capacitor reference, so the loop gain depends on capacitor and resistor ratios only.
+
+Block diagram
+-------------
+
+::
+
+                     +------+  up/dn  +------+   pair e/o  +--------+ i_prop
+     ref_in --buf-+->| pfd  |-------->|  cp  |------------>| srfilt |--------+
+                  |  +------+         +------+             | gmprop |        |
+                  |      | rst            srctl (even/odd, +--------+        v
+                  |      +---------------> sample, hold, reset)         +---------+  out  +--------+
+                  |                                                     |   vco   |------>| outbuf |--> clk_out
+                  |  +---------+ early  +-----------------+ code[9:0]   | 3-stage |  |    +--------+
+                  +->| sampler |------->| logic (SV):     |-----------> | ring,   |  |
+                  |  +---------+        | integrator, dsm,|   idac      | bands,  |  |
+                  |      ^              | searches, lock  |------------>| clamp   |  |
+                  |      | fb           +-----------------+             +---------+  |
+                  |  +---------+                                                     |
+                  +--| divider |<----------------------------------------------------+
+                     | TSPC /N |     bias: i_base, i_dac, i_gm, i_cp, v_cm
+                     +---------+
+
+The analog core is the subcircuit ``pll_core`` in ``circuits/pll_core.sp``, and the logic is the SystemVerilog module ``tayra_logic`` in ``rtl/``.
+
+Pins
+----
+
+Analog core
+^^^^^^^^^^^
+
+The reference, the pump enable and the DAC code enter the core through kit buffer cells (``BUFx2_ASAP7_75t_R``), and the sampler's decision leaves it through one. Every digital pin is a full-swing CMOS level on ``vdd``, with bit 0 the least significant.
+
+=============  =========  ==========================  ================================================================
+Pin            Direction  Domain or level             Function
+=============  =========  ==========================  ================================================================
+vdd            supply     0.7 V                       supply of every block
+vss            supply     0 V                         ground
+ref_in         in         400 MHz clock               reference to the PFD, the sampler and the pump reference
+code0..code9   in         CMOS, reference domain      DAC code, a higher code gives a higher frequency
+band0..band3   in         CMOS, static in lock        oscillator band, a higher band gives a higher frequency
+n0..n3         in         CMOS, static                divide ratio N, 6 to 10
+en_bias        in         CMOS, static                bias currents on, active high
+en_pump_in     in         CMOS, reference domain      charge pump on, active high
+early          out        CMOS, reference edge        sampler decision, high when the feedback edge came before the reference edge
+clk_out        out        2.4 to 4.0 GHz clock        output clock into the PHY clock load
+=============  =========  ==========================  ================================================================
+
+Logic
+^^^^^
+
+``tayra_logic`` runs on the reference (``clk``) except its feedback edge counter, which is clocked by the divider output (``fb``). One reference cycle is one update of the loop.
+
+==============  =========  ====  =======================  ====================  ==========================================================
+Pin             Direction  Bits  Domain                   Core pin              Function
+==============  =========  ====  =======================  ====================  ==========================================================
+clk             in         1     reference                ref_in (same net)     400 MHz reference
+rst_n           in         1     asynchronous assert                            reset, active low, released synchronously to ``clk``
+fb              in         1     feedback                 none (see below)      divider output, counted on its falling edge
+early           in         1     asynchronous             early                 sampler decision, synchronised by two flops
+bus_write       in         1     reference                                      register write strobe
+bus_address     in         4     reference                                      register address
+bus_write_data  in         16    reference                                      register write data
+bus_read_data   out        16    reference                                      register read data, one cycle after the address
+bias_enable     out        1     reference                en_bias               bias block on
+pump_enable     out        1     reference                en_pump_in            charge pump on
+band            out        4     reference                band3..band0          oscillator band
+code            out        10    reference                code9..code0          DAC code from the delta-sigma modulator
+divide          out        4     reference                n3..n0                divide ratio N
+locked          out        1     reference                                      lock claimed
+lock_lost       out        1     reference                                      a lock was lost, sticky until cleared in STATUS
+cal_failed      out        1     reference                                      the DAC search ended off target
+gain_step       out        2     reference                                      integrator gain step, 0 to 3
+==============  =========  ====  =======================  ====================  ==========================================================
+
+Every output comes from a register or from logic on registers, and every register has a reset value. ``clk`` and ``fb`` are asynchronous clock groups, and the inputs of the synchroniser flops ``gray_stage`` and ``early_stage`` have no timing requirement (see the logic reference, Clock domains and reset).
+
+Note that ``pll_core`` does not bring the divider output out to a pin. The logic's ``fb`` input is therefore connected only in the model and logic benches, where the model stands in for the core, and the transistor loop bench runs the integrator alone, without the feedback counter.
+
+Registers
+---------
+
+The registers are 16-bit words on a synchronous bus in the reference domain. A write takes place at the rising edge of ``clk`` at which ``bus_write`` is high, and ``bus_read_data`` shows the word at the address of the previous edge. The register reference (``doc/registers.rst``) gives every field, its reset value and its side effects.
+
+=======  =======  ======  ======  ======================================================================
+Address  Word     Reset   Access  Fields
+=======  =======  ======  ======  ======================================================================
+0x0      DIVIDE   0x0008  RW      n (3:0), 6 to 10 only, and a change starts a calibration
+0x1      MANUAL   0x2200  RW      code (9:0), band (13:10), enable (15) for the manual override
+0x2      GAIN     0x0003  RW      gain_floor (1:0), the last step of the K_i schedule
+0x3      COMMAND  0x0000  W       calibrate (0) from the band search, relock (1) from the DAC search
+0x4      STATUS   0x8000  R, W1C  locked, lock_lost, cal_failed, timed_out, state, gain_step, band
+0x5      CODE     0x0200  R       code (9:0)
+0x6      COUNT    0x0000  R       feedback edges in the last finished count window (11:0)
+=======  =======  ======  ======  ======================================================================
+
+Operating conditions
+--------------------
+
+The conditions below are those of the specification and of the sign-off corners. Every figure under Results was taken at a corner of the second table.
+
+=============================  ============================================================================
+Condition                      Value
+=============================  ============================================================================
+supply ``vdd``                 0.665 to 0.735 V (0.7 V +-5 %)
+temperature                    -40 to 125 C
+reference ``ref_in``           400 MHz, driven in the benches by a source with 20 ps edges behind 200 Ohm
+divide ratio N                 6 to 10
+output frequency               2.4 to 4.0 GHz, 3.2 GHz at N = 8
+output load                    30 fF on ``clk_out``, scaled with the corner's capacitors
+resistors and capacitors       ideal elements, +-15 % over the corners
+wire load                      0.15 fF on every local net and on every net between blocks
+mismatch                       threshold offset of sigma 30 mV / sqrt(nfin L / 20 nm) on every FinFET
+=============================  ============================================================================
+
+==============  =======  =======  ===========  ========================
+Corner          Process  Supply   Temperature  Resistors and capacitors
+==============  =======  =======  ===========  ========================
+tt_0p70v_25c    tt       0.70 V   25 C         x 1.00
+ss_0p665v_125c  ss       0.665 V  125 C        x 1.15
+ff_0p735v_m40c  ff       0.735 V  -40 C        x 0.85
+==============  =======  =======  ===========  ========================
+
+Start-up and calibration
+------------------------
+
+After ``rst_n`` is released, the sequencer of ``tayra_logic`` brings the core up in the steps below, one update being one reference cycle of 2.5 ns. The times are those of the logic's closed-loop testbench at N = 8 (see the logic reference, Timing).
+
+#. BIAS. At the first edge after reset ``bias_enable`` is asserted, and the bias settles for 200 updates (0.5 us).
+#. BAND. The code is held at 512 with the pump disabled. Four binary trials of 64-cycle feedback counts, then the better of the two bracketing bands, take 277 updates (0.69 us).
+#. DAC. In the chosen band, four binary trials of 256-cycle counts on ``code[9:6]`` leave the code in the middle of a segment, within 1.5 % of the target, in 1045 updates (2.61 us).
+#. ACQUIRE. ``pump_enable`` is asserted. The integrator holds for 128 updates while the proportional path pulls the phase in, then starts at 1 LSB an update and steps down at each reversal of the sampler's decision to 1/4, 1/16 and 2^-5 LSB.
+#. LOCK. ``locked`` is asserted at the end of the second passing lock window of 256 updates in a row at gain step 3. The testbench at N = 8 was locked 6.3 us after reset.
+
+Lock is watched in windows of 256 updates, and two failed windows in a row set ``lock_lost`` and start a relock from the DAC search in the same band. A write of a new N to DIVIDE, a calibrate command or the end of the manual override starts again from the band search, and a relock command from the DAC search. The band changes only in the band search. When the DAC search ends at an end of its range with the count still off, ``cal_failed`` is asserted, the pump stays disabled and lock is never claimed until a command succeeds. Six lock windows at gain step 3 without a claim set ``timed_out`` in STATUS and restart the acquisition from the DAC search.
+
+The bias's gate filters settle in a few microseconds, beyond the 0.5 us of the BIAS state, and the model's cold start does not include the bias's start-up (``signoff/pending``, ``control_filter_start``).
+
+Results
+-------
+
+Every figure below comes from the clean-clone sign-off of commit 0bcbeed (``.ci/run``, the whole ``signoff run signoff/tayra.toml``), which ended ``SIGNOFF OPEN`` with every missed row listed in ``signoff/pending`` and each of its three planted faults caught. The Run column names the bench, whose folder in that run is ``build/signoff/tayra/spec/BENCH/CORNER``. The Source column says what was simulated:
+
+* schematic: the transistor schematics on the ASAP7 models, with junction areas and the wire loads of the corner,
+* model: the sampled loop model, with parameters measured on the schematics at the same corner,
+* model, RTL: the model with the logic's RTL in Icarus through cocotb,
+* schematic, model: a jitter estimate from ``.noise`` and the ISF of the schematics through the model's transfer functions,
+* model, schematic: the model's phase-step response against the transistor loop's,
+* RTL: the logic's RTL in Icarus,
+* flow: the routed netlist of the logic in the PDK's OpenROAD flow.
+
+The margin is the distance from the limit, positive where the row is met, in the limit's unit. Rows that count events or read a flag are met with a margin of 0. The specification judges jitter at ss alone and power at tt alone. The RTL and flow rows are listed at tt because they have no process, supply or temperature of these corners.
+
+Specification rows
+^^^^^^^^^^^^^^^^^^
+
+======================  =======================================  ======  ==========  ====================  ======  ================  ==========  ============
+Row                     Meaning                                  Corner  Limit       Figure                Margin  Source            Run         Status
+======================  =======================================  ======  ==========  ====================  ======  ================  ==========  ============
+``range_low``           lowest frequency, band 0 at code 0       tt      <= 2.4 GHz  1.71                  0.694   schematic         range       met
+                                                                 ss      <= 2.4 GHz  1.47                  0.934   schematic         range       met
+                                                                 ff      <= 2.4 GHz  2.00                  0.404   schematic         range       met
+``range_high``          highest frequency, band 15 at code 1023  tt      >= 4 GHz    5.52                  1.52    schematic         range       met
+                                                                 ss      >= 4 GHz    4.62                  0.622   schematic         range       met
+                                                                 ff      >= 4 GHz    6.19                  2.19    schematic         range       met
+``band_overlap``        least overlap of adjacent bands          tt      >= 0 MHz    1132                  1132    schematic         range       met
+                                                                 ss      >= 0 MHz    775                   775     schematic         range       met
+                                                                 ff      >= 0 MHz    1456                  1456    schematic         range       met
+``jitter``              integrated jitter, 100 kHz to 200 MHz    ss      <= 4 ps     4.55                  -0.551  schematic, model  jitter      missed (1)
+``spur``                reference spur in lock                   tt      <= -35 dBc  -60.5                 25.5    schematic         loop        met
+                                                                 ss      <= -35 dBc  -60.8                 25.8    schematic         loop        met
+                                                                 ff      <= -35 dBc  -60.2                 25.2    schematic         loop        met
+``peaking``             jitter peaking (stretch)                 tt      <= 0.1 dB   0                     0.100   model             model       met, stretch
+                                                                 ss      <= 0.1 dB   0                     0.100   model             model       met, stretch
+                                                                 ff      <= 0.1 dB   0                     0.100   model             model       met, stretch
+``static_phase_error``  static phase error with flop mismatch    tt      <= 20 ps    3.87                  16.1    schematic         loop        met
+                                                                 ss      <= 20 ps    5.83                  14.2    schematic         loop        met
+                                                                 ff      <= 20 ps    2.35                  17.6    schematic         loop        met
+``duty_low``            lowest output duty                       tt      >= 47 %     49.3                  2.32    schematic         duty        met
+                                                                 ss      >= 47 %     49.1                  2.08    schematic         duty        met
+                                                                 ff      >= 47 %     49.5                  2.45    schematic         duty        met
+``duty_high``           highest output duty                      tt      <= 53 %     50.9                  2.10    schematic         duty        met
+                                                                 ss      <= 53 %     50.5                  2.49    schematic         duty        met
+                                                                 ff      <= 53 %     51.3                  1.71    schematic         duty        met
+``cold_start_lock``     cold start to lock, worst of 40          tt      <= 10 us    6.35                  3.65    model, RTL        model       met
+                                                                 ss      <= 10 us    6.26                  3.74    model, RTL        model       met
+                                                                 ff      <= 10 us    7.31                  2.69    model, RTL        model       met
+``ramp_phase_error``    phase error in the ramps (N = 8)         tt      <= 31 ps    5.41                  25.6    model, RTL        model       met
+                                                                 ss      <= 31 ps    8.20                  22.8    model, RTL        model       met
+                                                                 ff      <= 31 ps    5.18                  25.8    model, RTL        model       met
+``ramp_band_changes``   band changes in the ramps (N = 8)        tt      <= 0        0                     0       model, RTL        model       met
+                                                                 ss      <= 0        0                     0       model, RTL        model       met
+                                                                 ff      <= 0        0                     0       model, RTL        model       met
+``power``               supply power in lock                     tt      <= 20 mW    2.60                  17.4    schematic         loop        met
+``logic_power``         routed logic power (stretch)             tt      none        pending the flow run          flow              flow
+``total_power_mw``      power and routed logic power             tt      <= 20 mW    pending the flow run          schematic, flow   loop, flow
+``lock_typical``        transistor loop locked at tt             tt      >= 1        1                     0       schematic         loop        met
+``lock``                transistor loop locked                   tt      >= 1        1                     0       schematic         loop        met
+                                                                 ss      >= 1        1                     0       schematic         loop        met
+                                                                 ff      >= 1        1                     0       schematic         loop        met
+``model_agreement``     model against transistors, 50 ps step    tt      <= 20 %     33.4                  -13.4   model, schematic  loop        missed (2)
+                                                                 ss      <= 20 %     8.77                  11.2    model, schematic  loop        met
+                                                                 ff      <= 20 %     27.2                  -7.24   model, schematic  loop        missed (2)
+``logic_bench``         logic bench failures                     tt      <= 0        0                     0       RTL               logic       met
+``logic_cases``         logic bench cases                        tt      >= 5        15                    10      RTL               logic       met
+``logic_reset``         unknown outputs after reset              tt      <= 0        0                     0       RTL               logic       met
+``logic_route``         routing violations                       tt      <= 0        pending the flow run          flow              flow
+``logic_setup``         worst setup slack, kit corners           tt      >= 0 ns     pending the flow run          flow              flow
+``logic_hold``          worst hold slack, kit corners            tt      >= 0 ns     pending the flow run          flow              flow
+======================  =======================================  ======  ==========  ====================  ======  ================  ==========  ============
+
+(1) Missed at ss by 0.551 ps. The control current gives 4.31 ps of the 4.55 ps, led by the ring's leg mirror devices (``signoff/pending``, ``jitter``).
+
+(2) In this run the transistor loop's phase fell faster than the model's after the step at tt and ff, and the cause is not traced (``signoff/pending``, ``model_agreement``).
+
+The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only (``signoff/pending``, ``model_bench_ramps``). The flow rows are filled from the flow run of the logic, which is outside this sign-off.
+
+Project rows
+^^^^^^^^^^^^
+
+The project adds the rows below, which the design review and the budgets of the architecture need.
+
+====================  =====================================  ======  ==========  ======  ======  =========  =====  ======
+Row                   Meaning                                Corner  Limit       Figure  Margin  Source     Run    Status
+====================  =====================================  ======  ==========  ======  ======  =========  =====  ======
+``limit_cycle_tone``  limit-cycle tone in lock               tt      <= -35 dBc  -44.9   9.90    model      model  met
+                                                             ss      <= -35 dBc  -40.5   5.52    model      model  met
+                                                             ff      <= -35 dBc  -37.0   2.05    model      model  met
+``kp_asymmetry``      proportional gain, early against late  tt      <= 10 %     2.91    7.09    schematic  loop   met
+                                                             ss      <= 10 %     2.96    7.04    schematic  loop   met
+                                                             ff      <= 10 %     5.57    4.43    schematic  loop   met
+``band_step``         largest band step at code 512          tt      <= 7.5 %    5.92    1.58    schematic  range  met
+                                                             ss      <= 7.5 %    6.40    1.10    schematic  range  met
+                                                             ff      <= 7.5 %    4.97    2.53    schematic  range  met
+``band_order``        band reversals                         tt      <= 0        0       0       schematic  range  met
+                                                             ss      <= 0        0       0       schematic  range  met
+                                                             ff      <= 0        0       0       schematic  range  met
+``dac_span``          least DAC span about code 512          tt      >= 15 %     25.0    9.99    schematic  range  met
+                                                             ss      >= 15 %     20.2    5.22    schematic  range  met
+                                                             ff      >= 15 %     27.2    12.2    schematic  range  met
+``fixed_code_drift``  fixed-code drift, -40 to 125 C         tt      <= 8 %      0.228   7.77    schematic  range  met
+                                                             ss      <= 8 %      3.04    4.96    schematic  range  met
+                                                             ff      <= 8 %      2.98    5.02    schematic  range  met
+``divider_limit``     divider at 1.1 times the clamp         tt      >= 1        1       0       schematic  range  met
+                                                             ss      >= 1        1       0       schematic  range  met
+                                                             ff      >= 1        1       0       schematic  range  met
+``loop_gain_low``     loop gain a at the preset              tt      >= 0.126    0.150   0.0244  schematic  loop   met
+                                                             ss      >= 0.126    0.152   0.0263  schematic  loop   met
+                                                             ff      >= 0.126    0.165   0.0388  schematic  loop   met
+``loop_gain_high``    loop gain a at the preset              tt      <= 0.188    0.150   0.0376  schematic  loop   met
+                                                             ss      <= 0.188    0.152   0.0357  schematic  loop   met
+                                                             ff      <= 0.188    0.165   0.0232  schematic  loop   met
+====================  =====================================  ======  ==========  ======  ======  =========  =====  ======
+
+Jitter by source
+^^^^^^^^^^^^^^^^
+
+The jitter row at ss is the root sum square of the groups below, each rms from 100 kHz to 200 MHz, from the jitter bench of the same sign-off (schematic estimate through the model). The budget lines are those of the architecture (Budgets).
+
+=========================================  ===========  ===========
+Source                                     Budget (ps)  Figure (ps)
+=========================================  ===========  ===========
+ring devices through the ISF               2.3          1.09
+control current (bias, DAC, mirrors)       1.5          4.31
+sample capacitors, pump, transconductor    0.5          0.547
+divider, PFD and reference buffer          0.5          0.192
+locked limit cycle (model)                 1.0          0.776
+root sum square                            3.0          4.55
+=========================================  ===========  ===========
+
+The estimate leaves out the sampling flop's own noise, the switched-capacitor reference's own noise, the band switches and the clamp (``signoff/pending``, ``jitter_sources``).
+
+Plots
+-----
+
+Every plot below is drawn by a committed command from the run folders of the clean-clone sign-off of 0bcbeed, named from the clone's root (``build/signoff/tayra/spec/BENCH/CORNER``).
+
+.. image:: tuning_curves.png
+
+Tuning curves from the schematics, every band at DAC codes 0, 512 and 1023 at the three corners, with the specification's 2.4 and 4.0 GHz as dashed lines. The range bench of that sign-off at each corner made them, and ``python -m tayra.range_bench plot build/signoff/tayra/spec/range/tt_0p70v_25c build/signoff/tayra/spec/range/ss_0p665v_125c build/signoff/tayra/spec/range/ff_0p735v_m40c --out doc/tuning_curves.png`` drew them.
+
+.. image:: loop_lock_tt.png
+
+Lock transient of the closed loop on the schematics at tt, from the loop bench of that sign-off, against the model run from the same preset. The loop starts 4 LSB below its preset code with a 50 ps phase error. The top panel holds the phase error at the sampling flop with the +-31 ps (0.1 UI) that the lock check allows shaded, the middle one the DAC code and the gain step, and the bottom one the control diode's current, whose spikes are the code's bits toggling through the kit buffers. ``python -m tayra.plots --trace build/signoff/tayra/spec/loop/tt_0p70v_25c --out doc/loop_lock_tt.png --run "clean-clone sign-off of 0bcbeed, loop bench, tt_0p70v_25c, schematic"`` drew it from the bench's ``loop_trace.json``.
+
+.. image:: phase_noise.png
+
+Phase noise at 3.2 GHz by source at ss, a schematic estimate from ``.noise`` and the ring's ISF through the model's transfer functions (ngspice has no periodic noise analysis). The jitter bench of that sign-off at ss_0p665v_125c made it, and ``python -m tayra.jitter_bench plot build/signoff/tayra/spec/jitter/ss_0p665v_125c --out doc/phase_noise.png`` drew it. The dashed sum covers the four noise groups. The locked limit cycle is a time-domain figure of the model and is not in the plot.
+
+Wire loads doubled
+------------------
+
+The layout is not drawn, so the wire loads of 0.15 fF a net stand in for its parasitics. The margins with the wire loads doubled will be given in the Wire loads reference (``doc/wire_loads.rst``), which is in preparation. No figure on this page was taken with the wire loads doubled.
