@@ -14,6 +14,7 @@ The preset holds what the loop run and the model need at the corner: the band, t
 2. Code run (``osc_b*_c*``). The band nearest 3.2 GHz at code 512 is kept, and the code for 3.2 GHz is interpolated between the two codes that bracket it. A run at that code alone gives the frequency at the preset code and the transconductor's idle current there, both over the same cycles. The oscillator gain in Hz/A comes from the frequencies and DAC currents of the bracketing codes.
 3. Pump reference warm-up (``pump_start``). The pump current comes from a switched-capacitor reference in the bias, whose filter takes about ten reference cycles to settle (``doc/failures/loop-pump-reference-start.rst``). The bias and the pump, enabled and idle, run with the reference for 24 cycles, and the means of ``vd``, ``vf1``, ``vf2`` and ``vf`` over the last cycle are the start states of these nodes in every later deck. A node that moved by more than 1 mV from the cycle before fails the bench.
 4. Proportional run (``proportional``). The bias, PFD, srctl, pump, sample-reset filter and transconductor drive the oscillator's control node at the preset code. The reference and feedback come from two sources through 200 Ohm and kit buffers, with errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one update each. The current held from 0.55 T to 0.95 T after each reference edge gives the path's gains and offset (``measure.proportional_fit``), and its timing gives d (``measure.delay_fraction``).
+5. Held run (``held``). The whole core runs for 8 ns at the start code with the pump never enabled and no reference edge, and the oscillator's frequency is read from its rising edges after 3 ns. This is the model's tuning level at the start code. In the core, with the divider, the buffer and their loads, and with the closed loop's integration steps, the ring ran 2 to 4 MHz away from the oscillator deck at the same code, which is a phase drift of 2 to 3 ps an update and was most of the model's difference from the transistors on the phase step (``doc/failures/loop-model-agreement-ss.rst``, ``doc/attempts/model_agreement.rst``).
 
 The proportional fit is two lines through the point (e_pfd, idle current), one for early and one for late errors, fitted to the points within 110 ps. The offset e_pfd is the one that leaves the least squared residue. A side's linear range ends before its first tested error more than 10 % off its line, and the smaller side is reported. The gains in Hz/s are the fitted A/s times the oscillator gain, and a = T (kp_early + kp_late) / 2 / f. The delay d is the share of the period after the reference edge during which the previous update's current still acts, so that the mean current over update k is (1 - d) i_k + d i_(k-1). It is averaged over the updates whose held current steps by at least a quarter of the largest step.
 
@@ -32,6 +33,9 @@ The proportional fit is two lines through the point (e_pfd, idle current), one f
    * - ``hz_per_code``
      - Hz
      - tuning slope at the preset
+   * - ``start_f_mhz``, ``preset_f_mhz``
+     - MHz
+     - frequency of the core at the start code (held run) and of the oscillator deck at the preset code
    * - ``kp_early``, ``kp_late``
      - Hz/s
      - proportional gain below and above e_pfd
@@ -70,7 +74,7 @@ The integrator's enable is tied high, because the run stands for the loop after 
 
 The start code is 4 LSB below the preset, so the integral path must raise the code by about 4 LSB to reach its balance. That is more than the preset's interpolation error and the limit cycle at 2^-5 LSB, so the code's movement shows the integral path's sign. The static phase that 4 LSB leave (about 20 ps) stays within the proportional path's linear range and the sampler's sign window.
 
-The run's length comes from the model. ``tayra.model.Loop`` runs with the preset's parameters (``Tuning.local`` at the preset code, both gains, the linear range, e_pfd, d, a sampler offset of 0 and a feedback high time of half the period) from the start code and a 50 ps error, and the run lasts the updates until its gain step reaches 3, plus a margin of 20 updates, plus the lock window of 20 updates. The margin covers the transistor loop's third step-down coming later than the model's, by 15 updates in the tt run below.
+The run's length comes from the model. ``tayra.model.Loop`` runs with the preset's parameters (``Tuning.local`` through the held run's frequency at the start code with the preset's slope, both gains, the linear range, e_pfd, d, a sampler offset of 0 and a feedback high time of half the period) from the start code and a 50 ps error, and the run lasts the updates until its gain step reaches 3, plus a margin of 20 updates, plus the lock window of 20 updates. The margin covers the transistor loop's third step-down coming later than the model's, by 15 updates in the tt run below.
 
 Lock
 ----
@@ -81,7 +85,7 @@ Lock is judged on the final 20 updates. The run is locked when all of these hold
 * every phase error lies within +-31 ps,
 * the least-squares drift over the window stays within 5 ps,
 * the gain step has reached 3 no later than the window's first update, and
-* the code's mean over the window lies nearer its balance than the start code, where the balance is the code for 3.2 GHz from the frequency at the preset code and the tuning slope.
+* the code's mean over the window lies nearer its balance than the start code, where the balance is the code for 3.2 GHz from the held run's frequency at the start code and the tuning slope.
 
 The code, the gain step and the sampler's decision of each update are read half an update after its reference edge. The bench prints the share of late decisions in the window (``late_share``), the code's movement from the start code to its mean in the window (``code_change_lsb``), and the update at which the gain step last changed (``gain_settled_update``). The spur is the larger of the f_ref and f_ref/2 tones of the output's edge times over the window, and the power is the mean supply power over the window with the output buffer loaded by 30 fF.
 
@@ -155,7 +159,7 @@ Inverted decision
 Run time
 --------
 
-The bench's time is the preset, the flop offset run, the two start runs and the loop run. In the runs of the Results below, made side by side at a load of 9 to 11 on 8 cores, the whole bench took 2151 s at tt, 2134 s at ss and 2611 s at ff, of which the flop offset run took 221 to 304 s and the loop run 1281 to 1592 s. At that load the loop deck ran at 6.9 to 8.8 s a simulated ns, so a corner's bench comes within a few minutes of the 45 that ``signoff/tayra.toml`` gives it.
+The bench's time is the preset, the flop offset run, the two start runs and the loop run. In the runs of the Results below, made side by side at a load of 9 to 11 on 8 cores, the whole bench took 2151 s at tt, 2134 s at ss and 2611 s at ff, of which the flop offset run took 221 to 304 s and the loop run 1281 to 1592 s. At that load the loop deck ran at 6.9 to 8.8 s a simulated ns, so a corner's bench then came within a few minutes of the 45 that ``signoff/tayra.toml`` gave it at the time (60 since).
 
 Before the pump reference, with the step-down to the midpoint of the last two turning points, the model's gain step reaches 3 after 43 updates at tt and 32 at ff, so the loop run lasts 83 updates at tt and 72 at ff, with the margin and the window. At the 4 ps step the preset and start runs took 4.7 minutes at tt and 7.4 minutes at ff, and the loop deck ran at 6.9 s a simulated ns at tt and 7.6 s at ff, three runs side by side with other simulations on the machine. A whole bench would therefore take about 29 minutes at tt (a loop run of 213 ns) and about 31 minutes at ff (186 ns). At the 1 ps step the loop deck ran at 21 s a simulated ns, so the same run would take about 1.5 hours at tt.
 
