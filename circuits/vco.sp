@@ -21,18 +21,17 @@ Npsense excess ctl vdd vdd pmos_lvt l=80n nfin=70 asej=8.316e-14 adej=8.316e-14 
 * 90 fins: knee at I_ctl of 0.9 mA, a quarter above the dac's top and the proportional swing
 Nnlimit excess i_base vss vss nmos_lvt l=160n nfin=90 asej=1.069e-13 adej=1.069e-13 psej=4.948e-06 pdej=4.948e-06
 Nnexcess excess excess vss vss nmos_lvt l=40n nfin=10 asej=1.188e-14 adej=1.188e-14 psej=6.28e-07 pdej=6.28e-07
-* 24 against 10 fins: the 1.2 times return, doubled because the leg is half of I_ctl
-Nnreturn nbias excess vss vss nmos_lvt l=40n nfin=24 asej=2.851e-14 adej=2.851e-14 psej=1.384e-06 pdej=1.384e-06
+* 12 against 10 fins: the 1.2 times return
+Nnreturn nbias excess vss vss nmos_lvt l=40n nfin=12 asej=1.426e-14 adej=1.426e-14 psej=7.36e-07 pdej=7.36e-07
 
 * ring bias legs, both sides of the ring from the one leg current
-* 140 fins: half of I_ctl, because the leg's relative noise reaches the ring current in full
-* and falls as the square root of the leg current at a fixed current density
-Npleg nbias ctl vdd vdd pmos_lvt l=80n nfin=140 asej=1.663e-13 adej=1.663e-13 psej=7.648e-06 pdej=7.648e-06
-* 94 fins: the starve devices carry 5.96 times the leg, at the density and nbias of the quarter leg
-Nnleg nbias nbias vss vss nmos_lvt l=40n nfin=94 asej=1.117e-13 adej=1.117e-13 psej=5.164e-06 pdej=5.164e-06
-* pmos side leg, matched by ratio to the nmos starve devices and doubled with the leg
-Nnpleg pbias nbias vss vss nmos_lvt l=40n nfin=104 asej=1.236e-13 adej=1.236e-13 psej=5.704e-06 pdej=5.704e-06
-Nppleg pbias pbias vdd vdd pmos_lvt l=40n nfin=112 asej=1.331e-13 adej=1.331e-13 psej=6.136e-06 pdej=6.136e-06
+* 70 fins: a quarter of I_ctl
+Npleg nbias ctl vdd vdd pmos_lvt l=80n nfin=70 asej=8.316e-14 adej=8.316e-14 psej=3.868e-06 pdej=3.868e-06
+* 47 fins: the starve devices carry 11.9 times the leg, which centres the band plan between the corners
+Nnleg nbias nbias vss vss nmos_lvt l=40n nfin=47 asej=5.584e-14 adej=5.584e-14 psej=2.626e-06 pdej=2.626e-06
+* pmos side leg, matched by ratio to the nmos starve devices
+Nnpleg pbias nbias vss vss nmos_lvt l=40n nfin=52 asej=6.178e-14 adej=6.178e-14 psej=2.896e-06 pdej=2.896e-06
+Nppleg pbias pbias vdd vdd pmos_lvt l=40n nfin=56 asej=6.653e-14 adej=6.653e-14 psej=3.112e-06 pdej=3.112e-06
 
 * ring stages
 * starve devices at 40 nm for flicker, and 560 and 600 fins for a low current density, because

@@ -154,4 +154,11 @@ The runs were made on a copy of the repository at commit 0bcbeed with the change
 Outcome
 -------
 
-Attempt 3 meets the row on the schematic estimate with 0.45 ps to spare. It was made on a copy and then adopted in ``circuits/vco.sp``, so every later sign-off judges the row on this design. The control group is still the largest part (3.26 ps), and the leg devices on both sides give 7.8 of its 10.6 ps^2, so a further halving would take the leg to the whole of I_ctl. The gate filters still lengthen the settling of the control current after the bias is enabled to about 4 us (base mirror) and 2 us (DAC and tails), which the start-up line of the cold-start budget (0.5 us) does not allow without a bypass during start-up, and that bypass is not built.
+Attempt 3 met the row on the schematic estimate, and was adopted and then withdrawn. The release run of the design with it (``signoff run signoff/tayra.toml --release`` on a clean clone of commit 1f48b44, schematic) gave 3.55 ps at ss (control 3.26, ring 1.08, pump and transconductor 0.55, reference path 0.19, limit cycle 0.68 ps), and the range, duty and loop rows held at every corner. The model bench of the same run, with its parameters from block runs of that oscillator, then failed two rows that the design before it met:
+
+* cold_start_lock at tt: the start ``n9_125c_2`` (N = 9, 125 C, the third start phase) never locked in 20 us, where the 39 other starts locked within 12.7 us and the same start locked after 5.5 us before the change
+* limit_cycle_tone at ff: -34.08 dBc at band 15, code 41, against -37.05 dBc at code 40 before and the project's -35 dBc
+
+The tuning that the model bench measured moved by less than 0.5 % (the DAC step from 1.724 to 1.728 MHz at tt, the oscillator gain from 6.19 to 6.21 GHz/mA), so both rows were already close to a boundary, and the change only exposed it (``doc/failures/model-cold-start-sensitivity.rst``). Lock over every start is worth more than the jitter margin, so ``circuits/vco.sp`` holds the design of attempt 2 again, and the row stays missed at 4.55 ps (clean-clone sign-off of commit 0bcbeed), with 3.55 ps as the best figure reached. Attempt 3 can return once the cold start and the limit cycle at the DAC's low end hold with margin.
+
+The control group is the largest part at 4.31 ps, and the leg devices on both sides give 15.8 of its 18.6 ps^2, so the leg's current share is the lever. The gate filters lengthen the settling of the control current after the bias is enabled to about 4 us (base mirror) and 2 us (DAC and tails), which the start-up line of the cold-start budget (0.5 us) does not allow without a bypass during start-up, and that bypass is not built.
