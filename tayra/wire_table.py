@@ -1,5 +1,6 @@
 import argparse
 import csv
+import shlex
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -211,7 +212,7 @@ def short(corner: str) -> str:
 
 
 def render(configuration: Configuration, lines: list[Line], *, commit: str, wire_cap: str,
-           no_figure: dict[str, str], command: str) -> str:
+           no_figure: dict[str, str], command: str, source_note: str = "") -> str:
     corners = list(configuration.corners)
     own = sorted(set(configuration.corners.values()))
     if len(own) != 1:
@@ -256,7 +257,8 @@ def render(configuration: Configuration, lines: list[Line], *, commit: str, wire
     text += [
         "",
         f"The corners are {', '.join(f'``{corner}``' for corner in corners)}. The {base_ff:g} fF columns are "
-        f"the release run's and the {doubled_ff:g} fF columns the ``signoff sim`` run's, both at commit {commit}.",
+        f"the release run's and the {doubled_ff:g} fF columns the ``signoff sim`` run's, both at commit {commit}."
+        + (f" {source_note}" if source_note else ""),
         "",
     ]
 
@@ -331,6 +333,7 @@ def main(argv=None) -> int:
     parser.add_argument("--config", type=Path, default=Path("signoff/tayra.toml"))
     parser.add_argument("--root", type=Path, default=Path("."))
     parser.add_argument("--no-figure", action="append", default=[], metavar="ROW=REASON")
+    parser.add_argument("--source-note", default="", help="a sentence on where the values files came from")
     parser.add_argument("--out", type=Path)
     argv = sys.argv[1:] if argv is None else argv
     options = parser.parse_args(argv)
@@ -343,11 +346,9 @@ def main(argv=None) -> int:
     base = read_values(options.base, None)
     doubled = read_values(options.doubled, float(options.wire_cap))
     lines = build(configuration, base, doubled, no_figure)
-    command = "python3 -m tayra.wire_table " + " ".join(
-        f"'{item}'" if " " in item else item for item in argv
-    )
+    command = "python3 -m tayra.wire_table " + shlex.join(argv)
     text = render(configuration, lines, commit=options.commit, wire_cap=options.wire_cap,
-                  no_figure=no_figure, command=command)
+                  no_figure=no_figure, command=command, source_note=options.source_note)
     if options.out:
         options.out.write_text(text)
     else:
