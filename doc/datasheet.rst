@@ -197,28 +197,28 @@ Row                     Meaning                                  Corner  Limit  
                                                                  ss      <= 0        0                     0       model, RTL        model       met
                                                                  ff      <= 0        0                     0       model, RTL        model       met
 ``power``               supply power in lock                     tt      <= 20 mW    2.60                  17.4    schematic         loop        met
-``logic_power``         routed logic power (stretch)             tt      none        pending the flow run          flow              flow
-``total_power_mw``      power and routed logic power             tt      <= 20 mW    pending the flow run          schematic, flow   loop, flow
+``logic_power``         routed logic power (stretch)             tt      none        0.299                 none    flow              flow (3)    stretch
+``total_power_mw``      power and routed logic power             tt      <= 20 mW    2.90                  17.1    schematic, flow   loop, flow  met
 ``lock_typical``        transistor loop locked at tt             tt      >= 1        1                     0       schematic         loop        met
 ``lock``                transistor loop locked                   tt      >= 1        1                     0       schematic         loop        met
                                                                  ss      >= 1        1                     0       schematic         loop        met
                                                                  ff      >= 1        1                     0       schematic         loop        met
-``model_agreement``     model against transistors, 50 ps step    tt      <= 20 %     33.4                  -13.4   model, schematic  loop        missed (2)
-                                                                 ss      <= 20 %     8.77                  11.2    model, schematic  loop        met
-                                                                 ff      <= 20 %     27.2                  -7.24   model, schematic  loop        missed (2)
+``model_agreement``     model against transistors, 50 ps step    tt      <= 20 %     7.50                  12.5    model, schematic  loop (2)    met
+                                                                 ss      <= 20 %     15.7                  4.29    model, schematic  loop (2)    met
+                                                                 ff      <= 20 %     7.64                  12.4    model, schematic  loop (2)    met
 ``logic_bench``         logic bench failures                     tt      <= 0        0                     0       RTL               logic       met
 ``logic_cases``         logic bench cases                        tt      >= 5        15                    10      RTL               logic       met
 ``logic_reset``         unknown outputs after reset              tt      <= 0        0                     0       RTL               logic       met
-``logic_route``         routing violations                       tt      <= 0        pending the flow run          flow              flow
-``logic_setup``         worst setup slack, kit corners           tt      >= 0 ns     pending the flow run          flow              flow
-``logic_hold``          worst hold slack, kit corners            tt      >= 0 ns     pending the flow run          flow              flow
+``logic_route``         routing violations                       tt      <= 0        0                     0       flow              flow (3)    met
+``logic_setup``         worst setup slack, kit corners           tt      >= 0 ns     0.0405                0.0405  flow              flow (3)    met
+``logic_hold``          worst hold slack, kit corners            tt      >= 0 ns     0.0251                0.0251  flow              flow (3)    met
 ======================  =======================================  ======  ==========  ====================  ======  ================  ==========  ============
 
 (1) Missed at ss by 0.551 ps. The control current gives 4.31 ps of the 4.55 ps, led by the ring's leg mirror devices (``signoff/pending``, ``jitter``).
 
-(2) In this run the transistor loop's phase fell faster than the model's after the step at tt and ff, and the cause is not traced (``signoff/pending``, ``model_agreement``).
+(2) The model's tuning level now comes from a held run of the whole core at the start code (Transistor loop reference). These figures come from the loop bench of the release run of commit 1f48b44 (``signoff run signoff/tayra.toml --release``, Release check reference), whose oscillator carried the bias leg of jitter attempt 3, withdrawn afterwards. In the 0bcbeed sign-off, before the held run, the row read 33.4, 8.77 and 27.2 % at tt, ss and ff.
 
-The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only (``signoff/pending``, ``model_bench_ramps``). The flow rows are filled from the flow run of the logic, which is outside this sign-off.
+The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only (``signoff/pending``, ``model_bench_ramps``). (3) The flow rows come from the flow bench's run of commit 4c92d87 (``python3 -m tayra.flow_bench``, on 2 cores, the logic of 0bcbeed), because that sign-off had no flow bench yet (Flow reference). The setup slack is the feedback counter's increment into its Gray copy at the slow corner against the 770 ps feedback period, the hold slack is at the fast corner, and the power is at the typical Liberty with OpenSTA's default activity, both clocks at 400 MHz.
 
 Project rows
 ^^^^^^^^^^^^
@@ -295,4 +295,4 @@ Phase noise at 3.2 GHz by source at ss, a schematic estimate from ``.noise`` and
 Wire loads doubled
 ------------------
 
-The layout is not drawn, so the wire loads of 0.15 fF a net stand in for its parasitics. The margins with the wire loads doubled will be given in the Wire loads reference (``doc/wire_loads.rst``), which is in preparation. No figure on this page was taken with the wire loads doubled.
+The layout is not drawn, so the wire loads of 0.15 fF a net stand in for its parasitics. Every bench with corners was run once more with 0.3 fF on every local net, and the Wire loads reference (``doc/wire_loads.rst``) gives every row's figure and margin at both loads side by side. Those runs are of commit 1f48b44, whose oscillator carried the bias leg of jitter attempt 3, withdrawn afterwards. No row that was met at 0.15 fF was missed at 0.3 fF there. The sampling flop moved most (its 3-sigma offset by 10 to 23 % and its hysteresis by 24 to 29 %), so the static phase error rose by about 1 ps, and the spur rose by 3.4 to 3.6 dB at ss and ff and stayed below -59 dBc. The oscillator, the DAC and the divider moved by less than 0.5 %. No figure of the results above was taken with the wire loads doubled.

@@ -29,7 +29,7 @@ First review
      - A loop gain set by 1/(R C_s) moved from 0.119 at ss to 0.217 at ff.
      - puts jitter at risk
      - Pump current from a switched-capacitor reference matched to C_s.
-     - The bias makes ``i_cp`` as 2 C_ref V_R f_ref from a switched capacitor clocked by the buffered reference, with V_R across a resistor of the bias resistor's kind (``doc/pump_reference.rst``), and ``benches/pumpref.sp`` measures its current, ripple and settling. The loop bench prints ``a_loop`` at its preset, and the project rows ``loop_gain_low`` and ``loop_gain_high`` hold it within 0.126 to 0.188 at every corner (0.151, 0.153 and 0.165 at tt, ss and ff in the loop runs of ``doc/loop.rst``, schematic). At the DAC ends a still moves as 1/I_ctl, from 0.129 to 0.230 at tt, because the DAC spans about +-27 % of I_ctl, which is listed in ``signoff/pending``.
+     - The bias makes ``i_cp`` as 2 C_ref V_R f_ref from a switched capacitor clocked by the buffered reference, with V_R across a resistor of the bias resistor's kind (``doc/pump_reference.rst``), and ``benches/pumpref.sp`` measures its current, ripple and settling. The loop bench prints ``a_loop`` at its preset, and the project rows ``loop_gain_low`` and ``loop_gain_high`` hold it within 0.126 to 0.188 at every corner (0.150, 0.152 and 0.165 at tt, ss and ff in the clean-clone sign-off of commit 0bcbeed, schematic). At the DAC ends a still moves as 1/I_ctl, from 0.129 to 0.230 at tt, because the DAC spans about +-27 % of I_ctl, which is listed in ``signoff/pending``.
    * - DR-4
      - A self-biased reference drifted 45 to 71 % in frequency over temperature, and the DAC hit its rail early in the ramp.
      - blocks the ramp rows
@@ -44,7 +44,7 @@ First review
      - The band search left up to 5.6 % frequency error, beyond the pull-in range at ss, and an idealised model claimed lock.
      - puts cold start at risk
      - A four-step DAC search after the band search, and a model with the PFD range, the proportional clip and the sampler's window.
-     - The DAC search is in ``rtl/tayra_search.sv``. The model keeps the PFD's range and hold, the proportional clip and the sampler's window (``tests/test_model.py``). The logic bench's case ``worse_band`` misleads the band search onto the worse band at N = 6, 8 and 10 and must still lock. The model bench's cold start over N, temperature and start phase uses the measured parameters at each corner. The frequency-step comparison with the transistor loop is not made yet.
+     - The DAC search is in ``rtl/tayra_search.sv``. The model keeps the PFD's range and hold, the proportional clip and the sampler's window (``tests/test_model.py``). The logic bench's case ``worse_band`` misleads the band search onto the worse band at N = 6, 8 and 10 and must still lock. The model bench's cold start over N, temperature and start phase uses the measured parameters at each corner. The frequency-step comparison with the transistor loop is not made yet. The phase-step comparison takes the model's tuning level from a held run of the whole core at the start code (``doc/loop.rst``, finding SO-1 below).
    * - DR-7
      - Near pull-in the decisions stay balanced and the code stays off its rails, so lock was declared on a slipping loop.
      - puts cold start and relock at risk
@@ -64,7 +64,7 @@ First review
      - Current noise of the base source, DAC and control diode came to 2.4 ps at ss, and the sum reached the 4 ps row.
      - puts jitter at risk
      - I_ctl of 0.4 to 0.8 mA from long-channel sources, and the jitter budget re-allocated.
-     - The jitter bench gives noise by source at ss (``doc/jitter.rst``). It found the control current carrying the bias core's relative noise, 25.2 ps at ss, far beyond this finding's estimate. Gate filters on the mirrors into ``ctl`` brought the total to 4.56 ps, still above the 4 ps row, with the ring's leg devices now leading (``doc/attempts/jitter.rst``). The row stays in ``signoff/pending``, and so does the filters' slow start-up.
+     - The jitter bench gives noise by source at ss (``doc/jitter.rst``). It found the control current carrying the bias core's relative noise, 25.2 ps at ss, far beyond this finding's estimate. Gate filters on the mirrors into ``ctl`` brought the total to 4.55 ps (clean-clone sign-off of commit 0bcbeed), still above the 4 ps row, with the ring's leg devices now leading. A third attempt, the leg at half of I_ctl, reached 3.55 ps but was withdrawn because the model bench then found a cold start that never locked (``doc/attempts/jitter.rst``). The row stays in ``signoff/pending`` with three recorded attempts, and so does the filters' slow start-up.
    * - DR-11
      - With +15 % passives the top band fell to about 4.1 GHz at ss and near 3.2 GHz at the slow and cold crossing.
      - puts range at risk
@@ -229,4 +229,44 @@ Sweeping the oscillator and buffer band by band at the DAC ends over the three c
      - The bias core's 2 uA branches in weak inversion carried their relative noise through every output mirror into ``ctl``, 25.2 ps of jitter at ss.
      - blocks the jitter row
      - RC gate filters on the base mirror, the DAC's sources and the transconductor's tails (``doc/attempts/jitter.rst``).
-     - Jitter bench at ss: 4.56 ps after two attempts, still above 4 ps, listed in ``signoff/pending`` with the filters' slow start-up.
+     - Jitter bench at ss: 4.55 ps after three recorded attempts, still above 4 ps, listed in ``signoff/pending`` with the filters' slow start-up.
+
+Sign-off runs
+-------------
+
+The whole sign-off at the three corners, the release run and the runs with doubled wire loads gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SO-1
+     - The model took its tuning level from the oscillator deck at the preset code, while the ring in the whole core ran 2 to 4 MHz away from it at the same code, a drift of 2 to 3 ps an update. step_error_pct read 21.4 % at ss with trapezoidal integration and 33.4 % at tt and 27.2 % at ff with gear integration.
+     - blocks the model agreement row
+     - A held run of the whole core at the start code with the pump off gives the model's tuning level (``doc/attempts/model_agreement.rst``, ``doc/failures/loop-model-agreement-ss.rst``).
+     - Loop bench at every corner (``start_f_mhz``, ``step_error_pct``). The release run of commit 1f48b44 read 7.50, 15.7 and 7.64 % at tt, ss and ff.
+   * - SO-2
+     - The closed-loop deck at ff stopped on "timestep too small" 77.7 ns in, on a sampler decision, with trapezoidal integration.
+     - blocks every loop row at ff
+     - Gear integration in every deck of the loop bench (``doc/failures/loop-ff-filter-operating-point.rst``).
+     - Loop bench at ff: locked in the clean-clone sign-off of commit 0bcbeed and in the release run.
+   * - SO-3
+     - With the ring's bias leg at half of I_ctl (jitter attempt 3) the model bench found a cold start at tt that never locked and a limit-cycle tone of -34.08 dBc at ff, from parameters that moved by less than 0.5 %.
+     - blocks cold start, puts the tone row at risk
+     - The change was withdrawn (``doc/failures/model-cold-start-sensitivity.rst``). The sensitivity near the DAC's carry steps is not mended.
+     - Model bench at every corner. The cold start over finer start phases and the limit cycle at every code near a carry are not run, which ``signoff/pending`` lists under ``dac_carry_steps``.
+   * - SO-4
+     - Under the load of the other benches the logic's flow passed its 15 minutes in the release run, so the flow rows had no figure there.
+     - puts the flow rows at risk
+     - The flow bench's minutes are 30 (``doc/flow.rst``).
+     - Flow bench in CI, and its fault.
+   * - SO-5
+     - The analog core has no layout on this kit, so parasitic loads are not extracted.
+     - puts every margin at risk
+     - Every bench run again with wire_cap doubled to 0.3 fF on every local net (``doc/wire_loads.rst``).
+     - The table of every row at 0.15 and 0.3 fF in ``doc/wire_loads.rst``, run on commit 1f48b44: no row met at 0.15 fF was missed at 0.3 fF, and the sampling flop moved most. The committed oscillator, without the leg of jitter attempt 3, has not been run with the loads doubled, which ``signoff/pending`` lists.

@@ -94,12 +94,14 @@ Figures
 
 The bench also prints the operating point, a, d, the oscillator gains for a current into each node, the ISF's peak and mean in rad/fC, its linearity, the pump current and window, the rms of the sample capacitors, the pump current, the transconductor and the output path alone (``part_*_ps``), and the time of each run. It writes the spectra as ``jitter_spectra.json`` in ``$SIGNOFF_DIR``.
 
-``doc/phase_noise.png`` is generated from that file by ``python -m tayra.jitter_bench plot FOLDER --out doc/phase_noise.png``, with FOLDER the run named under Results.
+``doc/phase_noise.png`` is generated from that file by ``python -m tayra.jitter_bench plot FOLDER --out doc/phase_noise.png``, with FOLDER the run named at the start of Results.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/tayra.toml jitter --corner CORNER`` at commit 5e4f4d6, on the committed circuits of the pump reference and the oscillator. Each is a schematic estimate passed through the model. The specification's row is judged at ss, where it is missed by the control current alone.
+On the committed design, with the gate filters of the mirrors into ``ctl``, the jitter bench of the clean-clone sign-off of commit 0bcbeed (``.ci/run``, ss_0p665v_125c) gave 4.55 ps: ring 1.09, control current 4.31, kT/C, pump and transconductor 0.55, divider, PFD and reference buffer 0.19, and limit cycle 0.78 ps. The row is missed by 0.55 ps, and the three attempts on it are recorded in the Jitter attempts reference (``doc/attempts/jitter.rst``). ``doc/phase_noise.png`` comes from that run (``python -m tayra.jitter_bench plot build/signoff/tayra/spec/jitter/ss_0p665v_125c --out doc/phase_noise.png`` in its clone).
+
+The figures below come from ``signoff sim signoff/tayra.toml jitter --corner CORNER`` at commit 5e4f4d6, before the gate filters, on the committed circuits of the pump reference and the oscillator. Each is a schematic estimate passed through the model. The specification's row is judged at ss, where it is missed by the control current alone.
 
 .. list-table:: jitter by source, rms from 100 kHz to 200 MHz (ps)
    :header-rows: 1
@@ -161,7 +163,7 @@ The figures below come from ``signoff sim signoff/tayra.toml jitter --corner COR
      - 613 s
      - 668 s
 
-The control current carries the relative noise of the bias core's 2 uA branches, which the output mirrors and the oscillator's base mirror copy into ``ctl`` (``doc/failures/jitter-bias-core-noise.rst``). Without its share the root sum square at ss would be 1.4 ps. The transconductor's own devices take most of the pump group, 0.65 ps at ss, a source that the budget's jitter line does not list. ``doc/phase_noise.png`` comes from the ss run above.
+The control current carries the relative noise of the bias core's 2 uA branches, which the output mirrors and the oscillator's base mirror copy into ``ctl`` (``doc/failures/jitter-bias-core-noise.rst``). Without its share the root sum square at ss would be 1.4 ps. The transconductor's own devices take most of the pump group, 0.65 ps at ss, a source that the budget's jitter line does not list.
 
 Left out
 --------
