@@ -527,9 +527,7 @@ def main(argv=None):
     preset = bench.preset()
     proportional = bench.proportional(preset)
     preset["start_code"] = preset["code"] + CODE_OFFSET
-    held_started = time.monotonic()
     preset["start_f"] = bench.held(preset)
-    bench.note(f"held: {time.monotonic() - held_started:.1f} s")
     balance = preset["start_code"] + (F_TARGET - preset["start_f"]) / preset["hz_per_code"]
     a = loop_gain((proportional["kp_early"] + proportional["kp_late"]) / 2)
     for name, value in [("preset_band", preset["band"]), ("preset_code", preset["code"]), ("start_code", preset["start_code"]),
