@@ -81,7 +81,9 @@ cell_area_um2     286         die 32.8 um by 32.8 um
 flow_minutes      8.7         whole bench 9.4 min
 ================  ==========  ==================================
 
-The worst setup path at slow is the feedback counter's increment into its Gray copy (``fb_count[0]`` to ``fb_gray[10]``) against the 770 ps feedback period. The worst path of the reference domain, into the integrator's ``code``, has 132 ps of slack at slow. The worst setup slack is the flow's own final figure too (40.5 ps in its ``6_report.json``), and its hold figure with both corners in one session was 25.6 ps against 25.1 ps here. Detailed routing took 308 s of the 8.7 minutes and met zero violations at its fourth iteration. A first run at 40 % utilization also routed clean and met timing in the flow's own final report (42.2 ps setup, 22.5 ps hold), but its detailed routing took 452 s and the whole flow 11.8 minutes, too close to the 15 minutes that the bench and its fault each have.
+The worst setup path at slow is the feedback counter's increment into its Gray copy (``fb_count[0]`` to ``fb_gray[10]``) against the 770 ps feedback period. The worst path of the reference domain, into the integrator's ``code``, has 132 ps of slack at slow. The worst setup slack is the flow's own final figure too (40.5 ps in its ``6_report.json``), and its hold figure with both corners in one session was 25.6 ps against 25.1 ps here. Detailed routing took 308 s of the 8.7 minutes and met zero violations at its fourth iteration. A first run at 40 % utilization also routed clean and met timing in the flow's own final report (42.2 ps setup, 22.5 ps hold), but its detailed routing took 452 s and the whole flow 11.8 minutes, which left too little of the 15 minutes that the bench then had.
+
+In the release run of commit 1f48b44 the flow had not finished after those 15 minutes, under the load of the other benches, so the bench's minutes are 30. In the clean-clone sign-off of commit 2ae3dfd (``.ci/run``) the bench printed the same figures as the table above, with the flow taking 15.5 minutes beside the other benches.
 
 The power is 0.30 mW against the 1 mW that the architecture's power budget gives the logic.
 
