@@ -249,7 +249,7 @@ The whole sign-off at the three corners, the release run and the runs with doubl
      - The model took its tuning level from the oscillator deck at the preset code, while the ring in the whole core ran 2 to 4 MHz away from it at the same code, a drift of 2 to 3 ps an update. step_error_pct read 21.4 % at ss with trapezoidal integration and 33.4 % at tt and 27.2 % at ff with gear integration.
      - blocks the model agreement row
      - A held run of the whole core at the start code with the pump off gives the model's tuning level (``doc/attempts/model_agreement.rst``, ``doc/failures/loop-model-agreement-ss.rst``).
-     - Loop bench at every corner (``start_f_mhz``, ``step_error_pct``). The release run of commit 1f48b44 read 7.50, 15.7 and 7.64 % at tt, ss and ff.
+     - Loop bench at every corner (``start_f_mhz``, ``step_error_pct``). The release run of commit 1f48b44 read 7.50, 15.7 and 7.64 % at tt, ss and ff, and the clean-clone sign-off of commit 2ae3dfd, on the committed circuits, 6.84 and 15.9 % at tt and ss, where its ff loop bench passed its then 60 minutes.
    * - SO-2
      - The closed-loop deck at ff stopped on "timestep too small" 77.7 ns in, on a sampler decision, with trapezoidal integration.
      - blocks every loop row at ff
