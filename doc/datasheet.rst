@@ -205,7 +205,7 @@ Row                     Meaning                                  Corner  Limit  
                                                                  ff      >= 1        1                     0       schematic         loop        met
 ``model_agreement``     model against transistors, 50 ps step    tt      <= 20 %     6.84                  13.2    model, schematic  loop (2)    met
                                                                  ss      <= 20 %     15.9                  4.13    model, schematic  loop (2)    met
-                                                                 ff      <= 20 %     7.64                  12.4    model, schematic  loop (2)    met
+                                                                 ff      <= 20 %     4.63                  15.4    model, schematic  loop (2)    met
 ``logic_bench``         logic bench failures                     tt      <= 0        0                     0       RTL               logic       met
 ``logic_cases``         logic bench cases                        tt      >= 5        15                    10      RTL               logic       met
 ``logic_reset``         unknown outputs after reset              tt      <= 0        0                     0       RTL               logic       met
@@ -216,7 +216,7 @@ Row                     Meaning                                  Corner  Limit  
 
 (1) Missed at ss by 0.551 ps. The control current gives 4.31 ps of the 4.55 ps, led by the ring's leg mirror devices (``signoff/pending``, ``jitter``).
 
-(2) The model's tuning level now comes from a held run of the whole core at the start code (Transistor loop reference). The tt and ss figures come from the loop bench of the clean-clone sign-off of commit 2ae3dfd, on the committed circuits, in which the ff loop bench passed its then 60 minutes and gave no figure. The ff figure comes from the release run of commit 1f48b44 (Release check reference), whose oscillator carried the bias leg of jitter attempt 3, withdrawn afterwards. In the 0bcbeed sign-off, before the held run, the row read 33.4, 8.77 and 27.2 % at tt, ss and ff.
+(2) The model's tuning level now comes from a held run of the whole core at the start code (Transistor loop reference). The tt and ss figures come from the loop bench of the clean-clone sign-off of commit 2ae3dfd, on the committed circuits, in which the ff loop bench passed its then 60 minutes and gave no figure. The ff figure comes from the loop bench run alone on commit b49b2ce (``signoff sim signoff/tayra.toml loop --corner ff_0p735v_m40c``, schematic), on the same circuits. In the 0bcbeed sign-off, before the held run, the row read 33.4, 8.77 and 27.2 % at tt, ss and ff.
 
 The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only (``signoff/pending``, ``model_bench_ramps``). (3) The flow rows come from the flow bench's run of commit 4c92d87 (``python3 -m tayra.flow_bench``, on 2 cores, the logic of 0bcbeed), because that sign-off had no flow bench yet (Flow reference). The setup slack is the feedback counter's increment into its Gray copy at the slow corner against the 770 ps feedback period, the hold slack is at the fast corner, and the power is at the typical Liberty with OpenSTA's default activity, both clocks at 400 MHz.
 

@@ -40,7 +40,7 @@ The figures below come from the clean-clone sign-off of commit 0bcbeed (`.ci/run
 | reference spur | -35 dBc at most | -60.5 dBc | -60.8 dBc | -60.2 dBc | schematic, loop bench |
 | static phase error with the flop's 3-sigma offset | 20 ps at most | 3.87 ps | 5.83 ps | 2.35 ps | schematic, loop bench |
 | supply power in lock | 20 mW at most (tt) | 2.60 mW | | | schematic, loop bench |
-| model against transistors on a 50 ps phase step | 20 % at most | 6.84 % | 15.9 % | 7.64 % | model and schematic, loop bench (2) |
+| model against transistors on a 50 ps phase step | 20 % at most | 6.84 % | 15.9 % | 4.63 % | model and schematic, loop bench (2) |
 | proportional gain, early against late | 10 % at most (project row) | 2.91 % | 2.96 % | 5.57 % | schematic, loop bench |
 | loop gain a at the preset | 0.126 to 0.188 (project rows) | 0.150 | 0.152 | 0.165 | schematic, loop bench |
 | integrated jitter, 100 kHz to 200 MHz | 4 ps at most (ss) | | 4.55 ps (missed) | | estimate, schematic through the model, jitter bench |
@@ -57,7 +57,7 @@ The jitter estimate at ss gives the ring 1.09 ps, the control current 4.31 ps, t
 
 (1) The flow bench's run of commit 4c92d87 (`python3 -m tayra.flow_bench`, 2 cores, the logic of 0bcbeed), described in `doc/flow.rst`. The 0bcbeed sign-off had no flow bench yet.
 
-(2) The tt and ss figures come from the loop bench of the clean-clone sign-off of commit 2ae3dfd, in which the ff loop bench passed its then 60 minutes and gave no figure. The ff figure comes from the release run of commit 1f48b44 (`doc/release.rst`), whose oscillator carried the bias leg of jitter attempt 3, withdrawn afterwards. The model's tuning level now comes from a held run of the whole core at the start code. In the 0bcbeed sign-off, before that change, the row read 33.4, 8.77 and 27.2 %.
+(2) The tt and ss figures come from the loop bench of the clean-clone sign-off of commit 2ae3dfd, in which the ff loop bench passed its then 60 minutes and gave no figure. The ff figure comes from the loop bench run alone on commit b49b2ce (`signoff sim signoff/tayra.toml loop --corner ff_0p735v_m40c`), which locked with a spur of -61.4 dBc and took 51 minutes. The model's tuning level now comes from a held run of the whole core at the start code. In the 0bcbeed sign-off, before that change, the row read 33.4, 8.77 and 27.2 %.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
