@@ -438,10 +438,9 @@ def asymmetry_pct(first, second):
 def settled_frequency(edges, after, least_cycles=8):
     """Mean frequency over the rising edges at or after the given time."""
     edges = np.asarray(edges, dtype=float)
-    edges = edges[edges >= after]
-    if edges.size < least_cycles + 1:
-        raise SystemExit(f"loop: {edges.size} oscillator edges after {after * 1e9:g} ns, fewer than {least_cycles + 1}")
-    return float((edges.size - 1) / (edges[-1] - edges[0]))
+    if np.count_nonzero(edges >= after) < least_cycles + 1:
+        raise SystemExit(f"loop: {np.count_nonzero(edges >= after)} oscillator edges after {after * 1e9:g} ns, fewer than {least_cycles + 1}")
+    return measure.frequency_over(edges, after, np.inf)[0]
 
 
 def early_edges(feedback, lead):
