@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 BASE_COMMAND = "signoff run signoff/tayra.toml --release"
+BASE_RUN = "the release run"
 
 
 class MissingFigure(KeyError):
@@ -212,7 +213,8 @@ def short(corner: str) -> str:
 
 
 def render(configuration: Configuration, lines: list[Line], *, commit: str, wire_cap: str,
-           no_figure: dict[str, str], command: str, source_note: str = "") -> str:
+           no_figure: dict[str, str], command: str, source_note: str = "",
+           base_run: str = BASE_RUN, base_command: str = BASE_COMMAND, jobs: int = 3) -> str:
     corners = list(configuration.corners)
     own = sorted(set(configuration.corners.values()))
     if len(own) != 1:
@@ -220,7 +222,7 @@ def render(configuration: Configuration, lines: list[Line], *, commit: str, wire
     base_ff = own[0] * 1e15
     doubled_ff = float(wire_cap) * 1e15
     doubled_command = (
-        f"signoff sim signoff/tayra.toml {' '.join(configuration.benches)} -j 3 --at wire_cap={wire_cap}"
+        f"signoff sim signoff/tayra.toml {' '.join(configuration.benches)} -j {jobs} --at wire_cap={wire_cap}"
     )
 
     text = [
@@ -234,7 +236,7 @@ def render(configuration: Configuration, lines: list[Line], *, commit: str, wire
         f"every bench with corners was run once more at each of its corners with {doubled_ff:g} fF on every "
         f"local net of every block, and every other setting the corner's own. Both runs are of commit {commit} "
         f"on a clean clone, and every analog figure comes from the schematic netlists on the ASAP7 models. "
-        f"The {base_ff:g} fF columns come from the release run ``{BASE_COMMAND}``, and the "
+        f"The {base_ff:g} fF columns come from {base_run}, ``{base_command}``, and the "
         f"{doubled_ff:g} fF columns from ``{doubled_command}``.",
         "",
         f"Each cell gives the figure and, in parentheses, its margin to the limit in the row's unit, positive "
@@ -257,7 +259,7 @@ def render(configuration: Configuration, lines: list[Line], *, commit: str, wire
     text += [
         "",
         f"The corners are {', '.join(f'``{corner}``' for corner in corners)}. The {base_ff:g} fF columns are "
-        f"the release run's and the {doubled_ff:g} fF columns the ``signoff sim`` run's, both at commit {commit}."
+        f"{base_run}'s and the {doubled_ff:g} fF columns the ``signoff sim`` run's, both at commit {commit}."
         + (f" {source_note}" if source_note else ""),
         "",
     ]
@@ -305,7 +307,7 @@ def render(configuration: Configuration, lines: list[Line], *, commit: str, wire
     for bench, reason in configuration.left_out.items():
         text.append(
             f"- The ``{bench}`` bench has no corners ({reason}) and carries no analog wire load, "
-            f"so its rows show the release run alone."
+            f"so its rows show {base_run} alone."
         )
     text.append(
         f"- The {configuration.faults} fault patches of the configuration were not run with the wire loads doubled."
@@ -334,6 +336,9 @@ def main(argv=None) -> int:
     parser.add_argument("--root", type=Path, default=Path("."))
     parser.add_argument("--no-figure", action="append", default=[], metavar="ROW=REASON")
     parser.add_argument("--source-note", default="", help="a sentence on where the values files came from")
+    parser.add_argument("--base-run", default=BASE_RUN, help="which run wrote --base, in words")
+    parser.add_argument("--base-command", default=BASE_COMMAND, help="the command of that run")
+    parser.add_argument("--jobs", type=int, default=3, help="the -j of the signoff sim run")
     parser.add_argument("--out", type=Path)
     argv = sys.argv[1:] if argv is None else argv
     options = parser.parse_args(argv)
@@ -348,7 +353,8 @@ def main(argv=None) -> int:
     lines = build(configuration, base, doubled, no_figure)
     command = "python3 -m tayra.wire_table " + shlex.join(argv)
     text = render(configuration, lines, commit=options.commit, wire_cap=options.wire_cap,
-                  no_figure=no_figure, command=command, source_note=options.source_note)
+                  no_figure=no_figure, command=command, source_note=options.source_note,
+                  base_run=options.base_run, base_command=options.base_command, jobs=options.jobs)
     if options.out:
         options.out.write_text(text)
     else:

@@ -185,3 +185,22 @@ def test_generated_text(project, capsys):
     assert "   * - ``range_high``\n     - at least 4 GHz\n     - 5.5 (+1.5)" in text
     assert "``range_high`` is met at 0.15 fF and missed at 0.3 fF at ``ss_0p665v_125c``" in text
     assert "The 1 fault patches of the configuration were not run" in text
+
+
+def test_named_base_run_and_jobs(project, capsys):
+    argv = [
+        "--base", str(project / "base.csv"),
+        "--doubled", str(project / "doubled.csv"),
+        "--wire-cap", "0.3e-15",
+        "--commit", "1234567",
+        "--config", str(project / "project.toml"),
+        "--root", str(project),
+        "--base-run", "the clean-clone CI's sign-off",
+        "--base-command", "signoff run signoff/tayra.toml",
+        "--jobs", "8",
+    ]
+    assert wire_table.main(argv) == 0
+    text = capsys.readouterr().out
+    assert "come from the clean-clone CI's sign-off, ``signoff run signoff/tayra.toml``, and the" in text
+    assert " -j 8 --at wire_cap=0.3e-15``" in text
+    assert "release" not in text.split("\n", 1)[1]
