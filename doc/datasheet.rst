@@ -144,7 +144,7 @@ The bias's gate filters settle in a few microseconds, beyond the 0.5 us of the B
 Results
 -------
 
-Every figure below comes from the clean-clone sign-off of commit 0bcbeed (``.ci/run``, the whole ``signoff run signoff/tayra.toml``), which ended ``SIGNOFF OPEN`` with every missed row listed in ``signoff/pending`` and each of its three planted faults caught. The Run column names the bench, whose folder in that run is ``build/signoff/tayra/spec/BENCH/CORNER``. The Source column says what was simulated:
+Every figure below comes from the clean-clone sign-off of commit 48356e1 (``.ci/run`` with an empty HOME, the whole ``signoff run signoff/tayra.toml``), whose circuits, benches and logic are the ones committed. It ended ``SIGNOFF OPEN`` with every missed row listed in ``signoff/pending`` and each of its four planted faults caught. The Run column names the bench, whose folder in that run is ``build/signoff/tayra/spec/BENCH/CORNER``. The Source column says what was simulated:
 
 * schematic: the transistor schematics on the ASAP7 models, with junction areas and the wire loads of the corner,
 * model: the sampled loop model, with parameters measured on the schematics at the same corner,
@@ -173,14 +173,14 @@ Row                     Meaning                                  Corner  Limit  
                                                                  ff      >= 0 MHz    1456                  1456    schematic         range       met
 ``jitter``              integrated jitter, 100 kHz to 200 MHz    ss      <= 4 ps     4.55                  -0.551  schematic, model  jitter      missed (1)
 ``spur``                reference spur in lock                   tt      <= -35 dBc  -60.5                 25.5    schematic         loop        met
-                                                                 ss      <= -35 dBc  -60.8                 25.8    schematic         loop        met
-                                                                 ff      <= -35 dBc  -60.2                 25.2    schematic         loop        met
+                                                                 ss      <= -35 dBc  -62.1                 27.1    schematic         loop        met
+                                                                 ff      <= -35 dBc  -61.4                 26.4    schematic         loop        met
 ``peaking``             jitter peaking (stretch)                 tt      <= 0.1 dB   0                     0.100   model             model       met, stretch
                                                                  ss      <= 0.1 dB   0                     0.100   model             model       met, stretch
                                                                  ff      <= 0.1 dB   0                     0.100   model             model       met, stretch
-``static_phase_error``  static phase error with flop mismatch    tt      <= 20 ps    3.87                  16.1    schematic         loop        met
-                                                                 ss      <= 20 ps    5.83                  14.2    schematic         loop        met
-                                                                 ff      <= 20 ps    2.35                  17.6    schematic         loop        met
+``static_phase_error``  static phase error with flop mismatch    tt      <= 20 ps    4.01                  16.0    schematic         loop        met
+                                                                 ss      <= 20 ps    5.91                  14.1    schematic         loop        met
+                                                                 ff      <= 20 ps    2.47                  17.5    schematic         loop        met
 ``duty_low``            lowest output duty                       tt      >= 47 %     49.3                  2.32    schematic         duty        met
                                                                  ss      >= 47 %     49.1                  2.08    schematic         duty        met
                                                                  ff      >= 47 %     49.5                  2.45    schematic         duty        met
@@ -216,9 +216,9 @@ Row                     Meaning                                  Corner  Limit  
 
 (1) Missed at ss by 0.551 ps. The control current gives 4.31 ps of the 4.55 ps, led by the ring's leg mirror devices (``signoff/pending``, ``jitter``).
 
-(2) The model's tuning level now comes from a held run of the whole core at the start code (Transistor loop reference). The tt and ss figures come from the loop bench of the clean-clone sign-off of commit 2ae3dfd, on the committed circuits, in which the ff loop bench passed its then 60 minutes and gave no figure. The ff figure comes from the loop bench run alone on commit b49b2ce (``signoff sim signoff/tayra.toml loop --corner ff_0p735v_m40c``, schematic), on the same circuits. In the 0bcbeed sign-off, before the held run, the row read 33.4, 8.77 and 27.2 % at tt, ss and ff.
+(2) The model's tuning level comes from a held run of the whole core at the start code (Transistor loop reference). In the clean-clone sign-off of commit 0bcbeed, before the held run, the row read 33.4, 8.77 and 27.2 % at tt, ss and ff.
 
-The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only (``signoff/pending``, ``model_bench_ramps``). (3) The flow rows come from the flow bench's run of commit 4c92d87 (``python3 -m tayra.flow_bench``, on 2 cores, the logic of 0bcbeed), because that sign-off had no flow bench yet (Flow reference). The setup slack is the feedback counter's increment into its Gray copy at the slow corner against the 770 ps feedback period, the hold slack is at the fast corner, and the power is at the typical Liberty with OpenSTA's default activity, both clocks at 400 MHz.
+The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only (``signoff/pending``, ``model_bench_ramps``). (3) The flow bench of that sign-off ran the kit's OpenROAD flow on 2 cores in 12.2 minutes beside the other benches (Flow reference). The setup slack is the feedback counter's increment into its Gray copy at the slow corner against the 770 ps feedback period, the hold slack is at the fast corner, and the power is at the typical Liberty with OpenSTA's default activity, both clocks at 400 MHz.
 
 Project rows
 ^^^^^^^^^^^^
@@ -278,7 +278,7 @@ The estimate leaves out the sampling flop's own noise, the switched-capacitor re
 Plots
 -----
 
-Every plot below is drawn by a committed command from the run folders of the clean-clone sign-off of 0bcbeed, named from the clone's root (``build/signoff/tayra/spec/BENCH/CORNER``).
+Every plot below is drawn by a committed command from the run folders of the clean-clone sign-off of 48356e1, named from the clone's root (``build/signoff/tayra/spec/BENCH/CORNER``).
 
 .. image:: tuning_curves.png
 
@@ -286,7 +286,7 @@ Tuning curves from the schematics, every band at DAC codes 0, 512 and 1023 at th
 
 .. image:: loop_lock_tt.png
 
-Lock transient of the closed loop on the schematics at tt, from the loop bench of that sign-off, against the model run from the same preset. The loop starts 4 LSB below its preset code with a 50 ps phase error. The top panel holds the phase error at the sampling flop with the +-31 ps (0.1 UI) that the lock check allows shaded, the middle one the DAC code and the gain step, and the bottom one the control diode's current, whose spikes are the code's bits toggling through the kit buffers. ``python -m tayra.plots --trace build/signoff/tayra/spec/loop/tt_0p70v_25c --out doc/loop_lock_tt.png --run "clean-clone sign-off of 0bcbeed, loop bench, tt_0p70v_25c, schematic"`` drew it from the bench's ``loop_trace.json``.
+Lock transient of the closed loop on the schematics at tt, from the loop bench of that sign-off, against the model run from the same preset. The loop starts 4 LSB below its preset code with a 50 ps phase error. The top panel holds the phase error at the sampling flop with the +-31 ps (0.1 UI) that the lock check allows shaded, the middle one the DAC code and the gain step, and the bottom one the control diode's current, whose spikes are the code's bits toggling through the kit buffers. ``python -m tayra.plots --trace build/signoff/tayra/spec/loop/tt_0p70v_25c --out doc/loop_lock_tt.png --run "clean-clone sign-off of 48356e1, loop bench, tt_0p70v_25c, schematic"`` drew it from the bench's ``loop_trace.json``.
 
 .. image:: phase_noise.png
 
@@ -295,4 +295,11 @@ Phase noise at 3.2 GHz by source at ss, a schematic estimate from ``.noise`` and
 Wire loads doubled
 ------------------
 
-The layout is not drawn, so the wire loads of 0.15 fF a net stand in for its parasitics. Every bench with corners was run once more with 0.3 fF on every local net, and the Wire loads reference (``doc/wire_loads.rst``) gives every row's figure and margin at both loads side by side. Those runs are of commit 1f48b44, whose oscillator carried the bias leg of jitter attempt 3, withdrawn afterwards. No row that was met at 0.15 fF was missed at 0.3 fF there. The sampling flop moved most (its 3-sigma offset by 10 to 23 % and its hysteresis by 24 to 29 %), so the static phase error rose by about 1 ps, and the spur rose by 3.4 to 3.6 dB at ss and ff and stayed below -59 dBc. The oscillator, the DAC and the divider moved by less than 0.5 %. No figure of the results above was taken with the wire loads doubled.
+The layout is not drawn, so the wire loads of 0.15 fF a net stand in for its parasitics. Every bench with corners was run once more with 0.3 fF on every local net (``signoff sim`` with ``--at wire_cap=0.3e-15`` on a clean clone of commit 48356e1, schematic). The Wire loads reference (``doc/wire_loads.rst``) gives every row's figure and margin at both loads side by side, against the sign-off above.
+
+* ``cold_start_lock`` is missed at tt with the loads doubled: 12.675 us against 10 us. One start of 40 (N = 7 at -40 C) locked in band 6 at code 447, where the other three N = 7 starts at -40 C locked in band 5 at code 551 after 5.49 us. The model bench's cold starts lie near a boundary in the band search (``signoff/pending``, ``doubled_wire_loads`` and ``cold_start_sensitivity``).
+* ``limit_cycle_tone`` at tt keeps 1.63 dB of its 9.9 dB (-36.63 dBc). The worst case is the limit cycle at the highest balance code of any N and band: N = 9 in band 6 at code 991. It read -36.6 dBc there, against -49.2 dBc at code 988 at 0.15 fF.
+* The loop bench at tt stopped before its closed-loop deck, so lock, spur, static phase error, power, model agreement, kp asymmetry and loop gain have no figure at tt with 0.3 fF. Its fit of the proportional path read a linear range of 1.99 ps from currents within 0.1 uA of those at 0.15 fF, so this is a fault of the measure, not of the circuit (``signoff/pending``, ``proportional_linear_measure``).
+* Every other row met at 0.15 fF is met at 0.3 fF. At ss and ff the static phase error rose by 1.6 and 1.1 ps, the spur fell by 4.3 and 4.9 dB, and the jitter estimate at ss read 4.51 ps, against 4.55 ps.
+
+The vco block bench, which no row uses, finds no operating point at ff at either load on the committed oscillator (``signoff/pending``, ``vco_block_bench_ff``). No figure of the results above was taken with the wire loads doubled.

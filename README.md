@@ -24,7 +24,7 @@ The proportional path is a sample-reset filter. A PFD drives a differential char
 
 ## Results
 
-The figures below come from the clean-clone sign-off of commit 0bcbeed (`.ci/run`, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits are the ones committed, unless a line names another run. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model, logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every row's figure and margin at each corner with its run, and `doc/wire_loads.rst` gives every margin with the wire loads doubled.
+The figures below come from the clean-clone sign-off of commit 48356e1 (`.ci/run` with an empty HOME, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model, logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every row's figure and margin at each corner with its run, and `doc/wire_loads.rst` gives every margin with the wire loads doubled.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -37,8 +37,8 @@ The figures below come from the clean-clone sign-off of commit 0bcbeed (`.ci/run
 | divider at 1.1 times the clamped ring (clamp) | divides (project row) | yes (7.14 GHz) | yes (6.23 GHz) | yes (7.78 GHz) | schematic, range bench |
 | output duty over 2.4, 3.2, 4.0 GHz and ten mismatch seeds | 47 to 53 % | 49.32 to 50.90 % | 49.08 to 50.51 % | 49.45 to 51.29 % | schematic, duty bench |
 | closed loop on transistors locks at 3.2 GHz | locked | locked | locked | locked | schematic, loop bench |
-| reference spur | -35 dBc at most | -60.5 dBc | -60.8 dBc | -60.2 dBc | schematic, loop bench |
-| static phase error with the flop's 3-sigma offset | 20 ps at most | 3.87 ps | 5.83 ps | 2.35 ps | schematic, loop bench |
+| reference spur | -35 dBc at most | -60.5 dBc | -62.1 dBc | -61.4 dBc | schematic, loop bench |
+| static phase error with the flop's 3-sigma offset | 20 ps at most | 4.01 ps | 5.91 ps | 2.47 ps | schematic, loop bench |
 | supply power in lock | 20 mW at most (tt) | 2.60 mW | | | schematic, loop bench |
 | model against transistors on a 50 ps phase step | 20 % at most | 6.84 % | 15.9 % | 4.63 % | model and schematic, loop bench (2) |
 | proportional gain, early against late | 10 % at most (project row) | 2.91 % | 2.96 % | 5.57 % | schematic, loop bench |
@@ -53,21 +53,24 @@ The figures below come from the clean-clone sign-off of commit 0bcbeed (`.ci/run
 | routing violations; setup and hold slack at the kit's slow and fast corners with 5 % derate | 0; 0 ns at least | 0; 0.0405 ns; 0.0251 ns | | | flow (1) |
 | routed logic power at 400 MHz | stretch; total with the loop 20 mW at most | 0.299 mW (total 2.90 mW) | | | flow (1) |
 
+With the wire loads doubled to 0.3 fF (the run of 48356e1 in `doc/wire_loads.rst`), the cold start at tt is missed at 12.7 us and the limit-cycle tone at tt keeps 1.6 dB. The tt loop bench stopped on its measure of the proportional path, so its rows have no figure there. Every other row that is met stays met. `signoff/pending` lists these under `doubled_wire_loads` and `proportional_linear_measure`.
+
 The jitter estimate at ss gives the ring 1.09 ps, the control current 4.31 ps, the pump, sample capacitors and transconductor 0.55 ps, the reference path 0.19 ps and the limit cycle 0.78 ps (`doc/jitter.rst`). Three attempts are recorded in `doc/attempts/jitter.rst`, and the third, which reached 3.55 ps, was withdrawn because the model bench then found a cold start that never locked.
 
-(1) The flow bench's run of commit 4c92d87 (`python3 -m tayra.flow_bench`, 2 cores, the logic of 0bcbeed), described in `doc/flow.rst`. The 0bcbeed sign-off had no flow bench yet.
+(1) The flow bench of that sign-off (`python3 -m tayra.flow_bench`, 2 cores), described in `doc/flow.rst`.
 
-(2) The tt and ss figures come from the loop bench of the clean-clone sign-off of commit 2ae3dfd, in which the ff loop bench passed its then 60 minutes and gave no figure. The ff figure comes from the loop bench run alone on commit b49b2ce (`signoff sim signoff/tayra.toml loop --corner ff_0p735v_m40c`), which locked with a spur of -61.4 dBc and took 51 minutes. The model's tuning level now comes from a held run of the whole core at the start code. In the 0bcbeed sign-off, before that change, the row read 33.4, 8.77 and 27.2 %.
+(2) The model's tuning level comes from a held run of the whole core at the start code. In the clean-clone sign-off of 0bcbeed, before that change, the row read 33.4, 8.77 and 27.2 %.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (minutes) | 34.4 | 32.7 | 40.4 |
-| range (minutes) | 7.0 | 7.0 | 7.0 |
-| duty (minutes) | 5.7 | 3.5 | 4.0 |
-| model (minutes) | 16.5 | 14.7 | 15.5 |
-| jitter (minutes, ss only) | | 15.2 | |
+| loop (minutes) | 40.3 | 38.2 | 47.7 |
+| range (minutes) | 6.7 | 6.5 | 6.6 |
+| duty (minutes) | 3.8 | 3.5 | 4.3 |
+| model (minutes) | 14.1 | 13.5 | 14.4 |
+| jitter (minutes, ss only) | | 12.7 | |
+| flow (minutes, no corners) | 12.2 | | |
 
-In the 0bcbeed sign-off the benches took 40.4 minutes (2424 s) side by side and the three faults another 32.3 minutes (1938 s), each caught, while helpers' simulations ran beside it, so the whole `.ci/run` took 74 minutes against the 30-minute aim, which `signoff/pending` lists under `ci_time`. The flow bench, added after it, took 9.4 minutes on 2 cores in its own run and reruns for its fault.
+In the 48356e1 sign-off the benches took 47.8 minutes (2865 s) side by side and the four faults another 34.5 minutes (2069 s), each caught, so the whole `.ci/run` took 83 minutes against the 30-minute aim, which `signoff/pending` lists under `ci_time`. A `signoff sim` run of five jobs with the wire loads doubled went on beside its last 12 minutes of benches and all of its faults. The times run from each run folder's creation to its command log's last write.
 
 The Transistor loop, Range, Duty, Jitter, Model bench, Logic bench and Flow references in `doc/` give every figure of those benches, the Blocks reference the block benches, the Crossings reference the run at the crossings of the specification's ranges, and the Release check reference the one run of `signoff run signoff/tayra.toml --release`.
 
