@@ -297,9 +297,9 @@ Wire loads doubled
 
 The layout is not drawn, so the wire loads of 0.15 fF a net stand in for its parasitics. Every bench with corners was run once more with 0.3 fF on every local net (``signoff sim`` with ``--at wire_cap=0.3e-15`` on a clean clone of commit 48356e1, schematic). The Wire loads reference (``doc/wire_loads.rst``) gives every row's figure and margin at both loads side by side, against the sign-off above.
 
-* ``cold_start_lock`` is missed at tt with the loads doubled: 12.675 us against 10 us. One start of 40 (N = 7 at -40 C) locked in band 6 at code 447, where the other three N = 7 starts at -40 C locked in band 5 at code 551 after 5.49 us. The model bench's cold starts lie near a boundary in the band search (``signoff/pending``, ``doubled_wire_loads`` and ``cold_start_sensitivity``).
+* ``cold_start_lock`` is missed at tt with the loads doubled: 12.675 us against 10 us (model with RTL, schematic parameters). One start of 40 (N = 7 at -40 C) locked in band 6 at code 447, where the other three N = 7 starts at -40 C locked in band 5 at code 551 after 5.49 us. The model bench's cold starts lie near a boundary in the band search (``signoff/pending``, ``doubled_wire_loads`` and ``cold_start_sensitivity``).
 * ``limit_cycle_tone`` at tt keeps 1.63 dB of its 9.9 dB (-36.63 dBc). The worst case is the limit cycle at the highest balance code of any N and band: N = 9 in band 6 at code 991. It read -36.6 dBc there, against -49.2 dBc at code 988 at 0.15 fF.
 * The loop bench at tt stopped before its closed-loop deck, so lock, spur, static phase error, power, model agreement, kp asymmetry and loop gain have no figure at tt with 0.3 fF. Its fit of the proportional path read a linear range of 1.99 ps from currents within 0.1 uA of those at 0.15 fF, so this is a fault of the measure, not of the circuit (``signoff/pending``, ``proportional_linear_measure``).
-* Every other row met at 0.15 fF is met at 0.3 fF. At ss and ff the static phase error rose by 1.6 and 1.1 ps, the spur fell by 4.3 and 4.9 dB, and the jitter estimate at ss read 4.51 ps, against 4.55 ps.
+* Every other row met at 0.15 fF is met at 0.3 fF wherever both runs gave a figure. At ss and ff the static phase error rose by 1.6 and 1.1 ps, the spur fell by 4.3 and 4.9 dB, and the jitter estimate at ss read 4.51 ps, against 4.55 ps.
 
-The vco block bench, which no row uses, finds no operating point at ff at either load on the committed oscillator (``signoff/pending``, ``vco_block_bench_ff``). No figure of the results above was taken with the wire loads doubled.
+The vco block bench, which no row uses, finds no operating point at ff at either load on the committed oscillator (``doc/failures/vco-bench-ff-operating-point.rst``, ``signoff/pending``, ``vco_block_bench_ff``). No figure of the results above was taken with the wire loads doubled.

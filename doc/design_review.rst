@@ -269,14 +269,14 @@ The whole sign-off at the three corners, the release run and the runs with doubl
      - The analog core has no layout on this kit, so parasitic loads are not extracted.
      - puts every margin at risk
      - Every bench run again with wire_cap doubled to 0.3 fF on every local net (``doc/wire_loads.rst``).
-     - The table of every row at 0.15 and 0.3 fF in ``doc/wire_loads.rst``, run on commit 48356e1, the committed circuits. With 0.3 fF, cold_start_lock at tt is missed at 12.675 us (SO-7). The tt loop bench stopped before its closed loop (SO-6). Every other row met at 0.15 fF is met. An earlier run on commit 1f48b44, with the oscillator of jitter attempt 3, had missed no row.
+     - The table of every row at 0.15 and 0.3 fF in ``doc/wire_loads.rst``, run on commit 48356e1, the committed circuits. With 0.3 fF, cold_start_lock at tt is missed at 12.675 us (SO-7). The tt loop bench stopped before its closed loop (SO-6). Every other row met at 0.15 fF is met wherever both runs gave a figure. An earlier run on commit 1f48b44, with the oscillator of jitter attempt 3, had missed no row.
    * - SO-6
      - With the loads doubled, the loop bench at tt read the proportional path's linear range as 1.99 ps, against 198 ps at 0.15 fF, from currents within 0.1 uA of each other. The model then planned 116 updates, and the bench stopped before its closed-loop deck. The measure's 10 % test on a mildly expansive path, with points near its 50 ps threshold, flips on sub-picosecond shifts of the fitted offset.
      - blocks the loop rows at tt with doubled loads, puts the loop, model and jitter benches at risk
      - Judge only shortfalls beyond the fit window (``doc/failures/loop-linear-range-measure.rst``). Proposed, not applied, because it moves the benches' parameter at tt and needs a whole sign-off run.
-     - The doubled-wire-load run of commit 48356e1. ``signoff/pending`` lists it as ``proportional_linear_measure``.
+     - The doubled-wire-load run of commit 48356e1 (schematic). ``signoff/pending`` lists it as ``proportional_linear_measure``.
    * - SO-7
      - With the loads doubled, one model-bench cold start of 40 at tt (N = 7, -40 C) locked one band off, after 12.675 us. The limit cycle at the highest balance code (N = 9, band 6, code 991) rose to -36.63 dBc, against -49.2 dBc at 0.15 fF.
      - blocks cold start at tt with doubled loads, puts the tone row at risk
      - Not mended. It is the boundary of SO-3, met again on the committed oscillator.
-     - The doubled-wire-load run of commit 48356e1. ``signoff/pending`` lists it under ``doubled_wire_loads`` and ``cold_start_sensitivity``.
+     - The doubled-wire-load run of commit 48356e1 (model with RTL, schematic parameters). ``signoff/pending`` lists it under ``doubled_wire_loads`` and ``cold_start_sensitivity``.

@@ -16,7 +16,7 @@ The preset holds what the loop run and the model need at the corner: the band, t
 4. Proportional run (``proportional``). The bias, PFD, srctl, pump, sample-reset filter and transconductor drive the oscillator's control node at the preset code. The reference and feedback come from two sources through 200 Ohm and kit buffers, with errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one update each. The current held from 0.55 T to 0.95 T after each reference edge gives the path's gains and offset (``measure.proportional_fit``), and its timing gives d (``measure.delay_fraction``).
 5. Held run (``held``). The whole core runs for 8 ns at the start code with the pump never enabled and no reference edge, and the oscillator's frequency is read from its rising edges after 3 ns. This is the model's tuning level at the start code. In the core, with the divider, the buffer and their loads, and with the closed loop's integration steps, the ring ran 2 to 4 MHz away from the oscillator deck at the same code, which is a phase drift of 2 to 3 ps an update and was most of the model's difference from the transistors on the phase step (``doc/failures/loop-model-agreement-ss.rst``, ``doc/attempts/model_agreement.rst``).
 
-The proportional fit is two lines through the point (e_pfd, idle current), one for early and one for late errors, fitted to the points within 110 ps. The offset e_pfd is the one that leaves the least squared residue. A side's linear range ends before its first tested error more than 10 % off its line, and the smaller side is reported. That test is fragile on this path. The path is mildly expansive, so its +-50 ps points lie 7 to 12 % short of the line at every corner, and whether they are judged depends on the fitted offset. With the wire loads doubled, tt read 1.99 ps, and the bench stopped before its closed-loop deck (``doc/failures/loop-linear-range-measure.rst``, listed in ``signoff/pending`` as ``proportional_linear_measure``). The gains in Hz/s are the fitted A/s times the oscillator gain, and a = T (kp_early + kp_late) / 2 / f. The delay d is the share of the period after the reference edge during which the previous update's current still acts, so that the mean current over update k is (1 - d) i_k + d i_(k-1). It is averaged over the updates whose held current steps by at least a quarter of the largest step.
+The proportional fit is two lines through the point (e_pfd, idle current), one for early and one for late errors, fitted to the points within 110 ps. The offset e_pfd is the one that leaves the least squared residue. A side's linear range ends before its first tested error more than 10 % off its line, and the smaller side is reported. That test is fragile on this path. The path is mildly expansive, so its +-50 ps points lie 7 to 12 % short of the line at every corner, and whether they are judged depends on the fitted offset. With the wire loads doubled, tt read 1.99 ps in the ``signoff sim`` run of commit 48356e1 (schematic), and the bench stopped before its closed-loop deck (``doc/failures/loop-linear-range-measure.rst``, listed in ``signoff/pending`` as ``proportional_linear_measure``). The gains in Hz/s are the fitted A/s times the oscillator gain, and a = T (kp_early + kp_late) / 2 / f. The delay d is the share of the period after the reference edge during which the previous update's current still acts, so that the mean current over update k is (1 - d) i_k + d i_(k-1). It is averaged over the updates whose held current steps by at least a quarter of the largest step.
 
 .. list-table:: preset figures
    :header-rows: 1

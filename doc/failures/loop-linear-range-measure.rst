@@ -1,7 +1,7 @@
 Proportional linear range with the wire loads doubled
 =====================================================
 
-The doubled-wire-load run of commit 48356e1 was ``signoff sim signoff/tayra.toml ... -j 5 --at wire_cap=0.3e-15`` on a clean clone. In it, the loop bench at ``tt_0p70v_25c`` read a proportional linear range of 1.99 ps, against 198 ps at 0.15 fF in the clean-clone sign-off of the same commit. From that range the model planned 116 updates, which is more than the 85 that the bench runs. The bench therefore stopped before the closed-loop deck, as it is written to do. At tt with the loads doubled, lock, spur, peaking, static_phase_error, power and model_agreement have no figure.
+The doubled-wire-load run of commit 48356e1 was ``signoff sim signoff/tayra.toml ... -j 5 --at wire_cap=0.3e-15`` on a clean clone, on the schematics. In it, the loop bench at ``tt_0p70v_25c`` read a proportional linear range of 1.99 ps, against 198 ps at 0.15 fF in the clean-clone sign-off of the same commit. From that range the model planned 116 updates, which is more than the 85 that the bench runs. The bench therefore stopped before the closed-loop deck, as it is written to do. At tt with the loads doubled, lock, spur, peaking, static_phase_error, power and model_agreement have no figure.
 
 The circuit did not cause it. The proportional run's held currents at the two wire loads agree within 0.1 uA at all ten tested errors, from -400 to +400 ps. The measure caused it (``measure.proportional_fit``):
 

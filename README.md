@@ -53,7 +53,7 @@ The figures below come from the clean-clone sign-off of commit 48356e1 (`.ci/run
 | routing violations; setup and hold slack at the kit's slow and fast corners with 5 % derate | 0; 0 ns at least | 0; 0.0405 ns; 0.0251 ns | | | flow (1) |
 | routed logic power at 400 MHz | stretch; total with the loop 20 mW at most | 0.299 mW (total 2.90 mW) | | | flow (1) |
 
-With the wire loads doubled to 0.3 fF (the run of 48356e1 in `doc/wire_loads.rst`), the cold start at tt is missed at 12.7 us and the limit-cycle tone at tt keeps 1.6 dB. The tt loop bench stopped on its measure of the proportional path, so its rows have no figure there. Every other row that is met stays met. `signoff/pending` lists these under `doubled_wire_loads` and `proportional_linear_measure`.
+With the wire loads doubled to 0.3 fF (the `signoff sim` run of 48356e1 in `doc/wire_loads.rst`, schematic, and for the model rows the model with RTL on schematic parameters), the cold start at tt is missed at 12.7 us, and the limit-cycle tone at tt keeps 1.6 dB. The tt loop bench stopped on its measure of the proportional path, so its rows have no figure there. Every other row that is met at 0.15 fF stays met wherever both runs gave a figure. `signoff/pending` lists these under `doubled_wire_loads` and `proportional_linear_measure`.
 
 The jitter estimate at ss gives the ring 1.09 ps, the control current 4.31 ps, the pump, sample capacitors and transconductor 0.55 ps, the reference path 0.19 ps and the limit cycle 0.78 ps (`doc/jitter.rst`). Three attempts are recorded in `doc/attempts/jitter.rst`, and the third, which reached 3.55 ps, was withdrawn because the model bench then found a cold start that never locked.
 
