@@ -303,7 +303,7 @@ def step_error_pct(model_errors, model_early, circuit_errors, circuit_early, ste
 class ProportionalFit:
     gain: float  # current per second of phase error, both sides together, A/s
     offset: float  # phase error that leaves the idle current, s
-    linear: float  # distance from the offset of the largest tested error still within 10 % of its side's line, s
+    linear: float  # s, from the offset to the largest tested error before its side's first shortfall beyond the fit window
     gain_early: float  # A/s, errors below the offset
     gain_late: float  # A/s, errors above the offset
 
@@ -312,14 +312,24 @@ def _side_gain(x, y):
     return float(np.sum(x * y) / np.sum(x * x))
 
 
-def proportional_fit(errors, current, idle, fit_within=110e-12, tested_from=50e-12, tolerance=0.1):
+def proportional_fit(errors, current, idle, fit_within=110e-12, tolerance=0.1):
     """Gains, offset and linear range of the proportional path from held currents at known phase errors.
 
     The idle current is the current with both transconductor inputs at v_cm. The
     path is fitted as two lines through (offset, idle), one for each side, to the
-    points within fit_within, and the offset is the one that leaves the least
-    squared residue. A side's linear range ends before its first tested error
-    that lies more than the tolerance off its line."""
+    points within fit_within of zero error, and the offset is the one that leaves
+    the least squared residue.
+
+    The linear range is judged only on the points the fit did not use: the fit
+    window is taken about zero error, not about the fitted offset, so that a
+    point is either fitted or judged and an offset of a few ps moves no point
+    from one set to the other. The curvature inside the window is not a clip.
+    A judged point falls short when its current moves from idle by less than
+    (1 - tolerance) times what its side's line predicts, or the other way; a
+    current beyond its line is not a clip. A side's range ends before its first
+    judged point, nearest the offset first, that falls short, and reaches the
+    largest tested error on that side if none does, both measured from the
+    offset. The linear range is the smaller of the two sides'."""
     errors = _vector(errors, "errors", 3)
     current = _vector(current, "current", 3)
     if errors.size != current.size:
@@ -351,12 +361,14 @@ def proportional_fit(errors, current, idle, fit_within=110e-12, tested_from=50e-
     _, offset, (gain_early, gain_late) = best
 
     x = errors - offset
-    line = idle + np.where(x < 0, gain_early, gain_late) * x
-    bent = (np.abs(x) >= tested_from) & (np.abs(current - line) > tolerance * np.abs(line - idle))
+    predicted = np.where(x < 0, gain_early, gain_late) * x
+    # current moved in the line's direction, so that a reversed current counts as short
+    moved = (current - idle) * np.sign(predicted)
+    short = ~near & (moved < (1 - tolerance) * np.abs(predicted))
     limits = []
     for side in (x < 0, x > 0):
-        first_bent = np.abs(x[side & bent]).min() if (side & bent).any() else np.inf
-        inside = side & (np.abs(x) < first_bent)
+        first_short = np.abs(x[side & short]).min() if (side & short).any() else np.inf
+        inside = side & (np.abs(x) < first_short)
         if not inside.any():
             raise MeasureError("no tested error on one side lies on its line")
         limits.append(np.abs(x[inside]).max())

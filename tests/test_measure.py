@@ -435,6 +435,54 @@ def test_proportional_fit_gain_of_each_side(early, late):
     assert fit.linear == pytest.approx(397.4e-12, abs=0.1e-12)
 
 
+def expansive_points(offset, knee=None):
+    """The bench's errors on a mildly expansive path: against the lines fitted within 110 ps, the
+    +-50 ps points fall about 9 and 11 % short and the +-200 and +-400 ps points lie 8 to 11 % beyond.
+    With a knee on one side, the current there stays flat beyond 250 ps."""
+    errors = np.array([0, 0, 50, -50, 100, -100, 200, -200, 400, -400]) * 1e-12
+    scale = np.array([1, 1, 0.895, 0.86, 1, 1, 1.06, 1.06, 1.075, 1.075])
+    current = 27e-6 + 37.7e3 * scale * (errors - offset)
+    if knee is not None:
+        clipped = errors == (400e-12 if knee == "late" else -400e-12)
+        current[clipped] = 27e-6 + 37.7e3 * 1.06 * (np.sign(errors[clipped]) * 250e-12 - offset)
+    return errors, current
+
+
+def off_line_pct(errors, current, fit):
+    x = errors - fit.offset
+    return ((current - 27e-6) / (np.where(x < 0, fit.gain_early, fit.gain_late) * x) - 1) * 100
+
+
+def test_proportional_fit_expansive_path_is_linear():
+    errors, current = expansive_points(0.3e-12)
+    fit = proportional_fit(errors, current, 27e-6)
+    off = off_line_pct(errors, current, fit)
+    assert np.all((off[2:4] < -7) & (off[2:4] > -12))
+    assert np.all((off[6:] > 5) & (off[6:] < 11)) and off[8:].max() > 10
+    assert fit.linear == pytest.approx(400e-12, abs=1e-12)
+
+
+def test_proportional_fit_range_does_not_hang_on_the_offset():
+    # true offsets chosen so that the fitted ones come to about +1 and -1 ps
+    ranges = []
+    for offset, outside in ((1.3e-12, -50e-12), (-0.7e-12, 50e-12)):
+        errors, current = expansive_points(offset)
+        fit = proportional_fit(errors, current, 27e-6)
+        assert abs(fit.offset) == pytest.approx(1e-12, abs=0.1e-12)
+        assert abs(outside - fit.offset) > 50e-12 > abs(-outside - fit.offset)
+        ranges.append(fit.linear)
+    assert ranges[0] == pytest.approx(ranges[1], abs=0.1e-12)
+    assert ranges[0] == pytest.approx(399e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("side", ["early", "late"])
+def test_proportional_fit_clip_ends_the_range_on_its_side(side):
+    errors, current = expansive_points(1.3e-12, knee=side)
+    fit = proportional_fit(errors, current, 27e-6)
+    reach = 200e-12 + (fit.offset if side == "early" else -fit.offset)
+    assert fit.linear == pytest.approx(reach, abs=0.01e-12)
+
+
 def test_proportional_fit_refuses_flat_or_short_input():
     errors, _ = proportional_points()
     with pytest.raises(MeasureError):

@@ -14,9 +14,12 @@ These percentages were re-read from each run's ``proportional.data`` with the be
 
 The model reads this range as the clip of the proportional path. A clip is a shortfall that grows beyond a knee. The curvature inside the fitted window is not a clip, and neither is an excess beyond it.
 
-Proposed fix, not applied:
+Fix, applied in ``measure.proportional_fit``:
 
-- Judge only the points beyond the fit window.
-- Count only shortfalls, so that a side's range ends before its first such point that falls more than the tolerance short of its line.
+- The lines are fitted as before, to the points within 110 ps of zero error. The range is judged only on the points beyond that window, which is also taken about zero error, not about the fitted offset. Each point is thus either fitted or judged, and an offset of a few picoseconds moves no point from one set to the other.
+- Only shortfalls count. A judged point ends its side's range when its current moves from the idle current by less than 0.9 times what its side's line predicts, or moves the other way. A current beyond its line is not a clip.
+- A side's range ends before its first such point, measured from the offset. If no point beyond the window falls short, it is the largest tested error on that side. The reported range is still the smaller of the two sides.
 
-On the runs above, that reads 400 ps at every corner and at both loads. Tt's range in the sign-off would then move from 198 ps to about 400 ps. The loop, model and jitter benches take this parameter at every corner, so the fix changes their figures there, and it needs a whole sign-off run to be taken. That run did not fit in the session that found the fault. Until it is made, the miss is listed as ``proportional_linear_measure`` in the pending list.
+The tests in ``tests/test_measure.py`` hold the shapes above on the bench's tested errors. These are a path with its +-50 ps points about 9 and 11 % short and its +-200 and +-400 ps points 8 to 11 % beyond the fitted lines, the same path with fitted offsets of about +1 and -1 ps, and a knee at 250 ps on either side. The old measure read 0.98 ps and 199 ps on the two offsets. The fixed one reads 399 ps on both, and it still ends the range at the 200 ps point on the side with the knee.
+
+The runs above have not been re-read with the fixed measure, so this note gives no range for them. The loop, model and jitter benches take this parameter at every corner, so the fix changes their figures there, and it needs a whole sign-off run to be taken. Until that run is made, the miss stays listed as ``proportional_linear_measure`` in the pending list.
