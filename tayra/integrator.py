@@ -12,7 +12,10 @@ CODE_BITS = 10
 GAIN_BITS = 2
 GAIN_FLOOR = 3
 
-# messages after which ngspice still exits 0 with the code stuck at zero
+# d_cosim prints this when Icarus ran ahead of an analog step that ngspice then rejected, so the
+# logic's state no longer belongs to the analog time
+COSIM_DESYNC = "XSPICE time is behind vtime"
+# messages after which ngspice still exits 0 with the code stuck at zero, or with the logic out of step
 COSIM_FAULTS = (
     "Unable to open input file",
     "mismatched XSPICE/co-simulator",
@@ -20,6 +23,7 @@ COSIM_FAULTS = (
     "Icarus shim failed",
     "Cannot open shared library",
     "can not be run with run time version",
+    COSIM_DESYNC,
 )
 
 
@@ -151,6 +155,8 @@ def check_cosim_log(text: str) -> None:
     for fault in COSIM_FAULTS:
         if fault in text:
             line = next(line for line in text.splitlines() if fault in line)
+            if fault == COSIM_DESYNC:
+                raise RuntimeError(f"d_cosim ran the integrator ahead of a rejected analog step: {line.strip()}")
             raise RuntimeError(f"d_cosim did not run the integrator: {line.strip()}")
 
 

@@ -202,3 +202,11 @@ def test_cosim_log_faults():
     ):
         with pytest.raises(RuntimeError):
             integrator.check_cosim_log(text)
+
+
+def test_cosim_log_desync():
+    integrator.check_cosim_log("Initial Transient Solution\nInstance: aintegrator   Message: code 512\ncode_0_0 = 0\n")
+    line = "Instance: aintegrator   Message: XSPICE time is behind vtime:"
+    text = f"Initial Transient Solution\n{line}\nXSPICE 9.226e-08\nCosim  9.227e-08\ncode_0_0 = 0\n"
+    with pytest.raises(RuntimeError, match=re.escape(line)):
+        integrator.check_cosim_log(text)
