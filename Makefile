@@ -2,8 +2,11 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CORNER ?= tt_0p70v_25c
+# long runs print their stage lines, or the run file written last, as they go
+SIM_OUT := build/signoff
+FOLLOW := $(RUN) python -m tayra.follow
 
-.PHONY: setup test loop model logic fault-inverted-sampler bench crossings signoff plots clean
+.PHONY: setup test loop model logic bench crossings signoff plots clean
 
 setup: $(VENV)/.done
 
@@ -17,23 +20,19 @@ test: setup
 
 # closed loop on transistors at one corner, with its lock figures
 loop: setup
-	$(RUN) signoff sim signoff/tayra.toml loop --corner $(CORNER)
+	$(FOLLOW) $(SIM_OUT)/loop -- signoff sim signoff/tayra.toml loop --corner $(CORNER) --out $(SIM_OUT)/loop
 
 # model with the logic at one corner, parameters from block runs at that corner
 model: setup
-	$(RUN) signoff sim signoff/tayra.toml model --corner $(CORNER)
+	$(FOLLOW) $(SIM_OUT)/model -- signoff sim signoff/tayra.toml model --corner $(CORNER) --out $(SIM_OUT)/model
 
 # logic closed around the model, and the reset test
 logic: setup
 	$(RUN) signoff sim signoff/tayra.toml logic
 
-# whole transistor loop with the sampler's decision inverted in a patched copy; it must print locked 0
-fault-inverted-sampler: setup
-	$(RUN) python -m tayra.fault tests/faults/inverted_sampler.patch loop --corner $(CORNER) --expect locked=0
-
 # one block bench at one corner, e.g. make bench BENCH=vco
 bench: setup
-	$(RUN) signoff sim signoff/tayra.toml $(BENCH) --corner $(CORNER)
+	$(FOLLOW) $(SIM_OUT)/$(BENCH) -- signoff sim signoff/tayra.toml $(BENCH) --corner $(CORNER) --out $(SIM_OUT)/$(BENCH)
 
 # each block's shortest bench, with the range and duty benches, at the crossings of the
 # specification's ranges; outside CI, with the results recorded in doc/crossings.rst

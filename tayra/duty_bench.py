@@ -6,7 +6,7 @@ import time
 import numpy as np
 
 from . import measure
-from .loop import DIVIDER_CLEARED, RING_NODE, Corner
+from .decks import DIVIDER_CLEARED, RING_NODE, Corner
 from .measure import MeasureError
 from .mismatch import SIGMA_TEXT, devices, with_mismatch
 from .parameters import BANDS, CODE_BITS, CONTROL_CURRENT, MID_CODE, Runs, nearest_band, step_frequencies

@@ -4,7 +4,8 @@ import time
 
 import numpy as np
 
-from . import kit, loop, mismatch, spice
+from . import kit, mismatch, spice
+from .decks import SOURCE_OHMS, Corner, pwl_clock
 from .measure import MeasureError, crossings
 
 SEEDS = tuple(range(1, 17))
@@ -98,10 +99,10 @@ class Bench:
             f".include {self.folder / 'kit_cells.spice'}",
             f".include {self.folder / 'seeded_flops.spice'}",
             "vdd vdd 0 {vdd}",
-            loop.pwl_clock("vref_src", "ref_src", edges, vdd, stop),
-            loop.pwl_clock("vfb_src", "fb_src", [edge + offset for edge, offset in zip(edges, offsets)], vdd, stop),
-            f"rref ref_src ref_in {loop.SOURCE_OHMS}",
-            f"rfb fb_src fb_in {loop.SOURCE_OHMS}",
+            pwl_clock("vref_src", "ref_src", edges, vdd, stop),
+            pwl_clock("vfb_src", "fb_src", [edge + offset for edge, offset in zip(edges, offsets)], vdd, stop),
+            f"rref ref_src ref_in {SOURCE_OHMS}",
+            f"rfb fb_src fb_in {SOURCE_OHMS}",
             "xref_buf 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
             "xfb_buf 0 vdd fb_in fb BUFx2_ASAP7_75t_R",
             f"xflop vdd 0 ref fb q {CELL}_s{seed}",
@@ -183,7 +184,7 @@ def figures(flips):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tayra.flop_offset")
     parser.parse_args(argv)
-    corner = loop.Corner.from_environment()
+    corner = Corner.from_environment()
     flips, times = run(corner, corner.folder / "flop")
     print(sigma_statement())
     for seed, pair in flips.items():

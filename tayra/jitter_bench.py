@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, loop, model, model_bench, parameters, spice
-from .loop import SOURCE_OHMS, Corner, pwl_clock
+from . import kit, model, model_bench, parameters, spice
+from .decks import SOURCE_OHMS, Corner, pwl_clock
 from .measure import MeasureError, crossings, frequency_over, mean_over
 from .parameters import TARGET, Runs, dac_curve, nearest_band
 
@@ -409,8 +409,6 @@ class Bench:
         self.times = {}
         self.vdd = corner.vdd
         self.control = None
-        # one loop bench serves the proportional run and the pulse run, so the pump reference warms up once
-        self.loop = loop.Bench(corner, loop.STEP)
 
     def spice(self, name, lines, commands):
         started = time.monotonic()
@@ -437,7 +435,7 @@ class Bench:
         log(f"band = {band}")
         log(f"code = {code}")
         started = time.monotonic()
-        path = self.loop.proportional(preset)
+        path = self.runs.proportional(preset)
         self.times["proportional"] = time.monotonic() - started
         fitted = model.Parameters(tuning, path["kp_early"], path["kp_late"], path["linear"], path["e_pfd"], path["d"], 0.0)
         self.control = control
@@ -670,8 +668,8 @@ class Bench:
         return data, settled, stages, float(np.mean(widths)), pump_current(data, edges, PULSE_LAG)
 
     def pump_levels(self):
-        """The pump reference's filter levels with the reference running, from the loop bench's warm-up run."""
-        return self.loop.pump_levels()
+        """The pump reference's filter levels with the reference running, from one warm-up run that the proportional run shares."""
+        return self.runs.pump_levels()
 
     def cell_text(self, cell):
         if cell.startswith("BUFx2"):

@@ -1,69 +1,48 @@
 import argparse
-import dataclasses
+import concurrent.futures
 import json
-import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import integrator, kit, measure, spice
+from . import flop_offset, integrator, kit, measure, model, parameters, spice
+from .decks import F_REF, GEAR, KIT_CELLS, SOURCE_OHMS, T_REF, Corner, pwl_clock
+from .measure import MeasureError
 
-F_REF = 400e6
-T_REF = 1 / F_REF
 N = 8
 F_TARGET = N * F_REF
 START_ERROR = 50e-12
+STEP_SIGNS = (1, -1)
 # the pump is enabled once the divider's count is regular, about eight output cycles from the start
 PUMP_ENABLE = 2.6e-9
 WINDOW = 20
 LATENCY = 2
 FINAL_GAIN_STEP = 3
-# updates run after the model's gain step reaches 3: at tt the transistor loop's came 15 updates after the model's
-MARGIN = 20
+# the run ends this many updates after the transistors' own final gain step, because the phase settles
+# for about 20 updates after the last step-down: at tt a window that began 2 updates after it drifted
+# 7.8 ps and one that began 12 after drifted 6.3 ps, against 5 ps
+TAIL = WINDOW + 20
+# the model's plan, which caps the run, adds this margin to its own final gain step for the tail
+# and for the transistors' step coming up to 8 updates later
+MARGIN = 28
 # the loop starts this many LSB below the code that gives 3.2 GHz, so the integral path must raise it
 CODE_OFFSET = -4
 # the maximum time step of every run, from the comparison in doc/step_size.rst
 STEP = 4e-12
-# a whole run beyond this takes a corner past 30 minutes: about 5 minutes of preset runs, then
+# a whole run beyond this takes a corner past 30 minutes: about 5 minutes of block runs, then
 # about 7 s a simulated ns at the 4 ps step with the other corners running beside it
 LONGEST_UPDATES = 85
-BANDS = 16
-CODES = 1024
-MID_CODE = 512
-BAND_RATIO = 1.07
-SOURCE_OHMS = 200
-
-# oscillator runs: one segment a DAC code, read after the control node has settled
-OSCILLATOR_CODES = (MID_CODE, 256, 768)
-OSCILLATOR_START = 1e-9
-SEGMENT = 3e-9
-SETTLE = 1.5e-9
+# the run of the opposite step lasts the model's compared window and this many updates more
+OPPOSITE_MARGIN = 10
 
 # the start run ends with one reference edge, which times the reference buffer
 START_STOP = 7e-9
 PROBE_EDGE = 6.5e-9
 
-# held run: the whole core at the start code with the pump off, read after the ring has settled
-HELD_STOP = 8e-9
-HELD_FROM = 3e-9
-
-KIT_CELLS = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
-
-# the ring node pulled low at the operating point, so that the ring starts at once
-RING_NODE = "ring1"
-# the divider's counter floats while its clock is low, so it starts from a cleared count
-DIVIDER_CLEARED = ("q1", "r2", "r3", "q4", "r5", "r6")
-# the PFD's state latches are bistable at the operating point, and Newton can leave them at their midpoint
-PFD_IDLE = {"upi": 0, "dni": 0}
 # in the core at ff no operating point was found with upi or upb and dnb held, but one was with upb high and dni low
 CORE_PFD_IDLE = {"upb": 1, "dni": 0}
-# the pump reference's filter takes about ten reference cycles to reach its level, so every deck that
-# runs the reference starts these nodes of the bias where a warm-up run left them
-PUMP_NODES = ("vd", "vf1", "vf2", "vf")
-PUMP_WARM_CYCLES = 24
-PUMP_SETTLED = 1e-3
 # the oscillator's control diode, probed for the control current
 CONTROL_DIODE = "@n.xcore.xvco.npctl[ids]"
 GAIN_NODES = ("gain0", "gain1")
@@ -72,40 +51,34 @@ RECORDED = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vco_out)", "v(clk_out)", "v(
             *[f"v({node})" for node in CODE_NODES], *[f"v({node})" for node in GAIN_NODES]]
 
 
-@dataclasses.dataclass
-class Corner:
-    name: str
-    vdd: float
-    temperature: float
-    header: Path
-    netlist: Path
-    folder: Path
+class Progress:
+    """Stage lines with the minutes since the bench began, in progress.log beside the runs."""
 
-    @classmethod
-    def from_environment(cls):
-        names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise SystemExit(f"loop: {', '.join(missing)} not set; run this bench through signoff")
-        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+    def __init__(self, folder):
+        self.started = time.monotonic()
+        folder.mkdir(parents=True, exist_ok=True)
+        self.file = open(folder / "progress.log", "a")
+
+    def minutes(self):
+        return (time.monotonic() - self.started) / 60
+
+    def __call__(self, text):
+        line = f"[{self.minutes():5.1f} min] {text}"
+        self.file.write(line + "\n")
+        self.file.flush()
+        print(line, file=sys.stderr, flush=True)
 
 
 class Bench:
-    def __init__(self, corner, step):
+    def __init__(self, corner, pump):
         self.corner = corner
-        self.step = step
         self.folder = corner.folder
         self.folder.mkdir(parents=True, exist_ok=True)
         # the kit cells' schematics, like the blocks: their extracted netlists double the run time
         (self.folder / "kit_cells.spice").write_text(kit.schematic_cells_text(KIT_CELLS))
         self.core = Path(__file__).resolve().parent.parent.joinpath("circuits", "pll_core.sp").read_text()
-        self.log = open(self.folder / "loop_progress.log", "a")
-        self.pump = None
-
-    def note(self, text):
-        self.log.write(text + "\n")
-        self.log.flush()
+        self.pump = pump
+        self.times = {}
 
     def prelude(self, title):
         return "\n".join([
@@ -113,195 +86,23 @@ class Bench:
             f".include {self.corner.header}",
             f".include {self.corner.netlist}",
             f".include {self.folder / 'kit_cells.spice'}",
-            # the gate filters of the control mirrors leave the ff operating point to source stepping,
-            # which needs more iterations and steps than the defaults give; trapezoidal steps stalled
-            # at ff on a sampler decision in the closed loop, so gear integration is used
-            ".options method=gear itl1=5000 itl6=200",
+            GEAR,
             "vdd vdd 0 {vdd}",
         ])
 
-    def transient(self, stop):
-        # a stop on the grid of the maximum step failed with "timestep too small" at its last point, so it is moved off
-        return f".tran {self.step:.3g} {stop + self.step / 2:.7g} 0 {self.step:.3g}"
-
-    def run(self, name, text, commands=()):
+    def run(self, name, text, vectors, halt=None):
         started = time.monotonic()
-        log = spice.run(text, self.folder, name, None, commands=commands)
+        log = spice.run(text, self.folder, name, None, commands=[f"wrdata {name}.data " + " ".join(vectors)], halt=halt)
         integrator.check_cosim_log(log)
-        self.note(f"{name}: {time.monotonic() - started:.1f} s")
-        return log
+        self.times[name] = time.monotonic() - started
+        return spice.read_wrdata(self.folder / f"{name}.data", vectors), log
 
-    # oscillator at one band and a few DAC codes, with the proportional input balanced
-
-    def oscillator(self, band, codes, name):
-        vdd = self.corner.vdd
-        boundaries = [OSCILLATOR_START + k * SEGMENT for k in range(1, len(codes))]
-        stop = OSCILLATOR_START + len(codes) * SEGMENT
-        bits = " ".join(f"b{i}" for i in range(4))
-        code_bits = " ".join(f"c{i}" for i in range(10))
-        lines = [
-            self.prelude(f"tayra oscillator at band {band}, codes {', '.join(map(str, codes))}"),
-            *stepped_bits("b", [band], 4, vdd, []),
-            *stepped_bits("c", codes, 10, vdd, boundaries),
-            *static_levels("n", N, 4, vdd),
-            "ven en 0 {vdd}",
-            "vref ref 0 0",
-            "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
-            "xcp vdd 0 0 0 en i_cp v_cm v_cm cp",
-            "xgmprop vdd 0 v_cm v_cm i_gm ctl_gm gmprop",
-            "vgm_meter ctl_gm ctl 0",
-            f"xidac vdd 0 i_dac {code_bits} ctl_dac idac",
-            "vdac_meter ctl_dac ctl 0",
-            f"xvco vdd 0 ctl i_base {bits} vco_out vco",
-            "xdivider vdd 0 vco_out n0 n1 n2 n3 fb divider",
-            "xsampler vdd 0 ref fb early sampler",
-            "xoutbuf vdd 0 vco_out clk_out outbuf",
-            "cload clk_out 0 {30f*cscale}",
-            *self.start_states(),
-            ".save v(vco_out) i(vdac_meter) i(vgm_meter)",
-            self.transient(stop),
-            ".end",
-        ]
-        self.run(name, "\n".join(lines), commands=[f"wrdata {name}.data v(vco_out) i(vdac_meter) i(vgm_meter)"])
-        data = spice.read_wrdata(self.folder / f"{name}.data", ["v(vco_out)", "i(vdac_meter)", "i(vgm_meter)"])
-        edges = measure.crossings(data["time"], data["v(vco_out)"], vdd / 2, "rise")
-        # both meters read current out of the control node as negative, and the DAC and transconductor sink it
-        sunk = {name: -data[f"i({name}_meter)"] for name in ("vdac", "vgm")}
-        points = {}
-        for k, code in enumerate(codes):
-            segment_stop = OSCILLATOR_START + (k + 1) * SEGMENT
-            frequency, first, last = measure.frequency_over(edges, segment_stop - SEGMENT + SETTLE, segment_stop)
-            points[code] = {"band": band, "code": code, "f": frequency,
-                            "i_dac": measure.mean_over(data["time"], sunk["vdac"], first, last),
-                            "i_gm": measure.mean_over(data["time"], sunk["vgm"], first, last)}
-            self.note(f"band {band} code {code}: {frequency / 1e9:.4f} GHz")
-        return points
-
-    def start_states(self, prefix="", divider=True, pfd=None, pump=False):
-        """Start states of the ring, the divider's cleared count, the PFD's latches given as {node: level}, and the pump reference."""
-        vdd = self.corner.vdd
-        volts = {f"{prefix}xvco.{RING_NODE}": 0, **{f"{prefix}xdivider.{node}": 0 for node in (DIVIDER_CLEARED if divider else ())},
-                 **{f"{prefix}xpfd.{node}": vdd if level else 0 for node, level in (pfd or {}).items()},
-                 **{f"{prefix}xbias.{node}": level for node, level in (self.pump_levels() if pump else {}).items()}}
-        return [".ic " + " ".join(f"v({node})={level:.6g}" for node, level in volts.items())]
-
-    def pump_levels(self):
-        """Levels of the pump reference's filter with the reference running, from a warm-up run of the bias and pump."""
-        if self.pump is not None:
-            return self.pump
-        vdd = self.corner.vdd
-        edges = [0.5e-9 + k * T_REF for k in range(PUMP_WARM_CYCLES)]
-        stop = edges[-1] + T_REF
-        vectors = [f"v(xbias.{node})" for node in PUMP_NODES]
-        lines = [
-            self.prelude("tayra pump reference warm-up"),
-            "ven en 0 {vdd}",
-            pwl_clock("vref_src", "ref_src", edges, vdd, stop),
-            f"rref ref_src ref_in {SOURCE_OHMS}",
-            "xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
-            "cw_ref ref 0 {wire_cap}",
-            "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
-            "xcp vdd 0 0 0 en i_cp v_cm v_cm cp",
-            ".save " + " ".join(vectors),
-            self.transient(stop),
-            ".end",
-        ]
-        self.run("pump_start", "\n".join(lines), commands=["wrdata pump_start.data " + " ".join(vectors)])
-        data = spice.read_wrdata(self.folder / "pump_start.data", vectors)
-        self.pump = {node: settled_level(data["time"], data[vector], edges[-2:] + [stop], node) for node, vector in zip(PUMP_NODES, vectors)}
-        self.note("pump reference start: " + ", ".join(f"{node} {level:.4f} V" for node, level in self.pump.items()))
-        return self.pump
-
-    def preset(self):
-        """Band, code, tuning slope and idle currents for the target at this corner, from oscillator runs."""
-        bands = {}
-        band = BANDS // 2
-        for _ in range(3):
-            bands[band] = self.oscillator(band, OSCILLATOR_CODES, f"osc_b{band}")
-            following = next_band(band, bands[band][MID_CODE]["f"])
-            if following == band or following in bands:
-                break
-            band = following
-        band = min(bands, key=lambda b: abs(bands[b][MID_CODE]["f"] - F_TARGET))
-        code, hz_per_code, hz_per_amp = interpolate_code(list(bands[band].values()), F_TARGET)
-        code = round(code)
-        at = self.oscillator(band, [code], f"osc_b{band}_c{code}")[code]
-        return {"band": band, "code": code, "f": at["f"], "hz_per_code": hz_per_code, "hz_per_amp": hz_per_amp,
-                "i_gm0": at["i_gm"], "i_dac0": at["i_dac"],
-                "points": {f"{b},{c}": p["f"] for b, points in bands.items() for c, p in points.items()}}
-
-    # proportional path on the oscillator's control node
-
-    def proportional(self, preset):
-        """Gains of both sides, offset, linear range and timing of the proportional path at the preset.
-
-        kp_early and kp_late are in Hz/s of phase error, e_pfd and linear in s, and d is a
-        share of the reference period."""
-        vdd = self.corner.vdd
-        offsets = [0, 0, 50e-12, -50e-12, 100e-12, -100e-12, 200e-12, -200e-12, 400e-12, -400e-12]
-        start = 1e-9
-        ref_edges = [start + k * T_REF for k in range(len(offsets))]
-        fb_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
-        band, code = preset["band"], preset["code"]
-        bits = " ".join(f"b{i}" for i in range(4))
-        code_bits = " ".join(f"c{i}" for i in range(10))
-        # the last update is read behind the reference buffer, so the run goes on past its end
-        stop = ref_edges[-1] + T_REF + 0.1e-9
-        lines = [
-            self.prelude("tayra proportional path"),
-            *stepped_bits("b", [band], 4, vdd, []),
-            *stepped_bits("c", [code], 10, vdd, []),
-            "ven en 0 {vdd}",
-            f"ven_src en_src 0 pwl(0 0 0.49n 0 0.51n {vdd})",
-            f"ren en_src en_pump_in {SOURCE_OHMS}",
-            "xenbuf 0 vdd en_pump_in en_pump BUFx2_ASAP7_75t_R",
-            pwl_clock("vref_src", "ref_src", ref_edges, vdd, stop),
-            pwl_clock("vfb_src", "fb_src", fb_edges, vdd, stop),
-            f"rref ref_src ref_in {SOURCE_OHMS}",
-            f"rfb fb_src fb_in {SOURCE_OHMS}",
-            "xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
-            "xfbbuf 0 vdd fb_in fb BUFx2_ASAP7_75t_R",
-            "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
-            "xpfd vdd 0 ref fb up dn rst pfd",
-            "xsrctl vdd 0 rst en_pump samp_e samp_o hold_e hold_o shr_e shr_o cmr srctl",
-            "xcp vdd 0 up dn en_pump i_cp out_p out_n cp",
-            "xsrfilt vdd 0 out_p out_n samp_e samp_o hold_e hold_o shr_e shr_o cmr v_cm in_p in_n srfilt",
-            "xgmprop vdd 0 in_p in_n i_gm ctl_gm gmprop",
-            "vgm_meter ctl_gm ctl 0",
-            f"xidac vdd 0 i_dac {code_bits} ctl idac",
-            f"xvco vdd 0 ctl i_base {bits} vco_out vco",
-            "xoutbuf vdd 0 vco_out clk_out outbuf",
-            "cload clk_out 0 {30f*cscale}",
-            *self.start_states(divider=False, pfd=PFD_IDLE, pump=True),
-            ".save v(ref) v(fb) i(vgm_meter)",
-            self.transient(stop),
-            ".end",
-        ]
-        vectors = ["v(ref)", "v(fb)", "i(vgm_meter)"]
-        self.run("proportional", "\n".join(lines), commands=["wrdata proportional.data " + " ".join(vectors)])
-        data = spice.read_wrdata(self.folder / "proportional.data", vectors)
-        ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-        fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-        ref_times, errors = measure.phase_errors(ref, fb, T_REF)
-        if len(errors) < len(offsets):
-            raise SystemExit(f"loop: {len(errors)} of {len(offsets)} proportional updates have a feedback edge")
-        ref_times, errors = ref_times[: len(offsets)], errors[: len(offsets)]
-        sunk = -data["i(vgm_meter)"]
-        held = [measure.mean_over(data["time"], sunk, edge + 0.55 * T_REF, edge + 0.95 * T_REF) for edge in ref_times]
-        fit = measure.proportional_fit(errors, held, preset["i_gm0"])
-        d = measure.delay_fraction(data["time"], sunk, ref_times, T_REF)
-        return proportional_figures(fit, d, preset["hz_per_amp"], errors, held)
-
-    # whole loop
-
-    def loop_deck(self, preset, edges, stop, title, release=None, pump=True):
+    def loop_deck(self, band, start_code, edges, stop, title, release=None):
         """The whole loop on transistors, with the reference's rising edges at the given times.
 
         The integrator is held in reset, at the start code with its gain at 1 LSB, until
-        release, or through the whole run without one. With pump False the pump is never enabled."""
+        release, or through the whole run without one."""
         vdd = self.corner.vdd
-        band = preset["band"]
-        start_code = preset["start_code"]
         vvp = integrator.compile_for_cosim(self.folder, reset_code=start_code)
         ties = []
         for name, value in [*[(f"band{i}", band >> i & 1) for i in range(4)], *[(f"n{i}", N >> i & 1) for i in range(4)]]:
@@ -309,12 +110,15 @@ class Bench:
             ties.append(f"xtie_{name} 0 vdd {name} {cell}")
         codes = " ".join(CODE_NODES)
         edges = [edge for edge in edges if edge < stop]
+        volts = {f"xcore.xvco.{parameters.RING_NODE}": 0, **{f"xcore.xdivider.{node}": 0 for node in parameters.DIVIDER_CLEARED},
+                 **{f"xcore.xpfd.{node}": vdd if level else 0 for node, level in CORE_PFD_IDLE.items()},
+                 **{f"xcore.xbias.{node}": level for node, level in self.pump.items()}}
         lines = [
             self.prelude(title),
             self.core,
             *ties,
             pwl_clock("vref_src", "ref_src", edges, vdd, stop) if edges else "vref_src ref_src 0 0",
-            f"ven_src en_src 0 pwl(0 0 {PUMP_ENABLE - 10e-12:.6g} 0 {PUMP_ENABLE + 10e-12:.6g} {vdd})" if pump else "ven_src en_src 0 0",
+            f"ven_src en_src 0 pwl(0 0 {PUMP_ENABLE - 10e-12:.6g} 0 {PUMP_ENABLE + 10e-12:.6g} {vdd})",
             f"rref ref_src ref_in {SOURCE_OHMS}",
             f"ren en_src en_pump_in {SOURCE_OHMS}",
             "* the bias's enable comes from a kit buffer, because with a tie cell the free run found no operating point at ff",
@@ -328,27 +132,15 @@ class Bench:
             "vload load 0 0",
             *integrator.cosim_lines(vvp.name, clock="xcore.ref", early="early", load="load", codes=CODE_NODES, gains=GAIN_NODES,
                                     vdd=vdd, preset=start_code, enable=True, reset_end=stop + T_REF if release is None else release),
-            *self.start_states("xcore.", pfd=CORE_PFD_IDLE, pump=True),
+            ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in volts.items()),
             ".save " + " ".join(RECORDED),
-            self.transient(stop),
+            *parameters.transient(STEP, stop),
             ".end",
         ]
         return "\n".join(lines)
 
-    def held(self, preset):
-        """The oscillator's frequency in the whole core at the start code, with the pump off.
-
-        The model's tuning level is taken here rather than from the oscillator runs, because
-        in the core, with its own loads and integration steps, the ring ran 2 to 4 MHz away
-        from the oscillator deck at the same code, which is a phase drift of 2 to 3 ps an update."""
-        self.run("held", self.loop_deck(preset, [], HELD_STOP, "tayra core at the start code", pump=False),
-                 commands=["wrdata held.data v(xcore.vco_out)"])
-        data = spice.read_wrdata(self.folder / "held.data", ["v(xcore.vco_out)"])
-        edges = measure.crossings(data["time"], data["v(xcore.vco_out)"], self.corner.vdd / 2, "rise")
-        return settled_frequency(edges, HELD_FROM)
-
-    def start(self, preset):
-        """The reference edges before the first compared one, the first compared edge, and the reference buffer's delay.
+    def start(self, band, start_code):
+        """The reference edges before the first compared one, the first compared feedback edge, and the reference buffer's delay.
 
         A short run without reference edges gives the feedback edges before the pump is enabled,
         and each gets a reference edge ahead of it, so that the PFD is idle when the pump comes
@@ -357,90 +149,35 @@ class Bench:
         buffer with its loads."""
         half = self.corner.vdd / 2
         ahead = PUMP_ENABLE + 0.2e-9
-        self.run("free", self.loop_deck(preset, [], ahead, "tayra loop before the pump enable"), commands=["wrdata free.data v(xcore.fb)"])
-        data = spice.read_wrdata(self.folder / "free.data", ["v(xcore.fb)"])
+        data, _ = self.run("free", self.loop_deck(band, start_code, [], ahead, "tayra loop before the pump enable"), ["v(xcore.fb)"])
         early = early_edges(measure.crossings(data["time"], data["v(xcore.fb)"], half, "rise"), START_ERROR)
 
-        self.run("start", self.loop_deck(preset, early + [PROBE_EDGE], START_STOP, "tayra loop start"),
-                 commands=["wrdata start.data v(xcore.fb) v(xcore.ref)"])
-        data = spice.read_wrdata(self.folder / "start.data", ["v(xcore.fb)", "v(xcore.ref)"])
+        data, _ = self.run("start", self.loop_deck(band, start_code, early + [PROBE_EDGE], START_STOP, "tayra loop start"),
+                           ["v(xcore.fb)", "v(xcore.ref)"])
         feedback = measure.crossings(data["time"], data["v(xcore.fb)"], half, "rise")
         ref = measure.crossings(data["time"], data["v(xcore.ref)"], half, "rise")
         if len(ref) != len(early) + 1:
-            raise SystemExit(f"loop: the start run shows {len(ref)} reference edges behind the buffer, not {len(early) + 1}")
+            raise MeasureError(f"the start run shows {len(ref)} reference edges behind the buffer, not {len(early) + 1}")
         delay = float(ref[-1] - PROBE_EDGE)
         after = max(ahead, early[-1] + T_REF / 4) if early else ahead
         later = feedback[(feedback >= after) & (feedback < PROBE_EDGE)]
         if not len(later):
-            raise SystemExit(f"loop: the divider gave no feedback edge between {after * 1e9:g} and {PROBE_EDGE * 1e9:g} ns")
-        return early, float(later[0]) - START_ERROR - delay, delay
+            raise MeasureError(f"the divider gave no feedback edge between {after * 1e9:g} and {PROBE_EDGE * 1e9:g} ns")
+        return early, float(later[0]), delay
 
+    def loop(self, name, band, start_code, early, first, updates, halt=False):
+        """A loop run from the step at the reference edge first, with reference edges for the given updates.
 
-def settled_level(time_points, values, bounds, name, tolerance=PUMP_SETTLED):
-    """Mean of a node over the last of two spans given by three bounds, failing if it moved by more than tolerance from the first."""
-    before = measure.mean_over(time_points, values, bounds[0], bounds[1])
-    last = measure.mean_over(time_points, values, bounds[1], bounds[2])
-    if abs(last - before) > tolerance:
-        raise SystemExit(f"loop: {name} moved by {abs(last - before) * 1e3:.2f} mV from one reference cycle to the next, "
-                         f"more than {tolerance * 1e3:g} mV")
-    return float(last)
-
-
-def next_band(band, frequency, target=F_TARGET, ratio=BAND_RATIO):
-    """The band that the ratio of target to frequency points at, at a constant ratio a band."""
-    step = round(np.log(target / frequency) / np.log(ratio))
-    return min(max(band + step, 0), BANDS - 1)
-
-
-def interpolate_code(points, target=F_TARGET):
-    """Code for the target in one band, and the slope in Hz a code and Hz per ampere of DAC current there.
-
-    points are dicts with code, f and i_dac, the current that the DAC sinks from the control node; the pair that brackets the target is used, or the
-    nearest pair at either end."""
-    points = sorted(points, key=lambda p: p["code"])
-    if len(points) < 2:
-        raise SystemExit("loop: a code needs two oscillator points in its band")
-    frequencies = [p["f"] for p in points]
-    index = int(np.clip(np.searchsorted(frequencies, target), 1, len(points) - 1))
-    lower, upper = points[index - 1], points[index]
-    slope = (upper["f"] - lower["f"]) / (upper["code"] - lower["code"])
-    if slope <= 0:
-        raise SystemExit(f"loop: the oscillator does not rise with the DAC code ({lower['f']:.4g} Hz at {lower['code']}, "
-                         f"{upper['f']:.4g} Hz at {upper['code']})")
-    code = lower["code"] + (target - lower["f"]) / slope
-    if not 0 <= code <= CODES - 1:
-        raise SystemExit(f"loop: no code reaches {target / 1e9} GHz (code {code:.0f} needed)")
-    current = upper["i_dac"] - lower["i_dac"]
-    if current <= 0:
-        raise SystemExit(f"loop: the current that the DAC sinks from the control node falls from code {lower['code']} to {upper['code']}")
-    return code, slope, (upper["f"] - lower["f"]) / current
-
-
-def loop_gain(kp, frequency=F_TARGET):
-    """a = T K_p / f, the share of a phase error that one update removes."""
-    return T_REF * kp / frequency
-
-
-def proportional_figures(fit, d, hz_per_amp, errors, held):
-    kp_early, kp_late = fit.gain_early * hz_per_amp, fit.gain_late * hz_per_amp
-    if kp_early <= 0 or kp_late <= 0:
-        raise SystemExit(f"loop: the proportional path moves the frequency the wrong way "
-                         f"(kp_early {kp_early:.3g} Hz/s, kp_late {kp_late:.3g} Hz/s)")
-    return {"kp_early": kp_early, "kp_late": kp_late, "e_pfd": fit.offset, "linear": fit.linear, "d": d,
-            "g_p": fit.gain, "errors": [float(e) for e in errors], "current": [float(i) for i in held]}
-
-
-def asymmetry_pct(first, second):
-    """Difference of two gains in percent of their mean."""
-    return abs(first - second) / ((first + second) / 2) * 100
-
-
-def settled_frequency(edges, after, least_cycles=8):
-    """Mean frequency over the rising edges at or after the given time."""
-    edges = np.asarray(edges, dtype=float)
-    if np.count_nonzero(edges >= after) < least_cycles + 1:
-        raise SystemExit(f"loop: {np.count_nonzero(edges >= after)} oscillator edges after {after * 1e9:g} ns, fewer than {least_cycles + 1}")
-    return measure.frequency_over(edges, after, np.inf)[0]
+        With halt, the run ends TAIL updates after the gain step first reaches its final value,
+        or after the given updates where it never does."""
+        edges = early + [first + k * T_REF for k in range(updates + 1)]
+        stop = first + (updates + 0.6) * T_REF
+        deck = self.loop_deck(band, start_code, edges, stop, f"tayra closed loop, {name}", release=first + T_REF / 2)
+        # a gain bit above 0.8 vdd is set, and both can't pass it together while one falls and the other rises
+        level = 0.8 * self.corner.vdd
+        condition = f"v({GAIN_NODES[0]}) > {level:.4g} when v({GAIN_NODES[1]}) > {level:.4g}"
+        data, log = self.run(name, deck, RECORDED, halt=(condition, (TAIL + 0.6) * T_REF) if halt else None)
+        return data
 
 
 def early_edges(feedback, lead):
@@ -454,140 +191,30 @@ def early_edges(feedback, lead):
     return early
 
 
-def static_levels(prefix, value, width, vdd):
-    """Sources holding the bits of value on nodes prefix0, prefix1 and so on, bit 0 first."""
-    return [f"v{prefix}{i} {prefix}{i} 0 {vdd if value >> i & 1 else 0}" for i in range(width)]
+def loop_gain(kp, frequency=F_TARGET):
+    """a = T K_p / f, the share of a phase error that one update removes."""
+    return T_REF * kp / frequency
 
 
-def stepped_bits(prefix, values, width, vdd, boundaries, edge=20e-12):
-    """Bits of values[k] on nodes prefix0, prefix1 and so on from boundaries[k - 1] on, each through the source resistance."""
-    if len(boundaries) != len(values) - 1:
-        raise ValueError(f"{len(values)} values need {len(values) - 1} boundaries, got {len(boundaries)}")
-    lines = []
-    for i in range(width):
-        levels = [vdd if value >> i & 1 else 0.0 for value in values]
-        points = [(0.0, levels[0])]
-        for boundary, before, after in zip(boundaries, levels, levels[1:]):
-            points += [(boundary - edge / 2, before), (boundary + edge / 2, after)]
-        text = " ".join(f"{t:.6g} {v:g}" for t, v in points)
-        lines += [f"v{prefix}{i}_src {prefix}{i}_src 0 pwl({text})", f"r{prefix}{i} {prefix}{i}_src {prefix}{i} {SOURCE_OHMS}"]
-    return lines
-
-
-def pwl_clock(name, node, edges, vdd, stop, rise=20e-12, high=0.5):
-    """A clock with rising edges at the given times, high for half a reference period or half the gap to the next edge."""
-    edges = sorted(edges)
-    points = [(0.0, 0.0)]
-    for index, edge in enumerate(edges):
-        gap = edges[index + 1] - edge if index + 1 < len(edges) else T_REF
-        fall = edge + min(high * T_REF, gap / 2)
-        points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd), (fall - rise / 2, vdd), (fall + rise / 2, 0.0)]
-    points = [(t, v) for t, v in points if t <= stop]
-    if any(later <= earlier for (earlier, _), (later, _) in zip(points[1:], points[2:])):
-        raise SystemExit(f"loop: reference edges closer than {2 * rise * 1e12:.0f} ps")
-    text = " ".join(f"{t:.6g} {v:g}" for t, v in points)
-    return f"{name} {node} 0 pwl({text})"
-
-
-def model_parameters(preset, proportional):
-    """The model's parameters, its tuning through the core's frequency at the start code with the preset's slope."""
-    from . import model
-
-    return model.Parameters(
-        tuning=model.Tuning.local(preset["start_f"], preset["start_code"], preset["hz_per_code"]),
-        kp_early=proportional["kp_early"], kp_late=proportional["kp_late"], linear=proportional["linear"],
-        e_pfd=proportional["e_pfd"], d=proportional["d"], sampler_offset=0.0, high_fraction=(N // 2) / N)
-
-
-def model_run(parameters, preset, error, temperature, updates):
-    from . import model
-
-    return model.Loop(parameters, N, preset["band"], preset["start_code"], error, temperature, gain_step=0).run(updates)
+def asymmetry_pct(first, second):
+    """Difference of two gains in percent of their mean."""
+    return abs(first - second) / ((first + second) / 2) * 100
 
 
 def planned_updates(gain_steps, margin=MARGIN, window=WINDOW):
     """Updates to run: until the gain step reaches its final value, a margin, then the lock window."""
     reached = np.flatnonzero(np.asarray(gain_steps) >= FINAL_GAIN_STEP)
     if not reached.size:
-        raise SystemExit(f"loop: the model's gain step never reaches {FINAL_GAIN_STEP} in {len(gain_steps)} updates")
+        raise MeasureError(f"the model's gain step never reaches {FINAL_GAIN_STEP} in {len(gain_steps)} updates")
     return int(reached[0]) + margin + window
 
 
-def main(argv=None):
-    from . import flop_offset
-
-    parser = argparse.ArgumentParser(prog="python -m tayra.loop")
-    parser.add_argument("--preset-only", action="store_true", help="stop after the preset, the flop offsets and the model's plan")
-    options = parser.parse_args(argv)
-    corner = Corner.from_environment()
-    bench = Bench(corner, STEP)
-    started = time.monotonic()
-
-    preset = bench.preset()
-    proportional = bench.proportional(preset)
-    preset["start_code"] = preset["code"] + CODE_OFFSET
-    preset["start_f"] = bench.held(preset)
-    balance = preset["start_code"] + (F_TARGET - preset["start_f"]) / preset["hz_per_code"]
-    a = loop_gain((proportional["kp_early"] + proportional["kp_late"]) / 2)
-    for name, value in [("preset_band", preset["band"]), ("preset_code", preset["code"]), ("start_code", preset["start_code"]),
-                        ("start_f_mhz", preset["start_f"] / 1e6), ("preset_f_mhz", preset["f"] / 1e6),
-                        ("hz_per_code", preset["hz_per_code"]), ("e_pfd_ps", proportional["e_pfd"] * 1e12),
-                        ("kp_early", proportional["kp_early"]), ("kp_late", proportional["kp_late"]),
-                        ("kp_asymmetry_pct", asymmetry_pct(proportional["kp_early"], proportional["kp_late"])),
-                        ("a_loop", a), ("prop_linear_ps", proportional["linear"] * 1e12), ("prop_delay_fraction", proportional["d"])]:
-        print(f"{name} = {value:.6g}")
-
-    # sampling flop over seeds
-    flop_started = time.monotonic()
-    flips, _ = flop_offset.run(corner, corner.folder / "flop")
-    flop = flop_offset.figures(flips)
-    print(flop_offset.sigma_statement())
-    for name, value in flop.items():
-        print(f"{name} = {value:.6g}")
-    bench.note(f"sampling flop: {time.monotonic() - flop_started:.0f} s")
-
-    # a path too weak or too far off to start from the preset is reported, not run
-    if a < 0.05 or abs(proportional["e_pfd"]) > T_REF / 8:
-        raise SystemExit(f"loop: the proportional path gives a = {a:.3f} and e_pfd = {proportional['e_pfd'] * 1e12:.0f} ps "
-                         f"at {corner.name}, so the loop can't be started from the preset; see proportional.log")
-
-    parameters = model_parameters(preset, proportional)
-    planned = model_run(parameters, preset, START_ERROR, corner.temperature, 400)
-    updates = planned_updates(planned["gain_step"])
-    print(f"updates_run = {updates}")
-    if options.preset_only:
-        return 0
-    if updates > LONGEST_UPDATES:
-        raise SystemExit(f"loop: the model plans {updates} updates at {corner.name}, beyond the {LONGEST_UPDATES} that fit in 30 minutes; "
-                         "the two-run form that replaces the run there is not built")
-
-    early, ref_first, buffer_delay = bench.start(preset)
-    edges = early + [ref_first + k * T_REF for k in range(updates + 1)]
-    stop = ref_first + (updates + 0.6) * T_REF
-    print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.3f}")
-    preset_s = time.monotonic() - started
-    bench.note(f"preset and start runs: {preset_s:.0f} s")
-
-    bench.run("loop", bench.loop_deck(preset, edges, stop, "tayra closed loop", release=ref_first + T_REF / 2),
-              commands=["wrdata loop.data " + " ".join(RECORDED)])
-    data = spice.read_wrdata(corner.folder / "loop.data", RECORDED)
-    figures, trace = analyse(data, corner.vdd, ref_first + buffer_delay, preset["start_code"], balance)
-
-    compared = model_run(parameters, preset, trace["errors"][0], corner.temperature, len(trace["errors"]))
-    agreement = measure.step_error_pct(compared["error"], compared["early"], trace["errors"], trace["early"], START_ERROR, LATENCY)
-    figures["spe_ps"] = abs(figures["final_error_ps"]) + flop["flop_offset_3sigma_ps"]
-    figures["step_error_pct"] = agreement.error_pct
-    figures["step_window"] = agreement.window
-    bench.note(f"loop run: {time.monotonic() - started - preset_s:.0f} s, whole bench {time.monotonic() - started:.0f} s")
-
-    trace |= {"corner": corner.name, "preset": preset, "proportional": proportional, "a": a, "buffer_delay": buffer_delay,
-              "model_error": [float(e) for e in compared["error"]], "model_early": [bool(e) for e in compared["early"]],
-              "model_gain_step": [int(g) for g in compared["gain_step"]], "planned_gain_step": [int(g) for g in planned["gain_step"][:updates]]}
-    (corner.folder / "loop_trace.json").write_text(json.dumps(trace))
-    bench.note(figures.pop("reason"))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def compared_updates(early, latency=LATENCY, margin=OPPOSITE_MARGIN):
+    """Updates to run for a step's comparison: the model's first reversal, the latency, the reversal's own update and a margin."""
+    reversal = measure.first_reversal(early)
+    if reversal is None:
+        raise MeasureError(f"the model's decision never reverses in {len(early)} updates")
+    return reversal + latency + 1 + margin
 
 
 def bits_at(data, nodes, times, half):
@@ -595,29 +222,35 @@ def bits_at(data, nodes, times, half):
     return sum((np.interp(times, data["time"], data[f"v({node})"]) > half).astype(int) << i for i, node in enumerate(nodes))
 
 
-def analyse(data, vdd, ref_first, start_code, balance):
-    """Lock figures of a loop run from its recorded vectors, with the first compared reference edge as seen behind the buffer."""
+def response(data, vdd, ref_first):
+    """Phase error, decision, code and gain step of each update of a loop run, from the first compared reference edge on."""
     half = vdd / 2
     ref = measure.crossings(data["time"], data["v(xcore.ref)"], half, "rise")
     fb = measure.crossings(data["time"], data["v(xcore.fb)"], half, "rise")
     out = measure.crossings(data["time"], data["v(xcore.vco_out)"], half, "rise")
     ref_times, errors = measure.phase_errors(ref, fb, T_REF)
 
-    # updates from the first compared reference edge on
     first = int(np.searchsorted(ref_times, ref_first - T_REF / 4))
     ref_times, errors = ref_times[first:], errors[first:]
     cycles = measure.cycles_per_update(out, ref_times)
-    counts = np.rint(cycles).astype(int)
-    updates = len(counts)
+    updates = len(cycles)
     ref_times, errors = ref_times[:updates], errors[:updates]
-    report = measure.lock_report(counts, errors, N, WINDOW)
 
-    # integral path: code, gain step and decision held through each update
+    # code, gain step and decision held through each update
     middle = ref_times + T_REF / 2
-    code = bits_at(data, CODE_NODES, middle, half)
-    gain_step = bits_at(data, GAIN_NODES, middle, half)
-    early = np.interp(middle, data["time"], data["v(early)"]) > half
-    integral = measure.integral_report(code, gain_step, early, start_code, balance, WINDOW)
+    return {"ref": ref_times, "errors": errors, "cycles": cycles,
+            "code": bits_at(data, CODE_NODES, middle, half), "gain_step": bits_at(data, GAIN_NODES, middle, half),
+            "early": np.interp(middle, data["time"], data["v(early)"]) > half}
+
+
+def analyse(data, vdd, ref_first, start_code, balance):
+    """Lock figures of a loop run from its recorded vectors, with the first compared reference edge as seen behind the buffer."""
+    half = vdd / 2
+    run = response(data, vdd, ref_first)
+    ref_times, errors, cycles = run["ref"], run["errors"], run["cycles"]
+    counts = np.rint(cycles).astype(int)
+    report = measure.lock_report(counts, errors, N, WINDOW)
+    integral = measure.integral_report(run["code"], run["gain_step"], run["early"], start_code, balance, WINDOW)
 
     window_start, window_stop = ref_times[-WINDOW], ref_times[-1] + T_REF
     clock_edges = measure.crossings(data["time"], data["v(clk_out)"], half, "rise")
@@ -629,7 +262,7 @@ def analyse(data, vdd, ref_first, start_code, balance):
     reasons += integral.reasons
     figures = {
         "locked": int(not reasons),
-        "updates": updates,
+        "updates": len(counts),
         "first_error_ps": errors[0] * 1e12,
         "final_error_ps": report.mean_error * 1e12,
         "window_worst_ps": report.worst_error * 1e12,
@@ -644,10 +277,159 @@ def analyse(data, vdd, ref_first, start_code, balance):
         "gain_settled_update": -1 if integral.settled is None else integral.settled,
         "reason": "; ".join(reasons) or "locked",
     }
-    trace = {"ref": ref_times.tolist(), "errors": errors.tolist(), "counts": counts.tolist(), "code": code.tolist(),
-             "gain_step": gain_step.tolist(), "early": early.tolist(),
+    trace = {"ref": ref_times.tolist(), "errors": errors.tolist(), "counts": counts.tolist(), "code": run["code"].tolist(),
+             "gain_step": run["gain_step"].tolist(), "early": run["early"].tolist(),
              "time": data["time"][::50].tolist(), "control": data[CONTROL_DIODE][::50].tolist()}
     return figures, trace
+
+
+def agreement(parameters_, band, start_code, temperature, run, sign):
+    """The sign-off model from the same start as a transistor run, and its step_error_pct against it."""
+    loop = model.Loop(parameters_, N, band, start_code, float(run["errors"][0]), temperature, gain_step=0, from_reset=True)
+    compared = loop.run(len(run["errors"]))
+    result = measure.step_error_pct(compared["error"], compared["early"], run["errors"], run["early"], sign * START_ERROR, LATENCY)
+    return result, compared
+
+
+def signoff_model(tuning, path, sampler_offset):
+    """The model bench's parameters at this corner: tuning, proportional path and sampler offset from the same block runs."""
+    return model.Parameters(tuning, path["kp_early"], path["kp_late"], path["linear"], path["e_pfd"], path["d"], sampler_offset,
+                            high_fraction=(N // 2) / N)
+
+
+def outcome(future):
+    """A background run's result, or the failure that stopped it."""
+    try:
+        return future.result(), None
+    except (MeasureError, spice.SimulationError, RuntimeError, SystemExit) as failure:
+        return None, f"{type(failure).__name__}: {failure}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tayra.loop")
+    parser.add_argument("--preset-only", action="store_true", help="stop after the block runs and the model's plan")
+    options = parser.parse_args(argv)
+    corner = Corner.from_environment()
+    progress = Progress(corner.folder)
+    temperature = corner.temperature
+    missing = []
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+        # block runs, each in a folder of its own, the flop's seeds and the sampler beside the tuning
+        progress("block runs: tuning, pump reference, sampler offset and 16 flop seeds side by side")
+        flop = pool.submit(lambda: flop_offset.run(corner, corner.folder / "flop")[0])
+        sampler = pool.submit(lambda: parameters.Runs(corner.within("sampler")).sampler_offset())
+        pump = pool.submit(lambda: parameters.Runs(corner.within("pump")).pump_levels())
+        runs = parameters.Runs(corner.within("tuning"))
+        band_frequencies = runs.bands()
+        band = parameters.nearest_band(band_frequencies)
+        progress(f"bands: band {band} runs at {band_frequencies[band] / 1e9:.4f} GHz at mid code")
+        points = parameters.dac_points(corner, band, pool)
+        tuning = parameters.tuning_from(band_frequencies, points)
+        preset = parameters.proportional_preset(tuning, points, temperature)
+        progress(f"dac: {preset['code']} is the code nearest {F_TARGET / 1e9:g} GHz")
+        runs.pump = pump.result()
+        proportional = pool.submit(runs.proportional, preset)
+        offset, failure = outcome(sampler)
+        if failure:
+            missing.append(f"sampler offset: {failure}")
+
+        # start runs beside the proportional run, from the code the integral path must raise
+        start_code = preset["code"] + CODE_OFFSET
+        progress(f"start runs at band {band}, code {start_code}, beside the proportional run")
+        bench = Bench(corner, runs.pump)
+        early, feedback_first, delay = bench.start(band, start_code)
+        path = proportional.result()
+        progress("proportional path measured")
+
+        # preset from the sign-off model
+        signed_off = signoff_model(tuning, path, 0.0 if offset is None else offset)
+        balance = model.balance_code(tuning, band, N, temperature)
+        hz_per_code = preset["hz_per_code"]
+        a = loop_gain((path["kp_early"] + path["kp_late"]) / 2)
+        figures = {"preset_band": band, "preset_code": preset["code"], "balance_code": balance, "start_code": start_code,
+                   "start_f_mhz": tuning.frequency(band, start_code, temperature) / 1e6, "hz_per_code": hz_per_code,
+                   "e_pfd_ps": path["e_pfd"] * 1e12, "kp_early": path["kp_early"], "kp_late": path["kp_late"],
+                   "kp_asymmetry_pct": asymmetry_pct(path["kp_early"], path["kp_late"]), "a_loop": a,
+                   "prop_linear_ps": path["linear"] * 1e12, "prop_delay_fraction": path["d"]}
+        if offset is not None:
+            figures["sampler_offset_ps"] = offset * 1e12
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+
+        # a path too weak or too far off to start from the preset is reported, not run
+        if a < 0.05 or abs(path["e_pfd"]) > T_REF / 8:
+            raise SystemExit(f"loop: the proportional path gives a = {a:.3f} and e_pfd = {path['e_pfd'] * 1e12:.0f} ps "
+                             f"at {corner.name}, so the loop can't be started from the preset")
+
+        # run lengths from the model: the step's plan caps the halted run, and the opposite step's window sets its run
+        planned = model.Loop(signed_off, N, band, start_code, START_ERROR, temperature, gain_step=0, from_reset=True).run(400)
+        cap = planned_updates(planned["gain_step"])
+        opposite = model.Loop(signed_off, N, band, start_code, -START_ERROR, temperature, gain_step=0, from_reset=True).run(100)
+        opposite_updates = compared_updates(opposite["early"])
+        print(f"updates_cap = {cap}")
+        print(f"opposite_updates = {opposite_updates}")
+        if options.preset_only:
+            return 0
+        if max(cap, opposite_updates) > LONGEST_UPDATES:
+            raise SystemExit(f"loop: the model plans {max(cap, opposite_updates)} updates at {corner.name}, beyond the "
+                             f"{LONGEST_UPDATES} that fit in 30 minutes; the two-run form that replaces the run there is not built")
+
+        # both steps: the step of the opposite sign in its own folder beside the halted run
+        print(f"ref_buffer_delay_ps = {delay * 1e12:.3f}")
+        firsts = {sign: feedback_first - sign * START_ERROR - delay for sign in STEP_SIGNS}
+        other = Bench(corner.within("opposite"), runs.pump)
+        progress(f"loop runs: +50 ps step halted {TAIL} updates after its final gain step (cap {cap}), "
+                 f"-50 ps step for {opposite_updates} updates beside it")
+        opposite_run = pool.submit(other.loop, "loop_opposite", band, start_code, early, firsts[-1], opposite_updates)
+        data = bench.loop("loop", band, start_code, early, firsts[1], cap, halt=True)
+        progress(f"+50 ps step run done ({bench.times['loop'] / 60:.1f} min)")
+        opposite_data, failure = outcome(opposite_run)
+        if failure:
+            raise SystemExit(f"loop: the opposite step's run failed: {failure}")
+        progress("-50 ps step run done")
+        flips, failure = outcome(flop)
+        if failure:
+            missing.append(f"flop offsets: {failure}")
+
+    figures, trace = analyse(data, corner.vdd, firsts[1] + delay, start_code, balance)
+    reason = figures.pop("reason")
+
+    # model agreement on both signs, each from its own step
+    runs_by_sign = {1: response(data, corner.vdd, firsts[1] + delay), -1: response(opposite_data, corner.vdd, firsts[-1] + delay)}
+    compared = {}
+    if offset is not None:
+        for sign, run in runs_by_sign.items():
+            result, compared[sign] = agreement(signed_off, band, start_code, temperature, run, sign)
+            label = "plus" if sign > 0 else "minus"
+            figures[f"step_error_{label}_pct"] = result.error_pct
+            figures[f"step_window_{label}"] = result.window
+        figures["step_error_pct"] = max(figures["step_error_plus_pct"], figures["step_error_minus_pct"])
+
+    if flips is not None:
+        flop = flop_offset.figures(flips)
+        print(flop_offset.sigma_statement())
+        figures |= flop
+        figures["spe_ps"] = abs(figures["final_error_ps"]) + flop["flop_offset_3sigma_ps"]
+
+    trace |= {"corner": corner.name, "band": band, "start_code": start_code, "balance": balance, "proportional": path,
+              "a": a, "buffer_delay": delay, "planned_gain_step": [int(g) for g in planned["gain_step"][:cap]],
+              "opposite_errors": runs_by_sign[-1]["errors"].tolist(), "opposite_early": runs_by_sign[-1]["early"].tolist()}
+    for sign, result in compared.items():
+        key = "model" if sign > 0 else "opposite_model"
+        trace |= {f"{key}_error": [float(e) for e in result["error"]], f"{key}_early": [bool(e) for e in result["early"]]}
+    (corner.folder / "loop_trace.json").write_text(json.dumps(trace))
+
+    progress(f"lock: {reason}")
+    for line in missing:
+        progress(f"not measured, so its figures are missing: {line}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, seconds in {**runs.times, **points["times"], **bench.times, "loop_opposite": other.times.get("loop_opposite", float("nan"))}.items():
+        print(f"{name}_run_s = {seconds:.1f}")
+    print(f"bench_minutes = {progress.minutes():.2f}")
+    progress("done")
+    return 0
 
 
 if __name__ == "__main__":

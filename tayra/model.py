@@ -57,6 +57,8 @@ class Tuning:
     dac_band: int
     temperatures: list = field(default_factory=lambda: [25.0])  # C
     temperature_factors: list = field(default_factory=lambda: [1.0])
+    dac_codes: list = field(default_factory=list)   # codes of measured frequencies in dac_band, 0 and 1023 among them
+    dac_shares: list = field(default_factory=list)  # those frequencies over f_zero
     _dac: list = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -77,9 +79,28 @@ class Tuning:
             raise ModelError("temperature_factors must be positive")
 
         # superposition of the bits that each code sets
-        self._dac = [1 + sum(step for bit, step in enumerate(self.bit_steps) if code >> bit & 1) for code in range(CODES)]
+        superposed = [1 + sum(step for bit, step in enumerate(self.bit_steps) if code >> bit & 1) for code in range(CODES)]
+        self._dac = self._anchored(superposed) if self.dac_codes or self.dac_shares else superposed
         if min(self._dac) <= 0:
             raise ModelError("the bit steps give a frequency at or below zero")
+
+    def _anchored(self, superposed):
+        """The measured frequencies at the anchor codes, with the superposed bits' shape between two anchors."""
+        codes = self.dac_codes
+        if not isinstance(codes, list) or not all(isinstance(code, int) and not isinstance(code, bool) for code in codes):
+            raise ModelError(f"dac_codes must be a list of whole codes, got {codes!r}")
+        shares = _numbers(self.dac_shares, "dac_shares", len(codes))
+        if len(codes) < 2 or codes[0] != 0 or codes[-1] != CODES - 1 or any(b <= a for a, b in zip(codes, codes[1:])):
+            raise ModelError(f"dac_codes must rise strictly from 0 to {CODES - 1}, got {codes}")
+        if min(shares) <= 0:
+            raise ModelError("dac_shares must be positive")
+        curve = []
+        for lower, upper, low, high in zip(codes, codes[1:], shares, shares[1:]):
+            span = superposed[upper] - superposed[lower]
+            for code in range(lower, upper):
+                shape = (superposed[code] - superposed[lower]) / span if span else (code - lower) / (upper - lower)
+                curve.append(low + shape * (high - low))
+        return curve + [shares[-1]]
 
     @classmethod
     def local(cls, f0, code0, hz_per_code):
@@ -352,11 +373,13 @@ class Integrator:
 
 
 class Loop:
-    def __init__(self, parameters, n, band, code, error, temperature, gain_step=0, gain_floor=3):
+    def __init__(self, parameters, n, band, code, error, temperature, gain_step=0, gain_floor=3, from_reset=False):
+        """from_reset starts the integrator as the RTL leaves its reset half an update after the step, else
+        its synchroniser starts full of the first decision, as after a run at this error."""
         self.plant = Plant(parameters, n, temperature, error)
         self.band = band
-        # the synchroniser starts full of the first decision, as after a run at this error
-        self.integrator = Integrator(code, gain_step, early=error + parameters.sampler_offset < 0, gain_floor=gain_floor)
+        early = None if from_reset else error + parameters.sampler_offset < 0
+        self.integrator = Integrator(code, gain_step, early=early, gain_floor=gain_floor)
         self.code = code
 
     def run(self, updates):

@@ -1,9 +1,10 @@
+import concurrent.futures
 import time
 
 import numpy as np
 
-from . import kit, loop, measure, model, spice
-from .loop import DIVIDER_CLEARED, KIT_CELLS, RING_NODE, SOURCE_OHMS, Corner
+from . import kit, measure, model, spice
+from .decks import DIVIDER_CLEARED, GEAR, KIT_CELLS, RING_NODE, SOURCE_OHMS, Corner, pwl_clock, stepped_bits  # noqa: F401
 from .measure import MeasureError
 
 F_REF = 400e6
@@ -22,12 +23,36 @@ SETTLE = 0.35e-9
 MAX_STEP = 4e-12
 # the ring and bias settle from the operating point before the first step is read
 START = 1.0e-9
+# the core's code comes from the integrator's bridges, which hold code 0 at the operating point and the
+# start code from about 25 ps on; that step charges the DAC's gate filter, which keeps its shift for microseconds
+CODE_START = 25e-12
+
+# both ends of every 32-code segment of the DAC: a carry into the coarse units moves the frequency by
+# its own step, and superposed single bits overstated mid codes by 7 % of the DAC's current at tt,
+# because every unit's current falls as the control node drops, so the frequency is taken at these
+# codes and only the shape between two of them comes from the fine bits alone
+FINE_BITS = 5
+SEGMENT = 1 << FINE_BITS
+ANCHOR_CODES = tuple(sorted({*range(0, 1 << CODE_BITS, SEGMENT), *range(SEGMENT - 1, 1 << CODE_BITS, SEGMENT)}))
+FINE_CODES = (0, *(1 << bit for bit in range(FINE_BITS)))
+ANCHOR_PARTS = 3
 
 # the drain current of the oscillator's control diode, the whole control current
 CONTROL_CURRENT = "@n.xvco.npctl[ids]"
 # the transconductor's output device on ctl, which sinks its idle current
 IDLE_CURRENT = "@n.xgmprop.ngip[ids]"
 EDGE = 20e-12
+
+# the pump reference's filter takes about ten reference cycles to reach its level, so every deck that
+# runs the reference starts these nodes of the bias where a warm-up run left them
+PUMP_NODES = ("vd", "vf1", "vf2", "vf")
+PUMP_WARM_CYCLES = 24
+PUMP_SETTLED = 1e-3
+# the PFD's state latches are bistable at the operating point, and Newton can leave them at their midpoint
+PFD_IDLE = {"upi": 0, "dni": 0}
+# the proportional run's phase errors, one update each, and the run's maximum step
+PROPORTIONAL_ERRORS = (0, 0, 50e-12, -50e-12, 100e-12, -100e-12, 200e-12, -200e-12, 400e-12, -400e-12)
+PROPORTIONAL_STEP = 4e-12
 
 
 # measurement
@@ -110,7 +135,7 @@ def nearest_band(frequencies, target=TARGET):
 # decks
 
 class Runs:
-    def __init__(self, corner, max_step=MAX_STEP):
+    def __init__(self, corner, max_step=MAX_STEP, pump=None):
         self.corner = corner
         self.max_step = max_step
         self.folder = corner.folder
@@ -118,14 +143,17 @@ class Runs:
         self.cells = self.folder / "kit_cells.spice"
         self.cells.write_text(kit.schematic_cells_text(KIT_CELLS))
         self.times = {}
+        self.pump = pump
 
-    def prelude(self, title, temperature=None):
+    def prelude(self, title, temperature=None, gear=False):
         lines = [
             title,
             f".include {self.corner.header}",
             f".include {self.corner.netlist}",
             f".include {self.cells}",
         ]
+        if gear:
+            lines.append(GEAR)
         # the last .temp wins over the header's, where .options temp would not
         if temperature is not None:
             lines.append(f".temp {temperature:g}")
@@ -144,12 +172,16 @@ class Runs:
         return [f"xtie_{prefix}{i} 0 vdd {prefix}{i} {'TIEHIx1_ASAP7_75t_R' if value >> i & 1 else 'TIELOx1_ASAP7_75t_R'}"
                 for i in range(width)]
 
-    def stepped(self, prefix, values, width, start, step):
-        """Kit buffers driving prefix0.. from sources through 200 ohm, holding values[k] from start + k step."""
+    def stepped(self, prefix, values, width, start, step, rest=None):
+        """Kit buffers driving prefix0.. from sources through 200 ohm, holding values[k] from start + k step.
+
+        With rest given, they hold rest at the operating point and values[0] from CODE_START on."""
         vdd = self.corner.vdd
         lines = []
         for bit in range(width):
             points = [(0.0, vdd if values[0] >> bit & 1 else 0.0)]
+            if rest is not None and (rest ^ values[0]) >> bit & 1:
+                points = [(0.0, vdd - points[0][1]), (CODE_START - EDGE / 2, vdd - points[0][1]), (CODE_START + EDGE / 2, points[0][1])]
             for index, value in enumerate(values[1:], start=1):
                 level = vdd if value >> bit & 1 else 0.0
                 if level != points[-1][1]:
@@ -162,8 +194,14 @@ class Runs:
                       f"cw_{prefix}{bit} {prefix}{bit} 0 {{wire_cap}}"]
         return lines
 
-    def oscillator(self, band_lines, code_lines, n=8):
-        """The oscillator with its bias, DAC and idle transconductor, loaded by the divider, sampler and output buffer."""
+    def started(self, prefix, value, width):
+        """Kit buffers holding 0 at the operating point and value from CODE_START on, as the core's code starts."""
+        return self.stepped(prefix, [value], width, START, STEP, rest=0)
+
+    def oscillator(self, band_lines, code_lines, n=8, core_steps=False):
+        """The oscillator with its bias, DAC and idle transconductor, loaded by the divider, sampler and output buffer.
+
+        With core_steps, the sampler's output also drives the integrator's input bridge, as in the core."""
         bands = " ".join(f"band{i}" for i in range(4))
         codes = " ".join(f"code{i}" for i in range(CODE_BITS))
         return [
@@ -182,10 +220,104 @@ class Runs:
             "xsampler vdd 0 ref fb early sampler",
             "xoutbuf vdd 0 vco_out clk_out outbuf",
             "cload clk_out 0 {30f*cscale}",
-            "cw_fb fb 0 {wire_cap}",
-            "cw_vco_out vco_out 0 {wire_cap}",
+            *([
+                # with an event-driven instance in the circuit ngspice takes shorter steps after each edge,
+                # which raised the ring by 2 MHz at 3.2 GHz, so the decks that set the model keep the core's
+                f".model early_input adc_bridge in_low={self.corner.vdd / 2:g} in_high={self.corner.vdd / 2:g} rise_delay=5p fall_delay=5p",
+                "aearly [early] [early_d] early_input",
+            ] if core_steps else []),
             f".ic v(xvco.{RING_NODE})=0 " + " ".join(f"v(xdivider.{node})=0" for node in DIVIDER_CLEARED),
         ]
+
+    # pump reference and proportional path
+
+    def start_states(self, prefix="", divider=True, pfd=None, pump=False):
+        """Start states of the ring, the divider's cleared count, the PFD's latches given as {node: level}, and the pump reference."""
+        vdd = self.corner.vdd
+        volts = {f"{prefix}xvco.{RING_NODE}": 0, **{f"{prefix}xdivider.{node}": 0 for node in (DIVIDER_CLEARED if divider else ())},
+                 **{f"{prefix}xpfd.{node}": vdd if level else 0 for node, level in (pfd or {}).items()},
+                 **{f"{prefix}xbias.{node}": level for node, level in (self.pump_levels() if pump else {}).items()}}
+        return [".ic " + " ".join(f"v({node})={level:.6g}" for node, level in volts.items())]
+
+    def pump_levels(self):
+        """Levels of the pump reference's filter with the reference running, from a warm-up run of the bias and pump."""
+        if self.pump is not None:
+            return self.pump
+        vdd = self.corner.vdd
+        edges = [0.5e-9 + k * T_REF for k in range(PUMP_WARM_CYCLES)]
+        stop = edges[-1] + T_REF
+        vectors = [f"v(xbias.{node})" for node in PUMP_NODES]
+        lines = [
+            *self.prelude("tayra pump reference warm-up", gear=True),
+            "ven en 0 {vdd}",
+            pwl_clock("vref_src", "ref_src", edges, vdd, stop),
+            f"rref ref_src ref_in {SOURCE_OHMS}",
+            "xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
+            "cw_ref ref 0 {wire_cap}",
+            "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
+            "xcp vdd 0 0 0 en i_cp v_cm v_cm cp",
+            *transient(PROPORTIONAL_STEP, stop),
+        ]
+        data = self.run("pump_start", lines, vectors)
+        self.pump = {node: settled_level(data["time"], data[vector], edges[-2:] + [stop], node) for node, vector in zip(PUMP_NODES, vectors)}
+        return self.pump
+
+    def proportional(self, preset):
+        """Gains of both sides, offset, linear range and timing of the proportional path at the preset band and code.
+
+        kp_early and kp_late are in Hz/s of phase error, e_pfd and linear in s, and d is a
+        share of the reference period."""
+        vdd = self.corner.vdd
+        offsets = PROPORTIONAL_ERRORS
+        start = 1e-9
+        ref_edges = [start + k * T_REF for k in range(len(offsets))]
+        fb_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
+        band, code = preset["band"], preset["code"]
+        bits = " ".join(f"b{i}" for i in range(4))
+        code_bits = " ".join(f"c{i}" for i in range(CODE_BITS))
+        # the last update is read behind the reference buffer, so the run goes on past its end
+        stop = ref_edges[-1] + T_REF + 0.1e-9
+        lines = [
+            *self.prelude("tayra proportional path", gear=True),
+            *stepped_bits("b", [band], 4, vdd, []),
+            *stepped_bits("c", [code], CODE_BITS, vdd, []),
+            "ven en 0 {vdd}",
+            f"ven_src en_src 0 pwl(0 0 0.49n 0 0.51n {vdd})",
+            f"ren en_src en_pump_in {SOURCE_OHMS}",
+            "xenbuf 0 vdd en_pump_in en_pump BUFx2_ASAP7_75t_R",
+            pwl_clock("vref_src", "ref_src", ref_edges, vdd, stop),
+            pwl_clock("vfb_src", "fb_src", fb_edges, vdd, stop),
+            f"rref ref_src ref_in {SOURCE_OHMS}",
+            f"rfb fb_src fb_in {SOURCE_OHMS}",
+            "xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
+            "xfbbuf 0 vdd fb_in fb BUFx2_ASAP7_75t_R",
+            "xbias vdd 0 en ref i_base i_cp i_dac i_gm v_cm bias",
+            "xpfd vdd 0 ref fb up dn rst pfd",
+            "xsrctl vdd 0 rst en_pump samp_e samp_o hold_e hold_o shr_e shr_o cmr srctl",
+            "xcp vdd 0 up dn en_pump i_cp out_p out_n cp",
+            "xsrfilt vdd 0 out_p out_n samp_e samp_o hold_e hold_o shr_e shr_o cmr v_cm in_p in_n srfilt",
+            "xgmprop vdd 0 in_p in_n i_gm ctl_gm gmprop",
+            "vgm_meter ctl_gm ctl 0",
+            f"xidac vdd 0 i_dac {code_bits} ctl idac",
+            f"xvco vdd 0 ctl i_base {bits} vco_out vco",
+            "xoutbuf vdd 0 vco_out clk_out outbuf",
+            "cload clk_out 0 {30f*cscale}",
+            *self.start_states(divider=False, pfd=PFD_IDLE, pump=True),
+            *transient(PROPORTIONAL_STEP, stop),
+        ]
+        data = self.run("proportional", lines, ["v(ref)", "v(fb)", "i(vgm_meter)"])
+        ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+        fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+        ref_times, errors = measure.phase_errors(ref, fb, T_REF)
+        if len(errors) < len(offsets):
+            raise MeasureError(f"{len(errors)} of {len(offsets)} proportional updates have a feedback edge")
+        ref_times, errors = ref_times[: len(offsets)], errors[: len(offsets)]
+        sunk = -data["i(vgm_meter)"]
+        held = [measure.mean_over(data["time"], sunk, edge + 0.55 * T_REF, edge + 0.95 * T_REF) for edge in ref_times]
+        fit = measure.proportional_fit(errors, held, preset["i_gm0"])
+        d = measure.delay_fraction(data["time"], sunk, ref_times, T_REF)
+        return proportional_figures(fit, d, preset["hz_per_amp"], errors, held)
+
 
     def tran(self, stop):
         return [f".tran {self.max_step:.3g} {stop:.6g} 0 {self.max_step:.3g}"]
@@ -196,8 +328,8 @@ class Runs:
         """Frequency of every band at one code, from one run stepping the band bits."""
         values = list(range(BANDS))
         stop = START + BANDS * STEP
-        lines = [*self.prelude(f"tayra tuning, band steps at code {code}"),
-                 *self.oscillator(self.stepped("band", values, 4, START, STEP), self.levels("code", code, CODE_BITS)),
+        lines = [*self.prelude(f"tayra tuning, band steps at code {code}", gear=True),
+                 *self.oscillator(self.stepped("band", values, 4, START, STEP), self.started("code", code, CODE_BITS), core_steps=True),
                  *self.tran(stop)]
         data = self.run("bands", lines, ["v(vco_out)"])
         starts = START + STEP * np.arange(BANDS)
@@ -205,12 +337,15 @@ class Runs:
 
     def codes(self, band):
         """Frequency and control current at code 0 and with each code bit set alone, on one band, and the transconductor's idle current."""
-        values = [0, *[1 << bit for bit in range(CODE_BITS)]]
+        return self.code_points(band, [0, *[1 << bit for bit in range(CODE_BITS)]])
+
+    def code_points(self, band, values, name="codes"):
+        """Frequency and control current at each of the given codes on one band, and the transconductor's mean idle current."""
         stop = START + len(values) * STEP
-        lines = [*self.prelude(f"tayra tuning, code bits on band {band}"),
-                 *self.oscillator(self.levels("band", band, 4), self.stepped("code", values, CODE_BITS, START, STEP)),
+        lines = [*self.prelude(f"tayra tuning, codes {values[0]} to {values[-1]} on band {band}", gear=True),
+                 *self.oscillator(self.levels("band", band, 4), self.stepped("code", values, CODE_BITS, START, STEP, rest=0), core_steps=True),
                  *self.tran(stop)]
-        data = self.run("codes", lines, ["v(vco_out)", CONTROL_CURRENT, IDLE_CURRENT])
+        data = self.run(name, lines, ["v(vco_out)", CONTROL_CURRENT, IDLE_CURRENT])
         starts = START + STEP * np.arange(len(values))
         frequencies = step_frequencies(data["time"], data["v(vco_out)"], starts, STEP, SETTLE, self.corner.vdd / 2)
         # a pmos drain current reads negative, so the control current is its negative
@@ -222,8 +357,8 @@ class Runs:
         """Frequency at one band, code and temperature, set in the deck itself."""
         stop = START + STEP
         name = f"temperature_{'m' if temperature < 0 else ''}{abs(temperature):g}"
-        lines = [*self.prelude(f"tayra tuning at {temperature:g} C", temperature),
-                 *self.oscillator(self.levels("band", band, 4), self.levels("code", code, CODE_BITS)),
+        lines = [*self.prelude(f"tayra tuning at {temperature:g} C", temperature, gear=True),
+                 *self.oscillator(self.levels("band", band, 4), self.started("code", code, CODE_BITS), core_steps=True),
                  "btemper temper 0 v=temper",
                  *self.tran(stop)]
         data = self.run(name, lines, ["v(vco_out)", "v(temper)"])
@@ -290,41 +425,118 @@ def decision_offset(data, edges, vdd):
     return float((gaps[flip - 1] + gaps[flip]) / 2)
 
 
-# proportional path, from the loop bench's own run
+def transient(step, stop):
+    # a stop on the grid of the maximum step failed with "timestep too small" at its last point, so it is moved off
+    return [f".tran {step:.3g} {stop + step / 2:.7g} 0 {step:.3g}"]
 
-def proportional(corner, preset):
-    """Gain of each sign in Hz/s, e_pfd, linear range and d from tayra.loop's proportional run at the preset."""
-    result = loop.Bench(corner, loop.STEP).proportional(preset)
-    missing = [name for name in ("kp_early", "kp_late", "e_pfd", "linear", "d") if name not in result]
+
+def settled_level(time_points, values, bounds, name, tolerance=PUMP_SETTLED):
+    """Mean of a node over the last of two spans given by three bounds, failing if it moved by more than tolerance from the first."""
+    before = measure.mean_over(time_points, values, bounds[0], bounds[1])
+    last = measure.mean_over(time_points, values, bounds[1], bounds[2])
+    if abs(last - before) > tolerance:
+        raise MeasureError(f"{name} moved by {abs(last - before) * 1e3:.2f} mV from one reference cycle to the next, "
+                           f"more than {tolerance * 1e3:g} mV")
+    return float(last)
+
+
+def proportional_figures(fit, d, hz_per_amp, errors, held):
+    kp_early, kp_late = fit.gain_early * hz_per_amp, fit.gain_late * hz_per_amp
+    if kp_early <= 0 or kp_late <= 0:
+        raise MeasureError(f"the proportional path moves the frequency the wrong way "
+                           f"(kp_early {kp_early:.3g} Hz/s, kp_late {kp_late:.3g} Hz/s)")
+    return {"kp_early": kp_early, "kp_late": kp_late, "e_pfd": fit.offset, "linear": fit.linear, "d": d,
+            "g_p": fit.gain, "errors": [float(e) for e in errors], "current": [float(i) for i in held]}
+
+
+def dac_points(corner, band, pool, runs=None):
+    """Frequency and control current at every anchor code and at the fine bits alone on one band, and the idle current.
+
+    The fine run and the anchors' parts run side by side, each in a folder of its own, unless
+    runs is given, in which case they run one after another in its folder."""
+    groups = [FINE_CODES, *(ANCHOR_CODES[part::ANCHOR_PARTS] for part in range(ANCHOR_PARTS))]
+    names = ["dac_fine", *(f"dac_anchors{part}" for part in range(ANCHOR_PARTS))]
+
+    def measured(index):
+        own = runs if runs is not None else Runs(corner.within(names[index]), pump=None)
+        frequencies, currents, idle = own.code_points(band, sorted(groups[index]), names[index])
+        return {code: (float(f), float(i)) for code, f, i in zip(sorted(groups[index]), frequencies, currents)}, idle, own.times
+
+    results = [measured(index) for index in range(len(groups))] if runs is not None else list(pool.map(measured, range(len(groups))))
+    anchors = {code: point for result in results[1:] for code, point in result[0].items()}
+    return {"fine": results[0][0], "anchors": dict(sorted(anchors.items())), "idle": float(np.mean([result[1] for result in results])),
+            "times": {name: seconds for result in results for name, seconds in result[2].items()}}
+
+
+def local_gain(anchors, code, span=128):
+    """Hz per ampere of control current at a code, the slope of a line through the anchors within span codes of it.
+
+    The two anchors of one segment alone read 7.5 GHz/mA at tt where the neighbouring segments
+    read 6.2 to 6.5, because the control current read in a stepped run carries a few uA of error
+    from the DAC's switching, so the slope is taken over about eight segments."""
+    near = sorted(anchor for anchor in anchors if abs(anchor - code) <= span)
+    if len(near) < 4:
+        raise MeasureError(f"{len(near)} anchors within {span} codes of code {code}, fewer than 4")
+    frequencies = np.array([anchors[anchor][0] for anchor in near])
+    currents = np.array([anchors[anchor][1] for anchor in near])
+    if np.ptp(currents) == 0:
+        raise MeasureError(f"the control current does not move from code {near[0]} to {near[-1]}")
+    slope = float(np.polyfit(currents, frequencies, 1)[0])
+    if slope <= 0:
+        raise MeasureError(f"the oscillator does not rise with the DAC's current from code {near[0]} to {near[-1]} ({slope:.4g} Hz/A)")
+    return slope
+
+
+def tuning_from(band_frequencies, points, temperatures=None, factors=None):
+    """The model's tuning from the band run at mid code and the DAC's points on the band nearest the target."""
+    band = nearest_band(band_frequencies)
+    anchors, fine = points["anchors"], points["fine"]
+    missing = sorted(set(ANCHOR_CODES) - set(anchors)) + sorted(set(FINE_CODES) - set(fine))
     if missing:
-        raise MeasureError(f"the proportional run gives no {', '.join(missing)}")
-    return result
+        raise MeasureError(f"no frequency at codes {missing}")
+    f_zero = anchors[0][0]
+
+    # fine bits from their currents through the gain at the bottom of the dac, coarse bits from their anchors
+    gain = local_gain(anchors, 0)
+    steps = [(fine[1 << bit][1] - fine[0][1]) * gain / f_zero for bit in range(FINE_BITS)]
+    steps += [anchors[1 << bit][0] / f_zero - 1 for bit in range(FINE_BITS, CODE_BITS)]
+    extra = () if temperatures is None else (temperatures, factors)
+    return model.Tuning(f_zero, steps, list(np.asarray(band_frequencies) / band_frequencies[band]), band, *extra,
+                        dac_codes=list(ANCHOR_CODES), dac_shares=[anchors[code][0] / f_zero for code in ANCHOR_CODES])
+
+
+def proportional_preset(tuning, points, temperature):
+    """Band and code of the proportional run, the code nearest the target, with the tuning's local slopes there."""
+    band = tuning.dac_band
+    # the nearest code, not a crossing, since a DAC with its bits out of order need not cross the target
+    code = int(np.argmin([abs(tuning.frequency(band, code, temperature) - TARGET) for code in range(1 << CODE_BITS)]))
+    hz_per_code = tuning.frequency(band, min(code + 1, 1023), temperature) - tuning.frequency(band, max(code - 1, 0), temperature)
+    return {"band": band, "code": code, "hz_per_code": hz_per_code / 2, "hz_per_amp": local_gain(points["anchors"], code),
+            "i_gm0": points["idle"]}
 
 
 def measure_corner(corner, log=print):
     """Every block run that the model needs at this corner, as model.Parameters and the figures behind them."""
     runs = Runs(corner)
 
-    # bands at mid code, then the dac curve on the band nearest the target
+    # bands at mid code, then the dac on the band nearest the target
     band_frequencies = runs.bands()
     band = nearest_band(band_frequencies)
-    frequencies, currents, idle = runs.codes(band)
-    f_zero, steps, hz_per_amp = dac_curve(frequencies, currents)
     log(f"dac_band = {band}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=ANCHOR_PARTS + 1) as pool:
+        points = dac_points(corner, band, pool)
+    runs.times |= points["times"]
 
     # temperature at that band and mid code, the corner's own included
-    points = {temperature: runs.at_temperature(band, MID_CODE, temperature) for temperature in sorted({*TEMPERATURES, corner.temperature})}
-    temperatures, factors = temperature_factors(points, corner.temperature)
+    points_over_temperature = {temperature: runs.at_temperature(band, MID_CODE, temperature)
+                               for temperature in sorted({*TEMPERATURES, corner.temperature})}
+    temperatures, factors = temperature_factors(points_over_temperature, corner.temperature)
 
     offset = runs.sampler_offset()
 
-    tuning = model.Tuning(f_zero, list(steps / f_zero), list(band_frequencies / band_frequencies[band]), band, temperatures, factors)
-    hz_per_code = (tuning.frequency(band, 1023, corner.temperature) - tuning.frequency(band, 0, corner.temperature)) / 1023
-    code = int(np.clip(round((TARGET - tuning.frequency(band, 0, corner.temperature)) / hz_per_code), 0, 1023))
-    preset = {"band": band, "code": code, "hz_per_code": hz_per_code, "hz_per_amp": hz_per_amp, "i_gm0": idle}
-    started = time.monotonic()
-    path = proportional(corner, preset)
-    runs.times["proportional"] = time.monotonic() - started
+    tuning = tuning_from(band_frequencies, points, temperatures, factors)
+    preset = proportional_preset(tuning, points, corner.temperature)
+    path = runs.proportional(preset)
 
     parameters = model.Parameters(tuning, path["kp_early"], path["kp_late"], path["linear"], path["e_pfd"], path["d"], offset)
     figures = {
@@ -333,9 +545,9 @@ def measure_corner(corner, log=print):
         "f_band0_mid_ghz": band_frequencies[0] / 1e9,
         "f_band15_mid_ghz": band_frequencies[-1] / 1e9,
         "f_dac_band_mid_ghz": band_frequencies[band] / 1e9,
-        "dac_span_pct": 100 * float(np.sum(steps)) / f_zero,
-        "dac_lsb_mhz": float(np.sum(steps)) / 1023 / 1e6,
-        "oscillator_ghz_per_ma": hz_per_amp / 1e12,
+        "dac_span_pct": 100 * (tuning.dac(1023) - 1),
+        "dac_lsb_mhz": tuning.f_zero * (tuning.dac(1023) - 1) / 1023 / 1e6,
+        "oscillator_ghz_per_ma": preset["hz_per_amp"] / 1e12,
         "drift_m40_pct": 100 * (tuning.temperature_factor(-40) - 1),
         "drift_125_pct": 100 * (tuning.temperature_factor(125) - 1),
         "fixed_code_drift_pct": 100 * (max(factors) - min(factors)) / min(factors),

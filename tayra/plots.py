@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
-DEFAULT_TRACE = "build/signoff/tayra.sim.loop/spec/loop/tt_0p70v_25c/loop_trace.json"
+DEFAULT_TRACE = "build/signoff/loop/spec/loop/tt_0p70v_25c/loop_trace.json"
 TRACE_NAME = "loop_trace.json"
 
 
@@ -29,7 +29,7 @@ def lock_transient(trace, target, run=None):
     phase.axhspan(-31, 31, color="0.9", label="\u00b131 ps")
     phase.legend(loc="upper right", fontsize="small")
     phase.set_ylabel("phase error (ps)")
-    phase.set_title(f"tayra loop on the schematic, {trace['corner']}, band {trace['preset']['band']} code {trace['preset']['code']}",
+    phase.set_title(f"tayra loop on the schematic, {trace['corner']}, band {trace['band']} start code {trace['start_code']}",
                     fontsize="medium")
 
     # code and gain step through each update

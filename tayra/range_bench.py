@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, parameters
-from .loop import DIVIDER_CLEARED, SOURCE_OHMS, Corner
+from .decks import DIVIDER_CLEARED, SOURCE_OHMS, Corner
 from .measure import MeasureError
 from .parameters import BANDS, EDGE, MID_CODE, START, Runs
 

@@ -9,6 +9,7 @@ from tayra.measure import MeasureError
 
 BSIMCMG_OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 COMPLETE_MARKER = "tayra_run_complete"
+HALT_MARKER = "tayra_halted_at"
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _RESULT = re.compile(rf"^([A-Za-z_][\w.]*)\s*=\s*({_NUMBER})(?:\s|$)")
@@ -61,7 +62,7 @@ def _transient_stop(lines):
     return None
 
 
-def _with_control(deck_text, commands):
+def _with_control(deck_text, commands, halt=None):
     lines = deck_text.rstrip().splitlines()
     if any(line.strip().lower().startswith(".control") for line in lines[1:]):
         raise ValueError("the deck has its own .control block; pass its lines as commands")
@@ -69,10 +70,22 @@ def _with_control(deck_text, commands):
         lines.pop()
     t_stop = _transient_stop(lines[1:])
 
-    control = [".control", "run"]
+    control = [".control"]
+    if halt is not None:
+        # the transient pauses where the condition first holds, then runs on for the given time or to its stop
+        condition, after = halt
+        if t_stop is None or not after > 0:
+            raise ValueError("a halt needs a .tran deck and a positive time after the condition")
+        control += [f"stop when {condition}", "run", "let tayra_halt = time[length(time)-1]",
+                    f"if tayra_halt < {t_stop * (1 - 1e-9):.9e}", "delete all", f"let tayra_end = tayra_halt + {after:.9e}",
+                    "stop when time > tayra_end", "resume", "end"]
+    else:
+        control.append("run")
     if t_stop is not None:
         control.append("let tayra_stop = time[length(time)-1]")
     control.extend(commands)
+    if halt is not None:
+        control.append(f"echo {HALT_MARKER} $&tayra_halt")
     if t_stop is not None:
         control.append(f"echo {COMPLETE_MARKER} $&tayra_stop")
     else:
@@ -81,12 +94,31 @@ def _with_control(deck_text, commands):
     return "\n".join(lines + control) + "\n", t_stop
 
 
-def check_log(log_text, log_path, t_stop=None):
+def halted_at(log_text, log_path):
+    """Time at which a halted transient met its condition, or its stop where it never did."""
+    found = re.findall(rf"^\s*{HALT_MARKER}[ \t]+(\S+)\s*$", log_text, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} lines of {HALT_MARKER} in log {log_path}, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SimulationError(f"unreadable {HALT_MARKER} {found[0]!r} in log {log_path}") from None
+
+
+def check_log(log_text, log_path, t_stop=None, after=None):
     """Raise SimulationError unless the log shows a whole, clean run.
 
     The run must print the completion marker and, for a transient, the final
-    time reached, which must be t_stop.
+    time reached, which must be t_stop. With after, the transient was halted
+    where a condition held and run on for that long, so it must reach the
+    halt plus after, or t_stop if that comes first.
     """
+    # echo prints six significant digits, so the halt is known to half its last digit
+    slack = 0.0
+    if after is not None:
+        halt = halted_at(log_text, log_path)
+        if halt + after < t_stop:
+            t_stop, slack = halt + after, 10.0 ** (math.floor(math.log10(halt)) - 5) / 2
     try:
         measures(log_text)
     except MeasureError as failure:
@@ -115,13 +147,13 @@ def check_log(log_text, log_path, t_stop=None):
             ) from None
         # echo prints six significant digits, so the stop is compared as printed, to half its last digit
         digit = 10.0 ** (math.floor(math.log10(t_stop)) - 5)
-        if reached < float(f"{t_stop:.5e}") - digit / 2:
+        if reached < float(f"{t_stop:.5e}") - digit / 2 - slack:
             raise SimulationError(
                 f"the transient stopped at {reached:.6e} s of {t_stop:.6e} s (log {log_path})"
             )
 
 
-def run(deck_text, folder, name, timeout_s, osdi=BSIMCMG_OSDI, commands=(), executable="ngspice"):
+def run(deck_text, folder, name, timeout_s, osdi=BSIMCMG_OSDI, commands=(), executable="ngspice", halt=None):
     """Run an ngspice deck in batch mode in folder and return the log text.
 
     The deck must hold no .control block. run() ends it with its own: `run`,
@@ -130,11 +162,13 @@ def run(deck_text, folder, name, timeout_s, osdi=BSIMCMG_OSDI, commands=(), exec
     that line is in the log and, for a .tran deck, the last time point is the
     stop time, because the ASAP7 models can abort a transient and still exit
     with code 0. For that check the .tran stop time must be a plain number.
-    osdi=None writes no osdi line into .spiceinit.
+    osdi=None writes no osdi line into .spiceinit. halt is a pair of an
+    ngspice stop condition and a time: the transient pauses where the
+    condition first holds and ends that much later, or at its stop.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, t_stop = _with_control(deck_text, list(commands))
+    deck, t_stop = _with_control(deck_text, list(commands), halt)
 
     init = ["set num_threads=1"]
     if osdi is not None:
@@ -158,7 +192,7 @@ def run(deck_text, folder, name, timeout_s, osdi=BSIMCMG_OSDI, commands=(), exec
     log_text = log_path.read_text(errors="replace") if log_path.exists() else ""
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited with code {process.returncode} (log {log_path})")
-    check_log(log_text + "\n" + process.stderr, log_path, t_stop)
+    check_log(log_text + "\n" + process.stderr, log_path, t_stop, None if halt is None else halt[1])
     return log_text
 
 

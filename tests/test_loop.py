@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tayra import fault, loop, measure
+from tayra import decks, loop, measure, model, parameters
 from tayra.measure import MeasureError
 
 VDD = 0.7
@@ -120,158 +120,122 @@ def test_early_edges_lead_the_feedback():
 
 
 def test_pwl_clock_edges_and_short_gaps():
-    text = loop.pwl_clock("v1", "n1", [1e-9, 1.3e-9, 3.8e-9], VDD, 6e-9)
+    text = decks.pwl_clock("v1", "n1", [1e-9, 1.3e-9, 3.8e-9], VDD, 6e-9)
     values = [float(word) for word in text[text.index("(") + 1:-1].split()]
     times, levels = values[0::2], values[1::2]
     assert all(b > a for a, b in zip(times, times[1:]))
     rising = [t for t, v, w in zip(times, levels, levels[1:]) if v == 0 and w == VDD]
     assert rising == pytest.approx([0.99e-9, 1.29e-9, 3.79e-9])
     with pytest.raises(SystemExit):
-        loop.pwl_clock("v1", "n1", [1e-9, 1.01e-9], VDD, 6e-9)
+        decks.pwl_clock("v1", "n1", [1e-9, 1.01e-9], VDD, 6e-9)
 
 
 def test_planned_updates_from_the_gain_step():
     assert loop.planned_updates([0, 0, 1, 1, 2, 3, 3]) == 5 + loop.MARGIN + loop.WINDOW
-    with pytest.raises(SystemExit):
+    with pytest.raises(MeasureError):
         loop.planned_updates([0, 1, 2, 2])
-
-
-# preset chain
-
-def test_next_band_follows_the_ratio():
-    assert loop.next_band(8, 3.2e9 * 1.07) == 7
-    assert loop.next_band(8, 3.2e9 / 1.07**2) == 10
-    assert loop.next_band(8, 3.21e9) == 8
-    assert loop.next_band(1, 3.2e9 * 1.07**3) == 0
-    assert loop.next_band(14, 3.2e9 / 1.07**3) == 15
-
-
-def oscillator_points(slope=1.0e6, at_mid=3.25e9, amps_per_code=0.5e-6):
-    return [{"code": code, "f": at_mid + slope * (code - 512), "i_dac": 300e-6 + amps_per_code * (code - 512)} for code in (512, 256, 768)]
-
-
-@pytest.mark.parametrize("at_mid, expected", [(3.25e9, 462.0), (3.15e9, 562.0)])
-def test_interpolate_code_on_either_side(at_mid, expected):
-    code, hz_per_code, hz_per_amp = loop.interpolate_code(oscillator_points(at_mid=at_mid))
-    assert code == pytest.approx(expected)
-    assert hz_per_code == pytest.approx(1.0e6)
-    assert hz_per_amp == pytest.approx(2.0e12)
-
-
-def test_interpolate_code_uses_the_bracketing_pair():
-    points = oscillator_points()
-    points[2]["f"] = 3.25e9 + 0.5e6 * 256
-    code, hz_per_code, _ = loop.interpolate_code(points)
-    assert hz_per_code == pytest.approx(1.0e6)
-    assert code == pytest.approx(462.0)
-
-
-def test_interpolate_code_refuses_a_falling_or_short_tuning():
-    with pytest.raises(SystemExit):
-        loop.interpolate_code(oscillator_points(slope=-1.0e6))
-    with pytest.raises(SystemExit):
-        loop.interpolate_code(oscillator_points(amps_per_code=-0.5e-6))
-    with pytest.raises(SystemExit):
-        loop.interpolate_code(oscillator_points(at_mid=3.9e9))
-    with pytest.raises(SystemExit):
-        loop.interpolate_code(oscillator_points()[:1])
 
 
 def test_loop_gain_and_proportional_figures():
     assert loop.loop_gain(1.6e17) == pytest.approx(0.125)
     fit = measure.ProportionalFit(gain=40e3, offset=2e-12, linear=200e-12, gain_early=36e3, gain_late=44e3)
-    figures = loop.proportional_figures(fit, 0.4, 2.0e12, [0.0], [1e-6])
+    figures = parameters.proportional_figures(fit, 0.4, 2.0e12, [0.0], [1e-6])
     assert figures["kp_early"] == pytest.approx(7.2e16)
     assert figures["kp_late"] == pytest.approx(8.8e16)
     assert loop.asymmetry_pct(figures["kp_early"], figures["kp_late"]) == pytest.approx(20.0)
     assert loop.asymmetry_pct(figures["kp_late"], figures["kp_early"]) == pytest.approx(20.0)
-    with pytest.raises(SystemExit):
-        loop.proportional_figures(fit, 0.4, -2.0e12, [0.0], [1e-6])
+    with pytest.raises(MeasureError):
+        parameters.proportional_figures(fit, 0.4, -2.0e12, [0.0], [1e-6])
 
 
 def test_stepped_bits_hold_each_value():
-    lines = loop.stepped_bits("c", [512, 256], 10, VDD, [2.5e-9])
+    lines = decks.stepped_bits("c", [512, 256], 10, VDD, [2.5e-9])
     sources = {line.split()[0]: line for line in lines if line.startswith("v")}
     assert sources["vc9_src"].endswith("pwl(0 0.7 2.49e-09 0.7 2.51e-09 0)")
     assert sources["vc8_src"].endswith("pwl(0 0 2.49e-09 0 2.51e-09 0.7)")
     assert "rc0 c0_src c0 200" in lines
     with pytest.raises(ValueError):
-        loop.stepped_bits("c", [512, 256], 10, VDD, [])
-
-
-def test_static_levels_bit_order():
-    assert loop.static_levels("b", 6, 4, VDD) == ["vb0 b0 0 0", "vb1 b1 0 0.7", "vb2 b2 0 0.7", "vb3 b3 0 0"]
+        decks.stepped_bits("c", [512, 256], 10, VDD, [])
 
 
 def test_start_states_idle_pfd_only_where_asked():
-    bench = loop.Bench.__new__(loop.Bench)
-    bench.corner = loop.Corner("ff", 0.735, -40.0, Path("h"), Path("n"), Path("f"))
-    (core,) = bench.start_states("xcore.", pfd=loop.CORE_PFD_IDLE)
+    runs = parameters.Runs.__new__(parameters.Runs)
+    runs.corner = decks.Corner("ff", 0.735, -40.0, Path("h"), Path("n"), Path("f"))
+    (core,) = runs.start_states("xcore.", pfd={"upb": 1, "dni": 0})
     assert core.startswith(".ic v(xcore.xvco.ring1)=0 ")
     assert core.endswith("v(xcore.xdivider.r6)=0 v(xcore.xpfd.upb)=0.735 v(xcore.xpfd.dni)=0")
-    (path,) = bench.start_states(divider=False, pfd=loop.PFD_IDLE)
+    (path,) = runs.start_states(divider=False, pfd=parameters.PFD_IDLE)
     assert path == ".ic v(xvco.ring1)=0 v(xpfd.upi)=0 v(xpfd.dni)=0"
-    (oscillator,) = bench.start_states()
+    (oscillator,) = runs.start_states()
     assert "xpfd" not in oscillator and "xdivider.q1" in oscillator
-
-
-# planted fault runner
-
-def test_fault_figures_read_name_value_lines():
-    text = "preset_band = 7\nlocked = 0\nnote: x = y\nreason = gain step ends at 0\ncode_change_lsb = -41.5\n"
-    assert fault.figures(text) == {"preset_band": 7.0, "locked": 0.0, "code_change_lsb": -41.5}
-
-
-def test_fault_patch_that_does_not_apply(tmp_path):
-    patch = tmp_path / "wrong.patch"
-    patch.write_text("deliberate test bug\n--- a/circuits/sampler.sp\n+++ b/circuits/sampler.sp\n@@ -1,1 +1,1 @@\n-no such line\n+other line\n")
-    with pytest.raises(SystemExit, match="does not apply"):
-        fault.copy_with_patch(patch, tmp_path / "copy")
-
-
-def test_fault_inverted_sampler_patch_applies(tmp_path):
-    fault.copy_with_patch(Path(__file__).parent / "faults" / "inverted_sampler.patch", tmp_path / "copy")
-    lines = (tmp_path / "copy" / "circuits" / "sampler.sp").read_text().splitlines()
-    assert any(line.startswith("Npq q s ") for line in lines)
-    assert not any(line.startswith("Npq q sb ") for line in lines)
 
 
 def test_settled_level_of_a_rippling_node():
     t = np.arange(0, 3 * T_REF, 1e-12)
     ripple = 0.47 + 0.01 * np.sin(2 * np.pi * t / T_REF)
-    assert loop.settled_level(t, ripple, [T_REF, 2 * T_REF, 3 * T_REF - 1e-12], "vd") == pytest.approx(0.47, abs=1e-4)
+    assert parameters.settled_level(t, ripple, [T_REF, 2 * T_REF, 3 * T_REF - 1e-12], "vd") == pytest.approx(0.47, abs=1e-4)
 
 
 def test_settled_level_still_moving():
     t = np.arange(0, 3 * T_REF, 1e-12)
     rising = 0.47 + 2e-3 * t / T_REF
-    with pytest.raises(SystemExit, match="vd moved by 2.00 mV"):
-        loop.settled_level(t, rising, [T_REF, 2 * T_REF, 3 * T_REF - 1e-12], "vd")
+    with pytest.raises(MeasureError, match="vd moved by 2.00 mV"):
+        parameters.settled_level(t, rising, [T_REF, 2 * T_REF, 3 * T_REF - 1e-12], "vd")
 
 
 def test_settled_level_record_too_short():
     t = np.arange(0, 2 * T_REF, 1e-12)
     with pytest.raises(MeasureError):
-        loop.settled_level(t, np.full_like(t, 0.47), [T_REF, 2 * T_REF, 3 * T_REF], "vd")
+        parameters.settled_level(t, np.full_like(t, 0.47), [T_REF, 2 * T_REF, 3 * T_REF], "vd")
 
 
-def test_settled_frequency_ignores_the_start():
-    start = list(np.arange(0, 3e-9, 1 / 3.0e9))
-    settled = list(3e-9 + np.arange(0, 5e-9, 1 / 3.2e9))
-    assert loop.settled_frequency(start + settled, 3e-9) == pytest.approx(3.2e9, rel=1e-9)
-    assert loop.settled_frequency(start + settled, 0) < 3.2e9
 
 
-def test_settled_frequency_too_few_edges():
-    with pytest.raises(SystemExit, match="fewer than 9"):
-        loop.settled_frequency(list(np.arange(0, 8) / 3.2e9 + 3e-9), 3e-9)
-    with pytest.raises(SystemExit):
-        loop.settled_frequency([], 3e-9)
+# run lengths and the comparison on both signs
+
+def test_compared_updates_from_the_first_reversal():
+    early = [True, True, True, False, True]
+    assert loop.compared_updates(early, latency=2, margin=10) == 3 + 2 + 1 + 10
+    assert loop.compared_updates([False, True], latency=2, margin=0) == 4
+    with pytest.raises(MeasureError):
+        loop.compared_updates([True] * 30)
 
 
-def test_model_tuning_through_the_start_code():
-    preset = {"f": 3.2e9, "code": 571, "start_code": 567, "start_f": 3.195e9, "hz_per_code": 1.55e6, "band": 8}
-    proportional = {"kp_early": 2e17, "kp_late": 2e17, "linear": 4e-10, "e_pfd": 2e-12, "d": 0.12}
-    tuning = loop.model_parameters(preset, proportional).tuning
-    assert tuning.frequency(8, 567, 25) == pytest.approx(3.195e9, rel=1e-9)
-    assert tuning.frequency(8, 571, 25) - tuning.frequency(8, 567, 25) == pytest.approx(4 * 1.55e6, rel=1e-6)
+def flat_parameters():
+    tuning = model.Tuning.local(3.2e9, 500, 1.5e6)
+    return model.Parameters(tuning, 2e17, 2e17, 400e-12, 0.0, 0.1, 0.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_agreement_of_the_model_with_itself_and_a_shifted_run(sign):
+    parameters_ = flat_parameters()
+    reference = model.Loop(parameters_, loop.N, 0, 496, sign * loop.START_ERROR, 25.0, gain_step=0, from_reset=True).run(40)
+    run = {"errors": reference["error"], "early": reference["early"]}
+    result, _ = loop.agreement(parameters_, 0, 496, 25.0, run, sign)
+    assert result.error_pct == pytest.approx(0.0, abs=1e-9)
+
+    # 5 ps off from the third update on is 10 % of the 50 ps step, whichever its sign
+    shifted = {"errors": reference["error"] + np.where(np.arange(40) >= 2, 5e-12, 0.0), "early": reference["early"]}
+    result, _ = loop.agreement(parameters_, 0, 496, 25.0, shifted, sign)
+    assert result.error_pct == pytest.approx(10.0, rel=1e-6)
+
+
+def test_steps_of_both_signs_from_the_integrator_reset():
+    # the synchroniser's reset value reads late, so the code rises for two updates before an early step lowers it
+    parameters_ = flat_parameters()
+    late = model.Loop(parameters_, loop.N, 0, 496, loop.START_ERROR, 25.0, gain_step=0, from_reset=True).run(5)
+    early = model.Loop(parameters_, loop.N, 0, 496, -loop.START_ERROR, 25.0, gain_step=0, from_reset=True).run(5)
+    assert late["code"].tolist() == [496, 497, 498, 499, 500]
+    assert early["code"].tolist() == [496, 497, 498, 497, 496]
+
+
+def test_analyse_a_run_halted_after_its_gain_settled():
+    steps = np.minimum(np.arange(31) // 2, 3)
+    data, start = recorded_run(error=1e-12, updates=30, gain_steps=steps, codes=np.full(31, 597))
+    figures, _ = analysed(data, start, start_code=593, balance=597.5)
+    assert figures["locked"] == 1
+    assert figures["gain_settled_update"] == 6
+    late = np.minimum(np.arange(31) // 6, 3)
+    data, start = recorded_run(error=1e-12, updates=30, gain_steps=late, codes=np.full(31, 597))
+    figures, _ = analysed(data, start, start_code=593, balance=597.5)
+    assert figures["locked"] == 0 and "after the window" in figures["reason"]

@@ -437,3 +437,35 @@ def test_model_inputs_outside_range(call):
     p = parameters(tuning=Tuning(F0, [1e-4 * 2**bit for bit in range(10)], [1.0] * 16, 0, [-40, 125], [1.0, 1.0]))
     with pytest.raises(ModelError):
         call(p)
+
+
+def test_anchored_dac_exact_at_its_codes_with_the_bits_shape_between():
+    steps = [1e-4 * 2**bit for bit in range(10)]
+    anchors = [0, 31, 32, 1023]
+    shares = [1.0, 1.004, 1.0045, 1.15]
+    tuning = Tuning(3e9, steps, [1.0] * 16, 0, dac_codes=anchors, dac_shares=shares)
+    for code, share in zip(anchors, shares):
+        assert tuning.dac(code) == pytest.approx(share)
+    # code 3 sets bits 0 and 1, 3 of the segment's 31 parts of the superposed span
+    assert tuning.dac(3) == pytest.approx(1.0 + 0.004 * 3 / 31)
+    assert tuning.dac(100) == pytest.approx(1.0045 + (1.15 - 1.0045) * 68 / 991)
+
+
+@pytest.mark.parametrize("codes, shares", [
+    ([0, 512], [1.0, 1.1]),
+    ([5, 1023], [1.0, 1.1]),
+    ([0, 600, 512, 1023], [1.0, 1.1, 1.05, 1.2]),
+    ([0, 1023], [1.0]),
+    ([0, 1023], [1.0, -1.1]),
+    ([0.0, 1023], [1.0, 1.1]),
+    ([0, 1023], [1.0, "x"]),
+])
+def test_anchored_dac_refuses_bad_anchors(codes, shares):
+    with pytest.raises(ModelError):
+        Tuning(3e9, [1e-4 * 2**bit for bit in range(10)], [1.0] * 16, 0, dac_codes=codes, dac_shares=shares)
+
+
+def test_anchored_tuning_through_json():
+    tuning = Tuning(3e9, [1e-4 * 2**bit for bit in range(10)], [1.0] * 16, 0, dac_codes=[0, 1023], dac_shares=[1.0, 1.2])
+    again = Tuning.from_dict(json.loads(json.dumps(tuning.to_dict())))
+    assert again.dac(700) == pytest.approx(tuning.dac(700))

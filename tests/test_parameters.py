@@ -168,3 +168,85 @@ def test_corner_needs_the_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
         parameters.Corner.from_environment()
+
+
+# dac anchors
+
+def dac_measured(compression=0.07, reversed_bits=False):
+    """Frequencies and currents of a DAC whose units lose current as the total rises, as the real one does at tt."""
+    unit = 0.135e-6
+
+    def current(code):
+        if reversed_bits:
+            code = int(f"{code:010b}"[::-1], 2)
+        ideal = code * unit
+        return 398e-6 + ideal * (1 - compression * ideal / (1023 * unit))
+
+    def frequency(code):
+        total = current(code)
+        return 2.39e9 + 6.3e12 * (total - 398e-6) + 4e15 * (total - 398e-6) ** 2
+
+    anchors = {code: (frequency(code), current(code)) for code in parameters.ANCHOR_CODES}
+    fine = {code: (frequency(code), current(code)) for code in parameters.FINE_CODES}
+    return {"anchors": anchors, "fine": fine, "idle": 40e-6}, frequency
+
+
+def test_tuning_from_the_anchors_holds_every_code():
+    points, frequency = dac_measured()
+    bands = 3.25e9 * 1.07 ** (np.arange(16) - 9.0)
+    tuning = parameters.tuning_from(bands, points)
+    assert tuning.dac_band == 9
+    worst = max(abs(tuning.frequency(9, code, 25.0) - frequency(code)) for code in range(1024))
+    assert worst < 0.05e6
+    # single bits alone would overstate mid codes, which the anchors correct
+    assert tuning.frequency(9, 511, 25.0) < tuning.frequency(9, 512, 25.0)
+
+
+def test_tuning_from_the_anchors_keeps_reversed_bits():
+    points, frequency = dac_measured(reversed_bits=True)
+    tuning = parameters.tuning_from(3.25e9 * 1.07 ** (np.arange(16) - 9.0), points)
+    for code in (0, 1, 31, 32, 480, 1023):
+        assert tuning.frequency(9, code, 25.0) == pytest.approx(frequency(code), rel=2e-3)
+    # bit 0 drives the heaviest unit, so the code no longer rises with the frequency
+    assert tuning.frequency(9, 1, 25.0) > tuning.frequency(9, 2, 25.0) > tuning.frequency(9, 4, 25.0)
+
+
+def test_tuning_from_refuses_a_missing_anchor():
+    points, _ = dac_measured()
+    del points["anchors"][511]
+    with pytest.raises(MeasureError, match="511"):
+        parameters.tuning_from(3.25e9 * 1.07 ** (np.arange(16) - 9.0), points)
+
+
+def test_local_gain_over_the_anchors_near_the_code():
+    anchors = {code: (3.0e9 + 8e12 * 1e-6 * code / 7, 500e-6 + 1e-6 * code / 7) for code in parameters.ANCHOR_CODES}
+    assert parameters.local_gain(anchors, 490) == pytest.approx(8e12)
+    # one anchor's current off by 1 uA moves the slope by little, since eight segments share it
+    anchors[511] = (anchors[511][0], anchors[511][1] + 1e-6)
+    assert parameters.local_gain(anchors, 490) == pytest.approx(8e12, rel=0.03)
+    with pytest.raises(MeasureError):
+        parameters.local_gain({code: (3.2e9 - 1e6 * code, 500e-6 + 1e-7 * code) for code in parameters.ANCHOR_CODES}, 490)
+    with pytest.raises(MeasureError):
+        parameters.local_gain({0: (3e9, 5e-4), 31: (3.1e9, 5.1e-4)}, 20)
+    with pytest.raises(MeasureError):
+        parameters.local_gain({code: (3e9 + code, 5e-4) for code in parameters.ANCHOR_CODES}, 490)
+
+
+def test_proportional_preset_at_the_code_nearest_the_target():
+    points, frequency = dac_measured()
+    bands = np.full(16, 1.0) * 3.25e9 * 1.07 ** (np.arange(16) - 9.0)
+    tuning = parameters.tuning_from(bands, points)
+    preset = parameters.proportional_preset(tuning, points, 25.0)
+    nearest = min(range(1024), key=lambda code: abs(frequency(code) - 3.2e9))
+    assert abs(preset["code"] - nearest) <= 1
+    assert preset["hz_per_amp"] == pytest.approx(parameters.local_gain(points["anchors"], preset["code"]))
+    assert preset["i_gm0"] == 40e-6
+
+
+def test_proportional_preset_on_a_dac_that_never_reaches_the_target():
+    points, _ = dac_measured(reversed_bits=True)
+    for group in ("anchors", "fine"):
+        points[group] = {code: (0.6 * f, i) for code, (f, i) in points[group].items()}
+    tuning = parameters.tuning_from(3.25e9 * 1.07 ** (np.arange(16) - 9.0), points)
+    preset = parameters.proportional_preset(tuning, points, 25.0)
+    assert tuning.frequency(9, preset["code"], 25.0) == max(tuning.frequency(9, code, 25.0) for code in range(1024))

@@ -261,3 +261,40 @@ def test_stop_compared_as_printed():
         check_log(GOOD_LOG.replace("tayra_run_complete 1E-09", "tayra_run_complete 1.86644E-07"), "rc.log", 1.866484e-07)
     with pytest.raises(SimulationError):
         check_log(GOOD_LOG.replace("tayra_run_complete 1E-09", "tayra_run_complete 1.86647E-07"), "rc.log", 1.866484e-07)
+
+
+# halted transients
+
+HALT_DECK = """halted rc bench
+V1 in 0 pulse(0 0.7 100p 10p 10p 500p 1n)
+V2 flag 0 pwl(0 0 {flag} 0 {rise} 0.7)
+R1 in out 1k
+C1 out 0 100f
+.tran 1p 4n 0 1p
+.end
+"""
+
+
+@pytest.mark.parametrize("flag, end", [(1.5e-9, 2.005e-9), (3.8e-9, 4e-9), (5e-9, 4e-9)])
+def test_run_halts_where_the_condition_holds(tmp_path, flag, end):
+    deck = HALT_DECK.format(flag=f"{flag:g}", rise=f"{flag + 10e-12:g}")
+    log = run(deck, tmp_path, "rc", 20, osdi=None, commands=["wrdata rc.txt v(out)"], halt=("v(flag) > 0.35", 0.5e-9))
+    data = read_wrdata(tmp_path / "rc.txt", ["out"])
+    assert data["time"][-1] == pytest.approx(end, abs=2e-12)
+    assert "tayra_halted_at" in log
+
+
+def test_check_log_halted_short_of_its_end_raises():
+    halted = GOOD_LOG.replace("tayra_run_complete 1E-09", "tayra_halted_at 4E-10\ntayra_run_complete 5.5E-10")
+    check_log(halted.replace("5.5E-10", "6.0001E-10"), "rc.log", 1e-9, 0.2e-9)
+    with pytest.raises(SimulationError, match="stopped at 5.5"):
+        check_log(halted, "rc.log", 1e-9, 0.2e-9)
+    with pytest.raises(SimulationError, match="stopped at 5.5"):
+        check_log(halted, "rc.log", 1e-9, 0.8e-9)
+
+
+@pytest.mark.parametrize("line", ["", "tayra_halted_at later\n", "tayra_halted_at 4E-10\ntayra_halted_at 4E-10\n"])
+def test_check_log_halt_line_missing_or_garbled_raises(line):
+    log = GOOD_LOG.replace("tayra_run_complete", line + "tayra_run_complete")
+    with pytest.raises(SimulationError, match="tayra_halted_at"):
+        check_log(log, "rc.log", 1e-9, 0.2e-9)
