@@ -44,7 +44,7 @@ First review
      - The band search left up to 5.6 % frequency error, beyond the pull-in range at ss, and an idealised model claimed lock.
      - puts cold start at risk
      - A four-step DAC search after the band search, and a model with the PFD range, the proportional clip and the sampler's window.
-     - The DAC search is in ``rtl/tayra_search.sv``. The model keeps the PFD's range and hold, the proportional clip and the sampler's window (``tests/test_model.py``). The logic bench's case ``worse_band`` misleads the band search onto the worse band at N = 6, 8 and 10 and must still lock. The model bench's cold start over N, temperature and start phase uses the measured parameters at each corner. The frequency-step comparison with the transistor loop is not made yet. The phase-step comparison takes the model's tuning level from a held run of the whole core at the start code (``doc/loop.rst``, finding SO-1 below).
+     - The DAC search is in ``rtl/tayra_search.sv``. The model keeps the PFD's range and hold, the proportional clip and the sampler's window (``tests/test_model.py``). The logic bench's case ``worse_band`` misleads the band search onto the worse band at N = 6, 8 and 10 and must still lock. The model bench's cold start over N, temperature and start phase uses the measured parameters at each corner. The frequency-step comparison with the transistor loop is not made yet. The phase-step comparison is made on the sign-off model itself, for steps of both signs (TR-8 below).
    * - DR-7
      - Near pull-in the decisions stay balanced and the code stays off its rails, so lock was declared on a slipping loop.
      - puts cold start and relock at risk
@@ -248,7 +248,7 @@ The whole sign-off at the three corners, the release run and the runs with doubl
    * - SO-1
      - The model took its tuning level from the oscillator deck at the preset code, while the ring in the whole core ran 2 to 4 MHz away from it at the same code, a drift of 2 to 3 ps an update. step_error_pct read 21.4 % at ss with trapezoidal integration and 33.4 % at tt and 27.2 % at ff with gear integration.
      - blocks the model agreement row
-     - A held run of the whole core at the start code with the pump off gives the model's tuning level (``doc/attempts/model_agreement.rst``, ``doc/failures/loop-model-agreement-ss.rst``).
+     - A held run of the whole core at the start code with the pump off gave the model's tuning level (``doc/attempts/model_agreement.rst``, ``doc/failures/loop-model-agreement-ss.rst``). It was later withdrawn for the sign-off model's own tuning (TR-8).
      - Loop bench at every corner (``start_f_mhz``, ``step_error_pct``). The release run of commit 1f48b44 read 7.50, 15.7 and 7.64 % at tt, ss and ff, and the clean-clone sign-off of commit 2ae3dfd, on the committed circuits, 6.84 and 15.9 % at tt and ss, where its ff loop bench passed its then 60 minutes.
    * - SO-2
      - The closed-loop deck at ff stopped on "timestep too small" 77.7 ns in, on a sampler decision, with trapezoidal integration.
@@ -273,10 +273,40 @@ The whole sign-off at the three corners, the release run and the runs with doubl
    * - SO-6
      - With the loads doubled, the loop bench at tt read the proportional path's linear range as 1.99 ps, against 198 ps at 0.15 fF, from currents within 0.1 uA of each other. The model then planned 116 updates, and the bench stopped before its closed-loop deck. The measure's 10 % test on a mildly expansive path, with points near its 50 ps threshold, flips on sub-picosecond shifts of the fitted offset.
      - blocks the loop rows at tt with doubled loads, puts the loop, model and jitter benches at risk
-     - Judge only shortfalls beyond the fit window (``doc/failures/loop-linear-range-measure.rst``). Proposed, not applied, because it moves the benches' parameter at tt and needs a whole sign-off run.
-     - The doubled-wire-load run of commit 48356e1 (schematic). ``signoff/pending`` lists it as ``proportional_linear_measure``.
+     - Judge only shortfalls beyond the fit window (``doc/failures/loop-linear-range-measure.rst``), applied in ``measure.proportional_fit`` (TR-7).
+     - The doubled-wire-load run of commit 48356e1 (schematic) found it. The measure's tests hold the shapes that broke it (``tests/test_measure.py``), and the loop bench at every corner in the sign-off. The doubled-wire-load run has not been repeated with the mended measure, which ``signoff/pending`` lists under ``doubled_wire_loads``.
    * - SO-7
      - With the loads doubled, one model-bench cold start of 40 at tt (N = 7, -40 C) locked one band off, after 12.675 us. The limit cycle at the highest balance code (N = 9, band 6, code 991) rose to -36.63 dBc, against -49.2 dBc at 0.15 fF.
      - blocks cold start at tt with doubled loads, puts the tone row at risk
      - Not mended. It is the boundary of SO-3, met again on the committed oscillator.
      - The doubled-wire-load run of commit 48356e1 (model with RTL, schematic parameters). ``signoff/pending`` lists it under ``doubled_wire_loads`` and ``cold_start_sensitivity``.
+
+Third review, of the built design
+---------------------------------
+
+Three reviews read the landed design and worked cases through it with short block and logic runs. The rows below are those that the loop bench covers. The others (TR-1 to TR-6, TR-9) are listed in ``signoff/pending`` until their parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - TR-7
+     - The sign-off took 38 minutes on a quiet machine and 67 to 83 with other runs beside it. The loop bench was the longest at 23 to 26 minutes a corner, about 18 of its updates only waited after the final gain step, and its flop-offset runs went in series. With doubled wire loads tt planned 116 updates from a broken linear-range measure and stopped with no figure.
+     - puts every loop row and CI time at risk
+     - The whole loop stays in CI. Its run ends 40 updates after the transistors' own final gain step, with the model's plan as the cap. The flop seeds, the sampler, the pump reference and the DAC's runs go side by side, the start runs beside the proportional run, and the opposite step's run beside the main run. The linear-range measure judges only shortfalls beyond its fit window.
+     - Loop bench at every corner, with its minutes in the README. The inverted-sampler patch is a ``[[fault]]`` on the row ``lock``.
+   * - TR-8
+     - The model compared with the transistors took its tuning level from a held run of the core, while the model bench signed off with the oscillator deck's level, 2 to 4 MHz apart, so the comparison did not judge the model that signs off the model rows.
+     - blocks the model agreement row as a check of the model
+     - One parameter set a corner from block runs, shared by the loop and model benches. The oscillator decks run as the core does (``doc/failures/model-oscillator-deck-level.rst``). Comparing on that model showed its DAC 26 LSB off at tt, from superposed single bits, so the DAC is now taken at both ends of every 32-code segment (``doc/failures/model-dac-superposition.rst``). The model starts its integrator from the RTL's reset state (``doc/failures/loop-opposite-step-reset.rst``).
+     - ``step_error_pct``, the worse of a +50 ps and a -50 ps step, in the loop bench at every corner.
+   * - PR-3
+     - In the two-run form, a short transistor run at the locked K_i from a 50 ps step leaves 6 to 13 ps of the step, plus 4 to 6 ps for each MHz of the behavioural ring's fit error, none of it the flop's static offset.
+     - puts the static phase error row at risk where the two-run form is used
+     - The whole loop, which fits, stays in CI, so the static phase error is read in the transistor run's own lock window. The two-run form is not built.
+     - Loop bench: ``spe_ps`` from the main run's window at every corner. A corner whose plan passes 85 updates fails and says that the two-run form is needed.

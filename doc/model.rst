@@ -40,7 +40,7 @@ Integrator
 
 ``Integrator.clock`` takes the inputs seen at one reference edge and returns the code after it. The accumulator has 10 integer and 6 fraction bits, saturates at both rails, and moves only while ``enable`` is high. ``load`` sets it to the preset and clears the delta-sigma residue. The decision passes two synchroniser flops, so a decision taken at edge k reaches the code at edge k + 3.
 
-K_i starts at step 0 after a reset or ``restart`` and steps down by one at each reversal of the synchronised decision while enabled, never past ``gain_floor``. The update that sees a step-down reversal sets the accumulator to the midpoint of the last two turning points, ``(turn + accumulator) >> 1`` on the accumulator's integers, which truncates it to 2^-6 LSB, and later updates move by the smaller gain. ``turn`` holds the accumulator as it stood at the update that saw the last reversal, or the start value (the code given, a preset, or the accumulator at a restart) before the first one. The residue is kept at the jump. ``Integrator(early=None)`` is the state after a reset, in which the synchroniser flops hold no decision, and a reversal is counted only once both hold one. ``Loop`` starts with both flops holding the decision of the start error, as after a run at that error, so that the first updates carry no reversal that the start did not cause.
+K_i starts at step 0 after a reset or ``restart`` and steps down by one at each reversal of the synchronised decision while enabled, never past ``gain_floor``. The update that sees a step-down reversal sets the accumulator to the midpoint of the last two turning points, ``(turn + accumulator) >> 1`` on the accumulator's integers, which truncates it to 2^-6 LSB, and later updates move by the smaller gain. ``turn`` holds the accumulator as it stood at the update that saw the last reversal, or the start value (the code given, a preset, or the accumulator at a restart) before the first one. The residue is kept at the jump. ``Integrator(early=None)`` is the state after a reset, in which the synchroniser flops hold no decision, and a reversal is counted only once both hold one. ``Loop`` starts with both flops holding the decision of the start error, as after a run at that error, so that the first updates carry no reversal that the start did not cause. ``Loop(..., from_reset=True)`` starts instead from the reset state, as the RTL leaves its reset half an update after the phase step in the loop bench. The flops' reset value reads late, so the code rises for two updates before the first decision acts, and an early step lowers it only from the third.
 
 =========  ========  ====================================
 gain_step  K_i       Accumulator step (units of 2^-6 LSB)
@@ -70,9 +70,12 @@ F(B, C, T_j) is built from block runs at the corner:
 
 .. code-block:: text
 
-   F(B, C, T_j) = f_zero (r_B / r_D) (1 + sum over the bits i set in C of s_i) g(T_j)
+   F(B, C, T_j) = f_zero (r_B / r_D) F_dac(C) g(T_j)
 
-f_zero is the frequency at code 0 in the DAC's band D, s_i the relative step of code bit i measured alone, r_B the band ratios at one code, and g a piecewise-linear factor through the runs at -40 C, the corner's own temperature and 125 C, equal to 1 at the corner's own temperature. Because F is built from the bits that each code sets, a DAC with its bits wired in reverse order gives a non-monotonic F(C), and the model carries that into cold start. A fractional code interpolates between its two neighbouring integer codes. ``Tuning.local(f0, code0, hz_per_code)`` is the straight line through the loop bench's preset, with no band or temperature dependence.
+   S(C)     = 1 + sum over the bits i set in C of s_i
+   F_dac(C) = F_dac(L) + (F_dac(U) - F_dac(L)) (S(C) - S(L)) / (S(U) - S(L))      L <= C <= U, neighbouring anchors
+
+f_zero is the frequency at code 0 in the DAC's band D, r_B the band ratios at one code, and g a piecewise-linear factor through the runs at -40 C, the corner's own temperature and 125 C, equal to 1 at the corner's own temperature. F_dac(C) is the DAC curve over f_zero (``Tuning.dac``). At the anchor codes (``dac_codes``) it is the measured frequency over f_zero (``dac_shares``). The anchors must rise strictly from code 0 to code 1023, and the model bench takes both ends of every 32-code segment, 64 codes. Between two neighbouring anchors L and U, F_dac follows S, the superposition of the relative bit steps s_i (``bit_steps``), scaled to the two measured ends. Where S(U) = S(L) it is a straight line in the code, and a tuning without anchors has F_dac = S. Because the model bench's anchors hold both sides of every carry into the coarse units, and the shape between them comes from the bits that each code sets, a carry shows in F(C), and a DAC with its bits wired in reverse order gives a non-monotonic F(C), which the model carries into cold start. A fractional code interpolates between its two neighbouring integer codes. ``Tuning.local(f0, code0, hz_per_code)`` is a straight line through f0 at code0, with no band or temperature dependence, which the unit tests use.
 
 Parameters
 ----------
@@ -88,28 +91,28 @@ Parameters
      - Loop bench comparison
    * - ``tuning``
      - Hz
-     - band ratios at one code, code 0 and each code bit alone on one band, runs at -40 and 125 C
-     - ``Tuning.local`` through the preset code and its slope
+     - band ratios at one code, the DAC at its anchor codes and its fine bits alone on one band, runs at -40 and 125 C
+     - the same band and DAC runs, without the temperature runs
    * - ``kp_early``, ``kp_late``
      - Hz/s
      - proportional run, each sign of the error, times the oscillator gain
-     - proportional run of the preset
+     - the same proportional run
    * - ``linear``
      - s
      - proportional run, the error at which the held current leaves its line
-     - proportional run of the preset
+     - the same proportional run
    * - ``e_pfd``
      - s
      - proportional run, the error that leaves the idle current
-     - proportional run of the preset
+     - the same proportional run
    * - ``d``
      - 1
      - proportional run, the delay of the new current after the edge as a share of T
-     - proportional run of the preset
+     - the same proportional run
    * - ``sampler_offset``
      - s
      - sampler run
-     - 0
+     - the same sampler run
    * - ``high_fraction``
      - 1
      - floor(N/2)/N
@@ -133,7 +136,7 @@ The integral path is left out. It is a bang-bang path whose small-signal gain is
 Limits it keeps and what it leaves out
 --------------------------------------
 
-The model keeps the PFD's +-T range and its hold through slips, the proportional path's clip and its offset, a separate gain for each sign, the sampler's window and offset, the accumulator's rails and the code's clamp, the measured DAC bit weights and band ratios, and the temperature factor. It raises ``ModelError`` on a code, band, N or temperature outside the tuning's range, and on a frequency at or below zero.
+The model keeps the PFD's +-T range and its hold through slips, the proportional path's clip and its offset, a separate gain for each sign, the sampler's window and offset, the accumulator's rails and the code's clamp, the measured DAC curve and band ratios, and the temperature factor. It raises ``ModelError`` on a code, band, N or temperature outside the tuning's range, and on a frequency at or below zero.
 
 It leaves out device noise, so its rms figures are those of the deterministic limit cycle only. It also leaves out the sample pairs' mismatch (the f_ref/2 tone), the PFD's dead zone and reset delay other than e_pfd, the DAC's settling and glitches, the sampler's aperture and metastability, a temperature dependence of K_p, and the kit buffers' delays. A band change acts at once.
 
@@ -159,6 +162,8 @@ Tests
      - right sign inside the high and low times (0.4 T and 0.6 T), wrong beyond, and the offset's sign
    * - ``test_dac_superposition_and_bit_order``
      - bit weights add, reversed bits give a non-monotonic F(C), fractions interpolate
+   * - ``test_anchored_dac_*``, ``test_anchored_tuning_through_json``
+     - exact at anchors 0, 31, 32 and 1023, codes 3 and 100 on the superposed bits' shape between them, anchors that miss code 0 or 1023, do not rise, are not whole codes or have a missing, negative or non-numeric share raise, and the anchors survive a JSON round trip
    * - ``test_late_raises_code_within_latency``, ``test_loop_moves_code_towards_balance``
      - a held late decision raises the code at the third update, an early one lowers it
    * - ``test_gain_schedule``, ``test_gain_floor_and_restart``

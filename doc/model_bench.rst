@@ -6,7 +6,7 @@ The model bench measures the blocks that set the loop model's parameters at one 
 Block runs
 ----------
 
-The block runs are in ``tayra/parameters.py``. The oscillator decks hold the bias, the DAC, the transconductor with both inputs at ``v_cm``, the pump with its switches off as the load of ``i_cp``, and the oscillator, loaded by the divider at N = 8 with the sampler on its output, and by the output buffer into 30 fF. Static bits come from kit tie cells. Stepped bits come from piecewise-linear sources with 20 ps edges through 200 Ohm and a kit buffer, with the wire load on each bit. The ring starts from ``ring1`` low and the divider from a cleared count (``.ic``), and every other node from the operating point.
+The block runs are in ``tayra/parameters.py``. The oscillator decks hold the bias, the DAC, the transconductor with both inputs at ``v_cm``, the pump with its switches off as the load of ``i_cp``, and the oscillator, loaded by the divider at N = 8 with the sampler on its output, and by the output buffer into 30 fF. The sampler's output also drives an ``adc_bridge`` like the integrator's input bridge in the core. Static bits come from kit tie cells. Stepped bits come from piecewise-linear sources with 20 ps edges through 200 Ohm and a kit buffer, with the wire load on each bit. The code bits are stepped in every oscillator deck, and they hold code 0 at the operating point and the run's first code from 25 ps on (``CODE_START``). The ring starts from ``ring1`` low and the divider from a cleared count (``.ic``), and every other node from the operating point. Each step of a stepped run lasts 1.7 ns, and the first starts after 1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -19,10 +19,14 @@ The block runs are in ``tayra/parameters.py``. The oscillator decks hold the bia
      - band bits stepped from 0 to 15 every 1.7 ns, code 512
      - 28.2 ns, 4 ps steps
      - the band ratios
-   * - ``codes``
-     - on the band nearest 3.2 GHz, code 0 and then each code bit alone, 1.7 ns each
-     - 19.7 ns, 4 ps steps
-     - f_zero, the bit steps and the oscillator gain in Hz/A
+   * - ``dac_fine``
+     - on the band nearest 3.2 GHz, code 0 and then each of the five fine bits alone (codes 1, 2, 4, 8 and 16), 6 codes
+     - 11.2 ns, 4 ps steps
+     - the steps of the fine bits
+   * - ``dac_anchors0``, ``dac_anchors1``, ``dac_anchors2``
+     - on the same band, the 64 anchor codes 32k and 32k + 31, every third of them in each part (22, 21 and 21 codes)
+     - 38.4, 36.7 and 36.7 ns, 4 ps steps
+     - f_zero, the DAC curve at the anchors, the steps of the coarse bits and the oscillator gain in Hz/A
    * - ``temperature_m40``, ``temperature_25``, ``temperature_125``
      - the same band at code 512, at -40, 25 and 125 C
      - 2.7 ns each, 4 ps steps
@@ -31,12 +35,22 @@ The block runs are in ``tayra/parameters.py``. The oscillator decks hold the bia
      - the sampler behind two kit buffers, feedback swept from -16 to +16 ps against the reference, one decision an update
      - 19 updates, 1 ps steps
      - the sampler's offset
+   * - ``pump_start``
+     - the bias and the pump with the reference running
+     - 24 reference cycles, 4 ps steps
+     - the levels of the pump reference's filter that start the proportional run
    * - ``proportional``
-     - ``tayra.loop``'s proportional run at the band and the code for 3.2 GHz
-     - 10 updates, 1 ps steps
+     - ``Runs.proportional`` on the same band at the code nearest 3.2 GHz, one phase error an update
+     - 10 updates, 4 ps steps
      - kp_early, kp_late, e_pfd, the linear range and d
 
-Each step of the band and code runs is read from 0.35 ns after its start to its end. The window of 1.35 ns holds two rising edges of the oscillator down to 1.5 GHz, which a DAC with its bits reversed reaches in band 0. The frequency of a step is the number of whole cycles between the first and the last rising crossing in that window, over the time between them. With about 3 to 7 cycles a step, a frequency is resolved to about 0.05 %, which is finer than a count of 64 reference cycles in the band search but coarser than the DAC's least significant bits (0.03 % each). The control diode's drain current is therefore averaged over the same windows, and the step of each bit is its change of control current times the gain of a least-squares line of frequency against current through all eleven points of the run. The model's F(C) is the sum of the bit steps of the bits that a code sets, so a DAC with its bits in the wrong order shows in F(C).
+Each step of the band and DAC runs is read from 0.35 ns after its start to its end. The window of 1.35 ns holds two rising edges of the oscillator down to 1.5 GHz, which a DAC with its bits reversed reaches in band 0. The frequency of a step is the number of whole cycles between the first and the last rising crossing in that window, over the time between them. With about 3 to 7 cycles a step, a frequency is resolved to about 0.05 %, which is finer than a count of 64 reference cycles in the band search but coarser than the DAC's least significant bits (0.03 % each). The control diode's drain current is therefore averaged over the same windows.
+
+The DAC curve is measured at the anchor codes, both ends of every 32-code segment, and not summed from single bits, because a sum of single bits overstates mid codes and the frequency is not a line in the control current (``doc/failures/model-dac-superposition.rst``). The model's F(C) is exact at the 64 anchors (``parameters.tuning_from``). Between two anchors it follows the shape of the superposed bits, scaled to the two measured ends, so that a carry into the coarse units and a DAC with its bits in the wrong order still show in F(C). The step of each fine bit is its change of control current in the ``dac_fine`` run times the oscillator gain at code 0. The steps of the coarse bits are read at their own anchors (codes 32, 64, 128, 256 and 512). The fine run and the three anchor runs are made side by side, each in a folder of its own, and the transconductor's idle current is the mean over the four.
+
+The proportional run holds the bias, the PFD, ``srctl``, the pump, ``srfilt``, the transconductor, the DAC and the oscillator with its output buffer. The reference and the feedback come from sources through kit buffers, with phase errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one an update. It runs with gear integration at a maximum step of 4 ps (``PROPORTIONAL_STEP``), and the pump reference's filter starts where the ``pump_start`` run left it. Its code is the code nearest 3.2 GHz on the model's tuning. The transconductor's current is converted to frequency with the oscillator gain in Hz/A at that code, the slope of a least-squares line of frequency against control current through the anchors within 128 codes of it (``parameters.local_gain``). The two anchors of one segment alone read 7.5 GHz/mA at tt where the segments around them read 6.2 to 6.5 GHz/mA, because the control current read in a stepped run carries a few uA of error from the DAC's switching.
+
+The oscillator decks run as the core does in the loop bench, because the way ngspice integrates and steps moves the ring by a few MHz, which is more than the DAC's steps (``doc/failures/model-oscillator-deck-level.rst``). They use gear integration in place of the header's trapezoidal rule. The ``adc_bridge`` on the sampler's output makes ngspice take shorter steps after each edge, as the integrator's event-driven instances make it do in the core. The code's step from 0 at 25 ps charges the DAC's gate filter as the integrator's bridges do in the core, and that charge holds for microseconds. Traced at tt on band 8, the decks read within 0.1 MHz of the whole core with the pump off at codes 256, 567 and 768. The core at a 1 ps maximum step runs 5.1 MHz above the core at 4 ps, so the agreement holds only while the core and the decks keep the same step control.
 
 The temperature is set inside each deck by a ``.temp`` line after the header, because the last ``.temp`` of a deck wins and an ``.options temp`` after the header's ``.temp`` is ignored. Each run records the value of ``temper`` in a behavioural source on a node of its own and fails unless that reads the temperature asked for. The factors are the frequencies at -40, 25 and 125 C over the one at the corner's own temperature.
 
@@ -72,7 +86,7 @@ Loop figures
 Results
 -------
 
-The clean-clone sign-off of commit 7aff6b9 (``.ci/run``) ran the bench at every corner on the RTL with the step-down midpoint and the two-window lock claim, side by side with the other benches. Its figures, from the model with parameters from the schematics, are below. The runs that follow the table were made before those two changes of the logic, so their lock times are shorter by about one lock window.
+Every run in this section was made with the ``codes`` run of code 0 and each code bit alone in place of the DAC runs, with the earlier oscillator decks, and with ``tayra.loop``'s proportional run. The clean-clone sign-off of commit 7aff6b9 (``.ci/run``) ran the bench at every corner on the RTL with the step-down midpoint and the two-window lock claim, side by side with the other benches. Its figures, from the model with parameters from the schematics, are below. The runs that follow the table were made before those two changes of the logic, so their lock times are shorter by about one lock window.
 
 .. list-table:: model bench in the clean-clone sign-off
    :header-rows: 1
@@ -231,7 +245,7 @@ The CI budget of the architecture gives the model bench 6 minutes a corner on on
 Fault
 -----
 
-``tests/faults/dac_bits_reversed.patch`` declares the DAC's code pins in reverse order, so that every instance drives the largest current source from ``code0``. The model bench sees it in the ``codes`` run, whose bit steps come out in reverse order, and the model carries the wrong F(C) into the searches and the integrator. Each run below was made in a copy of the repository with the patch applied, with ``signoff sim signoff/tayra.toml model --corner CORNER``.
+``tests/faults/dac_bits_reversed.patch`` declares the DAC's code pins in reverse order, so that every instance drives the largest current source from ``code0``. The model bench sees it in the DAC runs, where each fine bit alone drives one of the largest units and code 31 runs above code 32, and the model carries the wrong F(C) into the searches and the integrator. Each run below was made in a copy of the repository with the patch applied, with ``signoff sim signoff/tayra.toml model --corner CORNER``. These runs still used the ``codes`` run, before the DAC runs replaced it.
 
 .. list-table:: model bench with the DAC's bits reversed
    :header-rows: 1
