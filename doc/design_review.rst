@@ -299,7 +299,7 @@ Three reviews read the landed design and worked cases through it with short bloc
      - The sign-off took 38 minutes on a quiet machine and 67 to 83 with other runs beside it. The loop bench was the longest at 23 to 26 minutes a corner, about 18 of its updates only waited after the final gain step, and its flop-offset runs went in series. With doubled wire loads tt planned 116 updates from a broken linear-range measure and stopped with no figure.
      - puts every loop row and CI time at risk
      - The whole loop stays in CI. Its run ends 40 updates after the transistors' own final gain step, with the model's plan as the cap. The flop seeds, the sampler, the pump reference and the DAC's runs go side by side, the start runs beside the proportional run, and the opposite step's run beside the main run. The linear-range measure judges only shortfalls beyond its fit window.
-     - Loop bench at every corner, with its minutes in the README. The inverted-sampler patch is a ``[[fault]]`` on the row ``lock``.
+     - Loop bench at every corner, with its minutes in the README. The inverted-sampler patch is a ``[[fault]]`` on the row ``lock_typical``, which holds the lock rule at tt, since on ``lock`` its corners ran one after another, 28 minutes for tt and ss alone.
    * - TR-8
      - The model compared with the transistors took its tuning level from a held run of the core, while the model bench signed off with the oscillator deck's level, 2 to 4 MHz apart, so the comparison did not judge the model that signs off the model rows.
      - blocks the model agreement row as a check of the model

@@ -119,9 +119,92 @@ The model is ``tayra.model.Loop`` with the sign-off model's parameters: the tuni
 Inverted decision
 -----------------
 
-``tests/faults/inverted_sampler.patch`` is a deliberate test bug that drives the sampler's q from the slave node instead of its complement, so that the logic reads every decision inverted. It is a ``[[fault]]`` on the row ``lock`` in ``signoff/tayra.toml``, so the sign-off runs the loop bench with it at every corner and requires ``locked`` to fail. With it, the sampler's own runs find no single flip, so the bench prints that the sampler offset and the flop offsets were not measured, leaves out ``step_error_pct`` and ``spe_ps``, and still runs and judges the loop.
+``tests/faults/inverted_sampler.patch`` is a deliberate test bug that drives the sampler's q from the slave node instead of its complement, so that the logic reads every decision inverted. It is a ``[[fault]]`` on the row ``lock_typical`` in ``signoff/tayra.toml``, so the sign-off runs the loop bench with it at tt and requires ``locked`` to fail there. The row ``lock`` holds the same rule at every corner, but with the patch the loop never reaches its final gain step and runs its whole cap, about 15 minutes a corner, and the sign-off runs a fault's corners one after another, so on ``lock`` the fault took 28 minutes for tt and ss in the clean-clone ``.ci/run`` of commit 0668955, and that run was stopped while ff was still running. With it, the sampler's own runs find no single flip, so the bench prints that the sampler offset and the flop offsets were not measured, leaves out ``step_error_pct`` and ``spe_ps``, and still runs and judges the loop.
 
 Console
 -------
 
 The bench writes a line at each stage, with the minutes since it began, to ``progress.log`` in its folder and to its standard error. ``make loop`` and ``make bench`` run the bench through ``python -m tayra.follow``, which prints those lines as they come, and otherwise names the run file written last once a minute. The bench prints each run's seconds (``*_run_s``) and its own minutes (``bench_minutes``).
+
+Results
+-------
+
+The figures below come from the schematic, in the clean-clone sign-off of commit 0668955 (``.ci/run`` with an empty HOME and nothing else running, the three corners side by side with the other benches on 8 cores).
+
+.. list-table:: loop bench in the clean-clone sign-off of 0668955
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - preset band, preset code, start code
+     - 9, 484, 480
+     - 12, 503, 499
+     - 5, 502, 498
+   * - model's balance code, tuning slope (MHz a code)
+     - 483.68, 1.750
+     - 503.30, 1.536
+     - 502.32, 1.902
+   * - kp_early, kp_late (Hz/s), kp_asymmetry_pct
+     - 2.042e17, 2.106e17, 3.06
+     - 1.945e17, 2.006e17, 3.12
+     - 2.080e17, 2.192e17, 5.26
+   * - a, e_pfd (ps), d, linear range (ps)
+     - 0.162, 1.83, 0.130, 397
+     - 0.154, 1.61, 0.159, 397
+     - 0.167, 2.03, 0.111, 397
+   * - sampler offset in the model (ps)
+     - 2.52
+     - 3.53
+     - 1.50
+   * - model's cap, updates run, final gain step at update
+     - 83, 76, 36
+     - 83, 80, 40
+     - 81, 74, 34
+   * - mean, worst and drift in the window (ps)
+     - 1.89, 3.57, 2.20
+     - 3.12, 4.09, 1.11
+     - 1.91, 3.09, 4.12
+   * - share of late decisions in the window, code movement (LSB)
+     - 0.85, +3.25
+     - 0.80, +3.30
+     - 0.80, +5.00
+   * - spe_ps (flop's 3 sigma)
+     - 3.38 (1.49)
+     - 5.45 (2.32)
+     - 2.89 (0.98)
+   * - spur at f_ref and f_ref/2 (dBc)
+     - -66.8, -67.2
+     - -60.5, -59.4
+     - -62.3, -68.5
+   * - supply power in lock (mW)
+     - 2.53
+     - 2.23
+     - 3.06
+   * - step_error_plus_pct (updates compared)
+     - 6.16 (12)
+     - 11.9 (13)
+     - 14.8 (13)
+   * - step_error_minus_pct (updates compared)
+     - 12.4 (9)
+     - 14.7 (9)
+     - 1.86 (8)
+   * - main run, opposite step's run (s)
+     - 805, 327
+     - 780, 320
+     - 809, 310
+   * - bench (minutes)
+     - 20.1
+     - 18.9
+     - 21.7
+
+At every corner the gain step reached 3 at least 20 updates before the window, the code rose from its start, and the window held decisions of both signs. No corner's plan came near the 85 updates that fit in 30 minutes, so none needs the two-run form. The block runs, the start runs and the proportional run took 6.7, 5.9 and 8.2 minutes at tt, ss and ff with the other benches beside them, against 3.3 minutes at tt with nothing beside it (``signoff sim`` of the same circuits in ``/tmp/new_tt4``, which gave the same figures). The loop deck ran at about 10.6 s an update in the sign-off and 8.3 s alone, so a corner's bench takes about 14 minutes alone and 19 to 22 minutes beside the other corners and benches, above the 15 minutes of the CI budget.
+
+With the inverted sampler, as the fault on ``lock`` in that sign-off, the bench printed ``locked = 0`` at tt after its whole cap of 84 updates (14.8 minutes): the gain step stayed at 0, every decision in the window was early, the code fell 69.5 LSB from 480, and the worst error in the window was 524.6 ps. At ss it printed ``locked = 0`` after 85 updates (13.1 minutes) with the code 70.5 LSB below its start. The run at ff was stopped with the sign-off, before its end, when the fault was moved to ``lock_typical``. The sampler's offset and the flop's seeds were reported as not measured, since the flop then reads a feedback edge 20 ps early as late.
+
+``doc/loop_lock_tt.png`` shows the tt run of that sign-off: the transistor and model phase errors, the DAC code and gain step, and the drain current of the oscillator's control diode.

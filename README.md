@@ -24,7 +24,7 @@ The proportional path is a sample-reset filter. A PFD drives a differential char
 
 ## Results
 
-The figures below come from the clean-clone sign-off of commit 48356e1 (`.ci/run` with an empty HOME, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model, logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every row's figure and margin at each corner with its run, and `doc/wire_loads.rst` gives every margin with the wire loads doubled.
+The figures below come from the clean-clone sign-off of commit 0668955 (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model, logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every row's figure and margin at each corner with its run, and `doc/wire_loads.rst` gives every margin with the wire loads doubled.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -33,33 +33,33 @@ The figures below come from the clean-clone sign-off of commit 48356e1 (`.ci/run
 | least overlap of adjacent bands | above 0 | 1132 MHz | 775 MHz | 1456 MHz | schematic, range bench |
 | largest band step; band reversals | 7.5 %; 0 (project rows) | 5.92 %; 0 | 6.40 %; 0 | 4.97 %; 0 | schematic, range bench |
 | least DAC span about mid code | 15 % at least (project row) | 25.0 % | 20.2 % | 27.2 % | schematic, range bench |
-| fixed-code drift, -40 to 125 C | 8 % at most (project row) | 0.23 % | 3.04 % | 2.98 % | schematic, range bench |
+| fixed-code drift, -40 to 125 C | 8 % at most (project row) | 0.21 % | 3.00 % | 2.97 % | schematic, range bench |
 | divider at 1.1 times the clamped ring (clamp) | divides (project row) | yes (7.14 GHz) | yes (6.23 GHz) | yes (7.78 GHz) | schematic, range bench |
 | output duty over 2.4, 3.2, 4.0 GHz and ten mismatch seeds | 47 to 53 % | 49.32 to 50.90 % | 49.08 to 50.51 % | 49.45 to 51.29 % | schematic, duty bench |
 | closed loop on transistors locks at 3.2 GHz | locked | locked | locked | locked | schematic, loop bench |
-| reference spur | -35 dBc at most | -60.5 dBc | -62.1 dBc | -61.4 dBc | schematic, loop bench |
-| static phase error with the flop's 3-sigma offset | 20 ps at most | 4.01 ps | 5.91 ps | 2.47 ps | schematic, loop bench |
-| supply power in lock | 20 mW at most (tt) | 2.60 mW | | | schematic, loop bench |
-| model against transistors on a 50 ps phase step | 20 % at most | 6.84 % | 15.9 % | 4.63 % | model and schematic, loop bench (2) |
-| proportional gain, early against late | 10 % at most (project row) | 2.91 % | 2.96 % | 5.57 % | schematic, loop bench |
-| loop gain a at the preset | 0.126 to 0.188 (project rows) | 0.150 | 0.152 | 0.165 | schematic, loop bench |
-| integrated jitter, 100 kHz to 200 MHz | 4 ps at most (ss) | | 4.55 ps (missed) | | estimate, schematic through the model, jitter bench |
-| cold start to lock, worst of 40 starts | 10 us at most | 6.35 us | 6.26 us | 7.31 us | model with RTL, model bench |
-| phase error through the temperature ramps (N = 8) | 31 ps at most | 5.41 ps | 8.20 ps | 5.18 ps | model with RTL, model bench |
+| reference spur | -35 dBc at most | -66.8 dBc | -59.4 dBc | -62.3 dBc | schematic, loop bench |
+| static phase error with the flop's 3-sigma offset | 20 ps at most | 3.38 ps | 5.45 ps | 2.89 ps | schematic, loop bench |
+| supply power in lock | 20 mW at most (tt) | 2.53 mW | | | schematic, loop bench |
+| model against transistors, worse of a +50 and a -50 ps phase step | 20 % at most | 12.4 % | 14.7 % | 14.8 % | model and schematic, loop bench (2) |
+| proportional gain, early against late | 10 % at most (project row) | 3.06 % | 3.12 % | 5.26 % | schematic, loop bench |
+| loop gain a at the preset | 0.126 to 0.188 (project rows) | 0.162 | 0.154 | 0.167 | schematic, loop bench |
+| integrated jitter, 100 kHz to 200 MHz | 4 ps at most (ss) | | 4.51 ps (missed) | | estimate, schematic through the model, jitter bench |
+| cold start to lock, worst of 40 starts | 10 us at most | 6.42 us | 6.40 us | 6.23 us | model with RTL, model bench |
+| phase error through the temperature ramps (N = 8) | 31 ps at most | 5.09 ps | 11.35 ps | 13.22 ps | model with RTL, model bench |
 | band changes in the ramps | 0 | 0 | 0 | 0 | model with RTL, model bench |
 | jitter peaking | 0.1 dB at most (stretch) | 0 dB | 0 dB | 0 dB | model, model bench |
-| locked limit cycle, rms and largest tone | tone -35 dBc at most (project row) | 0.74 ps, -44.9 dBc | 1.00 ps, -40.5 dBc | 1.05 ps, -37.1 dBc | model, model bench |
+| locked limit cycle, rms and largest tone | tone -35 dBc at most (project row) | 0.87 ps, -38.8 dBc | 0.45 ps, -44.5 dBc | 0.82 ps, -37.8 dBc | model, model bench |
 | logic bench failures, cases, unknown outputs after reset | 0, 5 at least, 0 | 0, 15, 0 | | | RTL, logic bench |
 | routing violations; setup and hold slack at the kit's slow and fast corners with 5 % derate | 0; 0 ns at least | 0; 0.0405 ns; 0.0251 ns | | | flow (1) |
 | routed logic power at 400 MHz | stretch; total with the loop 20 mW at most | 0.299 mW (total 2.90 mW) | | | flow (1) |
 
-With the wire loads doubled to 0.3 fF (the `signoff sim` run of 48356e1 in `doc/wire_loads.rst`, schematic, and for the model rows the model with RTL on schematic parameters), the cold start at tt is missed at 12.7 us, and the limit-cycle tone at tt keeps 1.6 dB. The tt loop bench stopped on its measure of the proportional path, so its rows have no figure there. Every other row that is met at 0.15 fF stays met wherever both runs gave a figure. `signoff/pending` lists these under `doubled_wire_loads` and `proportional_linear_measure`.
+The wire loads were last doubled to 0.3 fF on commit 48356e1, before the present loop and model benches (the `signoff sim` run in `doc/wire_loads.rst`, schematic, and for the model rows the model with RTL on schematic parameters). There the cold start at tt was missed at 12.7 us and the limit-cycle tone at tt kept 1.6 dB, and the tt loop bench stopped on its measure of the proportional path, which has since been mended. Every other row that was met at 0.15 fF stayed met wherever both runs gave a figure. `signoff/pending` lists this under `doubled_wire_loads`.
 
-The jitter estimate at ss gives the ring 1.09 ps, the control current 4.31 ps, the pump, sample capacitors and transconductor 0.55 ps, the reference path 0.19 ps and the limit cycle 0.78 ps (`doc/jitter.rst`). Three attempts are recorded in `doc/attempts/jitter.rst`, and the third, which reached 3.55 ps, was withdrawn because the model bench then found a cold start that never locked.
+The jitter estimate at ss gives the ring 1.08 ps, the control current 4.31 ps, the pump, sample capacitors and transconductor 0.55 ps, the reference path 0.19 ps and the limit cycle 0.53 ps (`doc/jitter.rst`). Three attempts are recorded in `doc/attempts/jitter.rst`, and the third, which reached 3.55 ps, was withdrawn because the model bench then found a cold start that never locked.
 
 (1) The flow bench of that sign-off (`python3 -m tayra.flow_bench`, 2 cores), described in `doc/flow.rst`.
 
-(2) The model's tuning level comes from a held run of the whole core at the start code. In the clean-clone sign-off of 0bcbeed, before that change, the row read 33.4, 8.77 and 27.2 %.
+(2) The model is the sign-off model, with the model bench's parameters from block runs at the corner, and the row is the worse of the two steps: +50 ps read 6.16, 11.9 and 14.8 %, and -50 ps read 12.4, 14.7 and 1.86 % at tt, ss and ff (Transistor loop reference).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
