@@ -144,7 +144,7 @@ The bias's gate filters settle in a few microseconds, beyond the 0.5 us of the B
 Results
 -------
 
-Every figure below comes from the clean-clone sign-off of commit 48356e1 (``.ci/run`` with an empty HOME, the whole ``signoff run signoff/tayra.toml``), whose circuits, benches and logic are the ones committed. It ended ``SIGNOFF OPEN`` with every missed row listed in ``signoff/pending`` and each of its four planted faults caught. The Run column names the bench, whose folder in that run is ``build/signoff/tayra/spec/BENCH/CORNER``. The Source column says what was simulated:
+Every figure in the tables below comes from the clean-clone sign-off of commit 7e307b9 (``.ci/run`` with an empty HOME and nothing else running beside it, the whole ``signoff run signoff/tayra.toml``), whose circuits, benches, model and logic are the ones committed. Every row with a limit was met except ``jitter``, which is listed in ``signoff/pending``, and the goal ``total_power_mw`` passed. The run ended with exit status 143 (SIGTERM) while its five planted faults were still running, so it printed no final verdict. Three faults had been caught, on ``logic_bench``, ``band_overlap`` and ``logic_setup``. The inverted sampler had failed ``lock`` at tt and ss when the run ended during its ff corner. With the DAC bits reversed, ``cold_start_lock`` read 20.0 us at tt and ff, where 36 and 34 of the 40 starts never locked, and the model bench at ss stopped on an ngspice error (timestep too small). The Run column names the bench, whose folder in that run is ``build/signoff/tayra/spec/BENCH/CORNER``. The Source column says what was simulated:
 
 * schematic: the transistor schematics on the ASAP7 models, with junction areas and the wire loads of the corner,
 * model: the sampled loop model, with parameters measured on the schematics at the same corner,
@@ -171,41 +171,41 @@ Row                     Meaning                                  Corner  Limit  
 ``band_overlap``        least overlap of adjacent bands          tt      >= 0 MHz    1132                  1132    schematic         range       met
                                                                  ss      >= 0 MHz    775                   775     schematic         range       met
                                                                  ff      >= 0 MHz    1456                  1456    schematic         range       met
-``jitter``              integrated jitter, 100 kHz to 200 MHz    ss      <= 4 ps     4.55                  -0.551  schematic, model  jitter      missed (1)
-``spur``                reference spur in lock                   tt      <= -35 dBc  -60.5                 25.5    schematic         loop        met
-                                                                 ss      <= -35 dBc  -62.1                 27.1    schematic         loop        met
-                                                                 ff      <= -35 dBc  -61.4                 26.4    schematic         loop        met
+``jitter``              integrated jitter, 100 kHz to 200 MHz    ss      <= 4 ps     4.51                  -0.513  schematic, model  jitter      missed (1)
+``spur``                reference spur in lock                   tt      <= -35 dBc  -66.8                 31.8    schematic         loop        met
+                                                                 ss      <= -35 dBc  -59.4                 24.4    schematic         loop        met
+                                                                 ff      <= -35 dBc  -62.3                 27.3    schematic         loop        met
 ``peaking``             jitter peaking (stretch)                 tt      <= 0.1 dB   0                     0.100   model             model       met, stretch
                                                                  ss      <= 0.1 dB   0                     0.100   model             model       met, stretch
                                                                  ff      <= 0.1 dB   0                     0.100   model             model       met, stretch
-``static_phase_error``  static phase error with flop mismatch    tt      <= 20 ps    4.01                  16.0    schematic         loop        met
-                                                                 ss      <= 20 ps    5.91                  14.1    schematic         loop        met
-                                                                 ff      <= 20 ps    2.47                  17.5    schematic         loop        met
+``static_phase_error``  static phase error with flop mismatch    tt      <= 20 ps    3.38                  16.6    schematic         loop        met
+                                                                 ss      <= 20 ps    5.45                  14.6    schematic         loop        met
+                                                                 ff      <= 20 ps    2.89                  17.1    schematic         loop        met
 ``duty_low``            lowest output duty                       tt      >= 47 %     49.3                  2.32    schematic         duty        met
                                                                  ss      >= 47 %     49.1                  2.08    schematic         duty        met
                                                                  ff      >= 47 %     49.5                  2.45    schematic         duty        met
 ``duty_high``           highest output duty                      tt      <= 53 %     50.9                  2.10    schematic         duty        met
                                                                  ss      <= 53 %     50.5                  2.49    schematic         duty        met
                                                                  ff      <= 53 %     51.3                  1.71    schematic         duty        met
-``cold_start_lock``     cold start to lock, worst of 40          tt      <= 10 us    6.35                  3.65    model, RTL        model       met
-                                                                 ss      <= 10 us    6.26                  3.74    model, RTL        model       met
-                                                                 ff      <= 10 us    7.31                  2.69    model, RTL        model       met
-``ramp_phase_error``    phase error in the ramps (N = 8)         tt      <= 31 ps    5.41                  25.6    model, RTL        model       met
-                                                                 ss      <= 31 ps    8.20                  22.8    model, RTL        model       met
-                                                                 ff      <= 31 ps    5.18                  25.8    model, RTL        model       met
+``cold_start_lock``     cold start to lock, worst of 40          tt      <= 10 us    6.42                  3.58    model, RTL        model       met
+                                                                 ss      <= 10 us    6.40                  3.61    model, RTL        model       met
+                                                                 ff      <= 10 us    6.23                  3.77    model, RTL        model       met
+``ramp_phase_error``    phase error in the ramps (N = 8)         tt      <= 31 ps    5.09                  25.9    model, RTL        model       met
+                                                                 ss      <= 31 ps    11.4                  19.6    model, RTL        model       met
+                                                                 ff      <= 31 ps    13.2                  17.8    model, RTL        model       met
 ``ramp_band_changes``   band changes in the ramps (N = 8)        tt      <= 0        0                     0       model, RTL        model       met
                                                                  ss      <= 0        0                     0       model, RTL        model       met
                                                                  ff      <= 0        0                     0       model, RTL        model       met
-``power``               supply power in lock                     tt      <= 20 mW    2.60                  17.4    schematic         loop        met
+``power``               supply power in lock                     tt      <= 20 mW    2.53                  17.5    schematic         loop        met
 ``logic_power``         routed logic power (stretch)             tt      none        0.299                 none    flow              flow (3)    stretch
-``total_power_mw``      power and routed logic power             tt      <= 20 mW    2.90                  17.1    schematic, flow   loop, flow  met
+``total_power_mw``      power and routed logic power             tt      <= 20 mW    2.83                  17.2    schematic, flow   loop, flow  met
 ``lock_typical``        transistor loop locked at tt             tt      >= 1        1                     0       schematic         loop        met
 ``lock``                transistor loop locked                   tt      >= 1        1                     0       schematic         loop        met
                                                                  ss      >= 1        1                     0       schematic         loop        met
                                                                  ff      >= 1        1                     0       schematic         loop        met
-``model_agreement``     model against transistors, 50 ps step    tt      <= 20 %     6.84                  13.2    model, schematic  loop (2)    met
-                                                                 ss      <= 20 %     15.9                  4.13    model, schematic  loop (2)    met
-                                                                 ff      <= 20 %     4.63                  15.4    model, schematic  loop (2)    met
+``model_agreement``     model against transistors, +-50 ps step  tt      <= 20 %     12.4                  7.60    model, schematic  loop (2)    met
+                                                                 ss      <= 20 %     14.7                  5.26    model, schematic  loop (2)    met
+                                                                 ff      <= 20 %     14.8                  5.21    model, schematic  loop (2)    met
 ``logic_bench``         logic bench failures                     tt      <= 0        0                     0       RTL               logic       met
 ``logic_cases``         logic bench cases                        tt      >= 5        15                    10      RTL               logic       met
 ``logic_reset``         unknown outputs after reset              tt      <= 0        0                     0       RTL               logic       met
@@ -214,11 +214,11 @@ Row                     Meaning                                  Corner  Limit  
 ``logic_hold``          worst hold slack, kit corners            tt      >= 0 ns     0.0251                0.0251  flow              flow (3)    met
 ======================  =======================================  ======  ==========  ====================  ======  ================  ==========  ============
 
-(1) Missed at ss by 0.551 ps. The control current gives 4.31 ps of the 4.55 ps, led by the ring's leg mirror devices (``signoff/pending``, ``jitter``).
+(1) Missed at ss by 0.513 ps. The control current gives 4.31 ps of the 4.51 ps (``signoff/pending``, ``jitter``).
 
-(2) The model's tuning level comes from a held run of the whole core at the start code (Transistor loop reference). In the clean-clone sign-off of commit 0bcbeed, before the held run, the row read 33.4, 8.77 and 27.2 % at tt, ss and ff.
+(2) The model takes the model bench's own parameters from block runs at the corner, and no figure of the transistor loop enters it. The loop bench compares it with the transistor loop for phase steps of +50 and -50 ps, and the row is the worse of the two (Transistor loop reference). The +50 and -50 ps steps read 6.16 and 12.4 % at tt, 11.9 and 14.7 % at ss, and 14.8 and 1.86 % at ff.
 
-The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only (``signoff/pending``, ``model_bench_ramps``). (3) The flow bench of that sign-off ran the kit's OpenROAD flow on 2 cores in 12.2 minutes beside the other benches (Flow reference). The setup slack is the feedback counter's increment into its Gray copy at the slow corner against the 770 ps feedback period, the hold slack is at the fast corner, and the power is at the typical Liberty with OpenSTA's default activity, both clocks at 400 MHz.
+The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only (``signoff/pending``, ``model_bench_ramps``). (3) The flow bench of that sign-off took 6.3 minutes beside the other benches, 6.1 of them in the kit's OpenROAD flow on 2 cores (Flow reference). The setup slack is the feedback counter's increment into its Gray copy at the slow corner against the 770 ps feedback period, the hold slack is at the fast corner, and the power is at the typical Liberty with OpenSTA's default activity, both clocks at 400 MHz.
 
 Project rows
 ^^^^^^^^^^^^
@@ -228,33 +228,33 @@ The project adds the rows below, which the design review and the budgets of the 
 ====================  =====================================  ======  ==========  ======  ======  =========  =====  ======
 Row                   Meaning                                Corner  Limit       Figure  Margin  Source     Run    Status
 ====================  =====================================  ======  ==========  ======  ======  =========  =====  ======
-``limit_cycle_tone``  limit-cycle tone in lock               tt      <= -35 dBc  -44.9   9.90    model      model  met
-                                                             ss      <= -35 dBc  -40.5   5.52    model      model  met
-                                                             ff      <= -35 dBc  -37.0   2.05    model      model  met
-``kp_asymmetry``      proportional gain, early against late  tt      <= 10 %     2.91    7.09    schematic  loop   met
-                                                             ss      <= 10 %     2.96    7.04    schematic  loop   met
-                                                             ff      <= 10 %     5.57    4.43    schematic  loop   met
+``limit_cycle_tone``  limit-cycle tone in lock               tt      <= -35 dBc  -38.8   3.83    model      model  met
+                                                             ss      <= -35 dBc  -44.5   9.45    model      model  met
+                                                             ff      <= -35 dBc  -37.8   2.83    model      model  met
+``kp_asymmetry``      proportional gain, early against late  tt      <= 10 %     3.06    6.94    schematic  loop   met
+                                                             ss      <= 10 %     3.12    6.88    schematic  loop   met
+                                                             ff      <= 10 %     5.26    4.74    schematic  loop   met
 ``band_step``         largest band step at code 512          tt      <= 7.5 %    5.92    1.58    schematic  range  met
                                                              ss      <= 7.5 %    6.40    1.10    schematic  range  met
                                                              ff      <= 7.5 %    4.97    2.53    schematic  range  met
 ``band_order``        band reversals                         tt      <= 0        0       0       schematic  range  met
                                                              ss      <= 0        0       0       schematic  range  met
                                                              ff      <= 0        0       0       schematic  range  met
-``dac_span``          least DAC span about code 512          tt      >= 15 %     25.0    9.99    schematic  range  met
-                                                             ss      >= 15 %     20.2    5.22    schematic  range  met
+``dac_span``          least DAC span about code 512          tt      >= 15 %     25.0    9.98    schematic  range  met
+                                                             ss      >= 15 %     20.2    5.21    schematic  range  met
                                                              ff      >= 15 %     27.2    12.2    schematic  range  met
-``fixed_code_drift``  fixed-code drift, -40 to 125 C         tt      <= 8 %      0.228   7.77    schematic  range  met
-                                                             ss      <= 8 %      3.04    4.96    schematic  range  met
-                                                             ff      <= 8 %      2.98    5.02    schematic  range  met
+``fixed_code_drift``  fixed-code drift, -40 to 125 C         tt      <= 8 %      0.210   7.79    schematic  range  met
+                                                             ss      <= 8 %      3.00    5.00    schematic  range  met
+                                                             ff      <= 8 %      2.97    5.03    schematic  range  met
 ``divider_limit``     divider at 1.1 times the clamp         tt      >= 1        1       0       schematic  range  met
                                                              ss      >= 1        1       0       schematic  range  met
                                                              ff      >= 1        1       0       schematic  range  met
-``loop_gain_low``     loop gain a at the preset              tt      >= 0.126    0.150   0.0244  schematic  loop   met
-                                                             ss      >= 0.126    0.152   0.0263  schematic  loop   met
-                                                             ff      >= 0.126    0.165   0.0388  schematic  loop   met
-``loop_gain_high``    loop gain a at the preset              tt      <= 0.188    0.150   0.0376  schematic  loop   met
-                                                             ss      <= 0.188    0.152   0.0357  schematic  loop   met
-                                                             ff      <= 0.188    0.165   0.0232  schematic  loop   met
+``loop_gain_low``     loop gain a at the preset              tt      >= 0.126    0.162   0.0360  schematic  loop   met
+                                                             ss      >= 0.126    0.154   0.0283  schematic  loop   met
+                                                             ff      >= 0.126    0.167   0.0409  schematic  loop   met
+``loop_gain_high``    loop gain a at the preset              tt      <= 0.188    0.162   0.0260  schematic  loop   met
+                                                             ss      <= 0.188    0.154   0.0337  schematic  loop   met
+                                                             ff      <= 0.188    0.167   0.0211  schematic  loop   met
 ====================  =====================================  ======  ==========  ======  ======  =========  =====  ======
 
 Jitter by source
@@ -265,12 +265,12 @@ The jitter row at ss is the root sum square of the groups below, each rms from 1
 =========================================  ===========  ===========
 Source                                     Budget (ps)  Figure (ps)
 =========================================  ===========  ===========
-ring devices through the ISF               2.3          1.09
+ring devices through the ISF               2.3          1.08
 control current (bias, DAC, mirrors)       1.5          4.31
 sample capacitors, pump, transconductor    0.5          0.547
 divider, PFD and reference buffer          0.5          0.192
-locked limit cycle (model)                 1.0          0.776
-root sum square                            3.0          4.55
+locked limit cycle (model)                 1.0          0.526
+root sum square                            3.0          4.51
 =========================================  ===========  ===========
 
 The estimate leaves out the sampling flop's own noise, the switched-capacitor reference's own noise, the band switches and the clamp (``signoff/pending``, ``jitter_sources``).
@@ -278,28 +278,28 @@ The estimate leaves out the sampling flop's own noise, the switched-capacitor re
 Plots
 -----
 
-Every plot below is drawn by a committed command from the run folders of the clean-clone sign-off of 48356e1, named from the clone's root (``build/signoff/tayra/spec/BENCH/CORNER``).
+Every plot below is drawn by a committed command from a run folder of a clean-clone sign-off, named from the clone's root (``build/signoff/tayra/spec/BENCH/CORNER``). The lock transient comes from the sign-off of 7e307b9 above. The tuning curves and the phase noise were not redrawn and come from the earlier clean-clone sign-off of 48356e1.
 
 .. image:: tuning_curves.png
 
-Tuning curves from the schematics, every band at DAC codes 0, 512 and 1023 at the three corners, with the specification's 2.4 and 4.0 GHz as dashed lines. The range bench of that sign-off at each corner made them, and ``python -m tayra.range_bench plot build/signoff/tayra/spec/range/tt_0p70v_25c build/signoff/tayra/spec/range/ss_0p665v_125c build/signoff/tayra/spec/range/ff_0p735v_m40c --out doc/tuning_curves.png`` drew them.
+Tuning curves from the schematics, every band at DAC codes 0, 512 and 1023 at the three corners, with the specification's 2.4 and 4.0 GHz as dashed lines. The range bench of the 48356e1 sign-off at each corner made them, and ``python -m tayra.range_bench plot build/signoff/tayra/spec/range/tt_0p70v_25c build/signoff/tayra/spec/range/ss_0p665v_125c build/signoff/tayra/spec/range/ff_0p735v_m40c --out doc/tuning_curves.png`` drew them.
 
 .. image:: loop_lock_tt.png
 
-Lock transient of the closed loop on the schematics at tt, from the loop bench of that sign-off, against the model run from the same preset. The loop starts 4 LSB below its preset code with a 50 ps phase error. The top panel holds the phase error at the sampling flop with the +-31 ps (0.1 UI) that the lock check allows shaded, the middle one the DAC code and the gain step, and the bottom one the control diode's current, whose spikes are the code's bits toggling through the kit buffers. ``python -m tayra.plots --trace build/signoff/tayra/spec/loop/tt_0p70v_25c --out doc/loop_lock_tt.png --run "clean-clone sign-off of 48356e1, loop bench, tt_0p70v_25c, schematic"`` drew it from the bench's ``loop_trace.json``.
+Lock transient of the closed loop on the schematics at tt, from the loop bench of the 7e307b9 sign-off, against the sign-off model run from the same start. The loop starts at code 480 in band 9, 4 LSB below the preset code 484, with a +50 ps phase error, and the run ends 40 updates after the transistors' final gain step. The bench's -50 ps step is not drawn. The phase error swings to -21 ps, against -29 ps in the model, and ends at 1.9 ps. The code rises to 491 before the first step-down of the gain and ends toggling between 483 and 484. The top panel holds the phase error at the sampling flop with the +-31 ps (0.1 UI) that the lock check allows shaded, the middle one the DAC code and the gain step, and the bottom one the control diode's current, whose spikes are the code's bits toggling through the kit buffers. ``python -m tayra.plots --trace build/signoff/tayra/spec/loop/tt_0p70v_25c --out doc/loop_lock_tt.png --run "clean-clone sign-off of 7e307b9, loop bench, tt_0p70v_25c, schematic"`` drew it from the bench's ``loop_trace.json``.
 
 .. image:: phase_noise.png
 
-Phase noise at 3.2 GHz by source at ss, a schematic estimate from ``.noise`` and the ring's ISF through the model's transfer functions (ngspice has no periodic noise analysis). The jitter bench of that sign-off at ss_0p665v_125c made it, and ``python -m tayra.jitter_bench plot build/signoff/tayra/spec/jitter/ss_0p665v_125c --out doc/phase_noise.png`` drew it. The dashed sum covers the four noise groups. The locked limit cycle is a time-domain figure of the model and is not in the plot.
+Phase noise at 3.2 GHz by source at ss, a schematic estimate from ``.noise`` and the ring's ISF through the model's transfer functions (ngspice has no periodic noise analysis). The jitter bench of the 48356e1 sign-off at ss_0p665v_125c made it, and ``python -m tayra.jitter_bench plot build/signoff/tayra/spec/jitter/ss_0p665v_125c --out doc/phase_noise.png`` drew it. The dashed sum covers the four noise groups. The locked limit cycle is a time-domain figure of the model and is not in the plot.
 
 Wire loads doubled
 ------------------
 
-The layout is not drawn, so the wire loads of 0.15 fF a net stand in for its parasitics. Every bench with corners was run once more with 0.3 fF on every local net (``signoff sim`` with ``--at wire_cap=0.3e-15`` on a clean clone of commit 48356e1, schematic). The Wire loads reference (``doc/wire_loads.rst``) gives every row's figure and margin at both loads side by side, against the sign-off above.
+The layout is not drawn, so the wire loads of 0.15 fF a net stand in for its parasitics. Every bench with corners was run once more with 0.3 fF on every local net (``signoff sim`` with ``--at wire_cap=0.3e-15`` on a clean clone of commit 48356e1, schematic). That run was not repeated on 7e307b9, so every figure in this section comes from the earlier runs of 48356e1. Its circuits and logic are the committed ones, but its benches and model are older than those of 7e307b9. The Wire loads reference (``doc/wire_loads.rst``) gives every row's figure and margin at both loads side by side, against the clean-clone sign-off of 48356e1 at 0.15 fF, and the comparisons below are with that sign-off, not with the tables above.
 
 * ``cold_start_lock`` is missed at tt with the loads doubled: 12.675 us against 10 us (model with RTL, schematic parameters). One start of 40 (N = 7 at -40 C) locked in band 6 at code 447, where the other three N = 7 starts at -40 C locked in band 5 at code 551 after 5.49 us. The model bench's cold starts lie near a boundary in the band search (``signoff/pending``, ``doubled_wire_loads`` and ``cold_start_sensitivity``).
-* ``limit_cycle_tone`` at tt keeps 1.63 dB of its 9.9 dB (-36.63 dBc). The worst case is the limit cycle at the highest balance code of any N and band: N = 9 in band 6 at code 991. It read -36.6 dBc there, against -49.2 dBc at code 988 at 0.15 fF.
-* The loop bench at tt stopped before its closed-loop deck, so lock, spur, static phase error, power, model agreement, kp asymmetry and loop gain have no figure at tt with 0.3 fF. Its fit of the proportional path read a linear range of 1.99 ps from currents within 0.1 uA of those at 0.15 fF, so this is a fault of the measure, not of the circuit (``signoff/pending``, ``proportional_linear_measure``).
+* ``limit_cycle_tone`` at tt keeps 1.63 dB of the 9.9 dB that it had at 0.15 fF (-36.63 dBc). The worst case is the limit cycle at the highest balance code of any N and band: N = 9 in band 6 at code 991. It read -36.6 dBc there, against -49.2 dBc at code 988 at 0.15 fF.
+* The loop bench at tt stopped before its closed-loop deck, so lock, spur, static phase error, power, model agreement, kp asymmetry and loop gain have no figure at tt with 0.3 fF. Its fit of the proportional path read a linear range of 1.99 ps from currents within 0.1 uA of those at 0.15 fF, so this is a fault of the measure, not of the circuit. The measure has since been mended (``doc/failures/loop-linear-range-measure.rst``).
 * Every other row met at 0.15 fF is met at 0.3 fF wherever both runs gave a figure. At ss and ff the static phase error rose by 1.6 and 1.1 ps, the spur fell by 4.3 and 4.9 dB, and the jitter estimate at ss read 4.51 ps, against 4.55 ps.
 
 The vco block bench, which no row uses, finds no operating point at ff at either load on the committed oscillator (``doc/failures/vco-bench-ff-operating-point.rst``, ``signoff/pending``, ``vco_block_bench_ff``). No figure of the results above was taken with the wire loads doubled.

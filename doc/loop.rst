@@ -129,9 +129,9 @@ The bench writes a line at each stage, with the minutes since it began, to ``pro
 Results
 -------
 
-The figures below come from the schematic, in the clean-clone sign-off of commit 0668955 (``.ci/run`` with an empty HOME and nothing else running, the three corners side by side with the other benches on 8 cores).
+The figures below come from the schematic, in the clean-clone sign-off of commit 7e307b9 (``.ci/run`` with an empty HOME and nothing else running, the three corners side by side with the other benches on 8 cores).
 
-.. list-table:: loop bench in the clean-clone sign-off of 0668955
+.. list-table:: loop bench in the clean-clone sign-off of 7e307b9
    :header-rows: 1
 
    * - Figure

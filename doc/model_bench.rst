@@ -6,7 +6,7 @@ The model bench measures the blocks that set the loop model's parameters at one 
 Block runs
 ----------
 
-The block runs are in ``tayra/parameters.py``. The oscillator decks hold the bias, the DAC, the transconductor with both inputs at ``v_cm``, the pump with its switches off as the load of ``i_cp``, and the oscillator, loaded by the divider at N = 8 with the sampler on its output, and by the output buffer into 30 fF. The sampler's output also drives an ``adc_bridge`` like the integrator's input bridge in the core. Static bits come from kit tie cells. Stepped bits come from piecewise-linear sources with 20 ps edges through 200 Ohm and a kit buffer, with the wire load on each bit. The code bits are stepped in every oscillator deck, and they hold code 0 at the operating point and the run's first code from 25 ps on (``CODE_START``). The ring starts from ``ring1`` low and the divider from a cleared count (``.ic``), and every other node from the operating point. Each step of a stepped run lasts 1.7 ns, and the first starts after 1 ns.
+The block runs are in ``tayra/parameters.py``. The oscillator decks hold the bias, the DAC, the transconductor with both inputs at ``v_cm``, the pump with its switches off as the load of ``i_cp``, and the oscillator, loaded by the divider at N = 8 with the sampler on its output, and by the output buffer into 30 fF. The sampler's output also drives an ``adc_bridge`` like the integrator's input bridge in the core. Static bits come from kit tie cells. Stepped bits come from piecewise-linear sources with 20 ps edges through 200 Ohm and a kit buffer, with the wire load on each bit. In the band and DAC runs the code bits come from sources through kit buffers and hold code 0 at the operating point and the run's first code from 25 ps on (``CODE_START``). The temperature runs take their code from tie cells, because with kit buffers no operating point was found at ss and -40 C in band 15 (``doc/failures/model-temperature-operating-point.rst``), and their factors are ratios of those runs alone. The ring starts from ``ring1`` low and the divider from a cleared count (``.ic``), and every other node from the operating point. Each step of a stepped run lasts 1.7 ns, and the first starts after 1 ns.
 
 .. list-table::
    :header-rows: 1

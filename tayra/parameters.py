@@ -357,8 +357,10 @@ class Runs:
         """Frequency at one band, code and temperature, set in the deck itself."""
         stop = START + STEP
         name = f"temperature_{'m' if temperature < 0 else ''}{abs(temperature):g}"
+        # the code comes from tie cells: with kit buffers from sources no operating point was found at ss and
+        # -40 C in band 15, and the factors are ratios of these runs alone, so the code's start cancels
         lines = [*self.prelude(f"tayra tuning at {temperature:g} C", temperature, gear=True),
-                 *self.oscillator(self.levels("band", band, 4), self.started("code", code, CODE_BITS), core_steps=True),
+                 *self.oscillator(self.levels("band", band, 4), self.levels("code", code, CODE_BITS), core_steps=True),
                  "btemper temper 0 v=temper",
                  *self.tran(stop)]
         data = self.run(name, lines, ["v(vco_out)", "v(temper)"])

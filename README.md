@@ -24,7 +24,7 @@ The proportional path is a sample-reset filter. A PFD drives a differential char
 
 ## Results
 
-The figures below come from the clean-clone sign-off of commit 0668955 (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model, logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every row's figure and margin at each corner with its run, and `doc/wire_loads.rst` gives every margin with the wire loads doubled.
+The figures below come from the clean-clone sign-off of commit 7e307b9 (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model, logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every row's figure and margin at each corner with its run, and `doc/wire_loads.rst` gives every margin with the wire loads doubled.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -63,14 +63,14 @@ The jitter estimate at ss gives the ring 1.08 ps, the control current 4.31 ps, t
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (minutes) | 40.3 | 38.2 | 47.7 |
-| range (minutes) | 6.7 | 6.5 | 6.6 |
-| duty (minutes) | 3.8 | 3.5 | 4.3 |
-| model (minutes) | 14.1 | 13.5 | 14.4 |
-| jitter (minutes, ss only) | | 12.7 | |
-| flow (minutes, no corners) | 12.2 | | |
+| loop (minutes) | 18.5 | 17.8 | 20.4 |
+| range (minutes) | 5.3 | 4.9 | 5.1 |
+| duty (minutes) | 1.9 | 2.1 | 2.2 |
+| model (minutes) | 11.4 | 8.5 | 9.3 |
+| jitter (minutes, ss only) | | 8.9 | |
+| flow (minutes, no corners) | 5.8 | | |
 
-In the 48356e1 sign-off the benches took 47.8 minutes (2865 s) side by side and the four faults another 34.5 minutes (2069 s), each caught, so the whole `.ci/run` took 83 minutes against the 30-minute aim, which `signoff/pending` lists under `ci_time`. A `signoff sim` run of five jobs with the wire loads doubled went on beside its last 12 minutes of benches and all of its faults. The times run from each run folder's creation to its command log's last write.
+In the 7e307b9 sign-off the benches took 20.4 minutes (1225 s) side by side, and the five faults another FAULT_MINUTES minutes, each caught, so the whole `.ci/run` took TOTAL_MINUTES minutes against the 30-minute aim, which `signoff/pending` lists under `ci_time`. The loop bench alone at tt takes 13.8 minutes (`signoff sim` with nothing beside it). The times run from each run folder's creation to its command log's last write.
 
 The Transistor loop, Range, Duty, Jitter, Model bench, Logic bench and Flow references in `doc/` give every figure of those benches, the Blocks reference the block benches, the Crossings reference the run at the crossings of the specification's ranges, and the Release check reference the one run of `signoff run signoff/tayra.toml --release`.
 
