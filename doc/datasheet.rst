@@ -144,7 +144,7 @@ The bias's gate filters settle in a few microseconds, beyond the 0.5 us of the B
 Results
 -------
 
-Every figure in the tables below comes from the clean-clone sign-off of commit 7e307b9 (``.ci/run`` with an empty HOME and nothing else running beside it, the whole ``signoff run signoff/tayra.toml``), whose circuits, benches, model and logic are the ones committed. Every row with a limit was met except ``jitter``, which is listed in ``signoff/pending``, and the goal ``total_power_mw`` passed. The run ended with exit status 143 (SIGTERM) while its five planted faults were still running, so it printed no final verdict. Three faults had been caught, on ``logic_bench``, ``band_overlap`` and ``logic_setup``. The inverted sampler had failed ``lock`` at tt and ss when the run ended during its ff corner. With the DAC bits reversed, ``cold_start_lock`` read 20.0 us at tt and ff, where 36 and 34 of the 40 starts never locked, and the model bench at ss stopped on an ngspice error (timestep too small). The Run column names the bench, whose folder in that run is ``build/signoff/tayra/spec/BENCH/CORNER``. The Source column says what was simulated:
+Every figure in the tables below comes from the clean-clone sign-off of commit 65abf2e (``.ci/run`` with an empty HOME and nothing else running beside it, the whole ``signoff run signoff/tayra.toml``), whose circuits, benches, model and logic are the ones committed. Every row with a limit was met except ``jitter``, which is listed in ``signoff/pending``, and the goal ``total_power_mw`` passed. The run ended SIGNOFF OPEN, and each of its five planted faults was caught: on ``logic_bench``, ``band_overlap``, ``logic_setup``, ``lock_typical`` (the inverted sampler, which left the code 69.5 LSB below its start at tt) and ``cold_start_lock`` (the DAC's bits reversed, 20.0 us at every corner, where 37, 39 and 35 of the 40 starts never locked at tt, ss and ff). The Run column names the bench, whose folder in that run is ``build/signoff/tayra/spec/BENCH/CORNER``. The Source column says what was simulated:
 
 * schematic: the transistor schematics on the ASAP7 models, with junction areas and the wire loads of the corner,
 * model: the sampled loop model, with parameters measured on the schematics at the same corner,
@@ -187,12 +187,12 @@ Row                     Meaning                                  Corner  Limit  
 ``duty_high``           highest output duty                      tt      <= 53 %     50.9                  2.10    schematic         duty        met
                                                                  ss      <= 53 %     50.5                  2.49    schematic         duty        met
                                                                  ff      <= 53 %     51.3                  1.71    schematic         duty        met
-``cold_start_lock``     cold start to lock, worst of 40          tt      <= 10 us    6.42                  3.58    model, RTL        model       met
+``cold_start_lock``     cold start to lock, worst of 40          tt      <= 10 us    6.42                  3.59    model, RTL        model       met
                                                                  ss      <= 10 us    6.40                  3.61    model, RTL        model       met
-                                                                 ff      <= 10 us    6.23                  3.77    model, RTL        model       met
-``ramp_phase_error``    phase error in the ramps (N = 8)         tt      <= 31 ps    5.09                  25.9    model, RTL        model       met
-                                                                 ss      <= 31 ps    11.4                  19.6    model, RTL        model       met
-                                                                 ff      <= 31 ps    13.2                  17.8    model, RTL        model       met
+                                                                 ff      <= 10 us    6.31                  3.69    model, RTL        model       met
+``ramp_phase_error``    phase error in the ramps (N = 8)         tt      <= 31 ps    5.10                  25.9    model, RTL        model       met
+                                                                 ss      <= 31 ps    11.0                  20.0    model, RTL        model       met
+                                                                 ff      <= 31 ps    12.7                  18.3    model, RTL        model       met
 ``ramp_band_changes``   band changes in the ramps (N = 8)        tt      <= 0        0                     0       model, RTL        model       met
                                                                  ss      <= 0        0                     0       model, RTL        model       met
                                                                  ff      <= 0        0                     0       model, RTL        model       met
@@ -244,7 +244,7 @@ Row                   Meaning                                Corner  Limit      
                                                              ss      >= 15 %     20.2    5.21    schematic  range  met
                                                              ff      >= 15 %     27.2    12.2    schematic  range  met
 ``fixed_code_drift``  fixed-code drift, -40 to 125 C         tt      <= 8 %      0.210   7.79    schematic  range  met
-                                                             ss      <= 8 %      3.00    5.00    schematic  range  met
+                                                             ss      <= 8 %      2.98    5.02    schematic  range  met
                                                              ff      <= 8 %      2.97    5.03    schematic  range  met
 ``divider_limit``     divider at 1.1 times the clamp         tt      >= 1        1       0       schematic  range  met
                                                              ss      >= 1        1       0       schematic  range  met
@@ -278,7 +278,7 @@ The estimate leaves out the sampling flop's own noise, the switched-capacitor re
 Plots
 -----
 
-Every plot below is drawn by a committed command from a run folder of a clean-clone sign-off, named from the clone's root (``build/signoff/tayra/spec/BENCH/CORNER``). The lock transient comes from the sign-off of 7e307b9 above. The tuning curves and the phase noise were not redrawn and come from the earlier clean-clone sign-off of 48356e1.
+Every plot below is drawn by a committed command from a run folder of a clean-clone sign-off, named from the clone's root (``build/signoff/tayra/spec/BENCH/CORNER``). The lock transient comes from the sign-off of 65abf2e above. The tuning curves and the phase noise were not redrawn and come from the earlier clean-clone sign-off of 48356e1.
 
 .. image:: tuning_curves.png
 
@@ -286,7 +286,7 @@ Tuning curves from the schematics, every band at DAC codes 0, 512 and 1023 at th
 
 .. image:: loop_lock_tt.png
 
-Lock transient of the closed loop on the schematics at tt, from the loop bench of the 7e307b9 sign-off, against the sign-off model run from the same start. The loop starts at code 480 in band 9, 4 LSB below the preset code 484, with a +50 ps phase error, and the run ends 40 updates after the transistors' final gain step. The bench's -50 ps step is not drawn. The phase error swings to -21 ps, against -29 ps in the model, and ends at 1.9 ps. The code rises to 491 before the first step-down of the gain and ends toggling between 483 and 484. The top panel holds the phase error at the sampling flop with the +-31 ps (0.1 UI) that the lock check allows shaded, the middle one the DAC code and the gain step, and the bottom one the control diode's current, whose spikes are the code's bits toggling through the kit buffers. ``python -m tayra.plots --trace build/signoff/tayra/spec/loop/tt_0p70v_25c --out doc/loop_lock_tt.png --run "clean-clone sign-off of 7e307b9, loop bench, tt_0p70v_25c, schematic"`` drew it from the bench's ``loop_trace.json``.
+Lock transient of the closed loop on the schematics at tt, from the loop bench of the 65abf2e sign-off, against the sign-off model run from the same start. The loop starts at code 480 in band 9, 4 LSB below the preset code 484, with a +50 ps phase error, and the run ends 40 updates after the transistors' final gain step. The bench's -50 ps step is not drawn. The phase error swings to -21 ps, against -29 ps in the model, and ends at 1.9 ps. The code rises to 491 before the first step-down of the gain and ends toggling between 483 and 484. The top panel holds the phase error at the sampling flop with the +-31 ps (0.1 UI) that the lock check allows shaded, the middle one the DAC code and the gain step, and the bottom one the control diode's current, whose spikes are the code's bits toggling through the kit buffers. ``python -m tayra.plots --trace build/signoff/tayra/spec/loop/tt_0p70v_25c --out doc/loop_lock_tt.png --run "clean-clone sign-off of 65abf2e, loop bench, tt_0p70v_25c, schematic"`` drew it from the bench's ``loop_trace.json``.
 
 .. image:: phase_noise.png
 
@@ -295,7 +295,7 @@ Phase noise at 3.2 GHz by source at ss, a schematic estimate from ``.noise`` and
 Wire loads doubled
 ------------------
 
-The layout is not drawn, so the wire loads of 0.15 fF a net stand in for its parasitics. Every bench with corners was run once more with 0.3 fF on every local net (``signoff sim`` with ``--at wire_cap=0.3e-15`` on a clean clone of commit 48356e1, schematic). That run was not repeated on 7e307b9, so every figure in this section comes from the earlier runs of 48356e1. Its circuits and logic are the committed ones, but its benches and model are older than those of 7e307b9. The Wire loads reference (``doc/wire_loads.rst``) gives every row's figure and margin at both loads side by side, against the clean-clone sign-off of 48356e1 at 0.15 fF, and the comparisons below are with that sign-off, not with the tables above.
+The layout is not drawn, so the wire loads of 0.15 fF a net stand in for its parasitics. Every bench with corners was run once more with 0.3 fF on every local net (``signoff sim`` with ``--at wire_cap=0.3e-15`` on a clean clone of commit 48356e1, schematic). That run was not repeated on 65abf2e, so every figure in this section comes from the earlier runs of 48356e1. Its circuits and logic are the committed ones, but its benches and model are older than those of 65abf2e. The Wire loads reference (``doc/wire_loads.rst``) gives every row's figure and margin at both loads side by side, against the clean-clone sign-off of 48356e1 at 0.15 fF, and the comparisons below are with that sign-off, not with the tables above.
 
 * ``cold_start_lock`` is missed at tt with the loads doubled: 12.675 us against 10 us (model with RTL, schematic parameters). One start of 40 (N = 7 at -40 C) locked in band 6 at code 447, where the other three N = 7 starts at -40 C locked in band 5 at code 551 after 5.49 us. The model bench's cold starts lie near a boundary in the band search (``signoff/pending``, ``doubled_wire_loads`` and ``cold_start_sensitivity``).
 * ``limit_cycle_tone`` at tt keeps 1.63 dB of the 9.9 dB that it had at 0.15 fF (-36.63 dBc). The worst case is the limit cycle at the highest balance code of any N and band: N = 9 in band 6 at code 991. It read -36.6 dBc there, against -49.2 dBc at code 988 at 0.15 fF.

@@ -129,9 +129,9 @@ The bench writes a line at each stage, with the minutes since it began, to ``pro
 Results
 -------
 
-The figures below come from the schematic, in the clean-clone sign-off of commit 7e307b9 (``.ci/run`` with an empty HOME and nothing else running, the three corners side by side with the other benches on 8 cores).
+The figures below come from the schematic, in the clean-clone sign-off of commit 65abf2e (``.ci/run`` with an empty HOME and nothing else running, the three corners side by side with the other benches on 8 cores).
 
-.. list-table:: loop bench in the clean-clone sign-off of 7e307b9
+.. list-table:: loop bench in the clean-clone sign-off of 65abf2e
    :header-rows: 1
 
    * - Figure
@@ -195,16 +195,16 @@ The figures below come from the schematic, in the clean-clone sign-off of commit
      - 14.7 (9)
      - 1.86 (8)
    * - main run, opposite step's run (s)
-     - 805, 327
-     - 780, 320
-     - 809, 310
+     - 948, 421
+     - 928, 421
+     - 1000, 422
    * - bench (minutes)
-     - 20.1
-     - 18.9
-     - 21.7
+     - 25.0
+     - 23.9
+     - 27.6
 
-At every corner the gain step reached 3 at least 20 updates before the window, the code rose from its start, and the window held decisions of both signs. No corner's plan came near the 85 updates that fit in 30 minutes, so none needs the two-run form. The block runs, the start runs and the proportional run took 6.7, 5.9 and 8.2 minutes at tt, ss and ff with the other benches beside them, against 3.3 minutes at tt with nothing beside it (``signoff sim`` of the same circuits in ``/tmp/new_tt4``, which gave the same figures). The loop deck ran at about 10.6 s an update in the sign-off and 8.3 s alone, so a corner's bench takes about 14 minutes alone and 19 to 22 minutes beside the other corners and benches, above the 15 minutes of the CI budget.
+At every corner the gain step reached 3 at least 20 updates before the window, the code rose from its start, and the window held decisions of both signs. No corner's plan came near the 85 updates that fit in 30 minutes, so none needs the two-run form. The block runs, the start runs and the proportional run took 9.2, 8.4 and 10.9 minutes at tt, ss and ff with the other benches beside them, against 3.3 minutes at tt with nothing beside it (``signoff sim`` of the same circuits in ``/tmp/new_tt4``, which gave the same loop figures). The loop deck ran at about 12.5 s an update in the sign-off and 8.3 s alone. The same benches took 18.5, 17.8 and 20.4 minutes in the clean-clone ``.ci/run`` of commit 7e307b9, with the same loop figures, so a corner's bench takes about 14 minutes alone and 18 to 28 minutes beside the other corners and benches, above the 15 minutes of the CI budget.
 
-With the inverted sampler, as the fault on ``lock`` in that sign-off, the bench printed ``locked = 0`` at tt after its whole cap of 84 updates (14.8 minutes): the gain step stayed at 0, every decision in the window was early, the code fell 69.5 LSB from 480, and the worst error in the window was 524.6 ps. At ss it printed ``locked = 0`` after 85 updates (13.1 minutes) with the code 70.5 LSB below its start. The run at ff was stopped with the sign-off, before its end, when the fault was moved to ``lock_typical``. The sampler's offset and the flop's seeds were reported as not measured, since the flop then reads a feedback edge 20 ps early as late.
+With the inverted sampler, as the fault on ``lock`` in the clean-clone ``.ci/run`` of commit 0668955, the bench printed ``locked = 0`` at tt after its whole cap of 84 updates (14.8 minutes): the gain step stayed at 0, every decision in the window was early, the code fell 69.5 LSB from 480, and the worst error in the window was 524.6 ps. At ss it printed ``locked = 0`` after 85 updates (13.1 minutes) with the code 70.5 LSB below its start. The run at ff was stopped with the sign-off, before its end, when the fault was moved to ``lock_typical``. As the fault on ``lock_typical`` in the sign-off of 65abf2e, the bench printed the same figures at tt after 16.6 minutes. The sampler's offset and the flop's seeds were reported as not measured, since the flop then reads a feedback edge 20 ps early as late.
 
 ``doc/loop_lock_tt.png`` shows the tt run of that sign-off: the transistor and model phase errors, the DAC code and gain step, and the drain current of the oscillator's control diode.

@@ -24,7 +24,7 @@ The proportional path is a sample-reset filter. A PFD drives a differential char
 
 ## Results
 
-The figures below come from the clean-clone sign-off of commit 7e307b9 (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model, logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every row's figure and margin at each corner with its run, and `doc/wire_loads.rst` gives every margin with the wire loads doubled.
+The figures below come from the clean-clone sign-off of commit 65abf2e (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model, logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every row's figure and margin at each corner with its run, and `doc/wire_loads.rst` gives every margin with the wire loads doubled.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The figures below come from the clean-clone sign-off of commit 7e307b9 (`.ci/run
 | least overlap of adjacent bands | above 0 | 1132 MHz | 775 MHz | 1456 MHz | schematic, range bench |
 | largest band step; band reversals | 7.5 %; 0 (project rows) | 5.92 %; 0 | 6.40 %; 0 | 4.97 %; 0 | schematic, range bench |
 | least DAC span about mid code | 15 % at least (project row) | 25.0 % | 20.2 % | 27.2 % | schematic, range bench |
-| fixed-code drift, -40 to 125 C | 8 % at most (project row) | 0.21 % | 3.00 % | 2.97 % | schematic, range bench |
+| fixed-code drift, -40 to 125 C | 8 % at most (project row) | 0.21 % | 2.98 % | 2.97 % | schematic, range bench |
 | divider at 1.1 times the clamped ring (clamp) | divides (project row) | yes (7.14 GHz) | yes (6.23 GHz) | yes (7.78 GHz) | schematic, range bench |
 | output duty over 2.4, 3.2, 4.0 GHz and ten mismatch seeds | 47 to 53 % | 49.32 to 50.90 % | 49.08 to 50.51 % | 49.45 to 51.29 % | schematic, duty bench |
 | closed loop on transistors locks at 3.2 GHz | locked | locked | locked | locked | schematic, loop bench |
@@ -44,8 +44,8 @@ The figures below come from the clean-clone sign-off of commit 7e307b9 (`.ci/run
 | proportional gain, early against late | 10 % at most (project row) | 3.06 % | 3.12 % | 5.26 % | schematic, loop bench |
 | loop gain a at the preset | 0.126 to 0.188 (project rows) | 0.162 | 0.154 | 0.167 | schematic, loop bench |
 | integrated jitter, 100 kHz to 200 MHz | 4 ps at most (ss) | | 4.51 ps (missed) | | estimate, schematic through the model, jitter bench |
-| cold start to lock, worst of 40 starts | 10 us at most | 6.42 us | 6.40 us | 6.23 us | model with RTL, model bench |
-| phase error through the temperature ramps (N = 8) | 31 ps at most | 5.09 ps | 11.35 ps | 13.22 ps | model with RTL, model bench |
+| cold start to lock, worst of 40 starts | 10 us at most | 6.42 us | 6.40 us | 6.31 us | model with RTL, model bench |
+| phase error through the temperature ramps (N = 8) | 31 ps at most | 5.10 ps | 11.05 ps | 12.67 ps | model with RTL, model bench |
 | band changes in the ramps | 0 | 0 | 0 | 0 | model with RTL, model bench |
 | jitter peaking | 0.1 dB at most (stretch) | 0 dB | 0 dB | 0 dB | model, model bench |
 | locked limit cycle, rms and largest tone | tone -35 dBc at most (project row) | 0.87 ps, -38.8 dBc | 0.45 ps, -44.5 dBc | 0.82 ps, -37.8 dBc | model, model bench |
@@ -63,14 +63,14 @@ The jitter estimate at ss gives the ring 1.08 ps, the control current 4.31 ps, t
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (minutes) | 18.5 | 17.8 | 20.4 |
-| range (minutes) | 5.3 | 4.9 | 5.1 |
-| duty (minutes) | 1.9 | 2.1 | 2.2 |
-| model (minutes) | 11.4 | 8.5 | 9.3 |
-| jitter (minutes, ss only) | | 8.9 | |
-| flow (minutes, no corners) | 5.8 | | |
+| loop (minutes) | 25.0 | 23.9 | 27.6 |
+| range (minutes) | 7.3 | 7.2 | 6.8 |
+| duty (minutes) | 3.0 | 3.5 | 3.1 |
+| model (minutes) | 15.6 | 11.9 | 12.6 |
+| jitter (minutes, ss only) | | 12.5 | |
+| flow (minutes, no corners) | 7.2 | | |
 
-In the 7e307b9 sign-off the benches took 20.4 minutes (1225 s) side by side, and the five faults another FAULT_MINUTES minutes, each caught, so the whole `.ci/run` took TOTAL_MINUTES minutes against the 30-minute aim, which `signoff/pending` lists under `ci_time`. The loop bench alone at tt takes 13.8 minutes (`signoff sim` with nothing beside it). The times run from each run folder's creation to its command log's last write.
+In the 65abf2e sign-off the benches took 27.6 minutes (1654 s) side by side and the five faults another 23.5 minutes (1410 s), each caught, so the whole `.ci/run` took 52 minutes against the 30-minute aim, which `signoff/pending` lists under `ci_time`. The longest fault was the inverted sampler, whose loop runs its whole cap of 84 updates at tt (16.6 minutes). The clean-clone `.ci/run` of 7e307b9 an hour before, with the same loop and the same figures but for the model's temperature runs, took 20.4 minutes for its benches (loop 18.5, 17.8 and 20.4 minutes a corner), and the loop bench alone at tt takes 13.8 minutes (`signoff sim` with nothing beside it), so the machine's speed moved these times by a third. The times run from each run folder's creation to its command log's last write.
 
 The Transistor loop, Range, Duty, Jitter, Model bench, Logic bench and Flow references in `doc/` give every figure of those benches, the Blocks reference the block benches, the Crossings reference the run at the crossings of the specification's ranges, and the Release check reference the one run of `signoff run signoff/tayra.toml --release`.
 
@@ -83,7 +83,7 @@ make loop
 make test
 ```
 
-`make loop` takes about 15 minutes on two to five cores, and prints the bench's stage lines as it goes. `make model` runs the model bench at the typical corner (about 7 minutes), and `make logic` the logic bench (about 2 minutes). `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them. `make crossings` runs the block, range and duty benches at the crossings, outside CI. `make flow` takes the logic through the kit's stock OpenROAD flow for ASAP7 (about 9 minutes on 2 cores), and `python3 -m tayra.flow_bench` reads its slack, routing violations and power (Flow reference).
+`make loop` takes about 15 minutes on two to five cores, and prints the bench's stage lines as it goes. `make model` runs the model bench at the typical corner (about 8 minutes), and `make logic` the logic bench (about 2 minutes). `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them. `make crossings` runs the block, range and duty benches at the crossings, outside CI. `make flow` takes the logic through the kit's stock OpenROAD flow for ASAP7 (about 9 minutes on 2 cores), and `python3 -m tayra.flow_bench` reads its slack, routing violations and power (Flow reference).
 
 ## Sign-off
 
