@@ -116,6 +116,8 @@ def check_log(log_text, log_path, t_stop=None, after=None):
     # echo prints six significant digits, so the halt is known to half its last digit
     slack = 0.0
     if after is not None:
+        if t_stop is None:
+            raise SimulationError(f"a halted run needs the stop of its transient (log {log_path})")
         halt = halted_at(log_text, log_path)
         if halt + after < t_stop:
             t_stop, slack = halt + after, 10.0 ** (math.floor(math.log10(halt)) - 5) / 2

@@ -291,6 +291,8 @@ def test_check_log_halted_short_of_its_end_raises():
         check_log(halted, "rc.log", 1e-9, 0.2e-9)
     with pytest.raises(SimulationError, match="stopped at 5.5"):
         check_log(halted, "rc.log", 1e-9, 0.8e-9)
+    with pytest.raises(SimulationError, match="stop of its transient"):
+        check_log(halted, "rc.log", None, 0.2e-9)
 
 
 @pytest.mark.parametrize("line", ["", "tayra_halted_at later\n", "tayra_halted_at 4E-10\ntayra_halted_at 4E-10\n"])
