@@ -6,7 +6,7 @@ The jitter bench estimates the integrated jitter of the output clock from 100 kH
 Operating point and loop
 ------------------------
 
-The bench finds its own operating point near 3.2 GHz with the oscillator decks of ``tayra.parameters.Runs``, which the model bench also uses. The ``bands`` run gives every band at code 512, and the ``codes`` run on the band nearest 3.2 GHz gives the DAC curve, the control current and the oscillator gain in Hz/A. The code for 3.2 GHz follows from that curve. ``tayra.loop``'s proportional run at this band and code gives kp_early, kp_late and d. These set ``model.Parameters``, and ``model.transfer`` gives the closed-loop transfer H of the proportional path with its delay. The oscillator's own noise reaches the output through 1 - H, and a time error at the PFD's inputs through H. The integral path is left out of H, since it acts on the sign of the error alone, 2^-5 LSB an update in lock. Its locked limit cycle is taken from ``model.limit_cycle`` at the corner's parameters, at the lower and upper balance codes over N = 6 to 10, and the larger rms is added in root sum square.
+The bench finds its own operating point near 3.2 GHz with the oscillator decks of ``tayra.parameters.Runs``, which the model bench also uses. The ``bands`` run gives every band at code 512, and the ``codes`` run on the band nearest 3.2 GHz gives the DAC curve, the control current and the oscillator gain in Hz/A. The code for 3.2 GHz follows from that curve, which superposes single bits and so can put it some tens of MHz away from 3.2 GHz (``signoff/pending``, ``jitter_operating_point``). The proportional run of ``tayra.parameters.Runs`` at this band and code gives kp_early, kp_late and d. These set ``model.Parameters``, and ``model.transfer`` gives the closed-loop transfer H of the proportional path with its delay. The oscillator's own noise reaches the output through 1 - H, and a time error at the PFD's inputs through H. The integral path is left out of H, since it acts on the sign of the error alone, 2^-5 LSB an update in lock. Its locked limit cycle is taken from ``model.limit_cycle`` at the corner's parameters, at the lower and upper balance codes over N = 6 to 10, and the larger rms is added in root sum square.
 
 Ring
 ----
