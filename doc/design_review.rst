@@ -303,7 +303,7 @@ Three reviews read the landed design and worked cases through it with short bloc
    * - TR-8
      - The model compared with the transistors took its tuning level from a held run of the core, while the model bench signed off with the oscillator deck's level, 2 to 4 MHz apart, so the comparison did not judge the model that signs off the model rows.
      - blocks the model agreement row as a check of the model
-     - One parameter set a corner from block runs, shared by the loop and model benches. The oscillator decks run as the core does (``doc/failures/model-oscillator-deck-level.rst``). Comparing on that model showed its DAC 26 LSB off at tt, from superposed single bits, so the DAC is now taken at both ends of every 32-code segment (``doc/failures/model-dac-superposition.rst``). The model starts its integrator from the RTL's reset state (``doc/failures/loop-opposite-step-reset.rst``).
+     - One parameter set a corner from block runs, shared by the loop and model benches. The oscillator decks run as the core does (``doc/failures/model-oscillator-deck-level.rst``). Comparing on that model showed its DAC 26 LSB off at tt (``signoff sim`` of the loop bench in ``/tmp/new_tt``, schematic), from superposed single bits, so the DAC is now taken at both ends of every 32-code segment (``doc/failures/model-dac-superposition.rst``). The model starts its integrator from the RTL's reset state (``doc/failures/loop-opposite-step-reset.rst``).
      - ``step_error_pct``, the worse of a +50 ps and a -50 ps step, in the loop bench at every corner.
    * - PR-3
      - In the two-run form, a short transistor run at the locked K_i from a 50 ps step leaves 6 to 13 ps of the step, plus 4 to 6 ps for each MHz of the behavioural ring's fit error, none of it the flop's static offset.

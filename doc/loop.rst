@@ -29,7 +29,7 @@ The bench's block runs are the model bench's (``tayra/parameters.py``, Model ben
      - 16 seeded copies of the sampler, 5 bisection rounds each
      - the flop's offset over seeds for the static phase error
 
-The oscillator decks run as the core does, with gear integration, the integrator's input bridge on the sampler's output, and the code held at 0 at the operating point and set 25 ps later, since each of these moves the ring by 1 to 5 MHz at a 4 ps step (``doc/failures/model-oscillator-deck-level.rst``). The DAC is taken at both ends of every 32-code segment, because single bits superposed put 3.2 GHz 26 LSB away from where the loop balanced at tt (``doc/failures/model-dac-superposition.rst``).
+The oscillator decks run as the core does, with gear integration, the integrator's input bridge on the sampler's output, and the code held at 0 at the operating point and set 25 ps later, since each of these moved the ring by 1 to 5 MHz at a 4 ps step in runs of the schematic at tt (``/tmp/level``, ``doc/failures/model-oscillator-deck-level.rst``). The DAC is taken at both ends of every 32-code segment, because single bits superposed put 3.2 GHz 26 LSB away from where the loop balanced at tt (``signoff sim`` of the loop bench in ``/tmp/new_tt``, schematic, ``doc/failures/model-dac-superposition.rst``).
 
 The proportional run drives the oscillator's control node through the bias, PFD, srctl, pump, sample-reset filter and transconductor at the preset code, with errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one update each. The current held from 0.55 T to 0.95 T after each reference edge gives the path's gains and offset (``measure.proportional_fit``), and its timing gives d (``measure.delay_fraction``). The fit draws one line for early and one for late errors through the point (e_pfd, idle current), fitted to the points within 110 ps of zero error. Only the points beyond that window are judged for the linear range, and only a shortfall of more than 10 % against its line ends it, because the path is mildly expansive and its +-50 ps points lie 7 to 12 % short of the line at every corner (``doc/failures/loop-linear-range-measure.rst``). The gains in Hz/s are the fitted A/s times the oscillator's local gain in Hz/A, and a = T (kp_early + kp_late) / 2 / f.
 

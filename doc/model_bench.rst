@@ -48,9 +48,9 @@ Each step of the band and DAC runs is read from 0.35 ns after its start to its e
 
 The DAC curve is measured at the anchor codes, both ends of every 32-code segment, and not summed from single bits, because a sum of single bits overstates mid codes and the frequency is not a line in the control current (``doc/failures/model-dac-superposition.rst``). The model's F(C) is exact at the 64 anchors (``parameters.tuning_from``). Between two anchors it follows the shape of the superposed bits, scaled to the two measured ends, so that a carry into the coarse units and a DAC with its bits in the wrong order still show in F(C). The step of each fine bit is its change of control current in the ``dac_fine`` run times the oscillator gain at code 0. The steps of the coarse bits are read at their own anchors (codes 32, 64, 128, 256 and 512). The fine run and the three anchor runs are made side by side, each in a folder of its own, and the transconductor's idle current is the mean over the four.
 
-The proportional run holds the bias, the PFD, ``srctl``, the pump, ``srfilt``, the transconductor, the DAC and the oscillator with its output buffer. The reference and the feedback come from sources through kit buffers, with phase errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one an update. It runs with gear integration at a maximum step of 4 ps (``PROPORTIONAL_STEP``), and the pump reference's filter starts where the ``pump_start`` run left it. Its code is the code nearest 3.2 GHz on the model's tuning. The transconductor's current is converted to frequency with the oscillator gain in Hz/A at that code, the slope of a least-squares line of frequency against control current through the anchors within 128 codes of it (``parameters.local_gain``). The two anchors of one segment alone read 7.5 GHz/mA at tt where the segments around them read 6.2 to 6.5 GHz/mA, because the control current read in a stepped run carries a few uA of error from the DAC's switching.
+The proportional run holds the bias, the PFD, ``srctl``, the pump, ``srfilt``, the transconductor, the DAC and the oscillator with its output buffer. The reference and the feedback come from sources through kit buffers, with phase errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one an update. It runs with gear integration at a maximum step of 4 ps (``PROPORTIONAL_STEP``), and the pump reference's filter starts where the ``pump_start`` run left it. Its code is the code nearest 3.2 GHz on the model's tuning. The transconductor's current is converted to frequency with the oscillator gain in Hz/A at that code, the slope of a least-squares line of frequency against control current through the anchors within 128 codes of it (``parameters.local_gain``). The two anchors of one segment alone read 7.5 GHz/mA at tt where the segments around them read 6.2 to 6.5 GHz/mA (``signoff sim`` of the loop bench in ``/tmp/new_tt3``, schematic), because the control current read in a stepped run carries a few uA of error from the DAC's switching.
 
-The oscillator decks run as the core does in the loop bench, because the way ngspice integrates and steps moves the ring by a few MHz, which is more than the DAC's steps (``doc/failures/model-oscillator-deck-level.rst``). They use gear integration in place of the header's trapezoidal rule. The ``adc_bridge`` on the sampler's output makes ngspice take shorter steps after each edge, as the integrator's event-driven instances make it do in the core. The code's step from 0 at 25 ps charges the DAC's gate filter as the integrator's bridges do in the core, and that charge holds for microseconds. Traced at tt on band 8, the decks read within 0.1 MHz of the whole core with the pump off at codes 256, 567 and 768. The core at a 1 ps maximum step runs 5.1 MHz above the core at 4 ps, so the agreement holds only while the core and the decks keep the same step control.
+The oscillator decks run as the core does in the loop bench, because the way ngspice integrates and steps moves the ring by a few MHz, which is more than the DAC's steps (``doc/failures/model-oscillator-deck-level.rst``). They use gear integration in place of the header's trapezoidal rule. The ``adc_bridge`` on the sampler's output makes ngspice take shorter steps after each edge, as the integrator's event-driven instances make it do in the core. The code's step from 0 at 25 ps charges the DAC's gate filter as the integrator's bridges do in the core, and that charge holds for microseconds. Traced by runs of the schematic at tt on band 8 (``/tmp/level``), the decks read within 0.1 MHz of the whole core with the pump off at codes 256, 567 and 768. The core at a 1 ps maximum step runs 5.1 MHz above the core at 4 ps, so the agreement holds only while the core and the decks keep the same step control.
 
 The temperature is set inside each deck by a ``.temp`` line after the header, because the last ``.temp`` of a deck wins and an ``.options temp`` after the header's ``.temp`` is ignored. Each run records the value of ``temper`` in a behavioural source on a node of its own and fails unless that reads the temperature asked for. The factors are the frequencies at -40, 25 and 125 C over the one at the corner's own temperature.
 
