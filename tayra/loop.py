@@ -95,7 +95,7 @@ class Bench:
         log = spice.run(text, self.folder, name, None, commands=[f"wrdata {name}.data " + " ".join(vectors)], halt=halt)
         integrator.check_cosim_log(log)
         self.times[name] = time.monotonic() - started
-        return spice.read_wrdata(self.folder / f"{name}.data", vectors), log
+        return spice.read_wrdata(self.folder / f"{name}.data", vectors)
 
     def loop_deck(self, band, start_code, edges, stop, title, release=None):
         """The whole loop on transistors, with the reference's rising edges at the given times.
@@ -149,10 +149,10 @@ class Bench:
         buffer with its loads."""
         half = self.corner.vdd / 2
         ahead = PUMP_ENABLE + 0.2e-9
-        data, _ = self.run("free", self.loop_deck(band, start_code, [], ahead, "tayra loop before the pump enable"), ["v(xcore.fb)"])
+        data = self.run("free", self.loop_deck(band, start_code, [], ahead, "tayra loop before the pump enable"), ["v(xcore.fb)"])
         early = early_edges(measure.crossings(data["time"], data["v(xcore.fb)"], half, "rise"), START_ERROR)
 
-        data, _ = self.run("start", self.loop_deck(band, start_code, early + [PROBE_EDGE], START_STOP, "tayra loop start"),
+        data = self.run("start", self.loop_deck(band, start_code, early + [PROBE_EDGE], START_STOP, "tayra loop start"),
                            ["v(xcore.fb)", "v(xcore.ref)"])
         feedback = measure.crossings(data["time"], data["v(xcore.fb)"], half, "rise")
         ref = measure.crossings(data["time"], data["v(xcore.ref)"], half, "rise")
@@ -176,8 +176,7 @@ class Bench:
         # a gain bit above 0.8 vdd is set, and both can't pass it together while one falls and the other rises
         level = 0.8 * self.corner.vdd
         condition = f"v({GAIN_NODES[0]}) > {level:.4g} when v({GAIN_NODES[1]}) > {level:.4g}"
-        data, log = self.run(name, deck, RECORDED, halt=(condition, (TAIL + 0.6) * T_REF) if halt else None)
-        return data
+        return self.run(name, deck, RECORDED, halt=(condition, (TAIL + 0.6) * T_REF) if halt else None)
 
 
 def early_edges(feedback, lead):

@@ -451,20 +451,20 @@ def proportional_figures(fit, d, hz_per_amp, errors, held):
             "g_p": fit.gain, "errors": [float(e) for e in errors], "current": [float(i) for i in held]}
 
 
-def dac_points(corner, band, pool, runs=None):
+def dac_points(corner, band, pool):
     """Frequency and control current at every anchor code and at the fine bits alone on one band, and the idle current.
 
-    The fine run and the anchors' parts run side by side, each in a folder of its own, unless
-    runs is given, in which case they run one after another in its folder."""
+    The fine run and the anchors' parts run side by side in the pool, each in a folder of its own."""
     groups = [FINE_CODES, *(ANCHOR_CODES[part::ANCHOR_PARTS] for part in range(ANCHOR_PARTS))]
     names = ["dac_fine", *(f"dac_anchors{part}" for part in range(ANCHOR_PARTS))]
 
     def measured(index):
-        own = runs if runs is not None else Runs(corner.within(names[index]), pump=None)
-        frequencies, currents, idle = own.code_points(band, sorted(groups[index]), names[index])
-        return {code: (float(f), float(i)) for code, f, i in zip(sorted(groups[index]), frequencies, currents)}, idle, own.times
+        runs = Runs(corner.within(names[index]))
+        codes = sorted(groups[index])
+        frequencies, currents, idle = runs.code_points(band, codes, names[index])
+        return {code: (float(f), float(i)) for code, f, i in zip(codes, frequencies, currents)}, idle, runs.times
 
-    results = [measured(index) for index in range(len(groups))] if runs is not None else list(pool.map(measured, range(len(groups))))
+    results = list(pool.map(measured, range(len(groups))))
     anchors = {code: point for result in results[1:] for code, point in result[0].items()}
     return {"fine": results[0][0], "anchors": dict(sorted(anchors.items())), "idle": float(np.mean([result[1] for result in results])),
             "times": {name: seconds for result in results for name, seconds in result[2].items()}}
