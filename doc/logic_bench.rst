@@ -1,17 +1,16 @@
 Logic bench
 ===========
 
-The logic bench runs ``tayra_logic`` in Icarus under cocotb and closes its loops around ``Plant`` of the loop model. The RTL takes the place of the model's ``Integrator``, so the sequencer, both searches, the feedback counter, the integrator and the lock detector all act on a plant with the PFD's range and hold, the clipped proportional path, the sampler's sign window and the feedback clock of the divider. It is run by ``python3 -m tayra.logic_bench``, which signoff calls as the bench ``logic`` with no corners.
+The logic bench runs ``tayra_logic`` in Verilator under cocotb and closes its loops around ``Plant`` of the loop model. The RTL takes the place of the model's ``Integrator``, so the sequencer, both searches, the feedback counter, the integrator and the lock detector all act on a plant with the PFD's range and hold, the clipped proportional path, the sampler's sign window and the feedback clock of the divider. It is run by ``python3 -m tayra.logic_bench``, which signoff calls as the bench ``logic`` with no corners.
 
 Plant driver
 ------------
 
-``tayra/rtl_sim.py`` builds ``tayra_logic`` from ``rtl/*.sv`` with the cocotb runner (Icarus, ``-g2012``, 1 ps time scale) and runs a named cocotb test module. ``PlantDriver`` in the same file owns simulated time. It makes the 400 MHz reference with a period of 2500 ps and does the following at every rising edge:
+``tayra/rtl_sim.py`` builds ``benches/tayra_harness.sv`` around ``tayra_logic`` from ``rtl/*.sv`` with the cocotb runner (Verilator with ``--timing``, 1 ps time scale) and runs a named cocotb test module. The harness makes the 400 MHz reference with a period of 2500 ps itself. It takes the bus, ``rst_n``, the sampler's decision and the feedback transitions of one update in one input vector, and gives every output of the logic in one output vector. The port widths are read from ``tayra_logic`` and passed to the harness as parameters. ``HarnessDriver`` in ``tayra/rtl_sim.py`` owns the plant and does the following once an update, 1 ps after each rising edge:
 
-1. It reads ``band``, ``code``, ``pump_enable`` and ``divide`` once the edge has settled, so that the plant sees the values that the logic drives in the period after the edge.
+1. It reads the output vector, so that the plant sees ``band``, ``code``, ``pump_enable`` and ``divide`` as the logic drives them in the period after the edge.
 2. It calls ``Plant.update(band, code, pump, temperature)``.
-3. It drives the sampler's decision on ``early`` no sooner than 20 ps after the edge.
-4. It schedules the feedback transitions that the update returns on ``fb``, rounded to the picosecond, never reordered.
+3. It writes the input vector, with the decision on ``early``, which the harness drives 20 ps after the edge, and the feedback transitions of the update, rounded to the picosecond and never reordered or merged, which the harness schedules on ``fb`` with delays.
 
 The register bus and ``rst_n`` change at the falling edge of the reference. ``bus_read_data`` is registered, so the word read at an edge belongs to the address driven in the period before it.
 
@@ -31,7 +30,7 @@ error, early   phase error at the edge as the PFD sees it (s) and the decision
 frequency      oscillator frequency over the period (Hz)
 =============  ================================================================
 
-The decision on ``early`` goes out with the first event that falls at least the clock-to-q after the edge (a feedback transition or the falling edge of the reference). The logic samples it on the next rising edge only, so the exact time does not matter, and a trigger of its own would cost a fifth of the run time. The driver keeps the plant's arithmetic in Python floats and reports its rate. Each trigger costs 30 to 45 us of Python in cocotb, so a period with two feedback transitions runs at about 3000 updates a second on a machine shared with other simulations.
+The harness stops the simulation on a transition out of order, merged with another or in the past. Transitions may lie past the end of the period (the counter's delay), and several updates' transitions may be outstanding. With one timer, one read and one write an update, cocotb's scheduler costs little, and the driver runs about 21 000 to 25 000 updates a second against 6 500 to 7 600 for the earlier Icarus driver with its several triggers an update, in a cold start and 40 000 locked updates at N = 8 with a few other simulations beside it. Both drivers gave the same samples, field by field, through 40 cold starts of the model bench's kind and through every case of this bench. The plant's arithmetic stays in Python floats.
 
 Plant
 -----
@@ -132,7 +131,7 @@ The bench exits non-zero when the RTL does not build, cocotb leaves no results, 
 Results
 -------
 
-The run of ``signoff sim signoff/tayra.toml logic`` on the RTL with the model and the tt plant gave the figures below. Every figure is from the RTL in Icarus closed around the model.
+The run of ``signoff sim signoff/tayra.toml logic`` on the RTL with the model and the tt plant gave the figures below, with the earlier Icarus driver. Every figure is from the RTL closed around the model. The run with the harness on Verilator gave the same figures of every case, at 24 940 updates a second and 21 s for the bench.
 
 =============================  ===========================================================
 Figure                         Value

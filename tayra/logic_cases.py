@@ -8,7 +8,7 @@ import cocotb
 
 from tayra import logic_bench, rtl_sim
 from tayra.model import Parameters, Plant
-from tayra.rtl_sim import PlantDriver
+from tayra.rtl_sim import HarnessDriver
 
 DIVIDE, MANUAL, GAIN, COMMAND, STATUS, CODE, COUNT = range(7)
 BAND_SEARCH, DAC_SEARCH, ACQUIRE, LOCK, LOST, FAIL, MANUAL_STATE = 2, 3, 4, 5, 6, 7, 8
@@ -39,7 +39,7 @@ class Record:
         self.checks = 0
         self.misses: list[str] = []
         self.figures: dict = {}
-        self.drivers: list[PlantDriver] = []
+        self.drivers: list[HarnessDriver] = []
 
     def check(self, condition, message: str) -> bool:
         self.checks += 1
@@ -180,14 +180,14 @@ def state_of(sample) -> int | None:
 
 # runs
 
-async def start_plant(dut, record, values, n=8, temperature=25.0, error=START_ERRORS[1], tuning=None, linear=None, **options) -> tuple[PlantDriver, list]:
+async def start_plant(dut, record, values, n=8, temperature=25.0, error=START_ERRORS[1], tuning=None, linear=None, **options) -> tuple[HarnessDriver, list]:
     plant = Plant(parameters(values, n, tuning, linear), n, temperature, error)
     return await start(dut, record, plant, temperature, n, **options)
 
 
-async def start(dut, record, plant, temperature, n, **options) -> tuple[PlantDriver, list]:
+async def start(dut, record, plant, temperature, n, **options) -> tuple[HarnessDriver, list]:
     samples = []
-    driver = PlantDriver(dut, plant, temperature=temperature, hooks=[samples.append, *options.pop("hooks", [])], **options)
+    driver = HarnessDriver(dut, plant, temperature=temperature, hooks=[samples.append, *options.pop("hooks", [])], **options)
     record.drivers.append(driver)
     await driver.reset()
     if n != 8:

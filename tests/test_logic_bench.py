@@ -118,8 +118,8 @@ def test_sources_need_the_top(tmp_path):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    if shutil.which("iverilog") is None:
-        pytest.fail("iverilog is not on PATH, so the logic bench cannot run")
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH, so the logic bench cannot run")
     folder = tmp_path_factory.mktemp("logic")
     rtl_sim.build(folder)
     return folder
