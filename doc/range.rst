@@ -1,7 +1,7 @@
 Range bench
 ===========
 
-The range bench measures the oscillator's tuning over every band and the DAC's span at one corner, the fixed-code drift over temperature, the ring's clamped maximum and the divider at that frequency plus 10 %. ``tayra/range_bench.py`` is the bench's command (``[[bench]] range`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench range``). Every deck includes the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs in ``$SIGNOFF_DIR`` on one core. Every figure comes from the schematics on the ASAP7 models, with junction areas and the wire loads of the corner.
+The range bench measures the oscillator's tuning over every band and the DAC's span at one corner, the fixed-code drift over temperature, the ring's clamped maximum and the divider at that frequency plus 10 %. ``tayra/range_bench.py`` is the bench's command (``[[bench]] range`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench range``). Every deck includes the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs in a folder of its own under ``$SIGNOFF_DIR`` with one thread, and up to eight runs go side by side. Every figure comes from the schematics on the ASAP7 models, with junction areas and the wire loads of the corner.
 
 Decks
 -----
@@ -14,26 +14,31 @@ The oscillator decks are built as in the model bench (``tayra.parameters.Runs``)
    * - Run
      - Deck
      - Gives
-   * - ``mid``
-     - the band bits stepped through all 16 bands at code 512
+   * - ``mid0`` to ``mid3``
+     - the band bits stepped through four bands adjacent in Gray-code order at code 512 (bands 0, 1, 3, 2, then 6, 7, 5, 4, and so on)
      - the row at code 512
-   * - ``ends_0``
-     - the band bits stepped through all 16 bands at code 0
+   * - ``ends_0_0`` to ``ends_0_3``
+     - the same four groups at code 0, each started once its group's ``mid`` run has given the read windows
      - the row at code 0
-   * - ``ends_1023``
-     - the band bits stepped through all 16 bands at code 1023, then band 15 with 0.25 and 0.5 mA more pulled out of ``ctl``
-     - the row at code 1023 and the clamp
+   * - ``ends_1023_0`` to ``ends_1023_3``
+     - the same four groups at code 1023
+     - the row at code 1023
+   * - ``clamp``
+     - band 15 at code 1023 alone, then with 0.25 and 0.5 mA more pulled out of ``ctl``, from the start of the bench
+     - the clamp
    * - ``temperature_m40``, ``temperature_125`` and the corner's own
-     - ``Runs.at_temperature`` in the band nearest 3.2 GHz at code 512
+     - ``Runs.at_temperature`` in the band nearest 3.2 GHz at code 512, once the ``mid`` row is known
      - the drift
    * - ``divider``
-     - the divider clocked at 1.1 times the clamp, N stepped from 6 to 10
+     - the divider clocked at 1.1 times the clamp, N stepped from 6 to 10, once the clamp is known
      - the division check
+
+A run that fails stops the start of further runs, and the bench fails once the runs under way have ended. Within a run only band bits 0 and 1 switch, so that no run crosses the switch of the two largest capacitor groups. In the earlier single ``ends`` run at code 1023, band 12 followed band 4 and read 31.5 MHz high at tt, with steps of 5.98 and 4.55 % on either side of it, and the split run reads steps of 5.29 and 5.27 %, as at the other two codes.
 
 Reading the bands
 -----------------
 
-A step of a run is read from its settling time to its end, and its frequency is the number of whole cycles between the first and the last rising crossing of ``vco_out`` in that window over the time between them. Each window is long enough to hold two rising edges at the lowest frequency that its step can have. In the ``mid`` run that floor is 0.9 GHz in band 0 and rises by 2 % a band, so that a band plan with one capacitor several times too large still reads. In the ``ends`` runs it is 0.7 times the band's frequency at code 512 for code 0 and the frequency at code 512 for code 1023, so at tt a window holds about 2.2 periods at code 0 and 2.6 at code 1023. A DAC whose code 0 runs more than 33 % below mid code, or whose code 1023 runs more than 5 % below it, leaves a window with one edge and fails the run.
+A step of a run is read from its settling time to its end, and its frequency is the number of whole cycles between the first and the last rising crossing of ``vco_out`` in that window over the time between them. Each window is long enough to hold two rising edges at the lowest frequency that its step can have. In the ``mid`` runs that floor is 0.9 GHz in band 0 and rises by 2 % a band, so that a band plan with one capacitor several times too large still reads. In the ``ends`` runs it is 0.7 times the band's frequency at code 512 for code 0 and the frequency at code 512 for code 1023, so at tt a window holds about 2.2 periods at code 0 and 2.6 at code 1023. A DAC whose code 0 runs more than 33 % below mid code, or whose code 1023 runs more than 5 % below it, leaves a window with one edge and fails the run.
 
 The bands are stepped in Gray-code order, so that every step switches a single capacitor bit, and a step is read from 0.25 ns after its edge. The steps of the extra current wait 0.3 ns longer. The code is held by tie cells in each run, because a step of the whole DAC span moves ``ctl`` slowly. In a trial run at tt that stepped the code from 0 to 1023, the ring's period was still 0.9 % short 1.2 ns after the step. On an earlier revision of the oscillator at tt, the ``ends`` runs read every band within 0.11 % at code 0 and 0.34 % at code 1023 of ``Runs.bands``, whose windows of 1.35 ns hold three to seven periods (scratch runs, not repeated on the final circuits).
 
@@ -82,7 +87,7 @@ The bench writes its table (every band at the three codes, the drift points, the
 Clamp and divider
 -----------------
 
-The clamp is read with a bench current sink that pulls extra current out of ``ctl`` beyond the DAC's top. The sink is a stimulus in place of a control current that nothing in the IP can reach, since 0.5 mA is several times what the transconductor can add at its limit. ``clamp_ghz`` is the highest of the three frequencies in band 15 at code 1023.
+The clamp is read with a bench current sink that pulls extra current out of ``ctl`` beyond the DAC's top. The sink is a stimulus in place of a control current that nothing in the IP can reach, since 0.5 mA is several times what the transconductor can add at its limit. ``clamp_ghz`` is the highest of the three frequencies of the ``clamp`` run. That run starts before the ``mid`` row is known, so each of its windows holds two edges at the ``mid`` runs' floor in band 15 (1.73 ns).
 
 The divider's clock comes from a pulse source with 10 ps edges through 200 Ohm and two inverters with the sizes of the oscillator's tap and output devices, which the bench copies from the ``vco`` subcircuit of the netlist. The clock node also drives the output buffer into 30 fF, and ``fb`` drives the sampler, as in the loop. N comes from kit buffers and changes every four output periods. The counter starts cleared, and the count at each N begins one output period after the change.
 
@@ -196,4 +201,4 @@ The fault is caught at every corner because the capacitor moves band 7 to about 
 Time
 ----
 
-The bench took 414, 416 and 454 s at tt, ss and ff, with about nine simulations sharing the eight cores. The ``mid`` run took 161 to 191 s, the two ``ends`` runs 152 to 186 s together, each drift point 15 to 18 s and the divider run 44 to 48 s. With the planted fault, whose slow bands lengthen the windows of the ``ends`` runs, it took 428 to 462 s. The CI budget of the architecture gives the bench 5 minutes a corner, which these runs exceed.
+With the runs side by side, a corner takes about its longest chain of runs: the clamp and then the divider, or a ``mid`` run and then its ``ends`` runs or the drift. In a run at tt with two runs at a time, beside another sign-off's loop bench, the runs took 211.5 s in all and the bench 101.6 s, and the two chains 31.7 and 29.8 s (``signoff sim`` in ``/tmp/range_tt``, schematic). The bench ran its runs one after another before and took 414 to 454 s a corner.

@@ -1,5 +1,8 @@
 import argparse
+import concurrent.futures
+import functools
 import json
+import os
 import sys
 import time
 from pathlib import Path
@@ -8,6 +11,7 @@ import numpy as np
 
 from . import measure, parameters
 from .decks import DIVIDER_CLEARED, SOURCE_OHMS, Corner
+from .follow import Progress
 from .measure import MeasureError
 from .parameters import BANDS, EDGE, MID_CODE, START, Runs
 
@@ -36,6 +40,12 @@ GRAY_ORDER = [band ^ band >> 1 for band in range(BANDS)]
 READ_SETTLE = 0.25e-9
 CLAMP_SETTLE = 0.3e-9
 STOP_MARGIN = 0.02e-9
+
+# the rows are read in runs of four bands adjacent in gray-code order, each from its own start,
+# and eight runs at once keep a corner near its longest chain of runs
+BAND_GROUPS = 4
+WORKERS = 8
+WORKERS_VARIABLE = "TAYRA_RANGE_WORKERS"
 
 # the divider is clocked this far above the clamped ring, for a settling period and two counted
 # periods at each ratio
@@ -212,36 +222,73 @@ def bit_lines(runs, prefix, values, edges, width):
     return lines
 
 
-def mid_plan():
-    """Steps of the run at mid code, with windows for a floor that rises from band 0 by a fixed ratio a band."""
-    return [(band, MID_CODE, 0.0, READ_SETTLE, WINDOW_PERIODS / (MID_FLOOR * MID_FLOOR_STEP ** band))
-            for band in GRAY_ORDER]
+def band_groups(groups=BAND_GROUPS):
+    """The bands in gray-code order, cut into `groups` runs of adjacent bands."""
+    if not isinstance(groups, int) or groups < 1 or BANDS % groups:
+        raise MeasureError(f"{BANDS} bands do not cut into {groups!r} equal groups")
+    size = BANDS // groups
+    return [GRAY_ORDER[start:start + size] for start in range(0, BANDS, size)]
 
 
-def mid_run(runs):
-    """Every band at mid code."""
-    plan = mid_plan()
-    row = np.zeros(BANDS)
-    for (band, *_), frequency in zip(plan, stepped_run(runs, "mid", MID_CODE, plan)):
-        row[band] = frequency
-    return row
+def mid_plan(bands=GRAY_ORDER):
+    """Steps of a run at mid code through the given bands, with windows for a floor that rises from band 0 by a fixed ratio a band."""
+    return [(band, MID_CODE, 0.0, READ_SETTLE, WINDOW_PERIODS / (MID_FLOOR * MID_FLOOR_STEP ** band)) for band in bands]
 
 
-def read_plan(mid):
-    """Steps of the runs at the dac ends, as (band, code, extra current, settle, window), from the mid-code row.
+def read_plan(mid, code, bands=GRAY_ORDER):
+    """Steps of a run at a dac end through the given bands, as (band, code, extra current, settle, window), from the mid-code row.
 
     Each window holds two rising edges at the lowest frequency the step may have: a share
     of the mid-code frequency at code 0, the mid-code frequency itself at the top code."""
+    shares = {0: LOW_SHARE, TOP_CODE: 1.0}
+    if code not in shares:
+        raise MeasureError(f"code {code!r} is not a dac end")
     plan = []
-    for code, share in ((0, LOW_SHARE), (TOP_CODE, 1.0)):
-        plan += [(band, code, 0.0, READ_SETTLE, WINDOW_PERIODS / (share * mid[band])) for band in GRAY_ORDER]
-    for extra in CLAMP_EXTRA:
-        plan.append((TOP_BAND, TOP_CODE, extra, READ_SETTLE + CLAMP_SETTLE, WINDOW_PERIODS / mid[TOP_BAND]))
+    for band in bands:
+        try:
+            frequency = float(mid[band])
+        except (KeyError, IndexError, TypeError, ValueError):
+            raise MeasureError(f"no mid-code frequency for band {band}") from None
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise MeasureError(f"the mid-code frequency of band {band} is not positive: {frequency}")
+        plan.append((band, code, 0.0, READ_SETTLE, WINDOW_PERIODS / (shares[code] * frequency)))
     return plan
 
 
-def stepped_run(runs, name, code, steps):
+def clamp_plan():
+    """Steps of the clamp run, band 15 at the top code alone and then with each extra current out of ctl.
+
+    The run starts before the mid row is known, so every window holds two rising edges at
+    the floor of the mid run in band 15."""
+    window = WINDOW_PERIODS / (MID_FLOOR * MID_FLOOR_STEP ** TOP_BAND)
+    return [(TOP_BAND, TOP_CODE, 0.0, READ_SETTLE, window),
+            *((TOP_BAND, TOP_CODE, extra, READ_SETTLE + CLAMP_SETTLE, window) for extra in CLAMP_EXTRA)]
+
+
+def gather_row(parts):
+    """One frequency for each band from the reads of several runs, each given as {band: Hz}."""
+    row = np.full(BANDS, np.nan)
+    for part in parts:
+        for band, frequency in part.items():
+            if band not in range(BANDS):
+                raise MeasureError(f"a run reads band {band!r}, which is no band")
+            if not np.isnan(row[band]):
+                raise MeasureError(f"band {band} is read twice")
+            if not np.isfinite(frequency) or frequency <= 0:
+                raise MeasureError(f"band {band} reads {frequency}, not a positive frequency")
+            row[band] = frequency
+    missing = np.flatnonzero(np.isnan(row))
+    if missing.size:
+        raise MeasureError(f"no run reads band {', '.join(map(str, missing))}")
+    return row
+
+
+def stepped_run(runs, name, steps):
     """One run at a fixed code through the given steps, and the frequency read in each."""
+    codes = {step[1] for step in steps}
+    if len(codes) != 1:
+        raise MeasureError(f"the steps of run {name} hold codes {sorted(codes)}, not one")
+    code = codes.pop()
     lengths = np.array([settle + window for *_, settle, window in steps])
     edges = START + np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
     # the deck prints the stop to six digits, so it is carried a little past the last read
@@ -252,7 +299,7 @@ def stepped_run(runs, name, code, steps):
         if step[2] != extra[-1][1]:
             extra += [(edge - EDGE / 2, extra[-1][1]), (edge + EDGE / 2, step[2])]
     text = " ".join(f"{t:.6g} {value:.6g}" for t, value in extra)
-    lines = [*runs.prelude(f"tayra tuning, every band at code {code}"),
+    lines = [*runs.prelude(f"tayra tuning at code {code}, band steps {' '.join(str(step[0]) for step in steps)}"),
              *runs.oscillator(bit_lines(runs, "band", [step[0] for step in steps], edges, 4),
                               runs.levels("code", code, parameters.CODE_BITS)),
              f"iextra ctl 0 pwl({text})",
@@ -262,31 +309,6 @@ def stepped_run(runs, name, code, steps):
     half = runs.corner.vdd / 2
     return [parameters.step_frequencies(data["time"], data["v(vco_out)"], [edge], length, step[3], half)[0]
             for edge, length, step in zip(edges, lengths, steps)]
-
-
-def ends_runs(runs, mid):
-    """Every band at code 0, and at the top code followed by band 15 with extra current out of ctl."""
-    plan = read_plan(mid)
-    frequencies = []
-    for code in (0, TOP_CODE):
-        frequencies += stepped_run(runs, f"ends_{code}", code, [step for step in plan if step[1] == code])
-    return split_reads(plan, frequencies)
-
-
-def split_reads(plan, frequencies):
-    """The band rows at code 0 and the top code, and the clamp steps, from the reads in plan order."""
-    if len(frequencies) != len(plan):
-        raise MeasureError(f"{len(frequencies)} reads for a plan of {len(plan)} steps")
-    rows = {code: np.full(BANDS, np.nan) for code in (0, TOP_CODE)}
-    clamped = []
-    for (band, code, current, *_), frequency in zip(plan, frequencies):
-        if current:
-            clamped.append(frequency)
-        else:
-            rows[code][band] = frequency
-    if any(np.isnan(row).any() for row in rows.values()):
-        raise MeasureError("the plan leaves a band unread at a dac end")
-    return rows, np.array(clamped)
 
 
 def tap_lines(netlist):
@@ -344,40 +366,161 @@ def divider_run(runs, frequency):
     return counts
 
 
-def measure_corner(corner):
-    runs = Runs(corner)
-    times = {}
+# runs side by side
 
-    def timed(name, call, *args):
+def run_graph(tasks, workers, ended=None):
+    """Results and seconds of tasks given as {name: (needs, call)}, each called with {need: result} once its needs have ended.
+
+    Up to `workers` run at once, and a ready task goes before the ready ones given after it.
+    After a failure no task starts, and the first error is raised once the running ones end.
+    ended(name, results, error) is called as each task ends."""
+    unknown = sorted({need for needs, _ in tasks.values() for need in needs} - tasks.keys())
+    if unknown:
+        raise MeasureError(f"the runs need {', '.join(unknown)}, which are not given")
+    if not isinstance(workers, int) or workers < 1:
+        raise MeasureError(f"{workers!r} workers cannot run anything")
+    order = {name: index for index, name in enumerate(tasks)}
+    waiting = dict(tasks)
+    results, seconds, running, failures = {}, {}, {}, []
+
+    def timed(call, found):
         started = time.monotonic()
-        result = call(*args)
-        times[name] = time.monotonic() - started
-        return result
+        result = call(found)
+        return result, time.monotonic() - started
 
-    # every band at mid code, then at the dac ends with read windows from the mid-code row
-    mid = timed("mid", mid_run, runs)
-    ends, clamped = timed("ends", ends_runs, runs, mid)
-    rows = {0: ends[0], MID_CODE: mid, TOP_CODE: ends[TOP_CODE]}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        while True:
+            ready = [name for name, (needs, _) in waiting.items() if all(need in results for need in needs)]
+            for name in ready[:workers - len(running)] if not failures else []:
+                needs, call = waiting.pop(name)
+                running[pool.submit(timed, call, {need: results[need] for need in needs})] = name
+            if not running:
+                break
+            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in sorted(done, key=lambda future: order[running[future]]):
+                name = running.pop(future)
+                try:
+                    results[name], seconds[name] = future.result()
+                except Exception as error:
+                    failures.append(error)
+                    if ended:
+                        ended(name, results, error)
+                    continue
+                if ended:
+                    ended(name, results, None)
+    if failures:
+        raise failures[0]
+    if waiting:
+        raise MeasureError(f"the runs {', '.join(waiting)} wait on each other")
+    return results, seconds
+
+
+def band_run(corner, name, plan):
+    """The frequency of each band of a plan, from one run in a folder of its own."""
+    frequencies = stepped_run(Runs(corner.within(name)), name, plan)
+    return {band: float(frequency) for (band, *_), frequency in zip(plan, frequencies)}
+
+
+def mid_task(corner, name, bands, found):
+    return band_run(corner, name, mid_plan(bands))
+
+
+def ends_task(corner, name, code, bands, found):
+    mid = {band: frequency for part in found.values() for band, frequency in part.items()}
+    return band_run(corner, name, read_plan(mid, code, bands))
+
+
+def clamp_task(corner, found):
+    frequencies = stepped_run(Runs(corner.within("clamp")), "clamp", clamp_plan())
+    return float(frequencies[0]), [float(value) for value in frequencies[1:]]
+
+
+def divider_task(corner, found):
+    clock = DIVIDER_MARGIN * clamp_frequency(*found["clamp"])
+    return clock, divider_run(Runs(corner.within("divider")), clock)
+
+
+def drift_task(corner, name, temperature, found):
+    band = parameters.nearest_band(gather_row(found.values()))
+    return band, Runs(corner.within(name)).at_temperature(band, MID_CODE, temperature)
+
+
+def measure_corner(corner, workers=WORKERS, log=None):
+    log = log or Progress(corner.folder)
+    groups = band_groups()
+    temperatures = sorted({*DRIFT_TEMPERATURES, corner.temperature})
+
+    # mid row and clamp at once, the divider after the clamp, the drift after the whole mid row,
+    # and each group's ends after its own mid run
+    mids = [f"mid{index}" for index in range(len(groups))]
+    ends = {code: [f"ends_{code}_{index}" for index in range(len(groups))] for code in (0, TOP_CODE)}
+    drifts = [f"drift_{'m' if temperature < 0 else ''}{abs(temperature):g}" for temperature in temperatures]
+    tasks = {name: ((), functools.partial(mid_task, corner, name, bands)) for name, bands in zip(mids, groups)}
+    tasks["clamp"] = ((), functools.partial(clamp_task, corner))
+    tasks["divider"] = (("clamp",), functools.partial(divider_task, corner))
+    for name, temperature in zip(drifts, temperatures):
+        tasks[name] = (tuple(mids), functools.partial(drift_task, corner, name, temperature))
+    for index, bands in enumerate(groups):
+        for code in (0, TOP_CODE):
+            name = ends[code][index]
+            tasks[name] = ((mids[index],), functools.partial(ends_task, corner, name, code, bands))
+
+    # stage lines
+    def mid_line(results):
+        row = gather_row(results[name] for name in mids)
+        band = parameters.nearest_band(row)
+        return f"mid row read, band {band} nearest {parameters.TARGET / 1e9:g} GHz at {row[band] / 1e9:.4f} GHz"
+
+    def divider_line(results):
+        clock, counts = results["divider"]
+        return f"divider clocked at {clock / 1e9:.3f} GHz, divider_ok = {divider_ok(counts)}"
+
+    stages = [
+        (mids, mid_line),
+        (["clamp"], lambda results: f"clamp at {clamp_frequency(*results['clamp']) / 1e9:.4f} GHz"),
+        (["divider"], divider_line),
+        (drifts, lambda results: f"drift read at {', '.join(f'{temperature:g}' for temperature in temperatures)} C"),
+        ([*ends[0], *ends[TOP_CODE]], lambda results: f"rows read at codes 0 and {TOP_CODE}"),
+    ]
+
+    def ended(name, results, error):
+        if error is not None:
+            log(f"run {name} failed: {error}")
+            return
+        for members, line in stages:
+            if name in members and all(member in results for member in members):
+                log(f"{line(results)} ({len(members)} run{'s' if len(members) > 1 else ''})")
+
+    log(f"range bench at {corner.name}: {len(tasks)} runs, up to {workers} at once")
+    results, times = run_graph(tasks, workers, ended)
+
+    # table
+    rows = {MID_CODE: gather_row(results[name] for name in mids),
+            **{code: gather_row(results[name] for name in names) for code, names in ends.items()}}
+    band = parameters.nearest_band(rows[MID_CODE])
     table = {"corner": corner.name, "vdd": corner.vdd, "temperature": corner.temperature,
              "codes": list(CODES), "frequencies_hz": {str(code): rows[code].tolist() for code in CODES}}
-
-    # fixed-code drift at mid code in the band nearest the target
-    band = parameters.nearest_band(rows[MID_CODE])
-    temperatures = sorted({*DRIFT_TEMPERATURES, corner.temperature})
-    points = [[temperature, timed(f"drift_{'m' if temperature < 0 else ''}{abs(temperature):g}", runs.at_temperature, band, MID_CODE, temperature)]
-              for temperature in temperatures]
-    table["drift"] = {"band": band, "code": MID_CODE, "points": points}
-
-    # clamp, then the divider above it
-    clamp = clamp_frequency(rows[TOP_CODE][TOP_BAND], clamped)
-    table["clamp"] = {"band": TOP_BAND, "code": TOP_CODE, "extra_a": list(CLAMP_EXTRA),
-                      "frequencies_hz": clamped.tolist(), "clamp_hz": clamp}
-    clock = DIVIDER_MARGIN * clamp
-    counts = timed("divider", divider_run, runs, clock)
+    table["drift"] = {"band": band, "code": MID_CODE,
+                      "points": [[temperature, results[name][1]] for name, temperature in zip(drifts, temperatures)]}
+    top, clamped = results["clamp"]
+    table["clamp"] = {"band": TOP_BAND, "code": TOP_CODE, "extra_a": list(CLAMP_EXTRA), "top_hz": top,
+                      "frequencies_hz": clamped, "clamp_hz": clamp_frequency(top, clamped)}
+    clock, counts = results["divider"]
     table["divider"] = {"clock_hz": clock, "counts": {str(n): counts[n] for n in DIVIDES}}
 
     (corner.folder / TABLE_NAME).write_text(json.dumps(table, indent=1) + "\n")
-    return table, counts, times
+    log(f"table written to {TABLE_NAME}")
+    return table, counts, {name: times[name] for name in tasks}
+
+
+def worker_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a count of runs")
+    return count
 
 
 def main(argv=None):
@@ -389,11 +532,15 @@ def main(argv=None):
         args = parser.parse_args(argv[1:])
         plot(args.folders, args.out)
         return 0
-    argparse.ArgumentParser(prog="python -m tayra.bench range").parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python -m tayra.bench range")
+    # the environment form reaches the bench through signoff sim
+    parser.add_argument("--workers", type=worker_count, default=os.environ.get(WORKERS_VARIABLE, str(WORKERS)),
+                        help=f"ngspice runs at once (default ${WORKERS_VARIABLE} or {WORKERS})")
+    args = parser.parse_args(argv)
 
     started = time.monotonic()
     corner = Corner.from_environment()
-    table, counts, times = measure_corner(corner)
+    table, counts, times = measure_corner(corner, args.workers)
 
     for code in CODES:
         row = ", ".join(f"{value / 1e9:.4f}" for value in table["frequencies_hz"][str(code)])
@@ -401,8 +548,9 @@ def main(argv=None):
     drift = table["drift"]
     row = ", ".join(f"{frequency / 1e9:.4f} GHz at {temperature:g} C" for temperature, frequency in drift["points"])
     print(f"drift in band {drift['band']} at code {drift['code']}: {row}")
-    row = ", ".join(f"{frequency / 1e9:.4f}" for frequency in table["clamp"]["frequencies_hz"])
-    print(f"band {TOP_BAND} at code {TOP_CODE} with {', '.join(f'{value * 1e3:g}' for value in CLAMP_EXTRA)} mA more out of ctl (GHz): {row}")
+    clamp = table["clamp"]
+    row = ", ".join(f"{frequency / 1e9:.4f}" for frequency in [clamp["top_hz"], *clamp["frequencies_hz"]])
+    print(f"band {TOP_BAND} at code {TOP_CODE} alone and with {', '.join(f'{value * 1e3:g}' for value in CLAMP_EXTRA)} mA more out of ctl (GHz): {row}")
     for n in DIVIDES:
         print(f"divider at {table['divider']['clock_hz'] / 1e9:.3f} GHz dividing by {n}: {counts[n]} clock cycles a period")
 

@@ -1,9 +1,12 @@
+import argparse
 import json
+import threading
 
 import numpy as np
 import pytest
 
 from tayra import range_bench
+from tayra.decks import Corner
 from tayra.measure import MeasureError
 
 BANDS = 16
@@ -263,10 +266,8 @@ MID = 2.0e9 * 1.05 ** np.arange(BANDS)
 
 
 def test_read_plan_windows():
-    plan = range_bench.read_plan(MID)
-    assert len(plan) == 2 * BANDS + len(range_bench.CLAMP_EXTRA)
-    low = {band: window for band, code, extra, settle, window in plan if code == 0}
-    high = {band: window for band, code, extra, settle, window in plan if code == 1023 and not extra}
+    low = {band: window for band, code, extra, settle, window in range_bench.read_plan(MID, 0)}
+    high = {band: window for band, code, extra, settle, window in range_bench.read_plan(MID, 1023)}
     assert sorted(low) == sorted(high) == list(range(BANDS))
     # two periods and a little more at 0.7 of mid code, and at mid code itself at the top
     assert low[0] == pytest.approx(2.1 / (0.7 * 2.0e9))
@@ -274,38 +275,226 @@ def test_read_plan_windows():
     assert low[0] > low[15] and high[0] > high[15]
 
 
+def test_read_plan_takes_a_group_from_its_own_mid_reads():
+    mid = {6: 3.0e9, 7: 3.1e9, 5: 2.9e9, 4: 2.8e9}
+    plan = range_bench.read_plan(mid, 0, [6, 7, 5, 4])
+    assert [band for band, *_ in plan] == [6, 7, 5, 4]
+    assert {(code, extra, settle) for _, code, extra, settle, _ in plan} == {(0, 0.0, range_bench.READ_SETTLE)}
+    assert [window for *_, window in plan] == pytest.approx([2.1 / (0.7 * mid[band]) for band in (6, 7, 5, 4)])
+
+
+@pytest.mark.parametrize("mid, code, message", [
+    ({6: 3.0e9, 7: 3.1e9, 5: 2.9e9}, 0, "no mid-code frequency for band 4"),
+    ({6: 3.0e9, 7: float("nan"), 5: 2.9e9, 4: 2.8e9}, 1023, "band 7 is not positive"),
+    ({6: 3.0e9, 7: 3.1e9, 5: -2.9e9, 4: 2.8e9}, 0, "band 5 is not positive"),
+    ({6: 3.0e9, 7: 3.1e9, 5: 2.9e9, 4: 2.8e9}, 512, "not a dac end"),
+])
+def test_read_plan_refuses_a_missing_or_garbled_mid_read(mid, code, message):
+    with pytest.raises(MeasureError, match=message):
+        range_bench.read_plan(mid, code, [6, 7, 5, 4])
+
+
 def test_read_plan_switches_one_band_bit_a_step():
-    plan = range_bench.read_plan(MID)
     for code in (0, 1023):
-        bands = [band for band, step_code, extra, *_ in plan if step_code == code and not extra]
+        bands = [band for band, *_ in range_bench.read_plan(MID, code)]
         assert all(bin(first ^ second).count("1") == 1 for first, second in zip(bands, bands[1:]))
 
 
-def test_read_plan_settles_longer_after_a_current_step():
-    plan = range_bench.read_plan(MID)
-    for band, code, extra, settle, window in plan:
-        expected = range_bench.READ_SETTLE + (range_bench.CLAMP_SETTLE if extra else 0.0)
-        assert settle == pytest.approx(expected)
-    assert [extra for _, _, extra, *_ in plan[-2:]] == list(range_bench.CLAMP_EXTRA)
+def test_clamp_plan_steps_the_current_in_band_15():
+    plan = range_bench.clamp_plan()
+    assert [(band, code, extra) for band, code, extra, *_ in plan] == [(15, 1023, 0.0), (15, 1023, 0.25e-3), (15, 1023, 0.5e-3)]
+    assert [settle for *_, settle, _ in plan] == pytest.approx([0.25e-9, 0.55e-9, 0.55e-9])
+    # the mid run's window in band 15, about 1.73 ns
+    floor = dict((band, window) for band, *_, window in range_bench.mid_plan())[15]
+    assert [window for *_, window in plan] == pytest.approx([2.1 / (0.9e9 * 1.02 ** 15)] * 3)
+    assert plan[0][-1] == pytest.approx(floor)
+    assert plan[0][-1] == pytest.approx(1.7337e-9, rel=1e-4)
 
 
-def test_split_reads_follows_the_plan_order():
-    plan = range_bench.read_plan(MID)
-    # each read labelled by its own band, code and current
-    frequencies = [1e9 * (1 + band) + (code > 0) * 1e6 + extra * 1e9 for band, code, extra, *_ in plan]
-    rows, clamped = range_bench.split_reads(plan, frequencies)
-    assert rows[0] == pytest.approx([1e9 * (1 + band) for band in range(BANDS)])
-    assert rows[1023] == pytest.approx([1e9 * (1 + band) + 1e6 for band in range(BANDS)])
-    assert clamped == pytest.approx([16e9 + 1e6 + extra * 1e9 for extra in range_bench.CLAMP_EXTRA])
+def test_band_groups_cut_the_gray_order():
+    assert range_bench.band_groups(4) == [[0, 1, 3, 2], [6, 7, 5, 4], [12, 13, 15, 14], [10, 11, 9, 8]]
+    assert range_bench.band_groups(2) == [[0, 1, 3, 2, 6, 7, 5, 4], [12, 13, 15, 14, 10, 11, 9, 8]]
+    for groups in range_bench.band_groups(), range_bench.band_groups(8):
+        assert sorted(band for group in groups for band in group) == list(range(BANDS))
+        for group in groups:
+            assert all(bin(first ^ second).count("1") == 1 for first, second in zip(group, group[1:]))
 
 
-def test_split_reads_refuses_short_reads_and_gaps():
-    plan = range_bench.read_plan(MID)
-    with pytest.raises(MeasureError, match="reads for a plan"):
-        range_bench.split_reads(plan, [3e9] * (len(plan) - 1))
-    holed = [step for step in plan if not (step[0] == 7 and step[1] == 0)]
-    with pytest.raises(MeasureError, match="unread"):
-        range_bench.split_reads(holed, [3e9] * len(holed))
+@pytest.mark.parametrize("groups", [3, 0, 32, "4"])
+def test_band_groups_refuse_an_uneven_cut(groups):
+    with pytest.raises(MeasureError, match="equal groups"):
+        range_bench.band_groups(groups)
+
+
+def test_gather_row_puts_each_read_in_its_band():
+    parts = [{band: 1e9 * (1 + band) for band in group} for group in reversed(range_bench.band_groups())]
+    assert range_bench.gather_row(parts) == pytest.approx([1e9 * (1 + band) for band in range(BANDS)])
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda parts: parts[1].pop(5), "no run reads band 5"),
+    (lambda parts: parts[2].__setitem__(7, 3e9), "band 7 is read twice"),
+    (lambda parts: parts[0].__setitem__(16, 3e9), "band 16"),
+    (lambda parts: parts[3].__setitem__(9, float("nan")), "band 9 reads nan"),
+    (lambda parts: parts[3].__setitem__(9, -3e9), "not a positive frequency"),
+])
+def test_gather_row_refuses_holes_doubles_and_garbled_reads(damage, message):
+    parts = [{band: 1e9 * (1 + band) for band in group} for group in range_bench.band_groups()]
+    damage(parts)
+    with pytest.raises(MeasureError, match=message):
+        range_bench.gather_row(parts)
+
+
+# runs side by side
+
+def test_run_graph_hands_each_task_its_needs():
+    seen = {}
+
+    def task(name, value):
+        def call(found):
+            seen[name] = found
+            return value(found)
+        return call
+
+    tasks = {"a": ((), task("a", lambda found: 2)),
+             "b": (("a",), task("b", lambda found: 3 * found["a"])),
+             "c": (("a", "b"), task("c", lambda found: found["a"] + found["b"]))}
+    results, seconds = range_bench.run_graph(tasks, 2)
+    assert results == {"a": 2, "b": 6, "c": 8}
+    assert seen == {"a": {}, "b": {"a": 2}, "c": {"a": 2, "b": 6}}
+    assert sorted(seconds) == ["a", "b", "c"] and all(value >= 0 for value in seconds.values())
+
+
+def test_run_graph_starts_ready_tasks_in_the_order_given():
+    calls, ends = [], []
+    tasks = {name: (needs, lambda found, name=name: calls.append(name)) for name, needs in
+             (("x", ()), ("y", ("x",)), ("z", ()), ("w", ("z",)))}
+    range_bench.run_graph(tasks, 1, lambda name, results, error: ends.append((name, error)))
+    # y waits for x, and then goes before z, which was ready sooner
+    assert calls == ["x", "y", "z", "w"]
+    assert ends == [(name, None) for name in calls]
+
+
+def test_run_graph_starts_nothing_after_a_failure():
+    calls, ends = [], []
+    failed = threading.Event()
+
+    def broken(found):
+        raise MeasureError("the run broke")
+
+    def ended(name, results, error):
+        ends.append((name, str(error) if error else None))
+        if error:
+            failed.set()
+
+    # b ends only once the failure of a is seen, so that c is ready while a failure stands
+    tasks = {"a": ((), broken),
+             "b": ((), lambda found: calls.append("b") or failed.wait()),
+             "c": (("b",), lambda found: calls.append("c"))}
+    with pytest.raises(MeasureError, match="the run broke"):
+        range_bench.run_graph(tasks, 2, ended)
+    assert calls == ["b"]
+    assert ends == [("a", "the run broke"), ("b", None)]
+
+
+@pytest.mark.parametrize("tasks, workers, message", [
+    ({"a": (("nothing",), lambda found: 1)}, 1, "nothing, which are not given"),
+    ({"a": (("b",), lambda found: 1), "b": (("a",), lambda found: 1), "c": ((), lambda found: 1)}, 2, "a, b wait on each other"),
+    ({"a": ((), lambda found: 1)}, 0, "cannot run"),
+])
+def test_run_graph_refuses_unknown_needs_loops_and_no_workers(tasks, workers, message):
+    with pytest.raises(MeasureError, match=message):
+        range_bench.run_graph(tasks, workers)
+
+
+def test_worker_count():
+    assert range_bench.worker_count("3") == 3
+    for text in ("0", "-1", "two", "2.5", ""):
+        with pytest.raises(argparse.ArgumentTypeError):
+            range_bench.worker_count(text)
+
+
+SHARES = {0: 0.8, 512: 1.0, 1023: 1.25}
+
+
+def ring(band, code, extra):
+    """A made-up oscillator, 5 % a band from 2 GHz, with 1 GHz more for each 0.25 mA out of ctl."""
+    return 2.0e9 * 1.05 ** band * SHARES[code] + extra * 4e12
+
+
+class FakeRuns:
+    def __init__(self, corner):
+        self.corner = corner
+        self.folder = corner.folder
+
+    def at_temperature(self, band, code, temperature):
+        return ring(band, code, 0.0) * (1 + 1e-4 * temperature)
+
+
+@pytest.fixture
+def fake_runs(monkeypatch, tmp_path):
+    record = {"plans": {}, "clocks": [], "broken": None}
+
+    def stepped_run(runs, name, steps):
+        assert runs.folder.name == name and name not in record["plans"]
+        if name == record["broken"]:
+            raise MeasureError(f"fewer than two rising edges in run {name}")
+        record["plans"][name] = steps
+        return [ring(band, code, extra) for band, code, extra, *_ in steps]
+
+    def divider_run(runs, clock):
+        assert runs.folder.name == "divider"
+        record["clocks"].append(clock)
+        return {n: [n, n] for n in range_bench.DIVIDES}
+
+    monkeypatch.setattr(range_bench, "Runs", FakeRuns)
+    monkeypatch.setattr(range_bench, "stepped_run", stepped_run)
+    monkeypatch.setattr(range_bench, "divider_run", divider_run)
+    corner = Corner("tt_0p70v_25c", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "range")
+    return corner, record
+
+
+def test_measure_corner_gathers_the_runs(fake_runs):
+    corner, record = fake_runs
+    table, counts, times = range_bench.measure_corner(corner, workers=3)
+
+    for code in (0, 512, 1023):
+        assert table["frequencies_hz"][str(code)] == pytest.approx([ring(band, code, 0.0) for band in range(BANDS)])
+    # each end run reads its group with windows from its own mid run
+    for name, steps in record["plans"].items():
+        if name.startswith("ends_"):
+            code = int(name.split("_")[1])
+            share = 0.7 if code == 0 else 1.0
+            assert [window for *_, window in steps] == pytest.approx([2.1 / (share * ring(band, 512, 0.0)) for band, *_ in steps])
+
+    # band 10 at 3.26 GHz is the nearest to 3.2 GHz
+    assert table["drift"]["band"] == 10
+    assert [temperature for temperature, _ in table["drift"]["points"]] == [-40.0, 25.0, 125.0]
+    assert table["drift"]["points"][0][1] == pytest.approx(ring(10, 512, 0.0) * 0.996)
+
+    top = ring(15, 1023, 0.0)
+    assert table["clamp"]["top_hz"] == pytest.approx(top)
+    assert table["clamp"]["frequencies_hz"] == pytest.approx([top + 1e9, top + 2e9])
+    assert table["clamp"]["clamp_hz"] == pytest.approx(top + 2e9)
+    assert record["clocks"] == [pytest.approx(1.1 * (top + 2e9))]
+    assert table["divider"]["clock_hz"] == pytest.approx(1.1 * (top + 2e9))
+    assert range_bench.divider_ok(counts) == 1
+
+    names = [f"mid{index}" for index in range(4)] + ["clamp", "divider", "drift_m40", "drift_25", "drift_125"] + \
+        [f"ends_{code}_{index}" for index in range(4) for code in (0, 1023)]
+    assert list(times) == names
+    assert range_bench.read_table(corner.folder)["corner"] == "tt_0p70v_25c"
+    progress = (corner.folder / "progress.log").read_text()
+    assert "mid row read, band 10 nearest 3.2 GHz" in progress and "table written" in progress
+
+
+def test_measure_corner_fails_with_a_failed_run(fake_runs):
+    corner, record = fake_runs
+    record["broken"] = "ends_1023_2"
+    with pytest.raises(MeasureError, match="ends_1023_2"):
+        range_bench.measure_corner(corner, workers=2)
+    assert not (corner.folder / range_bench.TABLE_NAME).exists()
+    assert "run ends_1023_2 failed" in (corner.folder / "progress.log").read_text()
 
 
 VCO = """.subckt other vdd vss a
