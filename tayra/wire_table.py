@@ -8,6 +8,7 @@ from pathlib import Path
 
 BASE_COMMAND = "signoff run signoff/tayra.toml --release"
 BASE_RUN = "the release run"
+RECORD_SUFFIX = ".command"
 
 
 class MissingFigure(KeyError):
@@ -351,12 +352,17 @@ def main(argv=None) -> int:
     base = read_values(options.base, None)
     doubled = read_values(options.doubled, float(options.wire_cap))
     lines = build(configuration, base, doubled, no_figure)
+    # the whole command line, inputs and notes included, runs to kilobytes, so the document's first line
+    # names the generator and the record beside it holds the line
     command = "python3 -m tayra.wire_table " + shlex.join(argv)
+    record = options.out.with_name(options.out.stem + RECORD_SUFFIX) if options.out else None
+    heading = "python3 -m tayra.wire_table" + (f", with its command line in {record.name} beside this file" if record else "")
     text = render(configuration, lines, commit=options.commit, wire_cap=options.wire_cap,
-                  no_figure=no_figure, command=command, source_note=options.source_note,
+                  no_figure=no_figure, command=heading, source_note=options.source_note,
                   base_run=options.base_run, base_command=options.base_command, jobs=options.jobs)
     if options.out:
         options.out.write_text(text)
+        record.write_text(command + "\n")
     else:
         sys.stdout.write(text)
     return 0
