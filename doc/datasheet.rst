@@ -218,7 +218,7 @@ Row                     Meaning                                  Corner  Limit  
 
 (2) The model takes the model bench's own parameters from block runs at the corner, and no figure of the transistor loop enters it. The loop bench compares it with the transistor loop for phase steps of +50 and -50 ps, and the row is the worse of the two (Transistor loop reference). The +50 and -50 ps steps read 6.16 and 12.4 % at tt, 11.9 and 14.7 % at ss, and 14.8 and 1.86 % at ff.
 
-The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only (``signoff/pending``, ``model_bench_ramps``). (3) The flow bench of that sign-off took 6.3 minutes beside the other benches, 6.1 of them in the kit's OpenROAD flow on 2 cores (Flow reference). The setup slack is the feedback counter's increment into its Gray copy at the slow corner against the 770 ps feedback period, the hold slack is at the fast corner, and the power is at the typical Liberty with OpenSTA's default activity, both clocks at 400 MHz.
+The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only in that sign-off, and the model bench now runs them at every N from 6 to 10 (Model bench reference). (3) The flow bench of that sign-off took 6.3 minutes beside the other benches, 6.1 of them in the kit's OpenROAD flow on 2 cores (Flow reference). The setup slack is the feedback counter's increment into its Gray copy at the slow corner against the 770 ps feedback period, the hold slack is at the fast corner, and the power is at the typical Liberty with OpenSTA's default activity, both clocks at 400 MHz.
 
 Project rows
 ^^^^^^^^^^^^

@@ -44,7 +44,7 @@ First review
      - The band search left up to 5.6 % frequency error, beyond the pull-in range at ss, and an idealised model claimed lock.
      - puts cold start at risk
      - A four-step DAC search after the band search, and a model with the PFD range, the proportional clip and the sampler's window.
-     - The DAC search is in ``rtl/tayra_search.sv``. The model keeps the PFD's range and hold, the proportional clip and the sampler's window (``tests/test_model.py``). The logic bench's case ``worse_band`` misleads the band search onto the worse band at N = 6, 8 and 10 and must still lock. The model bench's cold start over N, temperature and start phase uses the measured parameters at each corner. The frequency-step comparison with the transistor loop is not made yet. The phase-step comparison is made on the sign-off model itself, for steps of both signs (TR-8 below).
+     - The DAC search is in ``rtl/tayra_search.sv``. The model keeps the PFD's range and hold, the proportional clip and the sampler's window (``tests/test_model.py``). The logic bench's case ``worse_band`` misleads the band search onto the worse band at N = 6, 8 and 10 and must still lock. The model bench's cold start over N, temperature and start phase uses the measured parameters at each corner, and its worse-band starts lead the band search onto the worse bracketing band at every N from 6 to 10, at -40 and 125 C, on each corner's measured tuning (Model bench reference, Cold start and temperature ramps). The loop bench compares the model with the transistor loop on a frequency step of 12 LSB (about 0.6 %) with no phase step, as well as on phase steps of both signs, all on the sign-off model itself (TR-8 below, Transistor loop reference, Model agreement).
    * - DR-7
      - Near pull-in the decisions stay balanced and the code stays off its rails, so lock was declared on a slipping loop.
      - puts cold start and relock at risk
@@ -54,7 +54,7 @@ First review
      - Temperature ramps in a bare model could not change band, so that row could not fail.
      - the ramp row could not fail
      - Ramps run with the RTL through cocotb, and the tuning is taken at -40, 25 and 125 C.
-     - The model bench runs both ramps with the RTL through cocotb and counts band changes on the RTL's band output, with the tuning interpolated between block runs at -40 C, the corner and 125 C. The planted circuit fault of this kind is a DAC with its bits in reverse order, which fails cold start at every corner (see RR-5).
+     - The model bench runs both ramps at every N from 6 to 10 with the RTL through cocotb and counts band changes on the RTL's band output, with the tuning interpolated between block runs at -40 C, the corner and 125 C. The planted circuit fault of this kind is a DAC with its bits in reverse order, which fails cold start at every corner (see RR-5).
    * - DR-9
      - The whole transistor loop at 1 ps steps could take 14 to 74 minutes a corner.
      - puts every loop row at risk

@@ -1,7 +1,7 @@
 Transistor loop
 ===============
 
-The loop bench closes the whole PLL in ngspice with every analog block as a transistor schematic, the integrator in SystemVerilog through ``d_cosim`` and Icarus, and the kit's buffer and tie cells at the inputs. ``tayra/loop.py`` is the bench's command (``[[bench]] loop`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench loop``). It reads the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``, with every ngspice run on one thread and every run that goes beside another in a folder of its own. It measures the blocks that set the sign-off model, starts the loop from a phase step, stops it a fixed count of updates after the transistors' own final gain step, and compares its response, and that of a step of the opposite sign, with the model.
+The loop bench closes the whole PLL in ngspice with every analog block as a transistor schematic, the integrator in SystemVerilog through ``d_cosim`` and Icarus, and the kit's buffer and tie cells at the inputs. ``tayra/loop.py`` is the bench's command (``[[bench]] loop`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench loop``). It reads the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``, with every ngspice run on one thread and every run that goes beside another in a folder of its own. It measures the blocks that set the sign-off model, starts the loop from a phase step, stops it a fixed count of updates after the transistors' own final gain step, and compares its response, that of a step of the opposite sign and that of a frequency step, with the model.
 
 Every transient runs with a maximum step of 4 ps (``doc/step_size.rst``) and gear integration (``doc/failures/loop-ff-filter-operating-point.rst``). No run has a time-out. The length of every run is fixed by a count of updates or cycles, and the one run whose end depends on the circuit ends at a count of updates after an event in it.
 
@@ -16,8 +16,8 @@ The bench's block runs are the model bench's (``tayra/parameters.py``, Model ben
    * - Group
      - Runs
      - Gives
-   * - tuning (``tuning/``, ``dac_fine/``, ``dac_anchors*/``)
-     - the bands at code 512, then the DAC at its 64 anchor codes and the fine bits on the band nearest 3.2 GHz, then the proportional run at the code nearest 3.2 GHz
+   * - tuning (``bands0/`` to ``bands3/``, ``dac_fine/``, ``dac_anchors0/`` to ``dac_anchors5/``, ``tuning/``)
+     - the bands at code 512 in four runs, then the DAC at its 64 anchor codes in six runs and the fine bits on the band nearest 3.2 GHz, with the proportional run at code 512 on that band beside them
      - band, preset code, the model's tuning, kp_early, kp_late, e_pfd, the linear range and d
    * - pump reference (``pump/``)
      - the bias and pump with the reference running for 24 cycles
@@ -31,7 +31,7 @@ The bench's block runs are the model bench's (``tayra/parameters.py``, Model ben
 
 The oscillator decks run as the core does, with gear integration, the integrator's input bridge on the sampler's output, and the code held at 0 at the operating point and set 25 ps later, since each of these moved the ring by 1 to 5 MHz at a 4 ps step in runs of the schematic at tt (``/tmp/level``, ``doc/failures/model-oscillator-deck-level.rst``). The DAC is taken at both ends of every 32-code segment, because single bits superposed put 3.2 GHz 26 LSB away from where the loop balanced at tt (``signoff sim`` of the loop bench in ``/tmp/new_tt``, schematic, ``doc/failures/model-dac-superposition.rst``).
 
-The proportional run drives the oscillator's control node through the bias, PFD, srctl, pump, sample-reset filter and transconductor at the preset code, with errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one update each. The current held from 0.55 T to 0.95 T after each reference edge gives the path's gains and offset (``measure.proportional_fit``), and its timing gives d (``measure.delay_fraction``). The fit draws one line for early and one for late errors through the point (e_pfd, idle current), fitted to the points within 110 ps of zero error. Only the points beyond that window are judged for the linear range, and only a shortfall of more than 10 % against its line ends it, because the path is mildly expansive and its +-50 ps points lie 7 to 12 % short of the line at every corner (``doc/failures/loop-linear-range-measure.rst``). The gains in Hz/s are the fitted A/s times the oscillator's local gain in Hz/A, and a = T (kp_early + kp_late) / 2 / f.
+The proportional run drives the oscillator's control node through the bias, PFD, srctl, pump, sample-reset filter and transconductor at code 512 on the preset band, since the path works in current and the code only sets the control node's bias, with errors of 0, 0, +-50, +-100, +-200 and +-400 ps, one update each. The current held from 0.55 T to 0.95 T after each reference edge gives the path's gains and offset (``measure.proportional_fit``), and its timing gives d (``measure.delay_fraction``). The fit draws one line for early and one for late errors through the point (e_pfd, idle current), fitted to the points within 110 ps of zero error. Only the points beyond that window are judged for the linear range, and only a shortfall of more than 10 % against its line ends it, because the path is mildly expansive and its +-50 ps points lie 7 to 12 % short of the line at every corner (``doc/failures/loop-linear-range-measure.rst``). The gains in Hz/s are the fitted A/s times the oscillator's local gain in Hz/A at the preset code, and a = T (kp_early + kp_late) / 2 / f.
 
 .. list-table:: preset figures
    :header-rows: 1
@@ -63,9 +63,9 @@ The proportional run drives the oscillator's control node through the bias, PFD,
    * - ``sampler_offset_ps``
      - ps
      - the nominal sampler's offset in the model
-   * - ``updates_cap``, ``opposite_updates``
+   * - ``updates_cap``, ``opposite_updates``, ``frequency_updates``
      -
-     - the model's plan for the main run and the length of the opposite step's run
+     - the model's plan for the main run and the lengths of the opposite step's run and the frequency step's run
 
 Start
 -----
@@ -75,7 +75,7 @@ Every deck starts the ring with one node low and the divider from a cleared coun
 1. Free run (``free``). The loop deck runs without reference edges until 0.2 ns after the pump enable at 2.6 ns. Each feedback edge in it gets a reference edge 50 ps ahead, so that the PFD is idle when the pump comes on.
 2. Start run (``start``). The loop deck runs with those reference edges to 7 ns, and ends with one reference edge at 6.5 ns that times the reference buffer with its loads.
 
-Both run beside the proportional run. The first compared reference edge leads the first feedback edge after the enable by 50 ps plus the buffer's delay in the main run, and follows it by 50 ps less the buffer's delay in the opposite step's run, and the reference is regular from there. Up to that edge, both loop runs repeat the start run.
+Both run beside the proportional run, and a second pair at the frequency step's start code runs beside them in ``frequency/``. The first compared reference edge leads the first feedback edge after the enable by 50 ps plus the buffer's delay in the main run, and follows it by 50 ps less the buffer's delay in the opposite step's run, and the reference is regular from there. In the frequency step's run it leads that feedback edge by 25 ps plus the buffer's delay. Up to that edge, each loop run repeats its start run.
 
 Integral path in the run
 ------------------------
@@ -87,9 +87,11 @@ The start code is 4 LSB below the preset, so the integral path must raise the co
 Run length
 ----------
 
-The model runs from the start code and the 50 ps step, and its plan is the update at which its gain step reaches 3, plus a margin of 28 updates, plus the lock window of 20 updates. That plan is the cap of the main run. The run itself pauses where both gain bits first exceed 0.8 of the supply (``stop when`` in ngspice, ``spice.run(..., halt=...)``) and ends 40 updates later, which are 20 updates in which the phase settles after the last step-down and then the window (``doc/failures/loop-window-after-final-step.rst``). Both bits can't pass 0.8 of the supply together while one falls and the other rises. The cap's margin leaves 8 updates for the transistors' final gain step to come later than the model's. A run whose gain never reaches 3 runs to its cap and fails lock. A corner whose plan exceeds 85 updates is reported and fails, because the whole run would then pass the specification's 30 minutes. The specification's two-run form, which would take its place, is not built, since no corner has needed it.
+The model runs from the start code and the 50 ps step, and its plan is the update at which its gain step reaches 3, plus a margin of 28 updates, plus the lock window of 20 updates. That plan is the cap of the main run. The run itself pauses where both gain bits first exceed 0.8 of the supply (``stop when`` in ngspice, ``spice.run(..., halt=...)``) and ends 40 updates later, which are 20 updates in which the phase settles after the last step-down and then the window (``doc/failures/loop-window-after-final-step.rst``). Both bits can't pass 0.8 of the supply together while one falls and the other rises. The cap's margin leaves 8 updates for the transistors' final gain step to come later than the model's. A run whose gain never reaches 3 runs to its cap and fails lock. A run whose code moves 32 LSB or more from its start code is cut there and fails lock, since no lock can follow within the run: a bench node (``runaway``, a B source that reads the code bits) rises to 1 V, a second ``stop when`` on it ends the transient, and the log says so (``tayra_aborted_at``). A sound loop moves its code by less than 10 LSB from the start. A corner whose plan exceeds 85 updates is reported and fails, because the whole run would then pass the specification's 30 minutes. The specification's two-run form, which would take its place, is not built, since no corner has needed it.
 
-The opposite step's run lasts the model's compared window for a -50 ps step (its first reversal, the latency of two updates and the reversal's own update) and 10 updates more.
+The opposite step's run lasts the model's compared window for a -50 ps step (its first reversal, the latency of two updates and the reversal's own update) and 10 updates more, and the frequency step's run the model's compared window for that step and 10 updates more.
+
+The frequency step starts 12 LSB below the preset (``FREQUENCY_CODE_OFFSET``), about 0.6 % low in frequency, and 25 ps late, the way the slow oscillator drifts. From zero phase error the first decision is a toss-up: in a run at tt that started there, the transistors' first decision read early and reversed at the next update, which stepped the gain down to 1/4 LSB, while the model's read late and kept 1 LSB, so the comparison ended after 4 updates (``signoff sim`` of the loop bench in ``/tmp/loop14``, schematic). The proportional path then holds the phase near the end of its linear range while the integral path raises the code at 1 LSB an update, which is the pull-in that design-review finding DR-6 asks the model to follow.
 
 Lock
 ----
@@ -114,12 +116,12 @@ The flop's offsets come from ``tayra/flop_offset.py``, run in ``flop/`` beside t
 Model agreement
 ---------------
 
-The model is ``tayra.model.Loop`` with the sign-off model's parameters: the tuning of the bands and the DAC's anchors at the corner's own temperature, both proportional gains, e_pfd, the linear range, d, the sampler's offset and a feedback high time of floor(N/2)/N. No figure of the transistor loop enters it. For each step it runs from the start code and the first compared error of the transistor run. ``step_error_pct`` is the larger of ``step_error_plus_pct`` and ``step_error_minus_pct``, each the largest difference between the two phase-error sequences, paired update by update from the step, in percent of the 50 ps step. The comparison runs from the step through the first reversal of the sampler's decision in either sequence plus the synchroniser's latency of two updates, because after that a decision flipped by a few ps of offset moves the two codes apart by whole LSB. A record that ends before the window's end, or in which neither decision reverses, fails the measurement, and so does a run whose sampler offset could not be measured, which then prints no ``step_error_pct``.
+The model is ``tayra.model.Loop`` with the sign-off model's parameters: the tuning of the bands and the DAC's anchors at the corner's own temperature, both proportional gains, e_pfd, the linear range, d, the sampler's offset and a feedback high time of floor(N/2)/N. No figure of the transistor loop enters it. For each step it runs from the start code and the first compared error of the transistor run. ``step_error_pct`` is the largest of ``step_error_plus_pct``, ``step_error_minus_pct`` and ``step_error_frequency_pct``. The first two are each the largest difference between the two phase-error sequences, paired update by update from the step, in percent of the 50 ps step. The frequency step has no step of phase to scale by, so its figure is the largest difference in percent of the transistor run's largest phase error in the same window (``measure.frequency_step_error_pct``), which the bench prints as ``frequency_step_peak_ps``. The comparison runs from the step through the first reversal of the sampler's decision in either sequence plus the synchroniser's latency of two updates, because after that a decision flipped by a few ps of offset moves the two codes apart by whole LSB. A record that ends before the window's end, or in which neither decision reverses, fails the measurement, and so does a run whose sampler offset could not be measured. Either leaves out ``step_error_pct``, so that its row fails.
 
 Inverted decision
 -----------------
 
-``tests/faults/inverted_sampler.patch`` is a deliberate test bug that drives the sampler's q from the slave node instead of its complement, so that the logic reads every decision inverted. It is a ``[[fault]]`` on the row ``lock_typical`` in ``signoff/tayra.toml``, so the sign-off runs the loop bench with it at tt and requires ``locked`` to fail there. The row ``lock`` holds the same rule at every corner, but with the patch the loop never reaches its final gain step and runs its whole cap, about 15 minutes a corner, and the sign-off runs a fault's corners one after another, so on ``lock`` the fault took 28 minutes for tt and ss in the clean-clone ``.ci/run`` of commit 0668955, and that run was stopped while ff was still running. With it, the sampler's own runs find no single flip, so the bench prints that the sampler offset and the flop offsets were not measured, leaves out ``step_error_pct`` and ``spe_ps``, and still runs and judges the loop.
+``tests/faults/inverted_sampler.patch`` is a deliberate test bug that drives the sampler's q from the slave node instead of its complement, so that the logic reads every decision inverted. It is a ``[[fault]]`` on the row ``lock_typical`` in ``signoff/tayra.toml``, so the sign-off runs the loop bench with it at tt and requires ``locked`` to fail there. The row ``lock`` holds the same rule at every corner, but the sign-off runs a fault's corners one after another, so at tt alone the fault costs a third. With the patch the code runs away from its start at 1 LSB an update and the gain step never leaves 1 LSB. Before the runaway cut the run went on to its whole cap, 84 updates and 16.6 minutes at tt in the clean-clone ``.ci/run`` of commit 65abf2e, where it read a phase error of 525 ps and a code 70 LSB below its start at the end. With it, the sampler's own runs find no single flip, so the bench prints that the sampler offset and the flop offsets were not measured, leaves out ``step_error_pct`` and ``spe_ps``, and still runs and judges the loop.
 
 Console
 -------

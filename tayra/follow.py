@@ -7,6 +7,24 @@ POLL = 5
 QUIET = 60
 
 
+class Progress:
+    """Stage lines with the minutes since the bench began, in progress.log beside the runs."""
+
+    def __init__(self, folder):
+        self.started = time.monotonic()
+        folder.mkdir(parents=True, exist_ok=True)
+        self.file = open(folder / "progress.log", "a")
+
+    def minutes(self):
+        return (time.monotonic() - self.started) / 60
+
+    def __call__(self, text):
+        line = f"[{self.minutes():5.1f} min] {text}"
+        self.file.write(line + "\n")
+        self.file.flush()
+        print(line, file=sys.stderr, flush=True)
+
+
 def newest(folder, since):
     """The run file written last under folder since the given time, or None."""
     files = [path for path in folder.glob("**/*") if path.is_file() and path.stat().st_mtime >= since]

@@ -435,7 +435,7 @@ class Bench:
         log(f"band = {band}")
         log(f"code = {code}")
         started = time.monotonic()
-        path = self.runs.proportional(preset)
+        path = parameters.proportional_path(self.runs.proportional(band, code), preset)
         self.times["proportional"] = time.monotonic() - started
         fitted = model.Parameters(tuning, path["kp_early"], path["kp_late"], path["linear"], path["e_pfd"], path["d"], 0.0)
         self.control = control

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import flop_offset, integrator, kit, measure, model, parameters, spice
 from .decks import F_REF, GEAR, KIT_CELLS, SOURCE_OHMS, T_REF, Corner, pwl_clock
+from .follow import Progress
 from .measure import MeasureError
 
 N = 8
@@ -36,6 +37,15 @@ STEP = 4e-12
 LONGEST_UPDATES = 85
 # the run of the opposite step lasts the model's compared window and this many updates more
 OPPOSITE_MARGIN = 10
+# a halted run is cut short once its code has run this far from the start code, eight times the start's
+# offset and several times the acquisition's overshoot, since no lock can follow within the run
+RUNAWAY_LSB = 32
+# the frequency step starts this many LSB below the code that gives 3.2 GHz, about 0.6 %, so that the
+# proportional path holds it near the end of its linear range; it starts 25 ps late, the way the slow
+# oscillator drifts, because from zero error the first decision is a toss-up, and a first decision early at tt
+# reversed at once and stepped the gain down in the transistor run but not in the model
+FREQUENCY_CODE_OFFSET = -12
+FREQUENCY_START_ERROR = 25e-12
 
 # the start run ends with one reference edge, which times the reference buffer
 START_STOP = 7e-9
@@ -46,27 +56,10 @@ CORE_PFD_IDLE = {"upb": 1, "dni": 0}
 # the oscillator's control diode, probed for the control current
 CONTROL_DIODE = "@n.xcore.xvco.npctl[ids]"
 GAIN_NODES = ("gain0", "gain1")
+RUNAWAY_NODE = "runaway"
 CODE_NODES = tuple(f"code{i}" for i in range(10))
 RECORDED = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vco_out)", "v(clk_out)", "v(early)", "i(vdd)", CONTROL_DIODE,
             *[f"v({node})" for node in CODE_NODES], *[f"v({node})" for node in GAIN_NODES]]
-
-
-class Progress:
-    """Stage lines with the minutes since the bench began, in progress.log beside the runs."""
-
-    def __init__(self, folder):
-        self.started = time.monotonic()
-        folder.mkdir(parents=True, exist_ok=True)
-        self.file = open(folder / "progress.log", "a")
-
-    def minutes(self):
-        return (time.monotonic() - self.started) / 60
-
-    def __call__(self, text):
-        line = f"[{self.minutes():5.1f} min] {text}"
-        self.file.write(line + "\n")
-        self.file.flush()
-        print(line, file=sys.stderr, flush=True)
 
 
 class Bench:
@@ -169,14 +162,30 @@ class Bench:
         """A loop run from the step at the reference edge first, with reference edges for the given updates.
 
         With halt, the run ends TAIL updates after the gain step first reaches its final value,
-        or after the given updates where it never does."""
+        or after the given updates where it never does, or at once where the code runs away."""
         edges = early + [first + k * T_REF for k in range(updates + 1)]
         stop = first + (updates + 0.6) * T_REF
         deck = self.loop_deck(band, start_code, edges, stop, f"tayra closed loop, {name}", release=first + T_REF / 2)
         # a gain bit above 0.8 vdd is set, and both can't pass it together while one falls and the other rises
         level = 0.8 * self.corner.vdd
         condition = f"v({GAIN_NODES[0]}) > {level:.4g} when v({GAIN_NODES[1]}) > {level:.4g}"
-        return self.run(name, deck, RECORDED, halt=(condition, (TAIL + 0.6) * T_REF) if halt else None)
+        if not halt:
+            return self.run(name, deck, RECORDED)
+        return self.run(name, runaway_deck(deck, start_code, self.corner.vdd, first + T_REF / 2), RECORDED,
+                        halt=(condition, (TAIL + 0.6) * T_REF, (RUNAWAY_NODE, 0.5)))
+
+
+def runaway_deck(deck, start_code, vdd, after):
+    """The deck with a bench node at 1 V while the integrator's code lies RUNAWAY_LSB or more from the start code.
+
+    The node stays at 0 V up to after, since the bridges hold code 0 at the operating point."""
+    code = " + ".join(f"(v({node}) > {vdd / 2:.4g} ? {1 << bit} : 0)" for bit, node in enumerate(CODE_NODES))
+    low, high = start_code - RUNAWAY_LSB, start_code + RUNAWAY_LSB
+    line = f"b{RUNAWAY_NODE} {RUNAWAY_NODE} 0 v=(time > {after:.6g} && (({code}) >= {high} || ({code}) <= {low})) ? 1 : 0"
+    lines = deck.rstrip().splitlines()
+    if lines[-1].strip().lower() == ".end":
+        lines.pop()
+    return "\n".join([*lines, line, ".end"]) + "\n"
 
 
 def early_edges(feedback, lead):
@@ -313,32 +322,37 @@ def main(argv=None):
     temperature = corner.temperature
     missing = []
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parameters.ANCHOR_PARTS + 8) as pool:
         # block runs, each in a folder of its own, the flop's seeds and the sampler beside the tuning
         progress("block runs: tuning, pump reference, sampler offset and 16 flop seeds side by side")
         flop = pool.submit(lambda: flop_offset.run(corner, corner.folder / "flop")[0])
         sampler = pool.submit(lambda: parameters.Runs(corner.within("sampler")).sampler_offset())
         pump = pool.submit(lambda: parameters.Runs(corner.within("pump")).pump_levels())
         runs = parameters.Runs(corner.within("tuning"))
-        band_frequencies = runs.bands()
+        band_frequencies, band_times = parameters.band_points(parameters.band_runs(corner, pool))
+        runs.times |= band_times
         band = parameters.nearest_band(band_frequencies)
         progress(f"bands: band {band} runs at {band_frequencies[band] / 1e9:.4f} GHz at mid code")
-        points = parameters.dac_points(corner, band, pool)
+        dac = parameters.dac_runs(corner, band, pool)
+        runs.pump = pump.result()
+        proportional = pool.submit(runs.proportional, band, parameters.MID_CODE)
+        points = parameters.dac_points(dac)
         tuning = parameters.tuning_from(band_frequencies, points)
         preset = parameters.proportional_preset(tuning, points, temperature)
         progress(f"dac: {preset['code']} is the code nearest {F_TARGET / 1e9:g} GHz")
-        runs.pump = pump.result()
-        proportional = pool.submit(runs.proportional, preset)
         offset, failure = outcome(sampler)
         if failure:
             missing.append(f"sampler offset: {failure}")
 
         # start runs beside the proportional run, from the code the integral path must raise
         start_code = preset["code"] + CODE_OFFSET
-        progress(f"start runs at band {band}, code {start_code}, beside the proportional run")
+        frequency_code = preset["code"] + FREQUENCY_CODE_OFFSET
+        progress(f"start runs at band {band}, codes {start_code} and {frequency_code}, beside the proportional run")
         bench = Bench(corner, runs.pump)
+        stepped = Bench(corner.within("frequency"), runs.pump)
+        stepped_start = pool.submit(stepped.start, band, frequency_code)
         early, feedback_first, delay = bench.start(band, start_code)
-        path = proportional.result()
+        path = parameters.proportional_path(proportional.result(), preset)
         progress("proportional path measured")
 
         # preset from the sign-off model
@@ -366,12 +380,15 @@ def main(argv=None):
         cap = planned_updates(planned["gain_step"])
         opposite = model.Loop(signed_off, N, band, start_code, -START_ERROR, temperature, gain_step=0, from_reset=True).run(100)
         opposite_updates = compared_updates(opposite["early"])
+        frequency_plan = model.Loop(signed_off, N, band, frequency_code, FREQUENCY_START_ERROR, temperature, gain_step=0, from_reset=True).run(100)
+        frequency_updates = compared_updates(frequency_plan["early"])
         print(f"updates_cap = {cap}")
         print(f"opposite_updates = {opposite_updates}")
+        print(f"frequency_updates = {frequency_updates}")
         if options.preset_only:
             return 0
-        if max(cap, opposite_updates) > LONGEST_UPDATES:
-            raise SystemExit(f"loop: the model plans {max(cap, opposite_updates)} updates at {corner.name}, beyond the "
+        if max(cap, opposite_updates, frequency_updates) > LONGEST_UPDATES:
+            raise SystemExit(f"loop: the model plans {max(cap, opposite_updates, frequency_updates)} updates at {corner.name}, beyond the "
                              f"{LONGEST_UPDATES} that fit in 30 minutes; the two-run form that replaces the run there is not built")
 
         # both steps: the step of the opposite sign in its own folder beside the halted run
@@ -381,12 +398,20 @@ def main(argv=None):
         progress(f"loop runs: +50 ps step halted {TAIL} updates after its final gain step (cap {cap}), "
                  f"-50 ps step for {opposite_updates} updates beside it")
         opposite_run = pool.submit(other.loop, "loop_opposite", band, start_code, early, firsts[-1], opposite_updates)
+        stepped_early, stepped_first, stepped_delay = stepped_start.result()
+        progress(f"frequency step from code {frequency_code} for {frequency_updates} updates beside them")
+        frequency_run = pool.submit(stepped.loop, "loop_frequency", band, frequency_code, stepped_early,
+                                    stepped_first - FREQUENCY_START_ERROR - stepped_delay, frequency_updates)
         data = bench.loop("loop", band, start_code, early, firsts[1], cap, halt=True)
         progress(f"+50 ps step run done ({bench.times['loop'] / 60:.1f} min)")
         opposite_data, failure = outcome(opposite_run)
         if failure:
             raise SystemExit(f"loop: the opposite step's run failed: {failure}")
         progress("-50 ps step run done")
+        frequency_data, failure = outcome(frequency_run)
+        if failure:
+            raise SystemExit(f"loop: the frequency step's run failed: {failure}")
+        progress("frequency step run done")
         flips, failure = outcome(flop)
         if failure:
             missing.append(f"flop offsets: {failure}")
@@ -397,13 +422,29 @@ def main(argv=None):
     # model agreement on both signs, each from its own step
     runs_by_sign = {1: response(data, corner.vdd, firsts[1] + delay), -1: response(opposite_data, corner.vdd, firsts[-1] + delay)}
     compared = {}
+    stepped_run = None
     if offset is not None:
         for sign, run in runs_by_sign.items():
             result, compared[sign] = agreement(signed_off, band, start_code, temperature, run, sign)
             label = "plus" if sign > 0 else "minus"
             figures[f"step_error_{label}_pct"] = result.error_pct
             figures[f"step_window_{label}"] = result.window
-        figures["step_error_pct"] = max(figures["step_error_plus_pct"], figures["step_error_minus_pct"])
+        try:
+            stepped_run = response(frequency_data, corner.vdd, stepped_first - FREQUENCY_START_ERROR)
+            frequency_model = model.Loop(signed_off, N, band, frequency_code, float(stepped_run["errors"][0]), temperature,
+                                         gain_step=0, from_reset=True).run(len(stepped_run["errors"]))
+            result = measure.frequency_step_error_pct(frequency_model["error"], frequency_model["early"], stepped_run["errors"],
+                                                      stepped_run["early"], LATENCY)
+        except MeasureError as failure:
+            # step_error_pct is then left out, so its row fails rather than pass on two signs alone
+            missing.append(f"frequency step: {failure}")
+        else:
+            figures["step_error_frequency_pct"] = result.error_pct
+            figures["step_window_frequency"] = result.window
+            figures["frequency_step_peak_ps"] = float(np.max(np.abs(stepped_run["errors"][:result.window]))) * 1e12
+            compared[0] = frequency_model
+        if "step_error_frequency_pct" in figures:
+            figures["step_error_pct"] = max(figures["step_error_plus_pct"], figures["step_error_minus_pct"], figures["step_error_frequency_pct"])
 
     if flips is not None:
         flop = flop_offset.figures(flips)
@@ -413,9 +454,10 @@ def main(argv=None):
 
     trace |= {"corner": corner.name, "band": band, "start_code": start_code, "balance": balance, "proportional": path,
               "a": a, "buffer_delay": delay, "planned_gain_step": [int(g) for g in planned["gain_step"][:cap]],
-              "opposite_errors": runs_by_sign[-1]["errors"].tolist(), "opposite_early": runs_by_sign[-1]["early"].tolist()}
+              "opposite_errors": runs_by_sign[-1]["errors"].tolist(), "opposite_early": runs_by_sign[-1]["early"].tolist(),
+              "frequency_code": frequency_code, "frequency_errors": [] if stepped_run is None else stepped_run["errors"].tolist()}
     for sign, result in compared.items():
-        key = "model" if sign > 0 else "opposite_model"
+        key = {1: "model", -1: "opposite_model", 0: "frequency_model"}[sign]
         trace |= {f"{key}_error": [float(e) for e in result["error"]], f"{key}_early": [bool(e) for e in result["early"]]}
     (corner.folder / "loop_trace.json").write_text(json.dumps(trace))
 
@@ -424,7 +466,8 @@ def main(argv=None):
         progress(f"not measured, so its figures are missing: {line}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for name, seconds in {**runs.times, **points["times"], **bench.times, "loop_opposite": other.times.get("loop_opposite", float("nan"))}.items():
+    for name, seconds in {**runs.times, **points["times"], **bench.times, "loop_opposite": other.times.get("loop_opposite", float("nan")),
+                          "loop_frequency": stepped.times.get("loop_frequency", float("nan"))}.items():
         print(f"{name}_run_s = {seconds:.1f}")
     print(f"bench_minutes = {progress.minutes():.2f}")
     progress("done")

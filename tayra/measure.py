@@ -299,6 +299,17 @@ def step_error_pct(model_errors, model_early, circuit_errors, circuit_early, ste
     return StepAgreement(float(np.max(np.abs(difference)) / abs(step) * 100), window)
 
 
+def frequency_step_error_pct(model_errors, model_early, circuit_errors, circuit_early, latency=2):
+    """Largest model-to-circuit difference of two frequency-step responses, in percent of the circuit's largest error.
+
+    The window is the phase step's, and the circuit's largest error inside it stands in for the step."""
+    unit = step_error_pct(model_errors, model_early, circuit_errors, circuit_early, 1.0, latency)
+    peak = float(np.max(np.abs(_vector(circuit_errors, "circuit_errors")[:unit.window])))
+    if peak == 0:
+        raise MeasureError("the circuit's phase error stays at zero through the window, so the step moved nothing")
+    return StepAgreement(unit.error_pct / peak, unit.window)
+
+
 @dataclass
 class ProportionalFit:
     gain: float  # current per second of phase error, both sides together, A/s

@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import dataclasses
 import json
 import sys
@@ -7,6 +8,7 @@ import time
 import numpy as np
 
 from . import model, parameters, rtl_sim
+from .follow import Progress
 from .measure import MeasureError
 
 DIVIDES = (6, 7, 8, 9, 10)
@@ -20,6 +22,7 @@ SETTLE_UPDATES = 1024
 LIMIT_CYCLE_UPDATES = 8192
 # the limit cycle is read this far inside the DAC's rails, where the accumulator's clamp cannot stop it
 RAIL_MARGIN = 16
+CASE_NAMES = ("cold_starts", "worse_band_starts", "temperature_ramps")
 
 
 # figures
@@ -83,41 +86,61 @@ def peaking(parameters_, f0):
                for gain in (parameters_.kp_early, parameters_.kp_late))
 
 
-# cocotb runs
+def worse_band_misses(results):
+    """Starts whose band search did not end on the worse bracketing band, or that had no two bands bracketing N f_ref."""
+    if not results:
+        raise MeasureError("no worse-band start ran")
+    return sorted(name for name, result in results.items() if result["worse"] < 0 or result["searched_band"] != result["worse"])
 
-def logic_runs(folder, parameters_file, ramp_divides):
-    cases = {
-        "cold_start": [{"name": f"n{n}_{temperature:g}c_{index}", "n": n, "temperature": temperature, "error": error}
-                       for n in DIVIDES for temperature in COLD_TEMPERATURES for index, error in enumerate(START_ERRORS)],
+
+# cocotb runs, one for each N side by side on one build
+
+def divide_cases(n):
+    return {
+        "n": n,
+        "cold_start": [{"name": f"n{n}_{temperature:g}c_{index}", "temperature": temperature, "error": error}
+                       for temperature in COLD_TEMPERATURES for index, error in enumerate(START_ERRORS)],
+        "worse_band": [{"name": f"n{n}_{temperature:g}c_worse", "temperature": temperature, "error": START_ERRORS[1]}
+                       for temperature in COLD_TEMPERATURES],
         "cold_start_updates": COLD_START_UPDATES,
-        "ramp_n": list(ramp_divides),
+        "ramp": True,
         "ramp_temperatures": [-40.0, 125.0],
         "ramp_updates": RAMP_UPDATES,
         "ramp_error": RAMP_START_ERROR,
         "settle_updates": SETTLE_UPDATES,
     }
-    rtl_sim.build(folder)
-    names = ["cold_starts", "temperature_ramps"] if ramp_divides else ["cold_starts"]
-    results = rtl_sim.run(folder, "tayra.model_cocotb", names,
-                          {"TAYRA_PARAMETERS": str(parameters_file), "TAYRA_MODEL_CASES": json.dumps(cases)})
-    failed = [f"{name}: {result.message}" for name, result in results.items() if not result.passed]
+
+
+def logic_runs(folder, parameters_file, progress):
+    build = rtl_sim.build(folder)
+    progress(f"logic: cold starts, worse-band starts and ramps at N = {DIVIDES[0]} to {DIVIDES[-1]}, one run each N side by side")
+    merged = {name: {} for name in CASE_NAMES}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(DIVIDES)) as pool:
+        futures = {pool.submit(rtl_sim.run, folder / f"n{n}", "tayra.model_cocotb", list(CASE_NAMES),
+                               {"TAYRA_PARAMETERS": str(parameters_file), "TAYRA_MODEL_CASES": json.dumps(divide_cases(n))}, build=build): n
+                   for n in DIVIDES}
+        failed = []
+        for future in concurrent.futures.as_completed(futures):
+            n = futures[future]
+            results = future.result()
+            failed += [f"N = {n}, {name}: {result.message}" for name, result in results.items() if not result.passed]
+            for name in CASE_NAMES:
+                merged[name] |= results[name].figures
+            progress(f"logic at N = {n} done")
     if failed:
         raise SystemExit("model: the logic runs failed: " + "; ".join(failed))
-    return results
+    return merged
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tayra.bench model")
-    parser.add_argument("--ramp-n", default="8", help="divide ratios of the temperature ramps, comma-separated")
-    args = parser.parse_args(argv)
-    ramp_divides = [int(value) for value in args.ramp_n.split(",") if value]
-    if any(n not in DIVIDES for n in ramp_divides):
-        raise SystemExit(f"model: ramp divide ratios must lie in {DIVIDES}")
-    started = time.monotonic()
+    parser.parse_args(argv)
     corner = parameters.Corner.from_environment()
+    progress = Progress(corner.folder)
 
     # block runs
-    measured, figures, times = parameters.measure_corner(corner)
+    progress("block runs: bands, pump reference and sampler, then the dac, temperatures and proportional path side by side")
+    measured, figures, times = parameters.measure_corner(corner, log=progress)
     parameters_file = corner.folder / "model_parameters.json"
     parameters_file.write_text(measured.to_json())
     for name, value in figures.items():
@@ -136,27 +159,40 @@ def main(argv=None):
         print(f"limit cycle at {name}: {cycle['rms_ps']:.3f} ps rms, {cycle['tone_dbc']:.1f} dBc at {cycle['tone_hz'] / 1e6:.2f} MHz")
     print(f"lc_rms_ps = {max(cycle['rms_ps'] for cycle in cycles.values()):.4f}")
     print(f"lc_tone_dbc = {max(cycle['tone_dbc'] for cycle in cycles.values()):.2f}")
+    progress("limit cycles done")
 
-    # cold starts and ramps with the logic
+    # cold starts, worse-band starts and ramps with the logic
     logic_started = time.monotonic()
-    results = logic_runs(corner.folder / "logic", parameters_file, ramp_divides)
-    starts = results["cold_starts"].figures
+    results = logic_runs(corner.folder / "logic", parameters_file, progress)
+    starts, forced, ramps = (results[name] for name in CASE_NAMES)
     for name, result in sorted(starts.items()):
         print(f"cold start {name}: locked {result['locked']} after {result['lock_us']:.2f} us, band {result['band']}, code {result['code']}")
-    lock_us, worst, never = worst_lock(starts, COLD_START_UPDATES * model.T_REF * 1e6)
+    for name, result in sorted(forced.items()):
+        print(f"worse-band start {name}: searched band {result['searched_band']} of {result['better']} (better) and {result['worse']} "
+              f"(worse, {result['residual_pct']:.2f} % off), locked {result['locked']} after {result['lock_us']:.2f} us, "
+              f"band {result['band']}, code {result['code']}")
+    lock_us, worst, never = worst_lock(starts | forced, COLD_START_UPDATES * model.T_REF * 1e6)
     print(f"lock_us = {lock_us:.3f}")
+    print(f"worst_start = {worst}")
     print(f"never_locked = {never}")
     print(f"cold_starts = {len(starts)}")
-    if ramp_divides:
-        ramps = results["temperature_ramps"].figures
-        for name, result in sorted(ramps.items()):
-            print(f"ramp {name}: {json.dumps(result)}")
-        ramp_error, _, changes = worst_ramp(ramps)
-        print(f"ramp_error_ps = {ramp_error:.3f}")
-        print(f"band_changes = {changes}")
-        print(f"ramp_divides = {len(ramp_divides)}")
+    print(f"worse_band_starts = {len(forced)}")
+    print(f"worse_band_lock_us = {worst_lock(forced, COLD_START_UPDATES * model.T_REF * 1e6)[0]:.3f}")
+    misses = worse_band_misses(forced)
+    print(f"worse_band_misses = {len(misses)}")
+    for name in misses:
+        print(f"worse-band start {name} did not search onto the worse band, so it shows nothing of it")
+    for name, result in sorted(ramps.items()):
+        print(f"ramp {name}: {json.dumps(result)}")
+    ramp_error, _, changes = worst_ramp(ramps)
+    print(f"ramp_error_ps = {ramp_error:.3f}")
+    print(f"band_changes = {changes}")
+    print(f"ramp_divides = {len(ramps)}")
+    # the ramps hold nearly every update, so their slowest rate is the driver's
+    print(f"updates_per_s = {min(result['updates_per_s'] for result in ramps.values()):.0f}")
     print(f"logic_runs_s = {time.monotonic() - logic_started:.1f}")
-    print(f"bench_s = {time.monotonic() - started:.1f}")
+    print(f"bench_minutes = {progress.minutes():.2f}")
+    progress("done")
     return 0
 
 

@@ -5,6 +5,7 @@ import os
 import cocotb
 
 from tayra import model, rtl_sim
+from tayra.logic_cases import BAND_SEARCH, DAC_SEARCH, STATUS, Misleading, bracketing, state_of
 
 PARAMETERS_VARIABLE = "TAYRA_PARAMETERS"
 CASES_VARIABLE = "TAYRA_MODEL_CASES"
@@ -22,10 +23,11 @@ async def cold_start(dut, parameters, n, temperature, error, updates, hooks=(), 
     """Reset, set N during the bias wait, and run until lock or for the given updates."""
     # the divider's output is high for floor(N/2) of its N input cycles
     plant = model.Plant(dataclasses.replace(parameters, high_fraction=(n // 2) / n), n, temperature, error)
-    driver = rtl_sim.PlantDriver(dut, plant, temperature=temperature if driver_temperature is None else driver_temperature, hooks=hooks)
+    driver = rtl_sim.HarnessDriver(dut, plant, temperature=temperature if driver_temperature is None else driver_temperature, hooks=hooks)
     await driver.reset(RESET_PERIODS)
     released = driver.updates
     await driver.write(DIVIDE_ADDRESS, n)
+    driver.select(STATUS)
     last = await driver.run(updates, until=lambda sample: sample.locked == 1)
     locked = bool(last.locked)
     return driver, {
@@ -43,9 +45,49 @@ async def cold_starts(dut):
     parameters, cases = settings()
     figures = {}
     for case in cases["cold_start"]:
-        _, result = await cold_start(dut, parameters, case["n"], case["temperature"], case["error"], cases["cold_start_updates"])
+        driver, result = await cold_start(dut, parameters, cases["n"], case["temperature"], case["error"], cases["cold_start_updates"])
+        result["updates_per_s"] = driver.rate()
         figures[case["name"]] = result
     rtl_sim.write_figures("cold_starts", figures)
+
+
+@cocotb.test()
+async def worse_band_starts(dut):
+    """Cold starts whose band search is led onto the worse of the two bands that bracket N f_ref.
+
+    While the search counts, the better band reads two band steps away from the target."""
+    parameters, cases = settings()
+    n = cases["n"]
+    target = n * model.F_REF
+    figures = {}
+    for case in cases["worse_band"]:
+        temperature = case["temperature"]
+        tuning = parameters.tuning
+        middle = [tuning.frequency(band, model.CODES // 2, temperature) for band in range(model.BANDS)]
+        searched = []
+        if min(middle) <= target < max(middle):
+            low, high = bracketing(tuning, target, temperature)
+            low_error = target / middle[low] - 1
+            high_error = 1 - target / middle[high]
+            better, worse = (low, high) if low_error < high_error else (high, low)
+            misleading = Misleading(tuning, better, (middle[high] / middle[low]) ** (2 if better == high else -2))
+            plant_parameters = dataclasses.replace(parameters, tuning=misleading)
+            residual = 100 * abs(target / middle[worse] - 1)
+        else:
+            # no two bands bracket the target at mid code, so there is no worse band to lead the search onto
+            misleading, plant_parameters, better, worse, residual = None, parameters, -1, -1, float("nan")
+
+        def follow(sample, misleading=misleading, searched=searched):
+            state = state_of(sample)
+            if misleading is not None:
+                misleading.searching = state == BAND_SEARCH
+            if state == DAC_SEARCH:
+                searched.append(sample.band)
+
+        driver, result = await cold_start(dut, plant_parameters, n, temperature, case["error"], cases["cold_start_updates"], hooks=[follow])
+        result |= {"better": better, "worse": worse, "searched_band": searched[-1] if searched else -1, "residual_pct": residual}
+        figures[case["name"]] = result
+    rtl_sim.write_figures("worse_band_starts", figures)
 
 
 @cocotb.test()
@@ -53,8 +95,9 @@ async def temperature_ramps(dut):
     parameters, cases = settings()
     low, high = cases["ramp_temperatures"]
     ramp = cases["ramp_updates"] * model.T_REF
+    n = cases["n"]
     figures = {}
-    for n in cases["ramp_n"]:
+    if cases["ramp"]:
         schedule = {"start": None}
 
         def temperature(now):
@@ -79,12 +122,15 @@ async def temperature_ramps(dut):
 
         driver, start = await cold_start(dut, parameters, n, low, cases["ramp_error"], cases["cold_start_updates"],
                                          hooks=[track], driver_temperature=temperature)
-        await driver.run(cases["settle_updates"])
-        schedule["start"] = driver.seconds
-        await driver.run(2 * cases["ramp_updates"])
+        # a start that never locked has no lock to hold, so its ramp is not run and reads as lost
+        if start["locked"]:
+            await driver.run(cases["settle_updates"])
+            schedule["start"] = driver.seconds
+            await driver.run(2 * cases["ramp_updates"])
         figures[f"n{n}"] = {
             "locked_before": start["locked"],
             "lock_us": start["lock_us"],
+            "ramped": int(bool(start["locked"])),
             "worst_error_ps": watch["worst"] * 1e12,
             "band_changes": watch["changes"],
             "lock_lost": watch["lost"],

@@ -35,7 +35,9 @@ FINE_BITS = 5
 SEGMENT = 1 << FINE_BITS
 ANCHOR_CODES = tuple(sorted({*range(0, 1 << CODE_BITS, SEGMENT), *range(SEGMENT - 1, 1 << CODE_BITS, SEGMENT)}))
 FINE_CODES = (0, *(1 << bit for bit in range(FINE_BITS)))
-ANCHOR_PARTS = 3
+# runs side by side: the bands in groups of four, and the anchors in parts about as long as the fine run
+BAND_PARTS = 4
+ANCHOR_PARTS = 6
 
 # the drain current of the oscillator's control diode, the whole control current
 CONTROL_CURRENT = "@n.xvco.npctl[ids]"
@@ -262,17 +264,16 @@ class Runs:
         self.pump = {node: settled_level(data["time"], data[vector], edges[-2:] + [stop], node) for node, vector in zip(PUMP_NODES, vectors)}
         return self.pump
 
-    def proportional(self, preset):
-        """Gains of both sides, offset, linear range and timing of the proportional path at the preset band and code.
+    def proportional(self, band, code):
+        """Phase errors, held transconductor currents and timing of the proportional path at one band and code.
 
-        kp_early and kp_late are in Hz/s of phase error, e_pfd and linear in s, and d is a
-        share of the reference period."""
+        The path works in current, so the code only sets the control node's bias, and the
+        gains in Hz come later from the oscillator's slope at the preset (proportional_path)."""
         vdd = self.corner.vdd
         offsets = PROPORTIONAL_ERRORS
         start = 1e-9
         ref_edges = [start + k * T_REF for k in range(len(offsets))]
         fb_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
-        band, code = preset["band"], preset["code"]
         bits = " ".join(f"b{i}" for i in range(4))
         code_bits = " ".join(f"c{i}" for i in range(CODE_BITS))
         # the last update is read behind the reference buffer, so the run goes on past its end
@@ -314,25 +315,23 @@ class Runs:
         ref_times, errors = ref_times[: len(offsets)], errors[: len(offsets)]
         sunk = -data["i(vgm_meter)"]
         held = [measure.mean_over(data["time"], sunk, edge + 0.55 * T_REF, edge + 0.95 * T_REF) for edge in ref_times]
-        fit = measure.proportional_fit(errors, held, preset["i_gm0"])
         d = measure.delay_fraction(data["time"], sunk, ref_times, T_REF)
-        return proportional_figures(fit, d, preset["hz_per_amp"], errors, held)
-
+        return {"band": band, "code": code, "errors": [float(e) for e in errors], "held": [float(i) for i in held], "d": d}
 
     def tran(self, stop):
         return [f".tran {self.max_step:.3g} {stop:.6g} 0 {self.max_step:.3g}"]
 
     # runs
 
-    def bands(self, code=MID_CODE):
-        """Frequency of every band at one code, from one run stepping the band bits."""
-        values = list(range(BANDS))
-        stop = START + BANDS * STEP
-        lines = [*self.prelude(f"tayra tuning, band steps at code {code}", gear=True),
+    def bands(self, values=tuple(range(BANDS)), code=MID_CODE, name="bands"):
+        """Frequency of the given bands at one code, from one run stepping the band bits."""
+        values = list(values)
+        stop = START + len(values) * STEP
+        lines = [*self.prelude(f"tayra tuning, bands {values[0]} to {values[-1]} at code {code}", gear=True),
                  *self.oscillator(self.stepped("band", values, 4, START, STEP), self.started("code", code, CODE_BITS), core_steps=True),
                  *self.tran(stop)]
-        data = self.run("bands", lines, ["v(vco_out)"])
-        starts = START + STEP * np.arange(BANDS)
+        data = self.run(name, lines, ["v(vco_out)"])
+        starts = START + STEP * np.arange(len(values))
         return step_frequencies(data["time"], data["v(vco_out)"], starts, STEP, SETTLE, self.corner.vdd / 2)
 
     def codes(self, band):
@@ -442,6 +441,15 @@ def settled_level(time_points, values, bounds, name, tolerance=PUMP_SETTLED):
     return float(last)
 
 
+def proportional_path(run, preset):
+    """Gains of both sides in Hz/s of phase error, offset and linear range in s, and d as a share of the period.
+
+    The currents of the proportional run are taken about the DAC runs' idle current and
+    turned into frequency with the oscillator's slope at the preset code."""
+    fit = measure.proportional_fit(run["errors"], run["held"], preset["i_gm0"])
+    return proportional_figures(fit, run["d"], preset["hz_per_amp"], run["errors"], run["held"])
+
+
 def proportional_figures(fit, d, hz_per_amp, errors, held):
     kp_early, kp_late = fit.gain_early * hz_per_amp, fit.gain_late * hz_per_amp
     if kp_early <= 0 or kp_late <= 0:
@@ -451,10 +459,8 @@ def proportional_figures(fit, d, hz_per_amp, errors, held):
             "g_p": fit.gain, "errors": [float(e) for e in errors], "current": [float(i) for i in held]}
 
 
-def dac_points(corner, band, pool):
-    """Frequency and control current at every anchor code and at the fine bits alone on one band, and the idle current.
-
-    The fine run and the anchors' parts run side by side in the pool, each in a folder of its own."""
+def dac_runs(corner, band, pool):
+    """The fine run and the anchors' parts on one band, submitted to the pool, each in a folder of its own."""
     groups = [FINE_CODES, *(ANCHOR_CODES[part::ANCHOR_PARTS] for part in range(ANCHOR_PARTS))]
     names = ["dac_fine", *(f"dac_anchors{part}" for part in range(ANCHOR_PARTS))]
 
@@ -464,10 +470,33 @@ def dac_points(corner, band, pool):
         frequencies, currents, idle = runs.code_points(band, codes, names[index])
         return {code: (float(f), float(i)) for code, f, i in zip(codes, frequencies, currents)}, idle, runs.times
 
-    results = list(pool.map(measured, range(len(groups))))
+    return [pool.submit(measured, index) for index in range(len(groups))]
+
+
+def dac_points(futures):
+    """Frequency and control current at every anchor code and at the fine bits alone, and the idle current, from dac_runs."""
+    results = [future.result() for future in futures]
     anchors = {code: point for result in results[1:] for code, point in result[0].items()}
     return {"fine": results[0][0], "anchors": dict(sorted(anchors.items())), "idle": float(np.mean([result[1] for result in results])),
             "times": {name: seconds for result in results for name, seconds in result[2].items()}}
+
+
+def band_runs(corner, pool, code=MID_CODE):
+    """The band run in BAND_PARTS groups of adjacent bands, submitted to the pool, each in a folder of its own."""
+    size = BANDS // BAND_PARTS
+
+    def measured(part):
+        runs = Runs(corner.within(f"bands{part}"))
+        values = range(part * size, (part + 1) * size)
+        return runs.bands(values, code, f"bands{part}"), runs.times
+
+    return [pool.submit(measured, part) for part in range(BAND_PARTS)]
+
+
+def band_points(futures):
+    """Frequency of every band at mid code from band_runs, and the runs' times."""
+    results = [future.result() for future in futures]
+    return np.concatenate([result[0] for result in results]), {name: seconds for result in results for name, seconds in result[1].items()}
 
 
 def local_gain(anchors, code, span=128):
@@ -518,28 +547,40 @@ def proportional_preset(tuning, points, temperature):
 
 
 def measure_corner(corner, log=print):
-    """Every block run that the model needs at this corner, as model.Parameters and the figures behind them."""
-    runs = Runs(corner)
+    """Every block run that the model needs at this corner, as model.Parameters and the figures behind them.
 
-    # bands at mid code, then the dac on the band nearest the target
-    band_frequencies = runs.bands()
-    band = nearest_band(band_frequencies)
-    log(f"dac_band = {band}")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=ANCHOR_PARTS + 1) as pool:
-        points = dac_points(corner, band, pool)
-    runs.times |= points["times"]
+    The runs go side by side, each in its own folder: the bands first, beside the pump reference
+    and the sampler, then the DAC, the temperatures and the proportional path on the band found."""
+    folders = {name: Runs(corner.within(name)) for name in ("pump", "sampler", "proportional")}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=ANCHOR_PARTS + 8) as pool:
+        pump = pool.submit(folders["pump"].pump_levels)
+        sampler = pool.submit(folders["sampler"].sampler_offset)
+        band_frequencies, times = band_points(band_runs(corner, pool))
+        band = nearest_band(band_frequencies)
+        log(f"bands: band {band} runs at {band_frequencies[band] / 1e9:.4f} GHz at mid code")
 
-    # temperature at that band and mid code, the corner's own included
-    points_over_temperature = {temperature: runs.at_temperature(band, MID_CODE, temperature)
-                               for temperature in sorted({*TEMPERATURES, corner.temperature})}
-    temperatures, factors = temperature_factors(points_over_temperature, corner.temperature)
+        # dac, temperatures and the proportional path on that band
+        dac = dac_runs(corner, band, pool)
+        temperature_runs = {}
+        for temperature in sorted({*TEMPERATURES, corner.temperature}):
+            runs = Runs(corner.within(f"temperature_{'m' if temperature < 0 else ''}{abs(temperature):g}"))
+            temperature_runs[temperature] = (runs, pool.submit(runs.at_temperature, band, MID_CODE, temperature))
+        folders["proportional"].pump = pump.result()
+        proportional = pool.submit(folders["proportional"].proportional, band, MID_CODE)
 
-    offset = runs.sampler_offset()
+        points = dac_points(dac)
+        log("dac: anchors and fine bits measured")
+        points_over_temperature = {temperature: future.result() for temperature, (_, future) in temperature_runs.items()}
+        temperatures, factors = temperature_factors(points_over_temperature, corner.temperature)
+        offset = sampler.result()
+        tuning = tuning_from(band_frequencies, points, temperatures, factors)
+        preset = proportional_preset(tuning, points, corner.temperature)
+        path = proportional_path(proportional.result(), preset)
+        log("proportional path measured")
 
-    tuning = tuning_from(band_frequencies, points, temperatures, factors)
-    preset = proportional_preset(tuning, points, corner.temperature)
-    path = runs.proportional(preset)
-
+    times |= points["times"]
+    for runs in [*folders.values(), *(runs for runs, _ in temperature_runs.values())]:
+        times |= runs.times
     parameters = model.Parameters(tuning, path["kp_early"], path["kp_late"], path["linear"], path["e_pfd"], path["d"], offset)
     figures = {
         "band_ratio_min": float(np.min(band_frequencies[1:] / band_frequencies[:-1])),
@@ -550,6 +591,7 @@ def measure_corner(corner, log=print):
         "dac_span_pct": 100 * (tuning.dac(1023) - 1),
         "dac_lsb_mhz": tuning.f_zero * (tuning.dac(1023) - 1) / 1023 / 1e6,
         "oscillator_ghz_per_ma": preset["hz_per_amp"] / 1e12,
+        "preset_code": preset["code"],
         "drift_m40_pct": 100 * (tuning.temperature_factor(-40) - 1),
         "drift_125_pct": 100 * (tuning.temperature_factor(125) - 1),
         "fixed_code_drift_pct": 100 * (max(factors) - min(factors)) / min(factors),
@@ -560,4 +602,4 @@ def measure_corner(corner, log=print):
         "d": parameters.d,
         "sampler_offset_ps": offset * 1e12,
     }
-    return parameters, figures, runs.times
+    return parameters, figures, times

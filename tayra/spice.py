@@ -10,6 +10,7 @@ from tayra.measure import MeasureError
 BSIMCMG_OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 COMPLETE_MARKER = "tayra_run_complete"
 HALT_MARKER = "tayra_halted_at"
+ABORT_MARKER = "tayra_aborted_at"
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _RESULT = re.compile(rf"^([A-Za-z_][\w.]*)\s*=\s*({_NUMBER})(?:\s|$)")
@@ -72,13 +73,27 @@ def _with_control(deck_text, commands, halt=None):
 
     control = [".control"]
     if halt is not None:
-        # the transient pauses where the condition first holds, then runs on for the given time or to its stop
-        condition, after = halt
+        # the transient pauses where the condition first holds, then runs on for the given time or to its stop;
+        # where the abort node has risen past its level instead, it ends there
+        condition, after, *rest = halt
+        abort = rest[0] if rest else None
         if t_stop is None or not after > 0:
             raise ValueError("a halt needs a .tran deck and a positive time after the condition")
-        control += [f"stop when {condition}", "run", "let tayra_halt = time[length(time)-1]",
-                    f"if tayra_halt < {t_stop * (1 - 1e-9):.9e}", "delete all", f"let tayra_end = tayra_halt + {after:.9e}",
-                    "stop when time > tayra_end", "resume", "end"]
+        control.append(f"stop when {condition}")
+        if abort is not None:
+            node, level = abort
+            control += [f"stop when v({node}) > {level:.6g}"]
+            # a deck that saves only some vectors must save the abort node too, or the check below finds no such node
+            if any(line.strip().lower().startswith(".save") for line in lines[1:]):
+                lines.append(f".save v({node})")
+        control += ["run", "let tayra_halt = time[length(time)-1]"]
+        resume = [f"if tayra_halt < {t_stop * (1 - 1e-9):.9e}", "delete all", f"let tayra_end = tayra_halt + {after:.9e}",
+                  "stop when time > tayra_end", "resume", "end"]
+        if abort is not None:
+            control += [f"let tayra_cut = v({node})[length(time)-1]", f"if tayra_cut > {level:.6g}",
+                        f"echo {ABORT_MARKER} $&tayra_halt", "else", *resume, "end"]
+        else:
+            control += resume
     else:
         control.append("run")
     if t_stop is not None:
@@ -94,15 +109,30 @@ def _with_control(deck_text, commands, halt=None):
     return "\n".join(lines + control) + "\n", t_stop
 
 
-def halted_at(log_text, log_path):
-    """Time at which a halted transient met its condition, or its stop where it never did."""
-    found = re.findall(rf"^\s*{HALT_MARKER}[ \t]+(\S+)\s*$", log_text, re.MULTILINE)
+def _marker_time(log_text, log_path, marker):
+    """Time printed after marker on its own line, None where it is missing, and an error where it is repeated or garbled."""
+    found = re.findall(rf"^\s*{marker}[ \t]+(\S+)\s*$", log_text, re.MULTILINE)
+    if not found:
+        return None
     if len(found) != 1:
-        raise SimulationError(f"{len(found)} lines of {HALT_MARKER} in log {log_path}, not one")
+        raise SimulationError(f"{len(found)} lines of {marker} in log {log_path}, not one")
     try:
         return float(found[0])
     except ValueError:
-        raise SimulationError(f"unreadable {HALT_MARKER} {found[0]!r} in log {log_path}") from None
+        raise SimulationError(f"unreadable {marker} {found[0]!r} in log {log_path}") from None
+
+
+def aborted_at(log_text, log_path):
+    """Time at which a halted transient was cut short by its abort node, or None where it was not."""
+    return _marker_time(log_text, log_path, ABORT_MARKER)
+
+
+def halted_at(log_text, log_path):
+    """Time at which a halted transient met its condition, or its stop where it never did."""
+    halt = _marker_time(log_text, log_path, HALT_MARKER)
+    if halt is None:
+        raise SimulationError(f"0 lines of {HALT_MARKER} in log {log_path}, not one")
+    return halt
 
 
 def check_log(log_text, log_path, t_stop=None, after=None):
@@ -119,7 +149,12 @@ def check_log(log_text, log_path, t_stop=None, after=None):
         if t_stop is None:
             raise SimulationError(f"a halted run needs the stop of its transient (log {log_path})")
         halt = halted_at(log_text, log_path)
-        if halt + after < t_stop:
+        cut = aborted_at(log_text, log_path)
+        if cut is not None:
+            if abs(cut - halt) > 1e-6 * halt:
+                raise SimulationError(f"the run was cut at {cut:.6e} s but halted at {halt:.6e} s (log {log_path})")
+            t_stop, slack = cut, 10.0 ** (math.floor(math.log10(cut)) - 5) / 2
+        elif halt + after < t_stop:
             t_stop, slack = halt + after, 10.0 ** (math.floor(math.log10(halt)) - 5) / 2
     try:
         measures(log_text)
@@ -166,7 +201,9 @@ def run(deck_text, folder, name, timeout_s, osdi=BSIMCMG_OSDI, commands=(), exec
     with code 0. For that check the .tran stop time must be a plain number.
     osdi=None writes no osdi line into .spiceinit. halt is a pair of an
     ngspice stop condition and a time: the transient pauses where the
-    condition first holds and ends that much later, or at its stop.
+    condition first holds and ends that much later, or at its stop. A third
+    item, a node and a level, ends the transient where the node first rises
+    past the level, and the log says so with tayra_aborted_at.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

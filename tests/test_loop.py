@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tayra import decks, loop, measure, model, parameters
+from tayra import decks, loop, measure, model, parameters, spice
 from tayra.measure import MeasureError
 
 VDD = 0.7
@@ -239,3 +239,15 @@ def test_analyse_a_run_halted_after_its_gain_settled():
     data, start = recorded_run(error=1e-12, updates=30, gain_steps=late, codes=np.full(31, 597))
     figures, _ = analysed(data, start, start_code=593, balance=597.5)
     assert figures["locked"] == 0 and "after the window" in figures["reason"]
+
+
+@pytest.mark.parametrize("code, flagged", [(480, 0), (511, 0), (512, 1), (449, 0), (448, 1), (1023, 1), (0, 1)])
+def test_runaway_node_reads_the_code_both_ways(tmp_path, code, flagged):
+    # the code is 0 until 5 ps, as the bridges hold it at the operating point, and the node is read from 8 ps on
+    sources = "\n".join(f"vc{bit} code{bit} 0 pwl(0 0 4p 0 5p {0.7 if code >> bit & 1 else 0})" for bit in range(10))
+    deck = loop.runaway_deck(f"runaway probe\n{sources}\n.tran 0.5p 12p 0 0.5p\n.end\n", 480, 0.7, 8e-12)
+    spice.run(deck, tmp_path, "probe", 20, osdi=None, commands=[f"wrdata probe.txt v({loop.RUNAWAY_NODE})"])
+    data = spice.read_wrdata(tmp_path / "probe.txt", [loop.RUNAWAY_NODE])
+    early = data["time"] < 7.9e-12
+    assert np.all(data[loop.RUNAWAY_NODE][early] == 0)
+    assert data[loop.RUNAWAY_NODE][-1] == pytest.approx(flagged)

@@ -16,6 +16,7 @@ from tayra.measure import (
     proportional_fit,
     spur_dbc,
     step_error_pct,
+    frequency_step_error_pct,
 )
 
 F_REF = 400e6
@@ -513,3 +514,26 @@ def test_cycles_per_update_refuses_reference_outside_output():
     t_out = np.arange(20) * (T_REF / 8)
     with pytest.raises(MeasureError):
         cycles_per_update(t_out, np.array([1.0, 2.0, 3.0]) * T_REF)
+
+
+def test_frequency_step_error_is_a_share_of_the_circuits_largest_error():
+    circuit = np.array([0, 10, 20, 30, 20, 10, 0, -5, -5, -5]) * 1e-12
+    early = np.array([0, 0, 0, 0, 0, 0, 0, 1, 1, 1], bool)
+    model = circuit * 1.1
+    agreement = frequency_step_error_pct(model, early, circuit, early, latency=2)
+    # first reversal at 7, so the window holds 10 updates and the largest difference is 3 ps of 30 ps
+    assert agreement.window == 10
+    assert agreement.error_pct == pytest.approx(10.0)
+
+    # the circuit's record sets the scale, so swapping the records changes the figure
+    assert frequency_step_error_pct(circuit, early, model, early, latency=2).error_pct == pytest.approx(100 * 3 / 33)
+
+
+def test_frequency_step_error_refuses_a_flat_or_garbled_record():
+    early = np.array([0, 0, 1, 1, 1, 1], bool)
+    with pytest.raises(MeasureError):
+        frequency_step_error_pct(np.zeros(6), early, np.zeros(6), early)
+    with pytest.raises(MeasureError):
+        frequency_step_error_pct(np.full(6, np.nan), early, np.ones(6) * 1e-12, early)
+    with pytest.raises(MeasureError):
+        frequency_step_error_pct(np.ones(6) * 1e-12, early[:4], np.ones(6) * 1e-12, early)

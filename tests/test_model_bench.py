@@ -100,3 +100,30 @@ def test_balance_points_refuse_a_tuning_out_of_reach():
     tuning = dataclasses.replace(parameters().tuning, f_zero=0.5e9)
     with pytest.raises(MeasureError):
         model_bench.balance_points(tuning, 25.0)
+
+
+def forced(searched, worse):
+    return {"searched_band": searched, "worse": worse, "better": worse + 1, "locked": 1, "lock_us": 6.0}
+
+
+def test_worse_band_misses_names_each_start_that_searched_elsewhere():
+    results = {"n6_-40c_worse": forced(7, 7), "n8_125c_worse": forced(9, 8), "n10_-40c_worse": forced(-1, 12), "n9_125c_worse": forced(-1, -1)}
+    assert model_bench.worse_band_misses(results) == ["n10_-40c_worse", "n8_125c_worse", "n9_125c_worse"]
+    assert model_bench.worse_band_misses({"n6_-40c_worse": forced(7, 7)}) == []
+
+
+def test_worse_band_misses_refuses_no_starts():
+    with pytest.raises(MeasureError):
+        model_bench.worse_band_misses({})
+    with pytest.raises(KeyError):
+        model_bench.worse_band_misses({"n6": {"locked": 1}})
+
+
+def test_every_divide_runs_its_starts_and_ramp():
+    cases = [model_bench.divide_cases(n) for n in model_bench.DIVIDES]
+    assert [case["n"] for case in cases] == [6, 7, 8, 9, 10]
+    assert all(case["ramp"] for case in cases)
+    assert sum(len(case["cold_start"]) for case in cases) == 40
+    assert sum(len(case["worse_band"]) for case in cases) == 10
+    names = [start["name"] for case in cases for start in case["cold_start"] + case["worse_band"]]
+    assert len(names) == len(set(names))

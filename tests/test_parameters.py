@@ -250,3 +250,28 @@ def test_proportional_preset_on_a_dac_that_never_reaches_the_target():
     tuning = parameters.tuning_from(3.25e9 * 1.07 ** (np.arange(16) - 9.0), points)
     preset = parameters.proportional_preset(tuning, points, 25.0)
     assert tuning.frequency(9, preset["code"], 25.0) == max(tuning.frequency(9, code, 25.0) for code in range(1024))
+
+
+def test_proportional_path_converts_the_held_currents_at_the_preset():
+    errors = np.array(parameters.PROPORTIONAL_ERRORS)
+    idle = 3e-6
+    # 1e5 A/s late and 0.8e5 A/s early about an idle of 3 uA, so the gains differ by side
+    held = idle + np.where(errors > 0, 1.0e5, 0.8e5) * errors
+    run = {"band": 9, "code": 512, "errors": errors.tolist(), "held": held.tolist(), "d": 0.12}
+    path = parameters.proportional_path(run, {"i_gm0": idle, "hz_per_amp": 2e12})
+    assert path["kp_late"] == pytest.approx(2e17, rel=1e-3)
+    assert path["kp_early"] == pytest.approx(1.6e17, rel=1e-3)
+    assert path["e_pfd"] == pytest.approx(0.0, abs=0.5e-12)
+    assert path["d"] == 0.12
+
+    # the idle current of the dac runs sets the zero, so a wrong idle shows as an offset
+    shifted = parameters.proportional_path(run, {"i_gm0": idle + 5e-6, "hz_per_amp": 2e12})
+    assert shifted["e_pfd"] > 40e-12
+
+
+def test_proportional_path_refuses_a_garbled_run():
+    run = {"band": 9, "code": 512, "errors": [0.0, float("nan"), 50e-12], "held": [1e-6, 2e-6, 3e-6], "d": 0.1}
+    with pytest.raises(MeasureError):
+        parameters.proportional_path(run, {"i_gm0": 1e-6, "hz_per_amp": 2e12})
+    with pytest.raises(KeyError):
+        parameters.proportional_path({"errors": [0.0]}, {"i_gm0": 1e-6, "hz_per_amp": 2e12})

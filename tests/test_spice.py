@@ -284,6 +284,34 @@ def test_run_halts_where_the_condition_holds(tmp_path, flag, end):
     assert "tayra_halted_at" in log
 
 
+ABORT_DECK = HALT_DECK.replace("R1 in out 1k", "V3 cut 0 pwl(0 0 {cut} 0 {cut_rise} 0.7)\nR1 in out 1k")
+
+
+@pytest.mark.parametrize("saved", [False, True])
+@pytest.mark.parametrize("flag, cut, end, aborted", [(1.5e-9, 3e-9, 2.005e-9, False), (2.5e-9, 1e-9, 1.005e-9, True)])
+def test_run_aborts_where_its_node_rises_first(tmp_path, flag, cut, end, aborted, saved):
+    deck = ABORT_DECK.format(flag=f"{flag:g}", rise=f"{flag + 10e-12:g}", cut=f"{cut:g}", cut_rise=f"{cut + 10e-12:g}")
+    if saved:
+        # a deck that saves only the vectors it reads, the halt's among them, still gets the abort node saved
+        deck = deck.replace(".end", ".save v(out) v(flag)\n.end")
+    log = run(deck, tmp_path, "rc", 20, osdi=None, commands=["wrdata rc.txt v(out)"],
+              halt=("v(flag) > 0.35", 0.5e-9, ("cut", 0.35)))
+    data = read_wrdata(tmp_path / "rc.txt", ["out"])
+    assert data["time"][-1] == pytest.approx(end, abs=2e-12)
+    assert ("tayra_aborted_at" in log) == aborted
+
+
+def test_check_log_abort_line_must_match_the_halt():
+    cut = GOOD_LOG.replace("tayra_run_complete 1E-09", "tayra_halted_at 4E-10\ntayra_aborted_at 4E-10\ntayra_run_complete 4E-10")
+    check_log(cut, "rc.log", 1e-9, 0.2e-9)
+    with pytest.raises(SimulationError, match="cut at"):
+        check_log(cut.replace("tayra_aborted_at 4E-10", "tayra_aborted_at 3E-10"), "rc.log", 1e-9, 0.2e-9)
+    with pytest.raises(SimulationError, match="tayra_aborted_at"):
+        check_log(cut.replace("tayra_aborted_at 4E-10", "tayra_aborted_at soon"), "rc.log", 1e-9, 0.2e-9)
+    with pytest.raises(SimulationError, match="stopped at"):
+        check_log(cut.replace("tayra_run_complete 4E-10", "tayra_run_complete 2E-10"), "rc.log", 1e-9, 0.2e-9)
+
+
 def test_check_log_halted_short_of_its_end_raises():
     halted = GOOD_LOG.replace("tayra_run_complete 1E-09", "tayra_halted_at 4E-10\ntayra_run_complete 5.5E-10")
     check_log(halted.replace("5.5E-10", "6.0001E-10"), "rc.log", 1e-9, 0.2e-9)

@@ -83,7 +83,7 @@ make loop
 make test
 ```
 
-`make loop` takes about 15 minutes on two to five cores, and prints the bench's stage lines as it goes. `make model` runs the model bench at the typical corner (about 8 minutes), and `make logic` the logic bench (about 2 minutes). `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them. `make crossings` runs the block, range and duty benches at the crossings, outside CI. `make flow` takes the logic through the kit's stock OpenROAD flow for ASAP7 (about 9 minutes on 2 cores), and `python3 -m tayra.flow_bench` reads its slack, routing violations and power (Flow reference).
+`make loop` takes about 15 minutes, with its block runs side by side for the first 3 and then three loop runs, and prints the bench's stage lines as it goes. `make model` runs the model bench at the typical corner (about 3 minutes, with up to 14 runs side by side), and `make logic` the logic bench (about 1 minute). `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them. `make crossings` runs the block, range and duty benches at the crossings, outside CI. `make flow` takes the logic through the kit's stock OpenROAD flow for ASAP7 (about 9 minutes on 2 cores), and `python3 -m tayra.flow_bench` reads its slack, routing violations and power (Flow reference).
 
 ## Sign-off
 
