@@ -131,7 +131,43 @@ The bench writes a line at each stage, with the minutes since it began, to ``pro
 Results
 -------
 
-The figures below come from the schematic, in the clean-clone sign-off of commit 65abf2e (``.ci/run`` with an empty HOME and nothing else running, the three corners side by side with the other benches on 8 cores).
+The clean-clone sign-off of commit 1a75667 (``.ci/run``, SIGNOFF OPEN) ran the bench with the frequency step and the runaway cut. The loop locked at every corner, and the figures below are from that run (schematic, and for the agreement the sign-off model against the schematic).
+
+.. list-table:: loop bench in the clean-clone sign-off of 1a75667
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - a_loop, kp_asymmetry_pct
+     - 0.163, 2.93
+     - 0.155, 2.96
+     - 0.168, 6.36
+   * - step_error_plus_pct, step_error_minus_pct (windows)
+     - 10.3 (13), 7.4 (8)
+     - 12.1 (13), 14.8 (9)
+     - 10.1 (12), 13.4 (9)
+   * - step_error_frequency_pct (window), frequency_step_peak_ps
+     - 15.2 (21), 62.6
+     - 18.0 (20), 45.1
+     - 17.3 (20), 49.6
+   * - spe_ps, spur_dbc, window_drift_ps
+     - 4.01, -62.7, 3.56
+     - 5.44, -59.2, 1.06
+     - 2.57, -63.6, 2.07
+   * - power_mw
+     - 2.53
+     - 2.23
+     - 3.06
+   * - bench minutes
+     - 25.0
+     - 24.2
+     - 26.8
+
+The frequency step is now the worst of the three at every corner. At tt the model's phase error rose to 69.7 ps against the transistors' 62.6 ps, and the model's pull-in ran about 10 % slower (``signoff sim`` in ``/tmp/loop14b``, which gave the same figures). With the inverted sampler the run was cut at update 35, once its code had run 32 LSB below its start, and the fault's bench took 11.4 minutes in that sign-off.
+
+The figures below come from the schematic, in the earlier clean-clone sign-off of commit 65abf2e (``.ci/run`` with an empty HOME and nothing else running, the three corners side by side with the other benches on 8 cores).
 
 .. list-table:: loop bench in the clean-clone sign-off of 65abf2e
    :header-rows: 1

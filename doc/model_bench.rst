@@ -56,7 +56,7 @@ The temperature is set inside each deck by a ``.temp`` line after the header, be
 
 The sampler's offset is the mean of the two feedback offsets at the flop's ports between which the decision changes, so it is resolved to 1 ps within +-8 ps. The offsets alternate in sign, so that no decision follows one of its own kind. A sweep that never changes its decision, or changes it more than once, fails the run.
 
-The maximum step of 4 ps keeps 42 steps in a cycle of the fastest band at tt. It was checked once against a 1 ps run of the ``bands`` deck at tt. With steps of 1.5 ns, the 4 ps run read every band 0.01 to 0.13 % slower, the band ratios to the DAC's band moved by 0.09 % at most, and the run took 76 s against 312 s.
+The maximum step of 4 ps keeps 42 steps in a cycle of the fastest band at tt. It was checked once against a 1 ps maximum step on an earlier ``bands`` deck at tt, with trapezoidal integration and steps of 1.5 ns: the 4 ps run read every band 0.01 to 0.13 % slower, the band ratios to the DAC's band moved by 0.09 % at most, and the run took 76 s against 312 s. That check was not repeated on the present decks. The 4 ps step is kept because the loop bench runs the core at 4 ps too, and the core at a 1 ps step runs 5.1 MHz above the core at 4 ps, so the decks and the core must share the step. The sampler's run keeps a 1 ps step, since it resolves offsets of 1 ps.
 
 Runs side by side
 -----------------
@@ -79,7 +79,7 @@ Cold start and temperature ramps
      - ``lock_us``, the worst time to lock over these and the worse-band starts. A start that never locks reads 20 us.
    * - ``worse_band_starts``
      - at -40 and 125 C, start error -0.125 T, with the band search led onto the worse of the two bands that bracket N f_ref (10 cases a corner)
-     - ``worse_band_lock_us``, and ``worse_band_misses``, the starts whose search did not end on the worse band
+     - ``worse_band_lock_us``, ``worse_band_misses``, the starts whose search did not end on the worse band, and ``worse_band_unbracketed``, the starts at an N f_ref that no two bands bracket at mid code, which run unforced
    * - ``temperature_ramps``
      - cold start at -40 C, 1024 updates in lock, then -40 to 125 C in 1 ms and back in 1 ms (5 ramps a corner)
      - ``ramp_error_ps``, the largest phase error through both ramps at every N, and ``band_changes``, counted on the logic's ``band`` output. A ramp whose start does not lock is not run and reads one reference period (2500 ps).
@@ -94,42 +94,56 @@ Loop figures
 Results
 -------
 
-A run of ``signoff sim signoff/tayra.toml model --corner tt_0p70v_25c`` (``/tmp/model14``), with a loop bench at tt beside it, took 2.90 minutes: 2.0 minutes of block runs, the limit cycles, and 0.7 minutes for the five logic runs side by side. Its figures, from the model with parameters from the schematics and the logic's RTL, were a = 0.163, lock_us = 6.57 us (the worst of 40 cold starts, none failed to lock), worse_band_lock_us = 6.36 us with every worse-band start searched onto the worse band (residuals of 2.35 to 4.26 % at mid code), ramp_error_ps = 6.86 ps (the worst over N = 6 to 10, at N = 7) with no band change, lc_rms_ps = 0.97 ps and lc_tone_dbc = -38.4 dBc. The slowest ramp ran 19 259 updates a second.
+The clean-clone sign-off of commit 1a75667 (``.ci/run``, SIGNOFF OPEN) ran the bench at every corner beside every other bench. Its figures are below, from the model with parameters from the schematics and, for the starts and ramps, the logic's RTL.
+
+.. list-table:: model bench in the clean-clone sign-off of 1a75667
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - a
+     - 0.163
+     - 0.155
+     - 0.168
+   * - lock_us, worst of 40 cold starts and 10 worse-band starts (none failed to lock)
+     - 6.57 (N = 6, 125 C)
+     - 6.32 (N = 7, 125 C, worse band)
+     - 6.27 (N = 10, -40 C, worse band)
+   * - worse-band starts led onto the worse band, and their largest residual at mid code
+     - 10 of 10, 4.26 %
+     - 8 of 10, 6.20 %
+     - 7 of 10, 3.52 %
+   * - ramp_error_ps, worst over N = 6 to 10, and band_changes
+     - 6.86, 0
+     - 12.59, 0
+     - 13.95, 0
+   * - peaking_db
+     - 0
+     - 0
+     - 0
+   * - lc_rms_ps, lc_tone_dbc
+     - 0.97, -38.4
+     - 0.68, -39.9
+     - 1.00, -36.7
+   * - slowest ramp (updates a second)
+     - 7017
+     - 7792
+     - 8482
+   * - whole bench (minutes)
+     - 11.2
+     - 8.8
+     - 9.5
+
+The worse-band starts that were not led onto a worse band had none: at ss 4.0 GHz (N = 10) lies above band 15 at mid code, and at ff 2.4 GHz (N = 6) and 2.8 GHz at 125 C (N = 7) below band 0, so one band alone reaches the target and those starts ran unforced. Every start locked. The driver's rate in the sign-off was a third of its rate alone, since every bench ran beside it.
+
+A run of ``signoff sim signoff/tayra.toml model --corner tt_0p70v_25c`` (``/tmp/model14``), with a loop bench at tt beside it, took 2.90 minutes: 2.0 minutes of block runs, the limit cycles, and 0.7 minutes for the five logic runs side by side, whose slowest ramp ran 19 259 updates a second. Its figures equal those of the sign-off at tt.
 
 Fault
 -----
 
-``tests/faults/dac_bits_reversed.patch`` declares the DAC's code pins in reverse order, so that every instance drives the largest current source from ``code0``. The model bench sees it in the DAC runs, where each fine bit alone drives one of the largest units and code 31 runs above code 32, and the model carries the wrong F(C) into the searches and the integrator. Each run below was made in a copy of the repository with the patch applied, with ``signoff sim signoff/tayra.toml model --corner CORNER``. These runs still used the ``codes`` run, before the DAC runs replaced it.
-
-.. list-table:: model bench with the DAC's bits reversed
-   :header-rows: 1
-
-   * - Corner
-     - lock_us
-     - cold starts never locked
-     - ramp_error_ps
-     - wall time (s)
-     - tree
-   * - tt
-     - 20.0
-     - 38 of 40
-     - 2500
-     - 980
-     - working tree at 22:05 UTC, after commit bf58f48
-   * - ss
-     - 20.0
-     - 37 of 40
-     - 2500
-     - 734
-     - commit 7b48ffb
-   * - ff
-     - 20.0
-     - 35 of 40
-     - 2500
-     - 805
-     - commit 7b48ffb
-
-Every run misses the cold-start row, and the ramp, which does not start locked, misses the ramp row as well.
+``tests/faults/dac_bits_reversed.patch`` declares the DAC's code pins in reverse order, so that every instance drives the largest current source from ``code0``. The model bench sees it in the DAC runs, where each fine bit alone drives one of the largest units and code 31 runs above code 32, and the model carries the wrong F(C) into the searches and the integrator. In the clean-clone sign-off of 1a75667 the fault was caught, and its model bench took 4.3, 6.8 and 5.1 minutes at tt, ss and ff, one corner after another. In a run at tt in a copy with the patch applied (``signoff sim``, ``/tmp/fault14_out``), every one of the 40 cold starts failed to lock (``lock_us`` = 20.0 us), four ramps were not run because their starts did not lock, and the ramp at N = 9, whose start locked, reached 544 ps, so the cold-start, ramp and limit-cycle rows all failed. That run first stopped on a worse-band start at N = 9 and 10, where no two bands bracket the target on the reversed DAC's tuning; such a start now runs unforced.
 
 Tests
 -----

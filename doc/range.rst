@@ -201,4 +201,4 @@ The fault is caught at every corner because the capacitor moves band 7 to about 
 Time
 ----
 
-With the runs side by side, a corner takes about its longest chain of runs: the clamp and then the divider, or a ``mid`` run and then its ``ends`` runs or the drift. In a run at tt with two runs at a time, beside another sign-off's loop bench, the runs took 211.5 s in all and the bench 101.6 s, and the two chains 31.7 and 29.8 s (``signoff sim`` in ``/tmp/range_tt``, schematic). The bench ran its runs one after another before and took 414 to 454 s a corner.
+With the runs side by side, a corner takes about its longest chain of runs: the clamp and then the divider, or a ``mid`` run and then its ``ends`` runs or the drift. In a run at tt with two runs at a time, beside another sign-off's loop bench, the runs took 211.5 s in all and the bench 101.6 s, and the two chains 31.7 and 29.8 s (``signoff sim`` in ``/tmp/range_tt``, schematic). In the clean-clone sign-off of commit 1a75667, beside every other bench, it took 3.9, 3.8 and 4.0 minutes at tt, ss and ff, and with the planted band-capacitor fault 1.7, 4.1 and 1.6 minutes, one corner after another. The bench ran its runs one after another before and took 414 to 454 s a corner.

@@ -419,7 +419,7 @@ def main(argv=None):
     figures, trace = analyse(data, corner.vdd, firsts[1] + delay, start_code, balance)
     reason = figures.pop("reason")
 
-    # model agreement on both signs, each from its own step
+    # model agreement on both signs and on the frequency step, each from its own run
     runs_by_sign = {1: response(data, corner.vdd, firsts[1] + delay), -1: response(opposite_data, corner.vdd, firsts[-1] + delay)}
     compared = {}
     stepped_run = None

@@ -87,10 +87,15 @@ def peaking(parameters_, f0):
 
 
 def worse_band_misses(results):
-    """Starts whose band search did not end on the worse bracketing band, or that had no two bands bracketing N f_ref."""
+    """Starts that had a worse bracketing band and whose band search did not end on it, so the forcing failed."""
     if not results:
         raise MeasureError("no worse-band start ran")
-    return sorted(name for name, result in results.items() if result["worse"] < 0 or result["searched_band"] != result["worse"])
+    return sorted(name for name, result in results.items() if result["worse"] >= 0 and result["searched_band"] != result["worse"])
+
+
+def unbracketed(results):
+    """Starts whose N f_ref no two bands bracket at mid code, which ran unforced on the one band that reaches it."""
+    return sorted(name for name, result in results.items() if result["worse"] < 0)
 
 
 # cocotb runs, one for each N side by side on one build
@@ -182,6 +187,10 @@ def main(argv=None):
     print(f"worse_band_misses = {len(misses)}")
     for name in misses:
         print(f"worse-band start {name} did not search onto the worse band, so it shows nothing of it")
+    alone = unbracketed(forced)
+    print(f"worse_band_unbracketed = {len(alone)}")
+    for name in alone:
+        print(f"worse-band start {name}: no two bands bracket N f_ref at mid code, so it ran unforced")
     for name, result in sorted(ramps.items()):
         print(f"ramp {name}: {json.dumps(result)}")
     ramp_error, _, changes = worst_ramp(ramps)

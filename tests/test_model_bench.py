@@ -107,8 +107,9 @@ def forced(searched, worse):
 
 
 def test_worse_band_misses_names_each_start_that_searched_elsewhere():
-    results = {"n6_-40c_worse": forced(7, 7), "n8_125c_worse": forced(9, 8), "n10_-40c_worse": forced(-1, 12), "n9_125c_worse": forced(-1, -1)}
-    assert model_bench.worse_band_misses(results) == ["n10_-40c_worse", "n8_125c_worse", "n9_125c_worse"]
+    results = {"n6_-40c_worse": forced(7, 7), "n8_125c_worse": forced(9, 8), "n10_-40c_worse": forced(-1, 12), "n9_125c_worse": forced(15, -1)}
+    assert model_bench.worse_band_misses(results) == ["n10_-40c_worse", "n8_125c_worse"]
+    assert model_bench.unbracketed(results) == ["n9_125c_worse"]
     assert model_bench.worse_band_misses({"n6_-40c_worse": forced(7, 7)}) == []
 
 
