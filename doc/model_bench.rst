@@ -138,7 +138,7 @@ The clean-clone sign-off of commit 1a75667 (``.ci/run``, SIGNOFF OPEN) ran the b
 
 The worse-band starts that were not led onto a worse band had none: at ss 4.0 GHz (N = 10) lies above band 15 at mid code, and at ff 2.4 GHz (N = 6) and 2.8 GHz at 125 C (N = 7) below band 0, so one band alone reaches the target and those starts ran unforced. Every start locked. The driver's rate in the sign-off was a third of its rate alone, since every bench ran beside it.
 
-A run of ``signoff sim signoff/tayra.toml model --corner tt_0p70v_25c`` (``/tmp/model14``), with a loop bench at tt beside it, took 2.90 minutes: 2.0 minutes of block runs, the limit cycles, and 0.7 minutes for the five logic runs side by side, whose slowest ramp ran 19 259 updates a second. Its figures equal those of the sign-off at tt.
+A run of ``signoff sim signoff/tayra.toml model --corner tt_0p70v_25c`` (``/tmp/model14``), with a loop bench at tt beside it, took 2.90 minutes: 2.0 minutes of block runs, the limit cycles, and 0.7 minutes for the five logic runs side by side, whose slowest ramp ran 19 259 updates a second. Its figures equal those of the sign-off at tt. On commit 6a84446, alone on the machine, the bench took 2.14 minutes at tt with the same figures, and its slowest ramp ran 21 186 updates a second (``/tmp/model14c``).
 
 Fault
 -----

@@ -76,7 +76,7 @@ The jitter estimate at ss gives the ring 1.08 ps, the control current 4.31 ps, t
 | fault flow_feedback_period_ns, flow bench (minutes) | 9.1 | | |
 | fault logic_lock_count, logic bench (minutes) | 0.9 | | |
 
-The whole `.ci/run` of 1a75667 took 39.2 minutes, against the 30-minute aim, which `signoff/pending` lists under `ci_time`: the benches side by side 26.8 minutes (1607 s) and the five faults 11.5 minutes (690 s), each caught. The machine is the limit during the benches. Every bench starts at once, the load average reached 28 on 8 cores, and the loop bench's block runs, which take 3 minutes with one other bench beside them, took 11 to 14, before its three loop runs of about 13 minutes. The model bench took 2.9 minutes at tt with one loop bench beside it (`signoff sim`, `/tmp/model14`) and 8.8 to 11.2 minutes in the sign-off. The times run from each run folder's creation to its command log's last write.
+The whole `.ci/run` of 1a75667 took 39.2 minutes, against the 30-minute aim, which `signoff/pending` lists under `ci_time`: the benches side by side 26.8 minutes (1607 s) and the five faults 11.5 minutes (690 s), each caught. The machine is the limit during the benches. Every bench starts at once, the load average reached 28 on 8 cores, and the loop bench's block runs, which take 3 minutes with one other bench beside them, took 11 to 14, before its three loop runs of about 13 minutes. The model bench took 2.1 minutes at tt alone (`signoff sim` of 6a84446, `/tmp/model14c`), 2.9 with one loop bench beside it (`/tmp/model14`) and 8.8 to 11.2 minutes in the sign-off. The times run from each run folder's creation to its command log's last write.
 
 The Transistor loop, Range, Duty, Jitter, Model bench, Logic bench and Flow references in `doc/` give every figure of those benches, the Blocks reference the block benches, the Crossings reference the run at the crossings of the specification's ranges, and the Release check reference the one run of `signoff run signoff/tayra.toml --release`.
 
