@@ -30,7 +30,7 @@ error, early   phase error at the edge as the PFD sees it (s) and the decision
 frequency      oscillator frequency over the period (Hz)
 =============  ================================================================
 
-The harness stops the simulation on a transition out of order, merged with another or in the past. Transitions may lie past the end of the period (the counter's delay), and several updates' transitions may be outstanding. With one timer, one read and one write an update, cocotb's scheduler costs little, and the driver runs about 21 000 to 25 000 updates a second against 6 500 to 7 600 for the earlier Icarus driver with its several triggers an update, in a cold start and 40 000 locked updates at N = 8 with a few other simulations beside it. Both drivers gave the same samples, field by field, through 40 cold starts of the model bench's kind and through every case of this bench. The plant's arithmetic stays in Python floats.
+The harness stops the simulation on a transition out of order, merged with another or in the past. Transitions may lie past the end of the period (the counter's delay), and several updates' transitions may be outstanding. With one timer, one read and one write an update, cocotb's scheduler costs little, and the driver runs about 21 000 to 25 000 updates a second against 6 500 to 7 600 for the earlier Icarus driver with its several triggers an update (RTL closed around the model, a cold start and 40 000 locked updates at N = 8, three runs of each driver on this machine with a few other simulations beside them, scratch runs not kept). Both drivers gave the same samples, field by field, through 40 cold starts of the model bench's kind on the tt plant of this bench and through every case of this bench, in the same scratch runs. The plant's arithmetic stays in Python floats.
 
 Plant
 -----
@@ -131,7 +131,7 @@ The bench exits non-zero when the RTL does not build, cocotb leaves no results, 
 Results
 -------
 
-The run of ``signoff sim signoff/tayra.toml logic`` on the RTL with the model and the tt plant gave the figures below, with the earlier Icarus driver. Every figure is from the RTL closed around the model. The run with the harness on Verilator gave the same figures of every case, at 24 940 updates a second and 21 s for the bench.
+The run of ``signoff sim signoff/tayra.toml logic`` on the RTL with the model and the tt plant gave the figures below, with the earlier Icarus driver. Every figure is from the RTL closed around the model. The run of ``python3 -m tayra.logic_bench`` with the harness on Verilator (``/tmp/harness_logic``, RTL) gave the same figures of every case, at 24 940 updates a second and 21 s for the bench.
 
 =============================  ===========================================================
 Figure                         Value

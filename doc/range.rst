@@ -33,7 +33,7 @@ The oscillator decks are built as in the model bench (``tayra.parameters.Runs``)
      - the divider clocked at 1.1 times the clamp, N stepped from 6 to 10, once the clamp is known
      - the division check
 
-A run that fails stops the start of further runs, and the bench fails once the runs under way have ended. Within a run only band bits 0 and 1 switch, so that no run crosses the switch of the two largest capacitor groups. In the earlier single ``ends`` run at code 1023, band 12 followed band 4 and read 31.5 MHz high at tt, with steps of 5.98 and 4.55 % on either side of it, and the split run reads steps of 5.29 and 5.27 %, as at the other two codes.
+A run that fails stops the start of further runs, and the bench fails once the runs under way have ended. Within a run only band bits 0 and 1 switch, so that no run crosses the switch of the two largest capacitor groups. In the earlier single ``ends`` run at code 1023, band 12 followed band 4 and read 31.5 MHz high at tt, with steps of 5.98 and 4.55 % on either side of it (clean-clone sign-off of 65abf2e, schematic), and the split run reads steps of 5.29 and 5.27 %, as at the other two codes (``signoff sim`` in ``/tmp/range_tt``, schematic).
 
 Reading the bands
 -----------------

@@ -151,6 +151,20 @@ def bracketing(tuning, target: float, temperature: float) -> tuple[int, int]:
     return below, below + 1
 
 
+def worse_bracket(tuning, target: float, temperature: float):
+    """The better and the worse of the two bands that bracket target at mid code, with a Misleading tuning that
+    moves the better one two band steps away, so that the 64-cycle counts of the two bands can't tie.
+
+    None where no two bands bracket the target."""
+    middle = [tuning.frequency(band, logic_bench.MID_CODE, temperature) for band in range(logic_bench.BANDS)]
+    if not min(middle) <= target < max(middle):
+        return None
+    low, high = bracketing(tuning, target, temperature)
+    better, worse = (low, high) if target / middle[low] - 1 < 1 - target / middle[high] else (high, low)
+    step = middle[high] / middle[low]
+    return better, worse, Misleading(tuning, better, step**2 if better == high else step**-2)
+
+
 class ReadBack:
     """Compares the status or code register, read one update late, with the outputs of the update before."""
 
@@ -256,13 +270,7 @@ async def worse_band(dut, record):
     base = logic_bench.tuning(values)
     for n, temperature in ((6, 25.0), (8, 25.0), (10, -40.0)):
         target = n * logic_bench.REFERENCE_HZ
-        low, high = bracketing(base, target, temperature)
-        low_error = target / base.frequency(low, logic_bench.MID_CODE, temperature) - 1
-        high_error = 1 - target / base.frequency(high, logic_bench.MID_CODE, temperature)
-        better, worse = (low, high) if low_error < high_error else (high, low)
-        step = base.frequency(high, logic_bench.MID_CODE, temperature) / base.frequency(low, logic_bench.MID_CODE, temperature)
-        # two band steps, so that the 64-cycle counts of the two bands can't tie
-        tuning = Misleading(base, better, step**2 if better == high else step**-2)
+        better, worse, tuning = worse_bracket(base, target, temperature)
         label = f"N = {n}, {temperature:g} C, bands {better} (better) and {worse}"
 
         def follow(sample, tuning=tuning):

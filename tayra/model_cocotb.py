@@ -5,7 +5,7 @@ import os
 import cocotb
 
 from tayra import model, rtl_sim
-from tayra.logic_cases import BAND_SEARCH, DAC_SEARCH, STATUS, Misleading, bracketing, state_of
+from tayra.logic_cases import BAND_SEARCH, DAC_SEARCH, STATUS, state_of, worse_bracket
 
 PARAMETERS_VARIABLE = "TAYRA_PARAMETERS"
 CASES_VARIABLE = "TAYRA_MODEL_CASES"
@@ -63,16 +63,12 @@ async def worse_band_starts(dut):
     for case in cases["worse_band"]:
         temperature = case["temperature"]
         tuning = parameters.tuning
-        middle = [tuning.frequency(band, model.CODES // 2, temperature) for band in range(model.BANDS)]
         searched = []
-        if min(middle) <= target < max(middle):
-            low, high = bracketing(tuning, target, temperature)
-            low_error = target / middle[low] - 1
-            high_error = 1 - target / middle[high]
-            better, worse = (low, high) if low_error < high_error else (high, low)
-            misleading = Misleading(tuning, better, (middle[high] / middle[low]) ** (2 if better == high else -2))
+        bracket = worse_bracket(tuning, target, temperature)
+        if bracket is not None:
+            better, worse, misleading = bracket
             plant_parameters = dataclasses.replace(parameters, tuning=misleading)
-            residual = 100 * abs(target / middle[worse] - 1)
+            residual = 100 * abs(target / tuning.frequency(worse, model.CODES // 2, temperature) - 1)
         else:
             # no two bands bracket the target at mid code, so there is no worse band to lead the search onto
             misleading, plant_parameters, better, worse, residual = None, parameters, -1, -1, float("nan")

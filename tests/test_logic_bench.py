@@ -147,3 +147,35 @@ def test_case_on_a_plant_that_cannot_lock_fails(built, tmp_path):
     counted = logic_bench.tally(results, [name])
     assert counted.failures == 1 and counted.broken == 0
     assert results[name].figures["misses"] == ["no lock"]
+
+
+class Ladder:
+    """Sixteen bands 5 % apart from 2.0 GHz, flat in code and temperature."""
+
+    def frequency(self, band, code, temperature):
+        return 2.0e9 * 1.05**band
+
+
+def test_worse_bracket_picks_the_band_with_the_larger_residual():
+    from tayra import logic_cases
+
+    tuning = Ladder()
+    # 3.2 GHz lies between band 9 (3.103 GHz, 3.1 % low) and band 10 (3.258 GHz, 1.8 % high)
+    better, worse, misleading = logic_cases.worse_bracket(tuning, 3.2e9, 25.0)
+    assert (better, worse) == (10, 9)
+    misleading.searching = True
+    assert misleading.frequency(10, 512, 25.0) == pytest.approx(tuning.frequency(10, 512, 25.0) * 1.05**2)
+    assert misleading.frequency(9, 512, 25.0) == tuning.frequency(9, 512, 25.0)
+
+    # just above band 9 the lower band is the better one, and it is moved down
+    better, worse, misleading = logic_cases.worse_bracket(tuning, 3.11e9, 25.0)
+    assert (better, worse) == (9, 10)
+    misleading.searching = True
+    assert misleading.frequency(9, 512, 25.0) == pytest.approx(tuning.frequency(9, 512, 25.0) / 1.05**2)
+
+
+def test_worse_bracket_is_none_beyond_the_bands():
+    from tayra import logic_cases
+
+    assert logic_cases.worse_bracket(Ladder(), 1.9e9, 25.0) is None
+    assert logic_cases.worse_bracket(Ladder(), 4.5e9, 25.0) is None
