@@ -6,7 +6,7 @@ CORNER ?= tt_0p70v_25c
 SIM_OUT := build/signoff
 FOLLOW := $(RUN) python -m tayra.follow
 
-.PHONY: setup test loop model logic bench crossings signoff plots clean
+.PHONY: setup test loop model logic plants bench crossings signoff plots clean
 
 setup: $(VENV)/.done
 
@@ -29,6 +29,13 @@ model: setup
 # logic closed around the model, and the reset test
 logic: setup
 	$(RUN) signoff sim signoff/tayra.toml logic
+
+# logic bench plants, from the model bench's parameters at each corner
+plants: setup
+	for corner in tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c; do \
+		$(RUN) signoff sim signoff/tayra.toml model --corner $$corner --out build/plants/$$corner || exit 1; \
+	done
+	$(RUN) python -m tayra.plants $(foreach corner,tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c,build/plants/$(corner)/spec/model/$(corner))
 
 # one block bench at one corner, e.g. make bench BENCH=vco
 bench: setup

@@ -1,4 +1,4 @@
-.subckt pll_core vdd vss ref_in code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 band0 band1 band2 band3 n0 n1 n2 n3 en_bias en_pump_in early clk_out
+.subckt pll_core vdd vss ref_in code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 band0 band1 band2 band3 n0 n1 n2 n3 en_bias en_pump_in early fb_out clk_out
 
 * reference, enable and code inputs
 xrefbuf vss vdd ref_in ref BUFx2_ASAP7_75t_R
@@ -33,6 +33,8 @@ xidac vdd vss i_dac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ctl idac
 * oscillator, divider and output
 xvco vdd vss ctl i_base band0 band1 band2 band3 vco_out vco
 xdivider vdd vss vco_out n0 n1 n2 n3 fb divider
+* the smallest buffer that the flow uses, to load fb least, since its edge times the pfd and the sampler
+xfbbuf vss vdd fb fb_out BUFx2_ASAP7_75t_R
 xoutbuf vdd vss vco_out clk_out outbuf
 
 * wire loads of the nets between blocks

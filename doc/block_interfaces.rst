@@ -1,7 +1,7 @@
 Block interfaces
 ================
 
-Every block of tayra is one hand-written SPICE subcircuit in ``circuits/``, named as the block, with the supplies ``vdd`` and ``vss`` as its first two ports. ``circuits/pll_core.sp`` connects the blocks and is included by the loop decks only.
+Every block of tayra is one hand-written SPICE subcircuit in ``circuits/``, named as the block, with the supplies ``vdd`` and ``vss`` as its first two ports. ``circuits/pll_core.sp`` connects the blocks and is included by the loop decks only. Its ports are the analog core's pins in the datasheet (Pins). Among them, ``fb_out`` is the divider output to the logic's edge counter, through a kit buffer (``BUFx2_ASAP7_75t_R``).
 
 Devices and passives
 --------------------

@@ -34,7 +34,7 @@ Pins
 Analog core
 ^^^^^^^^^^^
 
-The reference, the pump enable and the DAC code enter the core through kit buffer cells (``BUFx2_ASAP7_75t_R``), and the sampler's decision leaves it through one. Every digital pin is a full-swing CMOS level on ``vdd``, with bit 0 the least significant.
+The reference, the pump enable and the DAC code enter the core through kit buffer cells (``BUFx2_ASAP7_75t_R``), and the sampler's decision and the divider output leave it through one each. Every digital pin is a full-swing CMOS level on ``vdd``, with bit 0 the least significant.
 
 =============  =========  ==========================  ================================================================
 Pin            Direction  Domain or level             Function
@@ -48,6 +48,7 @@ n0..n3         in         CMOS, static                divide ratio N, 6 to 10
 en_bias        in         CMOS, static                bias currents on, active high
 en_pump_in     in         CMOS, reference domain      charge pump on, active high
 early          out        CMOS, reference edge        sampler decision, high when the feedback edge came before the reference edge
+fb_out         out        CMOS, feedback clock        divider output to the logic's edge counter, through a kit buffer
 clk_out        out        2.4 to 4.0 GHz clock        output clock into the PHY clock load
 =============  =========  ==========================  ================================================================
 
@@ -61,7 +62,7 @@ Pin             Direction  Bits  Domain                   Core pin              
 ==============  =========  ====  =======================  ====================  ==========================================================
 clk             in         1     reference                ref_in (same net)     400 MHz reference
 rst_n           in         1     asynchronous assert                            reset, active low, released synchronously to ``clk``
-fb              in         1     feedback                 none (see below)      divider output, counted on its falling edge
+fb              in         1     feedback                 fb_out                divider output, counted on its falling edge
 early           in         1     asynchronous             early                 sampler decision, synchronised by two flops
 bus_write       in         1     reference                                      register write strobe
 bus_address     in         4     reference                                      register address
@@ -75,12 +76,12 @@ divide          out        4     reference                n3..n0                
 locked          out        1     reference                                      lock claimed
 lock_lost       out        1     reference                                      a lock was lost, sticky until cleared in STATUS
 cal_failed      out        1     reference                                      the DAC search ended off target
-gain_step       out        2     reference                                      integrator gain step, 0 to 3
+gain_step       out        3     reference                                      integrator gain step, 0 to 4
 ==============  =========  ====  =======================  ====================  ==========================================================
 
 Every output comes from a register or from logic on registers, and every register has a reset value. ``clk`` and ``fb`` are asynchronous clock groups, and the inputs of the synchroniser flops ``gray_stage`` and ``early_stage`` have no timing requirement (see the logic reference, Clock domains and reset).
 
-Note that ``pll_core`` does not bring the divider output out to a pin. The logic's ``fb`` input is therefore connected only in the model and logic benches, where the model stands in for the core, and the transistor loop bench runs the integrator alone, without the feedback counter.
+The transistor loop bench loads ``fb_out`` with the root buffer of the logic's ``fb`` clock tree (``BUFx8_ASAP7_75t_R`` in the flow's clock tree synthesis) and a wire, but it runs the integrator alone, without the feedback counter. The counter is exercised in the model and logic benches, where the model stands in for the core. The delay from ``fb_out`` to the counter's flops must stay below 0.8 ns, so that the counted falling edge stays clear of the sampling edge at the loop's balance, where the slip guard would block every reversal (``doc/failures/logic-counter-tie-slip-rule.rst``).
 
 Registers
 ---------
@@ -92,9 +93,9 @@ Address  Word     Reset   Access  Fields
 =======  =======  ======  ======  ======================================================================
 0x0      DIVIDE   0x0008  RW      n (3:0), 6 to 10 only, and a change starts a calibration
 0x1      MANUAL   0x2200  RW      code (9:0), band (13:10), enable (15) for the manual override
-0x2      GAIN     0x0003  RW      gain_floor (1:0), the last step of the K_i schedule
+0x2      GAIN     0x0004  RW      gain_floor (2:0), the last step of the K_i schedule
 0x3      COMMAND  0x0000  W       calibrate (0) from the band search, relock (1) from the DAC search
-0x4      STATUS   0x8000  R, W1C  locked, lock_lost, cal_failed, timed_out, state, gain_step, band
+0x4      STATUS   0x8000  R, W1C  locked, lock_lost, cal_failed, timed_out, state, gain_step, tracking, band
 0x5      CODE     0x0200  R       code (9:0)
 0x6      COUNT    0x0000  R       feedback edges in the last finished count window (11:0)
 =======  =======  ======  ======  ======================================================================
@@ -133,11 +134,11 @@ After ``rst_n`` is released, the sequencer of ``tayra_logic`` brings the core up
 
 #. BIAS. At the first edge after reset ``bias_enable`` is asserted, and the bias settles for 200 updates (0.5 us).
 #. BAND. The code is held at 512 with the pump disabled. Four binary trials of 64-cycle feedback counts, then the better of the two bracketing bands, take 277 updates (0.69 us).
-#. DAC. In the chosen band, four binary trials of 256-cycle counts on ``code[9:6]`` leave the code in the middle of a segment, within 1.5 % of the target, in 1045 updates (2.61 us).
-#. ACQUIRE. ``pump_enable`` is asserted. The integrator holds for 128 updates while the proportional path pulls the phase in, then starts at 1 LSB an update and steps down at each reversal of the sampler's decision to 1/4, 1/16 and 2^-5 LSB.
-#. LOCK. ``locked`` is asserted at the end of the second passing lock window of 256 updates in a row at gain step 3. The testbench at N = 8 was locked 6.3 us after reset.
+#. DAC. In the chosen band, four binary trials of 256-cycle counts on ``code[9:6]`` find the target's segment, and the final code is interpolated between the segment's two boundary counts, within about 0.5 % of the target, in 1051 updates (2.63 us).
+#. ACQUIRE. ``pump_enable`` is asserted. The integrator holds for 128 updates while the proportional path pulls the phase in, then starts at 1 LSB an update and steps down at each reversal of the sampler's decision that the feedback count shows free of slips, to 1/4, 1/16, 2^-5 and 2^-6 LSB.
+#. LOCK. ``locked`` is asserted at the end of the second passing lock window of 256 updates in a row at gain step 4. The testbench at N = 8 was locked 6.25 us after reset.
 
-Lock is watched in windows of 256 updates, and two failed windows in a row set ``lock_lost`` and start a relock from the DAC search in the same band. A write of a new N to DIVIDE, a calibrate command or the end of the manual override starts again from the band search, and a relock command from the DAC search. The band changes only in the band search. When the DAC search ends at an end of its range with the count still off, ``cal_failed`` is asserted, the pump stays disabled and lock is never claimed until a command succeeds. Six lock windows at gain step 3 without a claim set ``timed_out`` in STATUS and restart the acquisition from the DAC search.
+Lock is watched in windows of 256 updates, and two failed windows in a row set ``lock_lost`` and start a relock from the DAC search in the same band. A write of a new N to DIVIDE, a calibrate command or the end of the manual override starts again from the band search, and a relock command from the DAC search. The band changes only in the band search. When the DAC search ends at an end of its range with the count on the unreachable side of the target, ``cal_failed`` is asserted, the pump stays disabled and lock is never claimed until a command succeeds. An acquisition without a claim 1536 updates after the hold, whatever the gain step, sets ``timed_out`` in STATUS and restarts from the DAC search, and the third such time-out in a row asserts ``cal_failed``. In lock, a run of 256 one-sided decisions takes K_i back to 1/16 LSB to follow a disturbance that the proportional path only holds, and ``tracking`` in STATUS is set until K_i is back at 2^-6 LSB.
 
 The bias's gate filters settle in a few microseconds, beyond the 0.5 us of the BIAS state, and the model's cold start does not include the bias's start-up (``signoff/pending``, ``control_filter_start``).
 

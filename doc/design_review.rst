@@ -23,7 +23,7 @@ First review
    * - DR-2
      - With K_i of 1 LSB in lock, the bang-bang limit cycle was 37 to 48 ps peak to peak with a 13 MHz tone.
      - puts jitter, spur and lock at risk
-     - Six fraction bits and a first-order delta-sigma to the DAC, K_i of 1 LSB in acquisition and 2^-5 LSB in lock.
+     - Six fraction bits and a first-order delta-sigma to the DAC, K_i of 1 LSB in acquisition and 2^-5 LSB in lock (2^-6 LSB since PR-4).
      - The integrator RTL has the gain schedule and the modulator. ``tests/test_model.py`` checks the limit cycle against a hand-worked case. The model bench prints the limit cycle's rms (``lc_rms_ps``) and largest tone (``lc_tone_dbc``) at each corner, and a project row holds the tone below -35 dBc. The run at both DAC ends is not made yet.
    * - DR-3
      - A loop gain set by 1/(R C_s) moved from 0.119 at ss to 0.217 at ff.
@@ -49,7 +49,7 @@ First review
      - Near pull-in the decisions stay balanced and the code stays off its rails, so lock was declared on a slipping loop.
      - puts cold start and relock at risk
      - A lock window must also count exactly 256 feedback edges.
-     - ``rtl/tayra_lock_detect.sv`` requires exactly 256 feedback edges in the window. ``tests/test_rtl.py`` shows that 255 and 257 never lock, and the logic bench's cases ``slip_255`` and ``slip_257`` run a slipping plant with balanced decisions through the whole logic, which must never claim lock. The logic fault (``tests/faults/logic_lock_count.patch``) is caught by those cases.
+     - ``rtl/tayra_lock_detect.sv`` requires exactly 256 feedback edges in the window. ``tests/test_rtl.py`` shows that 255 and 257 never lock, and the logic bench's cases ``slip_255`` and ``slip_257`` run a slipping plant with balanced decisions through the whole logic, which must never claim lock. Since TR-2 the slip guard keeps a slipping loop off the final gain step, so those cases never reach a lock window, and the count rule is a second line that only ``tb_lock_detect`` reaches. The planted logic fault that tolerated 255 to 257 edges in a claim was therefore no longer caught by the logic bench, and the sign-off's logic fault is now ``tests/faults/logic_tracked_window.patch`` (SP-1), which judges tracked windows on their decisions: ``sp1_frequency_step`` then loses lock and runs the DAC search again (4 of 8 checks missed, logic bench on a patched copy in ``/tmp/faultlogic``).
    * - DR-8
      - Temperature ramps in a bare model could not change band, so that row could not fail.
      - the ramp row could not fail
@@ -104,7 +104,7 @@ A second reading of the plan gave four more cases. Each was checked against the 
      - Lock claimed at the fast integral gain leaves the code up to 8 LSB off, and the phase then settles outside +-31 ps.
      - puts the lock flag at risk
      - Step the gain down before the lock window, and claim lock only after a balanced window at 2^-5 LSB.
-     - ``rtl/tayra_lock_detect.sv`` claims lock only on a window at gain step 3 (``tests/test_rtl.py``). The logic bench's ``lock_after_gain_change`` case checks that the claim follows a full balanced window at that gain and that the phase stays within +-31 ps after it.
+     - ``rtl/tayra_lock_detect.sv`` claims lock only on a window at the final gain step, 3 then and 4 since PR-4 (``tests/test_rtl.py``). The logic bench's ``lock_after_gain_change`` case checks that the claim follows a full balanced window at that gain and that the phase stays within +-31 ps after it.
 
 Review of the revised plan
 --------------------------
@@ -128,7 +128,7 @@ A review of the revised plan and the work that followed it, made by hand against
    * - RR-2
      - Switching K_i from 1 LSB to 2^-5 LSB at a fixed update parks the code at a random point of the fast limit cycle.
      - puts lock at risk
-     - K_i steps down at each reversal (1, 1/4, 1/16, 2^-5 LSB), in the RTL and in the transistor run.
+     - K_i steps down at each reversal (1, 1/4, 1/16, 2^-5 LSB, and 2^-6 LSB since PR-4), in the RTL and in the transistor run.
      - ``tests/test_rtl.py`` and ``tests/test_model.py`` (schedule and bit-exact twin). The loop bench runs the RTL integrator through ``d_cosim`` with the same schedule. Stepping down alone took the gain to 2^-5 LSB only after 106 to 156 updates, because each reversal overshoots the balance by about K_i (1/a + L + 1). A step-down now lands the accumulator on the midpoint of the last two turning points, which brings the gain step to 3 within 41 updates at a = 0.137 (model, ``doc/failures/loop-gain-schedule-length.rst``).
    * - RR-3
      - Near zero the phase moves about 5 ps an update, so a few ps of sampler offset flips one decision and leaves model and transistors 2 LSB apart.
@@ -163,13 +163,13 @@ The step-down midpoint of the integral gain schedule and the in-lock count rule 
    * - GR-1
      - The first step-down jumps to the midpoint of the start code and the first turning point, but the start is no turning point. At a = 0.137 from 51 codes below balance (the DAC search's 1.5 % residual), the third jump landed 10.4 codes (56 ps) off balance, and lock was claimed 937 updates after the integrator's enable against 417 without the jump. Cold start stays within the specification's 10 us (about 6.8 us), but the acquisition line of the cold-start budget is passed.
      - puts the cold-start budget at risk
-     - None yet. The review proposes no jump at the first step-down, or a step-down at every second reversal onto the midpoint of those two reversals.
-     - Open, listed in ``signoff/pending``. The model bench's cold starts over N, temperature and start phase give the worst lock time at each corner.
+     - The first step-down after a restart, a load or a gear-up makes no midpoint jump (TR-2).
+     - ``tests/cases/tb_integrator.sv`` and the twin's tests. The model bench's cold starts over N, temperature and start phase give the worst lock time at each corner.
    * - GR-2
      - A loop that slips at gain step 3, possible where the proportional path's linear range is short of the search residual, stays in acquisition for ever, since a window never counts 256 and nothing restarts it.
      - blocks relock
-     - An acquisition time-out in the sequencer: six windows at gain step 3 without a claim send the loop back to the DAC search at 1 LSB and set the sticky STATUS bit ``timed_out``. Four windows timed out a healthy loop in the counter-delay case at 1249 ps. The measured linear ranges (579, at least 600 and 432 ps at tt, ss and ff) exceed the 274, 469 and 177 ps that the residual needs.
-     - ``tests/cases/tb_sequencer.sv`` and the logic-bench case ``acquisition_timeout`` (five time-outs in 16 000 updates, no claim).
+     - An acquisition time-out in the sequencer: 1536 updates after the hold without a claim, whatever the gain step (TR-5), send the loop back to the DAC search at 1 LSB and set the sticky STATUS bit ``timed_out``. Four windows timed out a healthy loop in the counter-delay case at 1249 ps. The measured linear ranges (579, at least 600 and 432 ps at tt, ss and ff) exceed the 274, 469 and 177 ps that the residual needs.
+     - ``tests/cases/tb_sequencer.sv`` and the logic-bench case ``acquisition_timeout`` (each acquisition ends 1536 updates after the enable, no claim, and the third time-out fails calibration at 21.6 us).
    * - GR-3
      - A loop slipping one edge in 512 updates sweeps its phase through the period, so its early count stays balanced and its windows count 256 and 257 in turn. One window of exactly 256 claimed lock, which was held for four to six windows.
      - claims lock on a slipping loop (DR-7)
@@ -284,7 +284,7 @@ The whole sign-off at the three corners, the release run and the runs with doubl
 Third review, of the built design
 ---------------------------------
 
-Three reviews read the landed design and worked cases through it with short block and logic runs. The rows below are those that the loop bench covers. The others (TR-1 to TR-6, TR-9) are listed in ``signoff/pending`` until their parts are built.
+Three reviews read the landed design and worked cases through it with short block and logic runs, and two more reviewed the plan revised after them (PR-1 to PR-5, SP-1 to SP-4). TR-3, TR-4, PR-1, PR-2, PR-5, SP-3 and SP-4 are listed in ``signoff/pending`` until their parts are built.
 
 .. list-table::
    :header-rows: 1
@@ -305,8 +305,48 @@ Three reviews read the landed design and worked cases through it with short bloc
      - blocks the model agreement row as a check of the model
      - One parameter set a corner from block runs, shared by the loop and model benches. The oscillator decks run as the core does (``doc/failures/model-oscillator-deck-level.rst``). Comparing on that model showed its DAC 26 LSB off at tt (``signoff sim`` of the loop bench in ``/tmp/new_tt``, schematic), from superposed single bits, so the DAC is now taken at both ends of every 32-code segment (``doc/failures/model-dac-superposition.rst``). The model starts its integrator from the RTL's reset state (``doc/failures/loop-opposite-step-reset.rst``).
      - ``step_error_pct``, the worse of a +50 ps and a -50 ps step, in the loop bench at every corner.
+   * - TR-1
+     - The DAC search ended at the middle of its 64-code segment, up to 1.95 % off at tt, past the proportional path's hold of about 1.2 %, so the loop slipped in the hold and read the wrong sign.
+     - blocks cold start
+     - The final code is interpolated between the last segment's two boundary counts, code = 64 S + 64 (256 - c_S) / (c_(S+1) - c_S), by a six-cycle division, clamped inside the segment.
+     - ``tests/cases/tb_search.sv`` (the formula's code for 168 targets, residual within 1/256, quotients 0 and 63, both end segments). Logic-bench case ``tr1_segment_middle`` on the measured tt plant scaled by -1.467 %, so that 3.2 GHz falls on band 9 at code 512, a segment boundary, from -938 and +938 ps: both searches handed over code 511, 0.136 % off, and lock came at 6.27 us. The cold starts over 200 target positions are issue 16's (``cold_start_sensitivity``).
+   * - TR-2
+     - Reversals from slips and from the start code stepped K_i down, and the first step-down jumped to the midpoint of the start code and the first turning point, which stranded the code 46 to 52 LSB off at 2^-5 LSB (GR-1).
+     - puts cold start at risk
+     - A reversal counts only when the feedback count rose by exactly one at each of the last 64 updates, a reversal blocked so also blocks the next one (a slip turns the decision twice, and the PFD's wrap shows in no count), and the first step-down after a restart, a load or a gear-up makes no midpoint jump.
+     - ``tests/cases/tb_integrator.sv`` and the bit-exact twin (``tests/test_model.py``). Logic-bench cases ``tr2_far_start`` and ``tr2_beyond_hold`` (see the logic bench reference).
+   * - TR-5
+     - With N = 10 and band 15 at code 1023 0.3 % short of 4.0 GHz, the search's one-count tolerance handed over code 992, the code railed, the gain never stepped down and the logic stayed in acquisition with ``cal_failed`` low.
+     - leaves a failed calibration unflagged
+     - No tolerance at an end code (a count below 256 at code 1023 or above 256 at code 0 fails). Acquisition times out 1536 updates after the hold whatever the gain step, and the third time-out in a row fails calibration.
+     - ``tests/cases/tb_search.sv`` (255 and 257 at the end codes fail, 256 does not), ``tests/cases/tb_sequencer.sv`` and ``tb_logic.sv`` (three acquisitions of 1664 updates, then FAIL). Logic-bench case ``tr5_top_band_short`` (measured tt plant scaled by -27.83 %): the DAC search failed at code 1023, ``cal_failed`` came at 4.46 us, no acquisition and no claim.
+   * - TR-6
+     - ``pll_core`` had no feedback output, so the logic's edge counter was connected only in the benches.
+     - blocks assembly
+     - ``fb_out`` from the divider's output through a kit buffer (BUFx2) on ``pll_core``.
+     - The loop bench loads ``fb_out`` with a BUFx8, the root of the logic's clock tree on ``fb`` in the flow's clock-tree synthesis. A free run of the loop deck at tt (schematic) gave ``fb_out`` at the divider's rate with 10.9 and 11.2 ps from ``fb``, and 0.5 ps more on ``fb`` from the buffer's input. The loop deck still runs the integrator alone, so nothing counts ``fb_out`` there.
+   * - TR-9
+     - The logic bench's typed plant was far from the measured one, and the reset test sampled twice in the bias state and passed with the counter's reset removed.
+     - lets logic faults through
+     - Plants generated from the model bench's block runs at each corner (``tayra/plants.py``, ``make plants``), and a reset test through every state.
+     - The logic bench on ``tests/cases/plant_tt.json``, ``plant_ss.json`` and ``plant_ff.json``. The reset test runs 8000 reference cycles through all nine states and fails on any unknown bit or missed state. With the feedback counter's reset removed by a planted patch (``tests/cases/freq_count_no_reset.patch``, applied to a copy by ``tests/test_reset_test.py``) it reports 30 unknown bits and five states never reached.
+   * - PR-4
+     - The logic cannot know its corner, so a final gain of 2^-6 LSB only where the tone needs it had no mechanism, and 2^-5 LSB with a 1.5 LSB step gives about -31 dBc.
+     - puts the spur row at risk
+     - The final gain step is 2^-6 LSB at every corner.
+     - Model bench ``lc_tone_dbc`` at both end balance codes (the sweep over fractions and carry codes is issue 16's, ``limit_cycle_budget``), and the ramps at every N.
+   * - SP-1
+     - A 1 % step held by the proportional path left the decisions one-sided for about 526 updates, so two windows failed, lock dropped and the relock moved the clock for about 5 us.
+     - loses a healthy lock
+     - After 256 one-sided decisions K_i goes back to 1/16 LSB and steps down at each counted reversal. While the gain is above its final step a window fails only on the count, a rail or K_i at 1 LSB, and ``tracking`` is set in STATUS.
+     - ``tests/cases/tb_lock_detect.sv`` (tracked windows) and logic-bench case ``sp1_frequency_step``: lock held, ``tracking`` set 260 updates after a 1 % step and cleared 584 updates after it (1.46 us), gain steps 4, 2, 3, 4, peak phase error 155 ps.
+   * - SP-2
+     - A gear-up threshold taken at tt would trigger in every locked half-cycle at ss.
+     - puts lock at risk
+     - ``GEAR_RUN`` of 256, above the longest one-sided run of a locked loop in the model bench.
+     - Model bench: ``longest_run`` for every N at every corner, over the cold starts, the ramps and the limit cycles, and ``gear_ups_in_lock``.
    * - PR-3
      - In the two-run form, a short transistor run at the locked K_i from a 50 ps step leaves 6 to 13 ps of the step, plus 4 to 6 ps for each MHz of the behavioural ring's fit error, none of it the flop's static offset.
      - puts the static phase error row at risk where the two-run form is used
      - The whole loop, which fits, stays in CI, so the static phase error is read in the transistor run's own lock window. The two-run form is not built.
-     - Loop bench: ``spe_ps`` from the main run's window at every corner. A corner whose plan passes 85 updates fails and says that the two-run form is needed.
+     - Loop bench: ``spe_ps`` from the main run's window at every corner. A corner whose planned run passes 190 updates (30 minutes at tt on a quiet machine) fails and says that the two-run form is needed.

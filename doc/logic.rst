@@ -10,7 +10,7 @@ tayra_logic        top level
 tayra_regs         register block on the bus (see the register reference)
 tayra_sequencer    start-up, searches, acquisition, lock, loss of lock and calibration failure
 tayra_search       band search and DAC search from counts of feedback edges
-tayra_freq_count   feedback edges counted in windows of 64 or 256 reference cycles
+tayra_freq_count   feedback edges counted in windows of 64 or 256 reference cycles, and per update
 tayra_integrator   synchroniser, accumulator with the K_i schedule, delta-sigma modulator
 tayra_lock_detect  lock and loss-of-lock windows
 =================  ==================================================================================
@@ -37,7 +37,7 @@ divide          out        4     divide ratio N, 6 to 10
 locked          out        1     lock claimed
 lock_lost       out        1     a lock was lost, sticky until cleared through the registers
 cal_failed      out        1     a search ended off target
-gain_step       out        2     integrator gain step, 0 to 3 for 1, 1/4, 1/16 and 2^-5 LSB an update
+gain_step       out        3     integrator gain step, 0 to 4 for 1, 1/4, 1/16, 2^-5 and 2^-6 LSB an update
 ==============  =========  ====  ======================================================================
 
 Every output is driven from a register or from logic on registers, and every register has a reset value, so no output is unknown during or after reset.
@@ -48,6 +48,8 @@ Clock domains and reset
 The feedback counter in ``tayra_freq_count`` is a 12-bit binary counter on the falling edge of ``fb``, with a Gray-coded copy registered on the same edge. In lock and with no extra delay on the feedback path, the falling edge lies half a reference period away from the rising edge of ``clk`` that samples the copy, so the sample is not taken while a bit is moving. A fixed delay near half a period puts the edge on the sampling edge, and the lock detector tolerates the result (see Lock detector). The Gray copy crosses into the reference domain through two flops and is converted back to binary there. The count of a window is the difference of two such samples, taken at the reference edges that open and close the window, so the constant delay of the synchroniser drops out. With the Gray code a sample that meets a moving bit is off by one edge at most, even when the feedback runs faster than the reference during a search.
 
 The sampler output ``early`` is asynchronous to the logic's own flops and is synchronised by two flops in the integrator (latency L = 2) and by another two in the lock detector.
+
+The counter also gives ``regular`` to the integrator. It is registered, and asserted in an update after one in which the synchronised count rose by exactly one edge since the last reference edge, which is every update of a loop that does not slip. A missing or an extra falling edge deasserts it for one update, four reference edges after the update that held the edge. The register keeps the Gray decoding and the subtraction out of the integrator's path to the code, which missed timing at the slow corner by 0.43 ns without it.
 
 ``clk`` and ``fb`` are asynchronous clock groups for timing analysis, and the inputs of the flops ``gray_stage``, ``early_stage`` (both instances) are crossings with no timing requirement. ``rst_n`` resets every flop asynchronously and must be released synchronously to ``clk``. The feedback-domain flops are released at an arbitrary phase of ``fb``, which is harmless because only differences of the count are used.
 
@@ -74,11 +76,13 @@ Value  State     Action
 
 The integrator's enable stays low for the first 128 updates after ``pump_enable`` rises. The code therefore holds still while the proportional path pulls the phase in from the search's residual frequency error, and the first update that moves the accumulator is the 129th after the pump is enabled. The searched code itself reaches ``code`` at the edge that enables the pump.
 
-A loss of lock leads through LOST to DAC, so the relock keeps the band, searches the code again and acquires from 1 LSB an update. A calibration command, a change of N or the end of the manual override starts again from BAND. A relock command starts from DAC.
+A loss of lock leads through LOST to DAC, so the relock keeps the band, searches the code again and acquires from 1 LSB an update. A calibration command, a change of N or the end of the manual override starts again from BAND. A relock command starts from DAC, except during the band search, which it starts again because no band has been chosen yet.
 
-The logic stays in ACQUIRE until lock is claimed or the acquisition times out. The time-out counts the lock windows at gain step 3 that end without a claim (``missed`` from the lock detector). At the sixth such window the sequencer returns to DAC, sets the sticky ``timed_out`` bit in STATUS and acquires again from 1 LSB an update. The count starts from zero at every entry to ACQUIRE. A loop that never reaches gain step 3 (a gain floor below 3) never times out.
+The logic stays in ACQUIRE until lock is claimed or the acquisition times out. The time-out comes at the 1536th update (six windows of 256) after the end of the hold if no lock was claimed by then, whatever the gain step. A claim in that update wins. At the time-out the sequencer sets the sticky ``timed_out`` bit in STATUS and returns to DAC, so the next acquisition starts again from a searched code at 1 LSB an update. The count of updates starts from zero at every entry to ACQUIRE.
 
-Six windows leave room for four failed windows at the slow gain before the two that claim, because a claim needs two passing windows in a row (see Lock detector). A window can fail on the settling that follows the last step-down and, with the counted edge on the sampling edge, on a count of 255 or 257 (the counter delay case of the logic bench at 1249 ps fails two of its first four windows). With the phases of the table below, a lock claimed on the sixth window comes about 8.9 us after reset. That is inside the specification's 10 us with a margin of about two windows for slower settling, and an eighth window would pass the line. A cold start that times out cannot lock within 10 us, since the relock alone takes about 4.6 us.
+The time-outs in a row are counted, and the third fails calibration: the sequencer enters FAIL instead of DAC and asserts ``cal_failed``. A lock claim, a band search (a calibration command, a change of N or the end of the manual override) or the entry into FAIL clears the count, and a relock command does not, so a relock out of FAIL gets three acquisitions again. A gain floor below 4 never lets the logic claim lock, so it ends in FAIL after three acquisitions.
+
+Six windows leave room for three failed windows before the two passing windows in a row that a claim needs (see Lock detector), because the windows start at the last step-down, which the cold start of the table below reaches 74 updates after the hold. A window can fail on the settling that follows the last step-down and, with the counted edge on the sampling edge, on a count of 255 or 257. A claim on the last window that fits comes 3011 updates (7.5 us) after reset. A cold start that times out cannot lock within 10 us, since the time-out itself comes 8.0 us after reset.
 
 Timing
 ^^^^^^
@@ -91,18 +95,18 @@ Phase                              Updates        Time, us  Cold start budget, u
 RESET                              1              0.0025
 BIAS (start-up)                    200            0.5       0.5
 BAND                               277            0.69      1.0
-DAC                                1045           2.61      2.6
+DAC                                1051           2.63      2.6
 ACQUIRE, hold                      128            0.32
-ACQUIRE, settling and step-downs   about 350      0.88      1.0 (with the hold)
-ACQUIRE, two lock windows          513            1.28      0.7
+ACQUIRE, settling and step-downs   74             0.19      1.0 (with the hold)
+ACQUIRE, lock windows              768            1.92      0.7
 =================================  =============  ========  ============================
 
-In that run ACQUIRE took 991 updates, and the cold start at N = 8 was locked 2511 updates (6.3 us) after reset was released. At N = 6 the calibration started by the write of N was locked 2343 updates after the write. The DAC search exceeds its budget line by 4 updates (10 ns), the band search is 0.31 us under its line, and the second lock window puts the claim 0.58 us past the lock window's line. The sum stays inside the 10 us of the specification. A search that ends on an end band or end segment takes one more count (69 updates in BAND, 261 in DAC).
+In that run ACQUIRE took 970 updates, and the cold start at N = 8 was locked 2499 updates (6.25 us) after reset was released. The first window after the last step-down failed on its decisions (163 early), so the claim came at the end of the third window. At N = 6 the band search, the DAC search and the acquisition of the calibration started by the write of N took 2325 updates. The DAC search exceeds its budget line by 11 updates (28 ns), the band search is 0.31 us under its line, and the lock windows put the claim 1.22 us past their line. The sum stays inside the 10 us of the specification. A search that ends on an end band or end segment takes one more count (69 updates in BAND, 261 in DAC).
 
 Searches
 --------
 
-``tayra_search`` counts feedback edges with ``tayra_freq_count`` in windows of 64 reference cycles in the band search and 256 in the DAC search. At the target frequency the feedback runs at the reference frequency, so the target counts are 64 and 256 for every N. A count below the target means the oscillator is too slow. Each trial waits 4 updates after the band or code is set, then counts one window. A trial therefore takes 69 updates in the band search and 261 in the DAC search, including the update in which the count is read.
+``tayra_search`` counts feedback edges with ``tayra_freq_count`` in windows of 64 reference cycles in the band search and 256 in the DAC search. At the target frequency the feedback runs at the reference frequency, so the target counts are 64 and 256 for every N. A count below the target means the oscillator is too slow. Each trial waits 4 updates after the band or code is set, then counts one window. A trial therefore takes 69 updates in the band search and 261 in the DAC search, including the update in which the count is read. The DAC search ends with a division of 6 cycles, so it takes 1050 updates, or 1311 with the count at an end code.
 
 Band search
 ^^^^^^^^^^^
@@ -112,19 +116,35 @@ The code is held at 512. Four binary steps find the highest band R whose count s
 DAC search
 ^^^^^^^^^^
 
-The band stays as chosen and the pump is disabled. Four binary steps on ``code[9:6]`` count at the segment boundaries, code 512 first, and keep each bit whose trial is too slow. The result is the segment S whose lower boundary is too slow and whose upper boundary is not, and the final code is its middle, ``{S, 6'b100000}``. The residual frequency error is then at most half a segment plus one count in 256, within the 1.5 % that the acquisition must pull in.
+The band stays as chosen and the pump is disabled. Four binary steps on ``code[9:6]`` count at the segment boundaries, code 512 first, and keep each bit whose trial is too slow. The result is the segment S whose lower boundary is too slow and whose upper boundary is not. The counts at both boundaries are known from the binary steps, and the final code is interpolated between them:
+
+``code = 64 S + floor(64 (256 - c_low) / (c_high - c_low))``
+
+where c_low is the count at code 64 S and c_high the count at code 64 (S + 1). The quotient is formed by a restoring division, one bit a cycle over 6 cycles (phase DIVIDE), and is kept inside the segment, so a c_high of exactly 256 gives 64 S + 63. The end segments take one more count at the end code, which is then the segment's other boundary:
+
+=====================================  ===================  =================  =================
+Case                                   Extra count at       c_low              c_high
+=====================================  ===================  =================  =================
+1 <= S <= 14                           none                 code 64 S          code 64 (S + 1)
+S = 15, every trial too slow           code 1023            code 960           code 1023
+S = 0, every trial too fast            code 0               code 0             code 64
+=====================================  ===================  =================  =================
+
+A count of exactly 256 at code 0 gives a quotient of 0 and the code 0. The frequency error after the search is within one count in 256 on a DAC that is linear over the segment, well inside the 1.5 % that the acquisition must pull in.
 
 Calibration failure
 ^^^^^^^^^^^^^^^^^^^
 
-Calibration fails when the DAC search ends at an end of its range with the count still off, which means more than one count beyond the target in the direction that the range cannot follow:
+Calibration fails when the DAC search ends at an end of its range with the count on the side of the target that the range cannot reach. There is no tolerance, so one count off fails:
 
 ======  =================================  ==========  ===========
 Search  Ends at                            Counted at  Fails when
 ======  =================================  ==========  ===========
-DAC     segment 15, every trial too slow   code 1023   count < 255
-DAC     segment 0, every trial too fast    code 0      count > 257
+DAC     segment 15, every trial too slow   code 1023   count < 256
+DAC     segment 0, every trial too fast    code 0      count > 256
 ======  =================================  ==========  ===========
+
+The code is then left at the end code.
 
 The band search never fails. When every trial is too slow it ends on band 15, and when every trial is too fast it ends on band 0, and the DAC search then decides. The DAC spans far more than half a band, so a target beyond the end band at mid code can still lie within reach of the DAC's end. At ss and 125 C, 4.0 GHz is above band 15 at mid code (3.84 GHz), and at ff 2.4 GHz is below band 0 (2.76 GHz).
 
@@ -135,7 +155,7 @@ Integrator
 
 The accumulator of ``tayra_integrator`` has 10 integer and 6 fraction bits. At every enabled update it adds K_i when the synchronised decision is late and subtracts K_i when it is early, so a late feedback edge raises the code. It saturates at 0 and at 1023 + 63/64 and never wraps. A first-order delta-sigma modulator adds the carry of the fraction to the integer part to form ``code``, which moves on the same edge as the accumulator. A load sets the accumulator to ``{preset, 6'b0}`` and clears the modulator's residue.
 
-K_i follows a schedule of four steps:
+K_i follows a schedule of five steps:
 
 =========  ===============  =================
 gain_step  K_i, LSB/update  K_i, 2^-6 LSB
@@ -144,48 +164,57 @@ gain_step  K_i, LSB/update  K_i, 2^-6 LSB
 1          1/4              16
 2          1/16             4
 3          2^-5             2
+4          2^-6             1
 =========  ===============  =================
 
-The schedule starts at step 0 after reset and after ``restart``. At every reversal of the synchronised decision while enabled, it moves down one step, never past ``gain_floor``. A reversal is counted only between two enabled updates after the last restart, and only once both synchroniser flops hold decisions taken after reset, so their reset value (late) never counts against the first real decision. While ``enable`` is low the accumulator and the schedule hold, and the modulator keeps running on the held value. A late decision at the sampler moves the code at the third update after it (L + 1).
+The schedule starts at step 0 after reset and after ``restart``. At every counted reversal of the synchronised decision while enabled, it moves down one step, never past ``gain_floor``. A reversal is seen only between two enabled updates after the last restart, and only once both synchroniser flops hold decisions taken after reset, so their reset value (late) never counts against the first real decision. While ``enable`` is low the accumulator and the schedule hold, and the modulator keeps running on the held value. A late decision at the sampler moves the code at the third update after it (L + 1). Step 4 is the final step, at which lock is claimed.
 
-Because the phase lags a moving code, the decision reverses only after the code has passed its balance by about K_i (1/a + L + 1) LSB. A walk back at a quarter of the gain would take about 4 (1/a + L + 1) updates at every step. The update that sees a step-down reversal therefore moves by no gain. It sets the accumulator to the midpoint of the last two turning points, ``(turn + accumulator) >> 1`` on the 16-bit values, so the midpoint is truncated to the accumulator's resolution of 2^-6 LSB. The following updates move by the smaller gain. A turning point is the accumulator as it stood at the update that saw a reversal. Before the first reversal the start value takes the place of the older one:
+A slip turns the decision twice without the code having passed its balance, once where the feedback's falling edge crosses the sampling edge, which the count shows, and again where the PFD wraps, which it does not. A reversal is therefore counted only when ``regular`` was asserted at the update that sees it and at the 63 updates before, and a reversal that this guard blocks also blocks the next reversal, however late that comes. A counter of quiet updates is cleared by every update without ``regular`` and counts up to 63, and its reset value is full, so the first reversal after reset counts. The register ``skip`` is set at every reversal that the guard blocks and cleared at every reversal that it passes, so two blocked reversals in one slip block only one more. ``restart`` clears ``skip`` and leaves the quiet counter as it is. A reversal that is not counted moves the accumulator by the present gain like any other update, records no turning point and keeps the gain step.
 
-================================  ====================================
-Event                             Turning point register (``turn``)
-================================  ====================================
-reset                             ``{RESET_CODE, 6'b0}``
-load                              ``{preset, 6'b0}``
-restart, or a counted reversal    accumulator before the update
-================================  ====================================
+Because the phase lags a moving code, the decision reverses only after the code has passed its balance by about K_i (1/a + L + 1) LSB. A walk back at a quarter of the gain would take about 4 (1/a + L + 1) updates at every step. The update that sees a step-down reversal therefore moves by no gain when an older turning point is held. It sets the accumulator to the midpoint of the last two turning points, ``(turn + accumulator) >> 1`` on the 16-bit values, so the midpoint is truncated to the accumulator's resolution of 2^-6 LSB. The following updates move by the smaller gain. The first step-down after a restart, a load or a gear-up has no older turning point, and it moves the accumulator by the new gain in the direction of the new decision. The step-down to step 4 does the same, because its own turning point lies nearer the balance than the midpoint with one reached at four times its gain. A turning point is the accumulator as it stood at the update that saw a counted reversal:
 
-A reversal at the floor moves the accumulator by the gain, like any other update, and still records its turning point. The midpoint lies between two values inside the rails, so it needs no saturation. The modulator's residue is kept at the jump and is cleared only by a load.
+================================  ==================================  =====================================================
+Event                             Turning point register (``turn``)   Next step-down
+================================  ==================================  =====================================================
+reset                             ``{RESET_CODE, 6'b0}``              by the new gain
+load                              ``{preset, 6'b0}``                  by the new gain
+restart, or a gear-up             kept                                by the new gain
+counted reversal                  accumulator before the update       to the midpoint, or by the new gain at the step to 4
+================================  ==================================  =====================================================
+
+A counted reversal at the floor moves the accumulator by the gain, like any other update, and still records its turning point. The midpoint lies between two values inside the rails, so it needs no saturation. The modulator's residue is kept at the jump and is cleared only by a load.
+
+A frequency step that the proportional path holds leaves the decisions on one side for as long as the code takes to follow at the slow gain. A counter of one-sided decisions therefore gears the schedule up. It counts the synchronised decisions equal to the one before, from 1 at each reversal (counted or not), and is cleared by ``restart``. When the decision of an update makes a run of GEAR_RUN (parameter, 256) at step 3 or 4, that update moves to step 2 (1/16 LSB) and by its gain, and the next counted reversals step down again. A floor of 2 or below is never geared up. GEAR_RUN lies above the longest one-sided run of a locked loop in the loop model (175 decisions at ss on the temperature ramp).
 
 Lock detector
 -------------
 
-``tayra_lock_detect`` judges windows of 256 updates, which are the 256-cycle windows of the feedback counter. In ACQUIRE a new window is started at every update while the gain step is not 3, so the first window that counts towards a claim starts at the last step-down. From there the windows run back to back. A window in ACQUIRE passes when all of these hold:
+``tayra_lock_detect`` judges windows of 256 updates, which are the 256-cycle windows of the feedback counter. In ACQUIRE a new window is started at every update while the gain step is not 4, so the first window that counts towards a claim starts at the last step-down. From there the windows run back to back. A window in ACQUIRE passes when all of these hold:
 
 * between 96 and 160 of its 256 synchronised decisions are early,
 * the code never reads 0 or 1023,
-* the gain step is 3 at every update,
+* the gain step is 4 at every update,
 * the feedback counter reads exactly 256 edges.
 
-Lock is claimed at the end of the second passing window in a row, so the claim comes 512 updates (1.28 us) after the last step-down at the earliest. A failed window starts the pair again. A window in ACQUIRE that does not claim lock raises ``missed`` for one cycle, which the sequencer counts for its time-out.
+Lock is claimed at the end of the second passing window in a row, so the claim comes 512 updates (1.28 us) after the last step-down at the earliest. A failed window starts the pair again. The update at a window's end already belongs to the next window.
 
 The edge count is what separates a locked loop from one that slips slowly with balanced decisions. A loop that slips one feedback edge in 256 updates never passes a window. A loop that slips one edge in 512 updates sweeps its phase through a whole period, so its decisions can stay balanced while its windows read 256 and 257 in turn. One window of 256 would claim lock on it, and two in a row never do.
+
+In LOCK the windows continue back to back. The edge count is judged on the running sum of (count - 256) over the windows since the claim instead of on each window alone, and a window fails on its count when the sum leaves -1 to +1. A window whose updates were all at gain step 4 is judged on its decisions against the wider range of 64 to 192 early. A window in which any update had the gain above its final step (a tracked window, the integrator geared up after a frequency step) is not judged on its decisions, since the decisions stay one-sided while the code follows the step. It fails on the count sum, on a code on a rail, or on gain step 0 at any update. Two failed windows in a row give a loss of lock, and a passing window in between resets that count.
 
 =================  ===================  =============================================  ==========================================
 Window             Early decisions      Edge count rule                                Sum of (count - 256)
 =================  ===================  =============================================  ==========================================
 ACQUIRE            96 to 160            exactly 256, in two windows in a row           cleared
-LOCK               64 to 192            sum of the windows since the claim in -1..+1   kept, cleared only at the next claim
+LOCK, step 4       64 to 192            sum of the windows since the claim in -1..+1   kept, cleared only at the next claim
+LOCK, tracked      not judged           sum of the windows since the claim in -1..+1   kept, cleared only at the next claim
 =================  ===================  =============================================  ==========================================
 
-In LOCK the windows continue back to back and are judged on the code and the gain step as before, so a gain step other than 3 also fails a window in LOCK. The decisions are judged against the wider range of 64 to 192 early. At 2^-5 LSB an update the code needs 128 net decisions (early minus late) to follow a frequency step of 4 DAC codes, while the phase error stays inside 0.1 UI. The narrow range allows 64 net decisions a window, so a step whose decisions fall into two windows fails both and declares a healthy loop lost. The wider range allows 128 a window. The claim keeps the narrow range. The edge count is judged on the running sum of (count - 256) over the windows since the claim instead of on each window alone. A window fails on its count when the sum leaves -1 to +1. Two failed windows in a row give a loss of lock, and a passing window in between resets that count.
+Every window in LOCK also fails on a code of 0 or 1023. At 2^-6 LSB an update the code needs 256 net decisions (early minus late) to follow a frequency step of 4 DAC codes, while the phase error stays inside 0.1 UI. The narrow range allows 64 net decisions a window, so a step whose decisions fall into two windows fails both and declares a healthy loop lost. The wider range allows 128 a window, and a longer run gears the integrator up, which makes its windows tracked. The claim keeps the narrow range.
 
-The rule in LOCK is needed because a count sample taken on a moving feedback edge is off by one edge at most, which is what the Gray code guarantees. When the counted edge lies within the flops' aperture of the sampling edge, as any fixed delay of the feedback path near half a period can place it, the sample at a window boundary can give the edge to either window. One window then reads 255 and the next 257, or the reverse, although no edge was lost, and a rule of exactly 256 in every window would declare a healthy loop lost. The sum over several windows is the difference of two samples, each off by one edge at most, so a locked loop keeps it within -1 to +1 at any sampling phase. A loop that slips one edge a window moves the sum by one a window. In ACQUIRE the same tie can fail a window, which the time-out allows for.
+The rule on the sum is needed because a count sample taken on a moving feedback edge is off by one edge at most, which is what the Gray code guarantees. When the counted edge lies within the flops' aperture of the sampling edge, as any fixed delay of the feedback path near half a period can place it, the sample at a window boundary can give the edge to either window. One window then reads 255 and the next 257, or the reverse, although no edge was lost, and a rule of exactly 256 in every window would declare a healthy loop lost. The sum over several windows is the difference of two samples, each off by one edge at most, so a locked loop keeps it within -1 to +1 at any sampling phase. A loop that slips one edge a window moves the sum by one a window. In ACQUIRE the same tie can fail a window, which the time-out allows for.
 
-The sum is not restarted after a failed window, because a restart would let a loop that slips one edge a window fail and pass in turn and never be declared lost. Once the sum has left -1 to +1, every window fails until the next claim. The detector therefore keeps the sum in two bits and a flag, and it never wraps. A loop that starts to slip by one edge a window in LOCK is declared lost at the end of the fourth whole window of the slip at the latest. From a sum of 0 with clean samples the loss comes at the end of the third window, and from a sum of +1 with a slip to 255 at the end of the fourth.
+The sum is not restarted after a failed window, because a restart would let a loop that slips one edge a window fail and pass in turn and never be declared lost. Once the sum has left -1 to +1, every window fails until the next claim. The detector therefore keeps the sum in two bits and a flag, and it never wraps. A loop that starts to slip by one edge a window in LOCK is declared lost at the end of the fourth whole window of the slip at the latest. From a sum of 0 with clean samples the loss comes at the end of the third window, and from a sum of +1 with a slip to 255 at the end of the fourth. The same holds in tracked windows.
 
 A loop that slips more slowly than one edge in 512 updates can show two windows of 256 in a row. Its phase then sweeps a half period in more than 256 updates, so at most one window of such a pair has a decision reversal near its middle and the other is unbalanced. The pair is judged on its decisions as well as its counts for that reason. Should such a loop claim lock, the running sum loses it at its second slip after the claim.
 
@@ -197,16 +226,18 @@ The Icarus testbenches below run under pytest (``tests/test_rtl.py``, ``tests/te
 ==========================  ===========================================================================================
 Testbench                   Checks
 ==========================  ===========================================================================================
-tb_integrator               sign and latency of a decision, no reversal on the reset value, a step-down from a known limit cycle to its midpoint, schedule to every floor, restart, hold, rails, slow-gain mean
-tb_freq_count               exact counts at 11 feedback phases, one with the falling edge on the sampling edge, and at 0.5x to 2x the reference
-tb_search                   166 targets from below band 0 to above band 15, chosen band nearest the target, residual within 1.5 %, failures at both ends of both searches, the DAC tolerance one count either side
-tb_lock_detect              lock with 96, 128 and 160 early at the end of the second window and not the first, no lock with 95 or 161 early or with 250, 255 or 257 edges, slow gain only, rails, loss after two failed windows, loss within four windows of 257 edges, no loss in lock with 64 or 192 early and loss with 63 or 193. A second detector fed with window counts: no claim on 255, 257 or the two in turn, nor on 256 alternating with 255 or 257 (both orders), nor on slips of one edge in 512, 768 and 1024 updates with the decisions of the phase's sweep at 8 start points, no failed window in lock on 256 or on 255 and 257 in turn (both orders), loss after 3 windows of 255 or 257 from a sum of 0 and after 4 from the far end, the sum kept through a window failed on its decisions and cleared at the next claim
+tb_integrator               sign and latency of a decision, no reversal on the reset value, the first step-down by the new gain, the later ones to the midpoint and the one to step 4 by its gain (after a restart, a load and a gear-up), a step-down from a known limit cycle to its midpoint, schedule to every floor, reversals at 0, 10 and 63 updates after an irregular count that are blocked and at 64 and 150 that count, the reversal after a blocked one skipped although it comes 64 or more regular updates after the irregular count and the one after that counted, two blocked reversals in one slip that skip only one more, a skip at step 4 that records no turning point, ``skip`` clear after reset and cleared by a restart that leaves the guard running, gear-up to step 2 at decision GEAR_RUN of a run at step 3 or 4 and not at decision GEAR_RUN - 1, none at steps 0 to 2, a run restarted by an uncounted reversal, restart, hold, rails and the slow-gain mean at steps 3 and 4
+tb_freq_count               exact counts at 11 feedback phases, one with the falling edge on the sampling edge, and at 0.5x to 2x the reference, the number of updates without ``regular`` at each, and ``regular`` low in exactly one update, four edges later, for a missing and for an extra falling edge
+tb_search                   168 targets from below band 0 to above band 15, chosen band nearest the target, the final code against the interpolation formula, the residual within one count in 256, failures at both ends of both searches, a count of 256 at either end code that passes and 255 at code 1023 or 257 at code 0 that fails. Thirteen DAC searches on given counts: quotients 0, 7, 32, 39 and 63 (63 with c_high of 256 and of 257), both end segments, and the end codes at 255, 256 and 257
+tb_lock_detect              lock with 96, 128 and 160 early at the end of the second window and not the first, no lock with 95 or 161 early or with 250, 255 or 257 edges, no lock at gain steps 2 and 3, rails, loss after two failed windows, loss within four windows of 257 edges, no loss in lock with 64 or 192 early and loss with 63 or 193, no loss in lock at gain steps 1 to 3 with 200 early and loss at step 0. A second detector fed with window counts: no claim on 255, 257 or the two in turn, nor on 256 alternating with 255 or 257 (both orders), nor on slips of one edge in 512, 768 and 1024 updates with the decisions of the phase's sweep at 8 start points, no failed window in lock on 256 or on 255 and 257 in turn (both orders), loss after 3 windows of 255 or 257 from a sum of 0 and after 4 from the far end, the sum kept through a window failed on its decisions and cleared at the next claim. Tracked windows: passing with 200 and 30 early at step 2 and with one update at step 3, the next window tracked too, failing on a rail, on a window of 258 and on the third window of 255 or 257, and on gain step 0 in the window or at its last update
 tb_lock_detect_slow_slip    256, 256 and 257 in turn with 128 early in every window, which must never claim. It claims, and is kept as an expected failure (see Lock detector)
-tb_sequencer                time-out at the sixth missed window and not before, a claim on the last window, the time-out's path to DAC with the integrator restarted, ``missed`` ignored in LOCK, the count cleared at every acquisition
-tb_logic                    cold start, hold of 128 updates, loss and relock on a 3 % step, N = 6, manual override, failure with the oscillator 0.4x and 3x
+tb_sequencer                hold of 128 updates, time-out in the 1536th enabled update and its path to DAC with the integrator restarted, a claim in that update that wins, the count of updates new at every acquisition, FAIL at the third time-out in a row, the count cleared by a claim, by a calibration and by the entry into FAIL and not by a relock, three acquisitions again after a relock out of FAIL, a relock in the band search that starts it again, a relock in the DAC search
+tb_logic                    registers after reset (STATUS 0x8010 in BIAS), cold start, hold of 128 updates, lock held through a 3 % step with tracking in STATUS and the code at its new balance, loss and relock on a step of 9.7 % down, N = 6, manual override, GAIN 0 to 4 and five refused writes, a floor of 3 in lock with tracking, three time-outs of 1664 updates at floor 3 and FAIL, every STATUS read against the outputs, failure with the oscillator 0.4x and 3x
 tb_reset                    every output bit during reset and four cycles after it (``tayra.reset_test``)
 ==========================  ===========================================================================================
 
+The integrator's Python twin (``tayra.model.Integrator``) is compared with the RTL register by register over 40 000 updates of random stimulus with irregular counts, long one-sided runs and every gain floor (``tests/test_model.py``, ``test_integrator_matches_rtl``).
+
 ``tayra.reset_test.run(folder)`` compiles ``tb_reset`` with the RTL and returns the number of unknown output bits. It raises on a failed compile, a failed run or a report line it cannot read. The same test runs on the netlist that Yosys writes after ``synth``, together with a check that the netlist has no latches (``test_synthesis_clean_and_reset_known``).
 
-The integrator also runs inside ngspice through ``d_cosim``. ``tayra.integrator.cosim_lines`` ties ``enable`` high by default, ``restart`` low and ``gain_floor`` to 3, and can bridge ``gain_step`` out to two analog nodes.
+The integrator also runs inside ngspice through ``d_cosim``. ``tayra.integrator.cosim_lines`` ties ``enable`` high by default, ``restart`` low, ``regular`` high and ``gain_floor`` to 4, and can bridge ``gain_step`` out to three analog nodes.

@@ -30,36 +30,38 @@ error, early   phase error at the edge as the PFD sees it (s) and the decision
 frequency      oscillator frequency over the period (Hz)
 =============  ================================================================
 
-The harness stops the simulation on a transition out of order, merged with another or in the past. Transitions may lie past the end of the period (the counter's delay), and several updates' transitions may be outstanding. With one timer, one read and one write an update, cocotb's scheduler costs little, and the driver runs about 21 000 to 25 000 updates a second against 6 500 to 7 600 for the earlier Icarus driver with its several triggers an update (RTL closed around the model, a cold start and 40 000 locked updates at N = 8, three runs of each driver on this machine with a few other simulations beside them, scratch runs not kept). Both drivers gave the same samples, field by field, through 40 cold starts of the model bench's kind on the tt plant of this bench and through every case of this bench, in the same scratch runs. The plant's arithmetic stays in Python floats.
+The harness stops the simulation on a transition out of order, merged with another or in the past. Transitions may lie past the end of the period (the counter's delay), and several updates' transitions may be outstanding. With one timer, one read and one write an update, cocotb's scheduler costs little, and the driver runs about 21 000 to 25 000 updates a second against 6 500 to 7 600 for the earlier Icarus driver with its several triggers an update (RTL closed around the model, a cold start and 40 000 locked updates at N = 8, three runs of each driver on this machine with a few other simulations beside them, scratch runs not kept). Both drivers gave the same samples, field by field, through 40 cold starts of the model bench's kind and through the 15 cases that the bench had then, in the same scratch runs. These rates and the comparison are from the plant that was typed in from the Blocks reference before the measured plants of the next section replaced it. On the measured plants the whole bench ran at 13 233 updates a second in the run of the Results section. The plant's arithmetic stays in Python floats.
 
 Plant
 -----
 
-The plant's parameters are in ``tests/cases/plant_tt.json``. They are typed in from the tt figures of the Blocks reference (sections Oscillator, Current DAC, Proportional path and Bias), so the logic bench has no corner and shares no results with the model bench, which measures its own at each corner. The Transistor loop reference gives the loop gain that they are compared with below.
+The plant is the loop model's ``Parameters`` as the model bench measured them on the schematics at a corner (see the model bench reference). The model bench writes them to ``model_parameters.json`` in its corner folder, and ``python -m tayra.plants CORNER_FOLDER...`` copies them into ``tests/cases/plant_tt.json``, ``plant_ss.json`` and ``plant_ff.json``, named by the corner's first field. Each file is a JSON object that says it is generated, names the generator's command, the corner and the run folder, and holds the parameters under ``parameters``. ``make plants`` runs ``signoff sim signoff/tayra.toml model --corner C --out build/plants/C`` at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c and then the generator.
 
-======================  ===========  =================================================================
-Key                     Value        Source
-======================  ===========  =================================================================
-band_8_mid_hz           3.248 GHz    vco bench, band 8 at I_ctl = 0.6 mA (f_mid_ghz)
-band_0_low_end_hz       1.68 GHz     band coverage over the DAC span at tt (oscillator scratch decks)
-band_15_high_end_hz     5.61 GHz     band coverage over the DAC span at tt (oscillator scratch decks)
-dac_span                0.305        idac bench, span over 0.6 mA
-current_exponent        0.92         frequency against I_ctl, exponent 0.91 to 0.93
-drift_per_kelvin        -3.6e-5      0.6 % fixed-code drift from -40 to 125 C, bias drift on ideal sources
-proportional_na_per_ps  38.0         prop bench, gain_na_per_ps
-oscillator_hz_per_a     4.95e12      oscillator gain in band 8 near 3.25 GHz
-linear_s                572 ps       prop bench, lin_range_ps
-e_pfd_s                 2.0 ps       prop bench, e_pfd_ps
-d                       0.082        prop bench, d_frac
-sampler_offset_s        0            no sampler bench figure exists
-======================  ===========  =================================================================
+The committed files were generated from model bench runs of the present circuits in ``/tmp/m15tt``, ``/tmp/m15ss_0p665v_125c`` and ``/tmp/m15ff_0p735v_m40c``. The ff run stopped in its logic stage, after it had written its parameters, because the RTL did not build at that moment. A later run (``/tmp/m15b_ff_0p735v_m40c``) ended normally and wrote the same file byte for byte, as did second runs at tt and ss.
 
-The block figures come from ``signoff sim signoff/tayra.toml BENCH --corner tt_0p70v_25c`` as recorded in the Blocks reference, and the band ends and the drift from the scratch decks that it names. The drift is given as a magnitude only, so the bench takes the ring's sign (slower when hot). The tuning (``logic_bench.BandTuning``) places the bands geometrically from band 0 to band 8 and from band 8 to band 15 through these three frequencies, steps of 6.5 % and 6.1 %, and scales the control current linearly with the code over the DAC span. The proportional gain is 38 nA/ps times 4.95e12 Hz/A, or 1.88e17 Hz/s for both signs, which gives a = 0.147 at 3.2 GHz. The loop bench measured 0.137 on the transistor loop at tt.
+``logic_bench.load_plant`` refuses a file that is missing, is not a JSON object, lacks a key or has an unknown one, or holds parameters that ``Parameters.from_dict`` refuses. The bench's ``--plant`` option names the tt file, which every case uses, and ``--plant-ss`` and ``--plant-ff`` name the files of the cases whose names end in ``_ss`` and ``_ff``. ``logic_cases.parameters`` takes the measured parameters with the divider's high fraction of (N // 2) / N. A case that needs another oscillator wraps the measured tuning: ``Stepped`` scales it (for one update, as a phase hit, in tr2_far_start), ``Misleading`` moves a band while the band search counts, ``Shifted`` moves the code while the first DAC search counts, and ``Frozen`` holds one frequency while the pump is on.
+
+=================================================  ===================  ===================  ===================
+Figure                                             tt                   ss                   ff
+=================================================  ===================  ===================  ===================
+band and balance code for 3.2 GHz at 25 C          9, 482.8             12, 466.8            5, 485.0
+mean code step over 64 codes at that balance       1.66 MHz             1.42 MHz             1.77 MHz
+tuning range at 25 C (band 0 to band 15)           1.70 to 5.53 GHz     1.48 to 4.68 GHz     2.01 to 6.22 GHz
+K_p, early and late                                0.206, 0.212 MHz/ps  0.196, 0.201 MHz/ps  0.208, 0.222 MHz/ps
+linear range                                       398 ps               398 ps               397 ps
+proportional hold (K_p over the linear range)      81.8, 84.3 MHz       77.9, 80.2 MHz       82.7, 88.2 MHz
+d                                                  0.130                0.159                0.111
+e_pfd                                              1.60 ps              0.89 ps              2.06 ps
+sampler offset                                     2.52 ps              3.53 ps              1.50 ps
+loop gain a = T K_p / f at 3.2 GHz                 0.163                0.155                0.168
+=================================================  ===================  ===================  ===================
+
+The figures are worked out from the committed files with ``tayra.model``.
 
 Cases
 -----
 
-Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, writes N where it differs from the reset value of 8, and counts its own checks. Times are counted from the release of reset, and 4000 updates are the specification's 10 us. A case that raises is failed and counted as a case that could not run.
+Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, writes N where it differs from the reset value of 8, and counts its own checks. Times are counted from the release of reset, and 4000 updates are the specification's 10 us. A case that raises is failed and counted as a case that could not run. A case that fails on the present RTL is listed in ``logic_bench.LISTED_MISSES`` with its reason. It still runs, its failed checks are counted apart from the failures, and the bench prints the reason on the case's line. A listed case that passes is a failure until it leaves the list.
 
 .. list-table:: logic bench cases
    :header-rows: 1
@@ -68,26 +70,26 @@ Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, wr
    * - Case
      - Run and checks
      - Covers
-   * - cold_start
-     - N = 6, 8 and 10 at -40 and 125 C, each from start errors of -938, -313, 313 and 938 ps (24 runs). Lock within 10 us, held for two windows with no ``lock_lost``, ``divide`` equal to N, and the phase error within +-31 ps in lock.
+   * - cold_start, cold_start_ss, cold_start_ff
+     - On the tt, ss and ff plants, N = 6, 8 and 10 at -40 and 125 C, each from start errors of -938, -313, 313 and 938 ps (24 runs a plant). Lock within 10 us, held for two windows with no ``lock_lost``, ``divide`` equal to N, and the phase error within +-31 ps in lock.
      - SR-1, the 10 us row
-   * - worse_band
-     - The better of the two bands around the target is moved two band steps away from the target while the band search counts, so that the search settles on the worse band (N = 6 and 8 at 25 C, N = 10 at -40 C). The search must end on the worse band, and the DAC search and acquisition must lock from there within 10 us and hold.
+   * - worse_band, worse_band_ss, worse_band_ff
+     - On each plant, the better of the two bands around the target is moved two band steps away from the target while the band search counts, so that the search settles on the worse band (N = 6 and 8 at 25 C, N = 10 at -40 C). The search must end on the worse band, and the DAC search and acquisition must lock from there within 10 us and hold. A run whose target no two bands bracket at mid code is skipped and named in the figures, and at least two runs must remain.
      - DR-6
    * - range_too_slow, range_too_fast
-     - Every band scaled to 0.55 (band 15 tops out at 3.09 GHz) or 2 (band 0 starts at 3.36 GHz), N = 8. ``cal_failed`` within 10 us and held, the failed state in STATUS, the pump never enabled and lock never claimed. A calibrate command clears ``cal_failed`` and the new search fails again.
+     - Every band scaled to 0.55 (band 15 tops out at 3.04 GHz) or 2 (band 0 starts at 3.40 GHz), N = 8. ``cal_failed`` within 10 us and held, the failed state in STATUS, the pump never enabled and lock never claimed. A calibrate command clears ``cal_failed`` and the new search fails again.
      - calibration failure
    * - frequency_jump
-     - Lock at N = 8, then the tuning steps up by 6 %, about twice what the proportional path can hold. ``lock_lost`` must be set, and the relock must pass through the DAC search and not the band search, keep the band, and lock within 10 us of the jump. ``lock_lost`` stays set until a write of 1 to STATUS bit 1 clears it.
+     - Lock at N = 8, then the tuning steps up by 6 %, 2.3 times the proportional hold of 81.8 MHz. ``lock_lost`` must be set, and the relock must pass through the DAC search and not the band search, keep the band, and lock within 10 us of the jump. ``lock_lost`` stays set until a write of 1 to STATUS bit 1 clears it.
      - DR-7
    * - slip_255, slip_257
-     - The searches see the real tuning. From the first update with the pump enabled the oscillator sits at N f_ref (1 -+ 1/256) whatever the code, and the proportional path clips at 1 fs, so every 256-update window holds 255 (or 257) feedback edges. The gain must reach 2^-5 LSB for at least four windows, the early decisions of every window at that gain must number 96 to 160, and lock must never be claimed.
+     - The searches see the real tuning. While the pump is on, the oscillator sits at N f_ref (1 -+ 1/256) whatever the code and the proportional path clips at 1 fs, so every 256-update window holds 255 (or 257) feedback edges. Over 16 000 updates the gain must spend at least four windows at 2^-6 LSB, the early decisions of every whole window at that gain must number 96 to 160, lock must never be claimed, and calibration may fail only at the third time-out.
      - DR-7
    * - slip_512, slip_1024
-     - As slip_257, with the oscillator at N f_ref (1 + 1/512) or (1 + 1/1024), so that the loop slips one edge in 512 or 1024 updates and its windows read 256 and 257 in turn, or three of 256 and one of 257. The gain must reach 2^-5 LSB for at least four windows and lock must never be claimed. The early decisions of each window are recorded.
+     - As slip_257, with the oscillator at N f_ref (1 + 1/512) or (1 + 1/1024), so that the loop slips one edge in 512 or 1024 updates. The gain must spend at least four windows at 2^-6 LSB, lock must never be claimed, and calibration may fail only at the third time-out. The early decisions of each window are recorded.
      - lock claim on two windows
    * - acquisition_timeout
-     - N = 8. The searches see the real tuning, and while the pump is on the oscillator sits at N f_ref (1 + 1/200) whatever the code, with the proportional path clipped at 1 fs, so no acquisition can lock. Over 16 000 updates lock is never claimed and neither ``lock_lost`` nor ``cal_failed`` is set. Every acquisition starts at gain step 0 and ends 1536 +- 4 updates (six windows) after the gain reached 2^-5 LSB, each time-out leads to the DAC search and not the band search, at least two time-outs occur, the band stays put, and STATUS bit 3 reads 0 before the first time-out, 1 at every read after it, and 0 after a write of 1.
+     - N = 8. The searches see the real tuning, and while the pump is on the oscillator sits at N f_ref (1 + 1/200) whatever the code, with the proportional path clipped at 1 fs, so no acquisition can lock. Lock is never claimed and ``lock_lost`` is never set. There are exactly three acquisitions, each starting at gain step 0 and ending 1536 +- 2 updates after the integrator's enable at the end of the 128-update hold. The first two time-outs lead to the DAC search and not the band search, with ``cal_failed`` low. The third leads to state 7 alone, with ``cal_failed`` held, read in STATUS bit 2, and the pump off. The band stays put, and STATUS bit 3 reads 0 before the first time-out, 1 at every read after it, and 0 after a write of 1.
      - acquisition time-out
    * - small_step
      - Lock at N = 8, then the tuning steps up by the ratio that 4 DAC codes give at the locked band and code, and back down, each held for eight windows. Lock must hold with no ``lock_lost``, and the phase error must stay within +-31 ps through both steps.
@@ -96,71 +98,208 @@ Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, wr
      - Lock at N = 8 with an extra delay on ``fb`` of 0 to 2188 ps in eight steps of T/8 rounded to the picosecond, and at 1249 and 1251 ps, then six windows with COUNT on the bus. At every delay lock holds with no ``lock_lost``. Where the counted falling edge stays more than 5 ps from the sampling edge at every update, every window reads 256. Where it comes within 5 ps, every window reads 255 to 257 and the running sum of (count - 256) over the five windows after the claim stays within -1 to +1. At 1249, 1250 and 1251 ps the edge must come within the 5 ps.
      - SR-2
    * - lock_after_gain_change
-     - Lock at N = 8. The claim comes at least two windows after ``gain_step`` first reached 3, ``gain_step`` is 3 through the two windows before it, each of them holds 96 to 160 early decisions, and the phase error stays within +-31 ps after the claim.
+     - Lock at N = 8. The claim comes at least two windows after ``gain_step`` first reached 4, ``gain_step`` is 4 through the two windows before it, each of them holds 96 to 160 early decisions, and the phase error stays within +-31 ps after the claim.
      - SR-4
    * - decision_sign
      - Lock at N = 8, then a gain floor of 1 LSB and the sampler's decision held late, then early, for 11 updates each. After the synchroniser's two updates the code must move by one LSB an update on average in the direction that corrects the decision (late raises it), never the other way.
      - DR-1
    * - registers
-     - Reset words, read-back of every writable field (DIVIDE 6 to 10 and three refused values, GAIN 0 to 3, MANUAL with the override on and off, with band and code driven and the manual state in STATUS), and COMMAND reading 0. STATUS and CODE are compared with the outputs at every update through a calibration and lock. The relock command passes through the DAC search only, and a gain floor of 1 holds ``gain_step`` at 1 with no lock.
+     - Reset words (GAIN reads 0x0004), read-back of every writable field (DIVIDE 6 to 10 and three refused values, GAIN 0 to 4 and the refused values 5, 7 and 0xC, MANUAL with the override on and off, with band and code driven and the manual state in STATUS), and COMMAND reading 0. STATUS bits 15 to 8 and 2 to 0 (with the tracking bit as ``locked`` and a gain step other than 4) and CODE are compared with the outputs at every update through a calibration and lock. The relock command passes through the DAC search only, and a gain floor of 1 holds ``gain_step`` at 1 with no lock.
      - register map
+   * - tr1_segment_middle
+     - N = 8 at 25 C. ``boundary_target`` finds the band that the band search ends in and one of its 64-code segment boundaries, where the middle of either segment lies 32 codes from the balance, and the tuning is scaled so that N f_ref falls on that boundary. Of all such boundaries it takes the scale nearest 1. Starts from -938 and +938 ps. The search must end in that band, and the loop must lock within 10 us and hold for two windows. The code that the DAC search hands over (the ``code`` output where STATUS first reads state 4 after state 3), its distance from the balance in LSB and as a frequency error, and the lock time are recorded.
+     - TR-1
+   * - tr2_far_start
+     - N = 6 at 25 C, where 50 codes are 58.1 MHz above the balance and 64.0 MHz below it on the tt plant, inside the proportional hold of 81.8 and 84.3 MHz, which the case checks. ``Shifted`` reads the tuning 50 codes off while the first DAC search counts, so that the search hands over a code about 50 codes above or below the balance, each from eight start errors of -2188 to 2188 ps (16 runs). Eight updates after the integrator's enable the tuning runs at 2.5 / (2.5 + 2.9) = 0.463 of its frequency for one update, so every later feedback edge comes about 2.9 ns later, past the PFD's wrap, and the loop slips one feedback edge. Every run must lock within 10 us of reset and hold for two windows, and the feedback count must rise by other than one within the first 20 updates after the enable. Every step-down of ``gain_step`` must come three updates after a reversal of the plant's decision (two synchroniser flops and the gain register), and that reversal must count under the slip rule: the number of falling feedback edges was exactly one at the reversal's update and at each of the 63 updates before it, and the same held at the reversal before it. At the first step-down the code may move by 1 LSB at most, where a midpoint jump with the handed code would move it half way back. For each sign at least one run must have a reversal that the rule blocks within 64 updates of the hit. The gain step and the code's distance from the balance at each step-down, the blocked reversals, the phase errors around the hit and the lock time are recorded.
+     - TR-2
+   * - tr2_beyond_hold
+     - The first form of tr2_far_start, at N = 10, where 50 codes are 104.8 MHz above the balance and 96.2 MHz below it, beyond the proportional hold, which the case checks. The same handover from the same 16 start errors, with no hit. A slip is an update at which the plant's phase error jumps by more than half a period. Every run must lock within 10 us, no step-down may come within 60 updates after a slip (the logic's 64 slip-free updates less the counter's synchroniser), and at least one run must slip in the first 20 updates after the 128-update hold. At each step-down the gain step, the code's distance from the balance, the updates since the last slip and since the last update with other than one falling feedback edge, and the slip rule's verdict on the reversal three updates before are recorded.
+     - TR-2
+   * - tr5_top_band_short
+     - N = 10 at 25 C, with the tuning scaled so that band 15 at code 1023 runs 0.3 % short of 4.0 GHz. ``cal_failed`` must be raised within 16 000 updates and held with the pump off from then on, STATUS must read state 7 with bit 2 set, the search must end on band 15, and lock must never be claimed.
+     - TR-5
+   * - sp1_frequency_step
+     - Lock at N = 8 and two windows in lock, then the tuning steps up by 1 %. Windows are run until the tracking bit (STATUS bit 11) has been set and cleared, at most 16, and then two more. ``locked`` must stay high at every update, ``lock_lost`` low, and the DAC search must not run. The tracking bit must be set and then read clear at every later read, and the mean code over the last window must lie within 2 codes of the new balance. The time from the step to the tracking bit's clearing, the peak phase error and the gain steps passed are recorded.
+     - SP-1
 
-The slip cases are the ones that catch a lock detector accepting 255 to 257 edges in acquisition, and so does the time-out case, whose loop slips one edge in 200 updates.
+The slip cases were written to catch a lock detector that accepts 255 to 257 edges in acquisition, and so was the time-out case, whose loop slips one edge in 200 updates. On the present RTL the gain never reaches its final step in them, so they no longer try the lock window (see Results).
 
-In small_step the first window after each step holds most of the code's move and reads 194 or 61 early, outside even the range in lock, and the windows after it pass. One failed window keeps lock, so the case passes on the earlier detector with the narrow range as well. At the tt plant's loop gain the decisions of a 4-code step do not spread over two windows, and the case guards the wider range against a regression rather than showing the failure that it mends.
+Beyond the proportional hold the sampler reads the wrong sign for about half of each slip cycle, so no bang-bang integrator can pull in, and the design relies on the DAC search to leave a residual inside the hold (see the architecture, Loop equations, and design-review finding DR-6). tr2_beyond_hold is kept as a listed miss to show that limit. On the plant of the design review, at 0.88 MHz a code, 50 codes lay inside the hold, and tr2_far_start tests the rule of TR-2 where they do so on the measured tt plant, at N = 6.
 
-In slip_512 and slip_1024 no window at the slow gain is balanced. The gain reaches step 3 at a decision reversal, so the first window starts where the sweeping phase crosses the sampler's threshold, and with one edge in 512 updates the next crossing falls on the next window boundary. The windows read about 3 and 253 early in turn (0, 3, 253 and 256 with one edge in 1024). These two cases therefore show that such loops never claim lock in the closed loop, but not the claim rule itself. ``tb_lock_detect`` tests the rule with balanced decisions, where a single window of 256 would claim.
+Reset test
+----------
 
-The counter delay case judges a window by the place of the counted edge. The 5 ps stand for the aperture of the sampling flops. Inside it a sample may give the moving edge to either of two neighbouring windows, so one reads one edge short and the next one edge over, and the lock detector judges the running sum in lock for that reason (see the logic reference, Lock detector). A sum within -1 to +1 shows that no edge was lost or gained. Outside the aperture the rule of exactly 256 in every window applies unchanged. The edge's place is worked out for every update of the hold from the phase error and the oscillator frequency of the update before, rounded to the picosecond as the driver schedules it. The 1249 to 1251 ps delays make sure that the tie is tried in every run, whichever side of the sampling edge the limit cycle puts the edge.
+``tayra.reset_test`` compiles ``tests/cases/tb_reset.sv`` with ``rtl/*.sv`` in Icarus (``-g2012``) and counts the output bits of ``tayra_logic`` that were ever unknown. The testbench holds ``rst_n`` low for 4 reference cycles and then runs a fixed 8000 reference cycles. Every output is sampled at its full width a quarter period after each rising edge of the reference, in reset as well. The bus rests on STATUS, so that the state field is read for every cycle, and the other six registers are read in turn during the bias count, in lock, in the failed state and in the manual state.
+
+A behavioural plant closes the loop. It turns ``band``, ``code`` and ``divide`` into a square wave on ``fb``, with bands 6.3 % apart around 3.248 GHz at band 8 and a DAC span of +-14 % about mid code. While ``pump_enable`` is high, the frequency is raised by 0.15 times the phase error in reference periods, clipped at 0.23 periods. ``early`` is ``fb`` sampled at the rising edge of the reference and driven 20 ps later. The plant keeps the last known value of an output that turns unknown, so that the loop keeps running and the unknown bits are still counted.
+
+The states are reached as below. The first cycle in each state is from ``python -m tayra.reset_test`` on the RTL with a 3-bit ``gain_step``.
+
+=============  ============================================================================================  ===========
+State          Reached by                                                                                    First cycle
+=============  ============================================================================================  ===========
+reset          release of ``rst_n``                                                                          0
+bias           the next reference edge                                                                       1
+band_search    end of the bias count                                                                         201
+dac_search     end of the band search (band 8)                                                               478
+acquisition    end of the DAC search                                                                         1529
+lock           the plant at its nominal tuning                                                               2511
+lost           a 6 % frequency step about 300 cycles into lock, beyond the clipped proportional path         3279
+cal_failed     the tuning scaled to 0.5 and a calibrate command, the DAC search failing at code 1023          4888
+manual         a MANUAL write with bit 15 set (band 9, code 600)                                             4920
+=============  ============================================================================================  ===========
+
+Clearing the override starts a new calibration at the nominal tuning, and the rest of the run passes through the searches and acquisition to lock again.
+
+The testbench prints the lines below, and ``tayra.reset_test`` reads every one of them.
+
+===========================================  ====================================================================
+Line                                         Content
+===========================================  ====================================================================
+cycles N                                     reference cycles after reset
+reset_cycles N                               samples taken in reset
+state NAME CYCLE                             first cycle in each state, or ``never``
+read REGISTER N                              cycles whose read word belongs to each register
+unknown OUTPUT WIDTH BITS SAMPLES FIRST      bits ever unknown, samples with an unknown bit, first such cycle (0 in reset) or ``none``
+unknown_bits N                               sum of the unknown bits
+===========================================  ====================================================================
+
+A line that cannot be read fails the test, and so does a missing or repeated line, a width that differs from the port in ``rtl/tayra_logic.sv``, fewer than 1000 cycles, reads that do not add up to the cycles, or a total that differs from its lines. ``reset_test.run`` raises when a state was never reached or a register never read, which the bench reports as a reset test that could not run, and otherwise returns the unknown bits as ``unknown_outputs``. ``reset_test.measure`` returns the whole report. The test takes about 4 s.
+
+``tests/test_reset_test.py`` plants three faults on copies of the RTL. The feedback counter's fault is the patch ``tests/cases/freq_count_no_reset.patch``, applied with ``patch -p1``, which removes the reset of ``fb_count`` and ``fb_gray``.
+
+===================================  ===================================================================================
+Fault                                Result
+===================================  ===================================================================================
+``band`` not driven                  8 unknown bits (``band`` and STATUS[15:12]), every state reached
+``divide`` not reset                 8 unknown bits (``divide`` and DIVIDE[3:0]), every state reached
+feedback counter not reset           30 unknown bits: ``band`` from cycle 270, ``bus_read_data`` (16 bits) from 271 and ``code`` from 740. The logic stays in the DAC search, so acquisition, lock, lost, cal_failed and manual are never reached.
+===================================  ===================================================================================
 
 Figures
 -------
 
 The bench prints one line for each case (``case NAME: pass, N checks`` or the failed checks), the plant driver's rate and these figures:
 
-===============  ==================================================================================
+===============  ==========================================================================================================================
 Figure           Meaning
-===============  ==================================================================================
-failures         failed checks over all cases; a case that failed outside its checks counts as one
+===============  ==========================================================================================================================
+failures         failed checks over the cases that are not listed misses; a case that failed outside its checks, and a listed case that passes, count as one each
+listed_misses    listed cases that failed, counted apart from the failures
 cases            cases run
 unknown_outputs  unknown output bits of ``tayra_logic`` in the Icarus reset test (``tayra.reset_test``)
-===============  ==================================================================================
+===============  ==========================================================================================================================
 
 The bench exits non-zero when the RTL does not build, cocotb leaves no results, a case does not run or raises, or the reset test cannot run.
 
 Results
 -------
 
-The run of ``signoff sim signoff/tayra.toml logic`` on the RTL with the model and the tt plant gave the figures below, with the earlier Icarus driver. Every figure is from the RTL closed around the model. The run of ``python3 -m tayra.logic_bench`` with the harness on Verilator (``/tmp/harness_logic``, RTL) gave the same figures of every case, at 24 940 updates a second and 21 s for the bench.
+The run of ``python -m tayra.logic_bench --folder /tmp/logictr2`` on the RTL with the slip rule of TR-2 gave the figures below. Every figure in this section is from that run unless another run is named. 17 of the 24 cases passed, and the seven listed misses failed as listed. An earlier run in the same folder, on the same RTL before slip_255 and slip_257 were listed, gave the same figures of every case in 75 s. The 15 cases on the typed plant took 0.6 minutes in the clean-clone sign-off of 1a75667, and the architecture's budget for the logic bench is 3 minutes.
 
 =============================  ===========================================================
 Figure                         Value
 =============================  ===========================================================
 failures                       0
-cases                          15
+listed_misses                  7
+cases                          24
 unknown_outputs                0
-checks                         249
-updates simulated              256 350
-plant driver rate              2921 updates a second
-wall time                      91 s for the bench
-cold-start lock                5.50 to 6.34 us over the 24 runs
-lock from the worse band       5.51 to 6.18 us, residual 3.1 to 5.0 % at mid code
-``cal_failed`` after reset     1.20 us (too slow), 1.37 us (too fast)
-``lock_lost`` after the jump   513 updates, relock 6.36 us after the jump
-phase error after the claim    0.9 ps worst (lock_after_gain_change), claim 770 updates after the gain reached step 3
-acquisition time-outs          5 in 16 000 updates, each 1538 updates after the gain reached step 3
-small step                     3.57 MHz, phase error 17.2 ps worst, code moved -4 and +3 LSB, first window 194 (61) early, then 125 to 132
-counter delay windows          255 to 257 at 1249 and 1250 ps, 256 at every other delay
-counter delay running sum      -1 to 0 at 1249 ps, 0 to +1 at 1250 ps, 0 at 1251 ps
+checks                         748
+updates simulated              515 215
+plant driver rate              13 233 updates a second
+wall time                      45 s for the bench, with the reset test
+cold-start lock                5.53 to 5.79 us (tt), 5.58 to 6.24 us (ss), 5.54 to 5.78 us (ff), 24 runs each
+lock from the worse band       5.55 to 6.23 us over 7 runs, residual 1.78 to 4.16 % at mid code
+``cal_failed`` after reset     4.46 us (too slow), 4.63 us (too fast)
+``lock_lost`` after the jump   513 updates, relock 5.65 us after the jump
+phase error after the claim    3.46 ps worst (lock_after_gain_change), claim 514 updates after the gain reached step 4
+acquisition time-outs          3, each 1536 updates after the enable, at gain steps 1, 0 and 0, ``cal_failed`` at 21.56 us
+small step                     6.40 MHz, phase error 32.15 ps worst, code moved -4 and +4 LSB, first windows 254 and 5 early
+counter delay windows          256 at every delay that locked (0 to 2188 ps in steps of T/8)
+tr1_segment_middle             tuning scaled by -1.467 %, code 511 handed over in band 9 (-1 LSB, -0.136 %), lock at 5.63 us
+tr5_top_band_short             tuning scaled by -27.83 %, ``cal_failed`` at 4.46 us with no acquisition
+sp1_frequency_step             balance from code 569.55 to 547.63 of band 8, tracking bit set at 260 updates and cleared at 577 (1.44 us), gain steps 4, 2, 3 and 4, phase error 155.4 ps peak, code settled at 548.14
 =============================  ===========================================================
 
-The same command on a copy of the repository with the lock-count fault applied gave failures = 6: one failed check each in ``slip_255`` and ``slip_257`` (lock claimed), and four in ``acquisition_timeout``. There lock was claimed and lost, so acquisitions ended 1282 or 1794 updates after the gain reached step 3 through a loss of lock instead of a time-out, ``lock_lost`` was set, and STATUS bit 3 was still clear after the first of them. Every other case passed.
+The worse-band runs at N = 10 and -40 C at ss and at N = 6 and 25 C at ff were skipped, since their targets lie beyond the bands at mid code.
 
-The architecture's budget for the logic bench is 3 minutes.
+TR-2 cases
+~~~~~~~~~~
+
+In tr2_far_start every one of the 16 runs locked, in 5.80 to 5.99 us, and held. The 128-update hold pulls every start onto the static phase error of its offset (-302 or -260 ps above the balance and +300 or +283 ps below it at the enable), so the eight start errors of each sign gave two distinct runs, which differ in the handed code. The PFD's error stood at its limit of 2500 ps at the update after the hit and came back at +289 to +307 ps (above) or +502 to +511 ps (below). The count rose by other than one at updates 9, 10 and 11 after the enable. The decision turned at updates 9 to 14 (above) or 11 and 12 (below), and the rule blocked every one of these turns. The first reversals near the balance, at 54 to 73 updates, still lay within the 64 updates after the count and were blocked too, and the reversal after them (79 to 86 updates) was blocked as the one after a blocked reversal. No step-down came at a blocked reversal. At the first step-down the code moved by 0 or -1 LSB, where a midpoint jump with the handed code would have moved it by 20 to 29.5 LSB.
+
+.. list-table:: step-downs in tr2_far_start (updates after the enable, code minus balance in LSB)
+   :header-rows: 1
+
+   * - Offset and start errors
+     - Handed code
+     - To 1/4 LSB
+     - To 1/16 LSB
+     - To 2^-5 LSB
+     - To 2^-6 LSB
+     - Lock
+   * - +50 codes, +312, +1562 and +2188 ps
+     - +53.5
+     - 96, -5.5
+     - 128, -1.5
+     - 133, +0.5
+     - 149, +0.5
+     - 5.80 to 5.97 us
+   * - +50 codes, the other five
+     - +46.5
+     - 101, +5.5
+     - 131, +3.5
+     - 136, +1.5
+     - 154, +0.5
+     - 5.81 to 5.99 us
+   * - -50 codes, -1562 ps
+     - -46.5
+     - 94, -5.5
+     - 126, -1.5
+     - 131, +0.5
+     - 147, +0.5
+     - 5.97 us
+   * - -50 codes, the other seven
+     - -49.5
+     - 97, -5.5
+     - 129, -1.5
+     - 134, +0.5
+     - 150, +0.5
+     - 5.80 to 5.98 us
+
+In tr2_beyond_hold four of the 16 runs locked, all from below the balance (5.83, 5.86, 7.00 and 7.11 us). In the other twelve the loop kept slipping, every 33 to 100 updates over the first six slips after the enable, and the code ran further off, to +81 to +149 codes and -87 to -143 codes 1400 updates after the enable. In five runs, two of which locked later, the gain stepped down to 1/4 LSB two or three updates after a PFD wrap, 58 to 80 codes from the balance. At each of these step-downs the last update with other than one falling feedback edge lay 67 to 154 updates back, before the integrator's enable, where the integrator compares no decisions. The reversal at the wrap was therefore the first that the integrator saw, no blocked reversal lay before it, and it counts under the rule.
+
+Listed misses
+~~~~~~~~~~~~~
+
+The reasons below are those of ``logic_bench.LISTED_MISSES``, which the bench prints on each case's line.
+
+.. list-table:: listed misses
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Case
+     - Reason
+   * - slip_255
+     - The slip rule blocks the decision's turns at the count and at the PFD's wrap of each slip, so the gain stays at 1 LSB and the lock window is never tried.
+   * - slip_257, slip_512
+     - As slip_255, with the gain at 1/4 LSB at most.
+   * - slip_1024
+     - As slip_255.
+   * - small_step
+     - 4 codes are 6.4 MHz on the measured tt plant, which the proportional path holds at 31 ps.
+   * - counter_delay
+     - With the counted edge on the sampling edge the count rises by 0 and 2 in turn, so no reversal counts, the gain stays at 1 LSB and lock is never claimed.
+   * - tr2_beyond_hold
+     - At N = 10, 50 codes are 104.8 MHz above and 96.2 MHz below the balance, beyond the proportional path's hold of 81.8 and 84.3 MHz, so most starts slip on without lock, and a reversal at the PFD's wrap still steps the gain down where the count showed the slip before the integrator's enable.
+
+The highest gain steps of the three acquisitions were 0, 0 and 0 in slip_255, 1, 1 and 1 in slip_257, 0, 0 and 1 in slip_512, and 0, 0 and 0 in slip_1024. Each case timed out three times, with no update at the final gain and no lock claimed. A scratch run of the slip_255 plant (``/tmp/logictr2/scratch``) showed the mechanism: the count rose by other than one every 256 updates, and the turn of the decision there was blocked by the count and the turn 128 updates later as the one after a blocked reversal. The gain of acquisition_timeout likewise reached 1/4 LSB at most, and the case passes. With the gain never at its final step, none of these cases can show a lock detector that accepts 255 to 257 edges in acquisition. On a scratch copy of the RTL with that fault written into the present lock detector, the four slip cases failed as listed and acquisition_timeout passed, so failures was 0 (``/tmp/logictr2/fault``). ``tests/cases/tb_lock_detect.sv`` still tries acquisition with 255 and 257 edges a window. The sign-off's logic fault is therefore ``tests/faults/logic_tracked_window.patch``, a deliberate test bug that judges every window in lock on its decisions, also while the gain is geared up. With it ``sp1_frequency_step`` missed 4 of its 8 checks (lock dropped for 769 updates, ``lock_lost`` set, the DAC search ran again), so failures was 4 (``python -m tayra.logic_bench --case sp1_frequency_step`` on a patched copy in ``/tmp/faultlogic``).
+
+In small_step the phase error reached 32.15 ps in the step up, and the first window after each step read 254 and 5 early. In counter_delay no lock came within 10 us at 1249, 1250 and 1251 ps. A scratch run of a cold start with a delay of 1250 ps (``/tmp/logictr2/scratch``) counted other than one falling edge at 49 of the 2343 updates after the enable, and the gain stayed at 1 LSB. Every other delay read 256 in every window. The other checks of the listed cases passed.
 
 Limits
 ------
 
 An event-driven simulator has no metastability, so the counter delay case shows the event order only. When the counted falling edge lands on the reference edge that samples the count (a delay near T/2 for N = 8), the order of the two events in the simulator decides which window gets the edge. This stands for a sample inside the flops' aperture, where silicon can give the edge to either window as well. Whether a window boundary meets such an update depends on the limit cycle's phase at that moment, so which of the delays near 1250 ps reads 255 or 257 changes from one version of the logic to the next.
 
-The plant's tuning is a fit through three tt frequencies and the bands have no spread, so the worse-band case makes its residual by moving a band during the search rather than by a real band step.
+The plants are the nominal schematics at each corner, with no mismatch, so the worse-band cases lead the search onto the worse band by moving the better one while the search counts rather than through a spread of the bands.

@@ -80,14 +80,14 @@ Both run beside the proportional run, and a second pair at the frequency step's 
 Integral path in the run
 ------------------------
 
-The integrator's enable is tied high, because the run stands for the loop after the sequencer's hold of 128 updates, and its restart is tied low. The integrator is held in reset, at the start code, until half an update after the first compared edge. K_i then starts at 1 LSB an update and steps down at each reversal of the synchronised decision (1/4, 1/16, then 2^-5 LSB), as the RTL does. The synchroniser's reset value reads late and counts as no decision, so the code rises for the first two updates whatever the step's sign, and the model starts from the same state (``model.Loop(..., from_reset=True)``, ``doc/failures/loop-opposite-step-reset.rst``). The gain step is brought out through the output bridge to ``gain0`` and ``gain1``.
+The integrator's enable is tied high, because the run stands for the loop after the sequencer's hold of 128 updates, and its restart is tied low. The integrator is held in reset, at the start code, until half an update after the first compared edge. K_i then starts at 1 LSB an update and steps down at each reversal of the synchronised decision (1/4, 1/16, 2^-5, then 2^-6 LSB), as the RTL does, with no midpoint jump at the first and the last step-down. The feedback count is not built in the deck, so the integrator's ``regular`` input is tied high: a run that slips is cut by the runaway node below, and the slip guard is exercised in the logic and model benches. The synchroniser's reset value reads late and counts as no decision, so the code rises for the first two updates whatever the step's sign, and the model starts from the same state (``model.Loop(..., from_reset=True)``, ``doc/failures/loop-opposite-step-reset.rst``). The gain step is brought out through the output bridge to ``gain0``, ``gain1`` and ``gain2``.
 
 The start code is 4 LSB below the preset, so the integral path must raise the code by about 4 LSB to reach its balance, and an inverted decision shows as a code that moves away from it.
 
 Run length
 ----------
 
-The model runs from the start code and the 50 ps step, and its plan is the update at which its gain step reaches 3, plus a margin of 28 updates, plus the lock window of 20 updates. That plan is the cap of the main run. The run itself pauses where both gain bits first exceed 0.8 of the supply (``stop when`` in ngspice, ``spice.run(..., halt=...)``) and ends 40 updates later, which are 20 updates in which the phase settles after the last step-down and then the window (``doc/failures/loop-window-after-final-step.rst``). Both bits can't pass 0.8 of the supply together while one falls and the other rises. The cap's margin leaves 8 updates for the transistors' final gain step to come later than the model's. A run whose gain never reaches 3 runs to its cap and fails lock. A run whose code moves 32 LSB or more from its start code is cut there and fails lock, since no lock can follow within the run: a bench node (``runaway``, a B source that reads the code bits) rises to 1 V, a second ``stop when`` on it ends the transient, and the log says so (``tayra_aborted_at``). A sound loop moves its code by less than 10 LSB from the start. A corner whose plan exceeds 85 updates is reported and fails, because the whole run would then pass the specification's 30 minutes. The specification's two-run form, which would take its place, is not built, since no corner has needed it.
+The model runs from the start code and the 50 ps step, and its plan is the update at which its gain step reaches 4, plus a margin of 38 updates, plus the lock window of 20 updates. That plan is the cap of the main run. The run itself pauses where gain bit 2, which only the final step sets, first exceeds 0.8 of the supply (``stop when`` in ngspice, ``spice.run(..., halt=...)``) and ends 40 updates later, which are 20 updates in which the code walks to its balance at 2^-6 LSB an update and then the window (``doc/failures/loop-window-after-final-step.rst``). At tt a window that began 10 updates after the final step drifted 3.25 ps on transistors against 1.7 ps in the model (``signoff sim`` of the loop bench in ``/tmp/l15tt_c``, schematic), and in the model the windows that begin 20 updates after it drift 0.9 ps at most at the three corners. The cap's margin leaves 18 updates for the transistors' final gain step to come later than the model's. A run whose gain never reaches 4 runs to its cap and fails lock. A run whose code moves 32 LSB or more from its start code is cut there and fails lock, since no lock can follow within the run: a bench node (``runaway``, a B source that reads the code bits) rises to 1 V, a second ``stop when`` on it ends the transient, and the log says so (``tayra_aborted_at``). A sound loop moves its code by less than 10 LSB from the start. A corner whose planned run (the model's final step and 40 updates) exceeds 190 updates is reported and fails, because the whole bench would then pass the specification's 30 minutes at tt on a quiet machine (3.3 minutes of block runs and 8.3 s an update). The specification's two-run form, which would take its place, is not built, since no corner has needed it.
 
 The opposite step's run lasts the model's compared window for a -50 ps step (its first reversal, the latency of two updates and the reversal's own update) and 10 updates more, and the frequency step's run the model's compared window for that step and 10 updates more.
 

@@ -40,7 +40,11 @@ Integrator
 
 ``Integrator.clock`` takes the inputs seen at one reference edge and returns the code after it. The accumulator has 10 integer and 6 fraction bits, saturates at both rails, and moves only while ``enable`` is high. ``load`` sets it to the preset and clears the delta-sigma residue. The decision passes two synchroniser flops, so a decision taken at edge k reaches the code at edge k + 3.
 
-K_i starts at step 0 after a reset or ``restart`` and steps down by one at each reversal of the synchronised decision while enabled, never past ``gain_floor``. The update that sees a step-down reversal sets the accumulator to the midpoint of the last two turning points, ``(turn + accumulator) >> 1`` on the accumulator's integers, which truncates it to 2^-6 LSB, and later updates move by the smaller gain. ``turn`` holds the accumulator as it stood at the update that saw the last reversal, or the start value (the code given, a preset, or the accumulator at a restart) before the first one. The residue is kept at the jump. ``Integrator(early=None)`` is the state after a reset, in which the synchroniser flops hold no decision, and a reversal is counted only once both hold one. ``Loop`` starts with both flops holding the decision of the start error, as after a run at that error, so that the first updates carry no reversal that the start did not cause. ``Loop(..., from_reset=True)`` starts instead from the reset state, as the RTL leaves its reset half an update after the phase step in the loop bench. The flops' reset value reads late, so the code rises for two updates before the first decision acts, and an early step lowers it only from the third.
+K_i starts at step 0 after a reset or ``restart`` and steps down by one at each counted reversal of the synchronised decision while enabled, never past ``gain_floor``. A reversal counts only when the feedback count rose by exactly one at each of the last 64 updates (``regular``, kept by a counter that is full after a reset), since a slip turns the decision without saying anything about the balance. A reversal that this rule blocks also blocks the next reversal (``skip``, cleared by ``restart``), because the slip turns the decision a second time where the PFD wraps, which the count does not show. ``Loop`` takes ``regular`` from the plant's falling feedback edges in the update two edges before, as the logic's synchroniser sees them. The first step-down after a restart, a load or a gear-up moves the accumulator by the new gain like any update. The last step-down, to 2^-6 LSB, does the same. Any other step-down sets it to the midpoint of the last two counted turning points, ``(turn + accumulator) >> 1`` on the accumulator's integers, which truncates it to 2^-6 LSB. ``turn`` holds the accumulator as it stood at the update that saw the last counted reversal. The residue is kept at the jump.
+
+A run of ``GEAR_RUN`` (256) decisions of one sign at step 3 or 4 takes K_i straight back to step 2, after which it steps down again at each counted reversal, with no midpoint at the first. This follows a disturbance that the proportional path only holds, such as a frequency step in lock.
+
+``Integrator(early=None)`` is the state after a reset, in which the synchroniser flops hold no decision, and a reversal is counted only once both hold one. ``Loop`` starts with both flops holding the decision of the start error, as after a run at that error, so that the first updates carry no reversal that the start did not cause. ``Loop(..., from_reset=True)`` starts instead from the reset state, as the RTL leaves its reset half an update after the phase step in the loop bench. The flops' reset value reads late, so the code rises for two updates before the first decision acts, and an early step lowers it only from the third.
 
 =========  ========  ====================================
 gain_step  K_i       Accumulator step (units of 2^-6 LSB)
@@ -49,19 +53,10 @@ gain_step  K_i       Accumulator step (units of 2^-6 LSB)
 1          1/4 LSB   16
 2          1/16 LSB  4
 3          2^-5 LSB  2
+4          2^-6 LSB  1
 =========  ========  ====================================
 
-The table below gives the update at which ``Loop`` first reads gain step 1, 2 and 3, with d = 0.08, a linear range of 400 ps, 0.94 MHz a code at 3.2 GHz and the balance at code 512.37, from a start 50 ps late at code 508 (``test_gain_schedule_settles_at_balance``). The earlier schedule, in which the update that saw a reversal moved by the smaller gain, is run from the same start for comparison. The limit cycle at gain step 3 (``limit_cycle``, which holds the gain step and sees no step-down) is 0.434, 0.232 and 0.856 ps rms at the three values of a with either schedule.
-
-=======  ==========================  ======================  =================================
-a        Earlier schedule (1, 2, 3)  Midpoint (1, 2, 3)      Mean code at 200 to 299, midpoint
-=======  ==========================  ======================  =================================
-0.137    15, 63, 111                 15, 36, 41              512.37
-0.212    13, 51, 87                  13, 28, 33              512.37
-0.076    17, 79, 156                 17, 46, 52              512.38
-=======  ==========================  ======================  =================================
-
-The midpoint lands well only when the two turning points bracket the balance evenly. The older turning point was reached at four times the gain of the newer one, and a first sweep that the start's phase error drives away from the balance leaves the start value on the wrong side. Starts from 24 LSB below to 24 LSB above the balance (steps of 2 LSB, balance at 512, 512.37 and 512.71, start errors of +50 and -50 ps, 400 updates) show the cost at a = 0.137. Gain step 3 came at update 52 at the median and 128 at worst, against 125 and 182 with the earlier schedule. The mean code over the 20 updates from the 20th after it was 1.07 LSB off the balance at the median and 4.7 LSB at worst, against 0.10 and 0.15 LSB, and the slow gain walks that back at 2^-5 LSB an update.
+From the loop bench's start (4 LSB below the balance, 50 ps late, from reset) on the parameters that the model bench measured at tt and ss (``signoff sim`` of the model bench in ``/tmp/m15tt`` and ``/tmp/m15ss_0p665v_125c``, schematic), ``Loop`` reached gain steps 1 to 4 at updates 13, 52, 57 and 82 at tt and 14, 55, 60 and 86 at ss. In the clean-clone sign-off of 1a75667, with a midpoint jump at every step-down and step 3 as the final step, the loop bench's plan reached step 3 at update 33 to 35 (its cap of 81 to 83 less 48). The walk back at 1/4 LSB from the first reversal's overshoot of about K_i (1/a + L + 1) LSB now takes about 40 updates, the price of a first step-down that is safe after a start or a slip reversal. A midpoint at the last step-down landed about 2.4 LSB from the balance, because the older turning point was taken at four times the gain before a jump, and a window of 20 updates from the 10th after the final step then read a mean of -12.3 ps at tt and -12.1 ps at ss, walking back at 2^-6 LSB an update. Without that jump the same windows read -2.2 and -3.2 ps, and the final step came at the same update. Windows of 20 updates that began at the final step, or 4 or 10 updates after it, drifted 2.9 ps at most at the three corners.
 
 Tuning
 ------
@@ -131,7 +126,7 @@ Peaking and limit cycle
 
 The integral path is left out. It is a bang-bang path whose small-signal gain is set by the size of the error that it sees, and at the loop's own limit cycle a describing-function gain puts the linearised loop at its stability margin by construction, so it gives no transfer function to quote. H(1) = 1, so the result is never below 0 dB. For d = 0 the loop is first order, H = a / (z - 1 + a), with no peaking for a up to 1 and 20 log10(a / (2 - a)) at f_ref/2 above that.
 
-``limit_cycle`` runs ``Loop`` from a zero error at the balance code (or a given code), with the gain step held (3 unless given), discards the settling updates and returns the phase error's rms and mean in ps and its largest tone. The tone's amplitude A comes from a flat-top window, which reads a tone between two bins to within 0.01 dB, and is given at the output as the sideband 20 log10(pi f_out A) dBc, the same formula as the loop bench's spur.
+``limit_cycle`` runs ``Loop`` from a zero error at the balance code (or a given code), with the gain step held (4 unless given) and the gear-up on, discards the settling updates and returns the phase error's rms and mean in ps, its largest tone, the longest run of one-sided decisions (``longest_run``) and the number of gear-ups. The tone's amplitude A comes from a flat-top window, which reads a tone between two bins to within 0.01 dB, and is given at the output as the sideband 20 log10(pi f_out A) dBc, the same formula as the loop bench's spur.
 
 Limits it keeps and what it leaves out
 --------------------------------------
@@ -143,7 +138,7 @@ It leaves out device noise, so its rms figures are those of the deterministic li
 Tests
 -----
 
-``tests/test_model.py`` runs in about two seconds.
+``tests/test_model.py`` runs in about three seconds, most of it in the comparison with the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -162,21 +157,41 @@ Tests
      - right sign inside the high and low times (0.4 T and 0.6 T), wrong beyond, and the offset's sign
    * - ``test_dac_superposition_and_bit_order``
      - bit weights add, reversed bits give a non-monotonic F(C), fractions interpolate
+   * - ``test_temperature_factor``, ``test_local_tuning``, ``test_tuning_outside_range``
+     - factors 1.04 at -40 C, 1.02 at -7.5 C and 0.985 at 75 C between runs at -40, 25 and 125 C, and 130 C raises. A local tuning is 3.2 GHz at code 596 in every band at every temperature and 4.05 MHz higher 4.5 codes above, with its balance at 596. Codes 1024 and -1 and band 16 raise
    * - ``test_anchored_dac_*``, ``test_anchored_tuning_through_json``
      - exact at anchors 0, 31, 32 and 1023, codes 3 and 100 on the superposed bits' shape between them, anchors that miss code 0 or 1023, do not rise, are not whole codes or have a missing, negative or non-numeric share raise, and the anchors survive a JSON round trip
    * - ``test_late_raises_code_within_latency``, ``test_loop_moves_code_towards_balance``
-     - a held late decision raises the code at the third update, an early one lowers it
-   * - ``test_gain_schedule``, ``test_gain_floor_and_restart``
-     - steps of 64, 16, 4 and 2, a jump to the turning points' midpoint at each step-down two updates after the input, stopping at the floor
-   * - ``test_step_down_midpoint_truncates``, ``test_first_decision_after_reset_is_no_reversal``
-     - an odd sum of turning points truncated, and an early start from reset that keeps step 0
+     - a held late decision raises the code at the third update and an early one lowers it, and with the schedule the update that sees the first reversal moves by 1/4 LSB at step 1. The loop at +40 ps and -40 ps reads codes 512, 513, 514 and 512, 511, 510
+   * - ``test_gain_schedule``
+     - steps 0, 1, 2, 3 and 4 at the reversals, two updates after the input, with moves of 64, then -16 from 33024 (no jump), the midpoints 33000 and 32992 of turning points 33024, 32976 and 33008, and +1 at the step to 4, which leaves the turning point at 32990
+   * - ``test_step_down_midpoint_truncates``, ``test_first_step_down_has_no_jump``
+     - turning points 32001 and 32832 give 32416 (an odd sum truncated). With no turning point held the step-down moves by 1/16 LSB to 32828 and records 32832
+   * - ``test_reversal_counts_after_64_regular_updates``
+     - a reversal 0, 10 or 63 updates after an irregular count keeps step 0 and records no turning point, one 64 updates after it steps down to 1
+   * - ``test_blocked_reversal_blocks_the_next``
+     - counted, blocked by an irregular count, skipped 80 updates later and counted give steps 1, 1, 1 and 2 with ``skip`` 0, 1, 0 and 0. Two blocked reversals in one slip skip only the next, and a restart clears ``skip``, so a reversal 80 updates later steps down to 1
+   * - ``test_gear_up_after_the_run``
+     - step 4 up to decision GEAR_RUN - 1 of a one-sided run, step 2 at decision GEAR_RUN with a move of +4 and no turning point held, step 2 through 768 more, then step-downs to 3 and 4 by -2 and +1 with no jump. With a floor of 2 the run gears nothing up and keeps the turning point
+   * - ``test_first_decision_after_reset_is_no_reversal``
+     - from reset, early decisions give codes 513, 514, 513, 512, 511 and 510 at step 0, and the first reversal steps down to 1
+   * - ``test_gain_floor_and_restart``
+     - twelve alternating decisions stop at each floor from 0 to 4, and a restart returns to step 0
+   * - ``test_hold_load_and_rails``, ``test_delta_sigma_mean``
+     - code 1022 rising holds at 1023, enable low holds it, a load of 1 reads 1, code 1 falling holds at 0, and a held fraction of 16/64 gives a mean code of 100.25 over 64 updates
    * - ``test_gain_schedule_settles_at_balance``
-     - gain step 3 within 45, 38 and 58 updates at a = 0.137, 0.212 and 0.076, and a mean code within 0.1 LSB of the balance over updates 200 to 299
+     - gain step 3 at update 68, 56 and 85 and step 4 at update 101, 85 and 109 at a = 0.137, 0.212 and 0.076, step 4 kept to update 299, and a mean code within 0.1 LSB of the balance over updates 200 to 299
    * - ``test_integrator_matches_rtl``
-     - 3000 updates of mixed inputs against ``rtl/tayra_integrator.sv`` in Icarus (``tests/cases/integrator_twin.sv``)
+     - 40 000 updates of random stimulus against ``rtl/tayra_integrator.sv`` in Icarus (``tests/cases/integrator_twin.sv``), with the code, gain step, accumulator, turning point and its valid flag, residue, quiet counter, run counter and ``skip`` equal after every update. The stimulus must reach every floor from 0 to 4 and at least 5 each of gear-ups, step-downs with and without a jump, reversals blocked in a slip and reversals skipped after one
    * - ``test_bang_bang_limit_cycle``
-     - 1 LSB at 1 MHz a code with a = 1: codes 593 to 600, 14 updates a period, 5.469 ps peak to peak, 1.611 ps rms
+     - 1 LSB at 1 MHz a code with a = 1: codes 593 to 600, 14 updates a period, 5.469 ps peak to peak, 1.611 ps rms, and a tone at f_ref/14 of the size that the triangle of codes gives
+   * - ``test_largest_tone``, ``test_largest_tone_bad_input``
+     - a 1 ps tone at 3.37 MHz found beside one of 0.3 ps at 21.3 MHz in either order, within 0.05 dB, and an error sequence of zeros, of NaN or in two dimensions raises
    * - ``test_first_order_peaking``, ``test_transfer_matches_step_response``
      - 0, 3.52 and 9.54 dB at a = 0.2, 1.2 and 1.5 with d = 0, and H(z) against the plant's own step response
+   * - ``test_loop_arrays``
+     - five arrays of one value an update
    * - ``test_json_*``
-     - round trip, and a missing, unknown or garbled field raises
+     - round trip, and a missing, unknown or garbled field or a text that is no parameters raises
+   * - ``test_other_tuning_runs_but_is_not_written``, ``test_model_inputs_outside_range``
+     - a tuning object of another class runs and is refused by ``to_json``. N = 5 and 11, a start error of T, 130 C, and a balance that band 0 does not reach raise

@@ -86,10 +86,12 @@ Cold start and temperature ramps
 
 During a worse-band start the better of the two bracketing bands reads two band steps away from the target while the status register shows the band search, as in the logic bench's case ``worse_band``, so the search ends on the other band, and the DAC search, acquisition and lock must then work from there. During the ramps the tuning follows the temperature through the factors of the block runs, interpolated linearly between -40, 25 and 125 C. The bench prints the driver's rate, the slowest of the five ramps in updates a second (``updates_per_s``).
 
+Every start and ramp also records the longest run of one-sided decisions at the final gain step (2^-6 LSB), which covers the first run after the last step-down and, on the ramps, the drift that the code must follow. The limit cycles record theirs too. ``longest_run_n6`` to ``longest_run_n10`` give the longest over each N's starts, ramp and limit cycles, and ``longest_run`` the longest of all, beside ``gear_run``, the run of one-sided decisions after which the integrator gears K_i up to 1/16 LSB (design-review finding SP-2). ``gear_ups_in_lock`` counts the gear-ups in the ramps' locked updates and in the limit cycles, which must stay 0 on a healthy loop. The sampler's decision hysteresis is not in the model yet (``signoff/pending``, ``sampler_offset_stimulus``), so these runs leave it out.
+
 Loop figures
 ------------
 
-``a`` is T K_p / f_0 at 3.2 GHz with the mean of the two gains, and ``a_early`` and ``a_late`` take each gain alone. ``peaking_db`` is the larger of the peaking with either gain (``model.peaking_db``). The limit cycle is run at gain step 3 (2^-5 LSB) for 8192 updates after 2048 (``model.limit_cycle``), at the lowest and the highest balance code over every N from 6 to 10 and every band that reaches N f_ref at least 16 codes inside the DAC's rails, which are the two ends of the DAC. Closer to a rail the accumulator's clamp stops the limit cycle. ``lc_rms_ps`` and ``lc_tone_dbc`` are the larger of the two.
+``a`` is T K_p / f_0 at 3.2 GHz with the mean of the two gains, and ``a_early`` and ``a_late`` take each gain alone. ``peaking_db`` is the larger of the peaking with either gain (``model.peaking_db``). The limit cycle is run at the final gain step 4 (2^-6 LSB), with the gear-up on, for 8192 updates after 2048 (``model.limit_cycle``), at the lowest and the highest balance code over every N from 6 to 10 and every band that reaches N f_ref at least 16 codes inside the DAC's rails, which are the two ends of the DAC. Closer to a rail the accumulator's clamp stops the limit cycle. ``lc_rms_ps`` and ``lc_tone_dbc`` are the larger of the two.
 
 Results
 -------

@@ -9,7 +9,8 @@ module tayra_freq_count #(
     input  logic             start,
     input  logic             long_window,
     output logic [WIDTH-1:0] count,
-    output logic             done
+    output logic             done,
+    output logic             regular
 );
 
   // feedback domain, counted on the falling edge so that a locked edge is half a period from the sampling clock
@@ -50,6 +51,20 @@ module tayra_freq_count #(
   logic [WIDTH-1:0] edges;
 
   assign edges = binary_of(gray_synced);
+
+  // one edge since the last reference edge, as in every update of a loop that does not slip, registered
+  // because the integrator's gain schedule follows it within the same update
+  logic [WIDTH-1:0] edges_last;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      edges_last <= '0;
+      regular    <= 1'b1;
+    end else begin
+      edges_last <= edges;
+      regular    <= edges - edges_last == WIDTH'(1);
+    end
+  end
 
   // windows of 64 or 256 reference cycles, back to back until the next start
   logic [WIDTH-1:0] snapshot;

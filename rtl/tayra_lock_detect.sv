@@ -13,12 +13,11 @@ module tayra_lock_detect #(
     input  logic        in_lock,
     input  logic        early,
     input  logic [9:0]  code,
-    input  logic [1:0]  gain_step,
+    input  logic [2:0]  gain_step,
     input  logic [11:0] count,
     input  logic        count_done,
     output logic        count_start,
     output logic        lock,
-    output logic        missed,
     output logic        lost
 );
 
@@ -41,6 +40,7 @@ module tayra_lock_detect #(
   logic [8:0] early_total;
   logic       rail_seen;
   logic       gain_left;
+  logic       fast_seen;
   logic       failed_once;
   logic       passed_once;
   logic       slow_gain;
@@ -48,6 +48,7 @@ module tayra_lock_detect #(
   logic [8:0] early_low;
   logic [8:0] early_high;
   logic       balanced;
+  logic       tracked;
   logic       passed;
 
   // running sum of count - 256 over the windows since the claim
@@ -56,7 +57,7 @@ module tayra_lock_detect #(
   logic               slipped;
   logic               held;
 
-  assign slow_gain      = gain_step == 2'd3;
+  assign slow_gain      = gain_step == 3'd4;
   assign on_rail        = code == 10'd0 || code == 10'd1023;
   assign count_start    = active && (!running || (!in_lock && !slow_gain));
   assign early_low      = in_lock ? HOLD_EARLY_LOW : EARLY_LOW;
@@ -64,7 +65,10 @@ module tayra_lock_detect #(
   assign balanced       = early_total >= early_low && early_total <= early_high && !rail_seen && !gain_left;
   assign count_sum_next = 13'(count_sum) + signed'({1'b0, count}) - signed'({1'b0, WINDOW_EDGES});
   assign held           = !slipped && count_sum_next >= -13'sd1 && count_sum_next <= 13'sd1;
-  assign passed         = balanced && (in_lock ? held : count == WINDOW_EDGES);
+  assign passed         = in_lock ? held && (balanced || tracked) : balanced && count == WINDOW_EDGES;
+
+  // while the gain is geared up to follow a disturbance, balance is no test of lock
+  assign tracked = gain_left && !rail_seen && !fast_seen;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -72,15 +76,14 @@ module tayra_lock_detect #(
       early_total <= '0;
       rail_seen   <= 1'b0;
       gain_left   <= 1'b0;
+      fast_seen   <= 1'b0;
       failed_once <= 1'b0;
       passed_once <= 1'b0;
       lock        <= 1'b0;
-      missed      <= 1'b0;
       lost        <= 1'b0;
     end else begin
-      lock   <= 1'b0;
-      missed <= 1'b0;
-      lost   <= 1'b0;
+      lock <= 1'b0;
+      lost <= 1'b0;
 
       if (!active) begin
         running     <= 1'b0;
@@ -91,12 +94,14 @@ module tayra_lock_detect #(
         early_total <= '0;
         rail_seen   <= 1'b0;
         gain_left   <= 1'b0;
+        fast_seen   <= 1'b0;
         passed_once <= 1'b0;
       end else if (count_done) begin
         // the update at a window end already belongs to the next window
         early_total <= 9'(early_synced);
         rail_seen   <= on_rail;
         gain_left   <= !slow_gain;
+        fast_seen   <= gain_step == 3'd0;
 
         // a slipping loop can pass one window in two, so a claim takes two in a row
         if (in_lock) begin
@@ -105,12 +110,12 @@ module tayra_lock_detect #(
         end else begin
           passed_once <= passed && !passed_once;
           lock        <= passed && passed_once;
-          missed      <= !(passed && passed_once);
         end
       end else begin
         early_total <= early_total + 9'(early_synced);
         rail_seen   <= rail_seen || on_rail;
         gain_left   <= gain_left || !slow_gain;
+        fast_seen   <= fast_seen || gain_step == 3'd0;
       end
     end
   end

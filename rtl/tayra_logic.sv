@@ -17,14 +17,14 @@ module tayra_logic (
     output logic        locked,
     output logic        lock_lost,
     output logic        cal_failed,
-    output logic [1:0]  gain_step
+    output logic [2:0]  gain_step
 );
 
   logic [3:0]  state;
   logic        manual;
   logic [3:0]  manual_band;
   logic [9:0]  manual_code;
-  logic [1:0]  gain_floor;
+  logic [2:0]  gain_floor;
   logic        calibrate;
   logic        relock;
   logic        lost_event;
@@ -37,8 +37,9 @@ module tayra_logic (
   logic        searching;
   logic        manual_mode;
   logic        lock;
-  logic        missed;
   logic        lost;
+  logic        tracking;
+  logic        regular;
   logic        integrator_load;
   logic        integrator_restart;
   logic        integrator_enable;
@@ -62,6 +63,7 @@ module tayra_logic (
       .lost_event(lost_event),
       .timeout_event(timeout_event),
       .cal_failed(cal_failed),
+      .tracking(tracking),
       .state(state),
       .gain_step(gain_step),
       .band(band),
@@ -87,7 +89,6 @@ module tayra_logic (
       .dac_done(dac_done),
       .search_failed(search_failed),
       .lock(lock),
-      .missed(missed),
       .lost(lost),
       .state(state),
       .band_go(band_go),
@@ -130,7 +131,8 @@ module tayra_logic (
       .start(searching ? search_start : detector_start),
       .long_window(searching ? search_long : 1'b1),
       .count(count),
-      .done(count_done)
+      .done(count_done),
+      .regular(regular)
   );
 
   tayra_integrator integrator (
@@ -139,6 +141,7 @@ module tayra_logic (
       .enable(integrator_enable),
       .restart(integrator_restart),
       .early(early),
+      .regular(regular),
       .load(integrator_load),
       .preset(manual_mode ? manual_code : search_code),
       .gain_floor(gain_floor),
@@ -158,10 +161,12 @@ module tayra_logic (
       .count_done(count_done),
       .count_start(detector_start),
       .lock(lock),
-      .missed(missed),
       .lost(lost)
   );
 
   assign band = manual_mode ? manual_band : search_band;
+
+  // the gain is geared up in lock to follow a disturbance that the proportional path only holds
+  assign tracking = locked && gain_step != 3'd4;
 
 endmodule

@@ -11,8 +11,9 @@ module tayra_regs (
     input  logic        lost_event,
     input  logic        timeout_event,
     input  logic        cal_failed,
+    input  logic        tracking,
     input  logic [3:0]  state,
-    input  logic [1:0]  gain_step,
+    input  logic [2:0]  gain_step,
     input  logic [3:0]  band,
     input  logic [9:0]  code,
     input  logic [11:0] last_count,
@@ -20,7 +21,7 @@ module tayra_regs (
     output logic        manual,
     output logic [3:0]  manual_band,
     output logic [9:0]  manual_code,
-    output logic [1:0]  gain_floor,
+    output logic [2:0]  gain_floor,
     output logic        calibrate,
     output logic        relock,
     output logic        lock_lost
@@ -49,7 +50,7 @@ module tayra_regs (
       manual      <= 1'b0;
       manual_band <= 4'd8;
       manual_code <= 10'd512;
-      gain_floor  <= 2'd3;
+      gain_floor  <= 3'd4;
       calibrate   <= 1'b0;
       relock      <= 1'b0;
       lock_lost   <= 1'b0;
@@ -70,7 +71,9 @@ module tayra_regs (
         manual_code <= bus_write_data[9:0];
       end
 
-      if (bus_write && bus_address == GAIN) gain_floor <= bus_write_data[1:0];
+      // the gain steps run from 0 (1 LSB) to 4 (2^-6 LSB)
+      if (bus_write && bus_address == GAIN && bus_write_data[15:3] == '0 && bus_write_data[2:0] <= 3'd4)
+        gain_floor <= bus_write_data[2:0];
 
       if (bus_write && bus_address == COMMAND) begin
         calibrate <= bus_write_data[0];
@@ -93,8 +96,8 @@ module tayra_regs (
       case (bus_address)
         DIVIDE:  bus_read_data <= {12'd0, divide};
         MANUAL:  bus_read_data <= {manual, 1'b0, manual_band, manual_code};
-        GAIN:    bus_read_data <= {14'd0, gain_floor};
-        STATUS:  bus_read_data <= {band, 2'd0, gain_step, state, timed_out, cal_failed, lock_lost, locked};
+        GAIN:    bus_read_data <= {13'd0, gain_floor};
+        STATUS:  bus_read_data <= {band, tracking, gain_step, state, timed_out, cal_failed, lock_lost, locked};
         CODE:    bus_read_data <= {6'd0, code};
         COUNT:   bus_read_data <= {4'd0, last_count};
         default: bus_read_data <= '0;

@@ -20,12 +20,12 @@ module tayra_search #(
 
   localparam logic [11:0] BAND_TARGET = 12'd64;
   localparam logic [11:0] DAC_TARGET = 12'd256;
-  localparam logic [5:0] SEGMENT_MIDDLE = 6'b100000;
 
   typedef enum logic [1:0] {
     IDLE,
     SETTLE,
-    COUNT
+    COUNT,
+    DIVIDE
   } phase_t;
 
   phase_t      phase;
@@ -60,6 +60,42 @@ module tayra_search #(
   assign count_start = (phase == SETTLE) && (settle_timer == 3'd0);
   assign count_long  = dac_mode;
 
+  // final code between the segment's boundary counts, 64 (256 - c_low) / (c_high - c_low), one quotient bit a cycle
+  logic [3:0]  segment;
+  logic [11:0] remainder;
+  logic [11:0] divisor;
+  logic [4:0]  quotient;
+  logic [12:0] doubled;
+  logic        subtract;
+
+  assign doubled  = {remainder, 1'b0};
+  assign subtract = doubled >= {1'b0, divisor} && doubled != '0;
+
+  // boundary counts of the last segment: the binary step's own count and the count kept before it,
+  // or the rail count and the end segment's other boundary
+  logic        rail_count;
+  logic [3:0]  low_segment;
+  logic [11:0] low_count;
+  logic [11:0] high_count;
+  logic        divide_start;
+
+  assign rail_count = step == 3'd4;
+
+  always_comb begin
+    low_segment = rail_count ? result : result_next;
+    if (rail_count ? result == 4'd15 : !keep) begin
+      low_count  = count_kept;
+      high_count = count;
+    end else begin
+      low_count  = count;
+      high_count = count_failed;
+    end
+  end
+
+  assign divide_start = phase == COUNT && count_done && dac_mode && !band_go && !dac_go
+                        && (rail_count ? (result == 4'd15 ? count >= DAC_TARGET : count <= DAC_TARGET)
+                                       : step == 3'd3 && (keep ? any_failed : any_kept));
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase        <= IDLE;
@@ -71,6 +107,10 @@ module tayra_search #(
       count_failed <= '0;
       any_kept     <= 1'b0;
       any_failed   <= 1'b0;
+      segment      <= 4'd0;
+      remainder    <= '0;
+      divisor      <= '0;
+      quotient     <= '0;
       band         <= 4'd8;
       code         <= 10'd512;
       band_done    <= 1'b0;
@@ -141,15 +181,8 @@ module tayra_search #(
                 end
               end else begin
                 // end segments get one more count at the rail
-                if (keep && !any_failed) begin
-                  code <= 10'd1023;
-                end else if (!keep && !any_kept) begin
-                  code <= 10'd0;
-                end else begin
-                  code      <= {result_next, SEGMENT_MIDDLE};
-                  phase     <= IDLE;
-                  dac_done  <= 1'b1;
-                end
+                if (keep && !any_failed) code <= 10'd1023;
+                else if (!keep && !any_kept) code <= 10'd0;
               end
             end else begin
               // count at the end band or the end code
@@ -157,16 +190,34 @@ module tayra_search #(
               if (!dac_mode) begin
                 band_done <= 1'b1;
                 if (distance_failed < distance_bottom) band <= 4'd1;
-              end else begin
-                code <= {result, SEGMENT_MIDDLE};
-                if (result == 4'd15 ? count < DAC_TARGET - 12'd1 : count > DAC_TARGET + 12'd1) failed <= 1'b1;
-                else dac_done <= 1'b1;
+              end else if (result == 4'd15 ? count < DAC_TARGET : count > DAC_TARGET) begin
+                failed <= 1'b1;
               end
+            end
+          end
+
+          DIVIDE: begin
+            remainder <= subtract ? 12'(doubled - {1'b0, divisor}) : doubled[11:0];
+            quotient  <= {quotient[3:0], subtract};
+            step      <= step + 3'd1;
+            if (step == 3'd5) begin
+              code     <= {segment, quotient, subtract};
+              phase    <= IDLE;
+              dac_done <= 1'b1;
             end
           end
 
           default: ;
         endcase
+
+        if (divide_start) begin
+          segment   <= low_segment;
+          remainder <= DAC_TARGET - low_count;
+          divisor   <= high_count - low_count;
+          quotient  <= '0;
+          step      <= 3'd0;
+          phase     <= DIVIDE;
+        end
       end
     end
   end

@@ -3,7 +3,9 @@
 module tayra_sequencer #(
     parameter int BIAS_CYCLES = 200,
     parameter int HOLD_UPDATES = 128,
-    parameter int TIMEOUT_WINDOWS = 6
+    parameter int TIMEOUT_WINDOWS = 6,
+    parameter int WINDOW_UPDATES = 256,
+    parameter int TIMEOUTS_TO_FAIL = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -14,7 +16,6 @@ module tayra_sequencer #(
     input  logic       dac_done,
     input  logic       search_failed,
     input  logic       lock,
-    input  logic       missed,
     input  logic       lost,
     output logic [3:0] state,
     output logic       band_go,
@@ -43,15 +44,23 @@ module tayra_sequencer #(
   localparam logic [3:0] FAIL = 4'd7;
   localparam logic [3:0] MANUAL = 4'd8;
 
-  logic [3:0] state_next;
-  logic [7:0] timer;
-  logic       timer_done;
-  logic       calibrated;
-  logic [2:0] misses;
+  localparam int ACQUIRE_UPDATES = TIMEOUT_WINDOWS * WINDOW_UPDATES;
+  localparam int ACQUIRE_BITS = $clog2(ACQUIRE_UPDATES);
+
+  logic [3:0]              state_next;
+  logic [7:0]              timer;
+  logic                    timer_done;
+  logic                    calibrated;
+  logic [ACQUIRE_BITS-1:0] acquired;
+  logic [1:0]              timeouts;
+  logic                    give_up;
 
   assign timer_done    = timer == 8'd0;
   assign calibrated    = state != RESET && state != BIAS;
-  assign timeout_event = state == ACQUIRE && missed && misses == 3'(TIMEOUT_WINDOWS - 1);
+
+  // acquisition ends after its windows whatever the gain step, and a third time-out in a row fails calibration
+  assign timeout_event = state == ACQUIRE && timer_done && !lock && acquired == ACQUIRE_BITS'(ACQUIRE_UPDATES - 1);
+  assign give_up       = timeouts == 2'(TIMEOUTS_TO_FAIL - 1);
 
   // next state
   always_comb begin
@@ -63,7 +72,7 @@ module tayra_sequencer #(
       DAC:     if (search_failed) state_next = FAIL;
                else if (dac_done) state_next = ACQUIRE;
       ACQUIRE: if (lock) state_next = LOCK;
-               else if (timeout_event) state_next = DAC;
+               else if (timeout_event) state_next = give_up ? FAIL : DAC;
       LOCK:    if (lost) state_next = LOST;
       LOST:    state_next = DAC;
       MANUAL:  if (!manual) state_next = BAND;
@@ -74,11 +83,12 @@ module tayra_sequencer #(
     if (calibrated && state != MANUAL) begin
       if (manual) state_next = MANUAL;
       else if (calibrate) state_next = BAND;
-      else if (relock) state_next = DAC;
+      else if (relock) state_next = state == BAND ? BAND : DAC;
     end
   end
 
-  assign band_go = state_next == BAND && (state != BAND || calibrate);
+  // a relock during the band search starts that search again, since its band is not yet chosen
+  assign band_go = state_next == BAND && (state != BAND || calibrate || relock);
   assign dac_go  = state_next == DAC && (state != DAC || relock);
 
   // bias count and acquisition hold share one timer, the hold counting the updates after pump_enable
@@ -95,11 +105,18 @@ module tayra_sequencer #(
     end
   end
 
-  // acquisition windows at the slow gain that ended without a claim
+  // updates of acquisition after the hold, and time-outs since the last claim, calibration or failure,
+  // so that a relock out of the failed state gets its three acquisitions again
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) misses <= '0;
-    else if (state != ACQUIRE) misses <= '0;
-    else if (missed) misses <= misses + 3'd1;
+    if (!rst_n) acquired <= '0;
+    else if (state != ACQUIRE || !timer_done) acquired <= '0;
+    else acquired <= acquired + ACQUIRE_BITS'(1);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) timeouts <= '0;
+    else if (band_go || state_next == LOCK || state_next == FAIL) timeouts <= '0;
+    else if (timeout_event) timeouts <= timeouts + 2'd1;
   end
 
   // outputs

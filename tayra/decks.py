@@ -5,7 +5,7 @@ from pathlib import Path
 F_REF = 400e6
 T_REF = 1 / F_REF
 SOURCE_OHMS = 200
-KIT_CELLS = ["BUFx2_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
+KIT_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
 
 # the ring node pulled low at the operating point, so that the ring starts at once
 RING_NODE = "ring1"

@@ -9,8 +9,8 @@ RTL = Path(__file__).resolve().parent.parent / "rtl" / "tayra_integrator.sv"
 MODULE = "tayra_integrator"
 COMPILED_NAME = "tayra_integrator.vvp"
 CODE_BITS = 10
-GAIN_BITS = 2
-GAIN_FLOOR = 3
+GAIN_BITS = 3
+GAIN_FLOOR = 4
 
 # d_cosim prints this when Icarus ran ahead of an analog step that ngspice then rejected, so the
 # logic's state no longer belongs to the analog time
@@ -91,7 +91,7 @@ def cosim_lines(
 ) -> list[str]:
     """Netlist lines of the integrator with its bridges; vdd may be a parameter name such as "vdd".
 
-    restart is tied low and gain_floor to 3; gains, if given, are the nodes of gain_step bit 0 and bit 1.
+    restart is tied low, regular high and gain_floor to 4; gains, if given, are the nodes of gain_step bits 0 to 2.
     """
     simulation_file = str(compiled)
     if simulation_file != simulation_file.lower():
@@ -142,7 +142,8 @@ def cosim_lines(
     # vector ports are passed most significant bit first
     preset_bits = [high if preset >> bit & 1 else low for bit in reversed(range(CODE_BITS))]
     floor_bits = [high if GAIN_FLOOR >> bit & 1 else low for bit in reversed(range(GAIN_BITS))]
-    inputs = [f"{digital}_clk", f"{digital}_rst_n", high if enable else low, low, f"{digital}_early", f"{digital}_load"]
+    # the feedback count is not built in the deck, and a run that slips is cut by the bench's runaway node
+    inputs = [f"{digital}_clk", f"{digital}_rst_n", high if enable else low, low, f"{digital}_early", high, f"{digital}_load"]
     outputs = list(reversed(code_bits)) + list(reversed(gain_bits))
     lines.append(f"a{name} [{' '.join(inputs + preset_bits + floor_bits)}] [{' '.join(outputs)}] {name}_logic")
     lines.append(f"a{name}_output [{' '.join(code_bits)}] [{' '.join(codes)}] {name}_output")

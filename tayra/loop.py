@@ -20,21 +20,22 @@ STEP_SIGNS = (1, -1)
 PUMP_ENABLE = 2.6e-9
 WINDOW = 20
 LATENCY = 2
-FINAL_GAIN_STEP = 3
-# the run ends this many updates after the transistors' own final gain step, because the phase settles
-# for about 20 updates after the last step-down: at tt a window that began 2 updates after it drifted
-# 7.8 ps and one that began 12 after drifted 6.3 ps, against 5 ps
-TAIL = WINDOW + 20
-# the model's plan, which caps the run, adds this margin to its own final gain step for the tail
-# and for the transistors' step coming up to 8 updates later
-MARGIN = 28
+FINAL_GAIN_STEP = 4
+# the run ends this many updates after the transistors' own final gain step: the code walks to its balance at
+# 2^-6 LSB an update, and at tt a window 10 updates after the final step drifted 3.25 ps on transistors
+# against 1.7 ps in the model, while the model's windows 20 after it drift 0.9 ps at most at every corner
+SETTLE = 20
+TAIL = WINDOW + SETTLE
+# the model's plan, which caps the run, adds this margin to its own final gain step for the settling
+# and for the transistors' step coming up to 18 updates later
+MARGIN = SETTLE + 18
 # the loop starts this many LSB below the code that gives 3.2 GHz, so the integral path must raise it
 CODE_OFFSET = -4
 # the maximum time step of every run, from the comparison in doc/step_size.rst
 STEP = 4e-12
-# a whole run beyond this takes a corner past 30 minutes: about 5 minutes of block runs, then
-# about 7 s a simulated ns at the 4 ps step with the other corners running beside it
-LONGEST_UPDATES = 85
+# a planned run beyond this takes a corner past 30 minutes on a quiet machine: 3.3 minutes of block
+# runs, then 8.3 s an update at the 4 ps step
+LONGEST_UPDATES = 190
 # the run of the opposite step lasts the model's compared window and this many updates more
 OPPOSITE_MARGIN = 10
 # a halted run is cut short once its code has run this far from the start code, eight times the start's
@@ -55,7 +56,7 @@ PROBE_EDGE = 6.5e-9
 CORE_PFD_IDLE = {"upb": 1, "dni": 0}
 # the oscillator's control diode, probed for the control current
 CONTROL_DIODE = "@n.xcore.xvco.npctl[ids]"
-GAIN_NODES = ("gain0", "gain1")
+GAIN_NODES = ("gain0", "gain1", "gain2")
 RUNAWAY_NODE = "runaway"
 CODE_NODES = tuple(f"code{i}" for i in range(10))
 RECORDED = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vco_out)", "v(clk_out)", "v(early)", "i(vdd)", CONTROL_DIODE,
@@ -119,7 +120,11 @@ class Bench:
             f"ren_bias en_bias_src en_bias_in {SOURCE_OHMS}",
             "xen_bias_buf 0 vdd en_bias_in en_bias BUFx2_ASAP7_75t_R",
             "cw_en_bias en_bias 0 {wire_cap}",
-            f"xcore vdd 0 ref_in {codes} band0 band1 band2 band3 n0 n1 n2 n3 en_bias en_pump_in early clk_out pll_core",
+            f"xcore vdd 0 ref_in {codes} band0 band1 band2 band3 n0 n1 n2 n3 en_bias en_pump_in early fb_out clk_out pll_core",
+            "* the logic's fb input: a clock, so the flow puts no port buffer on it but the root buffer of its tree (BUFx8 after cts)",
+            "xfb_root 0 vdd fb_out fb_root BUFx8_ASAP7_75t_R",
+            "cw_fb_out fb_out 0 {wire_cap}",
+            "cw_fb_root fb_root 0 {wire_cap}",
             "cload clk_out 0 {30f*cscale}",
             "* the integrator's enable is tied high, because the run starts after the sequencer's hold of 128 updates",
             "vload load 0 0",
@@ -166,9 +171,9 @@ class Bench:
         edges = early + [first + k * T_REF for k in range(updates + 1)]
         stop = first + (updates + 0.6) * T_REF
         deck = self.loop_deck(band, start_code, edges, stop, f"tayra closed loop, {name}", release=first + T_REF / 2)
-        # a gain bit above 0.8 vdd is set, and both can't pass it together while one falls and the other rises
+        # the final step is the only one with bit 2 set, and a gain bit above 0.8 vdd is set
         level = 0.8 * self.corner.vdd
-        condition = f"v({GAIN_NODES[0]}) > {level:.4g} when v({GAIN_NODES[1]}) > {level:.4g}"
+        condition = f"v({GAIN_NODES[2]}) > {level:.4g}"
         if not halt:
             return self.run(name, deck, RECORDED)
         return self.run(name, runaway_deck(deck, start_code, self.corner.vdd, first + T_REF / 2), RECORDED,
@@ -258,7 +263,7 @@ def analyse(data, vdd, ref_first, start_code, balance):
     ref_times, errors, cycles = run["ref"], run["errors"], run["cycles"]
     counts = np.rint(cycles).astype(int)
     report = measure.lock_report(counts, errors, N, WINDOW)
-    integral = measure.integral_report(run["code"], run["gain_step"], run["early"], start_code, balance, WINDOW)
+    integral = measure.integral_report(run["code"], run["gain_step"], run["early"], start_code, balance, WINDOW, final_step=FINAL_GAIN_STEP)
 
     window_start, window_stop = ref_times[-WINDOW], ref_times[-1] + T_REF
     clock_edges = measure.crossings(data["time"], data["v(clk_out)"], half, "rise")
@@ -387,8 +392,9 @@ def main(argv=None):
         print(f"frequency_updates = {frequency_updates}")
         if options.preset_only:
             return 0
-        if max(cap, opposite_updates, frequency_updates) > LONGEST_UPDATES:
-            raise SystemExit(f"loop: the model plans {max(cap, opposite_updates, frequency_updates)} updates at {corner.name}, beyond the "
+        longest = max(cap - MARGIN + SETTLE, opposite_updates, frequency_updates)
+        if longest > LONGEST_UPDATES:
+            raise SystemExit(f"loop: the model plans {longest} updates at {corner.name}, beyond the "
                              f"{LONGEST_UPDATES} that fit in 30 minutes; the two-run form that replaces the run there is not built")
 
         # both steps: the step of the opposite sign in its own folder beside the halted run

@@ -13,8 +13,14 @@ BANDS = 16
 CODE_BITS = 10
 CODES = 1 << CODE_BITS
 FRACTION_BITS = 6
-# K_i of each gain step in accumulator units of 2^-6 LSB: 1, 1/4, 1/16 and 2^-5 LSB
-GAINS = (64, 16, 4, 2)
+# K_i of each gain step in accumulator units of 2^-6 LSB: 1, 1/4, 1/16, 2^-5 and 2^-6 LSB
+GAINS = (64, 16, 4, 2, 1)
+FINAL_STEP = len(GAINS) - 1
+# a run of this many one-sided decisions at 2^-5 or 2^-6 LSB takes K_i back to 1/16 LSB
+GEAR_RUN = 256
+GEAR_STEP = 2
+# a reversal counts once the feedback count has risen by one at this many updates and the next in a row
+QUIET_FULL = 63
 
 
 class ModelError(ValueError):
@@ -299,7 +305,7 @@ class Plant:
 
 
 class Integrator:
-    def __init__(self, code=512, gain_step=0, early=False, gain_floor=3):
+    def __init__(self, code=512, gain_step=0, early=False, gain_floor=FINAL_STEP, gear_run=GEAR_RUN):
         """early is the decision that fills the synchroniser, or None for the reset state that holds no decision."""
         if not 0 <= code < CODES:
             raise ModelError(f"code {code} outside 0 to {CODES - 1}")
@@ -307,41 +313,56 @@ class Integrator:
             raise ModelError(f"gain step {gain_step} or floor {gain_floor} outside 0 to {len(GAINS) - 1}")
         self.accumulator = code << FRACTION_BITS
         self.turn = self.accumulator
+        self.turn_valid = False
         self.residue = 0
         self.code = code
         self.gain_step = gain_step
         self.gain_floor = gain_floor
+        self.gear_run = gear_run
         self.stage = bool(early)
         self.synced = bool(early)
         self.stage_valid = early is not None
         self.synced_valid = early is not None
         self.last = bool(early)
         self.seen = False
+        self.run = 0
+        self.skip = False
+        self.quiet = QUIET_FULL
 
-    def clock(self, early, enable=True, restart=False, load=False, preset=0):
-        """One reference edge, with the inputs seen at the edge; returns the code after it."""
+    def clock(self, early, enable=True, restart=False, load=False, preset=0, regular=True):
+        """One reference edge, with the inputs seen at the edge; returns the code after it.
+
+        regular says that the feedback count rose by exactly one in the update before the edge."""
         top = (CODES << FRACTION_BITS) - 1
         mask = (1 << FRACTION_BITS) - 1
+        run_top = (1 << max(self.gear_run, 1).bit_length()) - 1
 
-        # gain schedule
+        # gain schedule, where a reversal counts only after QUIET_FULL + 1 updates of regular counts
+        slip_free = self.quiet == QUIET_FULL and regular
         reversal = enable and self.seen and self.synced != self.last
+        counted = reversal and slip_free and not self.skip
+        same = enable and self.seen and self.synced == self.last
+        gear = same and self.run == self.gear_run - 1 and self.gain_step > GEAR_STEP
         gain_step = self.gain_step
         step_down = False
         if restart:
             gain_step = 0
         elif gain_step > self.gain_floor:
             gain_step = self.gain_floor
-        elif reversal and gain_step < self.gain_floor:
+        elif gear:
+            gain_step = GEAR_STEP
+        elif counted and gain_step < self.gain_floor:
             gain_step += 1
             step_down = True
         gain = GAINS[gain_step]
 
-        # accumulator, late raises the code, a step-down lands on the last two turning points' midpoint
+        # accumulator, late raises the code, a step-down after a turning point lands on the last two turning points'
+        # midpoint, except the one to the final step
         if load:
             accumulator = preset << FRACTION_BITS
         elif not enable:
             accumulator = self.accumulator
-        elif step_down:
+        elif step_down and self.turn_valid and gain_step != FINAL_STEP:
             accumulator = (self.turn + self.accumulator) >> 1
         elif self.synced:
             accumulator = max(self.accumulator - gain, 0)
@@ -356,14 +377,25 @@ class Integrator:
         # registers
         if load:
             self.turn = preset << FRACTION_BITS
-        elif restart or reversal:
+            self.turn_valid = False
+        elif restart or gear:
+            self.turn_valid = False
+        elif counted:
             self.turn = self.accumulator
+            self.turn_valid = True
         self.accumulator = accumulator
         if restart:
+            self.skip = False
+        elif reversal:
+            self.skip = not slip_free
+        if restart:
             self.seen = False
+            self.run = 0
         elif enable and self.synced_valid:
             self.seen = True
             self.last = self.synced
+            self.run = min(self.run + 1, run_top) if same else 1
+        self.quiet = 0 if not regular else min(self.quiet + 1, QUIET_FULL)
         self.gain_step = gain_step
         self.synced = self.stage
         self.synced_valid = self.stage_valid
@@ -373,7 +405,7 @@ class Integrator:
 
 
 class Loop:
-    def __init__(self, parameters, n, band, code, error, temperature, gain_step=0, gain_floor=3, from_reset=False):
+    def __init__(self, parameters, n, band, code, error, temperature, gain_step=0, gain_floor=FINAL_STEP, from_reset=False):
         """from_reset starts the integrator as the RTL leaves its reset half an update after the step, else
         its synchroniser starts full of the first decision, as after a run at this error."""
         self.plant = Plant(parameters, n, temperature, error)
@@ -381,6 +413,8 @@ class Loop:
         early = None if from_reset else error + parameters.sampler_offset < 0
         self.integrator = Integrator(code, gain_step, early=early, gain_floor=gain_floor)
         self.code = code
+        # the logic sees an update's feedback count through its synchroniser and a register three edges later
+        self.counts = deque([True, True, True], maxlen=3)
 
     def run(self, updates):
         names = ("error", "early", "code", "gain_step", "frequency")
@@ -395,7 +429,11 @@ class Loop:
             result["code"][k] = self.code
             result["gain_step"][k] = self.integrator.gain_step
             result["frequency"][k] = update.frequency
-            self.code = self.integrator.clock(update.early)
+            regular = self.counts[0]
+            # the first update also carries the feedback's level at the start, which is no edge
+            falls = [time for time, level in update.feedback if level == 0 and (time > 0 or self.plant.index > 1)]
+            self.counts.append(len(falls) == 1)
+            self.code = self.integrator.clock(update.early, regular=regular)
         return result
 
 
@@ -443,12 +481,24 @@ def balance_code(tuning, band, n, temperature):
     raise ModelError(f"band {band} does not reach {target / 1e9:g} GHz at {temperature} C")
 
 
-def limit_cycle(parameters, n, band, temperature, code=None, updates=8192, settle=2048, gain_step=3):
+def limit_cycle(parameters, n, band, temperature, code=None, updates=8192, settle=2048, gain_step=FINAL_STEP):
     """Phase error rms and mean in ps, and the largest tone in dBc, of the locked loop held at one gain step."""
     if code is None:
         code = int(balance_code(parameters.tuning, band, n, temperature))
     loop = Loop(parameters, n, band, code, 0.0, temperature, gain_step=gain_step, gain_floor=gain_step)
-    errors = loop.run(settle + updates)["error"][settle:]
+    result = loop.run(settle + updates)
+    errors = result["error"][settle:]
     tone, tone_hz = largest_tone(errors, F_REF, n * F_REF)
     rms = float(np.sqrt(np.mean((errors - errors.mean()) ** 2)))
-    return {"rms_ps": rms * 1e12, "mean_ps": float(errors.mean() * 1e12), "tone_dbc": tone, "tone_hz": tone_hz}
+    return {"rms_ps": rms * 1e12, "mean_ps": float(errors.mean() * 1e12), "tone_dbc": tone, "tone_hz": tone_hz,
+            "longest_run": longest_run(result["early"][settle:]), "gear_ups": int(np.sum(np.diff(result["gain_step"]) < 0))}
+
+
+def longest_run(decisions):
+    """Most decisions of one sign in a row."""
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions.ndim != 1 or not decisions.size:
+        raise ModelError("the decision sequence is empty")
+    changes = np.flatnonzero(np.diff(decisions.astype(int)) != 0)
+    edges = np.concatenate(([-1], changes, [decisions.size - 1]))
+    return int(np.max(np.diff(edges)))

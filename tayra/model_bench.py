@@ -98,6 +98,20 @@ def unbracketed(results):
     return sorted(name for name, result in results.items() if result["worse"] < 0)
 
 
+def longest_runs(starts, ramps, cycles):
+    """Longest one-sided run at the final gain step for each N, over its cold starts, its ramp and the limit cycles at that N."""
+    longest = {}
+    for name, result in [*starts.items(), *ramps.items()]:
+        n = name.split("_")[0]
+        longest[n] = max(longest.get(n, 0), int(result["longest_run"]))
+    for name, cycle in cycles.items():
+        n = name.split("_")[0]
+        longest[n] = max(longest.get(n, 0), int(cycle["longest_run"]))
+    if not longest:
+        raise MeasureError("no run gave a one-sided run length")
+    return dict(sorted(longest.items(), key=lambda item: int(item[0][1:])))
+
+
 # cocotb runs, one for each N side by side on one build
 
 def divide_cases(n):
@@ -161,7 +175,8 @@ def main(argv=None):
     print(f"peaking_db = {peaking(measured, f0):.4f}")
     cycles = limit_cycles(measured, corner.temperature)
     for name, cycle in cycles.items():
-        print(f"limit cycle at {name}: {cycle['rms_ps']:.3f} ps rms, {cycle['tone_dbc']:.1f} dBc at {cycle['tone_hz'] / 1e6:.2f} MHz")
+        print(f"limit cycle at {name}: {cycle['rms_ps']:.3f} ps rms, {cycle['tone_dbc']:.1f} dBc at {cycle['tone_hz'] / 1e6:.2f} MHz, "
+              f"longest one-sided run {cycle['longest_run']}, {cycle['gear_ups']} gear-ups")
     print(f"lc_rms_ps = {max(cycle['rms_ps'] for cycle in cycles.values()):.4f}")
     print(f"lc_tone_dbc = {max(cycle['tone_dbc'] for cycle in cycles.values()):.2f}")
     progress("limit cycles done")
@@ -193,6 +208,12 @@ def main(argv=None):
         print(f"worse-band start {name}: no two bands bracket N f_ref at mid code, so it ran unforced")
     for name, result in sorted(ramps.items()):
         print(f"ramp {name}: {json.dumps(result)}")
+    longest = longest_runs(starts, ramps, cycles)
+    for name, run in longest.items():
+        print(f"longest_run_{name} = {run}")
+    print(f"longest_run = {max(longest.values())}")
+    print(f"gear_run = {model.GEAR_RUN}")
+    print(f"gear_ups_in_lock = {sum(result['gear_ups'] for result in ramps.values()) + sum(cycle['gear_ups'] for cycle in cycles.values())}")
     ramp_error, _, changes = worst_ramp(ramps)
     print(f"ramp_error_ps = {ramp_error:.3f}")
     print(f"band_changes = {changes}")

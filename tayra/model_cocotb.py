@@ -13,6 +13,29 @@ DIVIDE_ADDRESS = 0
 RESET_PERIODS = 8
 
 
+class Runs:
+    """Longest run of one-sided decisions at the final gain step, and the gear-ups seen in lock."""
+
+    def __init__(self):
+        self.longest = 0
+        self.length = 0
+        self.last = None
+        self.gear_ups = 0
+        self.step = None
+
+    def __call__(self, sample):
+        final = sample.gain_step == model.FINAL_STEP
+        if final and sample.early == self.last:
+            self.length += 1
+        else:
+            self.length = 1 if final else 0
+        self.last = sample.early if final else None
+        self.longest = max(self.longest, self.length)
+        if sample.locked and self.step is not None and self.step > model.GEAR_STEP and sample.gain_step == model.GEAR_STEP:
+            self.gear_ups += 1
+        self.step = sample.gain_step
+
+
 def settings():
     parameters = model.Parameters.from_json(open(os.environ[PARAMETERS_VARIABLE]).read())
     cases = json.loads(os.environ[CASES_VARIABLE])
@@ -23,7 +46,10 @@ async def cold_start(dut, parameters, n, temperature, error, updates, hooks=(), 
     """Reset, set N during the bias wait, and run until lock or for the given updates."""
     # the divider's output is high for floor(N/2) of its N input cycles
     plant = model.Plant(dataclasses.replace(parameters, high_fraction=(n // 2) / n), n, temperature, error)
-    driver = rtl_sim.HarnessDriver(dut, plant, temperature=temperature if driver_temperature is None else driver_temperature, hooks=hooks)
+    runs = Runs()
+    driver = rtl_sim.HarnessDriver(dut, plant, temperature=temperature if driver_temperature is None else driver_temperature,
+                                   hooks=[*hooks, runs])
+    driver.runs = runs
     await driver.reset(RESET_PERIODS)
     released = driver.updates
     await driver.write(DIVIDE_ADDRESS, n)
@@ -37,6 +63,7 @@ async def cold_start(dut, parameters, n, temperature, error, updates, hooks=(), 
         "band": last.band,
         "code": last.code,
         "cal_failed": last.cal_failed,
+        "longest_run": runs.longest,
     }
 
 
@@ -131,6 +158,8 @@ async def temperature_ramps(dut):
             "band_changes": watch["changes"],
             "lock_lost": watch["lost"],
             "locked_after": int(driver.last.locked),
+            "longest_run": driver.runs.longest,
+            "gear_ups": driver.runs.gear_ups,
             "updates_per_s": driver.rate(),
         }
     rtl_sim.write_figures("temperature_ramps", figures)

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import multiprocessing
 import os
@@ -10,7 +11,7 @@ import cocotb
 import pytest
 
 from tayra import logic_bench, rtl_sim
-from tayra.model import T_REF, Parameters, Plant, Update
+from tayra.model import T_REF, Plant, Update
 from tayra.rtl_sim import Layout
 
 MODULE = Path(__file__).stem
@@ -19,7 +20,7 @@ DELAY_VARIABLE = "TAYRA_TEST_DELAY_PS"
 COUNT = 6
 WIDTHS = {
     "bus_address": 4, "bus_write_data": 16, "bus_read_data": 16, "bias_enable": 1, "pump_enable": 1, "band": 4,
-    "code": 10, "divide": 4, "locked": 1, "lock_lost": 1, "cal_failed": 1, "gain_step": 2,
+    "code": 10, "divide": 4, "locked": 1, "lock_lost": 1, "cal_failed": 1, "gain_step": 3,
 }
 
 
@@ -189,10 +190,9 @@ async def crowded_feedback(dut):
 
 @cocotb.test()
 async def lock_and_jump(dut):
-    values = logic_bench.load_plant()
-    gain = logic_bench.proportional_gain(values)
-    tuning = Stepped(logic_bench.tuning(values))
-    parameters = Parameters(tuning, gain, gain, values["linear_s"], values["e_pfd_s"], values["d"], values["sampler_offset_s"], 0.5)
+    measured = logic_bench.load_plant()
+    tuning = Stepped(measured.tuning)
+    parameters = dataclasses.replace(measured, tuning=tuning, high_fraction=0.5)
     driver = rtl_sim.HarnessDriver(dut, Plant(parameters, 8, 25.0, 0.1 * T_REF))
     comparison = Comparison(dut, driver)
     driver.hooks.append(comparison)
@@ -214,8 +214,8 @@ def test_ports_of_the_logic():
     assert {port.name: port.width for port in found if port.direction == "output"} | {"bus_address": 4, "bus_write_data": 16} == WIDTHS
     layout = Layout.of(found)
     assert layout.input_bits == 1 + 1 + 4 + 16 + 1 + 16 + 1 + 8 + 5 + 16 + 16 * 16
-    assert layout.output_bits == 16 + 1 + 1 + 4 + 10 + 4 + 1 + 1 + 1 + 2
-    assert layout.parameters()["CODE_BITS"] == 10 and layout.parameters()["GAIN_STEP_BITS"] == 2
+    assert layout.output_bits == 16 + 1 + 1 + 4 + 10 + 4 + 1 + 1 + 1 + 3
+    assert layout.parameters()["CODE_BITS"] == 10 and layout.parameters()["GAIN_STEP_BITS"] == 3
 
 
 def write_logic(folder: Path, ports_text: str) -> Path:
@@ -228,10 +228,10 @@ def test_ports_that_grow_or_do_not_fit(tmp_path):
     declarations = [f"    {'output' if name not in ('bus_address', 'bus_write_data') else 'input'} logic [{width - 1}:0] {name}" if width > 1
                     else f"    output logic {name}" for name, width in WIDTHS.items()]
     inputs = ["    input  logic clk", "    // reset and bus\n    input  logic rst_n", "    input  logic fb", "    input  logic early", "    input  logic bus_write"]
-    wider = [line.replace("[1:0] gain_step", "[2:0] gain_step") for line in declarations]
+    wider = [line.replace("[2:0] gain_step", "[3:0] gain_step") for line in declarations]
     layout = Layout.of(rtl_sim.ports(write_logic(tmp_path / "wider", ",\n".join(inputs + wider))))
-    assert layout.widths["gain_step"] == 3 and layout.parameters()["GAIN_STEP_BITS"] == 3
-    assert layout.output_bits == 42
+    assert layout.widths["gain_step"] == 4 and layout.parameters()["GAIN_STEP_BITS"] == 4
+    assert layout.output_bits == 43
 
     status = ",\n".join(inputs + declarations + ["    output logic status"])
     with pytest.raises(RuntimeError, match="status"):
@@ -275,8 +275,8 @@ def test_input_vector_places_every_field():
 def test_output_vector_places_every_field():
     layout = Layout.of(rtl_sim.ports())
     values = {"bus_read_data": 0x8421, "bias_enable": 1, "pump_enable": 0, "band": 11, "code": 613, "divide": 9,
-              "locked": 0, "lock_lost": 1, "cal_failed": 0, "gain_step": 2}
-    word = 0x8421 | 1 << 16 | 0 << 17 | 11 << 18 | 613 << 22 | 9 << 32 | 0 << 36 | 1 << 37 | 0 << 38 | 2 << 39
+              "locked": 0, "lock_lost": 1, "cal_failed": 0, "gain_step": 4}
+    word = 0x8421 | 1 << 16 | 0 << 17 | 11 << 18 | 613 << 22 | 9 << 32 | 0 << 36 | 1 << 37 | 0 << 38 | 4 << 39
     assert layout.unpack_outputs(word) == values
 
 

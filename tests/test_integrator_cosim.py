@@ -42,7 +42,7 @@ def deck(lines: list[str], updates: int, toggles: list[int]) -> str:
     ]
 
     # code and gain bits before the first edge and between edges
-    nodes = [f"code{bit}" for bit in range(integrator.CODE_BITS)] + ["gain0", "gain1"]
+    nodes = [f"code{bit}" for bit in range(integrator.CODE_BITS)] + [f"gain{bit}" for bit in range(integrator.GAIN_BITS)]
     for node in nodes:
         text.append(f".meas tran start_{node} find v({node}) at={FIRST_EDGE - 0.1e-9:.6g}")
         for index in range(updates):
@@ -58,7 +58,8 @@ def simulate(folder, updates: int, toggles: list[int], enable: bool = True) -> d
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found on PATH; the integrator co-simulation test needs it")
     compiled = integrator.compile_for_cosim(folder)
-    lines = integrator.cosim_lines(compiled.name, vdd=VDD, preset=PRESET, enable=enable, gains=("gain0", "gain1"))
+    gains = tuple(f"gain{bit}" for bit in range(integrator.GAIN_BITS))
+    lines = integrator.cosim_lines(compiled.name, vdd=VDD, preset=PRESET, enable=enable, gains=gains)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "integrator.cir").write_text(deck(lines, updates, toggles))
     run = subprocess.run(["ngspice", "-b", "integrator.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
@@ -88,25 +89,28 @@ def traces(measures: dict[str, float], updates: int) -> tuple[list[int], list[in
     for index in range(updates):
         names = [f"code{bit}_{index}" for bit in range(integrator.CODE_BITS)]
         codes.append(integrator.code_from_levels(levels(measures, names), VDD))
-    gains = [word(measures, str(index), 2, "gain") for index in range(updates)]
+    gains = [word(measures, str(index), integrator.GAIN_BITS, "gain") for index in range(updates)]
     return codes, gains
 
 
 def expected(updates: int, toggles: list[int], enable: bool = True) -> tuple[list[int], list[int]]:
-    """Codes and gain steps after each edge: 6 fraction bits, L = 2, a step down to the turning points' midpoint at each reversal."""
-    gain_of = (64, 16, 4, 2)
-    accumulator, residue, step, turn = PRESET * 64, 0, 0, PRESET * 64
+    """Codes and gain steps after each edge: 6 fraction bits, L = 2, a step down at each reversal (regular is tied
+    high), by the new gain at the first after the load and to the last two turning points' midpoint after it."""
+    gain_of = (64, 16, 4, 2, 1)
+    accumulator, residue, step, turn, turn_valid = PRESET * 64, 0, 0, PRESET * 64, False
     codes, steps = [], []
     for index in range(updates):
         late = sum(1 for toggle in toggles if toggle <= index - 3) % 2 == 0
         reversal = index > LOAD_EDGES and (late != (sum(1 for toggle in toggles if toggle <= index - 4) % 2 == 0))
         if index < LOAD_EDGES:
-            accumulator, residue, turn = PRESET * 64, 0, PRESET * 64
-        elif enable and reversal and step < 3:
+            accumulator, residue, turn, turn_valid = PRESET * 64, 0, PRESET * 64, False
+        elif enable and reversal and step < integrator.GAIN_FLOOR and turn_valid:
             step += 1
             accumulator, turn = (turn + accumulator) // 2, accumulator
         elif enable:
-            turn = accumulator if reversal else turn
+            if reversal:
+                step = min(step + 1, integrator.GAIN_FLOOR)
+                turn, turn_valid = accumulator, True
             accumulator += gain_of[step] if late else -gain_of[step]
         total = residue + accumulator % 64
         residue = total % 64
@@ -116,10 +120,16 @@ def expected(updates: int, toggles: list[int], enable: bool = True) -> tuple[lis
 
 
 def test_expected_by_hand():
-    # six updates rising 1 LSB, back to the midpoint 303 at the reversal, then 1/4 LSB an update down
+    # six updates rising 1 LSB to 306, then 1/4 LSB an update down from the reversal: accumulator 305 3/4,
+    # 305 1/2 and 305 1/4 with the modulator's residues 48, 16 (carry) and 32
     codes, steps = expected(12, [6])
-    assert codes == [300, 300, 300, 301, 302, 303, 304, 305, 306, 303, 302, 303]
+    assert codes == [300, 300, 300, 301, 302, 303, 304, 305, 306, 305, 306, 305]
     assert steps == [0] * 9 + [1] * 3
+
+    # the second reversal lands on the midpoint 305 1/2 of 306 and 305, then 1/16 LSB an update up
+    codes, steps = expected(16, [6, 10])
+    assert steps == [0] * 9 + [1] * 4 + [2] * 3
+    assert codes[12:] == [305, 306, 305, 306]
 
 
 def test_late_raises_then_steps_down(tmp_path):
@@ -130,7 +140,7 @@ def test_late_raises_then_steps_down(tmp_path):
     print("codes", codes, "gain steps", gains, "update delay", measures.get("update_delay"))
 
     assert word(measures, "start", integrator.CODE_BITS, "code") == 512, "reset code is not 512"
-    assert word(measures, "start", 2, "gain") == 0, "reset gain step is not 0"
+    assert word(measures, "start", integrator.GAIN_BITS, "gain") == 0, "reset gain step is not 0"
     assert (codes, gains) == expected(updates, toggles)
 
     # the code settles at the bridges within a few tens of ps of the clock edge
@@ -154,9 +164,12 @@ def test_lines_order_and_levels():
     inputs = instance.split("]")[0].split("[")[1].split()
     outputs = instance.split("]")[1].split("[")[1].split()
     high, low = "integrator_digital_high", "integrator_digital_low"
-    assert inputs[:6] == ["integrator_digital_clk", "integrator_digital_rst_n", high, low, "integrator_digital_early", "integrator_digital_load"]
-    assert inputs[6:] == [low] * 9 + [high] + [high, high]
-    assert outputs == [f"integrator_digital_code{bit}" for bit in reversed(range(10))] + ["integrator_digital_gain1", "integrator_digital_gain0"]
+    # clk, rst_n, enable, restart, early, regular, load, preset[9:0] and gain_floor[2:0] = 4
+    assert inputs[:7] == ["integrator_digital_clk", "integrator_digital_rst_n", high, low, "integrator_digital_early", high,
+                          "integrator_digital_load"]
+    assert inputs[7:] == [low] * 9 + [high] + [high, low, low]
+    assert outputs == [f"integrator_digital_code{bit}" for bit in reversed(range(10))] + [
+        "integrator_digital_gain2", "integrator_digital_gain1", "integrator_digital_gain0"]
     assert not any(line.startswith("aintegrator_gain ") for line in lines)
     assert not any(line.startswith("v") for line in lines), "a reset source was added beside the reset node"
     assert any("in_low={(vdd)/2}" in line and "in_high={(vdd)/2}" in line for line in lines)
@@ -170,10 +183,11 @@ def test_lines_refuse_path(name):
 
 
 def test_lines_enable_and_gains():
-    lines = integrator.cosim_lines("run.vvp", enable=False, gains=("g0", "g1"))
+    lines = integrator.cosim_lines("run.vvp", enable=False, gains=("g0", "g1", "g2"))
     instance = next(line for line in lines if line.startswith("aintegrator "))
     assert instance.split("]")[0].split("[")[1].split()[2] == "integrator_digital_low"
-    assert "aintegrator_gain [integrator_digital_gain0 integrator_digital_gain1] [g0 g1] integrator_output" in lines
+    assert ("aintegrator_gain [integrator_digital_gain0 integrator_digital_gain1 integrator_digital_gain2] [g0 g1 g2] "
+            "integrator_output") in lines
 
 
 def test_lines_refuse_preset_and_gains():
@@ -181,6 +195,8 @@ def test_lines_refuse_preset_and_gains():
         integrator.cosim_lines("run.vvp", preset=1024)
     with pytest.raises(ValueError):
         integrator.cosim_lines("run.vvp", gains=("g0",))
+    with pytest.raises(ValueError):
+        integrator.cosim_lines("run.vvp", gains=("g0", "g1"))
 
 
 def test_code_from_levels():

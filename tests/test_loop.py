@@ -43,10 +43,10 @@ def recorded_run(error=3e-12, updates=30, drift=0.0, ref_start=1e-9, codes=None,
         loop.CONTROL_DIODE: np.full_like(t, -0.6e-3),
     }
     codes = np.minimum(595 + np.arange(updates + 1), 599) if codes is None else np.asarray(codes)
-    gain_steps = np.minimum(np.arange(updates + 1) // 2, 3) if gain_steps is None else np.asarray(gain_steps)
+    gain_steps = np.minimum(np.arange(updates + 1) // 2, 4) if gain_steps is None else np.asarray(gain_steps)
     for i in range(10):
         data[f"v(code{i})"] = levels(t, VDD * (codes.astype(int) >> i & 1), ref)
-    for i in range(2):
+    for i in range(3):
         data[f"v(gain{i})"] = levels(t, VDD * (gain_steps.astype(int) >> i & 1), ref)
     return data, ref_start
 
@@ -67,8 +67,8 @@ def test_analyse_steady_late_loop():
     assert trace["code"][0] == 595
     assert trace["code"][-1] == 599
     assert figures["code_change_lsb"] == pytest.approx(4.0)
-    assert figures["gain_settled_update"] == 6
-    assert trace["gain_step"][:8] == [0, 0, 1, 1, 2, 2, 3, 3]
+    assert figures["gain_settled_update"] == 8
+    assert trace["gain_step"][:10] == [0, 0, 1, 1, 2, 2, 3, 3, 4, 4]
 
 
 def test_analyse_sign_of_an_early_loop():
@@ -94,7 +94,7 @@ def test_analyse_rejects_a_code_moving_away_from_balance():
 
 
 def test_analyse_rejects_a_late_gain_step():
-    data, start = recorded_run(gain_steps=np.minimum(np.arange(31) // 4, 3))
+    data, start = recorded_run(gain_steps=np.minimum(np.arange(31) // 4, 4))
     figures, _ = analysed(data, start)
     assert figures["locked"] == 0
     assert "after the window" in figures["reason"]
@@ -131,9 +131,9 @@ def test_pwl_clock_edges_and_short_gaps():
 
 
 def test_planned_updates_from_the_gain_step():
-    assert loop.planned_updates([0, 0, 1, 1, 2, 3, 3]) == 5 + loop.MARGIN + loop.WINDOW
+    assert loop.planned_updates([0, 0, 1, 1, 2, 3, 4, 4]) == 6 + loop.MARGIN + loop.WINDOW
     with pytest.raises(MeasureError):
-        loop.planned_updates([0, 1, 2, 2])
+        loop.planned_updates([0, 1, 2, 3, 3])
 
 
 def test_loop_gain_and_proportional_figures():
@@ -230,12 +230,12 @@ def test_steps_of_both_signs_from_the_integrator_reset():
 
 
 def test_analyse_a_run_halted_after_its_gain_settled():
-    steps = np.minimum(np.arange(31) // 2, 3)
+    steps = np.minimum(np.arange(31) // 2, 4)
     data, start = recorded_run(error=1e-12, updates=30, gain_steps=steps, codes=np.full(31, 597))
     figures, _ = analysed(data, start, start_code=593, balance=597.5)
     assert figures["locked"] == 1
-    assert figures["gain_settled_update"] == 6
-    late = np.minimum(np.arange(31) // 6, 3)
+    assert figures["gain_settled_update"] == 8
+    late = np.minimum(np.arange(31) // 5, 4)
     data, start = recorded_run(error=1e-12, updates=30, gain_steps=late, codes=np.full(31, 597))
     figures, _ = analysed(data, start, start_code=593, balance=597.5)
     assert figures["locked"] == 0 and "after the window" in figures["reason"]

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from tayra.model import (
-    F_REF, GAINS, T_REF, Integrator, Loop, ModelError, Parameters, Plant, Tuning, balance_code, largest_tone,
-    limit_cycle, loop_gain, peaking_db, transfer,
+    F_REF, FINAL_STEP, GAINS, GEAR_RUN, QUIET_FULL, T_REF, Integrator, Loop, ModelError, Parameters, Plant, Tuning,
+    balance_code, largest_tone, limit_cycle, loop_gain, peaking_db, transfer,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -169,14 +169,15 @@ def test_late_raises_code_within_latency():
         # the synchroniser still holds the opposite decision for two updates
         assert codes == [512 - sign, 512 - 2 * sign, 512 - sign, 512]
 
-        # with the gain schedule the update that sees the reversal lands midway back to the start
+        # with the gain schedule the update that sees the first reversal moves by the next gain, with no jump
         integrator = Integrator(512, 0, early=not held_early)
         moves = []
         for _ in range(3):
             before = integrator.accumulator
             integrator.clock(held_early)
             moves.append(integrator.accumulator - before)
-        assert moves == [-64 * sign, -64 * sign, 64 * sign]
+        assert moves == [-64 * sign, -64 * sign, 16 * sign]
+        assert integrator.gain_step == 1
 
 
 @pytest.mark.parametrize("error, sign", [(40e-12, 1), (-40e-12, -1)])
@@ -196,16 +197,19 @@ def test_gain_schedule():
         steps.append(integrator.gain_step)
         moves.append(integrator.accumulator - before)
     # each reversal reaches the accumulator two updates after the input
-    assert steps == [0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3]
-    # turning points 32768 (start), 33024, 32864, 32952, then the midpoints 32896, 32944 and 32908
-    assert moves == [64, 64, 64, 64, -128, -16, -16, 80, 4, 4, -44, -2, 2]
-    assert GAINS[3] == 2
+    assert steps == [0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 4]
+    # the first step-down moves by 1/4 LSB from 33024, turning points 33024, 32976 and 33008 give the midpoints
+    # 33000 and 32992, and the step-down to the final step moves by its gain from 32990
+    assert moves == [64, 64, 64, 64, -16, -16, -16, 24, 4, 4, -16, -2, 1]
+    assert integrator.turn == 32990
+    assert GAINS == (64, 16, 4, 2, 1) and FINAL_STEP == 4
 
 
 def test_step_down_midpoint_truncates():
     integrator = Integrator(512, 1, early=False)
     integrator.clock(False)
     integrator.turn = 32001
+    integrator.turn_valid = True
     integrator.accumulator = 32800
     integrator.clock(True)
     integrator.clock(True)
@@ -213,6 +217,93 @@ def test_step_down_midpoint_truncates():
     integrator.clock(True)
     assert (integrator.gain_step, integrator.accumulator) == (2, 32416)
     assert integrator.turn == 32832
+
+
+def test_first_step_down_has_no_jump():
+    # no turning point since the start, so the step-down moves by 1/16 LSB and records the first one
+    integrator = Integrator(512, 1, early=False)
+    integrator.clock(False)
+    integrator.turn = 32001
+    integrator.accumulator = 32800
+    integrator.clock(True)
+    integrator.clock(True)
+    integrator.clock(True)
+    assert (integrator.gain_step, integrator.accumulator, integrator.turn, integrator.turn_valid) == (2, 32828, 32832, True)
+
+
+def test_reversal_counts_after_64_regular_updates():
+    # a reversal seen at the irregular update or 63 after it keeps the gain, 64 after it steps down
+    for quiet, step in ((0, 0), (10, 0), (63, 0), (64, 1)):
+        integrator = Integrator(512, 0, early=False)
+        # the count is irregular at update 0, and the early decision given at update quiet - 2 is seen at quiet
+        for update in range(-3, quiet + 1):
+            integrator.clock(update >= quiet - 2, regular=update != 0)
+        assert integrator.gain_step == step, f"reversal {quiet} updates after an irregular count"
+        assert integrator.turn_valid == (step == 1)
+
+
+def test_blocked_reversal_blocks_the_next():
+    integrator = Integrator(512, 0, early=False)
+    decision = False
+
+    def reverse(hold, irregular=False):
+        # the decision turns after hold updates, and the update that sees it may carry an irregular count
+        nonlocal decision
+        for _ in range(hold):
+            integrator.clock(decision)
+        decision = not decision
+        integrator.clock(decision)
+        integrator.clock(decision)
+        integrator.clock(decision, regular=not irregular)
+        return integrator.gain_step, integrator.skip
+
+    # counted, blocked, skipped 80 updates on, counted
+    assert [reverse(4), reverse(80, True), reverse(80), reverse(3)] == [(1, False), (1, True), (1, False), (2, False)]
+
+    # two blocked reversals in one slip skip only the next
+    assert [reverse(3, True), reverse(5), reverse(80), reverse(3)] == [(2, True), (2, True), (2, False), (3, False)]
+
+    # restart clears the flag
+    assert reverse(3, True) == (3, True)
+    integrator.clock(decision, restart=True)
+    assert (integrator.gain_step, integrator.skip) == (0, False)
+    assert reverse(80) == (1, False)
+
+
+def test_gear_up_after_the_run():
+    # from step 4, decision GEAR_RUN of a one-sided run takes K_i to step 2, and the next step-down has no jump
+    integrator = Integrator(512, 0, early=False)
+    for decision in [1, 1, 1, 0, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1, 0, 0, 0]:
+        integrator.clock(bool(decision))
+    assert integrator.gain_step == 4
+    # the last update saw the last reversal, decision 1 of the run
+    assert integrator.run == 1
+    for _ in range(GEAR_RUN - 2):
+        integrator.clock(False)
+    assert integrator.gain_step == 4
+    before = integrator.accumulator
+    integrator.clock(False)
+    assert (integrator.gain_step, integrator.accumulator - before, integrator.turn_valid) == (2, 4, False)
+    for _ in range(3 * GEAR_RUN):
+        integrator.clock(False)
+    assert integrator.gain_step == 2
+    moves = []
+    for decision in [1, 1, 1, 1, 1, 0, 0, 0]:
+        before = integrator.accumulator
+        integrator.clock(bool(decision))
+        moves.append(integrator.accumulator - before)
+    # neither step-down jumps, the first after the gear-up and the one to the final step
+    assert integrator.gain_step == 4
+    assert moves == [4, 4, -2, -2, -2, -2, -2, 1]
+
+    # at step 2 the run is no gear-up
+    integrator = Integrator(512, 0, early=False, gain_floor=2)
+    for decision in [1, 1, 1, 0, 0, 0, 1, 1, 1]:
+        integrator.clock(bool(decision))
+    assert integrator.gain_step == 2 and integrator.turn_valid
+    for _ in range(3 * GEAR_RUN):
+        integrator.clock(True)
+    assert integrator.gain_step == 2 and integrator.turn_valid
 
 
 def test_first_decision_after_reset_is_no_reversal():
@@ -227,11 +318,12 @@ def test_first_decision_after_reset_is_no_reversal():
     assert integrator.gain_step == 1
 
 
-def test_gain_floor_and_restart():
-    integrator = Integrator(512, 0, early=False, gain_floor=1)
+@pytest.mark.parametrize("floor", range(FINAL_STEP + 1))
+def test_gain_floor_and_restart(floor):
+    integrator = Integrator(512, 0, early=False, gain_floor=floor)
     for decision in [1, 0] * 6:
         integrator.clock(bool(decision))
-    assert integrator.gain_step == 1
+    assert integrator.gain_step == floor
     integrator.clock(True, restart=True)
     assert integrator.gain_step == 0
 
@@ -248,10 +340,39 @@ def test_hold_load_and_rails():
 
 
 def test_delta_sigma_mean():
-    integrator = Integrator(100, 3, early=False, gain_floor=3)
+    integrator = Integrator(100, FINAL_STEP, early=False)
     integrator.accumulator = (100 << 6) + 16
     codes = [integrator.clock(False, enable=False) for _ in range(64)]
     assert np.mean(codes) == pytest.approx(100.25)
+
+
+def twin_stimulus(updates: int, seed: int) -> list[int]:
+    """Words of early, enable, restart, load, regular, gain_floor[2:0] and preset[9:0], one an update.
+
+    Decisions turn at random or are held for runs of 150 to 450 updates, the count is irregular in bursts of one
+    to five updates, and the floor moves over every step with the final step the most common."""
+    chooser = random.Random(seed)
+    words, early, floor, held, irregular = [], 1, FINAL_STEP, 0, 0
+    for _ in range(updates):
+        if held:
+            held -= 1
+        elif chooser.random() < 0.004:
+            held = chooser.randrange(150, 450)
+        elif chooser.random() < 0.2:
+            early ^= 1
+        if irregular:
+            irregular -= 1
+        elif chooser.random() < 0.004:
+            irregular = chooser.randrange(1, 6)
+        if chooser.random() < 0.003:
+            floor = chooser.choice([0, 1, 2, 3, 3, 4, 4, 4])
+        enable = int(chooser.random() > 0.02)
+        restart = int(chooser.random() < 0.002)
+        load = int(chooser.random() < 0.002)
+        preset = chooser.choice([0, 1, 2, 511, 1021, 1022, 1023, chooser.randrange(1024)])
+        regular = int(irregular == 0)
+        words.append(early << 17 | enable << 16 | restart << 15 | load << 14 | regular << 13 | floor << 10 | preset)
+    return words
 
 
 def test_integrator_matches_rtl(tmp_path):
@@ -259,39 +380,50 @@ def test_integrator_matches_rtl(tmp_path):
     if iverilog is None or vvp is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) not found on PATH")
 
-    # a run of the decisions with restarts, loads near the rails, holds and floor changes
-    chooser = random.Random(7)
-    words, early, floor = [], 1, 3
-    for update in range(3000):
-        if chooser.random() < 0.2:
-            early ^= 1
-        if chooser.random() < 0.005:
-            floor = chooser.randrange(4)
-        enable = int(chooser.random() > 0.05)
-        restart = int(chooser.random() < 0.01)
-        load = int(chooser.random() < 0.01)
-        preset = chooser.choice([0, 1, 2, 511, 1021, 1022, 1023, chooser.randrange(1024)])
-        words.append(early << 15 | enable << 14 | restart << 13 | load << 12 | floor << 10 | preset)
+    # a run of the decisions with restarts, loads near the rails, holds, slips, long runs and floor changes
+    words = twin_stimulus(40000, 7)
     stimulus = tmp_path / "stimulus.hex"
-    stimulus.write_text("\n".join(f"{word:04x}" for word in words) + "\n")
+    stimulus.write_text("\n".join(f"{word:05x}" for word in words) + "\n")
 
     compiled = tmp_path / "twin.vvp"
     build = subprocess.run([iverilog, "-g2012", "-o", str(compiled), str(ROOT / "rtl" / "tayra_integrator.sv"),
                             str(ROOT / "tests" / "cases" / "integrator_twin.sv")], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run([vvp, "-n", str(compiled), f"+stimulus={stimulus}", f"+updates={len(words)}"],
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
     rtl = [tuple(int(value) for value in line.split()[3::2]) for line in run.stdout.splitlines()
            if line.startswith("update ")]
     assert len(rtl) == len(words)
 
+    # every register of the twin after each update, and the events that the run must contain
     twin = Integrator(512, 0, early=None)
+    events = {"gear-up": 0, "step-down with jump": 0, "step-down without jump": 0, "reversal in a slip": 0,
+              "reversal skipped after a slip": 0}
+    floors = set()
     for index, word in enumerate(words):
-        twin.gain_floor = word >> 10 & 3
-        twin.clock(bool(word >> 15 & 1), enable=bool(word >> 14 & 1), restart=bool(word >> 13 & 1),
-                   load=bool(word >> 12 & 1), preset=word & 1023)
-        assert (twin.code, twin.gain_step) == rtl[index], f"update {index}"
+        early, enable, restart, load, regular = (bool(word >> bit & 1) for bit in (17, 16, 15, 14, 13))
+        twin.gain_floor = word >> 10 & 7
+        floors.add(twin.gain_floor)
+        step, turn_valid = twin.gain_step, twin.turn_valid
+        reversal = enable and twin.seen and twin.synced != twin.last
+        if reversal and not restart and step < twin.gain_floor:
+            if not (twin.quiet == QUIET_FULL and regular):
+                events["reversal in a slip"] += 1
+            elif twin.skip:
+                events["reversal skipped after a slip"] += 1
+        twin.clock(early, enable=enable, restart=restart, load=load, preset=word & 1023, regular=regular)
+        if not restart and step > 2 and twin.gain_step == 2 and twin.gain_floor >= step:
+            events["gear-up"] += 1
+        if not restart and twin.gain_step == step + 1:
+            jump = turn_valid and twin.gain_step != FINAL_STEP
+            events["step-down with jump" if jump else "step-down without jump"] += 1
+        state = (twin.code, twin.gain_step, twin.accumulator, twin.turn, int(twin.turn_valid), twin.residue, twin.quiet,
+                 twin.run, int(twin.skip))
+        assert state == rtl[index], f"update {index}: twin {state}, RTL {rtl[index]}"
+    print("events", events, "floors", sorted(floors))
+    assert floors == set(range(FINAL_STEP + 1))
+    assert all(count >= 5 for count in events.values()), events
 
 
 # closed loop
@@ -325,16 +457,18 @@ def test_bang_bang_limit_cycle():
     assert cycle["tone_dbc"] == pytest.approx(20 * np.log10(np.pi * F0 * fundamental), abs=0.1)
 
 
-@pytest.mark.parametrize("a, bound", [(0.137, 45), (0.212, 38), (0.076, 58)])
-def test_gain_schedule_settles_at_balance(a, bound):
+@pytest.mark.parametrize("a, step_3_at, final_at", [(0.137, 68, 101), (0.212, 56, 85), (0.076, 85, 109)])
+def test_gain_schedule_settles_at_balance(a, step_3_at, final_at):
     # 0.94 MHz a code, balance between codes, start 50 ps late with the code 4 LSB low
     p = parameters(a, 0.08, linear=400e-12, tuning=Tuning.local(F0, 512.37, 0.94e6))
     balance = balance_code(p.tuning, 0, 8, 25)
     result = Loop(p, 8, 0, round(balance) - 4, 50e-12, 25).run(300)
-    reached = int(np.flatnonzero(result["gain_step"] == 3)[0])
-    print(f"a = {a}: gain step 3 at update {reached}")
-    assert reached <= bound
-    assert np.all(result["gain_step"][reached:] == 3)
+    steps = result["gain_step"]
+    reached = int(np.flatnonzero(steps == FINAL_STEP)[0])
+    print(f"a = {a}: gain step 3 at update {int(np.flatnonzero(steps == 3)[0])}, step 4 at {reached}")
+    assert int(np.flatnonzero(steps == 3)[0]) == step_3_at
+    assert reached == final_at
+    assert np.all(steps[reached:] == FINAL_STEP)
     assert abs(np.mean(result["code"][200:]) - balance) < 0.1
 
 

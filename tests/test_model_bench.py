@@ -128,3 +128,50 @@ def test_every_divide_runs_its_starts_and_ramp():
     assert sum(len(case["worse_band"]) for case in cases) == 10
     names = [start["name"] for case in cases for start in case["cold_start"] + case["worse_band"]]
     assert len(names) == len(set(names))
+
+
+def test_longest_run_known_answer_in_either_order():
+    decisions = [True, True, False, False, False, True]
+    assert model.longest_run(decisions) == 3
+    assert model.longest_run(decisions[::-1]) == 3
+    assert model.longest_run([False] * 7) == 7
+    for garbled in ([], [[True, False], [False, True]]):
+        with pytest.raises(model.ModelError):
+            model.longest_run(garbled)
+
+
+def test_longest_runs_take_the_worst_of_starts_ramps_and_cycles():
+    starts = {"n6_-40c_0": {"longest_run": 40}, "n6_125c_1": {"longest_run": 90}, "n10_-40c_0": {"longest_run": 12}}
+    ramps = {"n6": {"longest_run": 60}, "n10": {"longest_run": 150}}
+    cycles = {"n6_band11_code44": {"longest_run": 4}, "n10_band9_code980": {"longest_run": 21}}
+    expected = {"n6": 90, "n10": 150}
+    assert model_bench.longest_runs(starts, ramps, cycles) == expected
+    reversed_starts = dict(reversed(list(starts.items())))
+    assert model_bench.longest_runs(reversed_starts, dict(reversed(list(ramps.items()))), cycles) == expected
+    assert list(model_bench.longest_runs(starts, ramps, cycles)) == ["n6", "n10"]
+    with pytest.raises(MeasureError):
+        model_bench.longest_runs({}, {}, {})
+    with pytest.raises(KeyError):
+        model_bench.longest_runs({"n6_-40c_0": {"lock_us": 4.0}}, ramps, cycles)
+
+
+def test_runs_hook_counts_runs_at_the_final_step_and_gear_ups_in_lock():
+    from types import SimpleNamespace
+
+    from tayra import model_cocotb
+
+    def sample(step, early, locked=0):
+        return SimpleNamespace(gain_step=step, early=early, locked=locked)
+
+    runs = model_cocotb.Runs()
+    # a run of 5 at step 3 is not at the final step, then 3 late and 4 early at the final step, then a gear-up in lock
+    for item in [sample(3, True)] * 5 + [sample(4, False)] * 3 + [sample(4, True, 1)] * 4 + [sample(2, True, 1), sample(3, False, 1)]:
+        runs(item)
+    assert runs.longest == 4
+    assert runs.gear_ups == 1
+
+    # a gear-up before the claim is not counted
+    runs = model_cocotb.Runs()
+    for item in [sample(4, True), sample(2, True), sample(4, False, 1)]:
+        runs(item)
+    assert (runs.longest, runs.gear_ups) == (1, 0)

@@ -75,7 +75,7 @@ def test_lock_detect_bench(tmp_path):
     assert slip_windows(output) == SLIP_CASES
 
 
-@pytest.mark.xfail(strict=True, reason="two windows of 256 with balanced decisions claim lock; a real sweep this slow leaves "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="two windows of 256 with balanced decisions claim lock; a real sweep this slow leaves "
                    "one window in two unbalanced (tb_lock_detect sweeps), and the count sum in lock loses it at the second 257")
 def test_lock_detect_balanced_slow_slip(tmp_path):
     run_bench(tmp_path, "tb_lock_detect_slow_slip", ["tayra_lock_detect"])

@@ -39,10 +39,11 @@ xcore vdd 0 ref_in
 + low low low low low low low low low high
 + low low low high
 + low low low high
-+ high high early clk_out pll_core
++ high high early fb_out clk_out pll_core
 
 * next-stage loads
 cearly early 0 0.3f
+cfb_out fb_out 0 0.3f
 cclk clk_out 0 30f
 
 .tran 0.5p 130n 0 0.25p

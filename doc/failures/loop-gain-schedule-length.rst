@@ -20,3 +20,5 @@ a        Before the fix  With the fix
 The start value serves the first step-down better than no jump at all. Without a jump at the first step-down the model reached gain step 3 at updates 68, 56 and 85 from the same start, because the first walk back at 1/4 LSB remained. The limit cycle at gain step 3 is unchanged (0.434 ps rms at a = 0.137), since it arises after the last step-down.
 
 The midpoint is not exact, because the older turning point was reached at four times the newer one's gain, and from starts that send the first sweep away from the balance the code can land a few LSB off (``doc/model.rst``, Integrator). In the logic bench the lock that follows acquisition came up to 0.55 µs later at some starts (worst cold start 5.70 µs, was 5.14 µs), when the first window at the slow gain was not balanced.
+
+Since design-review findings TR-2 and PR-4 the first step-down makes no jump, since its older turning point may be the start code or a slip, and the schedule ends at 2^-6 LSB. The last step-down makes no jump either: a midpoint there landed about 2.4 LSB from the balance and read -12 ps in the window, against -2 to -3 ps from the turning point itself (``doc/model.rst``, Integrator). The walk back at 1/4 LSB after the first reversal brings the final step to update 82 to 86 in the model at the three corners, and the loop bench ends 40 updates after the transistors' own final step.

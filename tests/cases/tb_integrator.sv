@@ -2,6 +2,8 @@
 
 module tb_integrator;
 
+  localparam int FINAL_STEP = 4;
+
   tb_checks verdict ();
 
   logic       clk = 1'b0;
@@ -9,12 +11,14 @@ module tb_integrator;
   logic       enable = 1'b1;
   logic       restart = 1'b0;
   logic       early = 1'b0;
+  logic       regular = 1'b1;
   logic       load = 1'b0;
   logic [9:0] preset = '0;
-  logic [1:0] gain_floor = 2'd3;
+  logic [2:0] gain_floor = 3'd4;
   logic [9:0] code;
-  logic [1:0] gain_step;
+  logic [2:0] gain_step;
   logic       running = 1'b0;
+  int         gear_run;
 
   tayra_integrator dut (
       .clk(clk),
@@ -22,6 +26,7 @@ module tb_integrator;
       .enable(enable),
       .restart(restart),
       .early(early),
+      .regular(regular),
       .load(load),
       .preset(preset),
       .gain_floor(gain_floor),
@@ -48,12 +53,13 @@ module tb_integrator;
     restart = 1'b0;
   endtask
 
-  function automatic int gain_of(input logic [1:0] step);
+  function automatic int gain_of(input int step);
     case (step)
-      2'd0: return 64;
-      2'd1: return 16;
-      2'd2: return 4;
-      default: return 2;
+      0: return 64;
+      1: return 16;
+      2: return 4;
+      3: return 2;
+      default: return 1;
     endcase
   endfunction
 
@@ -69,61 +75,70 @@ module tb_integrator;
     start_value = dut.accumulator;
     update();
     moved = int'(dut.accumulator) - start_value;
-    verdict.check(gain_step == expected_step[1:0],
+    verdict.check(gain_step == 3'(expected_step),
           $sformatf("%s: gain_step %0d, expected %0d", label, gain_step, expected_step));
     verdict.check(moved == (decision ? -expected_gain : expected_gain),
           $sformatf("%s: accumulator moved %0d, expected %0d", label, moved,
                     decision ? -expected_gain : expected_gain));
   endtask
 
-  // the update that sees a reversal: a step-down lands midway between the last two turning points
-  task automatic expect_reversal(input int expected_step, input logic stepped, input logic decision,
-                                 inout int turn_point, input string label);
+  // the update that sees a reversal: a counted one records its turning point, and a step-down with an
+  // older turning point held lands midway between the two, except the one to the final step, which moves by
+  // the new gain like the first after a restart, a load or a gear-up
+  task automatic expect_reversal(input int expected_step, input logic counted, input logic older_turn,
+                                 input logic decision, inout int turn_point, input string label);
     int start_value;
     int expected;
+    logic jump;
     start_value = dut.accumulator;
     update();
-    expected = stepped ? (turn_point + start_value) / 2
-                       : start_value + (decision ? -gain_of(expected_step[1:0]) : gain_of(expected_step[1:0]));
-    verdict.check(gain_step == expected_step[1:0],
+    jump = older_turn && expected_step != FINAL_STEP;
+    expected = jump ? (turn_point + start_value) / 2
+                    : start_value + (decision ? -gain_of(expected_step) : gain_of(expected_step));
+    verdict.check(gain_step == 3'(expected_step),
           $sformatf("%s: gain_step %0d, expected %0d", label, gain_step, expected_step));
     verdict.check(int'(dut.accumulator) == expected,
           $sformatf("%s: accumulator %0d, expected %0d", label, dut.accumulator, expected));
-    turn_point = start_value;
+    if (counted) turn_point = start_value;
+    verdict.check(int'(dut.turn) == turn_point,
+          $sformatf("%s: turning point %0d, expected %0d", label, dut.turn, turn_point));
   endtask
 
   // reversals after a held decision, each seen L = 2 updates after the sampler
-  task automatic schedule(input logic [1:0] floor_step);
+  task automatic schedule(input int floor_step);
     logic decision;
     logic stepped;
     int step;
+    int step_downs;
     int turn_point;
-    gain_floor = floor_step;
+    gain_floor = 3'(floor_step);
     start_from(10'd512, 1'b0);
     decision = 1'b0;
     step = 0;
+    step_downs = 0;
     turn_point = 512 * 64;
     for (int k = 0; k < 4; k++) expect_move(0, 64, decision, "held late at step 0");
-    for (int reversal = 1; reversal <= 5; reversal++) begin
+    for (int reversal = 1; reversal <= 6; reversal++) begin
       decision = ~decision;
       early = decision;
-      expect_move(step, gain_of(step[1:0]), ~decision, "before the synchroniser latency");
-      expect_move(step, gain_of(step[1:0]), ~decision, "before the synchroniser latency");
+      expect_move(step, gain_of(step), ~decision, "before the synchroniser latency");
+      expect_move(step, gain_of(step), ~decision, "before the synchroniser latency");
       stepped = step < floor_step;
       if (stepped) step++;
-      expect_reversal(step, stepped, decision, turn_point,
+      expect_reversal(step, 1'b1, stepped && step_downs > 0, decision, turn_point,
                       $sformatf("reversal %0d, floor %0d", reversal, floor_step));
+      if (stepped) step_downs++;
       for (int k = 0; k < 3; k++)
-        expect_move(step, gain_of(step[1:0]), decision, "held after a reversal");
+        expect_move(step, gain_of(step), decision, "held after a reversal");
     end
-    $display("floor %0d: gain_step %0d after five reversals", floor_step, gain_step);
+    $display("floor %0d: gain_step %0d after six reversals", floor_step, gain_step);
   endtask
 
   // a limit cycle at 1 LSB between turning points a and b, then a step-down to (a + b) / 2
   task automatic limit_cycle_midpoint();
     int a_point;
     int b_point;
-    gain_floor = 2'd0;
+    gain_floor = 3'd0;
     start_from(10'd300, 1'b0);
     update(7);
     for (int half = 0; half < 4; half++) begin
@@ -135,36 +150,262 @@ module tb_integrator;
     end
     verdict.check(a_point == 309 * 64 && b_point == 302 * 64,
           $sformatf("limit cycle turned at %0d and %0d, expected %0d and %0d", a_point, b_point, 309 * 64, 302 * 64));
-    gain_floor = 2'd1;
+    gain_floor = 3'd1;
     early = ~early;
     update(2);
     a_point = b_point;
     b_point = dut.accumulator;
     update();
-    verdict.check(gain_step == 2'd1, $sformatf("gain_step %0d after the floor rose, expected 1", gain_step));
+    verdict.check(gain_step == 3'd1, $sformatf("gain_step %0d after the floor rose, expected 1", gain_step));
     verdict.check(int'(dut.accumulator) == (a_point + b_point) / 2,
           $sformatf("step-down from turning points %0d and %0d gave %0d, expected %0d", a_point, b_point,
                     dut.accumulator, (a_point + b_point) / 2));
     $display("limit cycle between %0d and %0d: step-down to %0d", a_point, b_point, dut.accumulator);
-    gain_floor = 2'd3;
+    gain_floor = 3'd4;
   endtask
 
-  // slope at the slow gain: +-2 LSB in 64 updates, averaged over 32
-  task automatic slow_slope(input logic decision, input int expected);
+  // slip checks, from a restart at 512 with the floor at the final step
+  logic slip_decision;
+  int   slip_step;
+  int   slip_turn;
+  logic slip_turn_valid;
+
+  task automatic slip_start();
+    gain_floor = 3'd4;
+    start_from(10'd512, 1'b0);
+    slip_decision = 1'b0;
+    slip_step = 0;
+    slip_turn = 512 * 64;
+    slip_turn_valid = 1'b0;
+    update(4);
+  endtask
+
+  // the update that sees a reversal, which is blocked by the guard, skipped after a blocked one, or counted
+  task automatic see_reversal(input string outcome, input string label);
+    logic counts;
+    logic stepped;
+    label = $sformatf("%s at gain_step %0d, %s", label, slip_step, outcome);
+    counts = outcome == "counted";
+    stepped = counts && slip_step < gain_floor;
+    if (stepped) slip_step++;
+    expect_reversal(slip_step, counts, stepped && slip_turn_valid, slip_decision, slip_turn, label);
+    if (counts) slip_turn_valid = 1'b1;
+    verdict.check(dut.skip == (outcome == "blocked"),
+                  $sformatf("%s: skip %0b, expected %0b", label, dut.skip, outcome == "blocked"));
+    regular = 1'b1;
+    $display("%s: gain_step %0d", label, gain_step);
+  endtask
+
+  // one update with an irregular count, then a reversal seen quiet_updates later (0: in that update)
+  task automatic slip_reversal(input int quiet_updates, input string outcome);
+    if (quiet_updates == 0) begin
+      slip_decision = ~slip_decision;
+      early = slip_decision;
+      update(2);
+      regular = 1'b0;
+    end else begin
+      regular = 1'b0;
+      update();
+      regular = 1'b1;
+      update(quiet_updates - 3);
+      slip_decision = ~slip_decision;
+      early = slip_decision;
+      update(2);
+    end
+    see_reversal(outcome, $sformatf("reversal %0d updates after an irregular count", quiet_updates));
+  endtask
+
+  // a reversal seen hold + 3 updates after the last, with regular counts
+  task automatic held_reversal(input int hold, input string outcome);
+    update(hold);
+    slip_decision = ~slip_decision;
+    early = slip_decision;
+    update(2);
+    see_reversal(outcome, $sformatf("reversal after a regular hold of %0d", hold));
+  endtask
+
+  // a reversal counts once the count was regular at the update that sees it and at the 63 before, and a
+  // reversal that the guard blocked also blocks the next one, which is the slip's second turn
+  task automatic slip_rule();
+    slip_start();
+
+    // guard at 64 and 63 updates, then the skip
+    slip_reversal(64, "counted");
+    slip_reversal(63, "blocked");
+    slip_reversal(64, "skipped");
+    slip_reversal(64, "counted");
+
+    // a blocked reversal, one skipped long after it, then one counted
+    slip_reversal(0, "blocked");
+    held_reversal(100, "skipped");
+    held_reversal(3, "counted");
+
+    // two blocked reversals in one slip skip only one more
+    slip_reversal(10, "blocked");
+    held_reversal(5, "blocked");
+    held_reversal(100, "skipped");
+    held_reversal(3, "counted");
+    verdict.check(gain_step == 3'd4, $sformatf("gain_step %0d after four counted reversals, expected 4", gain_step));
+
+    // at the floor the skip withholds the turning point
+    slip_reversal(150, "counted");
+    slip_reversal(0, "blocked");
+    held_reversal(100, "skipped");
+    held_reversal(3, "counted");
+
+    // restart clears the flag but not the guard
+    slip_reversal(0, "blocked");
+    restart = 1'b1;
+    update();
+    restart = 1'b0;
+    verdict.check(!dut.skip && gain_step == 3'd0,
+                  $sformatf("skip %0b and gain_step %0d after a restart, expected 0 and 0", dut.skip, gain_step));
+    slip_step = 0;
+    slip_turn_valid = 1'b0;
+    held_reversal(100, "counted");
+    verdict.check(gain_step == 3'd1, $sformatf("gain_step %0d after the restart's first reversal, expected 1", gain_step));
+  endtask
+
+  // counted reversals with short holds from a restart up to the given step
+  task automatic step_down_to(input int target_step, inout logic decision, inout int turn_point);
+    int step;
+    step = 0;
+    start_from(10'd512, 1'b0);
+    decision = 1'b0;
+    turn_point = 512 * 64;
+    update(4);
+    while (step < target_step) begin
+      decision = ~decision;
+      early = decision;
+      update(2);
+      step++;
+      expect_reversal(step, 1'b1, step > 1, decision, turn_point, $sformatf("step-down to %0d", step));
+      update(3);
+    end
+  endtask
+
+  // one-sided decisions from the last reversal (decision 1 of the run), K_i back to step 2 at decision gear_run
+  // from step 3 or 4 only, and the next two step-downs after it
+  task automatic gear_case(input int run_step, input int floor_step);
+    logic decision;
+    int turn_point;
+    int step;
+    string label;
+    label = $sformatf("run at gain_step %0d, floor %0d", run_step, floor_step);
+    gain_floor = 3'(floor_step);
+    step_down_to(run_step, decision, turn_point);
+
+    // decisions 1 to 4 are the reversal and the three held after it
+    for (int held = 5; held < gear_run; held++) begin
+      update();
+      if (gain_step != 3'(run_step)) break;
+    end
+    verdict.check(gain_step == 3'(run_step), $sformatf("%s: gain_step %0d after %0d one-sided decisions, expected %0d",
+                                                       label, gain_step, gear_run - 1, run_step));
+    step = run_step > 2 ? 2 : run_step;
+    expect_move(step, gain_of(step), decision, $sformatf("%s: decision %0d", label, gear_run));
+    update(2 * gear_run);
+    verdict.check(gain_step == 3'(step), $sformatf("%s: gain_step %0d after %0d one-sided decisions, expected %0d",
+                                                   label, gain_step, 3 * gear_run, step));
+    $display("%s: gain_step %0d at decision %0d", label, gain_step, gear_run);
+
+    // a gear-up drops the turning point, so the first step-down after it moves by the new gain
+    while (step < floor_step) begin
+      decision = ~decision;
+      early = decision;
+      update(2);
+      step++;
+      expect_reversal(step, 1'b1, run_step > 2 ? step > 3 : run_step > 0, decision, turn_point,
+                      $sformatf("%s: step-down to %0d after the run", label, step));
+      update(3);
+      if (run_step <= 2) break;
+    end
+  endtask
+
+  // a reversal that is not counted still ends the run
+  task automatic gear_after_uncounted();
+    logic decision;
+    int turn_point;
+    gain_floor = 3'd4;
+    step_down_to(4, decision, turn_point);
+    update(100);
+    decision = ~decision;
+    early = decision;
+    update(2);
+    regular = 1'b0;
+    expect_reversal(4, 1'b0, 1'b0, decision, turn_point, "uncounted reversal in a run at step 4");
+    regular = 1'b1;
+    update(gear_run - 2);
+    verdict.check(gain_step == 3'd4, $sformatf("gain_step %0d at decision %0d after an uncounted reversal, expected 4",
+                                               gain_step, gear_run - 1));
+    expect_move(2, 4, decision, $sformatf("decision %0d after an uncounted reversal", gear_run));
+  endtask
+
+  // a load alone keeps the gain step and drops the turning point, so the next step-down has no jump
+  task automatic load_alone();
+    logic decision;
+    int turn_point;
+    gain_floor = 3'd4;
+    step_down_to(1, decision, turn_point);
+    preset = 10'd700;
+    load = 1'b1;
+    update();
+    load = 1'b0;
+    turn_point = 700 * 64;
+    verdict.check(gain_step == 3'd1 && code == 10'd700,
+                  $sformatf("gain_step %0d and code %0d after a load, expected 1 and 700", gain_step, code));
+    update(3);
+    decision = ~decision;
+    early = decision;
+    update(2);
+    expect_reversal(2, 1'b1, 1'b0, decision, turn_point, "first step-down after a load");
+    update(3);
+    decision = ~decision;
+    early = decision;
+    update(2);
+    expect_reversal(3, 1'b1, 1'b1, decision, turn_point, "second step-down after a load");
+  endtask
+
+  // reversals at a low gain from a start at the rail, then held towards the rail
+  task automatic slow_rail(input int floor_step);
+    int reversals;
+    gain_floor = 3'(floor_step);
+    start_from(10'd1023, 1'b0);
+    reversals = 0;
+    while (reversals < floor_step || early) begin
+      early = ~early;
+      update(3);
+      reversals++;
+    end
+    update(40);
+    verdict.check(gain_step == 3'(floor_step), $sformatf("gain_step %0d at the top rail, expected %0d", gain_step,
+                                                         floor_step));
+    for (int k = 0; k < 40; k++) begin
+      update();
+      verdict.check(code == 10'd1023, $sformatf("slow code left the top rail (%0d) at gain_step %0d", code,
+                                                floor_step));
+    end
+  endtask
+
+  // slope at a slow gain: +-2 LSB (step 3) or +-1 LSB (step 4) in 64 updates, averaged over 32
+  task automatic slow_slope(input int floor_step, input logic decision, input int expected);
     int first_sum;
     int last_sum;
     int first_code;
     int previous;
     int current;
-    gain_floor = 2'd3;
+    gain_floor = 3'(floor_step);
     start_from(10'd500, decision);
-    for (int reversal = 0; reversal < 3; reversal++) begin
+    for (int reversal = 0; reversal < floor_step; reversal++) begin
       early = ~early;
       update(3);
     end
-    early = decision;
-    update(3);
-    verdict.check(gain_step == 2'd3, $sformatf("gain_step %0d after three reversals, expected 3", gain_step));
+    if (early != decision) begin
+      early = decision;
+      update(3);
+    end
+    verdict.check(gain_step == 3'(floor_step), $sformatf("gain_step %0d after %0d reversals, expected %0d", gain_step,
+                                                         floor_step, floor_step));
     first_sum = 0;
     last_sum  = 0;
     first_code = code;
@@ -178,13 +419,14 @@ module tb_integrator;
             $sformatf("slow code stepped by more than 1 LSB (%0d to %0d)", previous, current));
       previous = current;
     end
+    verdict.check(gain_step == 3'(floor_step), $sformatf("gain_step %0d after 96 one-sided updates", gain_step));
     verdict.check((last_sum - first_sum) >= (expected - 1) * 32 && (last_sum - first_sum) <= (expected + 1) * 32,
           $sformatf("slow mean moved %0.3f LSB in 64 updates, expected %0d +- 1",
                     real'(last_sum - first_sum) / 32.0, expected));
     verdict.check(current - first_code >= 3 * expected / 2 - 1 && current - first_code <= 3 * expected / 2 + 1,
           $sformatf("slow code moved %0d LSB in 96 updates, expected %0d +- 1",
                     current - first_code, 3 * expected / 2));
-    $display("gain_step 3, early=%0b: mean moved %0.3f LSB in 64 updates", decision,
+    $display("gain_step %0d, early=%0b: mean moved %0.3f LSB in 64 updates", floor_step, decision,
              real'(last_sum - first_sum) / 32.0);
   endtask
 
@@ -194,11 +436,15 @@ module tb_integrator;
     int trace[8];
 
     // reset
+    gear_run = dut.GEAR_RUN;
+    $display("gear-up at a run of %0d decisions", gear_run);
     #0.2 rst_n = 1'b0;
     #0.3;
     verdict.check(!$isunknown(code) && !$isunknown(gain_step), "output unknown during reset");
     verdict.check(code == 10'd512, $sformatf("reset code %0d, expected 512", code));
-    verdict.check(gain_step == 2'd0, $sformatf("reset gain_step %0d, expected 0", gain_step));
+    verdict.check(gain_step == 3'd0, $sformatf("reset gain_step %0d, expected 0", gain_step));
+    verdict.check(dut.quiet == 6'd63, $sformatf("reset quiet count %0d, expected full (63)", dut.quiet));
+    verdict.check(dut.skip == 1'b0, "skip set during reset");
     early = 1'b1;
     #1 rst_n = 1'b1;
     #0.4 running = 1'b1;
@@ -209,18 +455,24 @@ module tb_integrator;
     verdict.check(code == 10'd514, $sformatf("code %0d after two updates on the reset value, expected 514", code));
     for (int k = 0; k < 6; k++) begin
       update();
-      verdict.check(gain_step == 2'd0, $sformatf("gain_step %0d after an early start from reset", gain_step));
+      verdict.check(gain_step == 3'd0, $sformatf("gain_step %0d after an early start from reset", gain_step));
     end
     verdict.check(code == 10'd508, $sformatf("code %0d after six early updates, expected 508", code));
+
+    // the quiet count starts full, so the first reversal after reset counts, and moves by the new gain
     early = 1'b0;
-    update(3);
-    verdict.check(gain_step == 2'd1, $sformatf("gain_step %0d after the first reversal, expected 1", gain_step));
+    update(2);
+    held = dut.accumulator;
+    update();
+    verdict.check(gain_step == 3'd1, $sformatf("gain_step %0d after the first reversal, expected 1", gain_step));
+    verdict.check(int'(dut.accumulator) == held + 16,
+                  $sformatf("first step-down after reset moved %0d, expected 16", int'(dut.accumulator) - held));
 
     // step-down from a known limit cycle
     limit_cycle_midpoint();
 
     // late after early at 1 LSB: the code turns up on the third update
-    gain_floor = 2'd0;
+    gain_floor = 3'd0;
     start_from(10'd400, 1'b1);
     update(4);
     trace[0] = code;
@@ -249,26 +501,32 @@ module tb_integrator;
     verdict.check(trace[3] == trace[2] - 1, "early decision did not lower the code on the third update");
     for (int k = 4; k < 8; k++)
       verdict.check(trace[k] == trace[k-1] - 1, "early code not falling 1 LSB an update");
-    verdict.check(gain_step == 2'd0, $sformatf("gain_step %0d with gain_floor 0", gain_step));
+    verdict.check(gain_step == 3'd0, $sformatf("gain_step %0d with gain_floor 0", gain_step));
 
     // gain schedule down to each floor
-    for (int floor_step = 3; floor_step >= 0; floor_step--) schedule(floor_step[1:0]);
+    for (int floor_step = FINAL_STEP; floor_step >= 0; floor_step--) schedule(floor_step);
 
     // a lower floor takes effect at once
-    gain_floor = 2'd3;
-    schedule(2'd3);
-    gain_floor = 2'd1;
+    schedule(FINAL_STEP);
+    gain_floor = 3'd1;
     update();
-    verdict.check(gain_step == 2'd1, $sformatf("gain_step %0d after the floor fell to 1", gain_step));
-    gain_floor = 2'd3;
+    verdict.check(gain_step == 3'd1, $sformatf("gain_step %0d after the floor fell to 1", gain_step));
+    gain_floor = 3'd4;
 
     // restart returns to 1 LSB
     restart = 1'b1;
     update();
     restart = 1'b0;
-    verdict.check(gain_step == 2'd0, $sformatf("gain_step %0d after restart, expected 0", gain_step));
+    verdict.check(gain_step == 3'd0, $sformatf("gain_step %0d after restart, expected 0", gain_step));
     expect_move(0, 64, early, "first update after restart");
     expect_move(0, 64, early, "second update after restart");
+
+    // slips, loads and gear-ups
+    slip_rule();
+    load_alone();
+    for (int run_step = 0; run_step <= FINAL_STEP; run_step++) gear_case(run_step, FINAL_STEP);
+    gear_case(3, 3);
+    gear_after_uncounted();
 
     // enable low holds the accumulator and the schedule
     start_from(10'd600, 1'b0);
@@ -279,7 +537,7 @@ module tb_integrator;
       update();
       verdict.check(dut.accumulator == held, "accumulator moved with enable low");
       verdict.check(code == 10'd600, $sformatf("code %0d with enable low, expected 600", code));
-      verdict.check(gain_step == 2'd0, "gain stepped down with enable low");
+      verdict.check(gain_step == 3'd0, "gain stepped down with enable low");
     end
     early = 1'b0;
     update(3);
@@ -288,7 +546,7 @@ module tb_integrator;
     verdict.check(code == 10'd601, $sformatf("code %0d one update after enable, expected 601", code));
 
     // top rail
-    gain_floor = 2'd0;
+    gain_floor = 3'd0;
     start_from(10'd1020, 1'b0);
     verdict.check(code == 10'd1020, $sformatf("load gave %0d, expected 1020", code));
     for (int k = 0; k < 12; k++) begin
@@ -319,24 +577,15 @@ module tb_integrator;
     update();
     verdict.check(code == 10'd1, $sformatf("code %0d after leaving the bottom, expected 1", code));
 
-    // rails at the slow gain
-    gain_floor = 2'd3;
-    start_from(10'd1023, 1'b0);
-    for (int reversal = 0; reversal < 3; reversal++) begin
-      early = ~early;
-      update(3);
-    end
-    early = 1'b0;
-    update(40);
-    verdict.check(gain_step == 2'd3, $sformatf("gain_step %0d at the top rail, expected 3", gain_step));
-    for (int k = 0; k < 40; k++) begin
-      update();
-      verdict.check(code == 10'd1023, $sformatf("slow code left the top rail (%0d)", code));
-    end
+    // rails at the slow gains
+    slow_rail(3);
+    slow_rail(FINAL_STEP);
 
-    // delta-sigma mean at the slow gain
-    slow_slope(1'b0, 2);
-    slow_slope(1'b1, -2);
+    // delta-sigma mean at the slow gains
+    slow_slope(3, 1'b0, 2);
+    slow_slope(3, 1'b1, -2);
+    slow_slope(FINAL_STEP, 1'b0, 1);
+    slow_slope(FINAL_STEP, 1'b1, -1);
 
     // asynchronous reset while running
     start_from(10'd100, 1'b0);
@@ -344,7 +593,7 @@ module tb_integrator;
     #0.5 rst_n = 1'b0;
     #0.1;
     verdict.check(code == 10'd512, $sformatf("code %0d during a running reset, expected 512", code));
-    verdict.check(gain_step == 2'd0, $sformatf("gain_step %0d during a running reset, expected 0", gain_step));
+    verdict.check(gain_step == 3'd0, $sformatf("gain_step %0d during a running reset, expected 0", gain_step));
     update();
     verdict.check(code == 10'd512, $sformatf("code %0d held in reset, expected 512", code));
     rst_n = 1'b1;

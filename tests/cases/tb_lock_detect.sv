@@ -15,7 +15,7 @@ module tb_lock_detect;
   logic        in_lock = 1'b0;
   logic        early = 1'b0;
   logic [9:0]  code = 10'd500;
-  logic [1:0]  gain_step = 2'd3;
+  logic [2:0]  gain_step = 3'd4;
   logic [11:0] count;
   logic        count_done;
   logic        count_start;
@@ -37,7 +37,8 @@ module tb_lock_detect;
       .start(count_start),
       .long_window(1'b1),
       .count(count),
-      .done(count_done)
+      .done(count_done),
+      .regular()
   );
 
   tayra_lock_detect dut (
@@ -138,6 +139,8 @@ module tb_lock_detect;
     direct_active = 1'b0;
     direct_in_lock = 1'b0;
     early_per_window = 128;
+    gain_step = 3'd4;
+    code = 10'd500;
     updates(4);
     direct_locks = 0;
     direct_losses = 0;
@@ -149,6 +152,25 @@ module tb_lock_detect;
   // one window of 256 updates ending on the given count, in_lock following lock and lost
   task automatic direct_window(input int edges);
     updates(255);
+    direct_window_end(edges);
+  endtask
+
+  // the same with one update of the window at another gain step or code
+  task automatic direct_window_event(input int edges, input int at, input logic [2:0] event_step,
+                                     input logic [9:0] event_code);
+    logic [2:0] step;
+    step = gain_step;
+    updates(at);
+    gain_step = event_step;
+    code = event_code;
+    updates(1);
+    gain_step = step;
+    code = 10'd500;
+    updates(254 - at);
+    direct_window_end(edges);
+  endtask
+
+  task automatic direct_window_end(input int edges);
     direct_count = 12'(edges);
     direct_done = 1'b1;
     #1;
@@ -256,10 +278,12 @@ module tb_lock_detect;
     verdict.check(locks == 1, $sformatf("%0d lock claims after two windows, expected 1", locks));
     $display("claim delay: 2 windows");
 
-    // lock only at the slow gain, and a window starts at the last step-down
-    gain_step = 2'd2;
+    // lock only at the final gain step, and a window starts at the last step-down
+    gain_step = 3'd2;
     acquire(LOCKED_FS, 128, 4, 0, "gain_step 2");
-    gain_step = 2'd3;
+    gain_step = 3'd3;
+    acquire(LOCKED_FS, 128, 4, 0, "gain_step 3");
+    gain_step = 3'd4;
     locks = 0;
     updates(250 + 256);
     verdict.check(locks == 0, "lock claimed less than two windows after the last step-down");
@@ -303,16 +327,22 @@ module tb_lock_detect;
       in_lock = 1'b0;
     end
 
-    // gain leaving the slow step in lock fails the windows
-    acquire(LOCKED_FS, 128, 2, 1, "before a gain change");
-    in_lock = 1'b1;
-    losses = 0;
-    gain_step = 2'd1;
-    updates(256 * 2 + 8);
-    verdict.check(losses == 1, $sformatf("%0d losses with gain_step 1 in lock, expected 1", losses));
-    gain_step = 2'd3;
-    active = 1'b0;
-    in_lock = 1'b0;
+    // in lock a gain above the final step is judged on the count sum and the rails, and gain step 0 fails
+    for (int step = 0; step < 4; step++) begin
+      acquire(LOCKED_FS, 128, 2, 1, "before a gain change");
+      in_lock = 1'b1;
+      losses = 0;
+      gain_step = 3'(step);
+      early_per_window = 200;
+      updates(256 * 3 + 8);
+      if (step == 0) verdict.check(losses == 1, $sformatf("%0d losses with gain_step 0 in lock, expected 1", losses));
+      else verdict.check(losses == 0, $sformatf("%0d losses with gain_step %0d and 200 early in lock", losses, step));
+      $display("gain_step %0d in lock with 200 early a window: %0d losses in 3 windows", step, losses);
+      early_per_window = 128;
+      gain_step = 3'd4;
+      active = 1'b0;
+      in_lock = 1'b0;
+    end
 
     // window counts one edge off never claim
     direct_begin();
@@ -366,6 +396,106 @@ module tb_lock_detect;
     direct_window(255);
     direct_window(257);
     verdict.check(direct_fails == 3 && direct_losses == 1, $sformatf("sum restart: %0d failed windows after the new claim", direct_fails - 3));
+
+    // in lock, windows with the gain above the final step pass on unbalanced decisions
+    direct_claim("tracked");
+    gain_step = 3'd2;
+    early_per_window = 200;
+    for (int window = 0; window < 4; window++) direct_window(256);
+    early_per_window = 30;
+    for (int window = 0; window < 2; window++) direct_window(256);
+    verdict.check(direct_fails == 0 && direct_losses == 0,
+                  $sformatf("tracked: %0d failed windows at gain_step 2 with 200 and 30 early", direct_fails));
+
+    // the update at a window end belongs to the next window, so one window more is tracked
+    gain_step = 3'd4;
+    early_per_window = 200;
+    direct_window(256);
+    verdict.check(direct_fails == 0, "tracked: the window after the gain's return failed");
+    direct_window(256);
+    verdict.check(direct_fails == 1 && direct_losses == 0,
+                  $sformatf("tracked: %0d failed windows at the final step with 200 early, expected 1", direct_fails));
+    direct_window(256);
+    verdict.check(direct_fails == 2 && direct_losses == 1,
+                  $sformatf("tracked: %0d losses after two unbalanced windows at the final step", direct_losses));
+    $display("tracked: 7 windows passed at gain_step 2, lost at the second unbalanced window at step 4");
+
+    // one update above the final step makes the window tracked
+    direct_claim("one update at step 3");
+    early_per_window = 200;
+    direct_window_event(256, 100, 3'd3, 10'd500);
+    direct_window(256);
+    direct_window_event(256, 7, 3'd3, 10'd500);
+    direct_window(256);
+    direct_window_event(256, 250, 3'd3, 10'd500);
+    verdict.check(direct_fails == 2 && direct_losses == 0,
+                  $sformatf("one update at step 3: %0d failed windows of 5, expected 2, %0d losses", direct_fails,
+                            direct_losses));
+    early_per_window = 128;
+
+    // a rail fails a tracked window
+    direct_claim("tracked rail");
+    gain_step = 3'd2;
+    early_per_window = 200;
+    direct_window_event(256, 100, 3'd2, 10'd1023);
+    verdict.check(direct_fails == 1 && direct_losses == 0, "tracked rail: a window at 1023 passed");
+    direct_window_event(256, 40, 3'd2, 10'd0);
+    verdict.check(direct_fails == 2 && direct_losses == 1,
+                  $sformatf("tracked rail: %0d losses after two windows on a rail, expected 1", direct_losses));
+
+    // a count other than 256 fails a tracked window through the sum
+    direct_claim("tracked 258");
+    gain_step = 3'd2;
+    early_per_window = 200;
+    direct_window(258);
+    verdict.check(direct_fails == 1 && direct_losses == 0, "tracked 258: a window of 258 passed");
+    direct_window(256);
+    verdict.check(direct_fails == 2 && direct_losses == 1, "tracked 258: no loss after the sum left -1..+1");
+    for (int edges = 255; edges <= 257; edges += 2) begin
+      int slip_windows;
+      direct_claim($sformatf("tracked %0d", edges));
+      gain_step = 3'd2;
+      early_per_window = 200;
+      slip_windows = 0;
+      while (direct_in_lock && slip_windows < 3 * SLIP_WINDOWS) begin
+        direct_window(edges);
+        slip_windows++;
+        if (slip_windows == 1)
+          verdict.check(direct_fails == 0, $sformatf("tracked %0d: the first window failed on a sum of 1", edges));
+      end
+      verdict.check(direct_losses == 1 && slip_windows == 3 && direct_fails == 2,
+                    $sformatf("tracked %0d: lost after %0d windows with %0d failed, expected 3 and 2", edges,
+                              slip_windows, direct_fails));
+    end
+    direct_claim("tracked tie");
+    gain_step = 3'd2;
+    early_per_window = 200;
+    for (int window = 0; window < 8; window++) direct_window(window % 2 == 0 ? 255 : 257);
+    verdict.check(direct_fails == 0 && direct_losses == 0,
+                  $sformatf("tracked tie: %0d failed windows on 255 and 257 in turn", direct_fails));
+
+    // gain step 0 at one update fails the window, balanced or not
+    direct_claim("step 0");
+    direct_window_event(256, 128, 3'd0, 10'd500);
+    verdict.check(direct_fails == 1 && direct_losses == 0, "step 0: a window with one update at gain_step 0 passed");
+    direct_window_event(256, 3, 3'd0, 10'd500);
+    verdict.check(direct_fails == 2 && direct_losses == 1,
+                  $sformatf("step 0: %0d losses after two windows that saw gain_step 0, expected 1", direct_losses));
+
+    // gain step 0 at a window's last update counts in the next window
+    direct_claim("step 0 at the window end");
+    updates(255);
+    gain_step = 3'd0;
+    direct_window_end(256);
+    gain_step = 3'd4;
+    verdict.check(direct_fails == 0, "step 0 at the window end: the window that ended failed");
+    direct_window(256);
+    verdict.check(direct_fails == 1, "step 0 at the window end: the next window passed");
+    direct_window(256);
+    verdict.check(direct_fails == 1 && direct_losses == 0,
+                  $sformatf("step 0 at the window end: %0d failed windows, %0d losses", direct_fails, direct_losses));
+    gain_step = 3'd4;
+    early_per_window = 128;
 
     verdict.finish();
   end

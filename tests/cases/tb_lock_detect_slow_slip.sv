@@ -16,7 +16,6 @@ module tb_lock_detect_slow_slip;
   logic        count_done = 1'b0;
   logic        count_start;
   logic        lock;
-  logic        missed;
   logic        lost;
 
   int update_index = 0;
@@ -29,12 +28,11 @@ module tb_lock_detect_slow_slip;
       .in_lock(in_lock),
       .early(early),
       .code(10'd500),
-      .gain_step(2'd3),
+      .gain_step(3'd4),
       .count(count),
       .count_done(count_done),
       .count_start(count_start),
       .lock(lock),
-      .missed(missed),
       .lost(lost)
   );
 

@@ -4,6 +4,9 @@ module tb_search;
 
   localparam int PERIOD = 2500;
   localparam real BAND_RATIO = 1.075;
+  localparam int DAC_UPDATES = 1050;
+  localparam int DAC_RAIL_UPDATES = 1311;
+  localparam int DAC_FAIL_UPDATES = 1305;
 
   tb_checks verdict ();
 
@@ -25,8 +28,14 @@ module tb_search;
   real target = 1.0;
   real dac_span = 0.3;
 
-  // paths taken: band fail, band extra count, DAC fail, DAC extra count passed
-  int paths[4] = '{0, 0, 0, 0};
+  // DAC counts from a table of the 17 counted codes (0, 64, ..., 960 and 1023) instead of the oscillator
+  bit from_table = 1'b0;
+  int table_counts[17];
+
+  // paths taken: band fail, band extra count, DAC fail, DAC extra count passed, quotient 0, quotient 63,
+  // interpolation in end segment 0, interpolation in end segment 15
+  int paths[8] = '{0, 0, 0, 0, 0, 0, 0, 0};
+  real worst_error = 0.0;
 
   tayra_search dut (.*);
 
@@ -38,6 +47,11 @@ module tb_search;
 
   function automatic int edges(input int at_band, input int at_code, input int cycles);
     return int'($floor(cycles * frequency(at_band, at_code) + 0.5));
+  endfunction
+
+  function automatic int dac_count(input int at_band, input int at_code);
+    if (!from_table) return edges(at_band, at_code, 256);
+    return table_counts[at_code == 1023 ? 16 : at_code / 64];
   endfunction
 
   // counter stand-in: the window's count from the band and code at its start
@@ -52,7 +66,7 @@ module tb_search;
   always @(posedge clk)
     if (count_start) begin
       fork
-        window(count_long ? 256 : 64, edges(band, code, count_long ? 256 : 64));
+        window(count_long ? 256 : 64, count_long ? dac_count(band, code) : edges(band, code, 64));
       join_none
     end
 
@@ -77,6 +91,56 @@ module tb_search;
     end
   endtask
 
+  // the search's answer from the counts at the segment boundaries: the segment S by binary steps,
+  // then 64 S + 64 (256 - c_S) / (c_S+1 - c_S) truncated and kept inside the segment, or a failure at an end code
+  task automatic expected_dac(input int at_band, output bit fails, output int expected_code, output int quotient);
+    int segment;
+    int low;
+    int high;
+    segment = 0;
+    for (int trial_bit = 8; trial_bit >= 1; trial_bit /= 2)
+      if (dac_count(at_band, 64 * (segment + trial_bit)) < 256) segment += trial_bit;
+    low = dac_count(at_band, 64 * segment);
+    high = dac_count(at_band, segment == 15 ? 1023 : 64 * (segment + 1));
+    fails = segment == 15 ? high < 256 : segment == 0 && low > 256;
+    quotient = 256 - low == 0 ? 0 : 64 * (256 - low) / (high - low);
+    if (quotient > 63) quotient = 63;
+    expected_code = fails ? (segment == 15 ? 1023 : 0) : 64 * segment + quotient;
+  endtask
+
+  // a DAC search in the present band, checked against the expected code, failure and duration
+  task automatic dac_search(input string label, output bit was_failed);
+    int updates;
+    bit was_done;
+    bit fails;
+    int expected_code;
+    int quotient;
+    bit rail;
+
+    expected_dac(band, fails, expected_code, quotient);
+    rail = dac_count(band, 512) < 256 ? dac_count(band, 960) < 256 : dac_count(band, 64) >= 256;
+    start(1'b1);
+    wait_result(1400, updates, was_failed, was_done);
+    verdict.check(was_failed || was_done, $sformatf("%s: DAC search never ended", label));
+    verdict.check(was_failed == fails, $sformatf("%s: DAC search failed %0b, expected %0b (band %0d, code %0d)", label,
+                                                 was_failed, fails, band, code));
+    verdict.check(code == 10'(expected_code), $sformatf("%s: code %0d, expected %0d", label, code, expected_code));
+    if (was_failed) begin
+      paths[2]++;
+      verdict.check(updates == DAC_FAIL_UPDATES, $sformatf("%s: DAC search failed after %0d updates, expected %0d", label,
+                                                           updates, DAC_FAIL_UPDATES));
+      return;
+    end
+    verdict.check(updates == (rail ? DAC_RAIL_UPDATES : DAC_UPDATES),
+                  $sformatf("%s: DAC search took %0d updates, expected %0d", label, updates,
+                            rail ? DAC_RAIL_UPDATES : DAC_UPDATES));
+    if (rail) paths[3]++;
+    if (quotient == 0) paths[4]++;
+    if (quotient == 63) paths[5]++;
+    if (rail && expected_code < 64 && quotient != 0 && quotient != 63) paths[6]++;
+    if (rail && expected_code >= 960 && quotient != 0 && quotient != 63) paths[7]++;
+  endtask
+
   task automatic search(input real new_target);
     int updates;
     bit was_failed;
@@ -84,10 +148,11 @@ module tb_search;
     int best;
     int best_distance;
     bit band_end_off;
-    bit code_end_off;
     real error;
+    string label;
 
     target = new_target;
+    label = $sformatf("target %0.4f", target);
     best = 0;
     best_distance = 1 << 20;
     for (int b = 0; b < 16; b++) begin
@@ -103,40 +168,53 @@ module tb_search;
 
     start(1'b0);
     wait_result(400, updates, was_failed, was_done);
-    verdict.check(was_failed || was_done, $sformatf("target %0.4f: band search never ended", target));
-    verdict.check(!was_failed, $sformatf("target %0.4f: band search failed (band %0d)", target, band));
+    verdict.check(was_failed || was_done, $sformatf("%s: band search never ended", label));
+    verdict.check(!was_failed, $sformatf("%s: band search failed (band %0d)", label, band));
     if (was_failed) return;
     if (band_end_off) begin
       paths[0]++;
       verdict.check(band == (edges(15, 512, 64) < 63 ? 4'd15 : 4'd0),
-                    $sformatf("target %0.4f: band search ended on band %0d, not on the end band", target, band));
+                    $sformatf("%s: band search ended on band %0d, not on the end band", label, band));
     end
     if (updates == 345) paths[1]++;
-    verdict.check(updates == 276 || updates == 345,
-                  $sformatf("target %0.4f: band search took %0d updates", target, updates));
+    verdict.check(updates == 276 || updates == 345, $sformatf("%s: band search took %0d updates", label, updates));
     verdict.check(edges(band, 512, 64) - 64 <= best_distance && 64 - edges(band, 512, 64) <= best_distance,
-                  $sformatf("target %0.4f: band %0d counts %0d, band %0d counts %0d", target, band,
+                  $sformatf("%s: band %0d counts %0d, band %0d counts %0d", label, band,
                             edges(band, 512, 64), best, edges(best, 512, 64)));
 
-    code_end_off = edges(band, 1023, 256) < 255 || edges(band, 0, 256) > 257;
-    start(1'b1);
-    wait_result(1400, updates, was_failed, was_done);
-    verdict.check(was_failed || was_done, $sformatf("target %0.4f: DAC search never ended", target));
-    verdict.check(was_failed == code_end_off,
-                  $sformatf("target %0.4f: DAC search failed %0b, expected %0b (band %0d, code %0d)", target,
-                            was_failed, code_end_off, band, code));
-    if (was_failed) begin
-      paths[2]++;
-      return;
-    end
-    if (updates == 1305) paths[3]++;
-    verdict.check(updates == 1044 || updates == 1305,
-                  $sformatf("target %0.4f: DAC search took %0d updates", target, updates));
-    verdict.check(code[5:0] == 6'b100000, $sformatf("target %0.4f: code %0d is not a segment middle", target, code));
+    dac_search(label, was_failed);
+    if (was_failed) return;
     error = frequency(band, code) - 1.0;
-    if (updates == 1044)
-      verdict.check(error < 0.015 && error > -0.015,
-                    $sformatf("target %0.4f: band %0d code %0d leaves %0.2f %%", target, band, code, 100 * error));
+    if (error > worst_error) worst_error = error;
+    if (-error > worst_error) worst_error = -error;
+    verdict.check(error < 0.015 && error > -0.015,
+                  $sformatf("%s: band %0d code %0d leaves %0.2f %%", label, band, code, 100 * error));
+
+    // the interpolated code is within one count in 256 of the target
+    verdict.check(error < 1.0 / 256 && error > -1.0 / 256,
+                  $sformatf("%s: band %0d code %0d leaves %0.3f %%, more than one count", label, band, code, 100 * error));
+  endtask
+
+  // a DAC search on counts from the table, boundaries below 256 up to segment, 256 and above from segment + 1
+  task automatic table_search(input int segment, input int low, input int high, input int rail, input int expected_code,
+                              input bit fails);
+    bit was_failed;
+    string label;
+    from_table = 1'b1;
+    for (int k = 0; k < 17; k++) table_counts[k] = k <= segment ? 200 : 300;
+    table_counts[segment] = low;
+    if (segment < 15) table_counts[segment + 1] = high;
+    if (segment == 15) table_counts[16] = rail;
+    if (segment == 0) table_counts[0] = rail;
+    if (segment == 15) label = $sformatf("table, %0d at code 960, %0d at 1023", low, rail);
+    else if (segment == 0) label = $sformatf("table, %0d at code 0, %0d at 64", rail, high);
+    else label = $sformatf("table, %0d at code %0d, %0d at %0d", low, 64 * segment, high, 64 * segment + 64);
+    dac_search(label, was_failed);
+    verdict.check(code == 10'(expected_code) && failed == fails,
+                  $sformatf("%s: code %0d failed %0b, expected %0d and %0b by hand", label, code, failed,
+                            expected_code, fails));
+    $display("%s: code %0d, failed %0b", label, code, failed);
+    from_table = 1'b0;
   endtask
 
   initial begin
@@ -153,15 +231,33 @@ module tb_search;
     for (int step = 0; step <= 40; step++)
       search(BAND_RATIO ** (6.0 + 0.025 * step));
 
-    // one count either side of the DAC's end tolerance in band 7, with a span of +-1.5 %
+    // in band 7 with a span of +-1.5 %: one count beyond the target at either end code fails, 256 passes
     dac_span = 0.03;
     search(frequency(7, 0) * target * 256.0 / 257.0);
     search(frequency(7, 0) * target * 256.0 / 258.0);
+    search(frequency(7, 0) * target);
     search(frequency(7, 1023) * target * 256.0 / 255.0);
     search(frequency(7, 1023) * target * 256.0 / 254.0);
+    search(frequency(7, 1023) * target);
 
-    $display("end bands off target %0d, band extra counts %0d, DAC failures %0d, DAC extra counts passed %0d",
-             paths[0], paths[1], paths[2], paths[3]);
+    // interpolation by hand, the segment's counts given directly
+    table_search(8, 250, 262, 0, 544, 1'b0);
+    table_search(9, 251, 261, 0, 608, 1'b0);
+    table_search(8, 255, 400, 0, 512, 1'b0);
+    table_search(8, 200, 256, 0, 575, 1'b0);
+    table_search(8, 192, 257, 0, 575, 1'b0);
+    table_search(5, 100, 355, 0, 5 * 64 + 39, 1'b0);
+    table_search(15, 250, 0, 300, 967, 1'b0);
+    table_search(15, 250, 0, 256, 1023, 1'b0);
+    table_search(15, 250, 0, 255, 1023, 1'b1);
+    table_search(0, 250, 262, 250, 32, 1'b0);
+    table_search(0, 256, 262, 256, 0, 1'b0);
+    table_search(0, 256, 256, 256, 0, 1'b0);
+    table_search(0, 257, 262, 257, 0, 1'b1);
+
+    $display({"end bands off target %0d, band extra counts %0d, DAC failures %0d, DAC extra counts passed %0d, ",
+              "quotient 0 %0d, quotient 63 %0d, interpolated in segment 0 %0d and 15 %0d, residual within %0.3f %%"},
+             paths[0], paths[1], paths[2], paths[3], paths[4], paths[5], paths[6], paths[7], 100 * worst_error);
     foreach (paths[i]) verdict.check(paths[i] > 0, $sformatf("search path %0d never taken", i));
     verdict.finish();
   end
