@@ -50,8 +50,8 @@ module tayra_integrator #(
   end
 
   // updates since the feedback count last rose by other than one, full after a reset
-  // a slip moves the feedback's falling edge across a reference edge, which the count shows one
-  // update before the synchronised decision that it turned
+  // a slip moves the feedback's falling edge across a reference edge; the registered count shows a slow
+  // slip in the update that sees the decision it turned, and a sudden phase hit one update after it
   logic [5:0] quiet;
   logic       slip_free;
 
