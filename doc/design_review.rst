@@ -313,8 +313,8 @@ Three reviews read the landed design and worked cases through it with short bloc
    * - TR-2
      - Reversals from slips and from the start code stepped K_i down, and the first step-down jumped to the midpoint of the start code and the first turning point, which stranded the code 46 to 52 LSB off at 2^-5 LSB (GR-1).
      - puts cold start at risk
-     - A reversal counts only when the feedback count rose by exactly one at each of the last 64 updates, a reversal blocked so also blocks the next one (a slip turns the decision twice, and the PFD's wrap shows in no count), and the first step-down after a restart, a load or a gear-up makes no midpoint jump.
-     - ``tests/cases/tb_integrator.sv`` and the bit-exact twin (``tests/test_model.py``). Logic-bench cases ``tr2_far_start`` and ``tr2_beyond_hold`` (see the logic bench reference).
+     - A reversal counts only when the feedback count rose by exactly one at each of the last 64 updates, a reversal blocked so also blocks the next one (a slip turns the decision twice, and the PFD's wrap shows in no count), and the first step-down after a restart, a load or a gear-up makes no midpoint jump. The registered count shows a sudden phase hit one update late, so the step-down is taken one update after the counted reversal and only if that update's count is regular too.
+     - ``tests/cases/tb_integrator.sv`` and the bit-exact twin (``tests/test_model.py``). Logic-bench cases ``tr2_far_start`` (passes, 228 checks) and ``tr2_beyond_hold`` (a listed miss), see the logic bench reference.
    * - TR-5
      - With N = 10 and band 15 at code 1023 0.3 % short of 4.0 GHz, the search's one-count tolerance handed over code 992, the code railed, the gain never stepped down and the logic stayed in acquisition with ``cal_failed`` low.
      - leaves a failed calibration unflagged

@@ -167,11 +167,13 @@ gain_step  K_i, LSB/update  K_i, 2^-6 LSB
 4          2^-6             1
 =========  ===============  =================
 
-The schedule starts at step 0 after reset and after ``restart``. At every counted reversal of the synchronised decision while enabled, it moves down one step, never past ``gain_floor``. A reversal is seen only between two enabled updates after the last restart, and only once both synchroniser flops hold decisions taken after reset, so their reset value (late) never counts against the first real decision. While ``enable`` is low the accumulator and the schedule hold, and the modulator keeps running on the held value. A late decision at the sampler moves the code at the third update after it (L + 1). Step 4 is the final step, at which lock is claimed.
+The schedule starts at step 0 after reset and after ``restart``. At every counted reversal of the synchronised decision while enabled, it moves down one step at the next update, never past ``gain_floor``. A reversal is seen only between two enabled updates after the last restart, and only once both synchroniser flops hold decisions taken after reset, so their reset value (late) never counts against the first real decision. While ``enable`` is low the accumulator and the schedule hold, and the modulator keeps running on the held value. A late decision at the sampler moves the code at the third update after it (L + 1). Step 4 is the final step, at which lock is claimed.
 
 A slip turns the decision twice without the code having passed its balance, once where the feedback's falling edge crosses the sampling edge, which the count shows, and again where the PFD wraps, which it does not. A reversal is therefore counted only when ``regular`` was asserted at the update that sees it and at the 63 updates before, and a reversal that this guard blocks also blocks the next reversal, however late that comes. A counter of quiet updates is cleared by every update without ``regular`` and counts up to 63, and its reset value is full, so the first reversal after reset counts. The register ``skip`` is set at every reversal that the guard blocks and cleared at every reversal that it passes, so two blocked reversals in one slip block only one more. ``restart`` clears ``skip`` and leaves the quiet counter as it is. A reversal that is not counted moves the accumulator by the present gain like any other update, records no turning point and keeps the gain step.
 
-Because the phase lags a moving code, the decision reverses only after the code has passed its balance by about K_i (1/a + L + 1) LSB. A walk back at a quarter of the gain would take about 4 (1/a + L + 1) updates at every step. The update that sees a step-down reversal therefore moves by no gain when an older turning point is held. It sets the accumulator to the midpoint of the last two turning points, ``(turn + accumulator) >> 1`` on the 16-bit values, so the midpoint is truncated to the accumulator's resolution of 2^-6 LSB. The following updates move by the smaller gain. The first step-down after a restart, a load or a gear-up has no older turning point, and it moves the accumulator by the new gain in the direction of the new decision. The step-down to step 4 does the same, because its own turning point lies nearer the balance than the midpoint with one reached at four times its gain. A turning point is the accumulator as it stood at the update that saw a counted reversal:
+``regular`` is registered, because the combinational count missed setup at the slow corner. It shows a slow slip in the update that sees the decision the slip turned, but a sudden phase hit only one update later. A counted reversal therefore sets ``pending`` and holds the accumulator in ``turn_new``, and moves the accumulator by the present gain like any other update. The step-down is taken at the next update, and only if ``regular`` and ``enable`` are still asserted there. Otherwise the reversal is dropped with its turning point, and the cleared quiet counter blocks the reversals of the next 64 updates.
+
+Because the phase lags a moving code, the decision reverses only after the code has passed its balance by about K_i (1/a + L + 1) LSB. A walk back at a quarter of the gain would take about 4 (1/a + L + 1) updates at every step. The update that takes a step-down therefore moves by no gain when an older turning point is held. It sets the accumulator to the midpoint of the last two turning points, ``(turn + turn_new) >> 1`` on the 16-bit values, so the midpoint is truncated to the accumulator's resolution of 2^-6 LSB. The following updates move by the smaller gain. The first step-down after a restart, a load or a gear-up has no older turning point, and it moves the accumulator by the new gain in the direction of the new decision. The step-down to step 4 does the same, because its own turning point lies nearer the balance than the midpoint with one reached at four times its gain. A turning point is the accumulator as it stood at the update that saw a counted reversal, and it moves into ``turn`` at the step-down that confirms it:
 
 ================================  ==================================  =====================================================
 Event                             Turning point register (``turn``)   Next step-down
@@ -179,10 +181,10 @@ Event                             Turning point register (``turn``)   Next step-
 reset                             ``{RESET_CODE, 6'b0}``              by the new gain
 load                              ``{preset, 6'b0}``                  by the new gain
 restart, or a gear-up             kept                                by the new gain
-counted reversal                  accumulator before the update       to the midpoint, or by the new gain at the step to 4
+confirmed reversal                ``turn_new``                        to the midpoint, or by the new gain at the step to 4
 ================================  ==================================  =====================================================
 
-A counted reversal at the floor moves the accumulator by the gain, like any other update, and still records its turning point. The midpoint lies between two values inside the rails, so it needs no saturation. The modulator's residue is kept at the jump and is cleared only by a load.
+A confirmed reversal at the floor moves the accumulator by the gain, like any other update, and still records its turning point. The midpoint lies between two values inside the rails, so it needs no saturation. The modulator's residue is kept at the jump and is cleared only by a load.
 
 A frequency step that the proportional path holds leaves the decisions on one side for as long as the code takes to follow at the slow gain. A counter of one-sided decisions therefore gears the schedule up. It counts the synchronised decisions equal to the one before, from 1 at each reversal (counted or not), and is cleared by ``restart``. When the decision of an update makes a run of GEAR_RUN (parameter, 256) at step 3 or 4, that update moves to step 2 (1/16 LSB) and by its gain, and the next counted reversals step down again. A floor of 2 or below is never geared up. GEAR_RUN lies above the longest one-sided run of a locked loop in the loop model (175 decisions at ss on the temperature ramp).
 
@@ -226,7 +228,7 @@ The Icarus testbenches below run under pytest (``tests/test_rtl.py``, ``tests/te
 ==========================  ===========================================================================================
 Testbench                   Checks
 ==========================  ===========================================================================================
-tb_integrator               sign and latency of a decision, no reversal on the reset value, the first step-down by the new gain, the later ones to the midpoint and the one to step 4 by its gain (after a restart, a load and a gear-up), a step-down from a known limit cycle to its midpoint, schedule to every floor, reversals at 0, 10 and 63 updates after an irregular count that are blocked and at 64 and 150 that count, the reversal after a blocked one skipped although it comes 64 or more regular updates after the irregular count and the one after that counted, two blocked reversals in one slip that skip only one more, a skip at step 4 that records no turning point, ``skip`` clear after reset and cleared by a restart that leaves the guard running, gear-up to step 2 at decision GEAR_RUN of a run at step 3 or 4 and not at decision GEAR_RUN - 1, none at steps 0 to 2, a run restarted by an uncounted reversal, restart, hold, rails and the slow-gain mean at steps 3 and 4
+tb_integrator               sign and latency of a decision, no reversal on the reset value, each step-down one update after its reversal, the first step-down by the new gain, the later ones to the midpoint and the one to step 4 by its gain (after a restart, a load and a gear-up), a step-down from a known limit cycle to its midpoint, schedule to every floor, reversals at 0, 10 and 63 updates after an irregular count that are blocked and at 64 and 150 that count, the reversal after a blocked one skipped although it comes 64 or more regular updates after the irregular count and the one after that counted, two blocked reversals in one slip that skip only one more, a counted reversal dropped with its turning point by an irregular count at the next update, a skip at step 4 that records no turning point, ``skip`` clear after reset and cleared by a restart that leaves the guard running, gear-up to step 2 at decision GEAR_RUN of a run at step 3 or 4 and not at decision GEAR_RUN - 1, none at steps 0 to 2, a run restarted by an uncounted reversal, restart, hold, rails and the slow-gain mean at steps 3 and 4
 tb_freq_count               exact counts at 11 feedback phases, one with the falling edge on the sampling edge, and at 0.5x to 2x the reference, the number of updates without ``regular`` at each, and ``regular`` low in exactly one update, four edges later, for a missing and for an extra falling edge
 tb_search                   168 targets from below band 0 to above band 15, chosen band nearest the target, the final code against the interpolation formula, the residual within one count in 256, failures at both ends of both searches, a count of 256 at either end code that passes and 255 at code 1023 or 257 at code 0 that fails. Thirteen DAC searches on given counts: quotients 0, 7, 32, 39 and 63 (63 with c_high of 256 and of 257), both end segments, and the end codes at 255, 256 and 257
 tb_lock_detect              lock with 96, 128 and 160 early at the end of the second window and not the first, no lock with 95 or 161 early or with 250, 255 or 257 edges, no lock at gain steps 2 and 3, rails, loss after two failed windows, loss within four windows of 257 edges, no loss in lock with 64 or 192 early and loss with 63 or 193, no loss in lock at gain steps 1 to 3 with 200 early and loss at step 0. A second detector fed with window counts: no claim on 255, 257 or the two in turn, nor on 256 alternating with 255 or 257 (both orders), nor on slips of one edge in 512, 768 and 1024 updates with the decisions of the phase's sweep at 8 start points, no failed window in lock on 256 or on 255 and 257 in turn (both orders), loss after 3 windows of 255 or 257 from a sum of 0 and after 4 from the far end, the sum kept through a window failed on its decisions and cleared at the next claim. Tracked windows: passing with 200 and 30 early at step 2 and with one update at step 3, the next window tracked too, failing on a rail, on a window of 258 and on the third window of 255 or 257, and on gain step 0 in the window or at its last update

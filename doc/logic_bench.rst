@@ -30,7 +30,7 @@ error, early   phase error at the edge as the PFD sees it (s) and the decision
 frequency      oscillator frequency over the period (Hz)
 =============  ================================================================
 
-The harness stops the simulation on a transition out of order, merged with another or in the past. Transitions may lie past the end of the period (the counter's delay), and several updates' transitions may be outstanding. With one timer, one read and one write an update, cocotb's scheduler costs little, and the driver runs about 21 000 to 25 000 updates a second against 6 500 to 7 600 for the earlier Icarus driver with its several triggers an update (RTL closed around the model, a cold start and 40 000 locked updates at N = 8, three runs of each driver on this machine with a few other simulations beside them, scratch runs not kept). Both drivers gave the same samples, field by field, through 40 cold starts of the model bench's kind and through the 15 cases that the bench had then, in the same scratch runs. These rates and the comparison are from the plant that was typed in from the Blocks reference before the measured plants of the next section replaced it. On the measured plants the whole bench ran at 13 233 updates a second in the run of the Results section. The plant's arithmetic stays in Python floats.
+The harness stops the simulation on a transition out of order, merged with another or in the past. Transitions may lie past the end of the period (the counter's delay), and several updates' transitions may be outstanding. With one timer, one read and one write an update, cocotb's scheduler costs little, and the driver runs about 21 000 to 25 000 updates a second against 6 500 to 7 600 for the earlier Icarus driver with its several triggers an update (RTL closed around the model, a cold start and 40 000 locked updates at N = 8, three runs of each driver on this machine with a few other simulations beside them, scratch runs not kept). Both drivers gave the same samples, field by field, through 40 cold starts of the model bench's kind and through the 15 cases that the bench had then, in the same scratch runs. These rates and the comparison are from the plant that was typed in from the Blocks reference before the measured plants of the next section replaced it. On the measured plants the whole bench ran at 9 355 updates a second in the run of the Results section. The plant's arithmetic stays in Python floats.
 
 Plant
 -----
@@ -110,10 +110,10 @@ Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, wr
      - N = 8 at 25 C. ``boundary_target`` finds the band that the band search ends in and one of its 64-code segment boundaries, where the middle of either segment lies 32 codes from the balance, and the tuning is scaled so that N f_ref falls on that boundary. Of all such boundaries it takes the scale nearest 1. Starts from -938 and +938 ps. The search must end in that band, and the loop must lock within 10 us and hold for two windows. The code that the DAC search hands over (the ``code`` output where STATUS first reads state 4 after state 3), its distance from the balance in LSB and as a frequency error, and the lock time are recorded.
      - TR-1
    * - tr2_far_start
-     - N = 6 at 25 C, where 50 codes are 58.1 MHz above the balance and 64.0 MHz below it on the tt plant, inside the proportional hold of 81.8 and 84.3 MHz, which the case checks. ``Shifted`` reads the tuning 50 codes off while the first DAC search counts, so that the search hands over a code about 50 codes above or below the balance, each from eight start errors of -2188 to 2188 ps (16 runs). Eight updates after the integrator's enable the tuning runs at 2.5 / (2.5 + 2.9) = 0.463 of its frequency for one update, so every later feedback edge comes about 2.9 ns later, past the PFD's wrap, and the loop slips one feedback edge. Every run must lock within 10 us of reset and hold for two windows, and the feedback count must rise by other than one within the first 20 updates after the enable. Every step-down of ``gain_step`` must come three updates after a reversal of the plant's decision (two synchroniser flops and the gain register), and that reversal must count under the slip rule: the number of falling feedback edges was exactly one at the reversal's update and at each of the 63 updates before it, and the same held at the reversal before it. At the first step-down the code may move by 1 LSB at most, where a midpoint jump with the handed code would move it half way back. For each sign at least one run must have a reversal that the rule blocks within 64 updates of the hit. The gain step and the code's distance from the balance at each step-down, the blocked reversals, the phase errors around the hit and the lock time are recorded.
+     - N = 6 at 25 C, where 50 codes are 58.1 MHz above the balance and 64.0 MHz below it on the tt plant, inside the proportional hold of 81.8 and 84.3 MHz, which the case checks. ``Shifted`` reads the tuning 50 codes off while the first DAC search counts, so that the search hands over a code about 50 codes above or below the balance, each from eight start errors of -2188 to 2188 ps (16 runs). Eight updates after the integrator's enable the tuning runs at 2.5 / (2.5 + 2.9) = 0.463 of its frequency for one update, so every later feedback edge comes about 2.9 ns later, past the PFD's wrap, and the loop slips one feedback edge. Every run must lock within 10 us of reset and hold for two windows, and the feedback count must rise by other than one within the first 20 updates after the enable. Every step-down of ``gain_step`` must come four updates after a reversal of the plant's decision (two synchroniser flops, the update that sees the reversal and the update that confirms it), and that reversal must count under the slip rule: the number of falling feedback edges was exactly one at the reversal's update and at each of the 63 updates before it, and the same held at the reversal before it. At the first step-down the code may move by 1 LSB at most, where a midpoint jump with the handed code would move it half way back. For each sign at least one run must have a reversal that the rule blocks within 64 updates of the hit. The gain step and the code's distance from the balance at each step-down, the blocked reversals, the phase errors around the hit and the lock time are recorded.
      - TR-2
    * - tr2_beyond_hold
-     - The first form of tr2_far_start, at N = 10, where 50 codes are 104.8 MHz above the balance and 96.2 MHz below it, beyond the proportional hold, which the case checks. The same handover from the same 16 start errors, with no hit. A slip is an update at which the plant's phase error jumps by more than half a period. Every run must lock within 10 us, no step-down may come within 60 updates after a slip (the logic's 64 slip-free updates less the counter's synchroniser), and at least one run must slip in the first 20 updates after the 128-update hold. At each step-down the gain step, the code's distance from the balance, the updates since the last slip and since the last update with other than one falling feedback edge, and the slip rule's verdict on the reversal three updates before are recorded.
+     - The first form of tr2_far_start, at N = 10, where 50 codes are 104.8 MHz above the balance and 96.2 MHz below it, beyond the proportional hold, which the case checks. The same handover from the same 16 start errors, with no hit. A slip is an update at which the plant's phase error jumps by more than half a period. Every run must lock within 10 us, no step-down may come within 60 updates after a slip (the logic's 64 slip-free updates less the counter's synchroniser), and at least one run must slip in the first 20 updates after the 128-update hold. At each step-down the gain step, the code's distance from the balance, the updates since the last slip and since the last update with other than one falling feedback edge, and the slip rule's verdict on the reversal four updates before are recorded.
      - TR-2
    * - tr5_top_band_short
      - N = 10 at 25 C, with the tuning scaled so that band 15 at code 1023 runs 0.3 % short of 4.0 GHz. ``cal_failed`` must be raised within 16 000 updates and held with the pump off from then on, STATUS must read state 7 with bit 2 set, the search must end on band 15, and lock must never be claimed.
@@ -122,7 +122,7 @@ Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, wr
      - Lock at N = 8 and two windows in lock, then the tuning steps up by 1 %. Windows are run until the tracking bit (STATUS bit 11) has been set and cleared, at most 16, and then two more. ``locked`` must stay high at every update, ``lock_lost`` low, and the DAC search must not run. The tracking bit must be set and then read clear at every later read, and the mean code over the last window must lie within 2 codes of the new balance. The time from the step to the tracking bit's clearing, the peak phase error and the gain steps passed are recorded.
      - SP-1
 
-The slip cases were written to catch a lock detector that accepts 255 to 257 edges in acquisition, and so was the time-out case, whose loop slips one edge in 200 updates. On the present RTL the gain never reaches its final step in them, so they no longer try the lock window (see Results).
+The slip cases were written to catch a lock detector that accepts 255 to 257 edges in acquisition, and so was the time-out case, whose loop slips one edge in 200 updates. On the present RTL the gain reaches its final step in slip_255 alone, and there for fewer updates than the case needs, so they no longer try the lock window (see Results).
 
 Beyond the proportional hold the sampler reads the wrong sign for about half of each slip cycle, so no bang-bang integrator can pull in, and the design relies on the DAC search to leave a residual inside the hold (see the architecture, Loop equations, and design-review finding DR-6). tr2_beyond_hold is kept as a listed miss to show that limit. On the plant of the design review, at 0.88 MHz a code, 50 codes lay inside the hold, and tr2_far_start tests the rule of TR-2 where they do so on the measured tt plant, at N = 6.
 
@@ -195,7 +195,7 @@ The bench exits non-zero when the RTL does not build, cocotb leaves no results, 
 Results
 -------
 
-The run of ``python -m tayra.logic_bench --folder /tmp/logictr2`` on the RTL with the slip rule of TR-2 gave the figures below. Every figure in this section is from that run unless another run is named. 17 of the 24 cases passed, and the seven listed misses failed as listed. An earlier run in the same folder, on the same RTL before slip_255 and slip_257 were listed, gave the same figures of every case in 75 s. The 15 cases on the typed plant took 0.6 minutes in the clean-clone sign-off of 1a75667, and the architecture's budget for the logic bench is 3 minutes.
+The run of ``signoff sim signoff/tayra.toml logic --out /tmp/lb16b``, an RTL simulation of the logic with the deferred step-down, gave the figures below. Every figure in this section is from that run unless another run is named. 17 of the 24 cases passed, and the seven listed misses failed as listed. The bench took 77 s, within the architecture's budget of 3 minutes for the logic bench. The 15 cases on the typed plant took 0.6 minutes in the clean-clone sign-off of 1a75667, an earlier commit.
 
 =============================  ===========================================================
 Figure                         Value
@@ -204,29 +204,29 @@ failures                       0
 listed_misses                  7
 cases                          24
 unknown_outputs                0
-checks                         748
-updates simulated              515 215
-plant driver rate              13 233 updates a second
-wall time                      45 s for the bench, with the reset test
-cold-start lock                5.53 to 5.79 us (tt), 5.58 to 6.24 us (ss), 5.54 to 5.78 us (ff), 24 runs each
-lock from the worse band       5.55 to 6.23 us over 7 runs, residual 1.78 to 4.16 % at mid code
+checks                         747, of which 25 failed in the listed misses
+updates simulated              514 988
+plant driver rate              9 355 updates a second (514 988 updates in 55.0 s)
+wall time                      77 s for the bench, with the RTL build and the reset test
+cold-start lock                5.54 to 5.79 us (tt), 5.545 to 6.255 us (ss), 5.54 to 5.78 us (ff), 24 runs each
+lock from the worse band       5.55 to 5.68 us over 7 runs, residual 1.78 to 4.16 % at mid code
 ``cal_failed`` after reset     4.46 us (too slow), 4.63 us (too fast)
-``lock_lost`` after the jump   513 updates, relock 5.65 us after the jump
+``lock_lost`` after the jump   513 updates, relock 5.655 us after the jump
 phase error after the claim    3.46 ps worst (lock_after_gain_change), claim 514 updates after the gain reached step 4
 acquisition time-outs          3, each 1536 updates after the enable, at gain steps 1, 0 and 0, ``cal_failed`` at 21.56 us
-small step                     6.40 MHz, phase error 32.15 ps worst, code moved -4 and +4 LSB, first windows 254 and 5 early
-counter delay windows          256 at every delay that locked (0 to 2188 ps in steps of T/8)
-tr1_segment_middle             tuning scaled by -1.467 %, code 511 handed over in band 9 (-1 LSB, -0.136 %), lock at 5.63 us
+small step                     6.40 MHz, phase error 31.88 ps worst, code moved -4 and +3 LSB, first windows 254 and 4 early
+counter delay windows          256 in every window at every delay that locked (0 to 2188 ps in steps of T/8, except 1250 ps), counted edge at least 308 ps from the sampling edge
+tr1_segment_middle             tuning scaled by -1.467 %, code 511 handed over in band 9 (-1 LSB, -0.136 %), lock at 5.64 us
 tr5_top_band_short             tuning scaled by -27.83 %, ``cal_failed`` at 4.46 us with no acquisition
-sp1_frequency_step             balance from code 569.55 to 547.63 of band 8, tracking bit set at 260 updates and cleared at 577 (1.44 us), gain steps 4, 2, 3 and 4, phase error 155.4 ps peak, code settled at 548.14
+sp1_frequency_step             balance from code 569.55 to 547.63 of band 8, tracking bit set 255 updates after the step and cleared at 581 (1.45 us), gain steps 4, 2, 3 and 4, phase error 155.1 ps peak, code settled at 548.14
 =============================  ===========================================================
 
-The worse-band runs at N = 10 and -40 C at ss and at N = 6 and 25 C at ff were skipped, since their targets lie beyond the bands at mid code.
+Lock times are counted in reference periods of 2.5 ns and are given to 0.01 us, or to 0.001 us where the time lies half way between two hundredths. The worse-band runs at N = 10 and -40 C at ss and at N = 6 and 25 C at ff were skipped, since their targets lie beyond the bands at mid code.
 
 TR-2 cases
 ~~~~~~~~~~
 
-In tr2_far_start every one of the 16 runs locked, in 5.80 to 5.99 us, and held. The 128-update hold pulls every start onto the static phase error of its offset (-302 or -260 ps above the balance and +300 or +283 ps below it at the enable), so the eight start errors of each sign gave two distinct runs, which differ in the handed code. The PFD's error stood at its limit of 2500 ps at the update after the hit and came back at +289 to +307 ps (above) or +502 to +511 ps (below). The count rose by other than one at updates 9, 10 and 11 after the enable. The decision turned at updates 9 to 14 (above) or 11 and 12 (below), and the rule blocked every one of these turns. The first reversals near the balance, at 54 to 73 updates, still lay within the 64 updates after the count and were blocked too, and the reversal after them (79 to 86 updates) was blocked as the one after a blocked reversal. No step-down came at a blocked reversal. At the first step-down the code moved by 0 or -1 LSB, where a midpoint jump with the handed code would have moved it by 20 to 29.5 LSB.
+In tr2_far_start every one of the 16 runs locked, in 5.81 to 5.99 us, and held, and the case passed its 228 checks. The 128-update hold pulls every start onto the static phase error of its offset (-302 or -260 ps above the balance and +300 or +283 ps below it at the enable), so the eight start errors of each sign gave two courses, which differ in the handed code. The runs of one course differ in their lock times alone. The PFD's error stood at its limit of 2500 ps at the update after the hit and came back at +289 or +307 ps (above) or +502 or +511 ps (below). The count rose by other than one at updates 9, 10 and 11 after the enable. The decision turned at updates 9 to 14 (above) or 11 and 12 (below), and the rule blocked every one of these turns. The first reversals near the balance, at 54 to 73 updates, still lay within the 64 updates after the count and were blocked too, and the reversal after them (79 to 86 updates) was blocked as the one after a blocked reversal. Every step-down came four updates after a reversal that the rule counts, the first of them 95 to 102 updates after the enable. At the first step-down the code moved by 0 or -1 LSB, where a midpoint jump with the handed code would have moved it by 20.5 to 29 LSB.
 
 .. list-table:: step-downs in tr2_far_start (updates after the enable, code minus balance in LSB)
    :header-rows: 1
@@ -240,34 +240,34 @@ In tr2_far_start every one of the 16 runs locked, in 5.80 to 5.99 us, and held. 
      - Lock
    * - +50 codes, +312, +1562 and +2188 ps
      - +53.5
-     - 96, -5.5
-     - 128, -1.5
-     - 133, +0.5
-     - 149, +0.5
-     - 5.80 to 5.97 us
+     - 97, -4.5
+     - 125, -2.5
+     - 131, +0.5
+     - 155, +0.5
+     - 5.815 to 5.99 us
    * - +50 codes, the other five
      - +46.5
-     - 101, +5.5
-     - 131, +3.5
-     - 136, +1.5
-     - 154, +0.5
-     - 5.81 to 5.99 us
+     - 102, +4.5
+     - 130, +2.5
+     - 136, +0.5
+     - 153, +0.5
+     - 5.81 to 5.98 us
    * - -50 codes, -1562 ps
      - -46.5
-     - 94, -5.5
-     - 126, -1.5
-     - 131, +0.5
-     - 147, +0.5
-     - 5.97 us
+     - 95, -4.5
+     - 123, -2.5
+     - 129, +0.5
+     - 153, +0.5
+     - 5.98 us
    * - -50 codes, the other seven
      - -49.5
-     - 97, -5.5
-     - 129, -1.5
-     - 134, +0.5
-     - 150, +0.5
-     - 5.80 to 5.98 us
+     - 98, -4.5
+     - 126, -2.5
+     - 132, +0.5
+     - 156, +0.5
+     - 5.82 to 5.99 us
 
-In tr2_beyond_hold four of the 16 runs locked, all from below the balance (5.83, 5.86, 7.00 and 7.11 us). In the other twelve the loop kept slipping, every 33 to 100 updates over the first six slips after the enable, and the code ran further off, to +81 to +149 codes and -87 to -143 codes 1400 updates after the enable. In five runs, two of which locked later, the gain stepped down to 1/4 LSB two or three updates after a PFD wrap, 58 to 80 codes from the balance. At each of these step-downs the last update with other than one falling feedback edge lay 67 to 154 updates back, before the integrator's enable, where the integrator compares no decisions. The reversal at the wrap was therefore the first that the integrator saw, no blocked reversal lay before it, and it counts under the rule.
+In tr2_beyond_hold four of the 16 runs locked, all from below the balance (5.825, 5.865, 6.995 and 7.105 us). In the other twelve the loop kept slipping, 33 to 108 updates apart over the first six slips after the enable, and the code ran further off, to +84 to +151 codes and -89 to -143 codes 1400 updates after the enable. In four runs, two of which locked later, the gain stepped down to 1/4 LSB three or four updates after a PFD wrap, 11 to 19 updates after the enable and 56.8 to 64.8 codes from the balance. At each of these step-downs the last update with other than one falling feedback edge lay 71 to 155 updates back, before the integrator's enable, where the integrator compares no decisions. The slip rule therefore counted the reversal four updates before each of them. The case missed 16 of its 55 checks, twelve for no lock within 10 us and four for these step-downs.
 
 Listed misses
 ~~~~~~~~~~~~~
@@ -281,11 +281,11 @@ The reasons below are those of ``logic_bench.LISTED_MISSES``, which the bench pr
    * - Case
      - Reason
    * - slip_255
-     - The slip rule blocks the decision's turns at the count and at the PFD's wrap of each slip, so the gain stays at 1 LSB and the lock window is never tried.
+     - The slip rule blocks the decision's turns at the count and at the PFD's wrap of each slip, and drops a counted reversal whose next update shows an irregular count, so the gain reaches the final step for too few updates to try the lock window.
    * - slip_257, slip_512
-     - As slip_255, with the gain at 1/4 LSB at most.
+     - The slip rule blocks the decision's turns at the count and at the PFD's wrap of each slip, so the gain reaches 1/4 LSB at most and the lock window is never tried.
    * - slip_1024
-     - As slip_255.
+     - The slip rule blocks the decision's turns at the count and at the PFD's wrap of each slip, so the gain stays at 1 LSB and the lock window is never tried.
    * - small_step
      - 4 codes are 6.4 MHz on the measured tt plant, which the proportional path holds at 31 ps.
    * - counter_delay
@@ -293,9 +293,11 @@ The reasons below are those of ``logic_bench.LISTED_MISSES``, which the bench pr
    * - tr2_beyond_hold
      - At N = 10, 50 codes are 104.8 MHz above and 96.2 MHz below the balance, beyond the proportional path's hold of 81.8 and 84.3 MHz, so most starts slip on without lock, and a reversal at the PFD's wrap still steps the gain down where the count showed the slip before the integrator's enable.
 
-The highest gain steps of the three acquisitions were 0, 0 and 0 in slip_255, 1, 1 and 1 in slip_257, 0, 0 and 1 in slip_512, and 0, 0 and 0 in slip_1024. Each case timed out three times, with no update at the final gain and no lock claimed. A scratch run of the slip_255 plant (``/tmp/logictr2/scratch``) showed the mechanism: the count rose by other than one every 256 updates, and the turn of the decision there was blocked by the count and the turn 128 updates later as the one after a blocked reversal. The gain of acquisition_timeout likewise reached 1/4 LSB at most, and the case passes. With the gain never at its final step, none of these cases can show a lock detector that accepts 255 to 257 edges in acquisition. On a scratch copy of the RTL with that fault written into the present lock detector, the four slip cases failed as listed and acquisition_timeout passed, so failures was 0 (``/tmp/logictr2/fault``). ``tests/cases/tb_lock_detect.sv`` still tries acquisition with 255 and 257 edges a window. The sign-off's logic fault is therefore ``tests/faults/logic_tracked_window.patch``, a deliberate test bug that judges every window in lock on its decisions, also while the gain is geared up. With it ``sp1_frequency_step`` missed 4 of its 8 checks (lock dropped for 769 updates, ``lock_lost`` set, the DAC search ran again), so failures was 4 (``python -m tayra.logic_bench --case sp1_frequency_step`` on a patched copy in ``/tmp/faultlogic``).
+The highest gain steps of the three acquisitions were 0, 0 and 4 in slip_255, 1, 1 and 1 in slip_257, 0, 0 and 1 in slip_512, and 0, 0 and 0 in slip_1024. Each case timed out three times and never claimed lock. Only slip_255 reached the final gain, in its third acquisition, and it stayed there for 613 updates, fewer than the four windows (1024 updates) that the case needs. Its two whole windows at that gain held 128 early decisions each. slip_257 also missed its check on balanced windows, since it had no window at the final gain. The gain of acquisition_timeout reached 1/4 LSB at most (highest steps 1, 0 and 0), and the case passes.
 
-In small_step the phase error reached 32.15 ps in the step up, and the first window after each step read 254 and 5 early. In counter_delay no lock came within 10 us at 1249, 1250 and 1251 ps. A scratch run of a cold start with a delay of 1250 ps (``/tmp/logictr2/scratch``) counted other than one falling edge at 49 of the 2343 updates after the enable, and the gain stayed at 1 LSB. Every other delay read 256 in every window. The other checks of the listed cases passed.
+``tests/cases/tb_lock_detect.sv`` still tries acquisition with 255 and 257 edges a window. On an earlier RTL, where no slip case reached the final gain, a lock detector that accepts 255 to 257 edges in acquisition failed none of the cases, so the sign-off's logic fault is ``tests/faults/logic_tracked_window.patch``, a deliberate test bug that judges every window in lock on its decisions, also while the gain is geared up. On that RTL it failed sp1_frequency_step. The run of this section tries no fault, so it does not show whether slip_255, with its 613 updates at the final gain, now catches a detector that accepts 255 edges, nor whether the tracked-window fault still fails sp1_frequency_step.
+
+In small_step the phase error reached 31.88 ps in the step up, and the first window after each step read 254 and 4 early. In counter_delay no lock came within 10 us at 1249, 1250 and 1251 ps. Every other delay read 256 in every window. The other checks of the listed cases passed.
 
 Limits
 ------

@@ -80,7 +80,7 @@ Both run beside the proportional run, and a second pair at the frequency step's 
 Integral path in the run
 ------------------------
 
-The integrator's enable is tied high, because the run stands for the loop after the sequencer's hold of 128 updates, and its restart is tied low. The integrator is held in reset, at the start code, until half an update after the first compared edge. K_i then starts at 1 LSB an update and steps down at each reversal of the synchronised decision (1/4, 1/16, 2^-5, then 2^-6 LSB), as the RTL does, with no midpoint jump at the first and the last step-down. The feedback count is not built in the deck, so the integrator's ``regular`` input is tied high: a run that slips is cut by the runaway node below, and the slip guard is exercised in the logic and model benches. The synchroniser's reset value reads late and counts as no decision, so the code rises for the first two updates whatever the step's sign, and the model starts from the same state (``model.Loop(..., from_reset=True)``, ``doc/failures/loop-opposite-step-reset.rst``). The gain step is brought out through the output bridge to ``gain0``, ``gain1`` and ``gain2``.
+The integrator's enable is tied high, because the run stands for the loop after the sequencer's hold of 128 updates, and its restart is tied low. The integrator is held in reset, at the start code, until half an update after the first compared edge. K_i then starts at 1 LSB an update and steps down one update after each reversal of the synchronised decision (1/4, 1/16, 2^-5, then 2^-6 LSB), as the RTL does, with no midpoint jump at the first and the last step-down. The feedback count is not built in the deck, so the integrator's ``regular`` input is tied high: a run that slips is cut by the runaway node below, and the slip guard is exercised in the logic and model benches. The synchroniser's reset value reads late and counts as no decision, so the code rises for the first two updates whatever the step's sign, and the model starts from the same state (``model.Loop(..., from_reset=True)``, ``doc/failures/loop-opposite-step-reset.rst``). The gain step is brought out through the output bridge to ``gain0``, ``gain1`` and ``gain2``.
 
 The start code is 4 LSB below the preset, so the integral path must raise the code by about 4 LSB to reach its balance, and an inverted decision shows as a code that moves away from it.
 

@@ -40,7 +40,7 @@ Integrator
 
 ``Integrator.clock`` takes the inputs seen at one reference edge and returns the code after it. The accumulator has 10 integer and 6 fraction bits, saturates at both rails, and moves only while ``enable`` is high. ``load`` sets it to the preset and clears the delta-sigma residue. The decision passes two synchroniser flops, so a decision taken at edge k reaches the code at edge k + 3.
 
-K_i starts at step 0 after a reset or ``restart`` and steps down by one at each counted reversal of the synchronised decision while enabled, never past ``gain_floor``. A reversal counts only when the feedback count rose by exactly one at each of the last 64 updates (``regular``, kept by a counter that is full after a reset), since a slip turns the decision without saying anything about the balance. A reversal that this rule blocks also blocks the next reversal (``skip``, cleared by ``restart``), because the slip turns the decision a second time where the PFD wraps, which the count does not show. ``Loop`` takes ``regular`` from the plant's falling feedback edges in the update two edges before, as the logic's synchroniser sees them. The first step-down after a restart, a load or a gear-up moves the accumulator by the new gain like any update. The last step-down, to 2^-6 LSB, does the same. Any other step-down sets it to the midpoint of the last two counted turning points, ``(turn + accumulator) >> 1`` on the accumulator's integers, which truncates it to 2^-6 LSB. ``turn`` holds the accumulator as it stood at the update that saw the last counted reversal. The residue is kept at the jump.
+K_i starts at step 0 after a reset or ``restart`` and steps down by one at the update after each counted reversal of the synchronised decision while enabled, never past ``gain_floor``, if that update's count is regular too. A reversal counts only when the feedback count rose by exactly one at each of the last 64 updates (``regular``, kept by a counter that is full after a reset), since a slip turns the decision without saying anything about the balance. A reversal that this rule blocks also blocks the next reversal (``skip``, cleared by ``restart``), because the slip turns the decision a second time where the PFD wraps, which the count does not show. ``Loop`` takes ``regular`` from the plant's falling feedback edges in the update two edges before, as the logic's synchroniser sees them. The first step-down after a restart, a load or a gear-up moves the accumulator by the new gain like any update. The last step-down, to 2^-6 LSB, does the same. Any other step-down sets it to the midpoint of the last two confirmed turning points, ``(turn + turn_new) >> 1`` on the accumulator's integers, which truncates it to 2^-6 LSB. ``turn_new`` holds the accumulator as it stood at the update that saw the last counted reversal (``pending``), and it moves into ``turn`` at the step-down. The residue is kept at the jump.
 
 A run of ``GEAR_RUN`` (256) decisions of one sign at step 3 or 4 takes K_i straight back to step 2, after which it steps down again at each counted reversal, with no midpoint at the first. This follows a disturbance that the proportional path only holds, such as a frequency step in lock.
 
@@ -56,7 +56,7 @@ gain_step  K_i       Accumulator step (units of 2^-6 LSB)
 4          2^-6 LSB  1
 =========  ========  ====================================
 
-From the loop bench's start (4 LSB below the balance, 50 ps late, from reset) on the parameters that the model bench measured at tt and ss (``signoff sim`` of the model bench in ``/tmp/m15tt`` and ``/tmp/m15ss_0p665v_125c``, schematic), ``Loop`` reached gain steps 1 to 4 at updates 13, 52, 57 and 82 at tt and 14, 55, 60 and 86 at ss. In the clean-clone sign-off of 1a75667, with a midpoint jump at every step-down and step 3 as the final step, the loop bench's plan reached step 3 at update 33 to 35 (its cap of 81 to 83 less 48). The walk back at 1/4 LSB from the first reversal's overshoot of about K_i (1/a + L + 1) LSB now takes about 40 updates, the price of a first step-down that is safe after a start or a slip reversal. A midpoint at the last step-down landed about 2.4 LSB from the balance, because the older turning point was taken at four times the gain before a jump, and a window of 20 updates from the 10th after the final step then read a mean of -12.3 ps at tt and -12.1 ps at ss, walking back at 2^-6 LSB an update. Without that jump the same windows read -2.2 and -3.2 ps, and the final step came at the same update. Windows of 20 updates that began at the final step, or 4 or 10 updates after it, drifted 2.9 ps at most at the three corners.
+From the loop bench's start (4 LSB below the balance, 50 ps late, from reset) on the parameters that the model bench measured at tt and ss (``signoff sim`` of the model bench in ``/tmp/m15tt`` and ``/tmp/m15ss_0p665v_125c``, schematic), ``Loop`` reached gain steps 1 to 4 at updates 13, 52, 57 and 82 at tt and 14, 55, 60 and 86 at ss, with the step-down still taken in the update of its reversal. In the clean-clone sign-off of 1a75667, with a midpoint jump at every step-down and step 3 as the final step, the loop bench's plan reached step 3 at update 33 to 35 (its cap of 81 to 83 less 48). The walk back at 1/4 LSB from the first reversal's overshoot of about K_i (1/a + L + 1) LSB now takes about 40 updates, the price of a first step-down that is safe after a start or a slip reversal. A midpoint at the last step-down landed about 2.4 LSB from the balance, because the older turning point was taken at four times the gain before a jump, and a window of 20 updates from the 10th after the final step then read a mean of -12.3 ps at tt and -12.1 ps at ss, walking back at 2^-6 LSB an update. Without that jump the same windows read -2.2 and -3.2 ps, and the final step came at the same update. Windows of 20 updates that began at the final step, or 4 or 10 updates after it, drifted 2.9 ps at most at the three corners.
 
 Tuning
 ------
@@ -162,17 +162,19 @@ Tests
    * - ``test_anchored_dac_*``, ``test_anchored_tuning_through_json``
      - exact at anchors 0, 31, 32 and 1023, codes 3 and 100 on the superposed bits' shape between them, anchors that miss code 0 or 1023, do not rise, are not whole codes or have a missing, negative or non-numeric share raise, and the anchors survive a JSON round trip
    * - ``test_late_raises_code_within_latency``, ``test_loop_moves_code_towards_balance``
-     - a held late decision raises the code at the third update and an early one lowers it, and with the schedule the update that sees the first reversal moves by 1/4 LSB at step 1. The loop at +40 ps and -40 ps reads codes 512, 513, 514 and 512, 511, 510
+     - a held late decision raises the code at the third update and an early one lowers it, and with the schedule the update that sees the first reversal still moves by 1 LSB, and the next steps down and moves by 1/4 LSB. The loop at +40 ps and -40 ps reads codes 512, 513, 514 and 512, 511, 510
    * - ``test_gain_schedule``
-     - steps 0, 1, 2, 3 and 4 at the reversals, two updates after the input, with moves of 64, then -16 from 33024 (no jump), the midpoints 33000 and 32992 of turning points 33024, 32976 and 33008, and +1 at the step to 4, which leaves the turning point at 32990
+     - steps 0, 1, 2, 3 and 4 one update after the reversals, which come two updates after the input, with moves of 64, -64 at the first reversal, then -16 (no jump), the midpoints 32976 and 32954 of turning points 33024, 32928 and 32980, and +1 at the step to 4, which leaves the turning point at 32954
    * - ``test_step_down_midpoint_truncates``, ``test_first_step_down_has_no_jump``
-     - turning points 32001 and 32832 give 32416 (an odd sum truncated). With no turning point held the step-down moves by 1/16 LSB to 32828 and records 32832
+     - turning points 32001 and 32832 give 32416 (an odd sum truncated) one update after the reversal, which itself moves by 1/4 LSB to 32816. With no turning point held the step-down moves by 1/16 LSB to 32812 and records 32832
    * - ``test_reversal_counts_after_64_regular_updates``
-     - a reversal 0, 10 or 63 updates after an irregular count keeps step 0 and records no turning point, one 64 updates after it steps down to 1
+     - a reversal 0, 10 or 63 updates after an irregular count keeps step 0 and records no turning point, one 64 updates after it steps down to 1 at the next update
+   * - ``test_irregular_count_after_reversal_keeps_gain``
+     - a counted reversal whose next update carries an irregular count keeps step 0, drops its turning point and clears the quiet counter, and the reversals three and five updates later are blocked and set ``skip``
    * - ``test_blocked_reversal_blocks_the_next``
      - counted, blocked by an irregular count, skipped 80 updates later and counted give steps 1, 1, 1 and 2 with ``skip`` 0, 1, 0 and 0. Two blocked reversals in one slip skip only the next, and a restart clears ``skip``, so a reversal 80 updates later steps down to 1
    * - ``test_gear_up_after_the_run``
-     - step 4 up to decision GEAR_RUN - 1 of a one-sided run, step 2 at decision GEAR_RUN with a move of +4 and no turning point held, step 2 through 768 more, then step-downs to 3 and 4 by -2 and +1 with no jump. With a floor of 2 the run gears nothing up and keeps the turning point
+     - step 4 up to decision GEAR_RUN - 1 of a one-sided run, step 2 at decision GEAR_RUN with a move of +4 and no turning point held, step 2 through 768 more, then step-downs to 3 and 4 by -2 and +1 with no jump, each after a reversal that moved by the old gain. With a floor of 2 the run gears nothing up and keeps the turning point
    * - ``test_first_decision_after_reset_is_no_reversal``
      - from reset, early decisions give codes 513, 514, 513, 512, 511 and 510 at step 0, and the first reversal steps down to 1
    * - ``test_gain_floor_and_restart``
@@ -180,9 +182,9 @@ Tests
    * - ``test_hold_load_and_rails``, ``test_delta_sigma_mean``
      - code 1022 rising holds at 1023, enable low holds it, a load of 1 reads 1, code 1 falling holds at 0, and a held fraction of 16/64 gives a mean code of 100.25 over 64 updates
    * - ``test_gain_schedule_settles_at_balance``
-     - gain step 3 at update 68, 56 and 85 and step 4 at update 101, 85 and 109 at a = 0.137, 0.212 and 0.076, step 4 kept to update 299, and a mean code within 0.1 LSB of the balance over updates 200 to 299
+     - gain step 3 at update 67, 53 and 83 and step 4 at update 102, 85 and 114 at a = 0.137, 0.212 and 0.076, step 4 kept to update 299, and a mean code within 0.1 LSB of the balance over updates 200 to 299
    * - ``test_integrator_matches_rtl``
-     - 40 000 updates of random stimulus against ``rtl/tayra_integrator.sv`` in Icarus (``tests/cases/integrator_twin.sv``), with the code, gain step, accumulator, turning point and its valid flag, residue, quiet counter, run counter and ``skip`` equal after every update. The stimulus must reach every floor from 0 to 4 and at least 5 each of gear-ups, step-downs with and without a jump, reversals blocked in a slip and reversals skipped after one
+     - 40 000 updates of random stimulus against ``rtl/tayra_integrator.sv`` in Icarus (``tests/cases/integrator_twin.sv``), with the code, gain step, accumulator, turning point and its valid flag, residue, quiet counter, run counter, ``skip``, ``pending`` and ``turn_new`` equal after every update. The stimulus must reach every floor from 0 to 4 and at least 5 each of gear-ups, step-downs with and without a jump, reversals blocked in a slip, reversals skipped after one and counted reversals dropped at their confirmation
    * - ``test_bang_bang_limit_cycle``
      - 1 LSB at 1 MHz a code with a = 1: codes 593 to 600, 14 updates a period, 5.469 ps peak to peak, 1.611 ps rms, and a tone at f_ref/14 of the size that the triangle of codes gives
    * - ``test_largest_tone``, ``test_largest_tone_bad_input``

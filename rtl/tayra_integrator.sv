@@ -73,6 +73,8 @@ module tayra_integrator #(
   logic [RUN_BITS-1:0] run;
   logic                gear;
   logic                turn_valid;
+  logic                pending;
+  logic                confirmed;
   logic                step_down;
   logic                jump;
   logic [2:0]          gain_step_next;
@@ -81,6 +83,9 @@ module tayra_integrator #(
   assign counted  = reversal && slip_free && !skip;
   assign same     = enable && decision_seen && (early_synced == last_early);
   assign gear     = same && run == RUN_BITS'(GEAR_RUN - 1) && gain_step > GEAR_STEP;
+  // a counted reversal steps the gain down one update later, once the count of its own update came in
+  // regular, which the registered count shows a sudden phase hit by
+  assign confirmed = pending && regular && enable;
 
   always_comb begin
     gain_step_next = gain_step;
@@ -91,7 +96,7 @@ module tayra_integrator #(
       gain_step_next = gain_floor;
     end else if (gear) begin
       gain_step_next = GEAR_STEP;
-    end else if (counted && gain_step < gain_floor) begin
+    end else if (confirmed && gain_step < gain_floor) begin
       gain_step_next = gain_step + 3'd1;
       step_down = 1'b1;
     end
@@ -109,8 +114,10 @@ module tayra_integrator #(
       last_early    <= 1'b0;
       run           <= '0;
       skip          <= 1'b0;
+      pending       <= 1'b0;
     end else begin
       gain_step <= gain_step_next;
+      pending   <= counted && !restart && !load;
 
       // a slip turns the decision twice, where the falling edge crosses the sampling edge, which the
       // count shows, and again where the pfd wraps, which it does not, so a blocked reversal blocks the next
@@ -146,11 +153,12 @@ module tayra_integrator #(
   logic [WIDTH-1:0] accumulator;
   logic [WIDTH-1:0] accumulator_next;
   logic [WIDTH-1:0] turn;
+  logic [WIDTH-1:0] turn_new;
   logic [WIDTH:0]   turn_sum;
   logic [WIDTH-1:0] midpoint;
 
   // a step-down lands on the midpoint of the last two turning points, the lowest bit truncated
-  assign turn_sum = {1'b0, turn} + {1'b0, accumulator};
+  assign turn_sum = {1'b0, turn} + {1'b0, turn_new};
   assign midpoint = turn_sum[WIDTH:1];
 
   always_comb begin
@@ -179,6 +187,7 @@ module tayra_integrator #(
     if (!rst_n) begin
       accumulator <= {RESET_CODE, FRACTION_BITS'(0)};
       turn        <= {RESET_CODE, FRACTION_BITS'(0)};
+      turn_new    <= {RESET_CODE, FRACTION_BITS'(0)};
       turn_valid  <= 1'b0;
       residue     <= '0;
       code        <= RESET_CODE;
@@ -187,14 +196,15 @@ module tayra_integrator #(
       residue     <= load ? '0 : fraction_sum[FRACTION_BITS-1:0];
       code        <= code_sum[10] ? TOP_CODE : code_sum[9:0];
 
-      // turning point of each counted reversal
+      // turning point of each counted reversal, held until the next update confirms it
+      if (counted) turn_new <= accumulator;
       if (load) begin
         turn       <= {preset, FRACTION_BITS'(0)};
         turn_valid <= 1'b0;
       end else if (restart || gear) begin
         turn_valid <= 1'b0;
-      end else if (counted) begin
-        turn       <= accumulator;
+      end else if (confirmed) begin
+        turn       <= turn_new;
         turn_valid <= 1'b1;
       end
     end

@@ -48,15 +48,15 @@ CASES = [
 # counted apart from the failures, and a listed case that passes is a failure until it leaves the list
 SLIP_RULE = "the slip rule blocks the decision's turns at the count and at the pfd's wrap of each slip, so the gain "
 LISTED_MISSES = {
+    "slip_255": "the slip rule blocks the decision's turns at the count and at the pfd's wrap of each slip, and drops a "
+                "counted reversal whose next update shows an irregular count, so the gain reaches the final step for "
+                "too few updates to try the lock window",
     "slip_257": SLIP_RULE + "reaches 1/4 LSB at most and the lock window is never tried",
     "slip_512": SLIP_RULE + "reaches 1/4 LSB at most and the lock window is never tried",
     "slip_1024": SLIP_RULE + "stays at 1 LSB and the lock window is never tried",
     "small_step": "4 codes are 6.4 MHz on the measured tt plant, which the proportional path holds at 31 ps",
     "counter_delay": "with the counted edge on the sampling edge the count rises by 0 and 2 in turn, so no reversal "
                      "counts, the gain stays at 1 LSB and lock is never claimed",
-    "tr2_far_start": "the registered regular, which the slow corner's setup slack needs, reaches the integrator one update "
-                     "after the decision that a sudden phase hit turns, so the +50-code starts step the gain down at that "
-                     "reversal, 9 updates after the enable; every start still locks",
     "tr2_beyond_hold": "at N = 10, 50 codes are 104.8 MHz above and 96.2 MHz below the balance, beyond the proportional "
                        "path's hold of 81.8 and 84.3 MHz, so most starts slip on without lock, and a reversal at the pfd's "
                        "wrap still steps the gain down where the count showed the slip before the integrator's enable",

@@ -53,8 +53,9 @@ EARLY_SLIP = 20
 # phase hit of tr2_far_start, updates after the enable and delay of every later feedback edge
 HIT_UPDATE = 8
 HIT = 2.9e-9
-# the sampler's decision reaches the gain schedule through two flops and steps it at the third edge
-DECISION_TO_STEP = 3
+# the sampler's decision reaches the gain schedule through two flops, turns it at the third edge and, once the
+# count of that update came in regular, steps it down at the fourth
+DECISION_TO_STEP = 4
 QUIET_UPDATES = 64
 SHORT_N = 10
 SHORT_BY = 0.003

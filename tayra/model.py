@@ -313,7 +313,9 @@ class Integrator:
             raise ModelError(f"gain step {gain_step} or floor {gain_floor} outside 0 to {len(GAINS) - 1}")
         self.accumulator = code << FRACTION_BITS
         self.turn = self.accumulator
+        self.turn_new = self.accumulator
         self.turn_valid = False
+        self.pending = False
         self.residue = 0
         self.code = code
         self.gain_step = gain_step
@@ -343,6 +345,8 @@ class Integrator:
         counted = reversal and slip_free and not self.skip
         same = enable and self.seen and self.synced == self.last
         gear = same and self.run == self.gear_run - 1 and self.gain_step > GEAR_STEP
+        # a counted reversal steps the gain down one update later, once its own update's count came in regular
+        confirmed = self.pending and regular and enable
         gain_step = self.gain_step
         step_down = False
         if restart:
@@ -351,7 +355,7 @@ class Integrator:
             gain_step = self.gain_floor
         elif gear:
             gain_step = GEAR_STEP
-        elif counted and gain_step < self.gain_floor:
+        elif confirmed and gain_step < self.gain_floor:
             gain_step += 1
             step_down = True
         gain = GAINS[gain_step]
@@ -363,7 +367,7 @@ class Integrator:
         elif not enable:
             accumulator = self.accumulator
         elif step_down and self.turn_valid and gain_step != FINAL_STEP:
-            accumulator = (self.turn + self.accumulator) >> 1
+            accumulator = (self.turn + self.turn_new) >> 1
         elif self.synced:
             accumulator = max(self.accumulator - gain, 0)
         else:
@@ -375,14 +379,17 @@ class Integrator:
         self.residue = 0 if load else fraction & mask
 
         # registers
+        turn_new = self.accumulator if counted else self.turn_new
         if load:
             self.turn = preset << FRACTION_BITS
             self.turn_valid = False
         elif restart or gear:
             self.turn_valid = False
-        elif counted:
-            self.turn = self.accumulator
+        elif confirmed:
+            self.turn = self.turn_new
             self.turn_valid = True
+        self.turn_new = turn_new
+        self.pending = counted and not restart and not load
         self.accumulator = accumulator
         if restart:
             self.skip = False

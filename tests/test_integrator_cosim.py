@@ -94,24 +94,31 @@ def traces(measures: dict[str, float], updates: int) -> tuple[list[int], list[in
 
 
 def expected(updates: int, toggles: list[int], enable: bool = True) -> tuple[list[int], list[int]]:
-    """Codes and gain steps after each edge: 6 fraction bits, L = 2, a step down at each reversal (regular is tied
-    high), by the new gain at the first after the load and to the last two turning points' midpoint after it."""
+    """Codes and gain steps after each edge: 6 fraction bits, L = 2, a step down in the update after each reversal
+    (regular is tied high), by the new gain at the first after the load and to the last two turning points'
+    midpoint after it, except into the final step."""
     gain_of = (64, 16, 4, 2, 1)
-    accumulator, residue, step, turn, turn_valid = PRESET * 64, 0, 0, PRESET * 64, False
+    final_step = len(gain_of) - 1
+    accumulator, residue, step = PRESET * 64, 0, 0
+    turn, turn_new, turn_valid, pending = PRESET * 64, PRESET * 64, False, False
     codes, steps = [], []
     for index in range(updates):
         late = sum(1 for toggle in toggles if toggle <= index - 3) % 2 == 0
         reversal = index > LOAD_EDGES and (late != (sum(1 for toggle in toggles if toggle <= index - 4) % 2 == 0))
         if index < LOAD_EDGES:
             accumulator, residue, turn, turn_valid = PRESET * 64, 0, PRESET * 64, False
-        elif enable and reversal and step < integrator.GAIN_FLOOR and turn_valid:
-            step += 1
-            accumulator, turn = (turn + accumulator) // 2, accumulator
         elif enable:
+            confirmed, pending = pending, reversal
+            jump = False
+            if confirmed and step < integrator.GAIN_FLOOR:
+                step += 1
+                jump = turn_valid and step != final_step
+            midpoint = (turn + turn_new) // 2
+            if confirmed:
+                turn, turn_valid = turn_new, True
             if reversal:
-                step = min(step + 1, integrator.GAIN_FLOOR)
-                turn, turn_valid = accumulator, True
-            accumulator += gain_of[step] if late else -gain_of[step]
+                turn_new = accumulator
+            accumulator = midpoint if jump else accumulator + (gain_of[step] if late else -gain_of[step])
         total = residue + accumulator % 64
         residue = total % 64
         codes.append(accumulator // 64 + total // 64)
@@ -120,16 +127,17 @@ def expected(updates: int, toggles: list[int], enable: bool = True) -> tuple[lis
 
 
 def test_expected_by_hand():
-    # six updates rising 1 LSB to 306, then 1/4 LSB an update down from the reversal: accumulator 305 3/4,
-    # 305 1/2 and 305 1/4 with the modulator's residues 48, 16 (carry) and 32
+    # six updates rising 1 LSB to 306, the reversal down 1 LSB to 305, then 1/4 LSB an update down once the gain
+    # has stepped: accumulator 304 3/4 and 304 1/2 with the modulator's residues 48 and 16 (carry)
     codes, steps = expected(12, [6])
-    assert codes == [300, 300, 300, 301, 302, 303, 304, 305, 306, 305, 306, 305]
-    assert steps == [0] * 9 + [1] * 3
+    assert codes == [300, 300, 300, 301, 302, 303, 304, 305, 306, 305, 304, 305]
+    assert steps == [0] * 10 + [1] * 2
 
-    # the second reversal lands on the midpoint 305 1/2 of 306 and 305, then 1/16 LSB an update up
+    # down to 304 1/4, the second reversal up 1/4 LSB to 304 1/2, then the step-down lands on 305 1/8, the midpoint
+    # of the turning points 306 and 304 1/4, and moves 1/16 LSB an update up
     codes, steps = expected(16, [6, 10])
-    assert steps == [0] * 9 + [1] * 4 + [2] * 3
-    assert codes[12:] == [305, 306, 305, 306]
+    assert steps == [0] * 10 + [1] * 4 + [2] * 2
+    assert codes[12:] == [304, 305, 305, 305]
 
 
 def test_late_raises_then_steps_down(tmp_path):

@@ -169,14 +169,15 @@ def test_late_raises_code_within_latency():
         # the synchroniser still holds the opposite decision for two updates
         assert codes == [512 - sign, 512 - 2 * sign, 512 - sign, 512]
 
-        # with the gain schedule the update that sees the first reversal moves by the next gain, with no jump
+        # with the gain schedule the update that sees the first reversal still moves by 1 LSB, and the next one
+        # steps down and moves by 1/4 LSB, with no jump
         integrator = Integrator(512, 0, early=not held_early)
         moves = []
-        for _ in range(3):
+        for _ in range(4):
             before = integrator.accumulator
             integrator.clock(held_early)
             moves.append(integrator.accumulator - before)
-        assert moves == [-64 * sign, -64 * sign, 16 * sign]
+        assert moves == [-64 * sign, -64 * sign, 64 * sign, 16 * sign]
         assert integrator.gain_step == 1
 
 
@@ -189,19 +190,19 @@ def test_loop_moves_code_towards_balance(error, sign):
 
 def test_gain_schedule():
     integrator = Integrator(512, 0, early=False)
-    decisions = [0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 0, 0, 1]
+    decisions = [0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 0, 0, 1, 1]
     steps, moves = [], []
     for decision in decisions:
         before = integrator.accumulator
         integrator.clock(bool(decision))
         steps.append(integrator.gain_step)
         moves.append(integrator.accumulator - before)
-    # each reversal reaches the accumulator two updates after the input
-    assert steps == [0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 4]
-    # the first step-down moves by 1/4 LSB from 33024, turning points 33024, 32976 and 33008 give the midpoints
-    # 33000 and 32992, and the step-down to the final step moves by its gain from 32990
-    assert moves == [64, 64, 64, 64, -16, -16, -16, 24, 4, 4, -16, -2, 1]
-    assert integrator.turn == 32990
+    # each reversal reaches the accumulator two updates after the input, and its step-down one update later
+    assert steps == [0, 0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 4]
+    # the first step-down moves by 1/4 LSB, turning points 33024, 32928 and 32980 give the midpoints 32976 and
+    # 32954, and the step-down to the final step moves by its gain from 32956
+    assert moves == [64, 64, 64, 64, -64, -16, -16, 16, 32, 4, -4, -22, 2, 1]
+    assert integrator.turn == 32954
     assert GAINS == (64, 16, 4, 2, 1) and FINAL_STEP == 4
 
 
@@ -214,6 +215,8 @@ def test_step_down_midpoint_truncates():
     integrator.clock(True)
     integrator.clock(True)
     assert (integrator.gain_step, integrator.accumulator) == (1, 32832)
+    integrator.clock(True)
+    assert (integrator.gain_step, integrator.accumulator, integrator.turn_new) == (1, 32816, 32832)
     integrator.clock(True)
     assert (integrator.gain_step, integrator.accumulator) == (2, 32416)
     assert integrator.turn == 32832
@@ -228,18 +231,33 @@ def test_first_step_down_has_no_jump():
     integrator.clock(True)
     integrator.clock(True)
     integrator.clock(True)
-    assert (integrator.gain_step, integrator.accumulator, integrator.turn, integrator.turn_valid) == (2, 32828, 32832, True)
+    integrator.clock(True)
+    assert (integrator.gain_step, integrator.accumulator, integrator.turn, integrator.turn_valid) == (2, 32812, 32832, True)
 
 
 def test_reversal_counts_after_64_regular_updates():
-    # a reversal seen at the irregular update or 63 after it keeps the gain, 64 after it steps down
+    # a reversal seen at the irregular update or 63 after it keeps the gain, 64 after it steps down at the next
     for quiet, step in ((0, 0), (10, 0), (63, 0), (64, 1)):
         integrator = Integrator(512, 0, early=False)
         # the count is irregular at update 0, and the early decision given at update quiet - 2 is seen at quiet
-        for update in range(-3, quiet + 1):
+        for update in range(-3, quiet + 2):
             integrator.clock(update >= quiet - 2, regular=update != 0)
         assert integrator.gain_step == step, f"reversal {quiet} updates after an irregular count"
         assert integrator.turn_valid == (step == 1)
+
+
+def test_irregular_count_after_reversal_keeps_gain():
+    # a sudden phase hit shows in the registered count one update after the reversal it turned, so the reversal
+    # is not confirmed, its turning point is dropped, and the quiet count starts again
+    integrator = Integrator(512, 0, early=False)
+    for update in range(5):
+        integrator.clock(update >= 2)
+    assert (integrator.gain_step, integrator.pending) == (0, True)
+    integrator.clock(True, regular=False)
+    assert (integrator.gain_step, integrator.pending, integrator.turn_valid, integrator.quiet) == (0, False, False, 0)
+    for update in range(6):
+        integrator.clock(update >= 2)
+    assert (integrator.gain_step, integrator.pending, integrator.skip) == (0, False, True)
 
 
 def test_blocked_reversal_blocks_the_next():
@@ -247,7 +265,8 @@ def test_blocked_reversal_blocks_the_next():
     decision = False
 
     def reverse(hold, irregular=False):
-        # the decision turns after hold updates, and the update that sees it may carry an irregular count
+        # the decision turns after hold updates, the update that sees it may carry an irregular count, and the
+        # next one takes the step-down
         nonlocal decision
         for _ in range(hold):
             integrator.clock(decision)
@@ -255,6 +274,7 @@ def test_blocked_reversal_blocks_the_next():
         integrator.clock(decision)
         integrator.clock(decision)
         integrator.clock(decision, regular=not irregular)
+        integrator.clock(decision)
         return integrator.gain_step, integrator.skip
 
     # counted, blocked, skipped 80 updates on, counted
@@ -288,13 +308,13 @@ def test_gear_up_after_the_run():
         integrator.clock(False)
     assert integrator.gain_step == 2
     moves = []
-    for decision in [1, 1, 1, 1, 1, 0, 0, 0]:
+    for decision in [1, 1, 1, 1, 1, 0, 0, 0, 0]:
         before = integrator.accumulator
         integrator.clock(bool(decision))
         moves.append(integrator.accumulator - before)
     # neither step-down jumps, the first after the gear-up and the one to the final step
     assert integrator.gain_step == 4
-    assert moves == [4, 4, -2, -2, -2, -2, -2, 1]
+    assert moves == [4, 4, -4, -2, -2, -2, -2, 2, 1]
 
     # at step 2 the run is no gear-up
     integrator = Integrator(512, 0, early=False, gain_floor=2)
@@ -312,8 +332,9 @@ def test_first_decision_after_reset_is_no_reversal():
     codes = [integrator.clock(True) for _ in range(6)]
     assert codes == [513, 514, 513, 512, 511, 510]
     assert integrator.gain_step == 0
-    integrator.clock(False)
-    integrator.clock(False)
+    for _ in range(3):
+        integrator.clock(False)
+    assert integrator.gain_step == 0
     integrator.clock(False)
     assert integrator.gain_step == 1
 
@@ -399,7 +420,7 @@ def test_integrator_matches_rtl(tmp_path):
     # every register of the twin after each update, and the events that the run must contain
     twin = Integrator(512, 0, early=None)
     events = {"gear-up": 0, "step-down with jump": 0, "step-down without jump": 0, "reversal in a slip": 0,
-              "reversal skipped after a slip": 0}
+              "reversal skipped after a slip": 0, "reversal dropped at its confirmation": 0}
     floors = set()
     for index, word in enumerate(words):
         early, enable, restart, load, regular = (bool(word >> bit & 1) for bit in (17, 16, 15, 14, 13))
@@ -407,6 +428,8 @@ def test_integrator_matches_rtl(tmp_path):
         floors.add(twin.gain_floor)
         step, turn_valid = twin.gain_step, twin.turn_valid
         reversal = enable and twin.seen and twin.synced != twin.last
+        if twin.pending and enable and not regular and not restart:
+            events["reversal dropped at its confirmation"] += 1
         if reversal and not restart and step < twin.gain_floor:
             if not (twin.quiet == QUIET_FULL and regular):
                 events["reversal in a slip"] += 1
@@ -419,7 +442,7 @@ def test_integrator_matches_rtl(tmp_path):
             jump = turn_valid and twin.gain_step != FINAL_STEP
             events["step-down with jump" if jump else "step-down without jump"] += 1
         state = (twin.code, twin.gain_step, twin.accumulator, twin.turn, int(twin.turn_valid), twin.residue, twin.quiet,
-                 twin.run, int(twin.skip))
+                 twin.run, int(twin.skip), int(twin.pending), twin.turn_new)
         assert state == rtl[index], f"update {index}: twin {state}, RTL {rtl[index]}"
     print("events", events, "floors", sorted(floors))
     assert floors == set(range(FINAL_STEP + 1))
@@ -457,7 +480,7 @@ def test_bang_bang_limit_cycle():
     assert cycle["tone_dbc"] == pytest.approx(20 * np.log10(np.pi * F0 * fundamental), abs=0.1)
 
 
-@pytest.mark.parametrize("a, step_3_at, final_at", [(0.137, 68, 101), (0.212, 56, 85), (0.076, 85, 109)])
+@pytest.mark.parametrize("a, step_3_at, final_at", [(0.137, 67, 102), (0.212, 53, 85), (0.076, 83, 114)])
 def test_gain_schedule_settles_at_balance(a, step_3_at, final_at):
     # 0.94 MHz a code, balance between codes, start 50 ps late with the code 4 LSB low
     p = parameters(a, 0.08, linear=400e-12, tuning=Tuning.local(F0, 512.37, 0.94e6))

@@ -43,8 +43,9 @@ module integrator_twin;
     for (int k = 0; k < updates; k++) begin
       {early, enable, restart, load, regular, gain_floor, preset} = stimulus[k];
       #1150 clk = 1'b1;
-      #100 $display("update %0d code %0d gain_step %0d accumulator %0d turn %0d turn_valid %0d residue %0d quiet %0d run %0d skip %0d",
-                    k, code, gain_step, dut.accumulator, dut.turn, dut.turn_valid, dut.residue, dut.quiet, dut.run, dut.skip);
+      #100 $display("update %0d code %0d gain_step %0d accumulator %0d turn %0d turn_valid %0d residue %0d quiet %0d run %0d skip %0d pending %0d turn_new %0d",
+                    k, code, gain_step, dut.accumulator, dut.turn, dut.turn_valid, dut.residue, dut.quiet, dut.run, dut.skip,
+                    dut.pending, dut.turn_new);
       #1150 clk = 1'b0;
       #100;
     end

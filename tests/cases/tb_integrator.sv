@@ -82,26 +82,49 @@ module tb_integrator;
                     decision ? -expected_gain : expected_gain));
   endtask
 
-  // the update that sees a reversal: a counted one records its turning point, and a step-down with an
-  // older turning point held lands midway between the two, except the one to the final step, which moves by
-  // the new gain like the first after a restart, a load or a gear-up
-  task automatic expect_reversal(input int expected_step, input logic counted, input logic older_turn,
-                                 input logic decision, inout int turn_point, input string label);
+  // the update that sees a reversal moves once more by the old gain, and a counted one holds its turning point
+  // until the next update
+  task automatic expect_reversal(input int expected_step, input logic counted, input logic decision,
+                                 input int turn_point, output int turn_held, input string label);
+    int start_value;
+    int expected;
+    start_value = dut.accumulator;
+    turn_held = counted ? start_value : int'(dut.turn_new);
+    update();
+    expected = start_value + (decision ? -gain_of(expected_step) : gain_of(expected_step));
+    verdict.check(gain_step == 3'(expected_step),
+          $sformatf("%s: gain_step %0d at the reversal, expected %0d", label, gain_step, expected_step));
+    verdict.check(int'(dut.accumulator) == expected,
+          $sformatf("%s: accumulator %0d at the reversal, expected %0d", label, dut.accumulator, expected));
+    verdict.check(dut.pending == counted, $sformatf("%s: pending %0b, expected %0b", label, dut.pending, counted));
+    verdict.check(int'(dut.turn_new) == turn_held,
+          $sformatf("%s: held turning point %0d, expected %0d", label, dut.turn_new, turn_held));
+    verdict.check(int'(dut.turn) == turn_point,
+          $sformatf("%s: turning point %0d at the reversal, expected %0d", label, dut.turn, turn_point));
+  endtask
+
+  // the update after a reversal: a confirmed one takes its turning point, and its step-down with an older
+  // turning point held lands midway between the two, except the one to the final step, which moves by the new
+  // gain like the first after a restart, a load or a gear-up
+  task automatic expect_step_down(input int expected_step, input logic confirmed, input logic older_turn,
+                                  input logic decision, inout int turn_point, input int turn_held,
+                                  input string label);
     int start_value;
     int expected;
     logic jump;
     start_value = dut.accumulator;
     update();
     jump = older_turn && expected_step != FINAL_STEP;
-    expected = jump ? (turn_point + start_value) / 2
+    expected = jump ? (turn_point + turn_held) / 2
                     : start_value + (decision ? -gain_of(expected_step) : gain_of(expected_step));
     verdict.check(gain_step == 3'(expected_step),
-          $sformatf("%s: gain_step %0d, expected %0d", label, gain_step, expected_step));
+          $sformatf("%s: gain_step %0d after the reversal, expected %0d", label, gain_step, expected_step));
     verdict.check(int'(dut.accumulator) == expected,
-          $sformatf("%s: accumulator %0d, expected %0d", label, dut.accumulator, expected));
-    if (counted) turn_point = start_value;
+          $sformatf("%s: accumulator %0d after the reversal, expected %0d", label, dut.accumulator, expected));
+    if (confirmed) turn_point = turn_held;
     verdict.check(int'(dut.turn) == turn_point,
-          $sformatf("%s: turning point %0d, expected %0d", label, dut.turn, turn_point));
+          $sformatf("%s: turning point %0d after the reversal, expected %0d", label, dut.turn, turn_point));
+    verdict.check(!dut.pending, $sformatf("%s: pending after the reversal", label));
   endtask
 
   // reversals after a held decision, each seen L = 2 updates after the sampler
@@ -111,6 +134,8 @@ module tb_integrator;
     int step;
     int step_downs;
     int turn_point;
+    int turn_held;
+    string label;
     gain_floor = 3'(floor_step);
     start_from(10'd512, 1'b0);
     decision = 1'b0;
@@ -123,21 +148,23 @@ module tb_integrator;
       early = decision;
       expect_move(step, gain_of(step), ~decision, "before the synchroniser latency");
       expect_move(step, gain_of(step), ~decision, "before the synchroniser latency");
+      label = $sformatf("reversal %0d, floor %0d", reversal, floor_step);
+      expect_reversal(step, 1'b1, decision, turn_point, turn_held, label);
       stepped = step < floor_step;
       if (stepped) step++;
-      expect_reversal(step, 1'b1, stepped && step_downs > 0, decision, turn_point,
-                      $sformatf("reversal %0d, floor %0d", reversal, floor_step));
+      expect_step_down(step, 1'b1, stepped && step_downs > 0, decision, turn_point, turn_held, label);
       if (stepped) step_downs++;
-      for (int k = 0; k < 3; k++)
+      for (int k = 0; k < 2; k++)
         expect_move(step, gain_of(step), decision, "held after a reversal");
     end
     $display("floor %0d: gain_step %0d after six reversals", floor_step, gain_step);
   endtask
 
-  // a limit cycle at 1 LSB between turning points a and b, then a step-down to (a + b) / 2
+  // a limit cycle at 1 LSB between turning points a and b, then a reversal and a step-down to (a + b) / 2
   task automatic limit_cycle_midpoint();
     int a_point;
     int b_point;
+    int expected;
     gain_floor = 3'd0;
     start_from(10'd300, 1'b0);
     update(7);
@@ -156,6 +183,11 @@ module tb_integrator;
     a_point = b_point;
     b_point = dut.accumulator;
     update();
+    expected = b_point + (early ? -64 : 64);
+    verdict.check(gain_step == 3'd0 && int'(dut.accumulator) == expected,
+          $sformatf("gain_step %0d and accumulator %0d at the reversal, expected 0 and %0d", gain_step,
+                    dut.accumulator, expected));
+    update();
     verdict.check(gain_step == 3'd1, $sformatf("gain_step %0d after the floor rose, expected 1", gain_step));
     verdict.check(int'(dut.accumulator) == (a_point + b_point) / 2,
           $sformatf("step-down from turning points %0d and %0d gave %0d, expected %0d", a_point, b_point,
@@ -168,6 +200,7 @@ module tb_integrator;
   logic slip_decision;
   int   slip_step;
   int   slip_turn;
+  int   slip_held;
   logic slip_turn_valid;
 
   task automatic slip_start();
@@ -180,18 +213,23 @@ module tb_integrator;
     update(4);
   endtask
 
-  // the update that sees a reversal, which is blocked by the guard, skipped after a blocked one, or counted
+  // the update that sees a reversal, which is blocked by the guard, skipped after a blocked one, counted, or
+  // counted and then not confirmed because the next update's count is irregular, and the update after it
   task automatic see_reversal(input string outcome, input string label);
     logic counts;
+    logic confirms;
     logic stepped;
     label = $sformatf("%s at gain_step %0d, %s", label, slip_step, outcome);
-    counts = outcome == "counted";
-    stepped = counts && slip_step < gain_floor;
-    if (stepped) slip_step++;
-    expect_reversal(slip_step, counts, stepped && slip_turn_valid, slip_decision, slip_turn, label);
-    if (counts) slip_turn_valid = 1'b1;
+    counts = outcome == "counted" || outcome == "unconfirmed";
+    confirms = outcome == "counted";
+    expect_reversal(slip_step, counts, slip_decision, slip_turn, slip_held, label);
     verdict.check(dut.skip == (outcome == "blocked"),
                   $sformatf("%s: skip %0b, expected %0b", label, dut.skip, outcome == "blocked"));
+    regular = outcome != "unconfirmed";
+    stepped = confirms && slip_step < gain_floor;
+    if (stepped) slip_step++;
+    expect_step_down(slip_step, confirms, stepped && slip_turn_valid, slip_decision, slip_turn, slip_held, label);
+    if (confirms) slip_turn_valid = 1'b1;
     regular = 1'b1;
     $display("%s: gain_step %0d", label, gain_step);
   endtask
@@ -215,7 +253,7 @@ module tb_integrator;
     see_reversal(outcome, $sformatf("reversal %0d updates after an irregular count", quiet_updates));
   endtask
 
-  // a reversal seen hold + 3 updates after the last, with regular counts
+  // a reversal seen hold + 4 updates after the last, with regular counts
   task automatic held_reversal(input int hold, input string outcome);
     update(hold);
     slip_decision = ~slip_decision;
@@ -264,11 +302,23 @@ module tb_integrator;
     slip_turn_valid = 1'b0;
     held_reversal(100, "counted");
     verdict.check(gain_step == 3'd1, $sformatf("gain_step %0d after the restart's first reversal, expected 1", gain_step));
+
+    // a sudden phase hit turns the decision one update before the registered count shows it. That reversal is
+    // counted but not confirmed, so it keeps the gain and the older turning point, and the guard blocks the next.
+    held_reversal(100, "unconfirmed");
+    verdict.check(gain_step == 3'd1 && dut.quiet == 6'd0,
+                  $sformatf("gain_step %0d and quiet count %0d after a phase hit, expected 1 and 0", gain_step,
+                            dut.quiet));
+    held_reversal(5, "blocked");
+    held_reversal(100, "skipped");
+    held_reversal(3, "counted");
+    verdict.check(gain_step == 3'd2, $sformatf("gain_step %0d after the phase hit's reversals, expected 2", gain_step));
   endtask
 
   // counted reversals with short holds from a restart up to the given step
   task automatic step_down_to(input int target_step, inout logic decision, inout int turn_point);
     int step;
+    int turn_held;
     step = 0;
     start_from(10'd512, 1'b0);
     decision = 1'b0;
@@ -278,9 +328,10 @@ module tb_integrator;
       decision = ~decision;
       early = decision;
       update(2);
+      expect_reversal(step, 1'b1, decision, turn_point, turn_held, $sformatf("reversal at %0d", step));
       step++;
-      expect_reversal(step, 1'b1, step > 1, decision, turn_point, $sformatf("step-down to %0d", step));
-      update(3);
+      expect_step_down(step, 1'b1, step > 1, decision, turn_point, turn_held, $sformatf("step-down to %0d", step));
+      update(2);
     end
   endtask
 
@@ -289,6 +340,7 @@ module tb_integrator;
   task automatic gear_case(input int run_step, input int floor_step);
     logic decision;
     int turn_point;
+    int turn_held;
     int step;
     string label;
     label = $sformatf("run at gain_step %0d, floor %0d", run_step, floor_step);
@@ -314,10 +366,12 @@ module tb_integrator;
       decision = ~decision;
       early = decision;
       update(2);
+      expect_reversal(step, 1'b1, decision, turn_point, turn_held,
+                      $sformatf("%s: reversal at %0d after the run", label, step));
       step++;
-      expect_reversal(step, 1'b1, run_step > 2 ? step > 3 : run_step > 0, decision, turn_point,
-                      $sformatf("%s: step-down to %0d after the run", label, step));
-      update(3);
+      expect_step_down(step, 1'b1, run_step > 2 ? step > 3 : run_step > 0, decision, turn_point, turn_held,
+                       $sformatf("%s: step-down to %0d after the run", label, step));
+      update(2);
       if (run_step <= 2) break;
     end
   endtask
@@ -326,6 +380,7 @@ module tb_integrator;
   task automatic gear_after_uncounted();
     logic decision;
     int turn_point;
+    int turn_held;
     gain_floor = 3'd4;
     step_down_to(4, decision, turn_point);
     update(100);
@@ -333,7 +388,7 @@ module tb_integrator;
     early = decision;
     update(2);
     regular = 1'b0;
-    expect_reversal(4, 1'b0, 1'b0, decision, turn_point, "uncounted reversal in a run at step 4");
+    expect_reversal(4, 1'b0, decision, turn_point, turn_held, "uncounted reversal in a run at step 4");
     regular = 1'b1;
     update(gear_run - 2);
     verdict.check(gain_step == 3'd4, $sformatf("gain_step %0d at decision %0d after an uncounted reversal, expected 4",
@@ -345,6 +400,7 @@ module tb_integrator;
   task automatic load_alone();
     logic decision;
     int turn_point;
+    int turn_held;
     gain_floor = 3'd4;
     step_down_to(1, decision, turn_point);
     preset = 10'd700;
@@ -358,12 +414,14 @@ module tb_integrator;
     decision = ~decision;
     early = decision;
     update(2);
-    expect_reversal(2, 1'b1, 1'b0, decision, turn_point, "first step-down after a load");
-    update(3);
+    expect_reversal(1, 1'b1, decision, turn_point, turn_held, "first reversal after a load");
+    expect_step_down(2, 1'b1, 1'b0, decision, turn_point, turn_held, "first step-down after a load");
+    update(2);
     decision = ~decision;
     early = decision;
     update(2);
-    expect_reversal(3, 1'b1, 1'b1, decision, turn_point, "second step-down after a load");
+    expect_reversal(2, 1'b1, decision, turn_point, turn_held, "second reversal after a load");
+    expect_step_down(3, 1'b1, 1'b1, decision, turn_point, turn_held, "second step-down after a load");
   endtask
 
   // reversals at a low gain from a start at the rail, then held towards the rail
@@ -404,6 +462,9 @@ module tb_integrator;
       early = decision;
       update(3);
     end
+
+    // the last step-down lands an update after its reversal
+    update();
     verdict.check(gain_step == 3'(floor_step), $sformatf("gain_step %0d after %0d reversals, expected %0d", gain_step,
                                                          floor_step, floor_step));
     first_sum = 0;
@@ -433,6 +494,8 @@ module tb_integrator;
   initial begin
     int last_code;
     int held;
+    int turn_point;
+    int turn_held;
     int trace[8];
 
     // reset
@@ -445,6 +508,7 @@ module tb_integrator;
     verdict.check(gain_step == 3'd0, $sformatf("reset gain_step %0d, expected 0", gain_step));
     verdict.check(dut.quiet == 6'd63, $sformatf("reset quiet count %0d, expected full (63)", dut.quiet));
     verdict.check(dut.skip == 1'b0, "skip set during reset");
+    verdict.check(dut.pending == 1'b0, "pending set during reset");
     early = 1'b1;
     #1 rst_n = 1'b1;
     #0.4 running = 1'b1;
@@ -459,14 +523,12 @@ module tb_integrator;
     end
     verdict.check(code == 10'd508, $sformatf("code %0d after six early updates, expected 508", code));
 
-    // the quiet count starts full, so the first reversal after reset counts, and moves by the new gain
+    // the quiet count starts full, so the first reversal after reset counts, and its step-down has no jump
     early = 1'b0;
     update(2);
-    held = dut.accumulator;
-    update();
-    verdict.check(gain_step == 3'd1, $sformatf("gain_step %0d after the first reversal, expected 1", gain_step));
-    verdict.check(int'(dut.accumulator) == held + 16,
-                  $sformatf("first step-down after reset moved %0d, expected 16", int'(dut.accumulator) - held));
+    turn_point = 512 * 64;
+    expect_reversal(0, 1'b1, 1'b0, turn_point, turn_held, "first reversal after reset");
+    expect_step_down(1, 1'b1, 1'b0, 1'b0, turn_point, turn_held, "first step-down after reset");
 
     // step-down from a known limit cycle
     limit_cycle_midpoint();
