@@ -8,4 +8,4 @@ The feedback count's ``regular`` had been registered in ``tayra_freq_count``, be
 Fix
 ---
 
-A counted reversal no longer steps the gain down in its own update. It sets ``pending`` and holds its turning point, and the next update takes the step-down only if ``regular`` is still asserted there. Otherwise the reversal and its turning point are dropped. This adds 17 flops and one update to every step-down, and the setup path now starts at two flops. ``tr2_far_start`` passes with all 228 checks (logic bench, ``signoff sim`` in ``/tmp/lb16b``, RTL simulation). ``slip_255`` now reaches the final gain for only 613 updates, too few to try the lock window, and is listed with the other slip cases.
+A counted reversal no longer steps the gain down in its own update. It sets ``pending`` and holds its turning point, and the next update takes the step-down only if ``regular`` is still asserted there. Otherwise the reversal and its turning point are dropped. This adds 17 flops and one update to every step-down. The routed logic then met setup with 0.0417 ns and hold with 0.0258 ns of slack (``signoff sim`` of the flow in ``/tmp/f16``). ``tr2_far_start`` passes with all 228 checks (logic bench, ``signoff sim`` in ``/tmp/lb16b``, RTL simulation). ``slip_255`` now reaches the final gain for only 613 updates, too few to try the lock window, and is listed with the other slip cases.
