@@ -110,7 +110,7 @@ Every case is a cocotb test in ``tayra/logic_cases.py``. It resets the logic, wr
      - N = 8 at 25 C. ``boundary_target`` finds the band that the band search ends in and one of its 64-code segment boundaries, where the middle of either segment lies 32 codes from the balance, and the tuning is scaled so that N f_ref falls on that boundary. Of all such boundaries it takes the scale nearest 1. Starts from -938 and +938 ps. The search must end in that band, and the loop must lock within 10 us and hold for two windows. The code that the DAC search hands over (the ``code`` output where STATUS first reads state 4 after state 3), its distance from the balance in LSB and as a frequency error, and the lock time are recorded.
      - TR-1
    * - tr2_far_start
-     - N = 6 at 25 C, where 50 codes are 58.1 MHz above the balance and 64.0 MHz below it on the tt plant, inside the proportional hold of 81.8 and 84.3 MHz, which the case checks. ``Shifted`` reads the tuning 50 codes off while the first DAC search counts, so that the search hands over a code about 50 codes above or below the balance, each from eight start errors of -2188 to 2188 ps (16 runs). Eight updates after the integrator's enable the tuning runs at 2.5 / (2.5 + 2.9) = 0.463 of its frequency for one update, so every later feedback edge comes about 2.9 ns later, past the PFD's wrap, and the loop slips one feedback edge. Every run must lock within 10 us of reset and hold for two windows, and the feedback count must rise by other than one within the first 20 updates after the enable. Every step-down of ``gain_step`` must come four updates after a reversal of the plant's decision (two synchroniser flops, the update that sees the reversal and the update that confirms it), and that reversal must count under the slip rule: the number of falling feedback edges was exactly one at the reversal's update and at each of the 63 updates before it, and the same held at the reversal before it. At the first step-down the code may move by 1 LSB at most, where a midpoint jump with the handed code would move it half way back. For each sign at least one run must have a reversal that the rule blocks within 64 updates of the hit. The gain step and the code's distance from the balance at each step-down, the blocked reversals, the phase errors around the hit and the lock time are recorded.
+     - N = 6 at 25 C, where 50 codes are 58.1 MHz above the balance and 64.0 MHz below it on the tt plant, inside the proportional hold of 81.8 and 84.3 MHz, which the case checks. ``Shifted`` reads the tuning 50 codes off while the first DAC search counts, so that the search hands over a code about 50 codes above or below the balance, each from eight start errors of -2188 to 2188 ps (16 runs). Eight updates after the integrator's enable the tuning runs at 2.5 / (2.5 + 2.9) = 0.463 of its frequency for one update, so every later feedback edge comes about 2.9 ns later, past the PFD's wrap, and the loop slips one feedback edge. Every run must lock within 10 us of reset and hold for two windows, and the feedback count must rise by other than one within the first 20 updates after the enable. Every step-down of ``gain_step`` must come four updates after a reversal of the plant's decision (two synchroniser flops, the update that sees the reversal and the update that confirms it), and that reversal must count under the slip rule: the number of falling feedback edges was exactly one at the reversal's update, at each of the 63 updates before it and at the update after it, and the first two held at the reversal before it. At the first step-down the code may move by 1 LSB at most, where a midpoint jump with the handed code would move it half way back. For each sign at least one run must have a reversal that the rule blocks within 64 updates of the hit. The gain step and the code's distance from the balance at each step-down, the blocked reversals, the phase errors around the hit and the lock time are recorded.
      - TR-2
    * - tr2_beyond_hold
      - The first form of tr2_far_start, at N = 10, where 50 codes are 104.8 MHz above the balance and 96.2 MHz below it, beyond the proportional hold, which the case checks. The same handover from the same 16 start errors, with no hit. A slip is an update at which the plant's phase error jumps by more than half a period. Every run must lock within 10 us, no step-down may come within 60 updates after a slip (the logic's 64 slip-free updates less the counter's synchroniser), and at least one run must slip in the first 20 updates after the 128-update hold. At each step-down the gain step, the code's distance from the balance, the updates since the last slip and since the last update with other than one falling feedback edge, and the slip rule's verdict on the reversal four updates before are recorded.

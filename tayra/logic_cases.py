@@ -283,7 +283,8 @@ def step_downs(samples) -> list[int]:
 def ruled_reversals(decisions, falls, first: int, quiet: int = QUIET_UPDATES) -> dict[int, str]:
     """Every reversal of the decisions from position first on, with what the integrator's rule makes of it: "slip"
     where the feedback count rose by other than one at one of the quiet updates up to and including it, "after slip"
-    for the reversal next after such a one, and "counts" otherwise."""
+    for the reversal next after such a one, "dropped" for one that would count but whose next update's count rose
+    by other than one, so that the integrator never confirms it, and "counts" otherwise."""
     decisions = list(decisions)
     falls = list(falls)
     if len(falls) != len(decisions):
@@ -295,6 +296,8 @@ def ruled_reversals(decisions, falls, first: int, quiet: int = QUIET_UPDATES) ->
             continue
         quiet_run = position >= quiet - 1 and all(count == 1 for count in falls[position - quiet + 1:position + 1])
         ruled[position] = "slip" if not quiet_run else "after slip" if blocked else "counts"
+        if ruled[position] == "counts" and position + 1 < len(falls) and falls[position + 1] != 1:
+            ruled[position] = "dropped"
         blocked = not quiet_run
     return ruled
 

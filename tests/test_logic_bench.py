@@ -354,6 +354,18 @@ def test_ruled_reversals_known_answer():
     decisions = [position >= 163 for position in range(200)]
     assert logic_cases.ruled_reversals(decisions, falls, 1) == {163: "slip"}
 
+    # a reversal that would count is dropped by an irregular count at the next update, which also blocks the one
+    # after it, and a count of two drops it like a count of none
+    falls = [1] * 20
+    decisions = [position >= 10 for position in range(20)]
+    decisions[12:] = [False] * 8
+    falls[11] = 0
+    assert logic_cases.ruled_reversals(decisions, falls, 1, quiet=4) == {10: "dropped", 12: "slip"}
+    falls[11] = 2
+    assert logic_cases.ruled_reversals(decisions, falls, 1, quiet=4) == {10: "dropped", 12: "slip"}
+    falls[11], falls[7] = 1, 0
+    assert logic_cases.ruled_reversals(decisions, falls, 1, quiet=4) == {10: "slip", 12: "after slip"}
+
 
 def test_ruled_reversals_refuse_unequal_records():
     with pytest.raises(ValueError, match="5 decisions against 4"):

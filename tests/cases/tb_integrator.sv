@@ -424,6 +424,29 @@ module tb_integrator;
     expect_step_down(3, 1'b1, 1'b1, decision, turn_point, turn_held, "second step-down after a load");
   endtask
 
+  // a restart or a load in the update that sees a counted reversal leaves nothing pending, so no step-down follows
+  task automatic cleared_at_reversal(input logic with_restart);
+    string label;
+    label = with_restart ? "restart" : "load";
+    gain_floor = 3'd4;
+    start_from(10'd512, 1'b0);
+    update(4);
+    early = 1'b1;
+    update(2);
+    verdict.check(dut.reversal && dut.counted, $sformatf("%s case: no counted reversal to clear", label));
+    restart = with_restart;
+    load = !with_restart;
+    preset = 10'd512;
+    update();
+    restart = 1'b0;
+    load = 1'b0;
+    verdict.check(!dut.pending, $sformatf("pending after a %s at a counted reversal", label));
+    update();
+    verdict.check(gain_step == 3'd0, $sformatf("gain_step %0d after a %s at a counted reversal, expected 0",
+                                               gain_step, label));
+    verdict.check(!dut.turn_valid, $sformatf("turning point taken after a %s at a counted reversal", label));
+  endtask
+
   // reversals at a low gain from a start at the rail, then held towards the rail
   task automatic slow_rail(input int floor_step);
     int reversals;
@@ -586,6 +609,8 @@ module tb_integrator;
     // slips, loads and gear-ups
     slip_rule();
     load_alone();
+    cleared_at_reversal(1'b1);
+    cleared_at_reversal(1'b0);
     for (int run_step = 0; run_step <= FINAL_STEP; run_step++) gear_case(run_step, FINAL_STEP);
     gear_case(3, 3);
     gear_after_uncounted();
