@@ -228,7 +228,7 @@ The Icarus testbenches below run under pytest (``tests/test_rtl.py``, ``tests/te
 ==========================  ===========================================================================================
 Testbench                   Checks
 ==========================  ===========================================================================================
-tb_integrator               sign and latency of a decision, no reversal on the reset value, each step-down one update after its reversal, the first step-down by the new gain, the later ones to the midpoint and the one to step 4 by its gain (after a restart, a load and a gear-up), a step-down from a known limit cycle to its midpoint, schedule to every floor, reversals at 0, 10 and 63 updates after an irregular count that are blocked and at 64 and 150 that count, the reversal after a blocked one skipped although it comes 64 or more regular updates after the irregular count and the one after that counted, two blocked reversals in one slip that skip only one more, a counted reversal dropped with its turning point by an irregular count at the next update, a skip at step 4 that records no turning point, ``skip`` clear after reset and cleared by a restart that leaves the guard running, gear-up to step 2 at decision GEAR_RUN of a run at step 3 or 4 and not at decision GEAR_RUN - 1, none at steps 0 to 2, a run restarted by an uncounted reversal, restart, hold, rails and the slow-gain mean at steps 3 and 4
+tb_integrator               sign and latency of a decision, no reversal on the reset value, each step-down one update after its reversal, the first step-down by the new gain, the later ones to the midpoint and the one to step 4 by its gain (after a restart, a load and a gear-up), a step-down from a known limit cycle to its midpoint, schedule to every floor, reversals at 0, 10 and 63 updates after an irregular count that are blocked and at 64 and 150 that count, the reversal after a blocked one skipped although it comes 64 or more regular updates after the irregular count and the one after that counted, two blocked reversals in one slip that skip only one more, a counted reversal dropped with its turning point by an irregular count at the next update, and by a restart or a load in its own update, a skip at step 4 that records no turning point, ``skip`` clear after reset and cleared by a restart that leaves the guard running, gear-up to step 2 at decision GEAR_RUN of a run at step 3 or 4 and not at decision GEAR_RUN - 1, none at steps 0 to 2, a run restarted by an uncounted reversal, restart, hold, rails and the slow-gain mean at steps 3 and 4
 tb_freq_count               exact counts at 11 feedback phases, one with the falling edge on the sampling edge, and at 0.5x to 2x the reference, the number of updates without ``regular`` at each, and ``regular`` low in exactly one update, four edges later, for a missing and for an extra falling edge
 tb_search                   168 targets from below band 0 to above band 15, chosen band nearest the target, the final code against the interpolation formula, the residual within one count in 256, failures at both ends of both searches, a count of 256 at either end code that passes and 255 at code 1023 or 257 at code 0 that fails. Thirteen DAC searches on given counts: quotients 0, 7, 32, 39 and 63 (63 with c_high of 256 and of 257), both end segments, and the end codes at 255, 256 and 257
 tb_lock_detect              lock with 96, 128 and 160 early at the end of the second window and not the first, no lock with 95 or 161 early or with 250, 255 or 257 edges, no lock at gain steps 2 and 3, rails, loss after two failed windows, loss within four windows of 257 edges, no loss in lock with 64 or 192 early and loss with 63 or 193, no loss in lock at gain steps 1 to 3 with 200 early and loss at step 0. A second detector fed with window counts: no claim on 255, 257 or the two in turn, nor on 256 alternating with 255 or 257 (both orders), nor on slips of one edge in 512, 768 and 1024 updates with the decisions of the phase's sweep at 8 start points, no failed window in lock on 256 or on 255 and 257 in turn (both orders), loss after 3 windows of 255 or 257 from a sum of 0 and after 4 from the far end, the sum kept through a window failed on its decisions and cleared at the next claim. Tracked windows: passing with 200 and 30 early at step 2 and with one update at step 3, the next window tracked too, failing on a rail, on a window of 258 and on the third window of 255 or 257, and on gain step 0 in the window or at its last update
