@@ -251,3 +251,55 @@ def test_runaway_node_reads_the_code_both_ways(tmp_path, code, flagged):
     early = data["time"] < 7.9e-12
     assert np.all(data[loop.RUNAWAY_NODE][early] == 0)
     assert data[loop.RUNAWAY_NODE][-1] == pytest.approx(flagged)
+
+
+def test_with_step_replaces_the_maximum_step():
+    deck = "title\n.tran 4e-12 3.641521e-07 0 4e-12\nr1 a 0 1k\n.end\n"
+    assert loop.with_step(deck, 3e-12) == "title\n.tran 3e-12 3.641521e-07 0 3e-12\nr1 a 0 1k\n.end\n"
+    assert loop.with_step(parameters.transient(4e-12, 1e-9)[0], 3e-12).split()[1:] == ["3e-12", "1.002e-09", "0", "3e-12"]
+
+
+@pytest.mark.parametrize("deck", [
+    "title\nr1 a 0 1k\n",
+    ".tran 4e-12 1e-9 0 4e-12\n.tran 4e-12 2e-9 0 4e-12\n",
+    ".tran 4e-12 1e-9\n",
+    ".tran 4e-12 1e-9 0 2e-12\n",
+])
+def test_with_step_refuses_other_transients(deck):
+    with pytest.raises(ValueError):
+        loop.with_step(deck, 3e-12)
+
+
+def retry_bench(tmp_path, monkeypatch, first_log):
+    corner = decks.Corner("tt_0p70v_25c", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    bench = loop.Bench(corner, None)
+    decks_run = []
+
+    def fake_run(text, folder, name, timeout_s, commands=(), halt=None):
+        decks_run.append(text)
+        if len(decks_run) == 1:
+            (folder / f"{name}.log").write_text(first_log)
+            raise spice.SimulationError("stopped")
+        (folder / f"{name}.log").write_text("tayra_run_complete 1e-09\n")
+        (folder / f"{name}.data").write_text("")
+        return "tayra_run_complete 1e-09\n"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, vectors: {})
+    return bench, decks_run
+
+
+def test_run_again_at_the_retry_step_after_a_timestep_stop(tmp_path, monkeypatch):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 4.63837e-08, timestep = 5e-24: cause unrecorded.\n"
+    bench, decks_run = retry_bench(tmp_path, monkeypatch, stop)
+    bench.run("loop", "title\n.tran 4e-12 1e-9 0 4e-12\n", ["v(a)"])
+    assert [text.splitlines()[1] for text in decks_run] == [".tran 4e-12 1e-9 0 4e-12", ".tran 3e-12 1e-9 0 3e-12"]
+    assert bench.retries == {"loop": pytest.approx(46.3837e-9)}
+    assert (tmp_path / "loop.stopped.log").read_text() == stop
+
+
+def test_no_second_run_after_another_failure(tmp_path, monkeypatch):
+    bench, decks_run = retry_bench(tmp_path, monkeypatch, "Error: no such vector v(a)\n")
+    with pytest.raises(spice.SimulationError):
+        bench.run("loop", "title\n.tran 4e-12 1e-9 0 4e-12\n", ["v(a)"])
+    assert len(decks_run) == 1 and bench.retries == {}
