@@ -3,7 +3,7 @@ Transistor loop
 
 The loop bench closes the whole PLL in ngspice with every analog block as a transistor schematic, the integrator in SystemVerilog through ``d_cosim`` and Icarus, and the kit's buffer and tie cells at the inputs. ``tayra/loop.py`` is the bench's command (``[[bench]] loop`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench loop``). It reads the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``, with every ngspice run on one thread and every run that goes beside another in a folder of its own. It measures the blocks that set the sign-off model, starts the loop from a phase step, stops it a fixed count of updates after the transistors' own final gain step, and compares its response, that of a step of the opposite sign and that of a frequency step, with the model.
 
-Every transient runs with a maximum step of 4 ps (``doc/step_size.rst``) and gear integration (``doc/failures/loop-ff-filter-operating-point.rst``). A run that gives up with "timestep too small" before its end is kept as ``NAME.stopped.log`` and run again whole at 3 ps, and the bench prints ``NAME_stopped_ns`` and the count ``retried_runs`` (``doc/failures/loop-ff-timestep-stop.rst``). No run has a time-out. The length of every run is fixed by a count of updates or cycles, and the one run whose end depends on the circuit ends at a count of updates after an event in it.
+Every transient runs with a maximum step of 4 ps (``doc/step_size.rst``) and gear integration (``doc/failures/loop-ff-filter-operating-point.rst``). No run has a time-out. The length of every run is fixed by a count of updates or cycles, and the one run whose end depends on the circuit ends at a count of updates after an event in it.
 
 Block runs
 ----------

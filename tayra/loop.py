@@ -33,8 +33,6 @@ MARGIN = SETTLE + 18
 CODE_OFFSET = -4
 # the maximum time step of every run, from the comparison in doc/step_size.rst
 STEP = 4e-12
-# a transient that gives up with "timestep too small" at STEP runs once more, whole, at this step
-RETRY_STEP = 3e-12
 # a planned run beyond this takes a corner past 30 minutes on a quiet machine: 3.3 minutes of block
 # runs, then 8.3 s an update at the 4 ps step
 LONGEST_UPDATES = 190
@@ -75,7 +73,6 @@ class Bench:
         self.core = Path(__file__).resolve().parent.parent.joinpath("circuits", "pll_core.sp").read_text()
         self.pump = pump
         self.times = {}
-        self.retries = {}
 
     def prelude(self, title):
         return "\n".join([
@@ -89,18 +86,7 @@ class Bench:
 
     def run(self, name, text, vectors, halt=None):
         started = time.monotonic()
-        commands = [f"wrdata {name}.data " + " ".join(vectors)]
-        try:
-            log = spice.run(text, self.folder, name, None, commands=commands, halt=halt)
-        except spice.SimulationError:
-            # the solver's stops move with the step, so a stopped run is kept and run again at another step
-            log_path = self.folder / f"{name}.log"
-            stopped = spice.timestep_stop(log_path.read_text(errors="replace")) if log_path.exists() else None
-            if stopped is None:
-                raise
-            log_path.rename(self.folder / f"{name}.stopped.log")
-            self.retries[name] = stopped
-            log = spice.run(with_step(text, RETRY_STEP), self.folder, name, None, commands=commands, halt=halt)
+        log = spice.run(text, self.folder, name, None, commands=[f"wrdata {name}.data " + " ".join(vectors)], halt=halt)
         integrator.check_cosim_log(log)
         self.times[name] = time.monotonic() - started
         return spice.read_wrdata(self.folder / f"{name}.data", vectors)
@@ -192,20 +178,6 @@ class Bench:
             return self.run(name, deck, RECORDED)
         return self.run(name, runaway_deck(deck, start_code, self.corner.vdd, first + T_REF / 2), RECORDED,
                         halt=(condition, (TAIL + 0.6) * T_REF, (RUNAWAY_NODE, 0.5)))
-
-
-def with_step(deck, step):
-    """The deck with the maximum step of its one transient replaced."""
-    lines = deck.splitlines()
-    found = [index for index, line in enumerate(lines) if line.split()[:1] == [".tran"]]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} .tran lines in the deck, not one")
-    fields = lines[found[0]].split()
-    if len(fields) != 5 or fields[3] != "0" or fields[1] != fields[4]:
-        raise ValueError(f"not a transient with one step as its print and maximum step: {lines[found[0]]!r}")
-    fields[1] = fields[4] = f"{step:.3g}"
-    lines[found[0]] = " ".join(fields)
-    return "\n".join(lines) + "\n"
 
 
 def runaway_deck(deck, start_code, vdd, after):
@@ -437,9 +409,6 @@ def main(argv=None):
         frequency_run = pool.submit(stepped.loop, "loop_frequency", band, frequency_code, stepped_early,
                                     stepped_first - FREQUENCY_START_ERROR - stepped_delay, frequency_updates)
         data = bench.loop("loop", band, start_code, early, firsts[1], cap, halt=True)
-        if "loop" in bench.retries:
-            progress(f"+50 ps step run stopped at {bench.retries['loop'] * 1e9:.3f} ns at a {STEP * 1e12:g} ps step "
-                     f"(timestep too small), run again whole at {RETRY_STEP * 1e12:g} ps")
         progress(f"+50 ps step run done ({bench.times['loop'] / 60:.1f} min)")
         opposite_data, failure = outcome(opposite_run)
         if failure:
@@ -506,9 +475,6 @@ def main(argv=None):
     for name, seconds in {**runs.times, **points["times"], **bench.times, "loop_opposite": other.times.get("loop_opposite", float("nan")),
                           "loop_frequency": stepped.times.get("loop_frequency", float("nan"))}.items():
         print(f"{name}_run_s = {seconds:.1f}")
-    for name, stopped in {**bench.retries, **other.retries, **stepped.retries}.items():
-        print(f"{name}_stopped_ns = {stopped * 1e9:.4f}")
-    print(f"retried_runs = {len(bench.retries) + len(other.retries) + len(stepped.retries)}")
     print(f"bench_minutes = {progress.minutes():.2f}")
     progress("done")
     return 0

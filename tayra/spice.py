@@ -122,15 +122,6 @@ def _marker_time(log_text, log_path, marker):
         raise SimulationError(f"unreadable {marker} {found[0]!r} in log {log_path}") from None
 
 
-def timestep_stop(log_text):
-    """Time at which a transient first gave up with "timestep too small", or None where it never did."""
-    for line in log_text.splitlines():
-        match = _TOO_SMALL.search(line)
-        if match:
-            return float(match.group(1))
-    return None
-
-
 def aborted_at(log_text, log_path):
     """Time at which a halted transient was cut short by its abort node, or None where it was not."""
     return _marker_time(log_text, log_path, ABORT_MARKER)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tayra.measure import MeasureError
-from tayra.spice import SimulationError, check_log, measures, read_wrdata, run, timestep_stop
+from tayra.spice import SimulationError, check_log, measures, read_wrdata, run
 
 RC_DECK = """tiny rc bench
 V1 in 0 pulse(0 0.7 100p 10p 10p 500p 1n)
@@ -328,15 +328,3 @@ def test_check_log_halt_line_missing_or_garbled_raises(line):
     log = GOOD_LOG.replace("tayra_run_complete", line + "tayra_run_complete")
     with pytest.raises(SimulationError, match="tayra_halted_at"):
         check_log(log, "rc.log", 1e-9, 0.2e-9)
-
-
-def test_timestep_stop_first_of_several():
-    log = "\n".join([
-        "No. of Data Rows : 15139",
-        "doAnalyses: TRAN:  Timestep too small; time = 4.63837e-08, timestep = 5e-24: cause unrecorded.",
-        "run simulation(s) aborted",
-        "doAnalyses: TRAN:  Timestep too small; time = 1.47151e-08, timestep = 5e-24: cause unrecorded.",
-    ])
-    assert timestep_stop(log) == pytest.approx(46.3837e-9)
-    assert timestep_stop("tayra_run_complete 3.6e-07\n") is None
-    assert timestep_stop("") is None
