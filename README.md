@@ -53,6 +53,8 @@ The figures below come from the clean-clone sign-off of commit 1a75667 (`.ci/run
 | routing violations; setup and hold slack at the kit's slow and fast corners with 5 % derate | 0; 0 ns at least | 0; 0.0405 ns; 0.0251 ns | | | flow (1) |
 | routed logic power at 400 MHz | stretch; total with the loop 20 mW at most | 0.299 mW (total 2.83 mW) | | | flow (1) |
 
+Later commits changed the logic and its benches, and no clean-clone sign-off since has been whole. In that of b8e9b82 the loop locked at tt and ss (121 and 128 updates, spur -63.9 and -62.5 dBc, 2.53 mW at tt, model against transistors 15.4 and 18.7 %, schematic), and the ff loop run stopped in the solver, so the seven loop rows are pending at ff (`doc/failures/loop-ff-timestep-stop.rst`).
+
 The wire loads were last doubled to 0.3 fF on commit 48356e1, before the present loop and model benches (the `signoff sim` run in `doc/wire_loads.rst`, schematic, and for the model rows the model with RTL on schematic parameters). There the cold start at tt was missed at 12.7 us and the limit-cycle tone at tt kept 1.6 dB, and the tt loop bench stopped on its measure of the proportional path, which has since been mended. Every other row that was met at 0.15 fF stayed met wherever both runs gave a figure. `signoff/pending` lists this under `doubled_wire_loads`.
 
 The jitter estimate at ss gives the ring 1.08 ps, the control current 4.31 ps, the pump, sample capacitors and transconductor 0.55 ps, the reference path 0.19 ps and the limit cycle 0.53 ps (`doc/jitter.rst`). Three attempts are recorded in `doc/attempts/jitter.rst`, and the third, which reached 3.55 ps, was withdrawn because the model bench then found a cold start that never locked.
