@@ -21,6 +21,8 @@ pdej       n x 54e-9 + 88e-9 (m)
 
 A source or drain that is shared with a neighbouring device in series keeps the same values, which slightly overstates the junction load.
 
+The kit cells that the benches run from the kit's schematic netlist (buffers and tie cells, ``tayra/kit.py``) get the same junction areas from their fin counts, since their schematic devices carry none either.
+
 Resistors and capacitors are ideal elements scaled by the corner parameters, ``{10k*rscale}`` and ``{250f*cscale}``. Every internal net of a block and every output port that the block drives carries ``{wire_cap}`` to ``vss``. Inputs are loaded by the block that drives them.
 
 Currents

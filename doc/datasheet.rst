@@ -81,7 +81,7 @@ gain_step       out        3     reference                                      
 
 Every output comes from a register or from logic on registers, and every register has a reset value. ``clk`` and ``fb`` are asynchronous clock groups, and the inputs of the synchroniser flops ``gray_stage`` and ``early_stage`` have no timing requirement (see the logic reference, Clock domains and reset).
 
-The transistor loop bench loads ``fb_out`` with the root buffer of the logic's ``fb`` clock tree (``BUFx8_ASAP7_75t_R`` in the flow's clock tree synthesis) and a wire, but it runs the integrator alone, without the feedback counter. The counter is exercised in the model and logic benches, where the model stands in for the core. The delay from ``fb_out`` to the counter's flops must stay below 0.8 ns, so that the counted falling edge stays clear of the sampling edge at the loop's balance, where the slip guard would block every reversal (``doc/failures/logic-counter-tie-slip-rule.rst``).
+The transistor loop bench loads ``fb_out`` with the root buffer of the logic's ``fb`` clock tree (``BUFx8_ASAP7_75t_R`` in the flow's clock tree synthesis) and a wire, and loads that buffer with the clock pins of the counter's 24 flops (0.47 fF each, from the kit's Liberty), but it runs the integrator alone, without the feedback counter. The counter is exercised in the model and logic benches, where the model stands in for the core. The delay from ``fb_out`` to the counter's flops must stay below 0.8 ns, so that the counted falling edge stays clear of the sampling edge at the loop's balance, where the slip guard would block every reversal (``doc/failures/logic-counter-tie-slip-rule.rst``).
 
 Registers
 ---------

@@ -324,7 +324,7 @@ Three reviews read the landed design and worked cases through it with short bloc
      - ``pll_core`` had no feedback output, so the logic's edge counter was connected only in the benches.
      - blocks assembly
      - ``fb_out`` from the divider's output through a kit buffer (BUFx2) on ``pll_core``.
-     - The loop bench loads ``fb_out`` with a BUFx8, the root of the logic's clock tree on ``fb`` in the flow's clock-tree synthesis. A free run of the loop deck at tt (schematic) gave ``fb_out`` at the divider's rate with 10.9 and 11.2 ps from ``fb``, and 0.5 ps more on ``fb`` from the buffer's input. The loop deck still runs the integrator alone, so nothing counts ``fb_out`` there.
+     - The loop bench loads ``fb_out`` with a BUFx8, the root of the logic's clock tree on ``fb`` in the flow's clock-tree synthesis, and that buffer with the clock pins of the counter's 24 flops. A free run of the loop deck at tt (schematic) gave ``fb_out`` at the divider's rate with 10.9 and 11.2 ps from ``fb``, and 0.5 ps more on ``fb`` from the buffer's input. The loop deck still runs the integrator alone, so nothing counts ``fb_out`` there.
    * - TR-9
      - The logic bench's typed plant was far from the measured one, and the reset test sampled twice in the bias state and passed with the counter's reset removed.
      - lets logic faults through

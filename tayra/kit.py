@@ -93,8 +93,34 @@ def cells_text(names: list[str], netlist: Path = KIT_NETLIST) -> str:
     return "\n\n".join(blocks) + "\n"
 
 
+_FINS = re.compile(r"\bnfin=(\d+)\b", re.IGNORECASE)
+# the junction areas that every FinFET of the project carries, for a 27 nm fin pitch by 44 nm of diffusion
+# (Block interfaces, Devices and passives), since the model cards carry none
+JUNCTION_AREA_PER_FIN = 1.188e-15
+JUNCTION_PERIMETER_PER_FIN = 54e-9
+JUNCTION_PERIMETER_END = 88e-9
+
+
+def _with_junctions(body: list[str]) -> list[str]:
+    # a kit cell's schematic devices carry no diffusion, so a buffer's output had only its gates and wire on it,
+    # and at ff its edges stopped the loop's solver (doc/failures/loop-ff-timestep-stop.rst)
+    lines = []
+    for line in body:
+        if line[:1] in ("n", "N"):
+            fins = _FINS.findall(line)
+            if len(fins) != 1 or re.search(r"\b(as|ad|ps|pd)ej=", line, re.IGNORECASE):
+                raise ValueError(f"a kit device needs one nfin and no junction of its own: {line.strip()!r}")
+            n = int(fins[0])
+            area = n * JUNCTION_AREA_PER_FIN
+            perimeter = n * JUNCTION_PERIMETER_PER_FIN + JUNCTION_PERIMETER_END
+            line = f"{line.rstrip()} asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
+        lines.append(line)
+    return lines
+
+
 def schematic_cells_text(names: list[str], schematic: Path = KIT_SCHEMATIC, netlist: Path = KIT_NETLIST) -> str:
-    """The named cells from the kit's schematic netlist, with N devices and the port order of its SPICE netlist."""
+    """The named cells from the kit's schematic netlist, with N devices, the project's junction areas
+    from each device's fin count, and the port order of its SPICE netlist."""
     cells = _subckts(Path(schematic).read_text())
     extracted = _subckts(Path(netlist).read_text())
     blocks = []
@@ -106,7 +132,7 @@ def schematic_cells_text(names: list[str], schematic: Path = KIT_SCHEMATIC, netl
         if sorted(port.lower() for port in ports) != sorted(port.lower() for port in schematic_ports):
             raise KeyError(f"{name} has ports {schematic_ports} in {schematic} but {ports} in {netlist}")
         body = [line for line in cells[name][1:-1] if line.strip() and not line.startswith("*")]
-        blocks.append("\n".join([f".subckt {name} {' '.join(ports)}", *_rename_devices(body), f".ends {name}"]))
+        blocks.append("\n".join([f".subckt {name} {' '.join(ports)}", *_with_junctions(_rename_devices(body)), f".ends {name}"]))
     return "\n\n".join(blocks) + "\n"
 
 

@@ -52,6 +52,13 @@ FREQUENCY_START_ERROR = 25e-12
 START_STOP = 7e-9
 PROBE_EDGE = 6.5e-9
 
+# the fb clock tree's root drives the clock pins of the feedback counter's flops, fb_count and fb_gray of
+# tayra_freq_count, two registers of its WIDTH of 12; each pin is 0.46 to 0.48 fF in the kit's RVT typical Liberty
+# (DFFASRHQNx1, DFFLQNx1), so 0.47 fF stands for each; with the wire alone on it the root's fast edge stopped
+# the solver at ff (doc/failures/loop-ff-timestep-stop.rst)
+FB_CLOCK_PINS = 24
+CLOCK_PIN_CAP = 0.47e-15
+
 # in the core at ff no operating point was found with upi or upb and dnb held, but one was with upb high and dni low
 CORE_PFD_IDLE = {"upb": 1, "dni": 0}
 # the oscillator's control diode, probed for the control current
@@ -125,6 +132,7 @@ class Bench:
             "xfb_root 0 vdd fb_out fb_root BUFx8_ASAP7_75t_R",
             "cw_fb_out fb_out 0 {wire_cap}",
             "cw_fb_root fb_root 0 {wire_cap}",
+            f"cfb_pins fb_root 0 {FB_CLOCK_PINS * CLOCK_PIN_CAP:.4g}",
             "cload clk_out 0 {30f*cscale}",
             "* the integrator's enable is tied high, because the run starts after the sequencer's hold of 128 updates",
             "vload load 0 0",

@@ -87,8 +87,14 @@ def _with_control(deck_text, commands, halt=None):
             if any(line.strip().lower().startswith(".save") for line in lines[1:]):
                 lines.append(f".save v({node})")
         control += ["run", "let tayra_halt = time[length(time)-1]"]
-        resume = [f"if tayra_halt < {t_stop * (1 - 1e-9):.9e}", "delete all", f"let tayra_end = tayra_halt + {after:.9e}",
-                  "stop when time > tayra_end", "resume", "end"]
+        # the run resumes only where the condition holds at its last point: a transient that the solver gave up
+        # short of its stop must end there, and not resume into a run as long as the whole one
+        met = re.fullmatch(r"\s*(v\([\w.#]+\))\s*>\s*(\S+)\s*", condition)
+        if met is None:
+            raise ValueError(f"a halt condition must read 'v(node) > level', not {condition!r}")
+        resume = [f"let tayra_met = {met.group(1)}[length(time)-1]",
+                  f"if tayra_halt < {t_stop * (1 - 1e-9):.9e}", f"if tayra_met > {met.group(2)}", "delete all",
+                  f"let tayra_end = tayra_halt + {after:.9e}", "stop when time > tayra_end", "resume", "end", "end"]
         if abort is not None:
             control += [f"let tayra_cut = v({node})[length(time)-1]", f"if tayra_cut > {level:.6g}",
                         f"echo {ABORT_MARKER} $&tayra_halt", "else", *resume, "end"]

@@ -83,3 +83,20 @@ def test_schematic_cells_keep_the_spice_port_order():
 def test_schematic_cell_unknown_raises():
     with pytest.raises(KeyError, match="nokit_cell"):
         kit.schematic_cells_text(["nokit_cell"])
+
+
+def test_schematic_cells_carry_the_junction_areas_of_their_fins():
+    text = kit.schematic_cells_text(["BUFx2_ASAP7_75t_R"])
+    # the output pair has 6 fins and the input pair 2
+    output = [line for line in device_lines(text) if "nfin=6" in line]
+    assert len(output) == 2
+    assert all("asej=7.128e-15 adej=7.128e-15 psej=4.12e-07 pdej=4.12e-07" in line for line in output)
+    inputs = [line for line in device_lines(text) if "nfin=2" in line]
+    assert len(inputs) == 2
+    assert all("asej=2.376e-15 adej=2.376e-15 psej=1.96e-07 pdej=1.96e-07" in line for line in inputs)
+
+
+@pytest.mark.parametrize("line", ["NM0 Y A VSS VSS nmos_rvt l=20n", "NM0 Y A VSS VSS nmos_rvt l=20n nfin=2 asej=1e-15"])
+def test_kit_device_without_fins_or_with_its_own_junction_raises(line):
+    with pytest.raises(ValueError, match="nfin"):
+        kit._with_junctions([line])

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -251,3 +252,15 @@ def test_runaway_node_reads_the_code_both_ways(tmp_path, code, flagged):
     early = data["time"] < 7.9e-12
     assert np.all(data[loop.RUNAWAY_NODE][early] == 0)
     assert data[loop.RUNAWAY_NODE][-1] == pytest.approx(flagged)
+
+
+def test_feedback_clock_load_counts_both_registers_of_the_counter():
+    # the root of the fb clock tree is loaded with one clock pin for each flop of fb_count and fb_gray
+    rtl = Path(__file__).resolve().parent.parent / "rtl"
+    counter = (rtl / "tayra_freq_count.sv").read_text()
+    width = int(re.search(r"parameter int WIDTH = (\d+)", counter).group(1))
+    assert re.search(r"tayra_freq_count\s+freq_count\s*\(", (rtl / "tayra_logic.sv").read_text())
+    registers = re.search(r"always_ff @\(negedge fb or negedge rst_n\)(.*?)\n  end\n", counter, re.S).group(1)
+    assert sorted(set(re.findall(r"(\w+)\s*<=", registers))) == ["fb_count", "fb_gray"]
+    assert loop.FB_CLOCK_PINS == 2 * width
+    assert 0.46e-15 <= loop.CLOCK_PIN_CAP <= 0.48e-15

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tayra.measure import MeasureError
-from tayra.spice import SimulationError, check_log, measures, read_wrdata, run
+from tayra.spice import SimulationError, _with_control, check_log, measures, read_wrdata, run
 
 RC_DECK = """tiny rc bench
 V1 in 0 pulse(0 0.7 100p 10p 10p 500p 1n)
@@ -328,3 +328,21 @@ def test_check_log_halt_line_missing_or_garbled_raises(line):
     log = GOOD_LOG.replace("tayra_run_complete", line + "tayra_run_complete")
     with pytest.raises(SimulationError, match="tayra_halted_at"):
         check_log(log, "rc.log", 1e-9, 0.2e-9)
+
+
+def test_halted_run_resumes_only_where_its_condition_holds_at_the_last_point():
+    # a transient that the solver gave up short of its stop, with the condition false there, must not resume
+    deck, _ = _with_control(HALT_DECK.format(flag="1.5e-9", rise="1.51e-9"), ["wrdata rc.txt v(out)"],
+                            ("v(flag) > 0.35", 0.5e-9))
+    lines = [line.strip() for line in deck.splitlines()]
+    met = lines.index("let tayra_met = v(flag)[length(time)-1]")
+    assert lines[met + 1].startswith("if tayra_halt < ")
+    assert lines[met + 2] == "if tayra_met > 0.35"
+    assert lines.index("resume") > met + 2
+    assert lines[lines.index("resume") + 1:lines.index("resume") + 3] == ["end", "end"]
+
+
+@pytest.mark.parametrize("condition", ["v(flag) < 0.35", "time > 1n", "v(flag) > "])
+def test_halt_condition_other_than_a_node_above_a_level_raises(condition):
+    with pytest.raises(ValueError, match="halt condition"):
+        _with_control(HALT_DECK.format(flag="1.5e-9", rise="1.51e-9"), [], (condition, 0.5e-9))
