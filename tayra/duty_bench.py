@@ -7,6 +7,7 @@ import numpy as np
 
 from . import measure
 from .decks import DIVIDER_CLEARED, RING_NODE, Corner
+from .kit import tie_nodesets
 from .measure import MeasureError
 from .mismatch import SIGMA_TEXT, devices, with_mismatch
 from .parameters import BANDS, CODE_BITS, CONTROL_CURRENT, MID_CODE, Runs, nearest_band, step_frequencies
@@ -116,25 +117,6 @@ def levels(value, width):
 
 
 TIES = ["xtie_high 0 vdd high TIEHIx1_ASAP7_75t_R", "xtie_low 0 vdd low TIELOx1_ASAP7_75t_R"]
-
-# inner node of each kit tie cell and its level, as a fraction of the supply
-TIE_NODES = {"TIEHIx1_ASAP7_75t_R": ("net7", 0.0), "TIELOx1_ASAP7_75t_R": ("net9", 1.0)}
-
-
-def tie_nodesets(lines, vdd):
-    """Start every tie cell of a deck on its own side.
-
-    A kit tie cell is a loop of two devices with a midpoint between its two states, and a
-    control run at tt found no operating point, failing on one tie's inner node, until every
-    tie was given its side."""
-    starts = []
-    for line in lines:
-        fields = line.split()
-        if fields and fields[0].lower().startswith("x") and fields[-1] in TIE_NODES:
-            node, share = TIE_NODES[fields[-1]]
-            starts.append(f"v({fields[0]}.{node})={share * vdd:g}")
-    return [".nodeset " + " ".join(starts)] if starts else []
-
 
 def oscillator(name, suffix, band, base, sink):
     """An oscillator on stimulus currents at one band, into its own output buffer and the phy clock load."""

@@ -136,6 +136,26 @@ def schematic_cells_text(names: list[str], schematic: Path = KIT_SCHEMATIC, netl
     return "\n\n".join(blocks) + "\n"
 
 
+# inner node of each kit tie cell and its level, as a fraction of the supply
+TIE_NODES = {"TIEHIx1_ASAP7_75t_R": ("net7", 0.0), "TIELOx1_ASAP7_75t_R": ("net9", 1.0)}
+
+
+def tie_nodesets(lines, vdd):
+    """Start every tie cell of a deck on its own side.
+
+    A kit tie cell is a loop of two devices with a midpoint between its two states. A control
+    run of the duty bench at tt found no operating point, failing on one tie's inner node, until
+    every tie was given its side, and so did a run of the range bench at tt once the kit cells
+    carried junction areas (doc/failures/loop-ff-timestep-stop.rst)."""
+    starts = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] in TIE_NODES:
+            node, share = TIE_NODES[fields[-1]]
+            starts.append(f"v({fields[0]}.{node})={share * vdd:g}")
+    return [".nodeset " + " ".join(starts)] if starts else []
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="write kit cells with N-named devices")
     parser.add_argument("output", type=Path)

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, parameters
+from .kit import tie_nodesets
 from .decks import DIVIDER_CLEARED, SOURCE_OHMS, Corner
 from .follow import Progress
 from .measure import MeasureError
@@ -302,8 +303,8 @@ def stepped_run(runs, name, steps):
     lines = [*runs.prelude(f"tayra tuning at code {code}, band steps {' '.join(str(step[0]) for step in steps)}"),
              *runs.oscillator(bit_lines(runs, "band", [step[0] for step in steps], edges, 4),
                               runs.levels("code", code, parameters.CODE_BITS)),
-             f"iextra ctl 0 pwl({text})",
-             *runs.tran(stop)]
+             f"iextra ctl 0 pwl({text})"]
+    lines += [*tie_nodesets(lines, runs.corner.vdd), *runs.tran(stop)]
     data = runs.run(name, lines, ["v(vco_out)"])
 
     half = runs.corner.vdd / 2
@@ -352,8 +353,8 @@ def divider_run(runs, frequency):
              "cw_early early 0 {wire_cap}",
              "xoutbuf vdd 0 clk clk_out outbuf",
              "cload clk_out 0 {30f*cscale}",
-             ".ic " + " ".join(f"v(xdivider.{node})=0" for node in DIVIDER_CLEARED),
-             *runs.tran(stop)]
+             ".ic " + " ".join(f"v(xdivider.{node})=0" for node in DIVIDER_CLEARED)]
+    lines += [*tie_nodesets(lines, runs.corner.vdd), *runs.tran(stop)]
     data = runs.run("divider", lines, ["v(clk)", "v(fb)"])
 
     half = runs.corner.vdd / 2

@@ -533,3 +533,40 @@ def test_mid_plan_reads_down_to_the_floor():
     assert {code for _, code, *_ in plan} == {512}
     assert windows[0] == pytest.approx(2.1 / 0.9e9)
     assert windows[15] == pytest.approx(2.1 / (0.9e9 * 1.02 ** 15))
+
+
+class _Captured(Exception):
+    pass
+
+
+class _DeckRunner:
+    """Runs that build the real range decks from parameters.Runs but stop at the run, keeping the deck."""
+
+    def __init__(self, tmp_path):
+        from tayra.parameters import Runs
+        self.runs = Runs(Corner("tt_0p70v_25c", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "tt"))
+        self.runs.run = self.capture
+        self.lines = None
+
+    def capture(self, name, lines, vectors):
+        self.lines = list(lines)
+        raise _Captured
+
+
+def test_range_decks_start_every_tie_cell_on_its_side(tmp_path):
+    runner = _DeckRunner(tmp_path)
+    with pytest.raises(_Captured):
+        range_bench.stepped_run(runner.runs, "ends_0_1", [(1, 0, 0.0, 2, 1e-9, 1e-9)])
+    nodesets = [line for line in runner.lines if line.startswith(".nodeset")]
+    ties = [line for line in runner.lines if line.startswith("xtie_")]
+    assert len(nodesets) == 1 and len(ties) >= 10
+    for tie in ties:
+        name, cell = tie.split()[0], tie.split()[-1]
+        level = "0" if cell.startswith("TIEHI") else "0.7"
+        assert f"v({name}.{'net7' if cell.startswith('TIEHI') else 'net9'})={level}" in nodesets[0].split()
+    assert runner.lines.index(nodesets[0]) < next(i for i, line in enumerate(runner.lines) if line.startswith(".tran"))
+    (tmp_path / "cells.spice").write_text(".subckt vco vdd vss\n" + "".join(
+        f"{name} a b c d pmos_lvt l=20n nfin=2\n" for name in range_bench.TAP_DEVICES) + ".ends vco\n")
+    with pytest.raises(_Captured):
+        range_bench.divider_run(runner.runs, 7e9)
+    assert ".nodeset v(xtie_ref.net9)=0.7" in runner.lines

@@ -53,6 +53,8 @@ Fix
 
 The time step stays at 4 ps.
 
+With the junction areas, the clean-clone sign-off of 4da18de found no operating point in one run of the range bench at tt (``ends_0_1``, band steps 6 7 5 4 at code 0: gmin and source stepping failed), so the range rows at tt had no value and the planted band fault could catch nothing. Every other bench ran through at every corner. That deck, run alone, found its operating point once the inner node of each of its tie cells was started on its own side, as the duty bench's decks already were. The range decks now do the same (``tie_nodesets``, moved from the duty bench to ``tayra/kit.py``), and the range bench at tt then ran through alone (``/tmp/rgt``).
+
 Status
 ------
 
