@@ -58,4 +58,4 @@ With the junction areas, the clean-clone sign-off of 4da18de found no operating 
 Status
 ------
 
-Fixed. The whole loop bench at ff (``signoff sim signoff/tayra.toml loop --corner ff_0p735v_m40c --out /tmp/ffz``, alone on the machine, schematic) ran through in 21.5 minutes: locked, spur -74.2 dBc, static phase error 1.22 ps, 3.07 mW, model agreement 10.9 %, proportional asymmetry 6.2 %, a = 0.168. The same bench with the clock pins alone (``/tmp/ffy``) had stopped at 177.689 ns in the main run and at 10.2889 ns in the -50 ps run. The tt and ss figures with the fix are in the README, from the clean-clone sign-off.
+Fixed. The whole loop bench at ff (``signoff sim signoff/tayra.toml loop --corner ff_0p735v_m40c --out /tmp/ffz``, alone on the machine, schematic) ran through in 21.5 minutes: locked, spur -74.2 dBc, static phase error 1.22 ps, 3.07 mW, model agreement 10.9 %, proportional asymmetry 6.2 %, a = 0.168. The same bench with the clock pins alone (``/tmp/ffy``) had stopped at 177.689 ns in the main run and at 10.2889 ns in the -50 ps run. In the clean-clone sign-off of 5a0a2d7 the loop bench locked at tt, ss and ff (schematic). Its figures are in the README.

@@ -24,61 +24,60 @@ The proportional path is a sample-reset filter. A PFD drives a differential char
 
 ## Results
 
-The figures below come from the clean-clone sign-off of commit 1a75667 (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed (a later commit changed only how the model bench prints its worse-band starts). Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model, logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every row's figure and margin at each corner with its run, and `doc/wire_loads.rst` gives every margin with the wire loads doubled.
+The figures below come from the clean-clone sign-off of commit 5a0a2d7 (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model. Logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives each row's figure and margin at each corner from earlier runs, each named there. It was not regenerated from this run. `doc/wire_loads.rst` gives every margin with the wire loads doubled.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | lowest frequency, band 0 at code 0 | 2.4 GHz at most | 1.706 GHz | 1.466 GHz | 1.996 GHz | schematic, range bench |
-| highest frequency, band 15 at code 1023 | 4.0 GHz at least | 5.530 GHz | 4.621 GHz | 6.188 GHz | schematic, range bench |
+| highest frequency, band 15 at code 1023 | 4.0 GHz at least | 5.528 GHz | 4.621 GHz | 6.187 GHz | schematic, range bench |
 | least overlap of adjacent bands | above 0 | 1132 MHz | 775 MHz | 1456 MHz | schematic, range bench |
-| largest band step; band reversals | 7.5 %; 0 (project rows) | 5.87 %; 0 | 6.42 %; 0 | 4.96 %; 0 | schematic, range bench |
+| largest band step; band reversals | 7.5 %; 0 (project rows) | 5.86 %; 0 | 6.43 %; 0 | 4.97 %; 0 | schematic, range bench |
 | least DAC span about mid code | 15 % at least (project row) | 25.0 % | 20.2 % | 27.2 % | schematic, range bench |
-| fixed-code drift, -40 to 125 C | 8 % at most (project row) | 0.21 % | 2.98 % | 2.97 % | schematic, range bench |
-| divider at 1.1 times the clamped ring (clamp) | divides (project row) | yes (7.14 GHz) | yes (6.23 GHz) | yes (7.78 GHz) | schematic, range bench |
+| fixed-code drift, -40 to 125 C | 8 % at most (project row) | 0.20 % | 2.98 % | 2.99 % | schematic, range bench |
+| divider at 1.1 times the clamped ring (clamp) | divides (project row) | yes (7.14 GHz) | yes (6.22 GHz) | yes (7.77 GHz) | schematic, range bench |
 | output duty over 2.4, 3.2, 4.0 GHz and ten mismatch seeds | 47 to 53 % | 49.32 to 50.90 % | 49.08 to 50.51 % | 49.45 to 51.29 % | schematic, duty bench |
-| closed loop on transistors locks at 3.2 GHz | locked | locked | locked | locked | schematic, loop bench |
-| reference spur | -35 dBc at most | -62.7 dBc | -59.2 dBc | -63.6 dBc | schematic, loop bench |
-| static phase error with the flop's 3-sigma offset | 20 ps at most | 4.01 ps | 5.44 ps | 2.57 ps | schematic, loop bench |
+| closed loop on transistors locks at 3.2 GHz | locked | locked (123 updates) | locked (132) | locked (126) | schematic, loop bench |
+| reference spur | -35 dBc at most | -55.2 dBc | -60.9 dBc | -74.2 dBc | schematic, loop bench |
+| static phase error with the flop's 3-sigma offset | 20 ps at most | 2.50 ps | 4.95 ps | 1.22 ps | schematic, loop bench |
 | supply power in lock | 20 mW at most (tt) | 2.53 mW | | | schematic, loop bench |
-| model against transistors, worst of a +50 and a -50 ps phase step and a 0.6 % frequency step | 20 % at most | 15.2 % | 18.0 % | 17.3 % | model and schematic, loop bench (2) |
-| proportional gain, early against late | 10 % at most (project row) | 2.93 % | 2.96 % | 6.36 % | schematic, loop bench |
-| loop gain a at the preset | 0.126 to 0.188 (project rows) | 0.163 | 0.155 | 0.168 | schematic, loop bench |
-| integrated jitter, 100 kHz to 200 MHz | 4 ps at most (ss) | | 4.51 ps (missed) | | estimate, schematic through the model, jitter bench |
-| cold start to lock, worst of 40 starts and 10 starts led onto the worse band | 10 us at most | 6.57 us | 6.32 us | 6.27 us | model with RTL, model bench |
-| phase error through the temperature ramps, worst over N = 6 to 10 | 31 ps at most | 6.86 ps | 12.59 ps | 13.95 ps | model with RTL, model bench |
+| model against transistors, worst of a +50 and a -50 ps phase step and a 0.6 % frequency step | 20 % at most | 13.0 % | 14.6 % | 10.9 % | model and schematic, loop bench (2) |
+| proportional gain, early against late | 10 % at most (project row) | 3.65 % | 3.10 % | 6.19 % | schematic, loop bench |
+| loop gain a at the preset | 0.126 to 0.188 (project rows) | 0.162 | 0.155 | 0.168 | schematic, loop bench |
+| integrated jitter, 100 kHz to 200 MHz | 4 ps at most (ss) | | 4.52 ps (missed) | | estimate, schematic through the model, jitter bench |
+| cold start to lock, worst of 40 starts and 10 starts led onto the worse band | 10 us at most | 5.75 us | 5.71 us | 5.80 us | model with RTL, model bench |
+| phase error through the temperature ramps, worst over N = 6 to 10 | 31 ps at most | 5.09 ps | 13.72 ps | 14.95 ps | model with RTL, model bench |
 | band changes in the ramps | 0 | 0 | 0 | 0 | model with RTL, model bench |
 | jitter peaking | 0.1 dB at most (stretch) | 0 dB | 0 dB | 0 dB | model, model bench |
-| locked limit cycle, rms and largest tone | tone -35 dBc at most (project row) | 0.97 ps, -38.4 dBc | 0.68 ps, -39.9 dBc | 1.00 ps, -36.7 dBc | model, model bench |
-| logic bench failures, cases, unknown outputs after reset | 0, 5 at least, 0 | 0, 15, 0 | | | RTL, logic bench |
-| routing violations; setup and hold slack at the kit's slow and fast corners with 5 % derate | 0; 0 ns at least | 0; 0.0405 ns; 0.0251 ns | | | flow (1) |
-| routed logic power at 400 MHz | stretch; total with the loop 20 mW at most | 0.299 mW (total 2.83 mW) | | | flow (1) |
+| locked limit cycle, rms and largest tone | tone -35 dBc at most (project row) | 0.66 ps, -42.7 dBc | 0.42 ps, -47.9 dBc | 0.75 ps, -38.3 dBc | model, model bench |
+| logic bench failures, cases, unknown outputs after reset | 0, 5 at least, 0 | 0, 24 (7 listed misses), 0 | | | RTL, logic bench |
+| routing violations; setup and hold slack at the kit's slow and fast corners with 5 % derate | 0; 0 ns at least | 0; 0.0417 ns; 0.0258 ns | | | flow (1) |
+| routed logic power at 400 MHz | stretch; total with the loop 20 mW at most | 0.253 mW (total 2.78 mW) | | | flow (1) |
 
-Later commits changed the logic and its benches, and no clean-clone sign-off since has been whole. In that of b8e9b82 the loop locked at tt and ss (121 and 128 updates, spur -63.9 and -62.5 dBc, 2.53 mW at tt, model against transistors 15.4 and 18.7 %, schematic), and the ff loop run stopped in the solver, so the seven loop rows are pending at ff (`doc/failures/loop-ff-timestep-stop.rst`).
+The loop bench at ff runs through since 4da18de. The kit cells now carry the project's junction areas, and the root of the `fb` clock tree drives the counter's 24 clock pins (`doc/failures/loop-ff-timestep-stop.rst`). With these two changes, the spur at tt moved from -63.9 dBc in the sign-off of b8e9b82 to -55.2 dBc, and at ss from -62.5 to -60.9 dBc.
 
 The wire loads were last doubled to 0.3 fF on commit 48356e1, before the present loop and model benches (the `signoff sim` run in `doc/wire_loads.rst`, schematic, and for the model rows the model with RTL on schematic parameters). There the cold start at tt was missed at 12.7 us and the limit-cycle tone at tt kept 1.6 dB, and the tt loop bench stopped on its measure of the proportional path, which has since been mended. Every other row that was met at 0.15 fF stayed met wherever both runs gave a figure. `signoff/pending` lists this under `doubled_wire_loads`.
 
-The jitter estimate at ss gives the ring 1.08 ps, the control current 4.31 ps, the pump, sample capacitors and transconductor 0.55 ps, the reference path 0.19 ps and the limit cycle 0.53 ps (`doc/jitter.rst`). Three attempts are recorded in `doc/attempts/jitter.rst`, and the third, which reached 3.55 ps, was withdrawn because the model bench then found a cold start that never locked.
+The jitter estimate at ss gives the ring 1.08 ps, the control current 4.33 ps, the pump, sample capacitors and transconductor 0.55 ps, the reference path 0.19 ps and the limit cycle 0.49 ps (`doc/jitter.rst`). Three attempts are recorded in `doc/attempts/jitter.rst`. The third reached 3.55 ps and was withdrawn, because the model bench then found a cold start that never locked.
 
 (1) The flow bench of that sign-off (`python3 -m tayra.flow_bench`, 2 cores), described in `doc/flow.rst`.
 
-(2) The model is the sign-off model, with the model bench's parameters from block runs at the corner, and the row is the worst of the three steps: +50 ps read 10.3, 12.1 and 10.1 %, -50 ps read 7.4, 14.8 and 13.4 %, and the frequency step from 12 LSB below the preset read 15.2, 18.0 and 17.3 % of its largest error (62.6, 45.1 and 49.6 ps) at tt, ss and ff (Transistor loop reference).
+(2) The model is the sign-off model, with the model bench's parameters from block runs at the corner. The row is the worst of the three steps at tt, ss and ff:
 
-| Bench or fault | tt | ss | ff |
+- +50 ps: 9.0, 10.0 and 7.5 %.
+- -50 ps: 6.7, 12.8 and 8.7 %.
+- The frequency step from 12 LSB below the preset: 13.0, 14.6 and 10.9 % of its largest error (62.2, 45.1 and 55.2 ps).
+
+| Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (minutes) | 25.0 | 24.2 | 26.8 |
-| model (minutes) | 11.2 | 8.8 | 9.5 |
-| range (minutes) | 3.9 | 3.8 | 4.0 |
-| duty (minutes) | 7.2 | 3.0 | 3.9 |
-| jitter (minutes, ss only) | | 17.0 | |
-| flow (minutes, no corners) | 7.7 | | |
-| logic (minutes, no corners) | 0.6 | | |
-| fault dac_bits_reversed, model bench (minutes) | 4.3 | 6.8 | 5.1 |
-| fault band_msb_capacitor, range bench (minutes) | 1.7 | 4.1 | 1.6 |
-| fault inverted_sampler, loop bench (minutes, tt only) | 11.4 | | |
-| fault flow_feedback_period_ns, flow bench (minutes) | 9.1 | | |
-| fault logic_lock_count, logic bench (minutes) | 0.9 | | |
+| loop (minutes) | 31.2 | 30.0 | 34.6 |
+| model (minutes) | 10.3 | 7.6 | 8.2 |
+| range (minutes) | 4.2 | 3.9 | 4.1 |
+| duty (minutes) | 6.1 | 2.7 | 3.2 |
+| jitter (minutes, ss only) | | 15.4 | |
+| flow (minutes, no corners) | 8.0 | | |
+| logic (minutes, no corners) | 1.0 | | |
 
-The whole `.ci/run` of 1a75667 took 39.2 minutes, against the 30-minute aim, which `signoff/pending` lists under `ci_time`: the benches side by side 26.8 minutes (1607 s) and the five faults 11.5 minutes (690 s), each caught. The machine is the limit during the benches. Every bench starts at once, the load average reached 28 on 8 cores, and the loop bench's block runs, which take 3 minutes with one other bench beside them, took 11 to 14, before its three loop runs of about 13 minutes. The model bench took 2.1 minutes at tt alone (`signoff sim` of 6a84446, `/tmp/model14c`), 2.9 with one loop bench beside it (`/tmp/model14`) and 8.8 to 11.2 minutes in the sign-off. The times run from each run folder's creation to its command log's last write.
+The whole `.ci/run` of 5a0a2d7 took 48.4 minutes, against the 30-minute aim, which `signoff/pending` lists under `ci_time`. Setup and the tests took about 1 minute. The benches side by side took 34.6 minutes (2075 s), and the five planted faults took 12.7 minutes (763 s), each caught: `logic_tracked_window` by the logic bench, `band_msb_capacitor` by the band overlap, `dac_bits_reversed` by the cold start, `flow_feedback_period_ns` by the setup slack and `inverted_sampler` by the typical-corner lock. The loop bench is the longest bench, and its three corners run beside every other bench. The bench times in the table run from each bench's start to its last progress line, as each bench printed them.
 
 The Transistor loop, Range, Duty, Jitter, Model bench, Logic bench and Flow references in `doc/` give every figure of those benches, the Blocks reference the block benches, the Crossings reference the run at the crossings of the specification's ranges, and the Release check reference the one run of `signoff run signoff/tayra.toml --release`.
 
