@@ -53,7 +53,7 @@ The figures below come from the clean-clone sign-off of commit 5a0a2d7 (`.ci/run
 | routing violations; setup and hold slack at the kit's slow and fast corners with 5 % derate | 0; 0 ns at least | 0; 0.0417 ns; 0.0258 ns | | | flow (1) |
 | routed logic power at 400 MHz | stretch; total with the loop 20 mW at most | 0.253 mW (total 2.78 mW) | | | flow (1) |
 
-The loop bench at ff runs through since 4da18de. The kit cells now carry the project's junction areas, and the root of the `fb` clock tree drives the counter's 24 clock pins (`doc/failures/loop-ff-timestep-stop.rst`). With these two changes, the spur at tt moved from -63.9 dBc in the sign-off of b8e9b82 to -55.2 dBc, and at ss from -62.5 to -60.9 dBc.
+The loop bench at ff runs through since 4da18de. The kit cells now carry the project's junction areas, and the root of the `fb` clock tree drives the counter's 24 clock pins (`doc/failures/loop-ff-timestep-stop.rst`). With these two changes, the spur at tt (schematic, loop bench) moved from -63.9 dBc in the sign-off of b8e9b82 to -55.2 dBc, and at ss from -62.5 to -60.9 dBc.
 
 The wire loads were last doubled to 0.3 fF on commit 48356e1, before the present loop and model benches (the `signoff sim` run in `doc/wire_loads.rst`, schematic, and for the model rows the model with RTL on schematic parameters). There the cold start at tt was missed at 12.7 us and the limit-cycle tone at tt kept 1.6 dB, and the tt loop bench stopped on its measure of the proportional path, which has since been mended. Every other row that was met at 0.15 fF stayed met wherever both runs gave a figure. `signoff/pending` lists this under `doubled_wire_loads`.
 
