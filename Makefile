@@ -2,6 +2,8 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CORNER ?= tt_0p70v_25c
+# divide ratio of the loop and model benches, 6 to 10
+N ?= 8
 # long runs print their stage lines, or the run file written last, as they go
 SIM_OUT := build/signoff
 FOLLOW := $(RUN) python -m tayra.follow
@@ -18,13 +20,13 @@ $(VENV)/.done: requirements.txt
 test: setup
 	$(RUN) python -m pytest -q tests
 
-# closed loop on transistors at one corner, with its lock figures
+# closed loop on transistors at one corner and N, with its lock figures
 loop: setup
-	$(FOLLOW) $(SIM_OUT)/loop -- signoff sim signoff/tayra.toml loop --corner $(CORNER) --out $(SIM_OUT)/loop
+	TAYRA_DIVIDE=$(N) $(FOLLOW) $(SIM_OUT)/loop -- signoff sim signoff/tayra.toml loop --corner $(CORNER) --out $(SIM_OUT)/loop
 
-# model with the logic at one corner, parameters from block runs at that corner
+# model with the logic at one corner, parameters from block runs at that corner on the band nearest N f_ref
 model: setup
-	$(FOLLOW) $(SIM_OUT)/model -- signoff sim signoff/tayra.toml model --corner $(CORNER) --out $(SIM_OUT)/model
+	TAYRA_DIVIDE=$(N) $(FOLLOW) $(SIM_OUT)/model -- signoff sim signoff/tayra.toml model --corner $(CORNER) --out $(SIM_OUT)/model
 
 # logic closed around the model, and the reset test
 logic: setup

@@ -15,7 +15,7 @@ module tayra_harness #(
     localparam int COUNT_BITS = $clog2(TRANSITIONS + 1),
     localparam int INPUT_BITS = 2 + BUS_ADDRESS_BITS + BUS_WRITE_DATA_BITS + 1 + OFFSET_BITS + 1 + GENERATION_BITS
         + COUNT_BITS + TRANSITIONS * (1 + OFFSET_BITS),
-    localparam int OUTPUT_BITS = BUS_READ_DATA_BITS + 2 + BAND_BITS + CODE_BITS + DIVIDE_BITS + 3 + GAIN_STEP_BITS
+    localparam int OUTPUT_BITS = BUS_READ_DATA_BITS + 2 + BAND_BITS + CODE_BITS + DIVIDE_BITS + 4 + GAIN_STEP_BITS
 ) (
     input  logic [INPUT_BITS-1:0]  inputs,
     output logic [OUTPUT_BITS-1:0] outputs
@@ -58,6 +58,7 @@ module tayra_harness #(
   logic [CODE_BITS-1:0]           code;
   logic [DIVIDE_BITS-1:0]         divide;
   logic                           locked;
+  logic                           tracking;
   logic                           lock_lost;
   logic                           cal_failed;
   logic [GAIN_STEP_BITS-1:0]      gain_step;
@@ -65,7 +66,7 @@ module tayra_harness #(
   tayra_logic core (.*);
 
   // first port in the lowest bits
-  assign outputs = {gain_step, cal_failed, lock_lost, locked, divide, code, band, pump_enable, bias_enable, bus_read_data};
+  assign outputs = {gain_step, cal_failed, lock_lost, tracking, locked, divide, code, band, pump_enable, bias_enable, bus_read_data};
 
   // reference clock, first rising edge half a period in
   always #(PERIOD_PS / 2) clk = ~clk;

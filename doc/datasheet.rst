@@ -73,13 +73,29 @@ pump_enable     out        1     reference                en_pump_in            
 band            out        4     reference                band3..band0          oscillator band
 code            out        10    reference                code9..code0          DAC code from the delta-sigma modulator
 divide          out        4     reference                n3..n0                divide ratio N
-locked          out        1     reference                                      lock claimed
+locked          out        1     reference                                      lock claimed at the end of two passing windows of 256
+                                                                                updates in a row at gain step 4, each with exactly 256
+                                                                                feedback edges and 96 to 160 early decisions, and held
+                                                                                until the second failed window in a row. A window in
+                                                                                lock fails on a code rail, at step 4 on a running sum
+                                                                                of (count - 256) other than 0 or on fewer than 64 or
+                                                                                more than 192 early, and while ``tracking`` on a sum
+                                                                                outside -1 to +1 or on step 0. ``locked`` does not
+                                                                                bound the phase error while the proportional path
+                                                                                holds a frequency step, which reached 150 ps on a 1 %
+                                                                                step in the logic bench (RTL with the model, tt plant).
+tracking        out        1     reference                                      ``locked`` with a gain step other than 4, that is with
+                                                                                K_i above its final 2^-6 LSB: from the gear-up that
+                                                                                256 one-sided decisions in lock cause until the
+                                                                                schedule is back at step 4, or with a gain floor below
+                                                                                step 4. It rises 256 updates after a frequency step
+                                                                                begins, and its windows are not judged on decisions.
 lock_lost       out        1     reference                                      a lock was lost, sticky until cleared in STATUS
 cal_failed      out        1     reference                                      the DAC search ended off target
 gain_step       out        3     reference                                      integrator gain step, 0 to 4
 ==============  =========  ====  =======================  ====================  ==========================================================
 
-Every output comes from a register or from logic on registers, and every register has a reset value. ``clk`` and ``fb`` are asynchronous clock groups, and the inputs of the synchroniser flops ``gray_stage`` and ``early_stage`` have no timing requirement (see the logic reference, Clock domains and reset).
+Every output comes from a register or from logic on registers, and every register has a reset value. ``clk`` and ``fb`` are asynchronous clock groups. The Gray copy of the feedback count reaches ``gray_stage`` within one feedback period (770 ps), and the sampler's decision reaches ``early_stage`` within 150 ps of the reference edge (see the logic reference, Clock domains and reset, and the logic flow reference, Constraints).
 
 The transistor loop bench loads ``fb_out`` with the root buffer of the logic's ``fb`` clock tree (``BUFx8_ASAP7_75t_R`` in the flow's clock tree synthesis) and a wire, and loads that buffer with the clock pins of the counter's 24 flops (0.47 fF each, from the kit's Liberty), but it runs the integrator alone, without the feedback counter. The counter is exercised in the model and logic benches, where the model stands in for the core. The delay from ``fb_out`` to the counter's flops must stay below 0.8 ns, so that the counted falling edge stays clear of the sampling edge at the loop's balance, where the slip guard would block every reversal (``doc/failures/logic-counter-tie-slip-rule.rst``).
 
@@ -95,7 +111,9 @@ Address  Word     Reset   Access  Fields
 0x1      MANUAL   0x2200  RW      code (9:0), band (13:10), enable (15) for the manual override
 0x2      GAIN     0x0004  RW      gain_floor (2:0), the last step of the K_i schedule
 0x3      COMMAND  0x0000  W       calibrate (0) from the band search, relock (1) from the DAC search
-0x4      STATUS   0x8000  R, W1C  locked, lock_lost, cal_failed, timed_out, state, gain_step, tracking, band
+0x4      STATUS   0x8000  R, W1C  locked (0) and tracking (11), which read the pins of the update before,
+                                  lock_lost (1), cal_failed (2), timed_out (3), state (7:4), gain_step
+                                  (10:8), band (15:12)
 0x5      CODE     0x0200  R       code (9:0)
 0x6      COUNT    0x0000  R       feedback edges in the last finished count window (11:0)
 =======  =======  ======  ======  ======================================================================
@@ -136,7 +154,7 @@ After ``rst_n`` is released, the sequencer of ``tayra_logic`` brings the core up
 #. BAND. The code is held at 512 with the pump disabled. Four binary trials of 64-cycle feedback counts, then the better of the two bracketing bands, take 277 updates (0.69 us).
 #. DAC. In the chosen band, four binary trials of 256-cycle counts on ``code[9:6]`` find the target's segment, and the final code is interpolated between the segment's two boundary counts, within about 0.5 % of the target, in 1051 updates (2.63 us).
 #. ACQUIRE. ``pump_enable`` is asserted. The integrator holds for 128 updates while the proportional path pulls the phase in, then starts at 1 LSB an update and steps down at each reversal of the sampler's decision that the feedback count shows free of slips, to 1/4, 1/16, 2^-5 and 2^-6 LSB.
-#. LOCK. ``locked`` is asserted at the end of the second passing lock window of 256 updates in a row at gain step 4. The testbench at N = 8 was locked 6.25 us after reset.
+#. LOCK. ``locked`` is asserted at the end of the second passing lock window of 256 updates in a row at gain step 4. The testbench at N = 8 was locked 5.61 us after reset (logic reference, Timing).
 
 Lock is watched in windows of 256 updates, and two failed windows in a row set ``lock_lost`` and start a relock from the DAC search in the same band. A write of a new N to DIVIDE, a calibrate command or the end of the manual override starts again from the band search, and a relock command from the DAC search. The band changes only in the band search. When the DAC search ends at an end of its range with the count on the unreachable side of the target, ``cal_failed`` is asserted, the pump stays disabled and lock is never claimed until a command succeeds. An acquisition without a claim 1536 updates after the hold, whatever the gain step, sets ``timed_out`` in STATUS and restarts from the DAC search, and the third such time-out in a row asserts ``cal_failed``. In lock, a run of 256 one-sided decisions takes K_i back to 1/16 LSB to follow a disturbance that the proportional path only holds, and ``tracking`` in STATUS is set until K_i is back at 2^-6 LSB.
 

@@ -39,7 +39,7 @@ derates            0.95 early and 1.05 late, on cells and on nets, at both corne
 bus inputs, rst_n  against clk, 1000 ps max, 50 ps min
 early              against clk, 150 ps max, 20 ps min (the sampler's clock-to-output after the reference edge)
 analog outputs     ``bias_enable``, ``pump_enable``, ``band``, ``code``, ``divide``: 500 ps max, 0 ps min
-host outputs       ``bus_read_data``, ``locked``, ``lock_lost``, ``cal_failed``, ``gain_step``: 1000 ps max, 0 ps min
+host outputs       ``bus_read_data``, ``locked``, ``tracking``, ``lock_lost``, ``cal_failed``, ``gain_step``: 1000 ps max, 0 ps min
 drive and load     every input from BUFx2_ASAP7_75t_R, 2 fF on every output
 =================  ==============================================================================================
 

@@ -34,7 +34,8 @@ pump_enable     out        1     charge pump on (proportional path)
 band            out        4     oscillator band, a higher band gives a higher frequency
 code            out        10    DAC code, a higher code gives a higher frequency
 divide          out        4     divide ratio N, 6 to 10
-locked          out        1     lock claimed
+locked          out        1     lock claimed and held
+tracking        out        1     locked with the integrator geared up above its final gain step
 lock_lost       out        1     a lock was lost, sticky until cleared through the registers
 cal_failed      out        1     a search ended off target
 gain_step       out        3     integrator gain step, 0 to 4 for 1, 1/4, 1/16, 2^-5 and 2^-6 LSB an update
@@ -45,13 +46,27 @@ Every output is driven from a register or from logic on registers, and every reg
 Clock domains and reset
 -----------------------
 
-The feedback counter in ``tayra_freq_count`` is a 12-bit binary counter on the falling edge of ``fb``, with a Gray-coded copy registered on the same edge. In lock and with no extra delay on the feedback path, the falling edge lies half a reference period away from the rising edge of ``clk`` that samples the copy, so the sample is not taken while a bit is moving. A fixed delay near half a period puts the edge on the sampling edge, and the lock detector tolerates the result (see Lock detector). The Gray copy crosses into the reference domain through two flops and is converted back to binary there. The count of a window is the difference of two such samples, taken at the reference edges that open and close the window, so the constant delay of the synchroniser drops out. With the Gray code a sample that meets a moving bit is off by one edge at most, even when the feedback runs faster than the reference during a search.
+The feedback counter in ``tayra_freq_count`` is a 12-bit binary counter on the falling edge of ``fb``, with a Gray-coded copy registered on the same edge. In lock and with no extra delay on the feedback path, the falling edge lies half a reference period away from the rising edge of ``clk`` that samples the copy, so the sample is not taken while a bit is moving. A fixed delay near half a period puts the edge on the sampling edge, where the slip guard and the lock detector take the moving count for slips (see Integrator and Lock detector), so the delay from the core's ``fb_out`` to the counter must stay below 0.8 ns. The Gray copy crosses into the reference domain through two flops and is converted back to binary there. The count of a window is the difference of two such samples, taken at the reference edges that open and close the window, so the constant delay of the synchroniser drops out. With the Gray code a sample that meets a moving bit is off by one edge at most, even when the feedback runs faster than the reference during a search.
 
-The sampler output ``early`` is asynchronous to the logic's own flops and is synchronised by two flops in the integrator (latency L = 2) and by another two in the lock detector.
+The sampler output ``early`` is synchronised by two flops in the integrator (latency L = 2) and by another two in the lock detector.
 
-The counter also gives ``regular`` to the integrator. It is registered, and asserted in an update after one in which the synchronised count rose by exactly one edge since the last reference edge, which is every update of a loop that does not slip. A missing or an extra falling edge deasserts it for one update, four reference edges after the update that held the edge. The register keeps the Gray decoding and the subtraction out of the integrator's path to the code, which missed timing at the slow corner by 0.43 ns without it.
+The counter also gives ``regular`` to the integrator. It is registered, and asserted in an update after one in which the synchronised count rose by exactly one edge since the last reference edge, which is every update of a loop that does not slip. A missing or an extra falling edge deasserts it for one update, four reference edges after the update that held the edge. The integrator sees the decision of that update one edge earlier, at the third edge. The register keeps the Gray decoding and the subtraction out of the integrator's path to the code, which missed timing at the slow corner by 0.43 ns without it.
 
-``clk`` and ``fb`` are asynchronous clock groups for timing analysis, and the inputs of the flops ``gray_stage``, ``early_stage`` (both instances) are crossings with no timing requirement. ``rst_n`` resets every flop asynchronously and must be released synchronously to ``clk``. The feedback-domain flops are released at an arbitrary phase of ``fb``, which is harmless because only differences of the count are used.
+``clk`` and ``fb`` are asynchronous clocks, and the timing constraints of the flow (Logic flow reference, Constraints) treat their crossings as follows:
+
+=================================  ======================================================================================
+Crossing                           Constraint
+=================================  ======================================================================================
+``fb_gray`` to ``gray_stage``      at most one feedback period (770 ps) from ``fb`` to ``clk``, clock latency ignored,
+                                   with no hold check, so the bits of one sample are never more than one edge apart
+``early`` to ``early_stage``       input against ``clk``, 150 ps at most and 20 ps at least after the edge (the
+                                   sampler's clock-to-output)
+``clk`` to ``fb``                  false path, since only the reset is released from ``clk`` into the feedback domain
+=================================  ======================================================================================
+
+The sampler's flop takes the feedback edge at the loop's balance, where it can resolve late, so ``early`` still passes through the synchronisers.
+
+``rst_n`` resets every flop asynchronously and must be released synchronously to ``clk``. The feedback-domain flops are released at an arbitrary phase of ``fb``, which is harmless because only differences of the count are used.
 
 Sequencer
 ---------
@@ -82,7 +97,7 @@ The logic stays in ACQUIRE until lock is claimed or the acquisition times out. T
 
 The time-outs in a row are counted, and the third fails calibration: the sequencer enters FAIL instead of DAC and asserts ``cal_failed``. A lock claim, a band search (a calibration command, a change of N or the end of the manual override) or the entry into FAIL clears the count, and a relock command does not, so a relock out of FAIL gets three acquisitions again. A gain floor below 4 never lets the logic claim lock, so it ends in FAIL after three acquisitions.
 
-Six windows leave room for three failed windows before the two passing windows in a row that a claim needs (see Lock detector), because the windows start at the last step-down, which the cold start of the table below reaches 74 updates after the hold. A window can fail on the settling that follows the last step-down and, with the counted edge on the sampling edge, on a count of 255 or 257. A claim on the last window that fits comes 3011 updates (7.5 us) after reset. A cold start that times out cannot lock within 10 us, since the time-out itself comes 8.0 us after reset.
+Six windows leave room for three failed windows before the two passing windows in a row that a claim needs (see Lock detector), because the windows start at the last step-down, which the cold start of the table below reaches 77 updates after the hold. A window can fail on the settling that follows the last step-down and, with the counted edge on the sampling edge, on a count of 255 or 257. A claim on the last window that fits comes 3014 updates (7.5 us) after reset. A cold start that times out cannot lock within 10 us, since the time-out itself comes 8.0 us after reset.
 
 Timing
 ^^^^^^
@@ -97,11 +112,11 @@ BIAS (start-up)                    200            0.5       0.5
 BAND                               277            0.69      1.0
 DAC                                1051           2.63      2.6
 ACQUIRE, hold                      128            0.32
-ACQUIRE, settling and step-downs   74             0.19      1.0 (with the hold)
-ACQUIRE, lock windows              768            1.92      0.7
+ACQUIRE, settling and step-downs   77             0.19      1.0 (with the hold)
+ACQUIRE, lock windows              512            1.28      0.7
 =================================  =============  ========  ============================
 
-In that run ACQUIRE took 970 updates, and the cold start at N = 8 was locked 2499 updates (6.25 us) after reset was released. The first window after the last step-down failed on its decisions (163 early), so the claim came at the end of the third window. At N = 6 the band search, the DAC search and the acquisition of the calibration started by the write of N took 2325 updates. The DAC search exceeds its budget line by 11 updates (28 ns), the band search is 0.31 us under its line, and the lock windows put the claim 1.22 us past their line. The sum stays inside the 10 us of the specification. A search that ends on an end band or end segment takes one more count (69 updates in BAND, 261 in DAC).
+In that run ACQUIRE took 717 updates, and the cold start at N = 8 was locked 2242 updates (5.61 us) after reset was released, at the end of the second window after the last step-down. At N = 6 the band search, the DAC search and the acquisition of the calibration started by the write of N took 2071 updates. The DAC search exceeds its budget line by 11 updates (28 ns), the band search is 0.31 us under its line, and the lock windows put the claim 0.58 us past their line. The sum stays inside the 10 us of the specification. A search that ends on an end band or end segment takes one more count (69 updates in BAND, 261 in DAC).
 
 Searches
 --------
@@ -169,9 +184,13 @@ gain_step  K_i, LSB/update  K_i, 2^-6 LSB
 
 The schedule starts at step 0 after reset and after ``restart``. At every counted reversal of the synchronised decision while enabled, it moves down one step at the next update, never past ``gain_floor``. A reversal is seen only between two enabled updates after the last restart, and only once both synchroniser flops hold decisions taken after reset, so their reset value (late) never counts against the first real decision. While ``enable`` is low the accumulator and the schedule hold, and the modulator keeps running on the held value. A late decision at the sampler moves the code at the third update after it (L + 1). Step 4 is the final step, at which lock is claimed.
 
-A slip turns the decision twice without the code having passed its balance, once where the feedback's falling edge crosses the sampling edge, which the count shows, and again where the PFD wraps, which it does not. A reversal is therefore counted only when ``regular`` was asserted at the update that sees it and at the 63 updates before, and a reversal that this guard blocks also blocks the next reversal, however late that comes. A counter of quiet updates is cleared by every update without ``regular`` and counts up to 63, and its reset value is full, so the first reversal after reset counts. The register ``skip`` is set at every reversal that the guard blocks and cleared at every reversal that it passes, so two blocked reversals in one slip block only one more. ``restart`` clears ``skip`` and leaves the quiet counter as it is. A reversal that is not counted moves the accumulator by the present gain like any other update, records no turning point and keeps the gain step.
+A slip turns the decision twice without the code having passed its balance, once where the feedback's falling edge crosses the sampling edge, which the count shows, and again where the PFD wraps, which it does not. A reversal is therefore counted only when ``regular`` was asserted at the update that sees it and at the 63 updates before, and of the reversals after an update without ``regular``, the first that the guard lets through is skipped, however late it comes. A counter of quiet updates is cleared by every update without ``regular`` and counts up to 63, and its reset value is full, so the first reversal after reset counts. The register ``skip`` is set by every update without ``regular`` and by every reversal that the quiet counter blocks. It is cleared at every reversal that the quiet counter passes, and that reversal is skipped if ``skip`` was set, so two blocked reversals in one slip block only one more. ``restart`` clears ``skip`` and leaves the quiet counter as it is. An irregular count while ``enable`` is low and ``restart`` is not, as in the hold after the pump is enabled, sets ``skip``. A reversal that is not counted moves the accumulator by the present gain like any other update, records no turning point and keeps the gain step.
 
-``regular`` is registered, because the combinational count missed setup at the slow corner. It shows a slow slip in the update that sees the decision the slip turned, but a sudden phase hit only one update later. A counted reversal therefore sets ``pending`` and holds the accumulator in ``turn_new``, and moves the accumulator by the present gain like any other update. The step-down is taken at the next update, and only if ``regular`` and ``enable`` are still asserted there. Otherwise the reversal is dropped with its turning point, and the cleared quiet counter blocks the reversals of the next 64 updates.
+``regular`` is registered, because the combinational count missed setup at the slow corner. It shows a slow slip in the update that sees the decision the slip turned and a sudden phase hit one update later. Where the sampler's offset lets the decision turn first, it shows the slip later by the updates that the phase takes to cross that offset. A counted reversal therefore sets ``pending`` and holds the accumulator in ``turn_new``, and moves the accumulator by the present gain like any other update. The step-down is taken at the next update, and only if ``regular`` and ``enable`` are still asserted there. Otherwise the reversal is dropped with its turning point, the cleared quiet counter blocks the reversals of the next 64 updates, and ``skip`` skips the one after them, which is the slip's other turn.
+
+The guard's reach is one update of decision lead. A slip whose decision turns at most one update before its count shows it steps nothing down, and one whose decision leads by two updates or more steps the gain down once, at the reversal that the next update confirms. The lead is the skew between the sampler's view of the falling edge and the count's view of it, divided by the phase's drift in one update, which is 9.8 ps at one slip in 256 updates. The sampler's offset of 1.5 to 3.5 ps that the model bench measures therefore stays within the reach there, while an offset of 25 ps leads by two or three updates in one direction of the slip (logic bench cases ``slip_guard`` and ``slip_guard_wide``, Logic bench reference).
+
+The flow bounds the Gray copy's crossing to one feedback period (770 ps), which is less than one update. For an edge that moves by a period at once, as in a phase hit, the count therefore lags the decision by one update at most, within the reach. For a slow slip the bound keeps nothing within the reach, since every 9.8 ps of skew at one slip in 256 updates is one update of lead. In the routed logic of a flow bench run on this RTL (``python3 -m tayra.flow_bench`` on 2 cores, routed netlist with the flow's extracted parasitics, read with OpenSTA's ``report_checks`` and ``report_clock_latency`` at each Liberty), a falling edge at ``fb`` reaches the samples of ``gray_stage`` only when it comes about 50 to 95 ps before the rising edge at ``clk`` at the slow Liberty, and about 10 to 35 ps before it at the fast Liberty. At the slow Liberty that is the feedback clock's latency to the counter (89 to 105 ps), the Gray copy's path (105 to 133 ps) and the setup time (26 to 27 ps), less the reference clock's latency to ``gray_stage`` (172 ps). That is 1 to 10 updates of lead at one slip in 256 updates, before the sampler's offset and the reference's own skew between the sampler and ``clk`` are added, in the direction where the feedback runs fast. ``slip_guard_wide`` shows that a counted edge 70 ps late steps the gain down once a slip in that direction.
 
 Because the phase lags a moving code, the decision reverses only after the code has passed its balance by about K_i (1/a + L + 1) LSB. A walk back at a quarter of the gain would take about 4 (1/a + L + 1) updates at every step. The update that takes a step-down therefore moves by no gain when an older turning point is held. It sets the accumulator to the midpoint of the last two turning points, ``(turn + turn_new) >> 1`` on the 16-bit values, so the midpoint is truncated to the accumulator's resolution of 2^-6 LSB. The following updates move by the smaller gain. The first step-down after a restart, a load or a gear-up has no older turning point, and it moves the accumulator by the new gain in the direction of the new decision. The step-down to step 4 does the same, because its own turning point lies nearer the balance than the midpoint with one reached at four times its gain. A turning point is the accumulator as it stood at the update that saw a counted reversal, and it moves into ``turn`` at the step-down that confirms it:
 
@@ -202,23 +221,27 @@ Lock is claimed at the end of the second passing window in a row, so the claim c
 
 The edge count is what separates a locked loop from one that slips slowly with balanced decisions. A loop that slips one feedback edge in 256 updates never passes a window. A loop that slips one edge in 512 updates sweeps its phase through a whole period, so its decisions can stay balanced while its windows read 256 and 257 in turn. One window of 256 would claim lock on it, and two in a row never do.
 
-In LOCK the windows continue back to back. The edge count is judged on the running sum of (count - 256) over the windows since the claim instead of on each window alone, and a window fails on its count when the sum leaves -1 to +1. A window whose updates were all at gain step 4 is judged on its decisions against the wider range of 64 to 192 early. A window in which any update had the gain above its final step (a tracked window, the integrator geared up after a frequency step) is not judged on its decisions, since the decisions stay one-sided while the code follows the step. It fails on the count sum, on a code on a rail, or on gain step 0 at any update. Two failed windows in a row give a loss of lock, and a passing window in between resets that count.
+In LOCK the windows continue back to back. The edge count is judged on the running sum of (count - 256) over the windows since the claim instead of on each window alone. A window whose updates were all at gain step 4 needs that sum to be exactly 0 and is judged on its decisions against the wider range of 64 to 192 early. A window in which any update had the gain above its final step (a tracked window, the integrator geared up after a frequency step) needs the sum within -1 to +1 and is not judged on its decisions, since the decisions stay one-sided while the code follows the step. It also fails on gain step 0 at any update. Two failed windows in a row give a loss of lock, and a passing window in between resets that count.
 
 =================  ===================  =============================================  ==========================================
 Window             Early decisions      Edge count rule                                Sum of (count - 256)
 =================  ===================  =============================================  ==========================================
 ACQUIRE            96 to 160            exactly 256, in two windows in a row           cleared
-LOCK, step 4       64 to 192            sum of the windows since the claim in -1..+1   kept, cleared only at the next claim
+LOCK, step 4       64 to 192            sum of the windows since the claim exactly 0   kept, cleared only at the next claim
 LOCK, tracked      not judged           sum of the windows since the claim in -1..+1   kept, cleared only at the next claim
 =================  ===================  =============================================  ==========================================
 
 Every window in LOCK also fails on a code of 0 or 1023. At 2^-6 LSB an update the code needs 256 net decisions (early minus late) to follow a frequency step of 4 DAC codes, while the phase error stays inside 0.1 UI. The narrow range allows 64 net decisions a window, so a step whose decisions fall into two windows fails both and declares a healthy loop lost. The wider range allows 128 a window, and a longer run gears the integrator up, which makes its windows tracked. The claim keeps the narrow range.
 
-The rule on the sum is needed because a count sample taken on a moving feedback edge is off by one edge at most, which is what the Gray code guarantees. When the counted edge lies within the flops' aperture of the sampling edge, as any fixed delay of the feedback path near half a period can place it, the sample at a window boundary can give the edge to either window. One window then reads 255 and the next 257, or the reverse, although no edge was lost, and a rule of exactly 256 in every window would declare a healthy loop lost. The sum over several windows is the difference of two samples, each off by one edge at most, so a locked loop keeps it within -1 to +1 at any sampling phase. A loop that slips one edge a window moves the sum by one a window. In ACQUIRE the same tie can fail a window, which the time-out allows for.
+At the final step one real cycle slip, a feedback edge lost or gained as in a phase hit of more than a period, leaves the sum at -1 or +1. It fails the window that holds it and the next, so lock is lost at the end of the second window. The logic bench's ``phase_hit_in_lock`` case (a 2.9 ns hit in lock) reads ``lock_lost`` 512 updates after the hit and relocks from the DAC search.
 
-The sum is not restarted after a failed window, because a restart would let a loop that slips one edge a window fail and pass in turn and never be declared lost. Once the sum has left -1 to +1, every window fails until the next claim. The detector therefore keeps the sum in two bits and a flag, and it never wraps. A loop that starts to slip by one edge a window in LOCK is declared lost at the end of the fourth whole window of the slip at the latest. From a sum of 0 with clean samples the loss comes at the end of the third window, and from a sum of +1 with a slip to 255 at the end of the fourth. The same holds in tracked windows.
+A count sample taken on a moving feedback edge is off by one edge at most, which is what the Gray code guarantees. When the counted edge lies within the flops' aperture of the sampling edge, as a fixed delay of the feedback path near half a period can place it, the sample at a window boundary can give the edge to either window. One window then reads 255 and the next 257, or the reverse, although no edge was lost. At the final step such a tie cannot be told from a slip. Where the next boundary gives the edge back, the windows fail one in two and lock is kept, and where two boundaries in a row keep it from the same window, lock is lost. The counted edge must therefore stay clear of the sampling edge, which it does by half a period at the loop's balance while the delay from the core's ``fb_out`` to the counter stays below 0.8 ns. A tracked window keeps the band of -1 to +1, because the sum over several windows is the difference of two samples, each off by one edge at most, so a locked loop keeps it in that band at any sampling phase. In ACQUIRE the same tie can fail a window, which the time-out allows for.
 
-A loop that slips more slowly than one edge in 512 updates can show two windows of 256 in a row. Its phase then sweeps a half period in more than 256 updates, so at most one window of such a pair has a decision reversal near its middle and the other is unbalanced. The pair is judged on its decisions as well as its counts for that reason. Should such a loop claim lock, the running sum loses it at its second slip after the claim.
+The sum is not restarted after a failed window, because a restart would let a loop that slips one edge a window fail and pass in turn and never be declared lost. Once the sum has left -1 to +1, every window fails until the next claim. The detector therefore keeps the sum in two bits and a flag, and it never wraps. At the final step a loop that starts to slip by one edge a window is declared lost at the end of the second window of the slip from a sum of 0, and at the end of the third from a sum on the other side of 0, whose first window of the slip passes at 0. In tracked windows the loss comes at the end of the third window from a sum of 0 and of the fourth from the far end of the band.
+
+A loop that slips more slowly than one edge in 512 updates can show two windows of 256 in a row. Its phase then sweeps a half period in more than 256 updates, so at most one window of such a pair has a decision reversal near its middle and the other is unbalanced. The pair is judged on its decisions as well as its counts for that reason. Should such a loop claim lock, the running sum loses it at the end of the second window from its first slip after the claim.
+
+``tracking`` is ``locked`` with the gain step above 4, which the integrator reaches by a gear-up in lock, 256 one-sided decisions after a disturbance that the proportional path holds, or through a gain floor below 4. While it is asserted the windows are tracked, and ``locked`` does not bound the phase error. The logic bench's ``sp1_frequency_step`` case (a 1 % step, 32 MHz at 3.2 GHz, on the tt plant) reads ``tracking`` on the pin for 297 updates from update 258 after the step, with a phase error of up to 122 ps. Before the gear-up, for the first 258 updates after the step, ``locked`` is asserted and ``tracking`` is not, with a phase error of up to 150 ps.
 
 Verification
 ------------
@@ -228,13 +251,13 @@ The Icarus testbenches below run under pytest (``tests/test_rtl.py``, ``tests/te
 ==========================  ===========================================================================================
 Testbench                   Checks
 ==========================  ===========================================================================================
-tb_integrator               sign and latency of a decision, no reversal on the reset value, each step-down one update after its reversal, the first step-down by the new gain, the later ones to the midpoint and the one to step 4 by its gain (after a restart, a load and a gear-up), a step-down from a known limit cycle to its midpoint, schedule to every floor, reversals at 0, 10 and 63 updates after an irregular count that are blocked and at 64 and 150 that count, the reversal after a blocked one skipped although it comes 64 or more regular updates after the irregular count and the one after that counted, two blocked reversals in one slip that skip only one more, a counted reversal dropped with its turning point by an irregular count at the next update, and by a restart or a load in its own update, a skip at step 4 that records no turning point, ``skip`` clear after reset and cleared by a restart that leaves the guard running, gear-up to step 2 at decision GEAR_RUN of a run at step 3 or 4 and not at decision GEAR_RUN - 1, none at steps 0 to 2, a run restarted by an uncounted reversal, restart, hold, rails and the slow-gain mean at steps 3 and 4
+tb_integrator               sign and latency of a decision, no reversal on the reset value, each step-down one update after its reversal, the first step-down by the new gain, the later ones to the midpoint and the one to step 4 by its gain (after a restart, a load and a gear-up), a step-down from a known limit cycle to its midpoint, schedule to every floor, reversals at 0, 10 and 63 updates after an irregular count that are blocked and at 64 and 150 that are skipped, the reversal after a blocked one skipped although it comes 64 or more regular updates after the irregular count and the one after that counted, two blocked reversals in one slip that skip only one more, a counted reversal dropped with its turning point by an irregular count at the next update, followed by a blocked reversal or, 100 updates later, by a skipped one, and by a restart or a load in its own update, an irregular count with ``enable`` low that skips the first reversal after it, a count irregular two updates after a counted reversal that comes after its step-down and skips the next (the guard's reach), a skip at step 4 that records no turning point, ``skip`` clear after reset and cleared by a restart that leaves the guard running, gear-up to step 2 at decision GEAR_RUN of a run at step 3 or 4 and not at decision GEAR_RUN - 1, none at steps 0 to 2, a run restarted by an uncounted reversal, restart, hold, rails and the slow-gain mean at steps 3 and 4
 tb_freq_count               exact counts at 11 feedback phases, one with the falling edge on the sampling edge, and at 0.5x to 2x the reference, the number of updates without ``regular`` at each, and ``regular`` low in exactly one update, four edges later, for a missing and for an extra falling edge
 tb_search                   168 targets from below band 0 to above band 15, chosen band nearest the target, the final code against the interpolation formula, the residual within one count in 256, failures at both ends of both searches, a count of 256 at either end code that passes and 255 at code 1023 or 257 at code 0 that fails. Thirteen DAC searches on given counts: quotients 0, 7, 32, 39 and 63 (63 with c_high of 256 and of 257), both end segments, and the end codes at 255, 256 and 257
-tb_lock_detect              lock with 96, 128 and 160 early at the end of the second window and not the first, no lock with 95 or 161 early or with 250, 255 or 257 edges, no lock at gain steps 2 and 3, rails, loss after two failed windows, loss within four windows of 257 edges, no loss in lock with 64 or 192 early and loss with 63 or 193, no loss in lock at gain steps 1 to 3 with 200 early and loss at step 0. A second detector fed with window counts: no claim on 255, 257 or the two in turn, nor on 256 alternating with 255 or 257 (both orders), nor on slips of one edge in 512, 768 and 1024 updates with the decisions of the phase's sweep at 8 start points, no failed window in lock on 256 or on 255 and 257 in turn (both orders), loss after 3 windows of 255 or 257 from a sum of 0 and after 4 from the far end, the sum kept through a window failed on its decisions and cleared at the next claim. Tracked windows: passing with 200 and 30 early at step 2 and with one update at step 3, the next window tracked too, failing on a rail, on a window of 258 and on the third window of 255 or 257, and on gain step 0 in the window or at its last update
+tb_lock_detect              lock with 96, 128 and 160 early at the end of the second window and not the first, no lock with 95 or 161 early or with 250, 255 or 257 edges, no lock at gain steps 2 and 3, rails, loss after two failed windows, loss within four windows of 257 edges, no loss in lock with 64 or 192 early and loss with 63 or 193, no loss in lock at gain steps 1 to 3 with 200 early and loss at step 0. A second detector fed with window counts: no claim on 255, 257 or the two in turn, nor on 256 alternating with 255 or 257 (both orders), nor on slips of one edge in 512, 768 and 1024 updates with the decisions of the phase's sweep at 8 start points, in lock at the final step no failed window on 256, every other window failed and no loss on 255 and 257 in turn (both orders), a loss on 256, 255, 256 and 256 at the third window, loss after 2 windows of 255 or 257 from a sum of 0 and after 3 from the other side, the sum kept through windows failed on their sum and on their decisions and cleared at the next claim. Tracked windows: passing with 200 and 30 early at step 2 and with one update at step 3, the next window tracked too, failing on a rail, on a window of 258 and on the third window of 255 or 257, not failing on 255 and 257 in turn, a 255 passed in a tracked window that is lost at the second window at the final step, and failing on gain step 0 in the window or at its last update
 tb_lock_detect_slow_slip    256, 256 and 257 in turn with 128 early in every window, which must never claim. It claims, and is kept as an expected failure (see Lock detector)
 tb_sequencer                hold of 128 updates, time-out in the 1536th enabled update and its path to DAC with the integrator restarted, a claim in that update that wins, the count of updates new at every acquisition, FAIL at the third time-out in a row, the count cleared by a claim, by a calibration and by the entry into FAIL and not by a relock, three acquisitions again after a relock out of FAIL, a relock in the band search that starts it again, a relock in the DAC search
-tb_logic                    registers after reset (STATUS 0x8010 in BIAS), cold start, hold of 128 updates, lock held through a 3 % step with tracking in STATUS and the code at its new balance, loss and relock on a step of 9.7 % down, N = 6, manual override, GAIN 0 to 4 and five refused writes, a floor of 3 in lock with tracking, three time-outs of 1664 updates at floor 3 and FAIL, every STATUS read against the outputs, failure with the oscillator 0.4x and 3x
+tb_logic                    registers after reset (STATUS 0x8010 in BIAS), cold start, hold of 128 updates, lock held through a 3 % step with tracking in STATUS and the code at its new balance, loss and relock on a step of 9.7 % down, N = 6, manual override, GAIN 0 to 4 and five refused writes, a floor of 3 in lock with tracking, three time-outs of 1664 updates at floor 3 and FAIL, every STATUS read against the outputs, the ``tracking`` pin against ``locked`` and ``gain_step`` at every update, failure with the oscillator 0.4x and 3x
 tb_reset                    every output bit during reset and four cycles after it (``tayra.reset_test``)
 ==========================  ===========================================================================================
 

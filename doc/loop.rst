@@ -1,7 +1,7 @@
 Transistor loop
 ===============
 
-The loop bench closes the whole PLL in ngspice with every analog block as a transistor schematic, the integrator in SystemVerilog through ``d_cosim`` and Icarus, and the kit's buffer and tie cells at the inputs. ``tayra/loop.py`` is the bench's command (``[[bench]] loop`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench loop``). It reads the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``, with every ngspice run on one thread and every run that goes beside another in a folder of its own. It measures the blocks that set the sign-off model, starts the loop from a phase step, stops it a fixed count of updates after the transistors' own final gain step, and compares its response, that of a step of the opposite sign and that of a frequency step, with the model.
+The loop bench closes the whole PLL in ngspice with every analog block as a transistor schematic, the integrator in SystemVerilog through ``d_cosim`` and Icarus, and the kit's buffer and tie cells at the inputs. ``tayra/loop.py`` is the bench's command (``[[bench]] loop`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench loop``). It reads the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``, with every ngspice run on one thread and every run that goes beside another in a folder of its own. It measures the blocks that set the sign-off model, starts the loop from a phase step part way down the gain schedule, stops it once the decision has turned at the final gain step, and compares its response, that of a step of the opposite sign and that of a frequency step, each from the integrator's reset, with the model. The divide ratio is 8, or the ratio in ``TAYRA_DIVIDE`` (``make loop N=6``), and every figure below is taken at N f_ref.
 
 Every transient runs with a maximum step of 4 ps (``doc/step_size.rst``) and gear integration (``doc/failures/loop-ff-filter-operating-point.rst``). No run has a time-out. The length of every run is fixed by a count of updates or cycles, and the one run whose end depends on the circuit ends at a count of updates after an event in it.
 
@@ -45,9 +45,12 @@ The proportional run drives the oscillator's control node through the bias, PFD,
    * - ``balance_code``
      -
      - the model's code for 3.2 GHz, with its fraction
-   * - ``start_code``, ``start_f_mhz``
+   * - ``start_code``, ``start_gain_step``, ``start_f_mhz``
      - MHz
-     - code at the start of the loop runs, 4 LSB below the preset, and the model's frequency there
+     - code and gain step at the start of the +50 ps run, the model's balance rounded, and the model's frequency there
+   * - ``opposite_code``, ``frequency_code``
+     -
+     - start codes of the -50 ps run (the same) and of the frequency step (12 below the preset)
    * - ``hz_per_code``
      - Hz
      - tuning slope at the preset
@@ -65,7 +68,10 @@ The proportional run drives the oscillator's control node through the bias, PFD,
      - the nominal sampler's offset in the model
    * - ``updates_cap``, ``opposite_updates``, ``frequency_updates``
      -
-     - the model's plan for the main run and the lengths of the opposite step's run and the frequency step's run
+     - the cap of the +50 ps run and the lengths of the -50 ps run and the frequency step's run
+   * - ``block_minutes``, ``projected_minutes_at_start``, ``projected_minutes``, ``update_cpu_s``
+     - min, s
+     - the bench's minutes before its loop runs, its minutes at the cap projected before and after them, and the processor seconds of one update of the +50 ps run
 
 Start
 -----
@@ -75,34 +81,57 @@ Every deck starts the ring with one node low and the divider from a cleared coun
 1. Free run (``free``). The loop deck runs without reference edges until 0.2 ns after the pump enable at 2.6 ns. Each feedback edge in it gets a reference edge 50 ps ahead, so that the PFD is idle when the pump comes on.
 2. Start run (``start``). The loop deck runs with those reference edges to 7 ns, and ends with one reference edge at 6.5 ns that times the reference buffer with its loads.
 
-Both run beside the proportional run, and a second pair at the frequency step's start code runs beside them in ``frequency/``. The first compared reference edge leads the first feedback edge after the enable by 50 ps plus the buffer's delay in the main run, and follows it by 50 ps less the buffer's delay in the opposite step's run, and the reference is regular from there. In the frequency step's run it leads that feedback edge by 25 ps plus the buffer's delay. Up to that edge, each loop run repeats its start run.
+Both run beside the proportional run, and a second pair at the frequency step's start code runs beside them in ``frequency/``. The +50 ps and -50 ps runs start from the same code and share the first pair. The first compared reference edge leads the first feedback edge after the enable by 50 ps plus the buffer's delay in the +50 ps run, and follows it by 50 ps less the buffer's delay in the -50 ps run, and the reference is regular from there. In the frequency step's run it leads that feedback edge by 25 ps plus the buffer's delay. Up to that edge, each loop run repeats its start run.
 
 Integral path in the run
 ------------------------
 
-The integrator's enable is tied high, because the run stands for the loop after the sequencer's hold of 128 updates, and its restart is tied low. The integrator is held in reset, at the start code, until half an update after the first compared edge. K_i then starts at 1 LSB an update and steps down one update after each reversal of the synchronised decision (1/4, 1/16, 2^-5, then 2^-6 LSB), as the RTL does, with no midpoint jump at the first and the last step-down. The feedback count is not built in the deck, so the integrator's ``regular`` input is tied high: a run that slips is cut by the runaway node below, and the slip guard is exercised in the logic and model benches. The synchroniser's reset value reads late and counts as no decision, so the code rises for the first two updates whatever the step's sign, and the model starts from the same state (``model.Loop(..., from_reset=True)``, ``doc/failures/loop-opposite-step-reset.rst``). The gain step is brought out through the output bridge to ``gain0``, ``gain1`` and ``gain2``.
+The integrator is the RTL (``rtl/tayra_integrator.sv``) inside a bench wrapper, ``benches/tayra_integrator_run.sv``, compiled with Icarus for ``d_cosim``. Its enable is tied high, because the run stands for the loop after the sequencer's hold of 128 updates, and its restart is tied low. The integrator is held in reset, at the start code, until half an update after the first compared edge. The feedback count is not built in the deck, so the integrator's ``regular`` input is tied high: a run that slips is cut by the runaway node below, and the slip guard is exercised in the logic and model benches. The synchroniser's reset value reads late and counts as no decision, and the model starts from the same state (``model.Loop(..., from_reset=True)``, ``doc/failures/loop-opposite-step-reset.rst``). The gain step is brought out through the output bridge to ``gain0``, ``gain1`` and ``gain2``.
 
-The start code is 4 LSB below the preset, so the integral path must raise the code by about 4 LSB to reach its balance, and an inverted decision shows as a code that moves away from it.
+Three runs go side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - Shows
+   * - ``loop`` (+50 ps)
+     - gain step 3 (2^-5 LSB), the model's balance rounded to a whole code, 50 ps late
+     - lock, spur, static phase error and power at the final gain step, and the model's response to a phase step
+   * - ``loop_opposite`` (-50 ps)
+     - the integrator's reset (1 LSB), the same code, 50 ps early
+     - acquisition from reset, and the model's response to a step of the other sign
+   * - ``loop_frequency``
+     - the integrator's reset, 12 LSB below the preset, 25 ps late
+     - acquisition from a frequency step that the proportional path holds near the end of its linear range (design-review finding DR-6), and the model's response to it
+
+The wrapper holds the integrator's gain step at its start value through the reset with a ``force`` that it releases with the reset, after which the RTL's own schedule goes on from there: one update after the first counted reversal the step goes down to 2^-6 LSB, with no midpoint jump, as at every final step. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so each reversal at a small gain takes tens of updates. At tt a +50 ps run that started at 1/16 LSB one code below the model's balance stepped down at updates 37 and 72 and turned at the final step at update 114 (``signoff sim`` of the loop bench in ``/tmp/new2``, schematic), against about 80 updates from 2^-5 LSB on the balance in the same model with that band added. Because the run starts on the model's balance, the sign of the integral path is judged on the acquisition runs, which start from 1 LSB. The acquisition runs step down from 1 LSB in the same way (1/4, 1/16, 2^-5, 2^-6 LSB). ``tests/cases/tb_integrator_run.sv`` checks the wrapper: the start step and code, 16 late updates raising the code by one at 1/16 LSB, the two step-downs, and the settling rule below.
 
 Run length
 ----------
 
-The model runs from the start code and the 50 ps step, and its plan is the update at which its gain step reaches 4, plus a margin of 38 updates, plus the lock window of 20 updates. That plan is the cap of the main run. The run itself pauses where gain bit 2, which only the final step sets, first exceeds 0.8 of the supply (``stop when`` in ngspice, ``spice.run(..., halt=...)``) and ends 40 updates later, which are 20 updates in which the code walks to its balance at 2^-6 LSB an update and then the window (``doc/failures/loop-window-after-final-step.rst``). At tt a window that began 10 updates after the final step drifted 3.25 ps on transistors against 1.7 ps in the model (``signoff sim`` of the loop bench in ``/tmp/l15tt_c``, schematic), and in the model the windows that begin 20 updates after it drift 0.9 ps at most at the three corners. The cap's margin leaves 18 updates for the transistors' final gain step to come later than the model's. A run whose gain never reaches 4 runs to its cap and fails lock. A run whose code moves 32 LSB or more from its start code is cut there and fails lock, since no lock can follow within the run: a bench node (``runaway``, a B source that reads the code bits) rises to 1 V, a second ``stop when`` on it ends the transient, and the log says so (``tayra_aborted_at``). A sound loop moves its code by less than 10 LSB from the start. A corner whose planned run (the model's final step and 40 updates) exceeds 190 updates is reported and fails, because the whole bench would then pass the specification's 30 minutes at tt on a quiet machine (3.3 minutes of block runs and 8.3 s an update). The specification's two-run form, which would take its place, is not built, since no corner has needed it.
+The +50 ps run ends where the wrapper's ``settled`` output rises, 0.6 of an update later (``stop when`` in ngspice, ``spice.run(..., halt=...)``). ``settled`` rises once 20 updates at the final step have passed, the synchronised decision has reversed at the final step, and two updates more have passed. The lock window of 20 updates, which ends there, therefore lies at the final step and holds decisions of both signs (design-review finding LR-3). The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so at 2^-6 LSB an update the code walks for tens of updates after the final step before the decision turns. The model has no such band, so the run's cap is the update at which the model's own run settles by the same rule (``loop.settled_update``) and 48 updates more. A run that reaches its cap without settling fails lock.
 
-The opposite step's run lasts the model's compared window for a -50 ps step (its first reversal, the latency of two updates and the reversal's own update) and 10 updates more, and the frequency step's run the model's compared window for that step and 10 updates more.
+Every run is cut where its code lies 24 LSB or more from the model's balance, since no lock can follow within the run: a bench node (``runaway``, a B source that reads the code bits) rises to 1 V, a ``stop when`` on it ends the transient, and the log says so (``tayra_aborted_at``). The frequency step starts 12 LSB below the balance and a sound loop overshoots it by less than 8 LSB at 1 LSB an update.
 
-The frequency step starts 12 LSB below the preset (``FREQUENCY_CODE_OFFSET``), about 0.6 % low in frequency, and 25 ps late, the way the slow oscillator drifts. From zero phase error the first decision is a toss-up: in a run at tt that started there, the transistors' first decision read early and reversed at the next update, which stepped the gain down to 1/4 LSB, while the model's read late and kept 1 LSB, so the comparison ended after 4 updates (``signoff sim`` of the loop bench in ``/tmp/loop14``, schematic). The proportional path then holds the phase near the end of its linear range while the integral path raises the code at 1 LSB an update, which is the pull-in that design-review finding DR-6 asks the model to follow.
+The -50 ps run lasts the model's compared window for its step (its first reversal, the latency of two updates and the reversal's own update) and 3 updates more, and the frequency step's run the model's compared window for that step and 3 updates more. Each is judged as an acquisition as soon as it ends: while the phase error keeps its first sign by more than 10 ps, the code must move with that sign three updates later, down for an early error and up for a late one (``loop.acquisition``). A cut or a wrongly signed acquisition stops the +50 ps run at once, and the bench prints ``locked = 0`` with the reason.
+
+The frequency step starts 12 LSB below the preset (``FREQUENCY_CODE_OFFSET``), about 0.6 % low in frequency, and 25 ps late, the way the slow oscillator drifts. From zero phase error the first decision is a toss-up: in a run at tt that started there, the transistors' first decision read early and reversed at the next update, which stepped the gain down to 1/4 LSB, while the model's read late and kept 1 LSB, so the comparison ended after 4 updates (``signoff sim`` of the loop bench in ``/tmp/loop14``, schematic). The proportional path then holds the phase near the end of its linear range while the integral path raises the code at 1 LSB an update.
+
+The bench projects its own minutes at the cap from the minutes its block runs took and the processor seconds of one update of the loop deck (``loop.projected_minutes``), once before the loop runs from the start run less the free run, and once after them from the +50 ps run itself. It prints both (``projected_minutes_at_start``, ``projected_minutes``) and fails where either passes 30 minutes, since the specification's two-run form would then take the whole run's place, and that form is not built.
 
 Lock
 ----
 
-Lock is judged on the final 20 updates of the main run. The run is locked when all of these hold:
+Lock is judged on the final 20 updates of the +50 ps run, and on both acquisition runs. The loop is locked when all of these hold:
 
-* every update holds exactly N output cycles, taken from the output's phase interpolated between its edges,
-* every phase error lies within +-31 ps,
+* every update of the window holds exactly N output cycles, taken from the output's phase interpolated between its edges,
+* every phase error of the window lies within +-31 ps,
 * the least-squares drift over the window stays within 5 ps,
-* the gain step has reached 3 no later than the window's first update, and
-* the code's mean over the window lies nearer the model's balance code than the start code.
+* the gain step has reached the final step no later than the window's first update,
+* the window holds decisions of both signs,
+* both acquisition runs corrected with the right sign and were not cut.
 
 The code, the gain step and the sampler's decision of each update are read half an update after its reference edge. The bench prints the share of late decisions in the window (``late_share``), the code's movement from the start code (``code_change_lsb``) and the update at which the gain step last changed (``gain_settled_update``). The spur is the larger of the f_ref and f_ref/2 tones of the output's edge times over the window, and the power is the mean supply power over the window with the output buffer loaded by 30 fF.
 
@@ -116,12 +145,14 @@ The flop's offsets come from ``tayra/flop_offset.py``, run in ``flop/`` beside t
 Model agreement
 ---------------
 
-The model is ``tayra.model.Loop`` with the sign-off model's parameters: the tuning of the bands and the DAC's anchors at the corner's own temperature, both proportional gains, e_pfd, the linear range, d, the sampler's offset and a feedback high time of floor(N/2)/N. No figure of the transistor loop enters it. For each step it runs from the start code and the first compared error of the transistor run. ``step_error_pct`` is the largest of ``step_error_plus_pct``, ``step_error_minus_pct`` and ``step_error_frequency_pct``. The first two are each the largest difference between the two phase-error sequences, paired update by update from the step, in percent of the 50 ps step. The frequency step has no step of phase to scale by, so its figure is the largest difference in percent of the transistor run's largest phase error in the same window (``measure.frequency_step_error_pct``), which the bench prints as ``frequency_step_peak_ps``. The comparison runs from the step through the first reversal of the sampler's decision in either sequence plus the synchroniser's latency of two updates, because after that a decision flipped by a few ps of offset moves the two codes apart by whole LSB. A record that ends before the window's end, or in which neither decision reverses, fails the measurement, and so does a run whose sampler offset could not be measured. Either leaves out ``step_error_pct``, so that its row fails.
+The model is ``tayra.model.Loop`` with the sign-off model's parameters: the tuning of the bands and the DAC's anchors at the corner's own temperature, both proportional gains, e_pfd, the linear range, d, the sampler's offset and a feedback high time of floor(N/2)/N. No figure of the transistor loop enters it. For each step it runs from the start code, the start gain step and the first compared error of the transistor run. ``step_error_pct`` is the largest of ``step_error_plus_pct``, ``step_error_minus_pct`` and ``step_error_frequency_pct``. The first two are each the largest difference between the two phase-error sequences, paired update by update from the step, in percent of the 50 ps step. The frequency step has no step of phase to scale by, so its figure is the largest difference in percent of the transistor run's largest phase error in the same window (``measure.frequency_step_error_pct``), which the bench prints as ``frequency_step_peak_ps``. The comparison runs from the step through the first reversal of the sampler's decision in either sequence plus the synchroniser's latency of two updates, because after that a decision flipped by a few ps of offset moves the two codes apart by whole LSB. A record that ends before the window's end, or in which neither decision reverses, fails the measurement, and so does a run whose sampler offset could not be measured. Either leaves out ``step_error_pct``, so that its row fails. Beside each percentage the bench prints the largest difference in ps (``step_difference_plus_ps``, ``step_difference_minus_ps``, ``step_difference_frequency_ps``).
+
+The model reads early for an error below the sampler's offset, the sign in which the sampler's record gives it (model reference, sampler). To show where each places the lock, the bench runs the model through the whole +50 ps run and prints the mean error and the share of late decisions over its last 20 updates (``model_window_mean_ps``, ``model_window_late_share``) beside the transistors' (``final_error_ps``, ``late_share``).
 
 Inverted decision
 -----------------
 
-``tests/faults/inverted_sampler.patch`` is a deliberate test bug that drives the sampler's q from the slave node instead of its complement, so that the logic reads every decision inverted. It is a ``[[fault]]`` on the row ``lock_typical`` in ``signoff/tayra.toml``, so the sign-off runs the loop bench with it at tt and requires ``locked`` to fail there. The row ``lock`` holds the same rule at every corner, but the sign-off runs a fault's corners one after another, so at tt alone the fault costs a third. With the patch the code runs away from its start at 1 LSB an update and the gain step never leaves 1 LSB. Before the runaway cut the run went on to its whole cap, 84 updates and 16.6 minutes at tt in the clean-clone ``.ci/run`` of commit 65abf2e, where it read a phase error of 525 ps and a code 70 LSB below its start at the end. With it, the sampler's own runs find no single flip, so the bench prints that the sampler offset and the flop offsets were not measured, leaves out ``step_error_pct`` and ``spe_ps``, and still runs and judges the loop.
+``tests/faults/inverted_sampler.patch`` is a deliberate test bug that drives the sampler's q from the slave node instead of its complement, so that the logic reads every decision inverted. It is a ``[[fault]]`` on the row ``lock_typical`` in ``signoff/tayra.toml``, so the sign-off runs the loop bench with it at tt and requires ``locked`` to fail there. The row ``lock`` holds the same rule at every corner, but the sign-off runs a fault's corners one after another, so at tt alone the fault costs a third. With the patch the acquisition runs move the code against the phase error, the first of them to end stops the +50 ps run, and the bench prints ``locked = 0``. The sampler's own runs find no single flip, so the bench also prints that the sampler offset and the flop offsets were not measured.
 
 Console
 -------

@@ -1,21 +1,23 @@
 Loop model
 ==========
 
-The loop model in ``tayra/model.py`` is a sampled loop that takes one step at every reference edge, at f_ref = 400 MHz and T = 2.5 ns. ``Plant`` holds everything but the accumulator: the phase, the PFD's range and hold, the proportional path, the sampler with its sign limit, the feedback clock and the tuning F(B, C, T_j). ``Integrator`` is a bit-exact twin of ``rtl/tayra_integrator.sv``, and ``Loop`` closes the two for the step comparison, the limit cycle and the short runs of the unit tests. The model bench and the logic bench put the RTL itself in place of ``Integrator`` and drive ``Plant`` from cocotb, one call of ``Plant.update`` a reference edge.
+The loop model in ``tayra/model.py`` is a sampled loop that takes one step at every reference edge, at f_ref = 400 MHz and T = 2.5 ns. ``Plant`` holds everything but the accumulator: the phase, the PFD's range and hold, the proportional path, the sampler with its sign limit, the feedback clock and the tuning F(B, C, T_j). ``Integrator`` is a bit-exact twin of ``rtl/tayra_integrator.sv``, and ``Loop`` closes the two for the step comparison, the limit cycle, the jitter transfer and the short runs of the unit tests. The model bench and the logic bench put the RTL itself in place of ``Integrator`` and drive ``Plant`` from cocotb, one call of ``Plant.update`` a reference edge.
 
 Equations
 ---------
 
-At reference edge k the logic drives band B_k and code C_k, which may carry a fraction (the delta-sigma mean). With e_k the feedback edge minus the reference edge (positive late), the model computes:
+At reference edge k the logic drives band B_k and code C_k, which may carry a fraction (the delta-sigma mean). With e_k the feedback edge minus the reference edge (positive late) and phi_k the reference edge's own phase (zero unless ``Plant`` is given a ``reference``), the model computes:
 
 .. code-block:: text
 
    P(e)    = K_p clip(e - e_pfd, -linear, +linear)        K_p = kp_late above e_pfd, kp_early below
    f_k     = F(B_k, C_k, T_j) + (1 - d) P(e_k) + d P(e_(k-1))
-   e_(k+1) = e_k + N / f_k - T
-   b_k     = +1 if the feedback is low at t_k - sampler_offset (late), else -1;  q = 1 is early, b_k = 1 - 2 q
+   e_(k+1) = e_k + N / f_k - T - (phi_(k+1) - phi_k)
+   b_k     = -1 (early, q = 1) if the feedback is high at t_k + sampler_offset, else +1 (late);  b_k = 1 - 2 q
    A_(k+1) = A_k + K_i b_(k-2)
    C_k     = dsm(A_k), clamped to 0 .. 1023
+
+``sampler_offset`` is the error at which the sampler's decision turns from early to late. An error below it reads early, so a positive offset means that a feedback edge that much after the reference edge still reads early. The sampler run of the model bench (``parameters.decision_offset``) and the flop seeds of the loop bench (``flop_offset.flip_point``) measure the offset with this sign, and ``Loop`` fills the integrator's synchroniser with the same rule.
 
 The tuning and both proportional terms are taken with the band and code of update k, so that a code change acts from its reference edge, like the proportional current of the pair that has just sampled. With the pump disabled both pairs sit at ``v_cm`` and P is zero, and after the pump is enabled the held term d P(e_(k-1)) starts from zero.
 
@@ -25,6 +27,8 @@ Feedback clock and slips
 ------------------------
 
 Every rising edge of the feedback is an edge of the phase line, placed N / f_k after the edge compared at update k. After it the feedback stays high for ``high_fraction`` N / f_k, and the divider's design value of ``high_fraction`` is floor(N/2)/N. ``Plant.update`` returns the feedback's transitions in the period after each reference edge, falling edges included, so that a cocotb bench can drive a real clock into the logic's counter. The first update also returns the level at the reference edge.
+
+A ``reference`` given to ``Plant`` (or ``Loop``) maps the update's index k to phi_k in s. The phase of the output edges is then e_k + phi_k, and the feedback's transitions are given relative to the moved reference edge. The logic's harness makes its own reference, so the cocotb benches leave ``reference`` out.
 
 The PFD covers e within +-T and is tri-state, so it holds its state through a slip:
 
@@ -43,6 +47,8 @@ Integrator
 K_i starts at step 0 after a reset or ``restart`` and steps down by one at the update after each counted reversal of the synchronised decision while enabled, never past ``gain_floor``, if that update's count is regular too. A reversal counts only when the feedback count rose by exactly one at each of the last 64 updates (``regular``, kept by a counter that is full after a reset), since a slip turns the decision without saying anything about the balance. A reversal that this rule blocks also blocks the next reversal (``skip``, cleared by ``restart``), because the slip turns the decision a second time where the PFD wraps, which the count does not show. ``Loop`` takes ``regular`` from the plant's falling feedback edges in the update two edges before, as the logic's synchroniser sees them. The first step-down after a restart, a load or a gear-up moves the accumulator by the new gain like any update. The last step-down, to 2^-6 LSB, does the same. Any other step-down sets it to the midpoint of the last two confirmed turning points, ``(turn + turn_new) >> 1`` on the accumulator's integers, which truncates it to 2^-6 LSB. ``turn_new`` holds the accumulator as it stood at the update that saw the last counted reversal (``pending``), and it moves into ``turn`` at the step-down. The residue is kept at the jump.
 
 A run of ``GEAR_RUN`` (256) decisions of one sign at step 3 or 4 takes K_i straight back to step 2, after which it steps down again at each counted reversal, with no midpoint at the first. This follows a disturbance that the proportional path only holds, such as a frequency step in lock.
+
+``Loop.run(updates, enable=False)`` holds the accumulator, so that only the proportional path acts, as the transfer test needs.
 
 ``Integrator(early=None)`` is the state after a reset, in which the synchroniser flops hold no decision, and a reversal is counted only once both hold one. ``Loop`` starts with both flops holding the decision of the start error, as after a run at that error, so that the first updates carry no reversal that the start did not cause. ``Loop(..., from_reset=True)`` starts instead from the reset state, as the RTL leaves its reset half an update after the phase step in the loop bench. The flops' reset value reads late, so the code rises for two updates before the first decision acts, and an early step lowers it only from the third.
 
@@ -115,16 +121,20 @@ Parameters
 
 The temperatures of the tuning must rise strictly. At a corner whose own temperature is -40 or 125 C, that point is given once.
 
-Peaking and limit cycle
------------------------
+Jitter transfer, peaking and limit cycle
+----------------------------------------
 
-``peaking_db`` is the largest gain in dB of the closed-loop jitter transfer from the reference to the output edges, over 0 to f_ref/2. It is taken from the proportional path with its delay d:
+``transfer`` is the closed-loop jitter transfer of the proportional path alone with its delay d, from the reference's phase to the output's:
 
 .. code-block:: text
 
    H(z) = a ((1 - d) z + d) / (z^2 - (1 - a (1 - d)) z + a d)
 
-The integral path is left out. It is a bang-bang path whose small-signal gain is set by the size of the error that it sees, and at the loop's own limit cycle a describing-function gain puts the linearised loop at its stability margin by construction, so it gives no transfer function to quote. H(1) = 1, so the result is never below 0 dB. For d = 0 the loop is first order, H = a / (z - 1 + a), with no peaking for a up to 1 and 20 log10(a / (2 - a)) at f_ref/2 above that.
+H(1) = 1. For d = 0 the loop is first order, H = a / (z - 1 + a), with no peaking for a up to 1 and 20 log10(a / (2 - a)) at f_ref/2 above that. ``peaking_db`` is the largest gain of this H over 0 to f_ref/2, never below 0 dB. The jitter bench takes its transfer functions from ``transfer``.
+
+The integral path is a bang-bang path. Its small-signal gain is set by the size of the error that the sampler sees, so it gives no transfer function to write down, and it has to be measured. ``jitter_transfer`` runs ``Loop`` once for each modulation frequency f_m, from a zero error at the balance code at the final gain step (2^-6 LSB, with the gear-up on), with the reference's phase phi_k = A_m sin(2 pi f_m k T). After ``TRANSFER_SETTLE`` (2048) updates it takes the output's phase e_k + phi_k over the next ``TRANSFER_UPDATES`` (4000), and ``tone_ratio`` divides the output's component at f_m by the reference's, a DFT over whole periods of the modulation. A frequency that does not fill whole periods of the 4000 updates (a multiple of 100 kHz), an amplitude outside 0 to T/8 and a non-numeric input raise ``ModelError``. ``transfer_peak`` gives the largest gain in dB of the measured transfer and its frequency, with no clamp at 0 dB. With the accumulator held (``integrate=False``) the measured transfer is the closed form above.
+
+Because the integral path's gain falls as the error grows, the measured transfer depends on A_m. A small modulation leaves the sampler's decisions to the limit cycle, which makes the integral path's linearised gain large and the peaking large. The model bench therefore measures at several amplitudes and reports the largest peaking (Model bench reference, Loop figures). The model holds no device noise, so at the smallest amplitudes only its own limit cycle dithers the sampler, and the circuit's noise may lower the peaking there.
 
 ``limit_cycle`` runs ``Loop`` from a zero error at the balance code (or a given code), with the gain step held (4 unless given) and the gear-up on, discards the settling updates and returns the phase error's rms and mean in ps, its largest tone, the longest run of one-sided decisions (``longest_run``) and the number of gear-ups. The tone's amplitude A comes from a flat-top window, which reads a tone between two bins to within 0.01 dB, and is given at the output as the sideband 20 log10(pi f_out A) dBc, the same formula as the loop bench's spur.
 
@@ -191,9 +201,19 @@ Tests
      - a 1 ps tone at 3.37 MHz found beside one of 0.3 ps at 21.3 MHz in either order, within 0.05 dB, and an error sequence of zeros, of NaN or in two dimensions raises
    * - ``test_first_order_peaking``, ``test_transfer_matches_step_response``
      - 0, 3.52 and 9.54 dB at a = 0.2, 1.2 and 1.5 with d = 0, and H(z) against the plant's own step response
+   * - ``test_reference_phase_moves_the_error_and_the_edges``, ``test_reference_phase_refuses_garbage``
+     - a reference 10 ps late from update 5 on moves a 3 ps error to -7 ps and the decision from late to early, update 4's period of T + 10 ps holds two rises and the next ones one each at T - 7 ps, and a phase of NaN or text raises
+   * - ``test_held_integrator_transfer_matches_the_closed_form``
+     - with the accumulator held, the measured transfer at 11 frequencies from 1 to 150 MHz equals ``transfer`` within 0.1 %, and peaks by 2.386 dB at 65.8 MHz at a = 0.9, d = 0.4 and by -0.040 dB (no peaking) at 1 MHz at a = 0.15, d = 0
+   * - ``test_integrator_lifts_the_transfer_below_the_bandwidth``
+     - the integrator lifts the transfer at 2 and 5 MHz by more than 5 % over the held loop, and leaves it within 5 % at 40 MHz
+   * - ``test_jitter_transfer_refuses_garbled_input``, ``test_tone_ratio_*``, ``test_transfer_peak_*``
+     - a tone of 0.5 at -0.3 rad read back beside a harmonic and an offset, and 2 at +0.3 rad the other way round, the largest of 0, 1.58 and -3.1 dB in either order with nothing clamped, and a frequency off the whole periods or at f_ref/2, no frequency, a NaN, zero or too large amplitude, unequal lengths, NaN samples, a reference without the tone and a zero transfer raise
    * - ``test_loop_arrays``
      - five arrays of one value an update
    * - ``test_json_*``
      - round trip, and a missing, unknown or garbled field or a text that is no parameters raises
    * - ``test_other_tuning_runs_but_is_not_written``, ``test_model_inputs_outside_range``
      - a tuning object of another class runs and is refused by ``to_json``. N = 5 and 11, a start error of T, 130 C, and a balance that band 0 does not reach raise
+
+``tests/test_sampler_chain.py`` follows the offset's sign from a record to the model's decision. Synthetic records of the sampler run and of a flop seed, with a flop that reads early up to +2.6 ps (and, mirrored, up to -3.4 ps), give +2.5 ps through ``parameters.decision_offset`` and through ``flop_offset.decisions`` and ``flip_point``. ``Parameters`` built from that offset and read back from JSON, as the model bench writes them for its cocotb runs, make both ``Plant`` and ``Loop``'s synchroniser read +1 ps as early and +4 ps as late (and -4 ps early, -3 ps late in the mirror). A record whose flop never flips fails.

@@ -22,7 +22,7 @@ Address  Word       Field         Bits    Reset  Access  Function
 0x4      STATUS     timed_out     3       0      R/W1C   an acquisition timed out, sticky, write 1 to clear
 0x4      STATUS     state         7:4     0      R       sequencer state
 0x4      STATUS     gain_step     10:8    0      R       K_i step of the integrator, 0 to 4
-0x4      STATUS     tracking      11      0      R       locked with the gain above its final step (4)
+0x4      STATUS     tracking      11      0      R       ``tracking`` output
 0x4      STATUS     band          15:12   8      R       ``band`` output
 0x5      CODE       code          9:0     512    R       ``code`` output
 0x6      COUNT      count         11:0    0      R       feedback edges in the last finished count window
@@ -43,7 +43,7 @@ Setting MANUAL.enable places the sequencer in its manual state once bias settlin
 
 ``timed_out`` is set when an acquisition ends without a claim 1536 updates after its hold, whatever the gain step, and the sequencer starts again from the DAC search (see the logic reference, Sequencer). It is not an output of ``tayra_logic``, and a time-out sets neither ``lock_lost`` nor ``cal_failed``. The third time-out in a row, however, enters the failed state, which asserts ``cal_failed``. A time-out in the same cycle as a write of 1 to STATUS bit 3 wins over the clear.
 
-``tracking`` is ``locked`` with a gain step other than 4, which the integrator shows after it has geared up to follow a frequency step in lock, or while GAIN.gain_floor is below 4.
+``tracking`` is ``locked`` with a gain step other than 4, which the integrator shows after it has geared up to follow a frequency step in lock, or while GAIN.gain_floor is below 4. The bit reads the ``tracking`` output of ``tayra_logic``. While it is set, ``locked`` does not bound the phase error (see the logic reference, Lock detector).
 
 GAIN accepts only the values 0 to 4 with the upper bits zero. Any other write leaves the floor unchanged. A floor below 4 stops the schedule at a faster gain. Lock is claimed only at step 4, so with a lower floor the logic stays in acquisition until the time-out, and the third time-out fails calibration. In lock, the windows at a floor of 1 to 3 are judged as tracked windows with ``tracking`` set, and a floor of 0 fails every window (see the logic reference, Lock detector). A floor written below the present step takes effect at the next edge.
 

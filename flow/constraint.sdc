@@ -34,7 +34,7 @@ set_input_delay -clock clk -max 150 [get_ports early]
 set_input_delay -clock clk -min 20 [get_ports early]
 
 set analog_outputs [get_ports {bias_enable pump_enable band* code* divide*}]
-set host_outputs [get_ports {bus_read_data* locked lock_lost cal_failed gain_step*}]
+set host_outputs [get_ports {bus_read_data* locked tracking lock_lost cal_failed gain_step*}]
 set_output_delay -clock clk -max 500 $analog_outputs
 set_output_delay -clock clk -min 0 $analog_outputs
 set_output_delay -clock clk -max 1000 $host_outputs

@@ -50,8 +50,10 @@ module tayra_integrator #(
   end
 
   // updates since the feedback count last rose by other than one, full after a reset
-  // a slip moves the feedback's falling edge across a reference edge; the registered count shows a slow
-  // slip in the update that sees the decision it turned, and a sudden phase hit one update after it
+  // a slip moves the feedback's falling edge across a reference edge. the registered count shows a slow slip
+  // in the update that sees the decision it turned and a sudden phase hit one update after it, and where the
+  // sampler's offset lets the decision turn first, it shows the slip as many updates late as the phase takes
+  // to cross that offset
   logic [5:0] quiet;
   logic       slip_free;
 
@@ -120,9 +122,11 @@ module tayra_integrator #(
       pending   <= counted && !restart && !load;
 
       // a slip turns the decision twice, where the falling edge crosses the sampling edge, which the
-      // count shows, and again where the pfd wraps, which it does not, so a blocked reversal blocks the next
+      // count shows, and again where the pfd wraps, which it does not, so a blocked reversal blocks the next.
+      // an irregular count blocks the next as well, because the sampler's offset can turn the decision one
+      // update before the count shows its slip, and that reversal is only dropped unconfirmed
       if (restart) skip <= 1'b0;
-      else if (reversal) skip <= !slip_free;
+      else if (reversal || !regular) skip <= !slip_free;
 
       if (restart) begin
         decision_seen <= 1'b0;

@@ -56,6 +56,7 @@ module tayra_lock_detect #(
   logic signed [12:0] count_sum_next;
   logic               slipped;
   logic               held;
+  logic               exact;
 
   assign slow_gain      = gain_step == 3'd4;
   assign on_rail        = code == 10'd0 || code == 10'd1023;
@@ -65,7 +66,8 @@ module tayra_lock_detect #(
   assign balanced       = early_total >= early_low && early_total <= early_high && !rail_seen && !gain_left;
   assign count_sum_next = 13'(count_sum) + signed'({1'b0, count}) - signed'({1'b0, WINDOW_EDGES});
   assign held           = !slipped && count_sum_next >= -13'sd1 && count_sum_next <= 13'sd1;
-  assign passed         = in_lock ? held && (balanced || tracked) : balanced && count == WINDOW_EDGES;
+  assign exact          = count_sum_next == 13'sd0;
+  assign passed         = in_lock ? held && (tracked || (balanced && exact)) : balanced && count == WINDOW_EDGES;
 
   // while the gain is geared up to follow a disturbance, balance is no test of lock
   assign tracked = gain_left && !rail_seen && !fast_seen;
@@ -120,8 +122,9 @@ module tayra_lock_detect #(
     end
   end
 
-  // a count sample on a moving feedback edge is off by one edge at most, so a locked loop keeps the sum
-  // within -1 to +1. a sum that has left that range fails every window until the next claim.
+  // a window at the final step needs a sum of exactly 0, so a window that holds one real cycle slip fails, and
+  // so does the next. a tracked window keeps a band of -1 to +1 for a count sample on a moving feedback edge,
+  // and a sum that has left that band fails every window until the next claim.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count_sum <= '0;

@@ -15,6 +15,7 @@ module tayra_logic (
     output logic [9:0]  code,
     output logic [3:0]  divide,
     output logic        locked,
+    output logic        tracking,
     output logic        lock_lost,
     output logic        cal_failed,
     output logic [2:0]  gain_step
@@ -38,7 +39,6 @@ module tayra_logic (
   logic        manual_mode;
   logic        lock;
   logic        lost;
-  logic        tracking;
   logic        regular;
   logic        integrator_load;
   logic        integrator_restart;

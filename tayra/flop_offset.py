@@ -75,8 +75,9 @@ def decisions(data, count, vdd):
 
 
 class Bench:
-    def __init__(self, corner, folder, seeds=SEEDS, step=None):
+    def __init__(self, corner, folder, seeds=SEEDS, step=None, nice=0):
         self.corner = corner
+        self.nice = nice
         self.folder = folder
         self.seeds = tuple(seeds)
         self.step = STEP if step is None else step
@@ -122,7 +123,7 @@ class Bench:
         for seed in self.seeds:
             run = f"{name}_s{seed}"
             text = self.deck(seed, sweeps[seed], f"tayra sampling flop offset, seed {seed}, {name}")
-            spice.run(text, self.folder, run, None, commands=[f"wrdata {run}.data " + " ".join(vectors)])
+            spice.run(text, self.folder, run, None, commands=[f"wrdata {run}.data " + " ".join(vectors)], nice=self.nice)
             data = spice.read_wrdata(self.folder / f"{run}.data", vectors)
             results[seed] = decisions(data, len(sweeps[seed]), self.corner.vdd)
         self.times[name] = time.monotonic() - started
@@ -161,9 +162,9 @@ def sigma_statement(seeds=SEEDS):
     return f"sampler mismatch: {mismatch.SIGMA_TEXT}, over {len(seeds)} seeds ({min(seeds)} to {max(seeds)})"
 
 
-def run(corner, folder, seeds=SEEDS):
+def run(corner, folder, seeds=SEEDS, nice=0):
     """The flips of the seeded flops at this corner as {seed: {"early": s, "late": s}}, and the run times."""
-    bench = Bench(corner, folder, seeds)
+    bench = Bench(corner, folder, seeds, nice=nice)
     return bench.offsets(), bench.times
 
 

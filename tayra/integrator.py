@@ -27,7 +27,9 @@ COSIM_FAULTS = (
 )
 
 
-def compile_for_cosim(run_folder: str | Path, iverilog: str = "iverilog", reset_code: int = 512) -> Path:
+def compile_for_cosim(run_folder: str | Path, iverilog: str = "iverilog", reset_code: int = 512, top: str = MODULE,
+                      sources: tuple[Path, ...] = (), parameters: dict | None = None) -> Path:
+    """The integrator, or a top of the given sources that holds it, compiled for d_cosim with its RESET_CODE and other parameters."""
     if not 0 <= reset_code < 2**CODE_BITS:
         raise ValueError(f"reset code {reset_code} outside 0 to {2**CODE_BITS - 1}")
     executable = shutil.which(iverilog)
@@ -35,14 +37,16 @@ def compile_for_cosim(run_folder: str | Path, iverilog: str = "iverilog", reset_
         raise RuntimeError(f"{iverilog} not found on PATH, so the integrator RTL cannot be compiled for d_cosim")
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
-    compiled = folder / COMPILED_NAME
+    compiled = folder / (COMPILED_NAME if top == MODULE else f"{top}.vvp")
+    settings = {"RESET_CODE": reset_code, **(parameters or {})}
+    files = [str(RTL), *(str(source) for source in sources)]
     result = subprocess.run(
-        [executable, "-g2012", "-s", MODULE, f"-P{MODULE}.RESET_CODE={reset_code}", "-o", str(compiled), str(RTL)],
+        [executable, "-g2012", "-s", top, *(f"-P{top}.{name}={value}" for name, value in settings.items()), "-o", str(compiled), *files],
         capture_output=True,
         text=True,
     )
     if result.returncode != 0 or not compiled.is_file():
-        raise RuntimeError(f"iverilog failed on {RTL}:\n{result.stdout}{result.stderr}")
+        raise RuntimeError(f"iverilog failed on {' '.join(files)}:\n{result.stdout}{result.stderr}")
 
     # ivlng loads ngspice's own libvvp, which refuses a file from another Icarus release
     compiled_version = re.search(r':ivl_version "(\d+\.\d+)', compiled.read_text(errors="replace"))
@@ -88,10 +92,12 @@ def cosim_lines(
     enable: bool = True,
     reset_end: float = 0.1e-9,
     name: str = "integrator",
+    extra_outputs: tuple[str, ...] = (),
 ) -> list[str]:
     """Netlist lines of the integrator with its bridges; vdd may be a parameter name such as "vdd".
 
-    restart is tied low, regular high and gain_floor to 4; gains, if given, are the nodes of gain_step bits 0 to 2.
+    restart is tied low, regular high and gain_floor to 4; gains, if given, are the nodes of gain_step bits 0 to 2;
+    extra_outputs are nodes of one-bit outputs that a compiled top has after gain_step, in its port order.
     """
     simulation_file = str(compiled)
     if simulation_file != simulation_file.lower():
@@ -144,11 +150,14 @@ def cosim_lines(
     floor_bits = [high if GAIN_FLOOR >> bit & 1 else low for bit in reversed(range(GAIN_BITS))]
     # the feedback count is not built in the deck, and a run that slips is cut by the bench's runaway node
     inputs = [f"{digital}_clk", f"{digital}_rst_n", high if enable else low, low, f"{digital}_early", high, f"{digital}_load"]
-    outputs = list(reversed(code_bits)) + list(reversed(gain_bits))
+    extra_bits = [f"{digital}_{node}" for node in extra_outputs]
+    outputs = list(reversed(code_bits)) + list(reversed(gain_bits)) + extra_bits
     lines.append(f"a{name} [{' '.join(inputs + preset_bits + floor_bits)}] [{' '.join(outputs)}] {name}_logic")
     lines.append(f"a{name}_output [{' '.join(code_bits)}] [{' '.join(codes)}] {name}_output")
     if gains is not None:
         lines.append(f"a{name}_gain [{' '.join(gain_bits)}] [{' '.join(gains)}] {name}_output")
+    if extra_outputs:
+        lines.append(f"a{name}_extra [{' '.join(extra_bits)}] [{' '.join(extra_outputs)}] {name}_output")
     return lines
 
 

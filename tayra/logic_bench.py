@@ -28,10 +28,13 @@ CASES = [
     "range_too_slow",
     "range_too_fast",
     "frequency_jump",
+    "phase_hit_in_lock",
     "slip_255",
     "slip_257",
     "slip_512",
     "slip_1024",
+    "slip_guard",
+    "slip_guard_wide",
     "acquisition_timeout",
     "small_step",
     "counter_delay",
@@ -46,20 +49,25 @@ CASES = [
 ]
 # cases that fail on the present design, with the reason; they run and print their misses, which are
 # counted apart from the failures, and a listed case that passes is a failure until it leaves the list
-SLIP_RULE = "the slip rule blocks the decision's turns at the count and at the pfd's wrap of each slip, so the gain "
+SLIP_RULE = "the slip guard blocks the decision's turns at the count and at the pfd's wrap of each slip, so the gain "
+FIRST_TURN = ("the slip guard blocks the decision's turns at the count and at the pfd's wrap of each slip, and only the "
+              "first turn of an acquisition, whose slip the count has not shown since the restart, steps the gain down, "
+              "so the gain reaches 1/4 LSB at most and the lock window is never tried")
 LISTED_MISSES = {
-    "slip_255": "the slip rule blocks the decision's turns at the count and at the pfd's wrap of each slip, and drops a "
-                "counted reversal whose next update shows an irregular count, so the gain reaches the final step for "
-                "too few updates to try the lock window",
-    "slip_257": SLIP_RULE + "reaches 1/4 LSB at most and the lock window is never tried",
-    "slip_512": SLIP_RULE + "reaches 1/4 LSB at most and the lock window is never tried",
-    "slip_1024": SLIP_RULE + "stays at 1 LSB and the lock window is never tried",
-    "small_step": "4 codes are 6.4 MHz on the measured tt plant, which the proportional path holds at 31 ps",
+    "slip_255": SLIP_RULE + "stays at 1 LSB and the lock window is never tried",
+    "slip_257": SLIP_RULE + "stays at 1 LSB and the lock window is never tried",
+    "slip_512": FIRST_TURN,
+    "slip_1024": FIRST_TURN,
     "counter_delay": "with the counted edge on the sampling edge the count rises by 0 and 2 in turn, so no reversal "
                      "counts, the gain stays at 1 LSB and lock is never claimed",
+    "slip_guard_wide": "at a sampler offset of +-25 ps, and at 0 ps with the counted edges 70 ps late as in the routed "
+                       "counter at the slow corner, the decision turns two or more updates before the count shows its slip "
+                       "(9.8 ps an update at one edge in 256), beyond the slip guard's reach of one update, so every slip "
+                       "in that direction steps the gain down once and each acquisition reaches the final step",
     "tr2_beyond_hold": "at N = 10, 50 codes are 104.8 MHz above and 96.2 MHz below the balance, beyond the proportional "
                        "path's hold of 81.8 and 84.3 MHz, so most starts slip on without lock, and a reversal at the pfd's "
-                       "wrap still steps the gain down where the count showed the slip before the integrator's enable",
+                       "wrap still steps the gain down where the count showed its slip during the DAC search, whose "
+                       "restart clears the slip guard's skip",
 }
 REFERENCE_HZ = 400e6
 MID_CODE = 512

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import dataclasses
 import functools
+import itertools
 import math
 import os
 
@@ -61,6 +62,15 @@ SHORT_N = 10
 SHORT_BY = 0.003
 FREQUENCY_STEP = 0.01
 TRACK_WINDOWS = 16
+# sampler offsets of the slipping loops that the slip guard must hold at 1 LSB, within its reach and beyond it
+GUARD_OFFSETS_PS = (0.0, 2.5, -2.5)
+WIDE_OFFSETS_PS = (25.0, -25.0)
+# updates by which a decision may lead the count that shows its slip and still step nothing down
+GUARD_REACH = 1
+# lag of the routed counter's samples behind the clock pin at the slow corner, as a delay on the counted edges
+ROUTED_COUNT_LAG_PS = 70
+# windows after a phase hit in lock by which the loss must be flagged
+HIT_WINDOWS = 3
 
 
 class Record:
@@ -280,26 +290,55 @@ def step_downs(samples) -> list[int]:
             if samples[position].pump and samples[position - 1].pump and samples[position].gain_step > samples[position - 1].gain_step]
 
 
-def ruled_reversals(decisions, falls, first: int, quiet: int = QUIET_UPDATES) -> dict[int, str]:
-    """Every reversal of the decisions from position first on, with what the integrator's rule makes of it: "slip"
-    where the feedback count rose by other than one at one of the quiet updates up to and including it, "after slip"
-    for the reversal next after such a one, "dropped" for one that would count but whose next update's count rose
-    by other than one, so that the integrator never confirms it, and "counts" otherwise."""
+def ruled_reversals(decisions, falls, first: int, quiet: int = QUIET_UPDATES, restart: int | None = None) -> dict[int, str]:
+    """Every reversal of the decisions from position first on, with what the integrator's rule makes of it.
+
+    The integrator sees the decision of update p together with the feedback count of update p - 1, and that of
+    update p one update later. A reversal is "slip" where the count rose by other than one at one of the quiet
+    updates before p, "after slip" where such a count came after the last reversal (or after restart, the first
+    update after the last restart, first by default) or the last reversal was a "slip", "dropped" where it would
+    count but the count of update p rose by other than one, so that the integrator never confirms it, and
+    "counts" otherwise."""
     decisions = list(decisions)
     falls = list(falls)
     if len(falls) != len(decisions):
         raise ValueError(f"{len(decisions)} decisions against {len(falls)} feedback counts")
     ruled = {}
-    blocked = False
+    armed = False
+    scan = first if restart is None else restart
     for position in range(max(first, 1), len(decisions)):
         if decisions[position] == decisions[position - 1]:
             continue
-        quiet_run = position >= quiet - 1 and all(count == 1 for count in falls[position - quiet + 1:position + 1])
-        ruled[position] = "slip" if not quiet_run else "after slip" if blocked else "counts"
-        if ruled[position] == "counts" and position + 1 < len(falls) and falls[position + 1] != 1:
+        armed = armed or any(count != 1 for count in falls[scan:position - 1])
+        quiet_run = position >= quiet and all(count == 1 for count in falls[position - quiet:position])
+        if not quiet_run:
+            ruled[position] = "slip"
+        elif armed:
+            ruled[position] = "after slip"
+        elif falls[position] != 1:
             ruled[position] = "dropped"
-        blocked = not quiet_run
+        else:
+            ruled[position] = "counts"
+        armed = not quiet_run
+        scan = position
     return ruled
+
+
+def decision_leads(decisions, falls, first: int, last: int) -> list[int]:
+    """For each update from first to last whose feedback count rose by other than one, the updates by which the
+    nearest reversal of the decisions came before the integrator saw that count, which is with the decision of the
+    next update; negative where the count came first."""
+    decisions = list(decisions)
+    falls = list(falls)
+    if len(falls) != len(decisions):
+        raise ValueError(f"{len(decisions)} decisions against {len(falls)} feedback counts")
+    if not 1 <= first < last <= len(decisions):
+        raise ValueError(f"updates {first} to {last} do not lie within the {len(decisions)} recorded")
+    reversals = [position for position in range(first, last) if decisions[position] != decisions[position - 1]]
+    irregular = [position for position in range(first, last) if falls[position] != 1]
+    if irregular and not reversals:
+        raise ValueError(f"irregular counts at {irregular[:3]} with no reversal to lead them")
+    return [position + 1 - min(reversals, key=lambda turn: abs(turn - position - 1)) for position in irregular]
 
 
 class ReadBack:
@@ -316,8 +355,9 @@ class ReadBack:
         if before is None or sample.read_address != self.address:
             return
         if self.address == STATUS:
-            tracking = before.locked and before.gain_step != FINAL_STEP
-            expected = ((before.band << 12) | (tracking << 11) | (before.gain_step << 8) | (before.cal_failed << 2)
+            if before.tracking != (before.locked and before.gain_step != FINAL_STEP):
+                self.mismatches.append((before.index, "tracking pin", before.tracking))
+            expected = ((before.band << 12) | (before.tracking << 11) | (before.gain_step << 8) | (before.cal_failed << 2)
                         | (before.lock_lost << 1) | before.locked)
             word = sample.read_data & STATUS_OUTPUTS
         else:
@@ -526,6 +566,54 @@ async def frequency_jump(dut, record):
     record.check(samples[-1].lock_lost == 0 and samples[-1].locked == 1, "lock_lost not cleared by a status write")
 
 
+@case
+async def phase_hit_in_lock(dut, record):
+    base = plant()
+    n = 8
+    temperature = 25.0
+    tuning = Stepped(base.tuning)
+    counted = Counted(Plant(parameters(base, n, tuning), n, temperature, START_ERRORS[1]))
+    driver, samples = await start(dut, record, counted, temperature, n)
+    updates = await acquire(driver, samples)
+    if not record.check(updates is not None and updates <= LOCK_LIMIT, "no lock within 10 us"):
+        return
+    dropped, lost = await hold(driver)
+    if not record.check(dropped == 0 and lost == 0, f"lock not held before the hit ({dropped} updates dropped)"):
+        return
+    band = samples[-1].band
+
+    # the oscillator slows for one update, so that every later feedback edge comes HIT later, more than a period
+    hit = len(samples)
+    tuning.scale = REFERENCE / (REFERENCE + HIT)
+    await driver.run(1)
+    tuning.scale = 1.0
+    await driver.run(HIT_WINDOWS * WINDOW, until=lambda sample: sample.lock_lost == 1)
+    lost_at = next((position for position in range(hit, len(samples)) if samples[position].lock_lost), None)
+    if not record.check(lost_at is not None, f"lock_lost not set within {HIT_WINDOWS} windows of the hit"):
+        record.figures["error_after_hit_ps"] = [round(sample.error * 1e12) for sample in samples[hit:hit + 8]]
+        return
+
+    # in lock up to the loss, so the edges counted from before the hit to there show the cycle slip alone
+    record.check(all(sample.locked for sample in samples[hit:lost_at - 1]), "lock dropped before lock_lost")
+    edges_lost = (lost_at - 1 - (hit - WINDOW)) - sum(counted.falls[hit - WINDOW:lost_at - 1])
+    record.check(edges_lost == 1, f"the hit slipped {edges_lost} feedback edges, not one")
+    settled = max(abs(sample.error) for sample in samples[lost_at - WINDOW // 2:lost_at - 1])
+    record.check(settled <= PHASE_LIMIT, f"phase error {settled * 1e12:.1f} ps before the loss, so the loop had not settled")
+    updates = await acquire(driver, samples, origin=samples[hit].index)
+    record.check(updates is not None and updates <= LOCK_LIMIT, "no relock within 10 us of the hit")
+    after = samples[hit:]
+    states = {state_of(sample) for sample in after} - {None}
+    record.check(DAC_SEARCH in states and BAND_SEARCH not in states, "relock did not start from the DAC search alone")
+    record.check(all(sample.band == band for sample in after), "band changed after the hit")
+    record.figures.update(
+        lost_after_updates=lost_at - hit,
+        edges_lost=edges_lost,
+        error_after_hit_ps=[round(sample.error * 1e12) for sample in samples[hit:hit + 8]],
+        error_before_loss_ps=round(settled * 1e12, 1),
+        relock_us=lock_time_us(updates),
+    )
+
+
 async def slip(dut, record, sign: int, period: int = WINDOW):
     base = plant()
     n = 8
@@ -591,6 +679,69 @@ async def slip_512(dut, record):
 @case
 async def slip_1024(dut, record):
     await slip(dut, record, +1, 4 * WINDOW)
+
+
+async def slip_guard_runs(dut, record, offsets_ps, period: int = WINDOW, counter_delay_ps: int = 0) -> list[int]:
+    """The slipping loop of the slip cases, one edge more and one edge less in period updates, from each start
+    error, with the sampler's offset set to each of offsets_ps. The slip guard must keep the gain at 1 LSB in
+    every acquisition. Returns the updates by which the decisions led the plant's edges that showed their slips,
+    which a counter delay does not enter."""
+    base = plant()
+    n = 8
+    temperature = 25.0
+    target = n * logic_bench.REFERENCE_HZ
+    leads_seen = []
+    for offset_ps, sign, error in itertools.product(offsets_ps, (-1, 1), START_ERRORS):
+        label = f"offset {offset_ps:+g} ps, one edge {'less' if sign < 0 else 'more'} in {period} updates, start error {error * 1e12:.0f} ps"
+        if counter_delay_ps:
+            label += f", counter delay {counter_delay_ps} ps"
+        tuning = Frozen(base.tuning, target * (1 + sign / period))
+
+        def freeze(sample, tuning=tuning):
+            tuning.frozen = sample.pump
+
+        shifted = dataclasses.replace(base, sampler_offset=offset_ps * 1e-12)
+        counted = Counted(Plant(parameters(shifted, n, tuning, 1e-15), n, temperature, error))
+        driver, samples = await start(dut, record, counted, temperature, n, hooks=[freeze], counter_delay=counter_delay_ps * 1e-12)
+        await driver.run(4 * LOCK_LIMIT)
+        starts, ends = pump_runs(samples)
+        if not record.check(len(ends) >= TIMEOUTS_TO_FAIL, f"{label}: {len(ends)} acquisitions ended, not {TIMEOUTS_TO_FAIL}"):
+            continue
+
+        # every acquisition must slip and turn its decisions while enabled, or the guard was not tried
+        enables = [start + HOLD_UPDATES for start in starts]
+        slipped = [len(slips(sample.error for sample in samples[enable:end])) for enable, end in zip(enables, ends)]
+        turns = [sum(before.early != after.early for before, after in zip(samples[enable:end], samples[enable + 1:end]))
+                 for enable, end in zip(enables, ends)]
+        record.check(min(slipped) >= 2 and min(turns) >= 4, f"{label}: slips {slipped} and decision turns {turns} in the acquisitions")
+        downs = step_downs(samples)
+        after = [position - max((enable for enable in enables if enable <= position), default=starts[0]) for position in downs]
+        record.check(not downs, f"{label}: gain stepped down {len(downs)} times, at {after[:4]} updates after the enable")
+        record.check(not any(sample.locked for sample in samples), f"{label}: lock claimed on a slipping loop")
+
+        leads = decision_leads([sample.early for sample in samples], counted.falls, enables[0], ends[0])[:4]
+        leads_seen += leads
+        record.figures[label] = {
+            "slips": slipped,
+            "decision_turns": turns,
+            "step_downs_after_enable": after[:8],
+            "highest_gain_steps": [max(sample.gain_step for sample in samples[begin:end]) for begin, end in zip(starts, ends)],
+            "decision_lead_updates": leads,
+        }
+    return leads_seen
+
+
+@case
+async def slip_guard(dut, record):
+    leads = await slip_guard_runs(dut, record, GUARD_OFFSETS_PS)
+    record.check(GUARD_REACH in leads, f"no decision led its count by {GUARD_REACH} update (leads {sorted(set(leads))}), so the reach was not tried")
+
+
+@case
+async def slip_guard_wide(dut, record):
+    leads = await slip_guard_runs(dut, record, WIDE_OFFSETS_PS)
+    await slip_guard_runs(dut, record, GUARD_OFFSETS_PS[:1], counter_delay_ps=ROUTED_COUNT_LAG_PS)
+    record.check(leads and max(leads) > GUARD_REACH, f"no decision led its count by more than {GUARD_REACH} update (leads {sorted(set(leads))})")
 
 
 def pump_runs(samples) -> tuple[list[int], list[int]]:
@@ -933,7 +1084,7 @@ async def beyond_hold(dut, record, base, n: int, codes: int, starts: int = FAR_S
 
         # each step-down: updates after the enable, new step, code - balance, updates since the last slip and
         # since the last count other than one, and the slip rule's verdict on the reversal that it follows
-        ruled = ruled_reversals((sample.early for sample in samples), counted.falls, enable - 1)
+        ruled = ruled_reversals((sample.early for sample in samples), counted.falls, enable - 1, restart=pump)
         downs = []
         for position in step_downs(samples[:enable + LOCK_LIMIT]):
             last = max((slip for slip in slipped if slip <= position), default=None)
@@ -1018,7 +1169,7 @@ async def far_start(dut, record, base, n: int, codes: int, starts: int = FAR_STA
         record.check(irregular and irregular[0] < EARLY_SLIP, f"{label}: no slip in the feedback count in the first {EARLY_SLIP} updates after the enable")
 
         # reversals as the integrator rules them, from the first pair of decisions it compares
-        ruled = ruled_reversals((sample.early for sample in samples), counted.falls, enable - 1)
+        ruled = ruled_reversals((sample.early for sample in samples), counted.falls, enable - 1, restart=pump - origin)
         downs = step_downs(samples)
         for position in downs:
             reversal = position - DECISION_TO_STEP
@@ -1123,6 +1274,14 @@ async def sp1_frequency_step(dut, record):
     record.check(DAC_SEARCH not in {state_of(sample) for sample in followed}, "the DAC search ran again")
     record.check(set_at is not None, "tracking bit never set")
     record.check(cleared_at is not None and not any(bit for position, bit in reads if position >= cleared_at), "tracking bit not cleared for good")
+
+    # the tracking pin beside locked, against its definition and against the STATUS bit read an update later
+    pins = [sample.tracking for sample in followed]
+    record.check(any(pins), "tracking pin never set")
+    wrong = [position for position, sample in enumerate(followed) if sample.tracking != (sample.locked and sample.gain_step != FINAL_STEP)]
+    record.check(not wrong, f"tracking pin differs from locked with the gain above its final step at {len(wrong)} updates, first at {wrong[:1]}")
+    unread = [position for position, bit in reads if position > 0 and bit != bool(followed[position - 1].tracking)]
+    record.check(not unread, f"STATUS tracking bit differs from the pin of the update before at {len(unread)} reads")
     settled = sum(sample.code for sample in followed[-WINDOW:]) / WINDOW
     record.check(abs(settled - after) <= 2, f"code settled at {settled:.1f}, the balance is {after:.1f}")
 
@@ -1139,5 +1298,9 @@ async def sp1_frequency_step(dut, record):
         tracking_cleared_updates=cleared_at,
         tracking_cleared_us=lock_time_us(cleared_at),
         peak_error_ps=round(max(abs(sample.error) for sample in followed) * 1e12, 1),
+        tracking_pin_updates=sum(pins),
+        tracking_pin_first=next((position for position, pin in enumerate(pins) if pin), None),
+        peak_error_tracking_ps=round(max((abs(sample.error) for sample in followed if sample.tracking), default=0.0) * 1e12, 1),
+        peak_error_locked_not_tracking_ps=round(max((abs(sample.error) for sample in followed if sample.locked and not sample.tracking), default=0.0) * 1e12, 1),
         gain_steps=gains,
     )

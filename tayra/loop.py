@@ -2,6 +2,7 @@ import argparse
 import concurrent.futures
 import json
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -12,8 +13,6 @@ from .decks import F_REF, GEAR, KIT_CELLS, SOURCE_OHMS, T_REF, Corner, pwl_clock
 from .follow import Progress
 from .measure import MeasureError
 
-N = 8
-F_TARGET = N * F_REF
 START_ERROR = 50e-12
 STEP_SIGNS = (1, -1)
 # the pump is enabled once the divider's count is regular, about eight output cycles from the start
@@ -21,32 +20,37 @@ PUMP_ENABLE = 2.6e-9
 WINDOW = 20
 LATENCY = 2
 FINAL_GAIN_STEP = 4
-# the run ends this many updates after the transistors' own final gain step: the code walks to its balance at
-# 2^-6 LSB an update, and at tt a window 10 updates after the final step drifted 3.25 ps on transistors
-# against 1.7 ps in the model, while the model's windows 20 after it drift 0.9 ps at most at every corner
-SETTLE = 20
-TAIL = WINDOW + SETTLE
-# the model's plan, which caps the run, adds this margin to its own final gain step for the settling
-# and for the transistors' step coming up to 18 updates later
-MARGIN = SETTLE + 18
-# the loop starts this many LSB below the code that gives 3.2 GHz, so the integral path must raise it
-CODE_OFFSET = -4
-# the maximum time step of every run, from the comparison in doc/step_size.rst
-STEP = 4e-12
-# a planned run beyond this takes a corner past 30 minutes on a quiet machine: 3.3 minutes of block
-# runs, then 8.3 s an update at the 4 ps step
-LONGEST_UPDATES = 190
-# the run of the opposite step lasts the model's compared window and this many updates more
-OPPOSITE_MARGIN = 10
-# a halted run is cut short once its code has run this far from the start code, eight times the start's
-# offset and several times the acquisition's overshoot, since no lock can follow within the run
-RUNAWAY_LSB = 32
-# the frequency step starts this many LSB below the code that gives 3.2 GHz, about 0.6 %, so that the
+# the +50 ps run starts part way down the gain schedule, at 2^-5 LSB, on the model's balance rounded to a code, and
+# steps down once before the final step; the flop's decision holds a band of 2 to 3 ps, so every reversal at a small
+# gain takes tens of updates, and at tt a start at 1/16 LSB one code below the balance ran 119 updates against about 80
+# from here. the -50 ps run from the same code and the frequency step start from the integrator's reset at 1 LSB and
+# show the acquisition and the sign of the integral path
+MAIN_GAIN_STEP = 3
+MAIN_CODE_OFFSET = 0
+# the +50 ps run ends once 20 updates at the final step have passed and the integrator has seen its decision reverse
+# there, and this many updates more, so that the window holds decisions of both signs at the final step
+AFTER_REVERSAL = 2
+# the cap on the +50 ps run: the model's own end by the same rule, and this margin for the flop's decision hysteresis
+# of 2 to 3 ps, which the model lacks; at 2^-6 LSB an update it takes about 30 updates to cross 0.4 LSB
+CAP_MARGIN = 48
+# a corner past this many minutes takes the specification's two-run form, which is not built
+LONGEST_MINUTES = 30
+# the -50 ps and frequency-step runs last the model's compared window and this many updates more
+OPPOSITE_MARGIN = 3
+# a run is cut short once its code lies this far from the model's balance, more than the frequency step's start
+# and twice the limit cycle's swing at 1 LSB above it, since no lock can follow within the run; a cut acquisition
+# run stops the +50 ps run as well
+RUNAWAY_LSB = 24
+# the frequency step starts this many LSB below the code that gives N f_ref, about 0.6 %, so that the
 # proportional path holds it near the end of its linear range; it starts 25 ps late, the way the slow
 # oscillator drifts, because from zero error the first decision is a toss-up, and a first decision early at tt
 # reversed at once and stepped the gain down in the transistor run but not in the model
 FREQUENCY_CODE_OFFSET = -12
 FREQUENCY_START_ERROR = 25e-12
+# the maximum time step of every run, from the comparison in doc/step_size.rst
+STEP = 4e-12
+# runs whose figures come at the end, the flop seeds and the sampler, give the cores to the chain before the loop runs
+SIDE_NICE = 5
 
 # the start run ends with one reference edge, which times the reference buffer
 START_STOP = 7e-9
@@ -65,14 +69,18 @@ CORE_PFD_IDLE = {"upb": 1, "dni": 0}
 CONTROL_DIODE = "@n.xcore.xvco.npctl[ids]"
 GAIN_NODES = ("gain0", "gain1", "gain2")
 RUNAWAY_NODE = "runaway"
+SETTLED_NODE = "settled"
+RUN_WRAPPER = Path(__file__).resolve().parent.parent / "benches" / "tayra_integrator_run.sv"
+RUN_TOP = "tayra_integrator_run"
 CODE_NODES = tuple(f"code{i}" for i in range(10))
 RECORDED = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vco_out)", "v(clk_out)", "v(early)", "i(vdd)", CONTROL_DIODE,
             *[f"v({node})" for node in CODE_NODES], *[f"v({node})" for node in GAIN_NODES]]
 
 
 class Bench:
-    def __init__(self, corner, pump):
+    def __init__(self, corner, pump, n):
         self.corner = corner
+        self.n = n
         self.folder = corner.folder
         self.folder.mkdir(parents=True, exist_ok=True)
         # the kit cells' schematics, like the blocks: their extracted netlists double the run time
@@ -80,6 +88,8 @@ class Bench:
         self.core = Path(__file__).resolve().parent.parent.joinpath("circuits", "pll_core.sp").read_text()
         self.pump = pump
         self.times = {}
+        self.cpu = {}
+        self.stops = {}
 
     def prelude(self, title):
         return "\n".join([
@@ -91,22 +101,27 @@ class Bench:
             "vdd vdd 0 {vdd}",
         ])
 
-    def run(self, name, text, vectors, halt=None):
+    def run(self, name, text, vectors, halt=None, cancel=None):
         started = time.monotonic()
-        log = spice.run(text, self.folder, name, None, commands=[f"wrdata {name}.data " + " ".join(vectors)], halt=halt)
+        usage = {}
+        log = spice.run(text, self.folder, name, None, commands=[f"wrdata {name}.data " + " ".join(vectors)], halt=halt,
+                        cancel=cancel, usage=usage)
         integrator.check_cosim_log(log)
         self.times[name] = time.monotonic() - started
+        self.cpu[name] = usage["cpu_s"]
+        self.stops[name] = spice.aborted_at(log, self.folder / f"{name}.log")
         return spice.read_wrdata(self.folder / f"{name}.data", vectors)
 
-    def loop_deck(self, band, start_code, edges, stop, title, release=None):
+    def loop_deck(self, band, start_code, edges, stop, title, release=None, gain_step=0):
         """The whole loop on transistors, with the reference's rising edges at the given times.
 
-        The integrator is held in reset, at the start code with its gain at 1 LSB, until
-        release, or through the whole run without one."""
+        The integrator is held in reset, at the start code and gain step, until release, or through
+        the whole run without one."""
         vdd = self.corner.vdd
-        vvp = integrator.compile_for_cosim(self.folder, reset_code=start_code)
+        vvp = integrator.compile_for_cosim(self.folder, reset_code=start_code, top=RUN_TOP, sources=(RUN_WRAPPER,),
+                                           parameters={"START_GAIN_STEP": gain_step, "WINDOW": WINDOW, "AFTER": AFTER_REVERSAL})
         ties = []
-        for name, value in [*[(f"band{i}", band >> i & 1) for i in range(4)], *[(f"n{i}", N >> i & 1) for i in range(4)]]:
+        for name, value in [*[(f"band{i}", band >> i & 1) for i in range(4)], *[(f"n{i}", self.n >> i & 1) for i in range(4)]]:
             cell = "TIEHIx1_ASAP7_75t_R" if value else "TIELOx1_ASAP7_75t_R"
             ties.append(f"xtie_{name} 0 vdd {name} {cell}")
         codes = " ".join(CODE_NODES)
@@ -137,7 +152,8 @@ class Bench:
             "* the integrator's enable is tied high, because the run starts after the sequencer's hold of 128 updates",
             "vload load 0 0",
             *integrator.cosim_lines(vvp.name, clock="xcore.ref", early="early", load="load", codes=CODE_NODES, gains=GAIN_NODES,
-                                    vdd=vdd, preset=start_code, enable=True, reset_end=stop + T_REF if release is None else release),
+                                    vdd=vdd, preset=start_code, enable=True, reset_end=stop + T_REF if release is None else release,
+                                    extra_outputs=(SETTLED_NODE,)),
             ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in volts.items()),
             ".save " + " ".join(RECORDED),
             *parameters.transient(STEP, stop),
@@ -171,29 +187,33 @@ class Bench:
             raise MeasureError(f"the divider gave no feedback edge between {after * 1e9:g} and {PROBE_EDGE * 1e9:g} ns")
         return early, float(later[0]), delay
 
-    def loop(self, name, band, start_code, early, first, updates, halt=False):
+    def update_cpu_s(self):
+        """Processor seconds of one update of the loop deck, from the start run less the free run, which share their operating point."""
+        extra = (self.cpu["start"] - self.cpu["free"]) / (START_STOP - (PUMP_ENABLE + 0.2e-9))
+        return max(extra, 0.0) * T_REF
+
+    def loop(self, name, band, start_code, early, first, updates, center, gain_step=0, halt=False, cancel=None):
         """A loop run from the step at the reference edge first, with reference edges for the given updates.
 
-        With halt, the run ends TAIL updates after the gain step first reaches its final value,
-        or after the given updates where it never does, or at once where the code runs away."""
+        With halt, the run ends where the integrator's wrapper reads settled, or after the given updates
+        where it never does. Every run is cut where its code lies RUNAWAY_LSB from the center code."""
         edges = early + [first + k * T_REF for k in range(updates + 1)]
         stop = first + (updates + 0.6) * T_REF
-        deck = self.loop_deck(band, start_code, edges, stop, f"tayra closed loop, {name}", release=first + T_REF / 2)
-        # the final step is the only one with bit 2 set, and a gain bit above 0.8 vdd is set
-        level = 0.8 * self.corner.vdd
-        condition = f"v({GAIN_NODES[2]}) > {level:.4g}"
+        deck = self.loop_deck(band, start_code, edges, stop, f"tayra closed loop, {name}", release=first + T_REF / 2, gain_step=gain_step)
+        deck = runaway_deck(deck, center, self.corner.vdd, first + T_REF / 2)
+        abort = (RUNAWAY_NODE, 0.5)
         if not halt:
-            return self.run(name, deck, RECORDED)
-        return self.run(name, runaway_deck(deck, start_code, self.corner.vdd, first + T_REF / 2), RECORDED,
-                        halt=(condition, (TAIL + 0.6) * T_REF, (RUNAWAY_NODE, 0.5)))
+            return self.run(name, deck, RECORDED, halt=(None, None, abort), cancel=cancel)
+        condition = f"v({SETTLED_NODE}) > {0.8 * self.corner.vdd:.4g}"
+        return self.run(name, deck, RECORDED, halt=(condition, 0.6 * T_REF, abort), cancel=cancel)
 
 
-def runaway_deck(deck, start_code, vdd, after):
-    """The deck with a bench node at 1 V while the integrator's code lies RUNAWAY_LSB or more from the start code.
+def runaway_deck(deck, center, vdd, after):
+    """The deck with a bench node at 1 V while the integrator's code lies RUNAWAY_LSB or more from the center code.
 
     The node stays at 0 V up to after, since the bridges hold code 0 at the operating point."""
     code = " + ".join(f"(v({node}) > {vdd / 2:.4g} ? {1 << bit} : 0)" for bit, node in enumerate(CODE_NODES))
-    low, high = start_code - RUNAWAY_LSB, start_code + RUNAWAY_LSB
+    low, high = center - RUNAWAY_LSB, center + RUNAWAY_LSB
     line = f"b{RUNAWAY_NODE} {RUNAWAY_NODE} 0 v=(time > {after:.6g} && (({code}) >= {high} || ({code}) <= {low})) ? 1 : 0"
     lines = deck.rstrip().splitlines()
     if lines[-1].strip().lower() == ".end":
@@ -212,7 +232,7 @@ def early_edges(feedback, lead):
     return early
 
 
-def loop_gain(kp, frequency=F_TARGET):
+def loop_gain(kp, frequency):
     """a = T K_p / f, the share of a phase error that one update removes."""
     return T_REF * kp / frequency
 
@@ -222,12 +242,40 @@ def asymmetry_pct(first, second):
     return abs(first - second) / ((first + second) / 2) * 100
 
 
-def planned_updates(gain_steps, margin=MARGIN, window=WINDOW):
-    """Updates to run: until the gain step reaches its final value, a margin, then the lock window."""
-    reached = np.flatnonzero(np.asarray(gain_steps) >= FINAL_GAIN_STEP)
-    if not reached.size:
-        raise MeasureError(f"the model's gain step never reaches {FINAL_GAIN_STEP} in {len(gain_steps)} updates")
-    return int(reached[0]) + margin + window
+def settled_update(gain_steps, early, window=WINDOW, after=AFTER_REVERSAL, latency=LATENCY):
+    """The update at whose end a run settles by the rule of its integrator's wrapper, from one gain step and decision an update.
+
+    The wrapper counts updates at the final step and sees each decision `latency` updates late; it
+    settles once `window` updates at the final step have passed, the decision it sees has reversed
+    there, and `after` updates more have passed. None where the record never settles."""
+    gain_steps = np.asarray(gain_steps)
+    early = np.asarray(early, dtype=bool)
+    if gain_steps.ndim != 1 or gain_steps.shape != early.shape or not gain_steps.size:
+        raise MeasureError(f"need one gain step and one decision an update, got {gain_steps.shape} and {early.shape}")
+    at_final, since, first, turned = 0, 0, None, False
+    for k in range(gain_steps.size):
+        seen = bool(early[k - latency]) if k >= latency else False
+        if gain_steps[k] != FINAL_GAIN_STEP:
+            at_final, since, first, turned = 0, 0, None, False
+            continue
+        if turned:
+            since += 1
+        at_final += 1
+        if first is None:
+            first = seen
+        elif seen != first:
+            turned = True
+        if at_final >= window and turned and since >= after:
+            return k
+    return None
+
+
+def planned_cap(gain_steps, early, margin=CAP_MARGIN):
+    """Updates to allow the +50 ps run: where the model's own run settles by the wrapper's rule, and a margin."""
+    settled = settled_update(gain_steps, early)
+    if settled is None:
+        raise MeasureError(f"the model's run never settles at the final gain step in {len(gain_steps)} updates")
+    return settled + 1 + margin
 
 
 def compared_updates(early, latency=LATENCY, margin=OPPOSITE_MARGIN):
@@ -236,6 +284,13 @@ def compared_updates(early, latency=LATENCY, margin=OPPOSITE_MARGIN):
     if reversal is None:
         raise MeasureError(f"the model's decision never reverses in {len(early)} updates")
     return reversal + latency + 1 + margin
+
+
+def projected_minutes(block_minutes, updates, cpu_s_per_update):
+    """Minutes of a corner whose block phase took block_minutes, with a loop run of the given updates at the given processor rate."""
+    if not (block_minutes >= 0 and updates > 0 and cpu_s_per_update > 0):
+        raise MeasureError(f"cannot project from {block_minutes} minutes, {updates} updates and {cpu_s_per_update} s an update")
+    return block_minutes + updates * cpu_s_per_update / 60
 
 
 def bits_at(data, nodes, times, half):
@@ -264,19 +319,19 @@ def response(data, vdd, ref_first):
             "early": np.interp(middle, data["time"], data["v(early)"]) > half}
 
 
-def analyse(data, vdd, ref_first, start_code, balance):
+def analyse(data, vdd, ref_first, start_code, balance, n):
     """Lock figures of a loop run from its recorded vectors, with the first compared reference edge as seen behind the buffer."""
     half = vdd / 2
     run = response(data, vdd, ref_first)
     ref_times, errors, cycles = run["ref"], run["errors"], run["cycles"]
     counts = np.rint(cycles).astype(int)
-    report = measure.lock_report(counts, errors, N, WINDOW)
+    report = measure.lock_report(counts, errors, n, WINDOW)
     integral = measure.integral_report(run["code"], run["gain_step"], run["early"], start_code, balance, WINDOW, final_step=FINAL_GAIN_STEP)
 
     window_start, window_stop = ref_times[-WINDOW], ref_times[-1] + T_REF
     clock_edges = measure.crossings(data["time"], data["v(clk_out)"], half, "rise")
     clock_edges = clock_edges[(clock_edges >= window_start) & (clock_edges < window_stop)]
-    spur = measure.spur_dbc(clock_edges, F_REF, F_TARGET)
+    spur = measure.spur_dbc(clock_edges, F_REF, n * F_REF)
     power = measure.power_mw(data["time"], data["i(vdd)"], vdd, window_start, window_stop)
 
     reasons = [report.reason] if report.reason else []
@@ -288,7 +343,7 @@ def analyse(data, vdd, ref_first, start_code, balance):
         "final_error_ps": report.mean_error * 1e12,
         "window_worst_ps": report.worst_error * 1e12,
         "window_drift_ps": report.drift * 1e12,
-        "cycles_error_max": float(np.max(np.abs(cycles[-WINDOW:] - N))),
+        "cycles_error_max": float(np.max(np.abs(cycles[-WINDOW:] - n))),
         "spur_dbc": spur.worst_dbc,
         "spur_fref_dbc": spur.ref_dbc,
         "spur_half_fref_dbc": spur.half_ref_dbc,
@@ -304,18 +359,40 @@ def analyse(data, vdd, ref_first, start_code, balance):
     return figures, trace
 
 
-def agreement(parameters_, band, start_code, temperature, run, sign):
+def acquisition(run, lag=LATENCY + 1, least=10e-12):
+    """Why an acquisition run from the integrator's reset fails to correct its error with the right sign, or None.
+
+    While the phase error keeps the sign it starts with, more than `least` from zero, the code must
+    move with it `lag` updates later: up for a late error, down for an early one."""
+    errors = np.asarray(run["errors"], dtype=float)
+    codes = np.asarray(run["code"])
+    if errors.size != codes.size or errors.size <= lag + 1:
+        raise MeasureError(f"{errors.size} errors and {codes.size} codes do not make an acquisition run")
+    sign = 1 if errors[0] > 0 else -1
+    held = np.flatnonzero(sign * errors <= least)
+    held = int(held[0]) if held.size else errors.size
+    if held < 2:
+        return f"the error starts at {errors[0] * 1e12:.1f} ps, within {least * 1e12:g} ps of zero or leaving its side at once"
+    stop = min(held + lag, codes.size - 1)
+    moved = int(codes[stop] - codes[lag])
+    if moved * sign <= 0:
+        side = "late" if sign > 0 else "early"
+        return f"{held} updates {side} by more than {least * 1e12:g} ps moved the code by {moved:+d} LSB"
+    return None
+
+
+def agreement(parameters_, n, band, start_code, temperature, run, sign, gain_step=0):
     """The sign-off model from the same start as a transistor run, and its step_error_pct against it."""
-    loop = model.Loop(parameters_, N, band, start_code, float(run["errors"][0]), temperature, gain_step=0, from_reset=True)
+    loop = model.Loop(parameters_, n, band, start_code, float(run["errors"][0]), temperature, gain_step=gain_step, from_reset=True)
     compared = loop.run(len(run["errors"]))
     result = measure.step_error_pct(compared["error"], compared["early"], run["errors"], run["early"], sign * START_ERROR, LATENCY)
     return result, compared
 
 
-def signoff_model(tuning, path, sampler_offset):
+def signoff_model(tuning, path, sampler_offset, n):
     """The model bench's parameters at this corner: tuning, proportional path and sampler offset from the same block runs."""
     return model.Parameters(tuning, path["kp_early"], path["kp_late"], path["linear"], path["e_pfd"], path["d"], sampler_offset,
-                            high_fraction=(N // 2) / N)
+                            high_fraction=(n // 2) / n)
 
 
 def outcome(future):
@@ -331,50 +408,52 @@ def main(argv=None):
     parser.add_argument("--preset-only", action="store_true", help="stop after the block runs and the model's plan")
     options = parser.parse_args(argv)
     corner = Corner.from_environment()
+    n = parameters.divide_ratio()
+    target = n * F_REF
     progress = Progress(corner.folder)
     temperature = corner.temperature
     missing = []
+    print(f"divide = {n}")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=parameters.ANCHOR_PARTS + 8) as pool:
         # block runs, each in a folder of its own, the flop's seeds and the sampler beside the tuning
-        progress("block runs: tuning, pump reference, sampler offset and 16 flop seeds side by side")
-        flop = pool.submit(lambda: flop_offset.run(corner, corner.folder / "flop")[0])
+        progress(f"block runs at N = {n}: tuning, pump reference, sampler offset and 16 flop seeds side by side")
+        flop = pool.submit(lambda: flop_offset.run(corner, corner.folder / "flop", nice=SIDE_NICE)[0])
         sampler = pool.submit(lambda: parameters.Runs(corner.within("sampler")).sampler_offset())
         pump = pool.submit(lambda: parameters.Runs(corner.within("pump")).pump_levels())
         runs = parameters.Runs(corner.within("tuning"))
         band_frequencies, band_times = parameters.band_points(parameters.band_runs(corner, pool))
         runs.times |= band_times
-        band = parameters.nearest_band(band_frequencies)
+        band = parameters.nearest_band(band_frequencies, target)
         progress(f"bands: band {band} runs at {band_frequencies[band] / 1e9:.4f} GHz at mid code")
         dac = parameters.dac_runs(corner, band, pool)
         runs.pump = pump.result()
         proportional = pool.submit(runs.proportional, band, parameters.MID_CODE)
         points = parameters.dac_points(dac)
-        tuning = parameters.tuning_from(band_frequencies, points)
-        preset = parameters.proportional_preset(tuning, points, temperature)
-        progress(f"dac: {preset['code']} is the code nearest {F_TARGET / 1e9:g} GHz")
+        tuning = parameters.tuning_from(band_frequencies, points, target=target)
+        preset = parameters.proportional_preset(tuning, points, temperature, target)
+        balance = model.balance_code(tuning, band, n, temperature)
+        main_code = int(round(balance)) + MAIN_CODE_OFFSET
+        codes = {"loop": main_code, "opposite": main_code, "frequency": preset["code"] + FREQUENCY_CODE_OFFSET}
+        progress(f"dac: {preset['code']} is the code nearest {target / 1e9:g} GHz, the model's balance {balance:.2f}")
+
+        # start runs beside the proportional run; the two phase steps start from the same code, so they share theirs
+        progress(f"start runs at band {band}, codes {main_code} and {codes['frequency']}, beside the proportional run")
+        benches = {name: Bench(corner if name == "loop" else corner.within(name), runs.pump, n) for name in codes}
+        starts = {name: pool.submit(benches[name].start, band, codes[name]) for name in ("loop", "frequency")}
+        path = parameters.proportional_path(proportional.result(), preset)
+        progress("proportional path measured")
         offset, failure = outcome(sampler)
         if failure:
             missing.append(f"sampler offset: {failure}")
 
-        # start runs beside the proportional run, from the code the integral path must raise
-        start_code = preset["code"] + CODE_OFFSET
-        frequency_code = preset["code"] + FREQUENCY_CODE_OFFSET
-        progress(f"start runs at band {band}, codes {start_code} and {frequency_code}, beside the proportional run")
-        bench = Bench(corner, runs.pump)
-        stepped = Bench(corner.within("frequency"), runs.pump)
-        stepped_start = pool.submit(stepped.start, band, frequency_code)
-        early, feedback_first, delay = bench.start(band, start_code)
-        path = parameters.proportional_path(proportional.result(), preset)
-        progress("proportional path measured")
-
-        # preset from the sign-off model
-        signed_off = signoff_model(tuning, path, 0.0 if offset is None else offset)
-        balance = model.balance_code(tuning, band, N, temperature)
+        # the sign-off model and its plans
+        signed_off = signoff_model(tuning, path, 0.0 if offset is None else offset, n)
         hz_per_code = preset["hz_per_code"]
-        a = loop_gain((path["kp_early"] + path["kp_late"]) / 2)
-        figures = {"preset_band": band, "preset_code": preset["code"], "balance_code": balance, "start_code": start_code,
-                   "start_f_mhz": tuning.frequency(band, start_code, temperature) / 1e6, "hz_per_code": hz_per_code,
+        a = loop_gain((path["kp_early"] + path["kp_late"]) / 2, target)
+        figures = {"preset_band": band, "preset_code": preset["code"], "balance_code": balance, "start_code": codes["loop"],
+                   "start_gain_step": MAIN_GAIN_STEP, "opposite_code": codes["opposite"], "frequency_code": codes["frequency"],
+                   "start_f_mhz": tuning.frequency(band, codes["loop"], temperature) / 1e6, "hz_per_code": hz_per_code,
                    "e_pfd_ps": path["e_pfd"] * 1e12, "kp_early": path["kp_early"], "kp_late": path["kp_late"],
                    "kp_asymmetry_pct": asymmetry_pct(path["kp_early"], path["kp_late"]), "a_loop": a,
                    "prop_linear_ps": path["linear"] * 1e12, "prop_delay_fraction": path["d"]}
@@ -388,64 +467,103 @@ def main(argv=None):
             raise SystemExit(f"loop: the proportional path gives a = {a:.3f} and e_pfd = {path['e_pfd'] * 1e12:.0f} ps "
                              f"at {corner.name}, so the loop can't be started from the preset")
 
-        # run lengths from the model: the step's plan caps the halted run, and the opposite step's window sets its run
-        planned = model.Loop(signed_off, N, band, start_code, START_ERROR, temperature, gain_step=0, from_reset=True).run(400)
-        cap = planned_updates(planned["gain_step"])
-        opposite = model.Loop(signed_off, N, band, start_code, -START_ERROR, temperature, gain_step=0, from_reset=True).run(100)
-        opposite_updates = compared_updates(opposite["early"])
-        frequency_plan = model.Loop(signed_off, N, band, frequency_code, FREQUENCY_START_ERROR, temperature, gain_step=0, from_reset=True).run(100)
+        planned = model.Loop(signed_off, n, band, codes["loop"], START_ERROR, temperature, gain_step=MAIN_GAIN_STEP,
+                             from_reset=True).run(400)
+        cap = planned_cap(planned["gain_step"], planned["early"])
+        opposite_plan = model.Loop(signed_off, n, band, codes["opposite"], -START_ERROR, temperature, gain_step=0, from_reset=True).run(100)
+        opposite_updates = compared_updates(opposite_plan["early"])
+        frequency_plan = model.Loop(signed_off, n, band, codes["frequency"], FREQUENCY_START_ERROR, temperature, gain_step=0,
+                                    from_reset=True).run(100)
         frequency_updates = compared_updates(frequency_plan["early"])
         print(f"updates_cap = {cap}")
         print(f"opposite_updates = {opposite_updates}")
         print(f"frequency_updates = {frequency_updates}")
         if options.preset_only:
             return 0
-        longest = max(cap - MARGIN + SETTLE, opposite_updates, frequency_updates)
-        if longest > LONGEST_UPDATES:
-            raise SystemExit(f"loop: the model plans {longest} updates at {corner.name}, beyond the "
-                             f"{LONGEST_UPDATES} that fit in 30 minutes; the two-run form that replaces the run there is not built")
 
-        # both steps: the step of the opposite sign in its own folder beside the halted run
+        # a corner that would pass 30 minutes at its cap takes the two-run form, which is not built
+        started = {name: future.result() for name, future in starts.items()}
+        started["opposite"] = started["loop"]
+        block_minutes = progress.minutes()
+        estimate = projected_minutes(block_minutes, cap, benches["loop"].update_cpu_s())
+        print(f"block_minutes = {block_minutes:.2f}")
+        print(f"projected_minutes_at_start = {estimate:.2f}")
+        if estimate > LONGEST_MINUTES:
+            raise SystemExit(f"loop: a run of {cap} updates takes {corner.name} to {estimate:.1f} minutes, past {LONGEST_MINUTES}; "
+                             "the two-run form that replaces the run there is not built")
+
+        # the three loop runs side by side, the acquisition runs checked first
+        early, feedback_first, delay = started["loop"]
         print(f"ref_buffer_delay_ps = {delay * 1e12:.3f}")
-        firsts = {sign: feedback_first - sign * START_ERROR - delay for sign in STEP_SIGNS}
-        other = Bench(corner.within("opposite"), runs.pump)
-        progress(f"loop runs: +50 ps step halted {TAIL} updates after its final gain step (cap {cap}), "
-                 f"-50 ps step for {opposite_updates} updates beside it")
-        opposite_run = pool.submit(other.loop, "loop_opposite", band, start_code, early, firsts[-1], opposite_updates)
-        stepped_early, stepped_first, stepped_delay = stepped_start.result()
-        progress(f"frequency step from code {frequency_code} for {frequency_updates} updates beside them")
-        frequency_run = pool.submit(stepped.loop, "loop_frequency", band, frequency_code, stepped_early,
-                                    stepped_first - FREQUENCY_START_ERROR - stepped_delay, frequency_updates)
-        data = bench.loop("loop", band, start_code, early, firsts[1], cap, halt=True)
-        progress(f"+50 ps step run done ({bench.times['loop'] / 60:.1f} min)")
-        opposite_data, failure = outcome(opposite_run)
+        firsts = {"loop": feedback_first - START_ERROR - delay}
+        firsts["opposite"] = started["opposite"][1] + START_ERROR - started["opposite"][2]
+        firsts["frequency"] = started["frequency"][1] - FREQUENCY_START_ERROR - started["frequency"][2]
+        progress(f"loop runs: +50 ps step from gain step {MAIN_GAIN_STEP} until settled (cap {cap}), -50 ps step for "
+                 f"{opposite_updates} and frequency step for {frequency_updates} updates from the integrator's reset, side by side")
+        cancel = threading.Event()
+        center = int(round(balance))
+        main_run = pool.submit(benches["loop"].loop, "loop", band, codes["loop"], early, firsts["loop"], cap, center,
+                               gain_step=MAIN_GAIN_STEP, halt=True, cancel=cancel)
+        side_runs = {pool.submit(benches[name].loop, f"loop_{name}", band, codes[name], started[name][0], firsts[name], updates,
+                                 center): name
+                     for name, updates in (("opposite", opposite_updates), ("frequency", frequency_updates))}
+        side_data, failures = {}, []
+        for future in concurrent.futures.as_completed(side_runs):
+            name = side_runs[future]
+            data, failure = outcome(future)
+            cut = benches[name].stops.get(f"loop_{name}")
+            if failure is None and cut is not None:
+                failure = f"the code ran {RUNAWAY_LSB} LSB from the balance at {center} and the run was cut at {cut * 1e9:.2f} ns"
+            elif failure is None:
+                try:
+                    side_data[name] = response(data, corner.vdd, firsts[name] + started[name][2])
+                    failure = acquisition(side_data[name])
+                except MeasureError as error:
+                    failure = f"MeasureError: {error}"
+            progress(f"{name} run done ({benches[name].times.get(f'loop_{name}', float('nan')) / 60:.1f} min)"
+                     + (f": {failure}" if failure else ""))
+            if failure:
+                failures.append(f"{name} run: {failure}")
+                cancel.set()
+        data, failure = outcome(main_run)
+        if failure is None and benches["loop"].stops["loop"] is not None:
+            failure = f"the code ran {RUNAWAY_LSB} LSB from the balance at {center} and the run was cut at {benches['loop'].stops['loop'] * 1e9:.2f} ns"
         if failure:
-            raise SystemExit(f"loop: the opposite step's run failed: {failure}")
-        progress("-50 ps step run done")
-        frequency_data, failure = outcome(frequency_run)
-        if failure:
-            raise SystemExit(f"loop: the frequency step's run failed: {failure}")
-        progress("frequency step run done")
+            failures.append(f"+50 ps run: {failure}")
+        else:
+            progress(f"+50 ps run done ({benches['loop'].times['loop'] / 60:.1f} min)")
         flips, failure = outcome(flop)
         if failure:
             missing.append(f"flop offsets: {failure}")
 
-    figures, trace = analyse(data, corner.vdd, firsts[1] + delay, start_code, balance)
+    if failures:
+        # an acquisition that corrects with the wrong sign, or runs away, leaves no lock to judge
+        for line in failures:
+            progress(f"not locked: {line}")
+        print("locked = 0")
+        print(f"bench_minutes = {progress.minutes():.2f}")
+        progress("done")
+        return 0
+
+    # the +50 ps run starts on the balance, so the sign of the integral path is judged on the acquisition runs alone
+    figures, trace = analyse(data, corner.vdd, firsts["loop"] + delay, codes["loop"], None, n)
     reason = figures.pop("reason")
+    loop_updates = figures["updates"]
 
     # model agreement on both signs and on the frequency step, each from its own run
-    runs_by_sign = {1: response(data, corner.vdd, firsts[1] + delay), -1: response(opposite_data, corner.vdd, firsts[-1] + delay)}
+    main_response = response(data, corner.vdd, firsts["loop"] + delay)
     compared = {}
-    stepped_run = None
     if offset is not None:
-        for sign, run in runs_by_sign.items():
-            result, compared[sign] = agreement(signed_off, band, start_code, temperature, run, sign)
+        for sign, name, run, step in ((1, "loop", main_response, MAIN_GAIN_STEP), (-1, "opposite", side_data["opposite"], 0)):
+            result, compared[sign] = agreement(signed_off, n, band, codes[name], temperature, run, sign, gain_step=step)
             label = "plus" if sign > 0 else "minus"
             figures[f"step_error_{label}_pct"] = result.error_pct
             figures[f"step_window_{label}"] = result.window
+            figures[f"step_difference_{label}_ps"] = float(np.max(np.abs(compared[sign]["error"][:result.window]
+                                                                             - run["errors"][:result.window]))) * 1e12
+        stepped_run = side_data["frequency"]
         try:
-            stepped_run = response(frequency_data, corner.vdd, stepped_first - FREQUENCY_START_ERROR)
-            frequency_model = model.Loop(signed_off, N, band, frequency_code, float(stepped_run["errors"][0]), temperature,
+            frequency_model = model.Loop(signed_off, n, band, codes["frequency"], float(stepped_run["errors"][0]), temperature,
                                          gain_step=0, from_reset=True).run(len(stepped_run["errors"]))
             result = measure.frequency_step_error_pct(frequency_model["error"], frequency_model["early"], stepped_run["errors"],
                                                       stepped_run["early"], LATENCY)
@@ -456,9 +574,16 @@ def main(argv=None):
             figures["step_error_frequency_pct"] = result.error_pct
             figures["step_window_frequency"] = result.window
             figures["frequency_step_peak_ps"] = float(np.max(np.abs(stepped_run["errors"][:result.window]))) * 1e12
+            figures["step_difference_frequency_ps"] = float(np.max(np.abs(frequency_model["error"][:result.window]
+                                                                          - stepped_run["errors"][:result.window]))) * 1e12
             compared[0] = frequency_model
         if "step_error_frequency_pct" in figures:
             figures["step_error_pct"] = max(figures["step_error_plus_pct"], figures["step_error_minus_pct"], figures["step_error_frequency_pct"])
+
+        # the sign convention of the sampler's offset shows where each places the lock: the same window, read from both
+        window = compared[1]["error"][-WINDOW:]
+        figures["model_window_mean_ps"] = float(np.mean(window)) * 1e12
+        figures["model_window_late_share"] = float(1 - np.mean(compared[1]["early"][-WINDOW:]))
 
     if flips is not None:
         flop = flop_offset.figures(flips)
@@ -466,10 +591,18 @@ def main(argv=None):
         figures |= flop
         figures["spe_ps"] = abs(figures["final_error_ps"]) + flop["flop_offset_3sigma_ps"]
 
-    trace |= {"corner": corner.name, "band": band, "start_code": start_code, "balance": balance, "proportional": path,
-              "a": a, "buffer_delay": delay, "planned_gain_step": [int(g) for g in planned["gain_step"][:cap]],
-              "opposite_errors": runs_by_sign[-1]["errors"].tolist(), "opposite_early": runs_by_sign[-1]["early"].tolist(),
-              "frequency_code": frequency_code, "frequency_errors": [] if stepped_run is None else stepped_run["errors"].tolist()}
+    # the corner's minutes at the cap, from this run's own processor rate
+    rate = benches["loop"].cpu["loop"] / loop_updates
+    figures["update_cpu_s"] = rate
+    figures["projected_minutes"] = projected_minutes(block_minutes, cap, rate)
+
+    trace |= {"corner": corner.name, "divide": n, "band": band, "start_code": codes["loop"], "start_gain_step": MAIN_GAIN_STEP,
+              "balance": balance, "proportional": path, "a": a, "buffer_delay": delay,
+              "planned_gain_step": [int(g) for g in planned["gain_step"][:cap]],
+              "opposite_code": codes["opposite"], "opposite_errors": side_data["opposite"]["errors"].tolist(),
+              "opposite_early": side_data["opposite"]["early"].tolist(), "opposite_codes": side_data["opposite"]["code"].tolist(),
+              "frequency_code": codes["frequency"], "frequency_errors": side_data["frequency"]["errors"].tolist(),
+              "frequency_codes": side_data["frequency"]["code"].tolist()}
     for sign, result in compared.items():
         key = {1: "model", -1: "opposite_model", 0: "frequency_model"}[sign]
         trace |= {f"{key}_error": [float(e) for e in result["error"]], f"{key}_early": [bool(e) for e in result["early"]]}
@@ -480,11 +613,19 @@ def main(argv=None):
         progress(f"not measured, so its figures are missing: {line}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for name, seconds in {**runs.times, **points["times"], **bench.times, "loop_opposite": other.times.get("loop_opposite", float("nan")),
-                          "loop_frequency": stepped.times.get("loop_frequency", float("nan"))}.items():
+    times = {**runs.times, **points["times"]}
+    for bench in benches.values():
+        times |= bench.times
+    for name, seconds in times.items():
         print(f"{name}_run_s = {seconds:.1f}")
+    for bench in benches.values():
+        for name, seconds in bench.cpu.items():
+            print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"bench_minutes = {progress.minutes():.2f}")
     progress("done")
+    if figures["projected_minutes"] > LONGEST_MINUTES:
+        raise SystemExit(f"loop: at its cap of {cap} updates {corner.name} would take {figures['projected_minutes']:.1f} minutes, "
+                         f"past {LONGEST_MINUTES}; the two-run form that replaces the run there is not built")
     return 0
 
 

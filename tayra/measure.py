@@ -421,7 +421,9 @@ def integral_report(codes, gain_steps, early, start_code, balance, window, final
     """Judge the integral path of a loop run, one value of each input per update from the step on.
 
     The gain step must have reached final_step and stayed there before the window,
-    and the code must end the run nearer its balance than it started."""
+    the window must hold decisions of both signs, since a window of one sign belongs to a
+    code still walking towards its balance, and where a balance is given the code must end
+    the run nearer it than it started."""
     codes = _vector(codes, "codes", window)
     gain_steps = _vector(gain_steps, "gain_steps", window)
     early = np.asarray(early, dtype=bool)
@@ -437,8 +439,13 @@ def integral_report(codes, gain_steps, early, start_code, balance, window, final
     elif gain_steps[0] != final_step and (settled is None or settled > window_start):
         reasons.append(f"the gain step reaches {final_step} at update {settled}, after the window's start at {window_start}")
 
+    window_early = early[window_start:]
+    if window_early.all() or not window_early.any():
+        side = "early" if window_early[0] else "late"
+        reasons.append(f"every decision of the window reads {side}, so the code is still walking")
+
     final = float(np.mean(codes[window_start:]))
-    if abs(final - balance) >= abs(start_code - balance):
+    if balance is not None and abs(final - balance) >= abs(start_code - balance):
         reasons.append(f"the code moves from {start_code:g} to {final:.2f}, away from its balance at {balance:.2f}")
     late_share = float(1 - early[window_start:].mean())
     return IntegralReport(late_share, final - start_code, settled, reasons)

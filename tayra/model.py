@@ -158,7 +158,10 @@ class Parameters:
     linear: float          # s, clip of the proportional path around e_pfd
     e_pfd: float           # s
     d: float               # share of the period before the new proportional current acts
-    sampler_offset: float  # s, added to the error before the sampler decides
+    # s, the error e_s at which the sampler's record turns from early to late: an error below it reads early.
+    # the sampler bench, the flop seeds and the model all use this one sign, so a positive offset means that a
+    # feedback edge that much after the reference edge still reads early
+    sampler_offset: float
     high_fraction: float = 0.5
 
     def __post_init__(self):
@@ -215,7 +218,8 @@ class Update:
 
 
 class Plant:
-    def __init__(self, parameters, n, temperature, error):
+    def __init__(self, parameters, n, temperature, error, reference=None):
+        """reference, if given, maps an update's index to its reference edge's phase in s, positive late."""
         if not 6 <= n <= 10:
             raise ModelError(f"N = {n} outside 6 to 10")
         if not -T_REF < error < T_REF:
@@ -226,12 +230,18 @@ class Plant:
         self.error = error
         self.index = 0
         self.held = 0.0
+        self.reference = reference
 
         # the feedback cycle before the start ran at N f_ref
-        rise = error - T_REF
+        rise = self.phase(0) + error - T_REF
         self.cycles = deque([(rise, rise + parameters.high_fraction * T_REF)], maxlen=8)
         self.transitions = deque([(rise + parameters.high_fraction * T_REF, 0)])
         self.started = False
+
+    def phase(self, index):
+        if self.reference is None:
+            return 0.0
+        return _number(self.reference(index), f"reference phase at update {index}")
 
     def proportional(self, error):
         p = self.parameters
@@ -254,7 +264,9 @@ class Plant:
 
     def update(self, band, code, pump, temperature=None):
         p = self.parameters
-        start = self.index * T_REF
+        phase = self.phase(self.index)
+        start = self.index * T_REF + phase
+        period = T_REF + self.phase(self.index + 1) - phase
         error = self.error
 
         # pfd, proportional path and tuning
@@ -269,12 +281,12 @@ class Plant:
         # phase
         if not self.started:
             self._schedule(start + error, frequency)
-        if error >= T_REF:
+        if error >= period:
             # the pfd still holds up at the next reference edge and ignores it,
             # so the same feedback edge is compared against that edge
-            after = error - T_REF
+            after = error - period
         else:
-            after = error + self.n / frequency - T_REF
+            after = error + self.n / frequency - period
             rise = self._schedule(start + error + self.n / frequency, frequency)
             # a feedback edge that comes while the pfd holds down is ignored
             while after <= -T_REF:
@@ -283,7 +295,7 @@ class Plant:
         self.error = after
 
         # sampler reads the feedback level, high is early
-        early = self.level(start - p.sampler_offset)
+        early = self.level(start + p.sampler_offset)
 
         # feedback transitions of this period, relative to the reference edge
         feedback = []
@@ -294,7 +306,7 @@ class Plant:
                 feedback.append((0.0, int(self.level(start))))
             self.started = True
         latest = 0.0
-        while self.transitions and self.transitions[0][0] < start + T_REF:
+        while self.transitions and self.transitions[0][0] < start + period:
             time, level = self.transitions.popleft()
             # an ignored edge of a fast slip can lie before this reference edge, where the
             # model learns of it; it is sent at once, 5 ps apart, so that the edge count stays exact
@@ -393,7 +405,7 @@ class Integrator:
         self.accumulator = accumulator
         if restart:
             self.skip = False
-        elif reversal:
+        elif reversal or not regular:
             self.skip = not slip_free
         if restart:
             self.seen = False
@@ -412,18 +424,20 @@ class Integrator:
 
 
 class Loop:
-    def __init__(self, parameters, n, band, code, error, temperature, gain_step=0, gain_floor=FINAL_STEP, from_reset=False):
+    def __init__(self, parameters, n, band, code, error, temperature, gain_step=0, gain_floor=FINAL_STEP, from_reset=False,
+                 reference=None):
         """from_reset starts the integrator as the RTL leaves its reset half an update after the step, else
-        its synchroniser starts full of the first decision, as after a run at this error."""
-        self.plant = Plant(parameters, n, temperature, error)
+        its synchroniser starts full of the first decision, as after a run at this error. reference is the plant's."""
+        self.plant = Plant(parameters, n, temperature, error, reference)
         self.band = band
-        early = None if from_reset else error + parameters.sampler_offset < 0
+        early = None if from_reset else error < parameters.sampler_offset
         self.integrator = Integrator(code, gain_step, early=early, gain_floor=gain_floor)
         self.code = code
         # the logic sees an update's feedback count through its synchroniser and a register three edges later
         self.counts = deque([True, True, True], maxlen=3)
 
-    def run(self, updates):
+    def run(self, updates, enable=True):
+        """enable=False holds the accumulator, which leaves the proportional path alone."""
         names = ("error", "early", "code", "gain_step", "frequency")
         result = {name: np.zeros(updates) for name in names}
         result["early"] = np.zeros(updates, dtype=bool)
@@ -440,7 +454,7 @@ class Loop:
             # the first update also carries the feedback's level at the start, which is no edge
             falls = [time for time, level in update.feedback if level == 0 and (time > 0 or self.plant.index > 1)]
             self.counts.append(len(falls) == 1)
-            self.code = self.integrator.clock(update.early, regular=regular)
+            self.code = self.integrator.clock(update.early, enable=enable, regular=regular)
         return result
 
 
@@ -456,6 +470,74 @@ def peaking_db(parameters, f0, points=4001):
     frequencies = np.linspace(0, F_REF / 2, points)
     # H(1) = 1, so rounding below 0 dB at dc is not a result
     return max(float(np.max(20 * np.log10(np.abs(transfer(parameters, f0, frequencies))))), 0.0)
+
+
+# a transfer run settles this many updates, then is read over whole periods of the modulation
+TRANSFER_SETTLE = 2048
+TRANSFER_UPDATES = 4000
+
+
+def tone_ratio(output, reference, frequency):
+    """Component of output at frequency over that of reference, two phase sequences of one sample an update."""
+    output = np.asarray(output, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if output.ndim != 1 or output.shape != reference.shape or output.size < 2:
+        raise ModelError(f"need two phase sequences of one length, got shapes {output.shape} and {reference.shape}")
+    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(reference)):
+        raise ModelError("a phase sample is not finite")
+    frequency = _number(frequency, "modulation frequency")
+    periods = frequency * T_REF * output.size
+    if not 0 < frequency < F_REF / 2 or abs(periods - round(periods)) > 1e-6:
+        raise ModelError(f"{frequency:.6g} Hz does not fill whole periods in {output.size} updates below f_ref/2")
+    basis = np.exp(-2j * np.pi * frequency * T_REF * np.arange(output.size))
+    tone = reference @ basis
+    if abs(tone) <= 1e-6 * np.sum(np.abs(reference)):
+        raise ModelError(f"the reference holds no tone at {frequency:.6g} Hz")
+    return complex(output @ basis / tone)
+
+
+def jitter_transfer(parameters, n, band, temperature, frequencies, amplitude, code=None, settle=TRANSFER_SETTLE,
+                    updates=TRANSFER_UPDATES, integrate=True):
+    """Output phase over reference phase of the locked loop at each modulation frequency, and the gear-ups seen.
+
+    Each frequency is a run of its own from a zero error at the balance code (or code) and the final gain step,
+    with the reference's phase amplitude sin(2 pi f k T) at update k. integrate=False holds the accumulator."""
+    amplitude = _number(amplitude, "amplitude")
+    if not 0 < amplitude < T_REF / 8:
+        raise ModelError(f"amplitude {amplitude:.6g} s outside 0 to T/8")
+    frequencies = _numbers(frequencies.tolist() if isinstance(frequencies, np.ndarray) else frequencies, "frequencies")
+    if not frequencies:
+        raise ModelError("no modulation frequency given")
+    if code is None:
+        code = int(balance_code(parameters.tuning, band, n, temperature))
+    window = np.arange(settle, settle + updates)
+    transfers = []
+    gear_ups = 0
+    for frequency in frequencies:
+        phases = amplitude * np.sin(2 * np.pi * frequency * T_REF * window)
+        # checked before the run, so that a garbled frequency costs nothing
+        tone_ratio(phases, phases, frequency)
+
+        def reference(index, frequency=frequency):
+            return amplitude * math.sin(2 * math.pi * frequency * T_REF * index)
+
+        loop = Loop(parameters, n, band, code, 0.0, temperature, gain_step=FINAL_STEP, gain_floor=FINAL_STEP, reference=reference)
+        result = loop.run(settle + updates, enable=integrate)
+        transfers.append(tone_ratio(result["error"][settle:] + phases, phases, frequency))
+        gear_ups += int(np.sum(np.diff(result["gain_step"]) < 0))
+    return {"transfer": np.array(transfers), "gear_ups": gear_ups}
+
+
+def transfer_peak(frequencies, transfers):
+    """Largest gain in dB of a measured transfer and the frequency where it lies, with no clamp at 0 dB."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.abs(np.asarray(transfers, dtype=complex))
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or not frequencies.size:
+        raise ModelError(f"need one transfer a frequency, got shapes {frequencies.shape} and {gains.shape}")
+    if not np.all(np.isfinite(frequencies)) or not np.all(np.isfinite(gains)) or not np.all(gains > 0):
+        raise ModelError("a frequency or transfer is not finite, or a transfer is zero")
+    index = int(np.argmax(gains))
+    return float(20 * np.log10(gains[index])), float(frequencies[index])
 
 
 def largest_tone(errors, f_ref, f_out):

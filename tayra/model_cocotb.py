@@ -13,6 +13,31 @@ DIVIDE_ADDRESS = 0
 RESET_PERIODS = 8
 
 
+class WatchedPlant(model.Plant):
+    """Plant that keeps, while watching, each update's phase error and its count of feedback rises.
+
+    A rise counts for the reference edge that it lies nearest, because in lock the error crosses zero and a
+    period that starts at the edge would then hold two rises and the next none."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.watching = False
+        self.errors = []
+        self.rises = []
+        self.carried = 0
+
+    def update(self, band, code, pump, temperature=None):
+        update = super().update(band, code, pump, temperature)
+        # the first update also carries the feedback's level at the start, which is no edge
+        rises = [time for time, level in update.feedback if level == 1 and (time > 0 or self.index > 1)]
+        near = sum(1 for time in rises if time < model.T_REF / 2)
+        count, self.carried = self.carried + near, len(rises) - near
+        if self.watching:
+            self.errors.append(update.error)
+            self.rises.append(count)
+        return update
+
+
 class Runs:
     """Longest run of one-sided decisions at the final gain step, and the gear-ups seen in lock."""
 
@@ -42,10 +67,11 @@ def settings():
     return parameters, cases
 
 
-async def cold_start(dut, parameters, n, temperature, error, updates, hooks=(), driver_temperature=None):
-    """Reset, set N during the bias wait, and run until lock or for the given updates."""
+async def cold_start(dut, parameters, n, temperature, error, updates, hooks=(), driver_temperature=None, hold=0):
+    """Reset, set N during the bias wait, and run until lock or for the given updates, then hold updates more
+    after a claim of lock, with the plant's errors and rises of those updates in the result."""
     # the divider's output is high for floor(N/2) of its N input cycles
-    plant = model.Plant(dataclasses.replace(parameters, high_fraction=(n // 2) / n), n, temperature, error)
+    plant = WatchedPlant(dataclasses.replace(parameters, high_fraction=(n // 2) / n), n, temperature, error)
     runs = Runs()
     driver = rtl_sim.HarnessDriver(dut, plant, temperature=temperature if driver_temperature is None else driver_temperature,
                                    hooks=[*hooks, runs])
@@ -56,15 +82,20 @@ async def cold_start(dut, parameters, n, temperature, error, updates, hooks=(), 
     driver.select(STATUS)
     last = await driver.run(updates, until=lambda sample: sample.locked == 1)
     locked = bool(last.locked)
-    return driver, {
+    result = {
         "locked": int(locked),
         "updates": last.index - released + 1,
         "lock_us": (last.index - released + 1) * model.T_REF * 1e6,
         "band": last.band,
         "code": last.code,
         "cal_failed": last.cal_failed,
-        "longest_run": runs.longest,
     }
+    if locked and hold:
+        plant.watching = True
+        await driver.run(hold)
+        plant.watching = False
+    result |= {"longest_run": runs.longest, "hold_errors_ps": [value * 1e12 for value in plant.errors], "hold_rises": plant.rises}
+    return driver, result
 
 
 @cocotb.test()
@@ -72,7 +103,8 @@ async def cold_starts(dut):
     parameters, cases = settings()
     figures = {}
     for case in cases["cold_start"]:
-        driver, result = await cold_start(dut, parameters, cases["n"], case["temperature"], case["error"], cases["cold_start_updates"])
+        driver, result = await cold_start(dut, parameters, cases["n"], case["temperature"], case["error"], cases["cold_start_updates"],
+                                          hold=cases["hold_updates"])
         result["updates_per_s"] = driver.rate()
         figures[case["name"]] = result
     rtl_sim.write_figures("cold_starts", figures)
@@ -107,7 +139,8 @@ async def worse_band_starts(dut):
             if state == DAC_SEARCH:
                 searched.append(sample.band)
 
-        driver, result = await cold_start(dut, plant_parameters, n, temperature, case["error"], cases["cold_start_updates"], hooks=[follow])
+        driver, result = await cold_start(dut, plant_parameters, n, temperature, case["error"], cases["cold_start_updates"], hooks=[follow],
+                                          hold=cases["hold_updates"])
         result |= {"better": better, "worse": worse, "searched_band": searched[-1] if searched else -1, "residual_pct": residual}
         figures[case["name"]] = result
     rtl_sim.write_figures("worse_band_starts", figures)

@@ -1,4 +1,5 @@
 import concurrent.futures
+import os
 import time
 
 import numpy as np
@@ -13,6 +14,10 @@ BANDS = 16
 CODE_BITS = 10
 MID_CODE = 512
 TARGET = 3.2e9
+# the loop and model benches run at N = 8 unless the environment gives another ratio, which reaches them through signoff sim
+DIVIDE_VARIABLE = "TAYRA_DIVIDE"
+DIVIDE = 8
+DIVIDES = range(6, 11)
 TEMPERATURES = (-40.0, 25.0, 125.0)
 
 # a step of the band or code bits lasts this long, and the frequency is read over its last 1.35 ns,
@@ -125,6 +130,15 @@ def temperature_factors(frequencies, own):
         raise MeasureError(f"a frequency over temperature is not positive: {frequencies}")
     temperatures = sorted(frequencies)
     return temperatures, [frequencies[temperature] / frequencies[own] for temperature in temperatures]
+
+
+def divide_ratio(environment=None):
+    """The divide ratio N of the loop and model benches, from TAYRA_DIVIDE or 8."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(DIVIDE_VARIABLE, str(DIVIDE)).strip()
+    if not text.isdigit() or int(text) not in DIVIDES:
+        raise SystemExit(f"{DIVIDE_VARIABLE}={text!r}: N must be a whole number from {DIVIDES[0]} to {DIVIDES[-1]}")
+    return int(text)
 
 
 def nearest_band(frequencies, target=TARGET):
@@ -518,9 +532,9 @@ def local_gain(anchors, code, span=128):
     return slope
 
 
-def tuning_from(band_frequencies, points, temperatures=None, factors=None):
+def tuning_from(band_frequencies, points, temperatures=None, factors=None, target=TARGET):
     """The model's tuning from the band run at mid code and the DAC's points on the band nearest the target."""
-    band = nearest_band(band_frequencies)
+    band = nearest_band(band_frequencies, target)
     anchors, fine = points["anchors"], points["fine"]
     missing = sorted(set(ANCHOR_CODES) - set(anchors)) + sorted(set(FINE_CODES) - set(fine))
     if missing:
@@ -536,17 +550,17 @@ def tuning_from(band_frequencies, points, temperatures=None, factors=None):
                         dac_codes=list(ANCHOR_CODES), dac_shares=[anchors[code][0] / f_zero for code in ANCHOR_CODES])
 
 
-def proportional_preset(tuning, points, temperature):
+def proportional_preset(tuning, points, temperature, target=TARGET):
     """Band and code of the proportional run, the code nearest the target, with the tuning's local slopes there."""
     band = tuning.dac_band
     # the nearest code, not a crossing, since a DAC with its bits out of order need not cross the target
-    code = int(np.argmin([abs(tuning.frequency(band, code, temperature) - TARGET) for code in range(1 << CODE_BITS)]))
+    code = int(np.argmin([abs(tuning.frequency(band, code, temperature) - target) for code in range(1 << CODE_BITS)]))
     hz_per_code = tuning.frequency(band, min(code + 1, 1023), temperature) - tuning.frequency(band, max(code - 1, 0), temperature)
     return {"band": band, "code": code, "hz_per_code": hz_per_code / 2, "hz_per_amp": local_gain(points["anchors"], code),
             "i_gm0": points["idle"]}
 
 
-def measure_corner(corner, log=print):
+def measure_corner(corner, n=DIVIDE, log=print):
     """Every block run that the model needs at this corner, as model.Parameters and the figures behind them.
 
     The runs go side by side, each in its own folder: the bands first, beside the pump reference
@@ -556,8 +570,9 @@ def measure_corner(corner, log=print):
         pump = pool.submit(folders["pump"].pump_levels)
         sampler = pool.submit(folders["sampler"].sampler_offset)
         band_frequencies, times = band_points(band_runs(corner, pool))
-        band = nearest_band(band_frequencies)
-        log(f"bands: band {band} runs at {band_frequencies[band] / 1e9:.4f} GHz at mid code")
+        target = n * F_REF
+        band = nearest_band(band_frequencies, target)
+        log(f"bands: band {band} runs at {band_frequencies[band] / 1e9:.4f} GHz at mid code, nearest {target / 1e9:g} GHz")
 
         # dac, temperatures and the proportional path on that band
         dac = dac_runs(corner, band, pool)
@@ -573,8 +588,8 @@ def measure_corner(corner, log=print):
         points_over_temperature = {temperature: future.result() for temperature, (_, future) in temperature_runs.items()}
         temperatures, factors = temperature_factors(points_over_temperature, corner.temperature)
         offset = sampler.result()
-        tuning = tuning_from(band_frequencies, points, temperatures, factors)
-        preset = proportional_preset(tuning, points, corner.temperature)
+        tuning = tuning_from(band_frequencies, points, temperatures, factors, target)
+        preset = proportional_preset(tuning, points, corner.temperature, target)
         path = proportional_path(proportional.result(), preset)
         log("proportional path measured")
 

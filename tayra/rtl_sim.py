@@ -40,7 +40,7 @@ LOCK_NAME = "harness.lock"
 # ports of tayra_logic: made or scheduled by the harness, held in the input vector, and read in the output vector
 DRIVEN = ("clk", "fb", "early")
 HELD = ("rst_n", "bus_write", "bus_address", "bus_write_data")
-OUTPUTS = ("bus_read_data", "bias_enable", "pump_enable", "band", "code", "divide", "locked", "lock_lost", "cal_failed", "gain_step")
+OUTPUTS = ("bus_read_data", "bias_enable", "pump_enable", "band", "code", "divide", "locked", "tracking", "lock_lost", "cal_failed", "gain_step")
 # ports whose width the harness takes as a parameter, every other port is one bit
 SIZED = ("bus_address", "bus_write_data", "bus_read_data", "band", "code", "divide", "gain_step")
 
@@ -391,6 +391,7 @@ class Sample:
     pump: bool
     divide: int
     locked: int
+    tracking: int
     lock_lost: int
     cal_failed: int
     gain_step: int
@@ -528,7 +529,7 @@ class HarnessDriver:
                 self.latest = latest
 
                 sample = Sample(self.index, now * 1e-12, levels["band"], levels["code"], bool(levels["pump_enable"]), levels["divide"],
-                                levels["locked"], levels["lock_lost"], levels["cal_failed"], levels["gain_step"], temperature,
+                                levels["locked"], levels["tracking"], levels["lock_lost"], levels["cal_failed"], levels["gain_step"], temperature,
                                 self.driven_address, self.read_word, update.error, bool(update.early), update.frequency)
                 self.last = sample
                 self.index += 1

@@ -1,6 +1,8 @@
 import math
+import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +13,8 @@ BSIMCMG_OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 COMPLETE_MARKER = "tayra_run_complete"
 HALT_MARKER = "tayra_halted_at"
 ABORT_MARKER = "tayra_aborted_at"
+# seconds between looks at a running ngspice
+POLL = 0.2
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _RESULT = re.compile(rf"^([A-Za-z_][\w.]*)\s*=\s*({_NUMBER})(?:\s|$)")
@@ -72,7 +76,17 @@ def _with_control(deck_text, commands, halt=None):
     t_stop = _transient_stop(lines[1:])
 
     control = [".control"]
-    if halt is not None:
+    if halt is not None and halt[0] is None:
+        # no condition: the transient runs to its stop, or ends where the abort node rises past its level
+        _, _, (node, level) = halt
+        if t_stop is None:
+            raise ValueError("an abort needs a .tran deck")
+        control.append(f"stop when v({node}) > {level:.6g}")
+        if any(line.strip().lower().startswith(".save") for line in lines[1:]):
+            lines.append(f".save v({node})")
+        control += ["run", "let tayra_halt = time[length(time)-1]", f"let tayra_cut = v({node})[length(time)-1]",
+                    f"if tayra_cut > {level:.6g}", f"echo {ABORT_MARKER} $&tayra_halt", "end"]
+    elif halt is not None:
         # the transient pauses where the condition first holds, then runs on for the given time or to its stop;
         # where the abort node has risen past its level instead, it ends there
         condition, after, *rest = halt
@@ -80,6 +94,10 @@ def _with_control(deck_text, commands, halt=None):
         if t_stop is None or not after > 0:
             raise ValueError("a halt needs a .tran deck and a positive time after the condition")
         control.append(f"stop when {condition}")
+        # ngspice cannot stop on a node that a deck with its own .save lines does not keep
+        watched = re.fullmatch(r"\s*v\(([\w.#]+)\)\s*>\s*\S+\s*", condition)
+        if watched and any(line.strip().lower().startswith(".save") for line in lines[1:]):
+            lines.append(f".save v({watched.group(1)})")
         if abort is not None:
             node, level = abort
             control += [f"stop when v({node}) > {level:.6g}"]
@@ -105,7 +123,7 @@ def _with_control(deck_text, commands, halt=None):
     if t_stop is not None:
         control.append("let tayra_stop = time[length(time)-1]")
     control.extend(commands)
-    if halt is not None:
+    if halt is not None and halt[0] is not None:
         control.append(f"echo {HALT_MARKER} $&tayra_halt")
     if t_stop is not None:
         control.append(f"echo {COMPLETE_MARKER} $&tayra_stop")
@@ -141,17 +159,25 @@ def halted_at(log_text, log_path):
     return halt
 
 
-def check_log(log_text, log_path, t_stop=None, after=None):
+def check_log(log_text, log_path, t_stop=None, after=None, abort=False):
     """Raise SimulationError unless the log shows a whole, clean run.
 
     The run must print the completion marker and, for a transient, the final
     time reached, which must be t_stop. With after, the transient was halted
     where a condition held and run on for that long, so it must reach the
-    halt plus after, or t_stop if that comes first.
+    halt plus after, or t_stop if that comes first. With abort and no after,
+    the transient had only an abort node, so it must reach t_stop unless the
+    log shows where the node cut it.
     """
     # echo prints six significant digits, so the halt is known to half its last digit
     slack = 0.0
-    if after is not None:
+    if abort and after is None:
+        if t_stop is None:
+            raise SimulationError(f"an aborted run needs the stop of its transient (log {log_path})")
+        cut = aborted_at(log_text, log_path)
+        if cut is not None:
+            t_stop, slack = cut, 10.0 ** (math.floor(math.log10(cut)) - 5) / 2
+    elif after is not None:
         if t_stop is None:
             raise SimulationError(f"a halted run needs the stop of its transient (log {log_path})")
         halt = halted_at(log_text, log_path)
@@ -196,7 +222,12 @@ def check_log(log_text, log_path, t_stop=None, after=None):
             )
 
 
-def run(deck_text, folder, name, timeout_s, osdi=BSIMCMG_OSDI, commands=(), executable="ngspice", halt=None):
+class Cancelled(SimulationError):
+    """A run stopped by its bench, because another run showed that its result can no longer count."""
+
+
+def run(deck_text, folder, name, timeout_s, osdi=BSIMCMG_OSDI, commands=(), executable="ngspice", halt=None, cancel=None,
+        usage=None, nice=0):
     """Run an ngspice deck in batch mode in folder and return the log text.
 
     The deck must hold no .control block. run() ends it with its own: `run`,
@@ -209,7 +240,11 @@ def run(deck_text, folder, name, timeout_s, osdi=BSIMCMG_OSDI, commands=(), exec
     ngspice stop condition and a time: the transient pauses where the
     condition first holds and ends that much later, or at its stop. A third
     item, a node and a level, ends the transient where the node first rises
-    past the level, and the log says so with tayra_aborted_at.
+    past the level, and the log says so with tayra_aborted_at; with None as
+    the condition, the node alone can end the transient before its stop.
+    cancel is an event that stops the run and raises Cancelled, usage a
+    dictionary that receives the run's processor seconds as cpu_s, and nice
+    lowers the run's priority by that much.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -223,21 +258,37 @@ def run(deck_text, folder, name, timeout_s, osdi=BSIMCMG_OSDI, commands=(), exec
     log_path = folder / f"{name}.log"
     log_path.unlink(missing_ok=True)
 
-    try:
-        process = subprocess.run(
-            [executable, "-b", f"{name}.sp", "-o", f"{name}.log"],
-            cwd=folder,
-            capture_output=True,
-            text=True,
-            timeout=timeout_s,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past the {timeout_s} s timeout (log {log_path})") from None
+    errors_path = folder / f"{name}.stderr"
+    started = time.monotonic()
+    with open(errors_path, "w") as errors:
+        process = subprocess.Popen([executable, "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder, stdout=subprocess.DEVNULL,
+                                   stderr=errors, preexec_fn=(lambda: os.nice(nice)) if nice else None)
+        status = None
+        while status is None:
+            done, status, resources = os.wait4(process.pid, os.WNOHANG)
+            if done:
+                break
+            status = None
+            if cancel is not None and cancel.is_set():
+                process.kill()
+                process.wait()
+                raise Cancelled(f"the bench stopped this run (log {log_path})")
+            if timeout_s is not None and time.monotonic() - started > timeout_s:
+                process.kill()
+                process.wait()
+                raise SimulationError(f"ngspice ran past the {timeout_s} s timeout (log {log_path})")
+            time.sleep(POLL)
+        # the status is taken here, so the process object must not wait for it again
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = resources.ru_utime + resources.ru_stime
 
     log_text = log_path.read_text(errors="replace") if log_path.exists() else ""
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited with code {process.returncode} (log {log_path})")
-    check_log(log_text + "\n" + process.stderr, log_path, t_stop, None if halt is None else halt[1])
+    stderr = errors_path.read_text(errors="replace")
+    abort_only = halt is not None and halt[0] is None
+    check_log(log_text + "\n" + stderr, log_path, t_stop, None if halt is None or abort_only else halt[1], abort=abort_only)
     return log_text
 
 

@@ -20,7 +20,7 @@ DELAY_VARIABLE = "TAYRA_TEST_DELAY_PS"
 COUNT = 6
 WIDTHS = {
     "bus_address": 4, "bus_write_data": 16, "bus_read_data": 16, "bias_enable": 1, "pump_enable": 1, "band": 4,
-    "code": 10, "divide": 4, "locked": 1, "lock_lost": 1, "cal_failed": 1, "gain_step": 3,
+    "code": 10, "divide": 4, "locked": 1, "tracking": 1, "lock_lost": 1, "cal_failed": 1, "gain_step": 3,
 }
 
 
@@ -83,7 +83,7 @@ class Comparison:
         ports = port_values(self.dut)
         vector = self.driver.layout.unpack_outputs(self.driver.outputs.value.to_unsigned())
         taken = {"band": sample.band, "code": sample.code, "pump_enable": int(sample.pump), "divide": sample.divide,
-                 "locked": sample.locked, "lock_lost": sample.lock_lost, "cal_failed": sample.cal_failed,
+                 "locked": sample.locked, "tracking": sample.tracking, "lock_lost": sample.lock_lost, "cal_failed": sample.cal_failed,
                  "gain_step": sample.gain_step, "bus_read_data": sample.read_data}
         for name, value in ports.items():
             self.seen[name].add(value)
@@ -214,7 +214,7 @@ def test_ports_of_the_logic():
     assert {port.name: port.width for port in found if port.direction == "output"} | {"bus_address": 4, "bus_write_data": 16} == WIDTHS
     layout = Layout.of(found)
     assert layout.input_bits == 1 + 1 + 4 + 16 + 1 + 16 + 1 + 8 + 5 + 16 + 16 * 16
-    assert layout.output_bits == 16 + 1 + 1 + 4 + 10 + 4 + 1 + 1 + 1 + 3
+    assert layout.output_bits == 16 + 1 + 1 + 4 + 10 + 4 + 1 + 1 + 1 + 1 + 3
     assert layout.parameters()["CODE_BITS"] == 10 and layout.parameters()["GAIN_STEP_BITS"] == 3
 
 
@@ -231,7 +231,7 @@ def test_ports_that_grow_or_do_not_fit(tmp_path):
     wider = [line.replace("[2:0] gain_step", "[3:0] gain_step") for line in declarations]
     layout = Layout.of(rtl_sim.ports(write_logic(tmp_path / "wider", ",\n".join(inputs + wider))))
     assert layout.widths["gain_step"] == 4 and layout.parameters()["GAIN_STEP_BITS"] == 4
-    assert layout.output_bits == 43
+    assert layout.output_bits == 44
 
     status = ",\n".join(inputs + declarations + ["    output logic status"])
     with pytest.raises(RuntimeError, match="status"):
@@ -275,8 +275,8 @@ def test_input_vector_places_every_field():
 def test_output_vector_places_every_field():
     layout = Layout.of(rtl_sim.ports())
     values = {"bus_read_data": 0x8421, "bias_enable": 1, "pump_enable": 0, "band": 11, "code": 613, "divide": 9,
-              "locked": 0, "lock_lost": 1, "cal_failed": 0, "gain_step": 4}
-    word = 0x8421 | 1 << 16 | 0 << 17 | 11 << 18 | 613 << 22 | 9 << 32 | 0 << 36 | 1 << 37 | 0 << 38 | 4 << 39
+              "locked": 0, "tracking": 1, "lock_lost": 1, "cal_failed": 0, "gain_step": 4}
+    word = 0x8421 | 1 << 16 | 0 << 17 | 11 << 18 | 613 << 22 | 9 << 32 | 0 << 36 | 1 << 37 | 1 << 38 | 0 << 39 | 4 << 40
     assert layout.unpack_outputs(word) == values
 
 

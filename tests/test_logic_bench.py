@@ -281,7 +281,7 @@ def test_slips_refuse_garbled_errors():
 def sample(index, state=None, code=512, gain_step=0, pump=False):
     # a state is read in STATUS, otherwise CODE is on the bus
     read_address, read_data = (logic_cases.STATUS, (8 << 12) | (state << 4)) if state is not None else (logic_cases.CODE, code)
-    return rtl_sim.Sample(index, index * 2.5e-9, 8, code, pump, 8, 0, 0, 0, gain_step, 25.0, read_address, read_data, 0.0, False, 3.2e9)
+    return rtl_sim.Sample(index, index * 2.5e-9, 8, code, pump, 8, 0, 0, 0, 0, gain_step, 25.0, read_address, read_data, 0.0, False, 3.2e9)
 
 
 def test_handover_is_the_first_acquisition_read_after_the_dac_search():
@@ -327,44 +327,71 @@ def test_tally_names_listed_misses():
     assert (counted.failures, counted.listed, counted.broken) == (3, 0, 1)
 
 
-def test_ruled_reversals_known_answer():
-    # one update without a falling edge at 8, reversals at 2, 3, 9, 11, 12, 13 and 15, a quiet run of 4 updates
-    falls = [1] * 20
-    falls[8] = 0
-    turns = {2, 3, 9, 11, 12, 13, 15}
-    decisions = []
+def decisions_turning(turns, length):
     level = False
-    for position in range(20):
+    decisions = []
+    for position in range(length):
         level ^= position in turns
         decisions.append(level)
-    ruled = logic_cases.ruled_reversals(decisions, falls, 1, quiet=4)
-    assert ruled == {2: "slip", 3: "after slip", 9: "slip", 11: "slip", 12: "after slip", 13: "counts", 15: "counts"}
+    return decisions
 
-    # nothing before the first position counts, a count of two blocks like a count of none, and the first
-    # update past the quiet run is free again
-    assert logic_cases.ruled_reversals(decisions, falls, 9, quiet=4) == {9: "slip", 11: "slip", 12: "after slip", 13: "counts", 15: "counts"}
-    falls[8], falls[11] = 1, 2
-    assert logic_cases.ruled_reversals(decisions, falls, 9, quiet=4) == {9: "counts", 11: "slip", 12: "slip", 13: "slip", 15: "after slip"}
 
-    # the integrator's own quiet run
+def test_ruled_reversals_known_answer():
+    # one update without a falling edge at 8, seen with the decision of update 9, and a quiet run of 4 updates
+    falls = [1] * 20
+    falls[8] = 0
+    decisions = decisions_turning({9, 12, 13, 16}, 20)
+    assert logic_cases.ruled_reversals(decisions, falls, 1, quiet=4) == {9: "slip", 12: "slip", 13: "after slip", 16: "counts"}
+
+    # a reversal in the update that held the irregular count is dropped, and the count also blocks the next
+    # reversal, which a count of two does as a count of none
+    decisions = decisions_turning({8, 14, 19}, 20)
+    assert logic_cases.ruled_reversals(decisions, falls, 1, quiet=4) == {8: "dropped", 14: "after slip", 19: "counts"}
+    falls[8] = 2
+    assert logic_cases.ruled_reversals(decisions, falls, 1, quiet=4) == {8: "dropped", 14: "after slip", 19: "counts"}
+
+    # nothing before the first position is ruled, and an irregular count before it arms only from a restart before it
+    assert logic_cases.ruled_reversals(decisions, falls, 10, quiet=4) == {14: "counts", 19: "counts"}
+    assert logic_cases.ruled_reversals(decisions, falls, 10, quiet=4, restart=1) == {14: "after slip", 19: "counts"}
+
+    # the integrator's own quiet run, and a reversal long after an irregular count that is skipped
     falls = [1] * 200
     falls[100] = 0
-    decisions = [position >= 164 for position in range(200)]
-    assert logic_cases.ruled_reversals(decisions, falls, 1) == {164: "counts"}
-    decisions = [position >= 163 for position in range(200)]
-    assert logic_cases.ruled_reversals(decisions, falls, 1) == {163: "slip"}
+    decisions = decisions_turning({70, 164, 170}, 200)
+    assert logic_cases.ruled_reversals(decisions, falls, 1) == {70: "counts", 164: "slip", 170: "after slip"}
+    decisions = decisions_turning({70, 165, 170}, 200)
+    assert logic_cases.ruled_reversals(decisions, falls, 1) == {70: "counts", 165: "after slip", 170: "counts"}
 
-    # a reversal that would count is dropped by an irregular count at the next update, which also blocks the one
-    # after it, and a count of two drops it like a count of none
-    falls = [1] * 20
-    decisions = [position >= 10 for position in range(20)]
-    decisions[12:] = [False] * 8
-    falls[11] = 0
-    assert logic_cases.ruled_reversals(decisions, falls, 1, quiet=4) == {10: "dropped", 12: "slip"}
-    falls[11] = 2
-    assert logic_cases.ruled_reversals(decisions, falls, 1, quiet=4) == {10: "dropped", 12: "slip"}
-    falls[11], falls[7] = 1, 0
-    assert logic_cases.ruled_reversals(decisions, falls, 1, quiet=4) == {10: "slip", 12: "after slip"}
+    # counts before the last restart arm nothing, and the restart is the first position unless given
+    decisions = decisions_turning({170, 175}, 200)
+    assert logic_cases.ruled_reversals(decisions, falls, 150) == {170: "counts", 175: "counts"}
+    assert logic_cases.ruled_reversals(decisions, falls, 150, restart=120) == {170: "counts", 175: "counts"}
+    assert logic_cases.ruled_reversals(decisions, falls, 150, restart=90) == {170: "after slip", 175: "counts"}
+
+
+def test_decision_leads_known_answer():
+    # counts of none at 20 and of two at 60, seen with the decisions of 21 and 61; reversals at 19, 40 and 64
+    falls = [1] * 80
+    falls[20], falls[60] = 0, 2
+    decisions = decisions_turning({19, 40, 64}, 80)
+    assert logic_cases.decision_leads(decisions, falls, 1, 80) == [2, -3]
+    assert logic_cases.decision_leads(decisions, falls, 30, 80) == [-3]
+    assert logic_cases.decision_leads(decisions, falls, 1, 20) == []
+    # the count seen with the reversal's own decision is no lead
+    decisions = decisions_turning({21}, 80)
+    assert logic_cases.decision_leads(decisions, falls, 1, 40) == [0]
+
+
+@pytest.mark.parametrize("decisions, falls, first, last", [
+    ([False] * 5, [1] * 4, 1, 4),
+    ([False] * 5, [1] * 5, 0, 5),
+    ([False] * 5, [1] * 5, 3, 3),
+    ([False] * 5, [1] * 5, 1, 6),
+    ([False] * 5, [1, 1, 0, 1, 1], 1, 5),
+])
+def test_decision_leads_refuse_garbled_records(decisions, falls, first, last):
+    with pytest.raises(ValueError):
+        logic_cases.decision_leads(decisions, falls, first, last)
 
 
 def test_ruled_reversals_refuse_unequal_records():

@@ -9,6 +9,7 @@ from tayra.measure import MeasureError
 
 VDD = 0.7
 T_REF = loop.T_REF
+N = 8
 
 
 def square(t, edges, high):
@@ -27,11 +28,11 @@ def levels(t, values, times):
     return np.asarray(values)[index]
 
 
-def recorded_run(error=3e-12, updates=30, drift=0.0, ref_start=1e-9, codes=None, gain_steps=None):
+def recorded_run(error=3e-12, updates=30, drift=0.0, ref_start=1e-9, codes=None, gain_steps=None, turned=3):
     t = np.arange(0, ref_start + (updates + 1) * T_REF, 1e-12)
     ref = ref_start + np.arange(updates + 1) * T_REF
     fb = ref + error + drift * np.arange(updates + 1)
-    out_period = T_REF / loop.N
+    out_period = T_REF / N
     out = np.arange(0.1e-9, t[-1], out_period)
     data = {
         "time": t,
@@ -39,7 +40,8 @@ def recorded_run(error=3e-12, updates=30, drift=0.0, ref_start=1e-9, codes=None,
         "v(xcore.fb)": square(t, fb, T_REF / 2),
         "v(xcore.vco_out)": square(t, out, out_period / 2),
         "v(clk_out)": square(t, out + 15e-12, out_period / 2),
-        "v(early)": np.full_like(t, VDD if error < 0 else 0.0),
+        # one sign from the error's, turned over the last updates as a locked loop's decisions turn
+        "v(early)": levels(t, VDD * ((error < 0) ^ (np.arange(updates + 1) >= updates - turned)), ref),
         "i(vdd)": np.full_like(t, -3e-3),
         loop.CONTROL_DIODE: np.full_like(t, -0.6e-3),
     }
@@ -53,7 +55,7 @@ def recorded_run(error=3e-12, updates=30, drift=0.0, ref_start=1e-9, codes=None,
 
 
 def analysed(data, start, start_code=595, balance=599.3):
-    return loop.analyse(data, VDD, start, start_code, balance)
+    return loop.analyse(data, VDD, start, start_code, balance, N)
 
 
 def test_analyse_steady_late_loop():
@@ -63,7 +65,7 @@ def test_analyse_steady_late_loop():
     assert figures["final_error_ps"] == pytest.approx(3.0, abs=0.05)
     assert figures["first_error_ps"] == pytest.approx(3.0, abs=0.05)
     assert figures["power_mw"] == pytest.approx(2.1, rel=1e-3)
-    assert figures["late_share"] == 1.0
+    assert figures["late_share"] == pytest.approx(0.85)
     assert set(trace["counts"]) == {8}
     assert trace["code"][0] == 595
     assert trace["code"][-1] == 599
@@ -76,7 +78,14 @@ def test_analyse_sign_of_an_early_loop():
     data, start = recorded_run(error=-4e-12)
     figures, _ = analysed(data, start)
     assert figures["final_error_ps"] == pytest.approx(-4.0, abs=0.05)
-    assert figures["late_share"] == 0.0
+    assert figures["late_share"] == pytest.approx(0.15)
+
+
+def test_analyse_rejects_a_one_sided_window():
+    data, start = recorded_run(error=3e-12, turned=0)
+    figures, _ = analysed(data, start)
+    assert figures["locked"] == 0
+    assert "every decision of the window reads late" in figures["reason"]
 
 
 def test_analyse_rejects_a_drifting_or_distant_loop():
@@ -131,14 +140,34 @@ def test_pwl_clock_edges_and_short_gaps():
         decks.pwl_clock("v1", "n1", [1e-9, 1.01e-9], VDD, 6e-9)
 
 
-def test_planned_updates_from_the_gain_step():
-    assert loop.planned_updates([0, 0, 1, 1, 2, 3, 4, 4]) == 6 + loop.MARGIN + loop.WINDOW
+def test_settled_update_follows_the_wrapper():
+    # 20 updates at the final step from update 5, the decision turned at update 30 and seen two updates later
+    steps = [3] * 5 + [4] * 60
+    early = [False] * 30 + [True] * 35
+    assert loop.settled_update(steps, early, window=20, after=2, latency=2) == 34
+    # a reversal before the window is full waits for the window
+    assert loop.settled_update(steps, [False] * 8 + [True] * 57, window=20, after=2, latency=2) == 24
+    # one-sided at the final step, or a step that leaves the final value, never settles
+    assert loop.settled_update(steps, [False] * 65) is None
+    assert loop.settled_update([4] * 15 + [2] + [4] * 25, [False] * 10 + [True] * 31) is None
+    assert loop.planned_cap(steps, early, margin=48) == 34 + 1 + 48
     with pytest.raises(MeasureError):
-        loop.planned_updates([0, 1, 2, 3, 3])
+        loop.planned_cap(steps, [False] * 65)
+    with pytest.raises(MeasureError):
+        loop.settled_update(steps, early[:-1])
+
+
+def test_projected_minutes_from_known_rates():
+    assert loop.projected_minutes(3.0, 120, 7.5) == pytest.approx(18.0)
+    assert loop.projected_minutes(6.0, 120, 15.0) == pytest.approx(36.0)
+    for bad in ((3.0, 0, 7.5), (3.0, 120, 0.0), (-1.0, 120, 7.5), (float("nan"), 120, 7.5)):
+        with pytest.raises(MeasureError):
+            loop.projected_minutes(*bad)
 
 
 def test_loop_gain_and_proportional_figures():
-    assert loop.loop_gain(1.6e17) == pytest.approx(0.125)
+    assert loop.loop_gain(1.6e17, 3.2e9) == pytest.approx(0.125)
+    assert loop.loop_gain(1.6e17, 2.4e9) == pytest.approx(0.125 * 4 / 3)
     fit = measure.ProportionalFit(gain=40e3, offset=2e-12, linear=200e-12, gain_early=36e3, gain_late=44e3)
     figures = parameters.proportional_figures(fit, 0.4, 2.0e12, [0.0], [1e-6])
     assert figures["kp_early"] == pytest.approx(7.2e16)
@@ -210,22 +239,22 @@ def flat_parameters():
 @pytest.mark.parametrize("sign", [1, -1])
 def test_agreement_of_the_model_with_itself_and_a_shifted_run(sign):
     parameters_ = flat_parameters()
-    reference = model.Loop(parameters_, loop.N, 0, 496, sign * loop.START_ERROR, 25.0, gain_step=0, from_reset=True).run(40)
+    reference = model.Loop(parameters_, N, 0, 496, sign * loop.START_ERROR, 25.0, gain_step=0, from_reset=True).run(40)
     run = {"errors": reference["error"], "early": reference["early"]}
-    result, _ = loop.agreement(parameters_, 0, 496, 25.0, run, sign)
+    result, _ = loop.agreement(parameters_, N, 0, 496, 25.0, run, sign)
     assert result.error_pct == pytest.approx(0.0, abs=1e-9)
 
     # 5 ps off from the third update on is 10 % of the 50 ps step, whichever its sign
     shifted = {"errors": reference["error"] + np.where(np.arange(40) >= 2, 5e-12, 0.0), "early": reference["early"]}
-    result, _ = loop.agreement(parameters_, 0, 496, 25.0, shifted, sign)
+    result, _ = loop.agreement(parameters_, N, 0, 496, 25.0, shifted, sign)
     assert result.error_pct == pytest.approx(10.0, rel=1e-6)
 
 
 def test_steps_of_both_signs_from_the_integrator_reset():
     # the synchroniser's reset value reads late, so the code rises for two updates before an early step lowers it
     parameters_ = flat_parameters()
-    late = model.Loop(parameters_, loop.N, 0, 496, loop.START_ERROR, 25.0, gain_step=0, from_reset=True).run(5)
-    early = model.Loop(parameters_, loop.N, 0, 496, -loop.START_ERROR, 25.0, gain_step=0, from_reset=True).run(5)
+    late = model.Loop(parameters_, N, 0, 496, loop.START_ERROR, 25.0, gain_step=0, from_reset=True).run(5)
+    early = model.Loop(parameters_, N, 0, 496, -loop.START_ERROR, 25.0, gain_step=0, from_reset=True).run(5)
     assert late["code"].tolist() == [496, 497, 498, 499, 500]
     assert early["code"].tolist() == [496, 497, 498, 497, 496]
 
@@ -242,7 +271,7 @@ def test_analyse_a_run_halted_after_its_gain_settled():
     assert figures["locked"] == 0 and "after the window" in figures["reason"]
 
 
-@pytest.mark.parametrize("code, flagged", [(480, 0), (511, 0), (512, 1), (449, 0), (448, 1), (1023, 1), (0, 1)])
+@pytest.mark.parametrize("code, flagged", [(480, 0), (503, 0), (504, 1), (457, 0), (456, 1), (1023, 1), (0, 1)])
 def test_runaway_node_reads_the_code_both_ways(tmp_path, code, flagged):
     # the code is 0 until 5 ps, as the bridges hold it at the operating point, and the node is read from 8 ps on
     sources = "\n".join(f"vc{bit} code{bit} 0 pwl(0 0 4p 0 5p {0.7 if code >> bit & 1 else 0})" for bit in range(10))
@@ -264,3 +293,49 @@ def test_feedback_clock_load_counts_both_registers_of_the_counter():
     assert sorted(set(re.findall(r"(\w+)\s*<=", registers))) == ["fb_count", "fb_gray"]
     assert loop.FB_CLOCK_PINS == 2 * width
     assert 0.46e-15 <= loop.CLOCK_PIN_CAP <= 0.48e-15
+
+
+# acquisition from the integrator's reset
+
+def acquisition_run(first, decay=0.8, static=20e-12, codes_step=1, updates=18, start=480):
+    """Errors decaying from first towards static, and a code that follows the error's sign three updates later."""
+    errors = static + (first - static) * decay ** np.arange(updates)
+    codes = [start, start + 1, start + 2]
+    for error in errors[:updates - 3]:
+        codes.append(codes[-1] + codes_step * (1 if error > 0 else -1))
+    return {"errors": errors, "code": np.array(codes)}
+
+
+@pytest.mark.parametrize("first", [-50e-12, 25e-12])
+def test_acquisition_of_the_right_sign(first):
+    assert loop.acquisition(acquisition_run(first)) is None
+
+
+@pytest.mark.parametrize("first", [-50e-12, 25e-12])
+def test_acquisition_of_the_wrong_sign(first):
+    # an inverted decision moves the code against the error
+    reason = loop.acquisition(acquisition_run(first, codes_step=-1))
+    assert reason is not None and "moved the code by" in reason
+    side = "early" if first < 0 else "late"
+    assert side in reason
+
+
+def test_acquisition_near_zero_or_garbled():
+    assert "within 10 ps" in loop.acquisition(acquisition_run(5e-12, static=5e-12))
+    run = acquisition_run(-50e-12)
+    with pytest.raises(MeasureError):
+        loop.acquisition({"errors": run["errors"], "code": run["code"][:-2]})
+    with pytest.raises(MeasureError):
+        loop.acquisition({"errors": run["errors"][:3], "code": run["code"][:3]})
+
+
+def test_integrator_run_wrapper_bench(tmp_path):
+    from tayra import reset_test
+    from test_integrator import bench_verdict
+
+    root = Path(__file__).resolve().parent.parent
+    sources = [root / "rtl" / "tayra_integrator.sv", loop.RUN_WRAPPER, root / "tests" / "cases" / "tb_checks.sv",
+               root / "tests" / "cases" / "tb_integrator_run.sv"]
+    output = reset_test.simulate(sources, tmp_path, "tb_integrator_run")
+    passed, line = bench_verdict(output)
+    assert passed, f"{line}\n{output}"

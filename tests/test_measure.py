@@ -371,6 +371,10 @@ def test_integral_report_code_moving_away(start):
     report = integral_report(codes, gain_steps, early, start, 596.0, 20)
     assert any("away" in reason for reason in report.reasons)
     assert report.movement == pytest.approx(away - start)
+    # a run that starts on its balance is judged without it
+    unjudged = integral_report(codes, gain_steps, early, start, None, 20)
+    assert not any("away" in reason for reason in unjudged.reasons)
+    assert unjudged.movement == pytest.approx(away - start)
 
 
 def test_integral_report_late_gain_step():
@@ -381,6 +385,22 @@ def test_integral_report_late_gain_step():
     assert any("after the window" in reason for reason in report.reasons)
     never = integral_report(codes, np.zeros(40), early, 592, 596.0, 20)
     assert any("ends at 0" in reason for reason in never.reasons)
+
+
+@pytest.mark.parametrize("side", [True, False])
+def test_integral_report_one_sided_window(side):
+    # a window of one sign with a small drift is a code still walking at the final step, not a lock
+    codes, gain_steps, _ = integral_path()
+    early = np.full(40, side)
+    early[:20] = ~early[:20]
+    report = integral_report(codes, gain_steps, early, 592, 596.0, 20)
+    reason = "early" if side else "late"
+    assert any(f"every decision of the window reads {reason}" in text for text in report.reasons)
+    # one decision of the other sign at either end of the window is enough
+    for index in (20, 39):
+        turned = early.copy()
+        turned[index] = not side
+        assert integral_report(codes, gain_steps, turned, 592, 596.0, 20).reasons == []
 
 
 def test_integral_report_rejects_short_or_unequal_records():

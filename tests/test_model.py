@@ -9,7 +9,7 @@ import pytest
 
 from tayra.model import (
     F_REF, FINAL_STEP, GAINS, GEAR_RUN, QUIET_FULL, T_REF, Integrator, Loop, ModelError, Parameters, Plant, Tuning,
-    balance_code, largest_tone, limit_cycle, loop_gain, peaking_db, transfer,
+    balance_code, jitter_transfer, largest_tone, limit_cycle, loop_gain, peaking_db, tone_ratio, transfer, transfer_peak,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,9 +110,11 @@ def test_sampler_window(error, early):
 
 
 def test_sampler_offset_sign():
-    assert Plant(parameters(offset=-5e-12), 8, 25, 3e-12).update(0, 512, False).early
-    assert not Plant(parameters(offset=5e-12), 8, 25, -3e-12).update(0, 512, False).early
-    assert not Plant(parameters(offset=-5e-12), 8, 25, 7e-12).update(0, 512, False).early
+    # a positive offset is a late feedback edge that still reads early
+    assert Plant(parameters(offset=5e-12), 8, 25, 3e-12).update(0, 512, False).early
+    assert not Plant(parameters(offset=-5e-12), 8, 25, -3e-12).update(0, 512, False).early
+    assert not Plant(parameters(offset=5e-12), 8, 25, 7e-12).update(0, 512, False).early
+    assert Plant(parameters(offset=-5e-12), 8, 25, -7e-12).update(0, 512, False).early
 
 
 # tuning
@@ -235,15 +237,19 @@ def test_first_step_down_has_no_jump():
     assert (integrator.gain_step, integrator.accumulator, integrator.turn, integrator.turn_valid) == (2, 32812, 32832, True)
 
 
-def test_reversal_counts_after_64_regular_updates():
-    # a reversal seen at the irregular update or 63 after it keeps the gain, 64 after it steps down at the next
-    for quiet, step in ((0, 0), (10, 0), (63, 0), (64, 1)):
+def test_reversal_after_an_irregular_count():
+    # a reversal seen at the irregular update or 63 after it is blocked, and one 64 or more after it is skipped,
+    # because the irregular count blocks the next reversal however late it comes; the one after that counts
+    for quiet in (0, 10, 63, 64, 150):
         integrator = Integrator(512, 0, early=False)
         # the count is irregular at update 0, and the early decision given at update quiet - 2 is seen at quiet
         for update in range(-3, quiet + 2):
             integrator.clock(update >= quiet - 2, regular=update != 0)
-        assert integrator.gain_step == step, f"reversal {quiet} updates after an irregular count"
-        assert integrator.turn_valid == (step == 1)
+        assert (integrator.gain_step, integrator.turn_valid) == (0, False), f"reversal {quiet} updates after an irregular count"
+        assert integrator.skip == (quiet < 64)
+        for update in range(100 + 4):
+            integrator.clock(update < 100)
+        assert (integrator.gain_step, integrator.skip) == (0 if quiet < 64 else 1, False)
 
 
 def test_irregular_count_after_reversal_keeps_gain():
@@ -254,10 +260,22 @@ def test_irregular_count_after_reversal_keeps_gain():
         integrator.clock(update >= 2)
     assert (integrator.gain_step, integrator.pending) == (0, True)
     integrator.clock(True, regular=False)
-    assert (integrator.gain_step, integrator.pending, integrator.turn_valid, integrator.quiet) == (0, False, False, 0)
+    assert (integrator.gain_step, integrator.pending, integrator.turn_valid, integrator.quiet, integrator.skip) == (0, False, False, 0, True)
     for update in range(6):
         integrator.clock(update >= 2)
     assert (integrator.gain_step, integrator.pending, integrator.skip) == (0, False, True)
+
+    # the slip's other turn, 100 updates after a reversal dropped in this way, is skipped, and the next counts
+    integrator = Integrator(512, 0, early=False)
+    for update in range(5):
+        integrator.clock(update >= 2)
+    integrator.clock(True, regular=False)
+    for update in range(100 + 3):
+        integrator.clock(update < 100)
+    assert (integrator.gain_step, integrator.pending, integrator.skip) == (0, False, False)
+    for update in range(3 + 4):
+        integrator.clock(update >= 3)
+    assert (integrator.gain_step, integrator.skip) == (1, False)
 
 
 def test_blocked_reversal_blocks_the_next():
@@ -526,6 +544,104 @@ def test_transfer_matches_step_response():
         measured = np.sum(errors * z ** -np.arange(300))
         expected = step * (1 - transfer(p, F0, [frequency])[0]) / (1 - 1 / z)
         assert abs(measured - expected) < 2e-3 * abs(expected)
+
+
+def test_reference_phase_moves_the_error_and_the_edges():
+    # pump off and the tuning at N f_ref, so only the reference's step of 10 ps at update 5 moves the error
+    p = parameters(offset=0.0)
+    plant = Plant(p, 8, 25, 3e-12, reference=lambda index: 10e-12 if index >= 5 else 0.0)
+    updates = [plant.update(0, 512, False) for _ in range(8)]
+    errors = [update.error for update in updates]
+    assert errors[:5] == pytest.approx([3e-12] * 5, abs=1e-18)
+    assert errors[5:] == pytest.approx([-7e-12] * 3, abs=1e-18)
+    assert [update.early for update in updates] == [False] * 5 + [True] * 3
+    # update 4's period lasts T + 10 ps and holds two rises, and from update 5 on each rise comes 7 ps before the next edge
+    rises = [[time for time, level in update.feedback if level == 1] for update in updates[4:7]]
+    assert rises == [pytest.approx([3e-12, T_REF + 3e-12], abs=1e-18)] + [pytest.approx([T_REF - 7e-12], abs=1e-18)] * 2
+
+
+def test_reference_phase_refuses_garbage():
+    with pytest.raises(ModelError):
+        Plant(parameters(), 8, 25, 0.0, reference=lambda index: float("nan"))
+    plant = Plant(parameters(), 8, 25, 0.0, reference=lambda index: "late" if index else 0.0)
+    with pytest.raises(ModelError):
+        plant.update(0, 512, False)
+
+
+PEAKING_GRID = np.array([1, 5, 10, 20, 40, 60, 65.7, 65.8, 70, 100, 150]) * 1e6
+
+
+@pytest.mark.parametrize("a, d, peak_db, peak_mhz", [(0.9, 0.4, 2.386, 65.8), (0.15, 0.0, -0.040, 1.0)])
+def test_held_integrator_transfer_matches_the_closed_form(a, d, peak_db, peak_mhz):
+    # a = 0.9, d = 0.4 peaks by 2.386 dB at 65.75 MHz, and the first-order loop at a = 0.15 does not peak
+    p = parameters(a, d)
+    measured = jitter_transfer(p, 8, 0, 25, PEAKING_GRID, 10e-12, code=512, integrate=False)
+    expected = transfer(p, F0, PEAKING_GRID)
+    assert np.max(np.abs(measured["transfer"] - expected) / np.abs(expected)) < 1e-3
+    assert peaking_db(p, F0) == pytest.approx(max(peak_db, 0.0), abs=0.001)
+    found_db, found_hz = transfer_peak(PEAKING_GRID, measured["transfer"])
+    assert found_db == pytest.approx(peak_db, abs=0.002)
+    assert found_hz == pytest.approx(peak_mhz * 1e6)
+    assert measured["gear_ups"] == 0
+
+
+def test_integrator_lifts_the_transfer_below_the_bandwidth():
+    # the same loop with and without its integrator, which the held run would not show
+    p = parameters(0.15, 0.1, linear=400e-12, tuning=Tuning.local(F0, 512.37, 0.94e6))
+    grid = np.array([2e6, 5e6, 40e6])
+    held = np.abs(jitter_transfer(p, 8, 0, 25, grid, 5e-12, code=512, integrate=False)["transfer"])
+    moving = np.abs(jitter_transfer(p, 8, 0, 25, grid, 5e-12, integrate=True)["transfer"])
+    assert np.all(held[:2] < 1)
+    assert np.all(moving[:2] > held[:2] * 1.05)
+    assert moving[2] == pytest.approx(held[2], rel=0.05)
+
+
+@pytest.mark.parametrize("call", [
+    lambda p: jitter_transfer(p, 8, 0, 25, [1.23456e6], 5e-12, code=512),
+    lambda p: jitter_transfer(p, 8, 0, 25, [200e6], 5e-12, code=512),
+    lambda p: jitter_transfer(p, 8, 0, 25, [], 5e-12, code=512),
+    lambda p: jitter_transfer(p, 8, 0, 25, ["5e6"], 5e-12, code=512),
+    lambda p: jitter_transfer(p, 8, 0, 25, [5e6], float("nan"), code=512),
+    lambda p: jitter_transfer(p, 8, 0, 25, [5e6], 0.0, code=512),
+    lambda p: jitter_transfer(p, 8, 0, 25, [5e6], 1e-9, code=512),
+])
+def test_jitter_transfer_refuses_garbled_input(call):
+    with pytest.raises(ModelError):
+        call(parameters())
+
+
+def test_tone_ratio_known_answer_in_either_order():
+    k = np.arange(4000)
+    phase = 2 * np.pi * 3.5e6 * T_REF * k
+    reference = 2e-12 * np.sin(phase) + 1e-12
+    output = 1e-12 * np.sin(phase - 0.3) + 0.2e-12 * np.sin(7 * phase) - 4e-12
+    assert tone_ratio(output, reference, 3.5e6) == pytest.approx(0.5 * np.exp(-0.3j), abs=1e-9)
+    assert tone_ratio(reference, output, 3.5e6) == pytest.approx(2 * np.exp(0.3j), abs=1e-9)
+
+
+@pytest.mark.parametrize("output, reference, frequency", [
+    (np.ones(4000), np.ones(3999), 3.5e6),
+    (np.full(4000, np.nan), np.sin(np.arange(4000)), 3.5e6),
+    (np.sin(np.arange(4000)), np.sin(np.arange(4000)), 3.45678e6),
+    (np.sin(np.arange(4000)), np.zeros(4000), 3.5e6),
+    (np.zeros((2, 4000)), np.zeros((2, 4000)), 3.5e6),
+])
+def test_tone_ratio_refuses_garbled_input(output, reference, frequency):
+    with pytest.raises(ModelError):
+        tone_ratio(output, reference, frequency)
+
+
+def test_transfer_peak_in_either_order_and_below_0_db():
+    frequencies = [1e6, 3.5e6, 10e6]
+    transfers = [1.0, 1.2 * np.exp(0.4j), 0.7]
+    for order in (slice(None), slice(None, None, -1)):
+        found_db, found_hz = transfer_peak(np.array(frequencies)[order], np.array(transfers)[order])
+        assert found_db == pytest.approx(20 * np.log10(1.2))
+        assert found_hz == 3.5e6
+    assert transfer_peak([1e6, 10e6], [0.9, 0.5]) == pytest.approx((20 * np.log10(0.9), 1e6))
+    for frequencies, transfers in (([], []), ([1e6], [1.0, 2.0]), ([1e6], [np.nan]), ([1e6], [0.0])):
+        with pytest.raises(ModelError):
+            transfer_peak(frequencies, transfers)
 
 
 def test_loop_arrays():

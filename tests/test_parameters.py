@@ -275,3 +275,15 @@ def test_proportional_path_refuses_a_garbled_run():
         parameters.proportional_path(run, {"i_gm0": 1e-6, "hz_per_amp": 2e12})
     with pytest.raises(KeyError):
         parameters.proportional_path({"errors": [0.0]}, {"i_gm0": 1e-6, "hz_per_amp": 2e12})
+
+
+@pytest.mark.parametrize("text, n", [(None, 8), ("6", 6), ("10", 10), (" 7 ", 7)])
+def test_divide_ratio_from_the_environment(text, n):
+    environment = {} if text is None else {parameters.DIVIDE_VARIABLE: text}
+    assert parameters.divide_ratio(environment) == n
+
+
+@pytest.mark.parametrize("text", ["5", "11", "8.0", "eight", "", "-8"])
+def test_divide_ratio_outside_the_range_or_garbled(text):
+    with pytest.raises(SystemExit, match="N must be a whole number from 6 to 10"):
+        parameters.divide_ratio({parameters.DIVIDE_VARIABLE: text})

@@ -60,7 +60,7 @@ def test_output_widths_from_header():
 
 def test_outputs_of_the_rtl():
     assert list(reset_test.OUTPUTS) == ["bus_read_data", "bias_enable", "pump_enable", "band", "code", "divide",
-                                        "locked", "lock_lost", "cal_failed", "gain_step"]
+                                        "locked", "tracking", "lock_lost", "cal_failed", "gain_step"]
     assert reset_test.OUTPUTS["bus_read_data"] == 16 and reset_test.OUTPUTS["code"] == 10
 
 

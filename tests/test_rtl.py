@@ -13,7 +13,7 @@ RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
 NO_LATCHES = "select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR* t:$sr"
 SLIP_LINE = re.compile(r"slip (.+): lock_lost at window (\d+)")
-SLIP_CASES = {"255 after the claim": 3, "257 after the claim": 3, "255 after a 257": 4, "257 after a 255": 4}
+SLIP_CASES = {"255 after the claim": 2, "257 after the claim": 2, "255 after a 257": 3, "257 after a 255": 3}
 
 
 def run_bench(folder, top: str, modules: list[str], helpers: tuple[str, ...] = ()) -> str:
@@ -76,7 +76,8 @@ def test_lock_detect_bench(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="two windows of 256 with balanced decisions claim lock; a real sweep this slow leaves "
-                   "one window in two unbalanced (tb_lock_detect sweeps), and the count sum in lock loses it at the second 257")
+                   "one window in two unbalanced (tb_lock_detect sweeps), and in lock the count sum, which must be 0 at the final "
+                   "step, loses it at the second window from the 257 on")
 def test_lock_detect_balanced_slow_slip(tmp_path):
     run_bench(tmp_path, "tb_lock_detect_slow_slip", ["tayra_lock_detect"])
 

@@ -346,3 +346,61 @@ def test_halted_run_resumes_only_where_its_condition_holds_at_the_last_point():
 def test_halt_condition_other_than_a_node_above_a_level_raises(condition):
     with pytest.raises(ValueError, match="halt condition"):
         _with_control(HALT_DECK.format(flag="1.5e-9", rise="1.51e-9"), [], (condition, 0.5e-9))
+
+
+# abort node alone, cancelled runs, processor time and priority
+
+@pytest.mark.parametrize("cut, end, aborted", [(9e-9, 4e-9, False), (1e-9, 1.005e-9, True)])
+def test_run_with_an_abort_node_alone(tmp_path, cut, end, aborted):
+    deck = ABORT_DECK.format(flag="9e-9", rise="9.01e-9", cut=f"{cut:g}", cut_rise=f"{cut + 10e-12:g}")
+    log = run(deck, tmp_path, "rc", 20, osdi=None, commands=["wrdata rc.txt v(out)"], halt=(None, None, ("cut", 0.35)))
+    data = read_wrdata(tmp_path / "rc.txt", ["out"])
+    assert data["time"][-1] == pytest.approx(end, abs=2e-12)
+    assert ("tayra_aborted_at" in log) == aborted
+    assert "tayra_halted_at" not in log
+
+
+def test_check_log_with_an_abort_node_alone_needs_the_stop_or_the_cut():
+    check_log(GOOD_LOG, "rc.log", 1e-9, abort=True)
+    short = GOOD_LOG.replace("tayra_run_complete 1E-09", "tayra_run_complete 4E-10")
+    with pytest.raises(SimulationError, match="stopped at 4"):
+        check_log(short, "rc.log", 1e-9, abort=True)
+    check_log(short.replace("tayra_run_complete", "tayra_aborted_at 4E-10\ntayra_run_complete"), "rc.log", 1e-9, abort=True)
+    with pytest.raises(SimulationError, match="stopped at 4"):
+        check_log(short.replace("tayra_run_complete", "tayra_aborted_at 6E-10\ntayra_run_complete"), "rc.log", 1e-9, abort=True)
+
+
+def test_run_cancelled_stops_ngspice(tmp_path):
+    import threading
+    import time
+
+    from tayra.spice import Cancelled
+
+    executable = fake_ngspice(tmp_path, "exec sleep 30")
+    cancel = threading.Event()
+    threading.Timer(0.3, cancel.set).start()
+    started = time.monotonic()
+    with pytest.raises(Cancelled, match="stopped this run"):
+        run(RC_DECK, tmp_path, "rc", 20, osdi=None, executable=executable, cancel=cancel)
+    assert time.monotonic() - started < 5
+
+
+def test_run_reports_processor_time_and_lowers_priority(tmp_path):
+    body = ('nice > niceness.txt\n'
+            'i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done\n'
+            'echo "tayra_run_complete 1E-09" > "$4"')
+    executable = fake_ngspice(tmp_path, body)
+    usage = {}
+    run(RC_DECK, tmp_path, "rc", 20, osdi=None, executable=executable, usage=usage, nice=3)
+    import os
+    assert int((tmp_path / "niceness.txt").read_text()) == os.nice(0) + 3
+    assert 0.05 < usage["cpu_s"] < 20
+
+
+def test_run_halts_on_a_node_that_the_deck_does_not_save(tmp_path):
+    # a deck that saves only the vectors it reads still gets the halt's node saved, or ngspice never stops on it
+    deck = HALT_DECK.format(flag="1.5e-9", rise="1.51e-9").replace(".end", ".save v(out)\n.end")
+    log = run(deck, tmp_path, "rc", 20, osdi=None, commands=["wrdata rc.txt v(out)"], halt=("v(flag) > 0.35", 0.5e-9))
+    data = read_wrdata(tmp_path / "rc.txt", ["out"])
+    assert data["time"][-1] == pytest.approx(2.005e-9, abs=2e-12)
+    assert "no such node" not in log

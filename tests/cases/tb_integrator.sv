@@ -213,15 +213,18 @@ module tb_integrator;
     update(4);
   endtask
 
-  // the update that sees a reversal, which is blocked by the guard, skipped after a blocked one, counted, or
-  // counted and then not confirmed because the next update's count is irregular, and the update after it
+  // the update that sees a reversal, which is blocked by the guard, skipped after a blocked one or an irregular
+  // count, counted, or counted and then not confirmed because the next update's count is irregular, and the
+  // update after it
   task automatic see_reversal(input string outcome, input string label);
     logic counts;
     logic confirms;
     logic stepped;
+    logic armed;
     label = $sformatf("%s at gain_step %0d, %s", label, slip_step, outcome);
     counts = outcome == "counted" || outcome == "unconfirmed";
     confirms = outcome == "counted";
+    armed = outcome == "blocked" || outcome == "unconfirmed";
     expect_reversal(slip_step, counts, slip_decision, slip_turn, slip_held, label);
     verdict.check(dut.skip == (outcome == "blocked"),
                   $sformatf("%s: skip %0b, expected %0b", label, dut.skip, outcome == "blocked"));
@@ -229,6 +232,7 @@ module tb_integrator;
     stepped = confirms && slip_step < gain_floor;
     if (stepped) slip_step++;
     expect_step_down(slip_step, confirms, stepped && slip_turn_valid, slip_decision, slip_turn, slip_held, label);
+    verdict.check(dut.skip == armed, $sformatf("%s: skip %0b after the reversal, expected %0b", label, dut.skip, armed));
     if (confirms) slip_turn_valid = 1'b1;
     regular = 1'b1;
     $display("%s: gain_step %0d", label, gain_step);
@@ -262,31 +266,33 @@ module tb_integrator;
     see_reversal(outcome, $sformatf("reversal after a regular hold of %0d", hold));
   endtask
 
-  // a reversal counts once the count was regular at the update that sees it and at the 63 before, and a
-  // reversal that the guard blocked also blocks the next one, which is the slip's second turn
+  // a reversal counts once the count was regular at the update that sees it and at the 63 before. a reversal
+  // that the guard blocked, and any irregular count, also block the next reversal, which is the slip's other turn
   task automatic slip_rule();
     slip_start();
 
-    // guard at 64 and 63 updates, then the skip
-    slip_reversal(64, "counted");
+    // guard at 63 and 64 updates, and the first reversal after an irregular count skipped however late it comes
     slip_reversal(63, "blocked");
+    held_reversal(100, "skipped");
+    held_reversal(3, "counted");
     slip_reversal(64, "skipped");
-    slip_reversal(64, "counted");
+    held_reversal(3, "counted");
+    slip_reversal(150, "skipped");
+    held_reversal(3, "counted");
 
     // a blocked reversal, one skipped long after it, then one counted
     slip_reversal(0, "blocked");
     held_reversal(100, "skipped");
     held_reversal(3, "counted");
+    verdict.check(gain_step == 3'd4, $sformatf("gain_step %0d after four counted reversals, expected 4", gain_step));
 
     // two blocked reversals in one slip skip only one more
     slip_reversal(10, "blocked");
     held_reversal(5, "blocked");
     held_reversal(100, "skipped");
     held_reversal(3, "counted");
-    verdict.check(gain_step == 3'd4, $sformatf("gain_step %0d after four counted reversals, expected 4", gain_step));
 
     // at the floor the skip withholds the turning point
-    slip_reversal(150, "counted");
     slip_reversal(0, "blocked");
     held_reversal(100, "skipped");
     held_reversal(3, "counted");
@@ -303,16 +309,45 @@ module tb_integrator;
     held_reversal(100, "counted");
     verdict.check(gain_step == 3'd1, $sformatf("gain_step %0d after the restart's first reversal, expected 1", gain_step));
 
+    // an irregular count with enable low, as in the hold after the pump is enabled, blocks the first reversal
+    enable = 1'b0;
+    regular = 1'b0;
+    update();
+    regular = 1'b1;
+    update(100);
+    verdict.check(dut.skip, "skip clear after an irregular count with enable low");
+    enable = 1'b1;
+    held_reversal(3, "skipped");
+    held_reversal(3, "counted");
+    verdict.check(gain_step == 3'd2, $sformatf("gain_step %0d after a slip with enable low, expected 2", gain_step));
+
     // a sudden phase hit turns the decision one update before the registered count shows it. That reversal is
-    // counted but not confirmed, so it keeps the gain and the older turning point, and the guard blocks the next.
+    // counted but not confirmed, so it keeps the gain and the older turning point, and the irregular count
+    // blocks the next reversal, whether the guard does too or not.
     held_reversal(100, "unconfirmed");
-    verdict.check(gain_step == 3'd1 && dut.quiet == 6'd0,
-                  $sformatf("gain_step %0d and quiet count %0d after a phase hit, expected 1 and 0", gain_step,
+    verdict.check(gain_step == 3'd2 && dut.quiet == 6'd0,
+                  $sformatf("gain_step %0d and quiet count %0d after a phase hit, expected 2 and 0", gain_step,
                             dut.quiet));
     held_reversal(5, "blocked");
     held_reversal(100, "skipped");
     held_reversal(3, "counted");
-    verdict.check(gain_step == 3'd2, $sformatf("gain_step %0d after the phase hit's reversals, expected 2", gain_step));
+    held_reversal(100, "unconfirmed");
+    held_reversal(100, "skipped");
+    held_reversal(3, "counted");
+    verdict.check(gain_step == 3'd4, $sformatf("gain_step %0d after the phase hits' reversals, expected 4", gain_step));
+
+    // the guard reaches one update: a count that shows the slip two updates after the reversal comes after
+    // its step-down, and it blocks only the next reversal
+    slip_start();
+    held_reversal(100, "counted");
+    regular = 1'b0;
+    update();
+    regular = 1'b1;
+    verdict.check(gain_step == 3'd1 && dut.skip,
+                  $sformatf("gain_step %0d and skip %0b after a count two updates late, expected 1 and 1", gain_step,
+                            dut.skip));
+    held_reversal(100, "skipped");
+    held_reversal(3, "counted");
   endtask
 
   // counted reversals with short holds from a restart up to the given step

@@ -207,12 +207,13 @@ module tb_lock_detect;
     $display("pattern %s: %0d lock claims in %0d windows", label, direct_locks, windows);
   endtask
 
-  // windows in lock that alternate one edge either side never fail
-  task automatic direct_tie(input int first, input string label);
+  // windows in lock that alternate one edge either side fail one in two at the final step and are never lost
+  task automatic direct_tie(input int first, input int expected_fails, input string label);
     direct_claim(label);
     for (int window = 0; window < 16; window++) direct_window(window % 2 == 0 ? first : 512 - first);
-    verdict.check(direct_fails == 0 && direct_losses == 0 && direct_in_lock,
-                  $sformatf("%s: %0d failed windows, %0d losses", label, direct_fails, direct_losses));
+    verdict.check(direct_fails == expected_fails && direct_losses == 0 && direct_in_lock,
+                  $sformatf("%s: %0d failed windows, expected %0d, %0d losses", label, direct_fails, expected_fails,
+                            direct_losses));
     $display("%s: %0d windows in lock, %0d failed", label, direct_windows, direct_fails);
   endtask
 
@@ -365,10 +366,26 @@ module tb_lock_detect;
       direct_sweep(4, offset, $sformatf("one edge in 1024 updates, sweep from update %0d", offset));
     end
 
-    // in lock: exactly 256 and the tie of a sample on the feedback edge hold
-    direct_tie(256, "256 every window");
-    direct_tie(255, "255 and 257 in turn");
-    direct_tie(257, "257 and 255 in turn");
+    // in lock at the final step: exactly 256 holds, and the tie of a sample on the feedback edge fails every
+    // window that leaves the sum at -1 or +1 but is not lost while the next window brings it back to 0
+    direct_tie(256, 0, "256 every window");
+    direct_tie(255, 8, "255 and 257 in turn");
+    direct_tie(257, 8, "257 and 255 in turn");
+
+    // one real cycle slip at the final step fails its window and the next, which is a loss
+    direct_claim("one slip at the final step");
+    direct_window(256);
+    verdict.check(direct_fails == 0, "one slip at the final step: a window of 256 failed");
+    direct_window(255);
+    verdict.check(direct_fails == 1 && direct_losses == 0,
+                  $sformatf("one slip at the final step: %0d failed windows and %0d losses after the 255, expected 1 and 0",
+                            direct_fails, direct_losses));
+    direct_window(256);
+    verdict.check(direct_fails == 2 && direct_losses == 1 && !direct_in_lock,
+                  $sformatf("one slip at the final step: %0d failed windows and %0d losses after 256, 255 and 256, expected 2 and 1",
+                            direct_fails, direct_losses));
+    direct_window(256);
+    $display("one slip at the final step: windows of 256, 255, 256 and 256, lock_lost at window 3");
 
     // in lock: one edge a window is lost, from the middle and from the far end of the range
     direct_slip(0, 255, "255 after the claim");
@@ -376,26 +393,33 @@ module tb_lock_detect;
     direct_slip(257, 255, "255 after a 257");
     direct_slip(255, 257, "257 after a 255");
 
-    // the sum is kept through a window failed on its decisions
+    // the sum is kept through a window failed on its sum and through one failed on its decisions
     direct_claim("sum kept");
     direct_window(257);
+    direct_window(255);
+    verdict.check(direct_fails == 1 && direct_losses == 0, $sformatf("sum kept: %0d failed windows on 257 and 255, expected 1", direct_fails));
     early_per_window = 200;
     direct_window(256);
     early_per_window = 128;
     direct_window(256);
-    verdict.check(direct_fails == 1 && direct_losses == 0, $sformatf("sum kept: %0d failed windows before the second slip", direct_fails));
-    direct_window(257);
+    verdict.check(direct_fails == 2 && direct_losses == 0, $sformatf("sum kept: %0d failed windows before the second slip", direct_fails));
+    direct_window(255);
     direct_window(256);
-    verdict.check(direct_losses == 1, $sformatf("sum kept: %0d losses after a sum of +2, expected 1", direct_losses));
+    verdict.check(direct_fails == 4 && direct_losses == 1, $sformatf("sum kept: %0d losses after a sum of -1 held, expected 1", direct_losses));
 
-    // and restarts at the next claim
+    // and restarts at the next claim, after the detector was inactive for a moment as the sequencer leaves it
+    direct_active = 1'b0;
+    updates(4);
+    direct_active = 1'b1;
     direct_window(256);
     direct_window(256);
     verdict.check(direct_locks == 2 && direct_in_lock, "sum restart: no new claim after the loss");
     direct_window(257);
     direct_window(255);
-    direct_window(257);
-    verdict.check(direct_fails == 3 && direct_losses == 1, $sformatf("sum restart: %0d failed windows after the new claim", direct_fails - 3));
+    direct_window(256);
+    verdict.check(direct_fails == 5 && direct_losses == 1 && direct_in_lock,
+                  $sformatf("sum restart: %0d failed windows and %0d losses after the new claim, in lock %0b, expected 1, 1 and 1",
+                            direct_fails - 4, direct_losses, direct_in_lock));
 
     // in lock, windows with the gain above the final step pass on unbalanced decisions
     direct_claim("tracked");
@@ -473,6 +497,21 @@ module tb_lock_detect;
     for (int window = 0; window < 8; window++) direct_window(window % 2 == 0 ? 255 : 257);
     verdict.check(direct_fails == 0 && direct_losses == 0,
                   $sformatf("tracked tie: %0d failed windows on 255 and 257 in turn", direct_fails));
+
+    // a slip in a tracked window passes on the band, and the sum it leaves fails the windows at the final step
+    direct_claim("tracked slip");
+    gain_step = 3'd2;
+    early_per_window = 200;
+    direct_window(255);
+    gain_step = 3'd4;
+    early_per_window = 128;
+    direct_window(256);
+    verdict.check(direct_fails == 0, $sformatf("tracked slip: %0d failed tracked windows, expected 0", direct_fails));
+    direct_window(256);
+    direct_window(256);
+    verdict.check(direct_fails == 2 && direct_losses == 1,
+                  $sformatf("tracked slip: %0d failed windows and %0d losses at the final step, expected 2 and 1",
+                            direct_fails, direct_losses));
 
     // gain step 0 at one update fails the window, balanced or not
     direct_claim("step 0");

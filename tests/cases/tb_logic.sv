@@ -21,6 +21,7 @@ module tb_logic;
   logic [9:0]  code;
   logic [3:0]  divide;
   logic        locked;
+  logic        tracking;
   logic        lock_lost;
   logic        cal_failed;
   logic [2:0]  gain_step;
@@ -94,7 +95,7 @@ module tb_logic;
 
   logic [15:0] refused_floors[5] = '{16'd5, 16'd6, 16'd7, 16'h0009, 16'h8002};
 
-  // every STATUS read against the outputs in the update before it
+  // every STATUS read against the outputs in the update before it, and the tracking pin against its definition
   logic [15:0] status_expected = '0;
   int status_reads = 0;
   int tracking_reads = 0;
@@ -111,8 +112,9 @@ module tb_logic;
         tracking_steps[bus_read_data[10:8]] = 1'b1;
       end
     end
-    status_expected = {band, locked && gain_step != 3'd4, gain_step, dut.state, dut.regs.timed_out, cal_failed,
-                       lock_lost, locked};
+    if (rst_n) verdict.check(tracking == (locked && gain_step != 3'd4),
+                             $sformatf("tracking %0b with locked %0b at gain_step %0d", tracking, locked, gain_step));
+    status_expected = {band, tracking, gain_step, dut.state, dut.regs.timed_out, cal_failed, lock_lost, locked};
   end
 
   // sampling flop: q = 1 when the feedback is already high (early)

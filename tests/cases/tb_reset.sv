@@ -6,7 +6,7 @@ module tb_reset;
   localparam real REFERENCE_OFFSET = 1250.0;
   localparam int RESET_CYCLES = 4;
   localparam int CYCLES = 8000;
-  localparam int OUTPUT_COUNT = 10;
+  localparam int OUTPUT_COUNT = 11;
   localparam int STATE_COUNT = 9;
   localparam int REGISTER_COUNT = 7;
 
@@ -35,6 +35,7 @@ module tb_reset;
   logic [9:0]  code;
   logic [3:0]  divide;
   logic        locked;
+  logic        tracking;
   logic        lock_lost;
   logic        cal_failed;
   logic [2:0]  gain_step;
@@ -185,6 +186,7 @@ module tb_reset;
     line(7, "lock_lost", $bits(lock_lost));
     line(8, "cal_failed", $bits(cal_failed));
     line(9, "gain_step", $bits(gain_step));
+    line(10, "tracking", $bits(tracking));
     total = 0;
     for (int index = 0; index < OUTPUT_COUNT; index++) total += $countones(unknown_mask[index]);
     $display("unknown_bits %0d", total);
@@ -203,6 +205,7 @@ module tb_reset;
     tally(7, 16'(lock_lost), $bits(lock_lost));
     tally(8, 16'(cal_failed), $bits(cal_failed));
     tally(9, 16'(gain_step), $bits(gain_step));
+    tally(10, 16'(tracking), $bits(tracking));
     if (cycle == 0) begin
       reset_samples++;
     end else begin
