@@ -298,7 +298,7 @@ Three reviews read the landed design and worked cases through it with short bloc
    * - TR-7
      - The sign-off took 38 minutes on a quiet machine and 67 to 83 with other runs beside it. The loop bench was the longest at 23 to 26 minutes a corner, about 18 of its updates only waited after the final gain step, and its flop-offset runs went in series. With doubled wire loads tt planned 116 updates from a broken linear-range measure and stopped with no figure.
      - puts every loop row and CI time at risk
-     - The whole loop stays in CI. Its run ends 40 updates after the transistors' own final gain step, with the model's plan as the cap. The flop seeds, the sampler, the pump reference and the DAC's runs go side by side, the start runs beside the proportional run, and the opposite step's run beside the main run. The linear-range measure judges only shortfalls beyond its fit window.
+     - The whole loop stays in CI. Its run ended 40 updates after the transistors' own final gain step, with the model's plan as the cap, and since LR-3 it ends once the decision has turned at the final step. The flop seeds, the sampler, the pump reference and the DAC's runs go side by side, the start runs beside the proportional run, and the opposite step's run beside the main run. The linear-range measure judges only shortfalls beyond its fit window.
      - Loop bench at every corner, with its minutes in the README. The inverted-sampler patch is a ``[[fault]]`` on the row ``lock_typical``, which holds the lock rule at tt, since on ``lock`` its corners ran one after another, 28 minutes for tt and ss alone.
    * - TR-8
      - The model compared with the transistors took its tuning level from a held run of the core, while the model bench signed off with the oscillator deck's level, 2 to 4 MHz apart, so the comparison did not judge the model that signs off the model rows.
@@ -349,4 +349,59 @@ Three reviews read the landed design and worked cases through it with short bloc
      - In the two-run form, a short transistor run at the locked K_i from a 50 ps step leaves 6 to 13 ps of the step, plus 4 to 6 ps for each MHz of the behavioural ring's fit error, none of it the flop's static offset.
      - puts the static phase error row at risk where the two-run form is used
      - The whole loop, which fits, stays in CI, so the static phase error is read in the transistor run's own lock window. The two-run form is not built.
-     - Loop bench: ``spe_ps`` from the main run's window at every corner. A corner whose planned run passes 190 updates (30 minutes at tt on a quiet machine) fails and says that the two-run form is needed.
+     - Loop bench: ``spe_ps`` from the +50 ps run's window at every corner. A corner whose run at its cap would pass 30 minutes, projected from the bench's own rates (LR-2), fails and says that the two-run form is needed.
+
+Fourth review, of the benches and the calibration logic
+-------------------------------------------------------
+
+Two reviews read the loop and model benches and the calibration logic as built, beside a clean-clone sign-off of 58.7 minutes, and checked each finding against the code, two of them with short RTL runs. LR-2 and the time of the whole sign-off are the subject of ``doc/attempts/ci_time.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR-1
+     - The sampler's offset is measured as the feedback-minus-reference gap at which the flop turns from early to late (+2.51 ps at tt, +3.51 at ss), but the model read early only for an error below minus the offset, so every model figure placed lock about twice the offset away, the ramp rows included.
+     - puts the model rows and the agreement at risk
+     - One sign: the model reads early for an error below ``sampler_offset``, the sign of the sampler's record, stated once beside ``model.Parameters.sampler_offset``.
+     - ``tests/test_sampler_chain.py``: records that read early up to +2.6 ps (and a mirror at -3.4 ps) go through ``parameters.decision_offset``, ``flop_offset.flip_point``, the parameters' JSON and ``model.Plant``, which then reads +1 ps as early and +4 ps as late. The loop bench prints the model's window mean and late share beside the transistors' (``model_window_mean_ps``, ``final_error_ps``): 2.00 ps against 0.004 ps at tt (``signoff sim`` in ``/tmp/new3``, schematic), which shows the flop's band of 2 to 3 ps that the model lacks (``sampler_offset_stimulus`` in ``signoff/pending``).
+   * - LR-2
+     - The loop bench's guard against the two-run rule compared its planned updates with 190, a count typed from a quiet-machine rate, so it passed corners that took 30 to 39 minutes in the sign-off.
+     - lets a corner pass the specification's 30 minutes unnoticed
+     - The bench projects its own minutes at its cap from its measured block-phase minutes and the processor seconds of one update of its loop deck, before the loop runs (start run less free run) and after them (the +50 ps run), prints both beside ``bench_minutes``, and fails above 30.
+     - ``tests/test_loop.py`` (``projected_minutes`` with known rates, and bad inputs). ``projected_minutes`` at every corner in the sign-off (README, Results).
+   * - LR-3
+     - The lock window could hold decisions of one sign only: the late share was 1.00 at tt and ss with the code still walking at 2^-6 LSB, and the rule passed it.
+     - lets a walking loop pass as locked
+     - The window must hold decisions of both signs. The +50 ps run ends two updates after the integrator sees its decision reverse at the final step, and no sooner than 20 updates at that step, counted by the bench's integrator wrapper (``benches/tayra_integrator_run.sv``).
+     - ``tests/test_measure.py`` (a one-sided window with a small drift reads not locked, in both signs), ``tests/test_loop.py`` (the settling rule), ``tests/cases/tb_integrator_run.sv`` (the wrapper). At tt the run settled after 80 updates with a late share of 0.25 (``/tmp/new3``, schematic).
+   * - LR-4
+     - The model bench's cold-start time was the logic's own claim, and nothing read the plant after it, while the lock detector can claim lock on a slow slip.
+     - lets a slipping start pass the cold-start row
+     - After the claim the start runs 100 more updates, and counts at its claim time only where every one keeps the plant's error within 31 ps and one feedback rise at the nearest reference edge. Otherwise it reads 20 us. ``unheld_claims`` is printed beside ``lock_us``.
+     - ``tests/test_model_bench.py`` (a claim followed by a slip reads the cap and a clean hold the claim, in both orders, at the 31 ps edges, and a garbled record fails; the watched plant counts each rise at its nearest edge). Model bench at every corner.
+   * - LR-5
+     - The slip guard set ``skip`` only at a reversal that it blocked, so a slip whose decision turned one update before its count showed it stepped the gain down once, and a loop slipping 1 in 256 reached 2^-6 LSB.
+     - puts lock and cold start at risk
+     - An irregular count arms ``skip`` as a blocked reversal does. The guard reaches one update of decision lead. The flow bounds the Gray crossing to 770 ps, within one update for a sudden phase hit, but a slow slip's lead in the routed counter is 1 to 10 updates, which the guard does not reach (``doc/failures/integrator-slip-guard-reach.rst``).
+     - ``tests/cases/tb_integrator.sv`` (an unconfirmed reversal followed 100 updates later by another is skipped) and the bit-exact twin. Logic-bench case ``slip_guard`` (sampler offsets 0 and +-2.5 ps, both slip directions, no step-down) passes. ``slip_guard_wide`` (+-25 ps, and 0 ps with the counter's edge 70 ps late) is a listed miss, kept in ``signoff/pending``.
+   * - LR-6
+     - In lock a window passed with the running sum of (count - 256) anywhere in -1 to +1, so one real cycle slip left the sum at -1 and was never flagged.
+     - lets a slipped write clock read locked
+     - At the final step a window needs a sum of exactly 0. Tracked windows keep the band of -1 to +1.
+     - ``tests/cases/tb_lock_detect.sv`` (windows of 256, 255, 256 and 256 give a loss at the third window). Logic-bench case ``phase_hit_in_lock`` (a 2.9 ns hit loses one edge, ``lock_lost`` follows after 512 updates and the relock from the DAC search after 5.755 us).
+   * - LR-7
+     - While tracking, ``locked`` stayed 1 with the phase 179 ps off for 1.35 us after a 35 MHz step, and ``tracking`` was only a status bit.
+     - misleads the PHY
+     - ``tracking`` is a pin of the logic beside ``locked``, and the datasheet's pin and status tables define both as built.
+     - Logic-bench case ``sp1_frequency_step`` (the pin high for 297 updates from update 258, lock held, no DAC search) and ``tests/cases/tb_logic.sv``. Still open: ``tracking`` rises only at the gear-up, 256 one-sided decisions after a step, so for about 0.65 us ``locked`` is high with ``tracking`` low and the phase up to 150 ps off (``lock_meaning_after_step`` in ``signoff/pending``).
+   * - LR-8
+     - The stretch row's peaking came from the proportional path's closed form with the integral path left out, clamped at 0 dB, so it read 0 dB.
+     - hides peaking from the integral path
+     - The jitter transfer is measured on the sign-off model with the integrator's twin at its final step, from a reference whose phase is modulated at 21 frequencies from 0.2 to 50 MHz at 1, 2, 5, 10 and 20 ps, read by a DFT over whole periods after 2048 settling updates. The row takes the largest peak, with no clamp.
+     - ``tests/test_model.py`` (with the integrator held the measured transfer matches ``model.transfer`` within 0.1 %, for a loop that peaks by 2.386 dB and one that does not). Model bench at every corner.

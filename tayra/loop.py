@@ -504,13 +504,16 @@ def main(argv=None):
         center = int(round(balance))
         main_run = pool.submit(benches["loop"].loop, "loop", band, codes["loop"], early, firsts["loop"], cap, center,
                                gain_step=MAIN_GAIN_STEP, halt=True, cancel=cancel)
+        # the first failed run stops the others, the other acquisition run too
         side_runs = {pool.submit(benches[name].loop, f"loop_{name}", band, codes[name], started[name][0], firsts[name], updates,
-                                 center): name
+                                 center, cancel=cancel): name
                      for name, updates in (("opposite", opposite_updates), ("frequency", frequency_updates))}
         side_data, failures = {}, []
         for future in concurrent.futures.as_completed(side_runs):
             name = side_runs[future]
             data, failure = outcome(future)
+            if failures and failure is not None and failure.startswith("Cancelled"):
+                continue
             cut = benches[name].stops.get(f"loop_{name}")
             if failure is None and cut is not None:
                 failure = f"the code ran {RUNAWAY_LSB} LSB from the balance at {center} and the run was cut at {cut * 1e9:.2f} ns"
@@ -526,12 +529,16 @@ def main(argv=None):
                 failures.append(f"{name} run: {failure}")
                 cancel.set()
         data, failure = outcome(main_run)
-        if failure is None and benches["loop"].stops["loop"] is not None:
-            failure = f"the code ran {RUNAWAY_LSB} LSB from the balance at {center} and the run was cut at {benches['loop'].stops['loop'] * 1e9:.2f} ns"
-        if failure:
-            failures.append(f"+50 ps run: {failure}")
+        if failures and failure is not None and failure.startswith("Cancelled"):
+            progress("+50 ps run stopped")
         else:
-            progress(f"+50 ps run done ({benches['loop'].times['loop'] / 60:.1f} min)")
+            if failure is None and benches["loop"].stops["loop"] is not None:
+                failure = (f"the code ran {RUNAWAY_LSB} LSB from the balance at {center} and the run was cut at "
+                           f"{benches['loop'].stops['loop'] * 1e9:.2f} ns")
+            if failure:
+                failures.append(f"+50 ps run: {failure}")
+            else:
+                progress(f"+50 ps run done ({benches['loop'].times['loop'] / 60:.1f} min)")
         flips, failure = outcome(flop)
         if failure:
             missing.append(f"flop offsets: {failure}")

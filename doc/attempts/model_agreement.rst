@@ -47,7 +47,7 @@ Each attempt below was scored on saved traces with ``tayra.loop.model_run`` and 
 Attempt 1: the flop's mean offset in the model
 ----------------------------------------------
 
-The loop bench's flop runs read a mean offset of 1.93 ps over 16 seeds, where a positive offset means that a feedback edge that much late still reads early. The model's ``sampler_offset`` is added to the error before the decision, so the flop's offset enters as -1.93 ps. On the trace of commit 833be41 the figure became 19.5 % over 14 updates. The differences of updates 0 to 13 did not change (9.8 ps at update 13), and the figure fell only because the model's decision reversed one update earlier, at update 11, which shortened the window. The flop's hysteresis of 3.5 ps also puts its flip after a run of late decisions near 0.2 ps, not 1.93 ps, and the model holds no hysteresis. The change was not adopted.
+The loop bench's flop runs read a mean offset of 1.93 ps over 16 seeds, where a positive offset means that a feedback edge that much late still reads early. The model's ``sampler_offset`` was then added to the error before the decision, so the flop's offset entered as -1.93 ps. That sign was the model's error (design-review finding LR-1), and the model now reads early for an error below the offset, the sign of the record. On the trace of commit 833be41 the figure became 19.5 % over 14 updates. The differences of updates 0 to 13 did not change (9.8 ps at update 13), and the figure fell only because the model's decision reversed one update earlier, at update 11, which shortened the window. The flop's hysteresis of 3.5 ps also puts its flip after a run of late decisions near 0.2 ps, not 1.93 ps, and the model holds no hysteresis. The change was not adopted.
 
 Attempt 2: settled readings through the step's codes
 ----------------------------------------------------
