@@ -119,7 +119,7 @@ The -50 ps run lasts the model's compared window for its step (its first reversa
 
 The frequency step starts 12 LSB below the preset (``FREQUENCY_CODE_OFFSET``), about 0.6 % low in frequency, and 25 ps late, the way the slow oscillator drifts. From zero phase error the first decision is a toss-up: in a run at tt that started there, the transistors' first decision read early and reversed at the next update, which stepped the gain down to 1/4 LSB, while the model's read late and kept 1 LSB, so the comparison ended after 4 updates (``signoff sim`` of the loop bench in ``/tmp/loop14``, schematic). The proportional path then holds the phase near the end of its linear range while the integral path raises the code at 1 LSB an update.
 
-The bench projects its own minutes at the cap from the minutes its block runs took and the processor seconds of one update of the loop deck (``loop.projected_minutes``), once before the loop runs from the start run less the free run, and once after them from the +50 ps run itself. It prints both (``projected_minutes_at_start``, ``projected_minutes``) and fails where either passes 30 minutes, since the specification's two-run form would then take the whole run's place, and that form is not built.
+The bench projects its own minutes at the cap from the minutes its block runs took and the processor seconds of one update of the loop deck (``loop.projected_minutes``), once before the loop runs from the start run less the free run, and once after them from the +50 ps run itself. It prints both (``projected_minutes_at_start``, ``projected_minutes``) and fails where the second passes 30 minutes, since the specification's two-run form would then take the whole run's place, and that form is not built. The first is an estimate only: the start run less the free run read 6.6 to 11 s an update at tt where the +50 ps run then took 8.3 s, and in a sign-off it read ff at 35.3 minutes and stopped that corner (``doc/failures/loop-projection-estimate.rst``).
 
 Lock
 ----

@@ -481,16 +481,14 @@ def main(argv=None):
         if options.preset_only:
             return 0
 
-        # a corner that would pass 30 minutes at its cap takes the two-run form, which is not built
+        # an estimate only: the start run less the free run read 6.6 to 11 s an update at tt where the +50 ps run
+        # then took 8.3, so the corner is judged on the +50 ps run's own rate once it has run
         started = {name: future.result() for name, future in starts.items()}
         started["opposite"] = started["loop"]
         block_minutes = progress.minutes()
         estimate = projected_minutes(block_minutes, cap, benches["loop"].update_cpu_s())
         print(f"block_minutes = {block_minutes:.2f}")
         print(f"projected_minutes_at_start = {estimate:.2f}")
-        if estimate > LONGEST_MINUTES:
-            raise SystemExit(f"loop: a run of {cap} updates takes {corner.name} to {estimate:.1f} minutes, past {LONGEST_MINUTES}; "
-                             "the two-run form that replaces the run there is not built")
 
         # the three loop runs side by side, the acquisition runs checked first
         early, feedback_first, delay = started["loop"]
