@@ -111,7 +111,7 @@ The wrapper holds the integrator's gain step at its start value through the rese
 Run length
 ----------
 
-The +50 ps run ends where the wrapper's ``settled`` output rises, 0.6 of an update later (``stop when`` in ngspice, ``spice.run(..., halt=...)``). ``settled`` rises once 20 updates at the final step have passed, the synchronised decision has reversed at the final step, and two updates more have passed. The lock window of 20 updates, which ends there, therefore lies at the final step and holds decisions of both signs (design-review finding LR-3). The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so at 2^-6 LSB an update the code walks for tens of updates after the final step before the decision turns. The model has no such band, so the run's cap is the update at which the model's own run settles by the same rule (``loop.settled_update``) and 48 updates more. A run that reaches its cap without settling fails lock.
+The +50 ps run ends where the wrapper's ``settled`` output rises, 0.6 of an update later (``stop when`` in ngspice, ``spice.run(..., halt=...)``). ``settled`` rises once 20 updates at the final step have passed, the synchronised decision has reversed at the final step, and 12 updates more have passed. The lock window of 20 updates, which ends there, therefore lies at the final step, holds decisions of both signs (design-review finding LR-3) and lies about the turn of the phase, which follows the decision's reversal by a few updates. With two updates after the reversal the window lay on the code's walk towards the turn, and at ff it drifted 5.94 ps against the limit of 5 ps (``.ci/run`` of commit 6dc264d in ``/tmp/ci3``, stopped once this was seen); in the model with a band of 3 ps added, 12 updates take the drift from 2.8 to about 1.2 ps. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so at 2^-6 LSB an update the code walks for tens of updates after the final step before the decision turns. The model has no such band, so the run's cap is the update at which the model's own run settles by the same rule (``loop.settled_update``) and 48 updates more. A run that reaches its cap without settling fails lock.
 
 Every run is cut where its code lies 24 LSB or more from the model's balance, since no lock can follow within the run: a bench node (``runaway``, a B source that reads the code bits) rises to 1 V, a ``stop when`` on it ends the transient, and the log says so (``tayra_aborted_at``). The frequency step starts 12 LSB below the balance and a sound loop overshoots it by less than 8 LSB at 1 LSB an update.
 

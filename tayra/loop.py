@@ -28,8 +28,9 @@ FINAL_GAIN_STEP = 4
 MAIN_GAIN_STEP = 3
 MAIN_CODE_OFFSET = 0
 # the +50 ps run ends once 20 updates at the final step have passed and the integrator has seen its decision reverse
-# there, and this many updates more, so that the window holds decisions of both signs at the final step
-AFTER_REVERSAL = 2
+# there, and this many updates more, so that the window holds decisions of both signs at the final step and lies about
+# the phase's turn; two updates left the window on the code's walk, which drifted 5.94 ps at ff in a sign-off
+AFTER_REVERSAL = 12
 # the cap on the +50 ps run: the model's own end by the same rule, and this margin for the flop's decision hysteresis
 # of 2 to 3 ps, which the model lacks; at 2^-6 LSB an update it takes about 30 updates to cross 0.4 LSB
 CAP_MARGIN = 48

@@ -150,7 +150,8 @@ def test_settled_update_follows_the_wrapper():
     # one-sided at the final step, or a step that leaves the final value, never settles
     assert loop.settled_update(steps, [False] * 65) is None
     assert loop.settled_update([4] * 15 + [2] + [4] * 25, [False] * 10 + [True] * 31) is None
-    assert loop.planned_cap(steps, early, margin=48) == 34 + 1 + 48
+    # the default waits loop.AFTER_REVERSAL updates after the reversal is seen
+    assert loop.planned_cap(steps, early, margin=48) == 32 + loop.AFTER_REVERSAL + 1 + 48
     with pytest.raises(MeasureError):
         loop.planned_cap(steps, [False] * 65)
     with pytest.raises(MeasureError):
