@@ -162,6 +162,48 @@ The bench writes a line at each stage, with the minutes since it began, to ``pro
 Results
 -------
 
+The clean-clone sign-off of commit a1a8c82 (``.ci/run``, SIGNOFF OPEN) ran the bench with the +50 ps run from 2^-5 LSB and the acquisition runs from reset. The loop locked at every corner (schematic, and for the agreement the sign-off model against the schematic).
+
+.. list-table:: loop bench in the clean-clone sign-off of a1a8c82
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - updates of the +50 ps run, its cap
+     - 90, 134
+     - 114, 127
+     - 70, 111
+   * - mean error and drift in the window (ps), late share
+     - 1.29, 1.40, 0.75
+     - 3.14, 1.00, 0.75
+     - 0.72, 2.62, 0.75
+   * - the model's window mean over the same run (ps)
+     - 2.70
+     - 3.78
+     - 1.95
+   * - spe_ps (flop's 3 sigma), spur_dbc
+     - 2.97 (1.67), -62.0
+     - 5.76 (2.62), -61.6
+     - 1.83 (1.11), -60.9
+   * - step_error_plus_pct, step_error_minus_pct
+     - 8.0, 6.4
+     - 11.2, 13.5
+     - 8.7, 8.4
+   * - step_error_frequency_pct, its difference (ps), frequency_step_peak_ps
+     - 13.0, 8.1, 62.2
+     - 14.6, 6.6, 45.1
+     - 11.0, 6.1, 55.2
+   * - block minutes, bench minutes, projected minutes at the cap
+     - 5.5, 21.8, 25.8
+     - 5.2, 23.6, 22.7
+     - 5.9, 21.1, 26.0
+
+With the inverted sampler, as the fault on ``lock_typical`` in the same sign-off, the -50 ps run moved the code against the phase error, stopped the other runs, and the bench printed ``locked = 0`` after 6.6 minutes.
+
+Earlier results, from the bench that ran from the integrator's reset and ended 40 updates after the final gain step, follow.
+
 The clean-clone sign-off of commit 1a75667 (``.ci/run``, SIGNOFF OPEN) ran the bench with the frequency step and the runaway cut. The loop locked at every corner, and the figures below are from that run (schematic, and for the agreement the sign-off model against the schematic).
 
 .. list-table:: loop bench in the clean-clone sign-off of 1a75667

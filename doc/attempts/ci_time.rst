@@ -1,0 +1,74 @@
+Sign-off time
+=============
+
+The sign-off's aim is 30 minutes on a quiet 8-core machine for the whole ``.ci/run`` (setup, the tests and ``signoff run signoff/tayra.toml``), and at most 200 core-minutes of processor time, read as the user plus system time of ``.ci/run`` with ``/usr/bin/time -v``, so that a 2-core machine finishes within two hours. ``signoff run`` starts every bench at every corner at once, and then the faults, side by side, each rerunning its row's bench at that row's corners one after another.
+
+Starting point
+--------------
+
+A clean-clone ``.ci/run`` of commit 16e0465, alone on the machine with an empty HOME, took 58.7 minutes: the spec rows 39.3 and the faults 18.0. A second such run took 322 core-minutes. The loop bench took 35.3, 33.7 and 39.3 minutes at tt, ss and ff, its block runs 12 to 14 minutes beside every other bench and then 123 to 132 updates from the integrator's reset. The inverted-sampler fault reran the whole loop bench at tt, and the DAC and band-capacitor faults reran the model and range benches at all three corners, one after another.
+
+Single benches at one corner, alone on the machine apart from other short runs, on commit 16e0465 (``/usr/bin/time -v signoff sim``, ``/tmp/base``): the loop bench at tt 20.9 minutes, of which 2.2 minutes of block runs with about 10 core-minutes in them; the model bench at tt 2.7 minutes and 13 core-minutes; the range bench at tt 0.7 minutes and 3.6 core-minutes; the duty bench at tt 1.6 minutes and 1.5 core-minutes; the jitter bench at ss 5.3 minutes and 5.0 core-minutes.
+
+Attempt 1
+---------
+
+Levers, all in commit a1a8c82:
+
+* every bench but the loop bench runs at ``nice -n 10``, so the loop bench's chain gets the cores first;
+* the loop bench's +50 ps run starts at 2^-5 LSB on the model's balance and ends once the decision has turned at the final gain step, 80 updates at tt against 123, while the -50 ps and frequency-step runs show the acquisition from the integrator's reset with 3 updates beyond their compared window, not 10, and share their start runs where they start from the same code;
+* a failed or wrongly signed acquisition run stops the other loop runs, so the inverted-sampler fault's bench at tt took 4.6 minutes and 17.3 core-minutes alone (``/tmp/fault1``);
+* the DAC and band-capacitor faults are held by rows of their benches at tt alone (``cold_start_lock_typical``, ``band_overlap_typical``).
+
+No block run was taken out of the loop bench, since each one's figure is used. The loop bench alone at tt then took 13.9 minutes and 30.6 core-minutes (``/tmp/new3``).
+
+Results are in the section below, from the clean-clone ``.ci/run`` of that commit. Two earlier clean-clone runs of this attempt were stopped once a fault in the bench was seen: in that of a36f201 the loop bench's projection before its loop runs stopped ff (``doc/failures/loop-projection-estimate.rst``), and in that of 6dc264d the ff window drifted 5.94 ps. In the second, with the spec phase whole, the loop bench took 21.2, 22.5 and 19.9 minutes at tt, ss and ff (block runs 5.5 to 6.5 minutes, then 80, 104 and 60 updates at 9.7 to 11.2 processor seconds an update, against 8.3 alone), the jitter bench 22.3 minutes at ss, the model bench 18.4, 8.1 and 8.5 minutes, the range bench about 11.5 minutes a corner and the duty bench 2.2 to 6.6 minutes, all at nice 10 beside the three loop benches.
+
+Result of attempt 1
+-------------------
+
+The clean-clone ``.ci/run`` of commit a1a8c82, alone on the machine with an empty HOME, ended SIGNOFF OPEN in 36.5 minutes, with 230 core-minutes of processor time (user 13 644 s, system 157 s). Setup and the tests took about 2.5 minutes, the spec rows 1540 s and the five faults 571 s.
+
+.. list-table:: benches in the clean-clone sign-off of a1a8c82 (minutes)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - loop
+     - 21.8
+     - 23.6
+     - 21.1
+   * - loop's block runs
+     - 5.5
+     - 5.2
+     - 5.9
+   * - loop's +50 ps run (updates, processor seconds an update)
+     - 90, 9.1
+     - 114, 8.3
+     - 70, 10.9
+   * - model
+     - 17.9
+     - 7.8
+     - 8.2
+   * - range
+     - 11.1
+     - 11.0
+     - 11.2
+   * - duty
+     - 6.0
+     - 2.3
+     - 2.3
+   * - jitter
+     -
+     - 21.2
+     -
+   * - flow (no corners)
+     - 6.6
+     -
+     -
+
+The faults' benches took 6.6 minutes (inverted sampler, loop at tt), 4.9 (DAC bits, model at tt), 3.3 (band capacitor, range at tt) and 6.6 (flow), beside each other.
+
+Neither aim was reached. The loop bench's chain is 21 to 24 minutes against its line of 15: its block runs take 5 to 6 minutes with the three corners' runs at once, and at the final gain step each reversal of the flop's decision takes tens of updates through its band of 2 to 3 ps, which the lock window must wait for (LR-3). The processor time is 230 core-minutes, of which the three loop benches hold about 95 and the duplicated block runs of the loop and model benches about 70. A 2-core machine would take at least 115 minutes. Ways not yet tried: the loop bench measuring only the DAC anchors near the codes that its comparison crosses, with a test that its model equals the model bench's there; one deck for all flop seeds of a bisection round; a flop with a narrower decision band, which shortens every walk at a small gain step.

@@ -24,7 +24,7 @@ The proportional path is a sample-reset filter. A PFD drives a differential char
 
 ## Results
 
-The figures below come from the clean-clone sign-off of commit 5a0a2d7 (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model. Logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives each row's figure and margin at each corner from earlier runs, each named there. It was not regenerated from this run. `doc/wire_loads.rst` gives every margin with the wire loads doubled.
+The figures below come from the clean-clone sign-off of commit a1a8c82 (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model. Logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives each row's figure and margin at each corner from earlier runs, each named there. It was not regenerated from this run. `doc/wire_loads.rst` gives every margin with the wire loads doubled, from an older design.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -34,52 +34,48 @@ The figures below come from the clean-clone sign-off of commit 5a0a2d7 (`.ci/run
 | largest band step; band reversals | 7.5 %; 0 (project rows) | 5.86 %; 0 | 6.43 %; 0 | 4.97 %; 0 | schematic, range bench |
 | least DAC span about mid code | 15 % at least (project row) | 25.0 % | 20.2 % | 27.2 % | schematic, range bench |
 | fixed-code drift, -40 to 125 C | 8 % at most (project row) | 0.20 % | 2.98 % | 2.99 % | schematic, range bench |
-| divider at 1.1 times the clamped ring (clamp) | divides (project row) | yes (7.14 GHz) | yes (6.22 GHz) | yes (7.77 GHz) | schematic, range bench |
+| divider at 1.1 times the clamped ring (clamp) | divides (project row) | yes | yes | yes | schematic, range bench |
 | output duty over 2.4, 3.2, 4.0 GHz and ten mismatch seeds | 47 to 53 % | 49.32 to 50.90 % | 49.08 to 50.51 % | 49.45 to 51.29 % | schematic, duty bench |
-| closed loop on transistors locks at 3.2 GHz | locked | locked (123 updates) | locked (132) | locked (126) | schematic, loop bench |
-| reference spur | -35 dBc at most | -55.2 dBc | -60.9 dBc | -74.2 dBc | schematic, loop bench |
-| static phase error with the flop's 3-sigma offset | 20 ps at most | 2.50 ps | 4.95 ps | 1.22 ps | schematic, loop bench |
+| closed loop on transistors locks at 3.2 GHz | locked | locked (90 updates) | locked (114) | locked (70) | schematic, loop bench |
+| reference spur | -35 dBc at most | -62.0 dBc | -61.6 dBc | -60.9 dBc | schematic, loop bench |
+| static phase error with the flop's 3-sigma offset | 20 ps at most | 2.97 ps | 5.76 ps | 1.83 ps | schematic, loop bench |
 | supply power in lock | 20 mW at most (tt) | 2.53 mW | | | schematic, loop bench |
-| model against transistors, worst of a +50 and a -50 ps phase step and a 0.6 % frequency step | 20 % at most | 13.0 % | 14.6 % | 10.9 % | model and schematic, loop bench (2) |
+| model against transistors, worst of a +50 and a -50 ps phase step and a 0.6 % frequency step | 20 % at most | 13.0 % | 14.6 % | 11.0 % | model and schematic, loop bench (2) |
 | proportional gain, early against late | 10 % at most (project row) | 3.65 % | 3.10 % | 6.19 % | schematic, loop bench |
 | loop gain a at the preset | 0.126 to 0.188 (project rows) | 0.162 | 0.155 | 0.168 | schematic, loop bench |
 | integrated jitter, 100 kHz to 200 MHz | 4 ps at most (ss) | | 4.52 ps (missed) | | estimate, schematic through the model, jitter bench |
-| cold start to lock, worst of 40 starts and 10 starts led onto the worse band | 10 us at most | 5.75 us | 5.71 us | 5.80 us | model with RTL, model bench |
-| phase error through the temperature ramps, worst over N = 6 to 10 | 31 ps at most | 5.09 ps | 13.72 ps | 14.95 ps | model with RTL, model bench |
+| cold start to lock, worst of 40 starts and 10 starts led onto the worse band, each held 100 updates after its claim | 10 us at most | 5.81 us | 5.68 us | 5.82 us | model with RTL, model bench |
+| phase error through the temperature ramps, worst over N = 6 to 10 | 31 ps at most | 6.54 ps | 13.31 ps | 14.37 ps | model with RTL, model bench |
 | band changes in the ramps | 0 | 0 | 0 | 0 | model with RTL, model bench |
-| jitter peaking | 0.1 dB at most (stretch) | 0 dB | 0 dB | 0 dB | model, model bench |
-| locked limit cycle, rms and largest tone | tone -35 dBc at most (project row) | 0.66 ps, -42.7 dBc | 0.42 ps, -47.9 dBc | 0.75 ps, -38.3 dBc | model, model bench |
-| logic bench failures, cases, unknown outputs after reset | 0, 5 at least, 0 | 0, 24 (7 listed misses), 0 | | | RTL, logic bench |
-| routing violations; setup and hold slack at the kit's slow and fast corners with 5 % derate | 0; 0 ns at least | 0; 0.0417 ns; 0.0258 ns | | | flow (1) |
-| routed logic power at 400 MHz | stretch; total with the loop 20 mW at most | 0.253 mW (total 2.78 mW) | | | flow (1) |
+| jitter peaking, largest over modulation amplitudes of 1 to 20 ps | 0.1 dB at most (stretch) | 4.92 dB | 4.89 dB | 5.45 dB (missed) | model with the integrator, model bench |
+| locked limit-cycle tone | -35 dBc at most (project row) | -48.2 dBc | -50.2 dBc | -46.2 dBc | model, model bench |
+| logic bench failures, cases, unknown outputs after reset | 0, 5 at least, 0 | 0, 27 (7 listed misses), 0 | | | RTL, logic bench |
+| routing violations; setup and hold slack at the kit's slow and fast corners with 5 % derate | 0; 0 ns at least | 0; 0.0596 ns; 0.0281 ns | | | flow (1) |
+| routed logic power at 400 MHz | stretch; total with the loop 20 mW at most | 0.264 mW (total 2.80 mW) | | | flow (1) |
 
-The loop bench at ff runs through since 4da18de. The kit cells now carry the project's junction areas, and the root of the `fb` clock tree drives the counter's 24 clock pins (`doc/failures/loop-ff-timestep-stop.rst`). With these two changes, the spur at tt (schematic, loop bench) moved from -63.9 dBc in the sign-off of b8e9b82 to -55.2 dBc, and at ss from -62.5 to -60.9 dBc.
+The sampler's offset is read in the model in the sign of its record (design-review finding LR-1), which moves the model's lock point by about twice the offset from earlier runs. The peaking is now the jitter transfer measured on the model with the integrator at its final step (LR-8); the bang-bang integral path's gain grows as the modulation shrinks, and the largest peak comes at 1 ps, near 8 MHz. The jitter estimate still uses the proportional path's transfer alone, which the jitter work replaces.
 
-The wire loads were last doubled to 0.3 fF on commit 48356e1, before the present loop and model benches (the `signoff sim` run in `doc/wire_loads.rst`, schematic, and for the model rows the model with RTL on schematic parameters). There the cold start at tt was missed at 12.7 us and the limit-cycle tone at tt kept 1.6 dB, and the tt loop bench stopped on its measure of the proportional path, which has since been mended. Every other row that was met at 0.15 fF stayed met wherever both runs gave a figure. `signoff/pending` lists this under `doubled_wire_loads`.
-
-The jitter estimate at ss gives the ring 1.08 ps, the control current 4.33 ps, the pump, sample capacitors and transconductor 0.55 ps, the reference path 0.19 ps and the limit cycle 0.49 ps (`doc/jitter.rst`). Three attempts are recorded in `doc/attempts/jitter.rst`. The third reached 3.55 ps and was withdrawn, because the model bench then found a cold start that never locked.
-
-(1) The flow bench of that sign-off (`python3 -m tayra.flow_bench`, 2 cores), described in `doc/flow.rst`.
+(1) The flow bench of that sign-off (`python3 -m tayra.flow_bench`, 2 cores, 6.6 minutes), described in `doc/flow.rst`.
 
 (2) The model is the sign-off model, with the model bench's parameters from block runs at the corner. The row is the worst of the three steps at tt, ss and ff:
 
-- +50 ps: 9.0, 10.0 and 7.5 %.
-- -50 ps: 6.7, 12.8 and 8.7 %.
-- The frequency step from 12 LSB below the preset: 13.0, 14.6 and 10.9 % of its largest error (62.2, 45.1 and 55.2 ps).
+- +50 ps, from 2^-5 LSB on the model's balance: 8.0, 11.2 and 8.7 %.
+- -50 ps, from the integrator's reset: 6.4, 13.5 and 8.4 %.
+- The frequency step from 12 LSB below the preset: 13.0, 14.6 and 11.0 % of its largest error (62.2, 45.1 and 55.2 ps), or 8.1, 6.6 and 6.1 ps.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (minutes) | 31.2 | 30.0 | 34.6 |
-| model (minutes) | 10.3 | 7.6 | 8.2 |
-| range (minutes) | 4.2 | 3.9 | 4.1 |
-| duty (minutes) | 6.1 | 2.7 | 3.2 |
-| jitter (minutes, ss only) | | 15.4 | |
-| flow (minutes, no corners) | 8.0 | | |
-| logic (minutes, no corners) | 1.0 | | |
+| loop (minutes; block runs; updates of the +50 ps run) | 21.8; 5.5; 90 | 23.6; 5.2; 114 | 21.1; 5.9; 70 |
+| loop, projected at its cap from its own rate (minutes) | 25.8 | 22.7 | 26.0 |
+| model (minutes) | 17.9 | 7.8 | 8.2 |
+| range (minutes) | 11.1 | 11.0 | 11.2 |
+| duty (minutes) | 6.0 | 2.3 | 2.3 |
+| jitter (minutes, ss only) | | 21.2 | |
+| flow (minutes, no corners) | 6.6 | | |
 
-The whole `.ci/run` of 5a0a2d7 took 48.4 minutes, against the 30-minute aim, which `signoff/pending` lists under `ci_time`. Setup and the tests took about 1 minute. The benches side by side took 34.6 minutes (2075 s), and the five planted faults took 12.7 minutes (763 s), each caught: `logic_tracked_window` by the logic bench, `band_msb_capacitor` by the band overlap, `dac_bits_reversed` by the cold start, `flow_feedback_period_ns` by the setup slack and `inverted_sampler` by the typical-corner lock. The loop bench is the longest bench, and its three corners run beside every other bench. The bench times in the table run from each bench's start to its last progress line, as each bench printed them.
+The whole `.ci/run` of a1a8c82 took 36.5 minutes and 230 core-minutes of processor time (user 13 644 s, system 157 s, from `/usr/bin/time -v`), against 58.7 minutes and 322 core-minutes for 16e0465 and the aims of 30 minutes and 200 core-minutes, which `signoff/pending` lists under `ci_time`. Setup and the tests took about 2.5 minutes, the spec rows 1540 s (25.7 minutes) and the five planted faults 571 s (9.5 minutes), each caught: `logic_tracked_window` by the logic bench, `band_msb_capacitor` by the band overlap at tt (-350.9 MHz, range bench 3.3 minutes), `dac_bits_reversed` by the cold start at tt (20.0 us, model bench 4.9 minutes), `inverted_sampler` by the typical-corner lock (the -50 ps acquisition moved the code against the phase error and stopped the bench after 6.6 minutes) and `flow_feedback_period_ns` by the setup slack (-0.705 ns). Every bench but the loop bench ran at `nice -n 10`, so the benches' minutes above are those of their place behind the three loop benches, not of their own work. The bench times run from each bench's start to its last progress line, as each bench printed them.
 
-The Transistor loop, Range, Duty, Jitter, Model bench, Logic bench and Flow references in `doc/` give every figure of those benches, the Blocks reference the block benches, the Crossings reference the run at the crossings of the specification's ranges, and the Release check reference the one run of `signoff run signoff/tayra.toml --release`.
+The Transistor loop, Range, Duty, Jitter, Model bench, Logic bench and Flow references in `doc/` give every figure of those benches, the Blocks reference the block benches, the Crossings reference the run at the crossings of the specification's ranges, and the Release check reference the one run of `signoff run signoff/tayra.toml --release`. The sign-off's time and its attempts are in `doc/attempts/ci_time.rst`.
 
 ## Getting started
 
