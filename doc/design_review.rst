@@ -373,7 +373,7 @@ Two reviews read the loop and model benches and the calibration logic as built, 
    * - LR-2
      - The loop bench's guard against the two-run rule compared its planned updates with 190, a count typed from a quiet-machine rate, so it passed corners that took 30 to 39 minutes in the sign-off.
      - lets a corner pass the specification's 30 minutes unnoticed
-     - The bench projects its own minutes at its cap from its measured block-phase minutes and the processor seconds of one update of its loop deck, before the loop runs (start run less free run) and after them (the +50 ps run), prints both beside ``bench_minutes``, and fails above 30.
+     - The bench projects its own minutes at its cap from its measured block-phase minutes and the processor seconds of one update of its +50 ps run, prints the projection beside ``bench_minutes``, and fails above 30.
      - ``tests/test_loop.py`` (``projected_minutes`` with known rates, and bad inputs). ``projected_minutes`` at every corner in the sign-off (README, Results).
    * - LR-3
      - The lock window could hold decisions of one sign only: the late share was 1.00 at tt and ss with the code still walking at 2^-6 LSB, and the rule passed it.

@@ -69,9 +69,9 @@ The proportional run drives the oscillator's control node through the bias, PFD,
    * - ``updates_cap``, ``opposite_updates``, ``frequency_updates``
      -
      - the cap of the +50 ps run and the lengths of the -50 ps run and the frequency step's run
-   * - ``block_minutes``, ``projected_minutes_at_start``, ``projected_minutes``, ``update_cpu_s``
+   * - ``block_minutes``, ``projected_minutes``, ``update_cpu_s``
      - min, s
-     - the bench's minutes before its loop runs, its minutes at the cap projected before and after them, and the processor seconds of one update of the +50 ps run
+     - the bench's minutes before its loop runs, its minutes at the cap projected from the +50 ps run, and the processor seconds of one update of that run
 
 Start
 -----
@@ -106,12 +106,12 @@ Three runs go side by side:
      - the integrator's reset, 12 LSB below the preset, 25 ps late
      - acquisition from a frequency step that the proportional path holds near the end of its linear range (design-review finding DR-6), and the model's response to it
 
-The wrapper holds the integrator's gain step at its start value through the reset with a ``force`` that it releases with the reset, after which the RTL's own schedule goes on from there: one update after the first counted reversal the step goes down to 2^-6 LSB, with no midpoint jump, as at every final step. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so each reversal at a small gain takes tens of updates. At tt a +50 ps run that started at 1/16 LSB one code below the model's balance stepped down at updates 37 and 72 and turned at the final step at update 114 (``signoff sim`` of the loop bench in ``/tmp/new2``, schematic), against about 80 updates from 2^-5 LSB on the balance in the same model with that band added. Because the run starts on the model's balance, the sign of the integral path is judged on the acquisition runs, which start from 1 LSB. The acquisition runs step down from 1 LSB in the same way (1/4, 1/16, 2^-5, 2^-6 LSB). ``tests/cases/tb_integrator_run.sv`` checks the wrapper: the start step and code, 16 late updates raising the code by one at 1/16 LSB, the two step-downs, and the settling rule below.
+The wrapper holds the integrator's gain step at its start value through the reset with a ``force`` that it releases with the reset, after which the RTL's own schedule goes on from there: one update after the first counted reversal the step goes down to 2^-6 LSB, with no midpoint jump, as at every final step. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so each reversal at a small gain takes tens of updates. At tt a +50 ps run that started at 1/16 LSB one code below the model's balance stepped down at updates 37 and 72 and turned at the final step at update 114 (``signoff sim`` of the loop bench in ``/tmp/new2``, schematic), against about 80 updates from 2^-5 LSB on the balance in the sign-off model of tt (``/tmp/base/model_tt``) with a decision band of -1.4 to +1.5 ps added, a run of a script outside the repository. Because the run starts on the model's balance, the sign of the integral path is judged on the acquisition runs, which start from 1 LSB. The acquisition runs step down from 1 LSB in the same way (1/4, 1/16, 2^-5, 2^-6 LSB). ``tests/cases/tb_integrator_run.sv`` checks the wrapper: the start step and code, 16 late updates raising the code by one at 1/16 LSB, the two step-downs, and the settling rule below.
 
 Run length
 ----------
 
-The +50 ps run ends where the wrapper's ``settled`` output rises, 0.6 of an update later (``stop when`` in ngspice, ``spice.run(..., halt=...)``). ``settled`` rises once 20 updates at the final step have passed, the synchronised decision has reversed at the final step, and 12 updates more have passed. The lock window of 20 updates, which ends there, therefore lies at the final step, holds decisions of both signs (design-review finding LR-3) and lies about the turn of the phase, which follows the decision's reversal by a few updates. With two updates after the reversal the window lay on the code's walk towards the turn, and at ff it drifted 5.94 ps against the limit of 5 ps (``.ci/run`` of commit 6dc264d in ``/tmp/ci3``, stopped once this was seen); in the model with a band of 3 ps added, 12 updates take the drift from 2.8 to about 1.2 ps. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so at 2^-6 LSB an update the code walks for tens of updates after the final step before the decision turns. The model has no such band, so the run's cap is the update at which the model's own run settles by the same rule (``loop.settled_update``) and 48 updates more. A run that reaches its cap without settling fails lock.
+The +50 ps run ends where the wrapper's ``settled`` output rises, 0.6 of an update later (``stop when`` in ngspice, ``spice.run(..., halt=...)``). ``settled`` rises once 20 updates at the final step have passed, the synchronised decision has reversed at the final step, and 12 updates more have passed. The lock window of 20 updates, which ends there, therefore lies at the final step, holds decisions of both signs (design-review finding LR-3) and lies about the turn of the phase, which follows the decision's reversal by a few updates. With two updates after the reversal the window lay on the code's walk towards the turn, and at ff it drifted 5.94 ps against the limit of 5 ps (``.ci/run`` of commit 6dc264d in ``/tmp/ci3``, stopped once this was seen); in that model with the band added, 10 and 14 updates after the reversal took the drift from 2.8 ps to 1.7 and 0.6 ps. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so at 2^-6 LSB an update the code walks for tens of updates after the final step before the decision turns. The model has no such band, so the run's cap is the update at which the model's own run settles by the same rule (``loop.settled_update``) and 48 updates more. A run that reaches its cap without settling fails lock.
 
 Every run is cut where its code lies 24 LSB or more from the model's balance, since no lock can follow within the run: a bench node (``runaway``, a B source that reads the code bits) rises to 1 V, a ``stop when`` on it ends the transient, and the log says so (``tayra_aborted_at``). The frequency step starts 12 LSB below the balance and a sound loop overshoots it by less than 8 LSB at 1 LSB an update.
 
@@ -119,7 +119,7 @@ The -50 ps run lasts the model's compared window for its step (its first reversa
 
 The frequency step starts 12 LSB below the preset (``FREQUENCY_CODE_OFFSET``), about 0.6 % low in frequency, and 25 ps late, the way the slow oscillator drifts. From zero phase error the first decision is a toss-up: in a run at tt that started there, the transistors' first decision read early and reversed at the next update, which stepped the gain down to 1/4 LSB, while the model's read late and kept 1 LSB, so the comparison ended after 4 updates (``signoff sim`` of the loop bench in ``/tmp/loop14``, schematic). The proportional path then holds the phase near the end of its linear range while the integral path raises the code at 1 LSB an update.
 
-The bench projects its own minutes at the cap from the minutes its block runs took and the processor seconds of one update of the loop deck (``loop.projected_minutes``), once before the loop runs from the start run less the free run, and once after them from the +50 ps run itself. It prints both (``projected_minutes_at_start``, ``projected_minutes``) and fails where the second passes 30 minutes, since the specification's two-run form would then take the whole run's place, and that form is not built. The first is an estimate only: the start run less the free run read 6.6 to 11 s an update at tt where the +50 ps run then took 8.3 s, and in a sign-off it read ff at 35.3 minutes and stopped that corner (``doc/failures/loop-projection-estimate.rst``).
+The bench projects its own minutes at the cap from the minutes its block runs took and the processor seconds of one update of its +50 ps run (``loop.projected_minutes``), prints the projection (``projected_minutes``) and fails where it passes 30 minutes, since the specification's two-run form would then take the whole run's place, and that form is not built. An estimate made before the loop runs, from the start run less the free run, read 6.6 to 11 s an update at tt where the +50 ps run then took 8.3 s, and in a sign-off it stopped ff, so it was taken out (``doc/failures/loop-projection-estimate.rst``).
 
 Lock
 ----

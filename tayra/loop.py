@@ -188,11 +188,6 @@ class Bench:
             raise MeasureError(f"the divider gave no feedback edge between {after * 1e9:g} and {PROBE_EDGE * 1e9:g} ns")
         return early, float(later[0]), delay
 
-    def update_cpu_s(self):
-        """Processor seconds of one update of the loop deck, from the start run less the free run, which share their operating point."""
-        extra = (self.cpu["start"] - self.cpu["free"]) / (START_STOP - (PUMP_ENABLE + 0.2e-9))
-        return max(extra, 0.0) * T_REF
-
     def loop(self, name, band, start_code, early, first, updates, center, gain_step=0, halt=False, cancel=None):
         """A loop run from the step at the reference edge first, with reference edges for the given updates.
 
@@ -482,14 +477,10 @@ def main(argv=None):
         if options.preset_only:
             return 0
 
-        # an estimate only: the start run less the free run read 6.6 to 11 s an update at tt where the +50 ps run
-        # then took 8.3, so the corner is judged on the +50 ps run's own rate once it has run
         started = {name: future.result() for name, future in starts.items()}
         started["opposite"] = started["loop"]
         block_minutes = progress.minutes()
-        estimate = projected_minutes(block_minutes, cap, benches["loop"].update_cpu_s())
         print(f"block_minutes = {block_minutes:.2f}")
-        print(f"projected_minutes_at_start = {estimate:.2f}")
 
         # the three loop runs side by side, the acquisition runs checked first
         early, feedback_first, delay = started["loop"]

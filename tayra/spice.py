@@ -75,6 +75,13 @@ def _with_control(deck_text, commands, halt=None):
         lines.pop()
     t_stop = _transient_stop(lines[1:])
 
+    # ngspice cannot stop on, or read, a node that a deck with its own .save lines does not keep
+    saves = any(line.strip().lower().startswith(".save") for line in lines[1:])
+
+    def keep(node):
+        if saves:
+            lines.append(f".save v({node})")
+
     control = [".control"]
     if halt is not None and halt[0] is None:
         # no condition: the transient runs to its stop, or ends where the abort node rises past its level
@@ -82,8 +89,7 @@ def _with_control(deck_text, commands, halt=None):
         if t_stop is None:
             raise ValueError("an abort needs a .tran deck")
         control.append(f"stop when v({node}) > {level:.6g}")
-        if any(line.strip().lower().startswith(".save") for line in lines[1:]):
-            lines.append(f".save v({node})")
+        keep(node)
         control += ["run", "let tayra_halt = time[length(time)-1]", f"let tayra_cut = v({node})[length(time)-1]",
                     f"if tayra_cut > {level:.6g}", f"echo {ABORT_MARKER} $&tayra_halt", "end"]
     elif halt is not None:
@@ -93,25 +99,20 @@ def _with_control(deck_text, commands, halt=None):
         abort = rest[0] if rest else None
         if t_stop is None or not after > 0:
             raise ValueError("a halt needs a .tran deck and a positive time after the condition")
+        met = re.fullmatch(r"\s*(v\(([\w.#]+)\))\s*>\s*(\S+)\s*", condition)
+        if met is None:
+            raise ValueError(f"a halt condition must read 'v(node) > level', not {condition!r}")
         control.append(f"stop when {condition}")
-        # ngspice cannot stop on a node that a deck with its own .save lines does not keep
-        watched = re.fullmatch(r"\s*v\(([\w.#]+)\)\s*>\s*\S+\s*", condition)
-        if watched and any(line.strip().lower().startswith(".save") for line in lines[1:]):
-            lines.append(f".save v({watched.group(1)})")
+        keep(met.group(2))
         if abort is not None:
             node, level = abort
             control += [f"stop when v({node}) > {level:.6g}"]
-            # a deck that saves only some vectors must save the abort node too, or the check below finds no such node
-            if any(line.strip().lower().startswith(".save") for line in lines[1:]):
-                lines.append(f".save v({node})")
+            keep(node)
         control += ["run", "let tayra_halt = time[length(time)-1]"]
         # the run resumes only where the condition holds at its last point: a transient that the solver gave up
         # short of its stop must end there, and not resume into a run as long as the whole one
-        met = re.fullmatch(r"\s*(v\([\w.#]+\))\s*>\s*(\S+)\s*", condition)
-        if met is None:
-            raise ValueError(f"a halt condition must read 'v(node) > level', not {condition!r}")
         resume = [f"let tayra_met = {met.group(1)}[length(time)-1]",
-                  f"if tayra_halt < {t_stop * (1 - 1e-9):.9e}", f"if tayra_met > {met.group(2)}", "delete all",
+                  f"if tayra_halt < {t_stop * (1 - 1e-9):.9e}", f"if tayra_met > {met.group(3)}", "delete all",
                   f"let tayra_end = tayra_halt + {after:.9e}", "stop when time > tayra_end", "resume", "end", "end"]
         if abort is not None:
             control += [f"let tayra_cut = v({node})[length(time)-1]", f"if tayra_cut > {level:.6g}",

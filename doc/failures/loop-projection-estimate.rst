@@ -5,4 +5,4 @@ In the first clean-clone sign-off of the loop bench that ends on the decision's 
 
 The estimate was not fit to judge. The start run and the free run differ by 4.2 ns of the loop deck after the pump is enabled, which holds the pump reference's and the proportional path's first transients, and at tt the same difference read 11 s and 6.6 s an update in two runs, where the +50 ps run then took 8.3 s an update of processor time.
 
-The bench now prints that estimate only, and judges the corner on the +50 ps run's own processor seconds an update once it has run (``projected_minutes``), failing above 30 minutes.
+The estimate was first kept as a printed figure, and is now taken out. The bench judges the corner on the +50 ps run's own processor seconds an update once it has run (``projected_minutes``), failing above 30 minutes.
