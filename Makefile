@@ -53,7 +53,9 @@ crossings: setup
 	$(RUN) signoff sim signoff/tayra.toml $(CROSSING_BENCHES) -j $(CORES) --corner ss_0p665v_125c --at rscale=0.85 --at cscale=0.85 --out build/crossings/slow_fast_passives
 	$(RUN) signoff sim signoff/tayra.toml $(CROSSING_BENCHES) -j $(CORES) --corner ff_0p735v_m40c --at rscale=1.15 --at cscale=1.15 --out build/crossings/fast_slow_passives
 
+# the sign-off starts with no block run of an earlier one (tayra.run_cache)
 signoff: setup
+	rm -rf build/run_cache
 	$(RUN) signoff run signoff/tayra.toml
 
 plots: setup

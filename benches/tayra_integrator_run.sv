@@ -43,9 +43,12 @@ module tayra_integrator_run #(
     else release integrator.gain_step;
   end
 
-  // decisions as the integrator sees them
+  // decisions as the integrator sees them; the synchroniser's reset value is no decision, so a run that starts at the
+  // final step takes its first seen decision only once a sampled one has come through
   logic early_stage;
   logic early_synced;
+  logic stage_valid;
+  logic synced_valid;
 
   // updates at the final step, and the first reversal there
   logic [7:0] at_final;
@@ -58,6 +61,8 @@ module tayra_integrator_run #(
     if (!rst_n) begin
       early_stage  <= 1'b0;
       early_synced <= 1'b0;
+      stage_valid  <= 1'b0;
+      synced_valid <= 1'b0;
       at_final     <= '0;
       since        <= '0;
       seen         <= 1'b0;
@@ -66,6 +71,8 @@ module tayra_integrator_run #(
     end else begin
       early_stage  <= early;
       early_synced <= early_stage;
+      stage_valid  <= 1'b1;
+      synced_valid <= stage_valid;
       if (gain_step != FINAL_STEP) begin
         at_final <= '0;
         since    <= '0;
@@ -73,7 +80,9 @@ module tayra_integrator_run #(
         turned   <= 1'b0;
       end else begin
         if (at_final != '1) at_final <= at_final + 8'd1;
-        if (!seen) begin
+        if (!synced_valid) begin
+          // no decision to see yet
+        end else if (!seen) begin
           seen  <= 1'b1;
           first <= early_synced;
         end else if (early_synced != first) begin

@@ -1,14 +1,14 @@
 Transistor loop
 ===============
 
-The loop bench closes the whole PLL in ngspice with every analog block as a transistor schematic, the integrator in SystemVerilog through ``d_cosim`` and Icarus, and the kit's buffer and tie cells at the inputs. ``tayra/loop.py`` is the bench's command (``[[bench]] loop`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench loop``). It reads the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``, with every ngspice run on one thread and every run that goes beside another in a folder of its own. It measures the blocks that set the sign-off model, starts the loop from a phase step part way down the gain schedule, stops it once the decision has turned at the final gain step, and compares its response, that of a step of the opposite sign and that of a frequency step, each from the integrator's reset, with the model. The divide ratio is 8, or the ratio in ``TAYRA_DIVIDE`` (``make loop N=6``), and every figure below is taken at N f_ref.
+The loop bench closes the whole PLL in ngspice with every analog block as a transistor schematic, the integrator in SystemVerilog through ``d_cosim`` and Icarus, and the kit's buffer and tie cells at the inputs. ``tayra/loop.py`` is the bench's command (``[[bench]] loop`` in ``signoff/tayra.toml``, run as ``python3 -m tayra.bench loop``). It reads the corner's models and the blocks' netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``, with every ngspice run on one thread and every run that goes beside another in a folder of its own. It measures the blocks that set the sign-off model, starts the loop from a phase step at the final gain step, stops it once the decision has turned there, and compares its response, that of a step of the opposite sign and that of a frequency step, each from the integrator's reset, with the model. The divide ratio is 8, or the ratio in ``TAYRA_DIVIDE`` (``make loop N=6``), and every figure below is taken at N f_ref.
 
 Every transient runs with a maximum step of 4 ps (``doc/step_size.rst``) and gear integration (``doc/failures/loop-ff-filter-operating-point.rst``). No run has a time-out. The length of every run is fixed by a count of updates or cycles, and the one run whose end depends on the circuit ends at a count of updates after an event in it.
 
 Block runs
 ----------
 
-The bench's block runs are the model bench's (``tayra/parameters.py``, Model bench reference), so the model that the loop is compared with is the one that signs off the model rows at the corner. They run in four groups side by side:
+The bench's block runs are the model bench's (``tayra/parameters.py``, Model bench reference), so the model that the loop is compared with is the one that signs off the model rows at the corner. In the sign-off both benches name the same cache folder (``TAYRA_RUN_CACHE=build/run_cache`` in their commands), so each of these decks runs once a corner: ``tayra.run_cache`` keys a deck by its text with every included file replaced by the key of its content, and comment lines dropped, with its commands, the OSDI model and the ngspice program. The model bench, at nice 10, waits for a deck that the loop bench is running; the loop bench runs its own copy beside a deck that the model bench holds, and the first to end publishes. A run folder whose outputs were copied holds a note, ``NAME.cached.txt``, that names the folder where the deck ran. ``make signoff`` and ``.ci/run`` empty the cache first. They run in four groups side by side:
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ Three runs go side by side:
      - Start
      - Shows
    * - ``loop`` (+50 ps)
-     - gain step 3 (2^-5 LSB), the model's balance rounded to a whole code, 50 ps late
+     - gain step 4 (2^-6 LSB, the final step), the model's balance rounded to a whole code, 50 ps late
      - lock, spur, static phase error and power at the final gain step, and the model's response to a phase step
    * - ``loop_opposite`` (-50 ps)
      - the integrator's reset (1 LSB), the same code, 50 ps early
@@ -106,7 +106,7 @@ Three runs go side by side:
      - the integrator's reset, 12 LSB below the preset, 25 ps late
      - acquisition from a frequency step that the proportional path holds near the end of its linear range (design-review finding DR-6), and the model's response to it
 
-The wrapper holds the integrator's gain step at its start value through the reset with a ``force`` that it releases with the reset, after which the RTL's own schedule goes on from there: one update after the first counted reversal the step goes down to 2^-6 LSB, with no midpoint jump, as at every final step. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so each reversal at a small gain takes tens of updates. At tt a +50 ps run that started at 1/16 LSB one code below the model's balance stepped down at updates 37 and 72 and turned at the final step at update 114 (``signoff sim`` of the loop bench in ``/tmp/new2``, schematic), against about 80 updates from 2^-5 LSB on the balance in the sign-off model of tt (``/tmp/base/model_tt``) with a decision band of -1.4 to +1.5 ps added, a run of a script outside the repository. Because the run starts on the model's balance, the sign of the integral path is judged on the acquisition runs, which start from 1 LSB. The acquisition runs step down from 1 LSB in the same way (1/4, 1/16, 2^-5, 2^-6 LSB). ``tests/cases/tb_integrator_run.sv`` checks the wrapper: the start step and code, 16 late updates raising the code by one at 1/16 LSB, the two step-downs, and the settling rule below.
+The wrapper holds the integrator's gain step at its start value through the reset with a ``force`` that it releases with the reset, after which the RTL's own schedule goes on from there. The +50 ps run starts at the final step, 2^-6 LSB, on the model's balance rounded to a code. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so each reversal at a small gain takes tens of updates. At tt a +50 ps run that started at 1/16 LSB one code below the model's balance stepped down at updates 37 and 72 and turned at the final step at update 114 (``signoff sim`` of the loop bench in ``/tmp/new2``, schematic). One that started at 2^-5 LSB on the balance stepped down at update 33 and turned at the final step at update 75, after 41 updates of the code's walk across the band, and settled at update 90 (``make loop`` of commit 155c300 in ``/tmp/s1``, schematic). From the final step on the same code it turned at update 40 and settled at update 55 (``make loop`` in ``/tmp/s2``, schematic). Because the run starts on the model's balance, the sign of the integral path is judged on the acquisition runs, which start from 1 LSB and step down in the RTL's schedule (1/4, 1/16, 2^-5, 2^-6 LSB). The synchroniser's reset value is no decision, so the wrapper takes its first seen decision at the final step only once a sampled one has come through; otherwise a run that starts at the final step with early decisions would count the reset value as a late one and its first real decision as a reversal. ``tests/cases/tb_integrator_run.sv`` checks the wrapper: the start step and code, 16 late updates raising the code by one at 1/16 LSB, the two step-downs, a run at the final step with early decisions alone that never settles, and the settling rule below.
 
 Run length
 ----------

@@ -20,12 +20,12 @@ PUMP_ENABLE = 2.6e-9
 WINDOW = 20
 LATENCY = 2
 FINAL_GAIN_STEP = 4
-# the +50 ps run starts part way down the gain schedule, at 2^-5 LSB, on the model's balance rounded to a code, and
-# steps down once before the final step; the flop's decision holds a band of 2 to 3 ps, so every reversal at a small
-# gain takes tens of updates, and at tt a start at 1/16 LSB one code below the balance ran 119 updates against about 80
-# from here. the -50 ps run from the same code and the frequency step start from the integrator's reset at 1 LSB and
-# show the acquisition and the sign of the integral path
-MAIN_GAIN_STEP = 3
+# the +50 ps run starts at the final gain step, 2^-6 LSB, on the model's balance rounded to a code. the flop's decision
+# holds a band of 2 to 3 ps, so every reversal at a small gain takes tens of updates: at tt a start at 1/16 LSB one code
+# below the balance ran 119 updates, one at 2^-5 LSB on the balance 90, of which the 41 after the step to 2^-6 LSB
+# only walked the code across that band. the -50 ps run from the same code and the frequency step start from the
+# integrator's reset at 1 LSB and show the acquisition, the schedule's steps and the sign of the integral path
+MAIN_GAIN_STEP = 4
 MAIN_CODE_OFFSET = 0
 # the +50 ps run ends once 20 updates at the final step have passed and the integrator has seen its decision reverse
 # there, and this many updates more, so that the window holds decisions of both signs at the final step and lies about
@@ -241,7 +241,8 @@ def asymmetry_pct(first, second):
 def settled_update(gain_steps, early, window=WINDOW, after=AFTER_REVERSAL, latency=LATENCY):
     """The update at whose end a run settles by the rule of its integrator's wrapper, from one gain step and decision an update.
 
-    The wrapper counts updates at the final step and sees each decision `latency` updates late; it
+    The wrapper counts updates at the final step and sees each decision `latency` updates late, none
+    before the first one has come through its synchroniser; it
     settles once `window` updates at the final step have passed, the decision it sees has reversed
     there, and `after` updates more have passed. None where the record never settles."""
     gain_steps = np.asarray(gain_steps)
@@ -250,14 +251,17 @@ def settled_update(gain_steps, early, window=WINDOW, after=AFTER_REVERSAL, laten
         raise MeasureError(f"need one gain step and one decision an update, got {gain_steps.shape} and {early.shape}")
     at_final, since, first, turned = 0, 0, None, False
     for k in range(gain_steps.size):
-        seen = bool(early[k - latency]) if k >= latency else False
+        # the synchroniser holds no decision for its first `latency` updates
+        seen = bool(early[k - latency]) if k >= latency else None
         if gain_steps[k] != FINAL_GAIN_STEP:
             at_final, since, first, turned = 0, 0, None, False
             continue
         if turned:
             since += 1
         at_final += 1
-        if first is None:
+        if seen is None:
+            pass
+        elif first is None:
             first = seen
         elif seen != first:
             turned = True

@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from . import kit, measure, model, spice
+from . import kit, measure, model, run_cache, spice
 from .decks import DIVIDER_CLEARED, GEAR, KIT_CELLS, RING_NODE, SOURCE_OHMS, Corner, pwl_clock, stepped_bits  # noqa: F401
 from .measure import MeasureError
 
@@ -179,7 +179,9 @@ class Runs:
     def run(self, name, lines, vectors):
         lines = [*lines, ".save " + " ".join(vectors)]
         started = time.monotonic()
-        spice.run("\n".join(lines) + "\n.end\n", self.folder, name, None, commands=[f"wrdata {name}.data {' '.join(vectors)}"])
+        # the loop and model benches run the same block decks at a corner, once each in a sign-off (run_cache)
+        run_cache.run("\n".join(lines) + "\n.end\n", self.folder, name, [f"{name}.data"],
+                      commands=[f"wrdata {name}.data {' '.join(vectors)}"])
         self.times[name] = time.monotonic() - started
         return spice.read_wrdata(self.folder / f"{name}.data", vectors)
 

@@ -150,6 +150,9 @@ def test_settled_update_follows_the_wrapper():
     # one-sided at the final step, or a step that leaves the final value, never settles
     assert loop.settled_update(steps, [False] * 65) is None
     assert loop.settled_update([4] * 15 + [2] + [4] * 25, [False] * 10 + [True] * 31) is None
+    # a run that starts at the final step: the synchroniser's empty updates are no decision, so early alone never settles
+    assert loop.settled_update([4] * 40, [True] * 40) is None
+    assert loop.settled_update([4] * 40, [True] * 10 + [False] * 30, window=20, after=2, latency=2) == 19
     # the default waits loop.AFTER_REVERSAL updates after the reversal is seen
     assert loop.planned_cap(steps, early, margin=48) == 32 + loop.AFTER_REVERSAL + 1 + 48
     with pytest.raises(MeasureError):

@@ -13,6 +13,10 @@ module tb_integrator_run;
   logic       running = 1'b0;
   int         final_updates;
   int         turned_at;
+  logic       early_final = 1'b1;
+  logic [9:0] code_final;
+  logic [2:0] gain_step_final;
+  logic       settled_final;
 
   tayra_integrator_run #(.RESET_CODE(10'd400), .START_GAIN_STEP(3'd2), .WINDOW(20), .AFTER(2)) dut (
       .clk(clk),
@@ -29,6 +33,23 @@ module tb_integrator_run;
       .settled(settled)
   );
 
+  // a run that starts at the final step with early decisions: the synchroniser's reset value is no decision, so the
+  // first sampled one is not a reversal
+  tayra_integrator_run #(.RESET_CODE(10'd400), .START_GAIN_STEP(3'd4), .WINDOW(20), .AFTER(2)) dut_final (
+      .clk(clk),
+      .rst_n(rst_n),
+      .enable(1'b1),
+      .restart(1'b0),
+      .early(early_final),
+      .regular(1'b1),
+      .load(1'b0),
+      .preset(10'd0),
+      .gain_floor(3'd4),
+      .code(code_final),
+      .gain_step(gain_step_final),
+      .settled(settled_final)
+  );
+
   always #1.25 if (running) clk = ~clk;
 
   task automatic update(input int count = 1);
@@ -43,6 +64,8 @@ module tb_integrator_run;
     update();
     verdict.check(gain_step == 3'd2, $sformatf("the run starts at gain step 2, not %0d", gain_step));
     verdict.check(code == 10'd400, $sformatf("the run starts at code 400, not %0d", code));
+
+    verdict.check(gain_step_final == 3'd4, $sformatf("the second run starts at the final step, not %0d", gain_step_final));
 
     // late decisions at 1/16 lsb: 16 updates raise the code by one
     update(18);
@@ -65,6 +88,9 @@ module tb_integrator_run;
       final_updates++;
       verdict.check(!settled, $sformatf("settled after %0d one-sided updates at the final step", final_updates));
     end
+
+    verdict.check(!settled_final, "a run at the final step with early decisions alone settled on the synchroniser's reset value");
+    verdict.check(code_final < 10'd400, $sformatf("early decisions at the final step lower the code, not %0d", code_final));
 
     // a reversal at the final step settles the run two updates after the integrator sees it
     early = 1'b1;

@@ -86,11 +86,11 @@ make loop
 make test
 ```
 
-`make loop` took 13.9 minutes at the typical corner (`signoff sim` in /tmp/new3, schematic, with other runs on the machine), with its block runs side by side for the first 3 and then three loop runs, and prints the bench's stage lines as it goes. `make model` runs the model bench at the typical corner (about 3 minutes, with up to 14 runs side by side), and `make logic` the logic bench (about 1 minute). `N=6` to `N=10` sets the divide ratio of the loop and model benches (`make loop N=10`), which is 8 otherwise. `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them. `make crossings` runs the block, range and duty benches at the crossings, outside CI. `make flow` takes the logic through the kit's stock OpenROAD flow for ASAP7 (about 9 minutes on 2 cores), and `python3 -m tayra.flow_bench` reads its slack, routing violations and power (Flow reference).
+`make loop` took 10.6 minutes at the typical corner (`make loop` in /tmp/s2, schematic, with the tests running beside it), with its block runs side by side for the first 2.3 and then three loop runs, and prints the bench's stage lines as it goes. `make model` runs the model bench at the typical corner (about 3 minutes, with up to 14 runs side by side), and `make logic` the logic bench (about 1 minute). `N=6` to `N=10` sets the divide ratio of the loop and model benches (`make loop N=10`), which is 8 otherwise. `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them. `make crossings` runs the block, range and duty benches at the crossings, outside CI. `make flow` takes the logic through the kit's stock OpenROAD flow for ASAP7 (about 9 minutes on 2 cores), and `python3 -m tayra.flow_bench` reads its slack, routing violations and power (Flow reference).
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine, which judges every figure against the specification's limits in `signoff/tayra.limits.toml`. `signoff run signoff/tayra.toml` runs every bench at the typical, slow and fast corners. The loop bench's chain sets the sign-off's length, so every other bench runs at `nice -n 10`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is listed, with its reason, in `signoff/pending`. CI (`.ci/run`) installs what it needs, runs `make test` and then the whole sign-off.
+The project needs the `signoff` command of this machine, which judges every figure against the specification's limits in `signoff/tayra.limits.toml`. `signoff run signoff/tayra.toml` runs every bench at the typical, slow and fast corners. The loop bench's chain sets the sign-off's length, so every other bench runs at `nice -n 10`. The loop and model benches run the same block decks at each corner, and in the sign-off each of these runs once: both name the cache folder `build/run_cache`, which `make signoff` and `.ci/run` empty first, and a run folder whose outputs came from the other bench's run holds a note naming it (`tayra/run_cache.py`, Transistor loop reference). Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is listed, with its reason, in `signoff/pending`. CI (`.ci/run`) installs what it needs, runs `make test` and then the whole sign-off.
 
 ## Layout of the repository
 
