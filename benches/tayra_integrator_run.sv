@@ -4,7 +4,9 @@ module tayra_integrator_run #(
     parameter logic [9:0] RESET_CODE = 10'd512,
     parameter logic [2:0] START_GAIN_STEP = 3'd0,
     parameter int WINDOW = 20,
-    parameter int AFTER = 2
+    parameter int AFTER = 2,
+    // updates at the final step in which no decision is taken, so that the window ends after the step's own decay
+    parameter int SKIP = 0
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -80,8 +82,8 @@ module tayra_integrator_run #(
         turned   <= 1'b0;
       end else begin
         if (at_final != '1) at_final <= at_final + 8'd1;
-        if (!synced_valid) begin
-          // no decision to see yet
+        if (!synced_valid || at_final < 8'(SKIP)) begin
+          // no decision to see yet, or one within the step's decay
         end else if (!seen) begin
           seen  <= 1'b1;
           first <= early_synced;

@@ -378,7 +378,7 @@ Two reviews read the loop and model benches and the calibration logic as built, 
    * - LR-3
      - The lock window could hold decisions of one sign only: the late share was 1.00 at tt and ss with the code still walking at 2^-6 LSB, and the rule passed it.
      - lets a walking loop pass as locked
-     - The window must hold decisions of both signs. The +50 ps run ends 12 updates after the integrator sees its decision reverse at the final step, so that the window lies about the phase's turn, and no sooner than 20 updates at that step, counted by the bench's integrator wrapper (``benches/tayra_integrator_run.sv``).
+     - The window must hold decisions of both signs. The +50 ps run ends 12 updates after the integrator sees its decision reverse at the final step, so that the window lies about the phase's turn, and no sooner than 20 updates at that step, counted by the bench's integrator wrapper (``benches/tayra_integrator_run.sv``). Since the run starts at the final step, a reversal counts only where the window it ends starts after the proportional path has brought the 50 ps step below 1 ps (``doc/failures/loop-window-on-step-decay.rst``).
      - ``tests/test_measure.py`` (a one-sided window with a small drift reads not locked, in both signs), ``tests/test_loop.py`` (the settling rule), ``tests/cases/tb_integrator_run.sv`` (the wrapper). At tt the run settled after 80 updates with a late share of 0.25 (``/tmp/new3``, schematic).
    * - LR-4
      - The model bench's cold-start time was the logic's own claim, and nothing read the plant after it, while the lock detector can claim lock on a slow slip.

@@ -66,6 +66,9 @@ The proportional run drives the oscillator's control node through the bias, PFD,
    * - ``sampler_offset_ps``
      - ps
      - the nominal sampler's offset in the model
+   * - ``reversal_skip``
+     -
+     - updates at the final step in which the +50 ps run's wrapper takes no decision, the 50 ps step's decay below 1 ps at the corner's a and 7
    * - ``updates_cap``, ``opposite_updates``, ``frequency_updates``
      -
      - the cap of the +50 ps run and the lengths of the -50 ps run and the frequency step's run
@@ -106,12 +109,12 @@ Three runs go side by side:
      - the integrator's reset, 12 LSB below the preset, 25 ps late
      - acquisition from a frequency step that the proportional path holds near the end of its linear range (design-review finding DR-6), and the model's response to it
 
-The wrapper holds the integrator's gain step at its start value through the reset with a ``force`` that it releases with the reset, after which the RTL's own schedule goes on from there. The +50 ps run starts at the final step, 2^-6 LSB, on the model's balance rounded to a code. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so each reversal at a small gain takes tens of updates. At tt a +50 ps run that started at 1/16 LSB one code below the model's balance stepped down at updates 37 and 72 and turned at the final step at update 114 (``signoff sim`` of the loop bench in ``/tmp/new2``, schematic). One that started at 2^-5 LSB on the balance stepped down at update 33 and turned at the final step at update 75, after 41 updates of the code's walk across the band, and settled at update 90 (``make loop`` of commit 155c300 in ``/tmp/s1``, schematic). From the final step on the same code it turned at update 40 and settled at update 55 (``make loop`` in ``/tmp/s2``, schematic). Because the run starts on the model's balance, the sign of the integral path is judged on the acquisition runs, which start from 1 LSB and step down in the RTL's schedule (1/4, 1/16, 2^-5, 2^-6 LSB). The synchroniser's reset value is no decision, so the wrapper takes its first seen decision at the final step only once a sampled one has come through; otherwise a run that starts at the final step with early decisions would count the reset value as a late one and its first real decision as a reversal. ``tests/cases/tb_integrator_run.sv`` checks the wrapper: the start step and code, 16 late updates raising the code by one at 1/16 LSB, the two step-downs, a run at the final step with early decisions alone that never settles, and the settling rule below.
+The wrapper holds the integrator's gain step at its start value through the reset with a ``force`` that it releases with the reset, after which the RTL's own schedule goes on from there. The +50 ps run starts at the final step, 2^-6 LSB, on the model's balance rounded to a code. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so each reversal at a small gain takes tens of updates. At tt a +50 ps run that started at 1/16 LSB one code below the model's balance stepped down at updates 37 and 72 and turned at the final step at update 114 (``signoff sim`` of the loop bench in ``/tmp/new2``, schematic). One that started at 2^-5 LSB on the balance stepped down at update 33 and turned at the final step at update 75, after 41 updates of the code's walk across the band, and settled at update 90 (``make loop`` of commit 155c300 in ``/tmp/s1``, schematic). From the final step on the same code it turned at update 40 and settled at update 55 (``make loop`` in ``/tmp/s2``, schematic). Because the run starts on the model's balance, the sign of the integral path is judged on the acquisition runs, which start from 1 LSB and step down in the RTL's schedule (1/4, 1/16, 2^-5, 2^-6 LSB). The synchroniser's reset value is no decision, so the wrapper takes its first seen decision at the final step only once a sampled one has come through; otherwise a run that starts at the final step with early decisions would count the reset value as a late one and its first real decision as a reversal. ``tests/cases/tb_integrator_run.sv`` checks the wrapper: the start step and code, 16 late updates raising the code by one at 1/16 LSB, the two step-downs, a run at the final step with early decisions alone that never settles, a run whose decision turns within its skip and settles only on the next turn, and the settling rule below.
 
 Run length
 ----------
 
-The +50 ps run ends where the wrapper's ``settled`` output rises, 0.6 of an update later (``stop when`` in ngspice, ``spice.run(..., halt=...)``). ``settled`` rises once 20 updates at the final step have passed, the synchronised decision has reversed at the final step, and 12 updates more have passed. The lock window of 20 updates, which ends there, therefore lies at the final step, holds decisions of both signs (design-review finding LR-3) and lies about the turn of the phase, which follows the decision's reversal by a few updates. With two updates after the reversal the window lay on the code's walk towards the turn, and at ff it drifted 5.94 ps against the limit of 5 ps (``.ci/run`` of commit 6dc264d in ``/tmp/ci3``, stopped once this was seen); in that model with the band added, 10 and 14 updates after the reversal took the drift from 2.8 ps to 1.7 and 0.6 ps. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so at 2^-6 LSB an update the code walks for tens of updates after the final step before the decision turns. The model has no such band, so the run's cap is the update at which the model's own run settles by the same rule (``loop.settled_update``) and 48 updates more. A run that reaches its cap without settling fails lock.
+The +50 ps run ends where the wrapper's ``settled`` output rises, 0.6 of an update later (``stop when`` in ngspice, ``spice.run(..., halt=...)``). ``settled`` rises once 20 updates at the final step have passed, the synchronised decision has reversed at the final step, and 12 updates more have passed. The lock window of 20 updates, which ends there, therefore lies at the final step, holds decisions of both signs (design-review finding LR-3) and lies about the turn of the phase, which follows the decision's reversal by a few updates. Since the run starts at the final step, a reversal counts only where the window that it ends starts after the proportional path has brought the 50 ps step below 1 ps, (1 - a)^k 50 ps at the corner's a (``loop.decay_updates``): the wrapper takes no decision in its first ``reversal_skip`` updates, that count plus the 7 updates by which the window starts before the seen reversal. In the clean-clone ``.ci/run`` of commit 7d38bac (``/tmp/ci5``), which had no skip, the ss run started 0.7 LSB above the transistors' balance, its decision turned early at update 17 on the step's own decay, and the window from update 12 drifted 7.5 ps, so ss failed lock; tt and ff locked after 55 and 41 updates (``doc/failures/loop-window-on-step-decay.rst``). With two updates after the reversal the window lay on the code's walk towards the turn, and at ff it drifted 5.94 ps against the limit of 5 ps (``.ci/run`` of commit 6dc264d in ``/tmp/ci3``, stopped once this was seen); in that model with the band added, 10 and 14 updates after the reversal took the drift from 2.8 ps to 1.7 and 0.6 ps. The flop holds a band of 2 to 3 ps in which it repeats its last decision (``doc/failures/sampler-decision-memory.rst``), so at 2^-6 LSB an update the code walks for tens of updates after the final step before the decision turns. The model has no such band, so the run's cap is the update at which the model's own run settles by the same rule (``loop.settled_update``) and 48 updates more. A run that reaches its cap without settling fails lock.
 
 Every run is cut where its code lies 24 LSB or more from the model's balance, since no lock can follow within the run: a bench node (``runaway``, a B source that reads the code bits) rises to 1 V, a ``stop when`` on it ends the transient, and the log says so (``tayra_aborted_at``). The frequency step starts 12 LSB below the balance and a sound loop overshoots it by less than 8 LSB at 1 LSB an update.
 

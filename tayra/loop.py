@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import json
+import math
 import sys
 import threading
 import time
@@ -31,6 +32,10 @@ MAIN_CODE_OFFSET = 0
 # there, and this many updates more, so that the window holds decisions of both signs at the final step and lies about
 # the phase's turn; two updates left the window on the code's walk, which drifted 5.94 ps at ff in a sign-off
 AFTER_REVERSAL = 12
+# a reversal at the final step counts towards the end of the +50 ps run only where the window that it ends starts once the
+# proportional path has brought the step below this: at ss, from a code 0.7 LSB above the transistors' balance, the
+# decision turned early at update 17 on the step's own decay, and the window from update 12 drifted 7.5 ps
+DECAY_ERROR = 1e-12
 # the cap on the +50 ps run: the model's own end by the same rule, and this margin for the flop's decision hysteresis
 # of 2 to 3 ps, which the model lacks; at 2^-6 LSB an update it takes about 30 updates to cross 0.4 LSB
 CAP_MARGIN = 48
@@ -113,14 +118,15 @@ class Bench:
         self.stops[name] = spice.aborted_at(log, self.folder / f"{name}.log")
         return spice.read_wrdata(self.folder / f"{name}.data", vectors)
 
-    def loop_deck(self, band, start_code, edges, stop, title, release=None, gain_step=0):
+    def loop_deck(self, band, start_code, edges, stop, title, release=None, gain_step=0, skip=0):
         """The whole loop on transistors, with the reference's rising edges at the given times.
 
         The integrator is held in reset, at the start code and gain step, until release, or through
         the whole run without one."""
         vdd = self.corner.vdd
         vvp = integrator.compile_for_cosim(self.folder, reset_code=start_code, top=RUN_TOP, sources=(RUN_WRAPPER,),
-                                           parameters={"START_GAIN_STEP": gain_step, "WINDOW": WINDOW, "AFTER": AFTER_REVERSAL})
+                                           parameters={"START_GAIN_STEP": gain_step, "WINDOW": WINDOW, "AFTER": AFTER_REVERSAL,
+                                                       "SKIP": skip})
         ties = []
         for name, value in [*[(f"band{i}", band >> i & 1) for i in range(4)], *[(f"n{i}", self.n >> i & 1) for i in range(4)]]:
             cell = "TIEHIx1_ASAP7_75t_R" if value else "TIELOx1_ASAP7_75t_R"
@@ -188,14 +194,15 @@ class Bench:
             raise MeasureError(f"the divider gave no feedback edge between {after * 1e9:g} and {PROBE_EDGE * 1e9:g} ns")
         return early, float(later[0]), delay
 
-    def loop(self, name, band, start_code, early, first, updates, center, gain_step=0, halt=False, cancel=None):
+    def loop(self, name, band, start_code, early, first, updates, center, gain_step=0, halt=False, cancel=None, skip=0):
         """A loop run from the step at the reference edge first, with reference edges for the given updates.
 
         With halt, the run ends where the integrator's wrapper reads settled, or after the given updates
         where it never does. Every run is cut where its code lies RUNAWAY_LSB from the center code."""
         edges = early + [first + k * T_REF for k in range(updates + 1)]
         stop = first + (updates + 0.6) * T_REF
-        deck = self.loop_deck(band, start_code, edges, stop, f"tayra closed loop, {name}", release=first + T_REF / 2, gain_step=gain_step)
+        deck = self.loop_deck(band, start_code, edges, stop, f"tayra closed loop, {name}", release=first + T_REF / 2, gain_step=gain_step,
+                              skip=skip)
         deck = runaway_deck(deck, center, self.corner.vdd, first + T_REF / 2)
         abort = (RUNAWAY_NODE, 0.5)
         if not halt:
@@ -238,11 +245,26 @@ def asymmetry_pct(first, second):
     return abs(first - second) / ((first + second) / 2) * 100
 
 
-def settled_update(gain_steps, early, window=WINDOW, after=AFTER_REVERSAL, latency=LATENCY):
+def decay_updates(a, step=START_ERROR, residue=DECAY_ERROR):
+    """Updates in which a proportional path of loop gain a brings a phase step down to the residue, (1 - a)^k step."""
+    if not 0 < a < 1 or not step > residue > 0:
+        raise MeasureError(f"need 0 < a < 1 and a step above a positive residue, got a = {a}, {step} and {residue}")
+    return math.ceil(math.log(step / residue) / -math.log(1 - a))
+
+
+def reversal_skip(a, window=WINDOW, after=AFTER_REVERSAL):
+    """Updates at the final step before a seen reversal counts, so that the window it ends starts after the step's decay.
+
+    The window of `window` updates ends `after` updates after the reversal is seen, so it starts
+    window - after - 1 updates before it."""
+    return decay_updates(a) + window - after - 1
+
+
+def settled_update(gain_steps, early, window=WINDOW, after=AFTER_REVERSAL, latency=LATENCY, skip=0):
     """The update at whose end a run settles by the rule of its integrator's wrapper, from one gain step and decision an update.
 
     The wrapper counts updates at the final step and sees each decision `latency` updates late, none
-    before the first one has come through its synchroniser; it
+    before the first one has come through its synchroniser and none in the first `skip` updates at the final step; it
     settles once `window` updates at the final step have passed, the decision it sees has reversed
     there, and `after` updates more have passed. None where the record never settles."""
     gain_steps = np.asarray(gain_steps)
@@ -259,7 +281,7 @@ def settled_update(gain_steps, early, window=WINDOW, after=AFTER_REVERSAL, laten
         if turned:
             since += 1
         at_final += 1
-        if seen is None:
+        if seen is None or at_final <= skip:
             pass
         elif first is None:
             first = seen
@@ -270,9 +292,9 @@ def settled_update(gain_steps, early, window=WINDOW, after=AFTER_REVERSAL, laten
     return None
 
 
-def planned_cap(gain_steps, early, margin=CAP_MARGIN):
+def planned_cap(gain_steps, early, margin=CAP_MARGIN, skip=0):
     """Updates to allow the +50 ps run: where the model's own run settles by the wrapper's rule, and a margin."""
-    settled = settled_update(gain_steps, early)
+    settled = settled_update(gain_steps, early, skip=skip)
     if settled is None:
         raise MeasureError(f"the model's run never settles at the final gain step in {len(gain_steps)} updates")
     return settled + 1 + margin
@@ -469,12 +491,14 @@ def main(argv=None):
 
         planned = model.Loop(signed_off, n, band, codes["loop"], START_ERROR, temperature, gain_step=MAIN_GAIN_STEP,
                              from_reset=True).run(400)
-        cap = planned_cap(planned["gain_step"], planned["early"])
+        skip = reversal_skip(a)
+        cap = planned_cap(planned["gain_step"], planned["early"], skip=skip)
         opposite_plan = model.Loop(signed_off, n, band, codes["opposite"], -START_ERROR, temperature, gain_step=0, from_reset=True).run(100)
         opposite_updates = compared_updates(opposite_plan["early"])
         frequency_plan = model.Loop(signed_off, n, band, codes["frequency"], FREQUENCY_START_ERROR, temperature, gain_step=0,
                                     from_reset=True).run(100)
         frequency_updates = compared_updates(frequency_plan["early"])
+        print(f"reversal_skip = {skip}")
         print(f"updates_cap = {cap}")
         print(f"opposite_updates = {opposite_updates}")
         print(f"frequency_updates = {frequency_updates}")
@@ -497,7 +521,7 @@ def main(argv=None):
         cancel = threading.Event()
         center = int(round(balance))
         main_run = pool.submit(benches["loop"].loop, "loop", band, codes["loop"], early, firsts["loop"], cap, center,
-                               gain_step=MAIN_GAIN_STEP, halt=True, cancel=cancel)
+                               gain_step=MAIN_GAIN_STEP, halt=True, cancel=cancel, skip=skip)
         # the first failed run stops the others, the other acquisition run too
         side_runs = {pool.submit(benches[name].loop, f"loop_{name}", band, codes[name], started[name][0], firsts[name], updates,
                                  center, cancel=cancel): name

@@ -153,6 +153,13 @@ def test_settled_update_follows_the_wrapper():
     # a run that starts at the final step: the synchroniser's empty updates are no decision, so early alone never settles
     assert loop.settled_update([4] * 40, [True] * 40) is None
     assert loop.settled_update([4] * 40, [True] * 10 + [False] * 30, window=20, after=2, latency=2) == 19
+    # a reversal seen within the skip does not count, and the first decision is taken where the skip ends
+    steps = [4] * 60
+    assert loop.settled_update(steps, [False] * 10 + [True] * 50, window=20, after=12, latency=2, skip=15) is None
+    assert loop.settled_update(steps, [False] * 10 + [True] * 50, window=20, after=12, latency=2, skip=0) == 24
+    assert loop.settled_update(steps, [False] * 10 + [True] * 20 + [False] * 30, window=20, after=12, latency=2, skip=15) == 44
+    assert loop.planned_cap(steps, [False] * 10 + [True] * 20 + [False] * 30, margin=5, skip=15) == 44 + 1 + 5
+    steps = [3] * 5 + [4] * 60
     # the default waits loop.AFTER_REVERSAL updates after the reversal is seen
     assert loop.planned_cap(steps, early, margin=48) == 32 + loop.AFTER_REVERSAL + 1 + 48
     with pytest.raises(MeasureError):
@@ -343,3 +350,18 @@ def test_integrator_run_wrapper_bench(tmp_path):
     output = reset_test.simulate(sources, tmp_path, "tb_integrator_run")
     passed, line = bench_verdict(output)
     assert passed, f"{line}\n{output}"
+
+
+def test_decay_and_skip_follow_the_loop_gain():
+    # 50 ps at a = 0.5: 0.5^5 * 50 = 1.56 ps and 0.5^6 * 50 = 0.78 ps
+    assert loop.decay_updates(0.5) == 6
+    # a = 0.155, as at ss: 0.845^23 * 50 = 1.04 ps and 0.845^24 * 50 = 0.88 ps
+    assert loop.decay_updates(0.155) == 24
+    assert loop.decay_updates(0.05) > loop.decay_updates(0.155) > loop.decay_updates(0.5)
+    # the window of 20 that ends 12 after the seen reversal starts 7 before it
+    assert loop.reversal_skip(0.5) == 6 + 20 - 12 - 1
+    for a in (0.0, 1.0, -0.1):
+        with pytest.raises(MeasureError):
+            loop.decay_updates(a)
+    with pytest.raises(MeasureError):
+        loop.decay_updates(0.2, step=1e-12, residue=2e-12)

@@ -7,6 +7,8 @@ import time
 import numpy as np
 import pytest
 
+from test_spice import fake_ngspice
+
 from tayra import run_cache
 from tayra.run_cache import CacheError, deck_key
 from tayra.spice import Cancelled, SimulationError, read_wrdata
@@ -38,13 +40,6 @@ def cell(folder, bench="loop", resistor="1k"):
 
 
 COMMANDS = ["wrdata rc.data v(out)"]
-
-
-def fake_ngspice(folder, body):
-    script = folder / "fake_ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    return str(script)
 
 
 # the key

@@ -17,6 +17,12 @@ module tb_integrator_run;
   logic [9:0] code_final;
   logic [2:0] gain_step_final;
   logic       settled_final;
+  logic       early_skip = 1'b0;
+  logic [9:0] code_skip;
+  logic [2:0] gain_step_skip;
+  logic       settled_skip;
+  logic       skip_done = 1'b0;
+  int         skip_turned_at;
 
   tayra_integrator_run #(.RESET_CODE(10'd400), .START_GAIN_STEP(3'd2), .WINDOW(20), .AFTER(2)) dut (
       .clk(clk),
@@ -49,6 +55,43 @@ module tb_integrator_run;
       .gain_step(gain_step_final),
       .settled(settled_final)
   );
+
+  // a run at the final step whose decision turns within its first SKIP updates, as on a phase step's own decay
+  tayra_integrator_run #(.RESET_CODE(10'd400), .START_GAIN_STEP(3'd4), .WINDOW(20), .AFTER(2), .SKIP(10)) dut_skip (
+      .clk(clk),
+      .rst_n(rst_n),
+      .enable(1'b1),
+      .restart(1'b0),
+      .early(early_skip),
+      .regular(1'b1),
+      .load(1'b0),
+      .preset(10'd0),
+      .gain_floor(3'd4),
+      .code(code_skip),
+      .gain_step(gain_step_skip),
+      .settled(settled_skip)
+  );
+
+  initial begin
+    wait (running);
+    repeat (5) @(posedge clk);
+    #0.1 early_skip = 1'b1;
+    // the turn from late to early is seen at the seventh update, inside the skip: one-sided from there on
+    for (int k = 1; k <= 40; k++) begin
+      @(posedge clk);
+      #0.1;
+      verdict.check(!settled_skip, $sformatf("a run settled on a reversal within its skip, %0d updates after it", k));
+    end
+    early_skip = 1'b0;
+    skip_turned_at = -1;
+    for (int k = 1; k <= 8; k++) begin
+      @(posedge clk);
+      #0.1;
+      if (settled_skip && skip_turned_at < 0) skip_turned_at = k;
+    end
+    verdict.check(skip_turned_at == 5, $sformatf("after its skip, settled %0d updates after the reversal, not 5", skip_turned_at));
+    skip_done = 1'b1;
+  end
 
   always #1.25 if (running) clk = ~clk;
 
@@ -124,6 +167,7 @@ module tb_integrator_run;
     // settled is read in the update that follows 20 whole updates at the final step
     verdict.check(final_updates == 21,
                   $sformatf("with an early reversal the run settles after 20 updates at the final step, not %0d", final_updates - 1));
+    wait (skip_done);
     verdict.finish();
   end
 
