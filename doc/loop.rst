@@ -165,7 +165,47 @@ The bench writes a line at each stage, with the minutes since it began, to ``pro
 Results
 -------
 
-The clean-clone sign-off of commit a1a8c82 (``.ci/run``, SIGNOFF OPEN) ran the bench with the +50 ps run from 2^-5 LSB and the acquisition runs from reset. The loop locked at every corner (schematic, and for the agreement the sign-off model against the schematic).
+The clean-clone sign-off of commit 5f4153c (``.ci/run`` in ``/tmp/ci6``, empty HOME, nothing else running, SIGNOFF OPEN) ran the bench with the +50 ps run from 2^-6 LSB, its reversals counted after the step's decay, and the acquisition runs from reset. The loop locked at every corner (schematic, and for the agreement the sign-off model against the schematic).
+
+.. list-table:: loop bench in the clean-clone sign-off of 5f4153c
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - updates of the +50 ps run, its cap, reversal_skip
+     - 55, 120, 30
+     - 103, 116, 31
+     - 63, 94, 29
+   * - mean error and drift in the window (ps), late share
+     - -0.97, -0.95, 0.25
+     - 3.21, 1.09, 0.75
+     - 0.58, 2.23, 0.75
+   * - the model's window mean over the same run (ps)
+     - 0.75
+     - 3.16
+     - 1.53
+   * - spe_ps (flop's 3 sigma), spur_dbc
+     - 2.65 (1.67), -65.7
+     - 5.82 (2.62), -61.6
+     - 1.69 (1.11), -63.3
+   * - step_error_plus_pct, step_error_minus_pct
+     - 8.8, 6.4
+     - 10.5, 13.5
+     - 8.4, 8.4
+   * - step_error_frequency_pct, its difference (ps), frequency_step_peak_ps
+     - 13.0, 8.1, 62.2
+     - 14.6, 6.6, 45.1
+     - 11.0, 6.1, 55.2
+   * - block minutes, bench minutes, projected minutes at the cap (processor seconds an update)
+     - 6.5, 18.6, 28.5 (11.0)
+     - 6.0, 23.4, 23.0 (8.8)
+     - 7.3, 21.9, 26.1 (12.0)
+
+At ss the code walked down from the start code 503 for 70 updates of early decisions before the decision turned late at update 88: the window's mean code was 502.25 against the model's balance of 503.27, and the flop turned early at about -0.8 ps and late at about +3.1 ps. The window's mean code was 483.55 at tt against a balance of 482.84, and 503.20 at ff against 503.40. The caps come from the model's own runs, which settle at updates 71, 67 and 45, and the margin of 48; at tt the projection at the cap, 28.5 minutes, lies close to the 30 at which the bench fails (LR-2), so on a machine some 5 % slower beside the other benches, tt would fail there. With the inverted sampler, as the fault on ``lock_typical`` in the same sign-off, the acquisition runs moved the code against the phase error, stopped the other runs, and the bench printed ``locked = 0`` after 5.9 minutes.
+
+Earlier, the clean-clone sign-off of commit a1a8c82 (``.ci/run``, SIGNOFF OPEN) ran the bench with the +50 ps run from 2^-5 LSB and the acquisition runs from reset. The loop locked at every corner (schematic, and for the agreement the sign-off model against the schematic).
 
 .. list-table:: loop bench in the clean-clone sign-off of a1a8c82
    :header-rows: 1

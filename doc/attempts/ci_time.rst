@@ -72,3 +72,73 @@ The clean-clone ``.ci/run`` of commit a1a8c82, alone on the machine with an empt
 The faults' benches took 6.6 minutes (inverted sampler, loop at tt), 4.9 (DAC bits, model at tt), 3.3 (band capacitor, range at tt) and 6.6 (flow), beside each other.
 
 Neither aim was reached. The loop bench's chain is 21 to 24 minutes against its line of 15: its block runs take 5 to 6 minutes with the three corners' runs at once, and at the final gain step each reversal of the flop's decision takes tens of updates through its band of 2 to 3 ps, which the lock window must wait for (LR-3). The processor time is 230 core-minutes, of which the three loop benches hold about 95 and the duplicated block runs of the loop and model benches about 70. A 2-core machine would take at least 115 minutes. Ways not yet tried: the loop bench measuring only the DAC anchors near the codes that its comparison crosses, with a test that its model equals the model bench's there; one deck for all flop seeds of a bisection round; a flop with a narrower decision band, which shortens every walk at a small gain step.
+
+Attempt 2
+---------
+
+The clean-clone sign-off of commit 155c300 run by the project's CI failed after 2403 s: the loop bench gave no figure at any corner. That run's whole log was not available here, only its last lines. The bench fails by itself where its projection at the cap passes 30 minutes (LR-2), and in the clean-clone run of a1a8c82 on this machine the projections were 25.8, 22.7 and 26.0 minutes, so a machine some 15 % slower, or a more loaded one, would stop every corner. This cause was not confirmed; the same commit's loop bench at tt ran alone here and locked after 90 updates (``make loop`` in ``/tmp/s1``).
+
+Levers, in commits 7d38bac and 5f4153c:
+
+* the +50 ps run starts at the final gain step, 2^-6 LSB, on the model's balance rounded to a code, so that no reversal at 2^-5 LSB and no walk after it come before the window: at tt 55 updates against 90 (``make loop`` in ``/tmp/s2``), and a cap of 79 against 134, which brings the projection down with it;
+* a reversal at the final step ends the run only where its window starts after the 50 ps step's decay below 1 ps (``doc/failures/loop-window-on-step-decay.rst``), which the first of these sign-offs showed to be needed at ss;
+* the loop and model benches run each identical block deck once a corner (``tayra/run_cache.py``, Transistor loop reference): in a ``signoff sim`` of both benches at tt (``/tmp/s3``) the model bench took its bands, DAC anchors, fine bits, pump reference, sampler and proportional runs, 14 decks, from the loop bench's runs, and printed the same figures as the clean-clone run of a1a8c82.
+
+The first clean-clone ``.ci/run`` of this attempt, of commit 7d38bac (``/tmp/ci5``, empty HOME), ended SIGNOFF FAIL in 34.4 minutes with 178 core-minutes (user 10 538 s, system 151 s). The spec rows took 1191 s: the loop bench 15.3, 11.4 and 14.8 minutes at tt, ss and ff (55, 32 and 41 updates, block runs 5.0 to 5.8 minutes), the model bench 12.2, 2.9 and 3.0 minutes, the range bench about 10.4 minutes a corner, and the flow bench, which the sign-off started 13.3 minutes in, after the benches before it in its queue, ended the spec rows 6.5 minutes later. The ss run failed lock on the step's decay, which the second lever mends. Its faults took 796 s, but a loop bench at ss ran beside them on this machine from their start, so that figure is not the sign-off's own.
+
+Result of attempt 2
+-------------------
+
+The clean-clone ``.ci/run`` of commit 5f4153c (``/tmp/ci6``), alone on the machine with an empty HOME, ended SIGNOFF OPEN in 34.6 minutes, with 214 core-minutes of processor time (user 12 689 s, system 163 s). Setup and the tests took about 1.6 minutes, the spec rows 1407 s and the five faults 570 s.
+
+.. list-table:: benches in the clean-clone sign-off of 5f4153c (minutes)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - loop
+     - 18.6
+     - 23.4
+     - 21.9
+   * - loop's block runs
+     - 6.5
+     - 6.0
+     - 7.3
+   * - loop's +50 ps run (updates, cap, processor seconds an update)
+     - 55, 120, 11.0
+     - 103, 116, 8.8
+     - 63, 94, 12.0
+   * - loop, projected at the cap
+     - 28.5
+     - 23.0
+     - 26.1
+   * - model
+     - 14.8
+     - 3.8
+     - 3.8
+   * - range
+     - 12.5
+     - 12.6
+     - 12.8
+   * - duty
+     - 3.8
+     - 2.4
+     - 1.9
+   * - jitter
+     -
+     - 20.1
+     -
+   * - flow (no corners)
+     - 6.7
+     -
+     -
+
+The faults' benches took 5.9 minutes (inverted sampler, loop at tt), 4.5 (DAC bits, model at tt), 2.9 (band capacitor, range at tt), 3.9 (logic bench) and 9.5 (flow), beside each other.
+
+Neither aim was reached. Against attempt 1 the sign-off is 1.9 minutes and 16 core-minutes shorter, the model bench no longer repeats the loop bench's block runs, and the tt run is 35 updates shorter, but the ss run, which must now turn after the step's decay, walked 103 updates across the flop's band from a start code 0.75 LSB above its window's mean code. The loop bench's chain is still 19 to 23 minutes against its line of 15, and its block runs took 6.0 to 7.3 minutes with the three corners' runs at once, against 2.3 to 2.9 alone. The processor time per update of the +50 ps run was 8.8 to 12.0 s in the sign-off against 8.3 to 9.1 alone. The faults' 9.5 minutes is the flow fault's, which reruns the whole stock flow.
+
+The caps are the model's own settling update (71, 67 and 45 at tt, ss and ff) and 48 updates for the flop's band, which the model lacks, so the projection at the cap, 28.5 minutes at tt, stands close to the 30 at which the bench fails (LR-2). At tt the transistors settled 16 updates before the model; at ss 36 after it. The model reads early below the sampler offset of the model bench's sweep (2.51, 3.51 and 1.52 ps), where the flop's seeded runs put the middle of the band at 1.15, 1.80 and 0.93 ps on average (``sampler_offset_stimulus`` in ``signoff/pending``), so the model's plan walks further than the transistors at tt.
+
+Not tried: a start code from the transistors' own frequency at the start code, which a free run long enough to measure it to 0.1 LSB would cost about two minutes of the chain; a plan whose decision holds the flop's measured band; the loop bench measuring only the DAC anchors near its codes; fewer runs at once in the benches at nice 10, which would lower the load beside the loop bench's chain; the specification's two-run form for a corner past 30 minutes.

@@ -24,7 +24,7 @@ The proportional path is a sample-reset filter. A PFD drives a differential char
 
 ## Results
 
-The figures below come from the clean-clone sign-off of commit a1a8c82 (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model. Logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives each row's figure and margin at each corner from earlier runs, each named there. It was not regenerated from this run. `doc/wire_loads.rst` gives every margin with the wire loads doubled, from an older design.
+The figures below come from the clean-clone sign-off of commit 5f4153c (`.ci/run` with an empty HOME and nothing else running, whole `signoff run signoff/tayra.toml`, SIGNOFF OPEN), whose circuits, benches, model and logic are the ones committed. Loop, range and duty figures are from the transistor schematics on the ASAP7 models. Model figures are from the sampled model with the logic's RTL, with parameters measured on the schematics at the same corner. The jitter figure is an estimate from the schematic's ISF and device noise through the model. Logic figures are from the RTL closed around the model, and flow figures are from the routed logic in the kit's stock OpenROAD flow. Rows that are not met are listed with their reasons in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives each row's figure and margin at each corner from earlier runs, each named there. It was not regenerated from this run. `doc/wire_loads.rst` gives every margin with the wire loads doubled, from an older design.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -36,9 +36,9 @@ The figures below come from the clean-clone sign-off of commit a1a8c82 (`.ci/run
 | fixed-code drift, -40 to 125 C | 8 % at most (project row) | 0.20 % | 2.98 % | 2.99 % | schematic, range bench |
 | divider at 1.1 times the clamped ring (clamp) | divides (project row) | yes | yes | yes | schematic, range bench |
 | output duty over 2.4, 3.2, 4.0 GHz and ten mismatch seeds | 47 to 53 % | 49.32 to 50.90 % | 49.08 to 50.51 % | 49.45 to 51.29 % | schematic, duty bench |
-| closed loop on transistors locks at 3.2 GHz | locked | locked (90 updates) | locked (114) | locked (70) | schematic, loop bench |
-| reference spur | -35 dBc at most | -62.0 dBc | -61.6 dBc | -60.9 dBc | schematic, loop bench |
-| static phase error with the flop's 3-sigma offset | 20 ps at most | 2.97 ps | 5.76 ps | 1.83 ps | schematic, loop bench |
+| closed loop on transistors locks at 3.2 GHz | locked | locked (55 updates) | locked (103) | locked (63) | schematic, loop bench |
+| reference spur | -35 dBc at most | -65.7 dBc | -61.6 dBc | -63.3 dBc | schematic, loop bench |
+| static phase error with the flop's 3-sigma offset | 20 ps at most | 2.65 ps | 5.82 ps | 1.69 ps | schematic, loop bench |
 | supply power in lock | 20 mW at most (tt) | 2.53 mW | | | schematic, loop bench |
 | model against transistors, worst of a +50 and a -50 ps phase step and a 0.6 % frequency step | 20 % at most | 13.0 % | 14.6 % | 11.0 % | model and schematic, loop bench (2) |
 | proportional gain, early against late | 10 % at most (project row) | 3.65 % | 3.10 % | 6.19 % | schematic, loop bench |
@@ -59,21 +59,21 @@ The sampler's offset is read in the model in the sign of its record (design-revi
 
 (2) The model is the sign-off model, with the model bench's parameters from block runs at the corner. The row is the worst of the three steps at tt, ss and ff:
 
-- +50 ps, from 2^-5 LSB on the model's balance: 8.0, 11.2 and 8.7 %.
+- +50 ps, from 2^-6 LSB on the model's balance: 8.8, 10.5 and 8.4 %.
 - -50 ps, from the integrator's reset: 6.4, 13.5 and 8.4 %.
 - The frequency step from 12 LSB below the preset: 13.0, 14.6 and 11.0 % of its largest error (62.2, 45.1 and 55.2 ps), or 8.1, 6.6 and 6.1 ps.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (minutes; block runs; updates of the +50 ps run) | 21.8; 5.5; 90 | 23.6; 5.2; 114 | 21.1; 5.9; 70 |
-| loop, projected at its cap from its own rate (minutes) | 25.8 | 22.7 | 26.0 |
-| model (minutes) | 17.9 | 7.8 | 8.2 |
-| range (minutes) | 11.1 | 11.0 | 11.2 |
-| duty (minutes) | 6.0 | 2.3 | 2.3 |
-| jitter (minutes, ss only) | | 21.2 | |
-| flow (minutes, no corners) | 6.6 | | |
+| loop (minutes; block runs; updates of the +50 ps run) | 18.6; 6.5; 55 | 23.4; 6.0; 103 | 21.9; 7.3; 63 |
+| loop, projected at its cap from its own rate (minutes; cap; processor seconds an update) | 28.5; 120; 11.0 | 23.0; 116; 8.8 | 26.1; 94; 12.0 |
+| model (minutes) | 14.8 | 3.8 | 3.8 |
+| range (minutes) | 12.5 | 12.6 | 12.8 |
+| duty (minutes) | 3.8 | 2.4 | 1.9 |
+| jitter (minutes, ss only) | | 20.1 | |
+| flow (minutes, no corners) | 6.7 | | |
 
-The whole `.ci/run` of a1a8c82 took 36.5 minutes and 230 core-minutes of processor time (user 13 644 s, system 157 s, from `/usr/bin/time -v`), against 58.7 minutes and 322 core-minutes for 16e0465 and the aims of 30 minutes and 200 core-minutes, which `signoff/pending` lists under `ci_time`. Setup and the tests took about 2.5 minutes, the spec rows 1540 s (25.7 minutes) and the five planted faults 571 s (9.5 minutes), each caught: `logic_tracked_window` by the logic bench, `band_msb_capacitor` by the band overlap at tt (-350.9 MHz, range bench 3.3 minutes), `dac_bits_reversed` by the cold start at tt (20.0 us, model bench 4.9 minutes), `inverted_sampler` by the typical-corner lock (the -50 ps acquisition moved the code against the phase error and stopped the bench after 6.6 minutes) and `flow_feedback_period_ns` by the setup slack (-0.705 ns). Every bench but the loop bench ran at `nice -n 10`, so the benches' minutes above are those of their place behind the three loop benches, not of their own work. The bench times run from each bench's start to its last progress line, as each bench printed them.
+The whole `.ci/run` of 5f4153c took 34.6 minutes and 214 core-minutes of processor time (user 12 689 s, system 163 s, from `/usr/bin/time -v`), against 36.5 minutes and 230 core-minutes for a1a8c82 and the aims of 30 minutes and 200 core-minutes, which `signoff/pending` lists under `ci_time`. Setup and the tests took about 1.6 minutes, the spec rows 1407 s (23.5 minutes) and the five planted faults 570 s (9.5 minutes), each caught: `logic_tracked_window` by the logic bench (3.9 minutes), `band_msb_capacitor` by the band overlap at tt (range bench 2.9 minutes), `dac_bits_reversed` by the cold start at tt (model bench 4.5 minutes), `inverted_sampler` by the typical-corner lock (the acquisition runs moved the code against the phase error and stopped the bench after 5.9 minutes) and `flow_feedback_period_ns` by the setup slack (9.5 minutes, the last to end). Every bench but the loop bench ran at `nice -n 10`, and the model bench took its 14 shared block runs at each corner from the loop bench's (`build/run_cache`), so the benches' minutes above are those of their place behind the three loop benches, not of their own work. The sign-off started the model bench at ss and ff, the duty and logic benches and the flow bench only as earlier benches ended. The bench times run from each bench's start to its last progress line, or to its last file where it prints none.
 
 The Transistor loop, Range, Duty, Jitter, Model bench, Logic bench and Flow references in `doc/` give every figure of those benches, the Blocks reference the block benches, the Crossings reference the run at the crossings of the specification's ranges, and the Release check reference the one run of `signoff run signoff/tayra.toml --release`. The sign-off's time and its attempts are in `doc/attempts/ci_time.rst`.
 
@@ -86,7 +86,7 @@ make loop
 make test
 ```
 
-`make loop` took 10.6 minutes at the typical corner (`make loop` in /tmp/s2, schematic, with the tests running beside it), with its block runs side by side for the first 2.3 and then three loop runs, and prints the bench's stage lines as it goes. `make model` runs the model bench at the typical corner (about 3 minutes, with up to 14 runs side by side), and `make logic` the logic bench (about 1 minute). `N=6` to `N=10` sets the divide ratio of the loop and model benches (`make loop N=10`), which is 8 otherwise. `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them. `make crossings` runs the block, range and duty benches at the crossings, outside CI. `make flow` takes the logic through the kit's stock OpenROAD flow for ASAP7 (about 9 minutes on 2 cores), and `python3 -m tayra.flow_bench` reads its slack, routing violations and power (Flow reference).
+`make loop` took 10.6 minutes at the typical corner (`make loop` of 7d38bac in /tmp/s2, schematic, with the tests running beside it; the typical corner's run is the same on 5f4153c), with its block runs side by side for the first 2.3 and then three loop runs, and prints the bench's stage lines as it goes. `make model` runs the model bench at the typical corner (about 3 minutes, with up to 14 runs side by side), and `make logic` the logic bench (about 1 minute). `N=6` to `N=10` sets the divide ratio of the loop and model benches (`make loop N=10`), which is 8 otherwise. `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them. `make crossings` runs the block, range and duty benches at the crossings, outside CI. `make flow` takes the logic through the kit's stock OpenROAD flow for ASAP7 (about 9 minutes on 2 cores), and `python3 -m tayra.flow_bench` reads its slack, routing violations and power (Flow reference).
 
 ## Sign-off
 
