@@ -141,4 +141,4 @@ Neither aim was reached. Against attempt 1 the sign-off is 1.9 minutes and 16 co
 
 The caps are the model's own settling update (71, 67 and 45 at tt, ss and ff) and 48 updates for the flop's band, which the model lacks, so the projection at the cap, 28.5 minutes at tt, stands close to the 30 at which the bench fails (LR-2). At tt the transistors settled 16 updates before the model; at ss 36 after it. The model reads early below the sampler offset of the model bench's sweep (2.51, 3.51 and 1.52 ps), where the flop's seeded runs put the middle of the band at 1.15, 1.80 and 0.93 ps on average (``sampler_offset_stimulus`` in ``signoff/pending``), so the model's plan walks further than the transistors at tt.
 
-Not tried: a start code from the transistors' own frequency at the start code, which a free run long enough to measure it to 0.1 LSB would cost about two minutes of the chain; a plan whose decision holds the flop's measured band; the loop bench measuring only the DAC anchors near its codes; fewer runs at once in the benches at nice 10, which would lower the load beside the loop bench's chain; the specification's two-run form for a corner past 30 minutes.
+Not tried: the final-step run from a -50 ps step, during whose decay the code walks down by about 0.25 LSB instead of up, which at ss would start the walk nearer the window's mean code and at tt and ff farther from it (483.55 and 503.20 against the start codes 483 and 503), though it might shorten the model's plan at tt, and so its cap, since in that plan the phase walks up to the sampler offset before the decision turns (not run), with the +50 ps step taken from the reset as the acquisition; a start code from the transistors' own frequency at the start code, which a free run long enough to measure it to 0.1 LSB would cost about two minutes of the chain; a plan whose decision holds the flop's measured band; the loop bench measuring only the DAC anchors near its codes; fewer runs at once in the benches at nice 10, which would lower the load beside the loop bench's chain; the specification's two-run form for a corner past 30 minutes.
