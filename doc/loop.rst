@@ -205,6 +205,29 @@ The clean-clone sign-off of commit 5f4153c (``.ci/run`` in ``/tmp/ci6``, empty H
 
 At ss the code walked down from the start code 503 for 70 updates of early decisions before the decision turned late at update 88: the window's mean code was 502.25 against the model's balance of 503.27, and the flop turned early at about -0.8 ps and late at about +3.1 ps. The window's mean code was 483.55 at tt against a balance of 482.84, and 503.20 at ff against 503.40. The caps come from the model's own runs, which settle at updates 71, 67 and 45, and the margin of 48; at tt the projection at the cap, 28.5 minutes, lies close to the 30 at which the bench fails (LR-2), so on a machine some 5 % slower beside the other benches, tt would fail there. A second clean-clone run of the same benches (commit 790f655 in ``/tmp/ci7``) gave the same figures in 17.4, 21.7 and 20.0 minutes, projected 26.6, 21.2 and 23.8 at the caps. With the inverted sampler, as the fault on ``lock_typical`` in the same sign-off, the acquisition runs moved the code against the phase error, stopped the other runs, and the bench printed ``locked = 0`` after 5.9 minutes.
 
+Plan over balance points
+------------------------
+
+A bench run sees one balance fraction and one step sign at a corner. ``python -m tayra.plan_sweep`` runs the +50 ps run's plan, in the sign-off model and by the wrapper's rule with its skip, at 100 balance points across one code, placed by shifting the model's tuning, for both step signs. It was run on the model bench's parameters from the clean-clone run of 790f655 (``/tmp/ci7``, model, parameters from the schematics; the balances found spanned 482.50 to 483.44 at tt, 502.32 to 503.49 at ss and 502.34 to 503.49 at ff). All 600 plans settled and locked by the bench's error rules, with window drifts within 2.62 ps and errors within 4.98 ps; the model's feedback count is not judged there.
+
+.. list-table:: settling update and cap of the plan over 100 balance points (model)
+   :header-rows: 1
+
+   * - Corner
+     - +50 ps: settled, cap
+     - -50 ps: settled, cap
+   * - tt
+     - 43 to 85, 92 to 134
+     - 43 to 73, 92 to 122
+   * - ss
+     - 57 to 104, 106 to 153
+     - 44 to 80, 93 to 129
+   * - ff
+     - 42 to 76, 91 to 125
+     - 42 to 81, 91 to 130
+
+The sign-off's corners sat at caps of 120, 116 and 94. With the block minutes and processor seconds an update of the run of 790f655, the largest caps of the +50 ps plan would project to about 29.0 minutes at tt, 26.2 at ss and 29.6 at ff, within 0.4 to 4 minutes of the 30 at which the bench fails, so at some balance points, which another N or a small shift of the circuits would reach, a machine a few percent slower would stop tt and ff there (``signoff/pending``, ``loop_cap_over_balance``). The model has no decision band, so the sweep shows the rule and the cap, not the transistors' walk across the flop's band, which at ss took 36 updates more than the plan.
+
 Earlier, the clean-clone sign-off of commit a1a8c82 (``.ci/run``, SIGNOFF OPEN) ran the bench with the +50 ps run from 2^-5 LSB and the acquisition runs from reset. The loop locked at every corner (schematic, and for the agreement the sign-off model against the schematic).
 
 .. list-table:: loop bench in the clean-clone sign-off of a1a8c82

@@ -76,6 +76,9 @@ def _normalised(lines, base, memo, title=True):
             out.append(".include " + _file_key(base / fields[1].strip("'\""), memo))
         elif keyword == ".lib" and len(fields) == 3:
             out.append(".lib " + _file_key(base / fields[1].strip("'\""), memo) + " " + fields[2].lower())
+        elif keyword == ".lib" and len(fields) == 2:
+            # a section's start inside a library file, which the whole file's key already holds
+            out.append(text.lower())
         elif keyword in (".include", ".inc", ".lib"):
             raise CacheError(f"cannot key the include line {text!r}")
         else:
@@ -84,7 +87,9 @@ def _normalised(lines, base, memo, title=True):
 
 
 def deck_key(deck_text, commands, osdi=spice.BSIMCMG_OSDI, executable="ngspice", base=None):
-    """The key of a run: its deck with each include by its content, the commands, the OSDI model and the program."""
+    """The key of a run: its deck with each include by its content, the commands, the OSDI model and the program.
+
+    base is the folder that the deck runs in, against which ngspice reads a relative include."""
     memo = {}
     base = Path.cwd() if base is None else Path(base)
     parts = [FORMAT, *_normalised(deck_text.splitlines(), base, memo), "commands", *commands]
@@ -173,7 +178,7 @@ def run(deck_text, folder, name, outputs, commands=(), osdi=spice.BSIMCMG_OSDI, 
         return spice.run(deck_text, folder, name, timeout_s, osdi=osdi, commands=commands, executable=executable, nice=nice,
                          cancel=cancel)
     cache.mkdir(parents=True, exist_ok=True)
-    key = deck_key(deck_text, commands, osdi, executable)
+    key = deck_key(deck_text, commands, osdi, executable, base=folder)
     done = cache / key
     claim = cache / f"{key}.claim"
     mine = _niceness(nice)

@@ -76,6 +76,29 @@ def test_key_follows_nested_includes_and_lib_sections(tmp_path):
     assert deck_key(deck(outer), COMMANDS, osdi=None) != first
 
 
+def test_key_reads_a_library_file_with_sections(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.param r=1k\n.endl tt\n.lib ff\n.param r=900\n.endl ff\n")
+    first = deck_key(f"title\n.lib {library} tt\n.end\n", COMMANDS, osdi=None)
+    assert deck_key(f"title\n.lib {library} ff\n.end\n", COMMANDS, osdi=None) != first
+    time.sleep(0.01)
+    library.write_text(".lib tt\n.param r=1.1k\n.endl tt\n.lib ff\n.param r=900\n.endl ff\n")
+    assert deck_key(f"title\n.lib {library} tt\n.end\n", COMMANDS, osdi=None) != first
+
+
+def test_key_reads_a_relative_include_in_the_runs_folder(tmp_path):
+    # the same relative name in two run folders names two files
+    text = deck("cells.spice")
+    cell(tmp_path / "one", resistor="1k")
+    cell(tmp_path / "two", resistor="2k")
+    assert deck_key(text, COMMANDS, osdi=None, base=tmp_path / "one") != deck_key(text, COMMANDS, osdi=None, base=tmp_path / "two")
+    cache = tmp_path / "cache"
+    run_cache.run(text, tmp_path / "one", "rc", ["rc.data"], COMMANDS, osdi=None, cache=cache)
+    run_cache.run(text, tmp_path / "two", "rc", ["rc.data"], COMMANDS, osdi=None, cache=cache)
+    assert not list((tmp_path / "two").glob("*.cached.txt"))
+    assert len([path for path in cache.iterdir() if path.is_dir()]) == 2
+
+
 def test_key_fails_on_a_missing_include_or_an_unread_line(tmp_path):
     with pytest.raises(CacheError, match="does not exist"):
         deck_key(deck(tmp_path / "none.spice"), COMMANDS, osdi=None)

@@ -86,7 +86,7 @@ make loop
 make test
 ```
 
-`make loop` took 10.6 minutes at the typical corner (`make loop` of 7d38bac in /tmp/s2, schematic, with the tests running beside it; the typical corner's run is the same on 5f4153c), with its block runs side by side for the first 2.3 and then three loop runs, and prints the bench's stage lines as it goes. `make model` runs the model bench at the typical corner (about 3 minutes, with up to 14 runs side by side), and `make logic` the logic bench (about 1 minute). `N=6` to `N=10` sets the divide ratio of the loop and model benches (`make loop N=10`), which is 8 otherwise. `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them. `make crossings` runs the block, range and duty benches at the crossings, outside CI. `make flow` takes the logic through the kit's stock OpenROAD flow for ASAP7 (about 9 minutes on 2 cores), and `python3 -m tayra.flow_bench` reads its slack, routing violations and power (Flow reference).
+`make loop` took 10.6 minutes at the typical corner (`make loop` of 7d38bac in /tmp/s2, schematic, with the tests running beside it; the typical corner's run is the same on 5f4153c), with its block runs side by side for the first 2.3 and then three loop runs, and prints the bench's stage lines as it goes. `make model` runs the model bench at the typical corner (about 3 minutes, with up to 14 runs side by side), and `make logic` the logic bench (about 1 minute). `N=6` to `N=10` sets the divide ratio of the loop and model benches (`make loop N=10`), which is 8 otherwise. `make bench BENCH=vco` runs one block bench at the typical corner, and `CORNER=ss_0p665v_125c` selects another corner for any of them. `make crossings` runs the block, range and duty benches at the crossings, outside CI. `python -m tayra.plan_sweep MODEL_PARAMETERS.json --band B --temperature T` sweeps the loop bench's +-50 ps plan over 100 balance points in the model, from a model bench run's parameters (Transistor loop reference, Plan over balance points). `make flow` takes the logic through the kit's stock OpenROAD flow for ASAP7 (about 9 minutes on 2 cores), and `python3 -m tayra.flow_bench` reads its slack, routing violations and power (Flow reference).
 
 ## Sign-off
 
