@@ -203,7 +203,7 @@ The clean-clone sign-off of commit 5f4153c (``.ci/run`` in ``/tmp/ci6``, empty H
      - 6.0, 23.4, 23.0 (8.8)
      - 7.3, 21.9, 26.1 (12.0)
 
-At ss the code walked down from the start code 503 for 70 updates of early decisions before the decision turned late at update 88: the window's mean code was 502.25 against the model's balance of 503.27, and the flop turned early at about -0.8 ps and late at about +3.1 ps. The window's mean code was 483.55 at tt against a balance of 482.84, and 503.20 at ff against 503.40. The caps come from the model's own runs, which settle at updates 71, 67 and 45, and the margin of 48; at tt the projection at the cap, 28.5 minutes, lies close to the 30 at which the bench fails (LR-2), so on a machine some 5 % slower beside the other benches, tt would fail there. A second clean-clone run of the same benches (commit 790f655 in ``/tmp/ci7``) gave the same figures in 17.4, 21.7 and 20.0 minutes, projected 26.6, 21.2 and 23.8 at the caps. With the inverted sampler, as the fault on ``lock_typical`` in the same sign-off, the acquisition runs moved the code against the phase error, stopped the other runs, and the bench printed ``locked = 0`` after 5.9 minutes.
+At ss the code walked down from the start code 503 for 70 updates of early decisions before the decision turned late at update 88: the window's mean code was 502.25 against the model's balance of 503.27, and the flop turned early at about -0.8 ps and late at about +3.1 ps. The window's mean code was 483.55 at tt against a balance of 482.84, and 503.20 at ff against 503.40. The caps come from the model's own runs, which settle at updates 71, 67 and 45, and the margin of 48; at tt the projection at the cap, 28.5 minutes, lies close to the 30 at which the bench fails (LR-2), so on a machine some 5 % slower beside the other benches, tt would fail there. A second clean-clone run of the same benches (commit 790f655 in ``/tmp/ci7``) gave the same figures in 17.4, 21.7 and 20.0 minutes, projected 26.6, 21.2 and 23.8 at the caps. A third, of 6cf9525 (``/tmp/ci8``), gave them in 14.6, 18.8 and 16.8 minutes, projected 22.1, 18.6 and 19.8. With the inverted sampler, as the fault on ``lock_typical`` in the same sign-off, the acquisition runs moved the code against the phase error, stopped the other runs, and the bench printed ``locked = 0`` after 5.9 minutes.
 
 Plan over balance points
 ------------------------

@@ -139,7 +139,9 @@ The faults' benches took 5.9 minutes (inverted sampler, loop at tt), 4.5 (DAC bi
 
 A second clean-clone ``.ci/run`` of the final commit of the attempt, 790f655, which changes only documents and ``signoff/pending`` since 5f4153c (``/tmp/ci7``, alone on the machine, empty HOME), ended SIGNOFF OPEN in 31.3 minutes with 196 core-minutes (user 11 590 s, system 148 s): the spec rows 1300 s and the faults 492 s. Its loop bench gave the same figures in 17.4, 21.7 and 20.0 minutes, with block runs of 6.0, 5.5 and 6.5 minutes, 10.3, 8.1 and 11.1 processor seconds an update and projections of 26.6, 21.2 and 23.8 minutes at the caps. The model bench took 14.1, 3.9 and 3.9 minutes, the range bench about 11.8 a corner, the jitter bench 18.7 and the flow bench 5.9; the faults' benches 5.0 (inverted sampler), 3.8 (DAC bits), 2.5 (band capacitor), 3.4 (logic) and 8.2 minutes (flow). The two runs of the same benches differ by 3.3 minutes and 18 core-minutes, so the 200 core-minutes that the second met are not held with any margin.
 
-Neither time aim was reached, and the processor-time aim only in one of the two runs. Against attempt 1 the sign-off is 1.9 minutes and 16 core-minutes shorter, the model bench no longer repeats the loop bench's block runs, and the tt run is 35 updates shorter, but the ss run, which must now turn after the step's decay, walked 103 updates across the flop's band from a start code 0.75 LSB above its window's mean code. The loop bench's chain is still 19 to 23 minutes against its line of 15, and its block runs took 6.0 to 7.3 minutes with the three corners' runs at once, against 2.3 to 2.9 alone. The processor time per update of the +50 ps run was 8.8 to 12.0 s in the sign-off against 8.3 to 9.1 alone. The faults' 9.5 minutes is the flow fault's, which reruns the whole stock flow.
+A third, of the review commit 6cf9525 (``/tmp/ci8``, alone, empty HOME), which adds the plan sweep, a fix of the run cache's key for relative includes and library sections that changes no key of these decks, and documents, ended SIGNOFF OPEN in 28.6 minutes with 174 core-minutes (user 10 276 s, system 141 s): the spec rows 1131 s and the faults 504 s. Its loop bench gave the same figures in 14.6, 18.8 and 16.8 minutes, with block runs of 5.0, 4.9 and 5.3 minutes, 8.6, 7.1 and 9.2 processor seconds an update, and projections of 22.1, 18.6 and 19.8 minutes; the model bench took 11.5, 2.9 and 2.9 minutes, the range bench about 10.0 a corner, and the flow fault 8.3 minutes.
+
+In three clean-clone runs of the same benches alone on this machine the sign-off took 34.6, 31.3 and 28.6 minutes and 214, 196 and 174 core-minutes, and the processor seconds of one update of the +50 ps run at tt were 11.0, 10.3 and 8.6. Both aims were met in the third run only, so they are not held: the machine's own speed moves the sign-off by a fifth, and the loop bench's 15 minutes a corner and the faults' 8 minutes were missed in all three. Against attempt 1 the sign-off is 1.9 minutes and 16 core-minutes shorter, the model bench no longer repeats the loop bench's block runs, and the tt run is 35 updates shorter, but the ss run, which must now turn after the step's decay, walked 103 updates across the flop's band from a start code 0.75 LSB above its window's mean code. The loop bench's chain is still 19 to 23 minutes against its line of 15, and its block runs took 6.0 to 7.3 minutes with the three corners' runs at once, against 2.3 to 2.9 alone. The processor time per update of the +50 ps run was 8.8 to 12.0 s in the sign-off against 8.3 to 9.1 alone. The faults' 9.5 minutes is the flow fault's, which reruns the whole stock flow.
 
 The caps are the model's own settling update (71, 67 and 45 at tt, ss and ff) and 48 updates for the flop's band, which the model lacks, so the projection at the cap, 28.5 minutes at tt, stands close to the 30 at which the bench fails (LR-2). At tt the transistors settled 16 updates before the model; at ss 36 after it. The model reads early below the sampler offset of the model bench's sweep (2.51, 3.51 and 1.52 ps), where the flop's seeded runs put the middle of the band at 1.15, 1.80 and 0.93 ps on average (``sampler_offset_stimulus`` in ``signoff/pending``), so the model's plan walks further than the transistors at tt.
 
