@@ -393,7 +393,7 @@ The duty bench and its figures are described in ``doc/duty.rst``. It runs ten se
      - no result
      - 244 / 228 / 263
 
-Where the bench ran, every seed at every point lies within 47 to 53 %, and so do the 3-sigma bounds. The lowest seeded duty, 48.913 %, is with slow devices and fast passives, 0.16 % below the lowest of the main corners (49.077 % at ss). The seeds' sigma is 0.46 to 0.48 %, close to the 0.45 % of tt and ss.
+Where the bench ran, every seed at every point lies within 47 to 53 %. Ten seeds give no 3-sigma bound (Output duty cycle, Results). The lowest seeded duty, 48.913 %, is with slow devices and fast passives, 0.16 % below the lowest of the main corners (49.077 % at ss). The seeds' sigma is 0.46 to 0.48 %, close to the 0.45 % of tt and ss.
 
 With slow devices and fast passives the 2.4 GHz point is band 0 near code 45, and the straight line from mid code to code 0 that sets its current overshoots, so that point ran at 2.453 GHz instead of 2.4 GHz. The duty there is read at the frequency reached.
 

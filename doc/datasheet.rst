@@ -150,20 +150,20 @@ Start-up and calibration
 
 After ``rst_n`` is released, the sequencer of ``tayra_logic`` brings the core up in the steps below, one update being one reference cycle of 2.5 ns. The times are those of the logic's closed-loop testbench at N = 8 (see the logic reference, Timing).
 
-#. BIAS. At the first edge after reset ``bias_enable`` is asserted, and the bias settles for 200 updates (0.5 us).
+#. BIAS. At the first edge after reset ``bias_enable`` is asserted, and the state lasts 200 updates (0.5 us), shorter than the bias's settling (see below).
 #. BAND. The code is held at 512 with the pump disabled. Four binary trials of 64-cycle feedback counts, then the better of the two bracketing bands, take 277 updates (0.69 us).
 #. DAC. In the chosen band, four binary trials of 256-cycle counts on ``code[9:6]`` find the target's segment, and the final code is interpolated between the segment's two boundary counts, within about 0.5 % of the target, in 1051 updates (2.63 us).
 #. ACQUIRE. ``pump_enable`` is asserted. The integrator holds for 128 updates while the proportional path pulls the phase in, then starts at 1 LSB an update and steps down at each reversal of the sampler's decision that the feedback count shows free of slips, to 1/4, 1/16, 2^-5 and 2^-6 LSB.
-#. LOCK. ``locked`` is asserted at the end of the second passing lock window of 256 updates in a row at gain step 4. The testbench at N = 8 was locked 5.61 us after reset (logic reference, Timing).
+#. LOCK. ``locked`` is asserted at the end of the second passing lock window of 256 updates in a row at gain step 4. The testbench at N = 8, on a behavioural oscillator that runs from reset, was locked 5.61 us after reset (logic reference, Timing).
 
 Lock is watched in windows of 256 updates, and two failed windows in a row set ``lock_lost`` and start a relock from the DAC search in the same band. A write of a new N to DIVIDE, a calibrate command or the end of the manual override starts again from the band search, and a relock command from the DAC search. The band changes only in the band search. When the DAC search ends at an end of its range with the count on the unreachable side of the target, ``cal_failed`` is asserted, the pump stays disabled and lock is never claimed until a command succeeds. An acquisition without a claim 1536 updates after the hold, whatever the gain step, sets ``timed_out`` in STATUS and restarts from the DAC search, and the third such time-out in a row asserts ``cal_failed``. In lock, a run of 256 one-sided decisions takes K_i back to 1/16 LSB to follow a disturbance that the proportional path only holds, and ``tracking`` in STATUS is set until K_i is back at 2^-6 LSB.
 
-The bias's gate filters settle in a few microseconds, beyond the 0.5 us of the BIAS state, and the model's cold start does not include the bias's start-up (``signoff/pending``, ``control_filter_start``).
+The gate filters of the base mirror (100 kOhm, 40 pF), the DAC's sources and the transconductor's tails (200 kOhm, 10 pF) settle in microseconds, far beyond the 0.5 us of the BIAS state. The oscillator does not run during the band search, so every trial counts no feedback edge and reads the oscillator as too slow. In a run outside CI of the bias, the DAC at code 512, an idle transconductor and the oscillator at band 8 from the rise of ``en_bias`` (schematic, tt, ``/tmp/cs``), the ring made no edge in the first 1.5 us, which covers the band search, and the DAC and the transconductor gave the control node 0.1 uA at 0.5 us and 2.3 uA at 1.2 us; ss and ff were not run. A cold start from reset therefore fails calibration: the band search ends on band 15, the DAC search ends at code 1023 with the count below its target, and the logic enters FAIL with ``cal_failed`` asserted, where it waits for a command. A calibration command written once the bias has settled starts the band search again, a path that has not been run on the transistors or in the model. No bypass of the filters during start-up is built (``signoff/pending``, ``control_filter_start``).
 
 Results
 -------
 
-Every figure in the tables below comes from the clean-clone sign-off of commit 65abf2e (``.ci/run`` with an empty HOME and nothing else running beside it, the whole ``signoff run signoff/tayra.toml``), whose circuits, benches, model and logic are the ones committed. Every row with a limit was met except ``jitter``, which is listed in ``signoff/pending``, and the goal ``total_power_mw`` passed. The run ended SIGNOFF OPEN, and each of its five planted faults was caught: on ``logic_bench``, ``band_overlap``, ``logic_setup``, ``lock_typical`` (the inverted sampler, which left the code 69.5 LSB below its start at tt) and ``cold_start_lock`` (the DAC's bits reversed, 20.0 us at every corner, where 37, 39 and 35 of the 40 starts never locked at tt, ss and ff). The Run column names the bench, whose folder in that run is ``build/signoff/tayra/spec/BENCH/CORNER``. The Source column says what was simulated:
+Every figure in the tables below but the ``peaking`` rows (note 5) comes from the clean-clone sign-off of commit 65abf2e (``.ci/run`` with an empty HOME and nothing else running beside it, the whole ``signoff run signoff/tayra.toml``), whose circuits, benches, model and logic are the ones committed. Every row with a limit was met except ``jitter``, which is listed in ``signoff/pending``, and the goal ``total_power_mw`` passed. The run ended SIGNOFF OPEN, and each of its five planted faults was caught: on ``logic_bench``, ``band_overlap``, ``logic_setup``, ``lock_typical`` (the inverted sampler, which left the code 69.5 LSB below its start at tt) and ``cold_start_lock`` (the DAC's bits reversed, 20.0 us at every corner, where 37, 39 and 35 of the 40 starts never locked at tt, ss and ff). The Run column names the bench, whose folder in that run is ``build/signoff/tayra/spec/BENCH/CORNER``. The Source column says what was simulated:
 
 * schematic: the transistor schematics on the ASAP7 models, with junction areas and the wire loads of the corner,
 * model: the sampled loop model, with parameters measured on the schematics at the same corner,
@@ -194,9 +194,9 @@ Row                     Meaning                                  Corner  Limit  
 ``spur``                reference spur in lock                   tt      <= -35 dBc  -66.8                 31.8    schematic         loop        met
                                                                  ss      <= -35 dBc  -59.4                 24.4    schematic         loop        met
                                                                  ff      <= -35 dBc  -62.3                 27.3    schematic         loop        met
-``peaking``             jitter peaking (stretch)                 tt      <= 0.1 dB   0                     0.100   model             model       met, stretch
-                                                                 ss      <= 0.1 dB   0                     0.100   model             model       met, stretch
-                                                                 ff      <= 0.1 dB   0                     0.100   model             model       met, stretch
+``peaking``             jitter peaking (stretch)                 tt      <= 0.1 dB   4.92                  -4.82   model             model (5)   missed (5)
+                                                                 ss      <= 0.1 dB   4.89                  -4.79   model             model (5)   missed (5)
+                                                                 ff      <= 0.1 dB   5.45                  -5.35   model             model (5)   missed (5)
 ``static_phase_error``  static phase error with flop mismatch    tt      <= 20 ps    3.38                  16.6    schematic         loop        met
                                                                  ss      <= 20 ps    5.45                  14.6    schematic         loop        met
                                                                  ff      <= 20 ps    2.89                  17.1    schematic         loop        met
@@ -206,9 +206,9 @@ Row                     Meaning                                  Corner  Limit  
 ``duty_high``           highest output duty                      tt      <= 53 %     50.9                  2.10    schematic         duty        met
                                                                  ss      <= 53 %     50.5                  2.49    schematic         duty        met
                                                                  ff      <= 53 %     51.3                  1.71    schematic         duty        met
-``cold_start_lock``     cold start to lock, worst of 40          tt      <= 10 us    6.42                  3.59    model, RTL        model       met
-                                                                 ss      <= 10 us    6.40                  3.61    model, RTL        model       met
-                                                                 ff      <= 10 us    6.31                  3.69    model, RTL        model       met
+``cold_start_lock``     cold start to lock, worst of 40          tt      <= 10 us    6.42                  3.59    model, RTL        model       met (4)
+                                                                 ss      <= 10 us    6.40                  3.61    model, RTL        model       met (4)
+                                                                 ff      <= 10 us    6.31                  3.69    model, RTL        model       met (4)
 ``ramp_phase_error``    phase error in the ramps (N = 8)         tt      <= 31 ps    5.10                  25.9    model, RTL        model       met
                                                                  ss      <= 31 ps    11.0                  20.0    model, RTL        model       met
                                                                  ff      <= 31 ps    12.7                  18.3    model, RTL        model       met
@@ -237,7 +237,13 @@ Row                     Meaning                                  Corner  Limit  
 
 (2) The model takes the model bench's own parameters from block runs at the corner, and no figure of the transistor loop enters it. The loop bench compares it with the transistor loop for phase steps of +50 and -50 ps, and the row is the worse of the two (Transistor loop reference). The +50 and -50 ps steps read 6.16 and 12.4 % at tt, 11.9 and 14.7 % at ss, and 14.8 and 1.86 % at ff.
 
-The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C. The temperature ramps ran at N = 8 only in that sign-off, and the model bench now runs them at every N from 6 to 10 (Model bench reference). (3) The flow bench of that sign-off took 6.3 minutes beside the other benches, 6.1 of them in the kit's OpenROAD flow on 2 cores (Flow reference). The setup slack is the feedback counter's increment into its Gray copy at the slow corner against the 770 ps feedback period, the hold slack is at the fast corner, and the power is at the typical Liberty with OpenSTA's default activity, both clocks at 400 MHz.
+The temperature ramps ran at N = 8 only in that sign-off, and the model bench now runs them at every N from 6 to 10 (Model bench reference).
+
+(3) The flow bench of that sign-off took 6.3 minutes beside the other benches, 6.1 of them in the kit's OpenROAD flow on 2 cores (Flow reference). The setup slack is the feedback counter's increment into its Gray copy at the slow corner against the 770 ps feedback period, the hold slack is at the fast corner, and the power is at the typical Liberty with OpenSTA's default activity, both clocks at 400 MHz.
+
+(4) The cold start is the worst of 40 starts over N = 6 to 10 at -40 and 125 C, with the model's oscillator at its settled tuning from reset, so the figures leave out the bias's start-up. From reset the cold start fails calibration and ends in FAIL with ``cal_failed`` (Start-up and calibration; ``signoff/pending``, ``control_filter_start``).
+
+(5) The ``peaking`` rows come from the clean-clone sign-off of commit 5f4153c, as in the README's Results. Peaking there is the jitter transfer of the model with the integrator at its final step, the largest over modulation amplitudes of 1 to 20 ps (design-review finding LR-8). The bang-bang integral path's gain grows as the modulation shrinks, and the largest peak comes at 1 ps, near 8 MHz. The stretch row is missed at every corner: the loop amplifies jitter near its bandwidth by about 5 dB. The sign-off of 65abf2e read 0 dB from the proportional path's transfer alone, clamped at 0 dB, the measure that LR-8 replaced.
 
 Project rows
 ^^^^^^^^^^^^

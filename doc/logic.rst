@@ -77,7 +77,7 @@ Sequencer
 Value  State     Action
 =====  ========  ==========================================================================================
 0      RESET     everything off, left at the first edge after reset
-1      BIAS      ``bias_enable`` asserted, 200 updates (0.5 us) for the bias to settle
+1      BIAS      ``bias_enable`` asserted, 200 updates (0.5 us), shorter than the bias's settling
 2      BAND      band search at code 512, pump disabled
 3      DAC       DAC search in the chosen band, pump disabled
 4      ACQUIRE   pump enabled, integrator from the searched code at 1 LSB an update, lock windows, time-out

@@ -44,7 +44,7 @@ The figures below come from the clean-clone sign-off of commit 5f4153c (`.ci/run
 | proportional gain, early against late | 10 % at most (project row) | 3.65 % | 3.10 % | 6.19 % | schematic, loop bench |
 | loop gain a at the preset | 0.126 to 0.188 (project rows) | 0.162 | 0.155 | 0.168 | schematic, loop bench |
 | integrated jitter, 100 kHz to 200 MHz | 4 ps at most (ss) | | 4.52 ps (missed) | | estimate, schematic through the model, jitter bench |
-| cold start to lock, worst of 40 starts and 10 starts led onto the worse band, each held 100 updates after its claim | 10 us at most | 5.81 us | 5.68 us | 5.82 us | model with RTL, model bench |
+| cold start to lock, worst of 40 starts and 10 starts led onto the worse band, each held 100 updates after its claim, with the bias taken as settled; from reset the cold start fails calibration (`control_filter_start` in `signoff/pending`) | 10 us at most | 5.81 us | 5.68 us | 5.82 us | model with RTL, model bench |
 | phase error through the temperature ramps, worst over N = 6 to 10 | 31 ps at most | 6.54 ps | 13.31 ps | 14.37 ps | model with RTL, model bench |
 | band changes in the ramps | 0 | 0 | 0 | 0 | model with RTL, model bench |
 | jitter peaking, largest over modulation amplitudes of 1 to 20 ps | 0.1 dB at most (stretch) | 4.92 dB | 4.89 dB | 5.45 dB (missed) | model with the integrator, model bench |
