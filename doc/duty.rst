@@ -216,7 +216,7 @@ Each corner was run with ``signoff sim signoff/tayra.toml duty --corner CORNER``
      - -26.64, +26.31
      - 263
 
-Every seed at every corner and point lies within the specification's 47 to 53 %. Over the corners the seed-free duty lies between 49.70 and 50.66 %, inside the 1.5 % that the budget gives the ring node and the buffer over corners together. The buffer's own shift on the seed-free copy (buffer output less oscillator output) is -0.05 to -0.20 %. The divider's share is 0.11 % at most (ff, 4.0 GHz) and below 0.05 % elsewhere. The seeds' sample sigma of 0.45 to 0.57 %, three times over, is 1.35 to 1.72 %, already above the budget's 1.25 % for mismatch, and the oscillator carries most of it. Ten seeds give no 3-sigma bound, and ``duty_3sigma_min_pct`` and ``duty_3sigma_max_pct`` are not one: at tt and 3.2 GHz the device groups' sigmas below, 0.504, 0.471, 0.247, 0.096, 0.068 and 0.002 %, add in quadrature to 0.74 %, against 0.453 % for the whole run, so the whole run's sample sigma understates the sigma.
+Every seed at every corner and point lies within the specification's 47 to 53 %. Over the corners the seed-free duty lies between 49.70 and 50.66 %, inside the 1.5 % that the budget gives the ring node and the buffer over corners together. The buffer's own shift on the seed-free copy (buffer output less oscillator output) is -0.05 to -0.20 %. The divider's share is 0.11 % at most (ff, 4.0 GHz) and below 0.05 % elsewhere. Three times the seeds' sample sigma of 0.45 to 0.57 % is 1.35 to 1.72 %, already above the budget's 1.25 % for mismatch, and the oscillator carries most of it. Ten seeds give no 3-sigma bound, so ``duty_3sigma_min_pct`` and ``duty_3sigma_max_pct`` bound nothing: at tt and 3.2 GHz the device groups' sigmas below, 0.504, 0.471, 0.247, 0.096, 0.068 and 0.002 %, add in quadrature to 0.74 %, against 0.453 % for the whole run, so the whole run's sample sigma understates the sigma.
 
 Mismatch by device group
 ~~~~~~~~~~~~~~~~~~~~~~~~
