@@ -158,7 +158,7 @@ After ``rst_n`` is released, the sequencer of ``tayra_logic`` brings the core up
 
 Lock is watched in windows of 256 updates, and two failed windows in a row set ``lock_lost`` and start a relock from the DAC search in the same band. A write of a new N to DIVIDE, a calibrate command or the end of the manual override starts again from the band search, and a relock command from the DAC search. The band changes only in the band search. When the DAC search ends at an end of its range with the count on the unreachable side of the target, ``cal_failed`` is asserted, the pump stays disabled and lock is never claimed until a command succeeds. An acquisition without a claim 1536 updates after the hold, whatever the gain step, sets ``timed_out`` in STATUS and restarts from the DAC search, and the third such time-out in a row asserts ``cal_failed``. In lock, a run of 256 one-sided decisions takes K_i back to 1/16 LSB to follow a disturbance that the proportional path only holds, and ``tracking`` in STATUS is set until K_i is back at 2^-6 LSB.
 
-The gate filters of the base mirror (100 kOhm, 40 pF), the DAC's sources and the transconductor's tails (200 kOhm, 10 pF) settle in microseconds, far beyond the 0.5 us of the BIAS state. The oscillator does not run during the band search, so every trial counts no feedback edge and reads the oscillator as too slow. In a run outside CI of the bias, the DAC at code 512, an idle transconductor and the oscillator at band 8 from the rise of ``en_bias`` (schematic, tt, ``/tmp/cs``), the ring made no edge in the first 1.5 us, which covers the band search, and the DAC and the transconductor drew 0.1 uA from the control node at 0.5 us and 2.3 uA at 1.2 us after the rise; ss and ff were not run. A cold start from reset therefore fails calibration: the band search ends on band 15, the DAC search ends at code 1023 with the count below its target, and the logic enters FAIL with ``cal_failed`` asserted, where it waits for a command. A calibration command written once the bias has settled starts the band search again, a path that has not been run on the transistors or in the model. No bypass of the filters during start-up is built (``signoff/pending``, ``control_filter_start``).
+The gate filters of the base mirror (100 kOhm, 40 pF), the DAC's sources and the transconductor's tails (200 kOhm, 10 pF) settle in microseconds, far beyond the 0.5 us of the BIAS state. The oscillator does not run during the band search, so every trial counts no feedback edge and reads the oscillator as too slow. A run of the bias, the DAC, the transconductor and the oscillator from the rise of ``en_bias`` found no edge of the ring through the band search at tt (schematic; ss and ff not run; ``doc/failures/cold-start-gate-filters.rst``). A cold start from reset therefore fails calibration: the band search ends on band 15, the DAC search ends at code 1023 with the count below its target, and the logic enters FAIL with ``cal_failed`` asserted, where it waits for a command. A calibration command written once the bias has settled starts the band search again, a path that has not been run on the transistors or in the model. No bypass of the filters during start-up is built (``signoff/pending``, ``control_filter_start``).
 
 Results
 -------
