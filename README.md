@@ -73,7 +73,7 @@ The sampler's offset is read in the model in the sign of its record (design-revi
 | jitter (minutes, ss only) | | 20.1 | |
 | flow (minutes, no corners) | 6.7 | | |
 
-The whole `.ci/run` of 5f4153c took 34.6 minutes and 214 core-minutes of processor time (user 12 689 s, system 163 s, from `/usr/bin/time -v`), against 36.5 minutes and 230 core-minutes for a1a8c82 and the aims of 30 minutes and 200 core-minutes, which `signoff/pending` lists under `ci_time`. Setup and the tests took about 1.6 minutes, the spec rows 1407 s (23.5 minutes) and the five planted faults 570 s (9.5 minutes), each caught: `logic_tracked_window` by the logic bench (3.9 minutes), `band_msb_capacitor` by the band overlap at tt (range bench 2.9 minutes), `dac_bits_reversed` by the cold start at tt (model bench 4.5 minutes), `inverted_sampler` by the typical-corner lock (the acquisition runs moved the code against the phase error and stopped the bench after 5.9 minutes) and `flow_feedback_period_ns` by the setup slack (9.5 minutes, the last to end). Every bench but the loop bench ran at `nice -n 10`, and the model bench took its 14 shared block runs at each corner from the loop bench's (`build/run_cache`), so the benches' minutes above are those of their place behind the three loop benches, not of their own work. The sign-off started the model bench at ss and ff, the duty and logic benches and the flow bench only as earlier benches ended. The bench times run from each bench's start to its last progress line, or to its last file where it prints none. A second clean-clone `.ci/run` of 790f655, which changes only documents and `signoff/pending` since 5f4153c, gave the same figures in 31.3 minutes and 196 core-minutes (spec rows 1300 s, faults 492 s; the loop bench 17.4, 21.7 and 20.0 minutes, projected 26.6, 21.2 and 23.8 at its caps), so the two runs differ by 3.3 minutes and 18 core-minutes. A third clean-clone `.ci/run`, of 6cf9525 (the review commit, `/tmp/ci8`), gave the same figures in 28.6 minutes and 174 core-minutes (user 10 276 s, system 141 s; spec rows 1131 s, faults 504 s; the loop bench 14.6, 18.8 and 16.8 minutes, projected 22.1, 18.6 and 19.8 at its caps at 8.6, 7.1 and 9.2 processor seconds an update), so the same benches took 28.6 to 34.6 minutes and 174 to 214 core-minutes in three runs alone on this machine.
+The whole `.ci/run` of 5f4153c took 34.6 minutes and 214 core-minutes of processor time (user 12 689 s, system 163 s, from `/usr/bin/time -v`), against 36.5 minutes and 230 core-minutes for a1a8c82 and the aims of 30 minutes and 200 core-minutes, which `signoff/pending` lists under `ci_time`. Setup and the tests took about 1.6 minutes, the spec rows 1407 s (23.5 minutes) and the five planted faults 570 s (9.5 minutes), each caught: `logic_tracked_window` by the logic bench (3.9 minutes), `band_msb_capacitor` by the band overlap at tt (range bench 2.9 minutes), `dac_bits_reversed` by the cold start at tt (model bench 4.5 minutes), `inverted_sampler` by the typical-corner lock (the acquisition runs moved the code against the phase error and stopped the bench after 5.9 minutes) and `flow_feedback_period_ns` by the setup slack (9.5 minutes, the last to end). Every bench but the loop bench ran at `nice -n 10`, and the model bench took its 14 shared block runs at each corner from the loop bench's (`build/run_cache`), so the benches' minutes above are those of their place behind the three loop benches, not of their own work. The sign-off started the model bench at ss and ff, the duty and logic benches and the flow bench only as earlier benches ended. The bench times run from each bench's start to its last progress line, or to its last file where it prints none. A second clean-clone `.ci/run` of 790f655, which changes only documents and `signoff/pending` since 5f4153c, gave the same figures in 31.3 minutes and 196 core-minutes (spec rows 1300 s, faults 492 s; the loop bench 17.4, 21.7 and 20.0 minutes, projected 26.6, 21.2 and 23.8 at its caps), so the two runs differ by 3.3 minutes and 18 core-minutes. A third clean-clone `.ci/run`, of 6cf9525 (the review commit, `/tmp/ci8`), gave the same figures in 28.6 minutes and 174 core-minutes (user 10 276 s, system 141 s; spec rows 1131 s, faults 504 s; the loop bench 14.6, 18.8 and 16.8 minutes, projected 22.1, 18.6 and 19.8 at its caps at 8.6, 7.1 and 9.2 processor seconds an update), A fourth, of 546fab9 (documents only since 6cf9525, `/tmp/ci9`), gave the same figures in 35.6 minutes and 217 core-minutes (user 12 870 s, system 169 s; spec rows 1416 s, faults 632 s; the loop bench 17.5, 23.6 and 21.1 minutes, projected 27.8, 23.8 and 26.0 at its caps), so the same benches took 28.6 to 35.6 minutes and 174 to 217 core-minutes in four runs alone on this machine.
 
 The Transistor loop, Range, Duty, Jitter, Model bench, Logic bench and Flow references in `doc/` give every figure of those benches, the Blocks reference the block benches, the Crossings reference the run at the crossings of the specification's ranges, and the Release check reference the one run of `signoff run signoff/tayra.toml --release`. The sign-off's time and its attempts are in `doc/attempts/ci_time.rst`.
 
